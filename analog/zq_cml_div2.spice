@@ -1,0 +1,67 @@
+* zq_cml_div2
+.subckt zq_cml_div2 vdd vss ip in ib i_p i_n q_p q_n
+
+* bias
+* The 100 uA from the reference drops about 0.3 V across XRb, so the clock gates rest that far
+* above the tail gates and the tails keep about 0.2 V of drain voltage at the crossing.
+XRb ib vbt vss rppd w=0.5u l=5u b=0
+* tail replica, 1:10 to each tail by size
+XMtr vbt vbt vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XCbc ib vss cap_cmim w=8u l=8u
+XCbt vbt vss cap_cmim w=6u l=6u
+* estimated wire load
+Cw_ib ib vss 2f
+Cw_vbt vbt vss 3f
+
+* input coupling
+* 5u x 5u against about 30 fF of clock gates passes a little over half the tank swing, which
+* keeps the gates under 1.5 V to any terminal and loads each tank node with about 22 fF.
+XCcp ip ckp cap_cmim w=5u l=5u
+XCcn in ckn cap_cmim w=5u l=5u
+* 5 kohm settles the gate bias within 1 ns after the start-up kick and costs little tank Q.
+XRbp ib ckp vss rppd w=0.5u l=9u b=0
+XRbn ib ckn vss rppd w=0.5u l=9u b=0
+* estimated wire load
+Cw_ip ip vss 3f
+Cw_in in vss 3f
+Cw_ckp ckp vss 3f
+Cw_ckn ckn vss 3f
+
+* master latch, output I
+* tail about 0.8 mA, clock pair near 40 uA/um at the crossing
+XMtm tm vbt vss vss sg13_lv_nmos w=20u l=0.26u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u m=1
+XMcms sm ckp tm vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u m=1
+XMcmh hm ckn tm vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u m=1
+* 16u pairs keep Vgs near 0.7 V for headroom and let the hold pair regenerate at 640 ohm
+XMsm1 i_p q_p sm vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
+XMsm2 i_n q_n sm vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
+XMhm1 i_p i_n hm vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
+XMhm2 i_n i_p hm vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
+* 640 ohm loads, about 0.45 V differential peak at 5 GHz
+XRmp vdd i_p vss rppd w=1u l=2.2u b=0
+XRmn vdd i_n vss rppd w=1u l=2.2u b=0
+* estimated wire load
+Cw_tm tm vss 2f
+Cw_sm sm vss 1f
+Cw_hm hm vss 1f
+Cw_i_p i_p vss 6f
+Cw_i_n i_n vss 6f
+
+* slave latch, output Q
+XMts ts vbt vss vss sg13_lv_nmos w=20u l=0.26u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u m=1
+XMcss ss ckn ts vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u m=1
+XMcsh hs ckp ts vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u m=1
+XMss1 q_n i_p ss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
+XMss2 q_p i_n ss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
+XMhs1 q_n q_p hs vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
+XMhs2 q_p q_n hs vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
+XRsp vdd q_p vss rppd w=1u l=2.2u b=0
+XRsn vdd q_n vss rppd w=1u l=2.2u b=0
+* estimated wire load
+Cw_ts ts vss 2f
+Cw_ss ss vss 1f
+Cw_hs hs vss 1f
+Cw_q_p q_p vss 6f
+Cw_q_n q_n vss 6f
+
+.ends zq_cml_div2

@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+# zarquad block benches
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import zqbench as zb  # noqa: E402
+
+BAND_LOW_GHZ = 4.90
+BAND_HIGH_GHZ = 5.10
+PUSH_STEP_V = 0.03
+
+
+class Blocks:
+    def __init__(self, corner, pool):
+        self.corner = corner
+        self.pool = pool
+        self.cpu = 0.0
+        self.figures = {}
+
+    def deck(self, deck, name, params=None, required=()):
+        figures, cpu, folder = zb.spice(deck, self.corner, name, params, required)
+        self.cpu += cpu
+        return figures, folder
+
+    def dco(self, coarse, fineon, vdelta=0.0):
+        name = f"dco_c{coarse}_f{fineon}" + (f"_v{vdelta * 1000:+.0f}mv" if vdelta else "")
+        figures, _ = self.deck("benches/zq_dco.sp", name, {"coarse": coarse, "fineon": fineon, "vdelta": vdelta, "divider": 1},
+                               required=["dco_f_ghz", "dco_vstress_v", "dco_power_mw"])
+        return figures
+
+    # oscillator: range, overlap, pushing and stress
+    def oscillator(self):
+        ends = {(c, n): self.pool.submit(self.dco, c, n) for c in (0, 31) for n in (0, 64)}
+        ends = {k: v.result() for k, v in ends.items()}
+        freqs = {k: v["dco_f_ghz"] for k, v in ends.items()}
+        self.figures["dco_fmin_ghz"] = min(freqs.values())
+        self.figures["dco_fmax_ghz"] = max(freqs.values())
+        self.figures["dco_vstress_v"] = max(v["dco_vstress_v"] for v in ends.values())
+        for (c, n), f in freqs.items():
+            self.figures[f"dco_c{c}_f{n}_ghz"] = f
+
+        # bands that can reach 4.90 to 5.10 GHz, from a straight line through the ends
+        mid = {c: (freqs[(c, 0)] + freqs[(c, 64)]) / 2 for c in (0, 31)}
+        step = (mid[31] - mid[0]) / 31
+        reach = abs(freqs[(0, 64)] - freqs[(0, 0)]) / 2 + abs(step)
+        bands = [c for c in range(32) if abs(mid[0] + c * step - (BAND_LOW_GHZ + BAND_HIGH_GHZ) / 2)
+                 <= (BAND_HIGH_GHZ - BAND_LOW_GHZ) / 2 + reach]
+        runs = {(c, n): self.pool.submit(self.dco, c, n) for c in bands for n in (0, 64) if (c, n) not in ends}
+        freqs.update({k: v.result()["dco_f_ghz"] for k, v in runs.items()})
+
+        # least overlap of adjacent bands inside the window, as a share of the band step
+        ranges = sorted((min(freqs[(c, 0)], freqs[(c, 64)]), max(freqs[(c, 0)], freqs[(c, 64)]), c) for c in bands)
+        worst = None
+        for (lo1, hi1, c1), (lo2, hi2, c2) in zip(ranges, ranges[1:]):
+            if hi2 < BAND_LOW_GHZ or lo1 > BAND_HIGH_GHZ:
+                continue
+            band_step = (lo2 + hi2) / 2 - (lo1 + hi1) / 2
+            overlap = 100 * (hi1 - lo2) / band_step
+            worst = overlap if worst is None else min(worst, overlap)
+        covered = ranges[0][0] <= BAND_LOW_GHZ and ranges[-1][1] >= BAND_HIGH_GHZ
+        gaps = [lo2 - hi1 for (lo1, hi1, _), (lo2, hi2, _) in zip(ranges, ranges[1:])
+                if hi1 >= BAND_LOW_GHZ and lo2 <= BAND_HIGH_GHZ]
+        self.figures["dco_overlap_pct"] = worst if (worst is not None and covered) else -100.0
+        self.figures["dco_window_gap_mhz"] = 1000 * max(gaps) if gaps else 0.0
+
+        # band step and fine unit nearest 5.0 GHz, pushing there
+        nearest = min(bands, key=lambda c: abs((freqs[(c, 0)] + freqs[(c, 64)]) / 2 - 5.0))
+        self.figures["dco_band_step_mhz"] = 1000 * abs(step)
+        self.figures["dco_fine_unit_mhz"] = 1000 * (freqs[(nearest, 64)] - freqs[(nearest, 0)]) / 64
+        pushed = [self.pool.submit(self.dco, nearest, 32, d) for d in (-PUSH_STEP_V, PUSH_STEP_V)]
+        low, high = [p.result() for p in pushed]
+        self.figures["dco_push_mhz_per_v"] = abs(high["dco_f_ghz"] - low["dco_f_ghz"]) * 1000 / (2 * PUSH_STEP_V)
+        self.figures["dco_power_mw"] = (low["dco_power_mw"] + high["dco_power_mw"]) / 2
+        return self.figures["dco_power_mw"]
+
+    # dividers, buffers, reference and TDC, each at its load
+    def others(self):
+        benches = {
+            "iref": ("benches/zq_iref.sp", ["iref_power_mw"]),
+            "coil": ("benches/zq_coil.sp", []),
+            "div2": ("benches/zq_cml_div2.sp", ["div_power_mw", "iq_err_deg"]),
+            "buffer": ("benches/zq_c2c_buf.sp", ["power_mw", "delay_ps", "push_fs_per_mv"]),
+            "div16": ("benches/zq_tspc_div16.sp", ["div16_power_mw", "div16_ck2q_ps"]),
+            "retime": ("benches/zq_retime.sp", ["retime_power_mw", "retime_step_ps"]),
+            "pfd": ("benches/zq_tdc_pfd.sp", ["pfd_reset_ps"]),
+        }
+        jobs = {k: self.pool.submit(self.deck, deck, k, None, req) for k, (deck, req) in benches.items()}
+        results = {k: v.result()[0] for k, v in jobs.items()}
+        for name, figures in results.items():
+            for key, value in figures.items():
+                if key in ("cpu_s",):
+                    continue
+                key = key if key.startswith(name) or key.startswith(("iref", "div16", "retime", "pfd", "iq", "fin")) \
+                    else f"{name}_{key}"
+                self.figures[key] = value
+        return (results["iref"]["iref_power_mw"] + results["div2"]["div_power_mw"]
+                + 4 * results["buffer"]["power_mw"] + results["div16"]["div16_power_mw"]
+                + results["retime"]["retime_power_mw"])
+
+    def tdc(self):
+        folder = zb.run_folder(self.corner, "tdc_transfer")
+        proc = subprocess.run(["bash", str(zb.ROOT / "benches/tdc_transfer.sh"), "--corner", self.corner,
+                               "--out", str(folder)], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        sys.stderr.write(proc.stderr)
+        if proc.returncode != 0:
+            raise zb.BenchError(f"TDC transfer failed, see {folder}")
+        figures = {}
+        for line in proc.stdout.splitlines():
+            m = zb.zqspice.FIGURE.match(line)
+            if m:
+                figures[m.group(1)] = float(m.group(2))
+        self.cpu += figures.pop("cpu_s", 0.0)
+        self.figures.update(figures)
+        return figures.get("tdc_power_mw", 0.0)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Every block bench at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt")
+    args = parser.parse_args()
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        blocks = Blocks(args.corner, pool)
+        with ThreadPoolExecutor(max_workers=3) as top:
+            parts = [top.submit(blocks.oscillator), top.submit(blocks.others), top.submit(blocks.tdc)]
+            power = sum(p.result() for p in parts)
+
+    # The logic's power is not simulated yet, so the analog sum is printed under its own name
+    blocks.figures["analog_power_mw"] = power
+    blocks.figures["cpu_s"] = blocks.cpu
+    for name, value in blocks.figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except zb.BenchError as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        sys.exit(1)

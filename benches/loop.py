@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+# zarquad closed-loop bench
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import zqbench as zb  # noqa: E402
+
+FREF = 156.25e6
+FNOM = 5.0e9
+TREF = 1 / FREF
+TARGET_ERROR_PS = 50.0
+SETTLE_CYCLES = 200
+CYCLES = 10
+
+# Reference buffer delay less the behavioural edge's shaping delay, from the settling run at tt
+REFERENCE_PATH_PS = 26.0
+
+# Design-nominal figures the logic is built with until the normalizations exist
+TDC_LSB_NOMINAL_PS = 35.3
+LOCK_CODE = 4
+
+# Interval at which the TDC word is zero, from the transfer run at tt
+LOCK_INTERVAL_ZERO_PS = 120.0
+FINE_UNIT_NOMINAL_HZ = 1.0e6
+
+# Band nearest 5.0 GHz with the fine code at 32, from the DCO bench at each corner
+COARSE_GUESS = {"tt": 17, "ss": 25, "ff": 8}
+
+# Fixed step of the whole-deck run; the trapezoidal rule runs an LC tank slow by (w h)^2 / 12 there
+CYCLES_STEP_S = 4e-12
+
+
+def dco_point(corner, coarse, fineon, tag):
+    figures, cpu, _ = zb.spice("benches/zq_dco.sp", corner, f"loop_dco_{tag}",
+                               {"coarse": coarse, "fineon": fineon, "divider": 1}, required=["dco_f_ghz"])
+    return figures["dco_f_ghz"] * 1e9, cpu
+
+
+def fit_dco(corner, pool):
+    """Find the band nearest 5.0 GHz and fit frequency against fine code there."""
+    guess = COARSE_GUESS[corner]
+    probes = [pool.submit(dco_point, corner, c, 32, f"band{c}") for c in (guess, guess + 4)]
+    (f_guess, cpu1), (f_next, cpu2) = [p.result() for p in probes]
+    step = (f_next - f_guess) / 4
+    coarse = min(31, max(0, guess + round((FNOM - f_guess) / step)))
+    zb.log(f"band probe: coarse {guess} {f_guess / 1e9:.4f} GHz, step {step / 1e6:.1f} MHz, chose {coarse}")
+
+    points = [pool.submit(dco_point, corner, coarse, n, f"fine{n}_band{coarse}") for n in (16, 48)]
+    (f16, cpu3), (f48, cpu4) = [p.result() for p in points]
+    kfine = (f48 - f16) / 32
+    fzero = f16 - 16 * kfine
+    return coarse, fzero, kfine, cpu1 + cpu2 + cpu3 + cpu4
+
+
+def tdc_lsb(corner):
+    """Half-tap delay of the flash at this corner, the TDC word's LSB."""
+    figures, cpu, _ = zb.spice("benches/zq_tdc_flash.sp", corner, "loop_tdc_flash", required=["flash_tap_ps"])
+    return figures["flash_tap_ps"] / 2, cpu
+
+
+def build_logic(folder, coarse, fine_preset):
+    parameters = {
+        "COARSE_PRESET": coarse,
+        "FINE_PRESET": round(fine_preset * 32),
+        "TDC_GAIN": round(TDC_LSB_NOMINAL_PS / (1e12 / FNOM) * 65536),
+        "DCO_NORM": round(FREF / FINE_UNIT_NOMINAL_HZ * 64),
+        "LSB_PS": round(TDC_LSB_NOMINAL_PS * 256),
+        "LOCK_CODE": LOCK_CODE,
+    }
+    args = ["bash", str(zb.ROOT / "scripts/build_logic.sh"), str(folder / "zq_cosim.vvp")]
+    for name, value in parameters.items():
+        args += ["-P", f"{name}={value}"]
+    proc = subprocess.run(args, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if proc.returncode != 0:
+        raise zb.BenchError(f"logic build failed: {proc.stdout}")
+
+
+def read_trace(folder):
+    rows = []
+    path = folder / "logic_trace.txt"
+    if not path.exists():
+        raise zb.BenchError(f"no logic trace in {folder}")
+    for line in path.read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 9:
+            raise zb.BenchError(f"garbled trace line in {path}: {line}")
+        rows.append({"cycle": int(fields[0]), "phase": int(fields[1]), "saturated": int(fields[2]),
+                     "gear": int(fields[3]), "fine": int(fields[4]), "dith": int(fields[5]),
+                     "word": float(fields[6]), "clamped": int(fields[7])})
+    return rows
+
+
+def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
+    """Behavioural oscillator and dividers, TDC and logic as built."""
+    fine_preset = (FNOM - fzero) / kfine
+    name = "loop_settle"
+    folder = zb.run_folder(corner, name)
+    build_logic(folder, coarse, fine_preset)
+
+    # place the first divided edge the lock interval plus the start error after the reference
+    tref0 = 3.2e-9
+    interval = (lock_interval_ps + TARGET_ERROR_PS + REFERENCE_PATH_PS) * 1e-12
+    phase0 = -(tref0 + interval) * FREF
+    phase0 -= math.floor(phase0)
+    params = {"fzero": f"{fzero:.6e}", "kfine": f"{kfine:.6e}", "phase0": f"{phase0:.9f}",
+              "tref0": f"{tref0:.4e}", "trelease": f"{tref0 + 2.5 * TREF:.4e}",
+              "tstop": f"{tref0 + SETTLE_CYCLES * TREF:.4e}"}
+    _, cpu, folder = zb.spice("benches/loop_settle.sp", corner, name, params)
+
+    # judge the trace: shift to tracking, then 128 cycles of 16-sample average within 15 ps
+    trace = read_trace(folder)
+    shift = next((r["cycle"] for r in trace if r["gear"] == 1), None)
+    errors = folder / "phase_error_ps.txt"
+    after = [r for r in trace if shift is not None and r["cycle"] >= shift]
+    errors.write_text("".join(f"{r['phase'] * lsb_ps:.3f}\n" for r in after))
+    figures = {"settle_shift_cycle": -1 if shift is None else shift, "settle_held": 0}
+    if after:
+        settled, _ = zb.tool("zq_settle", errors, "--avg", 16, "--window", 15, "--hold", 128)
+        start = settled.get("settle_cycle", -1)
+        window = after[int(start):int(start) + 128] if start >= 0 else []
+        clamped = any(r["clamped"] for r in window)
+        figures["settle_held"] = int(settled.get("held", 0) == 1 and not clamped)
+        figures["settle_worst_avg_ps"] = settled.get("worst_avg", float("nan"))
+        figures["settle_hold_start_cycle"] = shift + start if start >= 0 else -1
+
+    _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
+    figures["settle_start_error_ps"] = float(rows[0][0]) - lock_interval_ps
+    return figures, cpu
+
+
+def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps):
+    """Ten reference cycles of the whole transistor deck, started in lock."""
+    slow = (2 * math.pi * FNOM * CYCLES_STEP_S) ** 2 / 12
+    fine_preset = (FNOM / (1 - slow) - fzero) / kfine
+
+    # find the divided edges while the logic is held in reset
+    probe = zb.run_folder(corner, "loop_cycles_probe")
+    build_logic(probe, coarse, fine_preset)
+    tprobe = 12e-9
+    _, cpu1, probe = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles_probe",
+                              {"tref0": "1", "trelease": "1", "tstop": f"{tprobe:.4e}"})
+    _, rows = zb.tool("zq_edges", probe / "waves.txt", "v(fb)")
+    fb_edges = [float(r[0]) for r in rows if float(r[0]) > 6e-9]
+    if not fb_edges:
+        raise zb.BenchError("no divided edge in the probe run")
+
+    # rerun with the reference placed for the start error, identical until its first edge
+    interval = (lock_interval_ps + TARGET_ERROR_PS) * 1e-12
+    tref0 = fb_edges[0] - interval
+    folder = zb.run_folder(corner, "loop_cycles")
+    build_logic(folder, coarse, fine_preset)
+    params = {"tref0": f"{tref0:.6e}", "trelease": f"{tref0 - 1e-9:.6e}",
+              "tstop": f"{tref0 + (CYCLES + 0.5) * TREF:.6e}"}
+    _, cpu2, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params)
+
+    _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
+    values = [float(r[0]) for r in rows]
+    ref_edges = [float(r[0]) for r in zb.tool("zq_edges", folder / "waves.txt", "v(ref)")[1]]
+    fb_all = [float(r[0]) for r in zb.tool("zq_edges", folder / "waves.txt", "v(fb)")[1]]
+    counts = [sum(1 for t in fb_all if a <= t < b) for a, b in zip(ref_edges, ref_edges[1:])]
+
+    trace = read_trace(folder)
+    error_start = values[0] - lock_interval_ps if values else float("nan")
+    error_end = values[-1] - lock_interval_ps if values else float("nan")
+    correction = trace[-1]["word"] - trace[0]["word"] if trace else 0.0
+    sign_ok = int(error_start * correction * kfine > 0)
+    figures = {
+        "cycles_count": len(counts),
+        "cycles_edges_min": min(counts) if counts else 0,
+        "cycles_edges_max": max(counts) if counts else 0,
+        "cycles_start_error_ps": error_start,
+        "cycles_end_error_ps": error_end,
+        "cycles_correction_units": correction,
+        "cycles_sign_ok": sign_ok,
+    }
+    figures["cycles_ok"] = int(len(counts) >= CYCLES - 1 and min(counts or [0]) == 1
+                               and max(counts or [0]) == 1 and sign_ok == 1)
+    return figures, cpu1 + cpu2
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed-loop bench at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt")
+    args = parser.parse_args()
+    corner = args.corner
+
+    figures = {}
+    cpu = 0.0
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        coarse, fzero, kfine, cpu_fit = fit_dco(corner, pool)
+        lsb_ps, cpu_tdc = tdc_lsb(corner)
+        cpu += cpu_fit + cpu_tdc
+        lock_interval_ps = LOCK_INTERVAL_ZERO_PS + LOCK_CODE * lsb_ps
+        zb.log(f"fit: coarse {coarse}, f(0) {fzero / 1e9:.5f} GHz, {kfine / 1e6:.3f} MHz a unit, "
+               f"TDC LSB {lsb_ps:.2f} ps")
+        figures.update({"fit_coarse": coarse, "fit_kfine_mhz": kfine / 1e6, "fit_tdc_lsb_ps": lsb_ps})
+
+        settle = pool.submit(settle_run, corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps)
+        cycles = pool.submit(cycles_run, corner, coarse, fzero, kfine, lock_interval_ps)
+        for job in (settle, cycles):
+            result, job_cpu = job.result()
+            figures.update(result)
+            cpu += job_cpu
+
+    figures["locked"] = int(figures.get("settle_held", 0) == 1 and figures.get("cycles_ok", 0) == 1)
+    figures["cpu_s"] = cpu
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except zb.BenchError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,303 @@
+DCO, coil and bias reference
+============================
+
+Design
+------
+
+The oscillator is an NMOS cross-coupled pair (``XM1``, ``XM2``, 48 um by 0.13 um each) with its
+sources at vss. A PMOS current source (``XM4``) feeds the centre tap ``ct`` of the coil with 5 mA,
+mirrored 50:1 from the diode-connected ``XM3`` at ``ib``, where the reference sinks 100 uA. The tank
+therefore sits at the gate-source voltage of the pair, and the differential peak is 0.88 V to
+1.19 V across the bands at tt (1.03 V in band 17). You can hold the oscillator off by pulling ``en`` low, which pulls
+``ib`` to vdd and cuts the tail.
+
+The tank capacitance has three parts:
+
+- a fixed ``cap_cmim`` between ``tp`` and ``tn`` that places the band set,
+- a 5-bit binary bank of ``cap_cmim`` pairs, each pair switched by one differential NMOS switch
+  with small pull-downs on its bottom plates,
+- 64 thermometer fine units and one dither unit of the same size. Each unit is a pair of
+  ``sg13_lv_nmos`` devices with ``rfmode=1`` (0.15 um by 0.195 um) whose gates sit on ``tp`` and
+  ``tn`` and whose sources and drains share the control bit.
+
+An open bank switch leaves its bottom plates resting at ``ct`` through 100 kohm ``rhigh``
+resistors. That keeps the junctions of the open switch reverse biased and keeps every terminal pair
+under 1.5 V at full swing. Bits 0 to 2 of the bank are 9, 4 and 1 % larger than binary because the
+fixed parasitics at a bottom plate keep a larger share of a small capacitor when its switch is open.
+
+The coil (``zq_coil``) is a pi model of plain L, R and C, because the PDK has no inductor model. Two
+coupled halves of 0.333 nH with k = 0.5 give 1.0 nH between ``p`` and ``n``. The series resistance
+sets Q = 10 at 5 GHz and 27 C and carries an estimated temperature coefficient of 2.5e-3/K, so Q is
+8.0 at 125 C and 12.0 at -40 C. The ends and the centre tap carry 20 fF and 10 fF to ``sub``.
+
+The reference (``zq_iref``) is a beta multiplier with 25 uA in each branch, a 4:1 NMOS ratio and a
+1 um by 16.4 um ``rppd`` degeneration resistor. Long devices (1 um) set its mirrors. A weak PMOS holds a
+start-up node high until the core conducts, and ``en`` low forces both core rails off.
+
+Control inputs
+--------------
+
+Every control bit is driven by a kit buffer in the loop. Levels are 0 and vdd.
+
+============== ================================================================================
+Input          Effect when set
+============== ================================================================================
+``coarse4:0``  Binary band code, ``coarse0`` is the LSB. A set bit opens its switch and removes
+               capacitance, so band 31 is the highest frequency.
+``fine0:63``   Thermometer code. Every set unit raises the frequency by one fine unit.
+``dith``       One more fine unit, for the dither of the loop filter.
+``en``         Runs the oscillator. Low cuts the tail current.
+============== ================================================================================
+
+Running the benches
+-------------------
+
+You run each bench through the runner, for example::
+
+    python3 scripts/zqspice.py benches/zq_dco.sp --corner tt --param coarse=17 --param fineon=32
+
+The DCO bench places ``zq_dco`` with ``zq_coil``, a ``zq_iref`` for its bias and a load of 30 fF a
+side for the divider input (or the real ``zq_cml_div2`` with ``divider=1``), plus 10 fF of wire a
+side. It starts the tank with an initial condition, skips ``tstart`` and then counts ``ncycles``
+whole periods.
+
+============ ======= ==========================================================================
+Parameter    Default Meaning
+============ ======= ==========================================================================
+``coarse``   16      Band code, 0 to 31
+``fineon``   32      Number of fine units set, 0 to 64
+``dith``     0       Dither unit, 0 or 1
+``vdelta``   0       Offset added to every supply of the bench and to the bit levels (V)
+``bufbits``  0       1 drives every control bit from a kit ``sg13g2_buf_1``. Otherwise 1 kohm
+                     stands for the buffer's output resistance and the run is faster
+``divider``  0       1 loads the tank with the real divider fed 100 uA
+``biasref``  1       1 biases the DCO from ``zq_iref``, 0 from a 100 uA bench source
+``tstep``    2p      Fixed maximum step
+``tstart``   3n      Start of the measurement window
+``tstop``    15n     End of the run
+``ncycles``  50      Whole periods counted for the frequency
+``kick``     0.1     Differential initial condition of the tank (V)
+``vcm``      0.6     Common-mode initial condition of ``tp``, ``tn`` and ``ct`` (V)
+============ ======= ==========================================================================
+
+============================ ==================================================================
+Figure                       Meaning
+============================ ==================================================================
+``dco_f_ghz``                Frequency over ``ncycles`` periods after ``tstart``
+``dco_swing_v``              Peak differential voltage ``tp - tn``
+``dco_tstartup_ns``          First time the differential voltage reaches 90 % of that peak
+``dco_power_mw``             Mean power from the DCO supply, bias current included
+``dco_vstress_v``            Largest voltage across any two terminals of a thin-oxide device in
+                             the DCO, and of the divider's clock devices with ``divider=1``
+============================ ==================================================================
+
+Trapezoidal integration at a fixed step makes an LC tank run slow by (w h)^2/12, which is 330 ppm at
+2 ps and 5 GHz. The bench scales the measured frequency back by that factor. On an earlier sizing of the DCO at tt,
+corrected results at 2 ps, 1 ps and 0.5 ps agreed within 0.02 MHz (5.01254, 5.01253 and
+5.01252 GHz), while the raw results differed by 1.5 MHz. A run takes 80 to 120 s of CPU on a shared
+machine, and about twice that with ``bufbits=1``.
+
+Start-up and initial condition
+------------------------------
+
+A loop deck can start the DCO in the first cycle with::
+
+    .ic v(tp)=0.65 v(tn)=0.55 v(ct)=0.6
+
+(node names as seen from the deck). The kick must be differential only. With ``ct`` left free, the
+operating point with the tank nodes forced apart drives tens of mA of common-mode current through
+the coil at t = 0. With the kick above, the tank is at 90 % of its final swing within 0.14 ns. From
+a kick of 2 mV the amplitude takes 2.36 ns to reach 90 % at tt (``coarse=17 fineon=32 kick=0.002
+tstart=15n tstop=27n``) and 7.0 ns at ss in band 0 (``coarse=0 fineon=0 kick=0.002
+tstart=15n tstop=27n``).
+
+Results
+-------
+
+Each line below is one run of ``benches/zq_dco.sp`` with the parameters given, from the schematic
+with estimated wire loads, biased by ``zq_iref`` and loaded by the 30 fF divider estimate.
+
+Tuning at tt
+~~~~~~~~~~~~
+
+==== ==== ========= ========= ========== ========== =======
+Band Fine f (GHz)   Swing (V) Power (mW) Stress (V) CPU (s)
+==== ==== ========= ========= ========== ========== =======
+0    0    4.61523   0.878     6.34       1.215      85
+0    64   4.66841   0.906     6.34       1.217      80
+16   32   4.97553   1.019     6.33       1.216      80
+17   0    4.96717   1.012     6.33       1.215      102
+17   32   4.99823   1.029     6.33       1.216      90
+17   64   5.02987   1.048     6.33       1.217      80
+18   32   5.02148   1.038     6.33       1.216      90
+31   0    5.31621   1.145     6.29       1.183      87
+31   64   5.39003   1.195     6.28       1.225      100
+==== ==== ========= ========= ========== ========== =======
+
+Tuning at ss
+~~~~~~~~~~~~
+
+==== ==== ========= ========= ========== ========== =======
+Band Fine f (GHz)   Swing (V) Power (mW) Stress (V) CPU (s)
+==== ==== ========= ========= ========== ========== =======
+0    0    4.40298   0.613     6.40       1.148      114
+24   32   4.97736   0.917     6.47       1.159      94
+25   0    4.97251   0.914     6.47       1.158      108
+25   32   5.00377   0.933     6.48       1.159      107
+25   64   5.03535   0.951     6.48       1.160      98
+26   32   5.03061   0.946     6.48       1.160      97
+31   64   5.20364   1.042     6.47       1.162      108
+==== ==== ========= ========= ========== ========== =======
+
+Tuning at ff
+~~~~~~~~~~~~
+
+==== ==== ========= ========= ========== ========== =======
+Band Fine f (GHz)   Swing (V) Power (mW) Stress (V) CPU (s)
+==== ==== ========= ========= ========== ========== =======
+0    0    4.79925   1.081     6.87       1.271      95
+0    64   4.86280   1.117     6.87       1.276      108
+8    0    4.95119   1.127     6.85       1.273      95
+8    32   4.98525   1.147     6.84       1.275      111
+8    64   5.02014   1.169     6.84       1.278      120
+9    32   5.00485   1.154     6.84       1.273      120
+31   0    5.47284   1.298     6.77       1.298      102
+31   64   5.56262   1.367     6.74       1.367      92
+==== ==== ========= ========= ========== ========== =======
+
+Summary
+~~~~~~~
+
+Each figure near 5.0 GHz comes from the band nearest 5.0 GHz at that corner (17 at tt, 25 at ss and 8
+at ff). The fine unit is the change from 0 to 64 units divided by 64. The band step is the larger
+of the measured steps at 32 units next to that band (one step at ff). Pushing is the change from ``vdelta=-0.03`` to
+``vdelta=0.03`` at 32 units, divided by 60 mV.
+
+============================= ========== ========== ========== ==================================
+Figure                        tt         ss         ff         Runs
+============================= ========== ========== ========== ==================================
+Band 0, 0 units (GHz)         4.615      4.403      4.799      ``coarse=0 fineon=0``
+Band 31, 64 units (GHz)       5.390      5.204      5.563      ``coarse=31 fineon=64``
+Fine unit (MHz)               0.980      0.982      1.077      ``fineon=0`` and ``64``
+Band step (MHz)               23.3       26.8       19.6       ``fineon=32``, adjacent bands
+Overlap of bands (% of step)  170        134        252        fine range less one step
+Pushing (MHz/V)               -73.8      -31.8      -100.7     ``vdelta=-0.03`` and ``0.03``
+Largest stress (V)            1.245      1.189      1.367      over the runs above
+Power at 5.0 GHz (mW)         6.33       6.48       6.84       ``fineon=32``
+============================= ========== ========== ========== ==================================
+
+Pushing with ``zq_iref`` as bias misses the specification's 44 MHz/V at tt and ff. The last design
+failure below gives the cause.
+
+The largest stress at ff is the differential swing of band 31 with all units set, which the pair
+sees from gate to drain. The stress at tt is at ``vdelta=0.03``.
+
+At tt, band 17 with 32 units gives 4.99823 GHz, and band 17 with 34 units gives 5.00019 GHz
+(``coarse=17 fineon=34``). That is the preset for 5.000 GHz. Two more runs at tt with band 17 and
+32 units check the bench itself:
+
+- ``bufbits=1`` gives 4.99823 GHz, the same as the 1 kohm stand-in, and takes 193 s of CPU.
+- ``divider=1`` gives 5.00912 GHz, so the real divider loads the tank about 11 MHz less than the
+  30 fF estimate. With the divider the preset is about 23 units. The stress over the divider's clock
+  devices stays at 1.216 V.
+
+With the 100 uA bench source instead of ``zq_iref`` (``biasref=0``), the pushing at tt is -18.0 MHz/V.
+
+Reference and coil
+------------------
+
+``benches/zq_iref.sp`` releases ``en`` through a kit buffer at 20 ns and loads the outputs with the
+DCO's bias diode, the real ``zq_cml_div2`` and four real ``zq_c2c_buf`` (``realloads=1``). It prints
+the currents into the loads averaged over the last 100 ns of 1 us, the time after which the DCO sink
+current stays within 2 % of its final value, and the power of the reference alone.
+
+The sink into the DCO's 20 um diode runs 3 % high at tt, because the drain of the 1 um sink output
+sits higher there than the diode it mirrors. All DCO figures above include that current.
+
+====== ============= ============= ============= ============= ==========
+Corner ib_dco (uA)   ib_cml (uA)   ib_buf (uA)   Start-up (ns) Power (mW)
+====== ============= ============= ============= ============= ==========
+tt     102.9         99.3          201.1         78            0.42
+ss     114.1         94.7          227.1         65            0.43
+ff     103.9         96.8          193.5         70            0.43
+====== ============= ============= ============= ============= ==========
+
+``benches/zq_coil.sp`` drives ``p`` against ``n`` with an AC current and prints L and Q at 5 GHz.
+
+====== ======== =====
+Corner L (nH)   Q
+====== ======== =====
+tt     1.009    9.99
+ss     1.009    8.02
+ff     1.009    12.00
+====== ======== =====
+
+Design failures
+---------------
+
+Run cost of the fine bank
+   With ``rfmode=1`` the kit uses its non-quasi-static model with five collocation nodes a device,
+   and the 130 varactors took 85 % of the matrix load time. A first run of 25 ns at a 0.5 ps step was
+   stopped after 600 s of CPU. The bench now uses KLU, a 2 ps step with the trapezoidal correction
+   above and a 15 ns run, and a run takes 80 to 120 s of CPU (``zq_dco.sp`` tt ``coarse=17
+   fineon=32``, 89.8 s on a shared machine). ``bufbits=1`` adds 284 kit devices and costs
+   193 s.
+
+Initial kick through the coil
+   ``.ic v(tp)=0.8 v(tn)=0.4`` made the operating point drive 130 mA through the 3.1 ohm coil, and
+   the tank nodes reached 2.6 V and 3.1 V in the first cycle. The kick is now 0.1 V differential,
+   with ``ct`` held at the same common mode, which puts the tank at its final swing at once.
+
+Swing limited by a small pair
+   With a 16 um pair the tank reached only 0.65 V differential at 3.7 mA (tt, band 16). An AC run of
+   the tank showed 3.25 mS of loss against a small-signal pair conductance of only 4.4 mS, because
+   the pair sat in strong inversion with gm/Id near 5. The pair went to 32 um and then 48 um, and the
+   tail to 5 mA, which gives 0.88 V to 1.19 V across the bands at tt.
+
+Band 0 at ss did not sustain
+   With a 24 um pair and a tail of 10 um units, band 0 at ss settled at only 0.37 V. The tail sat at
+   the edge of saturation (0.31 V across it against 0.30 V) and the pair had little gm at 125 C.
+   Tail units of 20 um and a 32 um pair gave 0.58 V. Once the coil resistance followed temperature
+   (Q of 8 at 125 C), band 0 at ss fell to 0.26 V again. The pair went to 48 um, and the bench now
+   biases from ``zq_iref``, which gives 11 % more current at ss than at tt. Band 0 at ss
+   then starts from a 2 mV kick and reaches 0.62 V (7.0 ns to 90 %).
+
+Fine unit three times too large
+   Varactors of 0.5 um by 0.25 um gave 3.1 MHz a unit at 5.2 GHz. The RF model adds about 0.48 um of
+   charge width, so the step scales with (W + 0.48 um) rather than W. Units of 0.15 um by 0.18 um
+   gave 0.88 MHz at 5.0 GHz once the pair had grown, and 0.15 um by 0.195 um gives 0.98 MHz.
+
+Band step of 34 MHz at the MSB
+   With strictly binary plates, bands 15 to 16 stepped 34 MHz at tt against a mean of 25 MHz. The
+   fixed parasitics at the bottom plates kept 21 % of bit 0 when open against 13 % of bit 4. Bits 0
+   to 2 were made larger than binary, the whole bank 4 % smaller, and the steps at tt are now 22.7
+   and 23.3 MHz around band 17.
+
+Band set against the corners
+   ``cap_cmim`` moves 10 % at ss and ff, which moves every band by 3.5 to 4 %. A set centred on
+   5.0 GHz at tt would leave band 0 above 4.90 GHz at ff. Band 0 was placed at 4.62 GHz and band 31
+   at 5.39 GHz at tt, which leaves band 0 at 4.80 GHz at ff and band 31 at 5.20 GHz at ss,
+   100 MHz outside 4.90 to 5.10 GHz at both ends.
+
+Singular matrix notes from the operating point
+   The NQS varactors and the noise nodes of some kit devices made the first Newton pass of the
+   operating point report a singular matrix before gmin stepping solved it. The runner counts that
+   message as a failure. The benches set ``noopiter`` so that the operating point goes straight to
+   gmin stepping, with the same results.
+
+Ringing of ammeter currents in the reference bench
+   Plain trapezoidal integration left the load currents alternating by 5 % from one step to the
+   next after the enable edge, which made the 2 % settling time meaningless. ``xmu=0.49`` damps
+   that ringing. The PMOS outputs of the reference were also 8 % low at the loads' drain voltages,
+   so they are 8 % and 6 % wider than the diode.
+
+Pushing through the bias chain
+   With ``zq_iref`` as bias the pushing near 5.0 GHz is -73.8 MHz/V at tt and -100.7 MHz/V at ff,
+   which misses the specification's 44 MHz/V. With the 100 uA bench source it is -18.0 MHz/V at tt,
+   so the DCO alone meets the 30 MHz/V of its budget. A DC run of ``zq_iref`` whose load supply moves
+   with its own shows the sink current rising 4.6 % for 60 mV. About 2 % comes from the core and
+   2.6 % from channel-length modulation of the 1 um sink output, whose drain follows the supply. More
+   tail current raises the swing, which lowers the frequency by about 0.9 MHz a percent. A DC run
+   with 2.5 um devices in the reference gave 3.5 % and is not enough on its own. The reference still
+   needs a cascoded sink on a fixed bias and a core current that does not follow the supply. This
+   row stays open.

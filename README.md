@@ -1,0 +1,71 @@
+# zarquad
+
+zarquad is the receive clock IP of a four-lane 10 Gb/s serial receiver on IHP SG13G2 at 1.2 V. It is an
+all-digital PLL that multiplies a 156.25 MHz reference by 32 to a 5.0 GHz LC DCO and hands four quadrature
+phases at 2.5 GHz to the lanes' quarter-rate samplers. Its phase detector is a two-step TDC: a short flash of
+inverter taps, then a first-order error-feedback noise-shaping stage built on a time-domain register with two
+interleaved channels, a 1.5-bit quantizer and its implicit DTC. The circuits are hand-written SPICE on the kit's
+devices and the loop logic is SystemVerilog.
+
+```
+ ref 156.25 MHz ──► PFD ─► flash ─► EF fine stage ──► TDC word ──► logic (reference domain)
+                     ▲                                              decode, PI filter, dither
+                     │ fb                                                 │ coarse[4:0] fine[63:0] dith
+   zq_retime ◄── zq_tspc_div16 ◄── ck0                                   ▼ (kit buffers)
+   (ck0, ck180)     └ tap4 (625 MHz)        coil (pi, Q 10) ═ zq_dco 5.0 GHz ═► zq_cml_div2
+                                                                          │
+                                              ck0 ck90 ck180 ck270 ◄── 4 × zq_c2c_buf ──► lanes
+```
+
+The retiming flop re-samples the divided edge on ck0, so the TSPC divider's delay and jitter drop out of the
+loop, and the TDC measures the interval from the reference edge to the retimed edge. That interval sits 120 ps
+into the flash range in lock. The filter is a pipelined PI filter with an acquisition and a tracking gear, and
+its latency from a reference edge to the new DCO code is exactly three reference cycles.
+
+## Status
+
+This release closes the loop on transistors at the typical corner. Every leaf block is a first-cut circuit
+that works at its real load. The sequencer, band search, gain normalizations, lock detection, the register
+block, the event-driven model and the drawn fine stage are not built yet, and every row that they carry is on
+the pending list (`signoff/pending`), which CI prints.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools of the `chip` machine: ngspice 45 with `d_cosim`, Icarus Verilog, Verilator, the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/zarquad.toml` judges
+every figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands on the pending list.
+
+Two commands do all the work on a fresh machine:
+
+```
+bash .ci/run          # installs the packages, builds, runs the tests and the sign-off (make check)
+make loop             # the closed loop at the typical corner
+```
+
+| Target | Does |
+|---|---|
+| `make loop CORNER=tt` | DCO and TDC fits, the settling run and the ten-cycle transistor run; prints `locked` |
+| `make blocks CORNER=tt` | every block bench at one corner; prints the specification's figures |
+| `make quadrature CORNER=tt` | DCO, divider and four buffers at their loads; prints `qerr_deg` |
+| `make check` | measurement and RTL tests, then `signoff run` on every configuration |
+
+`CORNER` is `tt`, `ss` (1.14 V, 125 C) or `ff` (1.26 V, -40 C). Runs write to `build/run/CORNER/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `analog/` | one subcircuit a leaf block, and the parents `zq_tdc` and `zq_pll` |
+| `benches/` | ngspice decks, one a leaf, and the `blocks`, `loop` and `quadrature` benches |
+| `benches/lib/` | bench loads, the behavioural oscillator for settling runs, the logic's co-simulation wrapper |
+| `rtl/` | the loop logic in SystemVerilog |
+| `meas/` | measurement tools in C++ (edges, intervals, fits with Eigen, spectra with FFTW3) |
+| `scripts/` | the deck runner and the logic build |
+| `tests/` | measurement and RTL tests, and their inputs in `tests/cases/` |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | design notes and the design review |
