@@ -64,15 +64,21 @@ module zq_loop_filter #(
   end
 
   // Shift gear on a small averaged error
-  // In the shift cycle the integrator also takes (alpha_acq - alpha_track)*e, so the word does not jump.
+  // In the shift cycle the integrator also takes (alpha_acq - alpha_track) times the 16-sample mean
+  // error, so the word does not step. A single sample carries the TDC's shaped noise of a whole LSB,
+  // which would stay in the tracking integrator for about 900 cycles.
   logic shift_now;
   assign shift_now = (START_GEAR == 0) && !tracking && (in_window_cycles == 6'd32);
+
+  logic signed [WIDTH-1:0] mean_error, handover;
+  assign mean_error = (WIDTH'(sum16) * LOOP_NORM) >>> 4;
+  assign handover   = (mean_error >>> 3) - (((mean_error <<< 3) - mean_error) >>> 7);
 
   logic signed [WIDTH-1:0] prop, step, integral_next, sum;
   always_comb begin
     if (shift_now) begin
       prop = prop_track;
-      step = step_acquire + (prop_acquire - prop_track);
+      step = step_acquire + handover;
     end else if (tracking) begin
       prop = prop_track;
       step = step_track;

@@ -76,6 +76,7 @@ module zq_loop_filter_tb;
 
   real expected, word_before, word_during;
   int count_before, count_edge1, count_edge2, dither_ones, shift_cycle;
+  real shift_step;
   logic signed [41:0] held;
   bit ok, same;
 
@@ -215,9 +216,13 @@ module zq_loop_filter_tb;
       cycles(1);
       if (auto_gear_tracking && shift_cycle < 0) begin
         shift_cycle = cycle;
-        check(auto_gear_word == reference_word, "gear_shift_no_jump",
-              $sformatf("word %f against %f held in acquisition", as_word(auto_gear_word),
-                        as_word(reference_word)));
+        // The integrator takes the gain difference times the 16-sample mean (0.5 LSB here), so the word
+        // differs from the acquisition word only by the gain difference times this sample's deviation.
+        shift_step = (1.0 / 8 - 7.0 / 128) * (0.5 - ((cycle % 2 == 0) ? 2.0 : -1.0)) * NORM;
+        check(near(as_word(auto_gear_word) - as_word(reference_word), shift_step, 1.0 / 32),
+              "gear_shift_mean_handover",
+              $sformatf("word %f against %f held in acquisition, expected a step of %f",
+                        as_word(auto_gear_word), as_word(reference_word), shift_step));
       end
       if (shift_cycle < 0) same &= (auto_gear_word == reference_word) && (auto_gear_integral == reference_integral);
     end
