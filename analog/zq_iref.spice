@@ -44,8 +44,14 @@ XME5 st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u 
 
 * outputs
 * 4x the core into ib_dco and ib_cml, 8x into ib_buf, each cascoded like its mirror side.
-XMO1 o1 n1 vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u m=4
+* XMO1 is 10 % wider than 4x because XRC feeds part of its current from vdd.
+XMO1 o1 n1 vss vss sg13_lv_nmos w=8.8u l=1u ng=2 ad=1.672p as=2.992p pd=9.56u ps=18.96u m=4
 XMOC1 ib_dco vcn o1 vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u m=4
+
+* supply compensation of ib_dco
+* XRC feeds about 10 uA of XMO1's current from vdd, 10 uA/V more as the supply rises. That
+* flattens ib_dco against supply and offsets part of the DCO tail mirror's own rise.
+XRC vdd o1 vss rhigh w=0.5u l=25u b=0
 * The divider's bias input sits near 0.98 V at ss, so XMOC2 is in triode there and the
 * current follows the supply. It is still 97 uA at ss.
 XMO2 o2 p1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u m=4

@@ -14,6 +14,10 @@ BAND_LOW_GHZ = 4.90
 BAND_HIGH_GHZ = 5.10
 PUSH_STEP_V = 0.03
 
+# Two windows of 25 periods in one DCO run, fine code 0 then 64
+BAND_RUN = {"fineon": 0, "fineon2": 64, "tstart": "2n", "ncycles": 25, "tswitch": "7.5n", "tstop": "14.5n",
+            "divider": 1}
+
 
 class Blocks:
     def __init__(self, corner, pool):
@@ -29,15 +33,24 @@ class Blocks:
 
     def dco(self, coarse, fineon, vdelta=0.0):
         name = f"dco_c{coarse}_f{fineon}" + (f"_v{vdelta * 1000:+.0f}mv" if vdelta else "")
-        figures, _ = self.deck("benches/zq_dco.sp", name, {"coarse": coarse, "fineon": fineon, "vdelta": vdelta, "divider": 1},
+        figures, _ = self.deck("benches/zq_dco.sp", name,
+                               {"coarse": coarse, "fineon": fineon, "vdelta": vdelta, "divider": 1},
                                required=["dco_f_ghz", "dco_vstress_v", "dco_power_mw"])
+        return figures
+
+    def band(self, coarse):
+        """Fine code all 0, then all 1, in one run."""
+        figures, _ = self.deck("benches/zq_dco.sp", f"dco_band{coarse}", {**BAND_RUN, "coarse": coarse},
+                               required=["dco_f_ghz", "dco_f2_ghz", "dco_vstress_v"])
         return figures
 
     # oscillator: range, overlap, pushing and stress
     def oscillator(self):
-        ends = {(c, n): self.pool.submit(self.dco, c, n) for c in (0, 31) for n in (0, 64)}
-        ends = {k: v.result() for k, v in ends.items()}
-        freqs = {k: v["dco_f_ghz"] for k, v in ends.items()}
+        ends = {c: self.pool.submit(self.band, c) for c in (0, 31)}
+        ends = {c: v.result() for c, v in ends.items()}
+        freqs = {}
+        for c, figures in ends.items():
+            freqs[(c, 0)], freqs[(c, 64)] = figures["dco_f_ghz"], figures["dco_f2_ghz"]
         self.figures["dco_fmin_ghz"] = min(freqs.values())
         self.figures["dco_fmax_ghz"] = max(freqs.values())
         self.figures["dco_vstress_v"] = max(v["dco_vstress_v"] for v in ends.values())
@@ -50,8 +63,10 @@ class Blocks:
         reach = abs(freqs[(0, 64)] - freqs[(0, 0)]) / 2 + abs(step)
         bands = [c for c in range(32) if abs(mid[0] + c * step - (BAND_LOW_GHZ + BAND_HIGH_GHZ) / 2)
                  <= (BAND_HIGH_GHZ - BAND_LOW_GHZ) / 2 + reach]
-        runs = {(c, n): self.pool.submit(self.dco, c, n) for c in bands for n in (0, 64) if (c, n) not in ends}
-        freqs.update({k: v.result()["dco_f_ghz"] for k, v in runs.items()})
+        runs = {c: self.pool.submit(self.band, c) for c in bands if c not in ends}
+        for c, job in runs.items():
+            figures = job.result()
+            freqs[(c, 0)], freqs[(c, 64)] = figures["dco_f_ghz"], figures["dco_f2_ghz"]
 
         # least overlap of adjacent bands inside the window, as a share of the band step
         ranges = sorted((min(freqs[(c, 0)], freqs[(c, 64)]), max(freqs[(c, 0)], freqs[(c, 64)]), c) for c in bands)

@@ -22,6 +22,9 @@ CYCLES = 10
 # Reference buffer delay less the behavioural edge's shaping delay, from the settling run at tt
 REFERENCE_PATH_PS = 26.0
 
+# Reference source start to the buffered reference edge in the whole-deck run
+REFERENCE_BUFFER_PS = 40.0
+
 # Design-nominal figures the logic is built with until the normalizations exist
 TDC_LSB_NOMINAL_PS = 35.3
 LOCK_CODE = 4
@@ -30,33 +33,23 @@ LOCK_CODE = 4
 LOCK_INTERVAL_ZERO_PS = 120.0
 FINE_UNIT_NOMINAL_HZ = 1.0e6
 
-# Band nearest 5.0 GHz with the fine code at 32, from the DCO bench at each corner
-COARSE_GUESS = {"tt": 17, "ss": 25, "ff": 8}
+# Preset band nearest 5.0 GHz at each corner, from the DCO bench with the divider as load
+PRESET_BAND = {"tt": 17, "ss": 25, "ff": 8}
 
 # Fixed step of the whole-deck run; the trapezoidal rule runs an LC tank slow by (w h)^2 / 12 there
 CYCLES_STEP_S = 4e-12
 
 
-def dco_point(corner, coarse, fineon, tag):
-    figures, cpu, _ = zb.spice("benches/zq_dco.sp", corner, f"loop_dco_{tag}",
-                               {"coarse": coarse, "fineon": fineon, "divider": 1}, required=["dco_f_ghz"])
-    return figures["dco_f_ghz"] * 1e9, cpu
-
-
-def fit_dco(corner, pool):
-    """Find the band nearest 5.0 GHz and fit frequency against fine code there."""
-    guess = COARSE_GUESS[corner]
-    probes = [pool.submit(dco_point, corner, c, 32, f"band{c}") for c in (guess, guess + 4)]
-    (f_guess, cpu1), (f_next, cpu2) = [p.result() for p in probes]
-    step = (f_next - f_guess) / 4
-    coarse = min(31, max(0, guess + round((FNOM - f_guess) / step)))
-    zb.log(f"band probe: coarse {guess} {f_guess / 1e9:.4f} GHz, step {step / 1e6:.1f} MHz, chose {coarse}")
-
-    points = [pool.submit(dco_point, corner, coarse, n, f"fine{n}_band{coarse}") for n in (16, 48)]
-    (f16, cpu3), (f48, cpu4) = [p.result() for p in points]
+def fit_dco(corner):
+    """Frequency against fine code in the preset band, from one DCO run with two codes."""
+    coarse = PRESET_BAND[corner]
+    figures, cpu, _ = zb.spice("benches/zq_dco.sp", corner, "loop_dco_fit",
+                               {"coarse": coarse, "fineon": 16, "fineon2": 48, "tstart": "2n", "ncycles": 25,
+                                "tswitch": "7.5n", "tstop": "14.5n", "divider": 1},
+                               required=["dco_f_ghz", "dco_f2_ghz"])
+    f16, f48 = figures["dco_f_ghz"] * 1e9, figures["dco_f2_ghz"] * 1e9
     kfine = (f48 - f16) / 32
-    fzero = f16 - 16 * kfine
-    return coarse, fzero, kfine, cpu1 + cpu2 + cpu3 + cpu4
+    return coarse, f16 - 16 * kfine, kfine, cpu
 
 
 def tdc_lsb(corner):
@@ -142,25 +135,15 @@ def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps):
     slow = (2 * math.pi * FNOM * CYCLES_STEP_S) ** 2 / 12
     fine_preset = (FNOM / (1 - slow) - fzero) / kfine
 
-    # find the divided edges while the logic is held in reset
-    probe = zb.run_folder(corner, "loop_cycles_probe")
-    build_logic(probe, coarse, fine_preset)
-    tprobe = 12e-9
-    _, cpu1, probe = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles_probe",
-                              {"tref0": "1", "trelease": "1", "tstop": f"{tprobe:.4e}"})
-    _, rows = zb.tool("zq_edges", probe / "waves.txt", "v(fb)")
-    fb_edges = [float(r[0]) for r in rows if float(r[0]) > 6e-9]
-    if not fb_edges:
-        raise zb.BenchError("no divided edge in the probe run")
-
-    # rerun with the reference placed for the start error, identical until its first edge
-    interval = (lock_interval_ps + TARGET_ERROR_PS) * 1e-12
-    tref0 = fb_edges[0] - interval
+    # the run stops at tprobe, places the reference ahead of a divided edge and goes on
+    interval = (lock_interval_ps + TARGET_ERROR_PS + REFERENCE_BUFFER_PS) * 1e-12
+    tprobe = 9e-9
     folder = zb.run_folder(corner, "loop_cycles")
     build_logic(folder, coarse, fine_preset)
-    params = {"tref0": f"{tref0:.6e}", "trelease": f"{tref0 - 1e-9:.6e}",
-              "tstop": f"{tref0 + (CYCLES + 0.5) * TREF:.6e}"}
-    _, cpu2, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params)
+    params = {"tprobe": f"{tprobe:.4e}", "interval": f"{interval:.4e}",
+              "tstop": f"{tprobe + (CYCLES + 1.6) * TREF:.4e}"}
+    figures, cpu, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params,
+                                    required=["cycles_first_ref_s"])
 
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     values = [float(r[0]) for r in rows]
@@ -174,6 +157,7 @@ def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps):
     correction = trace[-1]["word"] - trace[0]["word"] if trace else 0.0
     sign_ok = int(error_start * correction * kfine > 0)
     figures = {
+        "cycles_first_ref_ns": figures["cycles_first_ref_s"] * 1e9,
         "cycles_count": len(counts),
         "cycles_edges_min": min(counts) if counts else 0,
         "cycles_edges_max": max(counts) if counts else 0,
@@ -184,7 +168,7 @@ def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps):
     }
     figures["cycles_ok"] = int(len(counts) >= CYCLES - 1 and min(counts or [0]) == 1
                                and max(counts or [0]) == 1 and sign_ok == 1)
-    return figures, cpu1 + cpu2
+    return figures, cpu
 
 
 def main():
@@ -196,8 +180,10 @@ def main():
     figures = {}
     cpu = 0.0
     with ThreadPoolExecutor(max_workers=2) as pool:
-        coarse, fzero, kfine, cpu_fit = fit_dco(corner, pool)
-        lsb_ps, cpu_tdc = tdc_lsb(corner)
+        fit = pool.submit(fit_dco, corner)
+        tdc = pool.submit(tdc_lsb, corner)
+        coarse, fzero, kfine, cpu_fit = fit.result()
+        lsb_ps, cpu_tdc = tdc.result()
         cpu += cpu_fit + cpu_tdc
         lock_interval_ps = LOCK_INTERVAL_ZERO_PS + LOCK_CODE * lsb_ps
         zb.log(f"fit: coarse {coarse}, f(0) {fzero / 1e9:.5f} GHz, {kfine / 1e6:.3f} MHz a unit, "

@@ -4,24 +4,28 @@ zarquad reference cycles on transistors
 .include benches/lib/logic.spice
 .include benches/lib/loads.spice
 
-.param tref0=8n trelease=7n tstop=75n
+.param tprobe=9n interval=330p tstop=83n
+.csparam tprobe={tprobe}
+.csparam interval={interval}
 .csparam tstop={tstop}
+.csparam vsup={vdd}
 
 * supply
 vsupply vdd 0 {vdd}
 
 * reference through a kit buffer
-vref refsrc 0 PULSE(0 {vdd} {tref0} 30p 30p 3.17n 6.4n)
+* The reference and the logic's reset release are placed when the run stops at tprobe.
+vref refsrc 0 PULSE(0 {vdd} 1 30p 30p 3.17n 6.4n)
 rref refsrc refin 50
 xrefbuf ref refin vdd 0 sg13g2_buf_2
 cw_ref ref 0 10f
 
 * logic reset, released between reference edges
-vrst rstsrc 0 PWL(0 0 {trelease} 0 {trelease + 30p} {vdd})
+vrst rstsrc 0 PWL(0 0 1 0 1.00001 {vdd})
 xrstbuf rstn rstsrc vdd 0 sg13g2_buf_1
 
 * enable and divider restart from the bench until the sequencer drives them
-ven ensrc 0 PWL(0 0 100p {vdd})
+ven ensrc 0 {vdd}
 xenbuf en ensrc vdd 0 sg13g2_buf_1
 vdivrst divrstsrc 0 PWL(0 0 300p 0 330p {vdd})
 xdivrstbuf rstn_div divrstsrc vdd 0 sg13g2_buf_1
@@ -64,10 +68,27 @@ xlane270_3 ck270 0 zq_lane
 .ic v(xpll.tp)=0.65 v(xpll.tn)=0.55 v(xpll.ct)=0.6 v(xpll.i_n)=0.8
 
 .options method=trap
-* Start from zero node voltages with the tank kick above; the reference starts after the
-* oscillator and dividers have settled.
+* The shunts help the operating point of the dynamic nodes and leak under 10 nA.
+.options rshunt=1e8
 .control
-tran 4p $&tstop 0 4p uic
+stop when time > $&tprobe
+tran 4p $&tstop 0 4p
+
+* place the reference the lock interval plus the start error ahead of a divided edge
+let vhalf = vsup / 2
+meas tran tfb when v(fb)=$&vhalf rise=1 td=4n
+let tref0 = tfb - interval
+while tref0 < tprobe + 200p
+  let tref0 = tref0 + 6.4n
+end
+let trelease = tprobe + 50p
+let trelease_end = trelease + 30p
+alter @vref[pulse] = [ 0 $&vsup $&tref0 30p 30p 3.17n 6.4n ]
+alter @vrst[pwl] = [ 0 0 $&trelease 0 $&trelease_end $&vsup ]
+echo "cycles_first_ref_s = $&tref0"
+delete all
+resume
+
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(ref) v(fb) v(ck0) v(ck90) v(ck180) v(ck270) v(xpll.tp) v(xpll.tn) i(vsupply)

@@ -2,8 +2,12 @@
 
 * Run settings
 * coarse is the band code, fineon the count of fine units set, vdelta the supply offset.
+* A fineon2 of 0 or more switches the fine code to it at tswitch and measures a second window.
 .param coarse=16
 .param fineon=32
+.param fineon2=-1
+.param tswitch=8n
+.param fsecond={fineon2 < 0 ? fineon : fineon2}
 .param dith=0
 .param vdelta=0
 .param bufbits=0
@@ -63,70 +67,70 @@ Vc1 sc1 0 {vsup*(floor(coarse/2)-2*floor(coarse/4))}
 Vc2 sc2 0 {vsup*(floor(coarse/4)-2*floor(coarse/8))}
 Vc3 sc3 0 {vsup*(floor(coarse/8)-2*floor(coarse/16))}
 Vc4 sc4 0 {vsup*(floor(coarse/16)-2*floor(coarse/32))}
-Vf0 sf0 0 {vsup*(fineon>0)}
-Vf1 sf1 0 {vsup*(fineon>1)}
-Vf2 sf2 0 {vsup*(fineon>2)}
-Vf3 sf3 0 {vsup*(fineon>3)}
-Vf4 sf4 0 {vsup*(fineon>4)}
-Vf5 sf5 0 {vsup*(fineon>5)}
-Vf6 sf6 0 {vsup*(fineon>6)}
-Vf7 sf7 0 {vsup*(fineon>7)}
-Vf8 sf8 0 {vsup*(fineon>8)}
-Vf9 sf9 0 {vsup*(fineon>9)}
-Vf10 sf10 0 {vsup*(fineon>10)}
-Vf11 sf11 0 {vsup*(fineon>11)}
-Vf12 sf12 0 {vsup*(fineon>12)}
-Vf13 sf13 0 {vsup*(fineon>13)}
-Vf14 sf14 0 {vsup*(fineon>14)}
-Vf15 sf15 0 {vsup*(fineon>15)}
-Vf16 sf16 0 {vsup*(fineon>16)}
-Vf17 sf17 0 {vsup*(fineon>17)}
-Vf18 sf18 0 {vsup*(fineon>18)}
-Vf19 sf19 0 {vsup*(fineon>19)}
-Vf20 sf20 0 {vsup*(fineon>20)}
-Vf21 sf21 0 {vsup*(fineon>21)}
-Vf22 sf22 0 {vsup*(fineon>22)}
-Vf23 sf23 0 {vsup*(fineon>23)}
-Vf24 sf24 0 {vsup*(fineon>24)}
-Vf25 sf25 0 {vsup*(fineon>25)}
-Vf26 sf26 0 {vsup*(fineon>26)}
-Vf27 sf27 0 {vsup*(fineon>27)}
-Vf28 sf28 0 {vsup*(fineon>28)}
-Vf29 sf29 0 {vsup*(fineon>29)}
-Vf30 sf30 0 {vsup*(fineon>30)}
-Vf31 sf31 0 {vsup*(fineon>31)}
-Vf32 sf32 0 {vsup*(fineon>32)}
-Vf33 sf33 0 {vsup*(fineon>33)}
-Vf34 sf34 0 {vsup*(fineon>34)}
-Vf35 sf35 0 {vsup*(fineon>35)}
-Vf36 sf36 0 {vsup*(fineon>36)}
-Vf37 sf37 0 {vsup*(fineon>37)}
-Vf38 sf38 0 {vsup*(fineon>38)}
-Vf39 sf39 0 {vsup*(fineon>39)}
-Vf40 sf40 0 {vsup*(fineon>40)}
-Vf41 sf41 0 {vsup*(fineon>41)}
-Vf42 sf42 0 {vsup*(fineon>42)}
-Vf43 sf43 0 {vsup*(fineon>43)}
-Vf44 sf44 0 {vsup*(fineon>44)}
-Vf45 sf45 0 {vsup*(fineon>45)}
-Vf46 sf46 0 {vsup*(fineon>46)}
-Vf47 sf47 0 {vsup*(fineon>47)}
-Vf48 sf48 0 {vsup*(fineon>48)}
-Vf49 sf49 0 {vsup*(fineon>49)}
-Vf50 sf50 0 {vsup*(fineon>50)}
-Vf51 sf51 0 {vsup*(fineon>51)}
-Vf52 sf52 0 {vsup*(fineon>52)}
-Vf53 sf53 0 {vsup*(fineon>53)}
-Vf54 sf54 0 {vsup*(fineon>54)}
-Vf55 sf55 0 {vsup*(fineon>55)}
-Vf56 sf56 0 {vsup*(fineon>56)}
-Vf57 sf57 0 {vsup*(fineon>57)}
-Vf58 sf58 0 {vsup*(fineon>58)}
-Vf59 sf59 0 {vsup*(fineon>59)}
-Vf60 sf60 0 {vsup*(fineon>60)}
-Vf61 sf61 0 {vsup*(fineon>61)}
-Vf62 sf62 0 {vsup*(fineon>62)}
-Vf63 sf63 0 {vsup*(fineon>63)}
+Vf0 sf0 0 PWL(0 {vsup*(fineon>0)} {tswitch} {vsup*(fineon>0)} {tswitch+20p} {vsup*(fsecond>0)})
+Vf1 sf1 0 PWL(0 {vsup*(fineon>1)} {tswitch} {vsup*(fineon>1)} {tswitch+20p} {vsup*(fsecond>1)})
+Vf2 sf2 0 PWL(0 {vsup*(fineon>2)} {tswitch} {vsup*(fineon>2)} {tswitch+20p} {vsup*(fsecond>2)})
+Vf3 sf3 0 PWL(0 {vsup*(fineon>3)} {tswitch} {vsup*(fineon>3)} {tswitch+20p} {vsup*(fsecond>3)})
+Vf4 sf4 0 PWL(0 {vsup*(fineon>4)} {tswitch} {vsup*(fineon>4)} {tswitch+20p} {vsup*(fsecond>4)})
+Vf5 sf5 0 PWL(0 {vsup*(fineon>5)} {tswitch} {vsup*(fineon>5)} {tswitch+20p} {vsup*(fsecond>5)})
+Vf6 sf6 0 PWL(0 {vsup*(fineon>6)} {tswitch} {vsup*(fineon>6)} {tswitch+20p} {vsup*(fsecond>6)})
+Vf7 sf7 0 PWL(0 {vsup*(fineon>7)} {tswitch} {vsup*(fineon>7)} {tswitch+20p} {vsup*(fsecond>7)})
+Vf8 sf8 0 PWL(0 {vsup*(fineon>8)} {tswitch} {vsup*(fineon>8)} {tswitch+20p} {vsup*(fsecond>8)})
+Vf9 sf9 0 PWL(0 {vsup*(fineon>9)} {tswitch} {vsup*(fineon>9)} {tswitch+20p} {vsup*(fsecond>9)})
+Vf10 sf10 0 PWL(0 {vsup*(fineon>10)} {tswitch} {vsup*(fineon>10)} {tswitch+20p} {vsup*(fsecond>10)})
+Vf11 sf11 0 PWL(0 {vsup*(fineon>11)} {tswitch} {vsup*(fineon>11)} {tswitch+20p} {vsup*(fsecond>11)})
+Vf12 sf12 0 PWL(0 {vsup*(fineon>12)} {tswitch} {vsup*(fineon>12)} {tswitch+20p} {vsup*(fsecond>12)})
+Vf13 sf13 0 PWL(0 {vsup*(fineon>13)} {tswitch} {vsup*(fineon>13)} {tswitch+20p} {vsup*(fsecond>13)})
+Vf14 sf14 0 PWL(0 {vsup*(fineon>14)} {tswitch} {vsup*(fineon>14)} {tswitch+20p} {vsup*(fsecond>14)})
+Vf15 sf15 0 PWL(0 {vsup*(fineon>15)} {tswitch} {vsup*(fineon>15)} {tswitch+20p} {vsup*(fsecond>15)})
+Vf16 sf16 0 PWL(0 {vsup*(fineon>16)} {tswitch} {vsup*(fineon>16)} {tswitch+20p} {vsup*(fsecond>16)})
+Vf17 sf17 0 PWL(0 {vsup*(fineon>17)} {tswitch} {vsup*(fineon>17)} {tswitch+20p} {vsup*(fsecond>17)})
+Vf18 sf18 0 PWL(0 {vsup*(fineon>18)} {tswitch} {vsup*(fineon>18)} {tswitch+20p} {vsup*(fsecond>18)})
+Vf19 sf19 0 PWL(0 {vsup*(fineon>19)} {tswitch} {vsup*(fineon>19)} {tswitch+20p} {vsup*(fsecond>19)})
+Vf20 sf20 0 PWL(0 {vsup*(fineon>20)} {tswitch} {vsup*(fineon>20)} {tswitch+20p} {vsup*(fsecond>20)})
+Vf21 sf21 0 PWL(0 {vsup*(fineon>21)} {tswitch} {vsup*(fineon>21)} {tswitch+20p} {vsup*(fsecond>21)})
+Vf22 sf22 0 PWL(0 {vsup*(fineon>22)} {tswitch} {vsup*(fineon>22)} {tswitch+20p} {vsup*(fsecond>22)})
+Vf23 sf23 0 PWL(0 {vsup*(fineon>23)} {tswitch} {vsup*(fineon>23)} {tswitch+20p} {vsup*(fsecond>23)})
+Vf24 sf24 0 PWL(0 {vsup*(fineon>24)} {tswitch} {vsup*(fineon>24)} {tswitch+20p} {vsup*(fsecond>24)})
+Vf25 sf25 0 PWL(0 {vsup*(fineon>25)} {tswitch} {vsup*(fineon>25)} {tswitch+20p} {vsup*(fsecond>25)})
+Vf26 sf26 0 PWL(0 {vsup*(fineon>26)} {tswitch} {vsup*(fineon>26)} {tswitch+20p} {vsup*(fsecond>26)})
+Vf27 sf27 0 PWL(0 {vsup*(fineon>27)} {tswitch} {vsup*(fineon>27)} {tswitch+20p} {vsup*(fsecond>27)})
+Vf28 sf28 0 PWL(0 {vsup*(fineon>28)} {tswitch} {vsup*(fineon>28)} {tswitch+20p} {vsup*(fsecond>28)})
+Vf29 sf29 0 PWL(0 {vsup*(fineon>29)} {tswitch} {vsup*(fineon>29)} {tswitch+20p} {vsup*(fsecond>29)})
+Vf30 sf30 0 PWL(0 {vsup*(fineon>30)} {tswitch} {vsup*(fineon>30)} {tswitch+20p} {vsup*(fsecond>30)})
+Vf31 sf31 0 PWL(0 {vsup*(fineon>31)} {tswitch} {vsup*(fineon>31)} {tswitch+20p} {vsup*(fsecond>31)})
+Vf32 sf32 0 PWL(0 {vsup*(fineon>32)} {tswitch} {vsup*(fineon>32)} {tswitch+20p} {vsup*(fsecond>32)})
+Vf33 sf33 0 PWL(0 {vsup*(fineon>33)} {tswitch} {vsup*(fineon>33)} {tswitch+20p} {vsup*(fsecond>33)})
+Vf34 sf34 0 PWL(0 {vsup*(fineon>34)} {tswitch} {vsup*(fineon>34)} {tswitch+20p} {vsup*(fsecond>34)})
+Vf35 sf35 0 PWL(0 {vsup*(fineon>35)} {tswitch} {vsup*(fineon>35)} {tswitch+20p} {vsup*(fsecond>35)})
+Vf36 sf36 0 PWL(0 {vsup*(fineon>36)} {tswitch} {vsup*(fineon>36)} {tswitch+20p} {vsup*(fsecond>36)})
+Vf37 sf37 0 PWL(0 {vsup*(fineon>37)} {tswitch} {vsup*(fineon>37)} {tswitch+20p} {vsup*(fsecond>37)})
+Vf38 sf38 0 PWL(0 {vsup*(fineon>38)} {tswitch} {vsup*(fineon>38)} {tswitch+20p} {vsup*(fsecond>38)})
+Vf39 sf39 0 PWL(0 {vsup*(fineon>39)} {tswitch} {vsup*(fineon>39)} {tswitch+20p} {vsup*(fsecond>39)})
+Vf40 sf40 0 PWL(0 {vsup*(fineon>40)} {tswitch} {vsup*(fineon>40)} {tswitch+20p} {vsup*(fsecond>40)})
+Vf41 sf41 0 PWL(0 {vsup*(fineon>41)} {tswitch} {vsup*(fineon>41)} {tswitch+20p} {vsup*(fsecond>41)})
+Vf42 sf42 0 PWL(0 {vsup*(fineon>42)} {tswitch} {vsup*(fineon>42)} {tswitch+20p} {vsup*(fsecond>42)})
+Vf43 sf43 0 PWL(0 {vsup*(fineon>43)} {tswitch} {vsup*(fineon>43)} {tswitch+20p} {vsup*(fsecond>43)})
+Vf44 sf44 0 PWL(0 {vsup*(fineon>44)} {tswitch} {vsup*(fineon>44)} {tswitch+20p} {vsup*(fsecond>44)})
+Vf45 sf45 0 PWL(0 {vsup*(fineon>45)} {tswitch} {vsup*(fineon>45)} {tswitch+20p} {vsup*(fsecond>45)})
+Vf46 sf46 0 PWL(0 {vsup*(fineon>46)} {tswitch} {vsup*(fineon>46)} {tswitch+20p} {vsup*(fsecond>46)})
+Vf47 sf47 0 PWL(0 {vsup*(fineon>47)} {tswitch} {vsup*(fineon>47)} {tswitch+20p} {vsup*(fsecond>47)})
+Vf48 sf48 0 PWL(0 {vsup*(fineon>48)} {tswitch} {vsup*(fineon>48)} {tswitch+20p} {vsup*(fsecond>48)})
+Vf49 sf49 0 PWL(0 {vsup*(fineon>49)} {tswitch} {vsup*(fineon>49)} {tswitch+20p} {vsup*(fsecond>49)})
+Vf50 sf50 0 PWL(0 {vsup*(fineon>50)} {tswitch} {vsup*(fineon>50)} {tswitch+20p} {vsup*(fsecond>50)})
+Vf51 sf51 0 PWL(0 {vsup*(fineon>51)} {tswitch} {vsup*(fineon>51)} {tswitch+20p} {vsup*(fsecond>51)})
+Vf52 sf52 0 PWL(0 {vsup*(fineon>52)} {tswitch} {vsup*(fineon>52)} {tswitch+20p} {vsup*(fsecond>52)})
+Vf53 sf53 0 PWL(0 {vsup*(fineon>53)} {tswitch} {vsup*(fineon>53)} {tswitch+20p} {vsup*(fsecond>53)})
+Vf54 sf54 0 PWL(0 {vsup*(fineon>54)} {tswitch} {vsup*(fineon>54)} {tswitch+20p} {vsup*(fsecond>54)})
+Vf55 sf55 0 PWL(0 {vsup*(fineon>55)} {tswitch} {vsup*(fineon>55)} {tswitch+20p} {vsup*(fsecond>55)})
+Vf56 sf56 0 PWL(0 {vsup*(fineon>56)} {tswitch} {vsup*(fineon>56)} {tswitch+20p} {vsup*(fsecond>56)})
+Vf57 sf57 0 PWL(0 {vsup*(fineon>57)} {tswitch} {vsup*(fineon>57)} {tswitch+20p} {vsup*(fsecond>57)})
+Vf58 sf58 0 PWL(0 {vsup*(fineon>58)} {tswitch} {vsup*(fineon>58)} {tswitch+20p} {vsup*(fsecond>58)})
+Vf59 sf59 0 PWL(0 {vsup*(fineon>59)} {tswitch} {vsup*(fineon>59)} {tswitch+20p} {vsup*(fsecond>59)})
+Vf60 sf60 0 PWL(0 {vsup*(fineon>60)} {tswitch} {vsup*(fineon>60)} {tswitch+20p} {vsup*(fsecond>60)})
+Vf61 sf61 0 PWL(0 {vsup*(fineon>61)} {tswitch} {vsup*(fineon>61)} {tswitch+20p} {vsup*(fsecond>61)})
+Vf62 sf62 0 PWL(0 {vsup*(fineon>62)} {tswitch} {vsup*(fineon>62)} {tswitch+20p} {vsup*(fsecond>62)})
+Vf63 sf63 0 PWL(0 {vsup*(fineon>63)} {tswitch} {vsup*(fineon>63)} {tswitch+20p} {vsup*(fsecond>63)})
 Vfd sfd 0 {vsup*dith}
 Ven sen 0 {vsup}
 
@@ -290,6 +294,8 @@ Rben sen en 1k
 .csparam ncycles={ncycles}
 .csparam vsup={vsup}
 .csparam divider={divider}
+.csparam fineon2={fineon2}
+.csparam tswitch={tswitch}
 
 .control
 tran $&tstep $&tstop 0 $&tstep
@@ -305,6 +311,16 @@ let fraw = ncycles / (tlast - tfirst)
 * 2 ps and 5 GHz. Scale that back out, so a 2 ps step agrees with 0.5 ps within 0.02 MHz.
 let fghz = fraw * (1 + (2 * pi * fraw * tstep)^2 / 12) / 1e9
 echo "dco_f_ghz = $&fghz"
+
+* Measure the second fine code after a settling time
+if fineon2 >= 0
+  let tsecond = tswitch + 1n
+  meas tran tfirst2 when vd=0 rise=1 td=$&tsecond
+  meas tran tlast2 when vd=0 rise=$&nlast td=$&tsecond
+  let fraw2 = ncycles / (tlast2 - tfirst2)
+  let fghz2 = fraw2 * (1 + (2 * pi * fraw2 * tstep)^2 / 12) / 1e9
+  echo "dco_f2_ghz = $&fghz2"
+end
 
 * Measure swing and amplitude start-up
 meas tran dco_swing_v max vd from=$&tstart to=$&tstop

@@ -102,3 +102,63 @@ belongs to a part that is not built yet, the row says so, and the part stands in
        does not jump.
      - The loop filter's RTL test checks that the word does not jump at the shift, and the ``loop`` settling
        run shifts under that rule. The logic-bench excursion case comes with the logic bench (not built yet).
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases, again by reading and small
+calculations. Four concern parts that are not built yet. Their rules are written below, so that each part is
+built to them, and each case stands in ``signoff/pending`` until its test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Test or run
+   * - S1
+     - The band search starts with windows of about 11 cycles. At tt the middle band near 5.07 GHz gives
+       44.6 periods of ``tap4`` in 11 cycles, which reads 44 or 45 against a target of 44, so a third of the
+       starts take the wrong half. The search then ends 70 MHz from 5.0 GHz, beyond the fine range, and both
+       neighbours fail with the sticky error although a good band exists.
+     - blocks lock
+     - Every step of the search counts 180 cycles. The search grows by about 3.5 us and lock stays within
+       20 us.
+     - Model and logic-bench cold starts with the counter phase and the middle band swept. Not built yet:
+       comes with ``zq_band_search``.
+   * - S2
+     - A chip that locks half a band from the fine centre and then warms up drifts the fine code to its clamp.
+       The clamp rule then moves the band, but recentring removes more than a band step, and the 6 MHz
+       left over in the tracking gear needs a phase error of about 130 ps, which decays over about 900
+       cycles and declares loss of lock.
+     - blocks lock
+     - The fine range must hold one band over the whole temperature and supply drift, and the band may change
+       only in acquisition, never in tracking.
+     - DCO2_RESULT The band rule comes with ``zq_sequencer`` (not built yet).
+   * - S3
+     - The fine stage is never drawn, yet the TDC's in-band row could pass on the schematic, so parasitics
+       of the time-register capacitors and mismatch between the channels' wiring are never seen.
+     - fails a row
+     - The fine stage gets its own configuration of kind analog, with DRC, LVS and a layout fault, and its
+       extracted netlist is used in ``blocks`` and ``loop``.
+     - Not built yet: the drawn fine stage stands in the pending list until that configuration passes.
+   * - S4
+     - The TDC gain is normalized once at start-up. A chip that starts hot at low supply and cools at high
+       supply speeds its taps by 20 % or more, so the loop bandwidth rises past 2.0 MHz while every corner of
+       the sign-off, which normalizes and measures at one condition, still passes.
+     - fails a row
+     - In tracking, the ck180 edge is sampled now and then, kept out of the filter, and used to update the TDC
+       gain slowly.
+     - A model case that drifts between the extremes after lock. Not built yet: comes with ``zq_tdc_norm``
+       and the model.
+   * - S5
+     - DCO gain normalization steps the fine code by 8 units in blocks of 16 cycles, which moves the interval
+       by 164 ps a block. From a 120 ps lock point the interval reaches -44 ps, below the flash range, and the
+       measured gain is off by more than the 5 % that the loop budget allows.
+     - fails a row
+     - Blocks of 8 cycles for the DCO gain, with the pattern repeated to keep the averaging, so the excursion
+       is 82 ps and no sample saturates.
+     - A logic-bench check that no sample saturates. Not built yet: comes with ``zq_dco_norm``.

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -29,8 +28,10 @@ def leaf_cells():
     return [ROOT / c["schematic"] for c in config.get("cell", []) if c.get("schematic")]
 
 
-def header_text(corner):
-    c = corners()[corner]
+def header_text(corner, temp=None, vdd=None):
+    c = dict(corners()[corner])
+    c["temp"] = c["temp"] if temp is None else temp
+    c["vdd"] = c["vdd"] if vdd is None else vdd
     proc = c["process"]
     res = c.get("res", "typ")
     cap = c.get("cap", "typ")
@@ -59,17 +60,17 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def prepare(deck, corner, outdir, params, netlist=None):
+def prepare(deck, corner, outdir, params, netlist=None, temp=None, vdd=None):
     outdir.mkdir(parents=True, exist_ok=True)
     (outdir / ".spiceinit").write_text(spiceinit_text())
 
     # header: signoff's own where it matches this corner
     header = outdir / "header.spice"
     env_header = os.environ.get("SIGNOFF_HEADER")
-    if env_header and os.environ.get("SIGNOFF_CORNER") == corner:
+    if env_header and os.environ.get("SIGNOFF_CORNER") == corner and temp is None and vdd is None:
         header.write_text(Path(env_header).read_text())
     else:
-        header.write_text(header_text(corner))
+        header.write_text(header_text(corner, temp, vdd))
 
     # leaf cells: signoff's netlist, or the schematics listed in the configuration
     cells = outdir / "cells.spice"
@@ -100,25 +101,29 @@ def prepare(deck, corner, outdir, params, netlist=None):
     return run_deck
 
 
-def run(deck, corner, outdir, params, netlist=None, quiet=False):
-    run_deck = prepare(deck, corner, outdir, params, netlist)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+def run(deck, corner, outdir, params, netlist=None, quiet=False, temp=None, vdd=None):
+    run_deck = prepare(deck, corner, outdir, params, netlist, temp, vdd)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", ROOT=str(ROOT))
-    proc = subprocess.run(["ngspice", run_deck.name], cwd=outdir, env=env, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (outdir / "ngspice.log").write_text(proc.stdout)
+    log = outdir / "ngspice.log"
+
+    # wait for this child alone, so runs in parallel threads count their own CPU time
+    with open(log, "w") as out:
+        proc = subprocess.Popen(["ngspice", run_deck.name], cwd=outdir, env=env, stdin=subprocess.DEVNULL,
+                                stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    output = log.read_text(errors="replace")
 
     figures = {}
     fatal = []
-    for line in proc.stdout.splitlines():
+    for line in output.splitlines():
         m = FIGURE.match(line)
         if m:
             figures[m.group(1)] = float(m.group(2))
         elif FATAL.search(line):
             fatal.append(line.strip())
-    ok = proc.returncode == 0 and not fatal
+    ok = returncode == 0 and not fatal
     if not quiet:
         state = "ok" if ok else "FAILED"
         print(f"# {Path(deck).stem} {corner}: {state}, {cpu:.1f} s CPU, log {outdir / 'ngspice.log'}",
@@ -135,12 +140,15 @@ def main():
     parser.add_argument("--out")
     parser.add_argument("--netlist")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    parser.add_argument("--temp", type=float, help="temperature in C, in place of the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in V, in place of the corner's")
     args = parser.parse_args()
 
     params = dict(p.split("=", 1) for p in args.param)
     base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build/run" / args.corner
     outdir = Path(args.out) if args.out else base / Path(args.deck).stem
-    ok, figures, cpu = run(args.deck, args.corner, outdir.resolve(), params, args.netlist)
+    ok, figures, cpu = run(args.deck, args.corner, outdir.resolve(), params, args.netlist,
+                           temp=args.temp, vdd=args.vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu:.2f}")

@@ -31,7 +31,13 @@ sets Q = 10 at 5 GHz and 27 C and carries an estimated temperature coefficient o
 8.0 at 125 C and 12.0 at -40 C. The ends and the centre tap carry 20 fF and 10 fF to ``sub``.
 
 The reference (``zq_iref``) is a beta multiplier with 25 uA in each branch, a 4:1 NMOS ratio and a
-1 um by 16.4 um ``rppd`` degeneration resistor. Long devices (1 um) set its mirrors. A weak PMOS holds a
+1 um by 11.65 um ``rppd`` degeneration resistor. The NMOS core runs in weak inversion at tt, so the
+stack still fits 1.14 V at ss. Every core device and every output carries a cascode. The cascode
+gates are self-biased, because the branch current across ``XRN`` and ``XRP`` places each cascode
+gate about 0.15 V (NMOS) and 0.08 V (PMOS) beyond its diode at tt. The outputs copy the core 4:1
+into ``ib_dco`` and ``ib_cml`` and 8:1 into ``ib_buf``. ``XRC`` feeds about 10 uA of the
+``ib_dco`` mirror from vdd, so that ``ib_dco`` stays flat against supply at tt and falls slightly
+at ff. That offsets part of the DCO tail mirror's own rise with supply. A weak PMOS holds a
 start-up node high until the core conducts, and ``en`` low forces both core rails off.
 
 Control inputs
@@ -181,13 +187,13 @@ Band 31, 64 units (GHz)       5.390      5.204      5.563      ``coarse=31 fineo
 Fine unit (MHz)               0.980      0.982      1.077      ``fineon=0`` and ``64``
 Band step (MHz)               23.3       26.8       19.6       ``fineon=32``, adjacent bands
 Overlap of bands (% of step)  170        134        252        fine range less one step
-Pushing (MHz/V)               -73.8      -31.8      -100.7     ``vdelta=-0.03`` and ``0.03``
+Pushing (MHz/V)               -18.7      -16.8      -16.2      ``vdelta=-0.03`` and ``0.03``
 Largest stress (V)            1.245      1.189      1.367      over the runs above
 Power at 5.0 GHz (mW)         6.33       6.48       6.84       ``fineon=32``
 ============================= ========== ========== ========== ==================================
 
-Pushing with ``zq_iref`` as bias misses the specification's 44 MHz/V at tt and ff. The last design
-failure below gives the cause.
+The pushing row comes from the present reference. Every other row was measured with the previous
+one, as noted under Reference and coil.
 
 The largest stress at ff is the differential swing of band 31 with all units set, which the pair
 sees from gate to drain. The stress at tt is at ``vdelta=0.03``.
@@ -207,20 +213,39 @@ Reference and coil
 ------------------
 
 ``benches/zq_iref.sp`` releases ``en`` through a kit buffer at 20 ns and loads the outputs with the
-DCO's bias diode, the real ``zq_cml_div2`` and four real ``zq_c2c_buf`` (``realloads=1``). It prints
-the currents into the loads averaged over the last 100 ns of 1 us, the time after which the DCO sink
-current stays within 2 % of its final value, and the power of the reference alone.
-
-The sink into the DCO's 20 um diode runs 3 % high at tt, because the drain of the 1 um sink output
-sits higher there than the diode it mirrors. All DCO figures above include that current.
+DCO's bias diode, the real ``zq_cml_div2`` and four real ``zq_c2c_buf`` (``realloads=1``). The loads
+hang from vdd through a zero-volt source, so they always see the reference's own supply. The bench
+prints the currents into the loads averaged over the last 100 ns of 1 us, the time after which the
+DCO sink current stays within 2 % of its final value, and the power of the reference alone. It then
+sweeps the supply by 30 mV each way in a DC run and prints the change of each current per volt as a
+percentage of its nominal value (``iref_dco_push_pct_per_v``, ``iref_cml_push_pct_per_v`` and
+``iref_buf_push_pct_per_v``). Each row below is one run of the bench with its defaults at that
+corner, and a run takes about 3 s of CPU.
 
 ====== ============= ============= ============= ============= ==========
 Corner ib_dco (uA)   ib_cml (uA)   ib_buf (uA)   Start-up (ns) Power (mW)
 ====== ============= ============= ============= ============= ==========
-tt     102.9         99.3          201.1         78            0.42
-ss     114.1         94.7          227.1         65            0.43
-ff     103.9         96.8          193.5         70            0.43
+tt     101.2         99.1          199.8         242           0.44
+ss     128.7         98.2          243.8         245           0.48
+ff     86.4          88.7          178.1         208           0.42
 ====== ============= ============= ============= ============= ==========
+
+====== ============= ============= =============
+Corner ib_dco (%/V)  ib_cml (%/V)  ib_buf (%/V)
+====== ============= ============= =============
+tt     0.5           16.2          8.4
+ss     11.5          133.3         46.7
+ff     -5.4          7.4           6.4
+====== ============= ============= =============
+
+The DCO's own figures in the tables above were measured with the previous reference, which sank
+102.9, 114.1 and 103.9 uA at tt, ss and ff. The present one sinks 13 % more at ss and 17 % less at
+ff, so the band positions, swing and power at ss and ff need to be measured again. The pushing
+runs below already use the present reference.
+
+At ss the divider's bias input sits near 0.98 V, which leaves the ``ib_cml`` cascode in triode,
+and the ``ib_buf`` cascode is close to it. Both currents still reach their nominal value at ss but
+follow the supply there. Neither of them biases the DCO.
 
 ``benches/zq_coil.sp`` drives ``p`` against ``n`` with an AC current and prints L and Q at 5 GHz.
 
@@ -231,6 +256,26 @@ tt     1.009    9.99
 ss     1.009    8.02
 ff     1.009    12.00
 ====== ======== =====
+
+Supply pushing
+--------------
+
+Each figure is the change from ``vdelta=-0.03`` to ``vdelta=0.03`` divided by 60 mV, in the band
+nearest 5.0 GHz with 32 fine units (``coarse=17`` at tt, ``coarse=25`` at ss, ``coarse=8`` at ff).
+
+====== ==== ============= ============== ============== ============ ========== ========
+Corner Band Bias          f -30 mV (GHz) f +30 mV (GHz) Push (MHz/V) Stress (V) CPU (s)
+====== ==== ============= ============== ============== ============ ========== ========
+tt     17   ``zq_iref``   5.00007        4.99895        -18.7        1.245      123, 124
+ss     25   ``zq_iref``   4.99935        4.99834        -16.8        1.190      90, 94
+ff     8    ``zq_iref``   5.00364        5.00267        -16.2        1.302      105, 92
+ff     8    100 uA source 4.99001        4.98851        -25.0        1.304      89, 111
+====== ==== ============= ============== ============== ============ ========== ========
+
+The last row is ``biasref=0``. The stress column is the larger of the two runs, always at
+``vdelta=0.03``. At ss the DCO now draws 7.0 mW at
+``vdelta=-0.03`` and 7.5 mW at ``vdelta=0.03``, because ``ib_dco`` is 13 % higher there than
+before. At tt it draws 6.04 and 6.42 mW.
 
 Design failures
 ---------------
@@ -292,12 +337,31 @@ Ringing of ammeter currents in the reference bench
    so they are 8 % and 6 % wider than the diode.
 
 Pushing through the bias chain
-   With ``zq_iref`` as bias the pushing near 5.0 GHz is -73.8 MHz/V at tt and -100.7 MHz/V at ff,
-   which misses the specification's 44 MHz/V. With the 100 uA bench source it is -18.0 MHz/V at tt,
-   so the DCO alone meets the 30 MHz/V of its budget. A DC run of ``zq_iref`` whose load supply moves
-   with its own shows the sink current rising 4.6 % for 60 mV. About 2 % comes from the core and
-   2.6 % from channel-length modulation of the 1 um sink output, whose drain follows the supply. More
-   tail current raises the swing, which lowers the frequency by about 0.9 MHz a percent. A DC run
-   with 2.5 um devices in the reference gave 3.5 % and is not enough on its own. The reference still
-   needs a cascoded sink on a fixed bias and a core current that does not follow the supply. This
-   row stays open.
+   With the first reference as bias, the pushing near 5.0 GHz was -73.8 MHz/V at tt and
+   -100.7 MHz/V at ff, which missed the specification's 44 MHz/V. With the 100 uA bench source
+   it is -18.0 MHz/V at tt and -25.0 MHz/V at ff (``biasref=0``). A DC run of that reference with
+   the bench's loads, whose supply moves with its own, showed ``ib_dco`` rising 73 %/V. About
+   2 % in 60 mV came from the core, because the drains of its mirror devices followed the supply,
+   and 2.6 % from channel-length modulation of the 1 um sink output. Every core device and every
+   output now has a self-biased cascode. That reference alone gives 10.4 %/V at tt and DCO pushing
+   of -25.7 MHz/V at tt, -18.5 MHz/V at ss and -30.0 MHz/V at ff (``vdelta=-0.03`` and ``0.03``
+   at the bands of the pushing table).
+
+Cascode in triode at ss
+   The first cascoded core (4 um NMOS in moderate inversion, ``XMC2`` four times as wide as
+   ``XMC1``, 15 um ``XRN`` and 8 um ``XRP``) gave 8.3 %/V at tt but 53 %/V at ss in a DC run
+   with the bench's loads. At ss the core runs at 122 uA and ``XMC2`` kept only 30 mV across it.
+   The NMOS core went to 8 um, so it runs in weak inversion with a smaller source drop, ``XMC2``
+   became as wide as ``XMC1`` and 1 um long, and ``XRN`` and ``XRP`` went to 12 um and 6 um. That
+   gives 10.4 %/V at tt, 18.5 %/V at ss and 8.3 %/V at ff.
+
+Start-up node held up by a weak core
+   A 16 um by 2 um NMOS core put ``n1`` so low at ff that ``XMS2`` could no longer hold the start-up
+   node down against ``XMS3``. The node rose to 0.34 V, ``XMS1`` fed the core and ``ib_dco`` moved
+   123 %/V. The core stayed at 8 um by 1 um, where the node rests below 70 mV at every corner.
+
+Residual slope at ff
+   The cascoded reference left -30.0 MHz/V at ff, on the edge of the 30 MHz/V budget, and most of
+   it is the DCO tail mirror's own rise with supply. ``XRC`` now feeds part of the ``ib_dco`` mirror
+   from vdd, which takes 7 to 14 %/V off the slope of ``ib_dco`` across the corners and gives
+   -18.7, -16.8 and -16.2 MHz/V at tt, ss and ff.
