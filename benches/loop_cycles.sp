@@ -68,6 +68,9 @@ xlane270_3 ck270 0 zq_lane
 .ic v(xpll.tp)=0.65 v(xpll.tn)=0.55 v(xpll.ct)=0.6 v(xpll.i_n)=0.8
 
 .options method=trap
+* Keep the standard truncation tolerance, which XSPICE would cut to 1 for the bridges, since the
+* block benches ran with it and the logic's events need no tighter analog steps.
+.options xtrtol=7
 * The shunts help the operating point of the dynamic nodes and leak under 10 nA.
 .options rshunt=1e8
 .control

@@ -39,6 +39,9 @@ xdco vdd 0 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fi
 cw_fb fb 0 10f
 
 .options method=trap
+* Keep the standard truncation tolerance, which XSPICE would cut to 1 for the bridges, since the
+* block benches ran with it and the logic's events need no tighter analog steps.
+.options xtrtol=7
 * Start from zero node voltages, because the operating point of the latches costs more
 * CPU than the first reference cycle, which resets them anyway.
 .control

@@ -43,6 +43,20 @@ Operating point of the TDC
   The operating point of the TDC's latches cost 44 s of CPU, more than three reference cycles. The loop decks
   start from zero node voltages (``uic``), and the first reference cycles reset the latches.
 
+Gear shift loaded the TDC noise
+  The first settling run at tt shifted gear at cycle 53 and then held the 16-sample average near +42 ps
+  for the rest of the run. The hand-over loaded (alpha_acq - alpha_track) times the latest error into the
+  integrator, and that sample carried the first-order shaped noise of a whole LSB (35 ps), so the integrator
+  started tracking 1.9 fine units off, which the tracking gains remove only over about 900 cycles. The
+  hand-over now uses the 16-sample mean error, and the RTL test checks the word at the shift against that
+  rule.
+
+Oscillator never started
+  The first whole-deck probe started from zero node voltages with ``en`` rising at 100 ps. The reference
+  needs about 245 ns to start from zero, so the tank kick decayed with no tail current, and a noiseless run
+  never restarts a balanced oscillator. The whole deck now computes its operating point with ``en`` high, and
+  the tank and the CML divider get an initial kick.
+
 Trapezoidal frequency error
   At a fixed 4 ps step the trapezoidal rule runs the LC tank slow by (w h)^2/12, about 1,300 ppm or 6.6 MHz
   at 5.0 GHz. The DCO bench corrects its own figure for this, so the ten-cycle run asks for the fitted code of
@@ -51,7 +65,40 @@ Trapezoidal frequency error
 CPU rates
 ---------
 
-PILOT_RESULTS
+A pilot was timed before the loop runs were sized, on one core each, with other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - CPU
+     - Source
+   * - 20 conversions of the whole TDC (PFD, flash and fine stage)
+     - ss
+     - 7.1 s a conversion
+     - ``python3 scripts/zqspice.py benches/zq_tdc.sp --corner ss --param nconv=20 --param step=60p``
+   * - One reference cycle of the whole transistor deck, from zero node voltages
+     - ss
+     - 177 s
+     - ``benches/loop_cycles.sp`` with ``tstop=6.4n``, the reference from 0.2 ns
+   * - Five reference cycles of the settling deck (TDC, logic inputs, behavioural oscillator)
+     - tt
+     - 55 s, about 11 s a cycle
+     - ``benches/loop_settle.sp`` with ``tstop=32n``
+   * - One DCO run, two fine codes, real divider as load
+     - tt
+     - 97 s
+     - ``benches/zq_dco.sp`` with ``fineon=0 fineon2=64``
+
+A conversion of the TDC takes about 170 time points at about 5 Newton iterations each, and every iteration
+evaluates all of its 600 devices, so the TDC and not the logic sets the settling run's cost. A settling run of
+200 cycles therefore costs 35 to 65 minutes of one core, depending on the load from other runs, and the
+``loop`` bench is given 100 minutes. The whole deck costs about 28 s of CPU a nanosecond, because the DCO
+holds the step at 4 ps. Its operating point is computed once, and the run stops after the first divided edge
+to place the reference, so the start-up is simulated only once. A 128-conversion transfer run of the TDC takes
+about 15 minutes at tt, so the in-band row cannot resolve 2 MHz in a ``blocks`` run. Longer records belong in
+recorded make targets.
 
 .. include:: notes/dco.rst
 .. include:: notes/clocking.rst

@@ -22,6 +22,28 @@ loop, and the TDC measures the interval from the reference edge to the retimed e
 into the flash range in lock. The filter is a pipelined PI filter with an acquisition and a tracking gear, and
 its latency from a reference edge to the new DCO code is exactly three reference cycles.
 
+## Interface
+
+The IP is the subcircuit `zq_pll` in `analog/zq_pll.spice`, with the logic beside it (`rtl/zq_top.sv`).
+
+| Port | Direction | Use |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.2 V within 5 % |
+| `ref` | in | 156.25 MHz reference, rising edge starts a TDC conversion |
+| `en` | in | runs the reference and the DCO |
+| `rstn_div` | in | synchronous restart of the feedback divider and retiming, active low |
+| `sel` | in | 0 takes the ck0 retimed edge, 1 the ck180 edge, 200 ps later |
+| `coarse0` to `coarse4` | in | band code from the logic, set bits raise the frequency |
+| `fine0` to `fine63`, `dith` | in | thermometer fine code and dither unit, 1 MHz a unit |
+| `ck0`, `ck90`, `ck180`, `ck270` | out | 2.5 GHz phases, each for four lanes |
+| `tap4` | out | 625 MHz, for the band counter |
+| `fb` | out | retimed feedback edge |
+| `therm0` to `therm15`, `qa0`, `qa1`, `qb0`, `qb1` | out | flash thermometer code and the fine stage's channel codes |
+| `up`, `dn` | out | PFD direction outside the flash range |
+
+Every control input is driven by a kit buffer (`sg13g2_buf_1`). The logic samples the TDC outputs on the
+falling reference edge and drives a new DCO code exactly three reference cycles after the conversion's edge.
+
 ## Status
 
 This release closes the loop on transistors at the typical corner. Every leaf block is a first-cut circuit
