@@ -60,7 +60,7 @@ class Blocks:
         # bands that can reach 4.90 to 5.10 GHz, from a straight line through the ends
         mid = {c: (freqs[(c, 0)] + freqs[(c, 64)]) / 2 for c in (0, 31)}
         step = (mid[31] - mid[0]) / 31
-        reach = abs(freqs[(0, 64)] - freqs[(0, 0)]) / 2 + abs(step)
+        reach = abs(freqs[(0, 64)] - freqs[(0, 0)]) / 2 + abs(step) / 2
         bands = [c for c in range(32) if abs(mid[0] + c * step - (BAND_LOW_GHZ + BAND_HIGH_GHZ) / 2)
                  <= (BAND_HIGH_GHZ - BAND_LOW_GHZ) / 2 + reach]
         runs = {c: self.pool.submit(self.band, c) for c in bands if c not in ends}

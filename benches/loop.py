@@ -22,8 +22,8 @@ CYCLES = 10
 # Reference buffer delay less the behavioural edge's shaping delay, from the settling run at tt
 REFERENCE_PATH_PS = 26.0
 
-# Reference source start to the buffered reference edge in the whole-deck run
-REFERENCE_BUFFER_PS = 40.0
+# Divided edge to the start of the reference ramp (kit flip-flop) plus the reference buffer
+CATCH_DELAY_PS = 180.0
 
 # Design-nominal figures the logic is built with until the normalizations exist
 TDC_LSB_NOMINAL_PS = 35.3
@@ -135,15 +135,14 @@ def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps):
     slow = (2 * math.pi * FNOM * CYCLES_STEP_S) ** 2 / 12
     fine_preset = (FNOM / (1 - slow) - fzero) / kfine
 
-    # the run stops at tprobe, places the reference ahead of a divided edge and goes on
-    interval = (lock_interval_ps + TARGET_ERROR_PS + REFERENCE_BUFFER_PS) * 1e-12
+    # the first divided edge after tprobe starts the reference, tlead later
     tprobe = 9e-9
+    tlead = TREF - (lock_interval_ps + TARGET_ERROR_PS + CATCH_DELAY_PS) * 1e-12
     folder = zb.run_folder(corner, "loop_cycles")
     build_logic(folder, coarse, fine_preset)
-    params = {"tprobe": f"{tprobe:.4e}", "interval": f"{interval:.4e}",
-              "tstop": f"{tprobe + (CYCLES + 1.6) * TREF:.4e}"}
-    figures, cpu, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params,
-                                    required=["cycles_first_ref_s"])
+    params = {"tprobe": f"{tprobe:.4e}", "tlead": f"{tlead:.6e}",
+              "tstop": f"{tprobe + TREF + tlead + (CYCLES + 0.6) * TREF:.4e}"}
+    _, cpu, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params)
 
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     values = [float(r[0]) for r in rows]
@@ -151,17 +150,20 @@ def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps):
     fb_all = [float(r[0]) for r in zb.tool("zq_edges", folder / "waves.txt", "v(fb)")[1]]
     counts = [sum(1 for t in fb_all if a <= t < b) for a, b in zip(ref_edges, ref_edges[1:])]
 
+    # judge the sign on the TDC's own words, since the lock interval in ps is an estimate
     trace = read_trace(folder)
     error_start = values[0] - lock_interval_ps if values else float("nan")
     error_end = values[-1] - lock_interval_ps if values else float("nan")
+    early = [r["phase"] for r in trace[2:6]]
+    phase_start = sum(early) / len(early) if early else 0.0
     correction = trace[-1]["word"] - trace[0]["word"] if trace else 0.0
-    sign_ok = int(error_start * correction * kfine > 0)
+    sign_ok = int(phase_start * correction * kfine > 0)
     figures = {
-        "cycles_first_ref_ns": figures["cycles_first_ref_s"] * 1e9,
         "cycles_count": len(counts),
         "cycles_edges_min": min(counts) if counts else 0,
         "cycles_edges_max": max(counts) if counts else 0,
         "cycles_start_error_ps": error_start,
+        "cycles_start_phase_lsb": phase_start,
         "cycles_end_error_ps": error_end,
         "cycles_correction_units": correction,
         "cycles_sign_ok": sign_ok,

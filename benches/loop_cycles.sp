@@ -4,25 +4,27 @@ zarquad reference cycles on transistors
 .include benches/lib/logic.spice
 .include benches/lib/loads.spice
 
-.param tprobe=9n interval=330p tstop=83n
-.csparam tprobe={tprobe}
-.csparam interval={interval}
+.param tprobe=9n tlead=5.95n tstop=96n
 .csparam tstop={tstop}
-.csparam vsup={vdd}
 
 * supply
 vsupply vdd 0 {vdd}
 
-* reference through a kit buffer
-* The reference and the logic's reset release are placed when the run stops at tprobe.
-vref refsrc 0 PULSE(0 {vdd} 1 30p 30p 3.17n 6.4n)
+* reference aligned to a divided edge
+* The first divided edge after tprobe starts a ramp, and the reference runs from it at exactly
+* 156.25 MHz with its first rising edge tlead later, so the run starts in lock with a chosen error.
+varm arm 0 PWL(0 0 {tprobe} 0 {tprobe + 30p} {vdd})
+xcatch caught caught_n fb arm rstn_div vdd 0 sg13g2_dfrbp_1
+bramp 0 ramp i='1m*(v(caught) > v(vdd)/2)'
+cramp ramp 0 1p
+rramp ramp 0 1e15
+bref refsrc 0 v='v(vdd)*0.5*(1 + tanh(100*sin(2*pi*(v(ramp)*1e-9 - tlead)/6.4n)))*(v(ramp)*1e-9 > tlead - 1.6n)'
 rref refsrc refin 50
 xrefbuf ref refin vdd 0 sg13g2_buf_2
 cw_ref ref 0 10f
 
-* logic reset, released between reference edges
-vrst rstsrc 0 PWL(0 0 1 0 1.00001 {vdd})
-xrstbuf rstn rstsrc vdd 0 sg13g2_buf_1
+* logic reset, released with the catch, before the first reference edge
+xrstbuf rstn caught vdd 0 sg13g2_buf_1
 
 * enable and divider restart from the bench until the sequencer drives them
 ven ensrc 0 {vdd}
@@ -74,27 +76,10 @@ xlane270_3 ck270 0 zq_lane
 * The shunts help the operating point of the dynamic nodes and leak under 10 nA.
 .options rshunt=1e8
 .control
-stop when time > $&tprobe
 tran 4p $&tstop 0 4p
-
-* place the reference the lock interval plus the start error ahead of a divided edge
-let vhalf = vsup / 2
-meas tran tfb when v(fb)=$&vhalf rise=1 td=4n
-let tref0 = tfb - interval
-while tref0 < tprobe + 200p
-  let tref0 = tref0 + 6.4n
-end
-let trelease = tprobe + 50p
-let trelease_end = trelease + 30p
-alter @vref[pulse] = [ 0 $&vsup $&tref0 30p 30p 3.17n 6.4n ]
-alter @vrst[pwl] = [ 0 0 $&trelease 0 $&trelease_end $&vsup ]
-echo "cycles_first_ref_s = $&tref0"
-delete all
-resume
-
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(ref) v(fb) v(ck0) v(ck90) v(ck180) v(ck270) v(xpll.tp) v(xpll.tn) i(vsupply)
+wrdata waves.txt v(ref) v(fb) v(ck0) v(ck90) v(ck180) v(ck270) v(xpll.tp) v(xpll.tn) v(caught) i(vsupply)
 quit
 .endc
 .end

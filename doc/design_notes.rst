@@ -19,10 +19,12 @@ tracking and the 16-sample average of the TDC phase error then stays within 15 p
 clamped fine code.
 
 The ten-cycle run (``benches/loop_cycles.sp``) is the whole transistor deck: ``zq_pll`` with its lanes and the
-logic with kit buffers on every output. A first short run with the logic held in reset finds the divided
-edges. The second run is the same deck with the reference placed 50 ps ahead of the lock point, so both runs
-are identical until the first reference edge. It passes when every reference cycle holds exactly one divided
-edge and the filter's correction has the sign that reduces the error.
+logic with kit buffers on every output. The logic is held in reset while the oscillator and the dividers
+start. A kit flip-flop in the testbench then catches the first divided edge after 9 ns and starts a ramp, and
+the reference source runs from that ramp at exactly 156.25 MHz, with its first rising edge placed so that the
+interval is the lock interval plus 50 ps. The same edge releases the logic's reset. The run passes when every
+reference cycle holds exactly one divided edge and the filter's correction has the sign that reduces the
+error. The start error is printed as measured, because the catch delay is an estimate at each corner.
 
 LOOP_RESULTS
 
@@ -56,6 +58,12 @@ Oscillator never started
   needs about 245 ns to start from zero, so the tank kick decayed with no tail current, and a noiseless run
   never restarts a balanced oscillator. The whole deck now computes its operating point with ``en`` high, and
   the tank and the CML divider get an initial kick.
+
+Run stopped to place the reference
+  The whole deck was first run to 9 ns, stopped with ``stop when``, given its reference by ``alter`` and
+  resumed. The stop landed in a timestep that did not converge, and ngspice ended with no output. A smaller
+  deck with the same logic stopped and resumed cleanly, and the cause in the large deck was not found.
+  The reference is now aligned in the circuit by the catching flip-flop and ramp, with no stop.
 
 Trapezoidal frequency error
   At a fixed 4 ps step the trapezoidal rule runs the LC tank slow by (w h)^2/12, about 1,300 ppm or 6.6 MHz
@@ -95,8 +103,8 @@ A conversion of the TDC takes about 170 time points at about 5 Newton iterations
 evaluates all of its 600 devices, so the TDC and not the logic sets the settling run's cost. A settling run of
 200 cycles therefore costs 35 to 65 minutes of one core, depending on the load from other runs, and the
 ``loop`` bench is given 100 minutes. The whole deck costs about 28 s of CPU a nanosecond, because the DCO
-holds the step at 4 ps. Its operating point is computed once, and the run stops after the first divided edge
-to place the reference, so the start-up is simulated only once. A 128-conversion transfer run of the TDC takes
+holds the step at 4 ps. Its operating point is computed once, and the reference is aligned to the first divided
+edge in the same run, so the start-up is simulated only once. A 128-conversion transfer run of the TDC takes
 about 15 minutes at tt, so the in-band row cannot resolve 2 MHz in a ``blocks`` run. Longer records belong in
 recorded make targets.
 

@@ -137,7 +137,10 @@ built to them, and each case stands in ``signoff/pending`` until its test exists
      - blocks lock
      - The fine range must hold one band over the whole temperature and supply drift, and the band may change
        only in acquisition, never in tracking.
-     - DCO2_RESULT The band rule comes with ``zq_sequencer`` (not built yet).
+     - A fixed-band sweep of the DCO at tt (band 17, 32 fine units, the divider as load) gave 5.0239 GHz at
+       -40 C and 4.9808 GHz at 125 C (``benches/zq_dco.sp`` with ``--temp -40`` and ``--temp 125``). That
+       drift of 43 MHz is more than the 32 MHz on either side of the fine centre, so the case still holds for
+       this DCO and stays open. The band rule comes with ``zq_sequencer`` (not built yet).
    * - S3
      - The fine stage is never drawn, yet the TDC's in-band row could pass on the schematic, so parasitics
        of the time-register capacitors and mismatch between the channels' wiring are never seen.

@@ -16,6 +16,8 @@ OSDI = KIT / "libs.tech/ngspice/osdi"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+[a-z]+=.*)?\s*$")
 FATAL = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|run simulation\(s\) aborted")
+# A failed measure shows as a missing figure, which the caller checks
+MEASURE = re.compile(r"^Error: (measure|RHS|&\w+: no such variable)")
 
 
 def corners():
@@ -121,7 +123,7 @@ def run(deck, corner, outdir, params, netlist=None, quiet=False, temp=None, vdd=
         m = FIGURE.match(line)
         if m:
             figures[m.group(1)] = float(m.group(2))
-        elif FATAL.search(line):
+        elif FATAL.search(line) and not MEASURE.match(line):
             fatal.append(line.strip())
     ok = returncode == 0 and not fatal
     if not quiet:

@@ -53,7 +53,39 @@ the pending list (`signoff/pending`), which CI prints.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (transistors, kit devices), unless the
+source says model. The runs are the sign-off's own benches, at the corner given: `blocks` runs each leaf deck
+named in the last column, `quadrature` is `benches/quadrature.sp`, and `loop` is `benches/loop.py`. The
+figures were read from the logs of one `signoff run` of the CI command, and the loop figures come from the
+`loop` bench at tt.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| DCO lowest frequency, band 0, fine 0 (GHz) | 4.624 | 4.414 | 4.825 | at most 4.90 | `blocks`, `zq_dco.sp` |
+| DCO highest frequency, band 31, fine 64 (GHz) | 5.406 | 5.208 | 5.607 | at least 5.10 | `blocks`, `zq_dco.sp` |
+| Band step near 5.0 GHz (MHz) | 23.2 | 25.9 | 22.0 | | `blocks`, `zq_dco.sp` |
+| Fine range of one band (MHz, 64 units) | 62.6 | 62.6 | 70.4 | | `blocks`, `zq_dco.sp` |
+| DCO stress, largest terminal pair (V) | 1.22 | 1.33 | 1.28 | at most 1.5 | `blocks`, `zq_dco.sp` |
+| DCO pushing at the band nearest 5.0 GHz (MHz/V) | -18.7 | -16.8 | -16.2 | at most 44 | `zq_dco.sp` with `vdelta` of 30 mV either way |
+| DCO power (mW) | 6.2 | 7.2 | 5.8 | | `blocks`, `zq_dco.sp` |
+| Coil Q at 5 GHz | 10.0 | 8.0 | 12.0 | | `blocks`, `zq_coil.sp` |
+| Reference output to the DCO (uA) | 101 | 129 | 86 | | `blocks`, `zq_iref.sp` |
+| CML divider, working input range (GHz) | 4.0 to 6.2 | 4.0 to 5.7 | 4.0 to 6.2 | 4.5 to 5.7 | `blocks`, `zq_cml_div2.sp` |
+| CML divider power (mW) | 2.07 | 1.85 | 2.23 | | `blocks`, `zq_cml_div2.sp` |
+| Four buffers with their lanes (mW) | 8.76 | 7.17 | 10.28 | | `blocks`, `zq_cml_div2.sp` |
+| Buffer delay (ps) | 203 | 254 | 167 | | `blocks`, `zq_c2c_buf.sp` |
+| TSPC clock to output (ps) | 136 | 188 | 103 | under 250 at ss | `blocks`, `zq_tspc_div16.sp` |
+| Retiming clock to output (ps) | 53 | 72 | 39 | under 80 at ss | `blocks`, `zq_retime.sp` |
+| Retiming second edge minus first (ps) | 200.8 | 202.1 | 200.3 | 200 within 2 % | `blocks`, `zq_retime.sp` |
+| TDC LSB, half a flash tap (ps) | 35.3 | 48.5 | 27.2 | | `loop`, `zq_tdc_flash.sp` |
+| Quadrature error, no mismatch (deg) | 0.08 | 0.11 | 0.04 | at most 2.5 | `quadrature` |
+| Quadrature error over 30 mismatch samples (deg) | 1.5 to 10.0 | | | at most 2.5 at 3 sigma | `quadrature`, unmet |
+
+LOOP_TABLE
+
+The TDC's in-band error, the loop bandwidth and peaking, random and supply jitter, lock time and the total
+power are not measured yet. The pending list gives the reason for each, and the best figure where one
+exists.
 
 ## Using it
 
