@@ -22,8 +22,8 @@ CYCLES = 10
 # Reference buffer delay less the behavioural edge's shaping delay, from the settling run at tt
 REFERENCE_PATH_PS = 26.0
 
-# Divided edge to the start of the reference ramp (kit flip-flop) plus the reference buffer
-CATCH_DELAY_PS = 180.0
+# Divided edge to the buffered reference edge through the catch flip-flop and ramp, at tt
+CATCH_DELAY_PS = 300.0
 
 # Design-nominal figures the logic is built with until the normalizations exist
 TDC_LSB_NOMINAL_PS = 35.3
@@ -130,14 +130,14 @@ def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
     return figures, cpu
 
 
-def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps):
+def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps, scale):
     """Ten reference cycles of the whole transistor deck, started in lock."""
     slow = (2 * math.pi * FNOM * CYCLES_STEP_S) ** 2 / 12
     fine_preset = (FNOM / (1 - slow) - fzero) / kfine
 
     # the first divided edge after tprobe starts the reference, tlead later
     tprobe = 9e-9
-    tlead = TREF - (lock_interval_ps + TARGET_ERROR_PS + CATCH_DELAY_PS) * 1e-12
+    tlead = TREF - (lock_interval_ps + TARGET_ERROR_PS + CATCH_DELAY_PS * scale) * 1e-12
     folder = zb.run_folder(corner, "loop_cycles")
     build_logic(folder, coarse, fine_preset)
     params = {"tprobe": f"{tprobe:.4e}", "tlead": f"{tlead:.6e}",
@@ -187,13 +187,15 @@ def main():
         coarse, fzero, kfine, cpu_fit = fit.result()
         lsb_ps, cpu_tdc = tdc.result()
         cpu += cpu_fit + cpu_tdc
-        lock_interval_ps = LOCK_INTERVAL_ZERO_PS + LOCK_CODE * lsb_ps
+        # gate delays scale alike at a corner, so the tt offsets follow the tap
+        scale = lsb_ps / TDC_LSB_NOMINAL_PS
+        lock_interval_ps = LOCK_INTERVAL_ZERO_PS * scale + LOCK_CODE * lsb_ps
         zb.log(f"fit: coarse {coarse}, f(0) {fzero / 1e9:.5f} GHz, {kfine / 1e6:.3f} MHz a unit, "
                f"TDC LSB {lsb_ps:.2f} ps")
         figures.update({"fit_coarse": coarse, "fit_kfine_mhz": kfine / 1e6, "fit_tdc_lsb_ps": lsb_ps})
 
         settle = pool.submit(settle_run, corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps)
-        cycles = pool.submit(cycles_run, corner, coarse, fzero, kfine, lock_interval_ps)
+        cycles = pool.submit(cycles_run, corner, coarse, fzero, kfine, lock_interval_ps, scale)
         for job in (settle, cycles):
             result, job_cpu = job.result()
             figures.update(result)
