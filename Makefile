@@ -3,12 +3,17 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 
-.PHONY: all tools logic loop blocks quadrature check test-meas test-rtl signoff clean
+.PHONY: all deps tools logic loop blocks quadrature check test-meas test-rtl signoff clean
 
 all: tools logic
 
+# install the headers the measurement tools need, once
+deps:
+	@test -f /usr/include/fftw3.h -a -d /usr/include/eigen3 || \
+	  (apt-get update -qq && apt-get install -y -qq g++ libfftw3-dev libeigen3-dev)
+
 # build measurement tools
-tools:
+tools: deps
 	$(MAKE) -C meas
 
 # compile logic for co-simulation
@@ -27,7 +32,7 @@ blocks: tools logic
 quadrature:
 	$(PYTHON) scripts/zqspice.py benches/quadrature.sp --corner $(CORNER)
 
-test-meas:
+test-meas: deps
 	$(MAKE) -C meas check
 
 test-rtl:

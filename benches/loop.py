@@ -16,7 +16,7 @@ FREF = 156.25e6
 FNOM = 5.0e9
 TREF = 1 / FREF
 TARGET_ERROR_PS = 50.0
-SETTLE_CYCLES = 200
+SETTLE_CYCLES = 215
 CYCLES = 10
 
 # Reference buffer delay less the behavioural edge's shaping delay, from the settling run at tt

@@ -94,12 +94,15 @@ kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff r
 every figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on the pending list.
 
-Two commands do all the work on a fresh machine:
+Two commands do all the work on a fresh machine, and each installs the Debian headers it needs
+(`libfftw3-dev`, `libeigen3-dev`) the first time:
 
 ```
-bash .ci/run          # installs the packages, builds, runs the tests and the sign-off (make check)
-make loop             # the closed loop at the typical corner
+make loop             # the closed loop at the typical corner, about an hour of two cores
+make check            # measurement and RTL tests, then the sign-off of every configuration
 ```
+
+CI runs `bash .ci/run`, which installs the packages and calls `make check`.
 
 | Target | Does |
 |---|---|
