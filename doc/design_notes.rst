@@ -26,7 +26,11 @@ interval is the lock interval plus 50 ps. The same edge releases the logic's res
 reference cycle holds exactly one divided edge and the filter's correction has the sign that reduces the
 error. The start error is printed as measured, because the catch delay is an estimate at each corner.
 
-LOOP_RESULTS
+At tt the settling run shifted gear at cycle 53 and then held the 16-sample average of the TDC phase error
+between -4.4 and +4.4 ps for 128 cycles, with no clamped fine code. The TDC words alternate between +1 and -1
+LSB in tracking, which is the first-order shaped quantization noise of a 35 ps LSB, so the average sits on the
+lock point. At ss the gear shifted at cycle 61 and the average stayed within 12.1 ps for the 120 cycles that
+the run held. The whole-deck figures are in the README's results table.
 
 Failures met
 ~~~~~~~~~~~~
@@ -64,6 +68,10 @@ Run stopped to place the reference
   resumed. The stop landed in a timestep that did not converge, and ngspice ended with no output. A smaller
   deck with the same logic stopped and resumed cleanly, and the cause in the large deck was not found.
   The reference is now aligned in the circuit by the catching flip-flop and ramp, with no stop.
+
+Settling run too short at ss
+  At ss the gear shifted at cycle 61, and a run of 200 cycles left 139 tracking cycles, four short of a
+  whole 128-cycle hold of the 16-sample average. The run is now 215 cycles long.
 
 Trapezoidal frequency error
   At a fixed 4 ps step the trapezoidal rule runs the LC tank slow by (w h)^2/12, about 1,300 ppm or 6.6 MHz
