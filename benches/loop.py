@@ -136,7 +136,7 @@ def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps, scale):
     fine_preset = (FNOM / (1 - slow) - fzero) / kfine
 
     # the first divided edge after tprobe starts the reference, tlead later
-    tprobe = 9e-9
+    tprobe = 2e-9
     tlead = TREF - (lock_interval_ps + TARGET_ERROR_PS + CATCH_DELAY_PS * scale) * 1e-12
     folder = zb.run_folder(corner, "loop_cycles")
     build_logic(folder, coarse, fine_preset)

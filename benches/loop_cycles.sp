@@ -4,7 +4,7 @@ zarquad reference cycles on transistors
 .include benches/lib/logic.spice
 .include benches/lib/loads.spice
 
-.param tprobe=9n tlead=5.95n tstop=96n
+.param tprobe=2n tlead=5.6n tstop=82n
 .csparam tstop={tstop}
 
 * supply

@@ -20,7 +20,8 @@ clamped fine code.
 
 The ten-cycle run (``benches/loop_cycles.sp``) is the whole transistor deck: ``zq_pll`` with its lanes and the
 logic with kit buffers on every output. The logic is held in reset while the oscillator and the dividers
-start. A kit flip-flop in the testbench then catches the first divided edge after 9 ns and starts a ramp, and
+start. A kit flip-flop in the testbench then catches the first divided edge after 2 ns (the first one after the
+divider's restart) and starts a ramp, and
 the reference source runs from that ramp at exactly 156.25 MHz, with its first rising edge placed so that the
 interval is the lock interval plus 50 ps. The same edge releases the logic's reset. The run passes when every
 reference cycle holds exactly one divided edge and the filter's correction has the sign that reduces the
