@@ -18,9 +18,10 @@ devices and the loop logic is SystemVerilog.
 ```
 
 The retiming flop re-samples the divided edge on ck0, so the TSPC divider's delay and jitter drop out of the
-loop, and the TDC measures the interval from the reference edge to the retimed edge. That interval sits 120 ps
-into the flash range in lock. The filter is a pipelined PI filter with an acquisition and a tracking gear, and
-its latency from a reference edge to the new DCO code is exactly three reference cycles.
+loop, and the TDC measures the interval from the reference edge to the retimed edge. In lock that interval sits
+four half taps (about 140 ps at tt) into the flash range. The filter is a pipelined PI filter with an
+acquisition and a tracking gear, and its latency from a reference edge to the new DCO code is exactly three
+reference cycles.
 
 ## Interface
 
