@@ -14,9 +14,8 @@ BAND_LOW_GHZ = 4.90
 BAND_HIGH_GHZ = 5.10
 PUSH_STEP_V = 0.03
 
-# Two windows of 25 periods in one DCO run, fine code 0 then 64
-BAND_RUN = {"fineon": 0, "fineon2": 64, "tstart": "2n", "ncycles": 25, "tswitch": "7.5n", "tstop": "14.5n",
-            "divider": 1}
+# Fine code 0, then 64, in one DCO run
+BAND_RUN = {**zb.DCO_TWO_CODES, "fineon": 0, "fineon2": 64}
 
 
 class Blocks:

@@ -44,8 +44,7 @@ def fit_dco(corner):
     """Frequency against fine code in the preset band, from one DCO run with two codes."""
     coarse = PRESET_BAND[corner]
     figures, cpu, _ = zb.spice("benches/zq_dco.sp", corner, "loop_dco_fit",
-                               {"coarse": coarse, "fineon": 16, "fineon2": 48, "tstart": "2n", "ncycles": 25,
-                                "tswitch": "7.5n", "tstop": "14.5n", "divider": 1},
+                               {**zb.DCO_TWO_CODES, "coarse": coarse, "fineon": 16, "fineon2": 48},
                                required=["dco_f_ghz", "dco_f2_ghz"])
     f16, f48 = figures["dco_f_ghz"] * 1e9, figures["dco_f2_ghz"] * 1e9
     kfine = (f48 - f16) / 32

@@ -10,6 +10,10 @@ ROOT = zqspice.ROOT
 BIN = ROOT / "build/bin"
 
 
+# Two codes in one DCO run: windows of 25 periods before and after the fine code switches at 7.5 ns
+DCO_TWO_CODES = {"tstart": "2n", "ncycles": 25, "tswitch": "7.5n", "tstop": "14.5n", "divider": 1}
+
+
 class BenchError(RuntimeError):
     pass
 
