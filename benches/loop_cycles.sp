@@ -75,6 +75,8 @@ xlane270_3 ck270 0 zq_lane
 .options xtrtol=7
 * The shunts help the operating point of the dynamic nodes and leak under 10 nA.
 .options rshunt=1e8
+* KLU gave the Sparse solver's edges at tt and ss in reruns of this deck, in about two thirds of the time.
+.options klu
 .control
 tran 4p $&tstop 0 4p
 set wr_singlescale

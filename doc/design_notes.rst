@@ -20,18 +20,21 @@ clamped fine code.
 
 The ten-cycle run (``benches/loop_cycles.sp``) is the whole transistor deck: ``zq_pll`` with its lanes and the
 logic with kit buffers on every output. The logic is held in reset while the oscillator and the dividers
-start. A kit flip-flop in the testbench then catches the first divided edge after 2 ns (the first one after the
-divider's restart) and starts a ramp, and
-the reference source runs from that ramp at exactly 156.25 MHz, with its first rising edge placed so that the
-interval is the lock interval plus 50 ps. The same edge releases the logic's reset. The run passes when every
-reference cycle holds exactly one divided edge and the filter's correction has the sign that reduces the
-error. The start error is printed as measured, because the catch delay is an estimate at each corner.
+start. A kit flip-flop in the testbench then catches the first divided edge after 2 ns (the first one after
+the divider's restart) and starts a ramp, and the reference source runs from that ramp at exactly 156.25 MHz,
+with its first rising edge placed so that the interval is the lock interval plus 50 ps. The same edge releases
+the logic's reset. The run passes when every reference cycle holds exactly one divided edge and the filter's
+correction, the mean tuning word after the first conversion less the preset, has the sign that reduces the
+error read by the TDC in cycles 2 to 5. The start error is printed as measured, because the catch delay is an
+estimate at each corner.
 
-At tt the settling run shifted gear at cycle 53 and then held the 16-sample average of the TDC phase error
-between -4.4 and +4.4 ps for 128 cycles, with no clamped fine code. The TDC words alternate between +1 and -1
-LSB in tracking, which is the first-order shaped quantization noise of a 35 ps LSB, so the average sits on the
-lock point. At ss the gear shifted at cycle 61 and the average stayed within 12.1 ps for the 120 cycles that
-the run held. The whole-deck figures are in the README's results table.
+In one ``signoff sim`` run of the ``loop`` bench at all three corners (commit d4aca0d), the settling run at tt
+shifted gear at cycle 53 and then, from cycle 68, held the 16-sample average of the TDC phase error within
+4.4 ps for 128 cycles, with no clamped fine code. The TDC words alternate between +1 and -1 LSB in
+tracking, which is the first-order shaped quantization noise of a 35 ps LSB, so the average sits on the lock
+point. At ss the gear shifted at cycle 53 and the average stayed within 12.1 ps for 128 cycles from cycle 68;
+at ff it shifted at cycle 54 and stayed within 6.8 ps from cycle 69 (read from the trace, since the bench
+stopped on its whole-deck run there). The whole-deck figures are in the README's results table.
 
 Failures met
 ~~~~~~~~~~~~
@@ -78,6 +81,26 @@ Trapezoidal frequency error
   At a fixed 4 ps step the trapezoidal rule runs the LC tank slow by (w h)^2/12, about 1,300 ppm or 6.6 MHz
   at 5.0 GHz. The DCO bench corrects its own figure for this, so the ten-cycle run asks for the fitted code of
   5.0 GHz times that factor, and the run's preset lands near 5.0 GHz as simulated.
+
+Sign test read one proportional kick
+  In a ``signoff sim`` run of the ``loop`` bench at commit d4aca0d the ten-cycle run at ss kept one divided
+  edge in every reference cycle, its TDC read +1 LSB in the first cycles, and its integrator rose, yet it
+  failed. The test took the correction as the last tuning word less the first, and in tracking the words
+  alternate with the sign of the previous sample's proportional kick: the last word followed a -1 sample and
+  lay 3.3 units below the preset. The correction is now the mean word after the first conversion less the
+  preset (+1.8 units at ss, +2.7 at tt, read from the same traces).
+
+Whole deck stopped at ff
+  In the same run the ten-cycle run at ff converted five reference cycles (TDC words +3, +3, +1, +1 LSB of
+  27 ps, one divided edge each) and then stopped at 52.47 ns with 'Timestep too small ... trouble with node
+  fine28', about 120 ps after the sixth reference edge. At that edge the fine code falls from 34 to 28 units
+  and the dither bit falls with it, so seven kit buffers pull their varactor units down together; the probed
+  fine28 node undershoots to -0.18 V in the last two picoseconds before the stop. The same deck was rerun at
+  ff on its own four times: with 30 ps bridge edges in place of the default, with ``itl4=50``, with both, and
+  with the KLU solver. All four stopped at the same point (KLU 15 ps later). The DCO bench with kit buffers on
+  its bits (``bufbits=1``) switches band 8 from 34 to 28 units at ff without trouble, and a deck of the logic
+  alone drives every fine and dither net separately, so the nets are not shorted. The cause is not found,
+  and the row ``lock`` stays on the pending list for ff.
 
 CPU rates
 ---------
