@@ -155,8 +155,9 @@ def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps, scale):
     error_end = values[-1] - lock_interval_ps if values else float("nan")
     early = [r["phase"] for r in trace[2:6]]
     phase_start = sum(early) / len(early) if early else 0.0
-    # The word follows the conversion a cycle later, and each word carries its own sample's
-    # proportional kick, so the correction is the mean word after the first conversion less the preset.
+    # Each word follows its conversion a cycle later and carries that sample's proportional kick, so a
+    # single word can lie on either side of the integrator; the mean word after the first conversion less
+    # the preset is the correction.
     later = [r["word"] for r in trace[3:]]
     correction = sum(later) / len(later) - trace[0]["word"] if later else 0.0
     sign_ok = int(phase_start * correction * kfine > 0)

@@ -75,7 +75,9 @@ xlane270_3 ck270 0 zq_lane
 .options xtrtol=7
 * The shunts help the operating point of the dynamic nodes and leak under 10 nA.
 .options rshunt=1e8
-* KLU gave the Sparse solver's edges at tt and ss in reruns of this deck, in about two thirds of the time.
+* KLU gave the Sparse solver's edges at tt and ss in reruns of this deck, and about three quarters of its
+* CPU time: 1749 against 2399 s at tt and 1665 against 2222 s at ss, from the loop bench in the CI run
+* of commit 9a61721 (KLU) and in a signoff sim run of commit d4aca0d (Sparse).
 .options klu
 .control
 tran 4p $&tstop 0 4p

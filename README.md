@@ -102,7 +102,7 @@ last tuning word alone; the sign rule is now the mean word after the first conve
 and the ss and tt rows above apply it to the same logic traces. At ff the whole-deck run stopped at 52.5 ns on
 a time step that did not converge, so the bench printed no figures there; the ff settling figures were read
 from that run's settling trace with the bench's own `zq_settle` call. The whole-deck run now uses the KLU
-solver, which gave the same edges at ss in a rerun of that deck on its own; the ff stop is on the pending list.
+solver, which gave the same edges at tt and ss in reruns of that deck on its own; the ff stop is on the pending list.
 
 The TDC's in-band error, the loop bandwidth and peaking, random and supply jitter, lock time and the total
 power are not measured yet. The pending list gives the reason for each, and the best figure where one
