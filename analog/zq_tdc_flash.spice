@@ -7,18 +7,25 @@ XN y a vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=
 XP y a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1
 .ends zq_tdc_flash_inv
 
-* Clocked-inverter sampling latch
-.subckt zq_tdc_flash_latch d h hb x q vdd vss
-* the NMOS pair decides, since taps only rise while the latch tracks
+* Regenerative sampling latch
+.subckt zq_tdc_flash_latch d h hb fb x q vdd vss
+* Clocked input inverter, tracking while h is low. Taps only rise, so the NMOS pair decides, and
+* at 0.8 um x follows its tap about 2 td late.
 XPd m1 d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u m=1
 XPh x h m1 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u m=1
-XNh x hb m2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
-XNd m2 d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
-* the output inverter drives the thermometer wire and a select gate, and its gain sharpens a code
-* sampled mid-edge before the select reads it
-XNq q x vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
-XPq q x vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
-* estimated wire loads (the stack nodes m1 m2 are shared diffusion)
+XNh x hb m2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNd m2 d vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+* output inverter, the thermometer bit, kept small because it loads x
+XNq q x vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XPq q x vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=4.88u ps=4.88u m=1
+* Feedback inverter, which closes the pair once h rises, so a tap caught mid-edge regenerates. Its
+* pull-down goes to the foot fb that all latches share, which saves a clocked device in each latch.
+* The PMOS pair is 1.5 um so the pull-up, which restores a tap that had not passed, is as strong as
+* the pull-down.
+XPfq f q vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XPfh x hb f vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNfq x q fb vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+* estimated wire loads (the stack nodes m1 m2 f are shared diffusion)
 Cwx x vss 0.5f
 Cwq q vss 4f
 .ends zq_tdc_flash_latch
@@ -26,9 +33,9 @@ Cwq q vss 4f
 .subckt zq_tdc_flash vdd vss start stop therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 rs_a rs_b
 
-* Residue edges, both rising and held high until start falls. rs_a is the select's tap edge, two taps
-* after the first tap not passed, and rs_b is the stop edge through the replica select. t(rs_b) - t(rs_a)
-* is stop minus the last tap passed, minus td, so it lies in -td .. +td.
+* Residue edges, both rising and held high until start falls. rs_a is tap k+3 for the first tap k
+* not passed, and rs_b is the stop edge through the replica select. t(rs_b) - t(rs_a) is stop minus
+* the last tap passed, minus td, so it lies in -td .. +td.
 
 * start line, tap k at node t<k>
 Xd1 start sb vdd vss zq_tdc_flash_inv
@@ -68,7 +75,9 @@ Xd34 u15 t16 vdd vss zq_tdc_flash_inv
 Xd35 t16 u16 vdd vss zq_tdc_flash_inv
 Xd36 u16 t17 vdd vss zq_tdc_flash_inv
 Xd37 t17 u17 vdd vss zq_tdc_flash_inv
-Xd38 u17 tend vdd vss zq_tdc_flash_inv
+Xd38 u17 t18 vdd vss zq_tdc_flash_inv
+Xd39 t18 u18 vdd vss zq_tdc_flash_inv
+Xd40 u18 tend vdd vss zq_tdc_flash_inv
 
 * estimated wire loads
 Cwstart start vss 2f
@@ -109,121 +118,140 @@ Cwt16 t16 vss 1f
 Cwu16 u16 vss 1f
 Cwt17 t17 vss 1f
 Cwu17 u17 vss 1f
+Cwt18 t18 vss 1f
+Cwu18 u18 vss 1f
 Cwtend tend vss 3f
 
 * Latch clock: hold from stop until the line's end falls, at least 0.6 ns after start falls. The code
 * then holds through the logic's sampling window, and every latch tracks its tap again before start rises.
-XNh1 hb stop vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XNh2 hb tend vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XPh1 hm tend vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
-XPh2 hb stop hm vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
-XNh3 h hb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPh3 h hb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
+* hb carries 37 um of latch gates, so the NOR pull-down on stop is 8 um to close the latches within
+* about one inverter of the stop edge.
+XNh1 hb stop vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
+XNh2 hb tend vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XPh1 hm tend vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XPh2 hb stop hm vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XNh3 h hb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XPh3 h hb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
 Cwhb hb vss 6f
 Cwh h vss 6f
 
+* Shared feedback foot, 8 um for 16 latches. While the latches track it floats, and a passed tap's
+* latch only pulls its own x further down through it. Every tap is low before h falls, so no latch
+* resets against it.
+XNfb fb h vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
+Cwfb fb vss 4f
+
 * sampling latches, x<k> high while tap k has not passed
-XL0 t0 h hb x0 therm0 vdd vss zq_tdc_flash_latch
-XL1 t1 h hb x1 therm1 vdd vss zq_tdc_flash_latch
-XL2 t2 h hb x2 therm2 vdd vss zq_tdc_flash_latch
-XL3 t3 h hb x3 therm3 vdd vss zq_tdc_flash_latch
-XL4 t4 h hb x4 therm4 vdd vss zq_tdc_flash_latch
-XL5 t5 h hb x5 therm5 vdd vss zq_tdc_flash_latch
-XL6 t6 h hb x6 therm6 vdd vss zq_tdc_flash_latch
-XL7 t7 h hb x7 therm7 vdd vss zq_tdc_flash_latch
-XL8 t8 h hb x8 therm8 vdd vss zq_tdc_flash_latch
-XL9 t9 h hb x9 therm9 vdd vss zq_tdc_flash_latch
-XL10 t10 h hb x10 therm10 vdd vss zq_tdc_flash_latch
-XL11 t11 h hb x11 therm11 vdd vss zq_tdc_flash_latch
-XL12 t12 h hb x12 therm12 vdd vss zq_tdc_flash_latch
-XL13 t13 h hb x13 therm13 vdd vss zq_tdc_flash_latch
-XL14 t14 h hb x14 therm14 vdd vss zq_tdc_flash_latch
-XL15 t15 h hb x15 therm15 vdd vss zq_tdc_flash_latch
+XL0 t0 h hb fb x0 therm0 vdd vss zq_tdc_flash_latch
+XL1 t1 h hb fb x1 therm1 vdd vss zq_tdc_flash_latch
+XL2 t2 h hb fb x2 therm2 vdd vss zq_tdc_flash_latch
+XL3 t3 h hb fb x3 therm3 vdd vss zq_tdc_flash_latch
+XL4 t4 h hb fb x4 therm4 vdd vss zq_tdc_flash_latch
+XL5 t5 h hb fb x5 therm5 vdd vss zq_tdc_flash_latch
+XL6 t6 h hb fb x6 therm6 vdd vss zq_tdc_flash_latch
+XL7 t7 h hb fb x7 therm7 vdd vss zq_tdc_flash_latch
+XL8 t8 h hb fb x8 therm8 vdd vss zq_tdc_flash_latch
+XL9 t9 h hb fb x9 therm9 vdd vss zq_tdc_flash_latch
+XL10 t10 h hb fb x10 therm10 vdd vss zq_tdc_flash_latch
+XL11 t11 h hb fb x11 therm11 vdd vss zq_tdc_flash_latch
+XL12 t12 h hb fb x12 therm12 vdd vss zq_tdc_flash_latch
+XL13 t13 h hb fb x13 therm13 vdd vss zq_tdc_flash_latch
+XL14 t14 h hb fb x14 therm14 vdd vss zq_tdc_flash_latch
+XL15 t15 h hb fb x15 therm15 vdd vss zq_tdc_flash_latch
 
-* dummy gates where a tap has no latch or no select branch, so every tap sees the same load
-XDb0 vdd u0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XDb1 vdd u1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XDn16 vss t16 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
-XDp16 vdd t16 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u m=1
-XDn17 vss t17 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
-XDp17 vdd t17 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u m=1
+* dummy loads, so every tap sees a latch input and a select gate
+XDs0 vss t0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XDs1 vss t1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XDs2 vss t2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+* one NMOS gate as wide as a latch input's two
+XDl16 vss t16 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u m=1
+XDl17 vss t17 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u m=1
+XDl18 vss t18 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u m=1
 
-* stop path to the replica select
+* stop path to the replica select, eight inverters and the replica node's cap, trimmed so the residue
+* is centred in the flash bench
 Xe1 stop e1 vdd vss zq_tdc_flash_inv
 Xe2 e1 e2 vdd vss zq_tdc_flash_inv
 Xe3 e2 e3 vdd vss zq_tdc_flash_inv
 Xe4 e3 e4 vdd vss zq_tdc_flash_inv
 Xe5 e4 e5 vdd vss zq_tdc_flash_inv
+Xe6 e5 e6 vdd vss zq_tdc_flash_inv
+Xe7 e6 e7 vdd vss zq_tdc_flash_inv
+Xe8 e7 e8 vdd vss zq_tdc_flash_inv
 Cwstop stop vss 2f
 Cwe1 e1 vss 1f
 Cwe2 e2 vss 1f
 Cwe3 e3 vss 1f
 Cwe4 e4 vss 1f
 Cwe5 e5 vss 1f
+Cwe6 e6 vss 1f
+Cwe7 e7 vss 1f
+Cwe8 e8 vss 1f
 
-* Residue select: a node held low rises at the first tap, two taps on, whose latch has not seen it
-* pass. A passed tap's code settles in under 5 td, before its branch tap falls, so no branch needs an
-* enable from the stop edge. The foot only blocks the branches while the line resets.
-XNpre sel sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-XPf foot sb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m=1
-XPt0 sel u2 b0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx0 b0 therm0 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt1 sel u3 b1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx1 b1 therm1 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt2 sel u4 b2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx2 b2 therm2 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt3 sel u5 b3 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx3 b3 therm3 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt4 sel u6 b4 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx4 b4 therm4 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt5 sel u7 b5 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx5 b5 therm5 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt6 sel u8 b6 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx6 b6 therm6 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt7 sel u9 b7 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx7 b7 therm7 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt8 sel u10 b8 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx8 b8 therm8 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt9 sel u11 b9 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx9 b9 therm9 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt10 sel u12 b10 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx10 b10 therm10 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt11 sel u13 b11 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx11 b11 therm11 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt12 sel u14 b12 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx12 b12 therm12 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt13 sel u15 b13 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx13 b13 therm13 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt14 sel u16 b14 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx14 b14 therm14 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPt15 sel u17 b15 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPx15 b15 therm15 foot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+* precharge and foot clock from the line's first node, so the reference sees no extra load; it has
+* six inverters of slack before the first branch tap rises
+XNg go sb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XPg go sb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+Cwgo go vss 6f
+
+* Residue select: an NMOS domino node, precharged while go is low, falls at the first tap, three
+* taps on, whose latch still holds x high. Rising tap k+3 sits at the top of each branch, which
+* leaves latch k 6 td to track its tap and regenerate before its branch can conduct. The foot
+* blocks every branch while the line resets after go falls.
+* The x device is 2 um because sel also carries the inner nodes of every passed branch. At 1 um the
+* last tap's residue came about 50 ps late at tt.
+XPpre sel go vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XNf foot go vss vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u m=1
+XNt0 sel t3 b0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx0 b0 x0 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt1 sel t4 b1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx1 b1 x1 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt2 sel t5 b2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx2 b2 x2 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt3 sel t6 b3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx3 b3 x3 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt4 sel t7 b4 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx4 b4 x4 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt5 sel t8 b5 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx5 b5 x5 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt6 sel t9 b6 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx6 b6 x6 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt7 sel t10 b7 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx7 b7 x7 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt8 sel t11 b8 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx8 b8 x8 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt9 sel t12 b9 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx9 b9 x9 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt10 sel t13 b10 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx10 b10 x10 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt11 sel t14 b11 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx11 b11 x11 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt12 sel t15 b12 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx12 b12 x12 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt13 sel t16 b13 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx13 b13 x13 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt14 sel t17 b14 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx14 b14 x14 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNt15 sel t18 b15 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNx15 b15 x15 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 * weak keeper, long channel
-XNk sel selb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
-* NMOS-heavy, so it trips early on the slow rise of sel
-XNi selb sel vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPi selb sel vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
-XNo rs_a selb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPo rs_a selb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
+XPk sel rs_a vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+* one inverter drives both fine-stage channels, about 30 fF of gates and wire
+XNo rs_a sel vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
+XPo rs_a sel vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 Cwsel sel vss 4f
-Cwselb selb vss 1f
 Cwfoot foot vss 3f
 Cwrsa rs_a vss 4f
 
-* Replica select for the stop edge with the same precharge, stack, foot and load, so the offset tracks
-XNpr rsel sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-XPrf rfoot sb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u m=1
-XPrt rsel e5 rb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPrx rb vss rfoot vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XNrk rsel rselb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
-XNri rselb rsel vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPri rselb rsel vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
-XNro rs_b rselb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-XPro rs_b rselb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
-* cap_cmim in place of the fifteen idle branch drains on sel
-XCr rsel vss cap_cmim w=3u l=3u
+* Replica select for the stop edge with the same precharge, foot and driver, so the offset tracks
+XPrp rsel go vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XNrf rfoot go vss vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u m=1
+XNrt rsel e8 rfoot vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+XNro rs_b rsel vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
+XPro rs_b rsel vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
+* cap_cmim in place of the idle branch drains on sel; its size trims the residue offset
+XCr rsel vss cap_cmim w=2u l=2u
 Cwrsel rsel vss 4f
-Cwrselb rselb vss 1f
 Cwrfoot rfoot vss 3f
 Cwrsb rs_b vss 4f
 

@@ -24,7 +24,7 @@ if ! printf '%s\n' "${params[@]:-}" | grep -q '^step='; then
   esac
 fi
 bin="$root/build/bin"
-for tool in zq_sample zq_interval zq_fit zq_spectrum; do
+for tool in zq_sample zq_interval zq_margin zq_fit zq_spectrum; do
   [ -x "$bin/$tool" ] || { echo "tdc_transfer: $bin/$tool missing, run make -C meas" >&2; exit 1; }
 done
 
@@ -37,8 +37,22 @@ mkdir -p "$out"
 python3 "$root/scripts/zqspice.py" "$root/benches/zq_tdc.sp" --corner "$corner" --out "$out" "${params[@]}" \
   > "$out/figures.txt"
 power=$(awk '$1 == "tdc_power_mw" {print $3}' "$out/figures.txt")
-cpu=$(awk '$1 == "cpu_s" {print $3}' "$out/figures.txt")
+rampcpu=$(awk '$1 == "cpu_s" {print $3}' "$out/figures.txt")
+cpu=$rampcpu
 conversions=$(awk '$1 == "conversions" {print $3}' "$out/figures.txt")
+
+# Thermal noise at the discharge bias points, a separate short deck with the default solver
+echo "tdc_transfer: noise estimate" >&2
+python3 "$root/scripts/zqspice.py" "$root/benches/zq_tdc_noise.sp" --corner "$corner" --out "$out/noise" \
+  > "$out/noise.txt"
+for name in tdc_noise_ps tdc_noise_top_ps tdc_noise_cells_ps tdc_noise_flash_ps cpu_s; do
+  grep -q "^$name = " "$out/noise.txt" || { echo "tdc_transfer: no $name in $out/noise.txt" >&2; exit 1; }
+done
+noise=$(awk '$1 == "tdc_noise_ps" {print $3}' "$out/noise.txt")
+noise_top=$(awk '$1 == "tdc_noise_top_ps" {print $3}' "$out/noise.txt")
+noise_cells=$(awk '$1 == "tdc_noise_cells_ps" {print $3}' "$out/noise.txt")
+noise_flash=$(awk '$1 == "tdc_noise_flash_ps" {print $3}' "$out/noise.txt")
+cpu=$(awk -v ramp="$cpu" '$1 == "cpu_s" {print ramp + $3}' "$out/noise.txt")
 
 # Take the bits at each falling reference edge
 echo "tdc_transfer: sampling the outputs" >&2
@@ -46,6 +60,10 @@ signals=()
 for i in $(seq 0 15); do signals+=("v(therm$i)"); done
 signals+=("v(qa0)" "v(qa1)" "v(qb0)" "v(qb1)")
 "$bin/zq_sample" "$out/tdc.txt" --clock "v(ref)" --fall "${signals[@]}" > "$out/samples.txt"
+
+# Time from each conversion's last code change to the sampling edge
+echo "tdc_transfer: settle margins" >&2
+"$bin/zq_margin" "$out/tdc.txt" --clock "v(ref)" "${signals[@]}" | awk 'NF == 2' > "$out/margins.txt"
 
 # Decode them with the RTL
 echo "tdc_transfer: decoding with rtl/zq_tdc_decode.sv" >&2
@@ -56,10 +74,14 @@ vvp -n "$out/decode.vvp" +in="$out/samples.txt" +out="$out/words.txt" >&2
 # True intervals, one for each reference edge, paired with the words that the same edges produced
 echo "tdc_transfer: pairing words with intervals" >&2
 "$bin/zq_interval" "$out/tdc.txt" --start "v(ref)" --stop "v(fb)" | awk 'NF == 1' > "$out/intervals.txt"
-paste -d' ' "$out/words.txt" "$out/intervals.txt" \
-  | awk -v skip="$skip" 'NR > skip && NF == 3 && $2 == 0 && $3 < 3200 {print $1, $3}' > "$out/pairs.txt"
+paste -d' ' "$out/words.txt" "$out/intervals.txt" <(awk '{print $2}' "$out/margins.txt") \
+  | awk -v skip="$skip" 'NR > skip && NF == 4 && $2 == 0 && $3 < 3200' > "$out/conversions.txt"
+awk '{print $1, $3}' "$out/conversions.txt" > "$out/pairs.txt"
 pairs=$(wc -l < "$out/pairs.txt")
 [ "$pairs" -ge 16 ] || { echo "tdc_transfer: only $pairs unsaturated conversions" >&2; exit 1; }
+
+# Least settle margin over the unsaturated conversions, and the interval where it falls
+read -r margin margin_at < <(sort -g -k4 "$out/conversions.txt" | awk 'NR == 1 {print $4, $3}')
 
 # Gain, offset and the raw residual
 "$bin/zq_fit" "$out/pairs.txt" > "$out/fit.txt"
@@ -79,7 +101,8 @@ resolution=$(awk '$1 == "resolution_hz" {print $3}' "$out/spectrum.txt")
 
 # Figures: the word has 32 steps across the 16 taps, and the lock code is the word at 120 ps
 awk -v g="$gain" -v o="$offset" -v inl="$inl" -v ib="$inband" -v res="$resolution" -v p="$power" \
-    -v cpu="$cpu" -v n="$conversions" -v m="$pairs" 'BEGIN {
+    -v cpu="$cpu" -v n="$conversions" -v m="$pairs" -v sm="$margin" -v sa="$margin_at" -v tn="$noise" \
+    -v tnt="$noise_top" -v rampcpu="$rampcpu" -v tnc="$noise_cells" -v tnf="$noise_flash" 'BEGIN {
   printf "tdc_lsb_ps = %.3f\n", g
   printf "tdc_offset_ps = %.2f\n", o
   printf "tdc_range_ps = %.1f\n", 32 * g
@@ -87,8 +110,14 @@ awk -v g="$gain" -v o="$offset" -v inl="$inl" -v ib="$inband" -v res="$resolutio
   printf "tdc_inl_ps = %.2f\n", inl
   printf "tdc_inband_ps = %.3f\n", ib
   printf "tdc_resolution_mhz = %.3f\n", res / 1e6
+  printf "tdc_settle_margin_ps = %.1f\n", sm
+  printf "tdc_settle_worst_interval_ps = %.1f\n", sa
+  printf "tdc_noise_ps = %.4f\n", tn
+  printf "tdc_noise_top_ps = %.4f\n", tnt
+  printf "tdc_noise_cells_ps = %.4f\n", tnc
+  printf "tdc_noise_flash_ps = %.4f\n", tnf
   printf "tdc_power_mw = %.3f\n", p
   printf "tdc_pairs = %d\n", m
   printf "cpu_s = %.1f\n", cpu
-  printf "cpu_s_per_conversion = %.2f\n", cpu / n
+  printf "cpu_s_per_conversion = %.2f\n", rampcpu / n
 }'

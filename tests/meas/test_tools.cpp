@@ -26,6 +26,7 @@ const Tool tools[] = {
     {"zq_fit", ""},
     {"zq_spectrum", "--fs 156.25e6 --band 2e6"},
     {"zq_settle", "--avg 4 --window 10 --hold 5"},
+    {"zq_margin", "--clock 'v(ck)' 'v(d)'"},
 };
 
 void expect_failure(const std::string& tool, const std::string& arguments, const std::string& fragment)
@@ -187,6 +188,23 @@ TEST(tool_settle_column)
 
 // Check missing and garbled input
 
+TEST(tool_margin_early_and_late)
+{
+    // A code 1 ns after the rising edge settles 2.2 ns before the falling edge at 3.2 ns; one 3.5 ns
+    // after it comes 0.3 ns late. Their own falling edges lie beyond the window and do not count.
+    auto path = clocks("margin.txt", 6.4e-9, 32e-9, 2e-12, {0, 1e-9, 3.5e-9});
+    auto early = run("zq_margin", path + " --clock 'v(ck0)' 'v(ck1)'");
+    check::is_true(early.status == 0, "exit status: " + early.err);
+    check::near(std::stod(lines(early.out)[0].substr(lines(early.out)[0].find(' ') + 1)), 2200, 0.5,
+                "first margin in ps");
+    check::near(figure(early, "worst_margin_ps"), 2200, 0.5, "early code");
+    auto late = run("zq_margin", path + " --clock 'v(ck0)' 'v(ck1)' 'v(ck2)'");
+    check::near(figure(late, "worst_margin_ps"), -300, 0.5, "late code is negative");
+    check::near(figure(late, "conversions"), 5, 0, "conversions with a full window");
+    auto narrow = run("zq_margin", path + " --clock 'v(ck0)' --window 0.2e-9 'v(ck1)' 'v(ck2)'");
+    check::near(figure(narrow, "worst_margin_ps"), 2200, 0.5, "a change past the window is ignored");
+}
+
 TEST(tool_missing_file_fails)
 {
     for (const auto& tool : tools)
@@ -230,6 +248,7 @@ TEST(tool_no_edges_fails)
     expect_failure("zq_sample", path + " --clock 'v(ck)' 'v(d)'", "no edges");
     expect_failure("zq_interval", path + " --start 'v(ck)' --stop 'v(d)'", "no rising edge");
     expect_failure("zq_quad", path + " 'v(ck)' 'v(d)' 'v(ck)' 'v(d)'", "no rising edge");
+    expect_failure("zq_margin", path + " --clock 'v(ck)' 'v(d)'", "no full cycle");
 }
 
 TEST(tool_usage_errors)
