@@ -17,32 +17,41 @@ File                             Contents
 ``analog/zq_tdc_flash.spice``    Delay line, sampling latches, residue select and its replica
 ``analog/zq_tdc_fine.spice``     Two-channel time register, arbiters, implicit DTC, channel outputs
 ``rtl/zq_tdc_decode.sv``         Count, channel choice, word and saturation flag
-``benches/tdc_transfer.sh``      Transfer run: ramp deck, sampling, RTL decode, fit and spectrum
+``benches/tdc_transfer.sh``      Transfer run: ramp deck, sampling, RTL decode, fit, spectrum, settle
+                                 margin and the noise estimate
+``benches/zq_tdc_noise.sp``      Noise estimate at the discharge bias points
+``meas/zq_margin.cpp``           Time from each conversion's last code change to the sampling edge
 ===============================  ====================================================================
 
 Flash
 -----
 
 The start line is a chain of equal inverters, and tap ``k`` is the rising edge at its node ``t<k>``, two
-inverter delays (2 td) after tap ``k-1``. A clocked-inverter latch tracks each tap until the latch clock
-``h`` rises at the stop edge, and ``therm<k>`` is high when tap ``k`` passed before the stop. The latch clock
-is ``stop`` or the end of the line, so the code holds from the stop edge until the falling edge has run
-through the whole line, 0.6 ns or more after ``ref`` falls. The latches then track the low line again, and
-they are ready before the next rising ``ref``.
+inverter delays (2 td) after tap ``k-1``. Three dummy taps follow tap 15 (``t16`` to ``t18``), and the first
+three taps carry a dummy select gate, so every tap node sees a latch input, a select gate and the next inverter.
 
-The residue select is a precharged node with one PMOS branch a tap. Branch ``k`` conducts when
-``therm<k>`` is low and the odd node two taps later falls, so the node rises at the first tap that had not
-passed, two taps on. A passed tap's code settles in about 2 td, well before its branch tap falls 5 td after
-it, so no branch waits for an enable from the stop edge (that is the detection-delay compensation). A
-replica of the same node, driven by the stop edge through the stop path, makes ``rs_b``.
+Each tap has a regenerative sampling latch. A clocked inverter tracks the tap on the latch's node ``x`` while the
+latch clock ``h`` is low, and ``therm<k>`` (the inverse of ``x``) is high when tap ``k`` passed before the stop.
+When ``h`` rises at the stop edge, a clocked feedback inverter closes the pair, so a tap that was caught mid-edge
+regenerates to a full level. The feedback pull-downs of all 16 latches share one clocked foot. The latch clock is
+``stop`` or the end of the line, so the code holds from the stop edge until the falling edge has run through the
+whole line, 0.6 ns or more after ``ref`` falls. Every tap is low again before the latches track, so no latch
+resets against its feedback.
 
-The two residue edges are defined as follows, both rising and held high until ``ref`` falls:
+The residue select is an NMOS domino node, precharged while the line rests. Branch ``k`` is a rising tap
+``t<k+3>`` in series with the latch node ``x<k>``, so the node falls at the first tap that had not passed,
+three taps on. That leaves each latch 6 td to follow its tap and regenerate before its branch can conduct,
+which is the detection-delay compensation. One inverter turns the falling node into ``rs_a``. A replica node
+with the same precharge, foot and driver, fed by the stop edge through eight inverters, makes ``rs_b``. Both
+residue edges rise and stay high until ``ref`` falls:
 
-* ``rs_a`` is the selected tap edge, two taps after the first tap that had not passed.
+* ``rs_a`` is the selected tap edge, three taps after the first tap that had not passed.
 * ``rs_b`` is the delayed stop edge.
 
 Their difference is x = t(rs_b) - t(rs_a) = (stop minus the last tap passed) minus td, so x lies in -td to
-+td for a residue of 0 to one tap. The cap_cmim on the replica node sets the offset.
++td for a residue of 0 to one tap. The cap_cmim on the replica node trims the offset.
+
+The flash holds 293 MOS devices and one cap_cmim.
 
 Fine stage
 ----------
@@ -84,6 +93,12 @@ fixed delay of ``ref``. A late release moves both edges of a pair alike, and thi
 released early, which leaves more time for the long ones. Because the quantizer, detectors and DTC are shared,
 each conversion writes the next one's error into the cell of the channel that will own it.
 
+The path from the last window to the code is sized for speed, because it sets the settle margin at the top
+of the flash range. The release NAND is 6 um with a 2.4 um inverter before it, the detectors are twice their
+first size with the same ratio, so their trip point stays, and the inverters after the arbiters and the
+channel output gates are 1.5 to 2 times wider. The cells, their switches and the threshold pairs keep their
+sizes, so the slope, the thresholds and the thermal jitter stay as they were.
+
 Outputs and channel identification
 ----------------------------------
 
@@ -109,9 +124,44 @@ rising edge of ``clk`` with one cycle of latency. ``saturated`` is set when the 
 all ones. Note that the word is always odd, because the fine quantizer's step is a whole tap, and the noise
 shaping resolves it over several samples.
 
-``LOCK_CODE`` defaults to 0, the nearest word to the 120 ps lock point at tt in the transfer run below.
-The ``zq_top`` parameter (``LOCK_CODE = 6``) and ``LSB_PS = 20`` ps assume a 40 ps tap and should be set from
-that run: one LSB is about 36 ps at tt.
+``LOCK_CODE`` defaults to 0. In the transfer run below the word is 0 at 150 ps at tt, and the word at the
+120 ps lock point is -1 (-2 at ss). The ``zq_top`` parameter (``LOCK_CODE = 6``) and ``LSB_PS = 20`` ps
+assume a 40 ps tap and should be set from that run: one LSB is about 36 ps at tt.
+
+Settle margin
+-------------
+
+The logic samples the thermometer and both channel codes on the falling ``ref`` edge, 3.2 ns after the
+conversion starts, and every code must have settled at least 300 ps before that edge at ss over the whole
+flash range. ``zq_margin`` takes the ramp's waveforms and, for each conversion, the last mid-supply crossing
+of any of the 20 outputs from the rising ``ref`` edge up to 0.8 ns after the falling one. A change up to
+0.8 ns late still belongs to the conversion, and the latches do not reset before the line has run back to its
+end, which takes longer at every corner. The margin is the falling edge minus that crossing, so a late code
+gives a negative margin, and a conversion that changes no output has the whole half period.
+``tdc_settle_margin_ps`` is the least margin over the unsaturated conversions of the ramp, and
+``tdc_settle_worst_interval_ps`` is the interval where it falls.
+
+Noise estimate
+--------------
+
+``tdc_noise_ps`` is an estimate of the thermal jitter of one conversion, made from ``.noise`` at the
+discharge bias points, not a noise simulation of the conversion. ``benches/zq_tdc_noise.sp`` runs one flash
+conversion and one cell release for the half tap td and the cell slope, and then ``.noise`` (default solver)
+on each discharging device with its node held at the bias point: a time-register cell at 0.75 of the supply,
+and a line inverter's NMOS and PMOS at half the supply. A current-controlled source reads each device's
+current noise, and the deck first checks that reading on a 10 kohm resistor against 4kT/R within 2 %.
+
+From the white current noise S at 1 GHz and the bias current I:
+
+* A cell integrates its noise until it trips near mid-supply and carries the kT/C of its precharge, so its
+  variance is S T / (2 I^2) + kT C / I^2, with I = C times the slope and T = vdd / 2 over the slope.
+* A line stage integrates its device's noise over td, S td / (2 I^2), averaged over the NMOS and PMOS edge.
+
+One conversion counts both cells of a channel and the stages that set x: the line up to the selected tap, the
+select and its driver, the stop path and replica, and the three inverters to the x window's end (27 stages at
+the lock point, 53 for a stop at tap 15, printed as ``tdc_noise_top_ps``). The release edge is common to both
+cells and drops out. The DTC's write chain is left out, because its noise enters the error cell and is
+shaped like the quantization error, and so are the detectors and arbiters.
 
 Results
 -------
@@ -122,81 +172,92 @@ named in the last column, as ``python3 scripts/zqspice.py BENCH --corner CORNER`
 =========================  ========  ========  ========  ==========================================
 Figure                     tt        ss        ff        Run
 =========================  ========  ========  ========  ==========================================
-Flash tap (ps)             70.6      96.9      54.5      ``benches/zq_tdc_flash.sp``
-Flash range (ps)           1129      1551      872       ``benches/zq_tdc_flash.sp``
-Residue x, min (ps)        -114      -29       -139      ``benches/zq_tdc_flash.sp``, see below
-Residue x, max (ps)        35        60        14        ``benches/zq_tdc_flash.sp``
-Flash power (mW)           0.24      0.20      0.28      ``benches/zq_tdc_flash.sp``
+Flash tap (ps)             72.0      98.7      54.2      ``benches/zq_tdc_flash.sp``
+Flash range (ps)           1153      1579      867       ``benches/zq_tdc_flash.sp``
+Residue x, min (ps)        -21       -39       -13       ``benches/zq_tdc_flash.sp``
+Residue x, max (ps)        44        57        27        ``benches/zq_tdc_flash.sp``
+Flash power (mW)           0.31      0.26      0.36      ``benches/zq_tdc_flash.sp``
 Fine cell slope (V/ns)     2.11      1.27      3.18      ``benches/zq_tdc_fine.sp``
-Fine thermal jitter (ps)   0.091     0.175     0.053     ``benches/zq_tdc_fine.sp``
-Fine power (mW)            0.84      0.77      0.89      ``benches/zq_tdc_fine.sp``
+Fine thermal jitter (ps)   0.091     0.174     0.053     ``benches/zq_tdc_fine.sp``
+Fine power (mW)            0.85      0.80      0.91      ``benches/zq_tdc_fine.sp``
 =========================  ========  ========  ========  ==========================================
 
-The minimum at tt and ff comes from one conversion each whose stop landed within a few ps of tap 15, see the
-limits below. Without it the residue spans -36 to 35 ps at tt. The offset of the span moves by about 25 ps
-either way at ss and ff, which the fine stage absorbs.
+The flash bench steps its 16 conversions by 80 ps, so each tap is sampled once or twice and the residue span
+is a sample, not the full sawtooth. Finer ramps of the flash alone (37 ps at ss, 29 ps at tt) gave -15 to
+78 ps at ss and -21 to 55 ps at tt before the replica cap was cut from 3 by 3 to 2 by 2 um.
 
-The thermal jitter is the estimate of equation 17 of the reference for the two cells of a conversion, with
-gamma 2/3 and alpha 0.45 as there, the cell capacitance as drawn (1.05 pF) and the discharge current taken
-from the simulated slope at 0.9 V. The bench prints it as ``fine_jitter_ps``. It is an estimate from device
-noise, not a noise simulation.
+The fine thermal jitter is the estimate of equation 17 of the reference for the two cells of a conversion,
+with gamma 2/3 and alpha 0.45 as there, the cell capacitance as drawn (1.05 pF) and the discharge current
+taken from the simulated slope at 0.9 V. The bench prints it as ``fine_jitter_ps``.
 
-The transfer figures come from ``benches/tdc_transfer.sh --corner tt``, which runs ``benches/zq_tdc.sp``
+The transfer figures come from ``benches/tdc_transfer.sh --corner CORNER``, which runs ``benches/zq_tdc.sp``
 (128 conversions, the interval ramping by 9.5 ps a conversion from 20 ps), samples the outputs at each falling
-``ref`` edge, decodes them with ``rtl/zq_tdc_decode.sv`` and fits the words against the true intervals. The script
-steps the ramp by 12.5 ps at ss and 7.5 ps at ff, so each ramp covers that corner's range.
+``ref`` edge, decodes them with ``rtl/zq_tdc_decode.sv`` and fits the words against the true intervals. The
+script steps the ramp by 12.5 ps at ss and 7.5 ps at ff, so each ramp covers that corner's range. It then runs
+the noise deck. The transfer was run at tt and ss, and the noise deck on its own at ff.
 
-=========================  ========  ========  ========  ================================================
-Figure                     tt        ss        ff        Note
-=========================  ========  ========  ========  ================================================
-``tdc_lsb_ps``             35.6      52.9      27.0      Gain of the fit, one word step (td)
-``tdc_offset_ps``          133       164       109       Interval at word 0
-``tdc_range_ps``           1139      1694      865       32 word steps
-``tdc_inl_ps``             17.3      52.4      13.0      Largest residual of the fit to 8-word averages
-``tdc_inband_ps``          2.05      22.3      3.45      Word error up to 2 MHz (1.5 MHz resolution)
-``tdc_power_mw``           1.11      1.03      1.18      Whole TDC, PFD included
-``tdc_lock_code``          0         -1        0         Word at 120 ps
-``cpu_s``                  871       950       1071      128 conversions
-=========================  ========  ========  ========  ================================================
+==============================  ========  ========  ========  ===========================================
+Figure                          tt        ss        ff        Note
+==============================  ========  ========  ========  ===========================================
+``tdc_lsb_ps``                  35.6      51.0      not run   Gain of the fit, one word step (td)
+``tdc_offset_ps``               150       200       not run   Interval at word 0
+``tdc_range_ps``                1139      1633      not run   32 word steps
+``tdc_inl_ps``                  41.0      62.5      not run   Largest residual of the fit to 8-word averages
+``tdc_inband_ps``               2.28      8.24      not run   Word error up to 2 MHz (1.5 MHz resolution)
+``tdc_settle_margin_ps``        790       -175      not run   Least settle margin over the ramp
+``tdc_settle_worst_interval``   1108      1434      not run   Interval of the least margin (ps)
+``tdc_noise_ps``                0.30      0.51      0.18      Thermal jitter at the lock point, estimate
+``tdc_noise_top_ps``            0.41      0.70      0.25      The same for a stop at tap 15
+``tdc_power_mw``                1.20      1.11      not run   Whole TDC, PFD included
+``tdc_lock_code``               -1        -2        not run   Word at 120 ps
+``cpu_s``                       1001      990       24        Ramp and noise deck (ff: noise deck)
+==============================  ========  ========  ========  ===========================================
 
-At ss the word error, averaged over 8 conversions, stays within 18 ps up to an interval of about 0.85 ns and then
-jumps to between 37 and 48 ps and to -46 ps, because the fine code settles inside the sampling window there
-(see the limits below). That is what sets the ss INL and in-band figures.
+At ss the margin is 300 ps or more up to an interval of 1.02 ns and turns negative from 1.26 ns, so the upper
+third of the flash range still settles late (see the limits below). At tt every conversion keeps 790 ps.
 
-The in-band error at tt is above the specification's 1.0 ps. Averaged over each tap, the word error stays within
-about 10 ps along the line and reaches -21 ps at the last tap, so the flash's integral nonlinearity sets it, not
-the fine stage. A record of 128 conversions resolves 1.47 MHz, so the 2 MHz band holds one bin. The reference
-removes the same kind of error with a histogram correction of the flash (Section IV.D), which the decode does
-not do yet.
+Both INL figures come from the ends of the ramp. The first eight conversions after the flash leaves
+saturation read 48 ps high at tt and 36 ps high at ss, most likely because the error cell starts from the
+state that the saturated conversions before them left (this was not checked), and at ss the last eight read
+67 ps low, where the codes settle late.
+Between the ends the 8-word averages stay within -15 to 5 ps at tt and -11 to 20 ps at ss. The in-band error
+at tt is above the specification's 1.0 ps. A record of 128 conversions resolves 1.47 MHz, so the 2 MHz band
+holds one bin. The reference removes the flash's own nonlinearity with a histogram correction (Section IV.D),
+which the decode does not do yet.
+
+The noise figures are estimates (see Noise estimate). The flash line sets most of them (0.29 of 0.30 ps at
+tt), and the two cells add 0.08 ps at tt and 0.16 ps at ss.
 
 CPU time
 --------
 
-The pilot is ``python3 scripts/zqspice.py benches/zq_tdc.sp --corner ss --param nconv=20 --param step=60p``:
-20 conversions of the whole TDC (PFD, flash and fine stage).
-
 ==========================  ========  ========  =============================================
 Figure                      tt        ss        Run
 ==========================  ========  ========  =============================================
-CPU s a conversion          6.80      7.09      tt: the transfer run, ss: the pilot
-TDC power (mW)              1.11      1.02      same runs
+CPU s a conversion          7.63      7.52      the transfer runs, ramp deck only
+Noise deck CPU s            23.8      27.2      same runs (ff: 24.3)
+Wall time of the run (s)    1122      1107      both corners at once on two cores
 ==========================  ========  ========  =============================================
 
-The TDC holds 242 MOS devices and 1 cap_cmim in the flash, 281 MOS and 4 cap_cmim in the fine stage, and 84 MOS
-in the PFD. Every Newton iteration evaluates every device, so the time scales with the device count. At 7.1 s a
-conversion a settling run of 250 conversions takes about 30 minutes of one core, so it does not fit well under
-30 minutes. The same pilot with a maximum step of 64 ps instead of 32 ps takes 5.9 s a conversion.
+The TDC holds 293 MOS devices and 1 cap_cmim in the flash, 281 MOS and 4 cap_cmim in the fine stage, and 84
+MOS in the PFD. Every Newton iteration evaluates every device, so the time scales with the device count. At
+7.5 s a conversion a ramp of 256 conversions takes about 32 minutes of one core at ss, so the ramp stays at 128.
 
-Limits of this first cut
-------------------------
+Limits
+------
 
-* At ss the fine code of intervals above about 1.0 ns (the upper third of the range) settles between 3.07 and
-  3.49 ns after ``ref``, inside the logic's sampling window (8 conversions from 0.97 to 1.39 ns at ss). At tt
-  only the last tap's conversion does so (3.32 ns, one of 128 in the transfer run). Near the 120 ps lock
-  point every code settles by 2 ns.
-* A stop within a few ps of a tap leaves that tap's latch between levels, since the latch does not
-  regenerate, and the residue edge then comes up to 150 ps late.
+* At ss the codes of intervals above about 1.0 ns settle less than 300 ps before the falling ``ref`` edge, and
+  above 1.26 ns after it (-175 ps at 1.43 ns). From the stop edge to a settled code takes about 1.8 ns at ss:
+  about 0.47 ns to the residue edges (the selected tap is up to 6 td after the stop), 0.32 ns to the release,
+  0.55 ns for the cells to fall to the detectors' trip, which is near 0.45 V at ss, and 0.4 ns through the
+  detectors, arbiters and output gates. The flash range at ss is 1.6 ns, so the whole range needs the stop
+  to code path under 1.3 ns.
+* A stop in the last 5 ps before the point where a latch decides still brings ``rs_a`` 8 to 64 ps late at
+  ss (a 1 ps ramp of the flash alone), because the latch's node follows its tap about 2 td late and
+  regenerates from there, so a stop within 1 ps of a tap is not yet resolved before the residue select. At tt the residue edge
+  moves by 7 ps at most within a tap in a 29 ps ramp of the flash alone.
 * The tap is about 70 ps at tt, not 40: two loaded inverters on SG13G2 do not go faster.
+* The stop input carries about 16 um of gates (hold clock and stop path), about twice the first cut's.
 
 Design notes
 ------------
@@ -206,12 +267,34 @@ Each note gives the failure met while the blocks were designed, its cause and it
 Select racing its latch
   The first residue select was an NMOS domino on the latch's internal node with an enable from the stop edge.
   A latch closing on a rising tap left that node between levels, and the select's timing followed the stop.
-  The select now reads the latch output through its inverter, in a PMOS domino on the odd taps, two taps on,
-  and the only foot is the start line's own reset.
+  A PMOS domino on the latch outputs, two taps on, came next, but its select and drivers took 0.7 ns at ss.
+  With regenerative latches the select is an NMOS domino on the latch node again, without an enable, three
+  taps on.
+
+Residue edge sliding before each tap
+  With the select two taps on and a latch whose pull-up feedback was unclocked and weak, ``rs_a`` came later
+  and later over the last 20 ps of stop before each tap, up to 80 ps at ss in a 1 ps ramp. The latch node
+  follows its tap about 2 td late and was still regenerating when its branch fired. The feedback inverter is
+  now clocked on both sides (its pull-down through a shared foot) and the branch waits for tap k+3, which
+  leaves the slide to the last 5 ps (see the limits above).
+
+Reference loaded by the select clock
+  The precharge and feet of both domino nodes read ``start`` directly, 26 um of gates, which moved the
+  reference edge by 40 ps at ss. They now read an inverter on the line's first node.
+
+Hold clock from the stop path
+  To save two devices the hold was taken from the stop path's first inverter. That node, loaded by the hold
+  gates, delayed the hold by 200 ps, so every code read two taps high. The hold is again a NOR of ``stop``
+  and the line's end.
+
+Last tap's residue late
+  Tap 15's residue came 50 to 90 ps late, because ``sel`` also carries the inner nodes of every passed
+  branch and the 1 um device on the latch node limited the branch current. It is now 2 um.
 
 Residue offset off centre
-  Faster select branches moved x by 40 ps. The replica node's cap_cmim was trimmed to 3 by 3 um so x spans
-  -36 to 35 ps at tt. The p-domino is slow, about 7 ps per fF, which is why the cap needs care.
+  Moving the select to tap k+3 and dropping the replica's keeper left x about 70 ps low, and the faster
+  branches then moved it about 40 ps the other way. The stop path has eight inverters and the replica node's
+  cap_cmim was trimmed from 3 by 3 to 2 by 2 um.
 
 Error cells locked low
   After power-up one error cell could sit below the detector's trip point. ``oe`` then stayed high, the next
@@ -248,3 +331,9 @@ DTC steps unequal
 Fine-stage jitter at ss
   With 350 fF cells the estimate was 0.34 ps at ss. The cells and their switches were scaled by three, with
   the slope kept, which brings ss to 0.175 ps.
+
+Late codes at ss
+  The first cut's codes settled up to 0.3 ns after the sampling edge at ss, about 2 ns after the stop. The
+  select and its drivers took 0.7 ns of that, the release path 0.35 ns, the cells 0.45 ns and the detectors,
+  arbiters and output gates 0.55 ns. The NMOS select, larger release, detector and output gates bring the worst case to -175 ps,
+  which is still short of the 300 ps asked for (see the limits above).
