@@ -42,6 +42,7 @@ XPgbb gbb g vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u 
 Xrrb1 rs_b rb1 vdd vss zq_tdc_fine_inv
 Xrrb2 rb1 rb2 vdd vss zq_tdc_fine_inv
 Xrrb3 rb2 rb3 vdd vss zq_tdc_fine_inv
+* rb4 drives both release NANDs, 16 um of gates, so it is twice a line inverter
 XNrb4 rb4 rb3 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1
 XPrb4 rb4 rb3 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u m=1
 * trim: the gate load on rb3 centres the loop, v = x + e with no offset
@@ -96,7 +97,7 @@ XN1enea enea awkba nenea vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=1
 XN2enea nenea tea vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
 XP1enea enea awkba vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
 XP2enea enea tea vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-* release
+* release, 6 um stacks because each drives the en gates of both cells
 XN1awkba awkba rb4 m1awkba vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XN2awkba m1awkba rs_a m2awkba vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XN3awkba m2awkba g vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
@@ -149,7 +150,7 @@ XN1eneb eneb awkbb neneb vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=1
 XN2eneb neneb teb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
 XP1eneb eneb awkbb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
 XP2eneb eneb teb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-* release
+* release, as in channel a
 XN1awkbb awkbb rb4 m1awkbb vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XN2awkbb m1awkbb rs_a m2awkbb vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XN3awkbb m2awkbb gbb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
@@ -159,6 +160,7 @@ XP3awkbb awkbb gbb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4
 
 * release detectors: the idle channel's cells sit high, so one NAND serves both channels
 * trip point near 0.7 V: a written cell stays above 0.85 V, and a higher trip shortens the release
+* (near 0.45 V at ss). Twice the first size at the same ratio sharpens ox and oe without moving it.
 XN1ox ox vxa nox vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XN2ox nox vxb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XP1ox ox vxa vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
@@ -206,7 +208,8 @@ XN1b1 b1 oel2 nb1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.
 XN2b1 nb1 a1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
 XP1b1 b1 oel2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
 XP2b1 b1 a1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
-* one small inverter on every arbiter node, so fan-out does not skew a decision
+* One inverter on every arbiter node, so fan-out does not skew a decision. The second stage is 2 um
+* because it drives the output gates and the DTC select.
 XNn0 n0 a0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XPn0 n0 a0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XNm0 m0 n0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
@@ -288,7 +291,8 @@ XPql6 ql6 ql5 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.
 XNql7 ql7 ql6 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XPql7 ql7 ql6 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
 
-* channel outputs: the owner shows its code, the idle channel shows 10, which is never a code
+* Channel outputs. The owner shows its code, and the idle channel shows 10, which is never a code.
+* The gates are 1.2 um down and 2.4 um up to drive the logic's wire.
 XN1qa0 qa0 m0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XN2qa0 qa0 gbb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP1qa0 nqa0 m0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1

@@ -188,8 +188,8 @@ Cwe6 e6 vss 1f
 Cwe7 e7 vss 1f
 Cwe8 e8 vss 1f
 
-* precharge and foot clock from the line's first node, so the reference sees no extra load; it has
-* six inverters of slack before the first branch tap rises
+* Precharge and foot clock from the line's first node, so the reference sees no extra load. It has
+* six inverters of slack before the first branch tap rises.
 XNg go sb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XPg go sb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 Cwgo go vss 6f
@@ -249,7 +249,7 @@ XNrf rfoot go vss vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68
 XNrt rsel e8 rfoot vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
 XNro rs_b rsel vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
 XPro rs_b rsel vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
-* cap_cmim in place of the idle branch drains on sel; its size trims the residue offset
+* cap_cmim in place of the idle branch drains on sel, sized to trim the residue offset
 XCr rsel vss cap_cmim w=2u l=2u
 Cwrsel rsel vss 4f
 Cwrfoot rfoot vss 3f
