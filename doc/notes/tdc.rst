@@ -215,6 +215,9 @@ Figure                          tt        ss        ff        Note
 
 At ss the margin is 300 ps or more up to an interval of 1.02 ns and turns negative from 1.26 ns, so the upper
 third of the flash range still settles late (see the limits below). At tt every conversion keeps 790 ps.
+A shorter ramp at ff (40 conversions, 22 ps a step from 20 ps, ``--param nconv=40 --param step=22p``, 284 s
+of CPU) gave an LSB of 26.6 ps, word 0 at 111 ps, a lock code of 0, a least margin of 1480 ps and 1.30 mW.
+Its record is too short for the INL and in-band figures.
 
 Both INL figures come from the ends of the ramp. The first eight conversions after the flash leaves
 saturation read 48 ps high at tt and 36 ps high at ss, most likely because the error cell starts from the
