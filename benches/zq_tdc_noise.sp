@@ -3,6 +3,8 @@
 .param tedge=30p
 .param stop=1.2n
 .param cell=1.05p
+* Stages that set x: start to tap k+3, select and driver, eight stop inverters, replica and driver, and
+* three inverters to the x window's end. The lock point sits at the second tap, and 53 is a stop at tap 15.
 .param lockstages=27
 .param topstages=53
 
