@@ -2,8 +2,9 @@
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
+RTL_DIR ?= rtl
 
-.PHONY: all deps tools logic loop blocks quadrature check test-meas test-rtl signoff clean
+.PHONY: all deps tools logic loop blocks quadrature model model-bin check test-meas test-rtl test-model signoff clean
 
 all: tools logic
 
@@ -28,6 +29,14 @@ loop: tools logic
 blocks: tools logic
 	$(PYTHON) benches/blocks.py --corner $(CORNER)
 
+# build the event-driven model around the Verilated logic
+model-bin: tools
+	$(MAKE) -C model RTL_DIR=$(abspath $(RTL_DIR))
+
+# fit the model at one corner, then run cold start, band search and noise
+model: tools model-bin
+	$(PYTHON) benches/blocks.py --corner $(CORNER) --model-only
+
 # run the quadrature deck at one corner
 quadrature:
 	$(PYTHON) scripts/zqspice.py benches/quadrature.sp --corner $(CORNER)
@@ -37,6 +46,9 @@ test-meas: deps
 
 test-rtl:
 	bash tests/rtl/run.sh
+
+test-model: tools
+	$(MAKE) -C model check RTL_DIR=$(abspath $(RTL_DIR))
 
 # sign off every configuration
 signoff: tools logic

@@ -1,0 +1,39 @@
+// Loop transfer and jitter
+#pragma once
+
+#include <complex>
+#include <functional>
+#include <vector>
+
+namespace zqm {
+
+struct Filter {
+    double alpha = 7.0 / 128;
+    double rho = 1.0 / 16384;
+    double lambda = 1;       // IIR low-pass ahead of the proportional path, 1 for none
+    int latency = 3;         // reference cycles from a conversion's edge to the new code
+    double gain = 1;         // loop gain against its normalized value
+};
+
+// Closed-loop transfer from reference phase to output phase of the sampled loop
+std::complex<double> closed_loop(const Filter& filter, double frequency, double sample_rate);
+
+struct Response {
+    double bandwidth = 0;    // Hz, first fall through -3 dB
+    double peaking_db = 0;   // largest gain above 0 dB
+};
+
+// Bandwidth and peaking from |H| at rising frequencies
+Response summarize(const std::vector<double>& frequencies, const std::vector<double>& magnitudes);
+Response formula_response(const Filter& filter, double sample_rate);
+
+// Single-bin Fourier coefficient at a frequency, in the units of x
+std::complex<double> tone(const std::vector<double>& x, double frequency, double sample_rate);
+
+// rms of a sampled sequence between two frequencies
+double band_rms(const std::vector<double>& x, double sample_rate, double low, double high);
+
+// integral of a one-sided density over a band, on a log grid
+double integrate(const std::function<double(double)>& density, double low, double high, int points = 2000);
+
+}

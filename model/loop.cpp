@@ -1,0 +1,274 @@
+// Event-driven loop
+#include "loop.hpp"
+
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+namespace zqm {
+
+namespace {
+
+constexpr int SEL_DELAY_CYCLES = 4;  // sel takes effect two ck periods after it changes
+
+Divider make_divider(const Params& params)
+{
+    const double skew = (params.get("retime_step_ps") - 200.0) * 1e-12;
+    return Divider(static_cast<int>(std::lround(params.get("div16_restart_cycles"))), skew);
+}
+
+}
+
+Loop::Loop(const Params& params, const LoopSetup& setup)
+    : dco(params), tdc(setup.half_tap, setup.seed * 7919 + 1), divider(make_divider(params)),
+      logic(make_logic(setup.variant)), setup_(setup), random_(setup.seed)
+{
+    if (!(setup.half_tap > 0))
+        throw ParamError("TDC half tap must be positive");
+    half_ = -1;
+    time_ = -TREF / 2;
+
+    // hold reset over the first cycles
+    logic->set(in::RSTN, false);
+    logic->set(in::REF, false);
+    logic->eval();
+    apply_outputs();
+}
+
+void Loop::use_line(double fzero, double kfine)
+{
+    use_line_ = true;
+    fzero_ = fzero;
+    kfine_ = kfine;
+    frequency_ = running_ ? dco_frequency() : 0;
+}
+
+double Loop::dco_frequency() const
+{
+    const double units = fine_ + (dith_ ? 1 : 0);
+    if (use_line_)
+        return fzero_ + kfine_ * units;
+    return dco.frequency(coarse_, units);
+}
+
+void Loop::apply_outputs()
+{
+    const bool en = logic->get(out::EN);
+    const bool release = logic->get(out::DIV_RSTN);
+    coarse_ = static_cast<int>(logic->field(out::COARSE, 5));
+    fine_ = logic->fine_count();
+    dith_ = logic->get(out::DITH);
+
+    const bool sel = logic->get(out::SEL);
+    if (sel != sel_pending_) {
+        sel_pending_ = sel;
+        sel_change_ = time_;
+    }
+
+    // start the oscillator anywhere in its cycle, and the CML divider in either state
+    if (en && !running_) {
+        running_ = true;
+        phase_ = std::uniform_real_distribution<double>(0.0, 1.0)(random_);
+        ck0_parity_ = static_cast<int>(random_() & 1);
+        divider.running = false;
+        div_released_ = false;
+    } else if (!en && running_) {
+        running_ = false;
+        divider.running = false;
+    }
+
+    // restart the divider on the rising div_rstn
+    if (running_ && release && !div_released_) {
+        divider.restart(phase_, ck0_parity_);
+        release_time_ = time_;
+    }
+    if (!release)
+        divider.running = false;
+    div_released_ = release && running_;
+
+    frequency_ = running_ ? dco_frequency() : 0;
+}
+
+double Loop::fb_time(double target) const
+{
+    auto at = [&](bool sel) {
+        return time_ + (target + (sel ? 1 : 0) - phase_) / frequency_ + (sel ? divider.ck180_skew : 0);
+    };
+    const double candidate = at(sel_pending_);
+    if (sel_pending_ != sel_ && candidate - sel_change_ < SEL_DELAY_CYCLES / frequency_)
+        return at(sel_);
+    return candidate;
+}
+
+void Loop::emit_edges(double until)
+{
+    if (!running_ || !divider.running || frequency_ <= 0)
+        return;
+    while (true) {
+        const double tap4 = time_ + (divider.tap4_phase - phase_) / frequency_;
+        const double fb = fb_time(divider.fb_phase);
+        if (std::min(tap4, fb) > until)
+            break;
+        if (tap4 <= fb) {
+            divider.tap4_level = !divider.tap4_level;
+            divider.tap4_phase += 4;
+            logic->set(in::TAP4, divider.tap4_level);
+            logic->eval();
+        } else {
+            if (fb - sel_change_ >= SEL_DELAY_CYCLES / frequency_)
+                sel_ = sel_pending_;
+            last_fb_ = fb;
+            fb_in_half_.push_back(fb);
+            divider.fb_phase += 32;
+        }
+    }
+}
+
+void Loop::advance(double to)
+{
+    if (running_)
+        phase_ += frequency_ * (to - time_);
+    time_ = to;
+}
+
+double Loop::output_error(double nominal) const
+{
+    // ideal phase runs 32 cycles a reference period; its offset is arbitrary
+    const double phase_at = phase_ - frequency_ * (time_ - nominal);
+    return (FNOM * nominal - phase_at) / FNOM;
+}
+
+double Loop::phase_output() const
+{
+    return output_error(half_ * TREF / 2);
+}
+
+void Loop::half_step()
+{
+    const long next = half_ + 1;
+    const double shift = reference_shift ? reference_shift(next) : 0.0;
+    const double edge = next * TREF / 2 + shift;
+    if (edge <= time_)
+        throw std::runtime_error("reference edges out of order");
+
+    emit_edges(edge);
+    advance(edge);
+    half_ = next;
+    if (temperature)
+        dco.temp_c = temperature(time_);
+    if (half_samples && running_)
+        half_output.push_back(output_error(half_ * TREF / 2));
+
+    // release reset on a falling edge after the reset cycles
+    if (!reset_released_ && half_ == 2 * setup_.reset_cycles + 1) {
+        reset_released_ = true;
+        logic->set(in::RSTN, true);
+    }
+
+    if (half_ % 2 == 0) {
+        logic->set(in::REF, true);
+        logic->eval();
+        apply_outputs();
+        fb_in_half_.clear();
+
+        // convert the interval to this edge's fb; a fb still high from the last half period stops the flash at once
+        double interval = std::numeric_limits<double>::quiet_NaN();
+        double measured = 0;
+        if (last_fb_ >= 0 && time_ - last_fb_ < TREF / 2) {
+            interval = last_fb_ - time_;
+            measured = interval;
+        } else if (running_ && divider.running && frequency_ > 0) {
+            const double fb = fb_time(divider.fb_phase);
+            if (fb - time_ < TREF / 2) {
+                interval = fb - time_;
+                measured = interval;
+            } else {
+                measured = TREF / 2;
+            }
+        } else {
+            measured = TREF / 2;
+        }
+        if (setup_.tdc_noise > 0)
+            measured += setup_.tdc_noise * normal_(random_);
+        const TdcCode code = tdc.convert(measured - setup_.tdc_origin);
+        logic->set_field(in::THERM, 16, code.therm);
+        logic->set_field(in::QA, 2, code.qa);
+        logic->set_field(in::QB, 2, code.qb);
+
+        if (record) {
+            Cycle c;
+            c.index = cycle_index_;
+            c.time = time_;
+            c.interval = interval;
+            c.output = output_error(half_ * TREF / 2);
+            c.count = code.count;
+            c.q = code.q;
+            c.saturated = code.therm == 0 || code.therm == 0xffff;
+            c.coarse = coarse_;
+            c.fine = fine_;
+            c.dith = dith_;
+            c.sel = sel_pending_;
+            c.en = running_;
+            c.locked = logic->get(out::LOCKED);
+            c.error = logic->get(out::ERROR);
+            c.tracking = logic->get(out::TRACKING);
+            c.frequency = frequency_;
+            cycles_.push_back(c);
+        }
+        ++cycle_index_;
+    } else {
+        // PFD: no fb yet is late, two fb edges is far too fast
+        logic->set(in::UP, fb_in_half_.empty());
+        logic->set(in::DN, fb_in_half_.size() >= 2);
+        logic->set(in::REF, false);
+        logic->eval();
+        apply_outputs();
+    }
+}
+
+void Loop::cycle()
+{
+    half_step();
+    half_step();
+}
+
+void Loop::run(long cycles)
+{
+    for (long i = 0; i < cycles; ++i)
+        cycle();
+}
+
+void Loop::run_until(const std::function<bool(const Cycle&)>& done, long limit)
+{
+    for (long i = 0; i < limit; ++i) {
+        cycle();
+        if (!cycles_.empty() && done(cycles_.back()))
+            return;
+    }
+}
+
+void Loop::place_feedback(double interval)
+{
+    if (!running_ || !divider.running || half_ % 2 != 1)
+        throw std::runtime_error("the feedback can only be placed between cycles with the divider running");
+    const double next_edge = (half_ + 1) * TREF / 2;
+    divider.fb_phase = phase_ + (next_edge + interval - time_) * frequency_ - (sel_ ? 1 : 0);
+}
+
+void Loop::write_register(unsigned address, unsigned data)
+{
+    logic->set_field(in::REG_ADDR, 5, address);
+    logic->set_field(in::REG_WDATA, 16, data);
+    logic->set(in::REG_WRITE, true);
+    cycle();
+    logic->set(in::REG_WRITE, false);
+}
+
+unsigned Loop::read_register(unsigned address)
+{
+    logic->set_field(in::REG_ADDR, 5, address);
+    cycle();
+    return logic->field(out::REG_RDATA, 16);
+}
+
+}
