@@ -19,7 +19,7 @@ COLD := $(shell grep -q COLD_START $(RTL_DIR)/zq_top.sv 2>/dev/null && echo -GCO
 RTL_HASH := $(shell cat $(RTL) | md5sum | cut -c1-12)
 STAMP := $(BUILD)/rtl-$(RTL_HASH).stamp
 
-LIBRARY := params plant loop analysis
+LIBRARY := params plant loop analysis rows scenario
 SOURCES := $(addsuffix .cpp,$(LIBRARY))
 HEADERS := $(wildcard *.hpp)
 VERILATED := $(BUILD)/cold/Vzq_cold__ALL.a $(BUILD)/preset/Vzq_preset__ALL.a $(BUILD)/cold/libverilated.a

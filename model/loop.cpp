@@ -212,6 +212,8 @@ void Loop::half_step()
             c.locked = logic->get(out::LOCKED);
             c.error = logic->get(out::ERROR);
             c.tracking = logic->get(out::TRACKING);
+            c.div_rstn = logic->get(out::DIV_RSTN);
+            c.status = logic->field(out::REG_RDATA, 16);
             c.frequency = frequency_;
             cycles_.push_back(c);
         }

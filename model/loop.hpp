@@ -29,6 +29,8 @@ struct Cycle {
     bool locked = false;
     bool error = false;
     bool tracking = false;
+    bool div_rstn = false;
+    unsigned status = 0;
     double frequency = 0;
 };
 
@@ -61,6 +63,7 @@ public:
     double now() const { return time_; }
     double phase_output() const;
     double release_time() const { return release_time_; }
+    double reset_release_time() const { return (2 * setup_.reset_cycles + 1) * TREF / 2; }
 
     Dco dco;
     Tdc tdc;

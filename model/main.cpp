@@ -2,6 +2,9 @@
 #include "analysis.hpp"
 #include "loop.hpp"
 #include "params.hpp"
+#include "rows.hpp"
+#include "scenario.hpp"
+#include "spectrum.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -15,9 +18,20 @@ using namespace zqm;
 
 namespace {
 
-// zq_top defaults, which are the loop bench's nominal build
-constexpr int PRESET_LOCK_CODE = 4;
-constexpr double PRESET_FINE_UNITS = 32;
+const double PI = std::acos(-1.0);
+constexpr double LANE_CLOCK = FNOM / 2;
+constexpr double BAND_LOW = 1e4;
+constexpr double BAND_HIGH = 40e6;
+constexpr double REFERENCE_FLOOR_DBC = -150;  // crystal source assumed by the plan
+constexpr long TRANSFER_RECORD = 8192;
+constexpr long TRANSFER_SETTLE = 1024;
+constexpr long NOISE_RECORD = 32768;
+constexpr long LOCK_LIMIT = 20000;
+
+const char* const ROW_PARAMETERS[] = {
+    "dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v", "dco_drift_mhz_per_k",
+    "corner_temp_c", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "flash_tap_ps", "tdc_noise_ps",
+    "div16_restart_cycles", "retime_step_ps", "divbuf_jitter_fs", "retime_jitter_fs"};
 
 class Options {
 public:
@@ -49,6 +63,8 @@ public:
             throw std::invalid_argument("option --" + name + " is not a number: " + value);
         return parsed;
     }
+
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
 
     double number(const std::string& name, double fallback) const
     {
@@ -120,6 +136,247 @@ int step_command(const Options& options)
     return 0;
 }
 
+// whole bins of the transfer record, log spaced from about 0.1 to 6 MHz
+std::vector<double> transfer_grid(int points)
+{
+    std::vector<double> grid;
+    for (int i = 0; i < points; ++i) {
+        const double f = 1e5 * std::pow(60.0, static_cast<double>(i) / (points - 1));
+        const double bin = std::round(f * TRANSFER_RECORD / FREF) * FREF / TRANSFER_RECORD;
+        if (grid.empty() || bin > grid.back())
+            grid.push_back(bin);
+    }
+    return grid;
+}
+
+// measure in interleaved groups of tones so each group spans the band
+std::vector<double> transfer_magnitudes(Loop& loop, const std::vector<double>& grid, int groups)
+{
+    std::vector<double> magnitudes(grid.size());
+    for (int g = 0; g < groups; ++g) {
+        std::vector<double> tones;
+        std::vector<std::size_t> where;
+        for (std::size_t i = g; i < grid.size(); i += groups) {
+            tones.push_back(grid[i]);
+            where.push_back(i);
+        }
+        const auto h = measure_transfer(loop, tones, 6e-12, TRANSFER_RECORD, TRANSFER_SETTLE);
+        for (std::size_t i = 0; i < h.size(); ++i)
+            magnitudes[where[i]] = std::abs(h[i]);
+    }
+    return magnitudes;
+}
+
+// the loop gain that fits the measured magnitudes best, by scan
+double fit_gain(Filter filter, const std::vector<double>& grid, const std::vector<double>& magnitudes)
+{
+    double best = 1, best_error = INFINITY;
+    for (double g = 0.5; g <= 2.0; g += 0.0005) {
+        filter.gain = g;
+        double error = 0;
+        for (std::size_t i = 0; i < grid.size(); ++i) {
+            const double d = 20 * std::log10(magnitudes[i] / std::abs(closed_loop(filter, grid[i], FREF)));
+            error += d * d;
+        }
+        if (error < best_error) {
+            best_error = error;
+            best = g;
+        }
+    }
+    return best;
+}
+
+struct Peaking {
+    double measured = 0;
+    double formula = 0;
+};
+
+// worst peaking over the gain spread at one low-pass setting
+Peaking spread_peaking(Loop& loop, unsigned control, double lambda, double built_gain, const std::vector<double>& grid)
+{
+    Peaking worst{-INFINITY, -INFINITY};
+    loop.write_register(REGISTER_CONTROL, control);
+    loop.run(2000);
+    double present = 1;
+    for (double factor : {0.9, 1.0, 1.1}) {
+        scale_gain(loop, factor / present);
+        present = factor;
+        loop.run(2000);
+        const auto magnitudes = transfer_magnitudes(loop, grid, 4);
+        double peak = 0;
+        for (double m : magnitudes)
+            peak = std::max(peak, 20 * std::log10(m));
+        Filter filter;
+        filter.lambda = lambda;
+        filter.gain = built_gain * factor;
+        worst.measured = std::max(worst.measured, peak);
+        worst.formula = std::max(worst.formula, formula_response(filter, FREF).peaking_db);
+        std::fprintf(stderr, "# lambda %.2f, gain %.2f: peaking %.3f dB measured, %.3f dB formula\n", lambda,
+                     factor, peak, formula_response(filter, FREF).peaking_db);
+    }
+    scale_gain(loop, 1 / present);
+    return worst;
+}
+
+int rows_command(const Options& options)
+{
+    const Params params = Params::load(options.text("params"));
+    const std::string variant = options.has("variant") ? options.text("variant") : "cold";
+    const int starts = static_cast<int>(options.number("starts", 6));
+    options.check_all_used();
+    for (const char* name : ROW_PARAMETERS)
+        params.get(name);
+
+    // cold starts with the start phase and divider state swept by seed
+    std::fprintf(stderr, "# cold starts, %d seeds\n", starts);
+    Start first;
+    double worst_lock = 0;
+    for (int seed = 1; seed <= starts; ++seed) {
+        Start start = start_loop(params, variant, seed, LOCK_LIMIT);
+        if (start.lock_time < 0)
+            throw std::runtime_error("seed " + std::to_string(seed) + " never locked within " +
+                                     std::to_string(LOCK_LIMIT) + " cycles" +
+                                     (start.loop->last().error ? ", error bit set" : ""));
+        std::fprintf(stderr, "# seed %d locked after %.2f us in band %d\n", seed, start.lock_time * 1e6,
+                     start.loop->last().coarse);
+        worst_lock = std::max(worst_lock, start.lock_time);
+        if (seed == 1)
+            first = std::move(start);
+    }
+    Loop& loop = *first.loop;
+    const int band = loop.last().coarse;
+
+    // settle in tracking
+    loop.run_until([](const Cycle& c) { return c.tracking && c.locked; }, LOCK_LIMIT);
+    if (!loop.last().tracking)
+        throw std::runtime_error("the loop never reached the tracking gear");
+    loop.run(3000);
+    const unsigned control = loop.read_register(REGISTER_CONTROL);
+    const double lambda = (control & CONTROL_LAMBDA_HALF) ? 0.5 : 0.25;
+
+    // quantization and idle tone from the noiseless loop
+    std::fprintf(stderr, "# noise record, %ld cycles\n", NOISE_RECORD);
+    const Record record = record_output(loop, NOISE_RECORD);
+    const double quantization = band_rms(record.output, FREF, BAND_LOW, BAND_HIGH);
+    const double half_tone = std::abs(tone(record.half_output, FREF / 2, 2 * FREF));
+    int fine_low = 64, fine_high = 0;
+    for (int f : record.fine) {
+        fine_low = std::min(fine_low, f);
+        fine_high = std::max(fine_high, f);
+    }
+
+    // closed-loop transfer of the loop as built, against the filter's formula
+    std::fprintf(stderr, "# transfer, lambda %.2f\n", lambda);
+    const auto grid = transfer_grid(36);
+    const auto magnitudes = transfer_magnitudes(loop, grid, 6);
+    const Response measured = summarize(grid, magnitudes);
+    Filter filter;
+    filter.lambda = lambda;
+    filter.gain = fit_gain(filter, grid, magnitudes);
+    const Response formula = formula_response(filter, FREF);
+    double mismatch = 0;
+    for (std::size_t i = 0; i < grid.size(); ++i)
+        mismatch = std::max(mismatch, std::fabs(20 * std::log10(magnitudes[i] /
+                                                                std::abs(closed_loop(filter, grid[i], FREF)))));
+    Filter nominal = filter;
+    nominal.gain = 1;
+    const Response design = formula_response(nominal, FREF);
+
+    // peaking over the gain spread with both low-pass settings
+    const auto spread_grid = transfer_grid(20);
+    const Peaking quarter = spread_peaking(loop, CONTROL_DEFAULT, 0.25, filter.gain, spread_grid);
+    const Peaking half = spread_peaking(loop, CONTROL_DEFAULT | CONTROL_LAMBDA_HALF, 0.5, filter.gain, spread_grid);
+    loop.write_register(REGISTER_CONTROL, control);
+
+    // device noise through the loop's transfer
+    auto h2 = [&](double f) { return std::norm(closed_loop(filter, f, FREF)); };
+    auto e2 = [&](double f) { return std::norm(1.0 - closed_loop(filter, f, FREF)); };
+    const double tdc_sigma = params.get("tdc_noise_ps") * 1e-12;
+    const double divbuf_sigma = params.get("divbuf_jitter_fs") * 1e-15;
+    const double retime_sigma = params.get("retime_jitter_fs") * 1e-15;
+    const double dco_l1 = std::pow(10.0, params.get("dco_pn_1mhz_dbc_hz") / 10);
+    const double corner = params.get("dco_flicker_corner_khz") * 1e3;
+    const double reference_l = std::pow(10.0, REFERENCE_FLOOR_DBC / 10);
+
+    const double tdc_thermal = std::sqrt(integrate([&](double f) { return h2(f) * 2 * tdc_sigma * tdc_sigma / FREF; },
+                                                   BAND_LOW, BAND_HIGH));
+    const double reference = std::sqrt(integrate(
+        [&](double f) { return h2(f) * 2 * reference_l / std::pow(2 * PI * FREF, 2); }, BAND_LOW, BAND_HIGH));
+    const double dco = std::sqrt(integrate(
+        [&](double f) { return e2(f) * 2 * dco_l1 * std::pow(1e6 / f, 2) * (1 + corner / f) / std::pow(2 * PI * FNOM, 2); },
+        BAND_LOW, BAND_HIGH));
+    const double divbuf = std::sqrt(integrate(
+        [&](double f) { return 2 * divbuf_sigma * divbuf_sigma * (1 / LANE_CLOCK + h2(f) / FREF); }, BAND_LOW, BAND_HIGH));
+    const double retime = std::sqrt(integrate([&](double f) { return h2(f) * 2 * retime_sigma * retime_sigma / FREF; },
+                                              BAND_LOW, BAND_HIGH));
+    const double total = std::sqrt(quantization * quantization + tdc_thermal * tdc_thermal + dco * dco +
+                                   reference * reference + divbuf * divbuf + retime * retime);
+
+    std::printf("# rj_ps is an estimate from device noise and simulated sensitivities, 10 kHz to 40 MHz\n");
+    print("loop_bw_mhz", measured.bandwidth / 1e6);
+    print("peaking_db", measured.peaking_db);
+    print("loop_bw_formula_mhz", formula.bandwidth / 1e6);
+    print("peaking_formula_db", formula.peaking_db);
+    print("loop_gain_fit", filter.gain);
+    print("transfer_mismatch_db", mismatch);
+    print("loop_bw_design_mhz", design.bandwidth / 1e6);
+    print("lambda", lambda);
+    print("peaking_spread_lambda4_db", quarter.measured);
+    print("peaking_spread_lambda4_formula_db", quarter.formula);
+    print("peaking_spread_lambda2_db", half.measured);
+    print("peaking_spread_lambda2_formula_db", half.formula);
+    print("rj_ps", total * 1e12);
+    print("rj_quantization_ps", quantization * 1e12);
+    print("rj_tdc_thermal_ps", tdc_thermal * 1e12);
+    print("rj_dco_ps", dco * 1e12);
+    print("rj_reference_ps", reference * 1e12);
+    print("rj_divbuf_ps", divbuf * 1e12);
+    print("rj_retime_ps", retime * 1e12);
+    print("tone_fref2_dbc", zq::spur_dbc(half_tone, LANE_CLOCK));
+    print("dj_fref2_ps_pp", 2 * half_tone * 1e12);
+    print("tracking_fine_low", fine_low);
+    print("tracking_fine_high", fine_high);
+    print("lock_us", worst_lock * 1e6);
+    print("lock_band", band);
+    print("lock_starts", starts);
+    return 0;
+}
+
+int case_command(const Options& options)
+{
+    const Params params = Params::load(options.text("params"));
+    Scenario scenario;
+    if (options.has("variant"))
+        scenario.variant = options.text("variant");
+    scenario.seed = static_cast<std::uint64_t>(options.number("seed", 1));
+    scenario.limit = std::lround(options.number("limit", 20000));
+    scenario.after_lock = std::lround(options.number("after-lock", 0));
+    scenario.shift_steps = options.number("shift-steps", 0);
+    if (options.has("lock-offset-units")) {
+        scenario.offset_target = true;
+        scenario.lock_offset_units = options.number("lock-offset-units");
+    }
+    scenario.unit_scale = options.number("unit-scale", 1);
+    scenario.step_scale = options.number("step-scale", 1);
+    scenario.half_tap_ps = options.number("lsb-ps", 0);
+    scenario.origin_ps = options.number("origin-ps", 0);
+    scenario.dead_tdc = options.number("dead-tdc", 0) != 0;
+    if (options.has("start-temp")) {
+        scenario.start_temp = true;
+        scenario.start_temp_c = options.number("start-temp");
+    }
+    if (options.has("ramp"))
+        scenario.ramp = options.text("ramp");
+    scenario.ramp_cycles = std::lround(options.number("ramp-cycles", 0));
+    scenario.tap_drift = options.number("tap-drift", 0);
+    scenario.trace = options.number("trace", 0) != 0;
+    options.check_all_used();
+
+    for (const auto& [name, value] : run_scenario(params, scenario))
+        print(name, value);
+    return 0;
+}
+
 int trace_command(const Options& options)
 {
     const Params params = Params::load(options.text("params"));
@@ -158,6 +415,10 @@ int main(int argc, char** argv)
         const Options options(argc, argv, 2);
         if (command == "step")
             return step_command(options);
+        if (command == "rows")
+            return rows_command(options);
+        if (command == "case")
+            return case_command(options);
         if (command == "trace")
             return trace_command(options);
         std::fprintf(stderr, "zq_model: unknown command %s\n", command.c_str());
