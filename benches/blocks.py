@@ -132,20 +132,82 @@ class Blocks:
         self.figures.update(figures)
         return figures.get("tdc_power_mw", 0.0)
 
+    # model: parameter file from this run's figures, then the loop rows
+    def model(self):
+        import resource
+
+        names = ["dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v",
+                 "dco_drift_mhz_per_k", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "corner_temp_c",
+                 "flash_tap_ps", "tdc_noise_ps", "div16_restart_cycles", "retime_step_ps", "divbuf_jitter_fs",
+                 "retime_jitter_fs"]
+        estimated = {"dco_drift_mhz_per_k", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "tdc_noise_ps",
+                     "divbuf_jitter_fs", "retime_jitter_fs"}
+
+        if "flash_tap_ps" not in self.figures:
+            figures, _ = self.deck("benches/zq_tdc_flash.sp", "model_tdc_flash", required=["flash_tap_ps"])
+            self.figures["flash_tap_ps"] = figures["flash_tap_ps"]
+        self.figures["corner_temp_c"] = zb.zqspice.corners()[self.corner]["temp"]
+
+        # figures no bench prints yet come from the marked estimates of the typed parameter file
+        typed = zb.ROOT / f"tests/cases/params_{self.corner}.txt"
+        estimates = {}
+        for line in typed.read_text().splitlines():
+            name, equals, value = line.partition("=")
+            if equals and not line.lstrip().startswith("#"):
+                estimates[name.strip()] = float(value.split("#")[0])
+        lines = [f"# Model parameters at {self.corner}, from this blocks run unless marked estimate"]
+        used = 0
+        for name in names:
+            if name in self.figures:
+                lines.append(f"{name} = {self.figures[name]:.8g}")
+            elif name in estimated and name in estimates:
+                lines.append(f"{name} = {estimates[name]:.8g}  # estimate, from {typed.name}")
+                used += 1
+            else:
+                raise zb.BenchError(f"no figure {name} for the model")
+        folder = zb.run_folder(self.corner, "model")
+        params = folder / "params.txt"
+        params.write_text("\n".join(lines) + "\n")
+        zb.log(f"model: {params}, {used} estimated figures")
+
+        model = zb.BIN / "zq_model"
+        if not model.exists():
+            raise zb.BenchError(f"missing {model}: run make model-bin")
+        started = resource.getrusage(resource.RUSAGE_CHILDREN)
+        proc = subprocess.run([str(model), "rows", "--params", str(params)], stdout=subprocess.PIPE,
+                              stderr=subprocess.PIPE, text=True)
+        finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+        (folder / "rows.log").write_text(proc.stdout + proc.stderr)
+        if proc.returncode != 0:
+            raise zb.BenchError(f"zq_model rows failed: {proc.stderr.strip()}")
+        for line in proc.stdout.splitlines():
+            m = zb.zqspice.FIGURE.match(line)
+            if m:
+                self.figures[m.group(1)] = float(m.group(2))
+            elif not line.startswith("#"):
+                raise zb.BenchError(f"unparsed model line: {line}")
+        self.figures["model_estimated_figures"] = used
+        self.cpu += (finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime)
+
 
 def main():
     parser = argparse.ArgumentParser(description="Every block bench at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt")
+    parser.add_argument("--model-only", action="store_true", help="skip the TDC ramp, fit the model and run it")
     args = parser.parse_args()
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         blocks = Blocks(args.corner, pool)
         with ThreadPoolExecutor(max_workers=3) as top:
-            parts = [top.submit(blocks.oscillator), top.submit(blocks.others), top.submit(blocks.tdc)]
+            parts = [top.submit(blocks.oscillator), top.submit(blocks.others)]
+            if not args.model_only:
+                parts.append(top.submit(blocks.tdc))
             power = sum(p.result() for p in parts)
+        blocks.model()
 
     # The logic's power is not simulated yet, so the analog sum is printed under its own name
-    blocks.figures["analog_power_mw"] = power
+    if not args.model_only:
+        blocks.figures["analog_power_mw"] = power
     blocks.figures["cpu_s"] = blocks.cpu
     for name, value in blocks.figures.items():
         print(f"{name} = {value:.6g}")

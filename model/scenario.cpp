@@ -151,8 +151,11 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
                         c.div_rstn, c.status);
     }
 
-    // saturation after the last restart, and the averaged error around the gear shift
+    // saturation after the last restart and in each sequencer state, and the averaged error around the gear shift
+    std::map<unsigned, int> state_cycles, state_saturated;
     for (const Cycle& c : history) {
+        ++state_cycles[c.status & 0xf];
+        state_saturated[c.status & 0xf] += c.saturated;
         if (last_restart >= 0 && c.index > last_restart + 1 && (lock_cycle < 0 || c.index <= lock_cycle)) {
             saturated_after_restart += c.saturated;
             if (!c.tracking)
@@ -199,6 +202,10 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
     figures["dco_norm_reg"] = static_cast<double>(static_cast<std::int16_t>(dco_norm));
     figures["dco_norm_true"] = FREF / unit * 64;
     figures["cycles"] = static_cast<double>(history.size());
+    for (const auto& [state, count] : state_cycles) {
+        figures["state" + std::to_string(state) + "_cycles"] = count;
+        figures["state" + std::to_string(state) + "_saturated"] = state_saturated[state];
+    }
     return figures;
 }
 
