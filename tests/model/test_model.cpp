@@ -1,0 +1,156 @@
+// Model measurement tests
+#include "harness.hpp"
+
+#include "analysis.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+#include "plant.hpp"
+#include "rows.hpp"
+
+#include <cmath>
+#include <random>
+
+using namespace zqm;
+
+namespace {
+
+const double PI = std::acos(-1.0);
+
+const char* const TYPICAL = R"(
+dco_fmin_ghz = 4.624
+dco_band_step_mhz = 23.2
+dco_fine_unit_mhz = 0.988
+dco_push_mhz_per_v = 15.2
+dco_drift_mhz_per_k = -0.26
+corner_temp_c = 27
+flash_tap_ps = 70.6
+retime_step_ps = 200.8
+div16_restart_cycles = 3
+)";
+
+}
+
+TEST(formula_matches_the_hand_computed_loop)
+{
+    // alpha 7/128, rho 2^-14, three cycles of latency, no low-pass: 1.758 MHz and 0.154 dB, computed apart
+    Filter filter;
+    filter.lambda = 1;
+    const Response response = formula_response(filter, FREF);
+    check::near(response.bandwidth / 1e6, 1.758, 0.01, "bandwidth");
+    check::near(response.peaking_db, 0.154, 0.005, "peaking");
+
+    filter.gain = 0.9;
+    check::near(formula_response(filter, FREF).bandwidth / 1e6, 1.540, 0.01, "bandwidth at 0.9 gain");
+    filter.gain = 1;
+    filter.lambda = 0.25;
+    check::near(formula_response(filter, FREF).bandwidth / 1e6, 2.199, 0.01, "bandwidth with lambda 1/4");
+    check::near(std::abs(closed_loop(filter, 1e3, FREF)), 1.0, 1e-3, "gain at low frequency");
+    check::near(std::arg(closed_loop(filter, 1e3, FREF)), 0.0, 0.01, "phase at low frequency");
+}
+
+TEST(summary_finds_a_first_order_corner)
+{
+    std::vector<double> f, m;
+    for (int i = 0; i <= 200; ++i) {
+        f.push_back(1e5 * std::pow(100.0, i / 200.0));
+        m.push_back(1 / std::sqrt(1 + std::pow(f.back() / 1e6, 2)));
+    }
+    const Response response = summarize(f, m);
+    check::near(response.bandwidth, 1e6, 5e3, "corner");
+    check::near(response.peaking_db, 0.0, 1e-3, "peaking");
+
+    // a bump of 1.5 dB is the peaking
+    m[20] = std::pow(10.0, 1.5 / 20);
+    check::near(summarize(f, m).peaking_db, 1.5, 1e-9, "peaking of a bump");
+}
+
+TEST(summary_refuses_bad_input)
+{
+    check::throws([] { summarize({1e6, 1e5}, {1, 0.1}); }, "rise", "falling frequencies");
+    check::throws([] { summarize({1e5, 1e6}, {1, 0.9}); }, "-3 dB", "no crossing");
+    check::throws([] { summarize({1e5}, {1}); }, "two at least", "one point");
+}
+
+TEST(tone_reads_amplitude_and_sign)
+{
+    std::vector<double> x;
+    for (int n = 0; n < 4096; ++n)
+        x.push_back(3e-12 * std::sin(2 * PI * 64 * n / 4096.0));
+    const auto t = tone(x, 64 * FREF / 4096, FREF);
+    check::near(std::abs(t), 3e-12, 1e-18, "amplitude");
+    check::near(std::arg(t), -PI / 2, 1e-9, "phase of a sine");
+
+    std::vector<double> y;
+    for (double v : x)
+        y.push_back(-v);
+    check::near(std::fabs(std::arg(tone(y, 64 * FREF / 4096, FREF) / t)), PI, 1e-9, "swapped sign");
+}
+
+TEST(band_rms_of_tones_and_white_noise)
+{
+    const std::size_t n = 32768;
+    std::vector<double> inside, outside, white;
+    std::mt19937_64 random(5);
+    std::normal_distribution<double> normal(0, 1e-12);
+    for (std::size_t i = 0; i < n; ++i) {
+        inside.push_back(2e-12 * std::sin(2 * PI * 1e6 * i / FREF));
+        outside.push_back(2e-12 * std::sin(2 * PI * 60e6 * i / FREF));
+        white.push_back(normal(random));
+    }
+    check::near(band_rms(inside, FREF, 1e4, 40e6), 2e-12 / std::sqrt(2), 0.03e-12, "tone inside");
+    check::is_true(band_rms(outside, FREF, 1e4, 40e6) < 0.05e-12, "tone outside the band");
+    check::near(band_rms(white, FREF, 1e4, 40e6), 1e-12 * std::sqrt(2 * (40e6 - 1e4) / FREF), 0.03e-12, "white");
+    check::throws([&] { band_rms(white, FREF, 1e4, 90e6); }, "half the sample rate", "band past Nyquist");
+}
+
+TEST(integration_of_known_densities)
+{
+    check::near(integrate([](double) { return 2.0; }, 1, 10), 18.0, 1e-9, "constant");
+    check::near(integrate([](double f) { return 1 / (f * f); }, 1e4, 1e6), 1e-4 - 1e-6, 1e-9, "1/f^2");
+    check::throws([] { integrate([](double) { return 1.0; }, 10, 1); }, "low < high", "reversed band");
+}
+
+TEST(parameters_name_what_is_missing_or_garbled)
+{
+    const Params params = Params::parse("a = 1.5\nb = 2x\n# c = 3\n", "test");
+    check::near(params.get("a"), 1.5, 0, "value");
+    check::throws([&] { params.get("b"); }, "parameter b is garbled", "garbled");
+    check::throws([&] { params.get("c"); }, "parameter c is missing", "commented out");
+    check::throws([] { Params::parse("a 1\n", "test"); }, "no '='", "no equals sign");
+    check::throws([] { Dco(Params::parse("dco_fmin_ghz = 4.6\n", "test")); }, "dco_fine_unit_mhz", "DCO figure");
+}
+
+TEST(tdc_word_averages_to_the_interval)
+{
+    // the word 2 count - 1 + 2 q, in half taps, averages to the interval over the shaped error
+    for (double interval : {40e-12, 141e-12, 333e-12}) {
+        Tdc tdc(35e-12, 3);
+        double sum = 0;
+        const int n = 4000;
+        for (int i = 0; i < n; ++i) {
+            const TdcCode code = tdc.convert(interval);
+            sum += 2 * code.count - 1 + 2 * code.q;
+        }
+        check::near(sum / n * 35e-12, interval, 0.2e-12, "mean word");
+    }
+    Tdc tdc(35e-12, 3);
+    check::is_true(tdc.convert(-10e-12).therm == 0, "early stop saturates low");
+    check::is_true(tdc.convert(2e-9).therm == 0xffff, "late stop saturates high");
+    const TdcCode first = tdc.convert(141e-12);
+    check::is_true(first.count == 3, "three taps passed at 141 ps");
+    check::is_true((first.qa == 2) != (first.qb == 2), "one channel idle");
+}
+
+TEST(model_transfer_follows_the_reference)
+{
+    const Params params = Params::parse(TYPICAL, "typical");
+    Start start = start_loop(params, "preset", 1, 20000);
+    check::is_true(start.lock_time >= 0, "preset loop settles");
+    Loop& loop = *start.loop;
+    loop.run(3000);
+    const auto h = measure_transfer(loop, {16 * FREF / 8192, 768 * FREF / 8192}, 6e-12, 8192, 1024);
+    check::near(std::abs(h[0]), 1.0, 0.03, "gain at 0.3 MHz");
+    // the lag at 0.3 MHz is about 0.2 rad, and a swapped sign would read near pi
+    check::near(std::arg(h[0]), -0.2, 0.2, "phase at 0.3 MHz");
+    check::is_true(std::abs(h[1]) < 0.2, "gain at 14.6 MHz");
+}
