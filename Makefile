@@ -60,7 +60,7 @@ signoff: tools logic
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test-meas test-rtl signoff
+check: test-meas test-rtl test-model signoff
 
 clean:
 	rm -rf build

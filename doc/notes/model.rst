@@ -1,0 +1,286 @@
+Event-driven model
+==================
+
+The model runs the loop logic exactly as written in ``rtl/``, Verilated, against behavioural models of the
+DCO, the dividers, the retiming flops and the TDC. It steps from one reference edge to the next. Within a
+half reference period the DCO codes are constant, so the DCO phase is a straight line and every edge that the
+DCO makes (``tap4`` and the retimed ``fb`` edge) is found by solving that line for its phase. The logic sees
+the same input and output vectors as in the transistor decks, and it is evaluated at each reference edge and
+at each ``tap4`` edge. You build it with ``make model-bin``, which Verilates ``zq_top`` twice, once with
+``COLD_START = 1`` (the sequencer from reset) and once with the defaults (presets in acquisition), and links
+both into ``build/bin/zq_model``. ``make model-bin RTL_DIR=DIR`` takes the RTL from another folder.
+
+Every random choice (the DCO's start phase, the CML divider's state, the fine stage's power-up error, the
+TDC's thermal noise) comes from a generator with a fixed seed, so a run repeats exactly.
+
+Equations
+---------
+
+Oscillator
+   The band table is a straight line through the measured ends, with one fine unit for every band:
+
+   f = f\ :sub:`min` + 32 u + b s + (n + d - 32) u + k\ :sub:`T` (T - T\ :sub:`corner`) + k\ :sub:`V` dV
+
+   where b is ``coarse``, n the number of set ``fine`` bits, d the dither bit, s the band step, u the fine unit,
+   k\ :sub:`T` the drift and k\ :sub:`V` the pushing. The ``step`` command replaces the band table with the loop
+   bench's behavioural line f = f\ :sub:`0` + k n.
+
+Dividers and retiming
+   ``ck0`` rises at every second DCO cycle, at odd or even cycles as the CML divider happened to start. After
+   ``div_rstn`` rises, the first ``ck0`` edge takes the restart, ``div16`` rises on edge
+   ``div16_restart_cycles``, and the ck0 retiming flop passes it on the next edge, so the first ``fb`` edge
+   comes 2 (``div16_restart_cycles``) DCO cycles after the first ``ck0`` edge and then every 32 cycles.
+   With ``sel`` high the edge comes one DCO cycle later plus the measured skew (``retime_step_ps`` less 200 ps).
+   A change of ``sel`` applies to edges two ``ck0`` periods after it. ``tap4`` toggles every four DCO cycles
+   from the restart, and while ``div_rstn`` is low it stops and ``fb`` stays low.
+
+TDC
+   The interval is measured from the reference edge to the ``fb`` edge. An ``fb`` edge that came in the half
+   period before the reference edge is still high, so it stops the flash at once (all zeros). Tap k of the
+   flash passes at 2 t\ :sub:`d` k, with t\ :sub:`d` half of ``flash_tap_ps``. The count c is the number of taps
+   passed (at most 16), and the residue is x = t - 2 t\ :sub:`d` (c - 1) - t\ :sub:`d`, within plus and minus
+   t\ :sub:`d`. The fine stage adds the error of the last conversion and quantizes with thresholds at plus and
+   minus t\ :sub:`d`:
+
+   v\ :sub:`n` = x\ :sub:`n` + e\ :sub:`n-1`,  q\ :sub:`n` = sign(v\ :sub:`n`) if abs(v\ :sub:`n`) > t\ :sub:`d`
+   else 0,  e\ :sub:`n` = v\ :sub:`n` - 2 t\ :sub:`d` q\ :sub:`n`
+
+   so the decoded word 2c - 1 + 2q, in half taps, is the interval less the first difference of e. The
+   conversions alternate between channel A and channel B, and the idle channel shows ``10``, as in the
+   transistor TDC. ``tdc_noise_ps`` is added to each conversion only where a case asks for it.
+
+PFD
+   At the falling reference edge ``up`` is set when no ``fb`` edge came in the first half period, and ``dn``
+   when two came.
+
+Reference
+   Ideal edges, moved by the phase steps and tones that a command applies. Its noise enters only the jitter
+   estimate, as a floor of -150 dBc/Hz (an assumed crystal source).
+
+Parameters
+----------
+
+The model reads one file of ``name = value`` lines (``#`` starts a comment). A figure that the command needs and
+that is missing or not a number stops it with a message that names the figure. The blocks bench writes the file
+from its own run into ``build/run/CORNER/model/params.txt``. The files ``tests/cases/params_tt.txt``,
+``params_ss.txt`` and ``params_ff.txt`` are typed from the README's results tables for the logic bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Meaning
+     - Source
+   * - ``dco_fmin_ghz``
+     - GHz
+     - band 0 at fine code 0
+     - ``zq_dco.sp``
+   * - ``dco_band_step_mhz``
+     - MHz
+     - band step, straight line through bands 0 and 31
+     - ``zq_dco.sp``
+   * - ``dco_fine_unit_mhz``
+     - MHz
+     - fine unit of the band nearest 5.0 GHz
+     - ``zq_dco.sp``
+   * - ``dco_push_mhz_per_v``
+     - MHz/V
+     - pushing
+     - ``zq_dco.sp``
+   * - ``dco_drift_mhz_per_k``
+     - MHz/K
+     - drift of the band nearest 5.0 GHz
+     - DCO part of ``blocks``
+   * - ``dco_pn_1mhz_dbc_hz``
+     - dBc/Hz
+     - DCO phase noise at 1 MHz
+     - DCO part of ``blocks``
+   * - ``dco_flicker_corner_khz``
+     - kHz
+     - 1/f\ :sup:`3` corner of the DCO phase noise
+     - DCO part of ``blocks``
+   * - ``corner_temp_c``
+     - C
+     - temperature of the corner
+     - the corner table
+   * - ``flash_tap_ps``
+     - ps
+     - flash tap, two TDC LSB
+     - ``zq_tdc_flash.sp``
+   * - ``tdc_noise_ps``
+     - ps rms
+     - thermal jitter of one conversion
+     - TDC part of ``blocks``
+   * - ``div16_restart_cycles``
+     - ck0 edges
+     - from the restart to the first ``div16`` edge
+     - ``zq_tspc_div16.sp``
+   * - ``retime_step_ps``
+     - ps
+     - ck180 retimed edge less the ck0 edge
+     - ``zq_retime.sp``
+   * - ``divbuf_jitter_fs``
+     - fs rms
+     - white jitter of a 2.5 GHz edge through the CML divider and a phase buffer
+     - divider and buffer part of ``blocks``
+   * - ``retime_jitter_fs``
+     - fs rms
+     - white jitter of the retimed edge
+     - divider and buffer part of ``blocks``
+
+Until a bench prints a figure, the blocks bench takes it from the typed file, where it is marked as an
+estimate, and prints how many it took as ``model_estimated_figures``.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Does
+   * - ``zq_model rows --params FILE``
+     - cold starts, then the loop rows of the corner (below)
+   * - ``zq_model step --params FILE --fzero HZ --kfine HZ --lsb-ps PS --lock-interval-ps PS --fine-preset UNITS --step-ps 50 --before N --after M``
+     - the preset loop on the behavioural line, started 50 ps late (``--start-error-ps``), a reference step
+       128 cycles (``--hold``) after the shift to tracking, and one line ``cycle error_ps`` a reference cycle
+       from N cycles before the step to M after it; cycle 0 is the first conversion that sees the step
+   * - ``zq_model case --params FILE [options]``
+     - one cold start with the plant changed as the options say, printing its figures (used by the logic bench)
+   * - ``zq_model trace --params FILE --variant cold|preset --cycles N``
+     - one line a cycle: interval, count, fine code, band, lock, error, gear
+
+``step`` works on the preset build, whose ``FINE_PRESET`` is fixed when it is Verilated. It therefore moves the
+behavioural line by ``kfine`` times the difference between ``--fine-preset`` and the built preset (32 units),
+which puts the preset at the requested frequency. The loop's dynamics are the same, and only the clamps sit
+elsewhere. The lock interval is the interval at the word ``LOCK_CODE`` (4 in that build).
+
+Rows
+----
+
+``rows`` runs six cold starts with different seeds (start phase and divider state) and prints the slowest lock.
+It then lets the first one settle in tracking and measures the rest on that loop as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is found
+   * - ``lock_us``
+     - reset release to ``locked``, slowest of the cold starts
+   * - ``loop_bw_mhz``, ``peaking_db``
+     - closed-loop transfer from reference phase to DCO phase, measured with 6 ps tones on the reference at
+       whole bins of 8,192-cycle records (0.1 to 6 MHz, six groups of tones)
+   * - ``loop_bw_formula_mhz``, ``peaking_formula_db``
+     - the discrete-time formula below with the loop gain fitted to the measured magnitudes
+       (``loop_gain_fit``); ``transfer_mismatch_db`` is the largest difference between the two
+   * - ``peaking_spread_lambda4_db``, ``peaking_spread_lambda2_db``
+     - worst measured peaking with the DCO gain at 0.9, 1.0 and 1.1 of its normalized value, for the low-pass
+       factor 1/4 and 1/2 (``lambda_half`` in the control register); ``lambda`` is the one the loop runs with
+   * - ``rj_ps``
+     - root sum of squares of the sources below, 10 kHz to 40 MHz
+   * - ``tone_fref2_dbc``, ``dj_fref2_ps_pp``
+     - component of the DCO phase at fref/2, sampled at both reference edges over 32,768 cycles, as a spur at
+       2.5 GHz and as twice its amplitude in ps
+   * - ``tracking_fine_low``, ``tracking_fine_high``
+     - range of the fine code in that record
+
+The filter's formula, with three cycles from a conversion to the new code and one more for the DCO phase to
+show the change at the next conversion, is
+
+   L(z) = g (alpha lambda / (1 - (1 - lambda) z\ :sup:`-1`) + rho / (1 - z\ :sup:`-1`)) z\ :sup:`-4` / (1 - z\ :sup:`-1`),
+   H = L / (1 + L)
+
+with alpha 7/128 and rho 2\ :sup:`-14` in tracking. ``loop_bw_design_mhz`` is the same formula at g = 1.
+
+Jitter estimate
+---------------
+
+``rj_ps`` is an estimate from device noise and simulated sensitivities. It is never the jitter of a noiseless
+run. Each source is printed beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source and path
+   * - ``rj_quantization_ps``
+     - TDC quantization and DCO code quantization with dither, from the DCO phase of the noiseless loop over
+       32,768 cycles, between 10 kHz and 40 MHz
+   * - ``rj_tdc_thermal_ps``
+     - ``tdc_noise_ps``, white at each conversion, through abs(H)\ :sup:`2`
+   * - ``rj_dco_ps``
+     - L(f) = ``dco_pn_1mhz_dbc_hz`` (1 MHz / f)\ :sup:`2` (1 + f\ :sub:`c` / f), through abs(1 - H)\ :sup:`2`
+   * - ``rj_reference_ps``
+     - the -150 dBc/Hz floor at 156.25 MHz, through abs(H)\ :sup:`2`
+   * - ``rj_divbuf_ps``
+     - ``divbuf_jitter_fs``, white at 2.5 GHz at the output, and at the feedback edge through abs(H)\ :sup:`2`
+   * - ``rj_retime_ps``
+     - ``retime_jitter_fs``, white at each feedback edge, through abs(H)\ :sup:`2`
+
+The buffer's jitter at the output and its share in the feedback edge are added as if independent, which
+overstates them a little.
+
+Logic bench
+-----------
+
+``python3 benches/logic.py`` closes the logic's loops around the model and prints ``failures``, the cases that
+failed and are not listed in ``tests/cases/logic_misses.txt``, and ``reset_unknowns`` from
+``tests/rtl/reset.sh``. A listed miss is printed with its reason and does not count. ``--only PREFIX`` runs the
+cases whose id starts with the prefix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Plant
+     - Pass when
+   * - ``cold-CORNER-qQ-sS``
+     - each corner, band table moved by Q/4 of a step, seed S (start phase and divider state)
+     - locked within 20 us, no error, TDC gain within 3 % and DCO gain within 5 % of the plant's
+   * - ``cold-tt-step0.9``
+     - target at 0.9 of a band step
+     - as above
+   * - ``cal-dead-tdc``, ``cal-tdc-gain-high``, ``cal-dco-gain-low``, ``cal-bands-unreachable``
+     - TDC stuck at zero, LSB of 100 ps, fine unit at 0.4, band step three times the measured one
+     - error bit set and no lock
+   * - ``gear-shift-sS``
+     - tt
+     - largest 16-sample average of the error in the 128 cycles after the shift no larger than in the 32 before
+   * - ``lock-window-LSBps-oO``
+     - LSB of 30 and 54 ps, lock point moved by O/4 LSB
+     - locked within 144 cycles of the gear shift
+   * - ``drift-CORNER``
+     - cold start at -40 C, then 100,000 cycles to 125 C and 100,000 back
+     - at least one band change and no loss of lock; the worst error is printed
+   * - ``tap-drift-±20%``
+     - flash tap 20 % faster or slower over 50,000 cycles after lock
+     - no loss of lock, TDC gain within 3 % at the end
+   * - ``dco-norm-CORNER``
+     - each corner
+     - no saturated TDC sample while the DCO gain is normalized
+   * - ``offset±12``, ``offset±12-unit-low``
+     - lock point 12 units off the fine centre, and with the unit 15 % low
+     - as for a cold start
+   * - ``residual-CORNER±0.4``
+     - band table moved by 0.4 of a step either way
+     - no saturated TDC sample from the last divider restart to lock
+
+The temperature ramps are far faster than a chip sees (165 K in 0.64 ms), which only makes the case harder.
+
+Tests
+-----
+
+``make test-model`` checks the measurement pieces against known answers: the formula's bandwidth and peaking
+against values computed apart, the bandwidth of a first-order curve, the amplitude and sign of a tone, the band
+rms of tones and white noise, the integration of known densities, refused parameter files, the TDC's mean word,
+and the measured transfer of the model itself at 0.3 and 14.6 MHz.
+
+Limits
+------
+
+The model has no flash nonlinearity, tap mismatch or fine-stage gain error, and the fine stage's thresholds
+sit exactly at plus and minus one LSB. The DCO's noise, the reference's noise and supply ripple enter only the
+estimates, never the time-domain runs. The DCO starts at once when ``en`` rises, and the codes reach the DCO at
+the reference edge, with no buffer delay.
