@@ -139,7 +139,7 @@ class Blocks:
         names = ["dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v",
                  "dco_drift_mhz_per_k", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "corner_temp_c",
                  "flash_tap_ps", "tdc_noise_ps", "div16_restart_cycles", "retime_step_ps", "divbuf_jitter_fs",
-                 "retime_jitter_fs"]
+                 "retime_jitter_fs", "buffer_push_fs_per_mv"]
         estimated = {"dco_drift_mhz_per_k", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "tdc_noise_ps",
                      "divbuf_jitter_fs", "retime_jitter_fs"}
 

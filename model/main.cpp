@@ -31,7 +31,10 @@ constexpr long LOCK_LIMIT = 20000;
 const char* const ROW_PARAMETERS[] = {
     "dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v", "dco_drift_mhz_per_k",
     "corner_temp_c", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "flash_tap_ps", "tdc_noise_ps",
-    "div16_restart_cycles", "retime_step_ps", "divbuf_jitter_fs", "retime_jitter_fs"};
+    "div16_restart_cycles", "retime_step_ps", "divbuf_jitter_fs", "retime_jitter_fs", "buffer_push_fs_per_mv"};
+
+constexpr double RIPPLE_AMPLITUDE = 5e-3;  // 10 mV peak to peak
+constexpr double PUSH_LIMIT = 44e6;        // pushing the specification allows, Hz/V
 
 class Options {
 public:
@@ -312,6 +315,25 @@ int rows_command(const Options& options)
     const double total = std::sqrt(quantization * quantization + tdc_thermal * tdc_thermal + dco * dco +
                                    reference * reference + divbuf * divbuf + retime * retime);
 
+    // supply ripple: DCO pushing through the loop's high-pass with the gain 10 % low, buffer delay at the output
+    Filter low = filter;
+    low.gain = 0.9 * filter.gain;
+    const double push = params.get("dco_push_mhz_per_v") * 1e6;
+    const double buffer_push = params.get("buffer_push_fs_per_mv") * 1e-15 * 1e3;
+    double supply = 0, supply_limit = 0, supply_frequency = 0;
+    for (int i = 0; i <= 400; ++i) {
+        const double f = 1e5 * std::pow(500.0, i / 400.0);
+        const double high_pass = std::abs(1.0 - closed_loop(low, f, FREF));
+        const double dco_term = RIPPLE_AMPLITUDE / (2 * PI * f * FNOM) * high_pass;
+        const double output_term = buffer_push * RIPPLE_AMPLITUDE;
+        const double pp = 2 * (push * dco_term + output_term);
+        if (pp > supply) {
+            supply = pp;
+            supply_frequency = f;
+        }
+        supply_limit = std::max(supply_limit, 2 * (PUSH_LIMIT * dco_term + output_term));
+    }
+
     std::printf("# rj_ps is an estimate from device noise and simulated sensitivities, 10 kHz to 40 MHz\n");
     print("loop_bw_mhz", measured.bandwidth / 1e6);
     print("peaking_db", measured.peaking_db);
@@ -336,6 +358,9 @@ int rows_command(const Options& options)
     print("dj_fref2_ps_pp", 2 * half_tone * 1e12);
     print("tracking_fine_low", fine_low);
     print("tracking_fine_high", fine_high);
+    print("sj_ps_pp", supply * 1e12);
+    print("sj_worst_mhz", supply_frequency / 1e6);
+    print("sj_44mhz_per_v_ps_pp", supply_limit * 1e12);
     print("lock_us", worst_lock * 1e6);
     print("lock_band", band);
     print("lock_starts", starts);
