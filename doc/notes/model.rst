@@ -120,6 +120,10 @@ from its own run into ``build/run/CORNER/model/params.txt``. The files ``tests/c
      - ps
      - ck180 retimed edge less the ck0 edge
      - ``zq_retime.sp``
+   * - ``buffer_push_fs_per_mv``
+     - fs/mV
+     - delay pushing of a phase buffer
+     - ``zq_c2c_buf.sp``
    * - ``divbuf_jitter_fs``
      - fs rms
      - white jitter of a 2.5 GHz edge through the CML divider and a phase buffer
@@ -180,6 +184,11 @@ It then lets the first one settle in tracking and measures the rest on that loop
        factor 1/4 and 1/2 (``lambda_half`` in the control register); ``lambda`` is the one the loop runs with
    * - ``rj_ps``
      - root sum of squares of the sources below, 10 kHz to 40 MHz
+   * - ``sj_ps_pp``
+     - 10 mV peak to peak of supply ripple from 0.1 to 50 MHz, worst frequency (``sj_worst_mhz``): the DCO's
+       pushing through abs(1 - H) with the loop gain 10 % low, plus the buffer's delay pushing at the output,
+       added in phase; ``sj_44mhz_per_v_ps_pp`` is the same with the 44 MHz/V that the specification allows.
+       The feedback path and the TDC are not included, since no bench gives their pushing
    * - ``tone_fref2_dbc``, ``dj_fref2_ps_pp``
      - component of the DCO phase at fref/2, sampled at both reference edges over 32,768 cycles, as a spur at
        2.5 GHz and as twice its amplitude in ps
