@@ -139,9 +139,9 @@ class Blocks:
         names = ["dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v",
                  "dco_drift_mhz_per_k", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "corner_temp_c",
                  "flash_tap_ps", "tdc_noise_ps", "div16_restart_cycles", "retime_step_ps", "divbuf_jitter_fs",
-                 "retime_jitter_fs", "buffer_push_fs_per_mv"]
-        estimated = {"dco_drift_mhz_per_k", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "tdc_noise_ps",
-                     "divbuf_jitter_fs", "retime_jitter_fs"}
+                 "retime_jitter_fs", "buffer_push_fs_per_mv", "retime_ck2q_ps", "tdc_offset_ps"]
+        estimated = {"tdc_offset_ps", "dco_drift_mhz_per_k", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz",
+                     "tdc_noise_ps", "divbuf_jitter_fs", "retime_jitter_fs"}
 
         if "flash_tap_ps" not in self.figures:
             figures, _ = self.deck("benches/zq_tdc_flash.sp", "model_tdc_flash", required=["flash_tap_ps"])

@@ -14,7 +14,8 @@ constexpr int SEL_DELAY_CYCLES = 4;  // sel takes effect two ck periods after it
 Divider make_divider(const Params& params)
 {
     const double skew = (params.get("retime_step_ps") - 200.0) * 1e-12;
-    return Divider(static_cast<int>(std::lround(params.get("div16_restart_cycles"))), skew);
+    return Divider(static_cast<int>(std::lround(params.get("div16_restart_cycles"))), skew,
+                   params.get("retime_ck2q_ps") * 1e-12);
 }
 
 }
@@ -45,10 +46,14 @@ void Loop::use_line(double fzero, double kfine)
 
 double Loop::dco_frequency() const
 {
-    const double units = fine_ + (dith_ ? 1 : 0);
+    return frequency_of(coarse_, fine_ + (dith_ ? 1 : 0));
+}
+
+double Loop::frequency_of(int band, double units) const
+{
     if (use_line_)
-        return fzero_ + kfine_ * units;
-    return dco.frequency(coarse_, units);
+        return fzero_ + dco.table_shift + kfine_ * dco.unit_scale * units;
+    return dco.frequency(band, units);
 }
 
 void Loop::apply_outputs()
@@ -92,7 +97,8 @@ void Loop::apply_outputs()
 double Loop::fb_time(double target) const
 {
     auto at = [&](bool sel) {
-        return time_ + (target + (sel ? 1 : 0) - phase_) / frequency_ + (sel ? divider.ck180_skew : 0);
+        return time_ + (target + (sel ? 1 : 0) - phase_) / frequency_ + divider.clock_to_out +
+               (sel ? divider.ck180_skew : 0);
     };
     const double candidate = at(sel_pending_);
     if (sel_pending_ != sel_ && candidate - sel_change_ < SEL_DELAY_CYCLES / frequency_)
@@ -254,7 +260,7 @@ void Loop::place_feedback(double interval)
     if (!running_ || !divider.running || half_ % 2 != 1)
         throw std::runtime_error("the feedback can only be placed between cycles with the divider running");
     const double next_edge = (half_ + 1) * TREF / 2;
-    divider.fb_phase = phase_ + (next_edge + interval - time_) * frequency_ - (sel_ ? 1 : 0);
+    divider.fb_phase = phase_ + (next_edge + interval - divider.clock_to_out - time_) * frequency_ - (sel_ ? 1 : 0);
 }
 
 void Loop::write_register(unsigned address, unsigned data)

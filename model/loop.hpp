@@ -62,6 +62,7 @@ public:
     void clear_history() { cycles_.clear(); }
     double now() const { return time_; }
     double phase_output() const;
+    double frequency_of(int band, double units) const;
     double release_time() const { return release_time_; }
     double reset_release_time() const { return (2 * setup_.reset_cycles + 1) * TREF / 2; }
 

@@ -31,7 +31,7 @@ constexpr long LOCK_LIMIT = 20000;
 const char* const ROW_PARAMETERS[] = {
     "dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v", "dco_drift_mhz_per_k",
     "corner_temp_c", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "flash_tap_ps", "tdc_noise_ps",
-    "div16_restart_cycles", "retime_step_ps", "divbuf_jitter_fs", "retime_jitter_fs", "buffer_push_fs_per_mv"};
+    "div16_restart_cycles", "retime_step_ps", "retime_ck2q_ps", "tdc_offset_ps", "divbuf_jitter_fs", "retime_jitter_fs", "buffer_push_fs_per_mv"};
 
 constexpr double RIPPLE_AMPLITUDE = 5e-3;  // 10 mV peak to peak
 constexpr double PUSH_LIMIT = 44e6;        // pushing the specification allows, Hz/V
@@ -189,36 +189,46 @@ double fit_gain(Filter filter, const std::vector<double>& grid, const std::vecto
     return best;
 }
 
-struct Peaking {
-    double measured = 0;
-    double formula = 0;
+struct Setting {
+    double peaking = -INFINITY;          // worst measured over the gain spread, dB
+    double peaking_formula = -INFINITY;
+    double bandwidth_low = INFINITY;     // MHz
+    double bandwidth_high = 0;
+    double quantization = 0;             // ps rms, nominal gain
+    double tone = 0;                     // fref/2 amplitude, s
 };
 
-// worst peaking over the gain spread at one low-pass setting
-Peaking spread_peaking(Loop& loop, unsigned control, double lambda, double built_gain, const std::vector<double>& grid)
+// one low-pass setting over the gain spread: bandwidth, peaking, and the quantization at the nominal gain
+Setting characterize(Loop& loop, unsigned control, double lambda, double built_gain, const std::vector<double>& grid)
 {
-    Peaking worst{-INFINITY, -INFINITY};
+    Setting result;
     loop.write_register(REGISTER_CONTROL, control);
-    loop.run(2000);
+    loop.run(3000);
+    const Record record = record_output(loop, NOISE_RECORD / 2);
+    result.quantization = band_rms(record.output, FREF, BAND_LOW, BAND_HIGH) * 1e12;
+    result.tone = std::abs(tone(record.half_output, FREF / 2, 2 * FREF));
+
     double present = 1;
     for (double factor : {0.9, 1.0, 1.1}) {
         scale_gain(loop, factor / present);
         present = factor;
         loop.run(2000);
         const auto magnitudes = transfer_magnitudes(loop, grid, 4);
-        double peak = 0;
-        for (double m : magnitudes)
-            peak = std::max(peak, 20 * std::log10(m));
+        const Response measured = summarize(grid, magnitudes);
         Filter filter;
         filter.lambda = lambda;
         filter.gain = built_gain * factor;
-        worst.measured = std::max(worst.measured, peak);
-        worst.formula = std::max(worst.formula, formula_response(filter, FREF).peaking_db);
-        std::fprintf(stderr, "# lambda %.2f, gain %.2f: peaking %.3f dB measured, %.3f dB formula\n", lambda,
-                     factor, peak, formula_response(filter, FREF).peaking_db);
+        const Response formula = formula_response(filter, FREF);
+        result.peaking = std::max(result.peaking, measured.peaking_db);
+        result.peaking_formula = std::max(result.peaking_formula, formula.peaking_db);
+        result.bandwidth_low = std::min(result.bandwidth_low, measured.bandwidth / 1e6);
+        result.bandwidth_high = std::max(result.bandwidth_high, measured.bandwidth / 1e6);
+        std::fprintf(stderr, "# lambda %.2f, gain %.2f: %.3f MHz, peaking %.3f dB measured, %.3f MHz, %.3f dB formula\n",
+                     lambda, factor, measured.bandwidth / 1e6, measured.peaking_db, formula.bandwidth / 1e6,
+                     formula.peaking_db);
     }
     scale_gain(loop, 1 / present);
-    return worst;
+    return result;
 }
 
 int rows_command(const Options& options)
@@ -226,6 +236,7 @@ int rows_command(const Options& options)
     const Params params = Params::load(options.text("params"));
     const std::string variant = options.has("variant") ? options.text("variant") : "cold";
     const int starts = static_cast<int>(options.number("starts", 6));
+    const double lambda_option = options.number("lambda", 0);
     options.check_all_used();
     for (const char* name : ROW_PARAMETERS)
         params.get(name);
@@ -234,17 +245,29 @@ int rows_command(const Options& options)
     std::fprintf(stderr, "# cold starts, %d seeds\n", starts);
     Start first;
     double worst_lock = 0;
+    int lock_failures = 0;
     for (int seed = 1; seed <= starts; ++seed) {
         Start start = start_loop(params, variant, seed, LOCK_LIMIT);
-        if (start.lock_time < 0)
-            throw std::runtime_error("seed " + std::to_string(seed) + " never locked within " +
-                                     std::to_string(LOCK_LIMIT) + " cycles" +
-                                     (start.loop->last().error ? ", error bit set" : ""));
+        if (start.lock_time < 0) {
+            ++lock_failures;
+            std::fprintf(stderr, "# seed %d never locked within %ld cycles%s, status %04x\n", seed, LOCK_LIMIT,
+                         start.loop->last().error ? ", error bit set" : "", start.loop->last().status);
+            continue;
+        }
         std::fprintf(stderr, "# seed %d locked after %.2f us in band %d\n", seed, start.lock_time * 1e6,
                      start.loop->last().coarse);
         worst_lock = std::max(worst_lock, start.lock_time);
-        if (seed == 1)
+        if (!first.loop)
             first = std::move(start);
+    }
+
+    // without a cold start to measure, the preset build stands in with its gains written as normalized
+    const bool from_cold_start = static_cast<bool>(first.loop);
+    if (!from_cold_start) {
+        std::fprintf(stderr, "# no cold start locked: the loop figures below come from the preset build\n");
+        first = start_loop(params, "preset", 1, LOCK_LIMIT);
+        if (first.lock_time < 0)
+            throw std::runtime_error("the preset build never locked either");
     }
     Loop& loop = *first.loop;
     const int band = loop.last().coarse;
@@ -254,6 +277,11 @@ int rows_command(const Options& options)
     if (!loop.last().tracking)
         throw std::runtime_error("the loop never reached the tracking gear");
     loop.run(3000);
+    if (lambda_option == 0.5 || lambda_option == 0.25)
+        loop.write_register(REGISTER_CONTROL, lambda_option == 0.5 ? CONTROL_DEFAULT | CONTROL_LAMBDA_HALF : CONTROL_DEFAULT);
+    else if (lambda_option != 0)
+        throw std::invalid_argument("--lambda takes 0.25 or 0.5");
+    loop.run(2000);
     const unsigned control = loop.read_register(REGISTER_CONTROL);
     const double lambda = (control & CONTROL_LAMBDA_HALF) ? 0.5 : 0.25;
 
@@ -261,6 +289,9 @@ int rows_command(const Options& options)
     std::fprintf(stderr, "# noise record, %ld cycles\n", NOISE_RECORD);
     const Record record = record_output(loop, NOISE_RECORD);
     const double quantization = band_rms(record.output, FREF, BAND_LOW, BAND_HIGH);
+    for (auto [low, high] : {std::pair{1e4, 1e5}, {1e5, 1e6}, {1e6, 1e7}, {1e7, 4e7}})
+        std::fprintf(stderr, "# quantization %.2f to %.2f MHz: %.3f ps rms\n", low / 1e6, high / 1e6,
+                     band_rms(record.output, FREF, low, high) * 1e12);
     const double half_tone = std::abs(tone(record.half_output, FREF / 2, 2 * FREF));
     int fine_low = 64, fine_high = 0;
     for (int f : record.fine) {
@@ -285,10 +316,10 @@ int rows_command(const Options& options)
     nominal.gain = 1;
     const Response design = formula_response(nominal, FREF);
 
-    // peaking over the gain spread with both low-pass settings
-    const auto spread_grid = transfer_grid(20);
-    const Peaking quarter = spread_peaking(loop, CONTROL_DEFAULT, 0.25, filter.gain, spread_grid);
-    const Peaking half = spread_peaking(loop, CONTROL_DEFAULT | CONTROL_LAMBDA_HALF, 0.5, filter.gain, spread_grid);
+    // both low-pass settings over the gain spread
+    const auto spread_grid = transfer_grid(24);
+    const Setting quarter = characterize(loop, CONTROL_DEFAULT, 0.25, filter.gain, spread_grid);
+    const Setting half = characterize(loop, CONTROL_DEFAULT | CONTROL_LAMBDA_HALF, 0.5, filter.gain, spread_grid);
     loop.write_register(REGISTER_CONTROL, control);
 
     // device noise through the loop's transfer
@@ -343,10 +374,15 @@ int rows_command(const Options& options)
     print("transfer_mismatch_db", mismatch);
     print("loop_bw_design_mhz", design.bandwidth / 1e6);
     print("lambda", lambda);
-    print("peaking_spread_lambda4_db", quarter.measured);
-    print("peaking_spread_lambda4_formula_db", quarter.formula);
-    print("peaking_spread_lambda2_db", half.measured);
-    print("peaking_spread_lambda2_formula_db", half.formula);
+    for (const auto& [name, setting] : {std::pair{"lambda4", quarter}, {"lambda2", half}}) {
+        const std::string prefix = std::string("spread_") + name;
+        print(prefix + "_peaking_db", setting.peaking);
+        print(prefix + "_peaking_formula_db", setting.peaking_formula);
+        print(prefix + "_bw_low_mhz", setting.bandwidth_low);
+        print(prefix + "_bw_high_mhz", setting.bandwidth_high);
+        print(prefix + "_quantization_ps", setting.quantization);
+        print(prefix + "_tone_fref2_dbc", zq::spur_dbc(setting.tone, LANE_CLOCK));
+    }
     print("rj_ps", total * 1e12);
     print("rj_quantization_ps", quantization * 1e12);
     print("rj_tdc_thermal_ps", tdc_thermal * 1e12);
@@ -361,7 +397,10 @@ int rows_command(const Options& options)
     print("sj_ps_pp", supply * 1e12);
     print("sj_worst_mhz", supply_frequency / 1e6);
     print("sj_44mhz_per_v_ps_pp", supply_limit * 1e12);
-    print("lock_us", worst_lock * 1e6);
+    print("loop_from_cold_start", from_cold_start);
+    print("lock_failures", lock_failures);
+    if (lock_failures == 0)
+        print("lock_us", worst_lock * 1e6);
     print("lock_band", band);
     print("lock_starts", starts);
     return 0;

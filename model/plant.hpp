@@ -62,12 +62,16 @@ public:
 
 class Divider {
 public:
-    Divider(int restart_cycles, double ck180_skew) : restart_cycles(restart_cycles), ck180_skew(ck180_skew) {}
+    Divider(int restart_cycles, double ck180_skew, double clock_to_out)
+        : restart_cycles(restart_cycles), ck180_skew(ck180_skew), clock_to_out(clock_to_out)
+    {
+    }
 
     void restart(double phase, int ck0_parity);
 
     int restart_cycles;
     double ck180_skew;
+    double clock_to_out;
     bool running = false;
     double fb_phase = 0;
     double tap4_phase = 0;

@@ -11,18 +11,23 @@ Start start_loop(const Params& params, const std::string& variant, std::uint64_t
     LoopSetup setup;
     setup.variant = variant;
     setup.half_tap = params.get("flash_tap_ps") / 2 * 1e-12;
+    setup.tdc_origin = params.get("tdc_offset_ps") * 1e-12;
     setup.seed = seed;
     Start start;
     start.loop = std::make_unique<Loop>(params, setup);
     Loop& loop = *start.loop;
+    loop.logic->set_field(in::REG_ADDR, 5, REGISTER_STATUS);
 
-    // the preset logic has no band search, so its line is centred on the target
+    // the preset logic has no band search, so its line is centred on the target and its gains are written as
+    // a perfect normalization would set them
     if (variant == "preset") {
         const double unit = loop.dco.unit(0);
         loop.use_line(FNOM - PRESET_FINE_UNITS * unit, unit);
         loop.run_until([](const Cycle& c) { return c.en; }, 64);
-        loop.run(2);
-        loop.place_feedback(PRESET_LOCK_CODE * setup.half_tap);
+        loop.write_register(REGISTER_TDC, static_cast<unsigned>(std::lround(setup.half_tap * FNOM * 65536)));
+        loop.write_register(REGISTER_DCO, static_cast<unsigned>(std::lround(FREF / unit * 64)));
+        loop.write_register(REGISTER_LSB, static_cast<unsigned>(std::lround(setup.half_tap * 1e12 * 256)));
+        loop.place_feedback(setup.tdc_origin + PRESET_LOCK_CODE * setup.half_tap);
     }
 
     // the preset logic of an older build has no lock output, so its gear shift stands in there
@@ -73,9 +78,9 @@ void scale_gain(Loop& loop, double factor)
 {
     const Cycle& now = loop.last();
     const double units = now.fine + (now.dith ? 1 : 0);
-    const double before = loop.dco.frequency(now.coarse, units);
+    const double before = loop.frequency_of(now.coarse, units);
     loop.dco.unit_scale *= factor;
-    loop.dco.table_shift += before - loop.dco.frequency(now.coarse, units);
+    loop.dco.table_shift += before - loop.frequency_of(now.coarse, units);
 }
 
 Record record_output(Loop& loop, long cycles)

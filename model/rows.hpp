@@ -14,6 +14,10 @@ namespace zqm {
 constexpr int PRESET_LOCK_CODE = 4;
 constexpr double PRESET_FINE_UNITS = 32;
 constexpr unsigned REGISTER_CONTROL = 0;
+constexpr unsigned REGISTER_STATUS = 1;
+constexpr unsigned REGISTER_TDC = 2;
+constexpr unsigned REGISTER_DCO = 3;
+constexpr unsigned REGISTER_LSB = 4;
 constexpr unsigned CONTROL_DEFAULT = 0x8;
 constexpr unsigned CONTROL_LAMBDA_HALF = 0x1;
 

@@ -15,9 +15,6 @@ namespace zqm {
 
 namespace {
 
-constexpr unsigned REGISTER_STATUS = 1;
-constexpr unsigned REGISTER_TDC = 2;
-constexpr unsigned REGISTER_DCO = 3;
 constexpr int AVERAGE = 16;
 
 std::vector<double> parse_list(const std::string& text)
@@ -43,7 +40,7 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
     setup.variant = scenario.variant;
     const double flash_half = params.get("flash_tap_ps") / 2 * 1e-12;
     setup.half_tap = scenario.half_tap_ps > 0 ? scenario.half_tap_ps * 1e-12 : flash_half;
-    setup.tdc_origin = scenario.origin_ps * 1e-12;
+    setup.tdc_origin = (params.get("tdc_offset_ps") + scenario.origin_ps) * 1e-12;
     setup.seed = scenario.seed;
     Loop loop(params, setup);
 

@@ -25,6 +25,8 @@ dco_drift_mhz_per_k = -0.26
 corner_temp_c = 27
 flash_tap_ps = 70.6
 retime_step_ps = 200.8
+retime_ck2q_ps = 53
+tdc_offset_ps = 120
 div16_restart_cycles = 3
 )";
 
