@@ -29,13 +29,16 @@ Dividers and retiming
    ``ck0`` rises at every second DCO cycle, at odd or even cycles as the CML divider happened to start. After
    ``div_rstn`` rises, the first ``ck0`` edge takes the restart, ``div16`` rises on edge
    ``div16_restart_cycles``, and the ck0 retiming flop passes it on the next edge, so the first ``fb`` edge
-   comes 2 (``div16_restart_cycles``) DCO cycles after the first ``ck0`` edge and then every 32 cycles.
+   comes 2 (``div16_restart_cycles``) DCO cycles after the first ``ck0`` edge and then every 32 cycles. At tt
+   that puts the first interval after a restart 1.25 to 1.65 ns after the reference edge, depending on where
+   the first ``ck0`` edge falls.
    With ``sel`` high the edge comes one DCO cycle later plus the measured skew (``retime_step_ps`` less 200 ps).
    A change of ``sel`` applies to edges two ``ck0`` periods after it. ``tap4`` toggles every four DCO cycles
    from the restart, and while ``div_rstn`` is low it stops and ``fb`` stays low.
 
 TDC
-   The interval is measured from the reference edge to the ``fb`` edge. An ``fb`` edge that came in the half
+   The interval is measured from the reference edge to the ``fb`` edge, which comes ``retime_ck2q_ps`` after
+   its ``ck0`` edge, and counted from ``tdc_offset_ps``. An ``fb`` edge that came in the half
    period before the reference edge is still high, so it stops the flash at once (all zeros). Tap k of the
    flash passes at 2 t\ :sub:`d` k, with t\ :sub:`d` half of ``flash_tap_ps``. The count c is the number of taps
    passed (at most 16), and the residue is x = t - 2 t\ :sub:`d` (c - 1) - t\ :sub:`d`, within plus and minus
@@ -116,6 +119,14 @@ from its own run into ``build/run/CORNER/model/params.txt``. The files ``tests/c
      - ck0 edges
      - from the restart to the first ``div16`` edge
      - ``zq_tspc_div16.sp``
+   * - ``retime_ck2q_ps``
+     - ps
+     - retiming flop, ck0 to ``fb``
+     - ``zq_retime.sp``
+   * - ``tdc_offset_ps``
+     - ps
+     - interval at TDC word 0, where the flash count leaves 0
+     - TDC transfer run in ``blocks``
    * - ``retime_step_ps``
      - ps
      - ck180 retimed edge less the ck0 edge
@@ -164,7 +175,11 @@ Rows
 ----
 
 ``rows`` runs six cold starts with different seeds (start phase and divider state) and prints the slowest lock.
-It then lets the first one settle in tracking and measures the rest on that loop as built.
+It then lets the first one that locked settle in tracking and measures the rest on that loop as built. If a
+start does not lock, ``lock_failures`` counts it and ``lock_us`` is left out, so the row fails. If none locks,
+the loop figures come from the preset build instead, with the TDC gain, DCO gain and LSB registers written as
+a perfect normalization would set them, and ``loop_from_cold_start`` is 0. ``--lambda 0.5`` or
+``--lambda 0.25`` sets the low-pass before the measurements, otherwise the logic's reset value is used.
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +194,11 @@ It then lets the first one settle in tracking and measures the rest on that loop
    * - ``loop_bw_formula_mhz``, ``peaking_formula_db``
      - the discrete-time formula below with the loop gain fitted to the measured magnitudes
        (``loop_gain_fit``); ``transfer_mismatch_db`` is the largest difference between the two
-   * - ``peaking_spread_lambda4_db``, ``peaking_spread_lambda2_db``
-     - worst measured peaking with the DCO gain at 0.9, 1.0 and 1.1 of its normalized value, for the low-pass
-       factor 1/4 and 1/2 (``lambda_half`` in the control register); ``lambda`` is the one the loop runs with
+   * - ``spread_lambda4_*``, ``spread_lambda2_*``
+     - for the low-pass factor 1/4 and 1/2 (``lambda_half`` in the control register): worst measured peaking
+       and the formula's, lowest and highest measured bandwidth with the DCO gain at 0.9, 1.0 and 1.1 of its
+       normalized value, and the quantization jitter and fref/2 tone at 1.0; ``lambda`` is the setting of
+       the main figures
    * - ``rj_ps``
      - root sum of squares of the sources below, 10 kHz to 40 MHz
    * - ``sj_ps_pp``
