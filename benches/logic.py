@@ -22,8 +22,9 @@ LOCK_WINDOW_CYCLES = 144
 DRIFT_LEG_CYCLES = 100000
 TAP_DRIFT_CYCLES = 50000
 
-# sequencer state code in the status register while the DCO gain is normalized
+# sequencer state codes in the status register: DCO gain normalization, tracking with lock detection
 STATE_DCO_NORM = 7
+STATE_TRACK = 9
 
 
 class BenchError(RuntimeError):
@@ -108,8 +109,9 @@ def gear_shift(f):
 
 def lock_window(f):
     reasons = locks_cleanly(f)
-    if f["locked"] == 1 and f["lock_cycle"] - f["tracking_cycle"] > LOCK_WINDOW_CYCLES:
-        reasons.append(f"lock {f['lock_cycle'] - f['tracking_cycle']:.0f} cycles after the gear shift")
+    track = f.get(f"state{STATE_TRACK}_first", -1)
+    if f["locked"] == 1 and f["lock_cycle"] - track > LOCK_WINDOW_CYCLES:
+        reasons.append(f"lock {f['lock_cycle'] - track:.0f} cycles after lock detection starts")
     return reasons
 
 
@@ -172,7 +174,7 @@ def cases():
     for lsb in (30, 54):
         for quarter in range(4):
             listed.append((f"lock-window-{lsb}ps-o{quarter}", "tt", {"lsb_ps": lsb, "origin_ps": lsb * quarter / 4},
-                           lock_window, ["lock_cycle", "tracking_cycle"]))
+                           lock_window, ["lock_cycle", f"state{STATE_TRACK}_first"]))
 
     for corner in ("tt", "ss", "ff"):
         listed.append((f"drift-{corner}", corner,

@@ -150,7 +150,10 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
 
     // saturation after the last restart and in each sequencer state, and the averaged error around the gear shift
     std::map<unsigned, int> state_cycles, state_saturated;
+    std::map<unsigned, long> state_first;
     for (const Cycle& c : history) {
+        if (!state_cycles.count(c.status & 0xf))
+            state_first[c.status & 0xf] = c.index;
         ++state_cycles[c.status & 0xf];
         state_saturated[c.status & 0xf] += c.saturated;
         if (last_restart >= 0 && c.index > last_restart + 1 && (lock_cycle < 0 || c.index <= lock_cycle)) {
@@ -202,6 +205,7 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
     for (const auto& [state, count] : state_cycles) {
         figures["state" + std::to_string(state) + "_cycles"] = count;
         figures["state" + std::to_string(state) + "_saturated"] = state_saturated[state];
+        figures["state" + std::to_string(state) + "_first"] = state_first[state];
     }
     return figures;
 }

@@ -276,7 +276,7 @@ cases whose id starts with the prefix.
      - largest 16-sample average of the error in the 128 cycles after the shift no larger than in the 32 before
    * - ``lock-window-LSBps-oO``
      - LSB of 30 and 54 ps, lock point moved by O/4 LSB
-     - locked within 144 cycles of the gear shift
+     - locked within 144 cycles of the sequencer's tracking state, where lock detection starts
    * - ``drift-CORNER``
      - cold start at -40 C, then 100,000 cycles to 125 C and 100,000 back
      - at least one band change and no loss of lock; the worst error is printed
