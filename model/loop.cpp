@@ -202,26 +202,26 @@ void Loop::half_step()
         logic->set_field(in::QB, 2, code.qb);
 
         if (record) {
-            Cycle c;
-            c.index = cycle_index_;
-            c.time = time_;
-            c.interval = interval;
-            c.output = output_error(half_ * TREF / 2);
-            c.count = code.count;
-            c.q = code.q;
-            c.saturated = code.therm == 0 || code.therm == 0xffff;
-            c.coarse = coarse_;
-            c.fine = fine_;
-            c.dith = dith_;
-            c.sel = sel_pending_;
-            c.en = running_;
-            c.locked = logic->get(out::LOCKED);
-            c.error = logic->get(out::ERROR);
-            c.tracking = logic->get(out::TRACKING);
-            c.div_rstn = logic->get(out::DIV_RSTN);
-            c.status = logic->field(out::REG_RDATA, 16);
-            c.frequency = frequency_;
-            cycles_.push_back(c);
+            Cycle entry;
+            entry.index = cycle_index_;
+            entry.time = time_;
+            entry.interval = interval;
+            entry.output = output_error(half_ * TREF / 2);
+            entry.count = code.count;
+            entry.q = code.q;
+            entry.saturated = code.therm == 0 || code.therm == 0xffff;
+            entry.coarse = coarse_;
+            entry.fine = fine_;
+            entry.dith = dith_;
+            entry.sel = sel_pending_;
+            entry.en = running_;
+            entry.locked = logic->get(out::LOCKED);
+            entry.error = logic->get(out::ERROR);
+            entry.tracking = logic->get(out::TRACKING);
+            entry.div_rstn = logic->get(out::DIV_RSTN);
+            entry.status = logic->field(out::REG_RDATA, 16);
+            entry.frequency = frequency_;
+            cycles_.push_back(entry);
         }
         ++cycle_index_;
     } else {

@@ -441,37 +441,12 @@ int case_command(const Options& options)
     return 0;
 }
 
-int trace_command(const Options& options)
-{
-    const Params params = Params::load(options.text("params"));
-    LoopSetup setup;
-    setup.variant = options.text("variant");
-    setup.half_tap = options.number("lsb-ps", params.get("flash_tap_ps") / 2) * 1e-12;
-    setup.seed = static_cast<std::uint64_t>(options.number("seed", 1));
-    const long cycles = std::lround(options.number("cycles"));
-    const double place = options.number("place-ps", NAN);
-    options.check_all_used();
-
-    Loop loop(params, setup);
-    loop.use_line(FNOM - 32 * params.get("dco_fine_unit_mhz") * 1e6, params.get("dco_fine_unit_mhz") * 1e6);
-    if (!std::isnan(place)) {
-        loop.run_until([](const Cycle& c) { return c.en; }, 64);
-        loop.run(2);
-        loop.place_feedback(place * 1e-12);
-    }
-    loop.run(cycles);
-    for (const Cycle& c : loop.history())
-        std::printf("%ld %.3f %d %d %d %d %d %d %d %d %d %d %.4f\n", c.index, c.interval * 1e12, c.count, c.q,
-                    c.saturated, c.coarse, c.fine, c.dith, c.locked, c.error, c.tracking, c.sel, c.output * 1e12);
-    return 0;
-}
-
 }
 
 int main(int argc, char** argv)
 {
     if (argc < 2) {
-        std::fprintf(stderr, "usage: zq_model rows|step --params FILE ...\n");
+        std::fprintf(stderr, "usage: zq_model rows|step|case --params FILE ...\n");
         return 2;
     }
     const std::string command = argv[1];
@@ -483,8 +458,6 @@ int main(int argc, char** argv)
             return rows_command(options);
         if (command == "case")
             return case_command(options);
-        if (command == "trace")
-            return trace_command(options);
         std::fprintf(stderr, "zq_model: unknown command %s\n", command.c_str());
         return 2;
     } catch (const ParamError& error) {

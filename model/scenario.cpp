@@ -83,7 +83,6 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
                 return temps[i] + (temps[i + 1] - temps[i]) * (x - i);
             };
         }
-        const long legs = std::max<long>(1, static_cast<long>(temps.size()) - 1);
         for (long i = 0; i < scenario.after_lock; ++i) {
             if (scenario.tap_drift != 0 && scenario.ramp_cycles > 0) {
                 const double x = static_cast<double>(i) / scenario.ramp_cycles;
@@ -93,7 +92,6 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
             }
             loop.cycle();
         }
-        (void)legs;
     }
 
     // figures over the history

@@ -162,9 +162,8 @@ Commands
        128 cycles (``--hold``) after the shift to tracking, and one line ``cycle error_ps`` a reference cycle
        from N cycles before the step to M after it; cycle 0 is the first conversion that sees the step
    * - ``zq_model case --params FILE [options]``
-     - one cold start with the plant changed as the options say, printing its figures (used by the logic bench)
-   * - ``zq_model trace --params FILE --variant cold|preset --cycles N``
-     - one line a cycle: interval, count, fine code, band, lock, error, gear
+     - one cold start with the plant changed as the options say, printing its figures (used by the logic
+       bench); ``--trace 1`` adds one line a cycle (interval, count, fine code, band, lock, error, gear, status)
 
 ``step`` works on the preset build, whose ``FINE_PRESET`` is fixed when it is Verilated. It therefore moves the
 behavioural line by ``kfine`` times the difference between ``--fine-preset`` and the built preset (32 units),
