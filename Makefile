@@ -22,11 +22,11 @@ logic:
 	bash scripts/build_logic.sh build/logic/zq_cosim.vvp
 
 # run the closed loop at one corner
-loop: tools logic
+loop: tools logic model-bin
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
 # run every block bench at one corner
-blocks: tools logic
+blocks: tools logic model-bin
 	$(PYTHON) benches/blocks.py --corner $(CORNER)
 
 # build the event-driven model around the Verilated logic
@@ -51,7 +51,7 @@ test-model: tools
 	$(MAKE) -C model check RTL_DIR=$(abspath $(RTL_DIR))
 
 # sign off every configuration
-signoff: tools logic
+signoff: tools logic model-bin
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -203,7 +203,12 @@ def main():
             if not args.model_only:
                 parts.append(top.submit(blocks.tdc))
             power = sum(p.result() for p in parts)
-        blocks.model()
+
+        # a model that cannot run leaves its rows without figures, so they fail, and the block figures stand
+        try:
+            blocks.model()
+        except zb.BenchError as error:
+            zb.log(f"model: {error}")
 
     # The logic's power is not simulated yet, so the analog sum is printed under its own name
     if not args.model_only:
