@@ -65,9 +65,9 @@ void Loop::apply_outputs()
     dith_ = logic->get(out::DITH);
 
     const bool sel = logic->get(out::SEL);
-    if (sel != sel_pending_) {
-        sel_pending_ = sel;
-        sel_change_ = time_;
+    if (sel != sel_) {
+        sel_ = sel;
+        sel_changes_.emplace_back(time_, sel);
     }
 
     // start the oscillator anywhere in its cycle, and the CML divider in either state
@@ -94,16 +94,22 @@ void Loop::apply_outputs()
     frequency_ = running_ ? dco_frequency() : 0;
 }
 
+bool Loop::sel_at(double time) const
+{
+    bool value = sel_applied_;
+    for (const auto& [when, sel] : sel_changes_)
+        if (when + SEL_DELAY_CYCLES / frequency_ <= time)
+            value = sel;
+    return value;
+}
+
 double Loop::fb_time(double target) const
 {
-    auto at = [&](bool sel) {
-        return time_ + (target + (sel ? 1 : 0) - phase_) / frequency_ + divider.clock_to_out +
-               (sel ? divider.ck180_skew : 0);
-    };
-    const double candidate = at(sel_pending_);
-    if (sel_pending_ != sel_ && candidate - sel_change_ < SEL_DELAY_CYCLES / frequency_)
-        return at(sel_);
-    return candidate;
+    // the ck0 stage drives fb unless the retimed sel has handed it to the ck180 stage
+    const double ck0 = time_ + (target - phase_) / frequency_ + divider.clock_to_out;
+    if (!sel_at(ck0))
+        return ck0;
+    return ck0 + 1 / frequency_ + divider.ck180_skew;
 }
 
 void Loop::emit_edges(double until)
@@ -121,8 +127,10 @@ void Loop::emit_edges(double until)
             logic->set(in::TAP4, divider.tap4_level);
             logic->eval();
         } else {
-            if (fb - sel_change_ >= SEL_DELAY_CYCLES / frequency_)
-                sel_ = sel_pending_;
+            while (!sel_changes_.empty() && sel_changes_.front().first + SEL_DELAY_CYCLES / frequency_ <= fb) {
+                sel_applied_ = sel_changes_.front().second;
+                sel_changes_.pop_front();
+            }
             last_fb_ = fb;
             fb_in_half_.push_back(fb);
             divider.fb_phase += 32;
@@ -213,7 +221,7 @@ void Loop::half_step()
             entry.coarse = coarse_;
             entry.fine = fine_;
             entry.dith = dith_;
-            entry.sel = sel_pending_;
+            entry.sel = sel_;
             entry.en = running_;
             entry.locked = logic->get(out::LOCKED);
             entry.error = logic->get(out::ERROR);
@@ -261,6 +269,8 @@ void Loop::place_feedback(double interval)
         throw std::runtime_error("the feedback can only be placed between cycles with the divider running");
     const double next_edge = (half_ + 1) * TREF / 2;
     divider.fb_phase = phase_ + (next_edge + interval - divider.clock_to_out - time_) * frequency_ - (sel_ ? 1 : 0);
+    sel_applied_ = sel_;
+    sel_changes_.clear();
 }
 
 void Loop::write_register(unsigned address, unsigned data)

@@ -5,6 +5,7 @@
 #include "params.hpp"
 #include "plant.hpp"
 
+#include <deque>
 #include <functional>
 #include <memory>
 #include <random>
@@ -86,6 +87,7 @@ private:
     void advance(double to);
     void emit_edges(double until);
     double fb_time(double target) const;
+    bool sel_at(double time) const;
     double output_error(double at) const;
 
     LoopSetup setup_;
@@ -107,9 +109,9 @@ private:
     int coarse_ = 0;
     int fine_ = 0;
     bool dith_ = false;
-    bool sel_ = false;
-    bool sel_pending_ = false;
-    double sel_change_ = 0;
+    bool sel_ = false;                               // the logic's output now
+    bool sel_applied_ = false;                       // as the retiming flops see it before the changes below
+    std::deque<std::pair<double, bool>> sel_changes_;
     double last_fb_ = -1;
     std::vector<double> fb_in_half_;
     double phase_origin_ = 0;
