@@ -350,7 +350,7 @@ int rows_command(const Options& options)
     Filter low = filter;
     low.gain = 0.9 * filter.gain;
     const double push = params.get("dco_push_mhz_per_v") * 1e6;
-    const double buffer_push = params.get("buffer_push_fs_per_mv") * 1e-15 * 1e3;
+    const double buffer_push = std::fabs(params.get("buffer_push_fs_per_mv")) * 1e-15 * 1e3;
     double supply = 0, supply_limit = 0, supply_frequency = 0;
     for (int i = 0; i <= 400; ++i) {
         const double f = 1e5 * std::pow(500.0, i / 400.0);
