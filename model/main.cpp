@@ -246,10 +246,12 @@ int rows_command(const Options& options)
     Start first;
     double worst_lock = 0;
     int lock_failures = 0;
+    unsigned failed_status = 0;
     for (int seed = 1; seed <= starts; ++seed) {
         Start start = start_loop(params, variant, seed, LOCK_LIMIT);
         if (start.lock_time < 0) {
-            ++lock_failures;
+            if (lock_failures++ == 0)
+                failed_status = start.loop->last().status;
             std::fprintf(stderr, "# seed %d never locked within %ld cycles%s, status %04x\n", seed, LOCK_LIMIT,
                          start.loop->last().error ? ", error bit set" : "", start.loop->last().status);
             continue;
@@ -399,6 +401,8 @@ int rows_command(const Options& options)
     print("sj_44mhz_per_v_ps_pp", supply_limit * 1e12);
     print("loop_from_cold_start", from_cold_start);
     print("lock_failures", lock_failures);
+    if (lock_failures > 0)
+        print("lock_failed_status", failed_status);
     if (lock_failures == 0)
         print("lock_us", worst_lock * 1e6);
     print("lock_band", band);
