@@ -175,7 +175,8 @@ Rows
 
 ``rows`` runs six cold starts with different seeds (start phase and divider state) and prints the slowest lock.
 It then lets the first one that locked settle in tracking and measures the rest on that loop as built. If a
-start does not lock, ``lock_failures`` counts it and ``lock_us`` is left out, so the row fails. If none locks,
+start does not lock, ``lock_failures`` counts it, ``lock_failed_status`` gives the status register of the
+first such start, and ``lock_us`` is left out, so the row fails. If none locks,
 the loop figures come from the preset build instead, with the TDC gain, DCO gain and LSB registers written as
 a perfect normalization would set them, and ``loop_from_cold_start`` is 0. ``--lambda 0.5`` or
 ``--lambda 0.25`` sets the low-pass before the measurements, otherwise the logic's reset value is used.
