@@ -62,13 +62,18 @@ def run_case(corner, **options):
 
 
 # judges: each returns a list of reasons, empty when the case passes
+def cause(f):
+    """Error cause field of the status register."""
+    return (int(f["final_status"]) >> 8) & 7
+
+
 def locks_cleanly(f):
     reasons = []
     if f["locked"] != 1:
-        reasons.append("never locked" + (" (error bit set)" if f["error"] else ""))
+        reasons.append("never locked" + (f" (error, cause {cause(f)})" if f["error"] else ""))
     elif f["lock_us"] > LOCK_LIMIT_US:
         reasons.append(f"lock after {f['lock_us']:.2f} us")
-    if f["error"]:
+    elif f["error"]:
         reasons.append("error bit set")
     return reasons
 

@@ -172,6 +172,7 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
         }
     }
 
+    const unsigned final_status = loop.last().status;
     const unsigned tdc_gain = loop.read_register(REGISTER_TDC);
     const unsigned dco_norm = loop.read_register(REGISTER_DCO);
     const int final_band = loop.last().coarse;
@@ -181,6 +182,7 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
     figures["lock_us"] = lock_time * 1e6;
     figures["lock_cycle"] = lock_cycle;
     figures["error"] = loop.last().error;
+    figures["final_status"] = final_status;
     figures["error_cycle"] = error_cycle;
     figures["lock_band"] = lock_band;
     figures["final_band"] = final_band;
