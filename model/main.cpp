@@ -11,6 +11,7 @@
 #include <cstdlib>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -139,12 +140,12 @@ int step_command(const Options& options)
     return 0;
 }
 
-// whole bins of the transfer record, log spaced from about 0.1 to 6 MHz
+// whole bins of the transfer record, log spaced from about 0.1 to 12 MHz
 std::vector<double> transfer_grid(int points)
 {
     std::vector<double> grid;
     for (int i = 0; i < points; ++i) {
-        const double f = 1e5 * std::pow(60.0, static_cast<double>(i) / (points - 1));
+        const double f = 1e5 * std::pow(120.0, static_cast<double>(i) / (points - 1));
         const double bin = std::round(f * TRANSFER_RECORD / FREF) * FREF / TRANSFER_RECORD;
         if (grid.empty() || bin > grid.back())
             grid.push_back(bin);
@@ -189,7 +190,19 @@ double fit_gain(Filter filter, const std::vector<double>& grid, const std::vecto
     return best;
 }
 
+// a response that never falls through -3 dB leaves its figures out, so their rows fail
+std::optional<Response> measured_response(const std::vector<double>& grid, const std::vector<double>& magnitudes)
+{
+    try {
+        return summarize(grid, magnitudes);
+    } catch (const std::runtime_error& error) {
+        std::fprintf(stderr, "# %s\n", error.what());
+        return std::nullopt;
+    }
+}
+
 struct Setting {
+    bool complete = true;
     double peaking = -INFINITY;          // worst measured over the gain spread, dB
     double peaking_formula = -INFINITY;
     double bandwidth_low = INFINITY;     // MHz
@@ -214,7 +227,12 @@ Setting characterize(Loop& loop, unsigned control, double lambda, double built_g
         present = factor;
         loop.run(2000);
         const auto magnitudes = transfer_magnitudes(loop, grid, 4);
-        const Response measured = summarize(grid, magnitudes);
+        const auto response = measured_response(grid, magnitudes);
+        if (!response) {
+            result.complete = false;
+            continue;
+        }
+        const Response& measured = *response;
         Filter filter;
         filter.lambda = lambda;
         filter.gain = built_gain * factor;
@@ -303,9 +321,9 @@ int rows_command(const Options& options)
 
     // closed-loop transfer of the loop as built, against the filter's formula
     std::fprintf(stderr, "# transfer, lambda %.2f\n", lambda);
-    const auto grid = transfer_grid(36);
-    const auto magnitudes = transfer_magnitudes(loop, grid, 6);
-    const Response measured = summarize(grid, magnitudes);
+    const auto grid = transfer_grid(40);
+    const auto magnitudes = transfer_magnitudes(loop, grid, 8);
+    const auto measured = measured_response(grid, magnitudes);
     Filter filter;
     filter.lambda = lambda;
     filter.gain = fit_gain(filter, grid, magnitudes);
@@ -319,7 +337,7 @@ int rows_command(const Options& options)
     const Response design = formula_response(nominal, FREF);
 
     // both low-pass settings over the gain spread
-    const auto spread_grid = transfer_grid(24);
+    const auto spread_grid = transfer_grid(28);
     const Setting quarter = characterize(loop, CONTROL_DEFAULT, 0.25, filter.gain, spread_grid);
     const Setting half = characterize(loop, CONTROL_DEFAULT | CONTROL_LAMBDA_HALF, 0.5, filter.gain, spread_grid);
     loop.write_register(REGISTER_CONTROL, control);
@@ -368,8 +386,10 @@ int rows_command(const Options& options)
     }
 
     std::printf("# rj_ps is an estimate from device noise and simulated sensitivities, 10 kHz to 40 MHz\n");
-    print("loop_bw_mhz", measured.bandwidth / 1e6);
-    print("peaking_db", measured.peaking_db);
+    if (measured) {
+        print("loop_bw_mhz", measured->bandwidth / 1e6);
+        print("peaking_db", measured->peaking_db);
+    }
     print("loop_bw_formula_mhz", formula.bandwidth / 1e6);
     print("peaking_formula_db", formula.peaking_db);
     print("loop_gain_fit", filter.gain);
@@ -378,6 +398,8 @@ int rows_command(const Options& options)
     print("lambda", lambda);
     for (const auto& [name, setting] : {std::pair{"lambda4", quarter}, {"lambda2", half}}) {
         const std::string prefix = std::string("spread_") + name;
+        if (!setting.complete)
+            continue;
         print(prefix + "_peaking_db", setting.peaking);
         print(prefix + "_peaking_formula_db", setting.peaking_formula);
         print(prefix + "_bw_low_mhz", setting.bandwidth_low);
