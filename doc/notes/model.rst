@@ -190,7 +190,7 @@ a perfect normalization would set them, and ``loop_from_cold_start`` is 0. ``--l
      - reset release to ``locked``, slowest of the cold starts
    * - ``loop_bw_mhz``, ``peaking_db``
      - closed-loop transfer from reference phase to DCO phase, measured with 6 ps tones on the reference at
-       whole bins of 8,192-cycle records (0.1 to 6 MHz, six groups of tones)
+       whole bins of 8,192-cycle records (0.1 to 12 MHz, eight groups of tones)
    * - ``loop_bw_formula_mhz``, ``peaking_formula_db``
      - the discrete-time formula below with the loop gain fitted to the measured magnitudes
        (``loop_gain_fit``); ``transfer_mismatch_db`` is the largest difference between the two
@@ -301,7 +301,7 @@ Tests
 ``make test-model`` checks the measurement pieces against known answers: the formula's bandwidth and peaking
 against values computed apart, the bandwidth of a first-order curve, the amplitude and sign of a tone, the band
 rms of tones and white noise, the integration of known densities, refused parameter files, the TDC's mean word,
-and the measured transfer of the model itself at 0.3 and 14.6 MHz.
+the measured transfer of the model itself at 0.3 and 14.6 MHz, and the in-band output of the model under 20 ps of white reference jitter against the formula.
 
 Limits
 ------

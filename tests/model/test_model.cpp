@@ -156,3 +156,27 @@ TEST(model_transfer_follows_the_reference)
     check::near(std::arg(h[0]), -0.2, 0.2, "phase at 0.3 MHz");
     check::is_true(std::abs(h[1]) < 0.2, "gain at 14.6 MHz");
 }
+
+TEST(white_reference_jitter_matches_the_formula)
+{
+    // 20 ps of white reference jitter swamps the quantization, so the output follows abs(H)^2 alone
+    const Params params = Params::parse(TYPICAL, "typical");
+    Start start = start_loop(params, "preset", 2, 20000);
+    check::is_true(start.lock_time >= 0, "preset loop settles");
+    Loop& loop = *start.loop;
+    loop.run(3000);
+    std::mt19937_64 random(11);
+    std::normal_distribution<double> normal(0, 20e-12);
+    std::vector<double> jitter(2 * 40000 + 8);
+    for (std::size_t i = 0; i + 1 < jitter.size(); i += 2)
+        jitter[i] = jitter[i + 1] = normal(random);
+    const long base = 2 * (loop.last().index + 1);
+    loop.reference_shift = [&](long half) { return jitter.at(static_cast<std::size_t>(half - base)); };
+    const Record record = record_output(loop, 32768);
+
+    Filter filter;
+    filter.lambda = 0.25;
+    const double expected = std::sqrt(integrate(
+        [&](double f) { return std::norm(closed_loop(filter, f, FREF)) * 2 * 20e-12 * 20e-12 / FREF; }, 1e4, 40e6));
+    check::near(band_rms(record.output, FREF, 1e4, 40e6) / expected, 1.0, 0.1, "output against the formula");
+}
