@@ -21,7 +21,8 @@ Divider make_divider(const Params& params)
 }
 
 Loop::Loop(const Params& params, const LoopSetup& setup)
-    : dco(params), tdc(setup.half_tap, setup.seed * 7919 + 1), divider(make_divider(params)),
+    : dco(setup.band_table ? Dco(params) : Dco()), tdc(setup.half_tap, setup.seed * 7919 + 1),
+      divider(setup.divider_figures ? make_divider(params) : Divider(0, 0, 0)),
       logic(make_logic(setup.variant)), setup_(setup), random_(setup.seed)
 {
     if (!(setup.half_tap > 0))
@@ -65,6 +66,8 @@ void Loop::apply_outputs()
     dith_ = logic->get(out::DITH);
 
     const bool sel = logic->get(out::SEL);
+    if (sel && !setup_.divider_figures)
+        throw std::runtime_error("sel rose, and the ck180 edge needs retime_step_ps");
     if (sel != sel_) {
         sel_ = sel;
         sel_changes_.emplace_back(time_, sel);
@@ -82,16 +85,20 @@ void Loop::apply_outputs()
         divider.running = false;
     }
 
+    frequency_ = running_ ? dco_frequency() : 0;
+
     // restart the divider on the rising div_rstn
     if (running_ && release && !div_released_) {
         divider.restart(phase_, ck0_parity_);
         release_time_ = time_;
+        if (!std::isnan(setup_.restart_interval)) {
+            const double next_edge = (half_ + 2 - half_ % 2) * TREF / 2;
+            divider.fb_phase = phase_ + (next_edge + setup_.restart_interval - divider.clock_to_out - time_) * frequency_;
+        }
     }
     if (!release)
         divider.running = false;
     div_released_ = release && running_;
-
-    frequency_ = running_ ? dco_frequency() : 0;
 }
 
 bool Loop::sel_at(double time) const
@@ -261,16 +268,6 @@ void Loop::run_until(const std::function<bool(const Cycle&)>& done, long limit)
         if (!cycles_.empty() && done(cycles_.back()))
             return;
     }
-}
-
-void Loop::place_feedback(double interval)
-{
-    if (!running_ || !divider.running || half_ % 2 != 1)
-        throw std::runtime_error("the feedback can only be placed between cycles with the divider running");
-    const double next_edge = (half_ + 1) * TREF / 2;
-    divider.fb_phase = phase_ + (next_edge + interval - divider.clock_to_out - time_) * frequency_ - (sel_ ? 1 : 0);
-    sel_applied_ = sel_;
-    sel_changes_.clear();
 }
 
 void Loop::write_register(unsigned address, unsigned data)

@@ -5,6 +5,7 @@
 #include "params.hpp"
 #include "plant.hpp"
 
+#include <cmath>
 #include <deque>
 #include <functional>
 #include <memory>
@@ -42,6 +43,10 @@ struct LoopSetup {
     double tdc_noise = 0;        // rms of one conversion, s
     std::uint64_t seed = 1;
     int reset_cycles = 4;
+    // the step command runs on a behavioural line and places its own feedback edge, so it reads neither
+    bool band_table = true;
+    bool divider_figures = true;
+    double restart_interval = NAN;   // if set, the first fb edge after a restart comes this long after the next edge
 };
 
 class Loop {
@@ -54,7 +59,6 @@ public:
     void cycle();
     void run(long cycles);
     void run_until(const std::function<bool(const Cycle&)>& done, long limit);
-    void place_feedback(double interval);
     void write_register(unsigned address, unsigned data);
     unsigned read_register(unsigned address);
 

@@ -32,7 +32,8 @@ constexpr long LOCK_LIMIT = 20000;
 const char* const ROW_PARAMETERS[] = {
     "dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v", "dco_drift_mhz_per_k",
     "corner_temp_c", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "flash_tap_ps", "tdc_noise_ps",
-    "div16_restart_cycles", "retime_step_ps", "retime_ck2q_ps", "tdc_offset_ps", "divbuf_jitter_fs", "retime_jitter_fs", "buffer_push_fs_per_mv"};
+    "div16_restart_cycles", "retime_step_ps", "retime_ck2q_ps", "tdc_offset_ps", "divbuf_jitter_fs",
+    "retime_jitter_fs", "buffer_push_fs_per_mv"};
 
 constexpr double RIPPLE_AMPLITUDE = 5e-3;  // 10 mV peak to peak
 constexpr double PUSH_LIMIT = 44e6;        // pushing the specification allows, Hz/V
@@ -111,15 +112,13 @@ int step_command(const Options& options)
     setup.variant = "preset";
     setup.half_tap = half_tap;
     setup.tdc_origin = lock_interval - PRESET_LOCK_CODE * half_tap;
+    setup.band_table = false;
+    setup.divider_figures = false;
+    setup.restart_interval = lock_interval + start_error;
     Loop loop(params, setup);
 
     // the logic's preset is fixed at build, so the line is moved to put the preset at the requested frequency
     loop.use_line(fzero + kfine * (preset - PRESET_FINE_UNITS), kfine);
-
-    // start near lock with the settling run's phase error
-    loop.run_until([](const Cycle& c) { return c.en; }, 64);
-    loop.run(2);
-    loop.place_feedback(lock_interval + start_error);
 
     // settle in tracking, then step the reference
     loop.run_until([](const Cycle& c) { return c.tracking; }, 20000);

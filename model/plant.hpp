@@ -14,6 +14,7 @@ constexpr double FNOM = 32 * FREF;
 
 class Dco {
 public:
+    Dco() = default;
     explicit Dco(const Params& params);
 
     double band_centre(int band) const;

@@ -13,6 +13,8 @@ Start start_loop(const Params& params, const std::string& variant, std::uint64_t
     setup.half_tap = params.get("flash_tap_ps") / 2 * 1e-12;
     setup.tdc_origin = params.get("tdc_offset_ps") * 1e-12;
     setup.seed = seed;
+    if (variant == "preset")
+        setup.restart_interval = setup.tdc_origin + PRESET_LOCK_CODE * setup.half_tap;
     Start start;
     start.loop = std::make_unique<Loop>(params, setup);
     Loop& loop = *start.loop;
@@ -27,7 +29,6 @@ Start start_loop(const Params& params, const std::string& variant, std::uint64_t
         loop.write_register(REGISTER_TDC, static_cast<unsigned>(std::lround(setup.half_tap * FNOM * 65536)));
         loop.write_register(REGISTER_DCO, static_cast<unsigned>(std::lround(FREF / unit * 64)));
         loop.write_register(REGISTER_LSB, static_cast<unsigned>(std::lround(setup.half_tap * 1e12 * 256)));
-        loop.place_feedback(setup.tdc_origin + PRESET_LOCK_CODE * setup.half_tap);
     }
 
     // the preset logic of an older build has no lock output, so its gear shift stands in there

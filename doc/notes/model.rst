@@ -168,7 +168,9 @@ Commands
 ``step`` works on the preset build, whose ``FINE_PRESET`` is fixed when it is Verilated. It therefore moves the
 behavioural line by ``kfine`` times the difference between ``--fine-preset`` and the built preset (32 units),
 which puts the preset at the requested frequency. The loop's dynamics are the same, and only the clamps sit
-elsewhere. The lock interval is the interval at the word ``LOCK_CODE`` (4 in that build).
+elsewhere. The lock interval is the interval at the word ``LOCK_CODE`` (4 in that build). The first ``fb`` edge
+comes the lock interval plus the start error after the first reference edge that follows the divider's release,
+as in the settling run, so ``step`` reads no figure from the parameter file.
 
 Rows
 ----
