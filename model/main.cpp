@@ -28,6 +28,7 @@ constexpr long TRANSFER_RECORD = 8192;
 constexpr long TRANSFER_SETTLE = 1024;
 constexpr long NOISE_RECORD = 32768;
 constexpr long LOCK_LIMIT = 20000;
+constexpr int QUANTIZATION_LOOPS = 3;
 
 const char* const ROW_PARAMETERS[] = {
     "dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v", "dco_drift_mhz_per_k",
@@ -260,7 +261,7 @@ int rows_command(const Options& options)
 
     // cold starts with the start phase and divider state swept by seed
     std::fprintf(stderr, "# cold starts, %d seeds\n", starts);
-    Start first;
+    std::vector<Start> loops;
     double worst_lock = 0;
     int lock_failures = 0;
     unsigned failed_status = 0;
@@ -276,46 +277,56 @@ int rows_command(const Options& options)
         std::fprintf(stderr, "# seed %d locked after %.2f us in band %d\n", seed, start.lock_time * 1e6,
                      start.loop->last().coarse);
         worst_lock = std::max(worst_lock, start.lock_time);
-        if (!first.loop)
-            first = std::move(start);
+        if (static_cast<int>(loops.size()) < QUANTIZATION_LOOPS)
+            loops.push_back(std::move(start));
     }
 
     // without a cold start to measure, the preset build stands in with its gains written as normalized
-    const bool from_cold_start = static_cast<bool>(first.loop);
+    const bool from_cold_start = !loops.empty();
     if (!from_cold_start) {
         std::fprintf(stderr, "# no cold start locked: the loop figures below come from the preset build\n");
-        first = start_loop(params, "preset", 1, LOCK_LIMIT);
-        if (first.lock_time < 0)
-            throw std::runtime_error("the preset build never locked either");
+        for (int seed = 1; seed <= QUANTIZATION_LOOPS; ++seed) {
+            loops.push_back(start_loop(params, "preset", seed, LOCK_LIMIT));
+            if (loops.back().lock_time < 0)
+                throw std::runtime_error("the preset build never locked either");
+        }
     }
-    Loop& loop = *first.loop;
+    Loop& loop = *loops.front().loop;
     const int band = loop.last().coarse;
 
-    // settle in tracking
-    loop.run_until([](const Cycle& c) { return c.tracking && c.locked; }, LOCK_LIMIT);
-    if (!loop.last().tracking)
-        throw std::runtime_error("the loop never reached the tracking gear");
-    loop.run(3000);
-    if (lambda_option == 0.5 || lambda_option == 0.25)
-        loop.write_register(REGISTER_CONTROL, lambda_option == 0.5 ? CONTROL_DEFAULT | CONTROL_LAMBDA_HALF : CONTROL_DEFAULT);
-    else if (lambda_option != 0)
+    // settle each loop in tracking with the low-pass asked for
+    if (lambda_option != 0 && lambda_option != 0.5 && lambda_option != 0.25)
         throw std::invalid_argument("--lambda takes 0.25 or 0.5");
-    loop.run(2000);
+    for (Start& start : loops) {
+        Loop& each = *start.loop;
+        each.run_until([](const Cycle& c) { return c.tracking && c.locked; }, LOCK_LIMIT);
+        if (!each.last().tracking)
+            throw std::runtime_error("the loop never reached the tracking gear");
+        each.run(3000);
+        if (lambda_option != 0)
+            each.write_register(REGISTER_CONTROL,
+                                lambda_option == 0.5 ? CONTROL_DEFAULT | CONTROL_LAMBDA_HALF : CONTROL_DEFAULT);
+        each.run(2000);
+    }
     const unsigned control = loop.read_register(REGISTER_CONTROL);
     const double lambda = (control & CONTROL_LAMBDA_HALF) ? 0.5 : 0.25;
 
-    // quantization and idle tone from the noiseless loop
-    std::fprintf(stderr, "# noise record, %ld cycles\n", NOISE_RECORD);
-    const Record record = record_output(loop, NOISE_RECORD);
-    const double quantization = band_rms(record.output, FREF, BAND_LOW, BAND_HIGH);
-    for (auto [low, high] : {std::pair{1e4, 1e5}, {1e5, 1e6}, {1e6, 1e7}, {1e7, 4e7}})
-        std::fprintf(stderr, "# quantization %.2f to %.2f MHz: %.3f ps rms\n", low / 1e6, high / 1e6,
-                     band_rms(record.output, FREF, low, high) * 1e12);
-    const double half_tone = std::abs(tone(record.half_output, FREF / 2, 2 * FREF));
+    // Take the worst quantization and idle tone over several loops, because the noiseless loop settles into
+    // a limit cycle that depends on where it started.
+    double quantization = 0, half_tone = 0;
     int fine_low = 64, fine_high = 0;
-    for (int f : record.fine) {
-        fine_low = std::min(fine_low, f);
-        fine_high = std::max(fine_high, f);
+    for (Start& start : loops) {
+        std::fprintf(stderr, "# noise record, %ld cycles\n", NOISE_RECORD);
+        const Record record = record_output(*start.loop, NOISE_RECORD);
+        quantization = std::max(quantization, band_rms(record.output, FREF, BAND_LOW, BAND_HIGH));
+        for (auto [low, high] : {std::pair{1e4, 1e5}, {1e5, 1e6}, {1e6, 1e7}, {1e7, 4e7}})
+            std::fprintf(stderr, "# quantization %.2f to %.2f MHz: %.3f ps rms\n", low / 1e6, high / 1e6,
+                         band_rms(record.output, FREF, low, high) * 1e12);
+        half_tone = std::max(half_tone, std::abs(tone(record.half_output, FREF / 2, 2 * FREF)));
+        for (int f : record.fine) {
+            fine_low = std::min(fine_low, f);
+            fine_high = std::max(fine_high, f);
+        }
     }
 
     // closed-loop transfer of the loop as built, against the filter's formula

@@ -235,7 +235,7 @@ run. Each source is printed beside it.
      - Source and path
    * - ``rj_quantization_ps``
      - TDC quantization and DCO code quantization with dither, from the DCO phase of the noiseless loop over
-       32,768 cycles, between 10 kHz and 40 MHz
+       32,768 cycles, between 10 kHz and 40 MHz, worst of three loops (the first three cold starts that lock)
    * - ``rj_tdc_thermal_ps``
      - ``tdc_noise_ps``, white at each conversion, through abs(H)\ :sup:`2`
    * - ``rj_dco_ps``
@@ -248,7 +248,10 @@ run. Each source is printed beside it.
      - ``retime_jitter_fs``, white at each feedback edge, through abs(H)\ :sup:`2`
 
 The buffer's jitter at the output and its share in the feedback edge are added as if independent, which
-overstates them a little.
+overstates them a little. The noiseless loop settles into a limit cycle of the TDC word (the +1, -1 idle pattern
+and slower ones), and which one depends on where it started, so the quantization figure can differ by an order
+of magnitude between loops. The TDC's thermal noise (0.2 ps a conversion) does not break these patterns in the
+model, so they are taken as they are.
 
 Logic bench
 -----------
