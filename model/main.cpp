@@ -29,6 +29,8 @@ constexpr long TRANSFER_SETTLE = 1024;
 constexpr long NOISE_RECORD = 32768;
 constexpr long LOCK_LIMIT = 20000;
 constexpr int QUANTIZATION_LOOPS = 3;
+constexpr int QUANTIZATION_RECORDS = 4;
+constexpr long QUANTIZATION_SETTLE = 2000;
 
 const char* const ROW_PARAMETERS[] = {
     "dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v", "dco_drift_mhz_per_k",
@@ -311,23 +313,37 @@ int rows_command(const Options& options)
     const unsigned control = loop.read_register(REGISTER_CONTROL);
     const double lambda = (control & CONTROL_LAMBDA_HALF) ? 0.5 : 0.25;
 
-    // Take the worst quantization and idle tone over several loops, because the noiseless loop settles into
-    // a limit cycle that depends on where it started.
-    double quantization = 0, half_tone = 0;
-    int fine_low = 64, fine_high = 0;
+    // The noiseless loop settles into a limit cycle that depends on its history, so the quantization is the
+    // mean square over records taken after small reference steps in each loop, and the worst is kept too.
+    // The idle tone is the worst of the records.
+    double quantization_sum = 0, quantization_worst = 0, tone_worst = 0;
+    int records = 0, fine_low = 64, fine_high = 0;
     for (Start& start : loops) {
-        std::fprintf(stderr, "# noise record, %ld cycles\n", NOISE_RECORD);
-        const Record record = record_output(*start.loop, NOISE_RECORD);
-        quantization = std::max(quantization, band_rms(record.output, FREF, BAND_LOW, BAND_HIGH));
-        for (auto [low, high] : {std::pair{1e4, 1e5}, {1e5, 1e6}, {1e6, 1e7}, {1e7, 4e7}})
-            std::fprintf(stderr, "# quantization %.2f to %.2f MHz: %.3f ps rms\n", low / 1e6, high / 1e6,
-                         band_rms(record.output, FREF, low, high) * 1e12);
-        half_tone = std::max(half_tone, std::abs(tone(record.half_output, FREF / 2, 2 * FREF)));
-        for (int f : record.fine) {
-            fine_low = std::min(fine_low, f);
-            fine_high = std::max(fine_high, f);
+        Loop& each = *start.loop;
+        for (int k = 0; k < QUANTIZATION_RECORDS; ++k) {
+            const double kick = (k % 2 ? -1 : 1) * 7e-12 * (k + 1);
+            const long at = 2 * (each.last().index + 1);
+            each.reference_shift = [kick, at](long half) { return half >= at ? kick : 0.0; };
+            each.run(QUANTIZATION_SETTLE);
+            const Record record = record_output(each, NOISE_RECORD / 2);
+            const double rms = band_rms(record.output, FREF, BAND_LOW, BAND_HIGH);
+            const double tone_now = std::abs(tone(record.half_output, FREF / 2, 2 * FREF));
+            std::fprintf(stderr, "# record %d: quantization %.3f ps rms, fref/2 tone %.3f ps\n", records, rms * 1e12,
+                         tone_now * 1e12);
+            quantization_sum += rms * rms;
+            quantization_worst = std::max(quantization_worst, rms);
+            tone_worst = std::max(tone_worst, tone_now);
+            ++records;
+            for (int f : record.fine) {
+                fine_low = std::min(fine_low, f);
+                fine_high = std::max(fine_high, f);
+            }
+            each.reference_shift = nullptr;
+            each.run(QUANTIZATION_SETTLE);
         }
     }
+    const double quantization = std::sqrt(quantization_sum / records);
+    const double half_tone = tone_worst;
 
     // closed-loop transfer of the loop as built, against the filter's formula
     std::fprintf(stderr, "# transfer, lambda %.2f\n", lambda);
@@ -419,6 +435,7 @@ int rows_command(const Options& options)
     }
     print("rj_ps", total * 1e12);
     print("rj_quantization_ps", quantization * 1e12);
+    print("rj_quantization_worst_ps", quantization_worst * 1e12);
     print("rj_tdc_thermal_ps", tdc_thermal * 1e12);
     print("rj_dco_ps", dco * 1e12);
     print("rj_reference_ps", reference * 1e12);

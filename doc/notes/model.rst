@@ -209,8 +209,8 @@ a perfect normalization would set them, and ``loop_from_cold_start`` is 0. ``--l
        added in phase; ``sj_44mhz_per_v_ps_pp`` is the same with the 44 MHz/V that the specification allows.
        The feedback path and the TDC are not included, since no bench gives their pushing
    * - ``tone_fref2_dbc``, ``dj_fref2_ps_pp``
-     - component of the DCO phase at fref/2, sampled at both reference edges over 32,768 cycles, as a spur at
-       2.5 GHz and as twice its amplitude in ps
+     - component of the DCO phase at fref/2, sampled at both reference edges, as a spur at 2.5 GHz and as
+       twice its amplitude in ps, worst of the quantization records below
    * - ``tracking_fine_low``, ``tracking_fine_high``
      - range of the fine code in that record
 
@@ -234,8 +234,10 @@ run. Each source is printed beside it.
    * - Figure
      - Source and path
    * - ``rj_quantization_ps``
-     - TDC quantization and DCO code quantization with dither, from the DCO phase of the noiseless loop over
-       32,768 cycles, between 10 kHz and 40 MHz, worst of three loops (the first three cold starts that lock)
+     - TDC quantization and DCO code quantization with dither, from the DCO phase of the noiseless loop
+       between 10 kHz and 40 MHz: the mean square of 16,384-cycle records, four in each of the first three loops
+       that lock, each taken 2,000 cycles after a reference step of 7 to 28 ps; ``rj_quantization_worst_ps``
+       is the worst record
    * - ``rj_tdc_thermal_ps``
      - ``tdc_noise_ps``, white at each conversion, through abs(H)\ :sup:`2`
    * - ``rj_dco_ps``
@@ -249,8 +251,8 @@ run. Each source is printed beside it.
 
 The buffer's jitter at the output and its share in the feedback edge are added as if independent, which
 overstates them a little. The noiseless loop settles into a limit cycle of the TDC word (the +1, -1 idle pattern
-and slower ones), and which one depends on where it started, so the quantization figure can differ by an order
-of magnitude between loops. The TDC's thermal noise (0.2 ps a conversion) does not break these patterns in the
+and slower ones), and which one depends on where it started, so a single record can be an order of magnitude
+off, which is why several are averaged. The TDC's thermal noise (0.2 ps a conversion) does not break these patterns in the
 model, so they are taken as they are.
 
 Logic bench
