@@ -46,7 +46,7 @@ def run_case(corner, **options):
     """Run one model case and return its figures."""
     if not MODEL.exists():
         raise BenchError(f"missing {MODEL}: run make model-bin")
-    args = [str(MODEL), "case", "--params", str(params_file(corner))]
+    args = [str(MODEL), "case", "--params", str(params_file(corner)), "--tdc-noise", "1"]
     for name, value in options.items():
         args += ["--" + name.replace("_", "-"), str(value)]
     proc = subprocess.run(args, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)

@@ -478,6 +478,7 @@ int case_command(const Options& options)
     scenario.half_tap_ps = options.number("lsb-ps", 0);
     scenario.origin_ps = options.number("origin-ps", 0);
     scenario.dead_tdc = options.number("dead-tdc", 0) != 0;
+    scenario.tdc_noise = options.number("tdc-noise", 0) != 0;
     if (options.has("start-temp")) {
         scenario.start_temp = true;
         scenario.start_temp_c = options.number("start-temp");

@@ -42,6 +42,8 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
     setup.half_tap = scenario.half_tap_ps > 0 ? scenario.half_tap_ps * 1e-12 : flash_half;
     setup.tdc_origin = (params.get("tdc_offset_ps") + scenario.origin_ps) * 1e-12;
     setup.seed = scenario.seed;
+    if (scenario.tdc_noise)
+        setup.tdc_noise = params.get("tdc_noise_ps") * 1e-12;
     Loop loop(params, setup);
 
     // move the band table

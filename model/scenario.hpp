@@ -21,6 +21,7 @@ struct Scenario {
     double half_tap_ps = 0;        // 0 keeps the flash tap of the parameters
     double origin_ps = 0;
     bool dead_tdc = false;
+    bool tdc_noise = false;        // add tdc_noise_ps to every conversion
     double start_temp_c = 0;
     bool start_temp = false;
     std::string ramp;              // temperatures visited after lock, comma separated

@@ -261,7 +261,7 @@ Logic bench
 ``python3 benches/logic.py`` closes the logic's loops around the model and prints ``failures``, the cases that
 failed and are not listed in ``tests/cases/logic_misses.txt``, and ``reset_unknowns`` from
 ``tests/rtl/reset.sh``. A listed miss is printed with its reason and does not count. ``--only PREFIX`` runs the
-cases whose id starts with the prefix.
+cases whose id starts with the prefix. Every case adds ``tdc_noise_ps`` to each conversion.
 
 .. list-table::
    :header-rows: 1
