@@ -11,6 +11,7 @@ namespace zqm {
 namespace {
 
 const double PI = std::acos(-1.0);
+constexpr double TREF_OF_FILTER = 1 / 156.25e6;  // the filter runs once a reference cycle
 
 }
 
@@ -101,6 +102,41 @@ double integrate(const std::function<double(double)>& density, double low, doubl
         previous_v = v;
     }
     return sum;
+}
+
+double white_through_loop(const Filter& filter, double sigma, double rate, double low, double high)
+{
+    const double sample_rate = 1 / TREF_OF_FILTER;
+    return std::sqrt(integrate(
+        [&](double f) { return std::norm(closed_loop(filter, f, sample_rate)) * 2 * sigma * sigma / rate; }, low, high));
+}
+
+double oscillator_through_loop(const Filter& filter, double noise_1mhz_dbc, double corner, double carrier,
+                               double low, double high)
+{
+    const double sample_rate = 1 / TREF_OF_FILTER;
+    const double level = std::pow(10.0, noise_1mhz_dbc / 10);
+    return std::sqrt(integrate(
+        [&](double f) {
+            const double phase = 2 * level * std::pow(1e6 / f, 2) * (1 + corner / f);
+            return std::norm(1.0 - closed_loop(filter, f, sample_rate)) * phase / std::pow(2 * PI * carrier, 2);
+        },
+        low, high));
+}
+
+SupplyJitter supply_jitter(const Filter& filter, double amplitude, double pushing, double delay_pushing,
+                           double carrier, double low, double high)
+{
+    const double sample_rate = 1 / TREF_OF_FILTER;
+    SupplyJitter worst;
+    for (int i = 0; i <= 400; ++i) {
+        const double f = low * std::pow(high / low, i / 400.0);
+        const double oscillator = pushing * amplitude / (2 * PI * f * carrier) * std::abs(1.0 - closed_loop(filter, f, sample_rate));
+        const double pp = 2 * (oscillator + std::fabs(delay_pushing) * amplitude);
+        if (pp > worst.peak_to_peak)
+            worst = {pp, f};
+    }
+    return worst;
 }
 
 }

@@ -36,4 +36,19 @@ double band_rms(const std::vector<double>& x, double sample_rate, double low, do
 // integral of a one-sided density over a band, on a log grid
 double integrate(const std::function<double(double)>& density, double low, double high, int points = 2000);
 
+// Output jitter in s rms over a band: white jitter of sigma at each of rate edges a second, through abs(H)^2
+double white_through_loop(const Filter& filter, double sigma, double rate, double low, double high);
+
+// Output jitter in s rms of an oscillator with L(1 MHz) in dBc/Hz and a 1/f^3 corner, through abs(1 - H)^2
+double oscillator_through_loop(const Filter& filter, double noise_1mhz_dbc, double corner, double carrier,
+                               double low, double high);
+
+// Peak-to-peak jitter in s of a supply sine: pushing in Hz/V through abs(1 - H) plus a delay pushing in s/V
+struct SupplyJitter {
+    double peak_to_peak = 0;
+    double frequency = 0;
+};
+SupplyJitter supply_jitter(const Filter& filter, double amplitude, double pushing, double delay_pushing,
+                           double carrier, double low, double high);
+
 }

@@ -369,47 +369,26 @@ int rows_command(const Options& options)
     loop.write_register(REGISTER_CONTROL, control);
 
     // device noise through the loop's transfer
-    auto h2 = [&](double f) { return std::norm(closed_loop(filter, f, FREF)); };
-    auto e2 = [&](double f) { return std::norm(1.0 - closed_loop(filter, f, FREF)); };
-    const double tdc_sigma = params.get("tdc_noise_ps") * 1e-12;
     const double divbuf_sigma = params.get("divbuf_jitter_fs") * 1e-15;
-    const double retime_sigma = params.get("retime_jitter_fs") * 1e-15;
-    const double dco_l1 = std::pow(10.0, params.get("dco_pn_1mhz_dbc_hz") / 10);
-    const double corner = params.get("dco_flicker_corner_khz") * 1e3;
-    const double reference_l = std::pow(10.0, REFERENCE_FLOOR_DBC / 10);
-
-    const double tdc_thermal = std::sqrt(integrate([&](double f) { return h2(f) * 2 * tdc_sigma * tdc_sigma / FREF; },
-                                                   BAND_LOW, BAND_HIGH));
-    const double reference = std::sqrt(integrate(
-        [&](double f) { return h2(f) * 2 * reference_l / std::pow(2 * PI * FREF, 2); }, BAND_LOW, BAND_HIGH));
-    const double dco = std::sqrt(integrate(
-        [&](double f) { return e2(f) * 2 * dco_l1 * std::pow(1e6 / f, 2) * (1 + corner / f) / std::pow(2 * PI * FNOM, 2); },
-        BAND_LOW, BAND_HIGH));
-    const double divbuf = std::sqrt(integrate(
-        [&](double f) { return 2 * divbuf_sigma * divbuf_sigma * (1 / LANE_CLOCK + h2(f) / FREF); }, BAND_LOW, BAND_HIGH));
-    const double retime = std::sqrt(integrate([&](double f) { return h2(f) * 2 * retime_sigma * retime_sigma / FREF; },
-                                              BAND_LOW, BAND_HIGH));
+    const double tdc_thermal = white_through_loop(filter, params.get("tdc_noise_ps") * 1e-12, FREF, BAND_LOW, BAND_HIGH);
+    // a white floor L at the reference is the same as sqrt(L fref) / (2 pi fref) of jitter on each edge
+    const double reference_sigma = std::sqrt(std::pow(10.0, REFERENCE_FLOOR_DBC / 10) * FREF) / (2 * PI * FREF);
+    const double reference = white_through_loop(filter, reference_sigma, FREF, BAND_LOW, BAND_HIGH);
+    const double dco = oscillator_through_loop(filter, params.get("dco_pn_1mhz_dbc_hz"),
+                                               params.get("dco_flicker_corner_khz") * 1e3, FNOM, BAND_LOW, BAND_HIGH);
+    const double divbuf = std::hypot(divbuf_sigma * std::sqrt(2 * (BAND_HIGH - BAND_LOW) / LANE_CLOCK),
+                                     white_through_loop(filter, divbuf_sigma, FREF, BAND_LOW, BAND_HIGH));
+    const double retime = white_through_loop(filter, params.get("retime_jitter_fs") * 1e-15, FREF, BAND_LOW, BAND_HIGH);
     const double total = std::sqrt(quantization * quantization + tdc_thermal * tdc_thermal + dco * dco +
                                    reference * reference + divbuf * divbuf + retime * retime);
 
     // supply ripple: DCO pushing through the loop's high-pass with the gain 10 % low, buffer delay at the output
     Filter low = filter;
     low.gain = 0.9 * filter.gain;
-    const double push = params.get("dco_push_mhz_per_v") * 1e6;
-    const double buffer_push = std::fabs(params.get("buffer_push_fs_per_mv")) * 1e-15 * 1e3;
-    double supply = 0, supply_limit = 0, supply_frequency = 0;
-    for (int i = 0; i <= 400; ++i) {
-        const double f = 1e5 * std::pow(500.0, i / 400.0);
-        const double high_pass = std::abs(1.0 - closed_loop(low, f, FREF));
-        const double dco_term = RIPPLE_AMPLITUDE / (2 * PI * f * FNOM) * high_pass;
-        const double output_term = buffer_push * RIPPLE_AMPLITUDE;
-        const double pp = 2 * (push * dco_term + output_term);
-        if (pp > supply) {
-            supply = pp;
-            supply_frequency = f;
-        }
-        supply_limit = std::max(supply_limit, 2 * (PUSH_LIMIT * dco_term + output_term));
-    }
+    const double buffer_push = params.get("buffer_push_fs_per_mv") * 1e-15 * 1e3;
+    const SupplyJitter supply = supply_jitter(low, RIPPLE_AMPLITUDE, params.get("dco_push_mhz_per_v") * 1e6,
+                                              buffer_push, FNOM, 1e5, 50e6);
+    const SupplyJitter supply_limit = supply_jitter(low, RIPPLE_AMPLITUDE, PUSH_LIMIT, buffer_push, FNOM, 1e5, 50e6);
 
     std::printf("# rj_ps is an estimate from device noise and simulated sensitivities, 10 kHz to 40 MHz\n");
     if (measured) {
@@ -445,9 +424,9 @@ int rows_command(const Options& options)
     print("dj_fref2_ps_pp", 2 * half_tone * 1e12);
     print("tracking_fine_low", fine_low);
     print("tracking_fine_high", fine_high);
-    print("sj_ps_pp", supply * 1e12);
-    print("sj_worst_mhz", supply_frequency / 1e6);
-    print("sj_44mhz_per_v_ps_pp", supply_limit * 1e12);
+    print("sj_ps_pp", supply.peak_to_peak * 1e12);
+    print("sj_worst_mhz", supply.frequency / 1e6);
+    print("sj_44mhz_per_v_ps_pp", supply_limit.peak_to_peak * 1e12);
     print("loop_from_cold_start", from_cold_start);
     print("lock_failures", lock_failures);
     if (lock_failures > 0)

@@ -180,3 +180,39 @@ TEST(white_reference_jitter_matches_the_formula)
         [&](double f) { return std::norm(closed_loop(filter, f, FREF)) * 2 * 20e-12 * 20e-12 / FREF; }, 1e4, 40e6));
     check::near(band_rms(record.output, FREF, 1e4, 40e6) / expected, 1.0, 0.1, "output against the formula");
 }
+
+TEST(white_jitter_inside_the_bandwidth_passes_whole)
+{
+    // well inside the bandwidth abs(H) is 1, so the band keeps 2 (f2 - f1) / rate of the variance
+    const Filter filter;
+    const double expected = 1e-12 * std::sqrt(2 * (3e4 - 1e3) / FREF);
+    check::near(white_through_loop(filter, 1e-12, FREF, 1e3, 3e4) / expected, 1.0, 0.01, "white jitter");
+}
+
+TEST(oscillator_noise_without_a_loop)
+{
+    // a loop with no gain leaves the oscillator's own noise, whose integral is known in closed form
+    Filter open;
+    open.gain = 1e-9;
+    const double level = 1e-11, corner = 2e5, f1 = 1e4, f2 = 4e7;
+    const double phase = 2 * level * 1e12 * ((1 / f1 - 1 / f2) + corner * (1 / (f1 * f1) - 1 / (f2 * f2)) / 2);
+    const double expected = std::sqrt(phase) / (2 * PI * FNOM);
+    check::near(oscillator_through_loop(open, -110, corner, FNOM, f1, f2) / expected, 1.0, 0.01, "open loop");
+
+    // a closed loop removes most of it
+    const Filter closed;
+    check::is_true(oscillator_through_loop(closed, -110, corner, FNOM, f1, f2) < 0.3 * expected, "closed loop");
+}
+
+TEST(supply_jitter_known_answer)
+{
+    // with no loop gain the worst is at the lowest ripple frequency, and the delay pushing adds by magnitude
+    Filter open;
+    open.gain = 1e-9;
+    const double expected = 2 * (15e6 * 5e-3 / (2 * PI * 1e5 * FNOM) + 200e-15 * 1e3 * 5e-3);
+    const SupplyJitter plus = supply_jitter(open, 5e-3, 15e6, 200e-12, FNOM, 1e5, 50e6);
+    const SupplyJitter minus = supply_jitter(open, 5e-3, 15e6, -200e-12, FNOM, 1e5, 50e6);
+    check::near(plus.peak_to_peak / expected, 1.0, 1e-3, "peak to peak");
+    check::near(plus.frequency, 1e5, 1, "worst frequency");
+    check::near(minus.peak_to_peak, plus.peak_to_peak, 1e-18, "sign of the delay pushing");
+}
