@@ -1,6 +1,7 @@
 // Loop transfer and jitter
 #include "analysis.hpp"
 
+#include "plant.hpp"
 #include "spectrum.hpp"
 
 #include <cmath>
@@ -11,7 +12,6 @@ namespace zqm {
 namespace {
 
 const double PI = std::acos(-1.0);
-constexpr double TREF_OF_FILTER = 1 / 156.25e6;  // the filter runs once a reference cycle
 
 }
 
@@ -106,7 +106,7 @@ double integrate(const std::function<double(double)>& density, double low, doubl
 
 double white_through_loop(const Filter& filter, double sigma, double rate, double low, double high)
 {
-    const double sample_rate = 1 / TREF_OF_FILTER;
+    const double sample_rate = FREF;
     return std::sqrt(integrate(
         [&](double f) { return std::norm(closed_loop(filter, f, sample_rate)) * 2 * sigma * sigma / rate; }, low, high));
 }
@@ -114,7 +114,7 @@ double white_through_loop(const Filter& filter, double sigma, double rate, doubl
 double oscillator_through_loop(const Filter& filter, double noise_1mhz_dbc, double corner, double carrier,
                                double low, double high)
 {
-    const double sample_rate = 1 / TREF_OF_FILTER;
+    const double sample_rate = FREF;
     const double level = std::pow(10.0, noise_1mhz_dbc / 10);
     return std::sqrt(integrate(
         [&](double f) {
@@ -127,7 +127,7 @@ double oscillator_through_loop(const Filter& filter, double noise_1mhz_dbc, doub
 SupplyJitter supply_jitter(const Filter& filter, double amplitude, double pushing, double delay_pushing,
                            double carrier, double low, double high)
 {
-    const double sample_rate = 1 / TREF_OF_FILTER;
+    const double sample_rate = FREF;
     SupplyJitter worst;
     for (int i = 0; i <= 400; ++i) {
         const double f = low * std::pow(high / low, i / 400.0);
