@@ -131,7 +131,8 @@ SupplyJitter supply_jitter(const Filter& filter, double amplitude, double pushin
     SupplyJitter worst;
     for (int i = 0; i <= 400; ++i) {
         const double f = low * std::pow(high / low, i / 400.0);
-        const double oscillator = pushing * amplitude / (2 * PI * f * carrier) * std::abs(1.0 - closed_loop(filter, f, sample_rate));
+        const double high_pass = std::abs(1.0 - closed_loop(filter, f, sample_rate));
+        const double oscillator = pushing * amplitude / (2 * PI * f * carrier) * high_pass;
         const double pp = 2 * (oscillator + std::fabs(delay_pushing) * amplitude);
         if (pp > worst.peak_to_peak)
             worst = {pp, f};
