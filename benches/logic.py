@@ -230,7 +230,7 @@ def reset_unknowns():
                           cwd=ROOT)
     found = [FIGURE.match(line) for line in proc.stdout.splitlines()]
     values = [float(m.group(2)) for m in found if m and m.group(1) == "reset_unknowns"]
-    if proc.returncode != 0 and not values:
+    if proc.returncode != 0:
         raise BenchError(f"reset test failed:\n{proc.stdout}")
     if not values:
         raise BenchError("reset test printed no reset_unknowns")
