@@ -31,10 +31,10 @@ Dividers and retiming
    ``div16_restart_cycles``, and the ck0 retiming flop passes it on the next edge, so the first ``fb`` edge
    comes 2 (``div16_restart_cycles``) DCO cycles after the first ``ck0`` edge and then every 32 cycles. At tt
    that puts the first interval after a restart 1.25 to 1.65 ns after the reference edge, depending on where
-   the first ``ck0`` edge falls.
-   With ``sel`` high the edge comes one DCO cycle later plus the measured skew (``retime_step_ps`` less 200 ps).
-   A change of ``sel`` applies to edges two ``ck0`` periods after it. ``tap4`` toggles every four DCO cycles
-   from the restart, and while ``div_rstn`` is low it stops and ``fb`` stays low.
+   the first ``ck0`` edge falls. With ``sel`` high the edge comes one DCO cycle later plus the measured skew
+   (``retime_step_ps`` less 200 ps). A change of ``sel`` applies to edges two ``ck0`` periods after it.
+   ``tap4`` toggles every four DCO cycles from the restart, and while ``div_rstn`` is low it stops and ``fb``
+   stays low.
 
 TDC
    The interval is measured from the reference edge to the ``fb`` edge, which comes ``retime_ck2q_ps`` after
@@ -50,7 +50,8 @@ TDC
 
    so the decoded word 2c - 1 + 2q, in half taps, is the interval less the first difference of e. The
    conversions alternate between channel A and channel B, and the idle channel shows ``10``, as in the
-   transistor TDC. ``tdc_noise_ps`` is added to each conversion only where a case asks for it.
+   transistor TDC. ``tdc_noise_ps`` is added to each conversion where a command asks for it (every logic bench
+   case does).
 
 PFD
    At the falling reference edge ``up`` is set when no ``fb`` edge came in the first half period, and ``dn``
@@ -66,7 +67,8 @@ Parameters
 The model reads one file of ``name = value`` lines (``#`` starts a comment). A figure that the command needs and
 that is missing or not a number stops it with a message that names the figure. The blocks bench writes the file
 from its own run into ``build/run/CORNER/model/params.txt``. The files ``tests/cases/params_tt.txt``,
-``params_ss.txt`` and ``params_ff.txt`` are typed from the README's results tables for the logic bench.
+``params_ss.txt`` and ``params_ff.txt`` are typed from the blocks and loop runs of commit d4aca0d for the logic
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -175,13 +177,14 @@ as in the settling run, so ``step`` reads no figure from the parameter file.
 Rows
 ----
 
-``rows`` runs six cold starts with different seeds (start phase and divider state) and prints the slowest lock.
-It then lets the first one that locked settle in tracking and measures the rest on that loop as built. If a
-start does not lock, ``lock_failures`` counts it, ``lock_failed_status`` gives the status register of the
-first such start, and ``lock_us`` is left out, so the row fails. If none locks,
-the loop figures come from the preset build instead, with the TDC gain, DCO gain and LSB registers written as
-a perfect normalization would set them, and ``loop_from_cold_start`` is 0. ``--lambda 0.5`` or
-``--lambda 0.25`` sets the low-pass before the measurements, otherwise the logic's reset value is used.
+``rows`` runs six cold starts with different seeds (start phase and divider state) and prints the slowest lock. It
+then lets the first three that locked settle in tracking, takes the quantization records on all three, and
+measures the rest on the first one, the loop as built. If a start does not lock, ``lock_failures`` counts it,
+``lock_failed_status`` gives the status register of the first such start, and ``lock_us`` is left out, so the row
+fails. If none locks, the loop figures come from the preset build instead, with the TDC gain, DCO gain and LSB
+registers written as a perfect normalization would set them, and ``loop_from_cold_start`` is 0. ``--lambda 0.5``
+or ``--lambda 0.25`` sets the low-pass before the measurements, otherwise the logic's reset value is used. The
+whole command takes about 2 s of CPU.
 
 .. list-table::
    :header-rows: 1
