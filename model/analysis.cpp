@@ -107,8 +107,8 @@ double integrate(const std::function<double(double)>& density, double low, doubl
 double white_through_loop(const Filter& filter, double sigma, double rate, double low, double high)
 {
     const double sample_rate = FREF;
-    return std::sqrt(integrate(
-        [&](double f) { return std::norm(closed_loop(filter, f, sample_rate)) * 2 * sigma * sigma / rate; }, low, high));
+    auto density = [&](double f) { return std::norm(closed_loop(filter, f, sample_rate)) * 2 * sigma * sigma / rate; };
+    return std::sqrt(integrate(density, low, high));
 }
 
 double oscillator_through_loop(const Filter& filter, double noise_1mhz_dbc, double corner, double carrier,

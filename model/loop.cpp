@@ -93,7 +93,8 @@ void Loop::apply_outputs()
         release_time_ = time_;
         if (!std::isnan(setup_.restart_interval)) {
             const double next_edge = (half_ + 2 - half_ % 2) * TREF / 2;
-            divider.fb_phase = phase_ + (next_edge + setup_.restart_interval - divider.clock_to_out - time_) * frequency_;
+            const double first = next_edge + setup_.restart_interval - divider.clock_to_out;
+            divider.fb_phase = phase_ + (first - time_) * frequency_;
         }
     }
     if (!release)
@@ -192,7 +193,8 @@ void Loop::half_step()
         apply_outputs();
         fb_in_half_.clear();
 
-        // convert the interval to this edge's fb; a fb still high from the last half period stops the flash at once
+        // Convert the interval to this edge's fb. An fb edge still high from the last half period stops the
+        // flash at once.
         double interval = std::numeric_limits<double>::quiet_NaN();
         double measured = 0;
         if (last_fb_ >= 0 && time_ - last_fb_ < TREF / 2) {

@@ -46,7 +46,7 @@ struct LoopSetup {
     // the step command runs on a behavioural line and places its own feedback edge, so it reads neither
     bool band_table = true;
     bool divider_figures = true;
-    double restart_interval = NAN;   // if set, the first fb edge after a restart comes this long after the next edge
+    double restart_interval = NAN;   // first fb edge after a restart, from the next reference edge, s
 };
 
 class Loop {

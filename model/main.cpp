@@ -243,7 +243,8 @@ Setting characterize(Loop& loop, unsigned control, double lambda, double built_g
         result.peaking_formula = std::max(result.peaking_formula, formula.peaking_db);
         result.bandwidth_low = std::min(result.bandwidth_low, measured.bandwidth / 1e6);
         result.bandwidth_high = std::max(result.bandwidth_high, measured.bandwidth / 1e6);
-        std::fprintf(stderr, "# lambda %.2f, gain %.2f: %.3f MHz, peaking %.3f dB measured, %.3f MHz, %.3f dB formula\n",
+        std::fprintf(stderr,
+                     "# lambda %.2f, gain %.2f: %.3f MHz, peaking %.3f dB measured, %.3f MHz, %.3f dB formula\n",
                      lambda, factor, measured.bandwidth / 1e6, measured.peaking_db, formula.bandwidth / 1e6,
                      formula.peaking_db);
     }
@@ -370,7 +371,8 @@ int rows_command(const Options& options)
 
     // device noise through the loop's transfer
     const double divbuf_sigma = params.get("divbuf_jitter_fs") * 1e-15;
-    const double tdc_thermal = white_through_loop(filter, params.get("tdc_noise_ps") * 1e-12, FREF, BAND_LOW, BAND_HIGH);
+    const double tdc_sigma = params.get("tdc_noise_ps") * 1e-12;
+    const double tdc_thermal = white_through_loop(filter, tdc_sigma, FREF, BAND_LOW, BAND_HIGH);
     // a white floor L at the reference is the same as sqrt(L fref) / (2 pi fref) of jitter on each edge
     const double reference_sigma = std::sqrt(std::pow(10.0, REFERENCE_FLOOR_DBC / 10) * FREF) / (2 * PI * FREF);
     const double reference = white_through_loop(filter, reference_sigma, FREF, BAND_LOW, BAND_HIGH);
@@ -378,7 +380,8 @@ int rows_command(const Options& options)
                                                params.get("dco_flicker_corner_khz") * 1e3, FNOM, BAND_LOW, BAND_HIGH);
     const double divbuf = std::hypot(divbuf_sigma * std::sqrt(2 * (BAND_HIGH - BAND_LOW) / LANE_CLOCK),
                                      white_through_loop(filter, divbuf_sigma, FREF, BAND_LOW, BAND_HIGH));
-    const double retime = white_through_loop(filter, params.get("retime_jitter_fs") * 1e-15, FREF, BAND_LOW, BAND_HIGH);
+    const double retime_sigma = params.get("retime_jitter_fs") * 1e-15;
+    const double retime = white_through_loop(filter, retime_sigma, FREF, BAND_LOW, BAND_HIGH);
     const double total = std::sqrt(quantization * quantization + tdc_thermal * tdc_thermal + dco * dco +
                                    reference * reference + divbuf * divbuf + retime * retime);
 
