@@ -35,11 +35,23 @@ def log(message):
     print(f"# {message}", file=sys.stderr, flush=True)
 
 
+OVERRIDES = {}
+
+
 def params_file(corner):
     path = CASES / f"params_{corner}.txt"
     if not path.exists():
         raise BenchError(f"missing parameter file {path}")
-    return path
+    if not OVERRIDES:
+        return path
+
+    # a later line wins, so the overrides are appended to a copy
+    folder = ROOT / "build/logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    changed = folder / path.name
+    extra = "".join(f"{name} = {value}\n" for name, value in OVERRIDES.items())
+    changed.write_text(path.read_text() + "# overrides from the command line\n" + extra)
+    return changed
 
 
 def run_case(corner, **options):
@@ -240,7 +252,15 @@ def reset_unknowns():
 def main():
     parser = argparse.ArgumentParser(description="Logic bench, the loops closed around the model")
     parser.add_argument("--only", help="run only the cases whose id starts with this")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="change a model parameter at every corner, to explore past a known miss")
     args = parser.parse_args()
+    for item in args.set:
+        name, equals, value = item.partition("=")
+        if not equals or not name.strip():
+            raise BenchError(f"--set wants NAME=VALUE, got {item}")
+        OVERRIDES[name.strip()] = value.strip()
+        log(f"parameter {name.strip()} set to {value.strip()} at every corner")
 
     start = time.process_time()
     misses = read_misses()
@@ -268,6 +288,8 @@ def main():
 
     for case_id in missed:
         print(f"# listed miss: {case_id}: {misses[case_id]}")
+    if OVERRIDES:
+        print(f"# parameters changed: {', '.join(f'{k} = {v}' for k, v in OVERRIDES.items())}")
     print(f"cases = {passed + len(missed) + len(failures)}")
     print(f"passed = {passed}")
     print(f"listed_misses = {len(missed)}")

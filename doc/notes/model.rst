@@ -265,6 +265,8 @@ Logic bench
 failed and are not listed in ``tests/cases/logic_misses.txt``, and ``reset_unknowns`` from
 ``tests/rtl/reset.sh``. A listed miss is printed with its reason and does not count. ``--only PREFIX`` runs the
 cases whose id starts with the prefix. Every case adds ``tdc_noise_ps`` to each conversion.
+``--set NAME=VALUE`` changes a parameter at every corner, which lets you look past a listed miss (for example
+``--set div16_restart_cycles=16``). Such a run prints the change and is not a sign-off run.
 
 .. list-table::
    :header-rows: 1
