@@ -311,11 +311,11 @@ Tests
 -----
 
 ``make test-model`` checks the measurement pieces against known answers: the formula's bandwidth and peaking
-against values computed apart, the bandwidth of a first-order curve, the amplitude and sign of a tone, the band rms
-of tones and white noise, the integration of known densities, white jitter inside the bandwidth, the noise of an
-oscillator with no loop, the supply jitter of a known case, refused parameter files, the TDC's mean word, the
-measured transfer of the model itself at 0.3 and 14.6 MHz, and the in-band output of the model under 20 ps of white
-reference jitter against the formula.
+against values computed apart, the bandwidth of a first-order curve, the amplitude and sign of a tone, the band
+rms of tones and white noise, the integration of known densities, white jitter inside the bandwidth, the noise of
+an oscillator with no loop, the supply jitter of a known case, refused parameter files, the TDC's mean word and
+codes, the band line and the divider restart, the measured transfer of the model itself at 0.3 and 14.6 MHz, and
+the in-band output of the model under 20 ps of white reference jitter against the formula.
 
 Limits
 ------

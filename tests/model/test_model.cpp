@@ -216,3 +216,33 @@ TEST(supply_jitter_known_answer)
     check::near(plus.frequency, 1e5, 1, "worst frequency");
     check::near(minus.peak_to_peak, plus.peak_to_peak, 1e-18, "sign of the delay pushing");
 }
+
+TEST(oscillator_line_and_divider_restart)
+{
+    const Dco dco(Params::parse(TYPICAL, "typical"));
+    check::near(dco.frequency(0, 0), 4.624e9, 1, "band 0, fine 0");
+    check::near(dco.frequency(31, 64), 4.624e9 + 64 * 0.988e6 + 31 * 23.2e6, 1, "band 31, fine 64");
+    check::is_true(dco.nearest_band(FNOM) == 15, "band nearest 5.0 GHz");
+
+    // the first ck0 edge after phase 0.3 on odd cycles is cycle 1, the fb edge three ck0 edges on
+    Divider divider(3, 0, 0);
+    divider.restart(0.3, 1);
+    check::near(divider.fb_phase, 7, 0, "fb after a restart");
+    divider.restart(0.3, 0);
+    check::near(divider.fb_phase, 8, 0, "fb after a restart on even cycles");
+}
+
+TEST(tdc_codes_follow_the_transistor_tdc)
+{
+    Tdc tdc(35e-12, 1);
+    tdc.error = 0;
+    const TdcCode a = tdc.convert(141e-12);
+    const TdcCode b = tdc.convert(141e-12);
+    check::is_true(a.therm == 0x7 && b.therm == 0x7, "three taps passed");
+    check::is_true(a.qb == 2 && b.qa == 2 && a.qa != 2 && b.qb != 2, "channels alternate, idle shows 10");
+
+    // a residue past the upper threshold reads +1, shown as 11
+    Tdc high(35e-12, 1);
+    high.error = 30e-12;
+    check::is_true(high.convert(195e-12).qa == 3, "plus one is 11");
+}
