@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # zarquad logic bench
 import argparse
-import os
 import re
 import resource
 import subprocess
@@ -26,6 +25,9 @@ TAP_DRIFT_CYCLES = 50000
 STATE_DCO_NORM = 7
 STATE_TRACK = 9
 
+# parameter changes from the command line, applied at every corner
+OVERRIDES = {}
+
 
 class BenchError(RuntimeError):
     pass
@@ -33,9 +35,6 @@ class BenchError(RuntimeError):
 
 def log(message):
     print(f"# {message}", file=sys.stderr, flush=True)
-
-
-OVERRIDES = {}
 
 
 def params_file(corner):
