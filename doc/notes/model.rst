@@ -317,6 +317,70 @@ an oscillator with no loop, the supply jitter of a known case, refused parameter
 codes, the band line and the divider restart, the measured transfer of the model itself at 0.3 and 14.6 MHz, and
 the in-band output of the model under 20 ps of white reference jitter against the formula.
 
+Results
+-------
+
+The figures below come from ``zq_model rows --params tests/cases/params_CORNER.txt`` with the logic of commit
+c896dd6, once with the logic's reset value of the low-pass (lambda 1/4) and once with ``--lambda 0.5``. They are
+model figures, and the jitter is an estimate from device noise and simulated sensitivities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``lock_us``, slowest of six cold starts
+     - 16.07
+     - 15.38
+     - 16.30
+   * - ``loop_bw_mhz``, lambda 1/4
+     - 2.29
+     - 1.90
+     - 2.12
+   * - ``loop_bw_mhz``, lambda 1/2
+     - 1.92
+     - 1.78
+     - 2.03
+   * - Bandwidth over the gain spread, lambda 1/4 (MHz)
+     - 2.06 to 2.60
+     - 1.80 to 2.46
+     - 1.84 to 2.63
+   * - Bandwidth over the gain spread, lambda 1/2 (MHz)
+     - 1.66 to 2.19
+     - 1.53 to 2.21
+     - 1.75 to 2.22
+   * - ``peaking_db``, lambda 1/4
+     - 0.36
+     - 0.88
+     - 0.47
+   * - Worst peaking over the gain spread, lambda 1/2 (dB)
+     - 0.40
+     - 0.92
+     - 0.30
+   * - ``rj_ps``, lambda 1/4
+     - 1.46
+     - 2.01
+     - 1.15
+   * - ``rj_quantization_ps``, lambda 1/4
+     - 1.44
+     - 1.99
+     - 1.13
+   * - ``sj_ps_pp``
+     - 5.87
+     - 5.96
+     - 5.39
+   * - ``tone_fref2_dbc``, lambda 1/4
+     - -72.6
+     - -71.2
+     - -74.5
+
+The formula gives 0.15 to 0.18 dB of peaking for every case above. The measured peaking and the quantization
+jitter are larger because the TDC gain tracking (bit 3 of the control register) disturbs the tracking loop. With
+that bit cleared, the same runs give 0.15 to 0.17 dB of peaking and 0.49 to 1.07 ps of quantization jitter (logic
+of commit c2ecdd8).
+
 Limits
 ------
 
