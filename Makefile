@@ -2,8 +2,9 @@
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
+RTL_DIR ?= rtl
 
-.PHONY: all deps tools logic loop blocks quadrature check test-meas test-rtl signoff clean
+.PHONY: all deps tools logic loop blocks quadrature model model-bin check test-meas test-rtl test-model signoff clean
 
 all: tools logic
 
@@ -21,12 +22,20 @@ logic:
 	bash scripts/build_logic.sh build/logic/zq_cosim.vvp
 
 # run the closed loop at one corner
-loop: tools logic
+loop: tools logic model-bin
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
 # run every block bench at one corner
-blocks: tools logic
+blocks: tools logic model-bin
 	$(PYTHON) benches/blocks.py --corner $(CORNER)
+
+# build the event-driven model around the Verilated logic
+model-bin: tools
+	$(MAKE) -C model RTL_DIR=$(abspath $(RTL_DIR))
+
+# fit the model at one corner, then run cold start, band search and noise
+model: tools model-bin
+	$(PYTHON) benches/blocks.py --corner $(CORNER) --model-only
 
 # run the quadrature deck at one corner
 quadrature:
@@ -38,8 +47,11 @@ test-meas: deps
 test-rtl:
 	bash tests/rtl/run.sh
 
+test-model: tools
+	$(MAKE) -C model check RTL_DIR=$(abspath $(RTL_DIR))
+
 # sign off every configuration
-signoff: tools logic
+signoff: tools logic model-bin
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -48,7 +60,7 @@ signoff: tools logic
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test-meas test-rtl signoff
+check: test-meas test-rtl test-model signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,506 @@
+// zq_model commands
+#include "analysis.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+#include "rows.hpp"
+#include "scenario.hpp"
+#include "spectrum.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+using namespace zqm;
+
+namespace {
+
+const double PI = std::acos(-1.0);
+constexpr double LANE_CLOCK = FNOM / 2;
+constexpr double BAND_LOW = 1e4;
+constexpr double BAND_HIGH = 40e6;
+constexpr double REFERENCE_FLOOR_DBC = -150;  // crystal source assumed by the plan
+constexpr long TRANSFER_RECORD = 8192;
+constexpr long TRANSFER_SETTLE = 1024;
+constexpr long NOISE_RECORD = 32768;
+constexpr long LOCK_LIMIT = 20000;
+constexpr int QUANTIZATION_LOOPS = 3;
+constexpr int QUANTIZATION_RECORDS = 4;
+constexpr long QUANTIZATION_SETTLE = 2000;
+
+const char* const ROW_PARAMETERS[] = {
+    "dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v", "dco_drift_mhz_per_k",
+    "corner_temp_c", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "flash_tap_ps", "tdc_noise_ps",
+    "div16_restart_cycles", "retime_step_ps", "retime_ck2q_ps", "tdc_offset_ps", "divbuf_jitter_fs",
+    "retime_jitter_fs", "buffer_push_fs_per_mv"};
+
+constexpr double RIPPLE_AMPLITUDE = 5e-3;  // 10 mV peak to peak
+constexpr double PUSH_LIMIT = 44e6;        // pushing the specification allows, Hz/V
+
+class Options {
+public:
+    Options(int argc, char** argv, int first)
+    {
+        for (int i = first; i < argc; ++i) {
+            std::string key = argv[i];
+            if (key.rfind("--", 0) != 0 || i + 1 >= argc)
+                throw std::invalid_argument("expected --name value, got " + key);
+            values_[key.substr(2)] = argv[++i];
+        }
+    }
+
+    std::string text(const std::string& name) const
+    {
+        const auto found = values_.find(name);
+        if (found == values_.end())
+            throw std::invalid_argument("missing option --" + name);
+        used_[name] = true;
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        const std::string value = text(name);
+        char* end = nullptr;
+        const double parsed = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0' || !std::isfinite(parsed))
+            throw std::invalid_argument("option --" + name + " is not a number: " + value);
+        return parsed;
+    }
+
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return values_.count(name) ? number(name) : fallback;
+    }
+
+    void check_all_used() const
+    {
+        for (const auto& [name, value] : values_)
+            if (!used_.count(name))
+                throw std::invalid_argument("unknown option --" + name);
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+    mutable std::map<std::string, bool> used_;
+};
+
+void print(const std::string& name, double value)
+{
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+int step_command(const Options& options)
+{
+    const Params params = Params::load(options.text("params"));
+    const double fzero = options.number("fzero");
+    const double kfine = options.number("kfine");
+    const double half_tap = options.number("lsb-ps") * 1e-12;
+    const double lock_interval = options.number("lock-interval-ps") * 1e-12;
+    const double preset = options.number("fine-preset");
+    const double step = options.number("step-ps") * 1e-12;
+    const long before = std::lround(options.number("before"));
+    const long after = std::lround(options.number("after"));
+    const double start_error = options.number("start-error-ps", 50) * 1e-12;
+    const long hold = std::lround(options.number("hold", 128));
+    options.check_all_used();
+
+    LoopSetup setup;
+    setup.variant = "preset";
+    setup.half_tap = half_tap;
+    setup.tdc_origin = lock_interval - PRESET_LOCK_CODE * half_tap;
+    setup.band_table = false;
+    setup.divider_figures = false;
+    setup.restart_interval = lock_interval + start_error;
+    Loop loop(params, setup);
+
+    // the logic's preset is fixed at build, so the line is moved to put the preset at the requested frequency
+    loop.use_line(fzero + kfine * (preset - PRESET_FINE_UNITS), kfine);
+
+    // settle in tracking, then step the reference
+    loop.run_until([](const Cycle& c) { return c.tracking; }, 20000);
+    if (!loop.last().tracking)
+        throw std::runtime_error("the preset loop never shifted to tracking");
+    loop.run(hold);
+    const long step_at = loop.last().index + 1;
+    loop.reference_shift = [step, step_at](long half) { return half >= 2 * step_at ? step : 0.0; };
+    loop.run(after + 1);
+
+    for (const Cycle& c : loop.history()) {
+        const long cycle = c.index - step_at;
+        if (cycle < -before || cycle > after)
+            continue;
+        const double error = std::isnan(c.interval) ? NAN : c.interval - lock_interval;
+        std::printf("%ld %.4f\n", cycle, error * 1e12);
+    }
+    return 0;
+}
+
+// whole bins of the transfer record, log spaced from about 0.1 to 12 MHz
+std::vector<double> transfer_grid(int points)
+{
+    std::vector<double> grid;
+    for (int i = 0; i < points; ++i) {
+        const double f = 1e5 * std::pow(120.0, static_cast<double>(i) / (points - 1));
+        const double bin = std::round(f * TRANSFER_RECORD / FREF) * FREF / TRANSFER_RECORD;
+        if (grid.empty() || bin > grid.back())
+            grid.push_back(bin);
+    }
+    return grid;
+}
+
+// measure in interleaved groups of tones so each group spans the band
+std::vector<double> transfer_magnitudes(Loop& loop, const std::vector<double>& grid, int groups)
+{
+    std::vector<double> magnitudes(grid.size());
+    for (int g = 0; g < groups; ++g) {
+        std::vector<double> tones;
+        std::vector<std::size_t> where;
+        for (std::size_t i = g; i < grid.size(); i += groups) {
+            tones.push_back(grid[i]);
+            where.push_back(i);
+        }
+        const auto h = measure_transfer(loop, tones, 6e-12, TRANSFER_RECORD, TRANSFER_SETTLE);
+        for (std::size_t i = 0; i < h.size(); ++i)
+            magnitudes[where[i]] = std::abs(h[i]);
+    }
+    return magnitudes;
+}
+
+// the loop gain that fits the measured magnitudes best, by scan
+double fit_gain(Filter filter, const std::vector<double>& grid, const std::vector<double>& magnitudes)
+{
+    double best = 1, best_error = INFINITY;
+    for (double g = 0.5; g <= 2.0; g += 0.0005) {
+        filter.gain = g;
+        double error = 0;
+        for (std::size_t i = 0; i < grid.size(); ++i) {
+            const double d = 20 * std::log10(magnitudes[i] / std::abs(closed_loop(filter, grid[i], FREF)));
+            error += d * d;
+        }
+        if (error < best_error) {
+            best_error = error;
+            best = g;
+        }
+    }
+    return best;
+}
+
+// a response that never falls through -3 dB leaves its figures out, so their rows fail
+std::optional<Response> measured_response(const std::vector<double>& grid, const std::vector<double>& magnitudes)
+{
+    try {
+        return summarize(grid, magnitudes);
+    } catch (const std::runtime_error& error) {
+        std::fprintf(stderr, "# %s\n", error.what());
+        return std::nullopt;
+    }
+}
+
+struct Setting {
+    bool complete = true;
+    double peaking = -INFINITY;          // worst measured over the gain spread, dB
+    double peaking_formula = -INFINITY;
+    double bandwidth_low = INFINITY;     // MHz
+    double bandwidth_high = 0;
+    double quantization = 0;             // ps rms, nominal gain
+    double tone = 0;                     // fref/2 amplitude, s
+};
+
+// one low-pass setting over the gain spread: bandwidth, peaking, and the quantization at the nominal gain
+Setting characterize(Loop& loop, unsigned control, double lambda, double built_gain, const std::vector<double>& grid)
+{
+    Setting result;
+    loop.write_register(REGISTER_CONTROL, control);
+    loop.run(3000);
+    const Record record = record_output(loop, NOISE_RECORD / 2);
+    result.quantization = band_rms(record.output, FREF, BAND_LOW, BAND_HIGH) * 1e12;
+    result.tone = std::abs(tone(record.half_output, FREF / 2, 2 * FREF));
+
+    double present = 1;
+    for (double factor : {0.9, 1.0, 1.1}) {
+        scale_gain(loop, factor / present);
+        present = factor;
+        loop.run(2000);
+        const auto magnitudes = transfer_magnitudes(loop, grid, 4);
+        const auto response = measured_response(grid, magnitudes);
+        if (!response) {
+            result.complete = false;
+            continue;
+        }
+        const Response& measured = *response;
+        Filter filter;
+        filter.lambda = lambda;
+        filter.gain = built_gain * factor;
+        const Response formula = formula_response(filter, FREF);
+        result.peaking = std::max(result.peaking, measured.peaking_db);
+        result.peaking_formula = std::max(result.peaking_formula, formula.peaking_db);
+        result.bandwidth_low = std::min(result.bandwidth_low, measured.bandwidth / 1e6);
+        result.bandwidth_high = std::max(result.bandwidth_high, measured.bandwidth / 1e6);
+        std::fprintf(stderr,
+                     "# lambda %.2f, gain %.2f: %.3f MHz, peaking %.3f dB measured, %.3f MHz, %.3f dB formula\n",
+                     lambda, factor, measured.bandwidth / 1e6, measured.peaking_db, formula.bandwidth / 1e6,
+                     formula.peaking_db);
+    }
+    scale_gain(loop, 1 / present);
+    return result;
+}
+
+int rows_command(const Options& options)
+{
+    const Params params = Params::load(options.text("params"));
+    const std::string variant = options.has("variant") ? options.text("variant") : "cold";
+    const int starts = static_cast<int>(options.number("starts", 6));
+    const double lambda_option = options.number("lambda", 0);
+    options.check_all_used();
+    for (const char* name : ROW_PARAMETERS)
+        params.get(name);
+
+    // cold starts with the start phase and divider state swept by seed
+    std::fprintf(stderr, "# cold starts, %d seeds\n", starts);
+    std::vector<Start> loops;
+    double worst_lock = 0;
+    int lock_failures = 0;
+    unsigned failed_status = 0;
+    for (int seed = 1; seed <= starts; ++seed) {
+        Start start = start_loop(params, variant, seed, LOCK_LIMIT);
+        if (start.lock_time < 0) {
+            if (lock_failures++ == 0)
+                failed_status = start.loop->last().status;
+            std::fprintf(stderr, "# seed %d never locked within %ld cycles%s, status %04x\n", seed, LOCK_LIMIT,
+                         start.loop->last().error ? ", error bit set" : "", start.loop->last().status);
+            continue;
+        }
+        std::fprintf(stderr, "# seed %d locked after %.2f us in band %d\n", seed, start.lock_time * 1e6,
+                     start.loop->last().coarse);
+        worst_lock = std::max(worst_lock, start.lock_time);
+        if (static_cast<int>(loops.size()) < QUANTIZATION_LOOPS)
+            loops.push_back(std::move(start));
+    }
+
+    // without a cold start to measure, the preset build stands in with its gains written as normalized
+    const bool from_cold_start = !loops.empty();
+    if (!from_cold_start) {
+        std::fprintf(stderr, "# no cold start locked: the loop figures below come from the preset build\n");
+        for (int seed = 1; seed <= QUANTIZATION_LOOPS; ++seed) {
+            loops.push_back(start_loop(params, "preset", seed, LOCK_LIMIT));
+            if (loops.back().lock_time < 0)
+                throw std::runtime_error("the preset build never locked either");
+        }
+    }
+    Loop& loop = *loops.front().loop;
+    const int band = loop.last().coarse;
+
+    // settle each loop in tracking with the low-pass asked for
+    if (lambda_option != 0 && lambda_option != 0.5 && lambda_option != 0.25)
+        throw std::invalid_argument("--lambda takes 0.25 or 0.5");
+    for (Start& start : loops) {
+        Loop& each = *start.loop;
+        each.run_until([](const Cycle& c) { return c.tracking && c.locked; }, LOCK_LIMIT);
+        if (!each.last().tracking)
+            throw std::runtime_error("the loop never reached the tracking gear");
+        each.run(3000);
+        if (lambda_option != 0)
+            each.write_register(REGISTER_CONTROL,
+                                lambda_option == 0.5 ? CONTROL_DEFAULT | CONTROL_LAMBDA_HALF : CONTROL_DEFAULT);
+        each.run(2000);
+    }
+    const unsigned control = loop.read_register(REGISTER_CONTROL);
+    const double lambda = (control & CONTROL_LAMBDA_HALF) ? 0.5 : 0.25;
+
+    // The noiseless loop settles into a limit cycle that depends on its history, so the quantization is the
+    // mean square over records taken after small reference steps in each loop, and the worst is kept too.
+    // The idle tone is the worst of the records.
+    double quantization_sum = 0, quantization_worst = 0, tone_worst = 0;
+    int records = 0, fine_low = 64, fine_high = 0;
+    for (Start& start : loops) {
+        Loop& each = *start.loop;
+        for (int k = 0; k < QUANTIZATION_RECORDS; ++k) {
+            const double kick = (k % 2 ? -1 : 1) * 7e-12 * (k + 1);
+            const long at = 2 * (each.last().index + 1);
+            each.reference_shift = [kick, at](long half) { return half >= at ? kick : 0.0; };
+            each.run(QUANTIZATION_SETTLE);
+            const Record record = record_output(each, NOISE_RECORD / 2);
+            const double rms = band_rms(record.output, FREF, BAND_LOW, BAND_HIGH);
+            const double tone_now = std::abs(tone(record.half_output, FREF / 2, 2 * FREF));
+            std::fprintf(stderr, "# record %d: quantization %.3f ps rms, fref/2 tone %.3f ps\n", records, rms * 1e12,
+                         tone_now * 1e12);
+            quantization_sum += rms * rms;
+            quantization_worst = std::max(quantization_worst, rms);
+            tone_worst = std::max(tone_worst, tone_now);
+            ++records;
+            for (int f : record.fine) {
+                fine_low = std::min(fine_low, f);
+                fine_high = std::max(fine_high, f);
+            }
+            each.reference_shift = nullptr;
+            each.run(QUANTIZATION_SETTLE);
+        }
+    }
+    const double quantization = std::sqrt(quantization_sum / records);
+    const double half_tone = tone_worst;
+
+    // closed-loop transfer of the loop as built, against the filter's formula
+    std::fprintf(stderr, "# transfer, lambda %.2f\n", lambda);
+    const auto grid = transfer_grid(40);
+    const auto magnitudes = transfer_magnitudes(loop, grid, 8);
+    const auto measured = measured_response(grid, magnitudes);
+    Filter filter;
+    filter.lambda = lambda;
+    filter.gain = fit_gain(filter, grid, magnitudes);
+    const Response formula = formula_response(filter, FREF);
+    double mismatch = 0;
+    for (std::size_t i = 0; i < grid.size(); ++i)
+        mismatch = std::max(mismatch, std::fabs(20 * std::log10(magnitudes[i] /
+                                                                std::abs(closed_loop(filter, grid[i], FREF)))));
+    Filter nominal = filter;
+    nominal.gain = 1;
+    const Response design = formula_response(nominal, FREF);
+
+    // both low-pass settings over the gain spread
+    const auto spread_grid = transfer_grid(28);
+    const Setting quarter = characterize(loop, CONTROL_DEFAULT, 0.25, filter.gain, spread_grid);
+    const Setting half = characterize(loop, CONTROL_DEFAULT | CONTROL_LAMBDA_HALF, 0.5, filter.gain, spread_grid);
+    loop.write_register(REGISTER_CONTROL, control);
+
+    // device noise through the loop's transfer
+    const double divbuf_sigma = params.get("divbuf_jitter_fs") * 1e-15;
+    const double tdc_sigma = params.get("tdc_noise_ps") * 1e-12;
+    const double tdc_thermal = white_through_loop(filter, tdc_sigma, FREF, BAND_LOW, BAND_HIGH);
+    // a white floor L at the reference is the same as sqrt(L fref) / (2 pi fref) of jitter on each edge
+    const double reference_sigma = std::sqrt(std::pow(10.0, REFERENCE_FLOOR_DBC / 10) * FREF) / (2 * PI * FREF);
+    const double reference = white_through_loop(filter, reference_sigma, FREF, BAND_LOW, BAND_HIGH);
+    const double dco = oscillator_through_loop(filter, params.get("dco_pn_1mhz_dbc_hz"),
+                                               params.get("dco_flicker_corner_khz") * 1e3, FNOM, BAND_LOW, BAND_HIGH);
+    const double divbuf = std::hypot(divbuf_sigma * std::sqrt(2 * (BAND_HIGH - BAND_LOW) / LANE_CLOCK),
+                                     white_through_loop(filter, divbuf_sigma, FREF, BAND_LOW, BAND_HIGH));
+    const double retime_sigma = params.get("retime_jitter_fs") * 1e-15;
+    const double retime = white_through_loop(filter, retime_sigma, FREF, BAND_LOW, BAND_HIGH);
+    const double total = std::sqrt(quantization * quantization + tdc_thermal * tdc_thermal + dco * dco +
+                                   reference * reference + divbuf * divbuf + retime * retime);
+
+    // supply ripple: DCO pushing through the loop's high-pass with the gain 10 % low, buffer delay at the output
+    Filter low = filter;
+    low.gain = 0.9 * filter.gain;
+    const double buffer_push = params.get("buffer_push_fs_per_mv") * 1e-15 * 1e3;
+    const SupplyJitter supply = supply_jitter(low, RIPPLE_AMPLITUDE, params.get("dco_push_mhz_per_v") * 1e6,
+                                              buffer_push, FNOM, 1e5, 50e6);
+    const SupplyJitter supply_limit = supply_jitter(low, RIPPLE_AMPLITUDE, PUSH_LIMIT, buffer_push, FNOM, 1e5, 50e6);
+
+    std::printf("# rj_ps is an estimate from device noise and simulated sensitivities, 10 kHz to 40 MHz\n");
+    if (measured) {
+        print("loop_bw_mhz", measured->bandwidth / 1e6);
+        print("peaking_db", measured->peaking_db);
+    }
+    print("loop_bw_formula_mhz", formula.bandwidth / 1e6);
+    print("peaking_formula_db", formula.peaking_db);
+    print("loop_gain_fit", filter.gain);
+    print("transfer_mismatch_db", mismatch);
+    print("loop_bw_design_mhz", design.bandwidth / 1e6);
+    print("lambda", lambda);
+    for (const auto& [name, setting] : {std::pair{"lambda4", quarter}, {"lambda2", half}}) {
+        const std::string prefix = std::string("spread_") + name;
+        if (!setting.complete)
+            continue;
+        print(prefix + "_peaking_db", setting.peaking);
+        print(prefix + "_peaking_formula_db", setting.peaking_formula);
+        print(prefix + "_bw_low_mhz", setting.bandwidth_low);
+        print(prefix + "_bw_high_mhz", setting.bandwidth_high);
+        print(prefix + "_quantization_ps", setting.quantization);
+        print(prefix + "_tone_fref2_dbc", zq::spur_dbc(setting.tone, LANE_CLOCK));
+    }
+    print("rj_ps", total * 1e12);
+    print("rj_quantization_ps", quantization * 1e12);
+    print("rj_quantization_worst_ps", quantization_worst * 1e12);
+    print("rj_tdc_thermal_ps", tdc_thermal * 1e12);
+    print("rj_dco_ps", dco * 1e12);
+    print("rj_reference_ps", reference * 1e12);
+    print("rj_divbuf_ps", divbuf * 1e12);
+    print("rj_retime_ps", retime * 1e12);
+    print("tone_fref2_dbc", zq::spur_dbc(half_tone, LANE_CLOCK));
+    print("dj_fref2_ps_pp", 2 * half_tone * 1e12);
+    print("tracking_fine_low", fine_low);
+    print("tracking_fine_high", fine_high);
+    print("sj_ps_pp", supply.peak_to_peak * 1e12);
+    print("sj_worst_mhz", supply.frequency / 1e6);
+    print("sj_44mhz_per_v_ps_pp", supply_limit.peak_to_peak * 1e12);
+    print("loop_from_cold_start", from_cold_start);
+    print("lock_failures", lock_failures);
+    if (lock_failures > 0)
+        print("lock_failed_status", failed_status);
+    if (lock_failures == 0)
+        print("lock_us", worst_lock * 1e6);
+    print("lock_band", band);
+    print("lock_starts", starts);
+    return 0;
+}
+
+int case_command(const Options& options)
+{
+    const Params params = Params::load(options.text("params"));
+    Scenario scenario;
+    if (options.has("variant"))
+        scenario.variant = options.text("variant");
+    scenario.seed = static_cast<std::uint64_t>(options.number("seed", 1));
+    scenario.limit = std::lround(options.number("limit", 20000));
+    scenario.after_lock = std::lround(options.number("after-lock", 0));
+    scenario.shift_steps = options.number("shift-steps", 0);
+    if (options.has("lock-offset-units")) {
+        scenario.offset_target = true;
+        scenario.lock_offset_units = options.number("lock-offset-units");
+    }
+    scenario.unit_scale = options.number("unit-scale", 1);
+    scenario.step_scale = options.number("step-scale", 1);
+    scenario.half_tap_ps = options.number("lsb-ps", 0);
+    scenario.origin_ps = options.number("origin-ps", 0);
+    scenario.dead_tdc = options.number("dead-tdc", 0) != 0;
+    scenario.tdc_noise = options.number("tdc-noise", 0) != 0;
+    if (options.has("start-temp")) {
+        scenario.start_temp = true;
+        scenario.start_temp_c = options.number("start-temp");
+    }
+    if (options.has("ramp"))
+        scenario.ramp = options.text("ramp");
+    scenario.ramp_cycles = std::lround(options.number("ramp-cycles", 0));
+    scenario.tap_drift = options.number("tap-drift", 0);
+    scenario.trace = options.number("trace", 0) != 0;
+    options.check_all_used();
+
+    for (const auto& [name, value] : run_scenario(params, scenario))
+        print(name, value);
+    return 0;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: zq_model rows|step|case --params FILE ...\n");
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        const Options options(argc, argv, 2);
+        if (command == "step")
+            return step_command(options);
+        if (command == "rows")
+            return rows_command(options);
+        if (command == "case")
+            return case_command(options);
+        std::fprintf(stderr, "zq_model: unknown command %s\n", command.c_str());
+        return 2;
+    } catch (const ParamError& error) {
+        std::fprintf(stderr, "zq_model: %s\n", error.what());
+        return 1;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "zq_model %s: %s\n", command.c_str(), error.what());
+        return 1;
+    }
+}
