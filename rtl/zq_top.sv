@@ -6,10 +6,11 @@ module zq_top #(
   parameter int DCO_NORM      = 10000,   // fref per fine unit, signed Q10.6
   parameter int LSB_PS        = 9037,    // TDC LSB in ps, Q8.8
   parameter int LOCK_CODE     = 4,       // TDC word at the lock point, 120 ps into the flash
-  parameter int START_GEAR    = 0        // 0 acquisition then shift, 1 acquisition only, 2 tracking only
+  parameter int START_GEAR    = 0,       // 0 acquisition then shift, 1 acquisition only, 2 tracking only
+  parameter int COLD_START    = 0        // 0 presets in acquisition, 1 sequencer from reset
 ) (
-  input  logic [23:0] inputs,
-  output logic [72:0] outputs
+  input  logic [46:0] inputs,
+  output logic [91:0] outputs
 );
   // Unpack the input vector
   logic        clk, reset_in_n;
@@ -85,11 +86,15 @@ module zq_top #(
     outputs[70]    = 1'b0;
     outputs[71]    = rst_n;
     outputs[72]    = rst_n & div_rstn;
+    outputs[73]    = 1'b0;
+    outputs[74]    = (COLD_START != 0) && 1'b0;
+    outputs[75]    = rst_n & tracking;
+    outputs[91:76] = '0;
   end
 
   // The PFD, the saturation flag and the filter state are read only by the cosim trace for now
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;
-  assign unused = ^{inputs[23:22], saturated, word, clamped, tracking, integral};
+  assign unused = ^{inputs[46:22], saturated, word, clamped, tracking, integral};
   /* verilator lint_on UNUSEDSIGNAL */
 endmodule

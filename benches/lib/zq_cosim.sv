@@ -7,7 +7,8 @@ module zq_cosim #(
   parameter int DCO_NORM      = 10000,
   parameter int LSB_PS        = 9037,
   parameter int LOCK_CODE     = 4,
-  parameter int START_GEAR    = 0
+  parameter int START_GEAR    = 0,
+  parameter int COLD_START    = 0
 ) (
   input  logic [23:0] inputs,
   output logic [8:0]  outputs_high,
@@ -15,14 +16,19 @@ module zq_cosim #(
   output logic [31:0] outputs_low
 );
   // Split the output vector because the Icarus shim carries at most 32 bits a port
-  logic [72:0] outputs;
-  assign {outputs_high, outputs_middle, outputs_low} = outputs;
+  logic [91:0] outputs;
+  assign {outputs_high, outputs_middle, outputs_low} = outputs[72:0];
+
+  // Tie tap4 and the register bus low
+  logic [46:0] top_inputs;
+  assign top_inputs = {23'd0, inputs};
 
   zq_top #(
     .COARSE_PRESET(COARSE_PRESET), .FINE_PRESET(FINE_PRESET), .TDC_GAIN(TDC_GAIN),
-    .DCO_NORM(DCO_NORM), .LSB_PS(LSB_PS), .LOCK_CODE(LOCK_CODE), .START_GEAR(START_GEAR)
+    .DCO_NORM(DCO_NORM), .LSB_PS(LSB_PS), .LOCK_CODE(LOCK_CODE), .START_GEAR(START_GEAR),
+    .COLD_START(COLD_START)
   ) top (
-    .inputs(inputs), .outputs(outputs)
+    .inputs(top_inputs), .outputs(outputs)
   );
 
   // Open the trace

@@ -10,10 +10,10 @@ module zq_top_tb;
   logic [15:0] therm = 16'h0007;
   logic [1:0]  q_a = 2'b01, q_b = 2'b01;
   logic        up = 1'b0, dn = 1'b0;
-  logic [72:0] outputs;
+  logic [91:0] outputs;
 
   zq_top #(.COARSE_PRESET(COARSE_PRESET), .FINE_PRESET(FINE_PRESET), .START_GEAR(1)) top (
-    .inputs({dn, up, q_b, q_a, therm, rstn, ref_clock}), .outputs(outputs)
+    .inputs({23'd0, dn, up, q_b, q_a, therm, rstn, ref_clock}), .outputs(outputs)
   );
 
   always #(PERIOD / 2) ref_clock = ~ref_clock;
