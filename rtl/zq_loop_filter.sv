@@ -1,115 +1,167 @@
 // zq_loop_filter
 module zq_loop_filter #(
   parameter int FINE_PRESET = 32 * 32, // tuning word at reset, Q7.5 fine units
-  parameter int TDC_GAIN    = 6554,    // UI per TDC LSB, Q0.16
-  parameter int DCO_NORM    = 10000,   // fref per fine unit, signed Q10.6
-  parameter int LSB_PS      = 5120,    // TDC LSB in ps, Q8.8
   parameter int START_GEAR  = 0        // 0 acquisition then shift, 1 acquisition only, 2 tracking only
 ) (
   input  logic               clk,
   input  logic               rst_n,
-  input  logic signed [9:0]  phase,
+  input  logic signed [13:0] phase,         // TDC LSB, 4 fractional bits
+  input  logic signed [41:0] loop_norm,     // fine units per LSB, 22 fractional bits
+  input  logic [15:0]        lsb_ps,        // Q8.8
+  input  logic [7:0]         window_ps,
+  input  logic [5:0]         shift_cycles,
+  input  logic               lambda_half,
+  input  logic               run,
+  input  logic signed [11:0] word_offset,   // Q7.5, added while the word is frozen
+  input  logic               hold_acquire,
+  input  logic               preload,
+  input  logic signed [41:0] preload_value,
+  input  logic               band_rule,
+  input  logic               band_can_up,
+  input  logic               band_can_down,
+  input  logic signed [41:0] step_up,
+  input  logic signed [41:0] step_down,
+  output logic               band_up,
+  output logic               band_down,
   output logic [63:0]        fine,
   output logic               dith,
   output logic [11:0]        word,
   output logic               clamped,
   output logic               tracking,
+  output logic               settled,
   output logic signed [41:0] integral
 );
-  localparam int FRACTION  = 22;
-  localparam int WIDTH     = 42;
-  localparam int WORD_MAX  = 64 * 32 + 31;
-  localparam int WINDOW_PS = 15;
+  localparam int FRACTION    = 22;
+  localparam int WIDTH       = 42;
+  localparam int WORD_MAX    = 64 * 32 + 31;
+  localparam int EDGE_UNITS  = 4;
+  localparam int RULE_CYCLES = 64;
 
-  // Scale the phase error to fine units with 22 fractional bits
-  localparam logic signed [WIDTH-1:0] LOOP_NORM = WIDTH'(longint'(TDC_GAIN) * longint'(DCO_NORM));
-  localparam logic signed [WIDTH-1:0] PRESET    = WIDTH'(longint'(FINE_PRESET) <<< (FRACTION - 5));
-  localparam logic [31:0] WINDOW_LIMIT          = 32'(WINDOW_PS * 16 * 256);
+  localparam logic signed [WIDTH-1:0] PRESET = WIDTH'(longint'(FINE_PRESET) <<< (FRACTION - 5));
 
+  // Scale the phase error to fine units
   logic signed [WIDTH-1:0] error;
-  assign error = WIDTH'(phase) * LOOP_NORM;
+  assign error = (WIDTH'(phase) * loop_norm) >>> 4;
+
+  // Low-pass the proportional path
+  logic signed [WIDTH-1:0] smooth, smooth_next, smooth_step;
+  assign smooth_step = error - smooth;
+  assign smooth_next = smooth + (lambda_half ? (smooth_step >>> 1) : (smooth_step >>> 2));
 
   // Apply alpha and rho of both gears
   logic signed [WIDTH-1:0] prop_acquire, prop_track, step_acquire, step_track;
-  assign prop_acquire = error >>> 3;
-  assign prop_track   = ((error <<< 3) - error) >>> 7;
+  assign prop_acquire = smooth_next >>> 3;
+  assign prop_track   = ((smooth_next <<< 3) - smooth_next) >>> 7;
   assign step_acquire = error >>> 10;
   assign step_track   = error >>> 14;
 
   // Average the last 16 phase samples
-  logic signed [9:0]  history [16];
-  logic signed [13:0] sum16;
-  logic [4:0]         filled;
-  logic [5:0]         in_window_cycles;
-  logic [13:0]        sum16_magnitude;
-  logic               in_window;
+  logic signed [17:0] sum16;
+  logic               average_full, in_window;
+  zq_phase_average average (
+    .clk(clk), .rst_n(rst_n), .clear(1'b0), .phase(phase), .lsb_ps(lsb_ps), .window_ps(window_ps),
+    .sum(sum16), .full(average_full), .in_window(in_window)
+  );
 
-  assign sum16_magnitude = sum16[13] ? 14'(-sum16) : sum16;
-  assign in_window = (filled == 5'd16) && (32'(sum16_magnitude) * 32'(LSB_PS) <= WINDOW_LIMIT);
-
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
-      for (int i = 0; i < 16; i++) history[i] <= '0;
-      sum16 <= '0;
-      filled <= '0;
-      in_window_cycles <= '0;
-    end else begin
-      for (int i = 15; i > 0; i--) history[i] <= history[i-1];
-      history[0] <= phase;
-      sum16 <= sum16 + 14'(phase) - 14'(history[15]);
-      if (filled != 5'd16) filled <= filled + 5'd1;
-      if (!in_window) in_window_cycles <= '0;
-      else if (in_window_cycles != 6'd32) in_window_cycles <= in_window_cycles + 6'd1;
-    end
-  end
+  logic [5:0] in_window_cycles;
+  logic [6:0] band_hold;
+  assign settled = (in_window_cycles == shift_cycles);
 
   // Shift gear on a small averaged error
-  // In the shift cycle the integrator also takes (alpha_acq - alpha_track) times the 16-sample mean
-  // error, so the word does not step. A single sample carries the TDC's shaped noise of a whole LSB,
-  // which would stay in the tracking integrator for about 900 cycles.
-  logic shift_now;
-  assign shift_now = (START_GEAR == 0) && !tracking && (in_window_cycles == 6'd32);
+  // In the shift cycle the integrator also takes (alpha_acq - alpha_track) times the low-passed error,
+  // so the word equals the acquisition word exactly.
+  logic shift_now, acquire_forced;
+  assign acquire_forced = hold_acquire || (band_hold != 0);
+  assign shift_now = (START_GEAR == 0) && run && !tracking && !acquire_forced && settled;
 
-  logic signed [WIDTH-1:0] mean_error, handover;
-  assign mean_error = (WIDTH'(sum16) * LOOP_NORM) >>> 4;
-  assign handover   = (mean_error >>> 3) - (((mean_error <<< 3) - mean_error) >>> 7);
+  logic signed [WIDTH-1:0] handover;
+  assign handover = prop_acquire - prop_track;
 
-  logic signed [WIDTH-1:0] prop, step, integral_next, sum;
+  // Watch for a word held near either clamp
+  logic       near_high, near_low;
+  logic [6:0] near_cycles;
+  logic       move_up, move_down;
+  assign near_high = word >= 12'(WORD_MAX - EDGE_UNITS * 32);
+  assign near_low  = word <= 12'(EDGE_UNITS * 32);
+  assign move_up   = band_rule && run && near_high && band_can_up && (near_cycles == 7'(RULE_CYCLES - 1));
+  assign move_down = band_rule && run && near_low && band_can_down && (near_cycles == 7'(RULE_CYCLES - 1));
+
+  logic signed [WIDTH-1:0] prop, step, band_shift, integral_next, sum;
   always_comb begin
     if (shift_now) begin
       prop = prop_track;
       step = step_acquire + handover;
-    end else if (tracking) begin
+    end else if (tracking && !acquire_forced) begin
       prop = prop_track;
       step = step_track;
     end else begin
       prop = prop_acquire;
       step = step_acquire;
     end
-    integral_next = integral + step;
+    band_shift = move_up ? -step_up : move_down ? step_down : '0;
+    integral_next = integral + step + band_shift;
     sum = PRESET + integral_next + prop;
   end
 
   // Round to 5 fractional bits and clamp
-  logic signed [WIDTH-1:0] rounded;
-  logic                    above, below;
+  logic signed [WIDTH-1:0] rounded, frozen;
+  logic                    above, below, frozen_above, frozen_below;
   assign rounded = (sum + (WIDTH'(1) <<< (FRACTION - 6))) >>> (FRACTION - 5);
   assign above = rounded > WIDTH'(WORD_MAX);
   assign below = rounded < 0;
 
+  logic [11:0] word_base;
+  assign frozen       = WIDTH'(word_base) + WIDTH'(word_offset);
+  assign frozen_above = frozen > WIDTH'(WORD_MAX);
+  assign frozen_below = frozen < 0;
+
   // Register the word at stage +2, two cycles after the conversion's edge
   always_ff @(posedge clk) begin
     if (!rst_n) begin
+      smooth <= '0;
       integral <= '0;
       word <= 12'(FINE_PRESET);
+      word_base <= 12'(FINE_PRESET);
       clamped <= 1'b0;
       tracking <= (START_GEAR == 2);
+      in_window_cycles <= '0;
+      near_cycles <= '0;
+      band_hold <= '0;
+      band_up <= 1'b0;
+      band_down <= 1'b0;
     end else begin
-      // Hold the integrator at a clamp to avoid wind-up
-      if (!((above && step > 0) || (below && step < 0))) integral <= integral_next;
-      word <= above ? 12'(WORD_MAX) : below ? 12'd0 : rounded[11:0];
-      clamped <= above || below;
+      band_up <= move_up;
+      band_down <= move_down;
+
+      if (preload) begin
+        smooth <= '0;
+        integral <= preload_value;
+      end else if (run) begin
+        smooth <= smooth_next;
+        // Hold the integrator at a clamp to avoid wind-up
+        if (!((above && step > 0) || (below && step < 0)) || band_shift != 0) integral <= integral_next;
+      end
+
+      if (run) begin
+        word <= above ? 12'(WORD_MAX) : below ? 12'd0 : rounded[11:0];
+        word_base <= above ? 12'(WORD_MAX) : below ? 12'd0 : rounded[11:0];
+        clamped <= above || below;
+      end else begin
+        word <= frozen_above ? 12'(WORD_MAX) : frozen_below ? 12'd0 : frozen[11:0];
+        clamped <= frozen_above || frozen_below;
+      end
+
+      if (!in_window || !run) in_window_cycles <= '0;
+      else if (!settled) in_window_cycles <= in_window_cycles + 6'd1;
+
       if (shift_now) tracking <= 1'b1;
+      else if (acquire_forced && START_GEAR != 2) tracking <= 1'b0;
+
+      if (move_up || move_down) band_hold <= 7'(RULE_CYCLES);
+      else if (band_hold != 0) band_hold <= band_hold - 7'd1;
+
+      if (!run || move_up || move_down || !(near_high || near_low)) near_cycles <= '0;
+      else if (near_cycles != 7'(RULE_CYCLES - 1)) near_cycles <= near_cycles + 7'd1;
     end
   end
 
@@ -130,4 +182,9 @@ module zq_loop_filter #(
       dither_residue <= dither_sum[4:0];
     end
   end
+
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic unused;
+  assign unused = ^{sum16, average_full};
+  /* verilator lint_on UNUSEDSIGNAL */
 endmodule

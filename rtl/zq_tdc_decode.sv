@@ -5,7 +5,9 @@ module zq_tdc_decode #(parameter int LOCK_CODE = 0) (
   input  logic [15:0]       therm,
   input  logic [1:0]        q_a,
   input  logic [1:0]        q_b,
-  output logic signed [9:0] phase,
+  input  logic [15:0][7:0]  correction,
+  output logic signed [9:0]  phase,
+  output logic signed [13:0] phase_fine,
   output logic              saturated
 );
   // Count the taps passed; a count ignores bubbles in the thermometer
@@ -50,13 +52,22 @@ module zq_tdc_decode #(parameter int LOCK_CODE = 0) (
   logic signed [9:0] word;
   assign word = 10'sd2 * $signed({5'd0, count}) - 10'sd1 + 10'sd2 * 10'(fine) - 10'(LOCK_CODE);
 
+  // Add the flash correction of this count, in sixteenths of an LSB
+  // A full flash has no entry of its own, since that conversion is saturated anyway.
+  logic signed [7:0]  offset;
+  logic signed [13:0] word_fine;
+  assign offset    = (count == 5'd16) ? 8'sd0 : $signed(correction[count[3:0]]);
+  assign word_fine = {word, 4'd0} + 14'(offset);
+
   // Output register: one cycle of latency from the sampled inputs
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       phase <= '0;
+      phase_fine <= '0;
       saturated <= 1'b0;
     end else begin
       phase <= word;
+      phase_fine <= word_fine;
       saturated <= (therm == 16'h0000) || (therm == 16'hffff);
     end
   end

@@ -13,14 +13,19 @@ module zq_top #(
   output logic [91:0] outputs
 );
   // Unpack the input vector
-  logic        clk, reset_in_n;
-  logic [15:0] therm;
+  logic        clk, reset_in_n, tap4, reg_write;
+  logic [15:0] therm, reg_wdata;
   logic [1:0]  q_a, q_b;
+  logic [4:0]  reg_addr;
   assign clk        = inputs[0];
   assign reset_in_n = inputs[1];
   assign therm      = inputs[17:2];
   assign q_a        = inputs[19:18];
   assign q_b        = inputs[21:20];
+  assign tap4       = inputs[24];
+  assign reg_write  = inputs[25];
+  assign reg_addr   = inputs[30:26];
+  assign reg_wdata  = inputs[46:31];
 
   // Synchronize reset release
   logic [1:0] reset_sync;
@@ -31,13 +36,6 @@ module zq_top #(
   end
   // Gate with the pin too, since a reset held low from time zero gives the flops no edge
   assign rst_n = reset_sync[1] & reset_in_n;
-
-  // Release the divider one cycle after the logic
-  logic div_rstn;
-  always_ff @(posedge clk) begin
-    if (!rst_n) div_rstn <= 1'b0;
-    else div_rstn <= 1'b1;
-  end
 
   // Capture the TDC at stage 0, on the falling edge 3.2 ns after the conversion's edge
   logic [15:0] therm_held;
@@ -54,47 +52,155 @@ module zq_top #(
     end
   end
 
+  // Registers
+  logic              lambda_half, restart, coarse_override, freeze, gain_tracking;
+  logic [15:0]       tdc_gain, dco_norm, lsb_ps, lock_cycles, status, reg_rdata;
+  logic [5:0]        shift_cycles;
+  logic [7:0]        window_ps, loss_ps;
+  logic [4:0]        coarse_setting;
+  logic [15:0][7:0]  correction;
+  logic              tdc_gain_load, dco_norm_load;
+  logic [15:0]       tdc_gain_value, dco_norm_value;
+
   // Decode at stage +1, one cycle after the conversion's edge
-  logic signed [9:0] phase;
-  logic              saturated;
+  logic signed [9:0]  phase;
+  logic signed [13:0] phase_fine;
+  logic               saturated;
   zq_tdc_decode #(.LOCK_CODE(LOCK_CODE)) decode (
     .clk(clk), .rst_n(rst_n), .therm(therm_held), .q_a(q_a_held), .q_b(q_b_held),
-    .phase(phase), .saturated(saturated)
+    .correction(correction), .phase(phase), .phase_fine(phase_fine), .saturated(saturated)
+  );
+
+  // Keep the ck180 probe sample out of the loop by repeating the last sample
+  logic               keep_out;
+  logic signed [13:0] loop_phase, last_loop_phase;
+  assign loop_phase = keep_out ? last_loop_phase : phase_fine;
+  always_ff @(posedge clk) begin
+    if (!rst_n) last_loop_phase <= '0;
+    else last_loop_phase <= loop_phase;
+  end
+
+  // Form the loop gain from both normalized gains
+  logic signed [41:0] loop_norm;
+  assign loop_norm = 42'($signed({1'b0, tdc_gain})) * 42'($signed(dco_norm));
+
+  // Band search
+  logic               band_start, band_done, band_failed, band_busy, band_div_rstn, band_sel;
+  logic [1:0]         band_cause;
+  logic [4:0]         band_coarse;
+  logic [15:0]        band_count;
+  logic signed [15:0] drift, drift_up, drift_down;
+  zq_band_search band_search (
+    .clk(clk), .rst_n(rst_n), .tap4(tap4), .tap4_rst_n(reset_in_n), .start(band_start), .phase(phase_fine), .saturated(saturated),
+    .coarse(band_coarse), .div_rstn(band_div_rstn), .sel(band_sel), .busy(band_busy), .done(band_done),
+    .failed(band_failed), .cause(band_cause), .count(band_count), .drift(drift), .drift_up(drift_up),
+    .drift_down(drift_down)
+  );
+
+  // Preload the residual at the chosen band, and refuse one beyond 28 fine units
+  logic signed [57:0] residual;
+  logic signed [41:0] preload_value;
+  logic               reach_ok;
+  assign residual      = 58'(drift) * 58'(loop_norm);
+  assign preload_value = 42'(residual >>> 8);
+  assign reach_ok      = (preload_value <= (42'sd28 <<< 22)) && (preload_value >= -(42'sd28 <<< 22));
+
+  // Gain normalizations
+  logic               tdc_start, tdc_done, tdc_failed, tdc_busy, tdc_sel, gain_track;
+  logic               dco_start, dco_done, dco_failed, dco_busy;
+  logic signed [11:0] word_offset;
+  logic signed [41:0] step_up, step_down;
+  zq_tdc_norm #(.TDC_GAIN(TDC_GAIN)) tdc_norm (
+    .clk(clk), .rst_n(rst_n), .start(tdc_start), .track(gain_track && gain_tracking), .phase(phase_fine),
+    .saturated(saturated), .gain(tdc_gain), .sel(tdc_sel), .keep_out(keep_out), .busy(tdc_busy),
+    .done(tdc_done), .failed(tdc_failed), .gain_load(tdc_gain_load), .gain_value(tdc_gain_value)
+  );
+
+  zq_dco_norm #(.DCO_NORM(DCO_NORM)) dco_norm_unit (
+    .clk(clk), .rst_n(rst_n), .start(dco_start), .phase(phase_fine), .saturated(saturated),
+    .tdc_gain(tdc_gain), .loop_norm(loop_norm), .drift_up(drift_up), .drift_down(drift_down),
+    .offset(word_offset), .busy(dco_busy), .done(dco_done), .failed(dco_failed),
+    .norm_load(dco_norm_load), .norm_value(dco_norm_value), .step_up(step_up), .step_down(step_down)
   );
 
   // Filter at stages +2 and +3
   logic [63:0]        fine;
   logic               dith;
   logic [11:0]        word;
-  logic               clamped, tracking;
+  logic               clamped, tracking, settled, band_up, band_down;
   logic signed [41:0] integral;
-  zq_loop_filter #(
-    .FINE_PRESET(FINE_PRESET), .TDC_GAIN(TDC_GAIN), .DCO_NORM(DCO_NORM), .LSB_PS(LSB_PS),
-    .START_GEAR(START_GEAR)
-  ) filter (
-    .clk(clk), .rst_n(rst_n), .phase(phase), .fine(fine), .dith(dith), .word(word),
-    .clamped(clamped), .tracking(tracking), .integral(integral)
+  logic               run, hold_acquire, preload, band_rule;
+  logic [4:0]         coarse;
+  zq_loop_filter #(.FINE_PRESET(FINE_PRESET), .START_GEAR(START_GEAR)) filter (
+    .clk(clk), .rst_n(rst_n), .phase(loop_phase), .loop_norm(loop_norm), .lsb_ps(lsb_ps),
+    .window_ps(window_ps), .shift_cycles(shift_cycles), .lambda_half(lambda_half), .run(run && !freeze),
+    .word_offset(word_offset), .hold_acquire(hold_acquire), .preload(preload),
+    .preload_value(preload_value), .band_rule(band_rule && !coarse_override),
+    .band_can_up(coarse != 5'd31), .band_can_down(coarse != 5'd0), .step_up(step_up),
+    .step_down(step_down), .band_up(band_up), .band_down(band_down), .fine(fine), .dith(dith),
+    .word(word), .clamped(clamped), .tracking(tracking), .settled(settled), .integral(integral)
+  );
+
+  // Lock detect
+  logic locked, lost, lock_enable;
+  zq_lock_detect lock_detect (
+    .clk(clk), .rst_n(rst_n), .enable(lock_enable), .sample_valid(!keep_out), .phase(loop_phase),
+    .saturated(saturated && !keep_out), .lsb_ps(lsb_ps), .window_ps(window_ps), .loss_ps(loss_ps),
+    .lock_cycles(lock_cycles), .locked(locked), .lost(lost)
+  );
+
+  // Sequencer
+  logic       searching, en, seq_div_rstn, error;
+  logic [2:0] cause;
+  logic [3:0] state_code;
+  logic [1:0] losses;
+  zq_sequencer #(.COARSE_PRESET(COARSE_PRESET), .COLD_START(COLD_START)) sequencer (
+    .clk(clk), .rst_n(rst_n), .restart(restart), .band_start(band_start), .band_done(band_done),
+    .band_failed(band_failed), .band_cause(band_cause), .band_coarse(band_coarse), .reach_ok(reach_ok),
+    .tdc_start(tdc_start), .tdc_done(tdc_done), .tdc_failed(tdc_failed), .dco_start(dco_start),
+    .dco_done(dco_done), .dco_failed(dco_failed), .settled(settled), .tracking(tracking),
+    .locked(locked), .lost(lost), .band_up(band_up), .band_down(band_down), .run(run),
+    .hold_acquire(hold_acquire), .preload(preload), .band_rule(band_rule), .gain_track(gain_track),
+    .lock_enable(lock_enable), .searching(searching), .coarse(coarse), .en(en),
+    .div_rstn(seq_div_rstn), .error(error), .cause(cause), .state_code(state_code), .losses(losses)
+  );
+
+  assign status = {3'd0, losses, cause, saturated, tracking, error, locked, state_code};
+
+  zq_regs #(.TDC_GAIN(TDC_GAIN), .DCO_NORM(DCO_NORM), .LSB_PS(LSB_PS)) regs (
+    .clk(clk), .rst_n(rst_n), .write(reg_write), .address(reg_addr), .write_data(reg_wdata),
+    .read_data(reg_rdata), .tdc_gain_load(tdc_gain_load), .tdc_gain_value(tdc_gain_value),
+    .dco_norm_load(dco_norm_load), .dco_norm_value(dco_norm_value), .status(status),
+    .coarse_now(outputs[69:65]), .word_now(word), .step_up_now(16'(step_up >>> 17)),
+    .step_down_now(16'(step_down >>> 17)), .band_count(band_count), .drift_now(drift),
+    .lambda_half(lambda_half), .restart(restart), .coarse_override(coarse_override), .freeze(freeze),
+    .gain_tracking(gain_tracking), .tdc_gain(tdc_gain), .dco_norm(dco_norm), .lsb_ps(lsb_ps),
+    .shift_cycles(shift_cycles), .lock_cycles(lock_cycles), .window_ps(window_ps), .loss_ps(loss_ps),
+    .coarse_setting(coarse_setting), .correction(correction)
   );
 
   // Drive presets combinationally while in reset so no output is ever unknown
   localparam logic [63:0] FINE_AT_RESET = (FINE_PRESET >= 64 * 32) ? {64{1'b1}} :
                                           ((64'd1 << (FINE_PRESET >> 5)) - 64'd1);
+  logic [4:0] coarse_out;
+  assign coarse_out = coarse_override ? coarse_setting : searching ? band_coarse : coarse;
+
   always_comb begin
     outputs[63:0]  = rst_n ? fine : FINE_AT_RESET;
     outputs[64]    = rst_n & dith;
-    outputs[69:65] = 5'(COARSE_PRESET);
-    outputs[70]    = 1'b0;
-    outputs[71]    = rst_n;
-    outputs[72]    = rst_n & div_rstn;
-    outputs[73]    = 1'b0;
-    outputs[74]    = (COLD_START != 0) && 1'b0;
+    outputs[69:65] = rst_n ? coarse_out : 5'(COARSE_PRESET);
+    outputs[70]    = rst_n & (band_sel | tdc_sel);
+    outputs[71]    = rst_n & en;
+    outputs[72]    = rst_n & seq_div_rstn & band_div_rstn;
+    outputs[73]    = rst_n & locked;
+    outputs[74]    = rst_n & error;
     outputs[75]    = rst_n & tracking;
-    outputs[91:76] = '0;
+    outputs[91:76] = rst_n ? reg_rdata : 16'd0;
   end
 
-  // The PFD, the saturation flag and the filter state are read only by the cosim trace for now
+  // The PFD is not used, and the busy flags are read only by testbenches
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;
-  assign unused = ^{inputs[46:22], saturated, word, clamped, tracking, integral};
+  assign unused = ^{inputs[23:22], band_busy, tdc_busy, dco_busy, clamped, integral, phase};
   /* verilator lint_on UNUSEDSIGNAL */
 endmodule

@@ -11,13 +11,17 @@ module zq_tdc_decode_tb;
   logic [15:0] therm = '0;
   logic [1:0]  q_a = 2'b10, q_b = 2'b10;
   logic signed [9:0] phase, phase0;
+  logic signed [13:0] phase_fine, phase_fine0;
   logic saturated, saturated0;
+  logic [15:0][7:0] correction = '0;
 
   zq_tdc_decode #(.LOCK_CODE(LOCK)) dut (
-    .clk(clk), .rst_n(rst_n), .therm(therm), .q_a(q_a), .q_b(q_b), .phase(phase), .saturated(saturated)
+    .clk(clk), .rst_n(rst_n), .therm(therm), .q_a(q_a), .q_b(q_b), .correction(correction),
+    .phase(phase), .phase_fine(phase_fine), .saturated(saturated)
   );
   zq_tdc_decode dut0 (
-    .clk(clk), .rst_n(rst_n), .therm(therm), .q_a(q_a), .q_b(q_b), .phase(phase0), .saturated(saturated0)
+    .clk(clk), .rst_n(rst_n), .therm(therm), .q_a(q_a), .q_b(q_b), .correction('0),
+    .phase(phase0), .phase_fine(phase_fine0), .saturated(saturated0)
   );
 
   int passed = 0;
@@ -71,9 +75,9 @@ module zq_tdc_decode_tb;
         for (int q = -1; q <= 1; q++) begin
           expected = 2 * n - 1 + 2 * q;
           convert(thermometer(n), fine_code(q), 2'b10);
-          if (phase0 != expected || phase != expected - LOCK) bad++;
+          if (phase0 != expected || phase != expected - LOCK || phase_fine != 16 * (expected - LOCK)) bad++;
           convert(thermometer(n), 2'b10, fine_code(q));
-          if (phase0 != expected || phase != expected - LOCK) bad++;
+          if (phase0 != expected || phase != expected - LOCK || phase_fine != 16 * (expected - LOCK)) bad++;
         end
       end
       check(bad == 0, "words", $sformatf("%0d wrong words", bad));
@@ -120,6 +124,21 @@ module zq_tdc_decode_tb;
     check(phase0 == 5, "both_valid_takes_b", $sformatf("phase0=%0d, expected 5", phase0));
     convert(thermometer(4), 2'b11, 2'b00);
     check(phase0 == 9, "both_valid_takes_a", $sformatf("phase0=%0d, expected 9", phase0));
+
+    // The correction table adds its entry for the flash count only
+    $display("zq_tdc_decode_tb: correction table");
+    correction[3] = 8'sd5;
+    correction[9] = -8'sd21;
+    convert(thermometer(3), 2'b01, 2'b10);
+    check(phase_fine == 16 * (5 - LOCK) + 5 && phase == 5 - LOCK && phase_fine0 == 16 * 5, "correction_positive",
+          $sformatf("phase_fine=%0d phase=%0d, expected %0d and %0d", phase_fine, phase, 16 * (5 - LOCK) + 5, 5 - LOCK));
+    convert(thermometer(9), 2'b11, 2'b10);
+    check(phase_fine == 16 * (19 - LOCK) - 21, "correction_negative",
+          $sformatf("phase_fine=%0d, expected %0d", phase_fine, 16 * (19 - LOCK) - 21));
+    convert(thermometer(4), 2'b01, 2'b10);
+    check(phase_fine == 16 * (7 - LOCK), "correction_other_count",
+          $sformatf("phase_fine=%0d, expected %0d", phase_fine, 16 * (7 - LOCK)));
+    correction = '0;
 
     // Reset in operation clears the outputs
     $display("zq_tdc_decode_tb: reset in operation");

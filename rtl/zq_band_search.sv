@@ -1,0 +1,301 @@
+// zq_band_search
+module zq_band_search #(
+  parameter int WINDOW_CYCLES = 180,
+  parameter int SETTLE_CYCLES = 8,
+  parameter int SAMPLES       = 24
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               tap4,
+  input  logic               tap4_rst_n,   // reset pin, released in the tap4 domain
+  input  logic               start,
+  input  logic signed [13:0] phase,        // TDC LSB, 4 fractional bits
+  input  logic               saturated,
+  output logic [4:0]         coarse,
+  output logic               div_rstn,
+  output logic               sel,
+  output logic               busy,
+  output logic               done,
+  output logic               failed,
+  output logic [1:0]         cause,        // 1 no TDC sample at any band, 2 both neighbours failed
+  output logic [15:0]        count,
+  output logic signed [15:0] drift,        // chosen band, LSB a cycle, Q8.8
+  output logic signed [15:0] drift_up,     // next band up less the found band, Q8.8
+  output logic signed [15:0] drift_down    // next band down less the found band, Q8.8
+);
+  localparam logic [11:0] TARGET = 12'(WINDOW_CYCLES * 32 / 8);
+  localparam int RESTART_CYCLES  = 4;
+  localparam int SKIP_CYCLES     = 4;
+  localparam int MIN_SAMPLES     = 4;
+
+  // Count tap4 in its own domain in Gray code
+  logic [1:0]  tap4_reset;
+  logic [11:0] tap4_binary, tap4_gray;
+  always_ff @(posedge tap4 or negedge tap4_rst_n) begin
+    if (!tap4_rst_n) tap4_reset <= 2'b00;
+    else tap4_reset <= {tap4_reset[0], 1'b1};
+  end
+
+  always_ff @(posedge tap4 or negedge tap4_rst_n) begin
+    if (!tap4_rst_n) begin
+      tap4_binary <= '0;
+      tap4_gray <= '0;
+    end else if (tap4_reset[1]) begin
+      tap4_binary <= tap4_binary + 12'd1;
+      tap4_gray <= (tap4_binary + 12'd1) ^ ((tap4_binary + 12'd1) >> 1);
+    end
+  end
+
+  // Bring the Gray count into the reference domain
+  logic [11:0] gray_meta, gray_sync, count_now;
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+    end else begin
+      gray_meta <= tap4_gray;
+      gray_sync <= gray_meta;
+    end
+  end
+
+  function automatic logic [11:0] gray_to_binary(input logic [11:0] gray);
+    logic [11:0] binary;
+    binary[11] = gray[11];
+    for (int i = 10; i >= 0; i--) binary[i] = binary[i+1] ^ gray[i];
+    return binary;
+  endfunction
+  assign count_now = gray_to_binary(gray_sync);
+
+  // Divide a phase change by its number of cycles
+  logic        divide_start, divide_done;
+  logic [19:0] divide_numerator, divide_denominator, divide_quotient;
+  /* verilator lint_off PINCONNECTEMPTY */
+  zq_divide #(.WIDTH(20)) divide (
+    .clk(clk), .rst_n(rst_n), .start(divide_start), .numerator(divide_numerator),
+    .denominator(divide_denominator), .busy(), .done(divide_done), .quotient(divide_quotient)
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  typedef enum logic [3:0] {
+    IDLE, SAR_SETTLE, SAR_COUNT, RESTART, SKIP, MEASURE, DIVIDE, NEXT_BAND, CHOOSE, FINISH
+  } state_t;
+  state_t state;
+
+  logic [7:0]  timer;
+  logic [2:0]  bit_index;
+  logic [4:0]  found, trial;
+  logic [11:0] count_start;
+  logic [1:0]  band_index;                    // 0 found band, 1 next up, 2 next down
+  logic [2:0]  band_valid;
+  logic signed [15:0] band_drift [3];
+  logic signed [13:0] first_phase, last_phase;
+  logic [4:0]  first_index, last_index, sample_index, valid_samples;
+  logic        seen;
+  logic        negative;
+
+  // Limit the quotient to the drift's range
+  logic signed [15:0] drift_size;
+  assign drift_size = (divide_quotient > 20'd32767) ? 16'sd32767 : $signed(divide_quotient[15:0]);
+
+  logic [5:0] band_of_index;
+  always_comb begin
+    case (band_index)
+      2'd1:    band_of_index = {1'b0, found} + 6'd1;
+      2'd2:    band_of_index = {1'b0, found} - 6'd1;
+      default: band_of_index = {1'b0, found};
+    endcase
+  end
+
+  // Pick the band with the smallest drift
+  logic [15:0] size0, size1, size2;
+  logic        up_better, down_better;
+  logic [1:0]  best;
+  assign size0 = band_drift[0][15] ? 16'(-band_drift[0]) : 16'(band_drift[0]);
+  assign size1 = band_drift[1][15] ? 16'(-band_drift[1]) : 16'(band_drift[1]);
+  assign size2 = band_drift[2][15] ? 16'(-band_drift[2]) : 16'(band_drift[2]);
+  assign up_better   = band_valid[1] && (!band_valid[0] || size1 < size0);
+  assign down_better = band_valid[2] && (up_better ? size2 < size1 : (!band_valid[0] || size2 < size0));
+  assign best = down_better ? 2'd2 : up_better ? 2'd1 : 2'd0;
+
+  assign trial = found | (5'd1 << bit_index);
+  assign busy  = (state != IDLE);
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      timer <= '0;
+      bit_index <= '0;
+      found <= '0;
+      coarse <= '0;
+      div_rstn <= 1'b1;
+      sel <= 1'b0;
+      done <= 1'b0;
+      failed <= 1'b0;
+      cause <= '0;
+      count <= '0;
+      count_start <= '0;
+      drift <= '0;
+      drift_up <= '0;
+      drift_down <= '0;
+      band_index <= '0;
+      band_valid <= '0;
+      for (int i = 0; i < 3; i++) band_drift[i] <= '0;
+      first_phase <= '0;
+      last_phase <= '0;
+      first_index <= '0;
+      last_index <= '0;
+      sample_index <= '0;
+      valid_samples <= '0;
+      seen <= 1'b0;
+      negative <= 1'b0;
+      divide_start <= 1'b0;
+      divide_numerator <= '0;
+      divide_denominator <= '0;
+    end else begin
+      done <= 1'b0;
+      divide_start <= 1'b0;
+      case (state)
+        IDLE: if (start) begin
+          found <= '0;
+          bit_index <= 3'd4;
+          coarse <= 5'd16;
+          failed <= 1'b0;
+          cause <= '0;
+          band_valid <= '0;
+          timer <= '0;
+          state <= SAR_SETTLE;
+        end
+
+        // Try each bit from the top, keeping it while the count is not above the target
+        SAR_SETTLE: begin
+          timer <= timer + 8'd1;
+          if (timer == 8'(SETTLE_CYCLES - 1)) begin
+            count_start <= count_now;
+            timer <= '0;
+            state <= SAR_COUNT;
+          end
+        end
+
+        SAR_COUNT: begin
+          timer <= timer + 8'd1;
+          if (timer == 8'(WINDOW_CYCLES - 1)) begin
+            count <= 16'(count_now - count_start);
+            if (count_now - count_start <= TARGET) found <= trial;
+            timer <= '0;
+            if (bit_index == 3'd0) begin
+              band_index <= 2'd0;
+              state <= NEXT_BAND;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+              coarse <= ((count_now - count_start <= TARGET) ? trial : found) | (5'd1 << (bit_index - 3'd1));
+              state <= SAR_SETTLE;
+            end
+          end
+        end
+
+        // Measure the drift with frozen codes at the found band and both neighbours
+        NEXT_BAND: begin
+          if (band_of_index > 6'd31) begin
+            if (band_index == 2'd2) state <= CHOOSE;
+            else band_index <= band_index + 2'd1;
+          end else begin
+            coarse <= band_of_index[4:0];
+            // A band above the found one runs fast, so start its interval 200 ps up
+            sel <= (band_index == 2'd1);
+            div_rstn <= 1'b0;
+            timer <= '0;
+            state <= RESTART;
+          end
+        end
+
+        RESTART: begin
+          timer <= timer + 8'd1;
+          if (timer == 8'(RESTART_CYCLES - 1)) begin
+            div_rstn <= 1'b1;
+            timer <= '0;
+            state <= SKIP;
+          end
+        end
+
+        SKIP: begin
+          timer <= timer + 8'd1;
+          if (timer == 8'(SKIP_CYCLES - 1)) begin
+            seen <= 1'b0;
+            valid_samples <= '0;
+            sample_index <= '0;
+            state <= MEASURE;
+          end
+        end
+
+        MEASURE: begin
+          sample_index <= sample_index + 5'd1;
+          if (!saturated) begin
+            valid_samples <= valid_samples + 5'd1;
+            last_phase <= phase;
+            last_index <= sample_index;
+            if (!seen) begin
+              seen <= 1'b1;
+              first_phase <= phase;
+              first_index <= sample_index;
+            end
+          end
+          if (sample_index == 5'(SAMPLES - 1)) begin
+            state <= DIVIDE;
+            timer <= '0;
+          end
+        end
+
+        DIVIDE: begin
+          if (timer == 8'd0) begin
+            timer <= 8'd1;
+            sel <= 1'b0;
+            if (valid_samples < 5'(MIN_SAMPLES) || last_index == first_index) begin
+              band_valid[band_index] <= 1'b0;
+              if (band_index == 2'd2) state <= CHOOSE;
+              else state <= NEXT_BAND;
+              band_index <= band_index + 2'd1;
+            end else begin
+              negative <= last_phase < first_phase;
+              divide_numerator <= (last_phase < first_phase) ? 20'(first_phase - last_phase) << 4
+                                                             : 20'(last_phase - first_phase) << 4;
+              divide_denominator <= 20'(last_index - first_index);
+              divide_start <= 1'b1;
+            end
+          end else if (divide_done) begin
+            band_valid[band_index] <= 1'b1;
+            band_drift[band_index] <= negative ? -drift_size : drift_size;
+            if (band_index == 2'd2) state <= CHOOSE;
+            else state <= NEXT_BAND;
+            band_index <= band_index + 2'd1;
+          end
+        end
+
+        // Keep the nearest band and the drift steps to both neighbours
+        CHOOSE: begin
+          sel <= 1'b0;
+          if (band_valid == 3'b000 || !band_valid[0]) begin
+            failed <= 1'b1;
+            cause <= 2'd1;
+          end else if (band_valid[2:1] == 2'b00) begin
+            failed <= 1'b1;
+            cause <= 2'd2;
+          end else begin
+            coarse <= (best == 2'd1) ? found + 5'd1 : (best == 2'd2) ? found - 5'd1 : found;
+            drift <= band_drift[best];
+            // A missing neighbour borrows the other's step with the sign turned
+            drift_up <= band_valid[1] ? band_drift[1] - band_drift[0] : band_drift[0] - band_drift[2];
+            drift_down <= band_valid[2] ? band_drift[2] - band_drift[0] : band_drift[0] - band_drift[1];
+          end
+          state <= FINISH;
+        end
+
+        FINISH: begin
+          done <= 1'b1;
+          state <= IDLE;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+endmodule

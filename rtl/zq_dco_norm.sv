@@ -1,0 +1,169 @@
+// zq_dco_norm
+module zq_dco_norm #(
+  parameter int DCO_NORM     = 10000,  // nominal fref per fine unit, Q10.6
+  parameter int CODE_LATENCY = 4       // offset register to the decoded phase change it causes
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+  input  logic signed [13:0] phase,       // TDC LSB, 4 fractional bits
+  input  logic               saturated,
+  input  logic [15:0]        tdc_gain,    // Q0.16
+  input  logic signed [41:0] loop_norm,   // fine units per LSB, 22 fractional bits
+  input  logic signed [15:0] drift_up,    // LSB a cycle, Q8.8
+  input  logic signed [15:0] drift_down,
+  output logic signed [11:0] offset,      // Q7.5
+  output logic               busy,
+  output logic               done,
+  output logic               failed,
+  output logic               norm_load,
+  output logic [15:0]        norm_value,
+  output logic signed [41:0] step_up,     // fine units, 22 fractional bits
+  output logic signed [41:0] step_down
+);
+  localparam int BLOCK  = 8;
+  localparam int BLOCKS = 32;            // ABBA eight times
+  localparam int GUARD  = 1;
+  localparam int UNITS  = 8;
+  localparam int USED   = (BLOCK - 2 * GUARD) * BLOCKS / 2;
+  localparam logic [39:0] NUMERATOR = 40'(longint'(2 * UNITS * USED) << 26);
+
+  typedef enum logic [2:0] {IDLE, STEPPING, FLUSH, DIVIDE, SCALE, FINISH} state_t;
+  state_t state;
+
+  logic [7:0] cycle;
+  logic [2:0] position;
+  logic [1:0] block;
+  assign position = cycle[2:0];
+  assign block    = cycle[4:3];
+
+  // Step the word up in A blocks and down in B blocks, and delay the pattern to the phase changes
+  logic pattern_b, pattern_use;
+  assign pattern_b   = block[0] ^ block[1];
+  assign pattern_use = (state == STEPPING) && (position >= 3'(GUARD)) && (position < 3'(BLOCK - GUARD));
+
+  logic [CODE_LATENCY:0] b_delay, use_delay;
+  logic signed [13:0]    last_phase;
+  logic signed [14:0]    change;
+  assign change = 15'(phase) - 15'(last_phase);
+
+  // Divide the fixed numerator by the summed change in UI
+  logic        divide_start, divide_done;
+  logic [39:0] divide_denominator, divide_quotient;
+  /* verilator lint_off PINCONNECTEMPTY */
+  zq_divide #(.WIDTH(40)) divide (
+    .clk(clk), .rst_n(rst_n), .start(divide_start), .numerator(NUMERATOR),
+    .denominator(divide_denominator), .busy(), .done(divide_done), .quotient(divide_quotient)
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  logic signed [23:0] sum;
+  logic               bad_sample;
+  logic [7:0]         timer;
+
+  // Scale the drift steps by both gains
+  logic signed [57:0] up_product, down_product;
+  assign up_product   = 58'(drift_up) * 58'(loop_norm);
+  assign down_product = 58'(drift_down) * 58'(loop_norm);
+
+  assign busy = (state != IDLE);
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      cycle <= '0;
+      timer <= '0;
+      offset <= '0;
+      b_delay <= '0;
+      use_delay <= '0;
+      last_phase <= '0;
+      sum <= '0;
+      bad_sample <= 1'b0;
+      done <= 1'b0;
+      failed <= 1'b0;
+      norm_load <= 1'b0;
+      norm_value <= 16'(DCO_NORM);
+      step_up <= '0;
+      step_down <= '0;
+      divide_start <= 1'b0;
+      divide_denominator <= '0;
+    end else begin
+      done <= 1'b0;
+      norm_load <= 1'b0;
+      divide_start <= 1'b0;
+      last_phase <= phase;
+      b_delay <= {b_delay[CODE_LATENCY-1:0], pattern_b};
+      use_delay <= {use_delay[CODE_LATENCY-1:0], pattern_use};
+
+      // Sum the phase changes, B less A
+      if (use_delay[CODE_LATENCY]) begin
+        sum <= b_delay[CODE_LATENCY] ? sum + 24'(change) : sum - 24'(change);
+        if (saturated) bad_sample <= 1'b1;
+      end
+
+      case (state)
+        IDLE: if (start) begin
+          cycle <= '0;
+          sum <= '0;
+          bad_sample <= 1'b0;
+          failed <= 1'b0;
+          state <= STEPPING;
+        end
+
+        STEPPING: begin
+          offset <= pattern_b ? -12'sd256 : 12'sd256;
+          cycle <= cycle + 8'd1;
+          if (cycle == 8'(BLOCK * BLOCKS - 1)) begin
+            timer <= '0;
+            state <= FLUSH;
+          end
+        end
+
+        FLUSH: begin
+          offset <= '0;
+          timer <= timer + 8'd1;
+          if (timer == 8'(CODE_LATENCY + 1)) begin
+            if (sum <= 0 || bad_sample) begin
+              failed <= 1'b1;
+              state <= FINISH;
+            end else begin
+              divide_denominator <= 40'(sum) * 40'(tdc_gain);
+              divide_start <= 1'b1;
+              state <= DIVIDE;
+            end
+          end
+        end
+
+        DIVIDE: if (divide_done) begin
+          if (divide_quotient < 40'(DCO_NORM / 2) || divide_quotient > 40'(DCO_NORM * 2)) begin
+            failed <= 1'b1;
+            state <= FINISH;
+          end else begin
+            norm_value <= divide_quotient[15:0];
+            norm_load <= 1'b1;
+            timer <= '0;
+            state <= SCALE;
+          end
+        end
+
+        // Wait for the new gain to reach loop_norm, then scale the steps
+        // A band up runs faster, so its drift difference is negative and the step comes out positive.
+        SCALE: begin
+          timer <= timer + 8'd1;
+          if (timer == 8'd2) begin
+            step_up <= 42'(-(up_product >>> 8));
+            step_down <= 42'(down_product >>> 8);
+            state <= FINISH;
+          end
+        end
+
+        FINISH: begin
+          done <= 1'b1;
+          state <= IDLE;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+endmodule

@@ -1,0 +1,169 @@
+// zq_tdc_norm
+module zq_tdc_norm #(
+  parameter int TDC_GAIN    = 11567,  // nominal UI per LSB, Q0.16
+  parameter int SEL_LATENCY = 2       // sel register to the decoded sample of that edge
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+  input  logic               track,
+  input  logic signed [13:0] phase,       // TDC LSB, 4 fractional bits
+  input  logic               saturated,
+  input  logic [15:0]        gain,
+  output logic               sel,
+  output logic               keep_out,
+  output logic               busy,
+  output logic               done,
+  output logic               failed,
+  output logic               gain_load,
+  output logic [15:0]        gain_value
+);
+  localparam int BLOCK        = 16;
+  localparam int BLOCKS       = 8;                  // ABBA twice
+  localparam int GUARD        = 2;
+  localparam int USED         = (BLOCK - 2 * GUARD) * BLOCKS / 2;
+  localparam int TRACK_PERIOD = 64;
+  localparam int TRACK_SHIFT  = 10;
+  localparam logic [31:0] NUMERATOR = 32'(65536 * USED * 16);
+
+  // Alternate the edges in ABBA blocks and delay the pattern to the decoded samples
+  logic [7:0] cycle;
+  logic       running, flushing;
+  logic [3:0] position;
+  logic [1:0] block;
+  assign position = cycle[3:0];
+  assign block    = cycle[5:4];
+
+  logic [SEL_LATENCY:0] sel_delay, use_delay, probe_delay;
+  logic                 sample_b, sample_used, sample_probe;
+  assign sample_b     = sel_delay[SEL_LATENCY];
+  assign sample_used  = use_delay[SEL_LATENCY];
+  assign sample_probe = probe_delay[SEL_LATENCY];
+
+  logic pattern_sel, pattern_use;
+  assign pattern_sel = running && (block[0] ^ block[1]);
+  assign pattern_use = running && (position >= 4'(GUARD)) && (position < 4'(BLOCK - GUARD));
+
+  // Divide the fixed numerator by the summed step
+  logic        divide_start, divide_done;
+  logic [31:0] divide_denominator, divide_quotient;
+  /* verilator lint_off PINCONNECTEMPTY */
+  zq_divide #(.WIDTH(32)) divide (
+    .clk(clk), .rst_n(rst_n), .start(divide_start), .numerator(NUMERATOR),
+    .denominator(divide_denominator), .busy(), .done(divide_done), .quotient(divide_quotient)
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  logic signed [23:0] sum;
+  logic               bad_sample, dividing;
+
+  // Probe the ck180 edge now and then in tracking
+  logic [5:0]         probe_timer;
+  logic               probe_sel, probe_pending;
+  logic signed [13:0] last_phase, probe_phase, probe_before;
+  logic signed [15:0] probe_step;
+  logic signed [31:0] probe_error;
+  logic signed [17:0] probe_change;
+  assign probe_sel    = track && !busy && (probe_timer == 6'(TRACK_PERIOD - 1));
+  assign probe_step   = 16'(probe_phase) - ((16'(probe_before) + 16'(phase)) >>> 1);
+  assign probe_error  = ((32'(probe_step) * $signed({16'd0, gain})) >>> 4) - 32'sd65536;
+  assign probe_change = 18'(probe_error >>> TRACK_SHIFT);
+
+  assign busy     = running || flushing || dividing;
+  assign keep_out = sample_probe;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      cycle <= '0;
+      running <= 1'b0;
+      flushing <= 1'b0;
+      dividing <= 1'b0;
+      sel <= 1'b0;
+      sel_delay <= '0;
+      use_delay <= '0;
+      probe_delay <= '0;
+      sum <= '0;
+      bad_sample <= 1'b0;
+      done <= 1'b0;
+      failed <= 1'b0;
+      gain_load <= 1'b0;
+      gain_value <= 16'(TDC_GAIN);
+      divide_start <= 1'b0;
+      divide_denominator <= '0;
+      probe_timer <= '0;
+      probe_pending <= 1'b0;
+      last_phase <= '0;
+      probe_phase <= '0;
+      probe_before <= '0;
+    end else begin
+      done <= 1'b0;
+      gain_load <= 1'b0;
+      divide_start <= 1'b0;
+      last_phase <= phase;
+
+      sel <= pattern_sel || probe_sel;
+      sel_delay <= {sel_delay[SEL_LATENCY-1:0], pattern_sel || probe_sel};
+      use_delay <= {use_delay[SEL_LATENCY-1:0], pattern_use};
+      probe_delay <= {probe_delay[SEL_LATENCY-1:0], probe_sel};
+
+      if (start && !busy) begin
+        cycle <= '0;
+        running <= 1'b1;
+        sum <= '0;
+        bad_sample <= 1'b0;
+        failed <= 1'b0;
+      end else if (running) begin
+        cycle <= cycle + 8'd1;
+        if (cycle == 8'(BLOCK * BLOCKS - 1)) begin
+          running <= 1'b0;
+          flushing <= 1'b1;
+          cycle <= '0;
+        end
+      end else if (flushing) begin
+        cycle <= cycle + 8'd1;
+        if (cycle == 8'(SEL_LATENCY + 1)) begin
+          flushing <= 1'b0;
+          // Fail on a step that is not positive or on a saturated sample
+          if (sum <= 0 || bad_sample) begin
+            failed <= 1'b1;
+            done <= 1'b1;
+          end else begin
+            divide_denominator <= 32'(sum);
+            divide_start <= 1'b1;
+            dividing <= 1'b1;
+          end
+        end
+      end else if (dividing && divide_done) begin
+        dividing <= 1'b0;
+        done <= 1'b1;
+        if (divide_quotient < 32'(TDC_GAIN / 2) || divide_quotient > 32'(TDC_GAIN * 2)) begin
+          failed <= 1'b1;
+        end else begin
+          gain_value <= divide_quotient[15:0];
+          gain_load <= 1'b1;
+        end
+      end
+
+      // Sum B less A over the used samples
+      if (sample_used) begin
+        sum <= sample_b ? sum + 24'(phase) : sum - 24'(phase);
+        if (saturated) bad_sample <= 1'b1;
+      end
+
+      // Track the gain from single ck180 samples
+      if (!track || busy) probe_timer <= '0;
+      else probe_timer <= probe_timer + 6'd1;
+      if (sample_probe) begin
+        probe_phase <= phase;
+        probe_before <= last_phase;
+        probe_pending <= !saturated;
+      end else if (probe_pending) begin
+        probe_pending <= 1'b0;
+        if (!saturated && track) begin
+          gain_value <= 16'($signed({2'b0, gain}) - probe_change);
+          gain_load <= 1'b1;
+        end
+      end
+    end
+  end
+endmodule
