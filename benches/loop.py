@@ -91,6 +91,14 @@ def read_trace(folder):
     return rows
 
 
+def word_figures(words):
+    """Swing of the tracking word and the amplitude of its tone at fref/2, in fine units."""
+    if len(words) < 2:
+        raise zb.BenchError(f"too few tracking words for the tone: {len(words)}")
+    tone = abs(sum(word if index % 2 == 0 else -word for index, word in enumerate(words))) / len(words)
+    return {"settle_word_swing_units": max(words) - min(words), "settle_tone_units": tone}
+
+
 def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
     """Behavioural oscillator and dividers, TDC and logic as built."""
     fine_preset = (FNOM - fzero) / kfine
@@ -123,6 +131,8 @@ def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
         figures["settle_held"] = int(settled.get("held", 0) == 1 and not clamped)
         figures["settle_worst_avg_ps"] = settled.get("worst_avg", float("nan"))
         figures["settle_hold_start_cycle"] = shift + start if start >= 0 else -1
+        if window:
+            figures.update(word_figures([r["word"] for r in window]))
 
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     figures["settle_start_error_ps"] = float(rows[0][0]) - lock_interval_ps

@@ -22,44 +22,54 @@ module zq_dco_norm #(
   output logic signed [41:0] step_down
 );
   localparam int BLOCK  = 8;
-  localparam int BLOCKS = 32;            // ABBA eight times
-  localparam int GUARD  = 1;
+  localparam int BLOCKS = 32;            // ABBA BAAB four times
   localparam int UNITS  = 8;
-  localparam int USED   = (BLOCK - 2 * GUARD) * BLOCKS / 2;
-  localparam logic [39:0] NUMERATOR = 40'(longint'(2 * UNITS * USED) << 26);
 
   typedef enum logic [2:0] {IDLE, STEPPING, FLUSH, DIVIDE, SCALE, FINISH} state_t;
   state_t state;
 
   logic [7:0] cycle;
-  logic [2:0] position;
-  logic [1:0] block;
-  assign position = cycle[2:0];
-  assign block    = cycle[4:3];
+  logic [2:0] block;
+  assign block = cycle[5:3];
 
-  // Step the word up in A blocks and down in B blocks, and delay the pattern to the phase changes
-  logic pattern_b, pattern_use;
-  assign pattern_b   = block[0] ^ block[1];
-  assign pattern_use = (state == STEPPING) && (position >= 3'(GUARD)) && (position < 3'(BLOCK - GUARD));
+  // Step the word up in A blocks and down in B blocks, and delay the pattern to the phase it moves
+  logic pattern_b, pattern_on;
+  assign pattern_b  = block[0] ^ block[1] ^ block[2];
+  assign pattern_on = (state == STEPPING);
 
-  logic [CODE_LATENCY:0] b_delay, use_delay;
-  logic signed [13:0]    last_phase;
-  logic signed [14:0]    change;
-  assign change = 15'(phase) - 15'(last_phase);
+  logic [CODE_LATENCY:0] b_delay, on_delay;
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      b_delay <= '0;
+      on_delay <= '0;
+    end else begin
+      b_delay <= {b_delay[CODE_LATENCY-1:0], pattern_b};
+      on_delay <= {on_delay[CODE_LATENCY-1:0], pattern_on};
+    end
+  end
 
-  // Divide the fixed numerator by the summed change in UI
+  // Correlate the phase with the triangle the steps trace
+  // The ABBA BAAB order makes the triangle orthogonal to a constant and to a linear drift, and the
+  // correlation averages the shaped TDC noise where differences of samples would not.
+  logic signed [5:0]  shape, shape_now;
+  logic signed [31:0] correlation;
+  logic [19:0]        energy;
+  assign shape_now = !on_delay[CODE_LATENCY] ? shape : b_delay[CODE_LATENCY] ? shape - 6'sd1 : shape + 6'sd1;
+
+  // Divide the scaled energy by the correlation in UI
   logic        divide_start, divide_done;
-  logic [39:0] divide_denominator, divide_quotient;
+  logic [47:0] divide_numerator, divide_denominator, divide_quotient;
   /* verilator lint_off PINCONNECTEMPTY */
-  zq_divide #(.WIDTH(40)) divide (
-    .clk(clk), .rst_n(rst_n), .start(divide_start), .numerator(NUMERATOR),
+  zq_divide #(.WIDTH(48)) divide (
+    .clk(clk), .rst_n(rst_n), .start(divide_start), .numerator(divide_numerator),
     .denominator(divide_denominator), .busy(), .done(divide_done), .quotient(divide_quotient)
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
-  logic signed [23:0] sum;
   logic               bad_sample;
   logic [7:0]         timer;
+  logic signed [31:0] response;
+  assign response = -correlation;
 
   // Scale the drift steps by both gains
   logic signed [57:0] up_product, down_product;
@@ -74,10 +84,9 @@ module zq_dco_norm #(
       cycle <= '0;
       timer <= '0;
       offset <= '0;
-      b_delay <= '0;
-      use_delay <= '0;
-      last_phase <= '0;
-      sum <= '0;
+      shape <= '0;
+      correlation <= '0;
+      energy <= '0;
       bad_sample <= 1'b0;
       done <= 1'b0;
       failed <= 1'b0;
@@ -86,32 +95,34 @@ module zq_dco_norm #(
       step_up <= '0;
       step_down <= '0;
       divide_start <= 1'b0;
+      divide_numerator <= '0;
       divide_denominator <= '0;
     end else begin
       done <= 1'b0;
       norm_load <= 1'b0;
       divide_start <= 1'b0;
-      last_phase <= phase;
-      b_delay <= {b_delay[CODE_LATENCY-1:0], pattern_b};
-      use_delay <= {use_delay[CODE_LATENCY-1:0], pattern_use};
 
-      // Sum the phase changes, B less A
-      if (use_delay[CODE_LATENCY]) begin
-        sum <= b_delay[CODE_LATENCY] ? sum + 24'(change) : sum - 24'(change);
+      // Accumulate while the pattern reaches the phase
+      if (on_delay[CODE_LATENCY] || shape != 0) begin
+        shape <= shape_now;
+        correlation <= correlation + 32'(shape_now) * 32'(phase);
+        energy <= energy + 20'(32'(shape_now) * 32'(shape_now));
         if (saturated) bad_sample <= 1'b1;
       end
 
       case (state)
         IDLE: if (start) begin
           cycle <= '0;
-          sum <= '0;
+          shape <= '0;
+          correlation <= '0;
+          energy <= '0;
           bad_sample <= 1'b0;
           failed <= 1'b0;
           state <= STEPPING;
         end
 
         STEPPING: begin
-          offset <= pattern_b ? -12'sd256 : 12'sd256;
+          offset <= pattern_b ? -12'(UNITS * 32) : 12'(UNITS * 32);
           cycle <= cycle + 8'd1;
           if (cycle == 8'(BLOCK * BLOCKS - 1)) begin
             timer <= '0;
@@ -119,15 +130,17 @@ module zq_dco_norm #(
           end
         end
 
+        // The response is 8 units over DCO_NORM times the TDC gain a cycle, times the energy
         FLUSH: begin
           offset <= '0;
           timer <= timer + 8'd1;
           if (timer == 8'(CODE_LATENCY + 1)) begin
-            if (sum <= 0 || bad_sample) begin
+            if (response <= 0 || bad_sample) begin
               failed <= 1'b1;
               state <= FINISH;
             end else begin
-              divide_denominator <= 40'(sum) * 40'(tdc_gain);
+              divide_numerator <= 48'(energy) << 29;
+              divide_denominator <= 48'(response) * 48'(tdc_gain);
               divide_start <= 1'b1;
               state <= DIVIDE;
             end
@@ -135,7 +148,7 @@ module zq_dco_norm #(
         end
 
         DIVIDE: if (divide_done) begin
-          if (divide_quotient < 40'(DCO_NORM / 2) || divide_quotient > 40'(DCO_NORM * 2)) begin
+          if (divide_quotient < 48'(DCO_NORM / 2) || divide_quotient > 48'(DCO_NORM * 2)) begin
             failed <= 1'b1;
             state <= FINISH;
           end else begin

@@ -110,8 +110,12 @@ module zq_loop_filter #(
   assign above = rounded > WIDTH'(WORD_MAX);
   assign below = rounded < 0;
 
-  logic [11:0] word_base;
-  assign frozen       = WIDTH'(word_base) + WIDTH'(word_offset);
+  // Freeze at the integrator alone
+  // The proportional term carries the TDC's shaped noise, about a fine unit at the nominal gains, and a
+  // frozen copy of it would drift the phase by a picosecond a cycle through the normalizations.
+  logic signed [WIDTH-1:0] held_word;
+  assign held_word    = (PRESET + integral + (WIDTH'(1) <<< (FRACTION - 6))) >>> (FRACTION - 5);
+  assign frozen       = held_word + WIDTH'(word_offset);
   assign frozen_above = frozen > WIDTH'(WORD_MAX);
   assign frozen_below = frozen < 0;
 
@@ -121,7 +125,6 @@ module zq_loop_filter #(
       smooth <= '0;
       integral <= '0;
       word <= 12'(FINE_PRESET);
-      word_base <= 12'(FINE_PRESET);
       clamped <= 1'b0;
       tracking <= (START_GEAR == 2);
       in_window_cycles <= '0;
@@ -144,7 +147,6 @@ module zq_loop_filter #(
 
       if (run) begin
         word <= above ? 12'(WORD_MAX) : below ? 12'd0 : rounded[11:0];
-        word_base <= above ? 12'(WORD_MAX) : below ? 12'd0 : rounded[11:0];
         clamped <= above || below;
       end else begin
         word <= frozen_above ? 12'(WORD_MAX) : frozen_below ? 12'd0 : frozen[11:0];

@@ -25,6 +25,7 @@ module zq_sequencer #(
 
   // Loop filter and lock detect
   input  logic        settled,
+  input  logic        clamped,
   input  logic        tracking,
   input  logic        locked,
   input  logic        lost,
@@ -50,13 +51,16 @@ module zq_sequencer #(
   localparam int POWER_CYCLES   = 64;
   localparam int RELEASE_CYCLE  = 32;
   localparam int RESTART_CYCLES = 4;
-  localparam int ACQUIRE_LIMIT  = 8191;
+  localparam int ACQUIRE_LIMIT  = 4095;
+  localparam int SETTLE_CYCLES  = 255;
+  localparam int CLAMP_LIMIT    = 255;
   localparam int STABLE_CYCLES  = 1023;
 
   // Error causes
   localparam logic [2:0] REACH      = 3'd3;
   localparam logic [2:0] TDC_RANGE   = 3'd4;
   localparam logic [2:0] DCO_RANGE   = 3'd5;
+  localparam logic [2:0] ACQUISITION = 3'd6;
 
   typedef enum logic [3:0] {
     PRESET, OFF, POWER, SEARCH, RESTART, ACQUIRE, TDC_NORM, DCO_NORM, RESUME, TRACK, STOPPED
@@ -66,6 +70,7 @@ module zq_sequencer #(
 
   logic [12:0] timer;
   logic [9:0]  stable;
+  logic [7:0]  settled_cycles, clamped_cycles;
   logic        calibrated;
 
   // Drive the loop from the state
@@ -90,6 +95,8 @@ module zq_sequencer #(
       error <= 1'b0;
       cause <= '0;
       losses <= '0;
+      settled_cycles <= '0;
+      clamped_cycles <= '0;
       band_start <= 1'b0;
       tdc_start <= 1'b0;
       dco_start <= 1'b0;
@@ -157,17 +164,27 @@ module zq_sequencer #(
             if (timer == 13'(RESTART_CYCLES)) begin
               div_rstn <= 1'b1;
               timer <= '0;
+              settled_cycles <= '0;
+              clamped_cycles <= '0;
               state <= ACQUIRE;
             end
           end
 
+          // Normalize once the integrator has settled, since the codes are frozen from then on
           ACQUIRE: begin
-            if (settled) begin
+            settled_cycles <= settled ? settled_cycles + 8'd1 : 8'd0;
+            clamped_cycles <= clamped ? clamped_cycles + 8'd1 : 8'd0;
+            if (settled && settled_cycles == 8'(SETTLE_CYCLES)) begin
               tdc_start <= 1'b1;
               state <= TDC_NORM;
+            end else if (clamped_cycles == 8'(CLAMP_LIMIT)) begin
+              error <= 1'b1;
+              cause <= REACH;
+              state <= STOPPED;
             end else if (timer == 13'(ACQUIRE_LIMIT)) begin
-              band_start <= 1'b1;
-              state <= SEARCH;
+              error <= 1'b1;
+              cause <= ACQUISITION;
+              state <= STOPPED;
             end
           end
 

@@ -158,7 +158,7 @@ module zq_top #(
     .clk(clk), .rst_n(rst_n), .restart(restart), .band_start(band_start), .band_done(band_done),
     .band_failed(band_failed), .band_cause(band_cause), .band_coarse(band_coarse), .reach_ok(reach_ok),
     .tdc_start(tdc_start), .tdc_done(tdc_done), .tdc_failed(tdc_failed), .dco_start(dco_start),
-    .dco_done(dco_done), .dco_failed(dco_failed), .settled(settled), .tracking(tracking),
+    .dco_done(dco_done), .dco_failed(dco_failed), .settled(settled), .clamped(clamped), .tracking(tracking),
     .locked(locked), .lost(lost), .band_up(band_up), .band_down(band_down), .run(run),
     .hold_acquire(hold_acquire), .preload(preload), .band_rule(band_rule), .gain_track(gain_track),
     .lock_enable(lock_enable), .searching(searching), .coarse(coarse), .en(en),
@@ -201,6 +201,6 @@ module zq_top #(
   // The PFD is not used, and the busy flags are read only by testbenches
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;
-  assign unused = ^{inputs[23:22], band_busy, tdc_busy, dco_busy, clamped, integral, phase};
+  assign unused = ^{inputs[23:22], band_busy, tdc_busy, dco_busy, integral, phase};
   /* verilator lint_on UNUSEDSIGNAL */
 endmodule
