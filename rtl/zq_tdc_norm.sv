@@ -58,13 +58,18 @@ module zq_tdc_norm #(
   logic               bad_sample, dividing;
 
   // Probe the ck180 edge now and then in tracking
-  logic [5:0]         probe_timer;
+  logic [6:0]         probe_timer;
   logic               probe_sel, probe_pending;
   logic signed [13:0] last_phase, probe_phase, probe_before;
   logic signed [15:0] probe_step;
   logic signed [31:0] probe_error;
   logic signed [17:0] probe_change;
-  assign probe_sel    = track && !busy && (probe_timer == 6'(TRACK_PERIOD - 1));
+  // Spread the probes over 64 to 71 cycles with an LFSR, since a fixed period always lands on the
+  // same phase of the TDC's idle pattern and biases the gain.
+  logic [6:0] probe_lfsr;
+  logic [6:0] probe_period;
+  assign probe_period = 7'(TRACK_PERIOD - 1) + {4'd0, probe_lfsr[2:0]};
+  assign probe_sel    = track && !busy && (probe_timer == probe_period);
   assign probe_step   = 16'(probe_phase) - ((16'(probe_before) + 16'(phase)) >>> 1);
   assign probe_error  = ((32'(probe_step) * $signed({16'd0, gain})) >>> 4) - 32'sd65536;
   assign probe_change = 18'(probe_error >>> TRACK_SHIFT);
@@ -91,6 +96,7 @@ module zq_tdc_norm #(
       divide_start <= 1'b0;
       divide_denominator <= '0;
       probe_timer <= '0;
+      probe_lfsr <= 7'h5b;
       probe_pending <= 1'b0;
       last_phase <= '0;
       probe_phase <= '0;
@@ -151,8 +157,9 @@ module zq_tdc_norm #(
       end
 
       // Track the gain from single ck180 samples
-      if (!track || busy) probe_timer <= '0;
-      else probe_timer <= probe_timer + 6'd1;
+      if (!track || busy || probe_sel) probe_timer <= '0;
+      else probe_timer <= probe_timer + 7'd1;
+      if (probe_sel) probe_lfsr <= {probe_lfsr[5:0], probe_lfsr[6] ^ probe_lfsr[5]};
       if (sample_probe) begin
         probe_phase <= phase;
         probe_before <= last_phase;

@@ -17,7 +17,7 @@ fail() { failed=$((failed + 1)); echo "FAIL $1${2:+: $2}"; }
 for bench in tests/rtl/*_tb.sv; do
   name="$(basename "$bench" .sv)"
   echo "run.sh: compiling $name"
-  if ! iverilog -g2012 -s "$name" -o "$work/$name.vvp" "$bench" rtl/*.sv > "$work/$name.compile.log" 2>&1; then
+  if ! iverilog -g2012 -I tests/rtl -s "$name" -o "$work/$name.vvp" "$bench" rtl/*.sv > "$work/$name.compile.log" 2>&1; then
     sed 's/^/  /' "$work/$name.compile.log"
     fail "$name" "compile error"
     continue

@@ -36,18 +36,7 @@ module zq_cold_start_tb;
   assign tracking  = outputs[75];
   assign reg_rdata = outputs[91:76];
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string name, input string detail);
-    if (ok) begin
-      passed++;
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s: %s", name, detail);
-    end
-  endtask
+  `include "zq_check.svh"
 
   // Frequency of the DCO at the codes it is driven with
   function automatic real frequency();
@@ -264,13 +253,35 @@ module zq_cold_start_tb;
     check(coarse > band_before && losses_seen == 0 && locked, "temperature_drift_follows",
           $sformatf("band %0d to %0d, %0d losses, locked %b", band_before, coarse, losses_seen, locked));
 
+    // Slow the TDC by 8 % after lock: the ck180 probes must carry the gain along
+    start_case("tdc_gain_tracking", 23.2e6, 0.3, 0.988e6, 35.3, 1'b0);
+    wait_lock(6000, lock_cycle);
+    losses_seen = 0;
+    for (int i = 0; i < 40000; i++) begin
+      @(posedge ref_clock);
+      if (i < 10000) lsb_ps = 35.3 * (1.0 + 0.08 * i / 10000.0);
+      if (top.lost) losses_seen++;
+    end
+    check(losses_seen == 0 && locked, "tdc_gain_tracking_holds_lock",
+          $sformatf("%0d losses, locked %b", losses_seen, locked));
+    begin
+      logic [15:0] gain;
+      real expected, deviation;
+      read_register(5'd2, gain);
+      expected = 65536.0 * lsb_ps * f_now / 1.0e12;
+      deviation = (gain - expected) / expected;
+      $display("zq_cold_start_tb: tracked TDC gain %0d against %0.0f (%+0.2f %%)", gain, expected, 100 * deviation);
+      check(deviation < 0.02 && deviation > -0.02, "tdc_gain_tracking_follows",
+            $sformatf("%+0.2f %% off", 100 * deviation));
+    end
+
     $display("zq_cold_start_tb: %0d passed, %0d failed", passed, failed);
     $finish;
   end
 
   // Stop a hung run
   initial begin
-    #(TREF_PS * 120000);
+    #(TREF_PS * 200000);
     $display("FAIL timeout");
     $finish;
   end

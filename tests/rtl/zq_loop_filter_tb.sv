@@ -18,18 +18,7 @@ module zq_loop_filter_tb;
   logic rst_n = 1'b0;
   always #(PERIOD / 2) clk = ~clk;
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string name, input string detail);
-    if (ok) begin
-      passed++;
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s: %s", name, detail);
-    end
-  endtask
+  `include "zq_check.svh"
 
   // Device instances, one a gear setting
   logic signed [9:0] phase_acquire = '0, phase_track = '0, phase_auto = '0, phase_wide = '0;

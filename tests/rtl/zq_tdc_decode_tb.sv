@@ -24,18 +24,7 @@ module zq_tdc_decode_tb;
     .phase(phase0), .phase_fine(phase_fine0), .saturated(saturated0)
   );
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string name, input string detail);
-    if (ok) begin
-      passed++;
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s: %s", name, detail);
-    end
-  endtask
+  `include "zq_check.svh"
 
   function automatic logic [15:0] thermometer(input int n);
     return (n >= 16) ? 16'hffff : 16'((32'd1 << n) - 32'd1);

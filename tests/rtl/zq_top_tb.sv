@@ -18,18 +18,7 @@ module zq_top_tb;
 
   always #(PERIOD / 2) ref_clock = ~ref_clock;
 
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string name, input string detail);
-    if (ok) begin
-      passed++;
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s: %s", name, detail);
-    end
-  endtask
+  `include "zq_check.svh"
 
   function automatic bit presets_held();
     return outputs[63:0] == {34'd0, {30{1'b1}}} && outputs[64] == 1'b0
