@@ -117,7 +117,12 @@ module zq_band_search #(
   assign down_better = band_valid[2] && (up_better ? size2 < size1 : (!band_valid[0] || size2 < size0));
   assign best = down_better ? 2'd2 : up_better ? 2'd1 : 2'd0;
 
-  assign trial = found | (5'd1 << bit_index);
+  // Keep a trial bit while the band runs no faster than the target
+  logic [11:0] window_count;
+  logic        keep_bit;
+  assign window_count = count_now - count_start;
+  assign keep_bit     = window_count <= TARGET;
+  assign trial        = found | (5'd1 << bit_index);
   assign busy  = (state != IDLE);
 
   always_ff @(posedge clk) begin
@@ -179,15 +184,15 @@ module zq_band_search #(
         SAR_COUNT: begin
           timer <= timer + 8'd1;
           if (timer == 8'(WINDOW_CYCLES - 1)) begin
-            count <= 16'(count_now - count_start);
-            if (count_now - count_start <= TARGET) found <= trial;
+            count <= 16'(window_count);
+            if (keep_bit) found <= trial;
             timer <= '0;
             if (bit_index == 3'd0) begin
               band_index <= 2'd0;
               state <= NEXT_BAND;
             end else begin
               bit_index <= bit_index - 3'd1;
-              coarse <= ((count_now - count_start <= TARGET) ? trial : found) | (5'd1 << (bit_index - 3'd1));
+              coarse <= (keep_bit ? trial : found) | (5'd1 << (bit_index - 3'd1));
               state <= SAR_SETTLE;
             end
           end
