@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 
-.PHONY: all deps tools logic loop blocks quadrature check test-meas test-rtl signoff clean
+.PHONY: all deps tools logic loop blocks quadrature check test-meas test-rtl test-bench signoff clean
 
 all: tools logic
 
@@ -38,6 +38,9 @@ test-meas: deps
 test-rtl:
 	bash tests/rtl/run.sh
 
+test-bench:
+	$(PYTHON) tests/bench/test_word_figures.py
+
 # sign off every configuration
 signoff: tools logic
 	@for config in signoff/*.toml; do \
@@ -48,7 +51,7 @@ signoff: tools logic
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test-meas test-rtl signoff
+check: test-meas test-rtl test-bench signoff
 
 clean:
 	rm -rf build
