@@ -71,6 +71,7 @@ module zq_cold_start_tb;
     while (interval >= TREF_PS) interval -= TREF_PS;
     while (interval < -TREF_PS / 2) interval += TREF_PS;
     band_base += drift_hz_per_cycle;
+    if (top.saturated && top.sequencer.state >= 5 && top.sequencer.state <= 9) saturated_cycles++;
 
     u = (interval + (sel ? 1.0e12 / f_now : 0.0)) / lsb_ps;
     if (tdc_dead || u < 1.0) begin
@@ -129,6 +130,7 @@ module zq_cold_start_tb;
     interval = restart_ps;
     shaping = 0.5;
     jump_pending = 1'b0;
+    saturated_cycles = 0;
     cycle = 0;
     repeat (4) @(posedge ref_clock);
     #100;
@@ -141,6 +143,8 @@ module zq_cold_start_tb;
     while (cycle < limit && !locked && !error) @(posedge ref_clock);
     #10;
     if (locked) lock_cycle = cycle;
+    $display("zq_cold_start_tb: locked %b at cycle %0d (%0.2f us), band %0d, error %b", locked, cycle,
+             cycle * TREF_PS * 1.0e-6, coarse, error);
   endtask
 
   // Check the gains the calibration wrote against the model's own
@@ -179,8 +183,9 @@ module zq_cold_start_tb;
     // Nominal chip, target 0.3 of a step above band 17
     start_case("nominal", 23.2e6, 0.3, 0.988e6, 35.3, 1'b0);
     wait_lock(6000, lock_cycle);
-    $display("zq_cold_start_tb: nominal locked at cycle %0d, band %0d", lock_cycle, coarse);
     check(lock_cycle > 0 && !error, "nominal_locks", $sformatf("lock cycle %0d error %b", lock_cycle, error));
+    check(saturated_cycles == 0, "nominal_never_saturated",
+          $sformatf("%0d saturated samples from acquisition on", saturated_cycles));
     check(coarse == 5'd17, "nominal_band", $sformatf("band %0d, expected 17", coarse));
     check_gains("nominal", f_now);
     check(lock_cycle * TREF_PS < 15.8e6, "nominal_lock_time", $sformatf("%0d cycles", lock_cycle));
@@ -195,18 +200,24 @@ module zq_cold_start_tb;
     start_case("unit_low", 23.2e6, 0.5, 0.84e6, 35.3, 1'b0);
     wait_lock(6000, lock_cycle);
     check(lock_cycle > 0 && !error, "unit_low_locks", $sformatf("lock cycle %0d error %b", lock_cycle, error));
+    check(saturated_cycles == 0, "unit_low_never_saturated",
+          $sformatf("%0d saturated samples from acquisition on", saturated_cycles));
     check_gains("unit_low", f_now);
 
     // Slow TDC as at ss
     start_case("slow_tdc", 23.8e6, 0.2, 0.969e6, 48.5, 1'b0);
     wait_lock(6000, lock_cycle);
     check(lock_cycle > 0 && !error, "slow_tdc_locks", $sformatf("lock cycle %0d error %b", lock_cycle, error));
+    check(saturated_cycles == 0, "slow_tdc_never_saturated",
+          $sformatf("%0d saturated samples from acquisition on", saturated_cycles));
     check_gains("slow_tdc", f_now);
 
     // Fast TDC as at ff
     start_case("fast_tdc", 22.7e6, 0.7, 1.12e6, 27.2, 1'b0);
     wait_lock(6000, lock_cycle);
     check(lock_cycle > 0 && !error, "fast_tdc_locks", $sformatf("lock cycle %0d error %b", lock_cycle, error));
+    check(saturated_cycles == 0, "fast_tdc_never_saturated",
+          $sformatf("%0d saturated samples from acquisition on", saturated_cycles));
     check_gains("fast_tdc", f_now);
 
     // A dead TDC stops the sequencer with the error bit
