@@ -2,7 +2,9 @@
 module zq_band_search #(
   parameter int WINDOW_CYCLES = 180,
   parameter int SETTLE_CYCLES = 8,
-  parameter int SAMPLES       = 24
+  parameter int SAMPLES       = 128,
+  parameter int FIT_SAMPLES   = 16,
+  parameter int FINE_PRESET   = 32 * 32
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -11,15 +13,17 @@ module zq_band_search #(
   input  logic               start,
   input  logic signed [13:0] phase,        // TDC LSB, 4 fractional bits
   input  logic               saturated,
+  input  logic signed [41:0] loop_norm,    // fine units per LSB, 22 fractional bits
   output logic [4:0]         coarse,
+  output logic signed [11:0] fine_offset,  // Q7.5, lifts the frozen word to the top code
   output logic               div_rstn,
-  output logic               sel,
   output logic               busy,
   output logic               done,
   output logic               failed,
   output logic [1:0]         cause,        // 1 no TDC sample at any band, 2 both neighbours failed
   output logic [15:0]        count,
-  output logic signed [15:0] drift,        // chosen band, LSB a cycle, Q8.8
+  output logic signed [15:0] drift,        // chosen band at the top fine code, LSB a cycle, Q8.8
+  output logic signed [41:0] residual,     // fine code the chosen band needs, less the centre
   output logic signed [15:0] drift_up,     // next band up less the found band, Q8.8
   output logic signed [15:0] drift_down    // next band down less the found band, Q8.8
 );
@@ -27,6 +31,8 @@ module zq_band_search #(
   localparam int RESTART_CYCLES  = 4;
   localparam int SKIP_CYCLES     = 4;
   localparam int MIN_SAMPLES     = 4;
+  localparam int TOP_OFFSET = 64 * 32 - FINE_PRESET;
+  localparam logic signed [41:0] TOP_UNITS = 42'(longint'(TOP_OFFSET) <<< 17);
 
   // Count tap4 in its own domain in Gray code
   logic [1:0]  tap4_reset;
@@ -68,9 +74,9 @@ module zq_band_search #(
 
   // Divide a phase change by its number of cycles
   logic        divide_start, divide_done;
-  logic [19:0] divide_numerator, divide_denominator, divide_quotient;
+  logic [31:0] divide_numerator, divide_denominator, divide_quotient;
   /* verilator lint_off PINCONNECTEMPTY */
-  zq_divide #(.WIDTH(20)) divide (
+  zq_divide #(.WIDTH(32)) divide (
     .clk(clk), .rst_n(rst_n), .start(divide_start), .numerator(divide_numerator),
     .denominator(divide_denominator), .busy(), .done(divide_done), .quotient(divide_quotient)
   );
@@ -88,14 +94,32 @@ module zq_band_search #(
   logic [1:0]  band_index;                    // 0 found band, 1 next up, 2 next down
   logic [2:0]  band_valid;
   logic signed [15:0] band_drift [3];
-  logic signed [13:0] first_phase, last_phase;
-  logic [4:0]  first_index, last_index, sample_index, valid_samples;
+  logic signed [41:0] band_residual [3];
+  logic [7:0]  sample_index;
+  logic [4:0]  fit_count;
   logic        seen;
   logic        negative;
 
+  // Fit a line to the samples in the flash by least squares
+  // A fitted slope averages the TDC's shaped noise, which the difference of the end samples keeps whole.
+  logic signed [23:0] phase_sum;
+  logic signed [31:0] moment_sum;
+  logic signed [35:0] slope_numerator;
+  logic [31:0]        slope_denominator;
+  logic [31:0]        count_sum;
+  assign count_sum         = 32'(fit_count) * 32'(fit_count - 5'd1) / 2;
+  assign slope_numerator   = 36'(fit_count) * 36'(moment_sum) - 36'(count_sum) * 36'(phase_sum);
+  assign slope_denominator = 32'(fit_count) * 32'(fit_count) * (32'(fit_count) * 32'(fit_count) - 32'd1) / 12;
+
   // Limit the quotient to the drift's range
   logic signed [15:0] drift_size;
-  assign drift_size = (divide_quotient > 20'd32767) ? 16'sd32767 : $signed(divide_quotient[15:0]);
+  assign drift_size = (divide_quotient > 32'd32767) ? (negative ? -16'sd32767 : 16'sd32767)
+                                                    : (negative ? -$signed(divide_quotient[15:0])
+                                                                : $signed(divide_quotient[15:0]));
+
+  // Fine code this band needs at the nominal gains, relative to the preset
+  logic signed [57:0] drift_units;
+  assign drift_units = 58'(drift_size) * 58'(loop_norm);
 
   logic [5:0] band_of_index;
   always_comb begin
@@ -106,13 +130,13 @@ module zq_band_search #(
     endcase
   end
 
-  // Pick the band with the smallest drift
-  logic [15:0] size0, size1, size2;
+  // Pick the band that needs the fine code nearest its centre
+  logic [41:0] size0, size1, size2;
   logic        up_better, down_better;
   logic [1:0]  best;
-  assign size0 = band_drift[0][15] ? 16'(-band_drift[0]) : 16'(band_drift[0]);
-  assign size1 = band_drift[1][15] ? 16'(-band_drift[1]) : 16'(band_drift[1]);
-  assign size2 = band_drift[2][15] ? 16'(-band_drift[2]) : 16'(band_drift[2]);
+  assign size0 = band_residual[0][41] ? 42'(-band_residual[0]) : 42'(band_residual[0]);
+  assign size1 = band_residual[1][41] ? 42'(-band_residual[1]) : 42'(band_residual[1]);
+  assign size2 = band_residual[2][41] ? 42'(-band_residual[2]) : 42'(band_residual[2]);
   assign up_better   = band_valid[1] && (!band_valid[0] || size1 < size0);
   assign down_better = band_valid[2] && (up_better ? size2 < size1 : (!band_valid[0] || size2 < size0));
   assign best = down_better ? 2'd2 : up_better ? 2'd1 : 2'd0;
@@ -133,7 +157,6 @@ module zq_band_search #(
       found <= '0;
       coarse <= '0;
       div_rstn <= 1'b1;
-      sel <= 1'b0;
       done <= 1'b0;
       failed <= 1'b0;
       cause <= '0;
@@ -144,13 +167,16 @@ module zq_band_search #(
       drift_down <= '0;
       band_index <= '0;
       band_valid <= '0;
-      for (int i = 0; i < 3; i++) band_drift[i] <= '0;
-      first_phase <= '0;
-      last_phase <= '0;
-      first_index <= '0;
-      last_index <= '0;
+      for (int i = 0; i < 3; i++) begin
+        band_drift[i] <= '0;
+        band_residual[i] <= '0;
+      end
+      residual <= '0;
+      fine_offset <= '0;
+      phase_sum <= '0;
+      moment_sum <= '0;
+      fit_count <= '0;
       sample_index <= '0;
-      valid_samples <= '0;
       seen <= 1'b0;
       negative <= 1'b0;
       divide_start <= 1'b0;
@@ -198,15 +224,15 @@ module zq_band_search #(
           end
         end
 
-        // Measure the drift with frozen codes at the found band and both neighbours
+        // Measure the drift at the found band and both neighbours with the fine code frozen at its top
+        // A restart puts the first interval above the flash, so every band must run fast to enter it.
         NEXT_BAND: begin
           if (band_of_index > 6'd31) begin
             if (band_index == 2'd2) state <= CHOOSE;
             else band_index <= band_index + 2'd1;
           end else begin
             coarse <= band_of_index[4:0];
-            // A band above the found one runs fast, so start its interval 200 ps up
-            sel <= (band_index == 2'd1);
+            fine_offset <= 12'(TOP_OFFSET);
             div_rstn <= 1'b0;
             timer <= '0;
             state <= RESTART;
@@ -226,25 +252,25 @@ module zq_band_search #(
           timer <= timer + 8'd1;
           if (timer == 8'(SKIP_CYCLES - 1)) begin
             seen <= 1'b0;
-            valid_samples <= '0;
+            fit_count <= '0;
+            phase_sum <= '0;
+            moment_sum <= '0;
             sample_index <= '0;
             state <= MEASURE;
           end
         end
 
+        // Fit the first run of samples inside the flash, up to 16 of them
         MEASURE: begin
-          sample_index <= sample_index + 5'd1;
+          sample_index <= sample_index + 8'd1;
           if (!saturated) begin
-            valid_samples <= valid_samples + 5'd1;
-            last_phase <= phase;
-            last_index <= sample_index;
-            if (!seen) begin
-              seen <= 1'b1;
-              first_phase <= phase;
-              first_index <= sample_index;
-            end
+            seen <= 1'b1;
+            fit_count <= fit_count + 5'd1;
+            phase_sum <= phase_sum + 24'(phase);
+            moment_sum <= moment_sum + 32'(fit_count) * 32'(phase);
           end
-          if (sample_index == 5'(SAMPLES - 1)) begin
+          if ((seen && saturated) || fit_count == 5'(FIT_SAMPLES - 1) && !saturated
+              || sample_index == 8'(SAMPLES - 1)) begin
             state <= DIVIDE;
             timer <= '0;
           end
@@ -253,22 +279,24 @@ module zq_band_search #(
         DIVIDE: begin
           if (timer == 8'd0) begin
             timer <= 8'd1;
-            sel <= 1'b0;
-            if (valid_samples < 5'(MIN_SAMPLES) || last_index == first_index) begin
+            if (fit_count < 5'(MIN_SAMPLES)) begin
               band_valid[band_index] <= 1'b0;
               if (band_index == 2'd2) state <= CHOOSE;
               else state <= NEXT_BAND;
               band_index <= band_index + 2'd1;
             end else begin
-              negative <= last_phase < first_phase;
-              divide_numerator <= (last_phase < first_phase) ? 20'(first_phase - last_phase) << 4
-                                                             : 20'(last_phase - first_phase) << 4;
-              divide_denominator <= 20'(last_index - first_index);
+              // The slope has 4 fractional bits, and 4 more make it Q8.8
+              negative <= slope_numerator < 0;
+              divide_numerator <= 32'((slope_numerator < 0 ? -slope_numerator : slope_numerator) <<< 4);
+              divide_denominator <= slope_denominator;
               divide_start <= 1'b1;
             end
-          end else if (divide_done) begin
+          end else if (timer == 8'd1 && divide_done) begin
+            band_drift[band_index] <= drift_size;
+            timer <= 8'd2;
+          end else if (timer == 8'd2) begin
             band_valid[band_index] <= 1'b1;
-            band_drift[band_index] <= negative ? -drift_size : drift_size;
+            band_residual[band_index] <= TOP_UNITS + 42'(drift_units >>> 8);
             if (band_index == 2'd2) state <= CHOOSE;
             else state <= NEXT_BAND;
             band_index <= band_index + 2'd1;
@@ -277,7 +305,7 @@ module zq_band_search #(
 
         // Keep the nearest band and the drift steps to both neighbours
         CHOOSE: begin
-          sel <= 1'b0;
+          fine_offset <= '0;
           if (band_valid == 3'b000 || !band_valid[0]) begin
             failed <= 1'b1;
             cause <= 2'd1;
@@ -287,6 +315,7 @@ module zq_band_search #(
           end else begin
             coarse <= (best == 2'd1) ? found + 5'd1 : (best == 2'd2) ? found - 5'd1 : found;
             drift <= band_drift[best];
+            residual <= band_residual[best];
             // A missing neighbour borrows the other's step with the sign turned
             drift_up <= band_valid[1] ? band_drift[1] - band_drift[0] : band_drift[0] - band_drift[2];
             drift_down <= band_valid[2] ? band_drift[2] - band_drift[0] : band_drift[0] - band_drift[1];

@@ -13,6 +13,7 @@ module zq_dco_norm #(
   input  logic signed [15:0] drift_up,    // LSB a cycle, Q8.8
   input  logic signed [15:0] drift_down,
   output logic signed [11:0] offset,      // Q7.5
+  output logic               sel,
   output logic               busy,
   output logic               done,
   output logic               failed,
@@ -77,6 +78,9 @@ module zq_dco_norm #(
   assign down_product = 58'(drift_down) * 58'(loop_norm);
 
   assign busy = (state != IDLE);
+
+  // Measure on the ck180 edge, 200 ps up, so the triangle of 82 ps either way stays inside the flash
+  assign sel = (state == STEPPING) || (state == FLUSH);
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin

@@ -119,6 +119,12 @@ module zq_loop_filter #(
   assign frozen_above = frozen > WIDTH'(WORD_MAX);
   assign frozen_below = frozen < 0;
 
+  logic signed [WIDTH-1:0] preload_word;
+  logic                    preload_above, preload_below;
+  assign preload_word  = (PRESET + preload_value + (WIDTH'(1) <<< (FRACTION - 6))) >>> (FRACTION - 5);
+  assign preload_above = preload_word > WIDTH'(WORD_MAX);
+  assign preload_below = preload_word < 0;
+
   // Register the word at stage +2, two cycles after the conversion's edge
   always_ff @(posedge clk) begin
     if (!rst_n) begin
@@ -145,7 +151,11 @@ module zq_loop_filter #(
         if (!((above && step > 0) || (below && step < 0)) || band_shift != 0) integral <= integral_next;
       end
 
-      if (run) begin
+      // Load a preload's word at once, so no word between the frozen one and it reaches the DCO
+      if (preload) begin
+        word <= preload_above ? 12'(WORD_MAX) : preload_below ? 12'd0 : preload_word[11:0];
+        clamped <= preload_above || preload_below;
+      end else if (run) begin
         word <= above ? 12'(WORD_MAX) : below ? 12'd0 : rounded[11:0];
         clamped <= above || below;
       end else begin

@@ -14,6 +14,7 @@ module zq_sequencer #(
   input  logic [1:0]  band_cause,
   input  logic [4:0]  band_coarse,
   input  logic        reach_ok,
+  input  logic        below_lock,
 
   // Normalizations
   output logic        tdc_start,
@@ -34,6 +35,7 @@ module zq_sequencer #(
   output logic        run,
   output logic        hold_acquire,
   output logic        preload,
+  output logic        approach,
   output logic        band_rule,
   output logic        gain_track,
   output logic        lock_enable,
@@ -51,6 +53,7 @@ module zq_sequencer #(
   localparam int POWER_CYCLES   = 64;
   localparam int RELEASE_CYCLE  = 32;
   localparam int RESTART_CYCLES = 4;
+  localparam int APPROACH_LIMIT = 255;
   localparam int ACQUIRE_LIMIT  = 4095;
   localparam int SETTLE_CYCLES  = 255;
   localparam int CLAMP_LIMIT    = 255;
@@ -63,7 +66,7 @@ module zq_sequencer #(
   localparam logic [2:0] ACQUISITION = 3'd6;
 
   typedef enum logic [3:0] {
-    PRESET, OFF, POWER, SEARCH, RESTART, ACQUIRE, TDC_NORM, DCO_NORM, RESUME, TRACK, STOPPED
+    PRESET, OFF, POWER, SEARCH, RESTART, ACQUIRE, TDC_NORM, DCO_NORM, RESUME, TRACK, STOPPED, APPROACH
   } state_t;
   state_t state;
   assign state_code = state;
@@ -81,6 +84,7 @@ module zq_sequencer #(
     gain_track   = (state == TRACK);
     lock_enable  = (state == TRACK) || (state == PRESET && tracking);
     searching    = (state == SEARCH);
+    approach     = (state == RESTART) || (state == APPROACH);
     en           = (state != OFF);
   end
 
@@ -134,6 +138,7 @@ module zq_sequencer #(
             if (timer == 13'(RELEASE_CYCLE)) div_rstn <= 1'b1;
             if (timer == 13'(POWER_CYCLES - 1)) begin
               band_start <= 1'b1;
+              preload <= 1'b1;
               state <= SEARCH;
             end
           end
@@ -151,22 +156,32 @@ module zq_sequencer #(
           end
 
           // Restart the divider at the chosen band and preload the integrator with its residual
+          // Restart the divider at the chosen band with the fine code still at its top
           RESTART: begin
-            if (timer == 13'd0) begin
-              div_rstn <= 1'b0;
-              preload <= 1'b1;
-            end
-            if (timer == 13'd1 && !reach_ok) begin
+            if (timer == 13'd0) div_rstn <= 1'b0;
+            if (!reach_ok) begin
               error <= 1'b1;
               cause <= REACH;
               state <= STOPPED;
-            end
-            if (timer == 13'(RESTART_CYCLES)) begin
+            end else if (timer == 13'(RESTART_CYCLES)) begin
               div_rstn <= 1'b1;
+              timer <= '0;
+              state <= APPROACH;
+            end
+          end
+
+          // Let the fast band bring the interval down to the lock point, then preload the residual
+          APPROACH: begin
+            if (below_lock && timer > 13'(RESTART_CYCLES)) begin
+              preload <= 1'b1;
               timer <= '0;
               settled_cycles <= '0;
               clamped_cycles <= '0;
               state <= ACQUIRE;
+            end else if (timer == 13'(APPROACH_LIMIT)) begin
+              error <= 1'b1;
+              cause <= ACQUISITION;
+              state <= STOPPED;
             end
           end
 
@@ -224,6 +239,7 @@ module zq_sequencer #(
                 losses <= '0;
                 calibrated <= 1'b0;
                 band_start <= 1'b1;
+                preload <= 1'b1;
                 state <= SEARCH;
               end else begin
                 losses <= losses + 2'd1;

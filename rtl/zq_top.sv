@@ -80,34 +80,41 @@ module zq_top #(
     else last_loop_phase <= loop_phase;
   end
 
+  logic searching;
+
   // Form the loop gain from both normalized gains
   logic signed [41:0] loop_norm;
   assign loop_norm = 42'($signed({1'b0, tdc_gain})) * 42'($signed(dco_norm));
 
   // Band search
-  logic               band_start, band_done, band_failed, band_busy, band_div_rstn, band_sel;
+  logic               band_start, band_done, band_failed, band_busy, band_div_rstn;
+  logic signed [11:0] band_offset;
+  logic signed [41:0] band_residual;
   logic [1:0]         band_cause;
   logic [4:0]         band_coarse;
   logic [15:0]        band_count;
   logic signed [15:0] drift, drift_up, drift_down;
-  zq_band_search band_search (
-    .clk(clk), .rst_n(rst_n), .tap4(tap4), .tap4_rst_n(reset_in_n), .start(band_start), .phase(phase_fine), .saturated(saturated),
-    .coarse(band_coarse), .div_rstn(band_div_rstn), .sel(band_sel), .busy(band_busy), .done(band_done),
-    .failed(band_failed), .cause(band_cause), .count(band_count), .drift(drift), .drift_up(drift_up),
-    .drift_down(drift_down)
+  zq_band_search #(.FINE_PRESET(FINE_PRESET)) band_search (
+    .clk(clk), .rst_n(rst_n), .tap4(tap4), .tap4_rst_n(reset_in_n), .start(band_start), .phase(phase_fine),
+    .saturated(saturated), .loop_norm(loop_norm), .coarse(band_coarse), .fine_offset(band_offset),
+    .div_rstn(band_div_rstn), .busy(band_busy), .done(band_done), .failed(band_failed), .cause(band_cause),
+    .count(band_count), .drift(drift), .residual(band_residual), .drift_up(drift_up), .drift_down(drift_down)
   );
 
-  // Preload the residual at the chosen band, and refuse one beyond 28 fine units
-  logic signed [57:0] residual;
+  // Preload the residual at the chosen band, clear the integrator for a search, and refuse a residual
+  // beyond 28 fine units
   logic signed [41:0] preload_value;
-  logic               reach_ok;
-  assign residual      = 58'(drift) * 58'(loop_norm);
-  assign preload_value = 42'(residual >>> 8);
-  assign reach_ok      = (preload_value <= (42'sd28 <<< 22)) && (preload_value >= -(42'sd28 <<< 22));
+  logic               reach_ok, below_lock, approach;
+  // Lead the lock point by four cycles of drift, the time the preload takes to reach the DCO
+  logic signed [17:0] approach_lead;
+  assign approach_lead = 18'(-drift) >>> 2;
+  assign below_lock    = !saturated && 18'(phase_fine) <= approach_lead;
+  assign preload_value = searching ? '0 : band_residual;
+  assign reach_ok      = (band_residual <= (42'sd28 <<< 22)) && (band_residual >= -(42'sd28 <<< 22));
 
   // Gain normalizations
   logic               tdc_start, tdc_done, tdc_failed, tdc_busy, tdc_sel, gain_track;
-  logic               dco_start, dco_done, dco_failed, dco_busy;
+  logic               dco_start, dco_done, dco_failed, dco_busy, dco_sel;
   logic signed [11:0] word_offset;
   logic signed [41:0] step_up, step_down;
   zq_tdc_norm #(.TDC_GAIN(TDC_GAIN)) tdc_norm (
@@ -119,11 +126,12 @@ module zq_top #(
   zq_dco_norm #(.DCO_NORM(DCO_NORM)) dco_norm_unit (
     .clk(clk), .rst_n(rst_n), .start(dco_start), .phase(phase_fine), .saturated(saturated),
     .tdc_gain(tdc_gain), .loop_norm(loop_norm), .drift_up(drift_up), .drift_down(drift_down),
-    .offset(word_offset), .busy(dco_busy), .done(dco_done), .failed(dco_failed),
+    .offset(word_offset), .sel(dco_sel), .busy(dco_busy), .done(dco_done), .failed(dco_failed),
     .norm_load(dco_norm_load), .norm_value(dco_norm_value), .step_up(step_up), .step_down(step_down)
   );
 
   // Filter at stages +2 and +3
+  localparam logic signed [11:0] TOP_OFFSET = 12'(64 * 32 - FINE_PRESET);
   logic [63:0]        fine;
   logic               dith;
   logic [11:0]        word;
@@ -134,7 +142,7 @@ module zq_top #(
   zq_loop_filter #(.FINE_PRESET(FINE_PRESET), .START_GEAR(START_GEAR)) filter (
     .clk(clk), .rst_n(rst_n), .phase(loop_phase), .loop_norm(loop_norm), .lsb_ps(lsb_ps),
     .window_ps(window_ps), .shift_cycles(shift_cycles), .lambda_half(lambda_half), .run(run && !freeze),
-    .word_offset(word_offset), .hold_acquire(hold_acquire), .preload(preload),
+    .word_offset(word_offset | band_offset | (approach ? TOP_OFFSET : 12'sd0)), .hold_acquire(hold_acquire), .preload(preload),
     .preload_value(preload_value), .band_rule(band_rule && !coarse_override),
     .band_can_up(coarse != 5'd31), .band_can_down(coarse != 5'd0), .step_up(step_up),
     .step_down(step_down), .band_up(band_up), .band_down(band_down), .fine(fine), .dith(dith),
@@ -150,7 +158,7 @@ module zq_top #(
   );
 
   // Sequencer
-  logic       searching, en, seq_div_rstn, error;
+  logic       en, seq_div_rstn, error;
   logic [2:0] cause;
   logic [3:0] state_code;
   logic [1:0] losses;
@@ -158,7 +166,8 @@ module zq_top #(
     .clk(clk), .rst_n(rst_n), .restart(restart), .band_start(band_start), .band_done(band_done),
     .band_failed(band_failed), .band_cause(band_cause), .band_coarse(band_coarse), .reach_ok(reach_ok),
     .tdc_start(tdc_start), .tdc_done(tdc_done), .tdc_failed(tdc_failed), .dco_start(dco_start),
-    .dco_done(dco_done), .dco_failed(dco_failed), .settled(settled), .clamped(clamped), .tracking(tracking),
+    .dco_done(dco_done), .dco_failed(dco_failed), .below_lock(below_lock), .approach(approach),
+    .settled(settled), .clamped(clamped), .tracking(tracking),
     .locked(locked), .lost(lost), .band_up(band_up), .band_down(band_down), .run(run),
     .hold_acquire(hold_acquire), .preload(preload), .band_rule(band_rule), .gain_track(gain_track),
     .lock_enable(lock_enable), .searching(searching), .coarse(coarse), .en(en),
@@ -189,7 +198,7 @@ module zq_top #(
     outputs[63:0]  = rst_n ? fine : FINE_AT_RESET;
     outputs[64]    = rst_n & dith;
     outputs[69:65] = rst_n ? coarse_out : 5'(COARSE_PRESET);
-    outputs[70]    = rst_n & (band_sel | tdc_sel);
+    outputs[70]    = rst_n & (tdc_sel | dco_sel);
     outputs[71]    = rst_n & en;
     outputs[72]    = rst_n & seq_div_rstn & band_div_rstn;
     outputs[73]    = rst_n & locked;

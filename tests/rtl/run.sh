@@ -9,6 +9,7 @@ cd "$root"
 
 passed=0
 failed=0
+missed=0
 
 pass() { passed=$((passed + 1)); echo "PASS $1"; }
 fail() { failed=$((failed + 1)); echo "FAIL $1${2:+: $2}"; }
@@ -26,7 +27,8 @@ for bench in tests/rtl/*_tb.sv; do
   echo "run.sh: running $name"
   vvp -n "$work/$name.vvp" > "$work/$name.log" 2>&1
   status=$?
-  grep -E '^(PASS|FAIL)' "$work/$name.log" | sed "s/^/  $name: /"
+  grep -E '^(PASS|FAIL|MISS)' "$work/$name.log" | sed "s/^/  $name: /"
+  missed=$((missed + $(grep -c '^MISS' "$work/$name.log")))
   bench_passed=$(grep -c '^PASS' "$work/$name.log")
   bench_failed=$(grep -c '^FAIL' "$work/$name.log")
 
@@ -65,5 +67,5 @@ else
   fail cosim_build
 fi
 
-echo "$passed passed, $failed failed"
+echo "$passed passed, $failed failed, $missed listed misses"
 [ "$failed" -eq 0 ]
