@@ -2,9 +2,37 @@ Loop logic
 ==========
 
 The loop logic runs on the reference clock and turns each TDC conversion into a new DCO
-tuning word. In this first cut it runs the loop from preset codes. The sequencer, band
-search, gain normalizations, lock detection and the register block are not built yet, so
-the gains and presets are parameters of ``zq_top``.
+tuning word. With ``COLD_START = 1`` it also brings the PLL up from reset: it enables the
+bias and the DCO, searches the band, acquires, normalizes the TDC and DCO gains and then
+tracks, with lock detection and a register block. With ``COLD_START = 0`` (the default) it
+starts from the preset codes in acquisition with the nominal gains, which is how the
+transistor loop decks run it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - ``zq_top``
+     - connects the modules, one input and one output vector for ``d_cosim``
+   * - ``zq_sequencer``
+     - start-up states, band register, clamp-rule band moves, error stop
+   * - ``zq_band_search``
+     - binary search on ``tap4`` counts, then the drift at the found band and both neighbours
+   * - ``zq_tdc_decode``
+     - thermometer to binary, lock-point offset, flash correction table
+   * - ``zq_tdc_norm``
+     - TDC gain from the ck180 step, and its slow update in tracking
+   * - ``zq_dco_norm``
+     - DCO gain from fine steps of 8 units, and the band steps in fine units
+   * - ``zq_loop_filter``
+     - PI filter with two gears, low-pass on the proportional path, dither, clamps, clamp rule
+   * - ``zq_lock_detect``
+     - lock and loss of lock
+   * - ``zq_regs``
+     - register block on the register bus
+   * - ``zq_phase_average``, ``zq_divide``
+     - 16-sample average with its window test, and a sequential divider, shared by the others
 
 Pipeline
 --------
@@ -31,14 +59,21 @@ exactly three reference cycles later.
      - third rising edge
      - ``zq_loop_filter`` registers ``fine[63:0]`` and ``dith``
 
+A ``sel`` set at a rising edge selects the ck180 edge for the next conversion, whose
+decoded sample appears two edges after ``sel``. A change of the word at stage +2 shows in
+the difference of two decoded samples three edges later. The normalizations are built on
+these two latencies (``SEL_LATENCY = 2`` in ``zq_tdc_norm``, ``CODE_LATENCY = 4`` from the
+offset register in ``zq_dco_norm``).
+
 Filter
 ------
 
-The phase error in DCO periods is ``e = phase * TDC_GAIN``. The filter works on
-``e * DCO_NORM``, which is the phase error scaled to fine DCO units, and forms
-``alpha * e * DCO_NORM`` for the proportional path and adds ``rho * e * DCO_NORM`` to the
-integrator each cycle. Because the integrator holds a frequency, a change of ``rho`` never
-makes the word jump. The tuning word is ``FINE_PRESET`` plus the integrator plus the
+The decoded ``phase_fine`` carries 4 fractional bits. The filter scales it by
+``loop_norm = tdc_gain * dco_norm`` into fine units and forms the error ``e``. The
+integrator adds ``rho * e`` each cycle. The proportional path takes ``alpha * y``, where
+``y`` is the first-order low-pass ``y += lambda * (e - y)``, so the TDC's idle tone at
+fref/2 moves the word by a fraction of a unit. ``lambda`` is 1/4 after reset and 1/2 with
+``lambda_half`` set. The tuning word is ``FINE_PRESET`` plus the integrator plus the
 proportional term, rounded to five fractional bits and clamped to 0 to 64 31/32.
 
 .. list-table::
@@ -47,102 +82,275 @@ proportional term, rounded to five fractional bits and clamped to 0 to 64 31/32.
    * - Gear
      - alpha
      - rho
-     - Fine units per LSB (proportional)
-     - Fine units per LSB per cycle (integral)
    * - Acquisition
      - 1/8
      - 2^-10
-     - 1.953
-     - 0.01526
    * - Tracking
      - 7/128
      - 2^-14
-     - 0.855
-     - 0.000954
 
-The figures in the table hold for the tt values below (15.626 fine units per LSB).
+The integer part of the word sets how many of the 64 thermometer units are on, and a
+first-order accumulator of the five fractional bits drives ``dith``. While the word is
+clamped, the integrator is held whenever its step points further into the clamp.
 
-The integer part of the word sets how many of the 64 thermometer units are on. The five
-fractional bits feed a first-order error-feedback accumulator whose carry is the ``dith``
-unit, so the average of the integer part plus ``dith`` equals the word. While the word
-is clamped, the integrator is held whenever its step points further into the clamp, so
-it cannot wind up. The ``clamped`` flag is set for every cycle the word is clamped.
+The filter shifts from acquisition to tracking once the 16-sample average of the error has
+stayed within the lock window (15 ps) for ``shift_cycles`` cycles (32). In the shift
+cycle the integrator also takes ``(alpha_acq - alpha_track) * y``, so the word is exactly
+the acquisition word. ``START_GEAR`` can hold either gear for tests.
 
-The filter starts in acquisition. It shifts to tracking once the 16-sample average of
-``phase`` (converted to ps with ``LSB_PS``) has stayed within +-15 ps for 32 cycles. In
-the shift cycle the proportional path already uses the tracking alpha and the integrator
-takes ``(alpha_acq - alpha_track) * e * DCO_NORM`` on top of its acquisition step, so the
-word in that cycle is exactly the acquisition word. ``START_GEAR`` can hold either gear
-for tests.
+While ``run`` is low the word is frozen at the preset plus the integrator, without the
+proportional term, and the dither keeps running. The normalizations add their offsets to
+that frozen word. A preload replaces the integrator and loads the matching word in the
+same cycle.
 
-Fixed-point formats
--------------------
+The clamp rule works in both gears once the logic is calibrated. A word within 4 units of
+either clamp for 64 cycles moves the band one step toward that clamp, moves the integrator
+by the band step kept for that direction and holds the acquisition gear for 64 cycles. The
+band register changes one cycle after the integrator, so that the band and the fine code
+reach the DCO on the same edge.
+
+Start-up
+--------
+
+With ``COLD_START = 1`` the sequencer runs the states below from reset. The state number
+is readable in the status register. The cycle counts are those of the cold-start testbench
+(``zq_cold_start_tb``, a behavioural DCO and TDC) over its ten cases.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - Format
-     - Unit
-   * - ``phase``
-     - signed 10 bits, integer
-     - TDC LSB (td, half a flash tap)
-   * - ``TDC_GAIN``
-     - unsigned Q0.16
-     - UI per LSB
-   * - ``DCO_NORM``
-     - signed Q10.6
-     - fref per fine unit
-   * - ``LSB_PS``
-     - unsigned Q8.8
-     - ps
-   * - ``FINE_PRESET`` and the tuning word
-     - unsigned Q7.5, 12 bits
-     - fine units
-   * - scaled error, proportional term, integrator
-     - signed 42 bits with 22 fractional bits
-     - fine units
-   * - 16-sample sum of ``phase``
-     - signed 14 bits
+   * - State
+     - Name
+     - What happens
+     - Cycles
+   * - 1, 2
+     - ``OFF``, ``POWER``
+     - ``en`` rises, the divider is released after 32 cycles so that ``tap4`` runs
+     - 65
+   * - 3
+     - ``SEARCH``
+     - binary search, then drift at the found band and both neighbours
+     - 1,130 to 1,360
+   * - 4, 11
+     - ``RESTART``, ``APPROACH``
+     - divider restart at the chosen band with the fine code at its top, then the
+       integrator preload when the interval nears the lock point
+     - 5, then 17 to 49
+   * - 5
+     - ``ACQUIRE``
+     - acquisition gear, held until the averaged error has been in the window for 256
+       cycles after the gear's own 32
+     - 303 to 601
+   * - 6
+     - ``TDC_NORM``
+     - codes frozen, TDC gain normalization
+     - 168
+   * - 7
+     - ``DCO_NORM``
+     - codes frozen, DCO gain normalization and band steps
+     - 318
+   * - 8
+     - ``RESUME``
+     - acquisition gear with the normalized gains until the filter shifts
+     - 53 to 75
+   * - 9
+     - ``TRACK``
+     - tracking gear, lock detection, TDC gain updates
+     -
+   * - 10
+     - ``STOPPED``
+     - sticky error, codes held
+     -
+
+State 0 (``PRESET``) is the only state with ``COLD_START = 0``. Writing the restart bit
+starts the sequence at ``POWER`` from any state, with either setting, and clears the error.
+
+Band search
+   The search tries each band bit from the top and keeps it while ``tap4`` counts no more
+   than 720 periods in 180 reference cycles, so it ends at the highest band that runs no
+   faster than 5.0 GHz. ``tap4`` is counted in its own clock domain in Gray code and read
+   through two flops. The drift is then measured at the found band, the one above and the
+   one below. For each, the divider is restarted with the fine code frozen at its top, and
+   a line is fitted by least squares to the first 16 samples inside the flash (at most
+   128 cycles). The fine code sits at the top because a restart starts the interval above
+   the flash, so a band must run fast for the interval to enter it. The band whose drift
+   needs the fine code nearest its centre at the nominal gains is chosen, and the drift
+   differences to both neighbours are kept as the band steps. A neighbour without a
+   measurement borrows the other's step with the sign turned.
+
+Approach and preload
+   After the restart at the chosen band the fine code stays at its top, so the interval
+   moves down through the flash. When the decoded phase comes within four cycles of drift
+   above the lock point, the integrator is preloaded with the fine code the drift measured
+   and acquisition starts. A residual beyond 28 units stops the sequencer.
+
+TDC gain
+   With the codes frozen, ``sel`` alternates in blocks of 16 cycles, ABBA twice. The
+   first and last two samples of each block are dropped, and the sum of the B samples
+   less the A samples over 48 of each gives the 200 ps step, since ABBA cancels a linear
+   drift. The gain is 65536 times 48 times 16 over that sum (Q0.16 UI per LSB), and a gain
+   outside 0.5 to 2 of ``TDC_GAIN`` or any saturated sample is a failure.
+
+DCO gain
+   With the codes frozen and ``sel`` at 1, so that the interval sits 200 ps up, the word is
+   stepped by +8 units (A) and -8 units (B) in blocks of 8 cycles, ABBA BAAB four times.
+   The phase traces a triangle of 82 ps either way. The logic correlates the phase with
+   that triangle, which is orthogonal to a constant and to a linear drift, and divides
+   the triangle's energy by the correlation. A gain outside 0.5 to 2 of ``DCO_NORM`` or a
+   saturated sample is a failure. The kept drift differences are then scaled by both
+   normalized gains into the band steps in fine units.
+
+Tracking
+   Every 64 to 71 cycles (a 7-bit LFSR picks the spacing) ``sel`` takes the ck180 edge for
+   one conversion. That sample is replaced by the previous one for the filter and the lock
+   detector. The step is the sample less the mean of its two neighbours, and the gain moves
+   by 1/1024 of the error of the step times the gain from one UI. The spread of the
+   spacing keeps the probe off a fixed phase of the TDC's idle pattern. Clear
+   ``gain_tracking`` to stop the updates.
+
+Lock
+   ``locked`` rises after the 16-sample average has stayed within 15 ps for 128 cycles in
+   tracking. Sixteen raw samples in a row beyond 100 ps, or one saturated sample, are a
+   loss of lock. A loss returns to acquisition, and the third loss in a row starts the
+   band search again. The count clears after 1,024 cycles of lock.
+
+Errors
+   A failure sets the sticky ``error`` output and a cause in the status register, holds
+   the codes and stops the sequencer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Meaning
+   * - 1
+     - no TDC sample inside the flash at the found band
+   * - 2
+     - no drift at either neighbour of the found band
+   * - 3
+     - residual at the chosen band beyond 28 fine units, or the word clamped for 256
+       cycles in acquisition
+   * - 4
+     - TDC gain out of range, a saturated sample or a step that is not positive
+   * - 5
+     - DCO gain out of range or a saturated sample
+   * - 6
+     - no approach within 255 cycles, or no normalization within 4,095 cycles of
+       acquisition
+
+Registers
+---------
+
+The register bus is sampled on the rising edge of ``ref``. A write takes ``reg_write``
+high for one cycle with ``reg_addr`` and ``reg_wdata``. ``reg_rdata`` shows the register at
+``reg_addr`` combinationally. Gains that the logic measures are written into their
+registers, and a bus write in the same cycle wins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Reset
+     - Content
+   * - 0
+     - control
+     - 0x0008
+     - bit 0 ``lambda_half``, bit 1 band override from register 8, bit 2 freeze the codes,
+       bit 3 ``gain_tracking``, bit 15 restart (write only)
+   * - 1
+     - status
+     - read only
+     - bits 3:0 state, 4 ``locked``, 5 ``error``, 6 tracking, 7 saturated, 10:8 cause,
+       12:11 losses in a row
+   * - 2
+     - TDC gain
+     - ``TDC_GAIN``
+     - UI per LSB, Q0.16
+   * - 3
+     - DCO gain
+     - ``DCO_NORM``
+     - fref per fine unit, Q10.6
+   * - 4
      - LSB
+     - ``LSB_PS``
+     - ps, Q8.8, used by the lock and gear windows
+   * - 5
+     - shift time
+     - 32
+     - cycles in the window before the gear shift, 6 bits
+   * - 6
+     - lock time
+     - 128
+     - cycles in the window before ``locked``
+   * - 7
+     - windows
+     - 0x640F
+     - bits 7:0 lock window (15 ps), bits 15:8 loss window (100 ps)
+   * - 8
+     - band
+     - 0
+     - write: the band used while the override is set; read: the band on ``coarse``
+   * - 9
+     - word
+     - read only
+     - tuning word, Q7.5
+   * - 10, 11
+     - band steps
+     - read only
+     - up and down, fine units, Q10.5
+   * - 12
+     - band count
+     - read only
+     - ``tap4`` periods of the last search window
+   * - 13
+     - drift
+     - read only
+     - drift of the chosen band at the top code, LSB a cycle, Q8.8
+   * - 16 to 31
+     - flash correction
+     - 0
+     - entry for flash counts 0 to 15, bits 7:0, sixteenths of an LSB, signed
 
 Parameters
 ----------
 
 Parameters are given to ``zq_top`` and to the cosim wrapper ``zq_cosim`` under the same
-names. The tt values assume td = 20 ps until the TDC has its own figure.
+names.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - tt value
+     - Default
      - Meaning
    * - ``COARSE_PRESET``
      - 16
-     - band code held on ``coarse[4:0]``
+     - band after reset
    * - ``FINE_PRESET``
      - 1024
-     - tuning word at reset (32.0 fine units)
+     - tuning word at reset, Q7.5 (32.0 fine units)
    * - ``TDC_GAIN``
-     - 6554
-     - td / 200 ps = 0.1000 UI per LSB
+     - 11567
+     - nominal TDC gain, td / 200 ps in Q0.16 (35.3 ps)
    * - ``DCO_NORM``
      - 10000
-     - 156.25 MHz / 1.0 MHz
+     - nominal fref per fine unit, Q10.6 (1.0 MHz a unit)
    * - ``LSB_PS``
-     - 5120
-     - 20.0 ps
+     - 9037
+     - TDC LSB in ps, Q8.8 (35.3 ps)
    * - ``LOCK_CODE``
-     - 6
-     - TDC word at the 120 ps lock point, passed to ``zq_tdc_decode``
+     - 4
+     - TDC word at the lock point, passed to ``zq_tdc_decode``
    * - ``START_GEAR``
      - 0
      - 0 acquisition then shift, 1 acquisition only, 2 tracking only
+   * - ``COLD_START``
+     - 0
+     - 0 presets in acquisition, 1 the sequencer from reset
 
 A positive ``phase`` means that the feedback edge is late, so the word rises. With a
-positive ``DCO_NORM`` that assumes that a fine unit turned on raises the frequency. If
-the DCO works the other way, give ``DCO_NORM`` a negative value.
+positive ``DCO_NORM`` that assumes that a fine unit turned on raises the frequency.
 
 Ports of zq_top
 ---------------
@@ -167,7 +375,13 @@ Ports of zq_top
      - fine stage channels
    * - ``inputs[22]``, ``inputs[23]``
      - ``up``, ``dn``
-     - PFD, not used yet
+     - PFD, not used
+   * - ``inputs[24]``
+     - ``tap4``
+     - 625 MHz from the divider, counted by the band search
+   * - ``inputs[25]``, ``inputs[30:26]``, ``inputs[46:31]``
+     - ``reg_write``, ``reg_addr``, ``reg_wdata``
+     - register bus
    * - ``outputs[63:0]``
      - ``fine[63:0]``
      - thermometer units
@@ -176,19 +390,27 @@ Ports of zq_top
      - dither unit
    * - ``outputs[69:65]``
      - ``coarse[4:0]``
-     - ``COARSE_PRESET``
+     - band
    * - ``outputs[70]``
      - ``sel``
-     - 0
+     - 1 takes the ck180 edge
    * - ``outputs[71]``
      - ``en``
-     - 1 from reset release
+     - runs the reference and the DCO
    * - ``outputs[72]``
      - ``div_rstn``
-     - 1 from one cycle after reset release
+     - divider restart, active low
+   * - ``outputs[73]``, ``outputs[74]``, ``outputs[75]``
+     - ``locked``, ``error``, ``tracking``
+     -
+   * - ``outputs[91:76]``
+     - ``reg_rdata``
+     -
 
 While ``rstn`` is low every output holds its preset value (``fine`` at ``FINE_PRESET``,
-``dith``, ``sel``, ``en`` and ``div_rstn`` at 0), even before the first clock edge.
+``coarse`` at ``COARSE_PRESET``, the rest at 0), even before the first clock edge. With
+``COLD_START = 0``, ``en`` rises at reset release and ``div_rstn`` one cycle later, as
+before.
 
 Co-simulation
 -------------
@@ -211,6 +433,10 @@ The lines that make ``d_cosim`` work with Icarus are::
    + t_rise=30p t_fall=30p
    .model logic_cosim d_cosim simulation="ivlng" sim_args=["./zq_cosim.vvp"] delay=1p
    Acosim [ dn_d up_d ... therm0_d rstn_d ref_d ] [ div_rstn_q en_q ... fine0_q ] logic_cosim
+
+``zq_cosim`` ties ``tap4`` and the register bus low and passes ``outputs[72:0]`` on, so the
+loop decks keep their 24 inputs and 73 outputs. The sequencer therefore cannot run inside
+ngspice, and the decks use ``COLD_START = 0``.
 
 The digital nodes are listed with the most significant bit of each Verilog port first,
 and the ports follow in declaration order. The image must have a single top module, so
@@ -283,25 +509,107 @@ of 4 LSB moves the word by 7.9 fine units.
 Tests
 -----
 
-``tests/rtl/run.sh`` compiles and runs every ``*_tb.sv`` bench in ``tests/rtl`` against
-``rtl/*.sv``, lints the RTL with ``verilator --lint-only -Wall``, builds the cosim image,
-and ends with one line ``N passed, N failed``. It exits non-zero on any failure or
-compile error.
+``tests/rtl/run.sh`` (``make test-rtl``) compiles and runs every ``*_tb.sv`` bench in
+``tests/rtl`` against ``rtl/*.sv``, lints the RTL with ``verilator --lint-only -Wall``,
+builds the cosim image, and ends with one line ``N passed, N failed, N listed misses``. It
+exits non-zero on any failure or compile error. A listed miss is a known failure that stays
+in the bench with its reason, printed as a ``MISS`` line.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Checks
+   * - ``zq_cold_start_tb``
+     - ten cold starts of ``zq_top`` with a behavioural DCO (band table, fine unit, dither),
+       divider and first-order shaped TDC, and ``tap4`` from the DCO: band, lock, TDC gain
+       within 3 % and DCO gain within 5 % of the model's own, and no saturated sample from
+       acquisition on, at tt, ss and ff-like gains, with the target at 0.3, 0.5 and 0.9 of a
+       band step and the fine unit 15 % low; the error bit with a dead TDC and with a fine
+       range below the band step; a 300 ps phase jump that loses lock and locks again; a
+       43 MHz band drift over 30,000 cycles followed by the clamp rule without a loss; a TDC
+       8 % slower after lock followed by the gain updates within 2 %
    * - ``zq_loop_filter_tb``
-     - two register stages from ``phase`` to ``fine``, both gains in both gears and both
-       signs against the exact values, both clamps with the integrator held and released
-       within one cycle, dither average for fractions 1, 13 and 31 of 32, the gear shift
-       word equal to a filter held in acquisition, shift timing, no shift at a 20 ps average
+     - two register stages from ``phase`` to ``fine``, the low-pass at both ``lambda``, both
+       gains in both gears and both signs, both clamps with the integrator held, dither
+       average, frozen word with offsets and the dither running, preload, the clamp rule's
+       band move and integrator step, the hitless gear shift and its timing
+   * - ``zq_lock_detect_tb``
+     - lock within 144 cycles on the shaped word with 30 and 54 ps steps and the lock point
+       swept over 17 offsets, no lock at 25 ps, loss after 16 samples beyond 100 ps and not
+       after 15, loss on a saturated sample, a kept-out sample ignored
+   * - ``zq_tdc_decode_tb``
+     - every count with every fine code on either channel, saturation, bubbles, latency,
+       channel choice, the correction table
+   * - ``zq_regs_tb``
+     - reset values, read-only registers, writes, the restart pulse, the bus over a hardware
+       load, the correction table's sign
    * - ``zq_top_tb``
      - presets before the first edge and through reset, order of ``en`` and ``div_rstn``,
        no X or Z over 300 cycles of seeded random TDC inputs, three cycles from the
        conversion's edge to the fine jump and its sign, immediate reset assertion
+
+The only listed miss is ``slow_tdc_never_saturated``. With a TDC 37 % slower than nominal
+(as at ss), the preload scales the drift at the top fine code, 32 units from the centre,
+by the nominal TDC gain, so it is about 15 units short, and the TDC saturates for 29
+samples early in acquisition before the loop pulls in. That case still locks at 16.0 us.
+
+``tests/rtl/reset.sh`` runs ``zq_top`` with ``COLD_START`` 0 and 1 side by side for 5
+cycles of reset and 4,000 cycles after it, with every input driven (seeded random TDC
+codes and PFD, ``tap4`` at 625 MHz, rare random register writes away from the control
+register), and prints ``reset_unknowns``, the number of output bits that were X or Z at any
+falling edge. It exits non-zero only when it cannot run.
+
+``tests/faults/logic_band_compare.patch`` is a deliberate test bug for ``patch -p1``. It
+turns the band search's comparison around, so that a trial bit is kept when the band runs
+too fast. Applied to a copy, it makes 15 of the 26 checks of ``zq_cold_start_tb`` fail: the
+search ends at band 16 and every cold start stops with the error bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``bash tests/rtl/run.sh``
+     - 98 passed, 0 failed, 1 listed miss
+   * - ``bash tests/rtl/reset.sh``
+     - ``reset_unknowns = 0``
+   * - ``zq_cold_start_tb``, lock from reset release
+     - 14.5 to 16.7 us over the seven cases that lock
+
+Settling run
+------------
+
+One settling run of the ``loop`` bench at tt (``settle_run`` in ``benches/loop.py``, band 17,
+f(0) 4.97881 GHz and 0.98844 MHz a unit from the bench's own DCO fit, the 35.3 ps LSB) was
+made with the low-pass at 1/4. Its logic was built from the ``COLD_START = 0`` datapath,
+which an Icarus comparison over 20,000 cycles of random TDC words shows is the same in the
+present RTL. It locked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``settle_shift_cycle``
+     - 53
+   * - ``settle_hold_start_cycle``
+     - 68
+   * - ``settle_worst_avg_ps``
+     - 13.2
+   * - ``settle_held``
+     - 1
+   * - ``settle_word_swing_units``
+     - 1.16
+   * - ``settle_tone_units``
+     - 0.031
+   * - CPU s
+     - 1,476
+
+The word swing is taken over the 128 cycles of hold and the tone is the amplitude of the
+word's component at fref/2 there. Without the low-pass the word alternated between 19.97
+and 23.00 units. The worst 16-sample average was -4.4 ps without the low-pass and is
+13.2 ps with it, so the hold keeps less margin to the 15 ps window.
 
 Design failures
 ---------------
@@ -331,3 +639,34 @@ Trace line at time zero
    The shim initializes every input to 0 at time zero, which Icarus sees as a falling
    clock edge, so the trace began with an unknown line. The wrapper writes no line at
    time zero.
+
+Interval after a restart above the flash
+   The first band search started the interval at the lock point after a restart and
+   measured the drift from there. The first feedback edge after a restart comes three ck0
+   edges and the retiming flop after the release, 1.25 to 1.65 ns after the reference
+   edge, above the flash at tt and ff, so a band that runs slow never brings the interval
+   into range and the search set the error bit. The drift is now measured with the fine
+   code at its top, so every measured band runs fast and the interval enters the flash
+   from above, and acquisition starts only when the interval has come down to the lock
+   point.
+
+Normalizations that saturated the TDC
+   The TDC normalization started 54 cycles after the acquisition window was first met and
+   froze the word with its proportional term. The shaped noise in that term is about one
+   fine unit, which drifted the phase by about a picosecond a cycle and saturated the TDC
+   in the A blocks. The word now freezes at the integrator alone, and the normalization
+   waits for 256 more cycles in the window. The DCO normalization started at the lock
+   point, 141 ps above the flash's end, with an excursion of 82 ps, and it now measures on
+   the ck180 edge 200 ps higher.
+
+DCO gain from block differences
+   Summing the phase changes of each block with the ABBA sign gave the DCO gain 8 to 30 %
+   off, because each block's sum keeps the shaped error of its two end samples. The gain
+   now comes from the correlation of the phase with the triangle that the steps trace,
+   which averages that error, and the blocks run ABBA BAAB so that a linear drift drops
+   out. The cold starts then came within 2 %.
+
+Biased gain updates in tracking
+   A ck180 probe every 64 cycles always landed on the same phase of the TDC's idle
+   pattern, and the tracked gain moved the wrong way when the TDC slowed. The spacing now
+   comes from an LFSR over 64 to 71 cycles, and the gain follows to within 2 %.
