@@ -32,6 +32,8 @@ module zq_band_search #(
   localparam int SKIP_CYCLES     = 4;
   localparam int MIN_SAMPLES     = 4;
   localparam int TOP_OFFSET = 64 * 32 - FINE_PRESET;
+  localparam int LEVER_UNITS = 16;
+  localparam int SLOW_LIMIT  = 64;   // 0.25 LSB a cycle, Q8.8
   localparam logic signed [41:0] TOP_UNITS = 42'(longint'(TOP_OFFSET) <<< 17);
 
   // Count tap4 in its own domain in Gray code
@@ -83,7 +85,7 @@ module zq_band_search #(
   /* verilator lint_on PINCONNECTEMPTY */
 
   typedef enum logic [3:0] {
-    IDLE, SAR_SETTLE, SAR_COUNT, RESTART, SKIP, MEASURE, DIVIDE, NEXT_BAND, CHOOSE, FINISH
+    IDLE, SAR_SETTLE, SAR_COUNT, RESTART, SKIP, MEASURE, DIVIDE, NEXT_BAND, SCALE, CHOOSE, FINISH
   } state_t;
   state_t state;
 
@@ -91,9 +93,9 @@ module zq_band_search #(
   logic [2:0]  bit_index;
   logic [4:0]  found, trial;
   logic [11:0] count_start;
-  logic [1:0]  band_index;                    // 0 found band, 1 next up, 2 next down
-  logic [2:0]  band_valid;
-  logic signed [15:0] band_drift [3];
+  logic [1:0]  band_index;                    // 0 found band, 1 next up, 2 next down, 3 next up 16 units lower
+  logic [3:0]  band_valid;
+  logic signed [15:0] band_drift [4];
   logic signed [41:0] band_residual [3];
   logic [7:0]  sample_index;
   logic [4:0]  fit_count;
@@ -121,10 +123,26 @@ module zq_band_search #(
   logic signed [57:0] drift_units;
   assign drift_units = 58'(drift_size) * 58'(loop_norm);
 
+  // Measure in the order found, up, up 16 units lower, down
+  logic [1:0] index_after;
+  always_comb begin
+    case (band_index)
+      2'd0:    index_after = 2'd1;
+      2'd1:    index_after = 2'd3;
+      default: index_after = 2'd2;
+    endcase
+  end
+
+  // Skip the band below when the two measured drifts say it runs too slow to enter the flash
+  logic signed [16:0] down_guess;
+  logic               skip_down;
+  assign down_guess = 17'(band_drift[0]) * 17'sd2 - 17'(band_drift[1]);
+  assign skip_down  = band_valid[0] && band_valid[1] && down_guess > -17'(SLOW_LIMIT);
+
   logic [5:0] band_of_index;
   always_comb begin
     case (band_index)
-      2'd1:    band_of_index = {1'b0, found} + 6'd1;
+      2'd1, 2'd3: band_of_index = {1'b0, found} + 6'd1;
       2'd2:    band_of_index = {1'b0, found} - 6'd1;
       default: band_of_index = {1'b0, found};
     endcase
@@ -142,6 +160,15 @@ module zq_band_search #(
   assign best = down_better ? 2'd2 : up_better ? 2'd1 : 2'd0;
 
   // Keep a trial bit while the band runs no faster than the target
+  // Drift that the lever of 16 units makes at the band above, and a band's drift magnitude
+  logic [1:0]         scale_index;
+  logic signed [15:0] lever_drift;
+  logic [15:0]        scale_drift;
+  logic               scale_ok;
+  assign lever_drift = band_drift[3] - band_drift[1];
+  assign scale_ok    = band_valid[1] && band_valid[3] && lever_drift > 0;
+  assign scale_drift = band_drift[scale_index][15] ? 16'(-band_drift[scale_index]) : 16'(band_drift[scale_index]);
+
   logic [11:0] window_count;
   logic        keep_bit;
   assign window_count = count_now - count_start;
@@ -167,10 +194,9 @@ module zq_band_search #(
       drift_down <= '0;
       band_index <= '0;
       band_valid <= '0;
-      for (int i = 0; i < 3; i++) begin
-        band_drift[i] <= '0;
-        band_residual[i] <= '0;
-      end
+      for (int i = 0; i < 4; i++) band_drift[i] <= '0;
+      for (int i = 0; i < 3; i++) band_residual[i] <= '0;
+      scale_index <= '0;
       residual <= '0;
       fine_offset <= '0;
       phase_sum <= '0;
@@ -227,12 +253,18 @@ module zq_band_search #(
         // Measure the drift at the found band and both neighbours with the fine code frozen at its top
         // A restart puts the first interval above the flash, so every band must run fast to enter it.
         NEXT_BAND: begin
-          if (band_of_index > 6'd31) begin
-            if (band_index == 2'd2) state <= CHOOSE;
-            else band_index <= band_index + 2'd1;
+          if (band_of_index > 6'd31 || (band_index == 2'd2 && skip_down)) begin
+            band_valid[band_index] <= 1'b0;
+            if (band_index == 2'd2) begin
+              scale_index <= '0;
+              timer <= '0;
+              state <= SCALE;
+            end else begin
+              band_index <= index_after;
+            end
           end else begin
             coarse <= band_of_index[4:0];
-            fine_offset <= 12'(TOP_OFFSET);
+            fine_offset <= (band_index == 2'd3) ? 12'(TOP_OFFSET - LEVER_UNITS * 32) : 12'(TOP_OFFSET);
             div_rstn <= 1'b0;
             timer <= '0;
             state <= RESTART;
@@ -281,9 +313,14 @@ module zq_band_search #(
             timer <= 8'd1;
             if (fit_count < 5'(MIN_SAMPLES)) begin
               band_valid[band_index] <= 1'b0;
-              if (band_index == 2'd2) state <= CHOOSE;
-              else state <= NEXT_BAND;
-              band_index <= band_index + 2'd1;
+              if (band_index == 2'd2) begin
+                scale_index <= '0;
+                timer <= '0;
+                state <= SCALE;
+              end else begin
+                state <= NEXT_BAND;
+              end
+              band_index <= index_after;
             end else begin
               // The slope has 4 fractional bits, and 4 more make it Q8.8
               negative <= slope_numerator < 0;
@@ -296,17 +333,47 @@ module zq_band_search #(
             timer <= 8'd2;
           end else if (timer == 8'd2) begin
             band_valid[band_index] <= 1'b1;
-            band_residual[band_index] <= TOP_UNITS + 42'(drift_units >>> 8);
-            if (band_index == 2'd2) state <= CHOOSE;
-            else state <= NEXT_BAND;
-            band_index <= band_index + 2'd1;
+            if (band_index != 2'd3) band_residual[band_index] <= TOP_UNITS + 42'(drift_units >>> 8);
+            if (band_index == 2'd2) begin
+              scale_index <= '0;
+              timer <= '0;
+              state <= SCALE;
+            end else begin
+              state <= NEXT_BAND;
+            end
+            band_index <= index_after;
+          end
+        end
+
+        // Rescale each residual by the drift that 16 fine units make at the band above
+        // The nominal gains can be 40 % off before the normalizations, and the top code's lever of 32
+        // units would carry that error into the preload.
+        SCALE: begin
+          if (!scale_ok || scale_index == 2'd3) begin
+            state <= CHOOSE;
+          end else if (timer == 8'd0) begin
+            timer <= 8'd1;
+            if (!band_valid[scale_index]) begin
+              scale_index <= scale_index + 2'd1;
+              timer <= '0;
+            end else begin
+              negative <= band_drift[scale_index][15];
+              divide_numerator <= 32'(scale_drift) * 32'(LEVER_UNITS * 32);
+              divide_denominator <= 32'(lever_drift);
+              divide_start <= 1'b1;
+            end
+          end else if (divide_done) begin
+            band_residual[scale_index] <= negative ? TOP_UNITS - (42'(divide_quotient) <<< 17)
+                                                   : TOP_UNITS + (42'(divide_quotient) <<< 17);
+            scale_index <= scale_index + 2'd1;
+            timer <= '0;
           end
         end
 
         // Keep the nearest band and the drift steps to both neighbours
         CHOOSE: begin
           fine_offset <= '0;
-          if (band_valid == 3'b000 || !band_valid[0]) begin
+          if (!band_valid[0]) begin
             failed <= 1'b1;
             cause <= 2'd1;
           end else if (band_valid[2:1] == 2'b00) begin

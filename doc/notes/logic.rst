@@ -130,17 +130,17 @@ is readable in the status register. The cycle counts are those of the cold-start
    * - 3
      - ``SEARCH``
      - binary search, then drift at the found band and both neighbours
-     - 1,130 to 1,360
+     - 1,200 to 1,500
    * - 4, 11
      - ``RESTART``, ``APPROACH``
      - divider restart at the chosen band with the fine code at its top, then the
        integrator preload when the interval nears the lock point
-     - 5, then 17 to 49
+     - 5, then 22 to 62
    * - 5
      - ``ACQUIRE``
      - acquisition gear, held until the averaged error has been in the window for 256
        cycles after the gear's own 32
-     - 303 to 601
+     - 305 to 396
    * - 6
      - ``TDC_NORM``
      - codes frozen, TDC gain normalization
@@ -152,7 +152,7 @@ is readable in the status register. The cycle counts are those of the cold-start
    * - 8
      - ``RESUME``
      - acquisition gear with the normalized gains until the filter shifts
-     - 53 to 75
+     - 53 to 74
    * - 9
      - ``TRACK``
      - tracking gear, lock detection, TDC gain updates
@@ -169,14 +169,18 @@ Band search
    The search tries each band bit from the top and keeps it while ``tap4`` counts no more
    than 720 periods in 180 reference cycles, so it ends at the highest band that runs no
    faster than 5.0 GHz. ``tap4`` is counted in its own clock domain in Gray code and read
-   through two flops. The drift is then measured at the found band, the one above and the
-   one below. For each, the divider is restarted with the fine code frozen at its top, and
-   a line is fitted by least squares to the first 16 samples inside the flash (at most
+   through two flops. The drift is then measured at the found band, at the band above,
+   at the band above with the fine code 16 units lower, and at the band below. For each,
+   the divider is restarted with the fine code frozen (at its top unless said otherwise),
+   and a line is fitted by least squares to the first 16 samples inside the flash (at most
    128 cycles). The fine code sits at the top because a restart starts the interval above
-   the flash, so a band must run fast for the interval to enter it. The band whose drift
-   needs the fine code nearest its centre at the nominal gains is chosen, and the drift
-   differences to both neighbours are kept as the band steps. A neighbour without a
-   measurement borrows the other's step with the sign turned.
+   the flash, so a band must run fast for the interval to enter it. The band below is
+   skipped when the two first drifts show that it runs too slow to enter the flash
+   (slower than 0.25 LSB a cycle at the top code). The two drifts of the band above give
+   the drift of 16 fine units, which converts each band's drift into the fine code it
+   needs, with no nominal gain in it. The band that needs the code nearest the centre is
+   chosen, and the drift differences to both neighbours are kept as the band steps. A
+   neighbour without a measurement borrows the other's step with the sign turned.
 
 Approach and preload
    After the restart at the chosen band the fine code stays at its top, so the interval
@@ -524,7 +528,8 @@ in the bench with its reason, printed as a ``MISS`` line.
      - ten cold starts of ``zq_top`` with a behavioural DCO (band table, fine unit, dither),
        divider and first-order shaped TDC, and ``tap4`` from the DCO: band, lock, TDC gain
        within 3 % and DCO gain within 5 % of the model's own, and no saturated sample from
-       acquisition on, at tt, ss and ff-like gains, with the target at 0.3, 0.5 and 0.9 of a
+       acquisition on, at tt, ss and ff-like gains, with the first edge after a restart
+       1.4 ns after the reference edge, with the target at 0.3, 0.5 and 0.9 of a
        band step and the fine unit 15 % low; the error bit with a dead TDC and with a fine
        range below the band step; a 300 ps phase jump that loses lock and locks again; a
        43 MHz band drift over 30,000 cycles followed by the clamp rule without a loss; a TDC
@@ -549,11 +554,6 @@ in the bench with its reason, printed as a ``MISS`` line.
        no X or Z over 300 cycles of seeded random TDC inputs, three cycles from the
        conversion's edge to the fine jump and its sign, immediate reset assertion
 
-The only listed miss is ``slow_tdc_never_saturated``. With a TDC 37 % slower than nominal
-(as at ss), the preload scales the drift at the top fine code, 32 units from the centre,
-by the nominal TDC gain, so it is about 15 units short, and the TDC saturates for 29
-samples early in acquisition before the loop pulls in. That case still locks at 16.0 us.
-
 ``tests/rtl/reset.sh`` runs ``zq_top`` with ``COLD_START`` 0 and 1 side by side for 5
 cycles of reset and 4,000 cycles after it, with every input driven (seeded random TDC
 codes and PFD, ``tap4`` at 625 MHz, rare random register writes away from the control
@@ -563,7 +563,7 @@ falling edge. It exits non-zero only when it cannot run.
 ``tests/faults/logic_band_compare.patch`` is a deliberate test bug for ``patch -p1``. It
 turns the band search's comparison around, so that a trial bit is kept when the band runs
 too fast. Applied to a copy, it makes 15 of the 26 checks of ``zq_cold_start_tb`` fail: the
-search ends at band 16 and every cold start stops with the error bit.
+search ends at band 16 and every cold start that should lock stops with the error bit.
 
 .. list-table::
    :header-rows: 1
@@ -571,11 +571,15 @@ search ends at band 16 and every cold start stops with the error bit.
    * - Run
      - Result
    * - ``bash tests/rtl/run.sh``
-     - 98 passed, 0 failed, 1 listed miss
+     - 99 passed, 0 failed, 0 listed misses
    * - ``bash tests/rtl/reset.sh``
      - ``reset_unknowns = 0``
    * - ``zq_cold_start_tb``, lock from reset release
-     - 14.5 to 16.7 us over the seven cases that lock
+     - 14.97 to 16.08 us over the eight cases that lock
+
+The lock-time check applies to the nominal case only (15.54 us against 15.8 us). The
+target at 0.9 of a step locks at 16.08 us and the case as at ss at 15.76 us, so the
+15.8 us allowance of the plan is not met in every case.
 
 Settling run
 ------------
@@ -649,6 +653,13 @@ Interval after a restart above the flash
    code at its top, so every measured band runs fast and the interval enters the flash
    from above, and acquisition starts only when the interval has come down to the lock
    point.
+
+Preload scaled by the nominal gains
+   With the drift measured at the top fine code, the preload converted it into fine units
+   with the nominal gains. With a TDC 37 % slower than nominal (as at ss), the lever of 32
+   units from the top to the centre left the preload about 15 units short, and the TDC
+   saturated for 29 samples in acquisition. The band above is now also measured 16 units
+   lower, and that drift scales the preload, so no sample saturates in that case.
 
 Normalizations that saturated the TDC
    The TDC normalization started 54 cycles after the acquisition window was first met and

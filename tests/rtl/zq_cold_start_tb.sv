@@ -209,9 +209,8 @@ module zq_cold_start_tb;
     start_case("slow_tdc", 23.8e6, 0.2, 0.969e6, 48.5, 1'b0);
     wait_lock(6000, lock_cycle);
     check(lock_cycle > 0 && !error, "slow_tdc_locks", $sformatf("lock cycle %0d error %b", lock_cycle, error));
-    check_listed(saturated_cycles == 0, "slow_tdc_never_saturated",
-                 $sformatf("%0d saturated samples from acquisition on", saturated_cycles),
-                 "the preload scales a 32-unit lever by the nominal TDC gain, 37 % low here");
+    check(saturated_cycles == 0, "slow_tdc_never_saturated",
+          $sformatf("%0d saturated samples from acquisition on", saturated_cycles));
     check_gains("slow_tdc", f_now);
 
     // Fast TDC as at ff
