@@ -85,7 +85,7 @@ module zq_band_search #(
   /* verilator lint_on PINCONNECTEMPTY */
 
   typedef enum logic [3:0] {
-    IDLE, SAR_SETTLE, SAR_COUNT, RESTART, SKIP, MEASURE, DIVIDE, NEXT_BAND, SCALE, CHOOSE, FINISH
+    IDLE, SAR_SETTLE, SAR_COUNT, RESTART, SKIP, MEASURE, DIVIDE, ADVANCE, NEXT_BAND, SCALE, CHOOSE, FINISH
   } state_t;
   state_t state;
 
@@ -255,13 +255,7 @@ module zq_band_search #(
         NEXT_BAND: begin
           if (band_of_index > 6'd31 || (band_index == 2'd2 && skip_down)) begin
             band_valid[band_index] <= 1'b0;
-            if (band_index == 2'd2) begin
-              scale_index <= '0;
-              timer <= '0;
-              state <= SCALE;
-            end else begin
-              band_index <= index_after;
-            end
+            state <= ADVANCE;
           end else begin
             coarse <= band_of_index[4:0];
             fine_offset <= (band_index == 2'd3) ? 12'(TOP_OFFSET - LEVER_UNITS * 32) : 12'(TOP_OFFSET);
@@ -313,14 +307,7 @@ module zq_band_search #(
             timer <= 8'd1;
             if (fit_count < 5'(MIN_SAMPLES)) begin
               band_valid[band_index] <= 1'b0;
-              if (band_index == 2'd2) begin
-                scale_index <= '0;
-                timer <= '0;
-                state <= SCALE;
-              end else begin
-                state <= NEXT_BAND;
-              end
-              band_index <= index_after;
+              state <= ADVANCE;
             end else begin
               // The slope has 4 fractional bits, and 4 more make it Q8.8
               negative <= slope_numerator < 0;
@@ -334,15 +321,17 @@ module zq_band_search #(
           end else if (timer == 8'd2) begin
             band_valid[band_index] <= 1'b1;
             if (band_index != 2'd3) band_residual[band_index] <= TOP_UNITS + 42'(drift_units >>> 8);
-            if (band_index == 2'd2) begin
-              scale_index <= '0;
-              timer <= '0;
-              state <= SCALE;
-            end else begin
-              state <= NEXT_BAND;
-            end
-            band_index <= index_after;
+            state <= ADVANCE;
           end
+        end
+
+        // Go on to the next band, or rescale after the band below
+        ADVANCE: begin
+          band_index <= index_after;
+          timer <= '0;
+          scale_index <= '0;
+          if (band_index == 2'd2) state <= SCALE;
+          else state <= NEXT_BAND;
         end
 
         // Rescale each residual by the drift that 16 fine units make at the band above
