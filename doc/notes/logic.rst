@@ -130,7 +130,7 @@ is readable in the status register. The cycle counts are those of the cold-start
    * - 3
      - ``SEARCH``
      - binary search, then drift at the found band and both neighbours
-     - 1,200 to 1,500
+     - 1,200 to 1,510
    * - 4, 11
      - ``RESTART``, ``APPROACH``
      - divider restart at the chosen band with the fine code at its top, then the
@@ -575,10 +575,10 @@ search ends at band 16 and every cold start that should lock stops with the erro
    * - ``bash tests/rtl/reset.sh``
      - ``reset_unknowns = 0``
    * - ``zq_cold_start_tb``, lock from reset release
-     - 14.97 to 16.08 us over the eight cases that lock
+     - 15.00 to 16.10 us over the eight cases that lock
 
-The lock-time check applies to the nominal case only (15.54 us against 15.8 us). The
-target at 0.9 of a step locks at 16.08 us and the case as at ss at 15.76 us, so the
+The lock-time check applies to the nominal case only (15.56 us against 15.8 us). The
+target at 0.9 of a step locks at 16.10 us and the case as at ss at 15.78 us, so the
 15.8 us allowance of the plan is not met in every case.
 
 Settling run
