@@ -20,7 +20,7 @@ module zq_band_search #(
   output logic               busy,
   output logic               done,
   output logic               failed,
-  output logic [1:0]         cause,        // 1 no TDC sample at any band, 2 both neighbours failed
+  output logic [1:0]         cause,        // 1 no drift at the found band, 2 none at either neighbour
   output logic [15:0]        count,
   output logic signed [15:0] drift,        // chosen band at the top fine code, LSB a cycle, Q8.8
   output logic signed [41:0] residual,     // fine code the chosen band needs, less the centre
@@ -159,7 +159,6 @@ module zq_band_search #(
   assign down_better = band_valid[2] && (up_better ? size2 < size1 : (!band_valid[0] || size2 < size0));
   assign best = down_better ? 2'd2 : up_better ? 2'd1 : 2'd0;
 
-  // Keep a trial bit while the band runs no faster than the target
   // Drift that the lever of 16 units makes at the band above, and a band's drift magnitude
   logic [1:0]         scale_index;
   logic signed [15:0] lever_drift;
@@ -169,6 +168,7 @@ module zq_band_search #(
   assign scale_ok    = band_valid[1] && band_valid[3] && lever_drift > 0;
   assign scale_drift = band_drift[scale_index][15] ? 16'(-band_drift[scale_index]) : 16'(band_drift[scale_index]);
 
+  // Keep a trial bit while the band runs no faster than the target
   logic [11:0] window_count;
   logic        keep_bit;
   assign window_count = count_now - count_start;

@@ -134,7 +134,7 @@ module zq_dco_norm #(
           end
         end
 
-        // The response is 8 units over DCO_NORM times the TDC gain a cycle, times the energy
+        // Divide 2^29 times the energy by the response in UI to get fref per unit in Q10.6
         FLUSH: begin
           offset <= '0;
           timer <= timer + 8'd1;

@@ -155,7 +155,6 @@ module zq_sequencer #(
             end
           end
 
-          // Restart the divider at the chosen band and preload the integrator with its residual
           // Restart the divider at the chosen band with the fine code still at its top
           RESTART: begin
             if (timer == 13'd0) div_rstn <= 1'b0;
