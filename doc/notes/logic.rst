@@ -646,10 +646,11 @@ Trace line at time zero
 
 Interval after a restart above the flash
    The first band search started the interval at the lock point after a restart and
-   measured the drift from there. The first feedback edge after a restart comes three ck0
-   edges and the retiming flop after the release, 1.25 to 1.65 ns after the reference
-   edge, above the flash at tt and ff, so a band that runs slow never brings the interval
-   into range and the search set the error bit. The drift is now measured with the fine
+   measured the drift from there. In the plant of the event-driven model, the first
+   feedback edge after a restart comes three ck0 edges and the retiming flop after the
+   release, 1.25 to 1.65 ns after the reference edge, above the flash at tt and ff, so a
+   band that runs slow never brought the interval into range and the model's cold starts
+   ended with the error bit. The drift is now measured with the fine
    code at its top, so every measured band runs fast and the interval enters the flash
    from above, and acquisition starts only when the interval has come down to the lock
    point.
