@@ -114,7 +114,7 @@ Start-up
 
 With ``COLD_START = 1`` the sequencer runs the states below from reset. The state number
 is readable in the status register. The cycle counts are those of the cold-start testbench
-(``zq_cold_start_tb``, a behavioural DCO and TDC) over its ten cases.
+(``zq_cold_start_tb``, a behavioural DCO and TDC) over its first ten cases.
 
 .. list-table::
    :header-rows: 1
@@ -525,12 +525,13 @@ in the bench with its reason, printed as a ``MISS`` line.
    * - Bench
      - Checks
    * - ``zq_cold_start_tb``
-     - ten cold starts of ``zq_top`` with a behavioural DCO (band table, fine unit, dither),
+     - fourteen cold starts of ``zq_top`` with a behavioural DCO (band table, fine unit, dither),
        divider and first-order shaped TDC, and ``tap4`` from the DCO: band, lock, TDC gain
        within 3 % and DCO gain within 5 % of the model's own, and no saturated sample from
        acquisition on, at tt, ss and ff-like gains, with the first edge after a restart
        1.4 ns after the reference edge, with the target at 0.3, 0.5 and 0.9 of a
-       band step and the fine unit 15 % low; the error bit with a dead TDC and with a fine
+       band step and the fine unit 15 % low; the search's first trial band at the target
+       (0.05 of a step either way) with the ``tap4`` phase swept over four starts; the error bit with a dead TDC and with a fine
        range below the band step; a 300 ps phase jump that loses lock and locks again; a
        43 MHz band drift over 30,000 cycles followed by the clamp rule without a loss; a TDC
        8 % slower after lock followed by the gain updates within 2 %
@@ -562,7 +563,7 @@ falling edge. It exits non-zero only when it cannot run.
 
 ``tests/faults/logic_band_compare.patch`` is a deliberate test bug for ``patch -p1``. It
 turns the band search's comparison around, so that a trial bit is kept when the band runs
-too fast. Applied to a copy, it makes 15 of the 26 checks of ``zq_cold_start_tb`` fail: the
+too fast. Applied to a copy, it makes 19 of the 30 checks of ``zq_cold_start_tb`` fail: the
 search ends at band 16 and every cold start that should lock stops with the error bit.
 
 .. list-table::
@@ -571,15 +572,15 @@ search ends at band 16 and every cold start that should lock stops with the erro
    * - Run
      - Result
    * - ``bash tests/rtl/run.sh``
-     - 99 passed, 0 failed, 0 listed misses
+     - 103 passed, 0 failed, 0 listed misses
    * - ``bash tests/rtl/reset.sh``
      - ``reset_unknowns = 0``
    * - ``zq_cold_start_tb``, lock from reset release
-     - 15.00 to 16.10 us over the eight cases that lock
+     - 15.00 to 18.21 us over the twelve cases that lock
 
 The lock-time check applies to the nominal case only (15.56 us against 15.8 us). The
-target at 0.9 of a step locks at 16.10 us and the case as at ss at 15.78 us, so the
-15.8 us allowance of the plan is not met in every case.
+target at 0.9 of a step locks at 16.10 us, and the target 0.05 of a step below the first
+trial band at 18.21 us, so the 15.8 us allowance of the plan is not met in every case.
 
 Settling run
 ------------

@@ -43,9 +43,12 @@ module zq_cold_start_tb;
     return band_base + band_step * coarse + kfine * ($countones(outputs[63:0]) + outputs[64]);
   endfunction
 
+  // The skew shifts the tap4 phase once, at the start of a case
   real f_now = 5.0e9;
+  real tap4_skew = 0.0;
   always begin
-    #(4.0e12 / f_now);
+    #(4.0e12 / f_now + tap4_skew);
+    tap4_skew = 0.0;
     tap4 = ~tap4;
   end
 
@@ -220,6 +223,18 @@ module zq_cold_start_tb;
     check(saturated_cycles == 0, "fast_tdc_never_saturated",
           $sformatf("%0d saturated samples from acquisition on", saturated_cycles));
     check_gains("fast_tdc", f_now);
+
+    // Middle band of the search at the target, with the tap4 phase swept
+    for (int i = 0; i < 4; i++) begin
+      real position;
+      position = -1.0 + 0.05 * (i - 1);
+      start_case($sformatf("middle_band_%0d", i), 23.2e6, position, 0.988e6, 35.3, 1'b0);
+      tap4_skew = 400.0 * i;
+      wait_lock(6000, lock_cycle);
+      check(lock_cycle > 0 && !error && coarse == 5'd16, $sformatf("middle_band_%0d_nearest", i),
+            $sformatf("target %0.2f steps from band 17, lock cycle %0d error %b band %0d, expected 16",
+                      position, lock_cycle, error, coarse));
+    end
 
     // A dead TDC stops the sequencer with the error bit
     start_case("dead_tdc", 23.2e6, 0.3, 0.988e6, 35.3, 1'b1);
