@@ -114,7 +114,8 @@ Start-up
 
 With ``COLD_START = 1`` the sequencer runs the states below from reset. The state number
 is readable in the status register. The cycle counts are those of the cold-start testbench
-(``zq_cold_start_tb``, a behavioural DCO and TDC) over ten of its cases, without the sweep of the first trial band.
+(``zq_cold_start_tb``, a behavioural DCO and TDC) over ten of its cases, without the sweep
+of the first trial band.
 
 .. list-table::
    :header-rows: 1
