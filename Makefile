@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 RTL_DIR ?= rtl
 
-.PHONY: all deps tools logic loop blocks quadrature model model-bin check test-meas test-rtl test-model signoff clean
+.PHONY: all deps tools logic loop blocks quadrature model model-bin check test-meas test-rtl test-bench test-model signoff clean
 
 all: tools logic
 
@@ -47,6 +47,9 @@ test-meas: deps
 test-rtl:
 	bash tests/rtl/run.sh
 
+test-bench:
+	$(PYTHON) tests/bench/test_word_figures.py
+
 test-model: tools
 	$(MAKE) -C model check RTL_DIR=$(abspath $(RTL_DIR))
 
@@ -60,7 +63,7 @@ signoff: tools logic model-bin
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test-meas test-rtl test-model signoff
+check: test-meas test-rtl test-bench test-model signoff
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@ cd "$root"
 
 passed=0
 failed=0
+missed=0
 
 pass() { passed=$((passed + 1)); echo "PASS $1"; }
 fail() { failed=$((failed + 1)); echo "FAIL $1${2:+: $2}"; }
@@ -17,7 +18,7 @@ fail() { failed=$((failed + 1)); echo "FAIL $1${2:+: $2}"; }
 for bench in tests/rtl/*_tb.sv; do
   name="$(basename "$bench" .sv)"
   echo "run.sh: compiling $name"
-  if ! iverilog -g2012 -s "$name" -o "$work/$name.vvp" "$bench" rtl/*.sv > "$work/$name.compile.log" 2>&1; then
+  if ! iverilog -g2012 -I tests/rtl -s "$name" -o "$work/$name.vvp" "$bench" rtl/*.sv > "$work/$name.compile.log" 2>&1; then
     sed 's/^/  /' "$work/$name.compile.log"
     fail "$name" "compile error"
     continue
@@ -26,7 +27,8 @@ for bench in tests/rtl/*_tb.sv; do
   echo "run.sh: running $name"
   vvp -n "$work/$name.vvp" > "$work/$name.log" 2>&1
   status=$?
-  grep -E '^(PASS|FAIL)' "$work/$name.log" | sed "s/^/  $name: /"
+  grep -E '^(PASS|FAIL|MISS)' "$work/$name.log" | sed "s/^/  $name: /"
+  missed=$((missed + $(grep -c '^MISS' "$work/$name.log")))
   bench_passed=$(grep -c '^PASS' "$work/$name.log")
   bench_failed=$(grep -c '^FAIL' "$work/$name.log")
 
@@ -65,5 +67,5 @@ else
   fail cosim_build
 fi
 
-echo "$passed passed, $failed failed"
+echo "$passed passed, $failed failed, $missed listed misses"
 [ "$failed" -eq 0 ]
