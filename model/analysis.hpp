@@ -8,7 +8,7 @@
 namespace zqm {
 
 struct Filter {
-    double alpha = 7.0 / 128;
+    double alpha = 25.0 / 512;
     double rho = 1.0 / 16384;
     double lambda = 1;       // IIR low-pass ahead of the proportional path, 1 for none
     int latency = 3;         // reference cycles from a conversion's edge to the new code

@@ -308,7 +308,8 @@ int rows_command(const Options& options)
         each.run(3000);
         if (lambda_option != 0)
             each.write_register(REGISTER_CONTROL,
-                                lambda_option == 0.5 ? CONTROL_DEFAULT | CONTROL_LAMBDA_HALF : CONTROL_DEFAULT);
+                                lambda_option == 0.5 ? CONTROL_GAIN_TRACKING | CONTROL_LAMBDA_HALF
+                                                    : CONTROL_GAIN_TRACKING);
         each.run(2000);
     }
     const unsigned control = loop.read_register(REGISTER_CONTROL);
@@ -365,8 +366,8 @@ int rows_command(const Options& options)
 
     // both low-pass settings over the gain spread
     const auto spread_grid = transfer_grid(28);
-    const Setting quarter = characterize(loop, CONTROL_DEFAULT, 0.25, filter.gain, spread_grid);
-    const Setting half = characterize(loop, CONTROL_DEFAULT | CONTROL_LAMBDA_HALF, 0.5, filter.gain, spread_grid);
+    const Setting quarter = characterize(loop, CONTROL_GAIN_TRACKING, 0.25, filter.gain, spread_grid);
+    const Setting half = characterize(loop, CONTROL_GAIN_TRACKING | CONTROL_LAMBDA_HALF, 0.5, filter.gain, spread_grid);
     loop.write_register(REGISTER_CONTROL, control);
 
     // device noise through the loop's transfer

@@ -18,7 +18,7 @@ constexpr unsigned REGISTER_STATUS = 1;
 constexpr unsigned REGISTER_TDC = 2;
 constexpr unsigned REGISTER_DCO = 3;
 constexpr unsigned REGISTER_LSB = 4;
-constexpr unsigned CONTROL_DEFAULT = 0x8;
+constexpr unsigned CONTROL_GAIN_TRACKING = 0x8;
 constexpr unsigned CONTROL_LAMBDA_HALF = 0x1;
 
 struct Start {

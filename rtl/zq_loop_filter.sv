@@ -39,19 +39,25 @@ module zq_loop_filter #(
 
   localparam logic signed [WIDTH-1:0] PRESET = WIDTH'(longint'(FINE_PRESET) <<< (FRACTION - 5));
 
+  logic       acquire_forced;
+  logic [6:0] band_hold;
+
   // Scale the phase error to fine units
   logic signed [WIDTH-1:0] error;
   assign error = (WIDTH'(phase) * loop_norm) >>> 4;
 
   // Low-pass the proportional path
+  // Acquisition keeps lambda 1/4 whatever the register says, because 1/2 there delays lock by about 3 us.
   logic signed [WIDTH-1:0] smooth, smooth_next, smooth_step;
+  logic                    half_now;
+  assign half_now    = lambda_half && tracking && !acquire_forced;
   assign smooth_step = error - smooth;
-  assign smooth_next = smooth + (lambda_half ? (smooth_step >>> 1) : (smooth_step >>> 2));
+  assign smooth_next = smooth + (half_now ? (smooth_step >>> 1) : (smooth_step >>> 2));
 
   // Apply alpha and rho of both gears
   logic signed [WIDTH-1:0] prop_acquire, prop_track, step_acquire, step_track;
   assign prop_acquire = smooth_next >>> 3;
-  assign prop_track   = ((smooth_next <<< 3) - smooth_next) >>> 7;
+  assign prop_track   = ((smooth_next <<< 4) + (smooth_next <<< 3) + smooth_next) >>> 9;
   assign step_acquire = error >>> 10;
   assign step_track   = error >>> 14;
 
@@ -64,13 +70,12 @@ module zq_loop_filter #(
   );
 
   logic [5:0] in_window_cycles;
-  logic [6:0] band_hold;
   assign settled = (in_window_cycles == shift_cycles);
 
   // Shift gear on a small averaged error
   // In the shift cycle the integrator also takes (alpha_acq - alpha_track) times the low-passed error,
   // so the word equals the acquisition word exactly.
-  logic shift_now, acquire_forced;
+  logic shift_now;
   assign acquire_forced = hold_acquire || (band_hold != 0);
   assign shift_now = (START_GEAR == 0) && run && !tracking && !acquire_forced && settled;
 

@@ -65,7 +65,7 @@ module zq_regs #(
   // Write on the strobe; the logic's own results load when the bus is idle
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      control <= 4'b1000;
+      control <= 4'b1001;
       restart <= 1'b0;
       tdc_gain <= 16'(TDC_GAIN);
       dco_norm <= 16'(DCO_NORM);

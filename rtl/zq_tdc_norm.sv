@@ -12,6 +12,7 @@ module zq_tdc_norm #(
   input  logic [15:0]        gain,
   output logic               sel,
   output logic               keep_out,
+  output logic signed [13:0] probe_offset,
   output logic               busy,
   output logic               done,
   output logic               failed,
@@ -73,6 +74,28 @@ module zq_tdc_norm #(
   assign probe_step   = 16'(probe_phase) - ((16'(probe_before) + 16'(phase)) >>> 1);
   assign probe_error  = ((32'(probe_step) * $signed({16'd0, gain})) >>> 4) - 32'sd65536;
   assign probe_change = 18'(probe_error >>> TRACK_SHIFT);
+
+  // Keep the ck180 step at the present gain for the loop, 2^20 / gain in sixteenths of an LSB
+  localparam logic [23:0] STEP_NUMERATOR = 24'(1 << 20);
+  localparam int          STEP_RESET     = ((1 << 20) + TDC_GAIN / 2) / TDC_GAIN;
+  logic        step_start, step_busy, step_done;
+  logic [15:0] step_gain;
+  logic [23:0] step_quotient;
+  zq_divide #(.WIDTH(24)) step_divide (
+    .clk(clk), .rst_n(rst_n), .start(step_start), .numerator(STEP_NUMERATOR + 24'(gain >> 1)),
+    .denominator({8'd0, gain}), .busy(step_busy), .done(step_done), .quotient(step_quotient)
+  );
+  assign step_start = !step_busy && !step_done && (gain != step_gain) && (gain != 16'd0);
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      step_gain <= 16'(TDC_GAIN);
+      probe_offset <= 14'(STEP_RESET);
+    end else begin
+      if (step_start) step_gain <= gain;
+      if (step_done) probe_offset <= (step_quotient > 24'd8191) ? 14'sd8191 : 14'(step_quotient);
+    end
+  end
 
   assign busy     = running || flushing || dividing;
   assign keep_out = sample_probe;

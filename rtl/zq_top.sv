@@ -71,10 +71,14 @@ module zq_top #(
     .correction(correction), .phase(phase), .phase_fine(phase_fine), .saturated(saturated)
   );
 
-  // Keep the ck180 probe sample out of the loop by repeating the last sample
+  // Take the ck180 step out of a probe sample
+  // The fine stage carries each conversion's error into the next one, so a probe sample that is dropped
+  // leaves the next sample's share of that error unshaped. The probe is passed on less the step at the
+  // present gain, and only a saturated probe is replaced by the last sample.
   logic               keep_out;
+  logic signed [13:0] probe_offset;
   logic signed [13:0] loop_phase, last_loop_phase;
-  assign loop_phase = keep_out ? last_loop_phase : phase_fine;
+  assign loop_phase = !keep_out ? phase_fine : saturated ? last_loop_phase : phase_fine - probe_offset;
   always_ff @(posedge clk) begin
     if (!rst_n) last_loop_phase <= '0;
     else last_loop_phase <= loop_phase;
@@ -119,7 +123,8 @@ module zq_top #(
   logic signed [41:0] step_up, step_down;
   zq_tdc_norm #(.TDC_GAIN(TDC_GAIN)) tdc_norm (
     .clk(clk), .rst_n(rst_n), .start(tdc_start), .track(gain_track && gain_tracking), .phase(phase_fine),
-    .saturated(saturated), .gain(tdc_gain), .sel(tdc_sel), .keep_out(keep_out), .busy(tdc_busy),
+    .saturated(saturated), .gain(tdc_gain), .sel(tdc_sel), .keep_out(keep_out), .probe_offset(probe_offset),
+    .busy(tdc_busy),
     .done(tdc_done), .failed(tdc_failed), .gain_load(tdc_gain_load), .gain_value(tdc_gain_value)
   );
 

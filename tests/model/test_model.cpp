@@ -34,18 +34,20 @@ div16_restart_cycles = 3
 
 TEST(formula_matches_the_hand_computed_loop)
 {
-    // alpha 7/128, rho 2^-14, three cycles of latency, no low-pass: 1.758 MHz and 0.154 dB, computed apart
+    // alpha 25/512, rho 2^-14, three cycles of latency, no low-pass: 1.528 MHz and 0.189 dB, computed apart
     Filter filter;
     filter.lambda = 1;
     const Response response = formula_response(filter, FREF);
-    check::near(response.bandwidth / 1e6, 1.758, 0.01, "bandwidth");
-    check::near(response.peaking_db, 0.154, 0.005, "peaking");
+    check::near(response.bandwidth / 1e6, 1.528, 0.01, "bandwidth");
+    check::near(response.peaking_db, 0.189, 0.005, "peaking");
 
     filter.gain = 0.9;
-    check::near(formula_response(filter, FREF).bandwidth / 1e6, 1.540, 0.01, "bandwidth at 0.9 gain");
+    check::near(formula_response(filter, FREF).bandwidth / 1e6, 1.345, 0.01, "bandwidth at 0.9 gain");
     filter.gain = 1;
+    filter.lambda = 0.5;
+    check::near(formula_response(filter, FREF).bandwidth / 1e6, 1.639, 0.01, "bandwidth with lambda 1/2");
     filter.lambda = 0.25;
-    check::near(formula_response(filter, FREF).bandwidth / 1e6, 2.199, 0.01, "bandwidth with lambda 1/4");
+    check::near(formula_response(filter, FREF).bandwidth / 1e6, 1.872, 0.01, "bandwidth with lambda 1/4");
     check::near(std::abs(closed_loop(filter, 1e3, FREF)), 1.0, 1e-3, "gain at low frequency");
     check::near(std::arg(closed_loop(filter, 1e3, FREF)), 0.0, 0.01, "phase at low frequency");
 }
@@ -175,7 +177,7 @@ TEST(white_reference_jitter_matches_the_formula)
     const Record record = record_output(loop, 32768);
 
     Filter filter;
-    filter.lambda = 0.25;
+    filter.lambda = 0.5;
     const double expected = std::sqrt(integrate(
         [&](double f) { return std::norm(closed_loop(filter, f, FREF)) * 2 * 20e-12 * 20e-12 / FREF; }, 1e4, 40e6));
     check::near(band_rms(record.output, FREF, 1e4, 40e6) / expected, 1.0, 0.1, "output against the formula");

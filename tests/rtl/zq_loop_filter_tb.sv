@@ -37,7 +37,8 @@ module zq_loop_filter_tb;
       .settled(NAME``_settled), .integral(NAME``_integral));
 
   `FILTER(acquire, 1, 1024, phase_acquire, 1'b0)
-  `FILTER(half, 1, 1024, phase_acquire, 1'b1)
+  `FILTER(acquire_half, 1, 1024, phase_acquire, 1'b1)
+  `FILTER(half, 2, 1024, phase_acquire, 1'b1)
   `FILTER(track, 2, 1024, phase_track, 1'b0)
   `FILTER(auto_gear, 0, 1024, phase_auto, 1'b0)
   `FILTER(reference, 1, 1024, phase_auto, 1'b0)
@@ -110,8 +111,12 @@ module zq_loop_filter_tb;
     cycles(1);
     check(near(proportional(acquire_word, acquire_integral), 8 * NORM / 8 * 0.25, 1.0 / 32), "lowpass_quarter_first",
           $sformatf("proportional %f, expected %f", proportional(acquire_word, acquire_integral), NORM * 0.25));
-    check(near(proportional(half_word, half_integral), 8 * NORM / 8 * 0.5, 1.0 / 32), "lowpass_half_first",
-          $sformatf("proportional %f, expected %f", proportional(half_word, half_integral), NORM * 0.5));
+    check(near(proportional(half_word, half_integral), 8 * NORM * 25 / 512.0 * 0.5, 1.0 / 32), "lowpass_half_first",
+          $sformatf("proportional %f, expected %f", proportional(half_word, half_integral),
+                    8 * NORM * 25 / 512.0 * 0.5));
+    check(near(proportional(acquire_half_word, acquire_half_integral), 8 * NORM / 8 * 0.25, 1.0 / 32),
+          "lowpass_half_not_in_acquisition", $sformatf("proportional %f, expected %f",
+          proportional(acquire_half_word, acquire_half_integral), NORM * 0.25));
     cycles(1);
     check(near(proportional(acquire_word, acquire_integral), NORM * (1 - 0.75 * 0.75), 1.0 / 32),
           "lowpass_quarter_second", $sformatf("proportional %f, expected %f",
@@ -144,15 +149,15 @@ module zq_loop_filter_tb;
     check(near(as_units(track_integral), 8 * NORM / 16384.0, 1e-5), "integral_track_positive",
           $sformatf("integral %f, expected %f", as_units(track_integral), 8 * NORM / 16384.0));
     cycles(59);
-    check(near(proportional(track_word, track_integral), 8 * NORM * 7 / 128.0, 2.0 / 32), "proportional_track_positive",
-          $sformatf("proportional %f, expected %f", proportional(track_word, track_integral), 8 * NORM * 7 / 128.0));
+    check(near(proportional(track_word, track_integral), 8 * NORM * 25 / 512.0, 2.0 / 32), "proportional_track_positive",
+          $sformatf("proportional %f, expected %f", proportional(track_word, track_integral), 8 * NORM * 25 / 512.0));
     restart();
     phase_track = -10'sd20;
     cycles(100);
     expected = -20 * NORM * 100 / 16384.0;
     check(near(as_units(track_integral), expected, 1e-4), "integral_track_100_cycles",
           $sformatf("integral %f, expected %f", as_units(track_integral), expected));
-    expected = 32.0 + expected - 20 * NORM * 7 / 128.0;
+    expected = 32.0 + expected - 20 * NORM * 25 / 512.0;
     check(near(as_word(track_word), expected, 2.0 / 32), "word_track_100_cycles",
           $sformatf("word %f, expected %f", as_word(track_word), expected));
 

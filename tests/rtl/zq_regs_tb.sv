@@ -61,13 +61,13 @@ module zq_regs_tb;
     // Reset values
     $display("zq_regs_tb: reset values");
     snapshot();
-    check(seen[0] == 16'h0008 && seen[2] == 16'd11567 && seen[3] == 16'd10000
+    check(seen[0] == 16'h0009 && seen[2] == 16'd11567 && seen[3] == 16'd10000
           && seen[4] == 16'd9037 && seen[5] == 16'd32 && seen[6] == 16'd128
           && seen[7] == 16'h640f, "reset_values",
           $sformatf("control %h tdc %0d dco %0d lsb %0d shift %0d lock %0d windows %h", seen[0],
                     seen[2], seen[3], seen[4], seen[5],
                     seen[6], seen[7]));
-    check(!lambda_half && gain_tracking && !freeze && !coarse_override && correction == '0, "reset_settings",
+    check(lambda_half && gain_tracking && !freeze && !coarse_override && correction == '0, "reset_settings",
           "settings differ from reset");
 
     // Status and measured values read back and ignore writes
@@ -81,10 +81,10 @@ module zq_regs_tb;
 
     // Writes take effect on the strobe
     $display("zq_regs_tb: writes");
-    write_register(5'd0, 16'h0007);
+    write_register(5'd0, 16'h0006);
     write_register(5'd7, 16'h5010);
     write_register(5'd8, 16'd23);
-    check(lambda_half && coarse_override && freeze && !gain_tracking && window_ps == 8'd16 && loss_ps == 8'd80
+    check(!lambda_half && coarse_override && freeze && !gain_tracking && window_ps == 8'd16 && loss_ps == 8'd80
           && coarse_setting == 5'd23, "writes", "a setting did not take its written value");
     write_register(5'd0, 16'h8000);
     value[0] = restart;
