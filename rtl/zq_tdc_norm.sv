@@ -24,7 +24,7 @@ module zq_tdc_norm #(
   localparam int GUARD        = 2;
   localparam int USED         = (BLOCK - 2 * GUARD) * BLOCKS / 2;
   localparam int TRACK_PERIOD = 64;
-  localparam int TRACK_SHIFT  = 10;
+  localparam int TRACK_SHIFT  = 9;
   localparam logic [31:0] NUMERATOR = 32'(65536 * USED * 16);
 
   // Alternate the edges in ABBA blocks and delay the pattern to the decoded samples
@@ -59,11 +59,17 @@ module zq_tdc_norm #(
   logic               bad_sample, dividing;
 
   // Probe the ck180 edge now and then in tracking
+  // The step is the sum of the probe and the seven samples after it, less the mean of the eight samples
+  // before it and the eight after those, so a linear drift drops out. The probe moves the fine stage's
+  // carried error, so the samples right beside it are biased, and windows this long let that error run out.
+  localparam int PROBE_WINDOW = 8;
   logic [6:0]         probe_timer;
-  logic               probe_sel, probe_pending;
-  logic signed [13:0] last_phase, probe_phase, probe_before;
-  logic signed [15:0] probe_step;
-  logic signed [31:0] probe_error;
+  logic               probe_sel, probe_good;
+  logic [4:0]         probe_count;
+  logic signed [13:0] recent [PROBE_WINDOW];
+  logic signed [17:0] recent_sum, probe_before, probe_after, probe_later;
+  logic signed [19:0] probe_double;
+  logic signed [37:0] probe_error;
   logic signed [17:0] probe_change;
   // Spread the probes over 64 to 71 cycles with an LFSR, since a fixed period always lands on the
   // same phase of the TDC's idle pattern and biases the gain.
@@ -71,8 +77,8 @@ module zq_tdc_norm #(
   logic [6:0] probe_period;
   assign probe_period = 7'(TRACK_PERIOD - 1) + {4'd0, probe_lfsr[2:0]};
   assign probe_sel    = track && !busy && (probe_timer == probe_period);
-  assign probe_step   = 16'(probe_phase) - ((16'(probe_before) + 16'(phase)) >>> 1);
-  assign probe_error  = ((32'(probe_step) * $signed({16'd0, gain})) >>> 4) - 32'sd65536;
+  assign probe_double = 20'(2 * probe_after) - 20'(probe_before) - 20'(probe_later) - 20'(phase);
+  assign probe_error  = ((38'(probe_double) * $signed({22'd0, gain})) >>> 5) - 38'sd65536;
   assign probe_change = 18'(probe_error >>> TRACK_SHIFT);
 
   // Keep the ck180 step at the present gain for the loop, 2^20 / gain in sixteenths of an LSB
@@ -120,15 +126,17 @@ module zq_tdc_norm #(
       divide_denominator <= '0;
       probe_timer <= '0;
       probe_lfsr <= 7'h5b;
-      probe_pending <= 1'b0;
-      last_phase <= '0;
-      probe_phase <= '0;
+      probe_good <= 1'b0;
+      probe_count <= '0;
+      recent_sum <= '0;
+      for (int i = 0; i < PROBE_WINDOW; i++) recent[i] <= '0;
       probe_before <= '0;
+      probe_after <= '0;
+      probe_later <= '0;
     end else begin
       done <= 1'b0;
       gain_load <= 1'b0;
       divide_start <= 1'b0;
-      last_phase <= phase;
 
       sel <= pattern_sel || probe_sel;
       sel_delay <= {sel_delay[SEL_LATENCY-1:0], pattern_sel || probe_sel};
@@ -183,16 +191,28 @@ module zq_tdc_norm #(
       if (!track || busy || probe_sel) probe_timer <= '0;
       else probe_timer <= probe_timer + 7'd1;
       if (probe_sel) probe_lfsr <= {probe_lfsr[5:0], probe_lfsr[6] ^ probe_lfsr[5]};
+
+      // Sum the window before and after each probe
+      recent_sum <= recent_sum + 18'(phase) - 18'(recent[PROBE_WINDOW-1]);
+      recent[0] <= phase;
+      for (int i = 1; i < PROBE_WINDOW; i++) recent[i] <= recent[i-1];
       if (sample_probe) begin
-        probe_phase <= phase;
-        probe_before <= last_phase;
-        probe_pending <= !saturated;
-      end else if (probe_pending) begin
-        probe_pending <= 1'b0;
-        if (!saturated && track) begin
+        probe_before <= recent_sum;
+        probe_after <= 18'(phase);
+        probe_later <= '0;
+        probe_good <= !saturated;
+        probe_count <= 5'd1;
+      end else if (probe_count == 5'(2 * PROBE_WINDOW - 1)) begin
+        probe_count <= '0;
+        if (probe_good && !saturated && track) begin
           gain_value <= 16'($signed({2'b0, gain}) - probe_change);
           gain_load <= 1'b1;
         end
+      end else if (probe_count != 0) begin
+        if (probe_count < 5'(PROBE_WINDOW)) probe_after <= probe_after + 18'(phase);
+        else probe_later <= probe_later + 18'(phase);
+        probe_good <= probe_good && !saturated;
+        probe_count <= probe_count + 5'd1;
       end
     end
   end
