@@ -72,8 +72,9 @@ The decoded ``phase_fine`` carries 4 fractional bits. The filter scales it by
 ``loop_norm = tdc_gain * dco_norm`` into fine units and forms the error ``e``. The
 integrator adds ``rho * e`` each cycle. The proportional path takes ``alpha * y``, where
 ``y`` is the first-order low-pass ``y += lambda * (e - y)``, so the TDC's idle tone at
-fref/2 moves the word by a fraction of a unit. ``lambda`` is 1/4 after reset and 1/2 with
-``lambda_half`` set. The tuning word is ``FINE_PRESET`` plus the integrator plus the
+fref/2 moves the word by a fraction of a unit. In tracking, ``lambda`` is 1/2 with
+``lambda_half`` set, as after reset, and 1/4 with it cleared. Acquisition always uses 1/4,
+because 1/2 there delays lock by about 3 us in the model. The tuning word is ``FINE_PRESET`` plus the integrator plus the
 proportional term, rounded to five fractional bits and clamped to 0 to 64 31/32.
 
 .. list-table::
@@ -86,7 +87,7 @@ proportional term, rounded to five fractional bits and clamped to 0 to 64 31/32.
      - 1/8
      - 2^-10
    * - Tracking
-     - 7/128
+     - 25/512
      - 2^-14
 
 The integer part of the word sets how many of the 64 thermometer units are on, and a
@@ -207,11 +208,15 @@ DCO gain
 
 Tracking
    Every 64 to 71 cycles (a 7-bit LFSR picks the spacing) ``sel`` takes the ck180 edge for
-   one conversion. That sample is replaced by the previous one for the filter and the lock
-   detector. The step is the sample less the mean of its two neighbours, and the gain moves
-   by 1/1024 of the error of the step times the gain from one UI. The spread of the
-   spacing keeps the probe off a fixed phase of the TDC's idle pattern. Clear
-   ``gain_tracking`` to stop the updates.
+   one conversion. The filter receives that sample less the step at the present gain
+   (2^20 / gain in sixteenths of an LSB, from a divider that reruns whenever the gain
+   changes), so the fine stage's noise shaping stays whole. A saturated probe sample is
+   replaced by the previous sample, and the lock detector skips every probe sample. The
+   step is measured as the sum of the probe and the 7 samples after it, less the mean of the
+   8 samples before it and the 8 after those, which removes a linear drift. The gain moves
+   by 1/512 of the error of that step times the gain from one UI. The spread of the spacing
+   keeps the probe off a fixed phase of the TDC's idle pattern. Clear ``gain_tracking`` to
+   stop the updates.
 
 Lock
    ``locked`` rises after the 16-sample average has stayed within 15 ps for 128 cycles in
@@ -260,7 +265,7 @@ registers, and a bus write in the same cycle wins.
      - Content
    * - 0
      - control
-     - 0x0008
+     - 0x0009
      - bit 0 ``lambda_half``, bit 1 band override from register 8, bit 2 freeze the codes,
        bit 3 ``gain_tracking``, bit 15 restart (write only)
    * - 1
@@ -573,22 +578,27 @@ search ends at band 16 and every cold start that should lock stops with the erro
    * - Run
      - Result
    * - ``bash tests/rtl/run.sh``
-     - 103 passed, 0 failed, 0 listed misses
+     - 102 passed, 0 failed, 2 listed misses
    * - ``bash tests/rtl/reset.sh``
      - ``reset_unknowns = 0``
    * - ``zq_cold_start_tb``, lock from reset release
-     - 15.00 to 18.21 us over the twelve cases that lock
+     - 15.00 to 18.38 us over the twelve cases that lock
 
-The lock-time check applies to the nominal case only (15.56 us against 15.8 us). The
-target at 0.9 of a step locks at 16.10 us, and the target 0.05 of a step below the first
-trial band at 18.21 us, so the 15.8 us allowance of the plan is not met in every case.
+The lock-time check applies to the nominal case only. It is a listed miss at 16.11 us
+against the 15.8 us allowance of the plan, because the tracking gear at alpha 25/512 takes
+longer to hold the averaged error in the window (15.56 us with alpha 7/128). The target 0.05
+of a step below the first trial band locks at 18.38 us. The gain tracking check is the
+other listed miss: the TDC of this testbench is noiseless, so its carried error stays
+nearly fixed between probes, and each probe moves it by the fraction of a tap in the step.
+The tracked gain ends 3.2 % low against the 2 % of the check.
 
 Settling run
 ------------
 
 One settling run of the ``loop`` bench at tt (``settle_run`` in ``benches/loop.py``, band 17,
 f(0) 4.97881 GHz and 0.98844 MHz a unit from the bench's own DCO fit, the 35.3 ps LSB) was
-made with the low-pass at 1/4. Its logic was built from the ``COLD_START = 0`` datapath,
+made with the low-pass at 1/4 and alpha 7/128 in tracking, and it has not been rerun with
+the present gains. Its logic was built from the ``COLD_START = 0`` datapath,
 which an Icarus comparison over 20,000 cycles of random TDC words shows is the same in the
 present RTL. It locked.
 
@@ -683,4 +693,24 @@ DCO gain from block differences
 Biased gain updates in tracking
    A ck180 probe every 64 cycles always landed on the same phase of the TDC's idle
    pattern, and the tracked gain moved the wrong way when the TDC slowed. The spacing now
-   comes from an LFSR over 64 to 71 cycles, and the gain follows to within 2 %.
+   comes from an LFSR over 64 to 71 cycles.
+
+Probe sample dropped from the loop
+   The probe sample used to be replaced by the previous sample. The fine stage carries each
+   conversion's error into the next one, so the sample after a probe kept its share of the
+   probe's error unshaped. This raised the model's quantization jitter to 1.1 to 2.0 ps and
+   its peaking to 0.9 dB (``zq_model rows`` at the three corners). The filter now receives
+   the probe less the step at the present gain, which brought the quantization jitter down
+   to 0.50 to 0.75 ps and the peaking to 0.20 dB.
+
+Step estimate beside the probe
+   With the probe in the loop, the step taken from the probe and its two neighbours tracked
+   the gain 3.8 % low in ``zq_cold_start_tb``, because the probe also shifts the carried
+   error of the samples right after it. A sum over 8 samples on each side brought that to
+   2.4 %, but it read a linear drift as step, and the model's cold starts at ss ended with
+   the gain 3.2 % low after the first probes. The third window removes the drift. With the
+   update at 1/512, the logic bench has no failure.
+
+Low-pass 1/2 in acquisition
+   Setting ``lambda_half`` at reset also slowed the acquisition gear, and the model's
+   cold starts locked 1.5 to 3.5 us later. Acquisition keeps 1/4.

@@ -223,7 +223,7 @@ show the change at the next conversion, is
    L(z) = g (alpha lambda / (1 - (1 - lambda) z\ :sup:`-1`) + rho / (1 - z\ :sup:`-1`)) z\ :sup:`-4` / (1 - z\ :sup:`-1`),
    H = L / (1 + L)
 
-with alpha 7/128 and rho 2\ :sup:`-14` in tracking. ``loop_bw_design_mhz`` is the same formula at g = 1.
+with alpha 25/512 and rho 2\ :sup:`-14` in tracking. ``loop_bw_design_mhz`` is the same formula at g = 1.
 
 Jitter estimate
 ---------------
@@ -320,66 +320,131 @@ the in-band output of the model under 20 ps of white reference jitter against th
 Results
 -------
 
-The figures below come from ``zq_model rows --params tests/cases/params_CORNER.txt`` with the logic of commit
-c896dd6, once with the logic's reset value of the low-pass (lambda 1/4) and once with ``--lambda 0.5``. They are
-model figures, and the jitter is an estimate from device noise and simulated sensitivities.
+The figures below come from ``zq_model rows --params tests/cases/params_CORNER.txt``. The first columns use
+the logic of commit 8df815a, with alpha 7/128, the low-pass at its old reset value of 1/4 and the probe sample
+replaced by the previous one. The second columns use the logic of commit 499e52a, with alpha 25/512, the
+low-pass at 1/2 in tracking and the probe passed on less its step. They are model figures, and the jitter is
+an estimate from device noise and simulated sensitivities.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-     - ff
-   * - ``lock_us``, slowest of six cold starts
-     - 16.07
-     - 15.38
-     - 16.30
-   * - ``loop_bw_mhz``, lambda 1/4
-     - 2.29
-     - 1.90
-     - 2.12
-   * - ``loop_bw_mhz``, lambda 1/2
-     - 1.92
-     - 1.78
-     - 2.03
-   * - Bandwidth over the gain spread, lambda 1/4 (MHz)
-     - 2.06 to 2.60
-     - 1.80 to 2.46
-     - 1.84 to 2.63
-   * - Bandwidth over the gain spread, lambda 1/2 (MHz)
-     - 1.66 to 2.19
-     - 1.53 to 2.21
-     - 1.75 to 2.22
-   * - ``peaking_db``, lambda 1/4
-     - 0.36
-     - 0.88
-     - 0.47
-   * - Worst peaking over the gain spread, lambda 1/2 (dB)
-     - 0.40
-     - 0.92
-     - 0.30
-   * - ``rj_ps``, lambda 1/4
-     - 1.46
-     - 2.01
-     - 1.15
-   * - ``rj_quantization_ps``, lambda 1/4
-     - 1.44
+     - tt, 8df815a
+     - ss, 8df815a
+     - ff, 8df815a
+     - tt, 499e52a
+     - ss, 499e52a
+     - ff, 499e52a
+   * - ``loop_bw_mhz``
+     - 2.30
+     - 2.28
+     - 2.14
+     - 1.66
+     - 1.63
+     - 1.62
+   * - ``peaking_db``
+     - 0.53
+     - 0.50
+     - 0.34
+     - 0.20
+     - 0.20
+     - 0.20
+   * - Bandwidth over the gain spread at the reset lambda (MHz)
+     - 1.92 to 2.41
+     - 1.88 to 2.40
+     - 1.90 to 2.63
+     - 1.43 to 1.88
+     - 1.44 to 1.91
+     - 1.47 to 1.97
+   * - Worst peaking over the gain spread at the reset lambda (dB)
+     - 0.46
+     - 0.77
+     - 0.42
+     - 0.24
+     - 0.24
+     - 0.23
+   * - ``rj_ps``
+     - 1.45
      - 1.99
      - 1.13
+     - 0.67
+     - 0.79
+     - 0.55
+   * - ``rj_quantization_ps``
+     - 1.43
+     - 1.98
+     - 1.11
+     - 0.63
+     - 0.75
+     - 0.50
+   * - ``rj_dco_ps``
+     - 0.20
+     - 0.20
+     - 0.20
+     - 0.21
+     - 0.21
+     - 0.21
+   * - ``rj_reference_ps``
+     - 0.074
+     - 0.074
+     - 0.075
+     - 0.069
+     - 0.069
+     - 0.069
+   * - ``rj_divbuf_ps``
+     - 0.054
+     - 0.054
+     - 0.055
+     - 0.053
+     - 0.053
+     - 0.053
+   * - ``rj_retime_ps``
+     - 0.039
+     - 0.039
+     - 0.039
+     - 0.037
+     - 0.037
+     - 0.036
+   * - ``rj_tdc_thermal_ps``
+     - 0.037
+     - 0.037
+     - 0.037
+     - 0.034
+     - 0.034
+     - 0.034
    * - ``sj_ps_pp``
-     - 5.87
-     - 5.96
-     - 5.39
-   * - ``tone_fref2_dbc``, lambda 1/4
-     - -72.6
-     - -71.2
-     - -74.5
+     - 5.92
+     - 5.88
+     - 5.31
+     - 6.41
+     - 6.36
+     - 5.80
+   * - ``sj_44mhz_per_v_ps_pp``
+     - 13.4
+     - 13.4
+     - 13.2
+     - 14.8
+     - 14.8
+     - 14.9
+   * - ``lock_us``, slowest of six cold starts
+     - 16.00
+     - 15.70
+     - 16.65
+     - 15.50
+     - 15.70
+     - 16.50
+   * - ``tone_fref2_dbc``
+     - -66.7
+     - -69.2
+     - -79.5
+     - -77.5
+     - -85.5
+     - -80.4
 
-The formula gives 0.15 to 0.18 dB of peaking for every case above. The measured peaking and the quantization
-jitter are larger because the TDC gain tracking (bit 3 of the control register) disturbs the tracking loop. With
-that bit cleared, the same runs give 0.15 to 0.17 dB of peaking and 0.49 to 1.07 ps of quantization jitter (logic
-of commit c2ecdd8).
+A lower alpha narrows the bandwidth but raises the supply jitter at 44 MHz/V in proportion, so alpha 25/512
+keeps that figure under 15 ps with the least bandwidth that the gain spread allows. The top of the spread at ff
+(1.97 MHz, DCO gain 10 % high) keeps little margin to 2.0 MHz.
 
 Limits
 ------
