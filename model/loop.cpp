@@ -111,11 +111,14 @@ bool Loop::sel_at(double time) const
     return value;
 }
 
-double Loop::fb_time(double target) const
+double Loop::fb_time(double target, bool* from_ck180) const
 {
     // the ck0 stage drives fb unless the retimed sel has handed it to the ck180 stage
     const double ck0 = time_ + (target - phase_) / frequency_ + divider.clock_to_out;
-    if (!sel_at(ck0))
+    const bool late = sel_at(ck0);
+    if (from_ck180)
+        *from_ck180 = late;
+    if (!late)
         return ck0;
     return ck0 + 1 / frequency_ + divider.ck180_skew;
 }
@@ -197,14 +200,17 @@ void Loop::half_step()
         // flash at once.
         double interval = std::numeric_limits<double>::quiet_NaN();
         double measured = 0;
+        bool ck180 = false;
         if (last_fb_ >= 0 && time_ - last_fb_ < TREF / 2) {
             interval = last_fb_ - time_;
             measured = interval;
         } else if (running_ && divider.running && frequency_ > 0) {
-            const double fb = fb_time(divider.fb_phase);
+            bool from_ck180 = false;
+            const double fb = fb_time(divider.fb_phase, &from_ck180);
             if (fb - time_ < TREF / 2) {
                 interval = fb - time_;
                 measured = interval;
+                ck180 = from_ck180;
             } else {
                 measured = TREF / 2;
             }
@@ -231,6 +237,7 @@ void Loop::half_step()
             entry.fine = fine_;
             entry.dith = dith_;
             entry.sel = sel_;
+            entry.ck180 = ck180;
             entry.en = running_;
             entry.locked = logic->get(out::LOCKED);
             entry.error = logic->get(out::ERROR);

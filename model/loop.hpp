@@ -27,6 +27,7 @@ struct Cycle {
     int fine = 0;
     bool dith = false;
     bool sel = false;
+    bool ck180 = false;    // the interval ends on the ck180 edge
     bool en = false;
     bool locked = false;
     bool error = false;
@@ -90,7 +91,7 @@ private:
     double dco_frequency() const;
     void advance(double to);
     void emit_edges(double until);
-    double fb_time(double target) const;
+    double fb_time(double target, bool* from_ck180 = nullptr) const;
     bool sel_at(double time) const;
     double output_error(double at) const;
 

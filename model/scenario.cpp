@@ -110,7 +110,8 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
     for (std::size_t i = 0; i < history.size(); ++i) {
         const Cycle& c = history[i];
         const double lock_point = setup.tdc_origin + PRESET_LOCK_CODE * loop.tdc.half_tap;
-        const double error = std::isnan(c.interval) ? NAN : c.interval - lock_point;
+        // Skip the ck180 probes, as the lock detector does, since their interval is a DCO cycle longer by design
+        const double error = std::isnan(c.interval) || c.ck180 ? NAN : c.interval - lock_point;
         if (!std::isnan(error)) {
             window.push_back(error);
             if (window.size() > AVERAGE)

@@ -569,7 +569,8 @@ falling edge. It exits non-zero only when it cannot run.
 
 ``tests/faults/logic_band_compare.patch`` is a deliberate test bug for ``patch -p1``. It
 turns the band search's comparison around, so that a trial bit is kept when the band runs
-too fast. Applied to a copy, it makes 19 of the 30 checks of ``zq_cold_start_tb`` fail: the
+too fast. Applied to a copy, it makes 18 of the 30 checks of ``zq_cold_start_tb`` fail and
+turns one more into a listed miss (the gain tracking, 6.9 % off): the
 search ends at band 16 and every cold start that should lock stops with the error bit.
 
 .. list-table::
@@ -710,6 +711,14 @@ Step estimate beside the probe
    2.4 %, but it read a linear drift as step, and the model's cold starts at ss ended with
    the gain 3.2 % low after the first probes. The third window removes the drift. With the
    update at 1/512, the logic bench has no failure.
+
+Probe samples in the gear-shift figure
+   The model's gear-shift cases failed because their averaged error took the interval of
+   every conversion, the ck180 probes included. A probe's interval is one DCO cycle longer
+   by design, so each probe in the 16-sample window added 12.5 ps, and probes run only in
+   tracking. The model now flags the conversions that end on the ck180 edge and leaves them
+   out of the average, as the lock detector does. The averaged error after the shift is
+   then 2.0 to 5.2 ps against 7.8 to 9.0 ps before it.
 
 Low-pass 1/2 in acquisition
    Setting ``lambda_half`` at reset also slowed the acquisition gear, and the model's

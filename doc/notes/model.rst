@@ -285,7 +285,8 @@ cases whose id starts with the prefix. Every case adds ``tdc_noise_ps`` to each 
      - error bit set and no lock
    * - ``gear-shift-sS``
      - tt
-     - largest 16-sample average of the error in the 128 cycles after the shift no larger than in the 32 before
+     - largest 16-sample average of the error in the 128 cycles after the shift no larger than in the 32 before,
+       with the ck180 probe samples left out as the lock detector leaves them out
    * - ``lock-window-LSBps-oO``
      - LSB of 30 and 54 ps, lock point moved by O/4 LSB
      - locked within 144 cycles of the sequencer's tracking state, where lock detection starts

@@ -159,6 +159,29 @@ TEST(model_transfer_follows_the_reference)
     check::is_true(std::abs(h[1]) < 0.2, "gain at 14.6 MHz");
 }
 
+TEST(probe_intervals_are_flagged)
+{
+    // in tracking the logic takes the ck180 edge every 64 to 71 cycles, one DCO cycle and the skew later
+    const Params params = Params::parse(TYPICAL, "typical");
+    Start start = start_loop(params, "cold", 1, 20000);
+    check::is_true(start.lock_time >= 0, "cold start locks");
+    Loop& loop = *start.loop;
+    loop.clear_history();
+    loop.run(700);
+    const auto& history = loop.history();
+    int probes = 0;
+    double worst_step = 0;
+    for (std::size_t i = 1; i + 1 < history.size(); ++i) {
+        if (!history[i].ck180)
+            continue;
+        ++probes;
+        const double step = history[i].interval - (history[i - 1].interval + history[i + 1].interval) / 2;
+        worst_step = std::max(worst_step, std::fabs(step - 200.8e-12));
+    }
+    check::is_true(probes >= 9 && probes <= 11, "one probe in 64 to 71 cycles");
+    check::near(worst_step * 1e12, 0.0, 10.0, "probe interval one ck180 step longer, ps");
+}
+
 TEST(white_reference_jitter_matches_the_formula)
 {
     // 20 ps of white reference jitter swamps the quantization, so the output follows abs(H)^2 alone
