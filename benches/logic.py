@@ -204,6 +204,10 @@ def cases():
                        tap_drift, ["tdc_gain_reg", "tdc_gain_true"]))
 
     for corner in ("tt", "ss", "ff"):
+        listed.append((f"tap-hold-{corner}", corner, {"after_lock": TAP_DRIFT_CYCLES}, tap_drift,
+                       ["tdc_gain_reg", "tdc_gain_true"]))
+
+    for corner in ("tt", "ss", "ff"):
         listed.append((f"dco-norm-{corner}", corner, {}, no_saturation_in_dco_norm,
                        [f"state{STATE_DCO_NORM}_saturated"]))
 

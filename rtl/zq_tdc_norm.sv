@@ -23,8 +23,8 @@ module zq_tdc_norm #(
   localparam int BLOCKS       = 8;                  // ABBA twice
   localparam int GUARD        = 2;
   localparam int USED         = (BLOCK - 2 * GUARD) * BLOCKS / 2;
-  localparam int TRACK_PERIOD = 64;
-  localparam int TRACK_SHIFT  = 9;
+  localparam int TRACK_PERIOD = 32;
+  localparam int TRACK_SHIFT  = 10;
   localparam logic [31:0] NUMERATOR = 32'(65536 * USED * 16);
 
   // Alternate the edges in ABBA blocks and delay the pattern to the decoded samples
@@ -60,8 +60,8 @@ module zq_tdc_norm #(
 
   // Probe the ck180 edge now and then in tracking
   // The step is the sum of the probe and the seven samples after it, less the mean of the eight samples
-  // before it and the eight after those, so a linear drift drops out. The probe moves the fine stage's
-  // carried error, so the samples right beside it are biased, and windows this long let that error run out.
+  // before it and the eight after those, so a linear drift drops out. The probe also moves the fine stage's
+  // carried error, and a step taken from its two neighbours alone tracked the gain 3.8 % low.
   localparam int PROBE_WINDOW = 8;
   logic [6:0]         probe_timer;
   logic               probe_sel, probe_good;
@@ -71,7 +71,7 @@ module zq_tdc_norm #(
   logic signed [19:0] probe_double;
   logic signed [37:0] probe_error;
   logic signed [17:0] probe_change;
-  // Spread the probes over 64 to 71 cycles with an LFSR, since a fixed period always lands on the
+  // Spread the probes over 32 to 39 cycles with an LFSR, since a fixed period always lands on the
   // same phase of the TDC's idle pattern and biases the gain.
   logic [6:0] probe_lfsr;
   logic [6:0] probe_period;

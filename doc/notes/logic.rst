@@ -207,14 +207,14 @@ DCO gain
    normalized gains into the band steps in fine units.
 
 Tracking
-   Every 64 to 71 cycles (a 7-bit LFSR picks the spacing) ``sel`` takes the ck180 edge for
+   Every 32 to 39 cycles (a 7-bit LFSR picks the spacing) ``sel`` takes the ck180 edge for
    one conversion. The filter receives that sample less the step at the present gain
    (2^20 / gain in sixteenths of an LSB, from a divider that reruns whenever the gain
    changes), so the fine stage's noise shaping stays whole. A saturated probe sample is
    replaced by the previous sample, and the lock detector skips every probe sample. The
    step is measured as the sum of the probe and the 7 samples after it, less the mean of the
    8 samples before it and the 8 after those, which removes a linear drift. The gain moves
-   by 1/512 of the error of that step times the gain from one UI. The spread of the spacing
+   by 1/1024 of the error of that step times the gain from one UI. The spread of the spacing
    keeps the probe off a fixed phase of the TDC's idle pattern. Clear ``gain_tracking`` to
    stop the updates.
 
@@ -579,19 +579,17 @@ search ends at band 16 and every cold start that should lock stops with the erro
    * - Run
      - Result
    * - ``bash tests/rtl/run.sh``
-     - 102 passed, 0 failed, 2 listed misses
+     - 103 passed, 0 failed, 1 listed miss
    * - ``bash tests/rtl/reset.sh``
      - ``reset_unknowns = 0``
    * - ``zq_cold_start_tb``, lock from reset release
-     - 15.00 to 18.38 us over the twelve cases that lock
+     - 14.91 to 18.23 us over the twelve cases that lock
 
-The lock-time check applies to the nominal case only. It is a listed miss at 16.11 us
+The lock-time check applies to the nominal case only. It is a listed miss at 16.24 us
 against the 15.8 us allowance of the plan, because the tracking gear at alpha 25/512 takes
 longer to hold the averaged error in the window (15.56 us with alpha 7/128). The target 0.05
-of a step below the first trial band locks at 18.38 us. The gain tracking check is the
-other listed miss: the TDC of this testbench is noiseless, so its carried error stays
-nearly fixed between probes, and each probe moves it by the fraction of a tap in the step.
-The tracked gain ends 3.2 % low against the 2 % of the check.
+of a step below the first trial band locks at 18.23 us. The tracked gain in the case with
+the TDC 8 % slower ends 1.1 % low.
 
 Settling run
 ------------
@@ -709,8 +707,13 @@ Step estimate beside the probe
    the gain 3.8 % low in ``zq_cold_start_tb``, because the probe also shifts the carried
    error of the samples right after it. A sum over 8 samples on each side brought that to
    2.4 %, but it read a linear drift as step, and the model's cold starts at ss ended with
-   the gain 3.2 % low after the first probes. The third window removes the drift. With the
-   update at 1/512, the logic bench has no failure.
+   the gain 3.2 % low after the first probes. The third window removes the drift.
+
+Noisy gain updates in tracking
+   With one probe in 64 to 71 cycles and the update at 1/512, the tracked gain wandered by
+   up to 5.5 % over 50,000 cycles of lock with the tap held (``tap-hold`` cases of the logic
+   bench), and at 1/1024 it lagged a 20 % tap ramp by more than 3 %. Probing every 32 to 39
+   cycles with the update at 1/1024 keeps the held cases within 3 %.
 
 Probe samples in the gear-shift figure
    The model's gear-shift cases failed because their averaged error took the interval of

@@ -296,6 +296,9 @@ cases whose id starts with the prefix. Every case adds ``tdc_noise_ps`` to each 
    * - ``tap-drift-±20%``
      - flash tap 20 % faster or slower over 50,000 cycles after lock
      - no loss of lock, TDC gain within 3 % at the end
+   * - ``tap-hold-CORNER``
+     - each corner, 50,000 cycles of lock with the tap held
+     - no loss of lock, TDC gain within 3 % at the end
    * - ``dco-norm-CORNER``
      - each corner
      - no saturated TDC sample while the DCO gain is normalized

@@ -161,7 +161,7 @@ TEST(model_transfer_follows_the_reference)
 
 TEST(probe_intervals_are_flagged)
 {
-    // in tracking the logic takes the ck180 edge every 64 to 71 cycles, one DCO cycle and the skew later
+    // in tracking the logic takes the ck180 edge every 32 to 39 cycles, one DCO cycle and the skew later
     const Params params = Params::parse(TYPICAL, "typical");
     Start start = start_loop(params, "cold", 1, 20000);
     check::is_true(start.lock_time >= 0, "cold start locks");
@@ -178,7 +178,7 @@ TEST(probe_intervals_are_flagged)
         const double step = history[i].interval - (history[i - 1].interval + history[i + 1].interval) / 2;
         worst_step = std::max(worst_step, std::fabs(step - 200.8e-12));
     }
-    check::is_true(probes >= 9 && probes <= 11, "one probe in 64 to 71 cycles");
+    check::is_true(probes >= 17 && probes <= 22, "one probe in 32 to 39 cycles");
     check::near(worst_step * 1e12, 0.0, 10.0, "probe interval one ck180 step longer, ps");
 }
 

@@ -299,10 +299,8 @@ module zq_cold_start_tb;
       expected = 65536.0 * lsb_ps * f_now / 1.0e12;
       deviation = (gain - expected) / expected;
       $display("zq_cold_start_tb: tracked TDC gain %0d against %0.0f (%+0.2f %%)", gain, expected, 100 * deviation);
-      check_listed(deviation < 0.02 && deviation > -0.02, "tdc_gain_tracking_follows",
-                   $sformatf("%+0.2f %% off", 100 * deviation),
-                   {"the noiseless TDC of this bench keeps the carried error nearly fixed between probes, ",
-                    "and each probe moves it by the fraction of a tap in the step, which biases the step"});
+      check(deviation < 0.02 && deviation > -0.02, "tdc_gain_tracking_follows",
+            $sformatf("%+0.2f %% off", 100 * deviation));
     end
 
     $display("zq_cold_start_tb: %0d passed, %0d failed, %0d listed misses", passed, failed, missed);
