@@ -569,8 +569,7 @@ falling edge. It exits non-zero only when it cannot run.
 
 ``tests/faults/logic_band_compare.patch`` is a deliberate test bug for ``patch -p1``. It
 turns the band search's comparison around, so that a trial bit is kept when the band runs
-too fast. Applied to a copy, it makes 18 of the 30 checks of ``zq_cold_start_tb`` fail and
-turns one more into a listed miss (the gain tracking, 6.9 % off): the
+too fast. Applied to a copy, it makes 19 of the 30 checks of ``zq_cold_start_tb`` fail: the
 search ends at band 16 and every cold start that should lock stops with the error bit.
 
 .. list-table::
@@ -712,8 +711,9 @@ Step estimate beside the probe
 Noisy gain updates in tracking
    With one probe in 64 to 71 cycles and the update at 1/512, the tracked gain wandered by
    up to 5.5 % over 50,000 cycles of lock with the tap held (``tap-hold`` cases of the logic
-   bench), and at 1/1024 it lagged a 20 % tap ramp by more than 3 %. Probing every 32 to 39
-   cycles with the update at 1/1024 keeps the held cases within 3 %.
+   bench). With the earlier step estimate at 1/1024, the 20 % tap ramps ended 3.4 and 7.1 %
+   off. Probing every 32 to 39 cycles with the update at 1/1024 keeps the held cases within
+   3 %, and the ramp to a faster tap still ends 5.7 % off (a listed miss).
 
 Probe samples in the gear-shift figure
    The model's gear-shift cases failed because their averaged error took the interval of

@@ -326,7 +326,7 @@ Results
 
 The figures below come from ``zq_model rows --params tests/cases/params_CORNER.txt``. The first columns use
 the logic of commit 8df815a, with alpha 7/128, the low-pass at its old reset value of 1/4 and the probe sample
-replaced by the previous one. The second columns use the logic of commit 499e52a, with alpha 25/512, the
+replaced by the previous one. The second columns use the logic of commit 0444b63, with alpha 25/512, the
 low-pass at 1/2 in tracking and the probe passed on less its step. They are model figures, and the jitter is
 an estimate from device noise and simulated sensitivities.
 
@@ -337,49 +337,49 @@ an estimate from device noise and simulated sensitivities.
      - tt, 8df815a
      - ss, 8df815a
      - ff, 8df815a
-     - tt, 499e52a
-     - ss, 499e52a
-     - ff, 499e52a
+     - tt, 0444b63
+     - ss, 0444b63
+     - ff, 0444b63
    * - ``loop_bw_mhz``
      - 2.30
      - 2.28
      - 2.14
      - 1.66
-     - 1.63
-     - 1.62
+     - 1.66
+     - 1.70
    * - ``peaking_db``
      - 0.53
      - 0.50
      - 0.34
      - 0.20
-     - 0.20
-     - 0.20
+     - 0.18
+     - 0.19
    * - Bandwidth over the gain spread at the reset lambda (MHz)
      - 1.92 to 2.41
      - 1.88 to 2.40
      - 1.90 to 2.63
-     - 1.43 to 1.88
-     - 1.44 to 1.91
-     - 1.47 to 1.97
+     - 1.45 to 1.91
+     - 1.41 to 1.85
+     - 1.45 to 1.92
    * - Worst peaking over the gain spread at the reset lambda (dB)
      - 0.46
      - 0.77
      - 0.42
-     - 0.24
-     - 0.24
-     - 0.23
+     - 0.21
+     - 0.20
+     - 0.22
    * - ``rj_ps``
      - 1.45
      - 1.99
      - 1.13
-     - 0.67
+     - 0.64
      - 0.79
      - 0.55
    * - ``rj_quantization_ps``
      - 1.43
      - 1.98
      - 1.11
-     - 0.63
+     - 0.59
      - 0.75
      - 0.50
    * - ``rj_dco_ps``
@@ -395,7 +395,7 @@ an estimate from device noise and simulated sensitivities.
      - 0.075
      - 0.069
      - 0.069
-     - 0.069
+     - 0.070
    * - ``rj_divbuf_ps``
      - 0.054
      - 0.054
@@ -408,47 +408,48 @@ an estimate from device noise and simulated sensitivities.
      - 0.039
      - 0.039
      - 0.037
-     - 0.037
      - 0.036
+     - 0.037
    * - ``rj_tdc_thermal_ps``
      - 0.037
      - 0.037
      - 0.037
      - 0.034
      - 0.034
-     - 0.034
+     - 0.035
    * - ``sj_ps_pp``
      - 5.92
      - 5.88
      - 5.31
-     - 6.41
-     - 6.36
-     - 5.80
+     - 6.42
+     - 6.39
+     - 5.72
    * - ``sj_44mhz_per_v_ps_pp``
      - 13.4
      - 13.4
      - 13.2
      - 14.8
-     - 14.8
      - 14.9
+     - 14.6
    * - ``lock_us``, slowest of six cold starts
      - 16.00
      - 15.70
      - 16.65
-     - 15.50
+     - 15.62
      - 15.70
      - 16.50
    * - ``tone_fref2_dbc``
      - -66.7
      - -69.2
      - -79.5
-     - -77.5
-     - -85.5
-     - -80.4
+     - -91.1
+     - -84.2
+     - -90.3
 
 A lower alpha narrows the bandwidth but raises the supply jitter at 44 MHz/V in proportion, so alpha 25/512
-keeps that figure under 15 ps with the least bandwidth that the gain spread allows. The top of the spread at ff
-(1.97 MHz, DCO gain 10 % high) keeps little margin to 2.0 MHz.
+keeps that figure under 15 ps with the least bandwidth that the gain spread allows. The top of the spread
+(1.92 MHz at ff, DCO gain 10 % high) keeps about 4 % of margin to 2.0 MHz. It moved by up to 0.06 MHz between
+the probe variants that were tried, because the tracked TDC gain sets the loop gain.
 
 Limits
 ------
