@@ -691,20 +691,20 @@ DCO gain from block differences
 Biased gain updates in tracking
    A ck180 probe every 64 cycles always landed on the same phase of the TDC's idle
    pattern, and the tracked gain moved the wrong way when the TDC slowed. The spacing now
-   comes from an LFSR over 64 to 71 cycles.
+   comes from an LFSR over eight spacings.
 
 Probe sample dropped from the loop
    The probe sample used to be replaced by the previous sample. The fine stage carries each
    conversion's error into the next one, so the sample after a probe kept its share of the
    probe's error unshaped. This raised the model's quantization jitter to 1.1 to 2.0 ps and
-   its peaking to 0.9 dB (``zq_model rows`` at the three corners). The filter now receives
+   its peaking over the gain spread to 0.8 dB (``zq_model rows`` at the three corners). The filter now receives
    the probe less the step at the present gain, which brought the quantization jitter down
    to 0.50 to 0.75 ps and the peaking to 0.20 dB.
 
 Step estimate beside the probe
    With the probe in the loop, the step taken from the probe and its two neighbours tracked
-   the gain 3.8 % low in ``zq_cold_start_tb``, because the probe also shifts the carried
-   error of the samples right after it. A sum over 8 samples on each side brought that to
+   the gain 3.8 % low in ``zq_cold_start_tb``, probably because the probe also shifts the
+   carried error of the samples right after it. A sum over 8 samples on each side brought that to
    2.4 %, but it read a linear drift as step, and the model's cold starts at ss ended with
    the gain 3.2 % low after the first probes. The third window removes the drift.
 
