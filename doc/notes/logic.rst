@@ -713,7 +713,8 @@ Noisy gain updates in tracking
    up to 5.5 % over 50,000 cycles of lock with the tap held (``tap-hold`` cases of the logic
    bench). With the earlier step estimate at 1/1024, the 20 % tap ramps ended 3.4 and 7.1 %
    off. Probing every 32 to 39 cycles with the update at 1/1024 keeps the held cases within
-   3 %, and the ramp to a faster tap still ends 5.7 % off (a listed miss).
+   3 %. The ramp to a 20 % faster tap still ends 5.7 % off (a listed miss), which is lag,
+   since the gain stays within 1.3 % with that tap held.
 
 Probe samples in the gear-shift figure
    The model's gear-shift cases failed because their averaged error took the interval of
