@@ -94,136 +94,209 @@ XRb4 b4 ct vss rhigh w=0.5u l=34u b=0
 * node, where their currents at the oscillation frequency cancel, so the driver's resistance
 * costs no tank Q. 0.15u x 0.195u gives 1 MHz a unit at 5.0 GHz. The RF model adds about 0.5u
 * of charge width, so the drawn area is far below what the unit step suggests.
-XMV0p fine0 tp fine0 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV0n fine0 tn fine0 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV1p fine1 tp fine1 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV1n fine1 tn fine1 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV2p fine2 tp fine2 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV2n fine2 tn fine2 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV3p fine3 tp fine3 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV3n fine3 tn fine3 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV4p fine4 tp fine4 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV4n fine4 tn fine4 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV5p fine5 tp fine5 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV5n fine5 tn fine5 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV6p fine6 tp fine6 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV6n fine6 tn fine6 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV7p fine7 tp fine7 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV7n fine7 tn fine7 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV8p fine8 tp fine8 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV8n fine8 tn fine8 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV9p fine9 tp fine9 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV9n fine9 tn fine9 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV10p fine10 tp fine10 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV10n fine10 tn fine10 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV11p fine11 tp fine11 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV11n fine11 tn fine11 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV12p fine12 tp fine12 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV12n fine12 tn fine12 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV13p fine13 tp fine13 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV13n fine13 tn fine13 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV14p fine14 tp fine14 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV14n fine14 tn fine14 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV15p fine15 tp fine15 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV15n fine15 tn fine15 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV16p fine16 tp fine16 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV16n fine16 tn fine16 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV17p fine17 tp fine17 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV17n fine17 tn fine17 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV18p fine18 tp fine18 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV18n fine18 tn fine18 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV19p fine19 tp fine19 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV19n fine19 tn fine19 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV20p fine20 tp fine20 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV20n fine20 tn fine20 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV21p fine21 tp fine21 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV21n fine21 tn fine21 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV22p fine22 tp fine22 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV22n fine22 tn fine22 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV23p fine23 tp fine23 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV23n fine23 tn fine23 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV24p fine24 tp fine24 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV24n fine24 tn fine24 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV25p fine25 tp fine25 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV25n fine25 tn fine25 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV26p fine26 tp fine26 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV26n fine26 tn fine26 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV27p fine27 tp fine27 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV27n fine27 tn fine27 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV28p fine28 tp fine28 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV28n fine28 tn fine28 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV29p fine29 tp fine29 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV29n fine29 tn fine29 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV30p fine30 tp fine30 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV30n fine30 tn fine30 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV31p fine31 tp fine31 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV31n fine31 tn fine31 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV32p fine32 tp fine32 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV32n fine32 tn fine32 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV33p fine33 tp fine33 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV33n fine33 tn fine33 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV34p fine34 tp fine34 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV34n fine34 tn fine34 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV35p fine35 tp fine35 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV35n fine35 tn fine35 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV36p fine36 tp fine36 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV36n fine36 tn fine36 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV37p fine37 tp fine37 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV37n fine37 tn fine37 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV38p fine38 tp fine38 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV38n fine38 tn fine38 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV39p fine39 tp fine39 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV39n fine39 tn fine39 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV40p fine40 tp fine40 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV40n fine40 tn fine40 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV41p fine41 tp fine41 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV41n fine41 tn fine41 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV42p fine42 tp fine42 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV42n fine42 tn fine42 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV43p fine43 tp fine43 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV43n fine43 tn fine43 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV44p fine44 tp fine44 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV44n fine44 tn fine44 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV45p fine45 tp fine45 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV45n fine45 tn fine45 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV46p fine46 tp fine46 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV46n fine46 tn fine46 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV47p fine47 tp fine47 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV47n fine47 tn fine47 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV48p fine48 tp fine48 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV48n fine48 tn fine48 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV49p fine49 tp fine49 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV49n fine49 tn fine49 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV50p fine50 tp fine50 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV50n fine50 tn fine50 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV51p fine51 tp fine51 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV51n fine51 tn fine51 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV52p fine52 tp fine52 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV52n fine52 tn fine52 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV53p fine53 tp fine53 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV53n fine53 tn fine53 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV54p fine54 tp fine54 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV54n fine54 tn fine54 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV55p fine55 tp fine55 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV55n fine55 tn fine55 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV56p fine56 tp fine56 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV56n fine56 tn fine56 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV57p fine57 tp fine57 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV57n fine57 tn fine57 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV58p fine58 tp fine58 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV58n fine58 tn fine58 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV59p fine59 tp fine59 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV59n fine59 tn fine59 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV60p fine60 tp fine60 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV60n fine60 tn fine60 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV61p fine61 tp fine61 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV61n fine61 tn fine61 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV62p fine62 tp fine62 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV62n fine62 tn fine62 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV63p fine63 tp fine63 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMV63n fine63 tn fine63 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMVDp dith tp dith vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
-XMVDn dith tn dith vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV0p bit0 tp bit0 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV0n bit0 tn bit0 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV1p bit1 tp bit1 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV1n bit1 tn bit1 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV2p bit2 tp bit2 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV2n bit2 tn bit2 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV3p bit3 tp bit3 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV3n bit3 tn bit3 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV4p bit4 tp bit4 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV4n bit4 tn bit4 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV5p bit5 tp bit5 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV5n bit5 tn bit5 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV6p bit6 tp bit6 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV6n bit6 tn bit6 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV7p bit7 tp bit7 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV7n bit7 tn bit7 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV8p bit8 tp bit8 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV8n bit8 tn bit8 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV9p bit9 tp bit9 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV9n bit9 tn bit9 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV10p bit10 tp bit10 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV10n bit10 tn bit10 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV11p bit11 tp bit11 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV11n bit11 tn bit11 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV12p bit12 tp bit12 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV12n bit12 tn bit12 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV13p bit13 tp bit13 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV13n bit13 tn bit13 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV14p bit14 tp bit14 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV14n bit14 tn bit14 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV15p bit15 tp bit15 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV15n bit15 tn bit15 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV16p bit16 tp bit16 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV16n bit16 tn bit16 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV17p bit17 tp bit17 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV17n bit17 tn bit17 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV18p bit18 tp bit18 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV18n bit18 tn bit18 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV19p bit19 tp bit19 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV19n bit19 tn bit19 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV20p bit20 tp bit20 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV20n bit20 tn bit20 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV21p bit21 tp bit21 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV21n bit21 tn bit21 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV22p bit22 tp bit22 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV22n bit22 tn bit22 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV23p bit23 tp bit23 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV23n bit23 tn bit23 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV24p bit24 tp bit24 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV24n bit24 tn bit24 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV25p bit25 tp bit25 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV25n bit25 tn bit25 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV26p bit26 tp bit26 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV26n bit26 tn bit26 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV27p bit27 tp bit27 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV27n bit27 tn bit27 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV28p bit28 tp bit28 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV28n bit28 tn bit28 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV29p bit29 tp bit29 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV29n bit29 tn bit29 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV30p bit30 tp bit30 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV30n bit30 tn bit30 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV31p bit31 tp bit31 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV31n bit31 tn bit31 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV32p bit32 tp bit32 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV32n bit32 tn bit32 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV33p bit33 tp bit33 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV33n bit33 tn bit33 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV34p bit34 tp bit34 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV34n bit34 tn bit34 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV35p bit35 tp bit35 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV35n bit35 tn bit35 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV36p bit36 tp bit36 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV36n bit36 tn bit36 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV37p bit37 tp bit37 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV37n bit37 tn bit37 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV38p bit38 tp bit38 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV38n bit38 tn bit38 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV39p bit39 tp bit39 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV39n bit39 tn bit39 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV40p bit40 tp bit40 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV40n bit40 tn bit40 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV41p bit41 tp bit41 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV41n bit41 tn bit41 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV42p bit42 tp bit42 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV42n bit42 tn bit42 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV43p bit43 tp bit43 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV43n bit43 tn bit43 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV44p bit44 tp bit44 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV44n bit44 tn bit44 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV45p bit45 tp bit45 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV45n bit45 tn bit45 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV46p bit46 tp bit46 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV46n bit46 tn bit46 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV47p bit47 tp bit47 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV47n bit47 tn bit47 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV48p bit48 tp bit48 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV48n bit48 tn bit48 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV49p bit49 tp bit49 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV49n bit49 tn bit49 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV50p bit50 tp bit50 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV50n bit50 tn bit50 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV51p bit51 tp bit51 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV51n bit51 tn bit51 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV52p bit52 tp bit52 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV52n bit52 tn bit52 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV53p bit53 tp bit53 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV53n bit53 tn bit53 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV54p bit54 tp bit54 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV54n bit54 tn bit54 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV55p bit55 tp bit55 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV55n bit55 tn bit55 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV56p bit56 tp bit56 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV56n bit56 tn bit56 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV57p bit57 tp bit57 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV57n bit57 tn bit57 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV58p bit58 tp bit58 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV58n bit58 tn bit58 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV59p bit59 tp bit59 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV59n bit59 tn bit59 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV60p bit60 tp bit60 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV60n bit60 tn bit60 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV61p bit61 tp bit61 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV61n bit61 tn bit61 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV62p bit62 tp bit62 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV62n bit62 tn bit62 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV63p bit63 tp bit63 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMV63n bit63 tn bit63 vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMVDp bitd tp bitd vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+XMVDn bitd tn bitd vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1 rfmode=1
+
+* bit filters
+* Every fine and dither bit reaches its units through 100 kohm of rhigh at the edge of the bank. With
+* the node's own 3 to 4 fF (two varactor halves and 1 fF of wire) that gives 0.3 to 0.4 ns, so a code
+* settles within 2 ns of a 6.4 ns reference cycle. Tied straight to a buffer, the node took the tank's
+* common-mode swing and the buffer's edge at once, and seven bits falling together pulled it to
+* -0.18 V at ff. The filter corner near 450 MHz also keeps the logic supply's noise off the tank.
+* The coarse bits need none, since they drive the inverters of their switches and not the tank.
+XRF0 fine0 bit0 vss rhigh w=0.5u l=34u b=0
+XRF1 fine1 bit1 vss rhigh w=0.5u l=34u b=0
+XRF2 fine2 bit2 vss rhigh w=0.5u l=34u b=0
+XRF3 fine3 bit3 vss rhigh w=0.5u l=34u b=0
+XRF4 fine4 bit4 vss rhigh w=0.5u l=34u b=0
+XRF5 fine5 bit5 vss rhigh w=0.5u l=34u b=0
+XRF6 fine6 bit6 vss rhigh w=0.5u l=34u b=0
+XRF7 fine7 bit7 vss rhigh w=0.5u l=34u b=0
+XRF8 fine8 bit8 vss rhigh w=0.5u l=34u b=0
+XRF9 fine9 bit9 vss rhigh w=0.5u l=34u b=0
+XRF10 fine10 bit10 vss rhigh w=0.5u l=34u b=0
+XRF11 fine11 bit11 vss rhigh w=0.5u l=34u b=0
+XRF12 fine12 bit12 vss rhigh w=0.5u l=34u b=0
+XRF13 fine13 bit13 vss rhigh w=0.5u l=34u b=0
+XRF14 fine14 bit14 vss rhigh w=0.5u l=34u b=0
+XRF15 fine15 bit15 vss rhigh w=0.5u l=34u b=0
+XRF16 fine16 bit16 vss rhigh w=0.5u l=34u b=0
+XRF17 fine17 bit17 vss rhigh w=0.5u l=34u b=0
+XRF18 fine18 bit18 vss rhigh w=0.5u l=34u b=0
+XRF19 fine19 bit19 vss rhigh w=0.5u l=34u b=0
+XRF20 fine20 bit20 vss rhigh w=0.5u l=34u b=0
+XRF21 fine21 bit21 vss rhigh w=0.5u l=34u b=0
+XRF22 fine22 bit22 vss rhigh w=0.5u l=34u b=0
+XRF23 fine23 bit23 vss rhigh w=0.5u l=34u b=0
+XRF24 fine24 bit24 vss rhigh w=0.5u l=34u b=0
+XRF25 fine25 bit25 vss rhigh w=0.5u l=34u b=0
+XRF26 fine26 bit26 vss rhigh w=0.5u l=34u b=0
+XRF27 fine27 bit27 vss rhigh w=0.5u l=34u b=0
+XRF28 fine28 bit28 vss rhigh w=0.5u l=34u b=0
+XRF29 fine29 bit29 vss rhigh w=0.5u l=34u b=0
+XRF30 fine30 bit30 vss rhigh w=0.5u l=34u b=0
+XRF31 fine31 bit31 vss rhigh w=0.5u l=34u b=0
+XRF32 fine32 bit32 vss rhigh w=0.5u l=34u b=0
+XRF33 fine33 bit33 vss rhigh w=0.5u l=34u b=0
+XRF34 fine34 bit34 vss rhigh w=0.5u l=34u b=0
+XRF35 fine35 bit35 vss rhigh w=0.5u l=34u b=0
+XRF36 fine36 bit36 vss rhigh w=0.5u l=34u b=0
+XRF37 fine37 bit37 vss rhigh w=0.5u l=34u b=0
+XRF38 fine38 bit38 vss rhigh w=0.5u l=34u b=0
+XRF39 fine39 bit39 vss rhigh w=0.5u l=34u b=0
+XRF40 fine40 bit40 vss rhigh w=0.5u l=34u b=0
+XRF41 fine41 bit41 vss rhigh w=0.5u l=34u b=0
+XRF42 fine42 bit42 vss rhigh w=0.5u l=34u b=0
+XRF43 fine43 bit43 vss rhigh w=0.5u l=34u b=0
+XRF44 fine44 bit44 vss rhigh w=0.5u l=34u b=0
+XRF45 fine45 bit45 vss rhigh w=0.5u l=34u b=0
+XRF46 fine46 bit46 vss rhigh w=0.5u l=34u b=0
+XRF47 fine47 bit47 vss rhigh w=0.5u l=34u b=0
+XRF48 fine48 bit48 vss rhigh w=0.5u l=34u b=0
+XRF49 fine49 bit49 vss rhigh w=0.5u l=34u b=0
+XRF50 fine50 bit50 vss rhigh w=0.5u l=34u b=0
+XRF51 fine51 bit51 vss rhigh w=0.5u l=34u b=0
+XRF52 fine52 bit52 vss rhigh w=0.5u l=34u b=0
+XRF53 fine53 bit53 vss rhigh w=0.5u l=34u b=0
+XRF54 fine54 bit54 vss rhigh w=0.5u l=34u b=0
+XRF55 fine55 bit55 vss rhigh w=0.5u l=34u b=0
+XRF56 fine56 bit56 vss rhigh w=0.5u l=34u b=0
+XRF57 fine57 bit57 vss rhigh w=0.5u l=34u b=0
+XRF58 fine58 bit58 vss rhigh w=0.5u l=34u b=0
+XRF59 fine59 bit59 vss rhigh w=0.5u l=34u b=0
+XRF60 fine60 bit60 vss rhigh w=0.5u l=34u b=0
+XRF61 fine61 bit61 vss rhigh w=0.5u l=34u b=0
+XRF62 fine62 bit62 vss rhigh w=0.5u l=34u b=0
+XRF63 fine63 bit63 vss rhigh w=0.5u l=34u b=0
+XRFD dith bitd vss rhigh w=0.5u l=34u b=0
 
 * estimated wire loads
 Cw_tp tp vss 5f
@@ -251,70 +324,70 @@ Cw_coarse4 coarse4 vss 2f
 Cw_on4 on4 vss 2f
 Cw_a4 a4 vss 2f
 Cw_b4 b4 vss 2f
-Cw_fine0 fine0 vss 1f
-Cw_fine1 fine1 vss 1f
-Cw_fine2 fine2 vss 1f
-Cw_fine3 fine3 vss 1f
-Cw_fine4 fine4 vss 1f
-Cw_fine5 fine5 vss 1f
-Cw_fine6 fine6 vss 1f
-Cw_fine7 fine7 vss 1f
-Cw_fine8 fine8 vss 1f
-Cw_fine9 fine9 vss 1f
-Cw_fine10 fine10 vss 1f
-Cw_fine11 fine11 vss 1f
-Cw_fine12 fine12 vss 1f
-Cw_fine13 fine13 vss 1f
-Cw_fine14 fine14 vss 1f
-Cw_fine15 fine15 vss 1f
-Cw_fine16 fine16 vss 1f
-Cw_fine17 fine17 vss 1f
-Cw_fine18 fine18 vss 1f
-Cw_fine19 fine19 vss 1f
-Cw_fine20 fine20 vss 1f
-Cw_fine21 fine21 vss 1f
-Cw_fine22 fine22 vss 1f
-Cw_fine23 fine23 vss 1f
-Cw_fine24 fine24 vss 1f
-Cw_fine25 fine25 vss 1f
-Cw_fine26 fine26 vss 1f
-Cw_fine27 fine27 vss 1f
-Cw_fine28 fine28 vss 1f
-Cw_fine29 fine29 vss 1f
-Cw_fine30 fine30 vss 1f
-Cw_fine31 fine31 vss 1f
-Cw_fine32 fine32 vss 1f
-Cw_fine33 fine33 vss 1f
-Cw_fine34 fine34 vss 1f
-Cw_fine35 fine35 vss 1f
-Cw_fine36 fine36 vss 1f
-Cw_fine37 fine37 vss 1f
-Cw_fine38 fine38 vss 1f
-Cw_fine39 fine39 vss 1f
-Cw_fine40 fine40 vss 1f
-Cw_fine41 fine41 vss 1f
-Cw_fine42 fine42 vss 1f
-Cw_fine43 fine43 vss 1f
-Cw_fine44 fine44 vss 1f
-Cw_fine45 fine45 vss 1f
-Cw_fine46 fine46 vss 1f
-Cw_fine47 fine47 vss 1f
-Cw_fine48 fine48 vss 1f
-Cw_fine49 fine49 vss 1f
-Cw_fine50 fine50 vss 1f
-Cw_fine51 fine51 vss 1f
-Cw_fine52 fine52 vss 1f
-Cw_fine53 fine53 vss 1f
-Cw_fine54 fine54 vss 1f
-Cw_fine55 fine55 vss 1f
-Cw_fine56 fine56 vss 1f
-Cw_fine57 fine57 vss 1f
-Cw_fine58 fine58 vss 1f
-Cw_fine59 fine59 vss 1f
-Cw_fine60 fine60 vss 1f
-Cw_fine61 fine61 vss 1f
-Cw_fine62 fine62 vss 1f
-Cw_fine63 fine63 vss 1f
-Cw_dith dith vss 1f
+Cw_bit0 bit0 vss 1f
+Cw_bit1 bit1 vss 1f
+Cw_bit2 bit2 vss 1f
+Cw_bit3 bit3 vss 1f
+Cw_bit4 bit4 vss 1f
+Cw_bit5 bit5 vss 1f
+Cw_bit6 bit6 vss 1f
+Cw_bit7 bit7 vss 1f
+Cw_bit8 bit8 vss 1f
+Cw_bit9 bit9 vss 1f
+Cw_bit10 bit10 vss 1f
+Cw_bit11 bit11 vss 1f
+Cw_bit12 bit12 vss 1f
+Cw_bit13 bit13 vss 1f
+Cw_bit14 bit14 vss 1f
+Cw_bit15 bit15 vss 1f
+Cw_bit16 bit16 vss 1f
+Cw_bit17 bit17 vss 1f
+Cw_bit18 bit18 vss 1f
+Cw_bit19 bit19 vss 1f
+Cw_bit20 bit20 vss 1f
+Cw_bit21 bit21 vss 1f
+Cw_bit22 bit22 vss 1f
+Cw_bit23 bit23 vss 1f
+Cw_bit24 bit24 vss 1f
+Cw_bit25 bit25 vss 1f
+Cw_bit26 bit26 vss 1f
+Cw_bit27 bit27 vss 1f
+Cw_bit28 bit28 vss 1f
+Cw_bit29 bit29 vss 1f
+Cw_bit30 bit30 vss 1f
+Cw_bit31 bit31 vss 1f
+Cw_bit32 bit32 vss 1f
+Cw_bit33 bit33 vss 1f
+Cw_bit34 bit34 vss 1f
+Cw_bit35 bit35 vss 1f
+Cw_bit36 bit36 vss 1f
+Cw_bit37 bit37 vss 1f
+Cw_bit38 bit38 vss 1f
+Cw_bit39 bit39 vss 1f
+Cw_bit40 bit40 vss 1f
+Cw_bit41 bit41 vss 1f
+Cw_bit42 bit42 vss 1f
+Cw_bit43 bit43 vss 1f
+Cw_bit44 bit44 vss 1f
+Cw_bit45 bit45 vss 1f
+Cw_bit46 bit46 vss 1f
+Cw_bit47 bit47 vss 1f
+Cw_bit48 bit48 vss 1f
+Cw_bit49 bit49 vss 1f
+Cw_bit50 bit50 vss 1f
+Cw_bit51 bit51 vss 1f
+Cw_bit52 bit52 vss 1f
+Cw_bit53 bit53 vss 1f
+Cw_bit54 bit54 vss 1f
+Cw_bit55 bit55 vss 1f
+Cw_bit56 bit56 vss 1f
+Cw_bit57 bit57 vss 1f
+Cw_bit58 bit58 vss 1f
+Cw_bit59 bit59 vss 1f
+Cw_bit60 bit60 vss 1f
+Cw_bit61 bit61 vss 1f
+Cw_bit62 bit62 vss 1f
+Cw_bit63 bit63 vss 1f
+Cw_bitd bitd vss 1f
 
 .ends zq_dco

@@ -347,17 +347,17 @@ let pair = abs(v(vdd) - v(ib))
 let stress = 0.5 * (stress + pair + abs(stress - pair))
 let pair = abs(v(ct) - v(ib))
 let stress = 0.5 * (stress + pair + abs(stress - pair))
-let pair = abs(v(tp) - v(f0))
+let pair = abs(v(tp) - v(xdco.bit0))
 let stress = 0.5 * (stress + pair + abs(stress - pair))
-let pair = abs(v(tn) - v(f0))
+let pair = abs(v(tn) - v(xdco.bit0))
 let stress = 0.5 * (stress + pair + abs(stress - pair))
-let pair = abs(v(tp) - v(f63))
+let pair = abs(v(tp) - v(xdco.bit63))
 let stress = 0.5 * (stress + pair + abs(stress - pair))
-let pair = abs(v(tn) - v(f63))
+let pair = abs(v(tn) - v(xdco.bit63))
 let stress = 0.5 * (stress + pair + abs(stress - pair))
-let pair = abs(v(tp) - v(fd))
+let pair = abs(v(tp) - v(xdco.bitd))
 let stress = 0.5 * (stress + pair + abs(stress - pair))
-let pair = abs(v(tn) - v(fd))
+let pair = abs(v(tn) - v(xdco.bitd))
 let stress = 0.5 * (stress + pair + abs(stress - pair))
 let pair = abs(v(xdco.a0) - v(xdco.b0))
 let stress = 0.5 * (stress + pair + abs(stress - pair))
