@@ -16,8 +16,15 @@ FREF = 156.25e6
 FNOM = 5.0e9
 TREF = 1 / FREF
 TARGET_ERROR_PS = 50.0
-SETTLE_CYCLES = 215
 CYCLES = 10
+
+# Reference phase step of the settling run, after the hold window has closed
+STEP_PS = 50.0
+STEP_CYCLE = 208
+STEP_BEFORE = 16
+STEP_AFTER = 24
+STEP_AVERAGE = 4
+SETTLE_CYCLES = STEP_CYCLE + STEP_AFTER + 1
 
 # Reference buffer delay less the behavioural edge's shaping delay, from the settling run at tt
 REFERENCE_PATH_PS = 26.0
@@ -105,14 +112,15 @@ def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
     phase0 -= math.floor(phase0)
     params = {"fzero": f"{fzero:.6e}", "kfine": f"{kfine:.6e}", "phase0": f"{phase0:.9f}",
               "tref0": f"{tref0:.4e}", "trelease": f"{tref0 + 2.5 * TREF:.4e}",
-              "tstop": f"{tref0 + SETTLE_CYCLES * TREF:.4e}"}
+              "tstop": f"{tref0 + SETTLE_CYCLES * TREF:.4e}",
+              "jump": f"{STEP_PS:.1f}p", "tjump": f"{tref0 + STEP_CYCLE * TREF - 1.5e-9:.6e}"}
     _, cpu, folder = zb.spice("benches/loop_settle.sp", corner, name, params)
 
     # judge the trace: shift to tracking, then 128 cycles of 16-sample average within 15 ps
     trace = read_trace(folder)
     shift = next((r["cycle"] for r in trace if r["gear"] == 1), None)
     errors = folder / "phase_error_ps.txt"
-    after = [r for r in trace if shift is not None and r["cycle"] >= shift]
+    after = [r for r in trace if shift is not None and shift <= r["cycle"] < STEP_CYCLE]
     errors.write_text("".join(f"{r['phase'] * lsb_ps:.3f}\n" for r in after))
     figures = {"settle_shift_cycle": -1 if shift is None else shift, "settle_held": 0}
     if after:
@@ -127,6 +135,72 @@ def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     figures["settle_start_error_ps"] = float(rows[0][0]) - lock_interval_ps
     return figures, cpu
+
+
+def step_response(intervals):
+    """Interval change from its mean over the cycles before the step, for the cycles after it."""
+    if len(intervals) < STEP_BEFORE + STEP_AFTER:
+        raise zb.BenchError(f"step response needs {STEP_BEFORE + STEP_AFTER} cycles, got {len(intervals)}")
+    base = sum(intervals[:STEP_BEFORE]) / STEP_BEFORE
+    return [v - base for v in intervals[STEP_BEFORE:STEP_BEFORE + STEP_AFTER]]
+
+
+def moving_average(values, length):
+    return [sum(values[i:i + length]) / length for i in range(len(values) - length + 1)]
+
+
+def step_error_pct(measured, model):
+    """Largest gap of the two responses, each averaged over STEP_AVERAGE cycles, as a share of the step."""
+    gaps = [abs(a - b) for a, b in zip(moving_average(measured, STEP_AVERAGE), moving_average(model, STEP_AVERAGE))]
+    return 100 * max(gaps) / STEP_PS
+
+
+def model_step(folder, fzero, kfine, lsb_ps, lock_interval_ps, fine_preset):
+    """The model's interval error around the same reference step, one value a cycle."""
+    exe = zb.BIN / "zq_model"
+    if not exe.exists():
+        raise zb.BenchError(f"missing {exe}: run make model-bin")
+
+    # hand the model the figures this bench measured, under the block benches' names
+    params = folder / "model_params.txt"
+    params.write_text(f"dco_fine_unit_mhz = {kfine / 1e6:.6f}\nflash_tap_ps = {2 * lsb_ps:.4f}\n")
+    args = [str(exe), "step", "--params", str(params), "--fzero", f"{fzero:.6e}", "--kfine", f"{kfine:.6e}",
+            "--lsb-ps", f"{lsb_ps:.4f}", "--lock-interval-ps", f"{lock_interval_ps:.3f}",
+            "--fine-preset", f"{fine_preset:.4f}", "--step-ps", f"{STEP_PS:g}",
+            "--before", str(STEP_BEFORE), "--after", str(STEP_AFTER)]
+    proc = subprocess.run(args, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    if proc.returncode != 0:
+        raise zb.BenchError(f"zq_model step failed: {proc.stderr.strip()}")
+
+    errors = []
+    for line in proc.stdout.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            errors.append(float(fields[1]))
+        except (IndexError, ValueError):
+            raise zb.BenchError(f"garbled zq_model step line: {line}")
+    # the model may print the step's own cycle too; the first STEP_BEFORE rows are always before it
+    return step_response(errors)
+
+
+def step_run(corner, fzero, kfine, lsb_ps, lock_interval_ps):
+    """Compare the settling run's response to the reference step with the model's."""
+    folder = zb.run_folder(corner, "loop_settle")
+    _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
+    intervals = [float(r[0]) for r in rows[STEP_CYCLE - STEP_BEFORE:STEP_CYCLE + STEP_AFTER]]
+    measured = step_response(intervals)
+    figures = {"step_peak_ps": max(measured, key=abs),
+               "step_last_ps": sum(measured[-STEP_AVERAGE:]) / STEP_AVERAGE}
+    (folder / "step_response_ps.txt").write_text("".join(f"{v:.3f}\n" for v in measured))
+    try:
+        model = model_step(folder, fzero, kfine, lsb_ps, lock_interval_ps, (FNOM - fzero) / kfine)
+    except zb.BenchError as error:
+        print(f"loop: no step_error_pct: {error}", file=sys.stderr)
+        return figures
+    figures["step_error_pct"] = step_error_pct(measured, model)
+    return figures
 
 
 def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps, scale):
@@ -204,6 +278,10 @@ def main():
             figures.update(result)
             cpu += job_cpu
 
+    try:
+        figures.update(step_run(corner, fzero, kfine, lsb_ps, lock_interval_ps))
+    except zb.BenchError as error:
+        print(f"loop: no step figures: {error}", file=sys.stderr)
     figures["locked"] = int(figures.get("settle_held", 0) == 1 and figures.get("cycles_ok", 0) == 1)
     figures["cpu_s"] = cpu
     for name, value in figures.items():

@@ -4,13 +4,18 @@ zarquad settling run, behavioural DCO and dividers
 .include benches/lib/dco_model.spice
 
 .param fzero=4.968e9 kfine=1e6 phase0=0 tref0=3.2n trelease=9.6n tstop=1.7u
+.param jump=50p tjump=1
 .csparam tstop={tstop}
 
 * supply
 vsupply vdd 0 {vdd}
 
 * reference through a kit buffer
-vref refsrc 0 PULSE(0 {vdd} {tref0} 30p 30p 3.17n 6.4n)
+* The reference takes a phase step of jump at tjump, which must fall in the low half of a cycle
+* so that the two pulse trains agree there. The default tjump lies beyond any run.
+vearly early 0 PULSE(0 {vdd} {tref0} 30p 30p 3.17n 6.4n)
+vlate late 0 PULSE(0 {vdd} {tref0 + jump} 30p 30p 3.17n 6.4n)
+bref refsrc 0 v = time < tjump ? v(early) : v(late)
 rref refsrc refin 50
 xrefbuf ref refin vdd 0 sg13g2_buf_2
 cw_ref ref 0 10f
