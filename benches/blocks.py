@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import zqbench as zb  # noqa: E402
+import zqnoise  # noqa: E402
 
 BAND_LOW_GHZ = 4.90
 BAND_HIGH_GHZ = 5.10
@@ -16,6 +17,19 @@ PUSH_STEP_V = 0.03
 
 # Fine code 0, then 64, in one DCO run
 BAND_RUN = {**zb.DCO_TWO_CODES, "fineon": 0, "fineon2": 64}
+
+# Charge kicks for the impulse sensitivity, 200 steps a period
+KICKS = 20
+KICK_SPACING = 5
+KICK_CHARGE = 20e-15
+KICK_WIDTH = 4e-12
+KICK_FIRST = 2e-9
+BIAS_POINTS = 16
+FLICKER_LOW_HZ = 1e4
+FLICKER_HIGH_HZ = 1e6
+
+# Temperature offset of the drift run, away from the corner's own temperature
+DRIFT_STEP_K = 20.0
 
 
 class Blocks:
@@ -42,6 +56,50 @@ class Blocks:
         figures, _ = self.deck("benches/zq_dco.sp", f"dco_band{coarse}", {**BAND_RUN, "coarse": coarse},
                                required=["dco_f_ghz", "dco_f2_ghz", "dco_vstress_v"])
         return figures
+
+    def noise(self, coarse, fosc):
+        """Phase noise at 32 units from charge kicks and .noise at the cycle's bias points."""
+        period = 1 / fosc
+        params = {"coarse": coarse, "qkick": f"{KICK_CHARGE:.3e}", "width": f"{KICK_WIDTH:.3e}",
+                  "nkicks": KICKS, "spacing": KICK_SPACING, "period": f"{period:.6e}",
+                  "tfirst": f"{KICK_FIRST:.3e}", "tstep": f"{period / 200:.4e}"}
+        _, folder = self.deck("benches/zq_dco_isf.sp", "dco_isf", params)
+
+        # sensitivity a coulomb at each kick's phase
+        waves = zqnoise.read_columns(folder / "waves.txt")
+        time = waves["time"]
+        difference = [p - n for p, n in zip(waves["v(tp)"], waves["v(tn)"])]
+        crossings = zqnoise.rising_crossings(time, difference)
+        measured, last = zqnoise.period_before(crossings, KICK_FIRST, 8)
+        kicks = [KICK_FIRST + KICK_WIDTH / 2 + k * (KICK_SPACING + 1 / KICKS) * period for k in range(KICKS)]
+        points = zqnoise.impulse_sensitivity(crossings, kicks, KICK_CHARGE)
+
+        # tank voltages over the last free cycle, then the sources there
+        bias = {}
+        for j in range(BIAS_POINTS):
+            at = last - measured + j * measured / BIAS_POINTS
+            for node in ("tp", "tn", "ct"):
+                bias[f"{node}{j}"] = f"{zqnoise.sample(time, waves[f'v({node})'], at):.6f}"
+        names = [f"noise_{kind}{j}" for j in range(BIAS_POINTS) for kind in ("white", "low", "high")]
+        sources, _ = self.deck("benches/zq_dco_noise.sp", "dco_noise",
+                               {"coarse": coarse, "fosc": f"{1 / measured:.6e}", "flow": f"{FLICKER_LOW_HZ:g}",
+                                "fhigh": f"{FLICKER_HIGH_HZ:g}", **bias}, required=names)
+        white = [sources[f"noise_white{j}"] for j in range(BIAS_POINTS)]
+        flicker = [(sources[f"noise_low{j}"] - sources[f"noise_high{j}"]) / (1 / FLICKER_LOW_HZ - 1 / FLICKER_HIGH_HZ)
+                   for j in range(BIAS_POINTS)]
+        level, corner = zqnoise.phase_noise(points, white, flicker)
+        self.figures["dco_pn_1mhz_dbc_hz"] = level
+        self.figures["dco_flicker_corner_khz"] = corner / 1e3
+        self.figures["dco_isf_rms_rad_per_pc"] = 1e-12 * (sum(g * g for _, g in points) / len(points)) ** 0.5
+
+    def drift(self, coarse):
+        """Frequency at 32 units with the die DRIFT_STEP_K away from the corner's temperature."""
+        temp = zb.zqspice.corners()[self.corner]["temp"]
+        other = temp + DRIFT_STEP_K if temp < 100 else temp - DRIFT_STEP_K
+        figures, cpu, _ = zb.spice("benches/zq_dco.sp", self.corner, "dco_drift",
+                                   {"coarse": coarse, "fineon": 32, "divider": 1}, required=["dco_f_ghz"], temp=other)
+        self.cpu += cpu
+        return figures["dco_f_ghz"], other - temp
 
     # oscillator: range, overlap, pushing and stress
     def oscillator(self):
@@ -87,8 +145,16 @@ class Blocks:
         self.figures["dco_band_step_mhz"] = 1000 * abs(step)
         self.figures["dco_fine_unit_mhz"] = 1000 * (freqs[(nearest, 64)] - freqs[(nearest, 0)]) / 64
         pushed = [self.pool.submit(self.dco, nearest, 32, d) for d in (-PUSH_STEP_V, PUSH_STEP_V)]
+        middle = (freqs[(nearest, 0)] + freqs[(nearest, 64)]) / 2 * 1e9
+        noise = self.pool.submit(self.noise, nearest, middle)
+        drift = self.pool.submit(self.drift, nearest)
         low, high = [p.result() for p in pushed]
         self.figures["dco_push_mhz_per_v"] = abs(high["dco_f_ghz"] - low["dco_f_ghz"]) * 1000 / (2 * PUSH_STEP_V)
+
+        # drift against the mean of the two pushing runs, which sits at the nominal supply
+        warm, step = drift.result()
+        self.figures["dco_drift_mhz_per_k"] = (warm - (low["dco_f_ghz"] + high["dco_f_ghz"]) / 2) * 1000 / step
+        noise.result()
         self.figures["dco_power_mw"] = (low["dco_power_mw"] + high["dco_power_mw"]) / 2
         return self.figures["dco_power_mw"]
 
