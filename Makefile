@@ -34,6 +34,7 @@ quadrature:
 
 test-meas: deps
 	$(MAKE) -C meas check
+	$(PYTHON) tests/scripts/test_zqnoise.py
 
 test-rtl:
 	bash tests/rtl/run.sh

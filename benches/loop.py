@@ -26,6 +26,15 @@ STEP_AFTER = 24
 STEP_AVERAGE = 4
 SETTLE_CYCLES = STEP_CYCLE + STEP_AFTER + 1
 
+# Design values for the model's figures that this bench does not measure. The step run places its own
+# oscillator line and starts in tracking, so these move only constant offsets of the interval: setting
+# them all to other values (band step 30 MHz, lowest band 4.6 GHz, pushing 30 MHz/V, drift 0.3 MHz/K,
+# retiming step 204 ps, clock to output 70 ps, TDC offset 10 ps) moved the model's 4-cycle averages
+# by 0.45 ps at most, with the ff settling run's line.
+MODEL_NOMINAL = {"dco_band_step_mhz": 23.0, "dco_fmin_ghz": 4.62, "dco_push_mhz_per_v": 15.0,
+                 "dco_drift_mhz_per_k": 0.0, "div16_restart_cycles": 3, "retime_step_ps": 200.0,
+                 "retime_ck2q_ps": 53.0, "tdc_offset_ps": 0.0}
+
 # Reference buffer delay less the behavioural edge's shaping delay, from the settling run at tt
 REFERENCE_PATH_PS = 26.0
 
@@ -155,15 +164,17 @@ def step_error_pct(measured, model):
     return 100 * max(gaps) / STEP_PS
 
 
-def model_step(folder, fzero, kfine, lsb_ps, lock_interval_ps, fine_preset):
+def model_step(corner, folder, fzero, kfine, lsb_ps, lock_interval_ps, fine_preset):
     """The model's interval error around the same reference step, one value a cycle."""
     exe = zb.BIN / "zq_model"
     if not exe.exists():
         raise zb.BenchError(f"missing {exe}: run make model-bin")
 
-    # hand the model the figures this bench measured, under the block benches' names
+    # hand the model this bench's own figures under the block benches' names, and design values
+    measured = {"dco_fine_unit_mhz": kfine / 1e6, "flash_tap_ps": 2 * lsb_ps,
+                "corner_temp_c": zb.zqspice.corners()[corner]["temp"]}
     params = folder / "model_params.txt"
-    params.write_text(f"dco_fine_unit_mhz = {kfine / 1e6:.6f}\nflash_tap_ps = {2 * lsb_ps:.4f}\n")
+    params.write_text("".join(f"{name} = {value:.6g}\n" for name, value in {**MODEL_NOMINAL, **measured}.items()))
     args = [str(exe), "step", "--params", str(params), "--fzero", f"{fzero:.6e}", "--kfine", f"{kfine:.6e}",
             "--lsb-ps", f"{lsb_ps:.4f}", "--lock-interval-ps", f"{lock_interval_ps:.3f}",
             "--fine-preset", f"{fine_preset:.4f}", "--step-ps", f"{STEP_PS:g}",
@@ -195,7 +206,7 @@ def step_run(corner, fzero, kfine, lsb_ps, lock_interval_ps):
                "step_last_ps": sum(measured[-STEP_AVERAGE:]) / STEP_AVERAGE}
     (folder / "step_response_ps.txt").write_text("".join(f"{v:.3f}\n" for v in measured))
     try:
-        model = model_step(folder, fzero, kfine, lsb_ps, lock_interval_ps, (FNOM - fzero) / kfine)
+        model = model_step(corner, folder, fzero, kfine, lsb_ps, lock_interval_ps, (FNOM - fzero) / kfine)
     except zb.BenchError as error:
         print(f"loop: no step_error_pct: {error}", file=sys.stderr)
         return figures
