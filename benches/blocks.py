@@ -152,8 +152,8 @@ class Blocks:
         self.figures["dco_push_mhz_per_v"] = abs(high["dco_f_ghz"] - low["dco_f_ghz"]) * 1000 / (2 * PUSH_STEP_V)
 
         # drift against the mean of the two pushing runs, which sits at the nominal supply
-        warm, step = drift.result()
-        self.figures["dco_drift_mhz_per_k"] = (warm - (low["dco_f_ghz"] + high["dco_f_ghz"]) / 2) * 1000 / step
+        moved, step = drift.result()
+        self.figures["dco_drift_mhz_per_k"] = (moved - (low["dco_f_ghz"] + high["dco_f_ghz"]) / 2) * 1000 / step
         noise.result()
         self.figures["dco_power_mw"] = (low["dco_power_mw"] + high["dco_power_mw"]) / 2
         return self.figures["dco_power_mw"]

@@ -20,6 +20,14 @@ The tank capacitance has three parts:
   ``sg13_lv_nmos`` devices with ``rfmode=1`` (0.15 um by 0.195 um) whose gates sit on ``tp`` and
   ``tn`` and whose sources and drains share the control bit.
 
+Each fine and dither bit reaches the shared node of its unit through a 100 kohm ``rhigh`` resistor
+at the edge of the bank (``XRF0`` to ``XRF63`` and ``XRFD``). With the node's own capacitance of
+about 4 fF (two varactor halves and 1 fF of wire) the filter has a time constant of about 0.4 ns, so
+a new code settles within 2 ns, well inside the 6.4 ns reference cycle. The filter keeps the kit
+buffer's edge and the logic supply's noise off the tank, and it stops a unit's node from being pulled
+below ground when several bits fall together. The coarse bits drive the inverters of their switches,
+not the tank, so they need no filter.
+
 An open bank switch leaves its bottom plates resting at ``ct`` through 100 kohm ``rhigh``
 resistors. That keeps the junctions of the open switch reverse biased and keeps every terminal pair
 under 1.5 V at full swing. Bits 0 to 2 of the bank are 9, 4 and 1 % larger than binary because the
@@ -43,7 +51,8 @@ start-up node high until the core conducts, and ``en`` low forces both core rail
 Control inputs
 --------------
 
-Every control bit is driven by a kit buffer in the loop. Levels are 0 and vdd.
+Every control bit is driven by a kit buffer in the loop. Levels are 0 and vdd. A fine or dither bit
+takes effect through its bit filter, with a 90 % to 10 % fall of 0.88 ns at the unit (ff, kit buffer).
 
 ============== ================================================================================
 Input          Effect when set
@@ -279,6 +288,29 @@ before. At tt it draws 6.04 and 6.42 mW.
 
 Design failures
 ---------------
+
+Fine bits pulled below ground at ff
+   The whole transistor deck (``benches/loop_cycles.sp``) stopped at 52.47 ns at ff with a time
+   step too small at ``fine28``, as the fine code fell from 34 to 28 units together with the
+   dither bit. The probed bit node had undershot to -0.18 V. Each unit's node was tied straight to
+   its kit buffer, so it took the buffer's edge and the tank's coupling at once. Every fine and
+   dither bit now has its bit filter. The same switch in ``benches/zq_dco.sp`` at ff (band 8,
+   ``bufbits=1 divider=1``, 34 to 28 units at 7.5 ns) keeps the node above -35 mV, and the loop
+   bench at ff ran all ten cycles of the whole deck and printed ``locked = 1``.
+
+Kicks of half a period
+   The first impulse sensitivity run gave a phase step of 4.7 ps for its first kick and about
+   0.3 ps for the others. A 1 ohm deck of the same ``PULSE`` source showed why: a pulse width of
+   zero reads as the default, so each kick carried about 5 pC for half a period instead of 20 fC.
+   The top of the triangle now lasts 1 fs.
+
+Amplitude recovery read as a phase step
+   With one period measured before the first kick, the phase after each kick kept moving by 10 to
+   50 fs a period for several periods, as the amplitude recovered and pulled the frequency with it.
+   The bench now fits one period to the crossings on both sides of a kick and skips the first two
+   after it. With kicks 3 periods apart at tt, skipping none or one crossing moved the rms
+   sensitivity from 0.664 to 0.653 rad/pC and its mean from -0.026 to +0.005 rad/pC, so the
+   flicker corner, which rests on a weighted mean of the sensitivity, is the less certain figure.
 
 Run cost of the fine bank
    With ``rfmode=1`` the kit uses its non-quasi-static model with five collocation nodes a device,

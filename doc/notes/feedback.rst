@@ -181,6 +181,42 @@ Read the figures as follows.
 The large clock pins of ``zq_retime`` are the price of the one-stage output, whose clock
 devices are 12u PMOS. Both pins stay within 2 % of each other.
 
+Reference step in the settling run
+----------------------------------
+
+The loop bench's settling run (``benches/loop_settle.sp``) delays its reference by 50 ps from
+reference edge 208 on (counted from 0), after the 128-cycle hold has been judged, and runs 24
+cycles past the step. The deck switches from one pulse train to the other (``jump`` and
+``tjump``) 1.5 ns before that edge, while both are low. The step costs 18 more reference cycles
+than the run had before, about 200 s of CPU.
+
+The bench measures the response on the waveform, not on the TDC words. ``zq_interval`` gives the
+interval from each reference edge to the next ``fb`` edge, and the response is that interval less
+its mean over the 16 cycles before the step. The model (``build/bin/zq_model step``) runs the same
+preset loop with the fitted oscillator line, the corner's TDC LSB and the same step, and its
+interval error is taken the same way. The bench hands the model a parameter file with its own
+fine unit, flash tap and corner temperature, and design values for the figures it does not measure
+(``MODEL_NOMINAL`` in ``benches/loop.py``). Those only move constant offsets of the interval.
+
+=================== ===========================================================================
+Figure              Meaning
+=================== ===========================================================================
+``step_peak_ps``    Largest change of the interval after the step (about -50 ps)
+``step_last_ps``    Mean change over the last 4 of the 24 cycles
+``step_error_pct``  Largest difference of the two responses, each a moving average over 4
+                    cycles, over the 24 cycles after the step, as a share of the 50 ps step
+=================== ===========================================================================
+
+If ``zq_model`` is missing or fails, the bench says so on stderr and prints every other figure, so
+only the row that needs ``step_error_pct`` fails.
+
+At ff the interval of the settling run fell by 52.0 ps at the step and came back to -9.1 ps over
+the last 4 cycles (``signoff sim signoff/zarquad.toml loop --corner ff``). That run had no model
+binary. The bench's own ``step_run`` was applied afterwards to the same waveform with a model built
+from the model's sources, and it gave a ``step_error_pct`` of 32.8 %. The transistor loop answers
+faster at first (-17 ps against the model's -34 ps averaged over cycles 8 to 11 after the step)
+and then stays near -10 ps, while the model goes on to -4 ps.
+
 Design failures
 ---------------
 
