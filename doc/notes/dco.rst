@@ -218,6 +218,31 @@ At tt, band 17 with 32 units gives 4.99823 GHz, and band 17 with 34 units gives 
 
 With the 100 uA bench source instead of ``zq_iref`` (``biasref=0``), the pushing at tt is -18.0 MHz/V.
 
+With bit filters
+~~~~~~~~~~~~~~~~
+
+The figures below come from the oscillator part of the blocks bench with the bit filters in place,
+run on its own at each corner (``Blocks.oscillator``, real divider as load). The specification's
+limits are in the last column.
+
+============================= ========== ========== ========== ============
+Figure                        tt         ss         ff         Limit
+============================= ========== ========== ========== ============
+Band 0, 0 units (GHz)         4.626      4.413      4.827      at most 4.90
+Band 31, 64 units (GHz)       5.406      5.208      5.606      at least 5.10
+Overlap of bands (% of step)  153        118        202        at least 10
+Band step (MHz)               23.1       23.8       22.7
+Fine unit (MHz)               0.941      0.944      1.049
+Pushing, magnitude (MHz/V)    15.3       15.0       13.0       at most 44
+Largest stress (V)            1.219      1.296      1.273      at most 1.5
+Power at 5.0 GHz (mW)         6.23       7.23       5.80
+CPU of the whole part (s)     1809       1809       1849
+============================= ========== ========== ========== ============
+
+The fine unit is 3 to 5 % smaller than the same bench gave without the filters (0.988, 0.978 and
+1.086 MHz). The cause was not run down. A likely one is that a unit's node, no longer held by its
+buffer, now follows part of the tank's common-mode swing.
+
 Reference and coil
 ------------------
 
@@ -285,6 +310,57 @@ The last row is ``biasref=0``. The stress column is the larger of the two runs, 
 ``vdelta=0.03``. At ss the DCO now draws 7.0 mW at
 ``vdelta=-0.03`` and 7.5 mW at ``vdelta=0.03``, because ``ib_dco`` is 13 % higher there than
 before. At tt it draws 6.04 and 6.42 mW.
+
+Phase noise and drift
+---------------------
+
+The oscillator part of the blocks bench (``Blocks.oscillator`` in ``benches/blocks.py``) estimates
+the phase noise and the temperature drift of the band nearest 5.0 GHz with 32 fine units. Both are
+estimates from the kit's device noise and simulated sensitivities. ngspice has no periodic noise
+analysis, and its devices are silent in a transient, so the bench combines two runs.
+
+1. ``benches/zq_dco_isf.sp`` runs the oscillator of ``benches/lib/dco_half.spice`` (the DCO with the
+   lower 32 units set, its coil, ``zq_iref`` and the real divider as load) with trapezoidal
+   integration at 200 steps a period. From 2 ns on, it kicks 20 triangles of 20 fC (4 ps wide) from
+   ``tn`` into ``tp``, 5 periods and a twentieth apart, so the kicks walk once around the cycle. The
+   script fits one period to the rising zero crossings of ``tp - tn`` on either side of each kick,
+   skips the first two crossings after it while the amplitude recovers, and reads the phase step.
+   Divided by the charge, that is the impulse sensitivity in rad/C at the kick's phase. Its rms
+   value times the tank's charge swing (about 1 pC) comes out near the 0.71 of an ideal LC tank.
+2. The tank voltages over the last free period before the first kick give 16 bias points.
+   ``benches/zq_dco_noise.sp`` holds ``tp``, ``tn`` and ``ct`` at each point and runs ``.noise``
+   with the default solver. It takes the PSD of half the difference of the currents into ``tp``
+   and ``tn`` at the oscillation frequency (the white sources), and the current into ``tp`` alone at
+   10 kHz and 1 MHz, whose difference gives the 1/f coefficient of the pair device on ``tp``.
+3. ``scripts/zqnoise.py`` folds the white sources through the sensitivity for the 1/f^2 level, and
+   the flicker of the device on ``tp`` through the sensitivity's mean, weighted by that flicker, for
+   the 1/f^3 corner. The device on ``tn`` is taken as the mirror of the one on ``tp``, half a period
+   later. With g the sensitivity (rad/C), S the white PSD and K the 1/f coefficient at each bias
+   point, and means taken over the 16 points::
+
+       L(1 MHz) = mean(g^2 S) / (2 (2 pi 1 MHz)^2)
+       corner   = 2 mean(g sqrt(K) / 2)^2 / mean(g^2 S)
+
+The drift run is one more ``benches/zq_dco.sp`` run of the same band and code with the die 20 K
+warmer than the corner (20 K cooler at ss), compared with the mean of the two pushing runs, which
+sits at the nominal supply.
+
+The estimate leaves out the tail's noise (``ct`` is held), any AM-to-PM conversion that outlasts
+the 5 periods between kicks, and frequency noise from the bit nodes.
+
+========================== ========== ========== ========== ===================================
+Figure                     tt         ss         ff         Meaning
+========================== ========== ========== ========== ===================================
+Band                       16         25         7          nearest 5.0 GHz, 32 units
+``dco_pn_1mhz_dbc_hz``     -119.9     -118.3     -121.0     1/f^2 level at 1 MHz (dBc/Hz)
+``dco_flicker_corner_khz`` 75         34         127        1/f^3 corner (kHz)
+``dco_isf_rms_rad_per_pc`` 0.690      0.698      0.682      rms impulse sensitivity (rad/pC)
+``dco_drift_mhz_per_k``    -0.280     -0.332     -0.226     frequency drift (MHz/K)
+Added CPU (s)              441        351        363        kicks, sources and drift runs
+========================== ========== ========== ========== ===================================
+
+The kick run takes 240 to 320 s of CPU, the ``.noise`` run 26 to 38 s and the drift run 83 to
+98 s.
 
 Design failures
 ---------------
