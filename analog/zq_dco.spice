@@ -227,11 +227,11 @@ XMVDn bitd tn bitd vss sg13_lv_nmos w=0.15u l=0.195u ng=1 ad=0.051p as=0.051p pd
 
 * bit filters
 * Every fine and dither bit reaches its units through 100 kohm of rhigh at the edge of the bank. With
-* the node's own 3 to 4 fF (two varactor halves and 1 fF of wire) that gives 0.3 to 0.4 ns, so a code
-* settles within 2 ns of a 6.4 ns reference cycle. Tied straight to a buffer, the node took the tank's
-* common-mode swing and the buffer's edge at once, and seven bits falling together pulled it to
-* -0.18 V at ff. The filter corner near 450 MHz also keeps the logic supply's noise off the tank.
-* The coarse bits need none, since they drive the inverters of their switches and not the tank.
+* the node's own 4 fF (two varactor halves and 1 fF of wire) that gives 0.4 ns, measured as a 0.88 ns
+* fall from 90 to 10 % at ff, so a code settles within 2 ns of a 6.4 ns reference cycle. Tied straight
+* to a buffer, the node took the buffer's edge and the tank's coupling at once, and seven bits falling
+* together pulled it to -0.18 V at ff. The 400 MHz corner also keeps the logic supply's noise off the
+* tank. The coarse bits need none, since they drive the inverters of their switches and not the tank.
 XRF0 fine0 bit0 vss rhigh w=0.5u l=34u b=0
 XRF1 fine1 bit1 vss rhigh w=0.5u l=34u b=0
 XRF2 fine2 bit2 vss rhigh w=0.5u l=34u b=0

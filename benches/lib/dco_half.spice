@@ -1,7 +1,4 @@
 * DCO at half its fine range
-* Oscillator, coil, bias and divider load as in the DCO bench, with the lower 32 fine units set, the
-* dither unit clear and the band given by coarse. Every level comes through 1 kohm as from a cell, and
-* the 32 set and 32 clear bits share one such driver each, since every unit has its own bit filter.
 .subckt zq_dco_half vdd vdig vref tp tn ct coarse=17
 
 * band code
@@ -17,6 +14,8 @@ rc3 sc3 c3 1k
 rc4 sc4 c4 1k
 
 * fine code and enable
+* The 32 set bits share one 1 kohm driver and the 32 clear ones another, which is safe because every
+* unit has its own bit filter behind the pin.
 rset vdig high 1k
 rclear low 0 1k
 
