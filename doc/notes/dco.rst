@@ -360,7 +360,8 @@ Added CPU (s)              441        351        363        kicks, sources and d
 ========================== ========== ========== ========== ===================================
 
 The kick run takes 240 to 320 s of CPU, the ``.noise`` run 26 to 38 s and the drift run 83 to
-98 s.
+98 s. With the kicks 8 periods apart instead of 5 (tt, 382 s of CPU for both noise runs), the level
+moved by 0.04 dB and the corner from 75 to 92 kHz, so the corner is good to about 20 %.
 
 Design failures
 ---------------
