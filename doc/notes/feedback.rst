@@ -210,12 +210,22 @@ Figure              Meaning
 If ``zq_model`` is missing or fails, the bench says so on stderr and prints every other figure, so
 only the row that needs ``step_error_pct`` fails.
 
-At ff the interval of the settling run fell by 52.0 ps at the step and came back to -9.1 ps over
-the last 4 cycles (``signoff sim signoff/zarquad.toml loop --corner ff``). That run had no model
-binary. The bench's own ``step_run`` was applied afterwards to the same waveform with a model built
-from the model's sources, and it gave a ``step_error_pct`` of 32.8 %. The transistor loop answers
-faster at first (-17 ps against the model's -34 ps averaged over cycles 8 to 11 after the step)
-and then stays near -10 ps, while the model goes on to -4 ps.
+Each corner below is one ``signoff sim signoff/zarquad.toml loop --corner CORNER`` run with the bit
+filters in the DCO. The model binary was built from the model's sources as they stood during these
+runs, and the ff run had none, so its ``step_error_pct`` was taken afterwards by the bench's own
+``step_run`` on the same waveform.
+
+====== ================ ================ ================== ========== ===========
+Corner ``step_peak_ps`` ``step_last_ps`` ``step_error_pct`` ``locked`` CPU (s)
+====== ================ ================ ================== ========== ===========
+tt     -57.6            -13.0            22.6               1          3229
+ff     -52.0            -9.1             32.8               1          3202
+====== ================ ================ ================== ========== ===========
+
+At both corners the transistor loop recovers faster than the model over the first 12 to 15 cycles
+after the step, and the largest difference lies there (at ff -17 ps against -34 ps over cycles 8 to
+11, at tt -22 ps against -33 ps over cycles 11 to 14). At ff the transistor loop then stays near
+-10 ps while the model goes on to -4 ps. The model misses the 20 % allowed at both corners.
 
 Design failures
 ---------------
