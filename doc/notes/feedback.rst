@@ -188,7 +188,7 @@ The loop bench's settling run (``benches/loop_settle.sp``) delays its reference 
 reference edge 208 on (counted from 0), after the 128-cycle hold has been judged, and runs 24
 cycles past the step. The deck switches from one pulse train to the other (``jump`` and
 ``tjump``) 1.5 ns before that edge, while both are low. The step costs 18 more reference cycles
-than the run had before, about 200 s of CPU.
+than the run had before, about 130 s of CPU (the whole run took 1654 s at tt and 1590 s at ff).
 
 The bench measures the response on the waveform, not on the TDC words. ``zq_interval`` gives the
 interval from each reference edge to the next ``fb`` edge, and the response is that interval less
