@@ -219,13 +219,15 @@ runs, and the ff run had none, so its ``step_error_pct`` was taken afterwards by
 Corner ``step_peak_ps`` ``step_last_ps`` ``step_error_pct`` ``locked`` CPU (s)
 ====== ================ ================ ================== ========== ===========
 tt     -57.6            -13.0            22.6               1          3229
+ss     -54.0            -27.3            27.4               1          3232
 ff     -52.0            -9.1             32.8               1          3202
 ====== ================ ================ ================== ========== ===========
 
-At both corners the transistor loop recovers faster than the model over the first 12 to 15 cycles
+At tt and ff the transistor loop recovers faster than the model over the first 12 to 15 cycles
 after the step, and the largest difference lies there (at ff -17 ps against -34 ps over cycles 8 to
 11, at tt -22 ps against -33 ps over cycles 11 to 14). At ff the transistor loop then stays near
--10 ps while the model goes on to -4 ps. The model misses the 20 % allowed at both corners.
+-10 ps while the model goes on to -4 ps. At ss the transistor loop is still 27 ps short after 24
+cycles. The model misses the 20 % allowed at every corner.
 
 Design failures
 ---------------
