@@ -20,6 +20,14 @@ The tank capacitance has three parts:
   ``sg13_lv_nmos`` devices with ``rfmode=1`` (0.15 um by 0.195 um) whose gates sit on ``tp`` and
   ``tn`` and whose sources and drains share the control bit.
 
+Each fine and dither bit reaches the shared node of its unit through a 100 kohm ``rhigh`` resistor
+at the edge of the bank (``XRF0`` to ``XRF63`` and ``XRFD``). With the node's own capacitance of
+about 4 fF (two varactor halves and 1 fF of wire) the filter has a time constant of about 0.4 ns, so
+a new code settles within 2 ns, well inside the 6.4 ns reference cycle. The filter keeps the kit
+buffer's edge and the logic supply's noise off the tank, and it stops a unit's node from being pulled
+below ground when several bits fall together. The coarse bits drive the inverters of their switches,
+not the tank, so they need no filter.
+
 An open bank switch leaves its bottom plates resting at ``ct`` through 100 kohm ``rhigh``
 resistors. That keeps the junctions of the open switch reverse biased and keeps every terminal pair
 under 1.5 V at full swing. Bits 0 to 2 of the bank are 9, 4 and 1 % larger than binary because the
@@ -43,7 +51,8 @@ start-up node high until the core conducts, and ``en`` low forces both core rail
 Control inputs
 --------------
 
-Every control bit is driven by a kit buffer in the loop. Levels are 0 and vdd.
+Every control bit is driven by a kit buffer in the loop. Levels are 0 and vdd. A fine or dither bit
+takes effect through its bit filter, with a 90 % to 10 % fall of 0.88 ns at the unit (ff, kit buffer).
 
 ============== ================================================================================
 Input          Effect when set
@@ -209,6 +218,31 @@ At tt, band 17 with 32 units gives 4.99823 GHz, and band 17 with 34 units gives 
 
 With the 100 uA bench source instead of ``zq_iref`` (``biasref=0``), the pushing at tt is -18.0 MHz/V.
 
+With bit filters
+~~~~~~~~~~~~~~~~
+
+The figures below come from the oscillator part of the blocks bench with the bit filters in place,
+run on its own at each corner (``Blocks.oscillator``, real divider as load). The specification's
+limits are in the last column.
+
+============================= ========== ========== ========== ============
+Figure                        tt         ss         ff         Limit
+============================= ========== ========== ========== ============
+Band 0, 0 units (GHz)         4.626      4.413      4.827      at most 4.90
+Band 31, 64 units (GHz)       5.406      5.208      5.606      at least 5.10
+Overlap of bands (% of step)  153        118        202        at least 10
+Band step (MHz)               23.1       23.8       22.7
+Fine unit (MHz)               0.941      0.944      1.049
+Pushing, magnitude (MHz/V)    15.3       15.0       13.0       at most 44
+Largest stress (V)            1.219      1.296      1.273      at most 1.5
+Power at 5.0 GHz (mW)         6.23       7.23       5.80
+CPU of the whole part (s)     1809       1809       1849
+============================= ========== ========== ========== ============
+
+The fine unit is 3 to 5 % smaller than the same bench gave without the filters (0.988, 0.978 and
+1.086 MHz). The cause was not run down. A likely one is that a unit's node, no longer held by its
+buffer, now follows part of the tank's common-mode swing.
+
 Reference and coil
 ------------------
 
@@ -277,8 +311,83 @@ The last row is ``biasref=0``. The stress column is the larger of the two runs, 
 ``vdelta=-0.03`` and 7.5 mW at ``vdelta=0.03``, because ``ib_dco`` is 13 % higher there than
 before. At tt it draws 6.04 and 6.42 mW.
 
+Phase noise and drift
+---------------------
+
+The oscillator part of the blocks bench (``Blocks.oscillator`` in ``benches/blocks.py``) estimates
+the phase noise and the temperature drift of the band nearest 5.0 GHz with 32 fine units. Both are
+estimates from the kit's device noise and simulated sensitivities. ngspice has no periodic noise
+analysis, and its devices are silent in a transient, so the bench combines two runs.
+
+1. ``benches/zq_dco_isf.sp`` runs the oscillator of ``benches/lib/dco_half.spice`` (the DCO with the
+   lower 32 units set, its coil, ``zq_iref`` and the real divider as load) with trapezoidal
+   integration at 200 steps a period. From 2 ns on, it kicks 20 triangles of 20 fC (4 ps wide) from
+   ``tn`` into ``tp``, 5 periods and a twentieth apart, so the kicks walk once around the cycle. The
+   script fits one period to the rising zero crossings of ``tp - tn`` on either side of each kick,
+   skips the first two crossings after it while the amplitude recovers, and reads the phase step.
+   Divided by the charge, that is the impulse sensitivity in rad/C at the kick's phase. Its rms
+   value times the tank's charge swing (about 1 pC) comes out near the 0.71 of an ideal LC tank.
+2. The tank voltages over the last free period before the first kick give 16 bias points.
+   ``benches/zq_dco_noise.sp`` holds ``tp``, ``tn`` and ``ct`` at each point and runs ``.noise``
+   with the default solver. It takes the PSD of half the difference of the currents into ``tp``
+   and ``tn`` at the oscillation frequency (the white sources), and the current into ``tp`` alone at
+   10 kHz and 1 MHz, whose difference gives the 1/f coefficient of the pair device on ``tp``.
+3. ``scripts/zqnoise.py`` folds the white sources through the sensitivity for the 1/f^2 level, and
+   the flicker of the device on ``tp`` through the sensitivity's mean, weighted by that flicker, for
+   the 1/f^3 corner. The device on ``tn`` is taken as the mirror of the one on ``tp``, half a period
+   later. With g the sensitivity (rad/C), S the white PSD and K the 1/f coefficient at each bias
+   point, and means taken over the 16 points::
+
+       L(1 MHz) = mean(g^2 S) / (2 (2 pi 1 MHz)^2)
+       corner   = 2 mean(g sqrt(K) / 2)^2 / mean(g^2 S)
+
+The drift run is one more ``benches/zq_dco.sp`` run of the same band and code with the die 20 K
+warmer than the corner (20 K cooler at ss), compared with the mean of the two pushing runs, which
+sits at the nominal supply.
+
+The estimate leaves out the tail's noise (``ct`` is held), any AM-to-PM conversion that outlasts
+the 5 periods between kicks, and frequency noise from the bit nodes.
+
+========================== ========== ========== ========== ===================================
+Figure                     tt         ss         ff         Meaning
+========================== ========== ========== ========== ===================================
+Band                       16         25         7          nearest 5.0 GHz, 32 units
+``dco_pn_1mhz_dbc_hz``     -119.9     -118.3     -121.0     1/f^2 level at 1 MHz (dBc/Hz)
+``dco_flicker_corner_khz`` 75         34         127        1/f^3 corner (kHz)
+``dco_isf_rms_rad_per_pc`` 0.690      0.698      0.682      rms impulse sensitivity (rad/pC)
+``dco_drift_mhz_per_k``    -0.280     -0.332     -0.226     frequency drift (MHz/K)
+Added CPU (s)              441        351        363        kicks, sources and drift runs
+========================== ========== ========== ========== ===================================
+
+The kick run takes 240 to 320 s of CPU, the ``.noise`` run 26 to 38 s and the drift run 83 to
+98 s. With the kicks 8 periods apart instead of 5 (tt, 382 s of CPU for both noise runs), the level
+moved by 0.04 dB and the corner from 75 to 92 kHz, so the corner is good to about 20 %.
+
 Design failures
 ---------------
+
+Fine bits pulled below ground at ff
+   The whole transistor deck (``benches/loop_cycles.sp``) stopped at 52.47 ns at ff with a time
+   step too small at ``fine28``, as the fine code fell from 34 to 28 units together with the
+   dither bit. The probed bit node had undershot to -0.18 V. Each unit's node was tied straight to
+   its kit buffer, so it took the buffer's edge and the tank's coupling at once. Every fine and
+   dither bit now has its bit filter. The same switch in ``benches/zq_dco.sp`` at ff (band 8,
+   ``bufbits=1 divider=1``, 34 to 28 units at 7.5 ns) keeps the node above -35 mV, and the loop
+   bench at ff ran all ten cycles of the whole deck and printed ``locked = 1``.
+
+Kicks of half a period
+   The first impulse sensitivity run gave a phase step of 4.7 ps for its first kick and about
+   0.3 ps for the others. A 1 ohm deck of the same ``PULSE`` source showed why: a pulse width of
+   zero reads as the default, so each kick carried about 5 pC for half a period instead of 20 fC.
+   The top of the triangle now lasts 1 fs.
+
+Amplitude recovery read as a phase step
+   With one period measured before the first kick, the phase after each kick kept moving by 10 to
+   50 fs a period for several periods, as the amplitude recovered and pulled the frequency with it.
+   The bench now fits one period to the crossings on both sides of a kick and skips the first two
+   after it. With kicks 3 periods apart at tt, skipping none or one crossing moved the rms
+   sensitivity from 0.664 to 0.653 rad/pC and its mean from -0.026 to +0.005 rad/pC, so the
+   flicker corner, which rests on a weighted mean of the sensitivity, is the less certain figure.
 
 Run cost of the fine bank
    With ``rfmode=1`` the kit uses its non-quasi-static model with five collocation nodes a device,

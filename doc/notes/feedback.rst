@@ -181,6 +181,54 @@ Read the figures as follows.
 The large clock pins of ``zq_retime`` are the price of the one-stage output, whose clock
 devices are 12u PMOS. Both pins stay within 2 % of each other.
 
+Reference step in the settling run
+----------------------------------
+
+The loop bench's settling run (``benches/loop_settle.sp``) delays its reference by 50 ps from
+reference edge 208 on (counted from 0), after the 128-cycle hold has been judged, and runs 24
+cycles past the step. The deck switches from one pulse train to the other (``jump`` and
+``tjump``) 1.5 ns before that edge, while both are low. The step costs 18 more reference cycles
+than the run had before, about 130 s of CPU (the whole run took 1654 s at tt and 1590 s at ff).
+
+The bench measures the response on the waveform, not on the TDC words. ``zq_interval`` gives the
+interval from each reference edge to the next ``fb`` edge, and the response is that interval less
+its mean over the 16 cycles before the step. The model (``build/bin/zq_model step``) runs the same
+preset loop with the fitted oscillator line, the corner's TDC LSB and the same step, and its
+interval error is taken the same way. The bench hands the model a parameter file with its own
+fine unit, flash tap and corner temperature, and design values for the figures it does not measure
+(``MODEL_NOMINAL`` in ``benches/loop.py``). Those only move constant offsets of the interval.
+
+=================== ===========================================================================
+Figure              Meaning
+=================== ===========================================================================
+``step_peak_ps``    Largest change of the interval after the step (about -50 ps)
+``step_last_ps``    Mean change over the last 4 of the 24 cycles
+``step_error_pct``  Largest difference of the two responses, each a moving average over 4
+                    cycles, over the 24 cycles after the step, as a share of the 50 ps step
+=================== ===========================================================================
+
+If ``zq_model`` is missing or fails, the bench says so on stderr and prints every other figure, so
+only the row that needs ``step_error_pct`` fails.
+
+Each corner below is one ``signoff sim signoff/zarquad.toml loop --corner CORNER`` run with the bit
+filters in the DCO. The model binary was built from the model's sources as they stood during these
+runs, and the ff run had none, so its ``step_error_pct`` was taken afterwards by the bench's own
+``step_run`` on the same waveform.
+
+====== ================ ================ ================== ========== ===========
+Corner ``step_peak_ps`` ``step_last_ps`` ``step_error_pct`` ``locked`` CPU (s)
+====== ================ ================ ================== ========== ===========
+tt     -57.6            -13.0            22.6               1          3229
+ss     -54.0            -27.3            27.4               1          3232
+ff     -52.0            -9.1             32.8               1          3202
+====== ================ ================ ================== ========== ===========
+
+At tt and ff the transistor loop recovers faster than the model over the first 12 to 15 cycles
+after the step, and the largest difference lies there (at ff -17 ps against -34 ps over cycles 8 to
+11, at tt -22 ps against -33 ps over cycles 11 to 14). At ff the transistor loop then stays near
+-10 ps while the model goes on to -4 ps. At ss the transistor loop is still 27 ps short after 24
+cycles. The model misses the 20 % allowed at every corner.
+
 Design failures
 ---------------
 
