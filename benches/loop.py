@@ -46,7 +46,7 @@ TDC_LSB_NOMINAL_PS = 35.3
 LOCK_CODE = 4
 
 # Interval at which the TDC word is zero, from the transfer run at tt
-LOCK_INTERVAL_ZERO_PS = 120.0
+LOCK_INTERVAL_ZERO_PS = 150.0
 FINE_UNIT_NOMINAL_HZ = 1.0e6
 
 # Preset band nearest 5.0 GHz at each corner, from the DCO bench with the divider as load
