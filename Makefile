@@ -44,6 +44,7 @@ quadrature:
 test-meas: deps
 	$(MAKE) -C meas check
 	$(PYTHON) tests/scripts/test_zqnoise.py
+	bash tests/noise/run.sh
 
 test-rtl:
 	bash tests/rtl/run.sh

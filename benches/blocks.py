@@ -166,7 +166,8 @@ class Blocks:
             "div2": ("benches/zq_cml_div2.sp", ["div_power_mw", "iq_err_deg"]),
             "buffer": ("benches/zq_c2c_buf.sp", ["power_mw", "delay_ps", "push_fs_per_mv"]),
             "div16": ("benches/zq_tspc_div16.sp", ["div16_power_mw", "div16_ck2q_ps"]),
-            "retime": ("benches/zq_retime.sp", ["retime_power_mw", "retime_step_ps"]),
+            "retime": ("benches/zq_retime.sp", ["retime_power_mw", "retime_step_ps", "retime_ck2q_ps"]),
+            "retime_noise": ("benches/zq_retime_noise.sp", ["retime_edge_ua", "retime_noise_pa_per_rthz"]),
             "pfd": ("benches/zq_tdc_pfd.sp", ["pfd_reset_ps"]),
         }
         jobs = {k: self.pool.submit(self.deck, deck, k, None, req) for k, (deck, req) in benches.items()}
@@ -178,6 +179,18 @@ class Blocks:
                 key = key if key.startswith(name) or key.startswith(("iref", "div16", "retime", "pfd", "iq", "fin")) \
                     else f"{name}_{key}"
                 self.figures[key] = value
+
+        # retimed edge jitter, the pull-up's noise charge over its current
+        # The white noise current integrates over the clock-to-output time, which is the time
+        # the pull-up takes to carry fb from low to the crossing.
+        noise = results["retime_noise"]
+        density = noise["retime_noise_pa_per_rthz"] * 1e-12
+        current = noise["retime_edge_ua"] * 1e-6
+        window = results["retime"]["retime_ck2q_ps"] * 1e-12
+        if density <= 0 or current <= 0 or window <= 0:
+            raise zb.BenchError(f"retime noise: density {density}, current {current}, window {window}")
+        self.figures["retime_jitter_fs"] = 1e15 * (density ** 2 * window / 2) ** 0.5 / current
+
         return (results["iref"]["iref_power_mw"] + results["div2"]["div_power_mw"]
                 + 4 * results["buffer"]["power_mw"] + results["div16"]["div16_power_mw"]
                 + results["retime"]["retime_power_mw"])
