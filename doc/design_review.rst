@@ -24,8 +24,8 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - Band search, then acquisition with the design-nominal TDC gain, then normalization with the codes frozen
        and the dither running, edges alternated in ABBA blocks of 16 and the step fitted with a drift term.
      - Logic-bench cold starts with band residuals of 0, 10 and 22 MHz either way and the start phase swept,
-       and the TDC bench with ``sel`` toggling at every corner. Not built yet: both come with the sequencer
-       and ``zq_tdc_norm``. The loop runs now use the design-nominal TDC gain, as acquisition will.
+       which run the band search, acquisition and both normalizations (``cold-CORNER-qN-sM``), and
+       ``cal-tdc-gain-high``. The transistor TDC bench with ``sel`` toggling is not built yet.
    * - R2
      - Both retiming flops sampled the TSPC output, whose arrival straddles the ck180 edge, so the second edge
        led at ff, lagged at ss and was metastable near tt. A ``sel`` from the reference domain truncated the
@@ -41,8 +41,8 @@ belongs to a part that is not built yet, the row says so, and the part stands in
        inside a 15 ps window for 128 cycles and lock was never declared.
      - blocks lock
      - The lock window applies to a 16-sample average. Loss of lock stays on raw samples at 100 ps.
-     - The ``loop`` settling run judges lock on the 16-sample average of the TDC phase error. The lock
-       detector's own logic-bench case comes with ``zq_lock_detect`` (not built yet).
+     - The ``loop`` settling run judges lock on the 16-sample average of the TDC phase error. Logic-bench
+       cases ``lock-window-30ps-*`` and ``lock-window-54ps-*`` feed the lock detector the shaped word.
    * - R4
      - A one-sided binary search left up to one band step (37 MHz) of residual, beyond the fine range of
        24 MHz, so the loop slipped and the restarted search returned the same band.
@@ -50,23 +50,24 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - The nearer neighbouring band is chosen from the phase drift after a divider restart, the fine range is
        64 MHz, a clamped fine code moves the band, and failure of both neighbours sets the error bit.
      - The ``dco_overlap`` row of the ``blocks`` run measures the fine range against the band step at every
-       corner. Model cold starts with the band table shifted and the logic-bench cases come with
-       ``zq_band_search`` (not built yet).
+       corner. Logic-bench cold starts with the band table shifted in quarter steps
+       (``cold-*``), the target at 0.9 of a step (``cold-tt-step0.9``) and a fine range below the step
+       (``cal-bands-unreachable``), which must set the error bit.
    * - R5
      - With no divider restart the start phase is random, and acquisition from a 20 MHz residual took up to
        19 us, so lock came after the 20 us limit.
      - fails a row
      - A synchronous restart of the TSPC divider and the retiming flops, released just after a reference edge.
      - ``benches/zq_tspc_div16.sp`` measures the fixed number of ck0 cycles from restart to the first output
-       edge. The model's cold start with the start phase swept comes with the model (not built yet).
+       edge. ``lock_us`` in ``blocks``, and the logic-bench cold starts with the start phase swept.
    * - R6
      - With the first tracking gains and a tail at ground, the DCO's pushing alone gave 13.7 to 15.1 ps pp of
        supply-induced jitter, and kit retiming flops added 4.9 ps pp.
      - fails a row
      - A top-fed tail for pushing of at most 30 MHz/V, DCO gain normalization, tracking gains of 7/128 and
        2^-14, and custom retiming flops.
-     - The ``dco_pushing`` row of the ``blocks`` run at every corner. The model's supply-jitter sweep comes
-       with the model (not built yet).
+     - The ``dco_pushing`` row of the ``blocks`` run at every corner. The model's supply-jitter sweep
+       (``sj_ps_pp`` and ``sj_44mhz_per_v_ps_pp`` in ``blocks``).
    * - R7
      - With the centre tap at the supply, each tank node peaked at 1.69 to 1.93 V at ff, across varactor
        oxide, an off bank switch and the pair's drain junction.
@@ -93,7 +94,7 @@ belongs to a part that is not built yet, the row says so, and the part stands in
        the jitter budget left out.
      - costs margin
      - A budget line of 0.60 ps, for a total of 0.78 ps.
-     - The model's jitter by source (not built yet).
+     - ``rj_ps`` by source in ``blocks``.
    * - R11
      - Loading the proportional-gain difference into the integrator at the gear shift swung the phase to
        about 1.5 times its value.
@@ -101,14 +102,13 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - The shift waits until the averaged error has stayed within 15 ps for 32 cycles, and the tuning word
        does not jump.
      - The loop filter's RTL test checks that the word does not jump at the shift, and the ``loop`` settling
-       run shifts under that rule. The logic-bench excursion case comes with the logic bench (not built yet).
+       run shifts under that rule. Logic-bench cases ``gear-shift-s1`` to ``gear-shift-s3``.
 
 Second review
 -------------
 
 A second reading of the plan and the specification found five more cases, again by reading and small
-calculations. Four concern parts that are not built yet. Their rules are written below, so that each part is
-built to them, and each case stands in ``signoff/pending`` until its test exists.
+calculations. Their rules are written below, and each part was built to them.
 
 .. list-table::
    :header-rows: 1
@@ -127,8 +127,7 @@ built to them, and each case stands in ``signoff/pending`` until its test exists
      - blocks lock
      - Every step of the search counts 180 cycles. The search grows by about 3.5 us and lock stays within
        20 us.
-     - Model and logic-bench cold starts with the counter phase and the middle band swept. Not built yet:
-       comes with ``zq_band_search``.
+     - Logic-bench cold starts with the counter phase and the band table swept (``cold-*``).
    * - S2
      - A chip that locks half a band from the fine centre and then warms up drifts the fine code to its clamp.
        The clamp rule then moves the band, but recentring removes more than a band step, and the 6 MHz
@@ -140,7 +139,8 @@ built to them, and each case stands in ``signoff/pending`` until its test exists
      - A fixed-band sweep of the DCO at tt (band 17, 32 fine units, the divider as load) gave 5.0239 GHz at
        -40 C and 4.9808 GHz at 125 C (``benches/zq_dco.sp`` with ``--temp -40`` and ``--temp 125``). That
        drift of 43 MHz is more than the 32 MHz on either side of the fine centre, so the case still holds for
-       this DCO and stays open. The band rule comes with ``zq_sequencer`` (not built yet).
+       this DCO and stays open. The band now changes in either gear by the rule of L5, and the logic-bench cases ``drift-*``
+       follow that drift with no loss of lock.
    * - S3
      - The fine stage is never drawn, yet the TDC's in-band row could pass on the schematic, so parasitics
        of the time-register capacitors and mismatch between the channels' wiring are never seen.
@@ -155,8 +155,8 @@ built to them, and each case stands in ``signoff/pending`` until its test exists
      - fails a row
      - In tracking, the ck180 edge is sampled now and then, kept out of the filter, and used to update the TDC
        gain slowly.
-     - A model case that drifts between the extremes after lock. Not built yet: comes with ``zq_tdc_norm``
-       and the model.
+     - Logic-bench cases ``tap-drift-+20%``, ``tap-drift--20%`` (a listed miss: the gain lags and ends
+       5.7 % high) and ``tap-hold-*``.
    * - S5
      - DCO gain normalization steps the fine code by 8 units in blocks of 16 cycles, which moves the interval
        by 164 ps a block. From a 120 ps lock point the interval reaches -44 ps, below the flash range, and the
@@ -164,4 +164,112 @@ built to them, and each case stands in ``signoff/pending`` until its test exists
      - fails a row
      - Blocks of 8 cycles for the DCO gain, with the pattern repeated to keep the averaging, so the excursion
        is 82 ps and no sample saturates.
-     - A logic-bench check that no sample saturates. Not built yet: comes with ``zq_dco_norm``.
+     - Logic-bench cases ``dco-norm-tt``, ``dco-norm-ss`` and ``dco-norm-ff``, with no saturated sample.
+
+Review of the first loop
+------------------------
+
+The first loop locked on transistors at tt and ss. Its netlists, benches, notes and logs were read against the
+plan, and a reviewer who had no part in the revision then read the revised plan. Each case below was fixed in the
+plan, and the last column names the test or run that now covers it, or says what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Offsets of the phase buffer's input pair and a 200 ps chain gave 1.5 to 12.4 degrees of quadrature error
+       under mismatch.
+     - fails a row
+     - AC coupling into resistive-feedback self-biased inverters and a chain of at most 100 ps at ss.
+     - The ``quadrature`` row (30 samples at tt) and ``quadrature_corners``. Open: two self-biased designs were
+       simulated, and the better one (mean plus 3 sigma of 7.45 degrees) missed ``quadrature_corners`` at ss,
+       so the first-cut buffer stays and the row stands in ``signoff/pending``.
+   * - L2
+     - At ss the fine codes of long intervals settled after the logic samples them, latches near a tap did not
+       regenerate, and the end tap read 21 ps off.
+     - fails a row
+     - Regenerative flash latches, dummy taps, codes settled 300 ps before sampling, one continuous ramp.
+     - ``tdc_settle_margin_ps`` and ``tdc_inband_ps`` in ``blocks`` at every corner. Open: the margin at ss is
+       met only up to a 1.02 ns interval (``review_tdc_late_codes`` in ``signoff/pending``).
+   * - L3
+     - At ff the whole transistor deck stopped as seven fine bits fell together and a bit node undershot to
+       -0.18 V.
+     - blocks lock
+     - 100 kohm of kit resistor on every fine and dither bit at the bank's edge.
+     - The ``lock`` row: the ``loop`` bench printed ``locked = 1`` at tt, ss and ff at 6e21ea4.
+   * - L4
+     - CI took 69 to 73 minutes before the model, logic bench, flow, extracted stage and faults were added.
+     - blocks CI
+     - A CPU table from measured rates, short benches for faults, long sweeps as make targets.
+     - ``blocks`` and ``loop`` print their CPU seconds; the clean-clone CI run is timed at each landing. The
+       fault through ``blocks`` is not planted, because it alone would add about 35 minutes.
+   * - L5
+     - A band drifts 43 MHz over temperature, more than the fine range holds either way.
+     - blocks lock
+     - A clamped fine code moves the band in either gear, the integrator moves by the kept band step and the
+       acquisition gear holds for 64 cycles.
+     - Logic-bench cases ``drift-tt``, ``drift-ss`` and ``drift-ff`` (-40 to 125 C and back, band changes, no
+       loss of lock, worst excursion printed).
+   * - L6
+     - Five band-search windows of 180 cycles and the band-step measurement lengthen lock toward the limit.
+     - costs margin
+     - Band steps from drift measurements, no band stepped in calibration, 15.8 us budget.
+     - ``lock_us`` in ``blocks`` at every corner, and the logic-bench cold starts. The RTL bench's nominal cold
+       start takes 16.24 us (``review_lock_time_budget``).
+   * - L7
+     - A CMOS chain moves about 170 fs/mV with its supply, beyond a 50 fs/mV budget.
+     - costs margin
+     - A budget of 200 fs/mV.
+     - ``buffer_push_fs_per_mv`` in ``blocks``, fed to ``sj_ps_pp``.
+   * - L8
+     - No bench computes the logic's power, so the power row cannot be judged.
+     - fails a row
+     - ``blocks`` synthesises the logic and takes its power from OpenSTA.
+     - Not built yet: ``power`` stands in ``signoff/pending``.
+   * - L9
+     - The reference's CML output follows the supply by 133 %/V at ss, its cascode in triode.
+     - costs margin
+     - Headroom for that output.
+     - ``benches/zq_iref.sp``. Open: the lower bias input came with the buffer that was not taken
+       (``review_iref_cml_headroom``).
+   * - L10
+     - The locked TDC word idles at plus and minus one LSB, so the tuning word swung 3 units at fref/2.
+     - costs margin
+     - A first-order low-pass ahead of the proportional path, lambda 1/2 in tracking, chosen in the model.
+     - ``tone_fref2_dbc`` and ``dj_fref2_ps_pp`` in ``blocks``, and ``settle_word_swing_units`` and
+       ``settle_tone_units`` in ``loop``.
+   * - M1
+     - Stepping the band to both neighbours in calibration needs more fine range than the bank has.
+     - blocks lock
+     - No band is stepped in calibration, the steps come from frozen-code drifts.
+     - Logic-bench cases ``offset+12``, ``offset-12`` and both with the unit 15 % low.
+   * - M2
+     - The buffer and divider budgets added up to more than the quadrature row.
+     - fails a row
+     - The buffer at most 0.25 ps rms a phase, the divider at most 0.5 degrees nominal.
+     - The ``quadrature`` rows. Open with L1.
+   * - M3
+     - A band move or a large residual in acquisition drives the interval below the flash.
+     - blocks lock
+     - The integrator starts from the residual that the drift measured.
+     - Logic-bench cases ``residual-*``. The tt and ff cases at 0.4 of a step saturate the TDC 7 to 12 times
+       while the interval comes down from above the flash after the restart; they are listed misses.
+   * - M4
+     - A ramp split into runs adds unshaped error at every seam.
+     - costs margin
+     - One continuous ramp a corner.
+     - ``tdc_inband_ps`` in ``blocks`` from one continuous run of 128 conversions; 256 conversions come with
+       the drawn fine stage.
+   * - N1
+     - Dropping the ck180 probe sample from the filter left the next sample's share of the fine stage's carried
+       error unshaped, which raised the model's quantization jitter to 2.0 ps at ss and its peaking to 0.8 dB.
+     - fails a row
+     - The probe sample reaches the filter less the 200 ps step at the present gain, probes come every 32 to 39
+       cycles, and the tracking gain is 25/512.
+     - ``rj_ps`` and ``peaking_db`` in ``blocks``, and logic-bench cases ``tap-hold-*`` and ``tap-drift-*``.
