@@ -99,8 +99,43 @@ Whole deck stopped at ff
   ff on its own four times: with 30 ps bridge edges in place of the default, with ``itl4=50``, with both, and
   with the KLU solver. All four stopped at the same point (KLU 15 ps later). The DCO bench with kit buffers on
   its bits (``bufbits=1``) switches band 8 from 34 to 28 units at ff without trouble, and a deck of the logic
-  alone drives every fine and dither net separately, so the nets are not shorted. The cause is not found,
-  and the row ``lock`` stays on the pending list for ff.
+  alone drives every fine and dither net separately, so the nets are not shorted. Each bit node was a
+  varactor channel tied straight to its kit buffer, with the tank's swing coupled onto it. Every fine and
+  dither bit now reaches its varactor pair through 100 kohm of kit resistor (``rhigh``) at the bank's edge,
+  about 0.4 ns with the node's own capacitance. The node then stays above -35 mV in the DCO bench at ff, and
+  ``signoff sim signoff/zarquad.toml loop --corner ff`` at 6e21ea4 ran past 52.47 ns and printed
+  ``locked = 1``, as did tt and ss.
+
+Model and loop filter
+  The model's first cold starts all ended with the band-search error. The first retimed edge after a
+  divider restart comes three ck0 edges and the retiming flop after the release, 1.25 to 1.65 ns after the
+  reference edge, which is above the flash at tt and ff, while the logic assumed about 160 ps. The band search
+  now measures its drifts with the fine code at the top, so every measured band runs fast and the interval
+  enters the flash from above, and an approach state waits for the interval to come near the lock point
+  before the integrator is preloaded.
+
+  With the low-pass ahead of the proportional path at lambda 1/4, the model's bandwidth was 2.14 to 2.30 MHz,
+  above the 2.0 MHz limit, and dropping each ck180 probe sample from the filter left the next sample's share of
+  the fine stage's carried error unshaped, which raised the quantization jitter to 1.1 to 2.0 ps and the
+  peaking to 0.8 dB. Tracking now uses lambda 1/2 and alpha 25/512, and the probe reaches the filter less the
+  200 ps step at the present gain, so the model gives 1.62 to 1.70 MHz, 0.2 dB and 0.55 to 0.79 ps of random
+  jitter with the typed parameters of ``tests/cases``. Alpha 6/128 would have given more margin on the
+  bandwidth, but the supply-jitter figure at 44 MHz/V goes as 1/alpha and reached 15.4 ps.
+
+  A single noiseless model record gave the quantization jitter up to ten times off, because the loop settles
+  into limit cycles whose pattern depends on its start. The figure is now the mean square of 12 records after
+  small reference steps.
+
+Phase buffer redesign not taken
+  Two AC-coupled buffers of self-biased inverters were simulated for the quadrature row. With one stage and
+  0.8 mA divider tails, seven mismatch samples gave 1.3 to 25.3 degrees, since the first gate saw only 0.2 V
+  of swing and the self-bias turned its threshold mismatch into a duty-cycle error. With a second stage and
+  1.3 mA tails, 30 samples at tt gave a mean of 3.1 degrees and a mean plus 3 sigma of 7.45 degrees, but the
+  error with no mismatch rose to 2.73 degrees at ss and the delay to 205 ps there, so ``quadrature_corners``,
+  which the first-cut buffer meets, would have failed. The first-cut buffer stays. A feedback resistor of
+  27 kohm let the bias drift through the measurement window (105 degrees at tt), and the reference's lower
+  CML bias input that mends L9 came with this buffer and was not taken either. The next attempt is a larger
+  swing at the first buffer gate, from a divider with lower load resistance at more current.
 
 CPU rates
 ---------
@@ -145,4 +180,5 @@ recorded make targets.
 .. include:: notes/feedback.rst
 .. include:: notes/tdc.rst
 .. include:: notes/logic.rst
+.. include:: notes/model.rst
 .. include:: notes/meas.rst
