@@ -202,7 +202,9 @@ plan, and the last column names the test or run that now covers it, or says what
        -0.18 V.
      - blocks lock
      - 100 kohm of kit resistor on every fine and dither bit at the bank's edge.
-     - The ``lock`` row: the ``loop`` bench printed ``locked = 1`` at tt, ss and ff at 6e21ea4.
+     - The ``lock`` row: the ``loop`` bench printed ``locked = 1`` at tt, ss and ff at 6e21ea4. With the
+       later tracking gains the ff whole-deck run still passes, but the ff settling run holds about 8 ps off
+       the lock point and misses its 128-cycle hold (``lock`` in ``signoff/pending``).
    * - L4
      - CI took 69 to 73 minutes before the model, logic bench, flow, extracted stage and faults were added.
      - blocks CI

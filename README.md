@@ -45,69 +45,124 @@ The IP is the subcircuit `zq_pll` in `analog/zq_pll.spice`, with the logic besid
 Every control input is driven by a kit buffer (`sg13g2_buf_1`). The logic samples the TDC outputs on the
 falling reference edge and drives a new DCO code exactly three reference cycles after the conversion's edge.
 
+## Logic
+
+The logic (`rtl/zq_top.sv`) runs on the reference clock. From reset it enables the bias and the DCO, finds the
+band with a binary search on counts of `tap4` (180 reference cycles a step), measures the phase drift with
+frozen codes at the found band and both neighbours after a divider restart, and chooses the nearest band. It
+then acquires with the integrator preloaded from the measured residual, normalizes the TDC gain on the ck180
+edge (ABBA blocks of 16) and the DCO gain (fine steps of 8 units in ABBA blocks of 8), and shifts to the tracking
+gear. A fine code held near a clamp moves the band in either gear. A calibration that cannot succeed sets the
+sticky `error` output and stops the sequencer. The registers, the status codes and the timing are in
+`doc/notes/logic.rst`.
+
+| Gear | Proportional gain | Integral gain | Low-pass ahead of the proportional path |
+|---|---|---|---|
+| Acquisition | 1/8 | 2^-10 | lambda 1/4 |
+| Tracking | 25/512 | 2^-14 | lambda 1/2 |
+
+In tracking, one TDC sample every 32 to 39 cycles is taken on the ck180 edge, and the filter gets it less the
+200 ps step at the present gain, so the gain follows temperature and supply without breaking the fine stage's
+noise shaping. The transistor loop decks build the logic with `COLD_START` 0, which starts from preset codes in
+the acquisition gear with the nominal gains.
+
+## Model
+
+The event-driven model (`model/`) runs the Verilated logic against equations of the DCO (band table, fine unit,
+temperature drift, pushing), the dividers and retiming flops, the flash and the error-feedback fine stage, and the
+reference. `blocks` writes the figures it has just measured at its corner into a parameter file and runs
+`zq_model rows`, which prints the loop bandwidth and peaking, the random jitter by source, the supply-induced
+jitter and the lock time. The random jitter is an estimate from `.noise` of each block at its bias points and the
+simulated sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The reference's noise is an assumed crystal source with a floor of -150 dBc/Hz. `doc/notes/model.rst` gives the
+equations and the commands.
+
 ## Status
 
-This release closes the loop on transistors at the typical corner. Every leaf block is a first-cut circuit
-that works at its real load. The sequencer, band search, gain normalizations, lock detection, the register
-block, the event-driven model and the drawn fine stage are not built yet, and every row that they carry is on
-the pending list (`signoff/pending`), which CI prints.
+The loop logic is complete (sequencer, band search, both gain normalizations, lock detection, registers) and
+closes its loops around the event-driven model in a self-checking bench. The model carries the loop rows at
+every corner, and all of them are met. On transistors the loop locks at tt and ss; at ff the whole-deck run
+corrects in the right direction, but the settling run misses its 128-cycle hold by 1.9 ps. The quadrature row,
+the TDC's in-band row, the power row and the flow are not met or not built yet, and the fine stage is not drawn
+yet. Every such item stands on the pending list (`signoff/pending`) with its best figure, and CI prints it.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (transistors, kit devices), unless the
-source says model. The runs are the sign-off's own benches, at the corner given: `blocks` runs each leaf deck
-named in the last column, `quadrature` is `benches/quadrature.sp`, and `loop` is `benches/loop.py`. The
-DCO figures were read from the blocks bench's oscillator runs (`Blocks.oscillator` in `benches/blocks.py`),
-run on their own at each corner at commit d4aca0d; the other block figures from the logs of one `signoff run`
-of the CI command; and the loop figures as said under the second table.
+Every figure below comes from one clean-clone CI run of commit c5da472 (`bash .ci/run`, which runs
+`signoff run signoff/zarquad.toml`), read from the logs of its benches. The source is the schematic with
+estimated wire loads (transistors, kit devices) unless it says model. `blocks` runs each leaf deck named in the
+last column and then the model with this corner's figures, `quadrature` is `benches/quadrature.sp`, `loop` is
+`benches/loop.py`, and `logic` is `benches/logic.py`.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| DCO lowest frequency, band 0, fine 0 (GHz) | 4.624 | 4.414 | 4.825 | at most 4.90 | `blocks`, `zq_dco.sp` |
-| DCO highest frequency, band 31, fine 64 (GHz) | 5.406 | 5.208 | 5.607 | at least 5.10 | `blocks`, `zq_dco.sp` |
-| Least overlap of adjacent bands in 4.90 to 5.10 GHz (% of step) | 163 | 125 | 212 | at least 10 | `blocks`, `zq_dco.sp` |
-| Band step near 5.0 GHz, straight line through bands 0 and 31 (MHz) | 23.2 | 23.8 | 22.7 | | `blocks`, `zq_dco.sp` |
-| Fine unit, band nearest 5.0 GHz (MHz) | 0.988 | 0.978 | 1.086 | | `blocks`, `zq_dco.sp` |
-| DCO stress, largest terminal pair (V) | 1.22 | 1.33 | 1.28 | at most 1.5 | `blocks`, `zq_dco.sp` |
-| DCO pushing at the band nearest 5.0 GHz, magnitude (MHz/V) | 15.2 | 15.0 | 13.0 | at most 44 | `blocks`, `zq_dco.sp` with `vdelta` of 30 mV either way |
-| DCO power (mW) | 6.2 | 7.2 | 5.8 | | `blocks`, `zq_dco.sp` |
-| Coil Q at 5 GHz | 10.0 | 8.0 | 12.0 | | `blocks`, `zq_coil.sp` |
-| Reference output to the DCO (uA) | 101 | 129 | 86 | | `blocks`, `zq_iref.sp` |
-| CML divider, working input range (GHz) | 4.0 to 6.2 | 4.0 to 5.7 | 4.0 to 6.2 | 4.5 to 5.7 | `blocks`, `zq_cml_div2.sp` |
-| CML divider power (mW) | 2.07 | 1.85 | 2.23 | | `blocks`, `zq_cml_div2.sp` |
-| Four buffers with their lanes (mW) | 8.76 | 7.17 | 10.28 | | `blocks`, `zq_cml_div2.sp` |
-| Buffer delay (ps) | 203 | 254 | 167 | | `blocks`, `zq_c2c_buf.sp` |
-| TSPC clock to output (ps) | 136 | 188 | 103 | under 250 at ss | `blocks`, `zq_tspc_div16.sp` |
-| Retiming clock to output (ps) | 53 | 72 | 39 | under 80 at ss | `blocks`, `zq_retime.sp` |
-| Retiming second edge minus first (ps) | 200.8 | 202.1 | 200.3 | 200 within 2 % | `blocks`, `zq_retime.sp` |
-| Quadrature error, no mismatch (deg) | 0.08 | 0.11 | 0.04 | at most 2.5 | `quadrature` |
-| Quadrature error over 30 mismatch samples (deg) | 1.5 to 10.0 | | | at most 2.5 at 3 sigma | `quadrature`, unmet |
+| DCO lowest frequency, band 0, fine 0 (GHz) | 4.626 | 4.413 | 4.827 | at most 4.90 | schematic, `blocks`, `zq_dco.sp` |
+| DCO highest frequency, band 31, fine 64 (GHz) | 5.406 | 5.208 | 5.606 | at least 5.10 | schematic, `blocks`, `zq_dco.sp` |
+| Least overlap of adjacent bands in 4.90 to 5.10 GHz (% of step) | 153 | 118 | 202 | at least 10 | schematic, `blocks`, `zq_dco.sp` |
+| Band step near 5.0 GHz (MHz) | 23.1 | 23.8 | 22.7 | | schematic, `blocks`, `zq_dco.sp` |
+| Fine unit, band nearest 5.0 GHz (MHz) | 0.941 | 0.944 | 1.049 | | schematic, `blocks`, `zq_dco.sp` |
+| DCO stress, largest terminal pair (V) | 1.22 | 1.30 | 1.27 | at most 1.5 | schematic, `blocks`, `zq_dco.sp` |
+| DCO pushing at the band nearest 5.0 GHz (MHz/V) | 15.3 | 15.0 | 13.0 | at most 44 | schematic, `blocks`, `zq_dco.sp` |
+| DCO drift with temperature (MHz/K) | -0.280 | -0.332 | -0.226 | | schematic, `blocks`, `zq_dco.sp` |
+| DCO phase noise at 1 MHz, estimate (dBc/Hz) | -119.9 | -118.3 | -121.0 | | schematic, `blocks`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
+| DCO flicker corner, estimate (kHz) | 75 | 34 | 127 | | schematic, `blocks`, same decks |
+| DCO power (mW) | 6.2 | 7.2 | 5.8 | | schematic, `blocks`, `zq_dco.sp` |
+| Coil Q at 5 GHz | 10.0 | 8.0 | 12.0 | | schematic, `blocks`, `zq_coil.sp` |
+| Reference pushing of the DCO, CML and buffer outputs (%/V) | 0.5, 16, 8.4 | 11.5, 133, 47 | -5.4, 7.4, 6.4 | | schematic, `blocks`, `zq_iref.sp` |
+| CML divider power (mW) | 2.07 | 1.85 | 2.23 | | schematic, `blocks`, `zq_cml_div2.sp` |
+| Four buffers with their lanes (mW) | 8.76 | 7.17 | 10.28 | | schematic, `blocks`, `zq_cml_div2.sp` |
+| Buffer delay (ps) | 203 | 254 | 167 | | schematic, `blocks`, `zq_c2c_buf.sp` |
+| Buffer delay pushing (fs/mV) | -190 | -184 | -98 | | schematic, `blocks`, `zq_c2c_buf.sp` |
+| TSPC clock to output (ps) | 136 | 188 | 103 | under 250 at ss | schematic, `blocks`, `zq_tspc_div16.sp` |
+| Retiming clock to output (ps) | 53 | 72 | 39 | under 80 at ss | schematic, `blocks`, `zq_retime.sp` |
+| Retiming second edge minus first (ps) | 200.8 | 202.1 | 200.3 | 200 within 2 % | schematic, `blocks`, `zq_retime.sp` |
+| Retimed edge jitter, estimate (fs rms) | 55 | 86 | 37 | | schematic, `blocks`, `zq_retime_noise.sp` |
+| TDC LSB, half a flash tap (ps) | 36.0 | 49.3 | 27.1 | | schematic, `blocks`, `zq_tdc_flash.sp` |
+| TDC in-band error within 2 MHz, 128-conversion ramp (ps rms) | 2.28 | 8.24 | 5.14 | at most 1.0 | schematic, `blocks`, `tdc_transfer.sh`, unmet |
+| TDC settle margin before the logic samples, worst over the ramp (ps) | 790 | -175 | 1259 | 300 | schematic, `blocks`, `tdc_transfer.sh`, unmet at ss |
+| TDC thermal jitter of one conversion, estimate (ps rms) | 0.30 | 0.51 | 0.18 | | schematic, `blocks`, `zq_tdc_noise.sp` |
+| TDC power (mW) | 1.20 | 1.11 | 1.30 | | schematic, `blocks`, `tdc_transfer.sh` |
+| Analog power at lock (mW) | 18.7 | 17.9 | 20.0 | | schematic, `blocks` |
 
-| Loop figure | tt | ss | ff | Limit | Run |
+The divider and buffer jitter (`divbuf_jitter_fs`) has no bench yet, so the model takes the figure marked as an
+estimate in `tests/cases/params_CORNER.txt` (`model_estimated_figures = 1` at every corner).
+
+| Loop figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Preset band, fitted fine unit (MHz) | 17, 0.988 | 25, 0.969 | 8, 1.120 | | `loop`, `zq_dco.sp` |
-| TDC LSB, half a flash tap (ps) | 35.3 | 48.5 | 27.2 | | `loop`, `zq_tdc_flash.sp` |
-| Settling run, gear shift at cycle | 53 | 53 | 54 | | `loop`, `loop_settle.sp` |
-| Settling run, worst 16-sample average of the TDC phase error over 128 cycles of hold (ps) | -4.4 | 12.1 | -6.8 | within 15 | `loop`, `loop_settle.sp` |
-| Settling run, hold starts at cycle | 68 | 68 | 69 | | `loop`, `loop_settle.sp` |
-| Settling run, clamped fine codes in the hold | 0 | 0 | 0 | none | `loop`, `loop_settle.sp` |
-| Whole transistor deck, reference cycles with exactly one divided edge | 10 of 10 | 11 of 11 | 5 of 5, then the run stopped | every one | `loop`, `loop_cycles.sp` |
-| Whole transistor deck, TDC phase words of cycles 2 to 5 (LSB) | +1, +1, +1, +1 | +1, +1, +1, +1 | +3, +3, +1, +1 | late start | `loop`, `loop_cycles.sp` |
-| Whole transistor deck, mean tuning word after the first conversion less the preset (fine units) | +2.69 | +1.81 | not reached | above 0 | `loop`, `loop_cycles.sp` |
-| `locked` | 1 | 1 | no value | 1 | `loop` |
+| Loop bandwidth, tracking (MHz) | 1.61 | 1.71 | 1.69 | 1.0 to 2.0 | model, `blocks` |
+| Peaking (dB) | 0.21 | 0.20 | 0.20 | at most 1.0 | model, `blocks` |
+| Random jitter 10 kHz to 40 MHz, estimate (ps rms) | 0.557 | 0.767 | 0.488 | at most 1.5, stretch 1.2 | model, `blocks` |
+| of which TDC quantization | 0.544 | 0.753 | 0.476 | | model, `blocks` |
+| of which TDC thermal | 0.051 | 0.089 | 0.032 | | model, `blocks` |
+| of which DCO | 0.062 | 0.071 | 0.055 | | model, `blocks` |
+| of which reference (assumed -150 dBc/Hz floor) | 0.069 | 0.070 | 0.070 | | model, `blocks` |
+| of which divider and buffer | 0.052 | 0.053 | 0.053 | | model, `blocks` |
+| of which retiming | 0.009 | 0.015 | 0.006 | | model, `blocks` |
+| Tone of the tracking word at fref/2 (dBc) | -92.3 | -74.6 | -82.5 | | model, `blocks` |
+| Supply-induced jitter, 10 mV pp, worst 0.1 to 50 MHz (ps pp) | 6.41 | 6.16 | 4.72 | at most 15 | model, `blocks` |
+| The same with the DCO pushing forced to 44 MHz/V (ps pp) | 14.9 | 14.5 | 13.6 | | model, `blocks` |
+| Lock time from reset release, slowest of six cold starts (us) | 15.9 | 15.6 | 16.4 | at most 20 | model, `blocks` |
+| Settling run: gear shift at cycle | 60 | 60 | 73 | | schematic TDC, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Settling run: worst 16-sample average in the 128-cycle hold (ps) | 13.5 | -6.2 | no hold (16.9) | within 15 | same |
+| Settling run: tracking word swing in the hold (fine units) | 3.0 | 2.3 | | | same |
+| Step of 50 ps: largest gap to the model's response (% of the step) | 12.0 | 8.2 | 11.0 | at most 20 | same, and the model |
+| Whole transistor deck: reference cycles with exactly one divided edge | 10 of 10 | 11 of 11 | 10 of 10 | every one | transistors, `loop`, `loop_cycles.sp` |
+| Whole transistor deck: mean tuning word after the first conversion less the preset (fine units) | +3.33 | +2.48 | +4.13 | above 0 | same |
+| `locked` | 1 | 1 | 0 | 1 | `loop` |
+| Logic bench: cases, passed, listed misses, failures | 73, 68, 5, 0 | | | no failure | model and RTL, `logic` |
+| Outputs unknown after reset, Icarus | 0 | | | none | RTL, `logic` |
 
-The loop figures come from one `signoff sim signoff/zarquad.toml loop --corner tt,ss,ff` run of commit
-d4aca0d. That run printed `locked = 0` at ss, because the bench then judged the sign of the correction on the
-last tuning word alone; the sign rule is now the mean word after the first conversion (see the design notes),
-and the ss and tt rows above apply it to the same logic traces. At ff the whole-deck run stopped at 52.5 ns on
-a time step that did not converge, so the bench printed no figures there; the ff settling figures were read
-from that run's settling trace with the bench's own `zq_settle` call. The whole-deck run now uses the KLU
-solver, which gave the same edges at tt and ss in reruns of that deck on its own; the ff stop is on the pending list.
+The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in
+transient, so each block's noise comes from `.noise` at its bias points and its sensitivity from simulation
+(the DCO's from 20 to 50 charge kicks in one transient), and the model carries them through the loop. 
+| Quadrature figure | tt | ss | ff | Limit | Source, run |
+|---|---|---|---|---|---|
+| Quadrature error, no mismatch (deg) | 0.08 | 0.11 | 0.04 | at most 2.5 | transistors, `quadrature` |
+| Quadrature error over 30 mismatch samples (deg) | 1.80 to 10.8, 3 sigma 13.1 | | | at most 2.5 at 3 sigma | transistors, `quadrature`, unmet |
 
-The TDC's in-band error, the loop bandwidth and peaking, random and supply jitter, lock time and the total
-power are not measured yet. The pending list gives the reason for each, and the best figure where one
-exists.
-
+The loop at ff misses its hold (see the pending list). The phase buffer is the first cut, whose input pair's
+offset sets its edge, and the two redesigns simulated so far are described in the design notes. The TDC's
+in-band row is judged on the schematic until the fine stage is drawn and extracted.
 ## Using it
 
 You need the tools of the `chip` machine: ngspice 45 with `d_cosim`, Icarus Verilog, Verilator, the IHP SG13G2
@@ -119,18 +174,21 @@ Two commands do all the work on a fresh machine, and each installs the Debian he
 (`libfftw3-dev`, `libeigen3-dev`) the first time:
 
 ```
-make loop             # the closed loop at the typical corner, about an hour of two cores
-make check            # measurement and RTL tests, then the sign-off of every configuration
+make model           # block benches at the typical corner, then the model's rows, about 30 CPU minutes
+make check           # measurement, RTL and model tests, then the sign-off of every configuration
 ```
 
 CI runs `bash .ci/run`, which installs the packages and calls `make check`.
 
 | Target | Does |
 |---|---|
-| `make loop CORNER=tt` | DCO and TDC fits, the settling run and the ten-cycle transistor run; prints `locked` |
+| `make model CORNER=tt` | the block benches that the model needs (no TDC ramp), the parameter file, then cold starts, band search, noise and the loop rows |
+| `make loop CORNER=tt` | DCO and TDC fits, the settling run with its 50 ps step and the ten-cycle transistor run; prints `locked` and `step_error_pct` |
 | `make blocks CORNER=tt` | every block bench at one corner; prints the specification's figures |
 | `make quadrature CORNER=tt` | DCO, divider and four buffers at their loads; prints `qerr_deg` |
-| `make check` | measurement and RTL tests, then `signoff run` on every configuration |
+| `make model-bin` | builds `build/bin/zq_model` around the Verilated logic |
+| `python3 benches/logic.py` | the logic bench: cases closed around the model, and the reset test in Icarus; prints `failures` and `reset_unknowns` |
+| `make check` | measurement, RTL and model tests, then `signoff run` on every configuration |
 
 `CORNER` is `tt`, `ss` (1.14 V, 125 C) or `ff` (1.26 V, -40 C). Runs write to `build/run/CORNER/`.
 
@@ -142,8 +200,9 @@ CI runs `bash .ci/run`, which installs the packages and calls `make check`.
 | `benches/` | ngspice decks, one a leaf, and the `blocks`, `loop` and `quadrature` benches |
 | `benches/lib/` | bench loads, the behavioural oscillator for settling runs, the logic's co-simulation wrapper |
 | `rtl/` | the loop logic in SystemVerilog |
+| `model/` | the event-driven model around the Verilated logic, in C++ |
 | `meas/` | measurement tools in C++ (edges, intervals, fits with Eigen, spectra with FFTW3) |
 | `scripts/` | the deck runner and the logic build |
-| `tests/` | measurement and RTL tests, and their inputs in `tests/cases/` |
+| `tests/` | measurement, RTL, model and noise tests, the logic bench's parameter files and listed misses in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design notes and the design review |
