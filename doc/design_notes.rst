@@ -110,8 +110,9 @@ Hold missed at ff with the later tracking gains
   In the clean-clone CI run of c5da472 the loop locked at tt and ss, and the ff whole-deck run kept one
   divided edge in each of its ten cycles with a correction of +4.1 units, but the ff settling run shifted gear
   at cycle 73 (54 with the first gains) and its 16-sample average stayed about 8 ps above the lock point,
-  touching 16.9 ps at cycle 141. The window from the shift to the reference step at cycle 208 then holds no
-  128 cycles within 15 ps. The tracking zero lies near 31 kHz, so an integrator left a fraction of a unit off
+  touching 16.9 ps at cycle 141. The 135 cycles from the shift to the reference step at cycle 208 give only
+  120 sixteen-sample averages, fewer than the 128 of the hold, so the step's fixed place also cuts the
+  window short when the shift comes late. The tracking zero lies near 31 kHz, so an integrator left a fraction of a unit off
   at the shift takes about 800 cycles to leave the phase. The hand-over at the shift and the later shift
   with lambda 1/4 in acquisition are the places to look next.
 
