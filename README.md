@@ -81,10 +81,10 @@ equations and the commands.
 
 The loop logic is complete (sequencer, band search, both gain normalizations, lock detection, registers) and
 closes its loops around the event-driven model in a self-checking bench. The model carries the loop rows at
-every corner, and all of them are met. On transistors the loop locks at tt and ss; at ff the whole-deck run
-corrects in the right direction, but the settling run misses its 128-cycle hold by 1.9 ps. The quadrature row,
-the TDC's in-band row, the power row and the flow are not met or not built yet, and the fine stage is not drawn
-yet. Every such item stands on the pending list (`signoff/pending`) with its best figure, and CI prints it.
+every corner, and all of them are met. On transistors the loop locks at tt and ss. At ff the whole-deck run
+corrects in the right direction, but the settling run shifts gear late and misses its 128-cycle hold. The
+quadrature row, the TDC's in-band row, the power row and the flow are not met or not built yet, and the fine
+stage is not drawn yet. Every such item stands on the pending list (`signoff/pending`) with its best figure, and CI prints it.
 
 ## Results
 
