@@ -2,6 +2,8 @@
 #pragma once
 
 #include <cmath>
+#include <cstdio>
+#include <exception>
 #include <functional>
 #include <sstream>
 #include <string>
@@ -55,6 +57,33 @@ void throws(Body body, const std::string& fragment, const std::string& what)
         return;
     }
     throw Failure{what + ": no error raised"};
+}
+
+// Run every registered case
+inline int run_all()
+{
+    int passed = 0;
+    int failed = 0;
+    const auto& all = cases();
+    for (std::size_t i = 0; i < all.size(); ++i) {
+        std::printf("[%2zu/%zu] %s ... ", i + 1, all.size(), all[i].name.c_str());
+        std::fflush(stdout);
+        try {
+            all[i].body();
+            std::printf("ok\n");
+            ++passed;
+        } catch (const Failure& failure) {
+            std::printf("FAIL\n    %s\n", failure.message.c_str());
+            ++failed;
+        } catch (const std::exception& error) {
+            std::printf("FAIL\n    unexpected error: %s\n", error.what());
+            ++failed;
+        }
+        std::fflush(stdout);
+    }
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
 }
 
 }

@@ -4,7 +4,6 @@
 
 #include <cstdio>
 #include <cstdlib>
-#include <exception>
 #include <fstream>
 #include <sys/stat.h>
 #include <sys/wait.h>
@@ -79,27 +78,5 @@ int main(int argc, char** argv)
     context::scratch = argv[3];
     mkdir(context::scratch.c_str(), 0755);
 
-    // Run every case
-    int passed = 0;
-    int failed = 0;
-    const auto& all = check::cases();
-    for (std::size_t i = 0; i < all.size(); ++i) {
-        std::printf("[%2zu/%zu] %s ... ", i + 1, all.size(), all[i].name.c_str());
-        std::fflush(stdout);
-        try {
-            all[i].body();
-            std::printf("ok\n");
-            ++passed;
-        } catch (const check::Failure& failure) {
-            std::printf("FAIL\n    %s\n", failure.message.c_str());
-            ++failed;
-        } catch (const std::exception& error) {
-            std::printf("FAIL\n    unexpected error: %s\n", error.what());
-            ++failed;
-        }
-        std::fflush(stdout);
-    }
-
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return check::run_all();
 }
