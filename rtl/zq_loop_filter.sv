@@ -73,14 +73,17 @@ module zq_loop_filter #(
   assign settled = (in_window_cycles == shift_cycles);
 
   // Shift gear on a small averaged error
-  // In the shift cycle the integrator also takes (alpha_acq - alpha_track) times the low-passed error,
-  // so the word equals the acquisition word exactly.
   logic shift_now;
   assign acquire_forced = hold_acquire || (band_hold != 0);
   assign shift_now = (START_GEAR == 0) && run && !tracking && !acquire_forced && settled;
 
-  logic signed [WIDTH-1:0] handover;
-  assign handover = prop_acquire - prop_track;
+  // Hand the integrator (alpha_acq - alpha_track) times the 16-sample average of the error
+  // The low-passed error of a single cycle carries the TDC's idle tone, several fine units at the lock
+  // point, and a copy of it in the integrator held the phase 8 ps off for the tracking zero's 800 cycles.
+  // The word then moves at the shift by no more than the proportional path moves it in any cycle.
+  logic signed [WIDTH-1:0] average_error, handover;
+  assign average_error = (WIDTH'(sum16) * loop_norm) >>> 8;
+  assign handover = (average_error >>> 3) - (((average_error <<< 4) + (average_error <<< 3) + average_error) >>> 9);
 
   // Watch for a word held near either clamp
   logic       near_high, near_low;
@@ -202,6 +205,6 @@ module zq_loop_filter #(
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;
-  assign unused = ^{sum16, average_full};
+  assign unused = average_full;
   /* verilator lint_on UNUSEDSIGNAL */
 endmodule

@@ -194,7 +194,8 @@ The bench measures the response on the waveform, not on the TDC words. ``zq_inte
 interval from each reference edge to the next ``fb`` edge, and the response is that interval less
 its mean over the 16 cycles before the step. The model (``build/bin/zq_model step``) runs the same
 preset loop with the fitted oscillator line, the corner's TDC LSB and the same step, and its
-interval error is taken the same way. The bench hands the model a parameter file with its own
+interval error is taken the same way. Both logics start with the TDC gain, DCO normalization and
+LSB that the normalizations set from the corner's flash tap and fine unit. The bench hands the model a parameter file with its own
 fine unit, flash tap and corner temperature, and design values for the figures it does not measure
 (``MODEL_NOMINAL`` in ``benches/loop.py``). Those only move constant offsets of the interval.
 

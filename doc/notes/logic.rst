@@ -5,8 +5,9 @@ The loop logic runs on the reference clock and turns each TDC conversion into a 
 tuning word. With ``COLD_START = 1`` it also brings the PLL up from reset: it enables the
 bias and the DCO, searches the band, acquires, normalizes the TDC and DCO gains and then
 tracks, with lock detection and a register block. With ``COLD_START = 0`` (the default) it
-starts from the preset codes in acquisition with the nominal gains, which is how the
-transistor loop decks run it.
+starts from the preset codes in acquisition, with the gains given as parameters, which is
+how the transistor loop decks run it. Those decks pass the gains that the normalizations set
+at their corner.
 
 .. list-table::
    :header-rows: 1
@@ -96,8 +97,10 @@ clamped, the integrator is held whenever its step points further into the clamp.
 
 The filter shifts from acquisition to tracking once the 16-sample average of the error has
 stayed within the lock window (15 ps) for ``shift_cycles`` cycles (32). In the shift
-cycle the integrator also takes ``(alpha_acq - alpha_track) * y``, so the word is exactly
-the acquisition word. ``START_GEAR`` can hold either gear for tests.
+cycle the integrator also takes ``alpha_acq - alpha_track`` times the 16-sample mean of the
+error, so the word keeps its mean across the shift and moves by no more than the
+proportional path moves it in any cycle. The single low-passed error would carry the TDC's
+idle tone into the integrator. ``START_GEAR`` can hold either gear for tests.
 
 While ``run`` is low the word is frozen at the preset plus the integrator, without the
 proportional term, and the dither keeps running. The normalizations add their offsets to
@@ -545,7 +548,7 @@ in the bench with its reason, printed as a ``MISS`` line.
      - two register stages from ``phase`` to ``fine``, the low-pass at both ``lambda``, both
        gains in both gears and both signs, both clamps with the integrator held, dither
        average, frozen word with offsets and the dither running, preload, the clamp rule's
-       band move and integrator step, the hitless gear shift and its timing
+       band move and integrator step, the gear shift's hand-over of the mean error and its timing
    * - ``zq_lock_detect_tb``
      - lock within 144 cycles on the shaped word with 30 and 54 ps steps and the lock point
        swept over 17 offsets, no lock at 25 ps, loss after 16 samples beyond 100 ps and not

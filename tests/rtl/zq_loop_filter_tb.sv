@@ -76,7 +76,7 @@ module zq_loop_filter_tb;
     cycles(2);
   endtask
 
-  real expected, word_before;
+  real expected, word_before, swing;
   int count_before, count_edge1, count_edge2, shift_cycle, band_moves;
   logic signed [41:0] held;
   logic [11:0] word_held;
@@ -294,6 +294,7 @@ module zq_loop_filter_tb;
     check(!auto_gear_tracking, "gear_holds_on_large_error", "shifted while the error was 240 ps");
     same = 1'b1;
     shift_cycle = -1;
+    swing = 0;
     for (int cycle = 0; cycle < 120; cycle++) begin
       phase_auto = (cycle % 2 == 0) ? 10'sd2 : -10'sd1;
       phase_wide = (cycle % 2 == 0) ? 10'sd3 : -10'sd1;
@@ -301,11 +302,21 @@ module zq_loop_filter_tb;
       cycles(1);
       if (auto_gear_tracking && shift_cycle < 0) begin
         shift_cycle = cycle;
-        check(auto_gear_word == reference_word, "gear_shift_hitless",
-              $sformatf("word %f against %f held in acquisition", as_word(auto_gear_word),
-                        as_word(reference_word)));
+        // the integrator takes (1/8 - 25/512) of the 16-sample average, 0.5 LSB here
+        expected = (1.0 / 8 - 25.0 / 512) * 0.5 * NORM;
+        check(near(as_units(auto_gear_integral) - as_units(reference_integral), expected, 1e-4),
+              "gear_shift_handover", $sformatf("integrator took %f, expected %f",
+              as_units(auto_gear_integral) - as_units(reference_integral), expected));
+        check(near(as_word(auto_gear_word), as_word(reference_word), swing), "gear_shift_within_swing",
+              $sformatf("word %f against %f held in acquisition, whose word swings %f a cycle",
+                        as_word(auto_gear_word), as_word(reference_word), swing));
       end
-      if (shift_cycle < 0) same &= (auto_gear_word == reference_word) && (auto_gear_integral == reference_integral);
+      if (shift_cycle < 0) begin
+        same &= (auto_gear_word == reference_word) && (auto_gear_integral == reference_integral);
+        if (cycle > 0 && near(word_before, as_word(reference_word), swing) == 0)
+          swing = (as_word(reference_word) > word_before) ? as_word(reference_word) - word_before
+                                                          : word_before - as_word(reference_word);
+      end
     end
     check(same, "gear_matches_acquisition_before_shift", "words differ before the shift");
     check(shift_cycle >= 16 + 32 && shift_cycle <= 16 + 32 + 4, "gear_shift_timing",
