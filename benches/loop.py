@@ -20,7 +20,7 @@ CYCLES = 10
 
 # Reference phase step of the settling run, after the hold window has closed
 STEP_PS = 50.0
-STEP_CYCLE = 208
+STEP_CYCLE = 232
 STEP_BEFORE = 16
 STEP_AFTER = 24
 STEP_AVERAGE = 4
@@ -41,12 +41,13 @@ REFERENCE_PATH_PS = 26.0
 # Divided edge to the buffered reference edge through the catch flip-flop and ramp, at tt
 CATCH_DELAY_PS = 300.0
 
-# TDC LSB at tt, which scales the tt offsets to the corner
+# Design-nominal figures the logic is built with, as before its normalizations
 TDC_LSB_NOMINAL_PS = 35.3
 LOCK_CODE = 4
 
 # Interval at which the TDC word is zero, from the transfer run at tt
 LOCK_INTERVAL_ZERO_PS = 150.0
+FINE_UNIT_NOMINAL_HZ = 1.0e6
 
 # Preset band nearest 5.0 GHz at each corner, from the DCO bench with the divider as load
 PRESET_BAND = {"tt": 17, "ss": 25, "ff": 8}
@@ -72,14 +73,13 @@ def tdc_lsb(corner):
     return figures["flash_tap_ps"] / 2, cpu
 
 
-def build_logic(folder, coarse, fine_preset, lsb_ps, kfine):
-    """The logic with the presets, and the gains that the normalizations set at this corner."""
+def build_logic(folder, coarse, fine_preset):
     parameters = {
         "COARSE_PRESET": coarse,
         "FINE_PRESET": round(fine_preset * 32),
-        "TDC_GAIN": round(lsb_ps / (1e12 / FNOM) * 65536),
-        "DCO_NORM": round(FREF / kfine * 64),
-        "LSB_PS": round(lsb_ps * 256),
+        "TDC_GAIN": round(TDC_LSB_NOMINAL_PS / (1e12 / FNOM) * 65536),
+        "DCO_NORM": round(FREF / FINE_UNIT_NOMINAL_HZ * 64),
+        "LSB_PS": round(TDC_LSB_NOMINAL_PS * 256),
         "LOCK_CODE": LOCK_CODE,
     }
     args = ["bash", str(zb.ROOT / "scripts/build_logic.sh"), str(folder / "zq_cosim.vvp")]
@@ -120,7 +120,7 @@ def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
     fine_preset = (FNOM - fzero) / kfine
     name = "loop_settle"
     folder = zb.run_folder(corner, name)
-    build_logic(folder, coarse, fine_preset, lsb_ps, kfine)
+    build_logic(folder, coarse, fine_preset)
 
     # place the first divided edge the lock interval plus the start error after the reference
     tref0 = 3.2e-9
@@ -224,7 +224,7 @@ def step_run(corner, fzero, kfine, lsb_ps, lock_interval_ps):
     return figures
 
 
-def cycles_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps, scale):
+def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps, scale):
     """Ten reference cycles of the whole transistor deck, started in lock."""
     slow = (2 * math.pi * FNOM * CYCLES_STEP_S) ** 2 / 12
     fine_preset = (FNOM / (1 - slow) - fzero) / kfine
@@ -233,7 +233,7 @@ def cycles_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps, scale):
     tprobe = 2e-9
     tlead = TREF - (lock_interval_ps + TARGET_ERROR_PS + CATCH_DELAY_PS * scale) * 1e-12
     folder = zb.run_folder(corner, "loop_cycles")
-    build_logic(folder, coarse, fine_preset, lsb_ps, kfine)
+    build_logic(folder, coarse, fine_preset)
     params = {"tprobe": f"{tprobe:.4e}", "tlead": f"{tlead:.6e}",
               "tstop": f"{tprobe + TREF + tlead + (CYCLES + 0.6) * TREF:.4e}"}
     _, cpu, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params)
@@ -293,7 +293,7 @@ def main():
         figures.update({"fit_coarse": coarse, "fit_kfine_mhz": kfine / 1e6, "fit_tdc_lsb_ps": lsb_ps})
 
         settle = pool.submit(settle_run, corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps)
-        cycles = pool.submit(cycles_run, corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps, scale)
+        cycles = pool.submit(cycles_run, corner, coarse, fzero, kfine, lock_interval_ps, scale)
         for job in (settle, cycles):
             result, job_cpu = job.result()
             figures.update(result)

@@ -122,7 +122,6 @@ int step_command(const Options& options)
 
     // the logic's preset is fixed at build, so the line is moved to put the preset at the requested frequency
     loop.use_line(fzero + kfine * (preset - PRESET_FINE_UNITS), kfine);
-    write_gains(loop, half_tap, kfine);
 
     // settle in tracking, then step the reference
     loop.run_until([](const Cycle& c) { return c.tracking; }, 20000);

@@ -185,8 +185,9 @@ Reference step in the settling run
 ----------------------------------
 
 The loop bench's settling run (``benches/loop_settle.sp``) delays its reference by 50 ps from
-reference edge 208 on (counted from 0), after the 128-cycle hold has been judged, and runs 24
-cycles past the step. The deck switches from one pulse train to the other (``jump`` and
+reference edge 232 on (counted from 0), after the 128-cycle hold has been judged, and runs 24
+cycles past the step. The logic clears its lock average when it shifts gear, so lock comes 144
+cycles after the shift at the earliest, and the ff run shifts about 74 cycles after the start. The deck switches from one pulse train to the other (``jump`` and
 ``tjump``) 1.5 ns before that edge, while both are low. The step costs 18 more reference cycles
 than the run had before, about 130 s of CPU (the whole run took 1654 s at tt and 1590 s at ff).
 
@@ -194,8 +195,7 @@ The bench measures the response on the waveform, not on the TDC words. ``zq_inte
 interval from each reference edge to the next ``fb`` edge, and the response is that interval less
 its mean over the 16 cycles before the step. The model (``build/bin/zq_model step``) runs the same
 preset loop with the fitted oscillator line, the corner's TDC LSB and the same step, and its
-interval error is taken the same way. Both logics start with the TDC gain, DCO normalization and
-LSB that the normalizations set from the corner's flash tap and fine unit. The bench hands the model a parameter file with its own
+interval error is taken the same way. The bench hands the model a parameter file with its own
 fine unit, flash tap and corner temperature, and design values for the figures it does not measure
 (``MODEL_NOMINAL`` in ``benches/loop.py``). Those only move constant offsets of the interval.
 

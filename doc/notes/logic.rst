@@ -5,9 +5,8 @@ The loop logic runs on the reference clock and turns each TDC conversion into a 
 tuning word. With ``COLD_START = 1`` it also brings the PLL up from reset: it enables the
 bias and the DCO, searches the band, acquires, normalizes the TDC and DCO gains and then
 tracks, with lock detection and a register block. With ``COLD_START = 0`` (the default) it
-starts from the preset codes in acquisition, with the gains given as parameters, which is
-how the transistor loop decks run it. Those decks pass the gains that the normalizations set
-at their corner.
+starts from the preset codes in acquisition with the nominal gains, which is how the
+transistor loop decks run it.
 
 .. list-table::
    :header-rows: 1

@@ -160,8 +160,7 @@ Commands
    * - ``zq_model rows --params FILE``
      - cold starts, then the loop rows of the corner (below)
    * - ``zq_model step --params FILE --fzero HZ --kfine HZ --lsb-ps PS --lock-interval-ps PS --fine-preset UNITS --step-ps 50 --before N --after M``
-     - the preset loop on the behavioural line, with the gains that perfect normalizations set from the
-       LSB and the fine unit, started 50 ps late (``--start-error-ps``), a reference step
+     - the preset loop on the behavioural line, started 50 ps late (``--start-error-ps``), a reference step
        128 cycles (``--hold``) after the shift to tracking, and one line ``cycle error_ps`` a reference cycle
        from N cycles before the step to M after it; cycle 0 is the first conversion that sees the step
    * - ``zq_model case --params FILE [options]``

@@ -64,8 +64,7 @@ sticky `error` output and stops the sequencer. The registers, the status codes a
 In tracking, one TDC sample every 32 to 39 cycles is taken on the ck180 edge, and the filter gets it less the
 200 ps step at the present gain, so the gain follows temperature and supply without breaking the fine stage's
 noise shaping. The transistor loop decks build the logic with `COLD_START` 0, which starts from preset codes in
-the acquisition gear, with the TDC gain, DCO normalization and LSB that the normalizations set at that corner
-(from the flash tap and the fitted fine unit).
+the acquisition gear with the nominal gains.
 
 ## Model
 
