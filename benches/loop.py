@@ -20,7 +20,7 @@ CYCLES = 10
 
 # Reference phase step of the settling run, after the hold window has closed
 STEP_PS = 50.0
-STEP_CYCLE = 208
+STEP_CYCLE = 232
 STEP_BEFORE = 16
 STEP_AFTER = 24
 STEP_AVERAGE = 4
@@ -41,7 +41,7 @@ REFERENCE_PATH_PS = 26.0
 # Divided edge to the buffered reference edge through the catch flip-flop and ramp, at tt
 CATCH_DELAY_PS = 300.0
 
-# Design-nominal figures the logic is built with until the normalizations exist
+# Design-nominal figures the logic is built with, as before its normalizations
 TDC_LSB_NOMINAL_PS = 35.3
 LOCK_CODE = 4
 

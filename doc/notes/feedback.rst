@@ -185,8 +185,9 @@ Reference step in the settling run
 ----------------------------------
 
 The loop bench's settling run (``benches/loop_settle.sp``) delays its reference by 50 ps from
-reference edge 208 on (counted from 0), after the 128-cycle hold has been judged, and runs 24
-cycles past the step. The deck switches from one pulse train to the other (``jump`` and
+reference edge 232 on (counted from 0), after the 128-cycle hold has been judged, and runs 24
+cycles past the step. The logic clears its lock average when it shifts gear, so lock comes 144
+cycles after the shift at the earliest, and the ff run shifts about 74 cycles after the start. The deck switches from one pulse train to the other (``jump`` and
 ``tjump``) 1.5 ns before that edge, while both are low. The step costs 18 more reference cycles
 than the run had before, about 130 s of CPU (the whole run took 1654 s at tt and 1590 s at ff).
 
