@@ -52,8 +52,8 @@ XMOC1 ib_dco vcn o1 vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.5
 * XRC feeds about 10 uA of XMO1's current from vdd, 10 uA/V more as the supply rises. That
 * flattens ib_dco against supply and offsets part of the DCO tail mirror's own rise.
 XRC vdd o1 vss rhigh w=0.5u l=25u b=0
-* The divider's bias input sits near 0.98 V at ss, so XMOC2 is in triode there and the
-* current follows the supply. It is still 97 uA at ss.
+* XMOC2 needs ib_cml below about 0.8 V at ss (1.14 V, 125 C). The divider's bias input
+* sits near 0.73 V there.
 XMO2 o2 p1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u m=4
 XMOC2 ib_cml vcp o2 vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u m=4
 XMO3 o3 p1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u m=8

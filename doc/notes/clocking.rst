@@ -12,13 +12,16 @@ Divider
 
 Each latch has an NMOS tail of about 0.8 mA, a clock pair, a sense pair, a hold pair and
 two ``rppd`` loads of about 640 ohm. The tails mirror a replica that takes the 100 uA of
-``ib``. The same current drops about 0.3 V across a resistor above the replica, and that node
-biases the clock gates through 5 kohm, so the tails keep about 0.2 V of drain voltage at the
-clock crossing.
+``ib``, so ``ib`` rests at the replica's gate (0.64 V at tt, 0.73 V at ss) and the reference's
+cascoded output keeps its saturation. A PMOS mirror feeds a copy of about 11 uA of the replica
+current from vdd through a resistor of about 25 kohm into the replica. The top of that resistor
+sits about 0.27 V above the replica and biases the clock gates through 5 kohm, so the tails keep
+about 0.2 V of drain voltage at the clock crossing. The replica is sized for ``ib`` plus the copy,
+which keeps each tail at ten times ``ib``.
 
 The tank drives the clock gates through 5 um x 5 um ``cap_cmim`` capacitors. Against about
 30 fF of gates on each side they pass a little over half of the tank swing, which keeps the
-gates below 1.5 V to any terminal (1.17 V peak at tt and 1.08 V at ff in the divider testbench) and
+gates below 1.5 V to any terminal (1.17 V peak at tt and 1.21 V at ss in the divider testbench) and
 keeps the load on the tank small.
 
 .. list-table:: Ports of ``zq_cml_div2``
@@ -31,7 +34,7 @@ keeps the load on the tank small.
    * - ``ip``, ``in``
      - tank ``tp``, ``tn``, AC-coupled inside the cell
    * - ``ib``
-     - 100 uA sourced in, rests near 0.9 V
+     - 100 uA sourced in, rests near 0.64 V
    * - ``i_p``, ``i_n``
      - master output, I
    * - ``q_p``, ``q_n``
@@ -84,6 +87,13 @@ the peak clock-gate voltage. A frequency counts as working when the output perio
 the input period within 1 %, the differential swing exceeds 0.15 V and ``ck0`` swings within
 10 % of both rails.
 
+``benches/zq_cml_div2_supply.sp`` drives the divider in the same way, but takes its bias from the
+real ``zq_iref`` on the same supply, enabled through a kit buffer, while the buffers keep a fixed
+200 uA. It runs at 30 mV below, at and above the corner's supply, and prints the delay from the
+input crossing to the rising I crossing and to ``ck0`` at mid-supply (six cycles), their change
+per mV, the duty cycle of ``ck0``, the differential swing and its change per volt as a
+percentage, and the voltage at ``ib``. A run takes about 80 s of CPU.
+
 ``benches/zq_c2c_buf.sp`` drives one buffer with 30 ps trapezoids through 640 ohm, the
 divider's load resistance, with the common mode tied to the supply as at the divider, and
 loads it with four lanes and 15 fF. The supply steps from 20 mV below ``vdd`` to 20 mV above
@@ -112,24 +122,67 @@ Results
      - 4.0 to 6.2
    * - Input capacitance a side (fF)
      - 22.6
-     - 22.8
-     - 21.8
+     - 22.9
+     - 22.0
    * - I/Q error at the divider outputs (deg)
+     - 0.0002
      - 0.0005
-     - 0.0010
-     - 0.0003
+     - 0.0002
    * - Differential swing at 5 GHz (V peak)
      - 0.44
      - 0.39
-     - 0.43
+     - 0.45
    * - Divider power (mW)
-     - 2.07
-     - 1.85
-     - 2.23
+     - 2.10
+     - 1.78
+     - 2.39
    * - Four buffers with lanes (mW)
      - 8.76
-     - 7.17
-     - 10.28
+     - 7.20
+     - 10.24
+
+.. list-table:: ``benches/zq_cml_div2_supply.sp``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Bias input (V)
+     - 0.642
+     - 0.735
+     - 0.585
+   * - Delay, input to I (ps)
+     - 44.8
+     - 46.0
+     - 42.7
+   * - Its pushing (fs/mV)
+     - -5.2
+     - -4.0
+     - -6.4
+   * - Delay, input to ``ck0`` (ps)
+     - 263.2
+     - 318.1
+     - 225.1
+   * - Its pushing (fs/mV)
+     - -225
+     - -203
+     - -124
+   * - Duty cycle of ``ck0`` (%)
+     - 48.0
+     - 52.0
+     - 45.6
+   * - Differential swing (V peak)
+     - 0.436
+     - 0.431
+     - 0.404
+   * - Its pushing (%/V)
+     - 78
+     - 154
+     - 38
+
+The swing at ss is 11 % above the divider testbench's, because the reference delivers 124 uA
+there against the bench's fixed 100 uA.
 
 .. list-table:: ``benches/zq_c2c_buf.sp``
    :header-rows: 1
@@ -226,6 +279,23 @@ Settling after the kick
    early in the first cycle (``benches/quadrature.sp`` at tt, per-cycle phases from 0.8 ns).
    The resistors went to 5 kohm, after which every cycle from 1.6 ns on is within 0.3 deg of
    the final value, so the deck measures from 1.6 ns.
+
+Reference output in triode at ss
+   The clock gates used to rest at ``ib`` itself, 0.99 V at ss, 0.29 V above the tail replica.
+   That left 0.15 V for the reference's cascoded PMOS output, whose cascode kept 31 mV, so
+   ``ib_cml`` moved 133 %/V with the supply in ``benches/zq_iref.sp`` at ss and the tails about
+   180 %/V in a DC run with the reference as the bias. Dropping the cascode on that output alone
+   gave 138 %/V. Feeding ``ib`` straight into the replica and taking the clock-gate level from a
+   divider of vdd (0.865 of vdd) gave 18.9 %/V for ``ib_cml`` at ss, but the gates then followed
+   the supply and the tails moved 84 %/V at tt and 48 %/V at ff, against 46 %/V and 22 %/V
+   before. The level now comes from a copy of the replica current through a resistor, which
+   follows the supply by 0.08 V/V at tt and 0.34 V/V at ss. That gives ``ib_cml`` 8.2, 18.4 and
+   6.4 %/V and the tails 43, 121 and 25 %/V at tt, ss and ff. A copy by a 0.26 um device under a
+   cascode kept 15 % of the replica current at every corner, but that current rises 22 % from tt
+   to ss with the reference's. With the resistor that gave 0.83 V at tt, the gates already sat at
+   0.99 V at ss, so the 6 um copy, whose current falls with temperature, was kept. In
+   ``benches/zq_cml_div2_supply.sp`` the divider's delay pushing went from -15.8 to -4.0 fs/mV at
+   ss, stayed at -5.2 fs/mV at tt and went from -4.3 to -6.4 fs/mV at ff.
 
 Delay pushing of the buffers (open)
    The buffer delay falls 190 fs for every mV of supply at tt, against the 50 fs/mV that the

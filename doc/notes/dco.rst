@@ -259,17 +259,17 @@ corner, and a run takes about 3 s of CPU.
 ====== ============= ============= ============= ============= ==========
 Corner ib_dco (uA)   ib_cml (uA)   ib_buf (uA)   Start-up (ns) Power (mW)
 ====== ============= ============= ============= ============= ==========
-tt     101.2         99.1          199.8         242           0.44
-ss     128.7         98.2          243.8         245           0.48
-ff     86.4          88.7          178.1         208           0.42
+tt     101.2         100.0         199.8         207           0.44
+ss     128.7         123.9         243.8         237           0.50
+ff     86.4          89.1          178.1         191           0.42
 ====== ============= ============= ============= ============= ==========
 
 ====== ============= ============= =============
 Corner ib_dco (%/V)  ib_cml (%/V)  ib_buf (%/V)
 ====== ============= ============= =============
-tt     0.5           16.2          8.4
-ss     11.5          133.3         46.7
-ff     -5.4          7.4           6.4
+tt     0.5           8.2           8.4
+ss     11.5          18.4          46.7
+ff     -5.4          6.4           6.4
 ====== ============= ============= =============
 
 The DCO's own figures in the tables above were measured with the previous reference, which sank
@@ -277,9 +277,10 @@ The DCO's own figures in the tables above were measured with the previous refere
 ff, so the band positions, swing and power at ss and ff need to be measured again. The pushing
 runs below already use the present reference.
 
-At ss the divider's bias input sits near 0.98 V, which leaves the ``ib_cml`` cascode in triode,
-and the ``ib_buf`` cascode is close to it. Both currents still reach their nominal value at ss but
-follow the supply there. Neither of them biases the DCO.
+The divider's bias input sits at its tail replica, 0.73 V at ss, so the ``ib_cml`` cascode keeps
+its saturation at every corner. The buffers' shared input sits near 0.84 V at ss, which leaves the
+``ib_buf`` cascode close to triode, so that current follows the supply there. Neither of them
+biases the DCO.
 
 ``benches/zq_coil.sp`` drives ``p`` against ``n`` with an AC current and prints L and Q at 5 GHz.
 
