@@ -9,9 +9,10 @@
 XMtr ib ib vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u m=1
 * about 11 uA; long, so the copy barely follows the drain
 XMcn pc ib vss vss sg13_lv_nmos w=2u l=6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-* wide and long, so XMcp2 stays near saturation with 0.13 V across it at ss
+* wide and long, so XMcp2 stays near saturation with 0.15 V across it at ss
 XMcp1 pc pc vdd vdd sg13_lv_pmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u m=1
 XMcp2 vcg pc vdd vdd sg13_lv_pmos w=40u l=2u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u m=1
+* about 25 kohm, the 0.27 V step at the copy's current
 XRs vcg ib vss rppd w=0.5u l=48u b=0
 XCbc vcg vss cap_cmim w=8u l=8u
 XCbt ib vss cap_cmim w=6u l=6u
