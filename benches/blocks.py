@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 # zarquad block benches
 import argparse
+import heapq
+import itertools
 import os
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
@@ -16,7 +20,10 @@ BAND_HIGH_GHZ = 5.10
 PUSH_STEP_V = 0.03
 
 # Fine code 0, then 64, in one DCO run
-BAND_RUN = {**zb.DCO_TWO_CODES, "fineon": 0, "fineon2": 64}
+# The frequency runs take 50 steps a cycle. Against 2 ps, band 24 at ss moved by -0.02 and -0.04 MHz
+# and the pushing run by -0.03 MHz, so the fine unit and the pushing stay within 0.1 %.
+DCO_STEP = "4p"
+BAND_RUN = {**zb.DCO_TWO_CODES, "fineon": 0, "fineon2": 64, "tstep": DCO_STEP}
 
 # Charge kicks for the impulse sensitivity, 200 steps a period
 KICKS = 20
@@ -31,30 +38,76 @@ FLICKER_HIGH_HZ = 1e6
 # Temperature offset of the drift run, away from the corner's own temperature
 DRIFT_STEP_K = 20.0
 
+# Simulator runs at once, and their order: the TDC ramp, the oscillator's longest run, the
+# oscillator's others, then the rest
+CORES = 3
+RANK_TDC, RANK_ISF, RANK_DCO, RANK_OTHER = range(4)
+
+
+class Cores:
+    """Slots for simulator runs, handed out lowest rank first, then in order of asking."""
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.order = itertools.count()
+        self.lock = threading.Lock()
+
+    @contextmanager
+    def slot(self, rank):
+        with self.lock:
+            event = None
+            if self.free:
+                self.free -= 1
+            else:
+                event = threading.Event()
+                heapq.heappush(self.waiting, (rank, next(self.order), event))
+        if event:
+            event.wait()
+        try:
+            yield
+        finally:
+            with self.lock:
+                if self.waiting:
+                    heapq.heappop(self.waiting)[2].set()
+                else:
+                    self.free += 1
+
 
 class Blocks:
-    def __init__(self, corner, pool):
+    def __init__(self, corner, pool, cores):
         self.corner = corner
         self.pool = pool
+        self.cores = cores
         self.cpu = 0.0
+        self.cpu_lock = threading.Lock()
         self.figures = {}
 
-    def deck(self, deck, name, params=None, required=()):
-        figures, cpu, folder = zb.spice(deck, self.corner, name, params, required)
-        self.cpu += cpu
+        # the rest waits until the oscillator has asked for its last runs, which it needs first
+        self.oscillator_queued = threading.Event()
+
+    def count(self, cpu):
+        with self.cpu_lock:
+            self.cpu += cpu
+
+    def deck(self, deck, name, params=None, required=(), rank=RANK_OTHER, temp=None):
+        with self.cores.slot(rank):
+            figures, cpu, folder = zb.spice(deck, self.corner, name, params, required, temp=temp)
+        self.count(cpu)
         return figures, folder
 
     def dco(self, coarse, fineon, vdelta=0.0):
         name = f"dco_c{coarse}_f{fineon}" + (f"_v{vdelta * 1000:+.0f}mv" if vdelta else "")
         figures, _ = self.deck("benches/zq_dco.sp", name,
-                               {"coarse": coarse, "fineon": fineon, "vdelta": vdelta, "divider": 1},
-                               required=["dco_f_ghz", "dco_vstress_v", "dco_power_mw"])
+                               {"coarse": coarse, "fineon": fineon, "vdelta": vdelta, "divider": 1,
+                                "tstep": DCO_STEP},
+                               required=["dco_f_ghz", "dco_vstress_v", "dco_power_mw"], rank=RANK_DCO)
         return figures
 
     def band(self, coarse):
         """Fine code all 0, then all 1, in one run."""
         figures, _ = self.deck("benches/zq_dco.sp", f"dco_band{coarse}", {**BAND_RUN, "coarse": coarse},
-                               required=["dco_f_ghz", "dco_f2_ghz", "dco_vstress_v"])
+                               required=["dco_f_ghz", "dco_f2_ghz", "dco_vstress_v"], rank=RANK_DCO)
         return figures
 
     def noise(self, coarse, fosc):
@@ -63,7 +116,7 @@ class Blocks:
         params = {"coarse": coarse, "qkick": f"{KICK_CHARGE:.3e}", "width": f"{KICK_WIDTH:.3e}",
                   "nkicks": KICKS, "spacing": KICK_SPACING, "period": f"{period:.6e}",
                   "tfirst": f"{KICK_FIRST:.3e}", "tstep": f"{period / 200:.4e}"}
-        _, folder = self.deck("benches/zq_dco_isf.sp", "dco_isf", params)
+        _, folder = self.deck("benches/zq_dco_isf.sp", "dco_isf", params, rank=RANK_ISF)
 
         # sensitivity a coulomb at each kick's phase
         waves = zqnoise.read_columns(folder / "waves.txt")
@@ -83,7 +136,7 @@ class Blocks:
         names = [f"noise_{kind}{j}" for j in range(BIAS_POINTS) for kind in ("white", "low", "high")]
         sources, _ = self.deck("benches/zq_dco_noise.sp", "dco_noise",
                                {"coarse": coarse, "fosc": f"{1 / measured:.6e}", "flow": f"{FLICKER_LOW_HZ:g}",
-                                "fhigh": f"{FLICKER_HIGH_HZ:g}", **bias}, required=names)
+                                "fhigh": f"{FLICKER_HIGH_HZ:g}", **bias}, required=names, rank=RANK_DCO)
         white = [sources[f"noise_white{j}"] for j in range(BIAS_POINTS)]
         flicker = [(sources[f"noise_low{j}"] - sources[f"noise_high{j}"]) / (1 / FLICKER_LOW_HZ - 1 / FLICKER_HIGH_HZ)
                    for j in range(BIAS_POINTS)]
@@ -96,13 +149,19 @@ class Blocks:
         """Frequency at 32 units with the die DRIFT_STEP_K away from the corner's temperature."""
         temp = zb.zqspice.corners()[self.corner]["temp"]
         other = temp + DRIFT_STEP_K if temp < 100 else temp - DRIFT_STEP_K
-        figures, cpu, _ = zb.spice("benches/zq_dco.sp", self.corner, "dco_drift",
-                                   {"coarse": coarse, "fineon": 32, "divider": 1}, required=["dco_f_ghz"], temp=other)
-        self.cpu += cpu
+        figures, _ = self.deck("benches/zq_dco.sp", "dco_drift",
+                               {"coarse": coarse, "fineon": 32, "divider": 1, "tstep": DCO_STEP},
+                               required=["dco_f_ghz"], rank=RANK_DCO, temp=other)
         return figures["dco_f_ghz"], other - temp
 
     # oscillator: range, overlap, pushing and stress
     def oscillator(self):
+        try:
+            return self.oscillator_runs()
+        finally:
+            self.oscillator_queued.set()
+
+    def oscillator_runs(self):
         ends = {c: self.pool.submit(self.band, c) for c in (0, 31)}
         ends = {c: v.result() for c, v in ends.items()}
         freqs = {}
@@ -144,10 +203,11 @@ class Blocks:
         nearest = min(bands, key=lambda c: abs((freqs[(c, 0)] + freqs[(c, 64)]) / 2 - 5.0))
         self.figures["dco_band_step_mhz"] = 1000 * abs(step)
         self.figures["dco_fine_unit_mhz"] = 1000 * (freqs[(nearest, 64)] - freqs[(nearest, 0)]) / 64
-        pushed = [self.pool.submit(self.dco, nearest, 32, d) for d in (-PUSH_STEP_V, PUSH_STEP_V)]
         middle = (freqs[(nearest, 0)] + freqs[(nearest, 64)]) / 2 * 1e9
         noise = self.pool.submit(self.noise, nearest, middle)
+        pushed = [self.pool.submit(self.dco, nearest, 32, d) for d in (-PUSH_STEP_V, PUSH_STEP_V)]
         drift = self.pool.submit(self.drift, nearest)
+        self.oscillator_queued.set()
         low, high = [p.result() for p in pushed]
         self.figures["dco_push_mhz_per_v"] = abs(high["dco_f_ghz"] - low["dco_f_ghz"]) * 1000 / (2 * PUSH_STEP_V)
 
@@ -160,18 +220,22 @@ class Blocks:
 
     # dividers, buffers, reference and TDC, each at its load
     def others(self):
+        # longest first
         benches = {
-            "iref": ("benches/zq_iref.sp", ["iref_power_mw"]),
-            "coil": ("benches/zq_coil.sp", []),
-            "div2": ("benches/zq_cml_div2.sp", ["div_power_mw", "iq_err_deg"]),
-            "buffer": ("benches/zq_c2c_buf.sp", ["power_mw", "delay_ps", "push_fs_per_mv"]),
-            "div16": ("benches/zq_tspc_div16.sp", ["div16_power_mw", "div16_ck2q_ps"]),
             "retime": ("benches/zq_retime.sp", ["retime_power_mw", "retime_step_ps", "retime_ck2q_ps"]),
-            "retime_noise": ("benches/zq_retime_noise.sp", ["retime_edge_ua", "retime_noise_pa_per_rthz"]),
+            "div16": ("benches/zq_tspc_div16.sp", ["div16_power_mw", "div16_ck2q_ps"]),
+            "div2": ("benches/zq_cml_div2.sp", ["div_power_mw", "iq_err_deg"]),
             "pfd": ("benches/zq_tdc_pfd.sp", ["pfd_reset_ps"]),
+            "buffer": ("benches/zq_c2c_buf.sp", ["power_mw", "delay_ps", "push_fs_per_mv"]),
+            "iref": ("benches/zq_iref.sp", ["iref_power_mw"]),
+            "retime_noise": ("benches/zq_retime_noise.sp", ["retime_edge_ua", "retime_noise_pa_per_rthz"]),
+            "coil": ("benches/zq_coil.sp", []),
         }
+        self.oscillator_queued.wait()
         jobs = {k: self.pool.submit(self.deck, deck, k, None, req) for k, (deck, req) in benches.items()}
+        flash = self.pool.submit(self.deck, "benches/zq_tdc_flash.sp", "model_tdc_flash", required=["flash_tap_ps"])
         results = {k: v.result()[0] for k, v in jobs.items()}
+        self.figures["flash_tap_ps"] = flash.result()[0]["flash_tap_ps"]
         for name, figures in results.items():
             for key, value in figures.items():
                 if key in ("cpu_s",):
@@ -197,8 +261,9 @@ class Blocks:
 
     def tdc(self):
         folder = zb.run_folder(self.corner, "tdc_transfer")
-        proc = subprocess.run(["bash", str(zb.ROOT / "benches/tdc_transfer.sh"), "--corner", self.corner,
-                               "--out", str(folder)], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        with self.cores.slot(RANK_TDC):
+            proc = subprocess.run(["bash", str(zb.ROOT / "benches/tdc_transfer.sh"), "--corner", self.corner,
+                                   "--out", str(folder)], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
         sys.stderr.write(proc.stderr)
         if proc.returncode != 0:
             raise zb.BenchError(f"TDC transfer failed, see {folder}")
@@ -207,7 +272,7 @@ class Blocks:
             m = zb.zqspice.FIGURE.match(line)
             if m:
                 figures[m.group(1)] = float(m.group(2))
-        self.cpu += figures.pop("cpu_s", 0.0)
+        self.count(figures.pop("cpu_s", 0.0))
         self.figures.update(figures)
         return figures.get("tdc_power_mw", 0.0)
 
@@ -266,7 +331,7 @@ class Blocks:
             elif not line.startswith("#"):
                 raise zb.BenchError(f"unparsed model line: {line}")
         self.figures["model_estimated_figures"] = used
-        self.cpu += (finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime)
+        self.count((finished.ru_utime - started.ru_utime) + (finished.ru_stime - started.ru_stime))
 
 
 def main():
@@ -275,8 +340,9 @@ def main():
     parser.add_argument("--model-only", action="store_true", help="skip the TDC ramp, fit the model and run it")
     args = parser.parse_args()
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        blocks = Blocks(args.corner, pool)
+    # Threads only wait here, so the pool is wide; Cores bounds the simulator runs
+    with ThreadPoolExecutor(max_workers=32) as pool:
+        blocks = Blocks(args.corner, pool, Cores(CORES))
         with ThreadPoolExecutor(max_workers=3) as top:
             parts = [top.submit(blocks.oscillator), top.submit(blocks.others)]
             if not args.model_only:
