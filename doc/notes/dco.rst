@@ -112,6 +112,12 @@ corrected results at 2 ps, 1 ps and 0.5 ps agreed within 0.02 MHz (5.01254, 5.01
 5.01252 GHz), while the raw results differed by 1.5 MHz. A run takes 80 to 120 s of CPU on a shared
 machine, and about twice that with ``bufbits=1``.
 
+The blocks bench runs its band, pushing and drift runs at 4 ps, which is 50 steps a cycle, and the
+correction still holds there. At ss, band 24 gave 4.95387 and 5.01378 GHz at 0 and 64 units against
+4.95389 and 5.01382 GHz at 2 ps, and band 25 at -30 mV gave 5.01043 against 5.01046 GHz, so the
+fine unit moved by 0.03 % and the small offset cancels in the pushing and drift. A run then takes
+about 60 s of CPU. The loop bench's fit keeps 2 ps.
+
 Start-up and initial condition
 ------------------------------
 

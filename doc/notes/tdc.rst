@@ -242,6 +242,14 @@ Noise deck CPU s            23.8      27.2      same runs (ff: 24.3)
 Wall time of the run (s)    1122      1107      both corners at once on two cores
 ==========================  ========  ========  =============================================
 
+The ramp deck keeps the default solver. KLU is about a sixth faster, and over 16 conversions at ss
+(``nconv=16 step=12.5p``) it gave the same intervals, settle margins and power to the last printed digit, in
+111 s of CPU against 134 s. Over the whole ramp at ss, though, it changed three of the 128 words (conversions
+107, 109 and 116), all where the settle margin is negative, and moved the intervals there by up to 1 ps. The
+in-band error went from 8.24 to 9.75 ps, the offset from 199.5 to 197.4 ps and the worst settle margin from
+-175 to -142 ps. The decisions late in the ss ramp are that close to metastable, so round-off alone moves them,
+and the ss transfer figures carry that uncertainty.
+
 The TDC holds 293 MOS devices and 1 cap_cmim in the flash, 281 MOS and 4 cap_cmim in the fine stage, and 84
 MOS in the PFD. Every Newton iteration evaluates every device, so the time scales with the device count. At
 7.5 s a conversion a ramp of 256 conversions takes about 32 minutes of one core at ss, so the ramp stays at 128.
