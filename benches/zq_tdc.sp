@@ -46,8 +46,8 @@ XLb1 vss qb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XLup vss up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XLdn vss dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 
-* The default solver, because KLU changed three words at ss late in the ramp, where the settle margin
-* is negative, although it gave the same edges over the first 16 conversions
+* The default solver, because KLU changed four words late in the ss ramp, next to negative settle
+* margins, although it gave the same edges over the first 16 conversions
 .options method=trap
 .csparam nconv={nconv}
 .csparam tref={tref}

@@ -242,10 +242,10 @@ Noise deck CPU s            23.8      27.2      same runs (ff: 24.3)
 Wall time of the run (s)    1122      1107      both corners at once on two cores
 ==========================  ========  ========  =============================================
 
-The ramp deck keeps the default solver. KLU is about a sixth faster, and over 16 conversions at ss
-(``nconv=16 step=12.5p``) it gave the same intervals, settle margins and power to the last printed digit, in
-111 s of CPU against 134 s. Over the whole ramp at ss, though, it changed three of the 128 words (conversions
-107, 109 and 116), all where the settle margin is negative, and moved the intervals there by up to 1 ps. The
+The ramp deck keeps the default solver. KLU is about a sixth faster, and over 16 conversions at ss (``nconv=16
+step=12.5p``) it gave the same intervals, settle margins and power to the last printed digit, in 111 s of CPU
+against 134 s. Over the whole ramp at ss, though, it changed the words of conversions 107 to 109 and 116 of
+128, next to conversions whose settle margin is negative, and moved the late intervals by up to 1 ps. The
 in-band error went from 8.24 to 9.75 ps, the offset from 199.5 to 197.4 ps and the worst settle margin from
 -175 to -142 ps. The decisions late in the ss ramp are that close to metastable, so round-off alone moves them,
 and the ss transfer figures carry that uncertainty.
