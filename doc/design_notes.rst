@@ -110,31 +110,59 @@ Hold missed at ff with the later tracking gains
   In the clean-clone CI run of c5da472 the loop locked at tt and ss, and the ff whole-deck run kept one
   divided edge in each of its ten cycles with a correction of +4.1 units, but the ff settling run shifted gear
   at cycle 73 (54 with the first gains) and its 16-sample average stayed about 8 ps above the lock point,
-  touching 16.9 ps at cycle 141. The 135 cycles from the shift to the reference step at cycle 208 give only
-  120 sixteen-sample averages, fewer than the 128 of the hold, so the step's fixed place also cuts the
-  window short when the shift comes late. The tracking zero lies near 31 kHz, so an integrator left a fraction of a unit off
-  at the shift takes about 800 cycles to leave the phase. The hand-over at the shift and the later shift
-  with lambda 1/4 in acquisition are the places to look next.
+  touching 16.9 ps at cycle 141. The loop filter written with the sequencer handed the integrator
+  (alpha_acq - alpha_track) times the single low-passed error at the shift, the mistake of the first loop's
+  gear shift above, and that sample carries the TDC's idle tone of several fine units. The integrator jumped
+  by -0.65 units at ff and -0.72 at tt, and the tracking zero near 31 kHz removes such an offset only over
+  about 800 cycles. The hand-over now takes the 16-sample mean error. The logic also clears its lock average
+  at the shift, so lock comes 144 cycles after it at the earliest, which at ff (shift at cycle 73) is past the
+  reference step that stood at cycle 208, and the step now comes at cycle 232. With both changes the settling
+  runs held within 4.5, 12.3 and 6.8 ps at tt, ss and ff (``signoff sim signoff/zarquad.toml loop`` at
+  9be9880 for tt and ff and 7e28070 for ss). The RTL bench's nominal cold start locks in 15.56 us, against
+  16.24 us before.
 
-Model and loop filter
-  The model's first cold starts all ended with the band-search error. The first retimed edge after a
-  divider restart comes three ck0 edges and the retiming flop after the release, 1.25 to 1.65 ns after the
-  reference edge, which is above the flash at tt and ff, while the logic assumed about 160 ps. The band search
-  now measures its drifts with the fine code at the top, so every measured band runs fast and the interval
-  enters the flash from above, and an approach state waits for the interval to come near the lock point
-  before the integrator is preloaded.
+Normalized gains in the settling runs
+  The settling runs build the logic with the nominal gains, as the logic starts before its normalizations.
+  Building it with the gains that the normalizations set at the corner (TDC LSB from the flash tap, DCO
+  normalization from the fitted fine unit) gave the ff run a hold within 6.8 ps, but at ss, where the LSB is
+  49.3 ps and the loop gain rises by 1.4 against the nominal gains, the TDC word left its +1, -1 idle pattern
+  for a -3 every 10 to 24 cycles, and each moved the 16-sample average by -9 ps, to -18.5 ps at worst
+  (``signoff sim signoff/zarquad.toml loop --corner ss`` at e1004d5). The decks keep the nominal gains. The
+  calibrated loop at ss is open as ``review_ss_lock_window``.
 
-  With the low-pass ahead of the proportional path at lambda 1/4, the model's bandwidth was 2.14 to 2.30 MHz,
-  above the 2.0 MHz limit, and dropping each ck180 probe sample from the filter left the next sample's share of
-  the fine stage's carried error unshaped, which raised the quantization jitter to 1.1 to 2.0 ps and the
-  peaking to 0.8 dB. Tracking now uses lambda 1/2 and alpha 25/512, and the probe reaches the filter less the
-  200 ps step at the present gain, so the model gives 1.62 to 1.70 MHz, 0.2 dB and 0.55 to 0.79 ps of random
-  jitter with the typed parameters of ``tests/cases``. Alpha 6/128 would have given more margin on the
-  bandwidth, but the supply-jitter figure at 44 MHz/V goes as 1/alpha and reached 15.4 ps.
+Reference CML output in triode at ss
+  In ``benches/zq_iref.sp`` at ss the reference's ``ib_cml`` output moved 133 %/V with the supply, and the
+  divider's tails moved about 180 %/V with it as their bias. The divider's clock gates rested at ``ib`` itself,
+  0.99 V at ss, which left 0.15 V for the reference's cascoded PMOS output, whose cascode kept 31 mV. ``ib`` now
+  ends in the tail replica (0.73 V at ss), and the clock-gate level comes from a copy of about 11 uA of the
+  replica current, fed from the supply by a PMOS mirror through about 25 kohm into the replica. Taking that
+  level from a resistive divider of the supply instead made the gates follow the supply, and the tails then
+  moved more at tt and ff than before. The output now moves 8.2, 18.4 and 6.4 %/V at tt, ss and ff, and the
+  divider's delay pushing with the real reference is -5.2, -4.0 and -6.4 fs/mV against -5.2, -15.8 and
+  -4.3 before (``benches/zq_cml_div2_supply.sp``).
 
-  A single noiseless model record gave the quantization jitter up to ten times off, because the loop settles
-  into limit cycles whose pattern depends on its start. The figure is now the mean square of 12 records after
-  small reference steps.
+Solver changed the late codes of the ss ramp
+  With KLU on the TDC ramp at ss, conversions 107 to 109 and 116 gave other words, the in-band error went from
+  8.24 to 9.75 ps and the offset moved 2 ps, which moved the model's peaking by 9 %. The decisions late in the ss
+  ramp lie next to negative settle margins, so round-off alone changes them. The ramp keeps the default solver
+  (``signoff sim signoff/zarquad.toml blocks --corner ss`` at cfeeb7b).
+
+Faster fine-stage path not taken
+  At ss a stop near the top of the range takes about 1.8 ns to a settled code: 0.47 ns to the residue edges,
+  0.32 ns to the release, 0.55 ns for the cells to fall to the detectors' trip, which a 4 um pull-up set near
+  0.4 V, and 0.45 ns through the threshold pairs, arbiters and output gates. A residue within 2 ps of a
+  quantizer threshold leaves the arbiter undecided for another 140 to 210 ps. Pull-ups of 12 um, wider threshold
+  pairs and a lighter arbiter chain brought ``tdc_settle_margin_ps`` at ss from -175 to -27 ps, but the
+  in-band error rose to 3.35 ps at tt and 11.9 ps at ss, for a reason not found, and word 0 moved by about
+  28 ps (``benches/tdc_transfer.sh`` at tt, ss and ff). The change was not taken. Sizing alone cannot give
+  300 ps over the whole ss range, so the fine codes are to be sampled on the next rising reference edge, where
+  they still hold at ss.
+
+Model rows move with the seventh digit
+  Changing one of ``dco_fine_unit_mhz``, ``dco_band_step_mhz`` or ``dco_fmin_ghz`` by one part in ten million
+  moved the model's ``loop_bw_mhz`` over 1.60 to 1.70 MHz, ``peaking_db`` over 0.19 to 0.22 dB and ``lock_us``
+  over 15.5 to 16.5 us at tt, and ``lock_us`` at ss from 15.58 to 17.55 us. The loop settles into limit cycles
+  whose pattern depends on every input, so two runs of ``blocks`` agree on these rows only to a few percent.
 
 Phase buffer redesign not taken
   Two AC-coupled buffers of self-biased inverters were simulated for the quadrature row. With one stage and

@@ -101,8 +101,9 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - costs margin
      - The shift waits until the averaged error has stayed within 15 ps for 32 cycles, and the tuning word
        does not jump.
-     - The loop filter's RTL test checks that the word does not jump at the shift, and the ``loop`` settling
-       run shifts under that rule. Logic-bench cases ``gear-shift-s1`` to ``gear-shift-s3``.
+     - The loop filter's RTL test checks that the integrator takes the gain difference times the 16-sample
+       mean error at the shift and that the word moves by no more than in an acquisition cycle, and the
+       ``loop`` settling run shifts under that rule. Logic-bench cases ``gear-shift-s1`` to ``gear-shift-s3``.
 
 Second review
 -------------
@@ -196,21 +197,25 @@ plan, and the last column names the test or run that now covers it, or says what
      - fails a row
      - Regenerative flash latches, dummy taps, codes settled 300 ps before sampling, one continuous ramp.
      - ``tdc_settle_margin_ps`` and ``tdc_inband_ps`` in ``blocks`` at every corner. Open: the margin at ss is
-       met only up to a 1.02 ns interval (``review_tdc_late_codes`` in ``signoff/pending``).
+       met only up to a 1.02 ns interval. Faster detectors and arbiters in the fine stage brought it to -27 ps
+       but raised the in-band error, so they were not taken, and the full margin needs the fine codes sampled
+       on the next rising reference edge (``review_tdc_late_codes`` in ``signoff/pending``).
    * - L3
      - At ff the whole transistor deck stopped as seven fine bits fell together and a bit node undershot to
        -0.18 V.
      - blocks lock
      - 100 kohm of kit resistor on every fine and dither bit at the bank's edge.
-     - The ``lock`` row: the ``loop`` bench printed ``locked = 1`` at tt, ss and ff at 6e21ea4. With the
-       later tracking gains the ff whole-deck run still passes, but the ff settling run holds about 8 ps off
-       the lock point and misses its 128-cycle hold (``lock`` in ``signoff/pending``).
+     - The ``lock`` row: the ``loop`` bench printed ``locked = 1`` at tt, ss and ff at 6e21ea4, and again
+       with the later tracking gains once the gear shift handed over the mean error and the reference step
+       moved to cycle 232 (9be9880 at tt and ff, 7e28070 at ss).
    * - L4
      - CI took 69 to 73 minutes before the model, logic bench, flow, extracted stage and faults were added.
      - blocks CI
      - A CPU table from measured rates, short benches for faults, long sweeps as make targets.
-     - ``blocks`` and ``loop`` print their CPU seconds; the clean-clone CI run is timed at each landing. The
-       fault through ``blocks`` is not planted, because it alone would add about 35 minutes.
+     - ``blocks`` and ``loop`` print their CPU seconds; the clean-clone CI run is timed at each landing.
+       ``blocks`` now starts the TDC ramp first and the other runs by priority, and runs the DCO at 4 ps, so a
+       corner takes about 25 minutes of wall time. The fault through ``blocks`` is not planted, because it
+       alone would add about 25 minutes after the main run.
    * - L5
      - A band drifts 43 MHz over temperature, more than the fine range holds either way.
      - blocks lock
@@ -223,7 +228,7 @@ plan, and the last column names the test or run that now covers it, or says what
      - costs margin
      - Band steps from drift measurements, no band stepped in calibration, 15.8 us budget.
      - ``lock_us`` in ``blocks`` at every corner, and the logic-bench cold starts. The RTL bench's nominal cold
-       start takes 16.24 us (``review_lock_time_budget``).
+       start takes 15.56 us since the gear shift hands over the mean error.
    * - L7
      - A CMOS chain moves about 170 fs/mV with its supply, beyond a 50 fs/mV budget.
      - costs margin
@@ -238,8 +243,10 @@ plan, and the last column names the test or run that now covers it, or says what
      - The reference's CML output follows the supply by 133 %/V at ss, its cascode in triode.
      - costs margin
      - Headroom for that output.
-     - ``benches/zq_iref.sp``. Open: the lower bias input came with the buffer that was not taken
-       (``review_iref_cml_headroom``).
+     - ``iref_cml_push_pct_per_v`` in ``blocks`` (``benches/zq_iref.sp``). The divider's bias input is now its
+       tail replica, 0.73 V at ss, and the clock gates rest on a copy of the replica current through a resistor,
+       so the output moves 8.2, 18.4 and 6.4 %/V at tt, ss and ff. ``benches/zq_cml_div2_supply.sp`` gives the
+       divider's delay pushing with the real reference.
    * - L10
      - The locked TDC word idles at plus and minus one LSB, so the tuning word swung 3 units at fref/2.
      - costs margin
