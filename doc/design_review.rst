@@ -103,7 +103,8 @@ belongs to a part that is not built yet, the row says so, and the part stands in
        does not jump.
      - The loop filter's RTL test checks that the integrator takes the gain difference times the 16-sample
        mean error at the shift and that the word moves by no more than in an acquisition cycle, and the
-       ``loop`` settling run shifts under that rule. Logic-bench cases ``gear-shift-s1`` to ``gear-shift-s3``.
+       ``loop`` settling run shifts under that rule. Logic-bench cases ``gear-shift-s1`` to ``gear-shift-s3``,
+       of which ``gear-shift-s2`` is a listed miss (10.1 ps averaged error after the shift, 8.4 ps before).
 
 Second review
 -------------
@@ -157,7 +158,8 @@ calculations. Their rules are written below, and each part was built to them.
      - In tracking, the ck180 edge is sampled now and then, kept out of the filter, and used to update the TDC
        gain slowly.
      - Logic-bench cases ``tap-drift-+20%``, ``tap-drift--20%`` (a listed miss: the gain lags and ends
-       5.7 % high) and ``tap-hold-*``.
+       5.7 % high) and ``tap-hold-*`` (``tap-hold-ss`` a listed miss: the gain ends 3.3 % low with the tap
+       held).
    * - S5
      - DCO gain normalization steps the fine code by 8 units in blocks of 16 cycles, which moves the interval
        by 164 ps a block. From a 120 ps lock point the interval reaches -44 ps, below the flash range, and the
