@@ -118,8 +118,9 @@ Hold missed at ff with the later tracking gains
   at the shift, so lock comes 144 cycles after it at the earliest, which at ff (shift at cycle 73) is past the
   reference step that stood at cycle 208, and the step now comes at cycle 232. With both changes the settling
   runs held within 4.5, 12.3 and 6.8 ps at tt, ss and ff (``signoff sim signoff/zarquad.toml loop`` at
-  9be9880 for tt and ff and 7e28070 for ss). The RTL bench's nominal cold start locks in 15.56 us, against
-  16.24 us before.
+  9be9880 for tt and ff and 7e28070 for ss), and within 13.5, 12.3 and 13.5 ps in the clean-clone CI run of
+  bf84936, whose tt and ff runs took other paths from the same decks. The RTL bench's nominal cold start
+  locks in 15.56 us, against 16.24 us before.
 
 Normalized gains in the settling runs
   The settling runs build the logic with the nominal gains, as the logic starts before its normalizations.
@@ -157,6 +158,20 @@ Faster fine-stage path not taken
   28 ps (``benches/tdc_transfer.sh`` at tt, ss and ff). The change was not taken. Sizing alone cannot give
   300 ps over the whole ss range, so the fine codes are to be sampled on the next rising reference edge, where
   they still hold at ss.
+
+CI past its 90 minutes
+  The clean-clone CI run of bf84936 took 90 minutes 41 seconds. The three ``blocks`` runs, each with three
+  simulations at once, and the 30 quadrature samples, five at a time, shared the 8 cores for the first 31
+  minutes, so each quadrature sample took about 5 minutes against 1.5 CPU minutes, the loop benches at tt and
+  ss started 31 minutes in and the one at ff 36 minutes in. The ff settling run, now 257 cycles long, then took
+  about 45 minutes. The run is cut back before any part is added (``review_ci_time``).
+
+Mean-error hand-over in the logic bench
+  With the gear shift handing over the 16-sample mean error, the logic bench printed ``failures = 2`` in the
+  clean-clone CI run of bf84936: in ``gear-shift-s2`` the averaged error after the shift was 10.1 ps against
+  8.4 ps before, and in ``tap-hold-ss`` the tracked TDC gain ended 3.3 % low over 50,000 cycles with the tap
+  held. A local run of the bench had passed both, but it had used a model binary built before the RTL change.
+  Both cases stay in as listed misses.
 
 Model rows move with the seventh digit
   Changing one of ``dco_fine_unit_mhz``, ``dco_band_step_mhz`` or ``dco_fmin_ghz`` by one part in ten million
