@@ -6,14 +6,6 @@
 
 namespace zqm {
 
-void write_gains(Loop& loop, double half_tap, double unit)
-{
-    loop.run_until([](const Cycle& c) { return c.en; }, 64);
-    loop.write_register(REGISTER_TDC, static_cast<unsigned>(std::lround(half_tap * FNOM * 65536)));
-    loop.write_register(REGISTER_DCO, static_cast<unsigned>(std::lround(FREF / unit * 64)));
-    loop.write_register(REGISTER_LSB, static_cast<unsigned>(std::lround(half_tap * 1e12 * 256)));
-}
-
 Start start_loop(const Params& params, const std::string& variant, std::uint64_t seed, long limit)
 {
     LoopSetup setup;
@@ -33,7 +25,10 @@ Start start_loop(const Params& params, const std::string& variant, std::uint64_t
     if (variant == "preset") {
         const double unit = loop.dco.unit(0);
         loop.use_line(FNOM - PRESET_FINE_UNITS * unit, unit);
-        write_gains(loop, setup.half_tap, unit);
+        loop.run_until([](const Cycle& c) { return c.en; }, 64);
+        loop.write_register(REGISTER_TDC, static_cast<unsigned>(std::lround(setup.half_tap * FNOM * 65536)));
+        loop.write_register(REGISTER_DCO, static_cast<unsigned>(std::lround(FREF / unit * 64)));
+        loop.write_register(REGISTER_LSB, static_cast<unsigned>(std::lround(setup.half_tap * 1e12 * 256)));
     }
 
     // the preset logic of an older build has no lock output, so its gear shift stands in there

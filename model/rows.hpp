@@ -27,9 +27,6 @@ struct Start {
     long lock_cycle = -1;
 };
 
-// Write the TDC gain, DCO normalization and LSB as perfect normalizations would set them, once enabled
-void write_gains(Loop& loop, double half_tap, double unit);
-
 // Cold start from reset ("cold"), or the presets placed near lock ("preset")
 Start start_loop(const Params& params, const std::string& variant, std::uint64_t seed, long limit);
 

@@ -55,9 +55,13 @@ module zq_loop_filter #(
   assign smooth_next = smooth + (half_now ? (smooth_step >>> 1) : (smooth_step >>> 2));
 
   // Apply alpha and rho of both gears
+  function automatic logic signed [WIDTH-1:0] alpha_track(input logic signed [WIDTH-1:0] value);
+    return ((value <<< 4) + (value <<< 3) + value) >>> 9;
+  endfunction
+
   logic signed [WIDTH-1:0] prop_acquire, prop_track, step_acquire, step_track;
   assign prop_acquire = smooth_next >>> 3;
-  assign prop_track   = ((smooth_next <<< 4) + (smooth_next <<< 3) + smooth_next) >>> 9;
+  assign prop_track   = alpha_track(smooth_next);
   assign step_acquire = error >>> 10;
   assign step_track   = error >>> 14;
 
@@ -83,7 +87,7 @@ module zq_loop_filter #(
   // The word then moves at the shift by no more than the proportional path moves it in any cycle.
   logic signed [WIDTH-1:0] average_error, handover;
   assign average_error = (WIDTH'(sum16) * loop_norm) >>> 8;
-  assign handover = (average_error >>> 3) - (((average_error <<< 4) + (average_error <<< 3) + average_error) >>> 9);
+  assign handover = (average_error >>> 3) - alpha_track(average_error);
 
   // Watch for a word held near either clamp
   logic       near_high, near_low;
