@@ -287,9 +287,6 @@ class Blocks:
         estimated = {"tdc_offset_ps", "dco_drift_mhz_per_k", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz",
                      "tdc_noise_ps", "divbuf_jitter_fs", "retime_jitter_fs"}
 
-        if "flash_tap_ps" not in self.figures:
-            figures, _ = self.deck("benches/zq_tdc_flash.sp", "model_tdc_flash", required=["flash_tap_ps"])
-            self.figures["flash_tap_ps"] = figures["flash_tap_ps"]
         self.figures["corner_temp_c"] = zb.zqspice.corners()[self.corner]["temp"]
 
         # figures no bench prints yet come from the marked estimates of the typed parameter file
