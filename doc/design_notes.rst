@@ -166,6 +166,13 @@ CI past its 90 minutes
   ss started 31 minutes in and the one at ff 36 minutes in. The ff settling run, now 257 cycles long, then took
   about 45 minutes. The run is cut back before any part is added (``review_ci_time``).
 
+  First cut: the quadrature deck's largest step went from 2 to 4 ps. A sample took 164 s of CPU at 2 ps and
+  108 s at 4 ps (sample 10 rerun with four other runs on the machine), with 1,901 and 996 time points. The
+  samples 2, 6 and 10 of the CI run of bf84936, rerun at 4 ps, gave 9.51, 1.42 and 9.67 degrees against 9.55,
+  1.42 and 9.71, and ``signoff sim signoff/zarquad.toml quadrature --samples 0`` at tt, ss and ff gave 0.078,
+  0.116 and 0.051 degrees against 0.08, 0.12 and 0.05. The error is still settling in the window: moving its
+  start from 1.6 to 1.2 or 2.0 ns moved sample 10 by -0.06 and +0.03 degrees.
+
 Mean-error hand-over in the logic bench
   With the gear shift handing over the 16-sample mean error, the logic bench printed ``failures = 2`` in the
   clean-clone CI run of bf84936: in ``gear-shift-s2`` the averaged error after the shift was 10.1 ps against
