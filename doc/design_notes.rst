@@ -119,7 +119,8 @@ Hold missed at ff with the later tracking gains
   reference step that stood at cycle 208, and the step now comes at cycle 232. With both changes the settling
   runs held within 4.5, 12.3 and 6.8 ps at tt, ss and ff (``signoff sim signoff/zarquad.toml loop`` at
   9be9880 for tt and ff and 7e28070 for ss), and within 13.5, 12.3 and 13.5 ps in the clean-clone CI run of
-  bf84936, whose tt and ff runs took other paths from the same decks. The RTL bench's nominal cold start
+  bf84936 and again in that of 07fadc8. Between 9be9880 and bf84936 the reference and divider bias changed,
+  and the DCO fit that starts the settling run loads the divider. The RTL bench's nominal cold start
   locks in 15.56 us, against 16.24 us before.
 
 Normalized gains in the settling runs
@@ -162,9 +163,9 @@ Faster fine-stage path not taken
 CI past its 90 minutes
   The clean-clone CI run of bf84936 took 90 minutes 41 seconds. The three ``blocks`` runs, each with three
   simulations at once, and the 30 quadrature samples, five at a time, shared the 8 cores for the first 31
-  minutes, so each quadrature sample took about 5 minutes against 1.5 CPU minutes, the loop benches at tt and
-  ss started 31 minutes in and the one at ff 36 minutes in. The ff settling run, now 257 cycles long, then took
-  about 45 minutes. The run is cut back before any part is added (``review_ci_time``).
+  minutes, so each quadrature sample took about 5 minutes against 140 s in a run of its own, the loop benches at
+  tt and ss started 31 minutes in and the one at ff 36 minutes in. The ff settling run, now 257 cycles long,
+  then took about 45 minutes. The run is cut back before any part is added.
 
   First cut: the quadrature deck's largest step went from 2 to 4 ps. A sample took 164 s of CPU at 2 ps and
   108 s at 4 ps (sample 10 rerun with four other runs on the machine), with 1,901 and 996 time points. The
@@ -172,6 +173,13 @@ CI past its 90 minutes
   1.42 and 9.71, and ``signoff sim signoff/zarquad.toml quadrature --samples 0`` at tt, ss and ff gave 0.078,
   0.116 and 0.051 degrees against 0.08, 0.12 and 0.05. The error is still settling in the window: moving its
   start from 1.6 to 1.2 or 2.0 ns moved sample 10 by -0.06 and +0.03 degrees.
+
+  The clean-clone CI run of 07fadc8 then took 84 minutes 30 seconds and 480 user CPU minutes. The samples
+  took 17 minutes, and the loop bench at ff started 21 minutes into the sign-off. Its settling run then took
+  3,339 s of wall time against 2,776 s in the run of bf84936 (tt 3,398 s against 2,623 s), because the three
+  ``blocks`` runs, with nine simulations, went on beside the loop's six until 40 minutes in. Magic and
+  netgen runs for other work shared the machine under ``nice`` during this run. The loop at ff is the
+  longest chain, so the next cut runs the ``blocks`` decks below the loop's priority. That cut has not been run.
 
 Mean-error hand-over in the logic bench
   With the gear shift handing over the 16-sample mean error, the logic bench printed ``failures = 2`` in the

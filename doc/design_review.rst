@@ -217,8 +217,9 @@ plan, and the last column names the test or run that now covers it, or says what
      - ``blocks`` and ``loop`` print their CPU seconds; the clean-clone CI run is timed at each landing.
        ``blocks`` now starts the TDC ramp first and the other runs by priority, and runs the DCO at 4 ps, so a
        corner takes about 25 minutes of wall time on its own, but about 41 minutes in the clean-clone CI run
-       of bf84936, which took 90 minutes 41 seconds in all (``review_ci_time``). The fault through ``blocks``
-       is not planted, because it would rerun ``blocks`` at three corners after the main run.
+       of bf84936, which took 90 minutes 41 seconds in all. With the quadrature deck at a 4 ps step the
+       clean-clone CI run of 07fadc8 took 84 minutes 30 seconds. The fault through ``blocks`` is not planted,
+       because it would rerun ``blocks`` at three corners after the main run (``fault_circuit_model``).
    * - L5
      - A band drifts 43 MHz over temperature, more than the fine range holds either way.
      - blocks lock

@@ -80,22 +80,20 @@ equations and the commands.
 ## Status
 
 The loop logic is complete (sequencer, band search, both gain normalizations, lock detection, registers) and
-closes its loops around the event-driven model in a self-checking bench. The model carries the loop rows at
-every corner, and all of them are met. On transistors the loop locks and holds at tt, ss and ff, though its
-16-sample average comes within 1.5 to 2.7 ps of the 15 ps window. The clean-clone CI run of bf84936 took
-90 minutes 41 seconds, past the 90 minutes that CI is allowed. The quadrature row, the TDC's in-band row, the
-power row and the flow are not met or not built yet, and the fine stage is not drawn yet. Every such item
-stands on the pending list (`signoff/pending`) with its best figure, and CI prints it.
+closes its loops around the event-driven model in a self-checking bench. The model carries the loop rows at every
+corner, and all of them are met. On transistors the loop locks and holds at tt, ss and ff, though its 16-sample
+average comes within 1.5 to 2.7 ps of the 15 ps window. The clean-clone CI run of 07fadc8 took 84 minutes 30
+seconds and ended SIGNOFF OPEN. The quadrature row, the TDC's in-band row, the power row and the flow are not met
+or not built yet, and the fine stage is not drawn yet. Every such item stands on the pending list
+(`signoff/pending`) with its best figure, and CI prints it.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of commit bf84936 (`bash .ci/run`, which runs
+Every figure below comes from one clean-clone CI run of commit 07fadc8 (`bash .ci/run`, which runs
 `signoff run signoff/zarquad.toml`), read from the logs of its benches. The source is the schematic with
 estimated wire loads (transistors, kit devices) unless it says model. `blocks` runs each leaf deck named in the
 last column and then the model with this corner's figures, `quadrature` is `benches/quadrature.sp`, `loop` is
-`benches/loop.py`, and `logic` is `benches/logic.py`. That CI run printed `failures = 2` for the logic bench
-(cases `gear-shift-s2` and `tap-hold-ss`), and its row below comes from `python3 benches/logic.py` at b2306b6,
-which lists those two cases as misses.
+`benches/loop.py`, and `logic` is `benches/logic.py`.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
@@ -152,7 +150,7 @@ estimate in `tests/cases/params_CORNER.txt` (`model_estimated_figures = 1` at ev
 | Whole transistor deck: reference cycles with exactly one divided edge | 10 of 10 | 11 of 11 | 10 of 10 | every one | transistors, `loop`, `loop_cycles.sp` |
 | Whole transistor deck: mean tuning word after the first conversion less the preset (fine units) | +3.33 | +3.23 | +4.03 | above 0 | same |
 | `locked` | 1 | 1 | 1 | 1 | `loop` |
-| Logic bench: cases, passed, listed misses, failures | 73, 66, 7, 0 | | | no failure | model and RTL, `logic`, run of b2306b6 |
+| Logic bench: cases, passed, listed misses, failures | 73, 66, 7, 0 | | | no failure | model and RTL, `logic` |
 | Outputs unknown after reset, Icarus | 0 | | | none | RTL, `logic` |
 
 The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in
@@ -162,7 +160,7 @@ transient, so each block's noise comes from `.noise` at its bias points and its 
 | Quadrature figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | Quadrature error, no mismatch (deg) | 0.08 | 0.12 | 0.05 | at most 2.5 | transistors, `quadrature` |
-| Quadrature error over 30 mismatch samples (deg) | 1.42 to 9.71, 3 sigma 12.2 | | | at most 2.5 at 3 sigma | transistors, `quadrature`, unmet |
+| Quadrature error over 30 mismatch samples (deg) | 1.42 to 9.67, 3 sigma 12.2 | | | at most 2.5 at 3 sigma | transistors, `quadrature`, unmet |
 
 The phase buffer is the first cut, whose input pair's
 offset sets its edge, and the two redesigns simulated so far are described in the design notes. The TDC's
