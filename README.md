@@ -176,9 +176,12 @@ Two commands do all the work on a fresh machine, and each installs the Debian he
 (`libfftw3-dev`, `libeigen3-dev`) the first time:
 
 ```
-make model           # block benches at the typical corner, then the model's rows, about 30 CPU minutes
+make model           # block benches at the typical corner, then the model's rows
 make check           # measurement, RTL and model tests, then the sign-off of every configuration
 ```
+
+In a fresh clone of c3fa898 with an empty HOME, `make model CORNER=tt` took 16 minutes 46 seconds of wall time
+and 42 CPU minutes, and the clean-clone CI run of 07fadc8 took 84 minutes 30 seconds on 8 cores.
 
 CI runs `bash .ci/run`, which installs the packages and calls `make check`.
 
