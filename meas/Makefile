@@ -9,8 +9,8 @@ CXX ?= g++
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -isystem /usr/include/eigen3
 LDLIBS := -lfftw3 -lm
 
-LIBRARY := wave edges stats fit spectrum cli
-TOOLS := zq_edges zq_sample zq_interval zq_freq zq_quad zq_fit zq_spectrum zq_settle zq_margin
+LIBRARY := wave edges stats fit spectrum wander cli
+TOOLS := zq_edges zq_sample zq_interval zq_freq zq_quad zq_fit zq_spectrum zq_settle zq_margin zq_wander
 HEADERS := $(wildcard *.hpp)
 TEST_SOURCES := $(wildcard $(TESTS)/*.cpp)
 TEST_HEADERS := $(wildcard $(TESTS)/*.hpp)

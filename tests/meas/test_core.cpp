@@ -6,6 +6,7 @@
 #include "fit.hpp"
 #include "spectrum.hpp"
 #include "stats.hpp"
+#include "wander.hpp"
 #include "wave.hpp"
 
 #include <cmath>
@@ -287,6 +288,104 @@ TEST(spectrum_spur_from_time_error)
     check::near(zq::spur_dbc(1e-12, 5e9), 20.0 * std::log10(pi * 5e-3), 1e-9, "1 ps at 5 GHz");
     check::near(zq::spur_dbc(1e-12, 5e9), -36.077, 1e-3, "typed value");
     check::throws([] { zq::spectrum({1, 2, 3}, reference_rate, 2e6, false); }, "at least 8", "too short");
+}
+
+// Check locked wander
+
+namespace {
+
+const double fine_unit = 1e6;
+const double dco_rate = 5e9;
+const double edge_step = fine_unit / (reference_rate * dco_rate);  // 1.28 ps a unit held one cycle
+const std::size_t hold = 128;
+
+std::vector<double> alternating(double centre, double amplitude)
+{
+    std::vector<double> codes(hold);
+    for (std::size_t i = 0; i < hold; ++i)
+        codes[i] = centre + (i % 2 ? -amplitude : amplitude);
+    return codes;
+}
+
+// Add a square wave of eight cycles high and eight low, bin 8 of the hold
+std::vector<double> with_square(std::vector<double> codes, double amplitude)
+{
+    for (std::size_t i = 0; i < codes.size(); ++i)
+        codes[i] += (i / 8) % 2 ? -amplitude : amplitude;
+    return codes;
+}
+
+// Fundamental of that square wave in the edge time, per unit of its amplitude
+double square_tone()
+{
+    const double s = std::sin(pi / 16);
+    return edge_step / (8 * s * s);
+}
+
+}
+
+TEST(wander_of_alternating_code)
+{
+    auto result = zq::locked_wander(alternating(21, 1), fine_unit, reference_rate, dco_rate);
+    check::near(result.time_error[1], -1.28e-12, 1e-24, "a high code makes the next edge early");
+    check::near(result.time_error[2], 0, 1e-24, "triangle returns");
+    check::near(result.peak_to_peak, 1.28e-12, 1e-24, "wander");
+    check::near(result.tone_hz, reference_rate / 2, 1e-3, "tone at fref/2");
+    check::near(result.tone_amplitude, 0.64e-12, 1e-24, "tone amplitude, half the wander");
+    check::near(result.tone_dbc, 20.0 * std::log10(pi * 2.5e9 * 0.64e-12), 1e-9, "tone at the lane clock");
+    check::near(result.tone_dbc, -45.975, 1e-3, "typed value");
+}
+
+TEST(wander_of_constant_code)
+{
+    auto result = zq::locked_wander(std::vector<double>(hold, 37), fine_unit, reference_rate, dco_rate);
+    check::near(result.peak_to_peak, 0, 1e-30, "no wander");
+    check::near(result.tone_amplitude, 0, 1e-30, "no tone");
+}
+
+TEST(wander_of_slow_square)
+{
+    auto result = zq::locked_wander(with_square(std::vector<double>(hold, 30), 1), fine_unit, reference_rate,
+                                    dco_rate);
+    check::near(result.peak_to_peak, 8 * 1.28e-12, 1e-24, "eight cycles of one unit");
+    check::near(result.tone_hz, 8 * reference_rate / hold, 1e-3, "tone at the square's own frequency");
+    check::near(result.tone_amplitude, square_tone(), 1e-24, "fundamental of the sampled triangle");
+}
+
+TEST(wander_larger_tone_at_fref2)
+{
+    auto result = zq::locked_wander(with_square(alternating(30, 1), 0.1), fine_unit, reference_rate, dco_rate);
+    check::is_true(0.1 * square_tone() < 0.64e-12, "square tone is the smaller");
+    check::near(result.tone_hz, reference_rate / 2, 1e-3, "the last bin wins");
+    check::near(result.tone_amplitude, 0.64e-12, 1e-24, "amplitude");
+}
+
+TEST(wander_larger_tone_at_square)
+{
+    auto result = zq::locked_wander(with_square(alternating(30, 1), 0.3), fine_unit, reference_rate, dco_rate);
+    check::is_true(0.3 * square_tone() > 0.64e-12, "square tone is the larger");
+    check::near(result.tone_hz, 8 * reference_rate / hold, 1e-3, "the low bin wins");
+    check::near(result.tone_amplitude, 0.3 * square_tone(), 1e-24, "amplitude");
+}
+
+TEST(wander_scales_with_unit_and_rates)
+{
+    auto base = zq::locked_wander(alternating(21, 1), fine_unit, reference_rate, dco_rate);
+    auto wide = zq::locked_wander(alternating(21, 1), 2 * fine_unit, reference_rate, dco_rate);
+    auto fast = zq::locked_wander(alternating(21, 1), fine_unit, reference_rate, 2 * dco_rate);
+    check::near(wide.peak_to_peak, 2 * base.peak_to_peak, 1e-24, "twice the unit");
+    check::near(fast.peak_to_peak, base.peak_to_peak / 2, 1e-24, "twice the DCO frequency");
+    check::near(fast.tone_dbc, base.tone_dbc, 1e-9, "same phase at twice the carrier");
+}
+
+TEST(wander_rejects_bad_input)
+{
+    check::throws([] { zq::locked_wander(std::vector<double>(15, 1), fine_unit, reference_rate, dco_rate); },
+                  "at least 16 codes", "short record");
+    check::throws([] { zq::locked_wander(std::vector<double>(hold, 1), 0, reference_rate, dco_rate); },
+                  "must be positive", "zero unit");
+    check::throws([] { zq::locked_wander(std::vector<double>(hold, NAN), fine_unit, reference_rate, dco_rate); },
+                  "not a finite number", "nan code");
 }
 
 // Check settling

@@ -3,6 +3,7 @@
 #include "harness.hpp"
 #include "signals.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <sstream>
 
@@ -27,6 +28,7 @@ const Tool tools[] = {
     {"zq_spectrum", "--fs 156.25e6 --band 2e6"},
     {"zq_settle", "--avg 4 --window 10 --hold 5"},
     {"zq_margin", "--clock 'v(ck)' 'v(d)'"},
+    {"zq_wander", "--unit-hz 1e6"},
 };
 
 void expect_failure(const std::string& tool, const std::string& arguments, const std::string& fragment)
@@ -184,6 +186,70 @@ TEST(tool_settle_column)
     check::near(figure(result, "worst_avg"), -7.5, 1e-9, "worst_avg");
     auto strict = run("zq_settle", path + " --avg 4 --window 5 --hold 150");
     check::near(figure(strict, "held"), 0, 0, "not held in a tighter window");
+}
+
+TEST(tool_wander_alternating_code)
+{
+    std::vector<double> cycle(128), fine(128), dith(128), code(128);
+    for (std::size_t i = 0; i < cycle.size(); ++i) {
+        cycle[i] = static_cast<double>(i);
+        fine[i] = i % 2 ? 20 : 21;
+        dith[i] = i % 4 == 1 ? 1 : 0;
+        code[i] = fine[i] + dith[i];
+    }
+    auto path = context::write_wave("wander.txt", {"cycle", "fine", "dith", "code"}, {cycle, fine, dith, code});
+    auto result = run("zq_wander", path + " --unit-hz 1e6");
+    check::is_true(result.status == 0, "exit status: " + result.err);
+    check::near(figure(result, "codes"), 128, 0, "codes");
+    check::near(figure(result, "locked_wander_ps_pp"), 0.96, 1e-9, "three quarters of a unit");
+    check::near(figure(result, "locked_tone_mhz"), 39.0625, 1e-6, "tone at fref/4");
+    check::near(figure(result, "locked_tone_ps"), 1.28 * std::sqrt(2.0) / 4, 1e-9, "tone amplitude");
+    check::near(figure(result, "locked_tone_dbc"), -48.985, 1e-3, "tone at the lane clock");
+    auto fine_only = run("zq_wander", path + " --unit-hz 2e6 --column fine");
+    check::near(figure(fine_only, "locked_wander_ps_pp"), 1.28, 1e-9, "half a unit of 2 MHz, by name");
+    check::near(figure(fine_only, "locked_tone_mhz"), 78.125, 1e-6, "tone at fref/2, by name");
+    check::near(figure(fine_only, "locked_tone_ps"), 0.64, 1e-9, "tone amplitude, by name");
+    auto by_number = run("zq_wander", path + " --unit-hz 1e6 --column 2");
+    check::near(figure(by_number, "locked_wander_ps_pp"), 0.64, 1e-9, "column by number");
+}
+
+TEST(tool_wander_one_code_a_line)
+{
+    std::string path = context::scratch + "/codes.txt";
+    FILE* file = std::fopen(path.c_str(), "w");
+    check::is_true(file != nullptr, "cannot write " + path);
+    for (int i = 0; i < 64; ++i)
+        std::fprintf(file, "%d\n", 30);
+    std::fclose(file);
+    auto result = run("zq_wander", path + " --unit-hz 1e6");
+    check::is_true(result.status == 0, "exit status: " + result.err);
+    check::near(figure(result, "locked_wander_ps_pp"), 0, 1e-12, "constant code");
+    check::near(figure(result, "locked_tone_ps"), 0, 1e-12, "no tone");
+}
+
+TEST(tool_wander_refuses_bad_records)
+{
+    auto write = [](const std::string& name, const std::string& text) {
+        std::string path = context::scratch + "/" + name;
+        FILE* file = std::fopen(path.c_str(), "w");
+        check::is_true(file != nullptr, "cannot write " + path);
+        std::fputs(text.c_str(), file);
+        std::fclose(file);
+        return path;
+    };
+    std::string few;
+    for (int i = 0; i < 15; ++i)
+        few += i % 2 ? "20\n" : "22\n";
+    expect_failure("zq_wander", write("few_codes.txt", few) + " --unit-hz 1e6", "at least 16 codes");
+    std::string garbled;
+    for (int i = 0; i < 32; ++i)
+        garbled += i == 5 ? "21u\n" : "21\n";
+    expect_failure("zq_wander", write("garbled_codes.txt", garbled) + " --unit-hz 1e6", ":6: field 1 is not a number");
+    expect_failure("zq_wander", context::scratch + "/absent_codes.txt --unit-hz 1e6", "cannot open");
+    expect_failure("zq_wander", write("codes_ok.txt", few + few) + " --unit-hz 0", "must be positive");
+    auto missing = run("zq_wander", context::scratch + "/codes_ok.txt");
+    check::is_true(missing.status == 2 && missing.err.find("usage: zq_wander") != std::string::npos,
+                   "missing --unit-hz: " + missing.err);
 }
 
 // Check missing and garbled input
