@@ -52,6 +52,8 @@ FINE_UNIT_NOMINAL_HZ = 1.0e6
 # Preset band nearest 5.0 GHz at each corner, from the DCO bench with the divider as load
 PRESET_BAND = {"tt": 17, "ss": 25, "ff": 8}
 
+WANDER_FIGURES = ("locked_wander_ps_pp", "locked_tone_dbc", "locked_tone_mhz")
+
 # Fixed step of the whole-deck run; the trapezoidal rule runs an LC tank slow by (w h)^2 / 12 there
 CYCLES_STEP_S = 4e-12
 
@@ -115,6 +117,22 @@ def word_figures(words):
     return {"settle_word_swing_units": max(words) - min(words), "settle_tone_units": tone}
 
 
+def hold_codes(window):
+    """DCO code applied in each cycle of the hold, in fine units."""
+    return [r["fine"] + r["dith"] for r in window]
+
+
+def wander_figures(folder, codes, kfine):
+    """Locked wander and largest tone of the hold's codes, from zq_wander at the fitted fine unit."""
+    path = folder / "hold_codes.txt"
+    path.write_text("".join(f"{code}\n" for code in codes))
+    printed, _ = zb.tool("zq_wander", path, "--unit-hz", f"{kfine:.6e}")
+    missing = [name for name in WANDER_FIGURES if name not in printed]
+    if missing:
+        raise zb.BenchError(f"zq_wander printed no {', '.join(missing)}")
+    return {name: printed[name] for name in WANDER_FIGURES}
+
+
 def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
     """Behavioural oscillator and dividers, TDC and logic as built."""
     fine_preset = (FNOM - fzero) / kfine
@@ -140,6 +158,7 @@ def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
     after = [r for r in trace if shift is not None and shift <= r["cycle"] < STEP_CYCLE]
     errors.write_text("".join(f"{r['phase'] * lsb_ps:.3f}\n" for r in after))
     figures = {"settle_shift_cycle": -1 if shift is None else shift, "settle_held": 0}
+    window = []
     if after:
         settled, _ = zb.tool("zq_settle", errors, "--avg", 16, "--window", 15, "--hold", 128)
         start = settled.get("settle_cycle", -1)
@@ -150,6 +169,17 @@ def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
         figures["settle_hold_start_cycle"] = shift + start if start >= 0 else -1
         if window:
             figures.update(word_figures([r["word"] for r in window]))
+
+    # wander over the same hold, left out where there is none so that its rows fail
+    if window:
+        try:
+            figures.update(wander_figures(folder, hold_codes(window), kfine))
+            zb.log(f"settle: locked wander {figures['locked_wander_ps_pp']:.2f} ps pp, largest tone "
+                   f"{figures['locked_tone_dbc']:.1f} dBc at {figures['locked_tone_mhz']:.2f} MHz")
+        except zb.BenchError as error:
+            print(f"loop: no locked wander: {error}", file=sys.stderr)
+    else:
+        print("loop: no locked wander: the settling run has no hold window", file=sys.stderr)
 
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     figures["settle_start_error_ps"] = float(rows[0][0]) - lock_interval_ps
