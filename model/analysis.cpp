@@ -132,12 +132,18 @@ SupplyJitter supply_jitter(const Filter& filter, double amplitude, double pushin
     for (int i = 0; i <= 400; ++i) {
         const double f = low * std::pow(high / low, i / 400.0);
         const double high_pass = std::abs(1.0 - closed_loop(filter, f, sample_rate));
-        const double oscillator = pushing * amplitude / (2 * PI * f * carrier) * high_pass;
-        const double pp = 2 * (oscillator + std::fabs(delay_pushing) * amplitude);
-        if (pp > worst.peak_to_peak)
-            worst = {pp, f};
+        const double oscillator = 2 * std::fabs(pushing) * amplitude / (2 * PI * f * carrier) * high_pass;
+        const double output_path = 2 * std::fabs(delay_pushing) * amplitude;
+        if (oscillator + output_path > worst.peak_to_peak)
+            worst = {oscillator + output_path, f, oscillator, output_path};
     }
     return worst;
+}
+
+double output_path_pushing(double divider_fs_per_mv, double buffer_fs_per_mv)
+{
+    // Both delay the same edge from one supply, so they add with their signs
+    return (divider_fs_per_mv + buffer_fs_per_mv) * 1e-15 * 1e3;
 }
 
 }

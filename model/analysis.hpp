@@ -47,8 +47,13 @@ double oscillator_through_loop(const Filter& filter, double noise_1mhz_dbc, doub
 struct SupplyJitter {
     double peak_to_peak = 0;
     double frequency = 0;
+    double oscillator = 0;    // DCO share at the worst frequency, s pp
+    double output_path = 0;   // delay pushing share, s pp
 };
 SupplyJitter supply_jitter(const Filter& filter, double amplitude, double pushing, double delay_pushing,
                            double carrier, double low, double high);
+
+// Delay pushing of the output path in s/V, from the CML divider's and the buffer's in fs/mV
+double output_path_pushing(double divider_fs_per_mv, double buffer_fs_per_mv);
 
 }

@@ -5,7 +5,9 @@
 #include "rows.hpp"
 #include "scenario.hpp"
 #include "spectrum.hpp"
+#include "wander.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -36,10 +38,11 @@ const char* const ROW_PARAMETERS[] = {
     "dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v", "dco_drift_mhz_per_k",
     "corner_temp_c", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "flash_tap_ps", "tdc_noise_ps",
     "div16_restart_cycles", "retime_step_ps", "retime_ck2q_ps", "tdc_offset_ps", "divbuf_jitter_fs",
-    "retime_jitter_fs", "buffer_push_fs_per_mv"};
+    "retime_jitter_fs", "buffer_push_fs_per_mv", "div_delay_push_fs_per_mv"};
 
 constexpr double RIPPLE_AMPLITUDE = 5e-3;  // 10 mV peak to peak
 constexpr double PUSH_LIMIT = 44e6;        // pushing the specification allows, Hz/V
+constexpr long WANDER_HOLD = 128;          // cycles, as the transistor loop's hold
 
 class Options {
 public:
@@ -252,6 +255,24 @@ Setting characterize(Loop& loop, unsigned control, double lambda, double built_g
     return result;
 }
 
+// wander of the code applied over the last cycles, if all of them ran locked in tracking in one band
+std::optional<zq::Wander> hold_wander(const Loop& loop)
+{
+    const auto& history = loop.history();
+    const int band = history.back().coarse;
+    const long available = std::min(WANDER_HOLD, static_cast<long>(history.size()));
+    std::vector<double> codes;
+    for (auto c = history.end() - available; c != history.end(); ++c)
+        if (c->tracking && c->locked && c->coarse == band)
+            codes.push_back(c->fine + (c->dith ? 1 : 0));
+    if (static_cast<long>(codes.size()) < WANDER_HOLD) {
+        std::fprintf(stderr, "# no locked wander: %zu of the last %ld cycles ran locked in tracking in band %d\n",
+                     codes.size(), WANDER_HOLD, band);
+        return std::nullopt;
+    }
+    return zq::locked_wander(codes, loop.dco.unit(band), FREF, FNOM);
+}
+
 int rows_command(const Options& options)
 {
     const Params params = Params::load(options.text("params"));
@@ -314,6 +335,10 @@ int rows_command(const Options& options)
     }
     const unsigned control = loop.read_register(REGISTER_CONTROL);
     const double lambda = (control & CONTROL_LAMBDA_HALF) ? 0.5 : 0.25;
+
+    // Take the hold from cycles the first loop has already run. Running more cycles here would move the limit
+    // cycles that the records below measure.
+    const std::optional<zq::Wander> wander = hold_wander(loop);
 
     // The noiseless loop settles into a limit cycle that depends on its history, so the quantization is the
     // mean square over records taken after small reference steps in each loop, and the worst is kept too.
@@ -386,13 +411,15 @@ int rows_command(const Options& options)
     const double total = std::sqrt(quantization * quantization + tdc_thermal * tdc_thermal + dco * dco +
                                    reference * reference + divbuf * divbuf + retime * retime);
 
-    // supply ripple: DCO pushing through the loop's high-pass with the gain 10 % low, buffer delay at the output
+    // supply ripple: DCO pushing through the loop's high-pass with the gain 10 % low, divider and buffer delay
+    // at the output
     Filter low = filter;
     low.gain = 0.9 * filter.gain;
-    const double buffer_push = params.get("buffer_push_fs_per_mv") * 1e-15 * 1e3;
+    const double output_push = output_path_pushing(params.get("div_delay_push_fs_per_mv"),
+                                                   params.get("buffer_push_fs_per_mv"));
     const SupplyJitter supply = supply_jitter(low, RIPPLE_AMPLITUDE, params.get("dco_push_mhz_per_v") * 1e6,
-                                              buffer_push, FNOM, 1e5, 50e6);
-    const SupplyJitter supply_limit = supply_jitter(low, RIPPLE_AMPLITUDE, PUSH_LIMIT, buffer_push, FNOM, 1e5, 50e6);
+                                              output_push, FNOM, 1e5, 50e6);
+    const SupplyJitter supply_limit = supply_jitter(low, RIPPLE_AMPLITUDE, PUSH_LIMIT, output_push, FNOM, 1e5, 50e6);
 
     std::printf("# rj_ps is an estimate from device noise and simulated sensitivities, 10 kHz to 40 MHz\n");
     if (measured) {
@@ -426,9 +453,20 @@ int rows_command(const Options& options)
     print("rj_retime_ps", retime * 1e12);
     print("tone_fref2_dbc", zq::spur_dbc(half_tone, LANE_CLOCK));
     print("dj_fref2_ps_pp", 2 * half_tone * 1e12);
+    if (wander) {
+        print("locked_wander_ps_pp", wander->peak_to_peak * 1e12);
+        print("locked_tone_mhz", wander->tone_hz / 1e6);
+        // A code that never moved has no tone, and -inf would not parse as a figure
+        if (std::isfinite(wander->tone_dbc))
+            print("locked_tone_dbc", wander->tone_dbc);
+        else
+            std::fprintf(stderr, "# no locked tone: the code held still over the hold\n");
+    }
     print("tracking_fine_low", fine_low);
     print("tracking_fine_high", fine_high);
     print("sj_ps_pp", supply.peak_to_peak * 1e12);
+    print("sj_dco_ps_pp", supply.oscillator * 1e12);
+    print("sj_output_path_ps_pp", supply.output_path * 1e12);
     print("sj_worst_mhz", supply.frequency / 1e6);
     print("sj_44mhz_per_v_ps_pp", supply_limit.peak_to_peak * 1e12);
     print("loop_from_cold_start", from_cold_start);

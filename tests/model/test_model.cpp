@@ -242,6 +242,27 @@ TEST(supply_jitter_known_answer)
     check::near(minus.peak_to_peak, plus.peak_to_peak, 1e-18, "sign of the delay pushing");
 }
 
+TEST(supply_jitter_splits_the_output_path)
+{
+    // the divider and the buffer add with their signs, and the output path adds to the DCO by magnitude
+    check::near(output_path_pushing(-4, -190), -194e-12, 1e-24, "same signs");
+    check::near(output_path_pushing(4, -190), -186e-12, 1e-24, "opposite signs");
+    check::near(output_path_pushing(50, 200), 250e-12, 1e-24, "both positive");
+
+    Filter open;
+    open.gain = 1e-9;
+    const double oscillator = 2 * 15e6 * 5e-3 / (2 * PI * 1e5 * FNOM);
+    const SupplyJitter both = supply_jitter(open, 5e-3, 15e6, output_path_pushing(-4, -190), FNOM, 1e5, 50e6);
+    const SupplyJitter buffer = supply_jitter(open, 5e-3, 15e6, output_path_pushing(0, -190), FNOM, 1e5, 50e6);
+    check::near(both.output_path, 2 * 194e-15 * 1e3 * 5e-3, 1e-18, "output path, divider and buffer");
+    check::near(buffer.output_path, 1.9e-12, 1e-18, "output path, buffer alone");
+    check::near(both.oscillator / oscillator, 1.0, 1e-3, "DCO share");
+    check::near(both.peak_to_peak, both.oscillator + both.output_path, 1e-18, "shares add");
+    check::near(both.peak_to_peak - buffer.peak_to_peak, 0.04e-12, 1e-18, "the divider's own share");
+    check::near(supply_jitter(open, 5e-3, -15e6, 0, FNOM, 1e5, 50e6).oscillator / oscillator, 1.0, 1e-3,
+                "sign of the DCO pushing");
+}
+
 TEST(oscillator_line_and_divider_restart)
 {
     const Dco dco(Params::parse(TYPICAL, "typical"));
