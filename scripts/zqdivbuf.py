@@ -98,8 +98,9 @@ def measure(deck):
     results["buf_jitter_fs"] = root_sum_square(buffers)
     results["divbuf_jitter_fs"] = root_sum_square([white["div"], results["buf_jitter_fs"]])
 
-    # Flicker stays out of divbuf_jitter_fs, which the model spreads flat over the band as white noise.
-    # Its in-band share, 10 kHz to 40 MHz, is printed on its own as divbuf_flicker_fs.
+    # Flicker stays out of divbuf_jitter_fs, because the model spreads that figure flat over the band as
+    # white noise and a 1/f term needs its own shape. Its share from 10 kHz to 40 MHz is returned as
+    # divbuf_flicker_fs, taken as a slow current that holds still over each window.
     results["divbuf_flicker_fs"] = root_sum_square(flicker.values())
 
     for name, value in results.items():
