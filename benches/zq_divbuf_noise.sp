@@ -127,6 +127,7 @@ Rtemp ntemp 0 1meg
 .control
 * keep every figure in the constant plot, since each analysis opens a new one
 let edges = vector(5)
+let holds = vector(5)
 let div_noise = vector(4)
 let buf1_noise = vector(4)
 let buf2_noise = vector(4)
@@ -145,6 +146,16 @@ let edges[2] = i(Vsense2)*1e6
 let edges[3] = -i(Vsense3)*1e6
 let edges[4] = i(Vsense4)*1e6
 set temp_c = $&temp_c
+
+* check that every hold on a cell's inner node carries current
+* A renamed inner node would leave its hold on a node of its own, idle, and the figures wrong.
+let holds[0] = abs(i(Lckp))
+let holds[1] = abs(i(Lckn))
+let holds[2] = abs(i(Vin2))
+let holds[3] = abs(i(Vin3))
+let holds[4] = abs(i(Vin4))
+let hold_min_ua = vecmin(holds)*1e6
+set hold_min = $&hold_min_ua
 
 echo "progress: bias points held"
 
@@ -196,6 +207,7 @@ echo "progress: chk noise taken"
 
 * print after every analysis, since the solver's notes can split a line written among them
 echo "temp_c = $temp_c"
+echo "hold_min_ua = $hold_min"
 let value = edges[0]
 echo "div_edge_ua = $&value"
 let value = edges[1]

@@ -17,7 +17,7 @@ STAGES = ["div", "buf1", "buf2", "buf3", "buf4"]
 BIAS = ["div_ckp_v", "div_ckn_v", "div_qp_v", "div_qn_v", "div_cross_v",
         "buf1_ip_v", "buf1_in_v", "buf2_in_v", "buf3_in_v", "buf4_in_v"]
 EDGE_FIGURES = BIAS + [f"{stage}_window_ps" for stage in STAGES]
-NOISE_FIGURES = (["temp_c", "chk_noise_1g"] + [f"{stage}_edge_ua" for stage in STAGES]
+NOISE_FIGURES = (["temp_c", "hold_min_ua", "chk_noise_1g"] + [f"{stage}_edge_ua" for stage in STAGES]
                  + [f"{stage}_noise_{point}" for stage in STAGES for point in ("10k", "1meg", "1g")])
 
 FLICKER_LOW_HZ = 1e4
@@ -25,6 +25,7 @@ FLICKER_HIGH_HZ = 1e6
 BAND_LOW_HZ = 1e4
 BAND_HIGH_HZ = 40e6
 CHECK_OHMS = 10e3
+HOLD_MIN_UA = 1.0
 BOLTZMANN = 1.380649e-23
 
 
@@ -73,8 +74,10 @@ def measure(deck):
     bias = {name: f"{figure(edges, name):.6f}" for name in BIAS}
     noise, _ = deck(NOISE_DECK, "divbuf_noise", bias, NOISE_FIGURES)
 
-    # check the readout on a known resistor
+    # check the readout on a known resistor and the holds on inner nodes
     check_readout(positive(noise, "chk_noise_1g"), figure(noise, "temp_c"))
+    if not figure(noise, "hold_min_ua") >= HOLD_MIN_UA:
+        raise zb.BenchError(f"divbuf: a hold on an inner node carries {noise['hold_min_ua']} uA, so it holds nothing")
 
     # jitter of every stage at its own edge
     # A wrong sign in an edge current means the deck held the wrong edge, so it fails here.

@@ -54,7 +54,7 @@ fails("squared readout fails", lambda: zqdivbuf.check_readout(density ** 2, 27.0
 # Figures for a whole run: every stage 10 pA/rtHz over 50 ps at 500 uA, so 100 fs each
 EDGES = {name: 0.6 for name in zqdivbuf.BIAS}
 EDGES.update({f"{stage}_window_ps": 50.0 for stage in zqdivbuf.STAGES})
-NOISE = {"temp_c": 27.0, "chk_noise_1g": density}
+NOISE = {"temp_c": 27.0, "hold_min_ua": 50.0, "chk_noise_1g": density}
 for stage in zqdivbuf.STAGES:
     NOISE.update({f"{stage}_edge_ua": 500.0, f"{stage}_noise_10k": 1e-11, f"{stage}_noise_1meg": 1e-11,
                   f"{stage}_noise_1g": 10e-12})
@@ -90,7 +90,8 @@ for name, edges, noise in [
         ("negative window", dict(EDGES, div_window_ps=-50.0), NOISE),
         ("garbled noise", EDGES, dict(NOISE, div_noise_1g=float("nan"))),
         ("infinite edge current", EDGES, dict(NOISE, buf1_edge_ua=float("inf"))),
-        ("wrong readout", EDGES, dict(NOISE, chk_noise_1g=density ** 2))]:
+        ("wrong readout", EDGES, dict(NOISE, chk_noise_1g=density ** 2)),
+        ("idle hold", EDGES, dict(NOISE, hold_min_ua=0.0))]:
     fails(f"{name} fails", lambda e=edges, n=noise: zqdivbuf.measure(fake(e, n)))
 
 print(f"{len(failures)} failed" if failures else "all passed")
