@@ -97,7 +97,6 @@ def measure(deck):
 
     # combine the buffer stages, then the divider
     buffers = [white[s] for s in STAGES[1:]]
-    results["div_jitter_fs"] = white["div"]
     results["buf_jitter_fs"] = root_sum_square(buffers)
     results["divbuf_jitter_fs"] = root_sum_square([white["div"], results["buf_jitter_fs"]])
 
