@@ -21,12 +21,10 @@ Divider make_divider(const Params& params)
 }
 
 Loop::Loop(const Params& params, const LoopSetup& setup)
-    : dco(setup.band_table ? Dco(params) : Dco()), tdc(setup.half_tap, setup.seed * 7919 + 1),
+    : dco(setup.band_table ? Dco(params) : Dco()), tdc(setup.tdc, setup.seed * 7919 + 1),
       divider(setup.divider_figures ? make_divider(params) : Divider(0, 0, 0)),
       logic(make_logic(setup.variant)), setup_(setup), random_(setup.seed)
 {
-    if (!(setup.half_tap > 0))
-        throw ParamError("TDC half tap must be positive");
     half_ = -1;
     time_ = -TREF / 2;
 
@@ -219,7 +217,7 @@ void Loop::half_step()
         }
         if (setup_.tdc_noise > 0)
             measured += setup_.tdc_noise * normal_(random_);
-        const TdcCode code = tdc.convert(measured - setup_.tdc_origin);
+        const TdcCode code = tdc.convert(measured);
         logic->set_field(in::THERM, 16, code.therm);
         logic->set_field(in::QA, 2, code.qa);
         logic->set_field(in::QB, 2, code.qb);
@@ -233,6 +231,7 @@ void Loop::half_step()
             entry.count = code.count;
             entry.q = code.q;
             entry.saturated = code.therm == 0 || code.therm == 0xffff;
+            entry.tdc_outside = tdc.last_outside;
             entry.coarse = coarse_;
             entry.fine = fine_;
             entry.dith = dith_;

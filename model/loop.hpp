@@ -23,6 +23,7 @@ struct Cycle {
     int count = 0;
     int q = 0;
     bool saturated = false;
+    bool tdc_outside = false;  // the interval lies outside both measured spans
     int coarse = 0;
     int fine = 0;
     bool dith = false;
@@ -39,8 +40,7 @@ struct Cycle {
 
 struct LoopSetup {
     std::string variant = "cold";
-    double half_tap = 0;
-    double tdc_origin = 0;       // interval at which the flash count leaves 0, s
+    TdcTransfer tdc;
     double tdc_noise = 0;        // rms of one conversion, s
     std::uint64_t seed = 1;
     int reset_cycles = 4;

@@ -113,8 +113,12 @@ int step_command(const Options& options)
 
     LoopSetup setup;
     setup.variant = "preset";
-    setup.half_tap = half_tap;
-    setup.tdc_origin = lock_interval - PRESET_LOCK_CODE * half_tap;
+    setup.tdc = TdcTransfer::in_file(params) ? TdcTransfer::measured(params)
+                                             : TdcTransfer::ideal(half_tap, lock_interval - PRESET_LOCK_CODE * half_tap);
+    if (setup.tdc.measured_run)
+        std::fprintf(stderr, "# measured TDC: line LSB %.3f ps, word %d at %.2f ps; given %.3f ps and %.2f ps\n",
+                     setup.tdc.line_lsb * 1e12, PRESET_LOCK_CODE, setup.tdc.interval_at(PRESET_LOCK_CODE) * 1e12,
+                     half_tap * 1e12, lock_interval * 1e12);
     setup.band_table = false;
     setup.divider_figures = false;
     setup.restart_interval = lock_interval + start_error;
@@ -252,6 +256,29 @@ Setting characterize(Loop& loop, unsigned control, double lambda, double built_g
     return result;
 }
 
+const char* const TDC_FIT_PARAMETERS[] = {"tdc_fit_code_match_pct", "tdc_fit_word_rms_lsb"};
+
+// shares of TDC samples outside the measured spans, and whether the lock window lies inside them
+void print_tdc_shares(const std::map<std::string, Outside>& shares, const TdcTransfer& tdc, const Params& params)
+{
+    for (const auto& [name, share] : shares) {
+        std::fprintf(stderr, "# TDC samples outside the spans, %s: %ld of %ld\n", name.c_str(), share.outside,
+                     share.samples);
+        if (share.samples > 0)
+            print("tdc_outside_pct_" + name, share.percent());
+    }
+
+    const double lock = tdc.interval_at(PRESET_LOCK_CODE);
+    const double ck180 = lock + params.get("retime_step_ps") * 1e-12;
+    const bool inside = tdc.covers(lock - LOSS_OF_LOCK, lock + LOSS_OF_LOCK) && tdc.inside(ck180);
+    print("tdc_lock_window_inside", inside);
+    print("tdc_lock_point_ps", lock * 1e12);
+    print("tdc_ck180_point_ps", ck180 * 1e12);
+    print("tdc_steps_from_run", tdc.steps_from_run);
+    for (const char* name : TDC_FIT_PARAMETERS)
+        print(name, params.get(name));
+}
+
 int rows_command(const Options& options)
 {
     const Params params = Params::load(options.text("params"));
@@ -262,6 +289,12 @@ int rows_command(const Options& options)
     for (const char* name : ROW_PARAMETERS)
         params.get(name);
 
+    // the TDC as its transistor run measured it
+    const TdcTransfer tdc = TdcTransfer::measured(params);
+    for (const char* name : TDC_FIT_PARAMETERS)
+        params.get(name);
+    std::map<std::string, Outside> shares;
+
     // cold starts with the start phase and divider state swept by seed
     std::fprintf(stderr, "# cold starts, %d seeds\n", starts);
     std::vector<Start> loops;
@@ -269,12 +302,13 @@ int rows_command(const Options& options)
     int lock_failures = 0;
     unsigned failed_status = 0;
     for (int seed = 1; seed <= starts; ++seed) {
-        Start start = start_loop(params, variant, seed, LOCK_LIMIT);
+        Start start = start_loop(params, tdc, variant, seed, LOCK_LIMIT);
         if (start.lock_time < 0) {
             if (lock_failures++ == 0)
                 failed_status = start.loop->last().status;
             std::fprintf(stderr, "# seed %d never locked within %ld cycles%s, status %04x\n", seed, LOCK_LIMIT,
                          start.loop->last().error ? ", error bit set" : "", start.loop->last().status);
+            add_by_state(start.loop->history(), shares);
             continue;
         }
         std::fprintf(stderr, "# seed %d locked after %.2f us in band %d\n", seed, start.lock_time * 1e6,
@@ -282,6 +316,8 @@ int rows_command(const Options& options)
         worst_lock = std::max(worst_lock, start.lock_time);
         if (static_cast<int>(loops.size()) < QUANTIZATION_LOOPS)
             loops.push_back(std::move(start));
+        else
+            add_by_state(start.loop->history(), shares);
     }
 
     // without a cold start to measure, the preset build stands in with its gains written as normalized
@@ -289,7 +325,7 @@ int rows_command(const Options& options)
     if (!from_cold_start) {
         std::fprintf(stderr, "# no cold start locked: the loop figures below come from the preset build\n");
         for (int seed = 1; seed <= QUANTIZATION_LOOPS; ++seed) {
-            loops.push_back(start_loop(params, "preset", seed, LOCK_LIMIT));
+            loops.push_back(start_loop(params, tdc, "preset", seed, LOCK_LIMIT));
             if (loops.back().lock_time < 0)
                 throw std::runtime_error("the preset build never locked either");
         }
@@ -306,6 +342,7 @@ int rows_command(const Options& options)
         if (!each.last().tracking)
             throw std::runtime_error("the loop never reached the tracking gear");
         each.run(3000);
+        add_by_state(each.history(), shares);
         if (lambda_option != 0)
             each.write_register(REGISTER_CONTROL,
                                 lambda_option == 0.5 ? CONTROL_GAIN_TRACKING | CONTROL_LAMBDA_HALF
@@ -318,6 +355,7 @@ int rows_command(const Options& options)
     // The noiseless loop settles into a limit cycle that depends on its history, so the quantization is the
     // mean square over records taken after small reference steps in each loop, and the worst is kept too.
     // The idle tone is the worst of the records.
+    const Outside before_records = tally(loops);
     double quantization_sum = 0, quantization_worst = 0, tone_worst = 0;
     int records = 0, fine_low = 64, fine_high = 0;
     for (Start& start : loops) {
@@ -344,13 +382,16 @@ int rows_command(const Options& options)
             each.run(QUANTIZATION_SETTLE);
         }
     }
+    shares["records"] = tally(loops) - before_records;
     const double quantization = std::sqrt(quantization_sum / records);
     const double half_tone = tone_worst;
 
     // closed-loop transfer of the loop as built, against the filter's formula
     std::fprintf(stderr, "# transfer, lambda %.2f\n", lambda);
     const auto grid = transfer_grid(40);
+    const Outside before_transfer = tally(loop.tdc);
     const auto magnitudes = transfer_magnitudes(loop, grid, 8);
+    shares["transfer"] = tally(loop.tdc) - before_transfer;
     const auto measured = measured_response(grid, magnitudes);
     Filter filter;
     filter.lambda = lambda;
@@ -366,9 +407,11 @@ int rows_command(const Options& options)
 
     // both low-pass settings over the gain spread
     const auto spread_grid = transfer_grid(28);
+    const Outside before_spread = tally(loop.tdc);
     const Setting quarter = characterize(loop, CONTROL_GAIN_TRACKING, 0.25, filter.gain, spread_grid);
     const Setting half = characterize(loop, CONTROL_GAIN_TRACKING | CONTROL_LAMBDA_HALF, 0.5, filter.gain, spread_grid);
     loop.write_register(REGISTER_CONTROL, control);
+    shares["spread"] = tally(loop.tdc) - before_spread;
 
     // device noise through the loop's transfer
     const double divbuf_sigma = params.get("divbuf_jitter_fs") * 1e-15;
@@ -439,6 +482,7 @@ int rows_command(const Options& options)
         print("lock_us", worst_lock * 1e6);
     print("lock_band", band);
     print("lock_starts", starts);
+    print_tdc_shares(shares, tdc, params);
     return 0;
 }
 

@@ -19,6 +19,8 @@ public:
 
     double get(const std::string& name) const;
     bool has(const std::string& name) const { return values_.count(name) != 0; }
+    // a line names it, whether or not its value reads as a number
+    bool listed(const std::string& name) const { return values_.count(name) != 0 || garbled_.count(name) != 0; }
     void set(const std::string& name, double value) { values_[name] = value; }
 
 private:

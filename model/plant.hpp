@@ -3,6 +3,8 @@
 
 #include "params.hpp"
 
+#include <array>
+#include <cmath>
 #include <cstdint>
 #include <random>
 
@@ -47,18 +49,69 @@ struct TdcCode {
     int q = 0;
 };
 
-// Flash of 16 taps at 2 td and the first-order error-feedback fine stage
+constexpr int FLASH_TAPS = 16;
+
+// Flash steps and fine stage of a TDC, in s on the interval axis from ref to fb
+struct TdcTransfer {
+    double offset = 0;                       // interval where the flash count leaves 0
+    double line_lsb = 0;                     // fitted word step
+    std::array<double, FLASH_TAPS> steps{};  // interval at which the count reaches K, K = 1 to 16
+    double residue_offset_a = 0;
+    double residue_offset_b = 0;
+    double fine_step = 0;
+    double fine_threshold = 0;
+    double fine_gain = 1;
+    double span_ck0_low = -INFINITY;
+    double span_ck0_high = INFINITY;
+    double span_ck180_low = -INFINITY;
+    double span_ck180_high = INFINITY;
+    bool measured_run = false;
+    int steps_from_run = 0;
+
+    // ideal flash of taps 2 half_tap and a perfect fine stage
+    static TdcTransfer ideal(double half_tap, double offset);
+    // fitted to a transistor run, refused when a figure is missing or out of order
+    static TdcTransfer measured(const Params& params);
+    static bool in_file(const Params& params);
+    // the measured one when the file has it, else the ideal one at flash_tap_ps and tdc_offset_ps
+    static TdcTransfer from(const Params& params);
+
+    double mean_word(double interval) const;
+    double interval_at(double word) const;
+    bool inside(double interval) const;
+    bool covers(double low, double high) const;
+};
+
 class Tdc {
 public:
+    Tdc(const TdcTransfer& transfer, std::uint64_t seed);
+    // ideal, counted from word 0 at interval 0
     Tdc(double half_tap, std::uint64_t seed);
 
     TdcCode convert(double interval);
 
-    double half_tap;
-    double threshold;
+    double step(int count) const;
+    double lsb() const { return transfer.line_lsb * scale; }
+    double interval_at(double word) const;
+    bool inside(double interval) const;
+
+    TdcTransfer transfer;
+    // Every delay is stretched by scale about the offset, which moves the steps, the residue offsets and the
+    // fine stage together, as a tap drift or a changed LSB does.
+    double scale = 1;
+    double shift = 0;
     double error = 0;
     bool channel_a = true;
     bool dead = false;
+
+    // conversions outside both measured spans
+    long conversions = 0;
+    long outside = 0;
+    bool last_outside = false;
+
+private:
+    double to_run(double interval) const;
+    double from_run(double interval) const;
 };
 
 class Divider {

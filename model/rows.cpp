@@ -6,15 +6,15 @@
 
 namespace zqm {
 
-Start start_loop(const Params& params, const std::string& variant, std::uint64_t seed, long limit)
+Start start_loop(const Params& params, const TdcTransfer& tdc, const std::string& variant, std::uint64_t seed,
+                 long limit)
 {
     LoopSetup setup;
     setup.variant = variant;
-    setup.half_tap = params.get("flash_tap_ps") / 2 * 1e-12;
-    setup.tdc_origin = params.get("tdc_offset_ps") * 1e-12;
+    setup.tdc = tdc;
     setup.seed = seed;
     if (variant == "preset")
-        setup.restart_interval = setup.tdc_origin + PRESET_LOCK_CODE * setup.half_tap;
+        setup.restart_interval = tdc.interval_at(PRESET_LOCK_CODE);
     Start start;
     start.loop = std::make_unique<Loop>(params, setup);
     Loop& loop = *start.loop;
@@ -26,9 +26,12 @@ Start start_loop(const Params& params, const std::string& variant, std::uint64_t
         const double unit = loop.dco.unit(0);
         loop.use_line(FNOM - PRESET_FINE_UNITS * unit, unit);
         loop.run_until([](const Cycle& c) { return c.en; }, 64);
-        loop.write_register(REGISTER_TDC, static_cast<unsigned>(std::lround(setup.half_tap * FNOM * 65536)));
+        loop.write_register(REGISTER_TDC, static_cast<unsigned>(std::lround(tdc.line_lsb * FNOM * 65536)));
         loop.write_register(REGISTER_DCO, static_cast<unsigned>(std::lround(FREF / unit * 64)));
-        loop.write_register(REGISTER_LSB, static_cast<unsigned>(std::lround(setup.half_tap * 1e12 * 256)));
+        loop.write_register(REGISTER_LSB, static_cast<unsigned>(std::lround(tdc.line_lsb * 1e12 * 256)));
+
+        // put the status back on the read port for the cycle records
+        loop.logic->set_field(in::REG_ADDR, 5, REGISTER_STATUS);
     }
 
     // the preset logic of an older build has no lock output, so its gear shift stands in there
@@ -40,6 +43,48 @@ Start start_loop(const Params& params, const std::string& variant, std::uint64_t
         start.lock_time = last.time - loop.reset_release_time();
     }
     return start;
+}
+
+Start start_loop(const Params& params, const std::string& variant, std::uint64_t seed, long limit)
+{
+    return start_loop(params, TdcTransfer::from(params), variant, seed, limit);
+}
+
+Outside tally(const Tdc& tdc)
+{
+    return {tdc.conversions, tdc.outside};
+}
+
+Outside tally(const std::vector<Start>& starts)
+{
+    Outside sum;
+    for (const Start& start : starts) {
+        sum.samples += start.loop->tdc.conversions;
+        sum.outside += start.loop->tdc.outside;
+    }
+    return sum;
+}
+
+std::string state_name(unsigned code)
+{
+    static const char* const NAMES[] = {"preset", "off",    "power", "search", "restart",  "acquire",
+                                        "tdc_norm", "dco_norm", "resume", "track", "stopped", "approach"};
+    if (code < sizeof NAMES / sizeof NAMES[0])
+        return NAMES[code];
+    return "state" + std::to_string(code);
+}
+
+void add_by_state(const std::vector<Cycle>& history, std::map<std::string, Outside>& shares)
+{
+    for (const Cycle& c : history) {
+        Outside& state = shares[state_name(c.status & 0xf)];
+        ++state.samples;
+        state.outside += c.tdc_outside;
+        if ((c.status & 0xf) == STATE_TRACK && c.ck180) {
+            ++shares["track_ck180"].samples;
+            shares["track_ck180"].outside += c.tdc_outside;
+        }
+    }
 }
 
 std::vector<std::complex<double>> measure_transfer(Loop& loop, const std::vector<double>& frequencies,

@@ -6,7 +6,9 @@
 #include "params.hpp"
 
 #include <complex>
+#include <map>
 #include <memory>
+#include <string>
 #include <vector>
 
 namespace zqm {
@@ -20,6 +22,8 @@ constexpr unsigned REGISTER_DCO = 3;
 constexpr unsigned REGISTER_LSB = 4;
 constexpr unsigned CONTROL_GAIN_TRACKING = 0x8;
 constexpr unsigned CONTROL_LAMBDA_HALF = 0x1;
+constexpr unsigned STATE_TRACK = 9;
+constexpr double LOSS_OF_LOCK = 100e-12;    // reset value of the loss window
 
 struct Start {
     std::unique_ptr<Loop> loop;
@@ -28,7 +32,26 @@ struct Start {
 };
 
 // Cold start from reset ("cold"), or the presets placed near lock ("preset")
+Start start_loop(const Params& params, const TdcTransfer& tdc, const std::string& variant, std::uint64_t seed,
+                 long limit);
+// the same with the file's own TDC, the measured one when the file has it
 Start start_loop(const Params& params, const std::string& variant, std::uint64_t seed, long limit);
+
+// TDC samples outside the measured spans
+struct Outside {
+    long samples = 0;
+    long outside = 0;
+    double percent() const { return samples > 0 ? 100.0 * outside / samples : NAN; }
+    Outside operator-(const Outside& earlier) const { return {samples - earlier.samples, outside - earlier.outside}; }
+};
+Outside tally(const Tdc& tdc);
+Outside tally(const std::vector<Start>& starts);
+
+// Name of a sequencer state as the status register gives it
+std::string state_name(unsigned code);
+
+// Split by the sequencer state of each cycle, with the ck180 samples in TRACK kept apart as track_ck180
+void add_by_state(const std::vector<Cycle>& history, std::map<std::string, Outside>& shares);
 
 // Closed-loop transfer at whole bins of a record, reference phase in, output phase out
 std::vector<std::complex<double>> measure_transfer(Loop& loop, const std::vector<double>& frequencies,

@@ -38,10 +38,21 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
 {
     LoopSetup setup;
     setup.variant = scenario.variant;
-    const double flash_half = params.get("flash_tap_ps") / 2 * 1e-12;
-    setup.half_tap = scenario.half_tap_ps > 0 ? scenario.half_tap_ps * 1e-12 : flash_half;
-    setup.tdc_origin = (params.get("tdc_offset_ps") + scenario.origin_ps) * 1e-12;
     setup.seed = scenario.seed;
+
+    // The measured TDC takes a changed LSB as a stretch of all its delays and a moved origin as a shift, so
+    // both perturbations mean the same for either TDC.
+    const bool measured = TdcTransfer::in_file(params);
+    double base_scale = 1;
+    if (measured) {
+        setup.tdc = TdcTransfer::measured(params);
+        if (scenario.half_tap_ps > 0)
+            base_scale = scenario.half_tap_ps * 1e-12 / setup.tdc.line_lsb;
+    } else {
+        const double flash_half = params.get("flash_tap_ps") / 2 * 1e-12;
+        const double half_tap = scenario.half_tap_ps > 0 ? scenario.half_tap_ps * 1e-12 : flash_half;
+        setup.tdc = TdcTransfer::ideal(half_tap, (params.get("tdc_offset_ps") + scenario.origin_ps) * 1e-12);
+    }
     if (scenario.tdc_noise)
         setup.tdc_noise = params.get("tdc_noise_ps") * 1e-12;
     Loop loop(params, setup);
@@ -58,6 +69,9 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
     if (scenario.start_temp)
         loop.dco.temp_c = scenario.start_temp_c;
     loop.tdc.dead = scenario.dead_tdc;
+    loop.tdc.scale = base_scale;
+    if (measured)
+        loop.tdc.shift = scenario.origin_ps * 1e-12;
     loop.logic->set_field(in::REG_ADDR, 5, REGISTER_STATUS);
 
     // run to lock, an error or the limit
@@ -89,8 +103,7 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
             if (scenario.tap_drift != 0 && scenario.ramp_cycles > 0) {
                 const double x = static_cast<double>(i) / scenario.ramp_cycles;
                 const double share = x < 1 ? x : x < 2 ? 2 - x : 0;
-                loop.tdc.half_tap = setup.half_tap * (1 + scenario.tap_drift * share);
-                loop.tdc.threshold = loop.tdc.half_tap;
+                loop.tdc.scale = base_scale * (1 + scenario.tap_drift * share);
             }
             loop.cycle();
         }
@@ -107,9 +120,9 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
     int previous_band = -1;
     std::deque<double> window;
     std::vector<double> averages(history.size(), NAN);
+    const double lock_point = loop.tdc.interval_at(PRESET_LOCK_CODE);
     for (std::size_t i = 0; i < history.size(); ++i) {
         const Cycle& c = history[i];
-        const double lock_point = setup.tdc_origin + PRESET_LOCK_CODE * loop.tdc.half_tap;
         // Skip the ck180 probes, as the lock detector does, since their interval is a DCO cycle longer by design
         const double error = std::isnan(c.interval) || c.ck180 ? NAN : c.interval - lock_point;
         if (!std::isnan(error)) {
@@ -201,10 +214,11 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
     figures["worst_after_lock_ps"] = worst_after_lock * 1e12;
     figures["worst_average_after_lock_ps"] = worst_average_after_lock * 1e12;
     figures["tdc_gain_reg"] = tdc_gain;
-    figures["tdc_gain_true"] = loop.tdc.half_tap * FNOM * 65536;
+    figures["tdc_gain_true"] = loop.tdc.lsb() * FNOM * 65536;
     figures["dco_norm_reg"] = static_cast<double>(static_cast<std::int16_t>(dco_norm));
     figures["dco_norm_true"] = FREF / unit * 64;
     figures["cycles"] = static_cast<double>(history.size());
+    figures["tdc_measured"] = measured;
     for (const auto& [state, count] : state_cycles) {
         figures["state" + std::to_string(state) + "_cycles"] = count;
         figures["state" + std::to_string(state) + "_saturated"] = state_saturated[state];

@@ -8,7 +8,10 @@
 #include "rows.hpp"
 
 #include <cmath>
+#include <map>
 #include <random>
+#include <string>
+#include <vector>
 
 using namespace zqm;
 
@@ -270,4 +273,251 @@ TEST(tdc_codes_follow_the_transistor_tdc)
     Tdc high(35e-12, 1);
     high.error = 30e-12;
     check::is_true(high.convert(195e-12).qa == 3, "plus one is 11");
+}
+
+namespace {
+
+// the measured-TDC figures at the ideal point of the typical file: half tap 35.3 ps, offset 120 ps
+const char* const IDEAL_FIT = R"(
+tdc_line_lsb_ps = 35.3
+tdc_residue_offset_a_ps = 35.3
+tdc_residue_offset_b_ps = 35.3
+tdc_fine_step_ps = 70.6
+tdc_fine_threshold_ps = 35.3
+tdc_fine_gain = 1
+tdc_span_a_low_ps = 110
+tdc_span_a_high_ps = 370
+tdc_span_b_low_ps = 400
+tdc_span_b_high_ps = 570
+)";
+
+Params typical_with(const std::string& extra)
+{
+    return Params::parse(std::string(TYPICAL) + IDEAL_FIT + extra, "typical");
+}
+
+bool same_code(const TdcCode& a, const TdcCode& b)
+{
+    return a.count == b.count && a.q == b.q && a.therm == b.therm && a.qa == b.qa && a.qb == b.qb;
+}
+
+// one conversion from a cleared error cell on channel A
+TdcCode fresh(Tdc& tdc, double interval)
+{
+    tdc.error = 0;
+    tdc.channel_a = true;
+    return tdc.convert(interval);
+}
+
+}
+
+TEST(measured_tdc_at_the_ideal_point_gives_the_ideal_codes)
+{
+    const Params plain = Params::parse(TYPICAL, "typical");
+    const Params fitted = typical_with("");
+    check::is_true(!TdcTransfer::in_file(plain) && TdcTransfer::in_file(fitted), "measured TDC found by its names");
+
+    // run both over a ramp up and back down, past both ends of the flash
+    Tdc ideal(TdcTransfer::from(plain), 5);
+    Tdc measured(TdcTransfer::from(fitted), 5);
+    check::is_true(!ideal.transfer.measured_run && measured.transfer.measured_run, "each TDC of its kind");
+    check::near(measured.error, ideal.error, 0, "same power-up error");
+    int checked = 0;
+    for (int pass = 0; pass < 2; ++pass) {
+        for (int k = 0; k <= 6000; ++k) {
+            const double interval = (pass == 0 ? k : 6000 - k) * 0.23e-12;
+            const TdcCode a = ideal.convert(interval);
+            const TdcCode b = measured.convert(interval);
+            if (!same_code(a, b))
+                throw check::Failure{"codes part at " + std::to_string(interval * 1e12) + " ps"};
+            ++checked;
+        }
+    }
+    check::is_true(checked == 12002, "whole ramp compared");
+    check::near(measured.interval_at(PRESET_LOCK_CODE) * 1e12, 261.2, 1e-9, "word 4 at offset plus 4 half taps");
+}
+
+TEST(a_moved_flash_step_moves_exactly_its_codes)
+{
+    // step 3 sits at 120 + 2 x 70.6 = 261.2 ps on the line, and is moved 4 ps up
+    Tdc line(TdcTransfer::measured(typical_with("")), 1);
+    Tdc moved(TdcTransfer::measured(typical_with("tdc_thr_3_ps = 265.2\n")), 1);
+    check::is_true(moved.transfer.steps_from_run == 1, "one step from the run");
+    int parted = 0;
+    for (int k = 0; k <= 8000; ++k) {
+        const double interval = 100e-12 + k * 0.05e-12;
+        const TdcCode a = fresh(line, interval);
+        const TdcCode b = fresh(moved, interval);
+        const bool in_gap = interval >= 261.2e-12 && interval < 265.2e-12;
+        const bool near_edge = std::fabs(interval - 261.2e-12) < 1e-15 || std::fabs(interval - 265.2e-12) < 1e-15;
+        if (near_edge)
+            continue;
+        if (in_gap) {
+            check::is_true(a.count == 3 && b.count == 2, "count 2 where the step moved past");
+            check::is_true(2 * a.count + 2 * a.q == 2 * b.count + 2 * b.q, "word kept by the fine stage");
+            ++parted;
+        } else if (!same_code(a, b)) {
+            throw check::Failure{"code changed outside the moved step at " + std::to_string(interval * 1e12)};
+        }
+    }
+    check::is_true(parted >= 79 && parted <= 80, "every conversion in the 4 ps gap moved");
+
+    // a carried error sees the same codes up to the first conversion in the gap
+    Tdc carried_line(TdcTransfer::measured(typical_with("")), 2);
+    Tdc carried_moved(TdcTransfer::measured(typical_with("tdc_thr_3_ps = 265.2\n")), 2);
+    for (int k = 0; k < 1600; ++k) {
+        const double interval = 100e-12 + k * 0.1e-12;
+        const bool same = same_code(carried_line.convert(interval), carried_moved.convert(interval));
+        check::is_true(same || interval >= 261.2e-12, "carried codes equal below the moved step");
+    }
+}
+
+TEST(residue_offsets_follow_their_channel_and_sign)
+{
+    // h of 45.3 ps on channel A and 25.3 ps on B, at 50 ps above step 2: residues 4.7 and 24.7 ps
+    Tdc tdc(TdcTransfer::measured(typical_with("tdc_residue_offset_a_ps = 45.3\ntdc_residue_offset_b_ps = 25.3\n")), 1);
+    tdc.error = 0;
+    const double interval = 240.6e-12;
+    const int expected_q[] = {0, 0, 0, 1};
+    const double expected_error[] = {4.7, 29.4, 34.1, -11.8};
+    for (int n = 0; n < 4; ++n) {
+        const TdcCode code = tdc.convert(interval);
+        check::is_true(code.count == 2, "count 2");
+        check::is_true(code.q == expected_q[n], "fine code " + std::to_string(n));
+        check::near(tdc.error * 1e12, expected_error[n], 1e-6, "carried error " + std::to_string(n));
+    }
+
+    // a residue offset at or below zero is a swapped sign, and is refused
+    check::throws([] { TdcTransfer::measured(typical_with("tdc_residue_offset_b_ps = -35.3\n")); },
+                  "tdc_residue_offset_b_ps must be positive", "negative residue offset");
+}
+
+TEST(fine_stage_follows_the_recursion)
+{
+    // Gain, step and threshold away from the ideal, and a moved step, against the recursion written out
+    // here: v = g r + e, q from the threshold, e = v - q D.
+    const Params params = typical_with("tdc_fine_gain = 0.9\ntdc_fine_step_ps = 66\ntdc_fine_threshold_ps = 30\n"
+                                       "tdc_residue_offset_a_ps = 37\ntdc_residue_offset_b_ps = 33\n"
+                                       "tdc_thr_5_ps = 410\n");
+    Tdc tdc(TdcTransfer::measured(params), 9);
+    std::vector<double> steps;
+    for (int k = 1; k <= 16; ++k)
+        steps.push_back(k == 5 ? 410e-12 : 120e-12 + 2 * (k - 1) * 35.3e-12);
+    double e = tdc.error;
+    bool a = true;
+    std::mt19937_64 random(4);
+    std::uniform_real_distribution<double> spread(-50e-12, 1300e-12);
+    for (int n = 0; n < 5000; ++n) {
+        const double x = spread(random);
+        int count = 0;
+        for (double s : steps)
+            count += x >= s;
+        const double h = (a ? 37 : 33) * 1e-12;
+        const double r = count == 0 ? -h : count == 16 ? std::min(x - steps[15] - h, h) : x - steps[count - 1] - h;
+        const double v = 0.9 * r + e;
+        const int q = v > 30e-12 ? 1 : v < -30e-12 ? -1 : 0;
+        e = v - q * 66e-12;
+        a = !a;
+        const TdcCode code = tdc.convert(x);
+        if (code.count != count || code.q != q || std::fabs(tdc.error - e) > 1e-21)
+            throw check::Failure{"recursion parts at conversion " + std::to_string(n)};
+    }
+
+    // the mean word over many conversions is the one the lock point is found from
+    for (double x : {200e-12, 261.2e-12, 330e-12, 405e-12}) {
+        Tdc held(TdcTransfer::measured(params), 3);
+        double sum = 0;
+        for (int n = 0; n < 20000; ++n) {
+            const TdcCode code = held.convert(x);
+            sum += 2 * code.count - 1 + 2 * code.q;
+        }
+        check::near(sum / 20000, held.transfer.mean_word(x), 0.005, "mean word at " + std::to_string(x * 1e12));
+    }
+}
+
+TEST(lock_point_follows_the_residue_offsets_and_steps)
+{
+    // both residue offsets 2 ps high move word 4 up by 2 ps, and 2 ps low move it down
+    const TdcTransfer high = TdcTransfer::measured(typical_with("tdc_residue_offset_a_ps = 37.3\n"
+                                                                "tdc_residue_offset_b_ps = 37.3\n"));
+    const TdcTransfer low = TdcTransfer::measured(typical_with("tdc_residue_offset_a_ps = 33.3\n"
+                                                               "tdc_residue_offset_b_ps = 33.3\n"));
+    check::near(high.interval_at(4) * 1e12, 263.2, 1e-9, "2 ps above the step");
+    check::near(low.interval_at(4) * 1e12, 259.2, 1e-9, "2 ps below the step");
+    check::near(high.mean_word(high.interval_at(4)), 4, 1e-9, "word 4 there");
+
+    // step 3 moved 4 ps down leaves word 4 in the jump at the step, where the loop idles
+    const TdcTransfer early = TdcTransfer::measured(typical_with("tdc_thr_3_ps = 257.2\n"));
+    check::near(early.interval_at(4) * 1e12, 257.2, 1e-9, "held at the moved step");
+    check::is_true(early.mean_word(257.19e-12) < 4 && early.mean_word(257.2e-12) >= 4, "word crosses 4 in the jump");
+}
+
+TEST(rows_refuse_a_file_without_the_measured_tdc)
+{
+    const char* const required[] = {"tdc_offset_ps", "tdc_line_lsb_ps", "tdc_residue_offset_a_ps",
+                                    "tdc_residue_offset_b_ps", "tdc_fine_step_ps", "tdc_fine_threshold_ps",
+                                    "tdc_fine_gain", "tdc_span_a_low_ps", "tdc_span_a_high_ps",
+                                    "tdc_span_b_low_ps", "tdc_span_b_high_ps"};
+    const std::string whole = std::string(TYPICAL) + IDEAL_FIT;
+    for (const std::string name : required) {
+        const auto at = whole.find(name + " =");
+        const std::string text = whole.substr(0, at) + whole.substr(whole.find('\n', at) + 1);
+        const Params params = Params::parse(text, "cut");
+        check::throws([&] { TdcTransfer::measured(params); }, "parameter " + name + " is missing", name);
+    }
+    check::throws([] { TdcTransfer::measured(Params::parse(TYPICAL, "typical")); }, "tdc_line_lsb_ps",
+                  "file with no measured TDC");
+    check::throws([] { TdcTransfer::measured(typical_with("tdc_thr_7_ps = 5o0\n")); }, "tdc_thr_7_ps is garbled",
+                  "garbled step");
+    check::throws([] { TdcTransfer::measured(typical_with("tdc_thr_4_ps = 250\n")); }, "tdc_thr_4_ps is not above",
+                  "steps out of order");
+    check::throws([] { TdcTransfer::from(Params::parse(std::string(TYPICAL) + "tdc_fine_gain = 1\n", "part")); },
+                  "is missing", "a part of the measured TDC");
+}
+
+TEST(outside_share_counts_the_span_edges)
+{
+    // spans 110 to 370 ps and 400 to 570 ps, with a gap between them
+    Tdc tdc(TdcTransfer::measured(typical_with("")), 1);
+    const double inside[] = {110.01, 369.99, 400.01, 569.99, 250};
+    const double outside[] = {109.99, 370.01, 399.99, 570.01, -20, 3200};
+    for (double x : inside) {
+        tdc.convert(x * 1e-12);
+        check::is_true(!tdc.last_outside, "inside at " + std::to_string(x));
+    }
+    for (double x : outside) {
+        tdc.convert(x * 1e-12);
+        check::is_true(tdc.last_outside, "outside at " + std::to_string(x));
+    }
+    check::is_true(tdc.conversions == 11 && tdc.outside == 6, "counts");
+
+    // a stretched TDC stretches its spans about the offset
+    tdc.scale = 1.1;
+    tdc.convert((120 + 1.1 * 250 - 0.01) * 1e-12);
+    check::is_true(!tdc.last_outside, "inside the stretched span");
+    tdc.convert((120 + 1.1 * 250 + 0.01) * 1e-12);
+    check::is_true(tdc.last_outside, "outside the stretched span");
+
+    // a window across the gap is not covered
+    check::is_true(tdc.transfer.covers(161.2e-12, 361.2e-12), "lock window inside span A");
+    check::is_true(!tdc.transfer.covers(300e-12, 450e-12), "window across the gap");
+    const TdcTransfer joined = TdcTransfer::measured(typical_with("tdc_span_b_low_ps = 300\n"));
+    check::is_true(joined.covers(150e-12, 500e-12), "window across joined spans");
+    check::is_true(!joined.covers(100e-12, 500e-12), "window past the bottom");
+
+    // the split by state keeps the ck180 samples of TRACK apart
+    std::vector<Cycle> history(4);
+    history[0].status = 3;
+    history[0].tdc_outside = true;
+    history[1].status = 9;
+    history[2].status = 0x109;
+    history[2].ck180 = true;
+    history[2].tdc_outside = true;
+    history[3].status = 6;
+    std::map<std::string, Outside> shares;
+    add_by_state(history, shares);
+    check::near(shares["search"].percent(), 100, 0, "search");
+    check::near(shares["track"].percent(), 50, 0, "track");
+    check::near(shares["track_ck180"].percent(), 100, 0, "track ck180");
+    check::is_true(shares["tdc_norm"].samples == 1 && shares["tdc_norm"].outside == 0, "tdc_norm");
 }
