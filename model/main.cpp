@@ -113,10 +113,12 @@ int step_command(const Options& options)
 
     LoopSetup setup;
     setup.variant = "preset";
-    setup.tdc = TdcTransfer::in_file(params) ? TdcTransfer::measured(params)
-                                             : TdcTransfer::ideal(half_tap, lock_interval - PRESET_LOCK_CODE * half_tap);
+    const double origin = lock_interval - PRESET_LOCK_CODE * half_tap;
+    setup.tdc = TdcTransfer::in_file(params) ? TdcTransfer::measured(params) : TdcTransfer::ideal(half_tap, origin);
     if (setup.tdc.measured_run)
-        std::fprintf(stderr, "# measured TDC: line LSB %.3f ps, word %d at %.2f ps; given %.3f ps and %.2f ps\n",
+        std::fprintf(stderr,
+                     "# measured TDC: line LSB %.3f ps and word %d at %.2f ps, against --lsb-ps %.3f and "
+                     "--lock-interval-ps %.2f\n",
                      setup.tdc.line_lsb * 1e12, PRESET_LOCK_CODE, setup.tdc.interval_at(PRESET_LOCK_CODE) * 1e12,
                      half_tap * 1e12, lock_interval * 1e12);
     setup.band_table = false;

@@ -120,7 +120,7 @@ TdcTransfer TdcTransfer::measured(const Params& params)
                              " (absent ones come from tdc_offset_ps and tdc_line_lsb_ps)");
     }
 
-    // A residue offset at or below zero is the fit's sign turned round, so it is refused.
+    // Refuse a residue offset at or below zero, which is the fit's sign turned round.
     const std::string sign = ", a residue offset at or below zero has its sign swapped";
     transfer.residue_offset_a = positive(seconds("tdc_residue_offset_a_ps"), "tdc_residue_offset_a_ps", sign);
     transfer.residue_offset_b = positive(seconds("tdc_residue_offset_b_ps"), "tdc_residue_offset_b_ps", sign);

@@ -85,7 +85,7 @@ struct TdcTransfer {
 class Tdc {
 public:
     Tdc(const TdcTransfer& transfer, std::uint64_t seed);
-    // ideal, counted from word 0 at interval 0
+    // ideal, with the flash count leaving 0 at interval 0
     Tdc(double half_tap, std::uint64_t seed);
 
     TdcCode convert(double interval);
