@@ -36,23 +36,12 @@ echo "tdc_transfer: simulating zq_tdc at $corner into $out" >&2
 mkdir -p "$out"
 python3 "$root/scripts/zqspice.py" "$root/benches/zq_tdc.sp" --corner "$corner" --out "$out" "${params[@]}" \
   > "$out/figures.txt"
-power=$(awk '$1 == "tdc_power_mw" {print $3}' "$out/figures.txt")
-rampcpu=$(awk '$1 == "cpu_s" {print $3}' "$out/figures.txt")
-cpu=$rampcpu
-conversions=$(awk '$1 == "conversions" {print $3}' "$out/figures.txt")
-
-# Thermal noise at the discharge bias points, a separate short deck with the default solver
-echo "tdc_transfer: noise estimate" >&2
-python3 "$root/scripts/zqspice.py" "$root/benches/zq_tdc_noise.sp" --corner "$corner" --out "$out/noise" \
-  > "$out/noise.txt"
-for name in tdc_noise_ps tdc_noise_top_ps tdc_noise_cells_ps tdc_noise_flash_ps cpu_s; do
-  grep -q "^$name = " "$out/noise.txt" || { echo "tdc_transfer: no $name in $out/noise.txt" >&2; exit 1; }
+for name in tdc_power_mw cpu_s conversions; do
+  grep -q "^$name = " "$out/figures.txt" || { echo "tdc_transfer: no $name in $out/figures.txt" >&2; exit 1; }
 done
-noise=$(awk '$1 == "tdc_noise_ps" {print $3}' "$out/noise.txt")
-noise_top=$(awk '$1 == "tdc_noise_top_ps" {print $3}' "$out/noise.txt")
-noise_cells=$(awk '$1 == "tdc_noise_cells_ps" {print $3}' "$out/noise.txt")
-noise_flash=$(awk '$1 == "tdc_noise_flash_ps" {print $3}' "$out/noise.txt")
-cpu=$(awk -v ramp="$cpu" '$1 == "cpu_s" {print ramp + $3}' "$out/noise.txt")
+power=$(awk '$1 == "tdc_power_mw" {print $3}' "$out/figures.txt")
+cpu=$(awk '$1 == "cpu_s" {print $3}' "$out/figures.txt")
+conversions=$(awk '$1 == "conversions" {print $3}' "$out/figures.txt")
 
 # Take the bits at each falling reference edge
 echo "tdc_transfer: sampling the outputs" >&2
@@ -101,8 +90,7 @@ resolution=$(awk '$1 == "resolution_hz" {print $3}' "$out/spectrum.txt")
 
 # Figures: the word has 32 steps across the 16 taps, and the lock code is the word at 120 ps
 awk -v g="$gain" -v o="$offset" -v inl="$inl" -v ib="$inband" -v res="$resolution" -v p="$power" \
-    -v cpu="$cpu" -v n="$conversions" -v m="$pairs" -v sm="$margin" -v sa="$margin_at" -v tn="$noise" \
-    -v tnt="$noise_top" -v rampcpu="$rampcpu" -v tnc="$noise_cells" -v tnf="$noise_flash" 'BEGIN {
+    -v cpu="$cpu" -v n="$conversions" -v m="$pairs" -v sm="$margin" -v sa="$margin_at" 'BEGIN {
   printf "tdc_lsb_ps = %.3f\n", g
   printf "tdc_offset_ps = %.2f\n", o
   printf "tdc_range_ps = %.1f\n", 32 * g
@@ -112,12 +100,8 @@ awk -v g="$gain" -v o="$offset" -v inl="$inl" -v ib="$inband" -v res="$resolutio
   printf "tdc_resolution_mhz = %.3f\n", res / 1e6
   printf "tdc_settle_margin_ps = %.1f\n", sm
   printf "tdc_settle_worst_interval_ps = %.1f\n", sa
-  printf "tdc_noise_ps = %.4f\n", tn
-  printf "tdc_noise_top_ps = %.4f\n", tnt
-  printf "tdc_noise_cells_ps = %.4f\n", tnc
-  printf "tdc_noise_flash_ps = %.4f\n", tnf
   printf "tdc_power_mw = %.3f\n", p
   printf "tdc_pairs = %d\n", m
   printf "cpu_s = %.1f\n", cpu
-  printf "cpu_s_per_conversion = %.2f\n", rampcpu / n
+  printf "cpu_s_per_conversion = %.2f\n", cpu / n
 }'

@@ -5,6 +5,9 @@
 .param nconv=128
 .param step=9.5p
 .param first=20p
+* Largest time step 32 ps. At 64 ps, 55 of the 128 words of the tt ramp moved, 47 of them by one
+* step, the in-band error rose from 2.28 to 3.04 ps, and the run took only 3 % less CPU.
+.param tmax=32p
 
 * supplies: the TDC has its own so its power can be read
 Vdd vdd 0 {vdd}
@@ -50,11 +53,12 @@ XLdn vss dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 * margins, although it gave the same edges over the first 16 conversions
 .options method=trap
 .csparam nconv={nconv}
+.csparam tmax={tmax}
 .csparam tref={tref}
 .csparam vsup={vdd}
 .control
 let tstop = 1n + nconv*tref
-tran 2p $&tstop 0 32p uic
+tran 2p $&tstop 0 $&tmax uic
 
 * power over whole reference periods, and the conversion count for the CPU figure
 let tfrom = 1n + 2*tref
