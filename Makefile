@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 RTL_DIR ?= rtl
 
-.PHONY: all deps tools logic loop blocks quadrature model model-bin check test-meas test-rtl test-bench test-model signoff clean
+.PHONY: all deps tools logic loop blocks tdc quadrature model model-bin check test-meas test-rtl test-bench test-model signoff clean
 
 all: tools logic
 
@@ -25,17 +25,21 @@ logic:
 loop: tools logic model-bin
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
-# run every block bench at one corner
-blocks: tools logic model-bin
+# run the block rows' decks at one corner
+blocks:
 	$(PYTHON) benches/blocks.py --corner $(CORNER)
+
+# run the TDC ramp at one corner
+tdc: tools
+	$(PYTHON) benches/tdc.py --corner $(CORNER)
 
 # build the event-driven model around the Verilated logic
 model-bin: tools
 	$(MAKE) -C model RTL_DIR=$(abspath $(RTL_DIR))
 
-# fit the model at one corner, then run cold start, band search and noise
+# run the decks the model reads at one corner, then its cold starts, band search and noise
 model: tools model-bin
-	$(PYTHON) benches/blocks.py --corner $(CORNER) --model-only
+	$(PYTHON) benches/model.py --corner $(CORNER)
 
 # run the quadrature deck at one corner
 quadrature:
@@ -51,6 +55,7 @@ test-rtl:
 
 test-bench:
 	$(PYTHON) tests/bench/test_word_figures.py
+	$(PYTHON) tests/bench/test_model_params.py
 
 test-model: tools
 	$(MAKE) -C model check RTL_DIR=$(abspath $(RTL_DIR))

@@ -1,0 +1,309 @@
+#!/usr/bin/env python3
+# zarquad model bench
+import importlib
+import math
+import os
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import zqbench as zb  # noqa: E402
+import zqnoise  # noqa: E402
+
+# Parameters that zq_model rows reads, and the divider's pushing for its supply jitter
+ROW_PARAMETERS = ["dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v",
+                  "dco_drift_mhz_per_k", "corner_temp_c", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz",
+                  "flash_tap_ps", "tdc_noise_ps", "div16_restart_cycles", "retime_step_ps", "retime_ck2q_ps",
+                  "tdc_offset_ps", "divbuf_jitter_fs", "retime_jitter_fs", "buffer_push_fs_per_mv"]
+PARAMETERS = ROW_PARAMETERS + ["div_delay_push_fs_per_mv"]
+
+# DCO runs
+BAND_RUN = zb.DCO_SHORT_CODES
+PUSH_RUN = zb.DCO_ONE_CODE
+
+# Charge kicks for the impulse sensitivity, 200 steps a period
+KICKS = 20
+KICK_SPACING = 5
+KICK_CHARGE = 20e-15
+KICK_WIDTH = 4e-12
+KICK_FIRST = 2e-9
+BIAS_POINTS = 16
+FLICKER_LOW_HZ = 1e4
+FLICKER_HIGH_HZ = 1e6
+
+# Temperature offset of the drift run, away from the corner's own temperature
+DRIFT_STEP_K = 20.0
+
+# The flash deck takes its tap in the second conversion, and its residue mean needs a conversion inside
+# the flash after the first two. With three conversions that mean divided by zero at tt.
+FLASH_CONVERSIONS = 5
+
+
+class Recorder:
+    """Deck runner handed to a measurement module, noting the decks it runs."""
+
+    def __init__(self, bench, rank, group):
+        self.bench = bench
+        self.rank = rank
+        self.group = group
+        self.decks = []
+
+    def __call__(self, path, name, params=None, required=(), prepare=None):
+        if str(path) not in self.decks:
+            self.decks.append(str(path))
+        return self.bench.deck(path, name, params, required, prepare=prepare, rank=self.rank, group=self.group)
+
+
+class Model:
+    def __init__(self, bench):
+        self.bench = bench
+        self.params = {}
+        self.lock = threading.Lock()
+
+        # the rest waits until the oscillator has asked for its last runs, which it needs first
+        self.oscillator_queued = threading.Event()
+
+    def put(self, name, value, source):
+        value = float(value)
+        with self.lock:
+            if name in self.params:
+                raise zb.BenchError(f"{name} comes from both {self.params[name][1]} and {source}")
+            if not math.isfinite(value):
+                raise zb.BenchError(f"{name} from {source} is {value}")
+            self.params[name] = (value, source)
+
+    # oscillator: band line, fine unit, pushing, drift and phase noise at the band nearest 5.0 GHz
+    def oscillator(self):
+        try:
+            self.oscillator_runs()
+        finally:
+            self.oscillator_queued.set()
+
+    def oscillator_runs(self):
+        bench = self.bench
+        ends = bench.wait([bench.submit(zb.dco_band, bench, c, BAND_RUN) for c in (0, zb.DCO_BANDS - 1)])
+        mid, step = zb.band_line(*ends)
+        nearest = zb.nearest_band(mid, step)
+        zb.log(f"model: band line {mid:.5f} GHz + {step * 1000:.3f} MHz a band, nearest 5.0 GHz band {nearest}")
+        source = f"{zb.DCO_DECK} (bands 0 and {zb.DCO_BANDS - 1})"
+        self.put("dco_fmin_ghz", min(f for e in ends for f in (e["dco_f_ghz"], e["dco_f2_ghz"])), source)
+        self.put("dco_band_step_mhz", 1000 * step, source)
+
+        # every run at the nearest band, the kicks at its measured mid-code frequency
+        band = bench.submit(zb.dco_band, bench, nearest, BAND_RUN)
+        pushed = bench.submit(zb.dco_pushing, bench, nearest, PUSH_RUN)
+        drift = bench.submit(self.drift, nearest)
+        self.oscillator_queued.set()
+        figures = band.result()
+        noise = bench.submit(self.noise, nearest, (figures["dco_f_ghz"] + figures["dco_f2_ghz"]) / 2 * 1e9)
+
+        (push, low, high), (moved, offset), _ = bench.wait([pushed, drift, noise])
+        self.put("dco_fine_unit_mhz", 1000 * (figures["dco_f2_ghz"] - figures["dco_f_ghz"]) / zb.FINE_UNITS,
+                 f"{zb.DCO_DECK} (band {nearest})")
+        self.put("dco_push_mhz_per_v", push, f"{zb.DCO_DECK} (band {nearest}, {zb.PUSH_STEP_V * 1000:.0f} mV "
+                                             f"either side)")
+
+        # drift against the mean of the two pushing runs, which sits at the nominal supply
+        nominal = (low["dco_f_ghz"] + high["dco_f_ghz"]) / 2
+        self.put("dco_drift_mhz_per_k", (moved - nominal) * 1000 / offset,
+                 f"{zb.DCO_DECK} (band {nearest}, {offset:+.0f} K and the pushing pair)")
+
+    def noise(self, coarse, fosc):
+        try:
+            self.noise_runs(coarse, fosc)
+        except zqnoise.NoiseError as error:
+            raise zb.BenchError(f"DCO phase noise: {error}") from error
+
+    def noise_runs(self, coarse, fosc):
+        """Phase noise at 32 units from charge kicks and .noise at the cycle's bias points."""
+        period = 1 / fosc
+        params = {"coarse": coarse, "qkick": f"{KICK_CHARGE:.3e}", "width": f"{KICK_WIDTH:.3e}",
+                  "nkicks": KICKS, "spacing": KICK_SPACING, "period": f"{period:.6e}",
+                  "tfirst": f"{KICK_FIRST:.3e}", "tstep": f"{period / 200:.4e}"}
+        _, folder = self.bench.deck("benches/zq_dco_isf.sp", "dco_isf", params, rank=zb.RANK_ISF)
+
+        # sensitivity a coulomb at each kick's phase
+        waves = zqnoise.read_columns(folder / "waves.txt")
+        time = waves["time"]
+        difference = [p - n for p, n in zip(waves["v(tp)"], waves["v(tn)"])]
+        crossings = zqnoise.rising_crossings(time, difference)
+        measured, last = zqnoise.period_before(crossings, KICK_FIRST, 8)
+        kicks = [KICK_FIRST + KICK_WIDTH / 2 + k * (KICK_SPACING + 1 / KICKS) * period for k in range(KICKS)]
+        points = zqnoise.impulse_sensitivity(crossings, kicks, KICK_CHARGE)
+
+        # tank voltages over the last free cycle, then the sources there
+        bias = {}
+        for j in range(BIAS_POINTS):
+            at = last - measured + j * measured / BIAS_POINTS
+            for node in ("tp", "tn", "ct"):
+                bias[f"{node}{j}"] = f"{zqnoise.sample(time, waves[f'v({node})'], at):.6f}"
+        names = [f"noise_{kind}{j}" for j in range(BIAS_POINTS) for kind in ("white", "low", "high")]
+        sources, _ = self.bench.deck("benches/zq_dco_noise.sp", "dco_noise",
+                                     {"coarse": coarse, "fosc": f"{1 / measured:.6e}",
+                                      "flow": f"{FLICKER_LOW_HZ:g}", "fhigh": f"{FLICKER_HIGH_HZ:g}", **bias},
+                                     required=names, rank=zb.RANK_DCO)
+        white = [sources[f"noise_white{j}"] for j in range(BIAS_POINTS)]
+        flicker = [(sources[f"noise_low{j}"] - sources[f"noise_high{j}"]) / (1 / FLICKER_LOW_HZ - 1 / FLICKER_HIGH_HZ)
+                   for j in range(BIAS_POINTS)]
+        level, corner = zqnoise.phase_noise(points, white, flicker)
+        source = f"benches/zq_dco_isf.sp and benches/zq_dco_noise.sp (band {coarse})"
+        self.put("dco_pn_1mhz_dbc_hz", level, source)
+        self.put("dco_flicker_corner_khz", corner / 1e3, source)
+        self.bench.figures["dco_isf_rms_rad_per_pc"] = 1e-12 * (sum(g * g for _, g in points) / len(points)) ** 0.5
+
+    def drift(self, coarse):
+        """Frequency at 32 units with the die DRIFT_STEP_K away from the corner's temperature."""
+        temp = zb.zqspice.corners()[self.bench.corner]["temp"]
+        other = temp + DRIFT_STEP_K if temp < 100 else temp - DRIFT_STEP_K
+        figures = zb.dco_code(self.bench, coarse, PUSH_RUN, temp=other, name="dco_drift")
+        return figures["dco_f_ghz"], other - temp
+
+    # buffer and divider pushing, flash tap, TDC noise, retiming and restart
+    def others(self):
+        decks = {
+            "retime": ("benches/zq_retime.sp", None, ["retime_step_ps", "retime_ck2q_ps"]),
+            "div16": ("benches/zq_tspc_div16.sp", None, ["div16_restart_cycles"]),
+            "div2_supply": ("benches/zq_cml_div2_supply.sp", None, ["div_delay_push_fs_per_mv"]),
+            "tdc_noise": ("benches/zq_tdc_noise.sp", None, ["tdc_noise_ps"]),
+            "retime_noise": ("benches/zq_retime_noise.sp", None, ["retime_edge_ua", "retime_noise_pa_per_rthz"]),
+            "flash": ("benches/zq_tdc_flash.sp", {"nconv": FLASH_CONVERSIONS}, ["flash_tap_ps"]),
+            "buffer": ("benches/zq_c2c_buf.sp", None, ["push_fs_per_mv"]),
+        }
+        self.oscillator_queued.wait()
+        jobs = [self.bench.submit(self.bench.deck, deck, name, params, required)
+                for name, (deck, params, required) in decks.items()]
+        results = dict(zip(decks, (figures for figures, _ in self.bench.wait(jobs))))
+        for name, figure in (("retime", "retime_step_ps"), ("retime", "retime_ck2q_ps"),
+                             ("div16", "div16_restart_cycles"), ("div2_supply", "div_delay_push_fs_per_mv"),
+                             ("tdc_noise", "tdc_noise_ps"), ("flash", "flash_tap_ps")):
+            self.put(figure, results[name][figure], decks[name][0])
+        self.put("buffer_push_fs_per_mv", results["buffer"]["push_fs_per_mv"], decks["buffer"][0])
+
+        # retimed edge jitter, the pull-up's noise charge over its current
+        # The white noise current integrates over the clock-to-output time, which is the time
+        # the pull-up takes to carry fb from low to the crossing.
+        noise = results["retime_noise"]
+        self.put("retime_jitter_fs", retime_jitter_fs(noise["retime_noise_pa_per_rthz"], noise["retime_edge_ua"],
+                                                      results["retime"]["retime_ck2q_ps"]),
+                 f"{decks['retime_noise'][0]} and {decks['retime'][0]}")
+
+    # parameters from the measurement modules, each with the decks it ran
+    def module(self, module, figures_of, recorder, prefix=None, required=()):
+        figures = figures_of(recorder)
+        if not isinstance(figures, dict):
+            raise zb.BenchError(f"{module.__name__}.measure gave {type(figures).__name__}, not a dict")
+        if not recorder.decks:
+            raise zb.BenchError(f"{module.__name__}.measure ran no deck")
+        missing = [name for name in required if name not in figures]
+        if missing:
+            raise zb.BenchError(f"{module.__name__}.measure gave no {', '.join(missing)}")
+        source = f"{', '.join(recorder.decks)} through {Path(module.__file__).name}"
+        for name, value in figures.items():
+            if prefix and not name.startswith(prefix):
+                raise zb.BenchError(f"{module.__name__}.measure gave {name}, which does not begin with {prefix}")
+            self.put(name, value, source)
+
+    def divbuf(self, module):
+        recorder = Recorder(self.bench, zb.RANK_OTHER, "divbuf")
+        self.oscillator_queued.wait()
+        self.module(module, module.measure, recorder, required=["divbuf_jitter_fs"])
+
+    def tdc(self, module):
+        recorder = Recorder(self.bench, zb.RANK_LONG, "tdc_model")
+        self.module(module, lambda deck: module.measure(deck, self.bench.corner), recorder, prefix="tdc_",
+                    required=["tdc_offset_ps"])
+
+    # parameter file, then the loop rows
+    def write(self, folder):
+        missing = [name for name in PARAMETERS if name not in self.params]
+        if missing:
+            raise zb.BenchError(f"no deck of this run made {', '.join(missing)}")
+        path = folder / "params.txt"
+        path.write_text(parameter_text(self.bench.corner, self.params))
+        return path
+
+
+def retime_jitter_fs(density_pa, current_ua, window_ps):
+    """Jitter of the retimed edge from the pull-up's white noise density over the clock-to-output window."""
+    density, current, window = density_pa * 1e-12, current_ua * 1e-6, window_ps * 1e-12
+    if density <= 0 or current <= 0 or window <= 0:
+        raise zb.BenchError(f"retime noise: density {density}, current {current}, window {window}")
+    return 1e15 * (density ** 2 * window / 2) ** 0.5 / current
+
+
+def parameter_text(corner, params):
+    """The model's parameter file, one `name = value  # source` line a parameter."""
+    lines = [f"# Model parameters at {corner}, every one from this run"]
+    order = [name for name in PARAMETERS if name in params] + [name for name in params if name not in PARAMETERS]
+    for name in order:
+        value, source = params[name]
+        if not math.isfinite(value):
+            raise zb.BenchError(f"{name} is {value}")
+        lines.append(f"{name} = {value:.8g}  # {source}")
+    return "\n".join(lines) + "\n"
+
+
+def corner_temperature(corner):
+    """The temperature that this corner's decks run at."""
+    if os.environ.get("SIGNOFF_CORNER") == corner and os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(zb.zqspice.corners()[corner]["temp"])
+
+
+def sources():
+    """The divider and buffer jitter and the TDC transfer come from their own modules."""
+    modules = []
+    for name in ("zqdivbuf", "zqtdcmodel"):
+        try:
+            module = importlib.import_module(name)
+        except ImportError as error:
+            raise zb.BenchError(f"cannot import scripts/{name}.py ({error}), so the model has no figures from it")
+        if not callable(getattr(module, "measure", None)):
+            raise zb.BenchError(f"scripts/{name}.py has no measure()")
+        modules.append(module)
+    return modules
+
+
+def rows(params):
+    model = zb.BIN / "zq_model"
+    if not model.exists():
+        raise zb.BenchError(f"missing {model}: run make model-bin")
+    zb.log(f"model: zq_model rows --params {params}")
+    proc = subprocess.run([str(model), "rows", "--params", str(params)], stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True)
+    (params.parent / "rows.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise zb.BenchError(f"zq_model rows failed: {proc.stderr.strip()}")
+    return zb.parse_figures(proc.stdout, "zq_model rows")
+
+
+def run():
+    corner = zb.corner_from_arguments("The decks that the model reads, then the model's rows, at one corner")
+    divbuf, tdcmodel = sources()
+    with zb.Bench("model", corner) as bench:
+        model = Model(bench)
+        model.put("corner_temp_c", corner_temperature(corner), f"corner {corner}, whose temperature the decks run at")
+
+        # the long single-thread TDC run first
+        jobs = [bench.submit(model.tdc, tdcmodel), bench.submit(model.oscillator), bench.submit(model.others),
+                bench.submit(model.divbuf, divbuf)]
+        bench.wait(jobs)
+
+    params = model.write(zb.run_folder(corner, "model"))
+    figures = rows(params)
+    clash = [name for name in figures if name in model.params or name in bench.figures]
+    if clash:
+        raise zb.BenchError(f"zq_model rows printed {', '.join(clash)}, which the bench prints already")
+    for name, (value, source) in model.params.items():
+        zb.log(f"model: {name} = {value:.6g} from {source}")
+    bench.figures.update({name: value for name, (value, _) in model.params.items()})
+    bench.figures.update(figures)
+    bench.figures["model_estimated_figures"] = 0
+    bench.figures["tdc_model_cpu_s"] = bench.group_cpu("tdc_model")
+    bench.report()
+
+
+if __name__ == "__main__":
+    zb.main("model", run)
