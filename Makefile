@@ -54,7 +54,7 @@ test-meas: deps
 test-rtl:
 	bash tests/rtl/run.sh
 
-test-bench:
+test-bench: tools
 	$(PYTHON) tests/bench/test_word_figures.py
 	$(PYTHON) tests/bench/test_model_params.py
 

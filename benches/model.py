@@ -91,13 +91,21 @@ class Model:
         self.put("dco_fmin_ghz", min(f for e in ends for f in (e["dco_f_ghz"], e["dco_f2_ghz"])), source)
         self.put("dco_band_step_mhz", 1000 * step, source)
 
-        # every run at the nearest band, the kicks at its measured mid-code frequency
-        band = bench.submit(zb.dco_band, bench, nearest, BAND_RUN)
+        # measure the line's band and both neighbours, since the bands are not evenly spaced, and keep the
+        # one whose mid-code frequency lies nearest, as the blocks bench does over the window
+        bands = {0: ends[0], zb.DCO_BANDS - 1: ends[1]}
+        around = [c for c in (nearest - 1, nearest, nearest + 1) if 0 <= c < zb.DCO_BANDS and c not in bands]
+        bands.update(zip(around, bench.wait([bench.submit(zb.dco_band, bench, c, BAND_RUN) for c in around])))
+        candidates = [c for c in bands if abs(c - nearest) <= 1]
+        nearest = min(candidates, key=lambda c: abs(mid_code(bands[c]) - zb.TARGET_GHZ))
+        figures = bands[nearest]
+        zb.log(f"model: band {nearest} measured nearest 5.0 GHz, {mid_code(figures):.5f} GHz at mid-code")
+
+        # every run at that band, the kicks at its measured mid-code frequency
         pushed = bench.submit(zb.dco_pushing, bench, nearest, PUSH_RUN)
         drift = bench.submit(self.drift, nearest)
         self.oscillator_queued.set()
-        figures = band.result()
-        noise = bench.submit(self.noise, nearest, (figures["dco_f_ghz"] + figures["dco_f2_ghz"]) / 2 * 1e9)
+        noise = bench.submit(self.noise, nearest, mid_code(figures) * 1e9)
 
         (push, low, high), (moved, offset), _ = bench.wait([pushed, drift, noise])
         self.put("dco_fine_unit_mhz", 1000 * (figures["dco_f2_ghz"] - figures["dco_f_ghz"]) / zb.FINE_UNITS,
@@ -163,8 +171,8 @@ class Model:
     # buffer and divider pushing, flash tap, TDC noise, retiming and restart
     def others(self):
         decks = {
-            "retime": ("benches/zq_retime.sp", None, ["retime_step_ps", "retime_ck2q_ps"]),
-            "div16": ("benches/zq_tspc_div16.sp", None, ["div16_restart_cycles"]),
+            "retime": ("benches/zq_retime.sp", {"searches": 0}, ["retime_step_ps", "retime_ck2q_ps"]),
+            "div16": ("benches/zq_tspc_div16.sp", {"sweep": 0}, ["div16_restart_cycles"]),
             "div2_supply": ("benches/zq_cml_div2_supply.sp", None, ["div_delay_push_fs_per_mv"]),
             "tdc_noise": ("benches/zq_tdc_noise.sp", None, ["tdc_noise_ps"]),
             "retime_noise": ("benches/zq_retime_noise.sp", None, ["retime_edge_ua", "retime_noise_pa_per_rthz"]),
@@ -223,6 +231,11 @@ class Model:
         path = folder / "params.txt"
         path.write_text(parameter_text(self.bench.corner, self.params))
         return path
+
+
+def mid_code(figures):
+    """Frequency in GHz halfway between fine codes 0 and 64 of one band run."""
+    return (figures["dco_f_ghz"] + figures["dco_f2_ghz"]) / 2
 
 
 def retime_jitter_fs(density_pa, current_ua, window_ps):

@@ -6,6 +6,7 @@
 .param tshift=0
 .param tsel1=9.15n
 .param tsel2=18.9n
+.param searches=1
 
 * ramp the supplies from zero, the retiming block on its own source
 * Every run starts from zero with uic, which skips the operating point of the floating
@@ -52,6 +53,7 @@ Cw7 sel vss 5f
 
 .options method=trap klu
 .csparam vsup={vdd}
+.csparam searches={searches}
 .control
 * vectors die with their plot, so each run prints its own figures and the searches keep
 * their state in shell variables
@@ -135,6 +137,11 @@ echo "retime_power_mw = $&retime_power_mw"
 echo "retime_ck0_pin_ff = $&retime_ck0_pin_ff"
 echo "retime_ck180_pin_ff = $&retime_ck180_pin_ff"
 echo "retime_pin_mismatch_pct = $&retime_pin_mismatch_pct"
+
+* stop after the main run where the slack searches are not asked for
+if searches < 0.5
+  quit
+end
 
 let tol = 0.1*retime_ck2q_ps*1e-12
 let tolf = 0.1*retime_ck2q_fall_ps*1e-12

@@ -3,6 +3,7 @@
 .param fck=2.5e9
 .param tedge=30p
 .param trst=1.33n
+.param sweep=1
 
 * ramp the supplies from zero, the divider on its own source
 * Each run starts from zero with uic, which skips the costly operating point of the
@@ -45,6 +46,7 @@ Cw4 rstn vss 5f
 
 .options method=trap klu
 .csparam vsup={vdd}
+.csparam sweep={sweep}
 .control
 * vectors die with their plot, so each run prints its own figures and the sweep keeps its
 * state in shell variables
@@ -87,6 +89,11 @@ echo "div16_duty_pct = $&div16_duty_pct"
 echo "tap4_period_err_pct = $&tap4_period_err_pct"
 echo "div16_power_mw = $&div16_power_mw"
 echo "div16_ck_pin_ff = $&div16_ck_pin_ff"
+
+* stop after the first run where the late restart and the frequency sweep are not asked for
+if sweep < 0.5
+  quit
+end
 
 * run again, rstn arrives about 130 ps before a ck edge at tt
 echo "running 2.5 GHz, late restart"
