@@ -26,7 +26,7 @@ loop: tools logic model-bin
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
 # run the block rows' decks at one corner
-blocks:
+blocks: tools
 	$(PYTHON) benches/blocks.py --corner $(CORNER)
 
 # run the TDC ramp at one corner
