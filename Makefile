@@ -44,6 +44,7 @@ quadrature:
 test-meas: deps
 	$(MAKE) -C meas check
 	$(PYTHON) tests/scripts/test_zqnoise.py
+	$(PYTHON) tests/scripts/test_zqtdcmodel.py
 	bash tests/noise/run.sh
 
 test-rtl:

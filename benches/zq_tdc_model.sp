@@ -1,0 +1,68 @@
+* zq_tdc transfer for the model
+.include analog/zq_tdc.spice
+.param tref=6.4n
+.param tedge=30p
+.param nconv=128
+.param maxstep=64p
+
+* supplies
+Vdd vdd 0 {vdd}
+Vtdc vtdc 0 {vdd}
+Vss vss 0 0
+
+* reference clock through a kit buffer
+Vref refsrc 0 PULSE(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
+XBref ref refsrc vdd vss sg13g2_buf_4
+
+* The stop source Vfb (node fbsrc) is a PWL in the run folder, one falling edge a reference period at the
+* interval of that conversion, written by scripts/zqtdcmodel.py before the run.
+.include stop.pwl
+XIfb fb fbsrc vdd vss sg13g2_inv_4
+Cwref ref vss 10f
+Cwfb fb vss 10f
+
+XDUT vtdc vss ref fb therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9
++ therm10 therm11 therm12 therm13 therm14 therm15 qa0 qa1 qb0 qb1 up dn zq_tdc
+
+* logic inputs, one small gate each
+XL0 vss therm0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL1 vss therm1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL2 vss therm2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL3 vss therm3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL4 vss therm4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL5 vss therm5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL6 vss therm6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL7 vss therm7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL8 vss therm8 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL9 vss therm9 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL10 vss therm10 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL11 vss therm11 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL12 vss therm12 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL13 vss therm13 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL14 vss therm14 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XL15 vss therm15 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XLa0 vss qa0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XLa1 vss qa1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XLb0 vss qb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XLb1 vss qb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XLup vss up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XLdn vss dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+
+* Default solver, as in the ramp deck, because KLU moved late ss words there
+.options method=trap
+.csparam nconv={nconv}
+.csparam tref={tref}
+.csparam maxstep={maxstep}
+.control
+let tstop = 1n + nconv*tref
+tran 2p $&tstop 0 $&maxstep uic
+
+let conversions = nconv
+print conversions
+
+set wr_singlescale
+set wr_vecnames
+wrdata tdc.txt v(ref) v(fb) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(qa0) v(qa1) v(qb0) v(qb1)
+quit
+.endc
+.end

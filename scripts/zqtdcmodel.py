@@ -1,0 +1,609 @@
+#!/usr/bin/env python3
+# Measured TDC transfer for the model
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import zqbench as zb  # noqa: E402
+
+DECK = "benches/zq_tdc_model.sp"
+FLASH_DECK = "benches/zq_tdc_flash.sp"
+
+TREF_PS = 6400.0
+EDGE_PS = 30.0
+BLOCK = 16
+CK180_PS = 200.0
+CONVERSIONS = 128
+
+# Conversions dropped while both channels settle from power-up, as in the ramp script
+SKIP = 4
+
+# Lock point in half taps above the flash bottom (LOCK_CODE of the loop bench)
+LOCK_CODE = 4
+
+# Flash bottom in half taps of the corner's own tap: word 0 falls at 150 ps at tt, where a half tap is 35.3 ps
+BOTTOM_HALF_TAPS = 150.0 / 35.3
+
+# The stop driver is faster than the reference buffer, so a stop edge lands this much before its target (52 ps
+# at tt). The ramp moves its targets up by the same amount.
+STOP_LEAD_HALF_TAPS = 52.0 / 35.3
+
+# Ramp of each sel, in half taps about the flash bottom: from two below to one past the lock point plus three
+RAMP_LOW_HALF_TAPS = -2.0
+RAMP_HIGH_HALF_TAPS = LOCK_CODE + 3 + 1.0
+
+# Least share of fine codes the fitted recursion must reproduce
+MATCH_FLOOR_PCT = 80.0
+
+NAMES = (["tdc_offset_ps", "tdc_line_lsb_ps"] + [f"tdc_thr_{k}_ps" for k in range(1, 17)]
+         + ["tdc_residue_offset_a_ps", "tdc_residue_offset_b_ps", "tdc_fine_step_ps", "tdc_fine_threshold_ps",
+            "tdc_fine_gain", "tdc_span_a_low_ps", "tdc_span_a_high_ps", "tdc_span_b_low_ps", "tdc_span_b_high_ps",
+            "tdc_fit_code_match_pct", "tdc_fit_word_rms_lsb"])
+
+
+def block_sel(index):
+    """sel of one conversion: ABBA blocks of 16, as zq_tdc_norm toggles it."""
+    return 1 if (index // BLOCK) % 4 in (1, 2) else 0
+
+
+def schedule(count, low_ps, step_ps):
+    """Target interval of every conversion: each sel ramps on its own, and sel 1 adds the ck180 step."""
+    done = [0, 0]
+    rows = []
+    for index in range(count):
+        sel = block_sel(index)
+        rows.append((sel, low_ps + step_ps * done[sel] + CK180_PS * sel))
+        done[sel] += 1
+    return rows
+
+
+def stop_pwl(targets, first_ps=1000.0):
+    """Stop source: a falling edge at each target after its reference edge, high again half a period later."""
+    points = [(0.0, "{vdd}")]
+    for index, (_, target) in enumerate(targets):
+        fall = first_ps + index * TREF_PS + target
+        rise = first_ps + index * TREF_PS + TREF_PS / 2
+        points += [(fall, "{vdd}"), (fall + EDGE_PS, "0"), (rise, "0"), (rise + EDGE_PS, "{vdd}")]
+    for (early, _), (late, _) in zip(points, points[1:]):
+        if late <= early:
+            raise zb.BenchError(f"stop edges out of order at {late:.1f} ps")
+    lines = ["Vfb fbsrc 0 PWL("]
+    lines += [f"+ {time * 1e-12:.6e} {value}" for time, value in points]
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def place_ramp(tap_ps, count):
+    """First target and step of each sel's ramp from the corner's flash tap."""
+    half_tap = tap_ps / 2
+    bottom = BOTTOM_HALF_TAPS * half_tap + STOP_LEAD_HALF_TAPS * half_tap
+    low = bottom + RAMP_LOW_HALF_TAPS * half_tap
+    step = (RAMP_HIGH_HALF_TAPS - RAMP_LOW_HALF_TAPS) * half_tap / (count // 2 - 1)
+    return low, step
+
+
+def write_schedule(path, tap_ps, step_ps, targets):
+    with open(path, "w") as out:
+        out.write(f"# flash_tap_ps {tap_ps:.4f} step_ps {step_ps:.4f}\n")
+        out.write("conversion sel target_ps\n")
+        for index, (sel, target) in enumerate(targets):
+            out.write(f"{index} {sel} {target:.4f}\n")
+
+
+def read_schedule(path):
+    lines = Path(path).read_text().splitlines()
+    try:
+        head = lines[0].split()
+        tap_ps, step_ps = float(head[2]), float(head[4])
+        targets = []
+        for index, line in enumerate(lines[2:]):
+            fields = line.split()
+            if len(fields) != 3 or int(fields[0]) != index or fields[1] not in ("0", "1"):
+                raise ValueError(line)
+            targets.append((int(fields[1]), float(fields[2])))
+    except (IndexError, ValueError) as error:
+        raise zb.BenchError(f"{path}: garbled schedule ({error})")
+    return tap_ps, step_ps, targets
+
+
+def run_decks(deck, corner, name="tdc_model", max_step_ps=64, count=CONVERSIONS):
+    """Flash deck for the tap, then the whole TDC under the ABBA ramp placed from it."""
+    if count % 32 or count < 64:
+        raise zb.BenchError(f"{count} conversions: need a multiple of 32, at least 64")
+    figures, _ = deck(FLASH_DECK, f"{name}_flash", required=["flash_tap_ps"])
+    tap_ps = figures["flash_tap_ps"]
+    if not 20.0 < tap_ps < 200.0:
+        raise zb.BenchError(f"flash tap {tap_ps:.1f} ps is not a tap")
+    low, step = place_ramp(tap_ps, count)
+    targets = schedule(count, low, step)
+    zb.log(f"{corner}: flash tap {tap_ps:.2f} ps, ramp from {low:.1f} ps by {step:.2f} ps a conversion of each sel")
+
+    # Write the stop edges into the run folder before the run
+    def prepare(folder):
+        (folder / "stop.pwl").write_text(stop_pwl(targets))
+        write_schedule(folder / "schedule.txt", tap_ps, step, targets)
+
+    params = {"nconv": count, "maxstep": f"{max_step_ps}p"}
+    figures, folder = deck(DECK, name, params=params, required=["conversions"], prepare=prepare)
+    if int(figures["conversions"]) != count:
+        raise zb.BenchError(f"{name}: {figures['conversions']} conversions, expected {count}")
+    return Path(folder)
+
+
+class Record:
+    __slots__ = ("interval", "sel", "count", "q", "channel", "word")
+
+    def __init__(self, interval, sel, count, q, channel, word):
+        self.interval, self.sel, self.count, self.q, self.channel, self.word = interval, sel, count, q, channel, word
+
+    def line(self):
+        return f"{self.interval:.4f} {self.sel} {self.count} {self.q} {'ab'[self.channel]} {self.word}"
+
+
+RECORD_HEADER = "interval_ps sel count q channel word"
+
+
+def raw_word(count, q):
+    return 2 * count - 1 + 2 * q
+
+
+def fine_code(bits):
+    """Channel code to -1, 0, +1 as zq_tdc_decode maps it; None for the idle code."""
+    return {(0, 0): -1, (0, 1): 0, (1, 1): 1}.get(bits)
+
+
+def make_records(samples, words, intervals, targets, lead_ps):
+    """Pair each sampled conversion with its RTL word, interval and sel; drop the settling conversions."""
+    count = len(targets)
+    if not (len(samples) == len(words) == len(intervals) == count):
+        raise zb.BenchError(f"{len(samples)} samples, {len(words)} words and {len(intervals)} intervals "
+                            f"for {count} conversions")
+    records = []
+    last_b = False
+    for index, (bits, word, interval, (sel, target)) in enumerate(zip(samples, words, intervals, targets)):
+        if len(bits) != 20 or any(b not in (0, 1) for b in bits):
+            raise zb.BenchError(f"conversion {index}: garbled sample {bits}")
+
+        # Follow the channel that shows a code, as the decode does
+        code_a, code_b = (bits[17], bits[16]), (bits[19], bits[18])
+        valid_a, valid_b = fine_code(code_a) is not None, fine_code(code_b) is not None
+        use_b = valid_b if valid_a != valid_b else not last_b
+        last_b = use_b
+        q = fine_code(code_b if use_b else code_a)
+        q = 0 if q is None else q
+        flash = sum(bits[:16])
+        if index < SKIP:
+            continue
+
+        if valid_a == valid_b:
+            raise zb.BenchError(f"conversion {index}: channel codes {code_a} and {code_b}, not one idle")
+        if word != raw_word(flash, q):
+            raise zb.BenchError(f"conversion {index}: RTL word {word}, count {flash} and fine code {q} disagree")
+        if abs(interval - (target - lead_ps)) > CK180_PS / 4:
+            raise zb.BenchError(f"conversion {index}: interval {interval:.1f} ps against a target of "
+                                f"{target - lead_ps:.1f} ps, so the pairing or the sel is off")
+        records.append(Record(interval, sel, flash, q, int(use_b), word))
+
+    for earlier, later in zip(records, records[1:]):
+        if earlier.channel == later.channel:
+            raise zb.BenchError("the fine channels do not alternate")
+    return records
+
+
+def write_records(path, records):
+    Path(path).write_text(RECORD_HEADER + "\n" + "".join(r.line() + "\n" for r in records))
+
+
+def read_records(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise zb.BenchError(f"cannot read records: {error}")
+    if not lines or lines[0].split() != RECORD_HEADER.split():
+        raise zb.BenchError(f"{path}: no record header")
+    records = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            if len(fields) != 6 or fields[4] not in ("a", "b"):
+                raise ValueError
+            record = Record(float(fields[0]), int(fields[1]), int(fields[2]), int(fields[3]),
+                            "ab".index(fields[4]), int(fields[5]))
+        except ValueError:
+            raise zb.BenchError(f"{path}:{number}: garbled record {line!r}")
+        if (record.sel not in (0, 1) or not 0 <= record.count <= 16 or record.q not in (-1, 0, 1)
+                or record.word != raw_word(record.count, record.q) or not math.isfinite(record.interval)):
+            raise zb.BenchError(f"{path}:{number}: record out of range {line!r}")
+        records.append(record)
+    return records
+
+
+def brackets(records, step_ps):
+    """Interval range in which the count reaches each K, where conversions of one sel bracket it within two steps."""
+    found = {}
+    for k in range(1, 17):
+        edges = []
+        for sel in (0, 1):
+            below = [r.interval for r in records if r.sel == sel and r.count < k]
+            above = [r.interval for r in records if r.sel == sel and r.count >= k]
+            if below and above and abs(min(above) - max(below)) <= 2 * step_ps:
+                edges.append((max(below), min(above)))
+        if edges:
+            low, high = max(e[0] for e in edges), min(e[1] for e in edges)
+            found[k] = (min(low, high), max(low, high))
+    return found
+
+
+def centres(ranges):
+    return {k: (low + high) / 2 for k, (low, high) in ranges.items()}
+
+
+def full_thresholds(found, offset_ps, lsb_ps):
+    """Every step of the flash: the bracketed ones, and the fitted line elsewhere."""
+    return [None] + [found.get(k, offset_ps + 2 * (k - 1) * lsb_ps) for k in range(1, 17)]
+
+
+def residue(interval, count, level, h):
+    if count == 0:
+        return -h
+    if count == 16:
+        return min(interval - level[16] - h, h)
+    return interval - level[count] - h
+
+
+def fine_codes(records, level, h_a, h_b, step, threshold, error, counts=None):
+    """Fine codes of the error-feedback recursion over the records, channels as recorded."""
+    codes = []
+    for index, record in enumerate(records):
+        count = record.count if counts is None else counts[index]
+        v = residue(record.interval, count, level, h_b if record.channel else h_a) + error
+        q = 1 if v > threshold else (-1 if v < -threshold else 0)
+        error = v - q * step
+        codes.append(q)
+    return codes
+
+
+def flash_count(interval, level):
+    return sum(1 for k in range(1, 17) if interval >= level[k])
+
+
+class FineFit:
+    __slots__ = ("step", "threshold", "h_a", "h_b", "error", "level", "matches")
+
+    def __init__(self, step, threshold, h_a, h_b, error, level, matches):
+        self.step, self.threshold, self.h_a, self.h_b, self.error = step, threshold, h_a, h_b, error
+        self.level, self.matches = level, matches
+
+
+def constraints(records, level, h_guess, free):
+    """Each measured fine code as linear bounds g . p + d >= 0 on p = (e0, h_a, h_b, D, theta, then a shift of
+    each flash step in free).
+
+    The error is carried with the measured codes, as the circuit carries its own, so every bound is linear.
+    """
+    size = 5 + len(free)
+    error, error_constant = [1.0] + [0.0] * (size - 1), 0.0
+    bounds = []
+    for record in records:
+        h_axis = 2 if record.channel else 1
+        v, constant = list(error), error_constant
+
+        # Residue: -h below the flash, h where a full flash clips it
+        base = record.interval - level[record.count] if record.count else 0.0
+        if record.count == 16 and base > 2 * h_guess:
+            v[h_axis] += 1.0
+        else:
+            v[h_axis] -= 1.0
+            constant += base
+            if record.count in free:
+                v[5 + free.index(record.count)] -= 1.0
+
+        # Quantizer bounds on v against theta
+        negative = [-c for c in v]
+        above, below = list(v), list(negative)
+        above[4] = below[4] = -1.0
+        over, under = list(negative), list(v)
+        over[4] = under[4] = 1.0
+        bounds += {1: [(above, constant)], -1: [(below, -constant)],
+                   0: [(over, -constant), (under, constant)]}[record.q]
+
+        v[3] -= record.q
+        error, error_constant = v, constant
+    return bounds
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting on a small dense system."""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda i: abs(rows[i][column]))
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        if abs(rows[column][column]) < 1e-300:
+            raise zb.BenchError("singular system in the fine-stage fit")
+        for i in range(column + 1, size):
+            factor = rows[i][column] / rows[column][column]
+            for j in range(column, size + 1):
+                rows[i][j] -= factor * rows[column][j]
+    result = [0.0] * size
+    for i in reversed(range(size)):
+        result[i] = (rows[i][size] - sum(rows[i][j] * result[j] for j in range(i + 1, size))) / rows[i][i]
+    return result
+
+
+def soft_hinge(bounds, point, width):
+    """Sum of width * softplus(-g / width) over the bounds, with its gradient and Hessian."""
+    size = len(point)
+    total, gradient, hessian = 0.0, [0.0] * size, [[0.0] * size for _ in range(size)]
+    for weights, constant in bounds:
+        g = sum(w * p for w, p in zip(weights, point)) + constant
+        z = -g / width
+        if z > 30:
+            total += width * z
+            sigma, curve = 1.0, 0.0
+        elif z < -30:
+            sigma = math.exp(z)
+            total += width * sigma
+            curve = sigma / width
+        else:
+            total += width * math.log1p(math.exp(z))
+            sigma = 1.0 / (1.0 + math.exp(-z))
+            curve = sigma * (1 - sigma) / width
+        if not sigma:
+            continue
+        used = [i for i in range(size) if weights[i]]
+        for i in used:
+            gradient[i] -= sigma * weights[i]
+            if curve:
+                for j in used:
+                    hessian[i][j] += curve * weights[i] * weights[j]
+    return total, gradient, hessian
+
+
+def fit_fine(records, level, scale_ps, ranges=None):
+    """D, theta, h_a, h_b, the starting error and the bracketed flash steps that best reproduce the fine codes.
+
+    The gain g is held at 1: scaling g, theta, D and the error together leaves every code as it is.
+    """
+    if len(records) < 32:
+        raise zb.BenchError(f"{len(records)} conversions are too few for the fine-stage fit")
+    half = scale_ps / 2
+    ranges = ranges or {}
+    free = sorted(k for k in ranges if any(r.count == k for r in records))
+    bounds = constraints(records, level, half, free)
+
+    # Keep each flash step inside its bracket. The carried error integrates a step's offset over every
+    # conversion of that count, so the bracket centre alone leaves the codes drifting.
+    size = 5 + len(free)
+    for index, k in enumerate(free):
+        low, high = (edge - level[k] for edge in ranges[k])
+        for sign, edge in ((1.0, -low), (-1.0, high)):
+            weights = [0.0] * size
+            weights[5 + index] = 10.0 * sign
+            bounds.append((weights, 10.0 * edge))
+
+    # Minimise a softened hinge over the bounds, narrowing it from a tenth of a tap
+    point = [0.0, half, half, scale_ps, half] + [0.0] * len(free)
+    width = 0.1 * scale_ps
+    while width > 0.001 * scale_ps:
+        for _ in range(40):
+            value, gradient, hessian = soft_hinge(bounds, point, width)
+            for i in range(size):
+                hessian[i][i] += 1e-9 * (1.0 + hessian[i][i])
+            move = solve(hessian, [-g for g in gradient])
+            length = 1.0
+            while length > 1e-6:
+                trial = [p + length * m for p, m in zip(point, move)]
+                if soft_hinge(bounds, trial, width)[0] <= value:
+                    break
+                length /= 2
+            point = trial
+            if max(abs(m) * length for m in move) < 1e-4 * scale_ps:
+                break
+        width /= 3
+
+    error, h_a, h_b, step, threshold = point[:5]
+    if not (step > 0 and threshold > 0):
+        raise zb.BenchError(f"fine-stage fit gave a step of {step:.1f} ps and a threshold of {threshold:.1f} ps")
+    fitted = list(level)
+    for index, k in enumerate(free):
+        fitted[k] += point[5 + index]
+    codes = fine_codes(records, fitted, h_a, h_b, step, threshold, error)
+    matches = sum(1 for q, r in zip(codes, records) if q == r.q)
+    return FineFit(step, threshold, h_a, h_b, error, fitted, matches)
+
+
+def sample_folder(folder):
+    """Bits at each falling reference edge, RTL words and intervals from the run's waveforms."""
+    waves = folder / "tdc.txt"
+    if not waves.exists():
+        raise zb.BenchError(f"{waves} missing")
+    signals = [f"v(therm{i})" for i in range(16)] + ["v(qa0)", "v(qa1)", "v(qb0)", "v(qb1)"]
+    _, rows = zb.tool("zq_sample", waves, "--clock", "v(ref)", "--fall", *signals)
+    if not rows or rows[0][0] != "time":
+        raise zb.BenchError("zq_sample: no header")
+    try:
+        samples = [[int(v) for v in row[1:]] for row in rows[1:]]
+    except ValueError:
+        raise zb.BenchError("zq_sample: garbled row")
+    with open(folder / "samples.txt", "w") as out:
+        out.write(" ".join(rows[0]) + "\n" + "".join(" ".join(row) + "\n" for row in rows[1:]))
+
+    # Decode with the RTL
+    decode = folder / "decode.vvp"
+    for command in (["iverilog", "-g2012", "-s", "zq_tdc_decode_bench", "-o", str(decode),
+                     str(zb.ROOT / "benches/lib/zq_tdc_decode_bench.sv"), str(zb.ROOT / "rtl/zq_tdc_decode.sv")],
+                    ["vvp", "-n", str(decode), f"+in={folder / 'samples.txt'}", f"+out={folder / 'words.txt'}"]):
+        proc = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if proc.returncode != 0:
+            raise zb.BenchError(f"{command[0]} failed: {proc.stdout.strip()[-400:]}")
+    try:
+        words = [int(line.split()[0]) for line in (folder / "words.txt").read_text().splitlines()]
+    except (ValueError, IndexError):
+        raise zb.BenchError("words.txt: garbled word")
+
+    _, rows = zb.tool("zq_interval", waves, "--start", "v(ref)", "--stop", "v(fb)")
+    intervals = [float(row[0]) for row in rows if len(row) == 1]
+    return samples, words, intervals
+
+
+def line_fit(folder, records):
+    """Raw word against interval over the unsaturated conversions, with zq_fit."""
+    pairs = [r for r in records if 1 <= r.count <= 15]
+    if len(pairs) < 16:
+        raise zb.BenchError(f"only {len(pairs)} unsaturated conversions")
+    path = folder / "pairs.txt"
+    path.write_text("".join(f"{r.word} {r.interval:.4f}\n" for r in pairs))
+    figures, _ = zb.tool("zq_fit", path)
+    for name in ("gain", "offset"):
+        if name not in figures:
+            raise zb.BenchError(f"zq_fit: no {name}")
+    return figures["gain"], figures["offset"]
+
+
+def fit_records(records, step_ps, lsb_ps, offset_ps):
+    """Every parameter of the measured TDC from the records and the fitted line."""
+    ranges = brackets(records, step_ps)
+    if 1 not in ranges:
+        raise zb.BenchError("the run does not bracket the flash bottom")
+    fine = fit_fine(records, full_thresholds(centres(ranges), offset_ps, lsb_ps), 2 * lsb_ps, ranges)
+    level = fine.level
+    found = {k: level[k] for k in ranges}
+
+    # Reproduce the words with the whole structure, counts from the thresholds included
+    counts = [flash_count(r.interval, level) for r in records]
+    codes = fine_codes(records, level, fine.h_a, fine.h_b, fine.step, fine.threshold, fine.error, counts=counts)
+    errors = [raw_word(c, q) - r.word for c, q, r in zip(counts, codes, records)]
+
+    result = {"tdc_offset_ps": offset_ps, "tdc_line_lsb_ps": lsb_ps}
+    result.update({f"tdc_thr_{k}_ps": value for k, value in found.items()})
+    result.update({
+        "tdc_residue_offset_a_ps": fine.h_a, "tdc_residue_offset_b_ps": fine.h_b,
+        "tdc_fine_step_ps": fine.step, "tdc_fine_threshold_ps": fine.threshold, "tdc_fine_gain": 1.0,
+        "tdc_fit_code_match_pct": 100.0 * sum(1 for e in errors if e == 0) / len(records),
+        "tdc_fit_word_rms_lsb": math.sqrt(sum(e * e for e in errors) / len(records)),
+    })
+    for sel, side in ((0, "a"), (1, "b")):
+        spans = [r.interval for r in records if r.sel == sel]
+        if not spans:
+            raise zb.BenchError(f"no conversions of sel {sel}")
+        result[f"tdc_span_{side}_low_ps"] = min(spans)
+        result[f"tdc_span_{side}_high_ps"] = max(spans)
+    return result, fine
+
+
+def check_spans(result):
+    """The run must hold the lock point and the ck180 point, three LSB either side."""
+    lsb = result["tdc_line_lsb_ps"]
+    lock = result["tdc_offset_ps"] + LOCK_CODE * lsb
+    for side, centre in (("a", lock), ("b", lock + CK180_PS)):
+        low, high = result[f"tdc_span_{side}_low_ps"], result[f"tdc_span_{side}_high_ps"]
+        if low > centre - 3 * lsb or high < centre + 3 * lsb:
+            raise zb.BenchError(f"span {side} {low:.1f} to {high:.1f} ps misses {centre:.1f} ps +- 3 LSB")
+
+
+def lock_interval(records):
+    """Interval where the raw word, averaged over 16 conversions of sel 0, crosses the lock code."""
+    ramp = sorted((r.interval, r.word) for r in records if r.sel == 0)
+    means = []
+    for start in range(len(ramp) - 15):
+        window = ramp[start:start + 16]
+        means.append((sum(x for x, _ in window) / 16, sum(w for _, w in window) / 16))
+    for (x0, w0), (x1, w1) in zip(means, means[1:]):
+        if w0 < LOCK_CODE <= w1:
+            return x0 + (LOCK_CODE - w0) * (x1 - x0) / (w1 - w0)
+    return float("nan")
+
+
+def analyse(folder, corner):
+    """Sample, decode and fit one finished run folder."""
+    folder = Path(folder)
+    tap_ps, step_ps, targets = read_schedule(folder / "schedule.txt")
+    samples, words, intervals = sample_folder(folder)
+    lead = STOP_LEAD_HALF_TAPS * tap_ps / 2
+    records = make_records(samples, words, intervals, targets, lead)
+    write_records(folder / "records.txt", records)
+    lsb_ps, offset_ps = line_fit(folder, records)
+    result, fine = fit_records(records, step_ps, lsb_ps, offset_ps)
+    check_spans(result)
+
+    # Log the fit and where the lock and ck180 points fall
+    zb.log(f"{corner}: {len(records)} conversions, line {lsb_ps:.3f} ps a word from {offset_ps:.2f} ps, "
+           f"flash steps bracketed {sorted(k for k in range(1, 17) if f'tdc_thr_{k}_ps' in result)}")
+    zb.log(f"{corner}: fine codes reproduced {fine.matches} of {len(records)}, words "
+           f"{result['tdc_fit_code_match_pct']:.1f} %, word rms {result['tdc_fit_word_rms_lsb']:.3f} LSB")
+    lock = lock_interval(records)
+    line_lock = offset_ps + LOCK_CODE * lsb_ps
+    zb.log(f"{corner}: lock point {lock:.1f} ps (line {line_lock:.1f} ps) in span a "
+           f"{result['tdc_span_a_low_ps']:.1f} to {result['tdc_span_a_high_ps']:.1f} ps, ck180 point "
+           f"{lock + CK180_PS:.1f} ps in span b {result['tdc_span_b_low_ps']:.1f} to "
+           f"{result['tdc_span_b_high_ps']:.1f} ps")
+    if 100.0 * fine.matches / len(records) < MATCH_FLOOR_PCT:
+        raise zb.BenchError(f"the fitted fine stage reproduces {fine.matches} of {len(records)} codes")
+    missing = [name for name in NAMES if name not in result and not name.startswith("tdc_thr_")]
+    if missing:
+        raise zb.BenchError(f"no figure {', '.join(missing)}")
+    return result, {"conversions": len(targets), "records": len(records), "lock_interval_ps": lock,
+                    "line_lock_interval_ps": line_lock, "fine_matches": fine.matches,
+                    "ramp_step_ps": step_ps, "flash_tap_ps": tap_ps}
+
+
+def measure(deck, corner, name="tdc_model", max_step_ps=64):
+    """Run the flash deck and the ABBA ramp at one corner and return the measured TDC parameters."""
+    folder = run_decks(deck, corner, name=name, max_step_ps=max_step_ps)
+    result, _ = analyse(folder, corner)
+    return result
+
+
+class Runner:
+    """Deck adapter over zqbench.spice that counts CPU seconds."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = {}
+
+    def __call__(self, deck, name, params=None, required=(), prepare=None):
+        figures, cpu, folder = zb.spice(deck, self.corner, name, params, required, prepare=prepare)
+        self.cpu[name] = cpu
+        return figures, folder
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Measured TDC transfer for the model at one corner")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt")
+    parser.add_argument("--name", default="tdc_model", help="run folder name")
+    parser.add_argument("--max-step-ps", type=int, default=64)
+    parser.add_argument("--analyse", metavar="FOLDER", help="fit a finished run folder again, without ngspice")
+    args = parser.parse_args()
+
+    try:
+        if args.analyse:
+            result, extra = analyse(args.analyse, args.corner)
+            cpu = {}
+        else:
+            runner = Runner(args.corner)
+            folder = run_decks(runner, args.corner, name=args.name, max_step_ps=args.max_step_ps)
+            result, extra = analyse(folder, args.corner)
+            cpu = runner.cpu
+    except zb.BenchError as error:
+        print(f"zqtdcmodel: {error}", file=sys.stderr)
+        return 1
+
+    for name in NAMES:
+        if name in result:
+            print(f"{name} = {result[name]:.4f}")
+    for name, value in extra.items():
+        print(f"{name} = {value:.4f}")
+    if cpu:
+        ramp = cpu[args.name]
+        print(f"cpu_s = {sum(cpu.values()):.1f}")
+        print(f"cpu_s_per_conversion = {ramp / extra['conversions']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
