@@ -3,7 +3,7 @@
 .param tref=6.4n
 .param tedge=30p
 .param nconv=128
-.param maxstep=64p
+.param maxstep=32p
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -75,7 +75,7 @@ level = tm.full_thresholds(found, OFFSET, TAP / 2)
 fine = tm.fit_fine(records, level, TAP, ranges)
 print(f"# fitted D {fine.step:.2f}, theta {fine.threshold:.2f}, h_a {fine.h_a:.2f}, h_b {fine.h_b:.2f}, "
       f"e0 {fine.error:.2f}, {fine.matches} of {len(records)} codes", flush=True)
-check("every code reproduced", fine.matches == len(records))
+check("every code reproduced", fine.matches == len(records) and fine.decisions == len(records))
 worst = max(abs(fine.level[k] - LEVEL[k]) for k in found)
 check("flash steps inside their brackets", worst <= 2.9, f"worst {worst:.2f} ps")
 for name, tolerance in (("step", 3.0), ("threshold", 3.0), ("h_a", 5.0), ("h_b", 5.0)):
@@ -83,7 +83,8 @@ for name, tolerance in (("step", 3.0), ("threshold", 3.0), ("h_a", 5.0), ("h_b",
     check(f"fitted {name}", abs(value - TRUE[name]) <= tolerance, f"{value:.2f} against {TRUE[name]}")
 
 # A whole fit reproduces the words
-result, _ = tm.fit_records(records, 5.7, TAP / 2, OFFSET)
+result, _, fitted = tm.fit_records(records, 5.7, TAP / 2, OFFSET)
+check("fit starts above the flash bottom", fitted == sum(1 for r in records if r.count > 0), f"{fitted}")
 check("word match", result["tdc_fit_code_match_pct"] >= 97.0, f"{result['tdc_fit_code_match_pct']:.1f} %")
 check("spans by sel", result["tdc_span_a_low_ps"] < 110 and 480 < result["tdc_span_b_high_ps"] < 700,
       f"{result['tdc_span_a_low_ps']:.1f} {result['tdc_span_b_high_ps']:.1f}")
@@ -91,10 +92,9 @@ check("gain held at 1", result["tdc_fine_gain"] == 1.0)
 
 # A swapped fine sign cannot be reproduced
 swapped = ideal_records(sign=-1)
-wrong = tm.fit_fine(swapped, tm.full_thresholds(tm.centres(tm.brackets(swapped, 5.7)), OFFSET, TAP / 2), TAP,
-                    tm.brackets(swapped, 5.7))
-share = 100.0 * wrong.matches / len(swapped)
-check("swapped fine sign misfits", share < tm.MATCH_FLOOR_PCT, f"{share:.1f} %")
+check("fine codes rise with the residue", tm.residue_correlation(records, level) > 0.4)
+check("a swapped sign falls", tm.residue_correlation(swapped, level) < -0.4)
+fails("swapped fine sign", lambda: tm.fit_records(swapped, 5.7, TAP / 2, OFFSET))
 
 # Failures
 fails("too few conversions", lambda: tm.fit_fine(records[:20], level, TAP))
