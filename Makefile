@@ -49,6 +49,7 @@ test-meas: deps
 	$(MAKE) -C meas check
 	$(PYTHON) tests/scripts/test_zqnoise.py
 	$(PYTHON) tests/scripts/test_zqdivbuf.py
+	$(PYTHON) tests/scripts/test_zqtdcmodel.py
 	bash tests/noise/run.sh
 
 test-rtl:
