@@ -205,6 +205,52 @@ Phase buffer redesign not taken
   CML bias input that mends L9 came with this buffer and was not taken either. The next attempt is a larger
   swing at the first buffer gate, from a divider with lower load resistance at more current.
 
+Tail-gate fault inside the limit
+  The model's circuit fault was first the DCO's centre-tap source with its gate on ground instead of its bias.
+  The pushing pair of ``benches/zq_dco.sp`` with that slip gave 3.0, 35.0 and 33 to 35 MHz/V at tt, ss and ff,
+  and ``zq_model rows`` with those figures gave ``sj_ps_pp`` of 2.8 to 12.0 ps, inside the 15 ps limit, because
+  the fully-on source holds the centre tap near the supply and the tank's bias then barely moves. The row
+  fails only above about 45 MHz/V. The fault is the same source drawn at the minimum length instead of the
+  0.3 um of its mirror reference, whose output resistance lets the tail current follow the supply. The pair
+  then gave 58.5, 55.5 and 55.0 MHz/V at tt, ss and ff (bands 15, 25 and 7, one run at a time from
+  ``scripts/zqspice.py`` on a patched copy of the netlist).
+
+TDC runs at a 64 ps step
+  At a 64 ps largest step the 128-conversion ramp of ``tdc`` changed 55 of its 128 words at tt against 32 ps
+  (47 by one step, 7 by two, 1 by three), for 3 % less CPU, and the model's TDC run changed 65 of its 124 fine
+  codes, for 4 % less. Both stay at 32 ps.
+
+Model TDC span short of the DCO normalization
+  The first model TDC run covered each edge from two LSB below the flash's bottom to four above the lock point.
+  The model's cold starts with that transfer put 7.65 % of the DCO normalization's conversions outside the
+  measured spans at ff, because its fine steps carry the ck180 conversions up to 6.7 LSB past the ck180 point
+  there (4.1 at tt, 2.7 at ss, traced with ``zq_model case --trace 1`` on six seeds a corner). Each edge's
+  ramp now runs to eight LSB above the lock point, with 64 conversions an edge, so its step grows from 5.7 to
+  8.0 ps at tt (11.0 at ss, 6.0 at ff).
+
+Model band chosen from the line
+  The model bench first chose the band nearest 5.0 GHz from the straight line through bands 0 and 31. That was
+  band 15 at tt, 35 MHz below 5.0 GHz at its mid-code, while ``blocks`` measures band 16 as the nearest, and
+  the pushing there was 14.17 against 15.33 MHz/V. The bench now measures the line's band and both neighbours
+  and keeps the one nearest 5.0 GHz.
+
+Model TDC fit
+  The error-feedback structure fitted to the transistor run reproduces 79 of 115, 83 of 114 and 77 of 116 fine
+  codes at tt, ss and ff (``scripts/zqtdcmodel.py`` at 5f2a3be). Two features of the transistor TDC are not in
+  it. Below the flash the fine stage keeps measuring, so count-0 words average +0.6 to +0.8 at tt where the
+  structure gives -2, and the fit starts at the first conversion above the flash's bottom. The count-1 words
+  read about 1.2 LSB above the line at tt, which one residue offset a channel cannot follow. The fine stage's
+  step, threshold and offsets are weakly set by the run (a 64 ps run at tt gave D 89.5 ps against 66.5 ps),
+  so the model is compared with the transistors by its idle patterns, tones and wander, and never code by code.
+
+  With the longer ramp, the free fit at ss gave a DTC step of 135.8 ps against a measured tap of 100.7 ps and
+  put the model's lock point exactly on the third flash step, where the loop acts as a bang-bang detector.
+  ``zq_model rows`` then gave a bandwidth of 3.40 MHz at ss, against 1.34 MHz at tt. The step is now tied to
+  the tap measured between the run's outermost bracketed flash steps, and the threshold to half of it, so only
+  the two residue offsets and the starting error are searched. On the same runs the fit then reproduced 65.3,
+  66.1 and 64.7 % of the words at tt, ss and ff, and the model gave 1.56, 1.53 and 1.44 MHz
+  (``scripts/zqtdcmodel.py --analyse`` on the model bench's runs, then ``zq_model rows``).
+
 CPU rates
 ---------
 

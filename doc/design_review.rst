@@ -59,7 +59,7 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - fails a row
      - A synchronous restart of the TSPC divider and the retiming flops, released just after a reference edge.
      - ``benches/zq_tspc_div16.sp`` measures the fixed number of ck0 cycles from restart to the first output
-       edge. ``lock_us`` in ``blocks``, and the logic-bench cold starts with the start phase swept.
+       edge. ``lock_us`` in ``model``, and the logic-bench cold starts with the start phase swept.
    * - R6
      - With the first tracking gains and a tail at ground, the DCO's pushing alone gave 13.7 to 15.1 ps pp of
        supply-induced jitter, and kit retiming flops added 4.9 ps pp.
@@ -67,7 +67,7 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - A top-fed tail for pushing of at most 30 MHz/V, DCO gain normalization, tracking gains of 7/128 and
        2^-14, and custom retiming flops.
      - The ``dco_pushing`` row of the ``blocks`` run at every corner. The model's supply-jitter sweep
-       (``sj_ps_pp`` and ``sj_44mhz_per_v_ps_pp`` in ``blocks``).
+       (``sj_ps_pp`` and ``sj_44mhz_per_v_ps_pp`` in ``model``).
    * - R7
      - With the centre tap at the supply, each tank node peaked at 1.69 to 1.93 V at ff, across varactor
        oxide, an off bank switch and the pair's drain junction.
@@ -94,7 +94,7 @@ belongs to a part that is not built yet, the row says so, and the part stands in
        the jitter budget left out.
      - costs margin
      - A budget line of 0.60 ps, for a total of 0.78 ps.
-     - ``rj_ps`` by source in ``blocks``.
+     - ``rj_ps`` by source in ``model``.
    * - R11
      - Loading the proportional-gain difference into the integrator at the gear shift swung the phase to
        about 1.5 times its value.
@@ -148,7 +148,7 @@ calculations. Their rules are written below, and each part was built to them.
        of the time-register capacitors and mismatch between the channels' wiring are never seen.
      - fails a row
      - The fine stage gets its own configuration of kind analog, with DRC, LVS and a layout fault, and its
-       extracted netlist is used in ``blocks`` and ``loop``.
+       extracted netlist is used in ``tdc``, ``model`` and ``loop``.
      - Not built yet: the drawn fine stage stands in the pending list until that configuration passes.
    * - S4
      - The TDC gain is normalized once at start-up. A chip that starts hot at low supply and cools at high
@@ -174,7 +174,8 @@ Review of the first loop
 
 The first loop locked on transistors at tt and ss. Its netlists, benches, notes and logs were read against the
 plan, and a reviewer who had no part in the revision then read the revised plan. Each case below was fixed in the
-plan, and the last column names the test or run that now covers it, or says what is still open.
+plan, and the last column names the test or run that now covers it, or says what is still open. Case D1 was found
+while the model was built.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +199,7 @@ plan, and the last column names the test or run that now covers it, or says what
        regenerate, and the end tap read 21 ps off.
      - fails a row
      - Regenerative flash latches, dummy taps, codes settled 300 ps before sampling, one continuous ramp.
-     - ``tdc_settle_margin_ps`` and ``tdc_inband_ps`` in ``blocks`` at every corner. Open: the margin at ss is
+     - ``tdc_settle_margin_ps`` and ``tdc_inband_ps`` in ``tdc`` at every corner. Open: the margin at ss is
        met only up to a 1.02 ns interval. Faster detectors and arbiters in the fine stage brought it to -27 ps
        but raised the in-band error, so they were not taken, and the full margin needs the fine codes sampled
        on the next rising reference edge (``review_tdc_late_codes`` in ``signoff/pending``).
@@ -231,13 +232,13 @@ plan, and the last column names the test or run that now covers it, or says what
      - Five band-search windows of 180 cycles and the band-step measurement lengthen lock toward the limit.
      - costs margin
      - Band steps from drift measurements, no band stepped in calibration, 15.8 us budget.
-     - ``lock_us`` in ``blocks`` at every corner, and the logic-bench cold starts. The RTL bench's nominal cold
+     - ``lock_us`` in ``model`` at every corner, and the logic-bench cold starts. The RTL bench's nominal cold
        start takes 15.56 us since the gear shift hands over the mean error.
    * - L7
      - A CMOS chain moves about 170 fs/mV with its supply, beyond a 50 fs/mV budget.
      - costs margin
      - A budget of 200 fs/mV.
-     - ``buffer_push_fs_per_mv`` in ``blocks``, fed to ``sj_ps_pp``.
+     - ``buffer_push_fs_per_mv`` in ``model``, fed to ``sj_ps_pp``.
    * - L8
      - No bench computes the logic's power, so the power row cannot be judged.
      - fails a row
@@ -255,7 +256,7 @@ plan, and the last column names the test or run that now covers it, or says what
      - The locked TDC word idles at plus and minus one LSB, so the tuning word swung 3 units at fref/2.
      - costs margin
      - A first-order low-pass ahead of the proportional path, lambda 1/2 in tracking, chosen in the model.
-     - ``tone_fref2_dbc`` and ``dj_fref2_ps_pp`` in ``blocks``, and ``settle_word_swing_units`` and
+     - ``tone_fref2_dbc`` and ``dj_fref2_ps_pp`` in ``model``, and ``settle_word_swing_units`` and
        ``settle_tone_units`` in ``loop``.
    * - M1
      - Stepping the band to both neighbours in calibration needs more fine range than the bank has.
@@ -277,12 +278,12 @@ plan, and the last column names the test or run that now covers it, or says what
      - A ramp split into runs adds unshaped error at every seam.
      - costs margin
      - One continuous ramp a corner.
-     - ``tdc_inband_ps`` in ``blocks`` from one continuous run of 128 conversions; 256 conversions come with
+     - ``tdc_inband_ps`` in ``tdc`` from one continuous run of 128 conversions; 256 conversions come with
        the drawn fine stage.
-   * - N1
+   * - D1
      - Dropping the ck180 probe sample from the filter left the next sample's share of the fine stage's carried
        error unshaped, which raised the model's quantization jitter to 2.0 ps at ss and its peaking to 0.8 dB.
      - fails a row
      - The probe sample reaches the filter less the 200 ps step at the present gain, probes come every 32 to 39
        cycles, and the tracking gain is 25/512.
-     - ``rj_ps`` and ``peaking_db`` in ``blocks``, and logic-bench cases ``tap-hold-*`` and ``tap-drift-*``.
+     - ``rj_ps`` and ``peaking_db`` in ``model``, and logic-bench cases ``tap-hold-*`` and ``tap-drift-*``.

@@ -298,8 +298,6 @@ void print_tdc_shares(const std::map<std::string, Outside>& shares, const TdcTra
     print("tdc_lock_point_ps", lock * 1e12);
     print("tdc_ck180_point_ps", ck180 * 1e12);
     print("tdc_steps_from_run", tdc.steps_from_run);
-    for (const char* name : TDC_FIT_PARAMETERS)
-        print(name, params.get(name));
 }
 
 int rows_command(const Options& options)

@@ -37,9 +37,11 @@ BOTTOM_HALF_TAPS = 150.0 / 35.3
 # at tt). The ramp moves its targets up by the same amount.
 STOP_LEAD_HALF_TAPS = 52.0 / 35.3
 
-# Ramp of each sel, in half taps about the flash bottom: from two below to one past the lock point plus three
+# Ramp of each sel, in half taps about the flash bottom: from two below to eight past the lock point
+# The DCO normalization's fine steps carry the ck180 conversions up to 6.7 LSB past the ck180 point at ff in the
+# model's cold starts, and every one of them must fall inside the measured span.
 RAMP_LOW_HALF_TAPS = -2.0
-RAMP_HIGH_HALF_TAPS = LOCK_CODE + 3 + 1.0
+RAMP_HIGH_HALF_TAPS = LOCK_CODE + 8.0
 
 NAMES = (["tdc_offset_ps", "tdc_line_lsb_ps"] + [f"tdc_thr_{k}_ps" for k in range(1, 17)]
          + ["tdc_residue_offset_a_ps", "tdc_residue_offset_b_ps", "tdc_fine_step_ps", "tdc_fine_threshold_ps",
@@ -437,11 +439,19 @@ def fit_fine(records, level, scale_ps, ranges=None):
         codes = fine_codes(records, fitted, values[2], values[3], values[0], values[1], values[4])
         return sum(1 for q, r in zip(codes, records) if q == r.q)
 
-    start = [point[3], point[4], point[1], point[2], point[0]]
+    # Tie the DTC step to the measured tap and the threshold to half of it, and search the offsets and the
+    # starting error alone. The run sets the step and threshold only weakly (a 64 ps run at tt gave a step of
+    # 89.5 ps against 66.5 ps), and a free step of 136 ps against a 101 ps tap at ss put the model's lock
+    # point on a flash step, where its loop bandwidth rose to 3.4 MHz.
+    measured = sorted(free)
+    if len(measured) < 2:
+        raise zb.BenchError(f"the run brackets {len(measured)} flash steps, too few to measure the tap")
+    tap = (fitted[measured[-1]] - fitted[measured[0]]) / (measured[-1] - measured[0])
+    start = [tap, tap / 2, point[1], point[2], point[0]]
     generator = random.Random(SEED)
-    candidates = [start] + [[scale_ps * generator.uniform(0.3, 1.5), scale_ps * generator.uniform(0.05, 0.9),
-                             scale_ps * generator.uniform(0.0, 1.2), scale_ps * generator.uniform(0.0, 1.2),
-                             scale_ps * generator.uniform(-1.0, 1.0)] for _ in range(SEARCH_POINTS)]
+    candidates = [start] + [[tap, tap / 2, scale_ps * generator.uniform(0.0, 1.2),
+                             scale_ps * generator.uniform(0.0, 1.2), scale_ps * generator.uniform(-1.0, 1.0)]
+                            for _ in range(SEARCH_POINTS)]
     ranked = sorted(((matches(c), i, c) for i, c in enumerate(candidates)), key=lambda item: (-item[0], item[1]))
     leaders = [(score, values) for score, _, values in ranked[:5]]
     if not any(values is start for _, values in leaders):
@@ -451,7 +461,7 @@ def fit_fine(records, level, scale_ps, ranges=None):
         move = 0.05 * scale_ps
         while move > 0.001 * scale_ps:
             improved = False
-            for axis in range(5):
+            for axis in (2, 3, 4):
                 for sign in (1.0, -1.0):
                     trial = list(values)
                     trial[axis] += sign * move

@@ -38,20 +38,31 @@ Dividers and retiming
 
 TDC
    The interval is measured from the reference edge to the ``fb`` edge, which comes ``retime_ck2q_ps`` after
-   its ``ck0`` edge, and counted from ``tdc_offset_ps``. An ``fb`` edge that came in the half
-   period before the reference edge is still high, so it stops the flash at once (all zeros). Tap k of the
-   flash passes at 2 t\ :sub:`d` k, with t\ :sub:`d` half of ``flash_tap_ps``. The count c is the number of taps
-   passed (at most 16), and the residue is x = t - 2 t\ :sub:`d` (c - 1) - t\ :sub:`d`, within plus and minus
-   t\ :sub:`d`. The fine stage adds the error of the last conversion and quantizes with thresholds at plus and
-   minus t\ :sub:`d`:
+   its ``ck0`` edge. An ``fb`` edge that came in the half period before the reference edge is still high, so it
+   stops the flash at once (all zeros). ``rows`` converts the interval with the transfer that the ``model``
+   bench measured on the transistor TDC at the same corner (``scripts/zqtdcmodel.py``). The count c is the
+   number of flash steps T\ :sub:`k` at or below the interval x. The residue of channel A or B, whichever owns
+   the conversion, is r = x - T\ :sub:`c` - h\ :sub:`A,B` (r = -h at c = 0, and at most h at c = 16). The fine
+   stage adds the error of the last conversion and quantizes with thresholds at plus and minus theta:
 
-   v\ :sub:`n` = x\ :sub:`n` + e\ :sub:`n-1`,  q\ :sub:`n` = sign(v\ :sub:`n`) if abs(v\ :sub:`n`) > t\ :sub:`d`
-   else 0,  e\ :sub:`n` = v\ :sub:`n` - 2 t\ :sub:`d` q\ :sub:`n`
+   v\ :sub:`n` = g r\ :sub:`n` + e\ :sub:`n-1`,  q\ :sub:`n` = sign(v\ :sub:`n`) if abs(v\ :sub:`n`) > theta
+   else 0,  e\ :sub:`n` = v\ :sub:`n` - D q\ :sub:`n`
 
-   so the decoded word 2c - 1 + 2q, in half taps, is the interval less the first difference of e. The
-   conversions alternate between channel A and channel B, and the idle channel shows ``10``, as in the
-   transistor TDC. ``tdc_noise_ps`` is added to each conversion where a command asks for it (every logic bench
-   case does).
+   so the decoded word 2c - 1 + 2q is in half taps. The steps that the run brackets are its measured ones, and
+   the others lie on the run's fitted line, T\ :sub:`k` = ``tdc_offset_ps`` + 2 (k - 1) ``tdc_line_lsb_ps``.
+   D, theta and both residue offsets are fitted so that the recursion, run on the run's own intervals and
+   counts, gives its fine codes; g is 1, since scaling g, theta, D and the error together changes no code. An
+   ideal TDC of half tap t\ :sub:`d` is the case T\ :sub:`k` = offset + 2 t\ :sub:`d` (k - 1),
+   h = theta = t\ :sub:`d`, D = 2 t\ :sub:`d`, and ``case`` and ``step`` use it when the parameter file has no
+   measured transfer. The conversions alternate between channel A and channel B, and the idle channel shows
+   ``10``, as in the transistor TDC. ``tdc_noise_ps`` is added to each conversion where a command asks for it
+   (every logic bench case does).
+
+   The TDC counts every conversion whose interval lies outside both measured spans (the ck0 conversions of the
+   run and its ck180 conversions), and ``rows`` prints that share for each sequencer state of the cold starts
+   and for each later measurement. Note that the fit reproduces only part of the run's fine codes
+   (``tdc_fit_code_match_pct``), so the model follows the transistor TDC's idle patterns and tones in kind,
+   not code by code.
 
 PFD
    At the falling reference edge ``up`` is set when no ``fb`` edge came in the first half period, and ``dn``
@@ -65,8 +76,8 @@ Parameters
 ----------
 
 The model reads one file of ``name = value`` lines (``#`` starts a comment). A figure that the command needs and
-that is missing or not a number stops it with a message that names the figure. The blocks bench writes the file
-from its own run into ``build/run/CORNER/model/params.txt``. The files ``tests/cases/params_tt.txt``,
+that is missing or not a number stops it with a message that names the figure. The ``model`` bench writes the file
+from its own run into ``build/run/CORNER/model/params.txt``, with the deck that made each figure beside it. The files ``tests/cases/params_tt.txt``,
 ``params_ss.txt`` and ``params_ff.txt`` are typed from the blocks and loop runs of commit d4aca0d for the logic
 bench.
 
@@ -96,15 +107,15 @@ bench.
    * - ``dco_drift_mhz_per_k``
      - MHz/K
      - drift of the band nearest 5.0 GHz
-     - DCO part of ``blocks``
+     - ``zq_dco.sp``, ``zq_dco_isf.sp`` and ``zq_dco_noise.sp``
    * - ``dco_pn_1mhz_dbc_hz``
      - dBc/Hz
      - DCO phase noise at 1 MHz
-     - DCO part of ``blocks``
+     - ``zq_dco.sp``, ``zq_dco_isf.sp`` and ``zq_dco_noise.sp``
    * - ``dco_flicker_corner_khz``
      - kHz
      - 1/f\ :sup:`3` corner of the DCO phase noise
-     - DCO part of ``blocks``
+     - ``zq_dco.sp``, ``zq_dco_isf.sp`` and ``zq_dco_noise.sp``
    * - ``corner_temp_c``
      - C
      - temperature of the corner
@@ -116,7 +127,7 @@ bench.
    * - ``tdc_noise_ps``
      - ps rms
      - thermal jitter of one conversion
-     - TDC part of ``blocks``
+     - ``zq_tdc_noise.sp``
    * - ``div16_restart_cycles``
      - ck0 edges
      - from the restart to the first ``div16`` edge
@@ -125,10 +136,22 @@ bench.
      - ps
      - retiming flop, ck0 to ``fb``
      - ``zq_retime.sp``
-   * - ``tdc_offset_ps``
+   * - ``tdc_offset_ps``, ``tdc_line_lsb_ps``
      - ps
-     - interval at TDC word 0, where the flash count leaves 0
-     - TDC transfer run in ``blocks``
+     - the measured transfer's fitted line, raw word times LSB plus offset
+     - ``zq_tdc_model.sp``
+   * - ``tdc_thr_K_ps``
+     - ps
+     - interval at which the flash count reaches K, where the run brackets that step
+     - ``zq_tdc_model.sp``
+   * - ``tdc_residue_offset_a_ps``, ``tdc_residue_offset_b_ps``, ``tdc_fine_step_ps``, ``tdc_fine_threshold_ps``, ``tdc_fine_gain``
+     - ps, ps, ps, ps, 1
+     - h of each channel, D, theta and g of the fine stage
+     - ``zq_tdc_model.sp``
+   * - ``tdc_span_a_low_ps`` to ``tdc_span_b_high_ps``
+     - ps
+     - intervals covered by the run's ck0 and ck180 conversions
+     - ``zq_tdc_model.sp``
    * - ``retime_step_ps``
      - ps
      - ck180 retimed edge less the ck0 edge
@@ -137,17 +160,21 @@ bench.
      - fs/mV
      - delay pushing of a phase buffer
      - ``zq_c2c_buf.sp``
+   * - ``div_delay_push_fs_per_mv``
+     - fs/mV
+     - delay pushing of the CML divider
+     - ``zq_cml_div2_supply.sp``
    * - ``divbuf_jitter_fs``
      - fs rms
      - white jitter of a 2.5 GHz edge through the CML divider and a phase buffer
-     - divider and buffer part of ``blocks``
+     - ``zq_divbuf_edges.sp`` and ``zq_divbuf_noise.sp``
    * - ``retime_jitter_fs``
      - fs rms
      - white jitter of the retimed edge
-     - divider and buffer part of ``blocks``
+     - ``zq_retime_noise.sp`` and ``zq_retime.sp``
 
-Until a bench prints a figure, the blocks bench takes it from the typed file, where it is marked as an
-estimate, and prints how many it took as ``model_estimated_figures``.
+Every figure comes from a deck of the same run, and a missing one stops the bench, which therefore always
+prints ``model_estimated_figures = 0``.
 
 Commands
 --------
@@ -208,14 +235,27 @@ whole command takes about 2 s of CPU.
      - root sum of squares of the sources below, 10 kHz to 40 MHz
    * - ``sj_ps_pp``
      - 10 mV peak to peak of supply ripple from 0.1 to 50 MHz, worst frequency (``sj_worst_mhz``): the DCO's
-       pushing through abs(1 - H) with the loop gain 10 % low, plus the buffer's delay pushing at the output,
-       added in phase; ``sj_44mhz_per_v_ps_pp`` is the same with the 44 MHz/V that the specification allows.
-       The feedback path and the TDC are not included, since no bench gives their pushing
+       pushing through abs(1 - H) with the loop gain 10 % low (``sj_dco_ps_pp``), plus the delay pushing of the
+       CML divider and a phase buffer at the output (``sj_output_path_ps_pp``), added in phase;
+       ``sj_44mhz_per_v_ps_pp`` is the same with the 44 MHz/V that the specification allows. The feedback path
+       and the TDC are not included, since no bench gives their pushing yet
    * - ``tone_fref2_dbc``, ``dj_fref2_ps_pp``
      - component of the DCO phase at fref/2, sampled at both reference edges, as a spur at 2.5 GHz and as
        twice its amplitude in ps, worst of the quantization records below
    * - ``tracking_fine_low``, ``tracking_fine_high``
      - range of the fine code in that record
+   * - ``locked_wander_ps_pp``, ``locked_tone_dbc``, ``locked_tone_mhz``
+     - the DCO code applied (fine count and dither unit) over the last 128 locked cycles of the first loop,
+       integrated into the output edge's time error with the mean frequency removed: its peak to peak, and
+       its largest tone as a spur at 2.5 GHz (``zq::locked_wander``, as the ``loop`` bench computes it from the
+       settling run's hold)
+   * - ``tdc_outside_pct_STATE``, ``tdc_outside_pct_track_ck180``, ``tdc_outside_pct_records``, ``_transfer``, ``_spread``
+     - share of conversions outside the measured spans, for each sequencer state of the cold starts, for the
+       ck180 samples of the gain tracking, and for each later measurement; the search, power-up and restart
+       states lie outside by design, since the interval there sweeps the whole period
+   * - ``tdc_lock_window_inside``, ``tdc_lock_point_ps``, ``tdc_ck180_point_ps``
+     - 1 when the lock point less and plus 100 ps (the loss-of-lock threshold) and the ck180 point lie inside
+       the spans; the lock point is the interval whose mean word is the lock code
 
 The filter's formula, with three cycles from a conversion to the new code and one more for the DCO phase to
 show the change at the next conversion, is

@@ -8,25 +8,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
 import zqbench as zb  # noqa: E402
 import zqdivbuf  # noqa: E402
 
-failures = []
-
-
-def check(name, condition, detail=""):
-    print(f"{'ok  ' if condition else 'FAIL'} {name} {detail}", flush=True)
-    if not condition:
-        failures.append(name)
+import known  # noqa: E402
+from known import check, finish  # noqa: E402
 
 
 def close(a, b, tolerance=1e-9):
-    return abs(a - b) <= tolerance * max(abs(a), abs(b))
+    return known.close(a, b, tolerance)
 
 
 def fails(name, action):
-    try:
-        action()
-        check(name, False, "did not fail")
-    except zb.BenchError as error:
-        check(name, True, f"({error})")
+    known.fails(name, action, zb.BenchError)
 
 
 # 10 pA/rtHz over 50 ps is 50 aC rms, which is 100 fs at 500 uA
@@ -94,5 +85,4 @@ for name, edges, noise in [
         ("idle hold", EDGES, dict(NOISE, hold_min_ua=0.0))]:
     fails(f"{name} fails", lambda e=edges, n=noise: zqdivbuf.measure(fake(e, n)))
 
-print(f"{len(failures)} failed" if failures else "all passed")
-sys.exit(1 if failures else 0)
+finish()

@@ -8,17 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
 import zqnoise  # noqa: E402
 
-failures = []
-
-
-def check(name, condition, detail=""):
-    print(f"{'ok  ' if condition else 'FAIL'} {name} {detail}", flush=True)
-    if not condition:
-        failures.append(name)
-
-
-def close(a, b, tolerance):
-    return abs(a - b) <= tolerance * max(abs(a), abs(b))
+from known import check, close, finish  # noqa: E402
 
 
 # Crossings and period of a 5 GHz sine sampled at 1 ps
@@ -87,5 +77,4 @@ try:
 except zqnoise.NoiseError:
     check("uneven source lists fail", True)
 
-print(f"{len(failures)} failed" if failures else "all passed")
-sys.exit(1 if failures else 0)
+finish()
