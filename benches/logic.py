@@ -266,6 +266,7 @@ def main():
         log(f"parameter {name.strip()} set to {value.strip()} at every corner")
 
     start = time.process_time()
+    started = time.monotonic()
     misses = read_misses()
     failures, missed, passed = [], [], 0
     for case_id, corner, options, judge, shown in cases():
@@ -299,6 +300,7 @@ def main():
     print(f"failures = {len(failures)}")
     print(f"reset_unknowns = {unknowns:g}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
     return 0
 
 

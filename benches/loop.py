@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -306,6 +307,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt")
     args = parser.parse_args()
     corner = args.corner
+    started = time.monotonic()
 
     figures = {}
     cpu = 0.0
@@ -335,6 +337,7 @@ def main():
         print(f"loop: no step figures: {error}", file=sys.stderr)
     figures["locked"] = int(figures.get("settle_held", 0) == 1 and figures.get("cycles_ok", 0) == 1)
     figures["cpu_s"] = cpu
+    figures["wall_s"] = time.monotonic() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

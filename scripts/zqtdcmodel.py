@@ -18,7 +18,7 @@ TREF_PS = 6400.0
 EDGE_PS = 30.0
 BLOCK = 16
 CK180_PS = 200.0
-CONVERSIONS = 128
+CONVERSIONS = 64
 
 # Conversions dropped while both channels settle from power-up, as in the ramp script
 SKIP = 4
@@ -37,11 +37,13 @@ BOTTOM_HALF_TAPS = 150.0 / 35.3
 # at tt). The ramp moves its targets up by the same amount.
 STOP_LEAD_HALF_TAPS = 52.0 / 35.3
 
-# Ramp of each sel, in half taps about the flash bottom: from two below to eight past the lock point
+# Ramps in half taps about the flash bottom: ck0 from two below to six past the lock point, which holds the
+# loss-of-lock window, and ck180 from four below to eight past the lock point, before its 200 ps
 # The DCO normalization's fine steps carry the ck180 conversions up to 6.7 LSB past the ck180 point at ff in the
-# model's cold starts, and every one of them must fall inside the measured span.
-RAMP_LOW_HALF_TAPS = -2.0
-RAMP_HIGH_HALF_TAPS = LOCK_CODE + 8.0
+# model's cold starts, and every one of them must fall inside the measured span. Both ramps are 12 half taps
+# long, so they share one step.
+RAMP_LOW_HALF_TAPS = (-2.0, LOCK_CODE - 4.0)
+RAMP_LENGTH_HALF_TAPS = 12.0
 
 NAMES = (["tdc_offset_ps", "tdc_line_lsb_ps"] + [f"tdc_thr_{k}_ps" for k in range(1, 17)]
          + ["tdc_residue_offset_a_ps", "tdc_residue_offset_b_ps", "tdc_fine_step_ps", "tdc_fine_threshold_ps",
@@ -54,13 +56,14 @@ def block_sel(index):
     return 1 if (index // BLOCK) % 4 in (1, 2) else 0
 
 
-def schedule(count, low_ps, step_ps):
+def schedule(count, low_ps, step_ps, ck180_low_ps=None):
     """Target interval of every conversion: each sel ramps on its own, and sel 1 adds the ck180 step."""
+    lows = (low_ps, low_ps if ck180_low_ps is None else ck180_low_ps)
     done = [0, 0]
     rows = []
     for index in range(count):
         sel = block_sel(index)
-        rows.append((sel, low_ps + step_ps * done[sel] + CK180_PS * sel))
+        rows.append((sel, lows[sel] + step_ps * done[sel] + CK180_PS * sel))
         done[sel] += 1
     return rows
 
@@ -82,12 +85,12 @@ def stop_pwl(targets, first_ps=1000.0):
 
 
 def place_ramp(tap_ps, count):
-    """First target and step of each sel's ramp from the corner's flash tap."""
+    """First target of each sel's ramp and their step, from the corner's flash tap."""
     half_tap = tap_ps / 2
     bottom = BOTTOM_HALF_TAPS * half_tap + STOP_LEAD_HALF_TAPS * half_tap
-    low = bottom + RAMP_LOW_HALF_TAPS * half_tap
-    step = (RAMP_HIGH_HALF_TAPS - RAMP_LOW_HALF_TAPS) * half_tap / (count // 2 - 1)
-    return low, step
+    lows = tuple(bottom + low * half_tap for low in RAMP_LOW_HALF_TAPS)
+    step = RAMP_LENGTH_HALF_TAPS * half_tap / (count // 2 - 1)
+    return lows, step
 
 
 def write_schedule(path, tap_ps, step_ps, targets):
@@ -122,8 +125,8 @@ def run_decks(deck, corner, name="tdc_model", max_step_ps=32, count=CONVERSIONS)
     tap_ps = figures["flash_tap_ps"]
     if not 20.0 < tap_ps < 200.0:
         raise zb.BenchError(f"flash tap {tap_ps:.1f} ps is not a tap")
-    low, step = place_ramp(tap_ps, count)
-    targets = schedule(count, low, step)
+    (low, ck180_low), step = place_ramp(tap_ps, count)
+    targets = schedule(count, low, step, ck180_low)
     zb.log(f"{corner}: flash tap {tap_ps:.2f} ps, ramp from {low:.1f} ps by {step:.2f} ps a conversion of each sel")
 
     # Write the stop edges into the run folder before the run
