@@ -224,9 +224,10 @@ Model TDC span short of the DCO normalization
   The first model TDC run covered each edge from two LSB below the flash's bottom to four above the lock point.
   The model's cold starts with that transfer put 7.65 % of the DCO normalization's conversions outside the
   measured spans at ff, because its fine steps carry the ck180 conversions up to 6.7 LSB past the ck180 point
-  there (4.1 at tt, 2.7 at ss, traced with ``zq_model case --trace 1`` on six seeds a corner). Each edge's
-  ramp now runs to eight LSB above the lock point, with 64 conversions an edge, so its step grows from 5.7 to
-  8.0 ps at tt (11.0 at ss, 6.0 at ff).
+  there (4.1 at tt, 2.7 at ss, traced with ``zq_model case --trace 1`` on six seeds a corner). The ck180 ramp
+  now runs from four LSB below to eight above the lock point (before its 200 ps), and the ck0 ramp from two LSB
+  below the flash's bottom to six above the lock point, which holds the loss-of-lock window. To keep the model
+  bench short (see the CI time below) each ramp has 32 conversions, so the step is 0.39 LSB, about 14 ps at tt.
 
 Model band chosen from the line
   The model bench first chose the band nearest 5.0 GHz from the straight line through bands 0 and 31. That was
@@ -249,7 +250,20 @@ Model TDC fit
   the tap measured between the run's outermost bracketed flash steps, and the threshold to half of it, so only
   the two residue offsets and the starting error are searched. On the same runs the fit then reproduced 65.3,
   66.1 and 64.7 % of the words at tt, ss and ff, and the model gave 1.56, 1.53 and 1.44 MHz
-  (``scripts/zqtdcmodel.py --analyse`` on the model bench's runs, then ``zq_model rows``).
+  (``scripts/zqtdcmodel.py --analyse`` on the model bench's runs, then ``zq_model rows``). With 32 conversions
+  an edge, ``python3 benches/model.py`` at d0da0f1 gave 55, 66 and 86 % of the words and 1.31, 1.54 and
+  1.24 MHz at tt, ss and ff.
+
+CI past 110 minutes
+  In the clean-clone CI run of 963f33d the sign-off started ``blocks``, ``tdc`` and two ``model`` runs together,
+  then the third ``model`` run and the 30 quadrature samples as slots came free, and the three ``loop`` runs
+  only 39 to 40 minutes into the sign-off, after the last sample. That is the order of the benches' first rows in
+  the locked limits. Under that load ``blocks`` took about 20 minutes of wall time a corner, and ``tdc`` and
+  ``model`` about 33. The settling run of ``loop`` then takes about 50 minutes, and the model's circuit fault
+  reruns ``model`` at three corners after the main run, about 22 minutes with its 128-conversion TDC run, so that
+  run was heading for about 119 minutes. The model's TDC run was cut to 64 conversions, which takes about 10
+  minutes off the fault's rerun and about 4 minutes of CPU off the work ahead of the loop. The 90 minutes need the
+  settling run to end at lock with the step response as its own run beside it, which has not been done.
 
 CPU rates
 ---------

@@ -219,8 +219,8 @@ while the model was built.
        ``blocks`` now starts the TDC ramp first and the other runs by priority, and runs the DCO at 4 ps, so a
        corner takes about 25 minutes of wall time on its own, but about 41 minutes in the clean-clone CI run
        of bf84936, which took 90 minutes 41 seconds in all. With the quadrature deck at a 4 ps step the
-       clean-clone CI run of 07fadc8 took 84 minutes 30 seconds. The fault through ``blocks`` is not planted,
-       because it would rerun ``blocks`` at three corners after the main run (``fault_circuit_model``).
+       clean-clone CI run of 07fadc8 took 84 minutes 30 seconds. The model's circuit fault now runs through
+       ``model`` alone (N3).
    * - L5
      - A band drifts 43 MHz over temperature, more than the fine range holds either way.
      - blocks lock
@@ -287,3 +287,71 @@ while the model was built.
      - The probe sample reaches the filter less the 200 ps step at the present gain, probes come every 32 to 39
        cycles, and the tracking gain is 25/512.
      - ``rj_ps`` and ``peaking_db`` in ``model``, and logic-bench cases ``tap-hold-*`` and ``tap-drift-*``.
+
+Review of the logic, the model and the corners
+----------------------------------------------
+
+The landed logic, model and corners were read against the plan, with a clean-clone CI run and its loop traces,
+and a reviewer who had no part in the revision then read the revised plan. The cases below are the ones that the
+split of the benches and the model's TDC mend. N1, N2 and P4 (the quadrature error's sources, the loop at its
+calibrated gains, the normalization's own gain) are still open and stand in ``signoff/pending`` under
+``zarquad:spec:quadrature`` and ``review_lock_window_margin``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N3
+     - The model rows sat behind the longest bench, so the model's circuit fault, which reruns its row at every
+       corner, could not be afforded.
+     - blocks a fault
+     - Three benches of one job each: ``blocks`` for the block rows and the analog power, ``tdc`` for the ramp,
+       and ``model`` for the decks that the model reads and then the model.
+     - The fault ``model_dco_tail_length`` (the DCO's centre-tap source at the minimum length) through ``model``
+       on ``supply_jitter``. Every bench prints ``cpu_s`` and ``wall_s``.
+   * - N4
+     - The random-jitter row rested on a typed estimate of the divider and buffer jitter.
+     - costs margin
+     - ``.noise`` of the CML divider and of each buffer stage at the ck0 edge's bias points, over the edge
+       current and window of a transient at the same loads (``benches/zq_divbuf_edges.sp`` and
+       ``benches/zq_divbuf_noise.sp``).
+     - ``divbuf_jitter_fs`` and ``model_estimated_figures = 0`` in ``model`` at every corner. A missing
+       parameter stops the bench (``tests/bench/test_model_params.py``).
+   * - N5
+     - The model's TDC was ideal, while the transistor TDC in the closed loop idles with wander of several ps.
+     - fails a row
+     - The model's TDC is the measured transfer of one continuous transistor run at the same corner: the flash
+       steps that it brackets, and an error-feedback fine stage whose DTC step is the measured tap and whose
+       residue offsets are fitted to the run's codes.
+     - ``locked_wander_ps_pp`` and ``locked_tone_dbc`` in ``loop`` and ``model``, side by side in the README, and
+       ``tdc_fit_code_match_pct`` in ``model``. The fit reproduces about two thirds of the run's words
+       (``review_tdc_model_fit``). The mend at the TDC's own cause is open with N2.
+   * - P1
+     - A transfer measured only around the lock point missed the ck180 point, the band search's drift and loss of
+       lock.
+     - blocks lock
+     - Each edge, ck0 and ck180 in ABBA blocks of 16, ramps from two LSB below the flash's bottom to eight LSB
+       above the lock point, and the run's fitted line holds beyond.
+     - ``tdc_outside_pct_*`` for every sequencer state and measurement, and ``tdc_lock_window_inside``, in
+       ``model``. The search, power-up and restart states lie outside by design, since the interval there
+       sweeps the whole period.
+   * - P2
+     - The split left ``model`` and ``loop`` needing figures that only ``blocks`` made.
+     - fails a row
+     - ``model`` runs every deck that the model reads, the buffer's and the CML divider's delay pushing among
+       them, and ``loop`` keeps design values only for figures that its step does not see.
+     - The parameter file names the deck of every figure. The retiming's and the reference's pushing do not
+       reach the model yet (``review_supply_paths``).
+   * - P3
+     - The CPU table counted about half of ``loop``, and the whole run overran.
+     - blocks CI
+     - ``loop`` and ``tdc`` are listed first, every bench prints its CPU and wall time, and its ``minutes``
+       follow the measured wall time. The TDC stays at a 32 ps step, since 64 ps changed 55 of the ramp's 128
+       words.
+     - The clean-clone CI run's time. The split of the settling run from the step run and KLU on the loop decks
+       are not done yet.

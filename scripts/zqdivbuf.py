@@ -132,8 +132,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except zb.BenchError as error:
-        print(f"divbuf: {error}", file=sys.stderr)
-        sys.exit(1)
+    zb.main("divbuf", main)

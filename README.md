@@ -69,10 +69,12 @@ the acquisition gear with the nominal gains.
 ## Model
 
 The event-driven model (`model/`) runs the Verilated logic against equations of the DCO (band table, fine unit,
-temperature drift, pushing), the dividers and retiming flops, the flash and the error-feedback fine stage, and the
-reference. `blocks` writes the figures it has just measured at its corner into a parameter file and runs
-`zq_model rows`, which prints the loop bandwidth and peaking, the random jitter by source, the supply-induced
-jitter and the lock time. The random jitter is an estimate from `.noise` of each block at its bias points and the
+temperature drift, pushing), the dividers and retiming flops, the TDC and the reference. Its TDC is the transfer
+of the transistor TDC as one continuous run at the same corner measured it: the flash steps that the run brackets,
+and an error-feedback fine stage whose residue offsets are fitted to the run's codes. The `model` bench runs
+every deck whose figure the model reads, writes those figures into a parameter file with the deck that made each
+one, and runs `zq_model rows`, which prints the loop bandwidth and peaking, the random jitter by source, the
+supply-induced jitter, the lock time, and the locked wander and tone. The random jitter is an estimate from `.noise` of each block at its bias points and the
 simulated sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient.
 The reference's noise is an assumed crystal source with a floor of -150 dBc/Hz. `doc/notes/model.rst` gives the
 equations and the commands.
@@ -81,10 +83,10 @@ equations and the commands.
 
 The loop logic is complete (sequencer, band search, both gain normalizations, lock detection, registers) and
 closes its loops around the event-driven model in a self-checking bench. The model carries the loop rows at every
-corner, and all of them are met. On transistors the loop locks and holds at tt, ss and ff, though its 16-sample
-average comes within 1.5 to 2.7 ps of the 15 ps window. The clean-clone CI run of 07fadc8 took 84 minutes 30
-seconds and ended SIGNOFF OPEN. The quadrature row, the TDC's in-band row, the power row and the flow are not met
-or not built yet, and the fine stage is not drawn yet. Every such item stands on the pending list
+corner with the TDC as built, and all of them are met. On transistors the loop locks and holds at tt, ss and ff
+with the design-nominal gains, though its 16-sample average comes close to the 15 ps window. The quadrature row,
+the TDC's in-band row, the power row and the flow are not met or not built yet, and the fine stage is not drawn
+yet. Every such item stands on the pending list
 (`signoff/pending`) with its best figure, and CI prints it.
 
 ## Results
@@ -176,7 +178,7 @@ Two commands do all the work on a fresh machine, and each installs the Debian he
 (`libfftw3-dev`, `libeigen3-dev`) the first time:
 
 ```
-make model           # block benches at the typical corner, then the model's rows
+make model           # the decks the model reads at the typical corner, then the model's rows
 make check           # measurement, RTL and model tests, then the sign-off of every configuration
 ```
 
@@ -187,9 +189,10 @@ CI runs `bash .ci/run`, which installs the packages and calls `make check`.
 
 | Target | Does |
 |---|---|
-| `make model CORNER=tt` | the block benches that the model needs (no TDC ramp), the parameter file, then cold starts, band search, noise and the loop rows |
-| `make loop CORNER=tt` | DCO and TDC fits, the settling run with its 50 ps step and the ten-cycle transistor run; prints `locked` and `step_error_pct` |
-| `make blocks CORNER=tt` | every block bench at one corner; prints the specification's figures |
+| `make model CORNER=tt` | the bench `model`: the decks whose figures the model reads (the TDC run for its transfer among them), the parameter file, then cold starts, band search, noise and the loop rows |
+| `make loop CORNER=tt` | DCO and TDC fits, the settling run with its 50 ps step and the ten-cycle transistor run; prints `locked`, `step_error_pct` and the locked wander and tone |
+| `make tdc CORNER=tt` | the bench `tdc`: the 128-conversion TDC ramp; prints `tdc_inband_ps` and the settle margin |
+| `make blocks CORNER=tt` | the bench `blocks`: DCO bands across the window, stress and pushing, the dividers, buffers, retiming and reference, a short TDC run for its power |
 | `make quadrature CORNER=tt` | DCO, divider and four buffers at their loads; prints `qerr_deg` |
 | `make model-bin` | builds `build/bin/zq_model` around the Verilated logic |
 | `python3 benches/logic.py` | the logic bench: cases closed around the model, and the reset test in Icarus; prints `failures` and `reset_unknowns` |
