@@ -254,16 +254,33 @@ Model TDC fit
   an edge, ``python3 benches/model.py`` at d0da0f1 gave 55, 66 and 86 % of the words and 1.31, 1.54 and
   1.24 MHz at tt, ss and ff.
 
-CI past 110 minutes
+Model wander below the transistors'
+  In the clean-clone CI run of 963f33d the settling runs' holds gave a locked wander of 9.90, 5.08 and 12.49 ps
+  peak to peak at tt, ss and ff, with the largest tone at -35.3, -46.1 and -34.5 dBc. The model with the measured
+  TDC (``python3 benches/model.py`` at d0da0f1) gave 3.20, 4.23 and 3.41 ps and -46.9, -47.3 and -51.1 dBc, far
+  above its ideal TDC's fref/2 tone of -88 to -83 dBc but still a quarter to four fifths of the transistors'
+  wander. The fitted structure misses the count-1 offset and the fine codes below the flash, which is where the
+  transistor loop's +-3 words come from, so the mend at the TDC's cause remains the way to bring the two together.
+
+Supply jitter at 44 MHz/V with the divider
+  With the CML divider's delay pushing added to the output path, ``sj_44mhz_per_v_ps_pp`` is 16.7, 15.4 and
+  16.7 ps at tt, ss and ff (``python3 benches/model.py`` at d0da0f1), against 13.8 to 14.6 ps before, so the
+  supply-jitter limit would no longer hold at the 44 MHz/V that the pushing row allows. It is not a row, since
+  the DCO's pushing is 12.8 to 15.3 MHz/V and ``sj_ps_pp`` is 5.6 to 7.1 ps.
+
+CI past 120 minutes
   In the clean-clone CI run of 963f33d the sign-off started ``blocks``, ``tdc`` and two ``model`` runs together,
   then the third ``model`` run and the 30 quadrature samples as slots came free, and the three ``loop`` runs
   only 39 to 40 minutes into the sign-off, after the last sample. That is the order of the benches' first rows in
   the locked limits. Under that load ``blocks`` took about 20 minutes of wall time a corner, and ``tdc`` and
-  ``model`` about 33. The settling run of ``loop`` then takes about 50 minutes, and the model's circuit fault
-  reruns ``model`` at three corners after the main run, about 22 minutes with its 128-conversion TDC run, so that
-  run was heading for about 119 minutes. The model's TDC run was cut to 64 conversions, which takes about 10
-  minutes off the fault's rerun and about 4 minutes of CPU off the work ahead of the loop. The 90 minutes need the
-  settling run to end at lock with the step response as its own run beside it, which has not been done.
+  ``model`` about 33. The ``loop`` runs then took 53 to 57 minutes, and the two faults 1,572 s after the main run,
+  the model's circuit fault rerunning ``model`` at three corners with its 128-conversion TDC run. The whole run took
+  126 minutes 28 seconds and 664 CPU minutes, with about 110 CPU minutes of other runs on the machine (the model
+  bench at three corners and ``make model`` in a fresh clone, for the commits after it). The model's TDC run was
+  then cut to 64 conversions, which takes about 10 minutes off the fault's rerun and about 27 CPU minutes off the
+  work ahead of the loop, so a run on its own should take about 100 minutes, an estimate that no run has checked.
+  The 90 minutes need the settling run to end at lock with the step response as its own run beside it, which has
+  not been done.
 
 CPU rates
 ---------

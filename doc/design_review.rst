@@ -313,7 +313,8 @@ calibrated gains, the normalization's own gain) are still open and stand in ``si
      - Three benches of one job each: ``blocks`` for the block rows and the analog power, ``tdc`` for the ramp,
        and ``model`` for the decks that the model reads and then the model.
      - The fault ``model_dco_tail_length`` (the DCO's centre-tap source at the minimum length) through ``model``
-       on ``supply_jitter``. Every bench prints ``cpu_s`` and ``wall_s``.
+       on ``supply_jitter``, caught in the clean-clone CI run of 963f33d. Every bench prints ``cpu_s`` and
+       ``wall_s``.
    * - N4
      - The random-jitter row rested on a typed estimate of the divider and buffer jitter.
      - costs margin
@@ -353,5 +354,6 @@ calibrated gains, the normalization's own gain) are still open and stand in ``si
      - ``loop`` and ``tdc`` are listed first, every bench prints its CPU and wall time, and its ``minutes``
        follow the measured wall time. The TDC stays at a 32 ps step, since 64 ps changed 55 of the ramp's 128
        words.
-     - The clean-clone CI run's time. The split of the settling run from the step run and KLU on the loop decks
-       are not done yet.
+     - The clean-clone CI run's time: 126 minutes 28 seconds for 963f33d, with other runs beside it
+       (``review_ci_time``). The split of the settling run from the step run and KLU on the loop decks are not
+       done yet.

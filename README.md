@@ -69,15 +69,15 @@ the acquisition gear with the nominal gains.
 ## Model
 
 The event-driven model (`model/`) runs the Verilated logic against equations of the DCO (band table, fine unit,
-temperature drift, pushing), the dividers and retiming flops, the TDC and the reference. Its TDC is the transfer
-of the transistor TDC as one continuous run at the same corner measured it: the flash steps that the run brackets,
-and an error-feedback fine stage whose residue offsets are fitted to the run's codes. The `model` bench runs
-every deck whose figure the model reads, writes those figures into a parameter file with the deck that made each
-one, and runs `zq_model rows`, which prints the loop bandwidth and peaking, the random jitter by source, the
-supply-induced jitter, the lock time, and the locked wander and tone. The random jitter is an estimate from `.noise` of each block at its bias points and the
-simulated sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient.
-The reference's noise is an assumed crystal source with a floor of -150 dBc/Hz. `doc/notes/model.rst` gives the
-equations and the commands.
+temperature drift, pushing), the dividers and retiming flops, the TDC and the reference. Its TDC is the transistor
+TDC's transfer, as one continuous transistor run at the same corner measures it: the flash steps that the run
+brackets, and an error-feedback fine stage whose residue offsets are fitted to the run's codes. The `model` bench
+runs every deck whose figure the model reads, writes those figures into a parameter file with the deck that made
+each one, and runs `zq_model rows`, which prints the loop bandwidth and peaking, the random jitter by source, the
+supply-induced jitter, the lock time, and the locked wander and tone. The random jitter is an estimate from
+`.noise` of each block at its bias points and the simulated sensitivities, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The reference's noise is an assumed crystal source with a floor
+of -150 dBc/Hz. `doc/notes/model.rst` gives the equations and the commands.
 
 ## Status
 
@@ -86,87 +86,132 @@ closes its loops around the event-driven model in a self-checking bench. The mod
 corner with the TDC as built, and all of them are met. On transistors the loop locks and holds at tt, ss and ff
 with the design-nominal gains, though its 16-sample average comes close to the 15 ps window. The quadrature row,
 the TDC's in-band row, the power row and the flow are not met or not built yet, and the fine stage is not drawn
-yet. Every such item stands on the pending list
+yet. A CI run takes longer than the 90 minutes the plan allows, because the loop bench starts after the other
+benches and the model's circuit fault reruns the model bench after them. Every such item stands on the pending list
 (`signoff/pending`) with its best figure, and CI prints it.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of commit 07fadc8 (`bash .ci/run`, which runs
-`signoff run signoff/zarquad.toml`), read from the logs of its benches. The source is the schematic with
-estimated wire loads (transistors, kit devices) unless it says model. `blocks` runs each leaf deck named in the
-last column and then the model with this corner's figures, `quadrature` is `benches/quadrature.sp`, `loop` is
-`benches/loop.py`, and `logic` is `benches/logic.py`.
+The block, TDC, loop and quadrature figures below come from one clean-clone CI run of commit 963f33d (`bash
+.ci/run`, which runs `signoff run signoff/zarquad.toml`), read from the logs of its benches. The model figures
+come from `python3 benches/model.py` at tt, ss and ff at commit d0da0f1, which cut the model's TDC run from 128
+to 32 conversions an edge. The source is the schematic with estimated wire loads (transistors, kit devices)
+unless it says model. The last column names the bench (`blocks`, `tdc`, `model`, `loop`, `quadrature` or
+`logic`, each in `benches/`) and the deck that made the figure.
 
-| Figure | tt | ss | ff | Limit | Source, run |
+| Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| DCO lowest frequency, band 0, fine 0 (GHz) | 4.626 | 4.413 | 4.827 | at most 4.90 | schematic, `blocks`, `zq_dco.sp` |
-| DCO highest frequency, band 31, fine 64 (GHz) | 5.406 | 5.208 | 5.606 | at least 5.10 | schematic, `blocks`, `zq_dco.sp` |
-| Least overlap of adjacent bands in 4.90 to 5.10 GHz (% of step) | 153 | 117 | 202 | at least 10 | schematic, `blocks`, `zq_dco.sp` |
-| Band step near 5.0 GHz (MHz) | 23.1 | 23.8 | 22.7 | | schematic, `blocks`, `zq_dco.sp` |
-| Fine unit, band nearest 5.0 GHz (MHz) | 0.941 | 0.944 | 1.048 | | schematic, `blocks`, `zq_dco.sp` |
+| DCO lowest frequency, band 0, fine 0 (GHz) | 4.626 | 4.411 | 4.826 | at most 4.90 | schematic, `blocks`, `zq_dco.sp` |
+| DCO highest frequency, band 31, fine 64 (GHz) | 5.406 | 5.208 | 5.605 | at least 5.10 | schematic, `blocks`, `zq_dco.sp` |
+| Least overlap of adjacent bands in 4.90 to 5.10 GHz (% of step) | 152 | 117 | 201 | at least 10 | schematic, `blocks`, `zq_dco.sp` |
+| Band step near 5.0 GHz (MHz) | 23.2 | 23.8 | 22.7 |  | schematic, `blocks`, `zq_dco.sp` |
+| Fine unit, band nearest 5.0 GHz (MHz) | 0.937 | 0.944 | 1.046 |  | schematic, `blocks`, `zq_dco.sp` |
 | DCO stress, largest terminal pair (V) | 1.22 | 1.24 | 1.27 | at most 1.5 | schematic, `blocks`, `zq_dco.sp` |
-| DCO pushing at the band nearest 5.0 GHz (MHz/V) | 15.5 | 14.5 | 12.7 | at most 44 | schematic, `blocks`, `zq_dco.sp` |
-| DCO drift with temperature (MHz/K) | -0.275 | -0.330 | -0.221 | | schematic, `blocks`, `zq_dco.sp` |
-| DCO phase noise at 1 MHz, estimate (dBc/Hz) | -119.9 | -118.3 | -121.0 | | schematic, `blocks`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
-| DCO flicker corner, estimate (kHz) | 76 | 42 | 128 | | schematic, `blocks`, same decks |
-| DCO power (mW) | 6.2 | 7.2 | 5.8 | | schematic, `blocks`, `zq_dco.sp` |
-| Coil Q at 5 GHz | 10.0 | 8.0 | 12.0 | | schematic, `blocks`, `zq_coil.sp` |
-| Reference pushing of the DCO, CML and buffer outputs (%/V) | 0.5, 8.2, 8.4 | 11.5, 18.4, 47 | -5.4, 6.4, 6.4 | | schematic, `blocks`, `zq_iref.sp` |
-| CML divider power (mW) | 2.10 | 1.78 | 2.39 | | schematic, `blocks`, `zq_cml_div2.sp` |
-| Four buffers with their lanes (mW) | 8.76 | 7.20 | 10.24 | | schematic, `blocks`, `zq_cml_div2.sp` |
-| Buffer delay (ps) | 203 | 254 | 167 | | schematic, `blocks`, `zq_c2c_buf.sp` |
-| Buffer delay pushing (fs/mV) | -190 | -184 | -98 | | schematic, `blocks`, `zq_c2c_buf.sp` |
+| DCO pushing at the band nearest 5.0 GHz (MHz/V) | 15.3 | 14.7 | 12.8 | at most 44 | schematic, `blocks`, `zq_dco.sp` |
+| DCO power (mW) | 6.2 | 7.2 | 5.8 |  | schematic, `blocks`, `zq_dco.sp` |
+| CML divider power (mW) | 2.10 | 1.78 | 2.39 |  | schematic, `blocks`, `zq_cml_div2.sp` |
+| Four buffers with their lanes (mW) | 8.76 | 7.20 | 10.24 |  | schematic, `blocks`, `zq_cml_div2.sp` |
+| Buffer delay (ps) | 203 | 254 | 167 |  | schematic, `blocks`, `zq_c2c_buf.sp` |
+| Buffer delay pushing (fs/mV) | -190 | -184 | -98 |  | schematic, `blocks`, `zq_c2c_buf.sp` |
 | TSPC clock to output (ps) | 136 | 188 | 103 | under 250 at ss | schematic, `blocks`, `zq_tspc_div16.sp` |
 | Retiming clock to output (ps) | 53 | 72 | 39 | under 80 at ss | schematic, `blocks`, `zq_retime.sp` |
 | Retiming second edge minus first (ps) | 200.8 | 202.1 | 200.3 | 200 within 2 % | schematic, `blocks`, `zq_retime.sp` |
-| Retimed edge jitter, estimate (fs rms) | 55 | 86 | 37 | | schematic, `blocks`, `zq_retime_noise.sp` |
-| TDC LSB, half a flash tap (ps) | 36.0 | 49.3 | 27.1 | | schematic, `blocks`, `zq_tdc_flash.sp` |
-| TDC in-band error within 2 MHz, 128-conversion ramp (ps rms) | 2.28 | 8.24 | 5.14 | at most 1.0 | schematic, `blocks`, `tdc_transfer.sh`, unmet |
-| TDC settle margin before the logic samples, worst over the ramp (ps) | 790 | -175 | 1259 | 300 | schematic, `blocks`, `tdc_transfer.sh`, unmet at ss |
-| TDC thermal jitter of one conversion, estimate (ps rms) | 0.30 | 0.51 | 0.18 | | schematic, `blocks`, `zq_tdc_noise.sp` |
-| TDC power (mW) | 1.20 | 1.11 | 1.30 | | schematic, `blocks`, `tdc_transfer.sh` |
-| Analog power at lock (mW) | 18.7 | 17.8 | 20.2 | | schematic, `blocks` |
+| TDC power, 8 conversions near the lock point (mW) | 1.14 | 1.04 | 1.24 |  | schematic, `blocks`, `zq_tdc.sp` |
+| Analog power at lock (mW) | 18.7 | 17.7 | 20.1 |  | schematic, `blocks` |
+| TDC in-band error within 2 MHz, 128-conversion ramp (ps rms) | 2.28 | 8.23 | 5.14 | at most 1.0 | schematic, `tdc`, `tdc_transfer.sh`, unmet |
+| TDC settle margin before the logic samples, worst over the ramp (ps) | 790 | -175 | 1259 | 300 | schematic, `tdc`, `tdc_transfer.sh` |
+| TDC LSB of the ramp's fitted line (ps) | 35.6 | 51.0 | 26.8 |  | schematic, `tdc`, `tdc_transfer.sh` |
 
-The divider and buffer jitter (`divbuf_jitter_fs`) has no bench yet, so the model takes the figure marked as an
-estimate in `tests/cases/params_CORNER.txt` (`model_estimated_figures = 1` at every corner).
-
-| Loop figure | tt | ss | ff | Limit | Source, run |
+| Model figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| Loop bandwidth, tracking (MHz) | 1.65 | 1.64 | 1.66 | 1.0 to 2.0 | model, `blocks` |
-| Peaking (dB) | 0.21 | 0.19 | 0.19 | at most 1.0 | model, `blocks` |
-| Random jitter 10 kHz to 40 MHz, estimate (ps rms) | 0.562 | 0.756 | 0.517 | at most 1.5, stretch 1.2 | model, `blocks` |
-| of which TDC quantization | 0.550 | 0.742 | 0.505 | | model, `blocks` |
-| of which TDC thermal | 0.052 | 0.088 | 0.032 | | model, `blocks` |
-| of which DCO | 0.061 | 0.071 | 0.056 | | model, `blocks` |
-| of which reference (assumed -150 dBc/Hz floor) | 0.070 | 0.069 | 0.069 | | model, `blocks` |
-| of which divider and buffer | 0.053 | 0.053 | 0.053 | | model, `blocks` |
-| of which retiming | 0.009 | 0.015 | 0.006 | | model, `blocks` |
-| Tone of the tracking word at fref/2 (dBc) | -86.4 | -87.5 | -83.1 | | model, `blocks` |
-| Supply-induced jitter, 10 mV pp, worst 0.1 to 50 MHz (ps pp) | 6.35 | 6.05 | 4.66 | at most 15 | model, `blocks` |
-| The same with the DCO pushing forced to 44 MHz/V (ps pp) | 14.5 | 14.6 | 13.8 | | model, `blocks` |
-| Lock time from reset release, slowest of six cold starts (us) | 15.8 | 15.5 | 16.5 | at most 20 | model, `blocks` |
-| Settling run: gear shift at cycle | 60 | 62 | 74 | | schematic TDC, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Loop bandwidth, tracking (MHz) | 1.31 | 1.54 | 1.24 | 1.0 to 2.0 | model, `model` |
+| Peaking (dB) | 0.22 | 0.21 | 0.45 | at most 1.0 | model, `model` |
+| Random jitter 10 kHz to 40 MHz, estimate (ps rms) | 0.554 | 0.778 | 0.550 | at most 1.5, stretch 1.2 | model, `model` |
+| of which TDC quantization | 0.543 | 0.764 | 0.542 |  | model, `model` |
+| of which TDC thermal | 0.048 | 0.086 | 0.028 |  | model, `model`, `zq_tdc_noise.sp` |
+| of which DCO | 0.065 | 0.072 | 0.062 |  | model, `model`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
+| of which reference (assumed -150 dBc/Hz floor) | 0.064 | 0.067 | 0.062 |  | model, `model` |
+| of which divider and buffer | 0.038 | 0.055 | 0.034 |  | model, `model`, `zq_divbuf_noise.sp` |
+| of which retiming | 0.009 | 0.014 | 0.006 |  | model, `model`, `zq_retime_noise.sp` |
+| Supply-induced jitter, 10 mV pp, worst 0.1 to 50 MHz (ps pp) | 7.07 | 6.37 | 5.62 | at most 15 | model, `model` |
+| of which DCO pushing (ps pp) | 5.12 | 4.49 | 4.57 |  | model, `model`, `zq_dco.sp` |
+| of which divider and buffer delay pushing (ps pp) | 1.95 | 1.88 | 1.05 |  | model, `model`, `zq_cml_div2_supply.sp` and `zq_c2c_buf.sp` |
+| The same with the DCO pushing forced to 44 MHz/V (ps pp) | 16.7 | 15.4 | 16.7 |  | model, `model` |
+| Lock time from reset release, slowest of six cold starts (us) | 15.4 | 16.5 | 16.4 | at most 20 | model, `model` |
+| Tone of the DCO phase at fref/2 (dBc) | -70.1 | -70.7 | -60.7 |  | model, `model` |
+| DCO pushing, band nearest 5.0 GHz (MHz/V) | 15.3 | 14.7 | 12.8 |  | schematic, `model`, `zq_dco.sp` |
+| DCO phase noise at 1 MHz, estimate (dBc/Hz) | -119.9 | -118.3 | -121.0 |  | schematic, `model`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
+| DCO drift with temperature (MHz/K) | -0.274 | -0.329 | -0.218 |  | schematic, `model`, `zq_dco.sp` |
+| CML divider delay pushing (fs/mV) | -5 | -4 | -6 |  | schematic, `model`, `zq_cml_div2_supply.sp` |
+| Divider and buffer edge jitter, estimate (fs rms) | 160 | 224 | 144 |  | schematic, `model`, `zq_divbuf_noise.sp` |
+| Retimed edge jitter, estimate (fs rms) | 55 | 86 | 37 |  | schematic, `model`, `zq_retime_noise.sp` |
+| TDC thermal jitter of one conversion, estimate (ps rms) | 0.30 | 0.51 | 0.18 |  | schematic, `model`, `zq_tdc_noise.sp` |
+| Measured TDC: fitted LSB (ps) | 33.4 | 46.9 | 25.2 |  | schematic, `model`, `zq_tdc_model.sp` |
+| Measured TDC: words the fit reproduces (%) | 55 | 66 | 86 |  | schematic, `model`, `zq_tdc_model.sp` |
+| Measured TDC: lock point (ps after the reference) | 291 | 399 | 215 |  | model, `model` |
+| Share of TDC samples outside the measured spans, normalizations, tracking and gain tracking (%) | 0 | 0 | 0 | zero | model, `model` |
+| Estimated figures in the parameter file | 0 | 0 | 0 | none | `model` |
+
+The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient,
+so each block's noise comes from `.noise` at its bias points and its sensitivity from simulation (the DCO's from 20
+to 50 charge kicks in one transient), and the model carries them through the loop. Every parameter of the model
+comes from a deck of the same `model` run (`model_estimated_figures = 0`).
+
+The model's TDC is the transfer that one continuous transistor run measured at the same corner. The table sets the
+locked wander and tone of the two loops side by side: the transistor settling run's 128-cycle hold (`loop`) and the
+model's last 128 locked cycles (`model`), each as the output edge's time error integrated from the DCO code with
+the mean frequency removed. The model's wander is a quarter to a third of the transistors' at tt and ff and four
+fifths at ss, and its largest tone is 1 to 17 dB lower. Its fitted TDC reproduces only 55, 66 and 86 % of the run's
+words, so it does not yet carry all of what moves the transistor loop, and the random-jitter and spur figures of
+the model are read with that in mind (`review_tdc_model_fit` in the pending list).
+
+| Locked wander and tone | tt | ss | ff | Source, bench |
+|---|---|---|---|---|
+| Wander over the 128-cycle hold (ps pp) | 9.90 | 5.08 | 12.49 | schematic TDC, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Largest tone (dBc at 2.5 GHz) | -35.3 | -46.1 | -34.5 | same |
+| at (MHz) | 2.44 | 2.44 | 1.22 | same |
+| Wander over 128 locked cycles (ps pp) | 3.20 | 4.23 | 3.41 | model with the measured TDC, `model` |
+| Largest tone (dBc at 2.5 GHz) | -46.9 | -47.3 | -51.1 | same |
+| at (MHz) | 1.22 | 2.44 | 1.22 | same |
+
+| Loop figure | tt | ss | ff | Limit | Source, bench |
+|---|---|---|---|---|---|
+| Settling run: gear shift at cycle | 60 | 62 | 74 |  | schematic TDC, behavioural oscillator, `loop`, `loop_settle.sp` |
 | Settling run: worst 16-sample average in the 128-cycle hold (ps) | 13.5 | 12.3 | 13.5 | within 15 | same |
-| Settling run: tracking word swing in the hold (fine units) | 3.7 | 2.7 | 2.2 | | same |
+| Settling run: tracking word swing in the hold (fine units) | 3.7 | 2.7 | 2.2 |  | same |
 | Step of 50 ps: largest gap to the model's response (% of the step) | 16.2 | 11.6 | 8.0 | at most 20 | same, and the model |
-| Whole transistor deck: reference cycles with exactly one divided edge | 10 of 10 | 11 of 11 | 10 of 10 | every one | transistors, `loop`, `loop_cycles.sp` |
+| Whole transistor deck: reference cycles, each with exactly one divided edge | 10 | 11 | 10 | every one | transistors, `loop`, `loop_cycles.sp` |
 | Whole transistor deck: mean tuning word after the first conversion less the preset (fine units) | +3.33 | +3.23 | +4.03 | above 0 | same |
 | `locked` | 1 | 1 | 1 | 1 | `loop` |
-| Logic bench: cases, passed, listed misses, failures | 73, 66, 7, 0 | | | no failure | model and RTL, `logic` |
-| Outputs unknown after reset, Icarus | 0 | | | none | RTL, `logic` |
 
-The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in
-transient, so each block's noise comes from `.noise` at its bias points and its sensitivity from simulation
-(the DCO's from 20 to 50 charge kicks in one transient), and the model carries them through the loop.
-
-| Quadrature figure | tt | ss | ff | Limit | Source, run |
+| Quadrature figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| Quadrature error, no mismatch (deg) | 0.08 | 0.12 | 0.05 | at most 2.5 | transistors, `quadrature` |
-| Quadrature error over 30 mismatch samples (deg) | 1.42 to 9.67, 3 sigma 12.2 | | | at most 2.5 at 3 sigma | transistors, `quadrature`, unmet |
+| Quadrature error, no mismatch (deg) | 0.08 | 0.12 | 0.05 | at most 2.5 | transistors, `quadrature`, `quadrature.sp` |
+| Quadrature error over 30 mismatch samples (deg) | 1.42 to 9.67, mean 5.52, 3 sigma 12.2 | | | at most 2.5 at 3 sigma | transistors, `quadrature`, `quadrature.sp`, unmet |
 
-The phase buffer is the first cut, whose input pair's
-offset sets its edge, and the two redesigns simulated so far are described in the design notes. The TDC's
-in-band row is judged on the schematic until the fine stage is drawn and extracted.
+| Logic figure | Value | Limit | Source, bench |
+|---|---|---|---|
+| Logic bench: cases, passed, listed misses, failures | 73, 66, 7, 0 | no failure | model and RTL, `logic` |
+| Outputs unknown after reset, Icarus | 0 | none | RTL, `logic` |
+
+The phase buffer is the first cut, whose input pair's offset sets its edge, and the two redesigns simulated so
+far are described in the design notes. The TDC's in-band row is judged on the schematic until the fine stage is
+drawn and extracted.
+
+| Bench, clean-clone CI run of 963f33d | tt CPU s, wall s | ss CPU s, wall s | ff CPU s, wall s |
+|---|---|---|---|
+| `blocks` | 1,302, 1,163 | 1,320, 1,148 | 1,376, 1,183 |
+| `tdc` | 1,193, 1,960 | 1,170, 1,929 | 1,312, 2,059 |
+| `model`, 128-conversion TDC run | 2,308, 1,974 | 2,264, 1,970 | 2,370, 2,117 |
+| `loop` | 4,906, 3,425 | 4,603, 3,157 | 5,045, 3,418 |
+
+The `loop` wall times are those of its run folders, since that commit's `loop` printed no `wall_s`. In that run
+the sign-off started `blocks`, `tdc` and `model` first, then the 30 quadrature samples, and the three `loop`
+runs 39 to 40 minutes in, so its sign-off of the specification took 5,805 s. The model's TDC run was then cut to
+32 conversions an edge (d0da0f1), and `python3 benches/model.py` took 1,748, 1,732 and 1,829 CPU s at tt, ss
+and ff, with a CI run and the other two corners on the machine. In a fresh clone of 672dcc0 with an empty HOME,
+`make model CORNER=tt` took 716 s of wall time, of which the bench took 614 s and 1,468 CPU s.
+
 ## Using it
 
 You need the tools of the `chip` machine: ngspice 45 with `d_cosim`, Icarus Verilog, Verilator, the IHP SG13G2
@@ -182,8 +227,9 @@ make model           # the decks the model reads at the typical corner, then the
 make check           # measurement, RTL and model tests, then the sign-off of every configuration
 ```
 
-In a fresh clone of c3fa898 with an empty HOME, `make model CORNER=tt` took 16 minutes 46 seconds of wall time
-and 42 CPU minutes, and the clean-clone CI run of 07fadc8 took 84 minutes 30 seconds on 8 cores.
+In a fresh clone of 672dcc0 with an empty HOME, `make model CORNER=tt` took 12 minutes of wall time, and the
+clean-clone CI run of 963f33d took 126 minutes 28 seconds on 8 cores, with other runs beside it (see the
+design notes), and ended SIGNOFF OPEN.
 
 CI runs `bash .ci/run`, which installs the packages and calls `make check`.
 
