@@ -58,10 +58,8 @@ Outside tally(const Tdc& tdc)
 Outside tally(const std::vector<Start>& starts)
 {
     Outside sum;
-    for (const Start& start : starts) {
-        sum.samples += start.loop->tdc.conversions;
-        sum.outside += start.loop->tdc.outside;
-    }
+    for (const Start& start : starts)
+        sum = sum + tally(start.loop->tdc);
     return sum;
 }
 

@@ -43,6 +43,7 @@ struct Outside {
     long outside = 0;
     double percent() const { return samples > 0 ? 100.0 * outside / samples : NAN; }
     Outside operator-(const Outside& earlier) const { return {samples - earlier.samples, outside - earlier.outside}; }
+    Outside operator+(const Outside& other) const { return {samples + other.samples, outside + other.outside}; }
 };
 Outside tally(const Tdc& tdc);
 Outside tally(const std::vector<Start>& starts);
