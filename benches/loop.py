@@ -19,13 +19,18 @@ TREF = 1 / FREF
 TARGET_ERROR_PS = 50.0
 CYCLES = 10
 
-# Reference phase step of the settling run, after the hold window has closed
+# Settling run length, ten cycles past the end of the latest hold (ff, gear shift at cycle 74, hold from 89)
+SETTLE_CYCLES = 228
+HOLD_CYCLES = 128
+
+# Reference phase step of the step run, which starts in tracking at the lock point
 STEP_PS = 50.0
-STEP_CYCLE = 232
+STEP_LEAD = 24
 STEP_BEFORE = 16
 STEP_AFTER = 24
 STEP_AVERAGE = 4
-SETTLE_CYCLES = STEP_CYCLE + STEP_AFTER + 1
+STEP_CYCLE = STEP_LEAD + STEP_BEFORE
+STEP_CYCLES = STEP_CYCLE + STEP_AFTER + 1
 
 # Design values for the model's figures that this bench does not measure. The step run places its own
 # oscillator line and starts in tracking, so these move only constant offsets of the interval: setting
@@ -76,7 +81,7 @@ def tdc_lsb(corner):
     return figures["flash_tap_ps"] / 2, cpu
 
 
-def build_logic(folder, coarse, fine_preset):
+def build_logic(folder, coarse, fine_preset, start_gear=0):
     parameters = {
         "COARSE_PRESET": coarse,
         "FINE_PRESET": round(fine_preset * 32),
@@ -84,6 +89,7 @@ def build_logic(folder, coarse, fine_preset):
         "DCO_NORM": round(FREF / FINE_UNIT_NOMINAL_HZ * 64),
         "LSB_PS": round(TDC_LSB_NOMINAL_PS * 256),
         "LOCK_CODE": LOCK_CODE,
+        "START_GEAR": start_gear,
     }
     args = ["bash", str(zb.ROOT / "scripts/build_logic.sh"), str(folder / "zq_cosim.vvp")]
     for name, value in parameters.items():
@@ -134,36 +140,43 @@ def wander_figures(folder, codes, kfine):
     return {name: printed[name] for name in WANDER_FIGURES}
 
 
-def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
-    """Behavioural oscillator and dividers, TDC and logic as built."""
+def behavioural_run(corner, name, coarse, fzero, kfine, lock_interval_ps, start_error_ps, cycles, start_gear,
+                    step_cycle=None):
+    """One run of the settling deck: behavioural oscillator and dividers, TDC and logic as built."""
     fine_preset = (FNOM - fzero) / kfine
-    name = "loop_settle"
     folder = zb.run_folder(corner, name)
-    build_logic(folder, coarse, fine_preset)
+    build_logic(folder, coarse, fine_preset, start_gear)
 
     # place the first divided edge the lock interval plus the start error after the reference
     tref0 = 3.2e-9
-    interval = (lock_interval_ps + TARGET_ERROR_PS + REFERENCE_PATH_PS) * 1e-12
+    interval = (lock_interval_ps + start_error_ps + REFERENCE_PATH_PS) * 1e-12
     phase0 = -(tref0 + interval) * FREF
     phase0 -= math.floor(phase0)
     params = {"fzero": f"{fzero:.6e}", "kfine": f"{kfine:.6e}", "phase0": f"{phase0:.9f}",
               "tref0": f"{tref0:.4e}", "trelease": f"{tref0 + 2.5 * TREF:.4e}",
-              "tstop": f"{tref0 + SETTLE_CYCLES * TREF:.4e}",
-              "jump": f"{STEP_PS:.1f}p", "tjump": f"{tref0 + STEP_CYCLE * TREF - 1.5e-9:.6e}"}
-    _, cpu, folder = zb.spice("benches/loop_settle.sp", corner, name, params)
+              "tstop": f"{tref0 + cycles * TREF:.4e}"}
+    if step_cycle is not None:
+        params.update({"jump": f"{STEP_PS:.1f}p", "tjump": f"{tref0 + step_cycle * TREF - 1.5e-9:.6e}"})
+    return zb.spice("benches/loop_settle.sp", corner, name, params)
+
+
+def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
+    """Acquisition from the start error, the gear shift and the hold."""
+    _, cpu, folder = behavioural_run(corner, "loop_settle", coarse, fzero, kfine, lock_interval_ps,
+                                     TARGET_ERROR_PS, SETTLE_CYCLES, start_gear=0)
 
     # judge the trace: shift to tracking, then 128 cycles of 16-sample average within 15 ps
     trace = read_trace(folder)
     shift = next((r["cycle"] for r in trace if r["gear"] == 1), None)
     errors = folder / "phase_error_ps.txt"
-    after = [r for r in trace if shift is not None and shift <= r["cycle"] < STEP_CYCLE]
+    after = [r for r in trace if shift is not None and shift <= r["cycle"]]
     errors.write_text("".join(f"{r['phase'] * lsb_ps:.3f}\n" for r in after))
     figures = {"settle_shift_cycle": -1 if shift is None else shift, "settle_held": 0}
     window = []
     if after:
-        settled, _ = zb.tool("zq_settle", errors, "--avg", 16, "--window", 15, "--hold", 128)
+        settled, _ = zb.tool("zq_settle", errors, "--avg", 16, "--window", 15, "--hold", HOLD_CYCLES)
         start = settled.get("settle_cycle", -1)
-        window = after[int(start):int(start) + 128] if start >= 0 else []
+        window = after[int(start):int(start) + HOLD_CYCLES] if start >= 0 else []
         clamped = any(r["clamped"] for r in window)
         figures["settle_held"] = int(settled.get("held", 0) == 1 and not clamped)
         figures["settle_worst_avg_ps"] = settled.get("worst_avg", float("nan"))
@@ -237,22 +250,24 @@ def model_step(corner, folder, fzero, kfine, lsb_ps, lock_interval_ps, fine_pres
     return step_response(errors)
 
 
-def step_run(corner, fzero, kfine, lsb_ps, lock_interval_ps):
-    """Compare the settling run's response to the reference step with the model's."""
-    folder = zb.run_folder(corner, "loop_settle")
+def step_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
+    """A 50 ps reference step from tracking at the lock point, against the model's response."""
+    _, cpu, folder = behavioural_run(corner, "loop_step", coarse, fzero, kfine, lock_interval_ps, 0.0,
+                                     STEP_CYCLES, start_gear=2, step_cycle=STEP_CYCLE)
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     intervals = [float(r[0]) for r in rows[STEP_CYCLE - STEP_BEFORE:STEP_CYCLE + STEP_AFTER]]
     measured = step_response(intervals)
-    figures = {"step_peak_ps": max(measured, key=abs),
+    figures = {"step_start_error_ps": float(rows[0][0]) - lock_interval_ps,
+               "step_peak_ps": max(measured, key=abs),
                "step_last_ps": sum(measured[-STEP_AVERAGE:]) / STEP_AVERAGE}
     (folder / "step_response_ps.txt").write_text("".join(f"{v:.3f}\n" for v in measured))
     try:
         model = model_step(corner, folder, fzero, kfine, lsb_ps, lock_interval_ps, (FNOM - fzero) / kfine)
     except zb.BenchError as error:
         print(f"loop: no step_error_pct: {error}", file=sys.stderr)
-        return figures
+        return figures, cpu
     figures["step_error_pct"] = step_error_pct(measured, model)
-    return figures
+    return figures, cpu
 
 
 def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps, scale):
@@ -311,7 +326,7 @@ def main():
 
     figures = {}
     cpu = 0.0
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         fit = pool.submit(fit_dco, corner)
         tdc = pool.submit(tdc_lsb, corner)
         coarse, fzero, kfine, cpu_fit = fit.result()
@@ -324,17 +339,20 @@ def main():
                f"TDC LSB {lsb_ps:.2f} ps")
         figures.update({"fit_coarse": coarse, "fit_kfine_mhz": kfine / 1e6, "fit_tdc_lsb_ps": lsb_ps})
 
+        # the settling run is the longest, so it goes first
         settle = pool.submit(settle_run, corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps)
+        step = pool.submit(step_run, corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps)
         cycles = pool.submit(cycles_run, corner, coarse, fzero, kfine, lock_interval_ps, scale)
         for job in (settle, cycles):
             result, job_cpu = job.result()
             figures.update(result)
             cpu += job_cpu
-
-    try:
-        figures.update(step_run(corner, fzero, kfine, lsb_ps, lock_interval_ps))
-    except zb.BenchError as error:
-        print(f"loop: no step figures: {error}", file=sys.stderr)
+        try:
+            result, job_cpu = step.result()
+            figures.update(result)
+            cpu += job_cpu
+        except zb.BenchError as error:
+            print(f"loop: no step figures: {error}", file=sys.stderr)
     figures["locked"] = int(figures.get("settle_held", 0) == 1 and figures.get("cycles_ok", 0) == 1)
     figures["cpu_s"] = cpu
     figures["wall_s"] = time.monotonic() - started
