@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 RTL_DIR ?= rtl
 
-.PHONY: all deps tools logic loop blocks tdc quadrature model model-bin check test-meas test-rtl test-bench test-model signoff clean
+.PHONY: all deps tools logic loop blocks tdc quadrature model model-bin check tests test-meas test-rtl test-bench test-model signoff clean
 
 all: tools logic
 
@@ -45,7 +45,7 @@ model: tools model-bin
 quadrature:
 	$(PYTHON) scripts/zqspice.py benches/quadrature.sp --corner $(CORNER)
 
-test-meas: deps
+test-meas: tools
 	$(MAKE) -C meas check
 	$(PYTHON) tests/scripts/test_zqnoise.py
 	$(PYTHON) tests/scripts/test_zqdivbuf.py
@@ -72,7 +72,12 @@ signoff: tools logic model-bin
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test-meas test-rtl test-bench test-model signoff
+# The tests may run side by side (make -j), and the sign-off starts after all of them
+tests: test-meas test-rtl test-bench test-model
+
+check:
+	$(MAKE) tests
+	$(MAKE) signoff
 
 clean:
 	rm -rf build
