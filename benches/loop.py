@@ -63,6 +63,9 @@ WANDER_FIGURES = ("locked_wander_ps_pp", "locked_tone_dbc", "locked_tone_mhz")
 # Fixed step of the whole-deck run; the trapezoidal rule runs an LC tank slow by (w h)^2 / 12 there
 CYCLES_STEP_S = 4e-12
 
+# The step and whole-deck runs yield the cores to the settling run, the longest of the sign-off
+SIDE_NICENESS = 10
+
 
 def fit_dco(corner):
     """Frequency against fine code in the preset band, from one DCO run with two codes."""
@@ -141,7 +144,7 @@ def wander_figures(folder, codes, kfine):
 
 
 def behavioural_run(corner, name, coarse, fzero, kfine, lock_interval_ps, start_error_ps, cycles, start_gear,
-                    step_cycle=None):
+                    step_cycle=None, niceness=0):
     """One run of the settling deck: behavioural oscillator and dividers, TDC and logic as built."""
     fine_preset = (FNOM - fzero) / kfine
     folder = zb.run_folder(corner, name)
@@ -157,7 +160,7 @@ def behavioural_run(corner, name, coarse, fzero, kfine, lock_interval_ps, start_
               "tstop": f"{tref0 + cycles * TREF:.4e}"}
     if step_cycle is not None:
         params.update({"jump": f"{STEP_PS:.1f}p", "tjump": f"{tref0 + step_cycle * TREF - 1.5e-9:.6e}"})
-    return zb.spice("benches/loop_settle.sp", corner, name, params)
+    return zb.spice("benches/loop_settle.sp", corner, name, params, niceness=niceness)
 
 
 def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
@@ -253,7 +256,7 @@ def model_step(corner, folder, fzero, kfine, lsb_ps, lock_interval_ps, fine_pres
 def step_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
     """A 50 ps reference step from tracking at the lock point, against the model's response."""
     _, cpu, folder = behavioural_run(corner, "loop_step", coarse, fzero, kfine, lock_interval_ps, 0.0,
-                                     STEP_CYCLES, start_gear=2, step_cycle=STEP_CYCLE)
+                                     STEP_CYCLES, start_gear=2, step_cycle=STEP_CYCLE, niceness=SIDE_NICENESS)
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     intervals = [float(r[0]) for r in rows[STEP_CYCLE - STEP_BEFORE:STEP_CYCLE + STEP_AFTER]]
     measured = step_response(intervals)
@@ -282,7 +285,7 @@ def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps, scale):
     build_logic(folder, coarse, fine_preset)
     params = {"tprobe": f"{tprobe:.4e}", "tlead": f"{tlead:.6e}",
               "tstop": f"{tprobe + TREF + tlead + (CYCLES + 0.6) * TREF:.4e}"}
-    _, cpu, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params)
+    _, cpu, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params, niceness=SIDE_NICENESS)
 
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     values = [float(r[0]) for r in rows]

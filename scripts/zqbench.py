@@ -63,13 +63,13 @@ def run_folder(corner, name):
     return folder
 
 
-def spice(deck, corner, name, params=None, required=(), prepare=None, temp=None):
+def spice(deck, corner, name, params=None, required=(), prepare=None, temp=None, niceness=0):
     """Run one deck in its own folder; fail on a simulator error or a missing figure."""
     folder = run_folder(corner, name)
     if prepare:
         prepare(folder)
     ok, figures, cpu = zqspice.run(ROOT / deck, corner, folder, {k: str(v) for k, v in (params or {}).items()},
-                                   temp=temp)
+                                   temp=temp, niceness=niceness)
     if not ok:
         raise BenchError(f"{name}: ngspice failed, see {folder / 'ngspice.log'}")
     missing = [r for r in required if r not in figures]

@@ -103,15 +103,18 @@ def prepare(deck, corner, outdir, params, netlist=None, temp=None, vdd=None):
     return run_deck
 
 
-def run(deck, corner, outdir, params, netlist=None, quiet=False, temp=None, vdd=None):
+def run(deck, corner, outdir, params, netlist=None, quiet=False, temp=None, vdd=None, niceness=0):
     run_deck = prepare(deck, corner, outdir, params, netlist, temp, vdd)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", ROOT=str(ROOT))
     log = outdir / "ngspice.log"
 
     # wait for this child alone, so runs in parallel threads count their own CPU time
     with open(log, "w") as out:
-        proc = subprocess.Popen(["ngspice", run_deck.name], cwd=outdir, env=env, stdin=subprocess.DEVNULL,
-                                stdout=out, stderr=subprocess.STDOUT)
+        command = ["ngspice", run_deck.name]
+        if niceness:
+            command = ["nice", "-n", str(niceness)] + command
+        proc = subprocess.Popen(command, cwd=outdir, env=env, stdin=subprocess.DEVNULL, stdout=out,
+                                stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
     returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
