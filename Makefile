@@ -59,7 +59,7 @@ test-bench: tools
 	$(PYTHON) tests/bench/test_word_figures.py
 	$(PYTHON) tests/bench/test_model_params.py
 
-test-model: tools
+test-model: model-bin
 	$(MAKE) -C model check RTL_DIR=$(abspath $(RTL_DIR))
 
 # sign off every configuration
@@ -72,12 +72,10 @@ signoff: tools logic model-bin
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The tests may run side by side (make -j), and the sign-off starts after all of them
+# With make -j the sign-off starts as soon as its tools are built, beside the tests
 tests: test-meas test-rtl test-bench test-model
 
-check:
-	$(MAKE) tests
-	$(MAKE) signoff
+check: tests signoff
 
 clean:
 	rm -rf build
