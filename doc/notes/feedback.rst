@@ -181,15 +181,18 @@ Read the figures as follows.
 The large clock pins of ``zq_retime`` are the price of the one-stage output, whose clock
 devices are 12u PMOS. Both pins stay within 2 % of each other.
 
-Reference step in the settling run
-----------------------------------
+Step run
+--------
 
-The loop bench's settling run (``benches/loop_settle.sp``) delays its reference by 50 ps from
-reference edge 232 on (counted from 0), after the 128-cycle hold has been judged, and runs 24
-cycles past the step. The logic clears its lock average when it shifts gear, so lock comes 144
-cycles after the shift at the earliest, and the ff run shifts about 74 cycles after the start. The deck switches from one pulse train to the other (``jump`` and
-``tjump``) 1.5 ns before that edge, while both are low. The step costs 18 more reference cycles
-than the run had before, about 130 s of CPU (the whole run took 1654 s at tt and 1590 s at ff).
+The loop bench's step run is the settling deck (``benches/loop_settle.sp``) built with the logic in
+tracking from reset (``START_GEAR = 2``), the fine preset on the fitted line's 5.0 GHz code and the first
+divided edge at the estimated lock interval, so it needs no acquisition. It runs 24 cycles in tracking, takes
+a 50 ps reference step at reference edge 40 (counted from 0) and runs 24 cycles past it, 65 cycles in all. The
+deck switches from one pulse train to the other (``jump`` and ``tjump``) 1.5 ns before that edge, while both
+are low. The step run goes beside the settling run, which now ends at cycle 228, ten cycles after the latest
+lock (ff, gear shift at cycle 74), and with the whole-deck run under ``nice`` so that the settling run keeps
+a core to itself. Before this split the step came at edge 232 of a 257-cycle settling run, whose length set
+the longest chain of the sign-off.
 
 The bench measures the response on the waveform, not on the TDC words. ``zq_interval`` gives the
 interval from each reference edge to the next ``fb`` edge, and the response is that interval less

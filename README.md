@@ -224,25 +224,25 @@ Two commands do all the work on a fresh machine, and each installs the Debian he
 
 ```
 make model           # the decks the model reads at the typical corner, then the model's rows
-make check           # measurement, RTL and model tests, then the sign-off of every configuration
+make -j8 check       # measurement, RTL and model tests, with the sign-off of every configuration beside them
 ```
 
 In a fresh clone of 672dcc0 with an empty HOME, `make model CORNER=tt` took 12 minutes of wall time, and the
 clean-clone CI run of 963f33d took 126 minutes 28 seconds on 8 cores, with other runs beside it (see the
 design notes), and ended SIGNOFF OPEN.
 
-CI runs `bash .ci/run`, which installs the packages and calls `make check`.
+CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 
 | Target | Does |
 |---|---|
 | `make model CORNER=tt` | the bench `model`: the decks whose figures the model reads (the TDC run for its transfer among them), the parameter file, then cold starts, band search, noise and the loop rows |
-| `make loop CORNER=tt` | DCO and TDC fits, the settling run with its 50 ps step and the ten-cycle transistor run; prints `locked`, `step_error_pct` and the locked wander and tone |
+| `make loop CORNER=tt` | DCO and TDC fits, then side by side the settling run, the 50 ps step run from tracking and the ten-cycle transistor run; prints `locked`, `step_error_pct` and the locked wander and tone |
 | `make tdc CORNER=tt` | the bench `tdc`: the 128-conversion TDC ramp; prints `tdc_inband_ps` and the settle margin |
 | `make blocks CORNER=tt` | the bench `blocks`: DCO bands across the window, stress and pushing, the dividers, buffers, retiming and reference, a short TDC run for its power |
 | `make quadrature CORNER=tt` | DCO, divider and four buffers at their loads; prints `qerr_deg` |
 | `make model-bin` | builds `build/bin/zq_model` around the Verilated logic |
 | `python3 benches/logic.py` | the logic bench: cases closed around the model, and the reset test in Icarus; prints `failures` and `reset_unknowns` |
-| `make check` | measurement, RTL and model tests, then `signoff run` on every configuration |
+| `make -j8 check` | measurement, RTL and model tests, and `signoff run` on every configuration once its tools are built |
 
 `CORNER` is `tt`, `ss` (1.14 V, 125 C) or `ff` (1.26 V, -40 C). Runs write to `build/run/CORNER/`.
 
