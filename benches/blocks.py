@@ -10,11 +10,16 @@ import zqbench as zb  # noqa: E402
 WINDOW_LOW_GHZ = 4.90
 WINDOW_HIGH_GHZ = 5.10
 
-# Fine code 0, then 64, in one DCO run
-BAND_RUN = zb.DCO_SHORT_CODES
+# Fine code 0, then 64, in one DCO run, in windows of eight periods
+# Each window ends before the next switch even at ss band 0 (4.41 GHz), whatever the phase at its
+# start. Against the ten-period windows, bands 0 and 31 at tt and band 0 at ss moved by 0.05 MHz at
+# most, at 90 % of the run length. Six periods moved band 31 by 0.22 MHz at tt and band 0 by 0.34 MHz
+# at ss, a whole percent of the band step.
+BAND_RUN = {"tstart": "2n", "ncycles": 8, "tswitch": "4.1n", "tstop": "7.2n", "divider": 1}
 
 # A few conversions of the whole TDC for its power, averaged from the third on
-TDC_CONVERSIONS = 8
+# Against eight conversions the power moved by -0.02, -0.50 and -0.27 % at tt, ss and ff.
+TDC_CONVERSIONS = 6
 
 
 class Blocks:
@@ -83,21 +88,33 @@ class Blocks:
         self.figures["dco_power_mw"] = (low["dco_power_mw"] + high["dco_power_mw"]) / 2
         return self.figures["dco_power_mw"]
 
-    # dividers, buffers, reference, PFD and coil, each at its load
+    # dividers, buffers, reference, PFD, coil and TDC, each at its load
     def others(self):
-        # longest first
+        bench = self.bench
+
+        # The retiming deck is the longest single run, so it starts at once beside the oscillator's
+        # two end bands and leaves the oscillator two slots.
+        retime = bench.submit(bench.deck, "benches/zq_retime.sp", "retime", None,
+                              ["retime_power_mw", "retime_step_ps", "retime_ck2q_ps"], rank=zb.RANK_LONG)
+
+        # queue the rest longest first
         decks = {
-            "retime": ("benches/zq_retime.sp", ["retime_power_mw", "retime_step_ps", "retime_ck2q_ps"]),
-            "div16": ("benches/zq_tspc_div16.sp", ["div16_power_mw", "div16_ck2q_ps"]),
-            "div2": ("benches/zq_cml_div2.sp", ["div_power_mw", "iq_err_deg"]),
-            "pfd": ("benches/zq_tdc_pfd.sp", ["pfd_reset_ps"]),
-            "buffer": ("benches/zq_c2c_buf.sp", ["power_mw", "delay_ps", "push_fs_per_mv"]),
-            "iref": ("benches/zq_iref.sp", ["iref_power_mw"]),
-            "coil": ("benches/zq_coil.sp", []),
+            "div16": ("benches/zq_tspc_div16.sp", None, ["div16_power_mw", "div16_ck2q_ps"]),
+            "tdc_power": ("benches/zq_tdc.sp", {"nconv": TDC_CONVERSIONS}, ["tdc_power_mw"]),
+            "div2": ("benches/zq_cml_div2.sp", None, ["div_power_mw", "iq_err_deg"]),
+            "pfd": ("benches/zq_tdc_pfd.sp", None, ["pfd_reset_ps"]),
+            "buffer": ("benches/zq_c2c_buf.sp", None, ["power_mw", "delay_ps", "push_fs_per_mv"]),
+            "iref": ("benches/zq_iref.sp", None, ["iref_power_mw"]),
+            "coil": ("benches/zq_coil.sp", None, []),
         }
         self.oscillator_queued.wait()
-        jobs = {k: self.bench.submit(self.bench.deck, deck, k, None, req) for k, (deck, req) in decks.items()}
+        jobs = {"retime": retime}
+        jobs.update({k: bench.submit(bench.deck, deck, k, params, req) for k, (deck, params, req) in decks.items()})
         results = {k: v.result()[0] for k, v in jobs.items()}
+
+        # a few TDC conversions for its power
+        self.figures["tdc_power_mw"] = results.pop("tdc_power")["tdc_power_mw"]
+
         for name, figures in results.items():
             for key, value in figures.items():
                 key = key if key.startswith(name) or key.startswith(("iref", "div16", "retime", "pfd", "iq")) \
@@ -106,22 +123,14 @@ class Blocks:
 
         return (results["iref"]["iref_power_mw"] + results["div2"]["div_power_mw"]
                 + 4 * results["buffer"]["power_mw"] + results["div16"]["div16_power_mw"]
-                + results["retime"]["retime_power_mw"])
-
-    # a few TDC conversions for its power
-    def tdc(self):
-        self.oscillator_queued.wait()
-        figures, _ = self.bench.deck("benches/zq_tdc.sp", "tdc_power", {"nconv": TDC_CONVERSIONS},
-                                     required=["tdc_power_mw"])
-        self.figures["tdc_power_mw"] = figures["tdc_power_mw"]
-        return figures["tdc_power_mw"]
+                + results["retime"]["retime_power_mw"] + self.figures["tdc_power_mw"])
 
 
 def run():
     corner = zb.corner_from_arguments("The block rows and the analog power at one corner")
     with zb.Bench("blocks", corner) as bench:
         blocks = Blocks(bench)
-        parts = [bench.submit(blocks.oscillator), bench.submit(blocks.others), bench.submit(blocks.tdc)]
+        parts = [bench.submit(blocks.oscillator), bench.submit(blocks.others)]
         power = sum(p.result() for p in parts)
 
     # The logic's power is not simulated yet, so the analog sum is printed under its own name

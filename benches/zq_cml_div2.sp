@@ -64,55 +64,72 @@ let cin_ff = mean(cin_ff)
 echo "cin_ff = $&cin_ff"
 
 * divide at each input frequency, checked by the output period and swing
+* The ends and 5 GHz run first. A frequency between the lowest and the highest that divided
+* so far cannot move fin_min or fin_max, so it is skipped.
 set fmin = 0
 set fmax = 0
-foreach f 4.0e9 4.5e9 5.0e9 5.7e9 6.2e9
-  alterparam fin=$f
-  reset
-  tran 1p 6n
-  let vi = v(i_p) - v(i_n)
-  let vq = v(q_p) - v(q_n)
-  meas tran ta when vi=0 rise=1 td=3n
-  meas tran tb when vi=0 rise=5 td=3n
-  meas tran vimax max vi from=3n to=6n
-  meas tran ckmax max v(ck0) from=3n to=6n
-  meas tran ckmin min v(ck0) from=3n to=6n
-  let fout = 4/(tb - ta)
-  let ratio = 2*fout/$f
-  let ok = (abs(ratio - 1) lt 0.01) and (vimax gt 0.15) and (ckmax gt 0.9*vsup) and (ckmin lt 0.1*vsup)
-  echo "div at $f GHz: ratio $&ratio swing $&vimax ok $&ok"
-  if ok
-    if $fmin = 0
-      set fmin = $f
+foreach f 4.0e9 5.0e9 6.2e9 5.7e9 4.5e9
+  let inside = 0
+  if $fmin > 0
+    if $f > $fmin
+      if $f < $fmax
+        let inside = 1
+      end
     end
-    set fmax = $f
   end
+  if inside = 0
+    alterparam fin=$f
+    reset
+    tran 1p 6n
+    let vi = v(i_p) - v(i_n)
+    let vq = v(q_p) - v(q_n)
+    meas tran ta when vi=0 rise=1 td=3n
+    meas tran tb when vi=0 rise=5 td=3n
+    meas tran vimax max vi from=3n to=6n
+    meas tran ckmax max v(ck0) from=3n to=6n
+    meas tran ckmin min v(ck0) from=3n to=6n
+    let fout = 4/(tb - ta)
+    let ratio = 2*fout/$f
+    let ok = (abs(ratio - 1) lt 0.01) and (vimax gt 0.15) and (ckmax gt 0.9*vsup) and (ckmin lt 0.1*vsup)
+    echo "div at $f GHz: ratio $&ratio swing $&vimax ok $&ok"
+    if ok
+      if $fmin = 0
+        set fmin = $f
+      end
+      if $f < $fmin
+        set fmin = $f
+      end
+      if $f > $fmax
+        set fmax = $f
+      end
+    end
 
 * phase error and power at 5 GHz
-  if $f = 5.0e9
-    let qsum = 0
-    let k = 0
-    while k < 6
-      let tk = 3n + k*400p
-      meas tran ti when vi=0 rise=1 td=$&tk
-      meas tran tq when vq=0 rise=1 td=$&ti
-      let ang = (tq - ti)*fout*360
-      let qsum = qsum + ang/6
-      let k = k + 1
+    if $f = 5.0e9
+      let qsum = 0
+      let k = 0
+      while k < 6
+        let tk = 3n + k*400p
+        meas tran ti when vi=0 rise=1 td=$&tk
+        meas tran tq when vq=0 rise=1 td=$&ti
+        let ang = (tq - ti)*fout*360
+        let qsum = qsum + ang/6
+        let k = k + 1
+      end
+      let qerr = abs(qsum - 90)
+      if abs(qsum - 270) < qerr
+        let qerr = abs(qsum - 270)
+      end
+      meas tran idiv avg i(Vddd) from=3n to=6n
+      let pdiv = -idiv*vsup*1e3
+      meas tran ibuf avg i(Vdd) from=3n to=6n
+      let pbuf = -ibuf*vsup*1e3
+      echo "iq_err_deg = $&qerr"
+      echo "div_power_mw = $&pdiv"
+      echo "buf4_power_mw = $&pbuf"
+      echo "iq_swing_v = $&vimax"
+      meas tran vgate_max_v max v(xdut.ckp) from=3n to=6n
     end
-    let qerr = abs(qsum - 90)
-    if abs(qsum - 270) < qerr
-      let qerr = abs(qsum - 270)
-    end
-    meas tran idiv avg i(Vddd) from=3n to=6n
-    let pdiv = -idiv*vsup*1e3
-    meas tran ibuf avg i(Vdd) from=3n to=6n
-    let pbuf = -ibuf*vsup*1e3
-    echo "iq_err_deg = $&qerr"
-    echo "div_power_mw = $&pdiv"
-    echo "buf4_power_mw = $&pbuf"
-    echo "iq_swing_v = $&vimax"
-    meas tran vgate_max_v max v(xdut.ckp) from=3n to=6n
   end
 end
 let fmin_ghz = $fmin/1e9

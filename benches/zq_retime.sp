@@ -149,12 +149,15 @@ set tol = "$&tol"
 set tolf = "$&tolf"
 
 * run the reference for the slack searches, unshifted clocks and sel held low
+* The reference and the moves take 8 ps steps. Against 4 ps at tt and ss, every move passed or
+* failed alike, and where a move came within 20 ps of failing its edges moved by at most 0.3 ps
+* against the reference.
 alterparam trst = 0.93n
 alterparam tsel1 = 1
 alterparam tsel2 = 2
 echo "running slack reference"
 reset
-tran 4p 6.3n 0 4p uic
+tran 8p 6.3n 0 8p uic
 let vmid = vsup/2
 meas tran trs when v(rstn)=$&vmid rise=1
 meas tran tr0 when v(fb)=$&vmid rise=1 td=$&trs
@@ -164,10 +167,11 @@ set fall_ref = "$&tf0"
 
 * search the setup slack, retiming clocks moved earlier
 * A shift passes when both fb edges keep their place against the shifted clock within
-* 10 % of their own clock to output delay.
+* 10 % of their own clock to output delay. Five halvings resolve 10 ps of setup and
+* 11.25 ps of hold, ample against the 30 ps both need.
 set lo = 0
 set hi = 320e-12
-repeat 6
+repeat 5
   let mid = ($lo + $hi)/2
   let shift = -mid
   set mid = "$&mid"
@@ -175,7 +179,7 @@ repeat 6
   echo "running setup shift $shift"
   alterparam tshift = $shift
   reset
-  tran 4p 6.3n 0 4p uic
+  tran 8p 6.3n 0 8p uic
   let vmid = vsup/2
   let pass = 0
   let hi_fb = (v(fb) gt vmid)*(time gt 1.2e-9)
@@ -205,13 +209,13 @@ echo "retime_setup_slack_ps = $&retime_setup_slack_ps"
 * search the hold slack, retiming clocks moved later
 set lo = 0
 set hi = 360e-12
-repeat 6
+repeat 5
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   echo "running hold shift $mid"
   alterparam tshift = $mid
   reset
-  tran 4p 6.3n 0 4p uic
+  tran 8p 6.3n 0 8p uic
   let vmid = vsup/2
   let pass = 0
   let hi_fb = (v(fb) gt vmid)*(time gt 1.2e-9)

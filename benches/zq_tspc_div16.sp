@@ -112,50 +112,59 @@ echo "div16_restart_cycles_late = $&div16_restart_cycles_late"
 echo "div16_restart_setup_ps = $&div16_restart_setup_ps"
 
 * sweep the frequency, one div16 period each, fmax is the last of an unbroken run of passes
+* Past the first failure only the 2.2 and 2.9 GHz flags still need a run.
 alterparam trst = 1.33n
 set fmax = 0
 set alive = 1
 set works22 = 0
 set works29 = 0
 foreach fhz 2.2e9 2.9e9 3.6e9 4.5e9
-  echo "running $fhz Hz"
-  alterparam fck = $fhz
-  reset
-  let tstop = 1.33n + 22/$fhz
-  let tstep = 0.016/$fhz
-  tran $&tstep $&tstop 0 $&tstep uic
-  let f = $fhz
-  let fg = f/1e9
-  let vmid = vsup/2
-  meas tran trs when v(rstn)=$&vmid rise=1
-
-  * count rising div16 edges after the restart before any meas, which would fail on none
-  let hi = (v(div16) gt vmid)*(time gt trs)
-  let n = length(hi)
-  let nrise = mean((hi[1,n-1] - hi[0,n-2]) gt 0.5)*(n - 1)
-  let works = 0
-  if nrise > 1.5
-    meas tran ta when v(div16)=$&vmid rise=1 td=$&trs
-    meas tran tb when v(div16)=$&vmid fall=1 td=$&ta
-    meas tran tc when v(div16)=$&vmid rise=2 td=$&trs
-    if abs((tc - ta)*f/16 - 1) < 0.01
-      if abs((tb - ta)*f/8 - 1) < 0.05
-        let works = 1
-      end
+  let needed = 1
+  if $alive = 0
+    if $fhz > 2.9e9
+      let needed = 0
     end
   end
-  echo "divides at $fhz Hz: $&works"
-  if works = 0
-    set alive = 0
-  end
-  if $alive = 1
-    set fmax = "$&fg"
-  end
-  if $fhz = 2.2e9
-    set works22 = "$&works"
-  end
-  if $fhz = 2.9e9
-    set works29 = "$&works"
+  if needed = 1
+    echo "running $fhz Hz"
+    alterparam fck = $fhz
+    reset
+    let tstop = 1.33n + 22/$fhz
+    let tstep = 0.016/$fhz
+    tran $&tstep $&tstop 0 $&tstep uic
+    let f = $fhz
+    let fg = f/1e9
+    let vmid = vsup/2
+    meas tran trs when v(rstn)=$&vmid rise=1
+
+    * count rising div16 edges after the restart before any meas, which would fail on none
+    let hi = (v(div16) gt vmid)*(time gt trs)
+    let n = length(hi)
+    let nrise = mean((hi[1,n-1] - hi[0,n-2]) gt 0.5)*(n - 1)
+    let works = 0
+    if nrise > 1.5
+      meas tran ta when v(div16)=$&vmid rise=1 td=$&trs
+      meas tran tb when v(div16)=$&vmid fall=1 td=$&ta
+      meas tran tc when v(div16)=$&vmid rise=2 td=$&trs
+      if abs((tc - ta)*f/16 - 1) < 0.01
+        if abs((tb - ta)*f/8 - 1) < 0.05
+          let works = 1
+        end
+      end
+    end
+    echo "divides at $fhz Hz: $&works"
+    if works = 0
+      set alive = 0
+    end
+    if $alive = 1
+      set fmax = "$&fg"
+    end
+    if $fhz = 2.2e9
+      set works22 = "$&works"
+    end
+    if $fhz = 2.9e9
+      set works29 = "$&works"
+    end
   end
 end
 echo "div16_works_2p2ghz = $works22"
