@@ -12,9 +12,9 @@ WINDOW_HIGH_GHZ = 5.10
 
 # Fine code 0, then 64, in one DCO run, in windows of eight periods
 # Each window ends before the next switch even at ss band 0 (4.41 GHz), whatever the phase at its
-# start. Against the ten-period windows, bands 0 and 31 at tt and band 0 at ss moved by 0.05 MHz at
-# most, at 90 % of the run length. Six periods moved band 31 by 0.22 MHz at tt and band 0 by 0.34 MHz
-# at ss, a whole percent of the band step.
+# start. Against the ten-period windows, the 13 band runs at tt moved by 0.09 MHz at most, 0.4 % of
+# the band step, and bands 0, 25 and 31 at ss by 0.06 MHz, at 88 % of the CPU. Six periods moved
+# band 31 by 0.22 MHz at tt and band 0 by 0.34 MHz at ss, up to 1.4 % of the band step.
 BAND_RUN = {"tstart": "2n", "ncycles": 8, "tswitch": "4.1n", "tstop": "7.2n", "divider": 1}
 
 # A few conversions of the whole TDC for its power, averaged from the third on

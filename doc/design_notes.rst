@@ -320,6 +320,46 @@ edge in the same run, so the start-up is simulated only once. A 128-conversion t
 about 15 minutes at tt, so the in-band row cannot resolve 2 MHz in a ``blocks`` run. Longer records belong in
 recorded make targets.
 
+Block bench
+~~~~~~~~~~~
+
+The ``blocks`` bench starts the retiming deck, its longest run, beside the oscillator's two end bands and
+queues the other decks longest first once the oscillator has asked for its pushing runs. Its band runs
+count eight periods a fine code, the retiming searches take five halvings at 8 ps steps, the divider sweeps
+skip the frequencies that cannot move their range, and the TDC power comes from six conversions.
+``signoff sim signoff/zarquad.toml blocks --corner tt`` at 2d27140 took 866 s of CPU and 313 s of wall time,
+against 1,302 and 1,163 s in the clean-clone CI run of 963f33d, and every figure stayed within 0.16 % of
+that run's. The machine was less loaded than in CI, and the decks that had not changed took 26 % less CPU.
+Old and new decks run back to back at tt, under the same load, gave 193 and 131 s for the retiming deck,
+29.3 and 25.8 s for a band run (mean of three bands), 49 and 37 s for the TDC power and 61 and 37 s for the
+CML divider. At the CI run's rates that takes about 220 s a corner off the bench, 17 %.
+
+No run of the bench repeats a band or a code. The retiming, divide-by-16, PFD, reference and oscillator
+decks already used KLU, the buffer deck is also run by ``model``, and the TDC keeps the default solver.
+These settings were tried and not taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Result
+     - Cause
+   * - KLU in ``benches/zq_cml_div2.sp``
+     - every figure equal at tt, 106.8 s of CPU against 109.7 s
+     - no gain beyond the spread of CPU times
+   * - Band runs over six periods
+     - band 31 moved by 0.22 MHz at tt, band 0 by 0.34 MHz at ss
+     - up to 1.4 % of the band step
+   * - Pushing runs over 16 periods instead of 25
+     - the same 15.33 MHz/V at tt, but 14.33 against 14.67 MHz/V at ss
+     - the two frequencies at ss moved by 0.09 and 0.11 MHz, two steps of the printed 10 kHz
+   * - 50 steps a cycle in the divide-by-16 sweep
+     - the same flags, but at ss the failing 3.6 GHz run gave other ``div16`` edges
+     - a run at the edge of division follows the step
+   * - Four halvings in the slack searches
+     - read from the moves of the CI run: 140 and 180 ps at tt
+     - 150 and 191.25 ps with five
+
 .. include:: notes/dco.rst
 .. include:: notes/clocking.rst
 .. include:: notes/feedback.rst

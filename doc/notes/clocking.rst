@@ -85,7 +85,10 @@ point (``cin_ff``), checks the division at 4.0, 4.5, 5.0, 5.7 and 6.2 GHz, and a
 the I/Q error at the divider outputs, the power of the divider and of the four buffers, and
 the peak clock-gate voltage. A frequency counts as working when the output period is twice
 the input period within 1 %, the differential swing exceeds 0.15 V and ``ck0`` swings within
-10 % of both rails.
+10 % of both rails. The deck runs 4.0, 5.0 and 6.2 GHz first and skips any other frequency that
+lies between the lowest and the highest working one found so far, since it cannot move either.
+At tt and ff that leaves three runs. The bare measurements ``ta``, ``tb``, ``vimax``, ``ckmax``
+and ``ckmin`` are those of the last run, which is 5.7 GHz at ss, where 6.2 GHz fails.
 
 ``benches/zq_cml_div2_supply.sp`` drives the divider in the same way, but takes its bias from the
 real ``zq_iref`` on the same supply, enabled through a kit buffer, while the buffers keep a fixed

@@ -118,6 +118,13 @@ correction still holds there. At ss, band 24 gave 4.95387 and 5.01378 GHz at 0 a
 fine unit moved by 0.03 % and the small offset cancels in the pushing and drift. A run then takes
 about 60 s of CPU. The loop bench's fit keeps 2 ps.
 
+The blocks bench measures each band run's two fine codes over eight periods, from 2 ns and from 1 ns
+after the switch at 4.1 ns, and stops at 7.2 ns. The model bench keeps windows of ten periods. Against
+those, the 13 band runs of ``signoff sim signoff/zarquad.toml blocks --corner tt`` at 2d27140 moved by
+0.09 MHz at most, 0.4 % of the band step, and the oscillator's rows by 0.16 % at most. The frequency
+still drifts by 0.1 to 0.3 MHz a nanosecond after the start and after the switch, so windows of six
+periods, which end earlier, moved band 31 at tt by 0.22 MHz and band 0 at ss by 0.34 MHz.
+
 Start-up and initial condition
 ------------------------------
 

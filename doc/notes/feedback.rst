@@ -164,8 +164,14 @@ Read the figures as follows.
   was too close, so the edge after it took ``rstn``.
 * The retiming slacks come from moving ck0 and ck180 of ``zq_retime`` against the ck0 of
   the real divider. A move passes while both ``fb`` edges keep their place within 10 %
-  of their own clock to output, and the slack is the largest passing move, found to
-  6 ps.
+  of their own clock to output, and the slack is the largest passing move, found in five
+  halvings at 8 ps steps to 10 ps (setup) and 11.25 ps (hold). The table's slacks came from
+  six halvings at 4 ps steps. In the clean-clone CI run of 963f33d the first five of its six
+  moves give the same slacks, except 210 ps of setup at ff.
+* Each move runs to 6.3 ns. At ss the ``fb`` fall of a hold move beyond 247.5 ps comes after
+  that, so the hold slack at ss is a lower bound.
+* Once a frequency of the ``zq_tspc_div16.sp`` sweep has failed, the sweep skips those above
+  2.9 GHz, because they can no longer change ``div16_fmax_ghz`` or the two flags.
 * ``retime_step_ps`` is the mean of the step after a rise and after a fall of ``sel``,
   each switched close to an ``fb`` edge. ``retime_fb_rises`` counts the rising ``fb`` edges
   in the run and ``retime_min_pulse_ns`` is the shortest pulse, so a cut or extra edge shows
