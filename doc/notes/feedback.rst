@@ -220,24 +220,25 @@ Figure              Meaning
 If ``zq_model`` is missing or fails, the bench says so on stderr and prints every other figure, so
 only the row that needs ``step_error_pct`` fails.
 
-Each corner below is one ``signoff sim signoff/zarquad.toml loop --corner CORNER`` run with the bit
-filters in the DCO. The model binary was built from the model's sources as they stood during these
-runs, and the ff run had none, so its ``step_error_pct`` was taken afterwards by the bench's own
-``step_run`` on the same waveform.
+The step run at tt is the one of ``signoff sim signoff/zarquad.toml loop --corner tt`` at bb4fefd. The
+ss and ff step runs are ``step_run`` of ``benches/loop.py`` at 0142947, which adds only ``nice`` to it, run alone with the fitted
+lines, flash taps and bands of the clean-clone CI run of 963f33d, which are those the loop bench fits at
+that commit. The 963f33d row is the step inside that CI run's settling runs, at edge 232.
 
-====== ================ ================ ================== ========== ===========
-Corner ``step_peak_ps`` ``step_last_ps`` ``step_error_pct`` ``locked`` CPU (s)
-====== ================ ================ ================== ========== ===========
-tt     -57.6            -13.0            22.6               1          3229
-ss     -54.0            -27.3            27.4               1          3232
-ff     -52.0            -9.1             32.8               1          3202
-====== ================ ================ ================== ========== ===========
+=============================== ======== ======== ========
+``step_error_pct``              tt       ss       ff
+=============================== ======== ======== ========
+step at edge 40 (24 cycles in)  18.0     17.7     9.3
+step at edge 72 (56 cycles in)  16.5     7.2      22.6
+settling run of 963f33d         16.2     11.6     8.0
+=============================== ======== ======== ========
 
-At tt and ff the transistor loop recovers faster than the model over the first 12 to 15 cycles
-after the step, and the largest difference lies there (at ff -17 ps against -34 ps over cycles 8 to
-11, at tt -22 ps against -33 ps over cycles 11 to 14). At ff the transistor loop then stays near
--10 ps while the model goes on to -4 ps. At ss the transistor loop is still 27 ps short after 24
-cycles. The model misses the 20 % allowed at every corner.
+The bench keeps the step at edge 40, the first placement run. The second placement was run to see how far the
+figure depends on it, and it moved the figure by up to 13 points each way. The 16 cycles before the step
+carry the locked wander of the TDC (5 to 12 ps peak to peak in the settling runs), so the baseline and the
+24 cycles after the step wander too, and the figure is set as much by the step's place in the wander as by
+the loop. The fix belongs with the wander itself, whose cause is traced in the TDC's codes at the lock point.
+Until then ``review_step_wander`` on the pending list holds this finding.
 
 Design failures
 ---------------
