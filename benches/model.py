@@ -19,11 +19,22 @@ ROW_PARAMETERS = ["dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco
                   "tdc_offset_ps", "divbuf_jitter_fs", "retime_jitter_fs", "buffer_push_fs_per_mv"]
 PARAMETERS = ROW_PARAMETERS + ["div_delay_push_fs_per_mv"]
 
+# Flash deck, whose run places the TDC ramp
+FLASH_DECK = "benches/zq_tdc_flash.sp"
+
 # DCO runs
 BAND_RUN = zb.DCO_SHORT_CODES
 PUSH_RUN = zb.DCO_ONE_CODE
 
-# Charge kicks for the impulse sensitivity, 200 steps a period
+# The end bands give only the band line, so they take windows of 5 periods. Against 10 periods, bands 0 and 31
+# moved by -0.1 and +0.03 MHz at mid-code at tt and the band step by 0.02 % (0.05 % at ss), for about 70 % of the
+# CPU. The fine unit of band 16 moved by 0.5 % in such windows, so the bands near 5.0 GHz keep 10 periods.
+END_RUN = {"tstart": "2n", "ncycles": 5, "tswitch": "3.5n", "tstop": "6n", "divider": 1}
+
+# Charge kicks for the impulse sensitivity, 175 steps a period
+# Against 200 steps at tt, the flicker corner moved by +0.6 % at 175 steps, +1.6 % at 150, and by -89 % and +72 %
+# at 100 and 50, while the 1/f^2 level stayed within 0.6 dB, so the corner sets the step.
+ISF_STEPS = 175
 KICKS = 20
 KICK_SPACING = 5
 KICK_CHARGE = 20e-15
@@ -36,10 +47,6 @@ FLICKER_HIGH_HZ = 1e6
 # Temperature offset of the drift run, away from the corner's own temperature
 DRIFT_STEP_K = 20.0
 
-# The flash deck takes its tap in the second conversion, and its residue mean needs a conversion inside
-# the flash after the first two. With three conversions that mean divided by zero at tt.
-FLASH_CONVERSIONS = 5
-
 
 class Recorder:
     """Deck runner handed to a measurement module, noting the decks it runs."""
@@ -49,11 +56,15 @@ class Recorder:
         self.rank = rank
         self.group = group
         self.decks = []
+        self.figures = {}
 
     def __call__(self, path, name, params=None, required=(), prepare=None):
         if str(path) not in self.decks:
             self.decks.append(str(path))
-        return self.bench.deck(path, name, params, required, prepare=prepare, rank=self.rank, group=self.group)
+        figures, folder = self.bench.deck(path, name, params, required, prepare=prepare, rank=self.rank,
+                                          group=self.group)
+        self.figures[str(path)] = figures
+        return figures, folder
 
 
 class Model:
@@ -83,7 +94,7 @@ class Model:
 
     def oscillator_runs(self):
         bench = self.bench
-        ends = bench.wait([bench.submit(zb.dco_band, bench, c, BAND_RUN) for c in (0, zb.DCO_BANDS - 1)])
+        ends = bench.wait([bench.submit(zb.dco_band, bench, c, END_RUN) for c in (0, zb.DCO_BANDS - 1)])
         mid, step = zb.band_line(*ends)
         nearest = zb.nearest_band(mid, step)
         zb.log(f"model: band line {mid:.5f} GHz + {step * 1000:.3f} MHz a band, nearest 5.0 GHz band {nearest}")
@@ -91,21 +102,26 @@ class Model:
         self.put("dco_fmin_ghz", min(f for e in ends for f in (e["dco_f_ghz"], e["dco_f2_ghz"])), source)
         self.put("dco_band_step_mhz", 1000 * step, source)
 
-        # measure the line's band and both neighbours, since the bands are not evenly spaced, and keep the
-        # one whose mid-code frequency lies nearest, as the blocks bench does over the window
+        # measure the line's band, since the bands are not evenly spaced, then its neighbour toward 5.0 GHz, and
+        # keep the one whose mid-code frequency lies nearer, as the blocks bench does over the window
+        # The bands rise with the code, so the neighbour on the far side of 5.0 GHz can never be the nearer one.
         bands = {0: ends[0], zb.DCO_BANDS - 1: ends[1]}
-        around = [c for c in (nearest - 1, nearest, nearest + 1) if 0 <= c < zb.DCO_BANDS and c not in bands]
-        bands.update(zip(around, bench.wait([bench.submit(zb.dco_band, bench, c, BAND_RUN) for c in around])))
-        candidates = [c for c in bands if abs(c - nearest) <= 1]
-        nearest = min(candidates, key=lambda c: abs(mid_code(bands[c]) - zb.TARGET_GHZ))
+        if nearest not in bands:
+            bands[nearest] = zb.dco_band(bench, nearest, BAND_RUN)
+        neighbour = zb.band_toward(nearest, mid_code(bands[nearest]))
+        if neighbour is not None and neighbour not in bands:
+            bands[neighbour] = zb.dco_band(bench, neighbour, BAND_RUN)
+        measured = {c: mid_code(bands[c]) for c in (nearest, neighbour) if c is not None}
+        nearest = zb.nearest_measured(measured)
         figures = bands[nearest]
         zb.log(f"model: band {nearest} measured nearest 5.0 GHz, {mid_code(figures):.5f} GHz at mid-code")
 
         # every run at that band, the kicks at its measured mid-code frequency
+        # The kick run is asked for first, since it is the oscillator's longest chain.
+        noise = bench.submit(self.noise, nearest, mid_code(figures) * 1e9)
         pushed = bench.submit(zb.dco_pushing, bench, nearest, PUSH_RUN)
         drift = bench.submit(self.drift, nearest)
         self.oscillator_queued.set()
-        noise = bench.submit(self.noise, nearest, mid_code(figures) * 1e9)
 
         (push, low, high), (moved, offset), _ = bench.wait([pushed, drift, noise])
         self.put("dco_fine_unit_mhz", 1000 * (figures["dco_f2_ghz"] - figures["dco_f_ghz"]) / zb.FINE_UNITS,
@@ -129,7 +145,7 @@ class Model:
         period = 1 / fosc
         params = {"coarse": coarse, "qkick": f"{KICK_CHARGE:.3e}", "width": f"{KICK_WIDTH:.3e}",
                   "nkicks": KICKS, "spacing": KICK_SPACING, "period": f"{period:.6e}",
-                  "tfirst": f"{KICK_FIRST:.3e}", "tstep": f"{period / 200:.4e}"}
+                  "tfirst": f"{KICK_FIRST:.3e}", "tstep": f"{period / ISF_STEPS:.4e}"}
         _, folder = self.bench.deck("benches/zq_dco_isf.sp", "dco_isf", params, rank=zb.RANK_ISF)
 
         # sensitivity a coulomb at each kick's phase
@@ -176,7 +192,6 @@ class Model:
             "div2_supply": ("benches/zq_cml_div2_supply.sp", None, ["div_delay_push_fs_per_mv"]),
             "tdc_noise": ("benches/zq_tdc_noise.sp", None, ["tdc_noise_ps"]),
             "retime_noise": ("benches/zq_retime_noise.sp", None, ["retime_edge_ua", "retime_noise_pa_per_rthz"]),
-            "flash": ("benches/zq_tdc_flash.sp", {"nconv": FLASH_CONVERSIONS}, ["flash_tap_ps"]),
             "buffer": ("benches/zq_c2c_buf.sp", None, ["push_fs_per_mv"]),
         }
         self.oscillator_queued.wait()
@@ -185,7 +200,7 @@ class Model:
         results = dict(zip(decks, (figures for figures, _ in self.bench.wait(jobs))))
         for name, figure in (("retime", "retime_step_ps"), ("retime", "retime_ck2q_ps"),
                              ("div16", "div16_restart_cycles"), ("div2_supply", "div_delay_push_fs_per_mv"),
-                             ("tdc_noise", "tdc_noise_ps"), ("flash", "flash_tap_ps")):
+                             ("tdc_noise", "tdc_noise_ps")):
             self.put(figure, results[name][figure], decks[name][0])
         self.put("buffer_push_fs_per_mv", results["buffer"]["push_fs_per_mv"], decks["buffer"][0])
 
@@ -222,6 +237,12 @@ class Model:
         recorder = Recorder(self.bench, zb.RANK_LONG, "tdc_model")
         self.module(module, lambda deck: module.measure(deck, self.bench.corner), recorder, prefix="tdc_",
                     required=["tdc_offset_ps"])
+
+        # the flash run that placed the ramp gives the model its tap too
+        flash = recorder.figures.get(FLASH_DECK, {})
+        if "flash_tap_ps" not in flash:
+            raise zb.BenchError(f"{module.__name__}.measure ran no {FLASH_DECK}, so the model has no flash tap")
+        self.put("flash_tap_ps", flash["flash_tap_ps"], FLASH_DECK)
 
     # parameter file, then the loop rows
     def write(self, folder):

@@ -282,3 +282,20 @@ def nearest_band(mid_low, step, target=TARGET_GHZ):
     if step <= 0:
         raise BenchError(f"band step {step * 1000:.3f} MHz: the bands do not rise with the code")
     return min(max(round((target - mid_low) / step), 0), DCO_BANDS - 1)
+
+
+def band_toward(band, mid_ghz, target=TARGET_GHZ):
+    """The neighbouring band on the target's side of this band's mid-code frequency, None past the ends."""
+    neighbour = band + 1 if mid_ghz < target else band - 1
+    return neighbour if 0 <= neighbour < DCO_BANDS else None
+
+
+def nearest_measured(mids, target=TARGET_GHZ):
+    """Band whose measured mid-code frequency lies nearest the target; the frequencies must rise with the band."""
+    order = sorted(mids)
+    for low, high in zip(order, order[1:]):
+        if not mids[high] > mids[low]:
+            raise BenchError(f"band {high} at {mids[high]:.5f} GHz is not above band {low} at {mids[low]:.5f} GHz")
+    if not order:
+        raise BenchError("no band measured")
+    return min(order, key=lambda band: abs(mids[band] - target))

@@ -20,6 +20,11 @@ BLOCK = 16
 CK180_PS = 200.0
 CONVERSIONS = 64
 
+# The flash deck takes its tap in the second conversion, so 5 conversions give the tap of 16 to the last
+# digit, and the model takes its flash_tap_ps from the same run. Its residue mean needs a conversion inside
+# the flash after the first two, and with three conversions that mean divided by zero at tt.
+FLASH_CONVERSIONS = 5
+
 # Conversions dropped while both channels settle from power-up, as in the ramp script
 SKIP = 4
 
@@ -121,7 +126,7 @@ def run_decks(deck, corner, name="tdc_model", max_step_ps=32, count=CONVERSIONS)
     """Flash deck for the tap, then the whole TDC under the ABBA ramp placed from it."""
     if count % 32 or count < 64:
         raise zb.BenchError(f"{count} conversions: need a multiple of 32, at least 64")
-    figures, _ = deck(FLASH_DECK, f"{name}_flash", required=["flash_tap_ps"])
+    figures, _ = deck(FLASH_DECK, f"{name}_flash", {"nconv": FLASH_CONVERSIONS}, required=["flash_tap_ps"])
     tap_ps = figures["flash_tap_ps"]
     if not 20.0 < tap_ps < 200.0:
         raise zb.BenchError(f"flash tap {tap_ps:.1f} ps is not a tap")
