@@ -31,10 +31,10 @@ PUSH_RUN = zb.DCO_ONE_CODE
 # CPU. The fine unit of band 16 moved by 0.5 % in such windows, so the bands near 5.0 GHz keep 10 periods.
 END_RUN = {"tstart": "2n", "ncycles": 5, "tswitch": "3.5n", "tstop": "6n", "divider": 1}
 
-# Charge kicks for the impulse sensitivity, 175 steps a period
-# Against 200 steps at tt, the flicker corner moved by +0.6 % at 175 steps, +1.6 % at 150, and by -89 % and +72 %
-# at 100 and 50, while the 1/f^2 level stayed within 0.6 dB, so the corner sets the step.
-ISF_STEPS = 175
+# Charge kicks for the impulse sensitivity, 200 steps a period
+# The flicker corner moves with the time grid. Against 200 steps it moved by +0.6 % at tt and -24 % at ss with
+# 175 steps, and by +1.6, -89 and +72 % at tt with 150, 100 and 50, while the 1/f^2 level stayed within 0.6 dB.
+ISF_STEPS = 200
 KICKS = 20
 KICK_SPACING = 5
 KICK_CHARGE = 20e-15
