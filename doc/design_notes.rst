@@ -282,6 +282,43 @@ CI past 120 minutes
   The 90 minutes need the settling run to end at lock with the step response as its own run beside it, which has
   not been done.
 
+Model bench CPU
+  With its 64-conversion TDC run, the model bench took about 1,750 CPU s a corner at tt against the plan's
+  1,200. Three changes were taken, each checked against the parameters of the clean-clone CI run of 963f33d.
+  The flash run that places the TDC ramp takes 5 conversions instead of 16 and also gives the model's
+  ``flash_tap_ps``, because the tap is read in the second conversion, and the 16- and 5-conversion runs both gave
+  72.041067 ps at tt. In the CI run the two flash runs took 21 and 65 s, so the TDC run now starts about 45 s
+  sooner. Bands 0 and 31, which only set the band line, run in windows of 5 periods, which moved the band step by
+  0.02 % at tt and 0.05 % at ss. After the line's band, only its neighbour on the side of 5.0 GHz is measured,
+  because the bands rise with the code and the neighbour on the far side can never be the nearer one.
+
+  With these changes ``python3 benches/model.py --corner tt`` (b0685e7) took 1,319 CPU s and 548 s of wall time,
+  of which the flash and TDC runs took 540 s. The same bench at a51e965, run on the same machine just before,
+  spent 1,269 s in its decks, and the load on the machine moved single runs by 10 to 40 % between the two, so
+  the saving is counted from the runs themselves. The changes drop one band run, the 16-conversion flash run
+  and about 30 % of each end band's run, which is 78 s at the a51e965 run's costs and about 130 s at the CI
+  run's.
+  The TDC run's stop edges, records and fitted parameters were identical to those of the bench at a51e965, and
+  every other parameter stayed within 0.02 % of the CI run. At ss (``python3 benches/model.py --corner ss`` at
+  df496b2, 1,389 CPU s and 567 s of wall time) the band choice, the flash tap and every parameter outside the
+  TDC fit and the kick run stayed within 0.05 % of the CI run. The bench stays above the plan's 1,200 s at the
+  CI run's load, because the TDC run, whose settings stay, and the kick run, which no coarser grid held within
+  1 %, take about 1,000 s of it there.
+
+Model bench runs not shortened
+  The kick run's flicker corner, a weighted mean of the sensitivity close to zero, moves with the time grid far
+  more than the 1/f^2 level does. Against 200 steps a period, 175 steps gave 76.2 against 75.7 kHz at tt but
+  21.0 against 27.8 kHz at ss (``python3 benches/model.py`` at df496b2), and 150, 100 and 50 steps gave 76.9,
+  8.3 and 130 kHz at tt. The trapezoidal correction of the DCO bench corrects the frequency only and cannot help
+  here, so the run keeps 200 steps. The divider's supply runs at a 2 ps or 1.5 ps largest step held the delay
+  pushing within 0.7 % at tt but moved it from -4.04 to -4.40 fs/mV at ss. The pushing pair and the drift run in
+  windows of 15 periods gave the same pushing and a drift 0.7 % lower at tt, but at ss the pushing fell from
+  14.67 to 14.33 MHz/V. The deck prints frequencies to 10 kHz, so one digit of either run moves the pushing by
+  about 1 %. The TDC run still waits for a flash run, because its stop edges scale with the tap and the model's
+  ``flash_tap_ps`` must come from the same run. The TDC noise run ends at 4 ns although its last edge comes at
+  2.28 ns at tt, because the tap line runs 30 half taps, to about 2.7 ns at ss, and a run to 2.5 ns saved only
+  3 s at tt with the same figures.
+
 CPU rates
 ---------
 
