@@ -50,6 +50,7 @@ test-meas: tools
 	$(PYTHON) tests/scripts/test_zqnoise.py
 	$(PYTHON) tests/scripts/test_zqdivbuf.py
 	$(PYTHON) tests/scripts/test_zqtdcmodel.py
+	$(PYTHON) tests/scripts/test_zqbench.py
 	bash tests/noise/run.sh
 
 test-rtl:

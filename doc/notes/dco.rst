@@ -328,8 +328,8 @@ before. At tt it draws 6.04 and 6.42 mW.
 Phase noise and drift
 ---------------------
 
-The oscillator part of the blocks bench (``Blocks.oscillator`` in ``benches/blocks.py``) estimates
-the phase noise and the temperature drift of the band nearest 5.0 GHz with 32 fine units. Both are
+The model bench (``Model.oscillator`` in ``benches/model.py``) estimates the phase noise and the
+temperature drift of the band nearest 5.0 GHz with 32 fine units. Both are
 estimates from the kit's device noise and simulated sensitivities. ngspice has no periodic noise
 analysis, and its devices are silent in a transient, so the bench combines two runs.
 
