@@ -46,6 +46,7 @@ TARGET_GHZ = 5.0
 # longest run, the oscillator's others, then the rest
 SLOTS = 3
 RANK_LONG, RANK_ISF, RANK_DCO, RANK_OTHER = range(4)
+SIDE_NICENESS = 5
 
 
 class BenchError(RuntimeError):
@@ -185,8 +186,11 @@ class Bench:
 
     def deck(self, deck, name, params=None, required=(), prepare=None, rank=RANK_OTHER, temp=None, group=None):
         """Run one deck in a slot; return its figures and its run folder."""
+        # Runs off the bench's longest chain yield the cores to it when the machine is full
+        niceness = 0 if rank == RANK_LONG else SIDE_NICENESS
         with self.slot(rank, name):
-            figures, cpu, folder = spice(deck, self.corner, name, params, required, prepare=prepare, temp=temp)
+            figures, cpu, folder = spice(deck, self.corner, name, params, required, prepare=prepare, temp=temp,
+                                         niceness=niceness)
         if group:
             with self.lock:
                 self.groups[group] = self.groups.get(group, 0.0) + cpu
