@@ -282,6 +282,20 @@ CI past 120 minutes
   The 90 minutes need the settling run to end at lock with the step response as its own run beside it, which has
   not been done.
 
+Settling deck kept on the default solver
+  Over the first 48 cycles of the tt settling run, KLU took 523 s of CPU against 541 s for the default solver,
+  3 % less, and the word at cycle 40 came out +1 instead of -1, after which the two runs part. The default
+  solver's rerun matched the settling run of the clean-clone CI run of 963f33d word for word. A conversion
+  costs about 160 time points at 5 Newton iterations, and 90 % of the CPU goes into loading the devices, so the
+  solver has little to save. Saving only ``v(ref)`` and ``v(fb)`` instead of every node gave the same waveform
+  and the same CPU over 12 cycles (135 and 134 s). The deck keeps the default solver and its saves.
+
+Quadrature deck on KLU
+  With KLU a quadrature run takes 62 s of CPU against 86 s (mismatch sample 10 at tt, rerun alone from the
+  clean-clone CI run of 963f33d), and the phases moved by less than 0.01 deg: ``qerr_deg`` 9.668 against 9.670,
+  and 0.0775, 0.1175 and 0.0508 against 0.0777, 0.1161 and 0.0505 deg at tt, ss and ff with no mismatch. The 33
+  quadrature runs come before the loop in the sign-off, so the deck now uses KLU.
+
 Model bench CPU
   With its 64-conversion TDC run, the model bench took about 1,750 CPU s a corner at tt against the plan's
   1,200. Three changes were taken, each checked against the parameters of the clean-clone CI run of 963f33d.
