@@ -180,6 +180,10 @@ meas tran iosc avg i(Vosc) from=$&tmeas to=$&tend
 meas tran iclk avg i(Vclk) from=$&tmeas to=$&tend
 let quad_power_mw = -(iosc + iclk)*vsup*1e3
 echo "quad_power_mw = $&quad_power_mw"
+
+* run time, which benches/run_time.py prints as figures
+rusage time
+rusage elapsed
 quit
 .endc
 .end
