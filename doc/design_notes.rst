@@ -365,7 +365,7 @@ A pilot was timed before the loop runs were sized, on one core each, with other 
 A conversion of the TDC takes about 170 time points at about 5 Newton iterations each, and every iteration
 evaluates all of its 600 devices, so the TDC and not the logic sets the settling run's cost. A settling run of
 200 cycles therefore costs 35 to 65 minutes of one core, depending on the load from other runs, and the
-``loop`` bench is given 100 minutes. The whole deck costs about 28 s of CPU a nanosecond, because the DCO
+``loop`` bench is given 80 minutes, since its settling run now ends at lock. The whole deck costs about 28 s of CPU a nanosecond, because the DCO
 holds the step at 4 ps. Its operating point is computed once, and the reference is aligned to the first divided
 edge in the same run, so the start-up is simulated only once. A 128-conversion transfer run of the TDC takes
 about 15 minutes at tt, so the in-band row cannot resolve 2 MHz in a ``blocks`` run. Longer records belong in
