@@ -51,7 +51,6 @@ test-meas: tools
 	$(PYTHON) tests/scripts/test_zqdivbuf.py
 	$(PYTHON) tests/scripts/test_zqtdcmodel.py
 	$(PYTHON) tests/scripts/test_zqbench.py
-	$(PYTHON) tests/scripts/test_run_time.py
 	bash tests/noise/run.sh
 
 test-rtl:

@@ -181,9 +181,9 @@ meas tran iclk avg i(Vclk) from=$&tmeas to=$&tend
 let quad_power_mw = -(iosc + iclk)*vsup*1e3
 echo "quad_power_mw = $&quad_power_mw"
 
-* run time, which benches/run_time.py prints as figures
-rusage time
-rusage elapsed
+* CPU and wall time of this simulator process, read from /proc
+* The figures are built with chr(61) because the control language drops the spaces around an equals sign.
+shell python3 -c "import os;p=os.getppid();f=lambda q:open('/proc/%d/stat'%q).read().rsplit(')',1);g=lambda q:f(q)[0].split('(',1)[1];q=p if g(p)=='ngspice' else int(f(p)[1].split()[1]);t=f(q)[1].split();hz=os.sysconf('SC_CLK_TCK');up=float(open('/proc/uptime').read().split()[0]);print('');print('cpu_s',chr(61),'%.2f'%((int(t[11])+int(t[12]))/hz));print('wall_s',chr(61),'%.2f'%(up-int(t[19])/hz))"
 quit
 .endc
 .end

@@ -220,21 +220,25 @@ Figure              Meaning
 If ``zq_model`` is missing or fails, the bench says so on stderr and prints every other figure, so
 only the row that needs ``step_error_pct`` fails.
 
-The step run at tt is the one of ``signoff sim signoff/zarquad.toml loop --corner tt`` at bb4fefd. The
-ss and ff step runs are ``step_run`` of ``benches/loop.py`` at 0142947, which adds only ``nice`` to it, run alone with the fitted
-lines, flash taps and bands of the clean-clone CI run of 963f33d, which are those the loop bench fits at
-that commit. The 963f33d row is the step inside that CI run's settling runs, at edge 232.
+The first row is the clean-clone CI run of eab5f8d. The next two are ``step_run`` of ``benches/loop.py`` at
+0142947, run alone through ``scripts/zqspice.py`` with the fitted lines and bands of the clean-clone CI run of
+963f33d and its flash taps as printed, to six digits. The same netlists and fits went in, but the rounded tap
+moved the first divided edge by about 0.3 fs (``phase0`` 0.432330305 against 0.432330347 at ss), and that
+alone moved the figure at the same placement from 13.7 to 17.7 % at ss and from 9.7 to 9.3 % at ff. The last
+row is the step inside the settling runs of the CI run of 963f33d, at edge 232.
 
-=============================== ======== ======== ========
-``step_error_pct``              tt       ss       ff
-=============================== ======== ======== ========
-step at edge 40 (24 cycles in)  18.0     17.7     9.3
-step at edge 72 (56 cycles in)  16.5     7.2      22.6
-settling run of 963f33d         16.2     11.6     8.0
-=============================== ======== ======== ========
+============================================== ======== ======== ========
+``step_error_pct``                             tt       ss       ff
+============================================== ======== ======== ========
+step at edge 40, CI run of eab5f8d             18.0     13.7     9.7
+step at edge 40, run alone (tap to six digits)          17.7     9.3
+step at edge 72, run alone (tap to six digits) 16.5     7.2      22.6
+settling run of 963f33d, step at edge 232      16.2     11.6     8.0
+============================================== ======== ======== ========
 
 The bench keeps the step at edge 40, the first placement run. The second placement was run to see how far the
-figure depends on it, and it moved the figure by up to 13 points each way. The 16 cycles before the step
+figure depends on it, and against the first in the same setup it moved the figure by 10 points down at ss and
+13 points up at ff. The 16 cycles before the step
 carry the locked wander of the TDC (5 to 12 ps peak to peak in the settling runs), so the baseline and the
 24 cycles after the step wander too, and the figure is set as much by the step's place in the wander as by
 the loop. The fix belongs with the wander itself, whose cause is traced in the TDC's codes at the lock point.
