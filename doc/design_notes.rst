@@ -275,12 +275,19 @@ CI past 120 minutes
   the locked limits. Under that load ``blocks`` took about 20 minutes of wall time a corner, and ``tdc`` and
   ``model`` about 33. The ``loop`` runs then took 53 to 57 minutes, and the two faults 1,572 s after the main run,
   the model's circuit fault rerunning ``model`` at three corners with its 128-conversion TDC run. The whole run took
-  126 minutes 28 seconds and 664 CPU minutes, with about 110 CPU minutes of other runs on the machine (the model
-  bench at three corners and ``make model`` in a fresh clone, for the commits after it). The model's TDC run was
-  then cut to 64 conversions, which takes about 10 minutes off the fault's rerun and about 27 CPU minutes off the
-  work ahead of the loop, so a run on its own should take about 100 minutes, an estimate that no run has checked.
-  The 90 minutes need the settling run to end at lock with the step response as its own run beside it, which has
-  not been done.
+  126 minutes 28 seconds and 664 CPU minutes, with about 110 CPU minutes of other runs on the machine. The CI run
+  of a51e965, with the 64-conversion TDC run, took 6,312 s.
+
+  The run is three phases in a row: the work ahead of the loop, which the 8 cores finish at their full rate, the
+  longest settling run (ff) with the fit before it, and the faults, whose length is the model's TDC run. The cuts
+  went into all three. The settling run ends at cycle 228, ten cycles after the latest lock, and the 50 ps step
+  became its own 65-cycle run beside it, with the step and whole-deck runs under ``nice 10`` so that the settling
+  run keeps its core. The quadrature deck runs on KLU. The ``blocks`` bench went from 1,300 to about 1,050 CPU s a
+  corner and the ``model`` bench lost its second flash run, one band run and part of its end bands (see the two
+  notes "Block bench" and "Model bench CPU"). Bench decks off a bench's longest chain run under ``nice 5``, and ``make -j8 check`` starts the
+  sign-off beside the tests. The clean-clone CI run of eab5f8d then took 81 minutes 20 seconds on 8 cores with
+  nothing else on the machine: the loop runs started 27.5 minutes into the sign-off, the specification took
+  4,214 s and the faults 628 s.
 
 Settling deck kept on the default solver
   Over the first 48 cycles of the tt settling run, KLU took 523 s of CPU against 541 s for the default solver,

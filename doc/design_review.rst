@@ -351,9 +351,12 @@ calibrated gains, the normalization's own gain) are still open and stand in ``si
    * - P3
      - The CPU table counted about half of ``loop``, and the whole run overran.
      - blocks CI
-     - ``loop`` and ``tdc`` are listed first, every bench prints its CPU and wall time, and its ``minutes``
-       follow the measured wall time. The TDC stays at a 32 ps step, since 64 ps changed 55 of the ramp's 128
-       words.
-     - The clean-clone CI run's time: 126 minutes 28 seconds for 963f33d, with other runs beside it
-       (``review_ci_time``). The split of the settling run from the step run and KLU on the loop decks are not
-       done yet.
+     - The settling run ends ten cycles after the latest lock, and the 50 ps step is its own run from tracking
+       beside it, both under the settling run's priority. Every bench prints its CPU and wall time, and its
+       ``minutes`` follow the measured wall time. ``blocks`` and ``model`` are cheaper at the same figures, and
+       the quadrature deck runs on KLU. The TDC stays at a 32 ps step, since 64 ps changed 55 of the ramp's 128
+       words, and the settling deck on the default solver, since KLU changed a word at cycle 40. The sign-off
+       dispatches the benches in the order of their first rows in the locked limits, so ``loop`` starts after
+       ``blocks``, ``tdc``, ``model`` and the quadrature runs, not first as the plan asked.
+     - The clean-clone CI run of eab5f8d: 81 minutes 20 seconds on 8 cores, with the loop runs 27.5 minutes
+       into the sign-off.

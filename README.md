@@ -86,16 +86,14 @@ closes its loops around the event-driven model in a self-checking bench. The mod
 corner with the TDC as built, and all of them are met. On transistors the loop locks and holds at tt, ss and ff
 with the design-nominal gains, though its 16-sample average comes close to the 15 ps window. The quadrature row,
 the TDC's in-band row, the power row and the flow are not met or not built yet, and the fine stage is not drawn
-yet. A CI run takes longer than the 90 minutes the plan allows, because the loop bench starts after the other
-benches and the model's circuit fault reruns the model bench after them. Every such item stands on the pending list
+yet. A clean-clone CI run takes about 81 minutes on 8 cores, within the 90 that the plan allows, with the loop's
+settling run, which starts after the other benches, as its longest chain. Every such item stands on the pending list
 (`signoff/pending`) with its best figure, and CI prints it.
 
 ## Results
 
-The block, TDC, loop and quadrature figures below come from one clean-clone CI run of commit 963f33d (`bash
-.ci/run`, which runs `signoff run signoff/zarquad.toml`), read from the logs of its benches. The model figures
-come from `python3 benches/model.py` at tt, ss and ff at commit d0da0f1, which cut the model's TDC run from 128
-to 32 conversions an edge. The source is the schematic with estimated wire loads (transistors, kit devices)
+Every figure below comes from one clean-clone CI run of commit eab5f8d (`bash .ci/run`, which runs `signoff run
+signoff/zarquad.toml`), read from the logs of its benches. The source is the schematic with estimated wire loads (transistors, kit devices)
 unless it says model. The last column names the bench (`blocks`, `tdc`, `model`, `loop`, `quadrature` or
 `logic`, each in `benches/`) and the deck that made the figure.
 
@@ -116,7 +114,7 @@ unless it says model. The last column names the bench (`blocks`, `tdc`, `model`,
 | TSPC clock to output (ps) | 136 | 188 | 103 | under 250 at ss | schematic, `blocks`, `zq_tspc_div16.sp` |
 | Retiming clock to output (ps) | 53 | 72 | 39 | under 80 at ss | schematic, `blocks`, `zq_retime.sp` |
 | Retiming second edge minus first (ps) | 200.8 | 202.1 | 200.3 | 200 within 2 % | schematic, `blocks`, `zq_retime.sp` |
-| TDC power, 8 conversions near the lock point (mW) | 1.14 | 1.04 | 1.24 |  | schematic, `blocks`, `zq_tdc.sp` |
+| TDC power, 6 conversions near the lock point (mW) | 1.14 | 1.04 | 1.24 |  | schematic, `blocks`, `zq_tdc.sp` |
 | Analog power at lock (mW) | 18.7 | 17.7 | 20.1 |  | schematic, `blocks` |
 | TDC in-band error within 2 MHz, 128-conversion ramp (ps rms) | 2.28 | 8.23 | 5.14 | at most 1.0 | schematic, `tdc`, `tdc_transfer.sh`, unmet |
 | TDC settle margin before the logic samples, worst over the ramp (ps) | 790 | -175 | 1259 | 300 | schematic, `tdc`, `tdc_transfer.sh` |
@@ -124,21 +122,21 @@ unless it says model. The last column names the bench (`blocks`, `tdc`, `model`,
 
 | Model figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| Loop bandwidth, tracking (MHz) | 1.31 | 1.54 | 1.24 | 1.0 to 2.0 | model, `model` |
-| Peaking (dB) | 0.22 | 0.21 | 0.45 | at most 1.0 | model, `model` |
-| Random jitter 10 kHz to 40 MHz, estimate (ps rms) | 0.554 | 0.778 | 0.550 | at most 1.5, stretch 1.2 | model, `model` |
-| of which TDC quantization | 0.543 | 0.764 | 0.542 |  | model, `model` |
-| of which TDC thermal | 0.048 | 0.086 | 0.028 |  | model, `model`, `zq_tdc_noise.sp` |
-| of which DCO | 0.065 | 0.072 | 0.062 |  | model, `model`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
-| of which reference (assumed -150 dBc/Hz floor) | 0.064 | 0.067 | 0.062 |  | model, `model` |
-| of which divider and buffer | 0.038 | 0.055 | 0.034 |  | model, `model`, `zq_divbuf_noise.sp` |
+| Loop bandwidth, tracking (MHz) | 1.34 | 1.51 | 1.28 | 1.0 to 2.0 | model, `model` |
+| Peaking (dB) | 0.25 | 0.20 | 0.32 | at most 1.0 | model, `model` |
+| Random jitter 10 kHz to 40 MHz, estimate (ps rms) | 0.557 | 0.751 | 0.602 | at most 1.5, stretch 1.2 | model, `model` |
+| of which TDC quantization | 0.546 | 0.738 | 0.594 |  | model, `model` |
+| of which TDC thermal | 0.047 | 0.085 | 0.029 |  | model, `model`, `zq_tdc_noise.sp` |
+| of which DCO | 0.066 | 0.073 | 0.061 |  | model, `model`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
+| of which reference (assumed -150 dBc/Hz floor) | 0.063 | 0.066 | 0.063 |  | model, `model` |
+| of which divider and buffer | 0.038 | 0.054 | 0.034 |  | model, `model`, `zq_divbuf_noise.sp` |
 | of which retiming | 0.009 | 0.014 | 0.006 |  | model, `model`, `zq_retime_noise.sp` |
-| Supply-induced jitter, 10 mV pp, worst 0.1 to 50 MHz (ps pp) | 7.07 | 6.37 | 5.62 | at most 15 | model, `model` |
-| of which DCO pushing (ps pp) | 5.12 | 4.49 | 4.57 |  | model, `model`, `zq_dco.sp` |
+| Supply-induced jitter, 10 mV pp, worst 0.1 to 50 MHz (ps pp) | 7.16 | 6.47 | 5.51 | at most 15 | model, `model` |
+| of which DCO pushing (ps pp) | 5.21 | 4.60 | 4.46 |  | model, `model`, `zq_dco.sp` |
 | of which divider and buffer delay pushing (ps pp) | 1.95 | 1.88 | 1.05 |  | model, `model`, `zq_cml_div2_supply.sp` and `zq_c2c_buf.sp` |
-| The same with the DCO pushing forced to 44 MHz/V (ps pp) | 16.7 | 15.4 | 16.7 |  | model, `model` |
-| Lock time from reset release, slowest of six cold starts (us) | 15.4 | 16.5 | 16.4 | at most 20 | model, `model` |
-| Tone of the DCO phase at fref/2 (dBc) | -70.1 | -70.7 | -60.7 |  | model, `model` |
+| The same with the DCO pushing forced to 44 MHz/V (ps pp) | 16.9 | 15.7 | 16.4 |  | model, `model` |
+| Lock time from reset release, slowest of six cold starts (us) | 15.7 | 16.7 | 16.6 | at most 20 | model, `model` |
+| Tone of the DCO phase at fref/2 (dBc) | -70.2 | -69.6 | -60.8 |  | model, `model` |
 | DCO pushing, band nearest 5.0 GHz (MHz/V) | 15.3 | 14.7 | 12.8 |  | schematic, `model`, `zq_dco.sp` |
 | DCO phase noise at 1 MHz, estimate (dBc/Hz) | -119.9 | -118.3 | -121.0 |  | schematic, `model`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
 | DCO drift with temperature (MHz/K) | -0.274 | -0.329 | -0.218 |  | schematic, `model`, `zq_dco.sp` |
@@ -160,8 +158,8 @@ comes from a deck of the same `model` run (`model_estimated_figures = 0`).
 The model's TDC is the transfer that one continuous transistor run measured at the same corner. The table sets the
 locked wander and tone of the two loops side by side: the transistor settling run's 128-cycle hold (`loop`) and the
 model's last 128 locked cycles (`model`), each as the output edge's time error integrated from the DCO code with
-the mean frequency removed. The model's wander is a quarter to a third of the transistors' at tt and ff and four
-fifths at ss, and its largest tone is 1 to 17 dB lower. Its fitted TDC reproduces only 55, 66 and 86 % of the run's
+the mean frequency removed. The model's wander is a third of the transistors' at tt and ff and nine tenths at ss,
+and its largest tone is 0.3 to 16 dB lower. Its fitted TDC reproduces only 55, 66 and 86 % of the run's
 words, so it does not yet carry all of what moves the transistor loop, and the random-jitter and spur figures of
 the model are read with that in mind (`review_tdc_model_fit` in the pending list).
 
@@ -170,16 +168,16 @@ the model are read with that in mind (`review_tdc_model_fit` in the pending list
 | Wander over the 128-cycle hold (ps pp) | 9.90 | 5.08 | 12.49 | schematic TDC, behavioural oscillator, `loop`, `loop_settle.sp` |
 | Largest tone (dBc at 2.5 GHz) | -35.3 | -46.1 | -34.5 | same |
 | at (MHz) | 2.44 | 2.44 | 1.22 | same |
-| Wander over 128 locked cycles (ps pp) | 3.20 | 4.23 | 3.41 | model with the measured TDC, `model` |
-| Largest tone (dBc at 2.5 GHz) | -46.9 | -47.3 | -51.1 | same |
-| at (MHz) | 1.22 | 2.44 | 1.22 | same |
+| Wander over 128 locked cycles (ps pp) | 3.30 | 4.60 | 3.74 | model with the measured TDC, `model` |
+| Largest tone (dBc at 2.5 GHz) | -51.7 | -46.5 | -46.1 | same |
+| at (MHz) | 10.99 | 1.22 | 2.44 | same |
 
 | Loop figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
 | Settling run: gear shift at cycle | 60 | 62 | 74 |  | schematic TDC, behavioural oscillator, `loop`, `loop_settle.sp` |
 | Settling run: worst 16-sample average in the 128-cycle hold (ps) | 13.5 | 12.3 | 13.5 | within 15 | same |
 | Settling run: tracking word swing in the hold (fine units) | 3.7 | 2.7 | 2.2 |  | same |
-| Step of 50 ps: largest gap to the model's response (% of the step) | 16.2 | 11.6 | 8.0 | at most 20 | same, and the model |
+| Step of 50 ps from tracking: largest gap to the model's response (% of the step) | 18.0 | 13.7 | 9.7 | at most 20 | same deck, step run, and the model |
 | Whole transistor deck: reference cycles, each with exactly one divided edge | 10 | 11 | 10 | every one | transistors, `loop`, `loop_cycles.sp` |
 | Whole transistor deck: mean tuning word after the first conversion less the preset (fine units) | +3.33 | +3.23 | +4.03 | above 0 | same |
 | `locked` | 1 | 1 | 1 | 1 | `loop` |
@@ -198,19 +196,19 @@ The phase buffer is the first cut, whose input pair's offset sets its edge, and 
 far are described in the design notes. The TDC's in-band row is judged on the schematic until the fine stage is
 drawn and extracted.
 
-| Bench, clean-clone CI run of 963f33d | tt CPU s, wall s | ss CPU s, wall s | ff CPU s, wall s |
+| Bench, clean-clone CI run of eab5f8d | tt CPU s, wall s | ss CPU s, wall s | ff CPU s, wall s |
 |---|---|---|---|
-| `blocks` | 1,302, 1,163 | 1,320, 1,148 | 1,376, 1,183 |
-| `tdc` | 1,193, 1,960 | 1,170, 1,929 | 1,312, 2,059 |
-| `model`, 128-conversion TDC run | 2,308, 1,974 | 2,264, 1,970 | 2,370, 2,117 |
-| `loop` | 4,906, 3,425 | 4,603, 3,157 | 5,045, 3,418 |
+| `blocks` | 1,014, 1,084 | 1,034, 1,103 | 1,084, 1,160 |
+| `tdc` | 1,178, 1,318 | 1,137, 1,283 | 1,279, 1,423 |
+| `model` | 1,522, 1,532 | 1,544, 1,525 | 1,668, 937 |
+| `loop` | 4,951, 2,412 | 4,702, 2,245 | 5,252, 2,545 |
 
-The `loop` wall times are those of its run folders, since that commit's `loop` printed no `wall_s`. In that run
-the sign-off started `blocks`, `tdc` and `model` first, then the 30 quadrature samples, and the three `loop`
-runs 39 to 40 minutes in, so its sign-off of the specification took 5,805 s. The model's TDC run was then cut to
-32 conversions an edge (d0da0f1), and `python3 benches/model.py` took 1,748, 1,732 and 1,829 CPU s at tt, ss
-and ff, with a CI run and the other two corners on the machine. In a fresh clone of 672dcc0 with an empty HOME,
-`make model CORNER=tt` took 716 s of wall time, of which the bench took 614 s and 1,468 CPU s.
+That run took 81 minutes 20 seconds on 8 cores with nothing else on the machine. The sign-off started 37 s in,
+with the tests beside it, and took 4,214 s for the specification and 628 s for the two faults. The sign-off starts `blocks`,
+`tdc` and `model` first, then the 33 quadrature runs, then `loop` (27.5 minutes in) and `logic`, which is the
+order of the benches' first rows in the locked limits, and the faults after the specification. `logic` took
+12 CPU s. The quadrature deck printed no run time in that run. It prints its own `cpu_s` and `wall_s` from
+a later commit on, about 47 s of each for the tt run with no mismatch in a `signoff sim` run.
 
 ## Using it
 
@@ -228,8 +226,7 @@ make -j8 check       # measurement, RTL and model tests, with the sign-off of ev
 ```
 
 In a fresh clone of 672dcc0 with an empty HOME, `make model CORNER=tt` took 12 minutes of wall time, and the
-clean-clone CI run of 963f33d took 126 minutes 28 seconds on 8 cores, with other runs beside it (see the
-design notes), and ended SIGNOFF OPEN.
+clean-clone CI run of eab5f8d took 81 minutes 20 seconds on 8 cores and ended SIGNOFF OPEN.
 
 CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 
