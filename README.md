@@ -86,9 +86,9 @@ closes its loops around the event-driven model in a self-checking bench. The mod
 corner with the TDC as built, and all of them are met. On transistors the loop locks and holds at tt, ss and ff
 with the design-nominal gains, though its 16-sample average comes close to the 15 ps window. The quadrature row,
 the TDC's in-band row, the power row and the flow are not met or not built yet, and the fine stage is not drawn
-yet. A clean-clone CI run takes about 81 minutes on 8 cores, within the 90 that the plan allows, with the loop's
-settling run, which starts after the other benches, as its longest chain. Every such item stands on the pending list
-(`signoff/pending`) with its best figure, and CI prints it.
+yet. Every such item stands on the pending list (`signoff/pending`) with its best figure, and CI prints it. A
+clean-clone CI run takes about 81 minutes on 8 cores, within the 90 that the plan allows, with the loop's settling
+run, which starts after the other benches, as its longest chain.
 
 ## Results
 
