@@ -287,7 +287,9 @@ CI past 120 minutes
   notes "Block bench" and "Model bench CPU"). Bench decks off a bench's longest chain run under ``nice 5``, and ``make -j8 check`` starts the
   sign-off beside the tests. The clean-clone CI run of eab5f8d then took 81 minutes 20 seconds on 8 cores with
   nothing else on the machine: the loop runs started 27.5 minutes into the sign-off, the specification took
-  4,214 s and the faults 628 s.
+  4,214 s and the faults 628 s. The clean-clone CI run of 8ac875c, with the same benches, took 69 minutes 30
+  seconds (loop runs 23.9 minutes in, specification 3,492 s, faults 631 s), and its ff settling run took 2,130 s
+  of wall time against 2,545 s, so two runs of the same benches differ by about 12 minutes.
 
 Settling deck kept on the default solver
   Over the first 48 cycles of the tt settling run, KLU took 523 s of CPU against 541 s for the default solver,

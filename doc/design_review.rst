@@ -358,5 +358,5 @@ calibrated gains, the normalization's own gain) are still open and stand in ``si
        words, and the settling deck on the default solver, since KLU changed a word at cycle 40. The sign-off
        dispatches the benches in the order of their first rows in the locked limits, so ``loop`` starts after
        ``blocks``, ``tdc``, ``model`` and the quadrature runs, not first as the plan asked.
-     - The clean-clone CI run of eab5f8d: 81 minutes 20 seconds on 8 cores, with the loop runs 27.5 minutes
-       into the sign-off.
+     - The clean-clone CI runs of eab5f8d and 8ac875c: 81 minutes 20 seconds and 69 minutes 30 seconds on 8
+       cores, with the loop runs 27.5 and 23.9 minutes into the sign-off.

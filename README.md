@@ -87,7 +87,7 @@ corner with the TDC as built, and all of them are met. On transistors the loop l
 with the design-nominal gains, though its 16-sample average comes close to the 15 ps window. The quadrature row,
 the TDC's in-band row, the power row and the flow are not met or not built yet, and the fine stage is not drawn
 yet. Every such item stands on the pending list (`signoff/pending`) with its best figure, and CI prints it. A
-clean-clone CI run takes about 81 minutes on 8 cores, within the 90 that the plan allows, with the loop's settling
+clean-clone CI run takes 70 to 81 minutes on 8 cores, within the 90 that the plan allows, with the loop's settling
 run, which starts after the other benches, as its longest chain.
 
 ## Results
@@ -208,7 +208,11 @@ with the tests beside it, and took 4,214 s for the specification and 628 s for t
 `tdc` and `model` first, then the 33 quadrature runs, then `loop` (27.5 minutes in) and `logic`, which is the
 order of the benches' first rows in the locked limits, and the faults after the specification. `logic` took
 12 CPU s. The quadrature deck printed no run time in that run. It prints its own `cpu_s` and `wall_s` from
-a later commit on, about 47 s of each for the tt run with no mismatch in a `signoff sim` run.
+7d2d094 on, and in the clean-clone CI run of 8ac875c, which adds only that print and documents to eab5f8d, its
+33 runs took 38 to 51 CPU s each. That run took 69 minutes 30 seconds: the loop runs started 23.9 minutes into
+the sign-off, the specification took 3,492 s and the faults 631 s, and every figure was as above. The two runs
+differ by 12 minutes with the same benches, mostly in the loop's settling runs (2,545 and 2,130 s of wall time
+at ff), so the time of a run carries that much spread.
 
 ## Using it
 
@@ -226,7 +230,8 @@ make -j8 check       # measurement, RTL and model tests, with the sign-off of ev
 ```
 
 In a fresh clone of 672dcc0 with an empty HOME, `make model CORNER=tt` took 12 minutes of wall time, and the
-clean-clone CI run of eab5f8d took 81 minutes 20 seconds on 8 cores and ended SIGNOFF OPEN.
+clean-clone CI runs of eab5f8d and 8ac875c took 81 minutes 20 seconds and 69 minutes 30 seconds on 8 cores and
+ended SIGNOFF OPEN.
 
 CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 
