@@ -64,7 +64,7 @@ WANDER_FIGURES = ("locked_wander_ps_pp", "locked_tone_dbc", "locked_tone_mhz")
 CYCLES_STEP_S = 4e-12
 
 # The step and whole-deck runs yield the cores to the settling run, the longest of the sign-off
-SIDE_NICENESS = 10
+STEP_NICENESS = 10
 
 
 def fit_dco(corner):
@@ -256,7 +256,7 @@ def model_step(corner, folder, fzero, kfine, lsb_ps, lock_interval_ps, fine_pres
 def step_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
     """A 50 ps reference step from tracking at the lock point, against the model's response."""
     _, cpu, folder = behavioural_run(corner, "loop_step", coarse, fzero, kfine, lock_interval_ps, 0.0,
-                                     STEP_CYCLES, start_gear=2, step_cycle=STEP_CYCLE, niceness=SIDE_NICENESS)
+                                     STEP_CYCLES, start_gear=2, step_cycle=STEP_CYCLE, niceness=STEP_NICENESS)
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     intervals = [float(r[0]) for r in rows[STEP_CYCLE - STEP_BEFORE:STEP_CYCLE + STEP_AFTER]]
     measured = step_response(intervals)
@@ -285,7 +285,7 @@ def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps, scale):
     build_logic(folder, coarse, fine_preset)
     params = {"tprobe": f"{tprobe:.4e}", "tlead": f"{tlead:.6e}",
               "tstop": f"{tprobe + TREF + tlead + (CYCLES + 0.6) * TREF:.4e}"}
-    _, cpu, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params, niceness=SIDE_NICENESS)
+    _, cpu, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params, niceness=STEP_NICENESS)
 
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     values = [float(r[0]) for r in rows]
@@ -342,7 +342,7 @@ def main():
                f"TDC LSB {lsb_ps:.2f} ps")
         figures.update({"fit_coarse": coarse, "fit_kfine_mhz": kfine / 1e6, "fit_tdc_lsb_ps": lsb_ps})
 
-        # the settling run is the longest, so it goes first
+        # start all three at once; nice keeps the settling run on its core
         settle = pool.submit(settle_run, corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps)
         step = pool.submit(step_run, corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps)
         cycles = pool.submit(cycles_run, corner, coarse, fzero, kfine, lock_interval_ps, scale)

@@ -19,9 +19,6 @@ ROW_PARAMETERS = ["dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco
                   "tdc_offset_ps", "divbuf_jitter_fs", "retime_jitter_fs", "buffer_push_fs_per_mv"]
 PARAMETERS = ROW_PARAMETERS + ["div_delay_push_fs_per_mv"]
 
-# Flash deck, whose run places the TDC ramp
-FLASH_DECK = "benches/zq_tdc_flash.sp"
-
 # DCO runs
 BAND_RUN = zb.DCO_SHORT_CODES
 PUSH_RUN = zb.DCO_ONE_CODE
@@ -239,10 +236,11 @@ class Model:
                     required=["tdc_offset_ps"])
 
         # the flash run that placed the ramp gives the model its tap too
-        flash = recorder.figures.get(FLASH_DECK, {})
+        flash = recorder.figures.get(module.FLASH_DECK, {})
         if "flash_tap_ps" not in flash:
-            raise zb.BenchError(f"{module.__name__}.measure ran no {FLASH_DECK}, so the model has no flash tap")
-        self.put("flash_tap_ps", flash["flash_tap_ps"], FLASH_DECK)
+            raise zb.BenchError(f"{module.__name__}.measure ran no {module.FLASH_DECK}, "
+                                f"so the model has no flash tap")
+        self.put("flash_tap_ps", flash["flash_tap_ps"], module.FLASH_DECK)
 
     # parameter file, then the loop rows
     def write(self, folder):
