@@ -14,8 +14,6 @@ XP v pre vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=
 XN1 v arm m vss sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u m=1
 XN2 m en vss vss sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u m=1
 XC v vss cap_cmim w=26u l=26u
-* estimated wire loads (m is shared diffusion)
-Cwv v vss 3f
 .ends zq_tdc_fine_cell
 
 .subckt zq_tdc_fine vdd vss rs_a rs_b ref qa0 qa1 qb0 qb1
@@ -309,103 +307,5 @@ XN1qb1 qb1 m1 nqb1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3
 XN2qb1 nqb1 gbb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP1qb1 qb1 m1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP2qb1 qb1 gbb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
-
-* estimated wire loads
-Cwref ref vss 3f
-Cwtx1 tx1 vss 0.5f
-Cwtx2 tx2 vss 0.5f
-Cwgq gq vss 1f
-Cwgb gb vss 2f
-Cwg g vss 6f
-Cwgbb gbb vss 6f
-Cwrs_a rs_a vss 1f
-Cwrs_b rs_b vss 1f
-Cwrb1 rb1 vss 1f
-Cwrb2 rb2 vss 1f
-Cwrb3 rb3 vss 1f
-Cwrb4 rb4 vss 1f
-Cwvxa vxa vss 1f
-Cwvea vea vss 1f
-Cwkea kea vss 3f
-Cwawkba awkba vss 2f
-Cwsxa sxa vss 1f
-Cwtxa txa vss 1f
-Cwsea sea vss 1f
-Cwtea tea vss 1f
-Cwarmxa armxa vss 2f
-Cwenxa enxa vss 2f
-Cwarmea armea vss 2f
-Cwenea enea vss 2f
-Cwvxb vxb vss 1f
-Cwveb veb vss 1f
-Cwkeb keb vss 3f
-Cwawkbb awkbb vss 2f
-Cwsxb sxb vss 1f
-Cwtxb txb vss 1f
-Cwseb seb vss 1f
-Cwteb teb vss 1f
-Cwarmxb armxb vss 2f
-Cwenxb enxb vss 2f
-Cwarmeb armeb vss 2f
-Cweneb eneb vss 2f
-Cwox ox vss 1f
-Cwoe oe vss 1f
-Cwoxl1 oxl1 vss 1f
-Cwoxl2 oxl2 vss 1f
-Cwoxh1 oxh1 vss 1f
-Cwoxh2 oxh2 vss 1f
-Cwoel1 oel1 vss 1f
-Cwoel2 oel2 vss 1f
-Cwoeh1 oeh1 vss 1f
-Cwoeh2 oeh2 vss 1f
-Cwa0 a0 vss 1f
-Cwb0 b0 vss 1f
-Cwa1 a1 vss 1f
-Cwb1 b1 vss 1f
-Cwn0 n0 vss 1f
-Cwm0 m0 vss 1f
-Cwn1 n1 vss 1f
-Cwm1 m1 vss 1f
-Cwd0 d0 vss 1f
-Cwd1 d1 vss 1f
-Cwpx1 px1 vss 1f
-Cwpx2 px2 vss 1f
-Cwpx3 px3 vss 1f
-Cwpx4 px4 vss 1f
-Cwpx5 px5 vss 1f
-Cwpx6 px6 vss 1f
-Cwpx7 px7 vss 1f
-Cwpx8 px8 vss 1f
-Cwpx9 px9 vss 1f
-Cwp0 p0 vss 1f
-Cwp0b p0b vss 1f
-Cwp1 p1 vss 1f
-Cwp1b p1b vss 1f
-Cwp2 p2 vss 1f
-Cwqx1 qx1 vss 1f
-Cwqx2 qx2 vss 1f
-Cwqx3 qx3 vss 1f
-Cwqx4 qx4 vss 1f
-Cwqx5 qx5 vss 1f
-Cwqx6 qx6 vss 1f
-Cwqx7 qx7 vss 1f
-Cwqx8 qx8 vss 1f
-Cwqx9 qx9 vss 1f
-Cwq0 q0 vss 1f
-Cwp2b p2b vss 1f
-Cwhlb hlb vss 1f
-Cwh1 h1 vss 1f
-Cwh2 h2 vss 1f
-Cwql1 ql1 vss 1f
-Cwql2 ql2 vss 1f
-Cwql3 ql3 vss 1f
-Cwql4 ql4 vss 1f
-Cwql5 ql5 vss 1f
-Cwql6 ql6 vss 1f
-Cwql7 ql7 vss 1f
-Cwqa0 qa0 vss 4f
-Cwqa1 qa1 vss 4f
-Cwqb0 qb0 vss 4f
-Cwqb1 qb1 vss 4f
 
 .ends zq_tdc_fine
