@@ -1,0 +1,564 @@
+# zq_tdc_fine layout
+
+# Every device is a kit generator cell. Each source, drain and gate gets its own metal2 column, so
+# columns never cross, and metal3 tracks in the channel between the PMOS and NMOS rows join them.
+# Metal4 carries the few nets between the main strip, the DTC strip and the capacitors.
+
+# Device sizes in um of total width, per group
+array set W {
+    cell_p 30   cell_n 9
+    sx_n 2      sx_p 1
+    arm_n 5     arm_p 5
+    t_n 2       t_p 2
+    en_n 5      en_p 5
+    k_n 6       k_p 4
+    awk_n 6     awk_p 2
+    ff_n1 1
+    ff_n2 2     ff_p2 2
+    ff_n3 3     ff_p3 3
+    gb_n 3      gb_p 6
+    g_n 6       g_p 12
+    line_n 1.2  line_p 2.4
+    rb4_n 2.4   rb4_p 4.8
+    trim 6
+    det_n 2     det_p 4
+    thr_n 0.6   thr_p 1.2   thr_load 3
+    arb 0.8
+    dec_n 1     dec_p 2
+    drv_n 2     drv_p 4
+    out_n 1.2   out_p 2.4   out1_p 1.2
+    tap_load 1.5
+    sel_in_n 0.6  sel_in_p 0.45
+    sel_n 1     sel_p 1     sel_hold 1.5
+    cut_n 0.4   cut_p 0.8
+}
+set cap_size 26
+
+# Finger width limit per strip
+array set fmax {main 3.0 dtc 2.4}
+
+# Grid of columns, tracks and rails
+set col_gap 0.46
+set pitch 0.51
+set track_pitch 0.42
+
+proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [r5 [expr {min($x1,$x2)}]] [r5 [expr {min($y1,$y2)}]] \
+        [r5 [expr {max($x1,$x2)}]] [r5 [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# ---------------------------------------------------------------- netlist, placed in order
+
+set strip main
+set mirror 0
+set queue {}
+set queueing 0
+array set cursor {main 0.0 dtc 0.0}
+array set devices {main {} dtc {}}
+array set ties {main {} dtc {}}
+
+# Add one device at the cursor; strips alternate drain and source
+proc mos {type name w g d s} {
+    global queueing queue
+    if {$queueing} {
+        lappend queue [list mos $type $name $w $g $d $s]
+        return
+    }
+    global strip mirror cursor devices fmax col_gap pitch
+    set nf [expr {int(ceil($w / $fmax($strip) - 1e-6))}]
+    set wf [r5 [expr {double($w) / $nf}]]
+    set nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend nets [expr {$k % 2 == 0 ? $d : $s}]
+    }
+    set x $cursor($strip)
+    if {$mirror} {
+        set nets [lreverse $nets]
+        set x0 $x
+        set gx [expr {$x0 + $nf * $pitch + $col_gap}]
+        set cursor($strip) [expr {$gx + $col_gap}]
+    } else {
+        set gx $x
+        set x0 [expr {$gx + $col_gap}]
+        set cursor($strip) [expr {$x0 + $nf * $pitch + $col_gap}]
+    }
+    lappend devices($strip) [list $name $type $wf $nf $g $nets $gx $x0]
+}
+
+# Tie a channel net to the vdd rail through an empty column
+proc tie {} {
+    global strip cursor ties col_gap queueing queue
+    if {$queueing} {
+        lappend queue tie
+        return
+    }
+    lappend ties($strip) $cursor($strip)
+    set cursor($strip) [expr {$cursor($strip) + $col_gap}]
+}
+
+proc gap {{n 1}} {
+    global strip cursor col_gap
+    set cursor($strip) [expr {$cursor($strip) + $n * $col_gap}]
+}
+
+# Replay queued devices in order, or mirrored in reverse order
+proc flush {reverse} {
+    global queue queueing mirror
+    set list $queue
+    set queue {}
+    set queueing 0
+    if {$reverse} {
+        set list [lreverse $list]
+        set mirror 1
+    }
+    foreach call $list { eval $call }
+    set mirror 0
+}
+
+proc inv {out in wn wp} {
+    mos p P$out $wp $in $out vdd
+    mos n N$out $wn $in $out vss
+}
+
+# NAND: series NMOS from the output down, first input at the output
+proc nand {out ins wn wp} {
+    set n [llength $ins]
+    set top $out
+    for {set i 1} {$i <= $n} {incr i} {
+        set in [lindex $ins [expr {$i - 1}]]
+        set bottom [expr {$i == $n ? "vss" : "m$i$out"}]
+        mos p P$i$out $wp $in $out vdd
+        mos n N$i$out $wn $in $top $bottom
+        set top $bottom
+    }
+}
+
+# NOR2: series PMOS from vdd down, first input at vdd
+proc nor2 {out in1 in2 wn wp} {
+    mos p P1$out $wp $in1 n$out vdd
+    mos n N1$out $wn $in1 $out vss
+    mos p P2$out $wp $in2 $out n$out
+    mos n N2$out $wn $in2 $out vss
+}
+
+set caps {}
+
+# Time-register cell: precharge PMOS, armed NMOS stack, capacitor above
+proc cell {v pre arm en} {
+    global W caps queueing
+    mos p P$v $W(cell_p) $pre $v vdd
+    mos n N1$v $W(cell_n) $arm $v m$v
+    mos n N2$v $W(cell_n) $en m$v vss
+    lappend caps $v
+}
+
+# One channel, listed from the middle of the strip outward: own precharges its error cell, other
+# its x cell
+proc channel {c own other vx_other} {
+    global W
+    nand awkb$c [list rb4 rs_a $other] $W(awk_n) $W(awk_p)
+    nand ene$c [list awkb$c te$c] $W(en_n) $W(en_p)
+    nand te$c [list hlb $own] $W(t_n) $W(t_p)
+    nand arme$c [list $own se$c] $W(arm_n) $W(arm_p)
+    nand se$c [list $own q0 ql7] $W(sx_n) $W(sx_p)
+    nand ke$c [list $own $vx_other] $W(k_n) $W(k_p)
+    nand enx$c [list awkb$c tx$c] $W(en_n) $W(en_p)
+    nand tx$c [list rb3 $other] $W(t_n) $W(t_p)
+    nand armx$c [list vdd sx$c] $W(arm_n) $W(arm_p)
+    nand sx$c [list $other rs_a vdd] $W(sx_n) $W(sx_p)
+    tie
+    cell ve$c ke$c arme$c ene$c
+    cell vx$c $other armx$c enx$c
+}
+
+# Channel a on the left, mirrored
+set queueing 1
+channel a gbb g vxb
+flush 1
+gap
+
+# Channel select: g toggles on every rising ref
+mos p Pt1 $W(ff_p2) gq t1 vdd
+mos p Pt2 $W(ff_p2) ref tx1 t1
+mos n Nt1 $W(ff_n1) gq tx1 vss
+mos p Pt3 $W(ff_p2) ref tx2 vdd
+mos n Nt2 $W(ff_n2) tx1 tx2 t2
+mos n Nt3 $W(ff_n2) ref t2 vss
+mos p Pt4 $W(ff_p3) tx2 gq vdd
+mos n Nt4 $W(ff_n3) ref gq t3
+mos n Nt5 $W(ff_n3) tx2 t3 vss
+inv gb gq $W(gb_n) $W(gb_p)
+inv g gb $W(g_n) $W(g_p)
+inv gbb g $W(g_n) $W(g_p)
+
+# Residue edges
+inv rb1 rs_b $W(line_n) $W(line_p)
+inv rb2 rb1 $W(line_n) $W(line_p)
+inv rb3 rb2 $W(line_n) $W(line_p)
+mos n Trim $W(trim) rb3 vss vss
+inv rb4 rb3 $W(rb4_n) $W(rb4_p)
+
+# Release detectors
+nand ox {vxa vxb} $W(det_n) $W(det_p)
+nand oe {vea veb} $W(det_n) $W(det_p)
+
+# Quantizer thresholds
+inv oxl1 ox $W(thr_n) $W(thr_p)
+inv oxl2 oxl1 $W(thr_n) $W(thr_p)
+inv oxh1 ox $W(thr_n) $W(thr_p)
+mos n Lhox $W(thr_load) oxh1 vss vss
+inv oxh2 oxh1 $W(thr_n) $W(thr_p)
+inv oel1 oe $W(thr_n) $W(thr_p)
+inv oel2 oel1 $W(thr_n) $W(thr_p)
+inv oeh1 oe $W(thr_n) $W(thr_p)
+mos n Lhoe $W(thr_load) oeh1 vss vss
+inv oeh2 oeh1 $W(thr_n) $W(thr_p)
+
+# Arbiters and their inverters
+nand a0 {oxl2 b0} $W(arb) $W(arb)
+nand b0 {oeh2 a0} $W(arb) $W(arb)
+nand a1 {oxh2 b1} $W(arb) $W(arb)
+nand b1 {oel2 a1} $W(arb) $W(arb)
+inv n0 a0 $W(dec_n) $W(dec_p)
+inv m0 n0 $W(drv_n) $W(drv_p)
+inv n1 a1 $W(dec_n) $W(dec_p)
+inv m1 n1 $W(drv_n) $W(drv_p)
+inv d0 b0 $W(dec_n) $W(dec_p)
+inv d1 b1 $W(dec_n) $W(dec_p)
+
+# Channel outputs
+nor2 qa0 m0 gbb $W(out_n) $W(out_p)
+nor2 qb0 m0 g $W(out_n) $W(out_p)
+nand qa1 {m1 g} $W(out_n) $W(out1_p)
+nand qb1 {m1 gbb} $W(out_n) $W(out1_p)
+
+# Channel b on the right
+gap
+channel b g gbb vxa
+
+# DTC strip: two delay lines, the select gate between their taps, and the window cut
+set strip dtc
+foreach {out in} {px1 ox px2 px1 px3 px2 px4 px3 px5 px4 px6 px5 px7 px6 px8 px7 px9 px8} {
+    inv $out $in $W(line_n) $W(line_p)
+}
+mos p Lpx9 $W(tap_load) px9 vdd vdd
+inv p0 px9 $W(line_n) $W(line_p)
+mos p Ps1 $W(sel_in_p) p0 h1 vdd
+mos n Ns1 $W(sel_in_n) p0 hlb s0
+inv p0b p0 $W(line_n) $W(line_p)
+mos p Lp0b $W(tap_load) p0b vdd vdd
+mos n Ns2 $W(sel_n) m0 s0 vss
+mos p Ps2 $W(sel_p) m0 h1 vdd
+inv p1 p0b $W(line_n) $W(line_p)
+mos p Ps3 $W(sel_in_p) p1 h2 h1
+mos n Ns3 $W(sel_in_n) p1 hlb s1
+inv p1b p1 $W(line_n) $W(line_p)
+mos p Lp1b $W(tap_load) p1b vdd vdd
+mos n Ns4 $W(sel_n) m1 s1 vss
+mos p Ps4 $W(sel_p) m1 h2 h1
+inv p2 p1b $W(line_n) $W(line_p)
+mos p Ps5 $W(sel_in_p) p2 hlb h2
+mos n Ns5 $W(sel_in_n) p2 hlb s2
+inv p2b p2 $W(line_n) $W(line_p)
+mos p Lp2b $W(tap_load) p2b vdd vdd
+mos n Ns6 $W(sel_n) vdd s2 vss
+tie
+mos p Psr $W(sel_hold) ox hlb vdd
+gap 2
+foreach {out in} {qx1 oe qx2 qx1 qx3 qx2 qx4 qx3 qx5 qx4 qx6 qx5 qx7 qx6 qx8 qx7 qx9 qx8} {
+    inv $out $in $W(line_n) $W(line_p)
+}
+mos p Lqx9 $W(tap_load) qx9 vdd vdd
+inv q0 qx9 $W(line_n) $W(line_p)
+mos n Lnq0 $W(sel_in_n) q0 vss vss
+mos p Lpq0 $W(sel_in_p) q0 vdd vdd
+foreach {out in} {ql1 q0 ql2 ql1 ql3 ql2 ql4 ql3 ql5 ql4 ql6 ql5 ql7 ql6} {
+    inv $out $in $W(cut_n) $W(cut_p)
+}
+
+# ---------------------------------------------------------------- columns and tracks
+
+# Centre the DTC strip under the middle of the main strip
+set main_length $cursor(main)
+set dtc_shift [r5 [expr {($main_length - $cursor(dtc)) / 2.0}]]
+set shifted {}
+foreach d $devices(dtc) {
+    lset d 6 [expr {[lindex $d 6] + $dtc_shift}]
+    lset d 7 [expr {[lindex $d 7] + $dtc_shift}]
+    lappend shifted $d
+}
+set devices(dtc) $shifted
+set shifted {}
+foreach x $ties(dtc) { lappend shifted [expr {$x + $dtc_shift}] }
+set ties(dtc) $shifted
+
+proc rail_of {type} { return [expr {$type eq "p" ? "vdd" : "vss"}] }
+
+# Collect every column of a net in a strip
+foreach s {main dtc} {
+    foreach d $devices($s) {
+        lassign $d name type wf nf g nets gx x0
+        lappend cols($s,$g) $gx
+        set k 0
+        foreach n $nets {
+            if {$n ne [rail_of $type]} {
+                lappend cols($s,$n) [expr {$x0 + $k * $pitch}]
+            }
+            incr k
+        }
+    }
+    foreach x $ties($s) { lappend cols($s,vdd) $x }
+}
+
+# Capacitors over the ends of the main strip, mirrored
+set cap_pitch [expr {$cap_size + 3.0}]
+set cap_order {vxa vea veb vxb}
+set cap_centre(vxa) [expr {$cap_size / 2.0 + 0.6}]
+set cap_centre(vea) [expr {$cap_centre(vxa) + $cap_pitch}]
+set cap_centre(vxb) [expr {$main_length - $cap_centre(vxa)}]
+set cap_centre(veb) [expr {$main_length - $cap_centre(vea)}]
+foreach v $cap_order {
+    set side [expr {$cap_centre($v) < $main_length / 2.0 ? -1 : 1}]
+    set cap_riser($v) [r5 [expr {$cap_centre($v) + 6.0 * $side}]]
+    set cap_ground($v) [r5 [expr {$cap_centre($v) - 6.0 * $side}]]
+    lappend cols(main,$v) $cap_riser($v)
+}
+
+# Risers between the strips sit on a DTC column of their net
+set riser_x {}
+foreach v $cap_order { lappend riser_x $cap_riser($v) $cap_ground($v) }
+foreach net {ox oe m0 m1 q0 ql7 hlb} {
+    foreach x [lsort -real $cols(dtc,$net)] {
+        set free 1
+        foreach r $riser_x {
+            if {abs($r - $x) < 0.45} { set free 0 }
+        }
+        if {$free} break
+    }
+    set riser($net) $x
+    lappend riser_x $x
+    lappend cols(main,$net) $x
+}
+
+# Tracks: one per net, shared along the channel where nets do not overlap
+foreach s {main dtc} {
+    set spans {}
+    foreach key [array names cols $s,*] {
+        set net [lindex [split $key ,] 1]
+        set xs [lsort -real $cols($key)]
+        lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
+    }
+    set spans [lsort -real -index 1 $spans]
+    set ends {}
+    foreach sp $spans {
+        lassign $sp net left right
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + 0.52 > $left} { incr t }
+        if {$t == [llength $ends]} { lappend ends $right } else { lset ends $t $right }
+        set track($s,$net) $t
+        set span($s,$net) [list $left $right]
+    }
+    set ntracks($s) [llength $ends]
+}
+puts "tracks: main $ntracks(main), dtc $ntracks(dtc)"
+
+# ---------------------------------------------------------------- heights
+
+# Distances from the shared vdd rail, away from it: main strip up, DTC strip down
+array set sign {main 1 dtc -1}
+foreach s {main dtc} {
+    set hp 0
+    set hn 0
+    foreach d $devices($s) {
+        lassign $d name type wf
+        if {$type eq "p"} { set hp [expr {max($hp, $wf)}] } else { set hn [expr {max($hn, $wf)}] }
+    }
+    set u(p_edge,$s) [r5 [expr {1.3 + $hp}]]
+    set u(track0,$s) [r5 [expr {$u(p_edge,$s) + 0.37 + 0.45}]]
+    set u(n_edge,$s) [r5 [expr {$u(track0,$s) + ($ntracks($s) - 1) * $track_pitch + 0.45 + 0.37}]]
+    set u(vss,$s) [r5 [expr {$u(n_edge,$s) + $hn + 1.3}]]
+}
+
+proc y_of {s value} { global sign; return [expr {$sign($s) * $value}] }
+proc track_y {s net} {
+    global u track track_pitch
+    return [y_of $s [expr {$u(track0,$s) + $track($s,$net) * $track_pitch}]]
+}
+
+# ---------------------------------------------------------------- drawing
+
+load zq_tdc_fine
+select top cell
+set xl -2.0
+set xr [expr {$main_length + 2.0}]
+
+# Rails and well ties
+set ymain_vss [y_of main $u(vss,main)]
+set ydtc_vss [y_of dtc $u(vss,dtc)]
+rect nwell $xl [y_of dtc [expr {$u(p_edge,dtc) + 0.6}]] $xr [y_of main [expr {$u(p_edge,main) + 0.6}]]
+rect metal1 $xl -0.5 $xr 0.5
+rect nsd [expr {$xl + 0.3}] -0.3 [expr {$xr - 0.3}] 0.3
+rect nsc [expr {$xl + 0.4}] -0.1 [expr {$xr - 0.4}] 0.1
+foreach y [list $ymain_vss $ydtc_vss] {
+    rect metal1 $xl [expr {$y - 0.5}] $xr [expr {$y + 0.5}]
+    rect psd [expr {$xl + 0.3}] [expr {$y - 0.3}] [expr {$xr - 0.3}] [expr {$y + 0.3}]
+    rect psc [expr {$xl + 0.4}] [expr {$y - 0.1}] [expr {$xr - 0.4}] [expr {$y + 0.1}]
+}
+
+# Join the two vss rails beyond both ends of the strips
+foreach x [list [expr {$xl + 0.5}] [expr {$xr - 0.5}]] {
+    rect metal2 [expr {$x - 0.1}] [expr {$ydtc_vss - 0.15}] [expr {$x + 0.1}] [expr {$ymain_vss + 0.15}]
+    via via1 $x $ymain_vss
+    via via1 $x $ydtc_vss
+}
+
+# Draw one metal2 column from y1 to a track, with its via2
+proc column {x y1 yt} {
+    set dir [expr {$yt > $y1 ? 1 : -1}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y1 - 0.15 * $dir}] [expr {$x + 0.1}] [expr {$yt + 0.15 * $dir}]
+    via via2 $x $yt
+}
+
+# Place the devices and their columns
+set count 0
+foreach s {main dtc} {
+    foreach d $devices($s) {
+        lassign $d name type wf nf g nets gx x0
+        set toward [expr {$type eq "p" ? $sign($s) : -$sign($s)}]
+        set edge [y_of $s [expr {$type eq "p" ? $u(p_edge,$s) : $u(n_edge,$s)}]]
+        set topc [expr {$toward > 0 ? 1 : 0}]
+        set botc [expr {1 - $topc}]
+        set inst [format "X%s" $name]
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_${type}mos $inst w $wf l 0.13 nf $nf \
+            topc $topc botc $botc viagate 0
+        select cell $inst
+        lassign [box values] bx1 by1 bx2 by2
+        set bw [expr {$bx2 - $bx1}]
+        set bh [expr {$by2 - $by1}]
+        set xc [expr {$x0 + $nf * $pitch / 2.0}]
+        set lly [expr {$toward > 0 ? $edge + 0.37 - $bh : $edge - 0.37}]
+        move to [r5 [expr {$xc - $bw / 2.0}]] [r5 $lly]
+        select clear
+        incr count
+
+        # diffusion middle and gate pad
+        set ymid [expr {$edge - $toward * $wf / 2.0}]
+        set ypad [expr {$edge + $toward * 0.22}]
+        set rail [rail_of $type]
+        set yrail [expr {$type eq "p" ? 0.0 : [y_of $s $u(vss,$s)]}]
+
+        set k 0
+        foreach n $nets {
+            set x [expr {$x0 + $k * $pitch}]
+            # pad out the small pieces the generator leaves on narrow devices
+            if {$n eq $rail} {
+                rect metal1 [expr {$x - 0.1}] $ymid [expr {$x + 0.1}] $yrail
+                rect metal2 [expr {$x - 0.1}] $ymid [expr {$x + 0.1}] [expr {$ymid - $toward * 0.7}]
+            } else {
+                rect metal1 [expr {$x - 0.1}] $ymid [expr {$x + 0.1}] [expr {$ymid - $toward * 0.35}]
+                column $x $ymid [track_y $s $n]
+            }
+            incr k
+        }
+
+        # gate bar to its column
+        set xfar [expr {$gx < $x0 ? $x0 + $nf * $pitch - 0.255 + 0.215 : $x0 + 0.255 - 0.215}]
+        set xnear [expr {$gx < $x0 ? $gx - 0.15 : $gx + 0.15}]
+        rect metal1 $xnear [expr {$ypad - 0.105}] $xfar [expr {$ypad + 0.105}]
+        via via1 $gx $ypad
+        column $gx [expr {$ypad - $toward * 0.05}] [track_y $s $g]
+    }
+    foreach x $ties($s) {
+        via via1 $x 0.0
+        column $x 0.0 [track_y $s vdd]
+    }
+}
+puts "devices: $count"
+
+# Tracks
+foreach key [array names track] {
+    lassign [split $key ,] s net
+    lassign $span($key) left right
+    set y [track_y $s $net]
+    rect metal3 [expr {$left - 0.15}] [expr {$y - 0.1}] [expr {$right + 0.15}] [expr {$y + 0.1}]
+}
+
+# Risers between the strips
+foreach net [array names riser] {
+    set x $riser($net)
+    set y1 [track_y main $net]
+    set y2 [track_y dtc $net]
+    rect metal4 [expr {$x - 0.1}] [expr {$y2 - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.15}]
+    via via3 $x $y1
+    via via3 $x $y2
+}
+
+# Capacitors above the main vss rail: top plate down to its track, bottom plate to the rail
+set plate [expr {$cap_size / 2.0 + 0.6}]
+set yc [expr {$ymain_vss + 3.0 + $plate}]
+foreach v $cap_order {
+    set xc $cap_centre($v)
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim C$v w $cap_size l $cap_size
+    select cell C$v
+    lassign [box values] bx1 by1 bx2 by2
+    move to [r5 [expr {$xc - ($bx2 - $bx1) / 2.0}]] [r5 [expr {$yc - ($by2 - $by1) / 2.0}]]
+    select clear
+    incr count
+
+    set xv $cap_riser($v)
+    set yv [expr {$yc - $plate - 0.9}]
+    rect metal6 [expr {$xv - 1.0}] [expr {$yv - 0.65}] [expr {$xv + 1.0}] [expr {$yc - $plate + 1.5}]
+    rect via5 [expr {$xv - 0.31}] [expr {$yv - 0.31}] [expr {$xv + 0.31}] [expr {$yv + 0.31}]
+    via via4 $xv $yv
+    set yt [track_y main $v]
+    rect metal4 [expr {$xv - 0.1}] [expr {$yt - 0.15}] [expr {$xv + 0.1}] [expr {$yv + 0.15}]
+    via via3 $xv $yt
+
+    set xg $cap_ground($v)
+    set yg [expr {$yc - $plate - 1.2}]
+    rect metal5 [expr {$xg - 0.5}] [expr {$yg - 0.4}] [expr {$xg + 0.5}] [expr {$yc - $plate + 0.3}]
+    via via4 $xg $yg
+    rect metal4 [expr {$xg - 0.2}] [expr {$ymain_vss - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+    via via3 $xg $ymain_vss
+    rect metal3 [expr {$xg - 0.2}] [expr {$ymain_vss - 0.2}] [expr {$xg + 0.2}] [expr {$ymain_vss + 0.2}]
+    via via2 $xg $ymain_vss
+    rect metal2 [expr {$xg - 0.2}] [expr {$ymain_vss - 0.2}] [expr {$xg + 0.2}] [expr {$ymain_vss + 0.2}]
+    via via1 $xg $ymain_vss
+}
+puts "devices with capacitors: $count"
+
+# Ports, in the schematic's order
+set index 0
+foreach net {vdd vss rs_a rs_b ref qa0 qa1 qb0 qb1} {
+    incr index
+    if {$net eq "vdd"} {
+        box values [r5 [expr {$xl + 0.2}]] -0.3 [r5 [expr {$xl + 0.6}]] 0.3
+        label vdd c metal1
+    } elseif {$net eq "vss"} {
+        box values [r5 [expr {$xl + 0.2}]] [r5 [expr {$ymain_vss - 0.3}]] [r5 [expr {$xl + 0.6}]] [r5 [expr {$ymain_vss + 0.3}]]
+        label vss c metal1
+    } else {
+        set x [lindex $span(main,$net) 0]
+        set y [track_y main $net]
+        box values [r5 [expr {$x - 0.1}]] [r5 [expr {$y - 0.1}]] [r5 [expr {$x + 0.1}]] [r5 [expr {$y + 0.1}]]
+        label $net c metal3
+    }
+    port make $index
+}
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "size: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+
+writeall force
+gds write zq_tdc_fine.gds
+quit -noprompt
