@@ -1,8 +1,11 @@
 # zq_tdc_fine layout
 
-# Every device is a kit generator cell. Each source, drain and gate gets its own metal2 column, so
-# columns never cross, and metal3 tracks in the channel between the PMOS and NMOS rows join them.
-# Metal4 carries the few nets between the main strip, the DTC strip and the capacitors.
+# Every device is a kit generator cell. Each source, drain and gate gets its own metal2 column,
+# and metal3 tracks in the channel between a strip's PMOS and NMOS rows join the columns. An
+# inverter's two devices share their columns. Metal4 risers carry the nets between strips.
+#
+# Strips, top to bottom: the capacitors, the two channels (mirrored about the middle, with the
+# release detectors on the axis), the shared logic, and the DTC with its own short channel.
 
 # Device sizes in um of total width, per group
 array set W {
@@ -35,12 +38,13 @@ array set W {
 set cap_size 26
 
 # Finger width limit per strip
-array set fmax {main 3.0 dtc 2.4}
+array set fmax {main 3.0 logic 3.0 dtc 2.4}
 
-# Grid of columns, tracks and rails
+# Grid of columns and tracks
 set col_gap 0.46
 set pitch 0.51
 set track_pitch 0.42
+set strips {main logic dtc}
 
 proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -60,39 +64,54 @@ set strip main
 set mirror 0
 set queue {}
 set queueing 0
-array set cursor {main 0.0 dtc 0.0}
-array set devices {main {} dtc {}}
-array set ties {main {} dtc {}}
+foreach s $strips {
+    set cursor($s) 0.0
+    set devices($s) {}
+    set ties($s) {}
+}
 
-# Add one device at the cursor; strips alternate drain and source
-proc mos {type name w g d s} {
-    global queueing queue
-    if {$queueing} {
-        lappend queue [list mos $type $name $w $g $d $s]
-        return
-    }
-    global strip mirror cursor devices fmax col_gap pitch
+# Put one device at x; its strips alternate drain and source. Returns the next free x.
+proc place {type name w g d s x} {
+    global strip mirror devices fmax col_gap pitch
     set nf [expr {int(ceil($w / $fmax($strip) - 1e-6))}]
     set wf [r5 [expr {double($w) / $nf}]]
     set nets {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend nets [expr {$k % 2 == 0 ? $d : $s}]
     }
-    set x $cursor($strip)
     if {$mirror} {
         set nets [lreverse $nets]
         set x0 $x
         set gx [expr {$x0 + $nf * $pitch + $col_gap}]
-        set cursor($strip) [expr {$gx + $col_gap}]
+        set next [expr {$gx + $col_gap}]
     } else {
         set gx $x
         set x0 [expr {$gx + $col_gap}]
-        set cursor($strip) [expr {$x0 + $nf * $pitch + $col_gap}]
+        set next [expr {$x0 + $nf * $pitch + $col_gap}]
     }
     lappend devices($strip) [list $name $type $wf $nf $g $nets $gx $x0]
+    return $next
 }
 
-# Tie a channel net to the vdd rail through an empty column
+proc mos {type name w g d s} {
+    global queueing queue strip cursor
+    if {$queueing} {
+        lappend queue [list mos $type $name $w $g $d $s]
+        return
+    }
+    set cursor($strip) [place $type $name $w $g $d $s $cursor($strip)]
+}
+
+# An inverter's PMOS and NMOS stand one above the other and share their columns
+proc inv {out in wn wp} {
+    global strip cursor
+    set x $cursor($strip)
+    set a [place p P$out $wp $in $out vdd $x]
+    set b [place n N$out $wn $in $out vss $x]
+    set cursor($strip) [expr {max($a, $b)}]
+}
+
+# Tie the channel's vdd track to the rail through an empty column
 proc tie {} {
     global strip cursor ties col_gap queueing queue
     if {$queueing} {
@@ -122,11 +141,6 @@ proc flush {reverse} {
     set mirror 0
 }
 
-proc inv {out in wn wp} {
-    mos p P$out $wp $in $out vdd
-    mos n N$out $wn $in $out vss
-}
-
 # NAND: series NMOS from the output down, first input at the output
 proc nand {out ins wn wp} {
     set n [llength $ins]
@@ -148,40 +162,75 @@ proc nor2 {out in1 in2 wn wp} {
     mos n N2$out $wn $in2 $out vss
 }
 
-set caps {}
-
-# Time-register cell: precharge PMOS, armed NMOS stack, capacitor above
+# Time-register cell: precharge PMOS and armed NMOS stack; its capacitor is drawn above
 proc cell {v pre arm en} {
-    global W caps queueing
+    global W
     mos p P$v $W(cell_p) $pre $v vdd
     mos n N1$v $W(cell_n) $arm $v m$v
     mos n N2$v $W(cell_n) $en m$v vss
-    lappend caps $v
 }
 
 # One channel, listed from the middle of the strip outward: own precharges its error cell, other
 # its x cell
 proc channel {c own other vx_other} {
     global W
-    nand awkb$c [list rb4 rs_a $other] $W(awk_n) $W(awk_p)
-    nand ene$c [list awkb$c te$c] $W(en_n) $W(en_p)
-    nand te$c [list hlb $own] $W(t_n) $W(t_p)
+    nand ke$c [list $own $vx_other] $W(k_n) $W(k_p)
+    cell vx$c $other armx$c enx$c
+    cell ve$c ke$c arme$c ene$c
     nand arme$c [list $own se$c] $W(arm_n) $W(arm_p)
     nand se$c [list $own q0 ql7] $W(sx_n) $W(sx_p)
-    nand ke$c [list $own $vx_other] $W(k_n) $W(k_p)
-    nand enx$c [list awkb$c tx$c] $W(en_n) $W(en_p)
-    nand tx$c [list rb3 $other] $W(t_n) $W(t_p)
+    nand te$c [list hlb $own] $W(t_n) $W(t_p)
+    nand ene$c [list awkb$c te$c] $W(en_n) $W(en_p)
     nand armx$c [list vdd sx$c] $W(arm_n) $W(arm_p)
     nand sx$c [list $other rs_a vdd] $W(sx_n) $W(sx_p)
+    nand tx$c [list rb3 $other] $W(t_n) $W(t_p)
+    nand enx$c [list awkb$c tx$c] $W(en_n) $W(en_p)
+    nand awkb$c [list rb4 rs_a $other] $W(awk_n) $W(awk_p)
     tie
-    cell ve$c ke$c arme$c ene$c
-    cell vx$c $other armx$c enx$c
 }
 
 # Channel a on the left, mirrored
 set queueing 1
 channel a gbb g vxb
 flush 1
+gap
+
+# Release detectors on the axis
+set axis_start $cursor(main)
+nand ox {vxa vxb} $W(det_n) $W(det_p)
+nand oe {vea veb} $W(det_n) $W(det_p)
+set axis($strip) [expr {($axis_start + $cursor(main)) / 2.0}]
+gap
+channel b g gbb vxa
+
+# Shared logic: outputs, arbiters and thresholds left of the axis; select and residue right
+set strip logic
+nor2 qa0 m0 gbb $W(out_n) $W(out_p)
+nor2 qb0 m0 g $W(out_n) $W(out_p)
+nand qa1 {m1 g} $W(out_n) $W(out1_p)
+nand qb1 {m1 gbb} $W(out_n) $W(out1_p)
+inv d0 b0 $W(dec_n) $W(dec_p)
+inv d1 b1 $W(dec_n) $W(dec_p)
+inv m0 n0 $W(drv_n) $W(drv_p)
+inv n0 a0 $W(dec_n) $W(dec_p)
+inv m1 n1 $W(drv_n) $W(drv_p)
+inv n1 a1 $W(dec_n) $W(dec_p)
+nand a0 {oxl2 b0} $W(arb) $W(arb)
+nand b0 {oeh2 a0} $W(arb) $W(arb)
+nand a1 {oxh2 b1} $W(arb) $W(arb)
+nand b1 {oel2 a1} $W(arb) $W(arb)
+inv oxl2 oxl1 $W(thr_n) $W(thr_p)
+inv oxl1 ox $W(thr_n) $W(thr_p)
+inv oxh2 oxh1 $W(thr_n) $W(thr_p)
+mos n Lhox $W(thr_load) oxh1 vss vss
+inv oxh1 ox $W(thr_n) $W(thr_p)
+inv oel2 oel1 $W(thr_n) $W(thr_p)
+inv oel1 oe $W(thr_n) $W(thr_p)
+inv oeh2 oeh1 $W(thr_n) $W(thr_p)
+mos n Lhoe $W(thr_load) oeh1 vss vss
+inv oeh1 oe $W(thr_n) $W(thr_p)
+gap
+set axis($strip) $cursor(logic)
 gap
 
 # Channel select: g toggles on every rising ref
@@ -205,45 +254,7 @@ inv rb3 rb2 $W(line_n) $W(line_p)
 mos n Trim $W(trim) rb3 vss vss
 inv rb4 rb3 $W(rb4_n) $W(rb4_p)
 
-# Release detectors
-nand ox {vxa vxb} $W(det_n) $W(det_p)
-nand oe {vea veb} $W(det_n) $W(det_p)
-
-# Quantizer thresholds
-inv oxl1 ox $W(thr_n) $W(thr_p)
-inv oxl2 oxl1 $W(thr_n) $W(thr_p)
-inv oxh1 ox $W(thr_n) $W(thr_p)
-mos n Lhox $W(thr_load) oxh1 vss vss
-inv oxh2 oxh1 $W(thr_n) $W(thr_p)
-inv oel1 oe $W(thr_n) $W(thr_p)
-inv oel2 oel1 $W(thr_n) $W(thr_p)
-inv oeh1 oe $W(thr_n) $W(thr_p)
-mos n Lhoe $W(thr_load) oeh1 vss vss
-inv oeh2 oeh1 $W(thr_n) $W(thr_p)
-
-# Arbiters and their inverters
-nand a0 {oxl2 b0} $W(arb) $W(arb)
-nand b0 {oeh2 a0} $W(arb) $W(arb)
-nand a1 {oxh2 b1} $W(arb) $W(arb)
-nand b1 {oel2 a1} $W(arb) $W(arb)
-inv n0 a0 $W(dec_n) $W(dec_p)
-inv m0 n0 $W(drv_n) $W(drv_p)
-inv n1 a1 $W(dec_n) $W(dec_p)
-inv m1 n1 $W(drv_n) $W(drv_p)
-inv d0 b0 $W(dec_n) $W(dec_p)
-inv d1 b1 $W(dec_n) $W(dec_p)
-
-# Channel outputs
-nor2 qa0 m0 gbb $W(out_n) $W(out_p)
-nor2 qb0 m0 g $W(out_n) $W(out_p)
-nand qa1 {m1 g} $W(out_n) $W(out1_p)
-nand qb1 {m1 gbb} $W(out_n) $W(out1_p)
-
-# Channel b on the right
-gap
-channel b g gbb vxa
-
-# DTC strip: two delay lines, the select gate between their taps, and the window cut
+# DTC: two delay lines, the select gate between the taps of the first, and the window cut
 set strip dtc
 foreach {out in} {px1 ox px2 px1 px3 px2 px4 px3 px5 px4 px6 px5 px7 px6 px8 px7 px9 px8} {
     inv $out $in $W(line_n) $W(line_p)
@@ -271,7 +282,9 @@ mos p Lp2b $W(tap_load) p2b vdd vdd
 mos n Ns6 $W(sel_n) vdd s2 vss
 tie
 mos p Psr $W(sel_hold) ox hlb vdd
-gap 2
+gap
+set axis($strip) $cursor(dtc)
+gap
 foreach {out in} {qx1 oe qx2 qx1 qx3 qx2 qx4 qx3 qx5 qx4 qx6 qx5 qx7 qx6 qx8 qx7 qx9 qx8} {
     inv $out $in $W(line_n) $W(line_p)
 }
@@ -285,24 +298,30 @@ foreach {out in} {ql1 q0 ql2 ql1 ql3 ql2 ql4 ql3 ql5 ql4 ql6 ql5 ql7 ql6} {
 
 # ---------------------------------------------------------------- columns and tracks
 
-# Centre the DTC strip under the middle of the main strip
-set main_length $cursor(main)
-set dtc_shift [r5 [expr {($main_length - $cursor(dtc)) / 2.0}]]
-set shifted {}
-foreach d $devices(dtc) {
-    lset d 6 [expr {[lindex $d 6] + $dtc_shift}]
-    lset d 7 [expr {[lindex $d 7] + $dtc_shift}]
-    lappend shifted $d
+# Line the lower strips up on the axis of the channels
+set centre $axis(main)
+foreach s {logic dtc} {
+    set shift [r5 [expr {$centre - $axis($s)}]]
+    set moved {}
+    foreach d $devices($s) {
+        lset d 6 [expr {[lindex $d 6] + $shift}]
+        lset d 7 [expr {[lindex $d 7] + $shift}]
+        lappend moved $d
+    }
+    set devices($s) $moved
+    set moved {}
+    foreach x $ties($s) { lappend moved [expr {$x + $shift}] }
+    set ties($s) $moved
+    set start($s) $shift
+    set end($s) [expr {$cursor($s) + $shift}]
 }
-set devices(dtc) $shifted
-set shifted {}
-foreach x $ties(dtc) { lappend shifted [expr {$x + $dtc_shift}] }
-set ties(dtc) $shifted
+set start(main) 0.0
+set end(main) $cursor(main)
 
 proc rail_of {type} { return [expr {$type eq "p" ? "vdd" : "vss"}] }
 
 # Collect every column of a net in a strip
-foreach s {main dtc} {
+foreach s $strips {
     foreach d $devices($s) {
         lassign $d name type wf nf g nets gx x0
         lappend cols($s,$g) $gx
@@ -317,43 +336,59 @@ foreach s {main dtc} {
     foreach x $ties($s) { lappend cols($s,vdd) $x }
 }
 
-# Capacitors over the ends of the main strip, mirrored
+# Capacitors above the channels, mirrored about the axis
 set cap_pitch [expr {$cap_size + 3.0}]
-set cap_order {vxa vea veb vxb}
-set cap_centre(vxa) [expr {$cap_size / 2.0 + 0.6}]
-set cap_centre(vea) [expr {$cap_centre(vxa) + $cap_pitch}]
-set cap_centre(vxb) [expr {$main_length - $cap_centre(vxa)}]
-set cap_centre(veb) [expr {$main_length - $cap_centre(vea)}]
+set cap_order {vea vxa vxb veb}
+set cap_centre(vxa) [expr {$centre - $cap_pitch / 2.0}]
+set cap_centre(vea) [expr {$centre - 1.5 * $cap_pitch}]
+set cap_centre(vxb) [expr {$centre + $cap_pitch / 2.0}]
+set cap_centre(veb) [expr {$centre + 1.5 * $cap_pitch}]
+set used {}
 foreach v $cap_order {
-    set side [expr {$cap_centre($v) < $main_length / 2.0 ? -1 : 1}]
-    set cap_riser($v) [r5 [expr {$cap_centre($v) + 6.0 * $side}]]
+    set side [expr {$cap_centre($v) < $centre ? 1 : -1}]
+    set cap_riser($v) [r5 [expr {$cap_centre($v) + 11.0 * $side}]]
     set cap_ground($v) [r5 [expr {$cap_centre($v) - 6.0 * $side}]]
     lappend cols(main,$v) $cap_riser($v)
+    lappend used $cap_riser($v) $cap_ground($v)
 }
 
-# Risers between the strips sit on a DTC column of their net
-set riser_x {}
-foreach v $cap_order { lappend riser_x $cap_riser($v) $cap_ground($v) }
-foreach net {ox oe m0 m1 q0 ql7 hlb} {
-    foreach x [lsort -real $cols(dtc,$net)] {
+# Nets of more than one strip rise on metal4 near the axis, where both channels are equally far
+foreach key [array names cols] {
+    lassign [split $key ,] s net
+    if {$net ne "vdd"} { lappend homes($net) $s }
+}
+set k 0
+foreach net [lsort [array names homes]] {
+    if {[llength $homes($net)] < 2} continue
+    while 1 {
+        set x [r5 [expr {$centre + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.46 + 0.23}]]
+        incr k
         set free 1
-        foreach r $riser_x {
+        foreach r $used {
             if {abs($r - $x) < 0.45} { set free 0 }
         }
         if {$free} break
     }
     set riser($net) $x
-    lappend riser_x $x
-    lappend cols(main,$net) $x
+    lappend used $x
+    foreach s $homes($net) { lappend cols($s,$net) $x }
 }
 
 # Tracks: one per net, shared along the channel where nets do not overlap
-foreach s {main dtc} {
+foreach s $strips {
     set spans {}
     foreach key [array names cols $s,*] {
         set net [lindex [split $key ,] 1]
         set xs [lsort -real $cols($key)]
-        lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
+        set left [lindex $xs 0]
+        set right [lindex $xs end]
+        # stretch short tracks to the metal3 minimum area
+        if {$right - $left < 0.5} {
+            set mid [expr {($left + $right) / 2.0}]
+            set left [r5 [expr {$mid - 0.25}]]
+            set right [r5 [expr {$mid + 0.25}]]
+        }
+        lappend spans [list $net $left $right]
     }
     set spans [lsort -real -index 1 $spans]
     set ends {}
@@ -367,13 +402,12 @@ foreach s {main dtc} {
     }
     set ntracks($s) [llength $ends]
 }
-puts "tracks: main $ntracks(main), dtc $ntracks(dtc)"
+puts "tracks: main $ntracks(main), logic $ntracks(logic), dtc $ntracks(dtc)"
 
 # ---------------------------------------------------------------- heights
 
-# Distances from the shared vdd rail, away from it: main strip up, DTC strip down
-array set sign {main 1 dtc -1}
-foreach s {main dtc} {
+# Distances from a strip's vdd rail toward its channel
+foreach s $strips {
     set hp 0
     set hn 0
     foreach d $devices($s) {
@@ -386,7 +420,12 @@ foreach s {main dtc} {
     set u(vss,$s) [r5 [expr {$u(n_edge,$s) + $hn + 1.3}]]
 }
 
-proc y_of {s value} { global sign; return [expr {$sign($s) * $value}] }
+# The channels face up from the shared vdd rail, the logic down; the DTC shares the logic's vss rail
+array set sign {main 1 logic -1 dtc 1}
+array set base {main 0.0 logic 0.0}
+set base(dtc) [expr {-$u(vss,logic) - $u(vss,dtc)}]
+
+proc y_of {s value} { global sign base; return [expr {$base($s) + $sign($s) * $value}] }
 proc track_y {s net} {
     global u track track_pitch
     return [y_of $s [expr {$u(track0,$s) + $track($s,$net) * $track_pitch}]]
@@ -396,27 +435,33 @@ proc track_y {s net} {
 
 load zq_tdc_fine
 select top cell
-set xl -2.0
-set xr [expr {$main_length + 2.0}]
+set xl [expr {min($start(main), $start(logic), $start(dtc)) - 2.0}]
+set xr [expr {max($end(main), $end(logic), $end(dtc)) + 2.0}]
 
 # Rails and well ties
-set ymain_vss [y_of main $u(vss,main)]
-set ydtc_vss [y_of dtc $u(vss,dtc)]
-rect nwell $xl [y_of dtc [expr {$u(p_edge,dtc) + 0.6}]] $xr [y_of main [expr {$u(p_edge,main) + 0.6}]]
-rect metal1 $xl -0.5 $xr 0.5
-rect nsd [expr {$xl + 0.3}] -0.3 [expr {$xr - 0.3}] 0.3
-rect nsc [expr {$xl + 0.4}] -0.1 [expr {$xr - 0.4}] 0.1
-foreach y [list $ymain_vss $ydtc_vss] {
+set y_vdd_top 0.0
+set y_vdd_low $base(dtc)
+set y_vss_top [y_of main $u(vss,main)]
+set y_vss_mid [y_of logic $u(vss,logic)]
+rect nwell $xl [y_of logic [expr {$u(p_edge,logic) + 0.6}]] $xr [y_of main [expr {$u(p_edge,main) + 0.6}]]
+rect nwell $xl [expr {$y_vdd_low - 1.0}] $xr [y_of dtc [expr {$u(p_edge,dtc) + 0.6}]]
+foreach y [list $y_vdd_top $y_vdd_low] {
+    rect metal1 $xl [expr {$y - 0.5}] $xr [expr {$y + 0.5}]
+    rect nsd [expr {$xl + 0.3}] [expr {$y - 0.3}] [expr {$xr - 0.3}] [expr {$y + 0.3}]
+    rect nsc [expr {$xl + 0.4}] [expr {$y - 0.1}] [expr {$xr - 0.4}] [expr {$y + 0.1}]
+}
+foreach y [list $y_vss_top $y_vss_mid] {
     rect metal1 $xl [expr {$y - 0.5}] $xr [expr {$y + 0.5}]
     rect psd [expr {$xl + 0.3}] [expr {$y - 0.3}] [expr {$xr - 0.3}] [expr {$y + 0.3}]
     rect psc [expr {$xl + 0.4}] [expr {$y - 0.1}] [expr {$xr - 0.4}] [expr {$y + 0.1}]
 }
 
-# Join the two vss rails beyond both ends of the strips
-foreach x [list [expr {$xl + 0.5}] [expr {$xr - 0.5}]] {
-    rect metal2 [expr {$x - 0.1}] [expr {$ydtc_vss - 0.15}] [expr {$x + 0.1}] [expr {$ymain_vss + 0.15}]
-    via via1 $x $ymain_vss
-    via via1 $x $ydtc_vss
+# Join the rails of each supply beyond both ends of the strips
+foreach {x y1 y2} [list [expr {$xl + 0.5}] $y_vss_mid $y_vss_top [expr {$xl + 1.2}] $y_vdd_low $y_vdd_top \
+        [expr {$xr - 0.5}] $y_vss_mid $y_vss_top [expr {$xr - 1.2}] $y_vdd_low $y_vdd_top] {
+    rect metal2 [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
+    via via1 $x $y1
+    via via1 $x $y2
 }
 
 # Draw one metal2 column from y1 to a track, with its via2
@@ -428,7 +473,7 @@ proc column {x y1 yt} {
 
 # Place the devices and their columns
 set count 0
-foreach s {main dtc} {
+foreach s $strips {
     foreach d $devices($s) {
         lassign $d name type wf nf g nets gx x0
         set toward [expr {$type eq "p" ? $sign($s) : -$sign($s)}]
@@ -453,7 +498,7 @@ foreach s {main dtc} {
         set ymid [expr {$edge - $toward * $wf / 2.0}]
         set ypad [expr {$edge + $toward * 0.22}]
         set rail [rail_of $type]
-        set yrail [expr {$type eq "p" ? 0.0 : [y_of $s $u(vss,$s)]}]
+        set yrail [y_of $s [expr {$type eq "p" ? 0.0 : $u(vss,$s)}]]
 
         set k 0
         foreach n $nets {
@@ -474,11 +519,12 @@ foreach s {main dtc} {
         set xnear [expr {$gx < $x0 ? $gx - 0.15 : $gx + 0.15}]
         rect metal1 $xnear [expr {$ypad - 0.105}] $xfar [expr {$ypad + 0.105}]
         via via1 $gx $ypad
-        column $gx [expr {$ypad - $toward * 0.05}] [track_y $s $g]
+        column $gx $ypad [track_y $s $g]
     }
     foreach x $ties($s) {
-        via via1 $x 0.0
-        column $x 0.0 [track_y $s vdd]
+        set y [y_of $s 0.0]
+        via via1 $x $y
+        column $x $y [track_y $s vdd]
     }
 }
 puts "devices: $count"
@@ -494,16 +540,19 @@ foreach key [array names track] {
 # Risers between the strips
 foreach net [array names riser] {
     set x $riser($net)
-    set y1 [track_y main $net]
-    set y2 [track_y dtc $net]
-    rect metal4 [expr {$x - 0.1}] [expr {$y2 - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.15}]
-    via via3 $x $y1
-    via via3 $x $y2
+    set ys {}
+    foreach s $homes($net) {
+        set y [track_y $s $net]
+        via via3 $x $y
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    rect metal4 [expr {$x - 0.1}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
 }
 
-# Capacitors above the main vss rail: top plate down to its track, bottom plate to the rail
+# Capacitors above the channels: top plate down to its track, bottom plate to the vss rail
 set plate [expr {$cap_size / 2.0 + 0.6}]
-set yc [expr {$ymain_vss + 3.0 + $plate}]
+set yc [expr {$y_vss_top + 3.0 + $plate}]
 foreach v $cap_order {
     set xc $cap_centre($v)
     box values 0 0 0 0
@@ -527,12 +576,11 @@ foreach v $cap_order {
     set yg [expr {$yc - $plate - 1.2}]
     rect metal5 [expr {$xg - 0.5}] [expr {$yg - 0.4}] [expr {$xg + 0.5}] [expr {$yc - $plate + 0.3}]
     via via4 $xg $yg
-    rect metal4 [expr {$xg - 0.2}] [expr {$ymain_vss - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
-    via via3 $xg $ymain_vss
-    rect metal3 [expr {$xg - 0.2}] [expr {$ymain_vss - 0.2}] [expr {$xg + 0.2}] [expr {$ymain_vss + 0.2}]
-    via via2 $xg $ymain_vss
-    rect metal2 [expr {$xg - 0.2}] [expr {$ymain_vss - 0.2}] [expr {$xg + 0.2}] [expr {$ymain_vss + 0.2}]
-    via via1 $xg $ymain_vss
+    rect metal4 [expr {$xg - 0.2}] [expr {$y_vss_top - 0.2}] [expr {$xg + 0.2}] [expr {$yg + 0.2}]
+    foreach layer {metal3 metal2} {
+        rect $layer [expr {$xg - 0.2}] [expr {$y_vss_top - 0.2}] [expr {$xg + 0.2}] [expr {$y_vss_top + 0.2}]
+    }
+    foreach layer {via3 via2 via1} { via $layer $xg $y_vss_top }
 }
 puts "devices with capacitors: $count"
 
@@ -544,11 +592,12 @@ foreach net {vdd vss rs_a rs_b ref qa0 qa1 qb0 qb1} {
         box values [r5 [expr {$xl + 0.2}]] -0.3 [r5 [expr {$xl + 0.6}]] 0.3
         label vdd c metal1
     } elseif {$net eq "vss"} {
-        box values [r5 [expr {$xl + 0.2}]] [r5 [expr {$ymain_vss - 0.3}]] [r5 [expr {$xl + 0.6}]] [r5 [expr {$ymain_vss + 0.3}]]
+        box values [r5 [expr {$xl + 0.2}]] [r5 [expr {$y_vss_top - 0.3}]] [r5 [expr {$xl + 0.6}]] [r5 [expr {$y_vss_top + 0.3}]]
         label vss c metal1
     } else {
-        set x [lindex $span(main,$net) 0]
-        set y [track_y main $net]
+        set s [expr {[info exists span(main,$net)] ? "main" : "logic"}]
+        set x [lindex $span($s,$net) 0]
+        set y [track_y $s $net]
         box values [r5 [expr {$x - 0.1}]] [r5 [expr {$y - 0.1}]] [r5 [expr {$x + 0.1}]] [r5 [expr {$y + 0.1}]]
         label $net c metal3
     }
