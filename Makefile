@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 RTL_DIR ?= rtl
 
-.PHONY: all deps tools logic loop blocks tdc quadrature model model-bin check tests test-meas test-rtl test-bench test-model signoff clean
+.PHONY: all deps tools logic loop blocks tdc quadrature model model-bin layout-draw layout check tests test-meas test-rtl test-bench test-model signoff clean
 
 all: tools logic
 
@@ -45,6 +45,23 @@ model: tools model-bin
 quadrature:
 	$(PYTHON) scripts/zqspice.py benches/quadrature.sp --corner $(CORNER)
 
+# draw the fine stage in batch Magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/layout/zq_tdc_fine.gds: layout/zq_tdc_fine.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/zq_tdc_fine.tcl \
+	  </dev/null >magic.log 2>&1 || true
+	@grep -E "^(tracks|devices|size):" build/layout/magic.log || true
+	@test -s $@ || (tail -20 build/layout/magic.log; echo "no GDS written, see build/layout/magic.log"; exit 1)
+
+layout-draw: build/layout/zq_tdc_fine.gds
+
+# draw the fine stage, then check it and extract it
+layout: layout-draw
+	signoff run signoff/zq_tdc_fine.toml --only drc,lvs,pex
+
 test-meas: tools
 	$(MAKE) -C meas check
 	$(PYTHON) tests/scripts/test_zqnoise.py
@@ -64,7 +81,7 @@ test-model: model-bin
 	$(MAKE) -C model check RTL_DIR=$(abspath $(RTL_DIR))
 
 # sign off every configuration
-signoff: tools logic model-bin
+signoff: tools logic model-bin layout-draw
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
