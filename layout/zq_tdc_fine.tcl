@@ -1,11 +1,14 @@
 # zq_tdc_fine layout
 
-# Every device is a kit generator cell. Each source, drain and gate gets its own metal2 column,
-# and metal3 tracks in the channel between a strip's PMOS and NMOS rows join the columns. An
-# inverter's two devices share their columns. Metal4 risers carry the nets between strips.
+# Every device is a kit generator cell. In the two upper strips each source, drain and gate gets its
+# own metal2 column, and metal3 tracks in the channel between the PMOS and NMOS rows join the
+# columns; an inverter's two devices share their columns. The DTC is a row of abutting inverters
+# whose nodes stay on metal1 and poly between the PMOS and NMOS rows, so a DTC step carries about
+# the wire of a flash tap; its few other nets run on metal3 over the rows. Metal4 risers carry the
+# nets between strips.
 #
-# Strips, top to bottom: the capacitors, the two channels (mirrored about the middle, with the
-# release detectors on the axis), the shared logic, and the DTC with its own short channel.
+# Top to bottom: the capacitors, the two channels (mirrored about the middle, with the release
+# detectors on the axis), the shared logic, and the DTC.
 
 # Device sizes in um of total width, per group
 array set W {
@@ -38,13 +41,13 @@ array set W {
 set cap_size 26
 
 # Finger width limit per strip
-array set fmax {main 3.0 logic 3.0 dtc 2.4}
+array set fmax {main 3.0 logic 3.0}
 
 # Grid of columns and tracks
 set col_gap 0.46
 set pitch 0.51
 set track_pitch 0.42
-set strips {main logic dtc}
+set strips {main logic}
 
 proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -254,73 +257,143 @@ inv rb3 rb2 $W(line_n) $W(line_p)
 mos n Trim $W(trim) rb3 vss vss
 inv rb4 rb3 $W(rb4_n) $W(rb4_p)
 
-# DTC: two delay lines, the select gate between the taps of the first, and the window cut
-set strip dtc
+# DTC: two delay lines, the select gate after the taps of the first, and the window cut. A slot
+# is one poly line at dtc_pitch; inv gives an inverter, dev a PMOS over an NMOS on one gate (either
+# may be {}), tap a via from a node to the tracks over the rows.
+set dtc_pitch 1.1
+set dtc_slots {}
+proc slot {args} { global dtc_slots; lappend dtc_slots $args }
+proc dinv {out in wn wp} { slot inv $out $in $wn $wp }
+
 foreach {out in} {px1 ox px2 px1 px3 px2 px4 px3 px5 px4 px6 px5 px7 px6 px8 px7 px9 px8} {
-    inv $out $in $W(line_n) $W(line_p)
+    dinv $out $in $W(line_n) $W(line_p)
 }
-mos p Lpx9 $W(tap_load) px9 vdd vdd
-inv p0 px9 $W(line_n) $W(line_p)
-mos p Ps1 $W(sel_in_p) p0 h1 vdd
-mos n Ns1 $W(sel_in_n) p0 hlb s0
-inv p0b p0 $W(line_n) $W(line_p)
-mos p Lp0b $W(tap_load) p0b vdd vdd
-mos n Ns2 $W(sel_n) m0 s0 vss
-mos p Ps2 $W(sel_p) m0 h1 vdd
-inv p1 p0b $W(line_n) $W(line_p)
-mos p Ps3 $W(sel_in_p) p1 h2 h1
-mos n Ns3 $W(sel_in_n) p1 hlb s1
-inv p1b p1 $W(line_n) $W(line_p)
-mos p Lp1b $W(tap_load) p1b vdd vdd
-mos n Ns4 $W(sel_n) m1 s1 vss
-mos p Ps4 $W(sel_p) m1 h2 h1
-inv p2 p1b $W(line_n) $W(line_p)
-mos p Ps5 $W(sel_in_p) p2 hlb h2
-mos n Ns5 $W(sel_in_n) p2 hlb s2
-inv p2b p2 $W(line_n) $W(line_p)
-mos p Lp2b $W(tap_load) p2b vdd vdd
-mos n Ns6 $W(sel_n) vdd s2 vss
-tie
-mos p Psr $W(sel_hold) ox hlb vdd
-gap
-set axis($strip) $cursor(dtc)
-gap
+slot dev px9 [list Lpx9 $W(tap_load) vdd vdd] {}
+dinv p0 px9 $W(line_n) $W(line_p)
+slot dev p0 [list Ps1 $W(sel_in_p) h1 vdd] [list Ns1 $W(sel_in_n) hlb s0]
+dinv p0b p0 $W(line_n) $W(line_p)
+slot dev p0b [list Lp0b $W(tap_load) vdd vdd] {}
+dinv p1 p0b $W(line_n) $W(line_p)
+slot dev p1 [list Ps3 $W(sel_in_p) h2 h1] [list Ns3 $W(sel_in_n) hlb s1]
+dinv p1b p1 $W(line_n) $W(line_p)
+slot dev p1b [list Lp1b $W(tap_load) vdd vdd] {}
+dinv p2 p1b $W(line_n) $W(line_p)
+slot dev p2 [list Ps5 $W(sel_in_p) hlb h2] [list Ns5 $W(sel_in_n) hlb s2]
+dinv p2b p2 $W(line_n) $W(line_p)
+slot dev p2b [list Lp2b $W(tap_load) vdd vdd] {}
+slot dev m0 {} [list Ns2 $W(sel_n) s0 vss]
+slot dev m0 [list Ps2 $W(sel_p) h1 vdd] {}
+slot dev m1 {} [list Ns4 $W(sel_n) s1 vss]
+slot dev m1 [list Ps4 $W(sel_p) h2 h1] {}
+slot dev vdd {} [list Ns6 $W(sel_n) s2 vss]
+slot dev ox [list Psr $W(sel_hold) hlb vdd] {}
+slot gap
+slot axis
+slot gap
 foreach {out in} {qx1 oe qx2 qx1 qx3 qx2 qx4 qx3 qx5 qx4 qx6 qx5 qx7 qx6 qx8 qx7 qx9 qx8} {
-    inv $out $in $W(line_n) $W(line_p)
+    dinv $out $in $W(line_n) $W(line_p)
 }
-mos p Lqx9 $W(tap_load) qx9 vdd vdd
-inv q0 qx9 $W(line_n) $W(line_p)
-mos n Lnq0 $W(sel_in_n) q0 vss vss
-mos p Lpq0 $W(sel_in_p) q0 vdd vdd
+slot dev qx9 [list Lqx9 $W(tap_load) vdd vdd] {}
+dinv q0 qx9 $W(line_n) $W(line_p)
+slot dev q0 [list Lpq0 $W(sel_in_p) vdd vdd] [list Lnq0 $W(sel_in_n) vss vss]
+slot tap q0
 foreach {out in} {ql1 q0 ql2 ql1 ql3 ql2 ql4 ql3 ql5 ql4 ql6 ql5 ql7 ql6} {
-    inv $out $in $W(cut_n) $W(cut_p)
+    dinv $out $in $W(cut_n) $W(cut_p)
 }
+slot tap ql7
+
+# Lay the DTC slots out: x of each, the metal1 jog of each node, and the stubs to the tracks
+# over the rows (band dtcn over the NMOS, dtcp over the PMOS)
+set x 0.0
+set node ""
+set dtc_devices {}
+set dtc_stubs {}
+set dtc_gates {}
+foreach sl $dtc_slots {
+    set kind [lindex $sl 0]
+    switch $kind {
+        gap { set x [expr {$x + $dtc_pitch}]; set node ""; continue }
+        axis { set dtc_axis $x; continue }
+    }
+    if {$kind eq "inv"} {
+        lassign $sl kind out in wn wp
+        set pad [expr {$x - 0.45}]
+        if {$in eq $node} {
+            set jog_end($node) $pad
+        } else {
+            lappend dtc_stubs [list dtcn $in $pad 0 pad]
+        }
+        lappend dtc_devices [list P$out p $wp $in [list vdd $out] $x]
+        lappend dtc_devices [list N$out n $wn $in [list vss $out] $x]
+        lappend dtc_gates [list $x inv 1 1 $wn $wp]
+        set node $out
+        set jog_start($out) [expr {$x + 0.255}]
+        set jog_end($out) [expr {$x + 0.255}]
+    } elseif {$kind eq "tap"} {
+        lassign $sl kind net
+        set jog_end($net) $x
+        lappend dtc_stubs [list dtcn $net $x 0 pad]
+    } else {
+        lassign $sl kind g pdev ndev
+        if {$g eq $node} {
+            set jog_end($node) $x
+        } else {
+            set node ""
+            set band [expr {$pdev eq "" ? "dtcp" : "dtcn"}]
+            lappend dtc_stubs [list $band $g $x 0 pad]
+        }
+        lappend dtc_gates [list $x dev [expr {$pdev ne ""}] [expr {$ndev ne ""}] 0 0]
+        foreach dev [list $pdev $ndev] type {p n} {
+            if {$dev eq ""} continue
+            lassign $dev name w d s
+            lappend dtc_devices [list $name $type $w $g [list $d $s] $x]
+            foreach net [list $d $s] sx [list [expr {$x - 0.255}] [expr {$x + 0.255}]] {
+                if {$net ne [expr {$type eq "p" ? "vdd" : "vss"}]} {
+                    lappend dtc_stubs [list dtc$type $net $sx $w strip]
+                }
+            }
+        }
+    }
+    set x [expr {$x + $dtc_pitch}]
+}
+set dtc_length $x
 
 # ---------------------------------------------------------------- columns and tracks
 
 # Line the lower strips up on the axis of the channels
 set centre $axis(main)
-foreach s {logic dtc} {
-    set shift [r5 [expr {$centre - $axis($s)}]]
-    set moved {}
-    foreach d $devices($s) {
-        lset d 6 [expr {[lindex $d 6] + $shift}]
-        lset d 7 [expr {[lindex $d 7] + $shift}]
-        lappend moved $d
-    }
-    set devices($s) $moved
-    set moved {}
-    foreach x $ties($s) { lappend moved [expr {$x + $shift}] }
-    set ties($s) $moved
-    set start($s) $shift
-    set end($s) [expr {$cursor($s) + $shift}]
+set shift [r5 [expr {$centre - $axis(logic)}]]
+set moved {}
+foreach d $devices(logic) {
+    lset d 6 [expr {[lindex $d 6] + $shift}]
+    lset d 7 [expr {[lindex $d 7] + $shift}]
+    lappend moved $d
 }
+set devices(logic) $moved
 set start(main) 0.0
 set end(main) $cursor(main)
+set start(logic) $shift
+set end(logic) [expr {$cursor(logic) + $shift}]
+
+set shift [r5 [expr {$centre - $dtc_axis}]]
+foreach list {dtc_devices dtc_stubs dtc_gates} index {5 2 0} {
+    set moved {}
+    foreach item [set $list] {
+        lset item $index [expr {[lindex $item $index] + $shift}]
+        lappend moved $item
+    }
+    set $list $moved
+}
+foreach node [array names jog_start] {
+    set jog_start($node) [expr {$jog_start($node) + $shift}]
+    set jog_end($node) [expr {$jog_end($node) + $shift}]
+}
+set start(dtc) $shift
+set end(dtc) [expr {$dtc_length + $shift}]
 
 proc rail_of {type} { return [expr {$type eq "p" ? "vdd" : "vss"}] }
 
-# Collect every column of a net in a strip
+# Collect every column of a net in a strip, and every stub of a net in a DTC band
 foreach s $strips {
     foreach d $devices($s) {
         lassign $d name type wf nf g nets gx x0
@@ -334,6 +407,10 @@ foreach s $strips {
         }
     }
     foreach x $ties($s) { lappend cols($s,vdd) $x }
+}
+foreach stub $dtc_stubs {
+    lassign $stub band net x
+    if {$net ne "vdd"} { lappend cols($band,$net) $x }
 }
 
 # Capacitors above the channels, mirrored about the axis
@@ -375,7 +452,7 @@ foreach net [lsort [array names homes]] {
 }
 
 # Tracks: one per net, shared along the channel where nets do not overlap
-foreach s $strips {
+foreach s [concat $strips dtcn dtcp] {
     set spans {}
     foreach key [array names cols $s,*] {
         set net [lindex [split $key ,] 1]
@@ -402,7 +479,7 @@ foreach s $strips {
     }
     set ntracks($s) [llength $ends]
 }
-puts "tracks: main $ntracks(main), logic $ntracks(logic), dtc $ntracks(dtc)"
+puts "tracks: main $ntracks(main), logic $ntracks(logic), dtc $ntracks(dtcn) over the NMOS and $ntracks(dtcp) over the PMOS"
 
 # ---------------------------------------------------------------- heights
 
@@ -420,14 +497,31 @@ foreach s $strips {
     set u(vss,$s) [r5 [expr {$u(n_edge,$s) + $hn + 1.3}]]
 }
 
-# The channels face up from the shared vdd rail, the logic down; the DTC shares the logic's vss rail
-array set sign {main 1 logic -1 dtc 1}
+# The channels face up from the shared vdd rail and the logic down
+array set sign {main 1 logic -1}
 array set base {main 0.0 logic 0.0}
-set base(dtc) [expr {-$u(vss,logic) - $u(vss,dtc)}]
-
 proc y_of {s value} { global sign base; return [expr {$base($s) + $sign($s) * $value}] }
+
+# The DTC hangs from the logic's vss rail: NMOS row, middle with the node jogs, PMOS row, vdd rail
+set y_vss_top [y_of main $u(vss,main)]
+set y_vss_mid [y_of logic $u(vss,logic)]
+set hn 0
+set hp 0
+foreach d $dtc_devices {
+    lassign $d name type w
+    if {$type eq "p"} { set hp [expr {max($hp, $w)}] } else { set hn [expr {max($hn, $w)}] }
+}
+set y_nrow [r5 [expr {$y_vss_mid - 1.3 - $hn}]]
+set y_prow [r5 [expr {$y_nrow - 1.2}]]
+set y_mid [r5 [expr {($y_nrow + $y_prow) / 2.0}]]
+set y_vdd_low [r5 [expr {$y_prow - $hp - 1.3}]]
+
 proc track_y {s net} {
-    global u track track_pitch
+    global u track track_pitch y_vss_mid y_vdd_low
+    switch $s {
+        dtcn { return [expr {$y_vss_mid + 0.3 - $track($s,$net) * $track_pitch}] }
+        dtcp { return [expr {$y_vdd_low - 0.3 + $track($s,$net) * $track_pitch}] }
+    }
     return [y_of $s [expr {$u(track0,$s) + $track($s,$net) * $track_pitch}]]
 }
 
@@ -440,11 +534,8 @@ set xr [expr {max($end(main), $end(logic), $end(dtc)) + 2.0}]
 
 # Rails and well ties
 set y_vdd_top 0.0
-set y_vdd_low $base(dtc)
-set y_vss_top [y_of main $u(vss,main)]
-set y_vss_mid [y_of logic $u(vss,logic)]
 rect nwell $xl [y_of logic [expr {$u(p_edge,logic) + 0.6}]] $xr [y_of main [expr {$u(p_edge,main) + 0.6}]]
-rect nwell $xl [expr {$y_vdd_low - 1.0}] $xr [y_of dtc [expr {$u(p_edge,dtc) + 0.6}]]
+rect nwell $xl [expr {$y_vdd_low - 1.0}] $xr [expr {$y_prow + 0.45}]
 foreach y [list $y_vdd_top $y_vdd_low] {
     rect metal1 $xl [expr {$y - 0.5}] $xr [expr {$y + 0.5}]
     rect nsd [expr {$xl + 0.3}] [expr {$y - 0.3}] [expr {$xr - 0.3}] [expr {$y + 0.3}]
@@ -464,14 +555,25 @@ foreach {x y1 y2} [list [expr {$xl + 0.5}] $y_vss_mid $y_vss_top [expr {$xl + 1.
     via via1 $x $y2
 }
 
-# Draw one metal2 column from y1 to a track, with its via2
+# Draw one metal2 column from y1 to a track, with its via2; a short one is lengthened behind y1
 proc column {x y1 yt} {
     set dir [expr {$yt > $y1 ? 1 : -1}]
-    rect metal2 [expr {$x - 0.1}] [expr {$y1 - 0.15 * $dir}] [expr {$x + 0.1}] [expr {$yt + 0.15 * $dir}]
+    set back [expr {abs($yt - $y1) < 0.45 ? 0.6 : 0.15}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y1 - $back * $dir}] [expr {$x + 0.1}] [expr {$yt + 0.15 * $dir}]
     via via2 $x $yt
 }
 
-# Place the devices and their columns
+# Place a generator device with its diffusion centred on (x, y)
+proc device {type name w nf x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_${type}mos X$name w $w l 0.13 nf $nf {*}$args
+    select cell X$name
+    lassign [box values] bx1 by1 bx2 by2
+    move to [r5 [expr {$x - ($bx2 - $bx1) / 2.0}]] [r5 [expr {$y - ($by2 - $by1) / 2.0}]]
+    select clear
+}
+
+# Place the strips' devices and their columns
 set count 0
 foreach s $strips {
     foreach d $devices($s) {
@@ -525,6 +627,59 @@ foreach s $strips {
         set y [y_of $s 0.0]
         via via1 $x $y
         column $x $y [track_y $s vdd]
+    }
+}
+
+# Place the DTC devices; sources go straight to their rails on metal1
+foreach d $dtc_devices {
+    lassign $d name type w g nets x
+    set ydev [expr {$type eq "p" ? $y_prow - $w / 2.0 : $y_nrow + $w / 2.0}]
+    device $type $name $w 1 $x $ydev topc 0 botc 0 viagate 0 viasrc 0 viadrn 0
+    incr count
+    set yrail [expr {$type eq "p" ? $y_vdd_low : $y_vss_mid}]
+    foreach n $nets sx [list [expr {$x - 0.255}] [expr {$x + 0.255}]] {
+        if {$n eq [rail_of $type]} {
+            rect metal1 [expr {$sx - 0.1}] $ydev [expr {$sx + 0.1}] $yrail
+        }
+    }
+}
+
+# DTC gates: one poly line a slot, its contact in the middle, set left of an inverter's drain
+foreach gate $dtc_gates {
+    lassign $gate x kind has_p has_n wn wp
+    set top [expr {$has_n ? $y_nrow : $y_mid + 0.15}]
+    set bottom [expr {$has_p ? $y_prow : $y_mid - 0.15}]
+    rect poly [expr {$x - 0.065}] $bottom [expr {$x + 0.065}] $top
+    set xc [expr {$kind eq "inv" ? $x - 0.45 : $x}]
+    rect poly [expr {$xc - 0.15}] [expr {$y_mid - 0.15}] [expr {$xc + 0.15}] [expr {$y_mid + 0.15}]
+    rect poly $xc [expr {$y_mid - 0.065}] $x [expr {$y_mid + 0.065}]
+    rect pc [expr {$xc - 0.08}] [expr {$y_mid - 0.08}] [expr {$xc + 0.08}] [expr {$y_mid + 0.08}]
+    rect metal1 [expr {$xc - 0.2}] [expr {$y_mid - 0.125}] [expr {$xc + 0.2}] [expr {$y_mid + 0.125}]
+    if {$kind eq "inv"} {
+        rect metal1 [expr {$x + 0.155}] [expr {$y_nrow + $wn / 2.0}] [expr {$x + 0.355}] [expr {$y_prow - $wp / 2.0}]
+    }
+}
+
+# DTC node jogs, from a drain to the last gate on the node
+foreach node [array names jog_start] {
+    rect metal1 [expr {$jog_start($node) - 0.1}] [expr {$y_mid - 0.125}] [expr {$jog_end($node) + 0.2}] [expr {$y_mid + 0.125}]
+}
+
+# DTC stubs to the tracks over the rows; the one gate on vdd drops to the rail
+foreach stub $dtc_stubs {
+    lassign $stub band net x w kind
+    if {$kind eq "pad"} {
+        set y $y_mid
+    } else {
+        set y [expr {$band eq "dtcp" ? $y_prow - $w / 2.0 : $y_nrow + $w / 2.0}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    }
+    via via1 $x $y
+    if {$net eq "vdd"} {
+        rect metal2 [expr {$x - 0.1}] [expr {$y_vdd_low - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        via via1 $x $y_vdd_low
+    } else {
+        column $x $y [track_y $band $net]
     }
 }
 puts "devices: $count"
