@@ -46,7 +46,8 @@ array set fmax {main 3.0 logic 3.0}
 # Grid of columns and tracks
 set col_gap 0.46
 set pitch 0.51
-set track_pitch 0.42
+set track_pitch 0.6
+set band_pitch 0.42
 set strips {main logic}
 
 proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -174,22 +175,23 @@ proc cell {v pre arm en} {
 }
 
 # One channel, listed from the middle of the strip outward: own precharges its error cell, other
-# its x cell
+# its x cell. The gates on the shared nets come first, so those nets stay short, and each cell has
+# its arm and enable gates beside it.
 proc channel {c own other vx_other} {
     global W
     nand ke$c [list $own $vx_other] $W(k_n) $W(k_p)
+    nand sx$c [list $other rs_a vdd] $W(sx_n) $W(sx_p)
+    nand tx$c [list rb3 $other] $W(t_n) $W(t_p)
+    nand awkb$c [list rb4 rs_a $other] $W(awk_n) $W(awk_p)
+    nand se$c [list $own q0 ql7] $W(sx_n) $W(sx_p)
+    nand te$c [list hlb $own] $W(t_n) $W(t_p)
+    tie
+    nand enx$c [list awkb$c tx$c] $W(en_n) $W(en_p)
+    nand armx$c [list vdd sx$c] $W(arm_n) $W(arm_p)
     cell vx$c $other armx$c enx$c
     cell ve$c ke$c arme$c ene$c
     nand arme$c [list $own se$c] $W(arm_n) $W(arm_p)
-    nand se$c [list $own q0 ql7] $W(sx_n) $W(sx_p)
-    nand te$c [list hlb $own] $W(t_n) $W(t_p)
     nand ene$c [list awkb$c te$c] $W(en_n) $W(en_p)
-    nand armx$c [list vdd sx$c] $W(arm_n) $W(arm_p)
-    nand sx$c [list $other rs_a vdd] $W(sx_n) $W(sx_p)
-    nand tx$c [list rb3 $other] $W(t_n) $W(t_p)
-    nand enx$c [list awkb$c tx$c] $W(en_n) $W(en_p)
-    nand awkb$c [list rb4 rs_a $other] $W(awk_n) $W(awk_p)
-    tie
 }
 
 # Channel a on the left, mirrored
@@ -517,10 +519,10 @@ set y_mid [r5 [expr {($y_nrow + $y_prow) / 2.0}]]
 set y_vdd_low [r5 [expr {$y_prow - $hp - 1.3}]]
 
 proc track_y {s net} {
-    global u track track_pitch y_vss_mid y_vdd_low
+    global u track track_pitch band_pitch y_vss_mid y_vdd_low
     switch $s {
-        dtcn { return [expr {$y_vss_mid + 0.3 - $track($s,$net) * $track_pitch}] }
-        dtcp { return [expr {$y_vdd_low - 0.3 + $track($s,$net) * $track_pitch}] }
+        dtcn { return [expr {$y_vss_mid + 0.3 - $track($s,$net) * $band_pitch}] }
+        dtcp { return [expr {$y_vdd_low - 0.3 + $track($s,$net) * $band_pitch}] }
     }
     return [y_of $s [expr {$u(track0,$s) + $track($s,$net) * $track_pitch}]]
 }
