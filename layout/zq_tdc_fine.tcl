@@ -1,15 +1,5 @@
 # zq_tdc_fine layout
 
-# Every device is a kit generator cell. In the two upper strips each source, drain and gate gets its
-# own metal2 column, and metal3 tracks in the channel between the PMOS and NMOS rows join the
-# columns; an inverter's two devices share their columns. The DTC is a row of abutting inverters
-# whose nodes stay on metal1 and poly between the PMOS and NMOS rows, so a DTC step carries about
-# the wire of a flash tap; its few other nets run on metal3 over the rows. Metal4 risers carry the
-# nets between strips.
-#
-# Top to bottom: the capacitors, the two channels (mirrored about the middle, with the release
-# detectors on the axis), the shared logic, and the DTC.
-
 # Device sizes in um of total width, per group
 array set W {
     cell_p 30   cell_n 9
@@ -63,6 +53,10 @@ proc via {layer x y} {
 }
 
 # ---------------------------------------------------------------- netlist, placed in order
+
+# The two upper strips give each source, drain and gate its own metal2 column, so columns never
+# cross, and metal3 tracks in the channel between the PMOS and NMOS rows join them. The channels
+# strip lies under the capacitors, the shared logic strip under it, and the DTC row at the bottom.
 
 set strip main
 set mirror 0
