@@ -56,7 +56,7 @@ proc via {layer x y} {
 
 # The two upper strips give each source, drain and gate its own metal2 column, so columns never
 # cross, and metal3 tracks in the channel between the PMOS and NMOS rows join them. The channels
-# strip lies under the capacitors, the shared logic strip under it, and the DTC row at the bottom.
+# strip lies under the capacitors, the DTC row under it, and the shared logic strip at the bottom.
 
 set strip main
 set mirror 0
@@ -173,12 +173,12 @@ proc cell {v pre arm en} {
 # its arm and enable gates beside it.
 proc channel {c own other vx_other} {
     global W
+    nand se$c [list $own q0 ql7] $W(sx_n) $W(sx_p)
+    nand te$c [list hlb $own] $W(t_n) $W(t_p)
     nand ke$c [list $own $vx_other] $W(k_n) $W(k_p)
     nand sx$c [list $other rs_a vdd] $W(sx_n) $W(sx_p)
     nand tx$c [list rb3 $other] $W(t_n) $W(t_p)
     nand awkb$c [list rb4 rs_a $other] $W(awk_n) $W(awk_p)
-    nand se$c [list $own q0 ql7] $W(sx_n) $W(sx_p)
-    nand te$c [list hlb $own] $W(t_n) $W(t_p)
     tie
     nand enx$c [list awkb$c tx$c] $W(en_n) $W(en_p)
     nand armx$c [list vdd sx$c] $W(arm_n) $W(arm_p)
@@ -493,30 +493,30 @@ foreach s $strips {
     set u(vss,$s) [r5 [expr {$u(n_edge,$s) + $hn + 1.3}]]
 }
 
-# The channels face up from the shared vdd rail and the logic down
-array set sign {main 1 logic -1}
-array set base {main 0.0 logic 0.0}
-proc y_of {s value} { global sign base; return [expr {$base($s) + $sign($s) * $value}] }
-
-# The DTC hangs from the logic's vss rail: NMOS row, middle with the node jogs, PMOS row, vdd rail
-set y_vss_top [y_of main $u(vss,main)]
-set y_vss_mid [y_of logic $u(vss,logic)]
+# The channels face up from the shared vdd rail. The DTC hangs below that rail: PMOS row, middle with
+# the node jogs, NMOS row, vss rail. The logic faces up to the DTC's vss rail from its own vdd rail.
+set y_vss_top [expr {$u(vss,main)}]
 set hn 0
 set hp 0
 foreach d $dtc_devices {
     lassign $d name type w
     if {$type eq "p"} { set hp [expr {max($hp, $w)}] } else { set hn [expr {max($hn, $w)}] }
 }
-set y_nrow [r5 [expr {$y_vss_mid - 1.3 - $hn}]]
-set y_prow [r5 [expr {$y_nrow - 1.2}]]
+set y_prow [r5 [expr {-1.3 - $hp}]]
+set y_nrow [r5 [expr {$y_prow - 1.2}]]
 set y_mid [r5 [expr {($y_nrow + $y_prow) / 2.0}]]
-set y_vdd_low [r5 [expr {$y_prow - $hp - 1.3}]]
+set y_vss_mid [r5 [expr {$y_nrow - $hn - 1.3}]]
+set y_vdd_low [r5 [expr {$y_vss_mid - $u(vss,logic)}]]
+
+array set sign {main 1 logic 1}
+array set base [list main 0.0 logic $y_vdd_low]
+proc y_of {s value} { global sign base; return [expr {$base($s) + $sign($s) * $value}] }
 
 proc track_y {s net} {
-    global u track track_pitch band_pitch y_vss_mid y_vdd_low
+    global u track track_pitch band_pitch y_vss_mid
     switch $s {
-        dtcn { return [expr {$y_vss_mid + 0.3 - $track($s,$net) * $band_pitch}] }
-        dtcp { return [expr {$y_vdd_low - 0.3 + $track($s,$net) * $band_pitch}] }
+        dtcn { return [expr {$y_vss_mid + 0.3 + $track($s,$net) * $band_pitch}] }
+        dtcp { return [expr {-0.3 - $track($s,$net) * $band_pitch}] }
     }
     return [y_of $s [expr {$u(track0,$s) + $track($s,$net) * $track_pitch}]]
 }
@@ -530,8 +530,8 @@ set xr [expr {max($end(main), $end(logic), $end(dtc)) + 2.0}]
 
 # Rails and well ties
 set y_vdd_top 0.0
-rect nwell $xl [y_of logic [expr {$u(p_edge,logic) + 0.6}]] $xr [y_of main [expr {$u(p_edge,main) + 0.6}]]
-rect nwell $xl [expr {$y_vdd_low - 1.0}] $xr [expr {$y_prow + 0.45}]
+rect nwell $xl [expr {$y_prow - 0.45}] $xr [y_of main [expr {$u(p_edge,main) + 0.6}]]
+rect nwell $xl [expr {$y_vdd_low - 1.0}] $xr [y_of logic [expr {$u(p_edge,logic) + 0.6}]]
 foreach y [list $y_vdd_top $y_vdd_low] {
     rect metal1 $xl [expr {$y - 0.5}] $xr [expr {$y + 0.5}]
     rect nsd [expr {$xl + 0.3}] [expr {$y - 0.3}] [expr {$xr - 0.3}] [expr {$y + 0.3}]
@@ -629,10 +629,10 @@ foreach s $strips {
 # Place the DTC devices; sources go straight to their rails on metal1
 foreach d $dtc_devices {
     lassign $d name type w g nets x
-    set ydev [expr {$type eq "p" ? $y_prow - $w / 2.0 : $y_nrow + $w / 2.0}]
+    set ydev [expr {$type eq "p" ? $y_prow + $w / 2.0 : $y_nrow - $w / 2.0}]
     device $type $name $w 1 $x $ydev topc 0 botc 0 viagate 0 viasrc 0 viadrn 0
     incr count
-    set yrail [expr {$type eq "p" ? $y_vdd_low : $y_vss_mid}]
+    set yrail [expr {$type eq "p" ? 0.0 : $y_vss_mid}]
     foreach n $nets sx [list [expr {$x - 0.255}] [expr {$x + 0.255}]] {
         if {$n eq [rail_of $type]} {
             rect metal1 [expr {$sx - 0.1}] $ydev [expr {$sx + 0.1}] $yrail
@@ -643,8 +643,8 @@ foreach d $dtc_devices {
 # DTC gates: one poly line a slot, its contact in the middle, set left of an inverter's drain
 foreach gate $dtc_gates {
     lassign $gate x kind has_p has_n wn wp
-    set top [expr {$has_n ? $y_nrow : $y_mid + 0.15}]
-    set bottom [expr {$has_p ? $y_prow : $y_mid - 0.15}]
+    set top [expr {$has_p ? $y_prow : $y_mid + 0.15}]
+    set bottom [expr {$has_n ? $y_nrow : $y_mid - 0.15}]
     rect poly [expr {$x - 0.065}] $bottom [expr {$x + 0.065}] $top
     set xc [expr {$kind eq "inv" ? $x - 0.45 : $x}]
     rect poly [expr {$xc - 0.15}] [expr {$y_mid - 0.15}] [expr {$xc + 0.15}] [expr {$y_mid + 0.15}]
@@ -652,7 +652,7 @@ foreach gate $dtc_gates {
     rect pc [expr {$xc - 0.08}] [expr {$y_mid - 0.08}] [expr {$xc + 0.08}] [expr {$y_mid + 0.08}]
     rect metal1 [expr {$xc - 0.2}] [expr {$y_mid - 0.125}] [expr {$xc + 0.2}] [expr {$y_mid + 0.125}]
     if {$kind eq "inv"} {
-        rect metal1 [expr {$x + 0.155}] [expr {$y_nrow + $wn / 2.0}] [expr {$x + 0.355}] [expr {$y_prow - $wp / 2.0}]
+        rect metal1 [expr {$x + 0.155}] [expr {$y_nrow - $wn / 2.0}] [expr {$x + 0.355}] [expr {$y_prow + $wp / 2.0}]
     }
 }
 
@@ -667,13 +667,13 @@ foreach stub $dtc_stubs {
     if {$kind eq "pad"} {
         set y $y_mid
     } else {
-        set y [expr {$band eq "dtcp" ? $y_prow - $w / 2.0 : $y_nrow + $w / 2.0}]
+        set y [expr {$band eq "dtcp" ? $y_prow + $w / 2.0 : $y_nrow - $w / 2.0}]
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
     }
     via via1 $x $y
     if {$net eq "vdd"} {
-        rect metal2 [expr {$x - 0.1}] [expr {$y_vdd_low - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-        via via1 $x $y_vdd_low
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] 0.15
+        via via1 $x 0.0
     } else {
         column $x $y [track_y $band $net]
     }
