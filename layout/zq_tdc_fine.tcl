@@ -257,6 +257,11 @@ inv rb4 rb3 $W(rb4_n) $W(rb4_p)
 # is one poly line at dtc_pitch; inv gives an inverter, dev a PMOS over an NMOS on one gate (either
 # may be {}), tap a via from a node to the tracks over the rows.
 set dtc_pitch 1.1
+
+# Metal1 plate on each DTC step node, in um along the row: the extracted devices lack the kit's
+# pre-layout gate fringe that the flash's schematic devices carry, so without it a DTC step is shorter
+# than a flash tap. Set it to 0 once the flash is drawn too.
+set dtc_ballast 4.7
 set dtc_slots {}
 proc slot {args} { global dtc_slots; lappend dtc_slots $args }
 proc dinv {out in wn wp} { slot inv $out $in $wn $wp }
@@ -266,14 +271,19 @@ foreach {out in} {px1 ox px2 px1 px3 px2 px4 px3 px5 px4 px6 px5 px7 px6 px8 px7
 }
 slot dev px9 [list Lpx9 $W(tap_load) vdd vdd] {}
 dinv p0 px9 $W(line_n) $W(line_p)
+slot ballast
 slot dev p0 [list Ps1 $W(sel_in_p) h1 vdd] [list Ns1 $W(sel_in_n) hlb s0]
 dinv p0b p0 $W(line_n) $W(line_p)
+slot ballast
 slot dev p0b [list Lp0b $W(tap_load) vdd vdd] {}
 dinv p1 p0b $W(line_n) $W(line_p)
+slot ballast
 slot dev p1 [list Ps3 $W(sel_in_p) h2 h1] [list Ns3 $W(sel_in_n) hlb s1]
 dinv p1b p1 $W(line_n) $W(line_p)
+slot ballast
 slot dev p1b [list Lp1b $W(tap_load) vdd vdd] {}
 dinv p2 p1b $W(line_n) $W(line_p)
+slot ballast
 slot dev p2 [list Ps5 $W(sel_in_p) hlb h2] [list Ns5 $W(sel_in_n) hlb s2]
 dinv p2b p2 $W(line_n) $W(line_p)
 slot dev p2b [list Lp2b $W(tap_load) vdd vdd] {}
@@ -305,11 +315,20 @@ set node ""
 set dtc_devices {}
 set dtc_stubs {}
 set dtc_gates {}
+set dtc_plates {}
 foreach sl $dtc_slots {
     set kind [lindex $sl 0]
     switch $kind {
         gap { set x [expr {$x + $dtc_pitch}]; set node ""; continue }
         axis { set dtc_axis $x; continue }
+        ballast {
+            if {$dtc_ballast > 0} {
+                lappend dtc_plates [list [expr {$x - 0.945}] [expr {$x + $dtc_ballast - 1.0}]]
+                set jog_end($node) [expr {$x + $dtc_ballast - 1.2}]
+                set x [expr {$x + $dtc_ballast}]
+            }
+            continue
+        }
     }
     if {$kind eq "inv"} {
         lassign $sl kind out in wn wp
@@ -372,10 +391,11 @@ set start(logic) $shift
 set end(logic) [expr {$cursor(logic) + $shift}]
 
 set shift [r5 [expr {$centre - $dtc_axis}]]
-foreach list {dtc_devices dtc_stubs dtc_gates} index {5 2 0} {
+foreach list {dtc_devices dtc_stubs dtc_gates dtc_plates} index {5 2 0 0} {
     set moved {}
     foreach item [set $list] {
         lset item $index [expr {[lindex $item $index] + $shift}]
+        if {$list eq "dtc_plates"} { lset item 1 [expr {[lindex $item 1] + $shift}] }
         lappend moved $item
     }
     set $list $moved
@@ -659,6 +679,12 @@ foreach gate $dtc_gates {
 # DTC node jogs, from a drain to the last gate on the node
 foreach node [array names jog_start] {
     rect metal1 [expr {$jog_start($node) - 0.1}] [expr {$y_mid - 0.125}] [expr {$jog_end($node) + 0.2}] [expr {$y_mid + 0.125}]
+}
+
+# DTC step plates, between the rails
+foreach plate $dtc_plates {
+    lassign $plate x1 x2
+    rect metal1 $x1 [expr {$y_vss_mid + 0.8}] $x2 -0.8
 }
 
 # DTC stubs to the tracks over the rows; the one gate on vdd drops to the rail
