@@ -427,3 +427,77 @@ These settings were tried and not taken:
 .. include:: notes/logic.rst
 .. include:: notes/model.rst
 .. include:: notes/meas.rst
+
+Fine stage layout
+-----------------
+
+The fine stage is the one block drawn so far. ``layout/zq_tdc_fine.tcl`` places the kit's device generators
+(``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``) and draws every wire itself. Run ``make layout`` to draw it
+in batch Magic into ``build/layout/`` and to check it with ``signoff run signoff/zq_tdc_fine.toml --only
+drc,lvs,pex``. ``make signoff`` draws it before it runs the configurations, and ``signoff/zarquad.toml``
+gives the cell its ``layout`` key, so every bench simulates the extracted stage.
+
+.. image:: img/zq_tdc_fine_layout.png
+
+The four capacitors sit at the top, mirrored about the vertical axis. Below them, one strip holds the two
+channels, channel a mirrored on the left and channel b on the right, with the release detectors (``ox``,
+``oe``) on the axis. Each channel lists the gates on the shared nets (``q0``, ``hlb``, ``rs_a``, ``rb3``,
+``rb4``) next to the axis, and each cell has its arm and enable gates beside it. The DTC row comes next, and
+the shared logic (channel select, residue inverters, thresholds, arbiters and outputs) is at the bottom. In
+the channel and logic strips every source, drain and gate has its own metal2 column to a metal3 track between
+the PMOS and NMOS rows, so no two columns cross; the two devices of an inverter stand one above the other and
+share their columns. In the DTC the inverters abut at a 1.1 um pitch, the PMOS and NMOS gates are one poly
+line, and each node stays on metal1 from its drain to the next gate. Metal4 risers next to the axis carry the
+nets between strips, so both channels see the same length of each shared net.
+
+The device sizes are the Tcl array ``W`` at the top of the script, one entry a device group, and fingers are
+at most 3 um wide. Change a size there and in ``analog/zq_tdc_fine.spice``, then run ``make layout``.
+
+====================  ==========================================
+Figure                Value
+====================  ==========================================
+Size                  218.0 x 72.9 um, 15,889 um2
+Devices               281 MOS and 4 cap_cmim
+Wiring                1,092 fF (C only)
+Capacitor nodes       41.0 to 56.8 fF of wiring each
+DTC step nodes        4.0 to 4.3 fF, ballast plates included
+DRC                   no violation (kit deck, antennas and density not run)
+LVS                   match
+====================  ==========================================
+
+The figures come from ``make layout`` at the commit that added these notes.
+
+DTC step and the pre-layout models
+  The kit's MOS models add a gate fringe and a longer overlap when ``pre_layout=1``, the default that every
+  schematic uses, and the extracted netlist sets ``pre_layout=0``. Magic's C extraction does not put those
+  back, so the extracted stage is faster than its schematic. At ss the DTC step (half the time from ``p0`` to
+  ``p2``) is 96.0 ps in the schematic with its estimated wire loads and 76.1 ps in the same netlist at
+  ``pre_layout=0``, while the flash tap of the schematic flash is 98.7 ps. With 1.6 fF of drawn wire a node
+  the extracted DTC gave 79.8 ps. A metal1 plate of 4.7 um on each step node (``p0`` to ``p2``, the Tcl
+  variable ``dtc_ballast``) adds about 2.5 fF and brings the step to 96.2 ps. Set it to 0 once the flash is
+  drawn, because its taps will then lose the same fringe.
+
+DTC on channel tracks
+  In the first draw the DTC used the column and track scheme of the other strips, and its nodes carried 4.4 to
+  8.2 fF of wiring, about half of it to the neighbouring nodes, against the 1 fF that a flash tap's estimate
+  holds. The abutting row brought them to 1.5 to 1.6 fF.
+
+Shared nets across the whole strip
+  With the shared logic in the middle of one long strip and the channels at its ends, ``rs_a``, ``rb3`` and
+  ``rb4`` carried 94 to 102 fF, and the capacitor nodes 157 fF (``vxa``) and 127 fF (``vxb``), with 107 fF
+  of it to ``g`` and ``gbb``. Moving the shared logic and the DTC into their own strips under the axis, the
+  gates on the shared nets next to the axis and the channel tracks to a 0.6 um pitch gave 26 to 40 fF on
+  those nets and 41 to 57 fF on the capacitor nodes.
+
+Small metal pieces on narrow devices
+  The generator leaves a via and a short metal2 on each source and drain, and a 0.16 um metal1 strip on a
+  narrow device, which failed M1.d and M2.d. The script pads every strip with metal1 and every
+  rail-connected strip with metal2.
+
+Short tracks
+  A track whose columns lie at one x failed M3.d, so every track is at least 0.8 um long.
+
+DTC jogs and pads
+  The DTC's gate pads were 0.25 um tall and its node jogs 0.21 um, which left 0.02 um notches (M1.b), and an
+  isolated 0.4 x 0.21 um pad failed M1.d. Jogs and pads are now both 0.25 um tall, and a ballast plate starts
+  at its node's drain line.
