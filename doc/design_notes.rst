@@ -342,6 +342,17 @@ Model bench runs not shortened
   2.28 ns at tt, because the tap line runs 30 half taps, to about 2.7 ns at ss, and a run to 2.5 ns saved only
   3 s at tt with the same figures.
 
+Arm drivers' noise in the fine stage
+  The fine bench counts the drivers of the cells' arm and en gates, which the noise estimate leaves out because
+  its fixture ties those gates to the supply. It read 0.245 ps at ss on the schematic against the 0.2 ps
+  allowed. At 5 um the pull-up of each arm driver put its channel noise on the gate of the cell's upper NMOS,
+  which sits in saturation and passes it on to the discharge current. At one bias point at ss the arm gate gave
+  1.3 of 2.5e-22 A^2/Hz and the en gate 0.36. The arm pull-ups are now 20 um, and the outer NMOS of the NAND3
+  before each of them 6 um, so the arm edge keeps its delay within 3 ps. The bench then read 0.202 ps at ss,
+  still 1 % over (both runs are listed in the TDC notes). Pull-ups of 10 um on the en drivers moved the error
+  window's end by 38 ps at ss and were not taken. The cells' own devices and their kT/C alone give 0.159 ps at
+  ss.
+
 CPU rates
 ---------
 

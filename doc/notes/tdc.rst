@@ -20,6 +20,7 @@ File                             Contents
 ``benches/tdc_transfer.sh``      Transfer run: ramp deck, sampling, RTL decode, fit, spectrum, settle
                                  margin and the noise estimate
 ``benches/zq_tdc_noise.sp``      Noise estimate at the discharge bias points
+``benches/fine.py``              Fine bench: thermal jitter of one fine-stage conversion
 ``meas/zq_margin.cpp``           Time from each conversion's last code change to the sampling edge
 ===============================  ====================================================================
 
@@ -163,6 +164,92 @@ the lock point, 53 for a stop at tap 15, printed as ``tdc_noise_top_ps``). The r
 cells and drops out. The DTC's write chain is left out, because its noise enters the error cell and is
 shaped like the quantization error, and so are the detectors and arbiters.
 
+Fine bench
+----------
+
+The ``fine`` bench (``benches/fine.py``) measures the thermal jitter of one fine-stage conversion on the
+netlist that signoff passes it, which is the schematic until the stage is drawn and the extracted stage after.
+It is the bench of the row ``fine_jitter`` (at most 0.2 ps at tt, ss and ff) in ``signoff/zq_tdc_fine.toml``,
+and you run it one corner at a time as ``signoff sim signoff/zq_tdc_fine.toml fine --corner ss --schematic``.
+It finds every net it needs by name in both the schematic and the flat extraction (``vxa`` or ``xxa_v``).
+
+The bench first runs six conversions of the whole stage, with the residue edges through kit drivers as in
+``benches/zq_tdc_fine.sp`` and x = 0, and takes the last conversion and the channel that owns it. For each of
+that channel's two cells it finds the discharge between the moment the node last left its precharged level
+and the detector's rising edge: the spans where the node falls faster than a tenth of its fastest rate. For
+the x cell these are its window and its release, and for the error cell its write in the conversion before
+and its release. Each span is cut into parts of at most 20 ps.
+
+At the middle of each part the bench runs ``.noise`` (default solver) on a copy of the stage with its inner
+nets brought out as ports. Sources hold the four cell nodes, the channel selects, the inputs of the arm and en
+drivers and the stage's inputs at the transient's voltages. The cell's own arm and en gates are held through
+1 H, so their bias is the transient's even while a driver lags its input, and their drivers' noise still
+reaches them. A zero-volt source and a current-controlled source read the cell's short-circuit current noise
+at 1 GHz, once with the drivers live and once with 1 nF on both gates, which removes the drivers' noise and
+keeps the bias point. The difference is the drivers' part.
+
+The charge variance is the sum of S dt / 2 over the parts, up to the moment the node crosses the detector's
+trip point, which a DC sweep of the held cell gives. With the precharge kT/C, the jitter of a cell is::
+
+    sigma^2 = (sum of S dt / 2 + kT C) / (C s)^2
+
+where s is the transient's slope at the trip and C is the bias current over the slope at the same moments
+(about 1.17 pF at ss, detector and device loads included). ``jitter_ps`` is the root sum of squares of both
+cells. The deck first checks its readout on a 10 kohm resistor against 4kT/R within 2 %, and the bench fails
+on a missing or garbled figure.
+
+A driver in mid-switch has both halves conducting, and ``.noise`` reads it as a steady source 10 to 100 times
+its settled level. That noise moves the window's edge rather than the discharge current. Where either gate of
+the cell is below 0.8 of the supply or slews faster than 3 V/ns, the sample therefore counts the cell's own
+devices alone, and the time spent so is printed as ``x_edge_ps`` and ``error_edge_ps``.
+
+Left out are flicker noise (the white level at 1 GHz is taken), the jitter of the window and release edges
+(the residue edges, the pre-drivers, the release NAND and the drivers while they switch), the detectors, the
+arbiters, the DTC chain's timing, and noise that reaches both cells alike and drops out of t(oe) - t(ox).
+
+==========================================  ===========================================================
+Figure                                      Meaning
+==========================================  ===========================================================
+``jitter_ps``                               Thermal jitter of one conversion, the row's figure
+``jitter_cells_ps``                         Part from the cells' own devices
+``jitter_drivers_ps``                       Part from the arm and en drivers
+``jitter_precharge_ps``                     Part from the precharge kT/C
+``x_jitter_ps``, ``error_jitter_ps``        Each cell alone
+``x_trip_v``, ``x_slope_v_per_ns``          Detector trip from the DC sweep, and the slope there
+``x_cap_pf``, ``x_discharge_ps``            Node capacitance, and discharge time up to the trip
+``x_edge_ps``, ``x_samples``                Time counted without the drivers, and bias points
+``noise_readout``                           Readout check, the resistor's noise over 4kT/R
+``tran_cpu_s``, ``cpu_s``, ``wall_s``       CPU of the transient, CPU of the bench, wall time
+==========================================  ===========================================================
+
+The error cell prints the same figures with ``error_`` in place of ``x_``.
+
+The figures below are from the schematic with estimated wire loads. The row "after" is ``signoff sim
+signoff/zq_tdc_fine.toml fine --corner CORNER --schematic`` at 8503c35, one corner at a time. The row
+"before" is ``python3 benches/fine.py --corner CORNER`` with ``SIGNOFF_NETLIST`` set to the schematic of
+717d11d, with 5 um pull-ups on every arm driver.
+
+=============================  ========  ========  ========
+Figure                         tt        ss        ff
+=============================  ========  ========  ========
+``jitter_ps`` before           0.133     0.245     0.074
+``jitter_ps`` after            0.110     0.202     0.066
+``jitter_cells_ps`` after      0.075     0.137     0.045
+``jitter_drivers_ps`` after    0.068     0.125     0.041
+``jitter_precharge_ps`` after  0.043     0.079     0.027
+``jitter_drivers_ps`` before   0.100     0.186     0.052
+``cpu_s`` after                158       193       117
+=============================  ========  ========  ========
+
+Before the change the arm drivers gave most of the driver part (see the design notes). At one bias point at
+ss the cell's current noise stays within 10 % above and 3 % below its 1 GHz value from 0.1 to 3.2 GHz, so
+the spot value stands for the white level over the discharge. At ss the row is missed by 1 % on the
+schematic, and the extracted wiring will add to it. The cells' own devices and their kT/C give 0.159 ps
+there, so 0.17 ps needs the cells' capacitance and current scaled up together, which keeps the slope
+(equation 17 of the reference goes as the square root of C over I), or quieter en drivers whose edges are
+retimed. Neither has been done. The bench counts no edge jitter, and the error cell's write is counted in
+full, because noise written into the error cell reaches the next conversion's output unshaped.
+
 Results
 -------
 
@@ -177,9 +264,9 @@ Flash range (ps)           1153      1579      867       ``benches/zq_tdc_flash.
 Residue x, min (ps)        -21       -39       -13       ``benches/zq_tdc_flash.sp``
 Residue x, max (ps)        44        57        27        ``benches/zq_tdc_flash.sp``
 Flash power (mW)           0.31      0.26      0.36      ``benches/zq_tdc_flash.sp``
-Fine cell slope (V/ns)     2.11      1.27      3.18      ``benches/zq_tdc_fine.sp``
-Fine thermal jitter (ps)   0.091     0.174     0.053     ``benches/zq_tdc_fine.sp``
-Fine power (mW)            0.85      0.80      0.91      ``benches/zq_tdc_fine.sp``
+Fine cell slope (V/ns)     2.12      1.28      3.19      ``benches/zq_tdc_fine.sp``
+Fine thermal jitter (ps)   0.091     0.173     0.053     ``benches/zq_tdc_fine.sp``
+Fine power (mW)            0.90      0.84      0.96      ``benches/zq_tdc_fine.sp``
 =========================  ========  ========  ========  ==========================================
 
 The flash bench steps its 16 conversions by 80 ps, so each tap is sampled once or twice and the residue span
