@@ -172,6 +172,9 @@ netlist that signoff passes it, which is the schematic until the stage is drawn 
 It is the bench of the row ``fine_jitter`` (at most 0.2 ps at tt, ss and ff) in ``signoff/zq_tdc_fine.toml``,
 and you run it one corner at a time as ``signoff sim signoff/zq_tdc_fine.toml fine --corner ss --schematic``.
 It finds every net it needs by name in both the schematic and the flat extraction (``vxa`` or ``xxa_v``).
+A copy of the schematic flattened as the extraction names its nets (``xxa_m`` for ``xxa/m``, devices
+renumbered) gave the same figures at tt to the printed digit (``python3 benches/fine.py --corner tt`` with
+``SIGNOFF_NETLIST`` set to that copy, which is not kept).
 
 The bench first runs six conversions of the whole stage, with the residue edges through kit drivers as in
 ``benches/zq_tdc_fine.sp`` and x = 0, and takes the last conversion and the channel that owns it. For each of
