@@ -1,10 +1,10 @@
 # zq_tdc_fine layout
 
-# Device sizes in um of total width, per group
+# Device sizes in um of total width, per group; a list gives a NAND's series devices from the output
 array set W {
     cell_p 30   cell_n 9
-    sx_n 2      sx_p 1
-    arm_n 5     arm_p 5
+    sx_n {6 2 6}  sx_p 1
+    arm_n 5     arm_p 20
     t_n 2       t_p 2
     en_n 5      en_p 5
     k_n 6       k_p 4
@@ -71,7 +71,12 @@ foreach s $strips {
 # Put one device at x; its strips alternate drain and source. Returns the next free x.
 proc place {type name w g d s x} {
     global strip mirror devices fmax col_gap pitch
+    # fewest fingers within the limit that split the width exactly on the 10 nm grid
     set nf [expr {int(ceil($w / $fmax($strip) - 1e-6))}]
+    for {set n $nf} {$n < $nf + 4} {incr n} {
+        set f [expr {double($w) / $n * 100.0}]
+        if {abs($f - round($f)) < 1e-6} { set nf $n; break }
+    }
     set wf [r5 [expr {double($w) / $nf}]]
     set nets {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -146,8 +151,9 @@ proc nand {out ins wn wp} {
     for {set i 1} {$i <= $n} {incr i} {
         set in [lindex $ins [expr {$i - 1}]]
         set bottom [expr {$i == $n ? "vss" : "m$i$out"}]
+        set w [lindex $wn [expr {min($i, [llength $wn]) - 1}]]
         mos p P$i$out $wp $in $out vdd
-        mos n N$i$out $wn $in $top $bottom
+        mos n N$i$out $w $in $top $bottom
         set top $bottom
     }
 }
@@ -487,6 +493,10 @@ foreach s [concat $strips dtcn dtcp] {
     set ends {}
     foreach sp $spans {
         lassign $sp net left right
+        if {$s eq "main" && $net in $cap_order} {
+            set span($s,$net) [list $left $right]
+            continue
+        }
         set t 0
         while {$t < [llength $ends] && [lindex $ends $t] + 0.52 > $left} { incr t }
         if {$t == [llength $ends]} { lappend ends $right } else { lset ends $t $right }
@@ -494,6 +504,16 @@ foreach s [concat $strips dtcn dtcp] {
         set span($s,$net) [list $left $right]
     }
     set ntracks($s) [llength $ends]
+
+    # The capacitor nodes get tracks of their own at the channel's edge, each channel's pair mirroring
+    # the other's, with an empty track below, so both channels' nodes have the same neighbours
+    if {$s eq "main"} {
+        foreach net {veb vxb vxa vea} {
+            incr ntracks($s)
+            set track($s,$net) $ntracks($s)
+        }
+        incr ntracks($s)
+    }
 }
 puts "tracks: main $ntracks(main), logic $ntracks(logic), dtc $ntracks(dtcn) over the NMOS and $ntracks(dtcp) over the PMOS"
 
