@@ -30,8 +30,9 @@ array set W {
 }
 set cap_size 26
 
-# Finger width limit per strip
-array set fmax {main 3.0 logic 3.0}
+# Finger width limit per strip and row. The cells' 9 um NMOS stay one finger, because 3 um fingers
+# carry about 10 % less current per um at ss in the kit's models and slow the discharge.
+array set fmax {main,n 9.0 main,p 6.0 logic,n 6.0 logic,p 6.0}
 
 # Grid of columns and tracks
 set col_gap 0.46
@@ -72,7 +73,7 @@ foreach s $strips {
 proc place {type name w g d s x} {
     global strip mirror devices fmax col_gap pitch
     # fewest fingers within the limit that split the width exactly on the 10 nm grid
-    set nf [expr {int(ceil($w / $fmax($strip) - 1e-6))}]
+    set nf [expr {int(ceil($w / $fmax($strip,$type) - 1e-6))}]
     for {set n $nf} {$n < $nf + 4} {incr n} {
         set f [expr {double($w) / $n * 100.0}]
         if {abs($f - round($f)) < 1e-6} { set nf $n; break }
@@ -599,10 +600,30 @@ proc column {x y1 yt} {
     via via2 $x $yt
 }
 
+# Draw one kit generator cell a parameter set, named after its parameters, and place it at the box
+# as inst. magic::gencell names its cells by a 30-bit hash of the parameters, and two sets here hash
+# alike (a 5 um PMOS and five 6 um fingers), so it would draw both into one cell.
+proc generate {device inst args} {
+    set name [string map {. p} [join [concat $device $args] _]]
+    if {[cellname list exists $name] eq "0"} {
+        set parameters [dict merge [sg13g2::${device}_defaults] $args]
+        set parameters [sg13g2::${device}_check $parameters]
+        cellname create $name
+        pushstack $name
+        sg13g2::${device}_draw $parameters
+        property library sg13g2
+        property gencell $device
+        property parameters $parameters
+        popstack
+    }
+    box values 0 0 0 0
+    getcell $name
+    identify $inst
+}
+
 # Place a generator device with its diffusion centred on (x, y)
 proc device {type name w nf x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_${type}mos X$name w $w l 0.13 nf $nf {*}$args
+    generate sg13_lv_${type}mos X$name w $w l 0.13 nf $nf {*}$args
     select cell X$name
     lassign [box values] bx1 by1 bx2 by2
     move to [r5 [expr {$x - ($bx2 - $bx1) / 2.0}]] [r5 [expr {$y - ($by2 - $by1) / 2.0}]]
@@ -619,9 +640,7 @@ foreach s $strips {
         set topc [expr {$toward > 0 ? 1 : 0}]
         set botc [expr {1 - $topc}]
         set inst [format "X%s" $name]
-        box values 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_${type}mos $inst w $wf l 0.13 nf $nf \
-            topc $topc botc $botc viagate 0
+        generate sg13_lv_${type}mos $inst w $wf l 0.13 nf $nf topc $topc botc $botc viagate 0
         select cell $inst
         lassign [box values] bx1 by1 bx2 by2
         set bw [expr {$bx2 - $bx1}]
@@ -752,8 +771,7 @@ set plate [expr {$cap_size / 2.0 + 0.6}]
 set yc [expr {$y_vss_top + 3.0 + $plate}]
 foreach v $cap_order {
     set xc $cap_centre($v)
-    box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim C$v w $cap_size l $cap_size
+    generate cap_cmim C$v w $cap_size l $cap_size
     select cell C$v
     lassign [box values] bx1 by1 bx2 by2
     move to [r5 [expr {$xc - ($bx2 - $bx1) / 2.0}]] [r5 [expr {$yc - ($by2 - $by1) / 2.0}]]
