@@ -461,17 +461,18 @@ share their columns. In the DTC the inverters abut at a 1.1 um pitch, the PMOS a
 line, and each node stays on metal1 from its drain to the next gate. Metal4 risers next to the axis carry the
 nets between strips, so both channels see the same length of each shared net.
 
-The device sizes are the Tcl array ``W`` at the top of the script, one entry a device group, and fingers are
-at most 3 um wide. Change a size there and in ``analog/zq_tdc_fine.spice``, then run ``make layout``.
+The device sizes are the Tcl array ``W`` at the top of the script, one entry a device group. Fingers are at
+most 6 um wide, and the cells' 9 um NMOS are one finger each. Change a size there and in
+``analog/zq_tdc_fine.spice``, then run ``make layout``.
 
 ====================  ==========================================
 Figure                Value
 ====================  ==========================================
-Size                  218.0 x 72.9 um, 15,889 um2
+Size                  186.4 x 89.7 um, 16,716 um2
 Devices               281 MOS and 4 cap_cmim
-Wiring                1,092 fF (C only)
-Capacitor nodes       41.0 to 56.8 fF of wiring each
-DTC step nodes        4.0 to 4.3 fF, ballast plates included
+Wiring                1,127 fF (C only)
+Capacitor nodes       47.2 and 47.3 fF (x cells), 38.1 and 38.3 fF (error cells)
+DTC step nodes        4.0 to 4.3 fF with their plates, other DTC nodes 1.5 fF
 DRC                   no violation (kit deck, antennas and density not run)
 LVS                   match
 ====================  ==========================================
@@ -485,8 +486,10 @@ DTC step and the pre-layout models
   ``p2``) is 96.0 ps in the schematic with its estimated wire loads and 76.1 ps in the same netlist at
   ``pre_layout=0``, while the flash tap of the schematic flash is 98.7 ps. With 1.6 fF of drawn wire a node
   the extracted DTC gave 79.8 ps. A metal1 plate of 4.7 um on each step node (``p0`` to ``p2``, the Tcl
-  variable ``dtc_ballast``) adds about 2.5 fF and brings the step to 96.2 ps. Set it to 0 once the flash is
-  drawn, because its taps will then lose the same fringe.
+  variable ``dtc_ballast``) adds about 2.5 fF and brings the step to 96.4 ps. Set it to 0 once the flash is
+  drawn, because its taps will then lose the same fringe. The plates alone did not mend the TDC at ss: with
+  2.4 fF on each step node of the extracted stage before the finger change, ``benches/tdc_transfer.sh`` still
+  gave an LSB of 60.7 ps and 45.6 ps in band, against 59.9 and 39.0 ps without them.
 
 DTC on channel tracks
   In the first draw the DTC used the column and track scheme of the other strips, and its nodes carried 4.4 to
@@ -499,6 +502,27 @@ Shared nets across the whole strip
   of it to ``g`` and ``gbb``. Moving the shared logic and the DTC into their own strips under the axis, the
   gates on the shared nets next to the axis and the channel tracks to a 0.6 um pitch gave 26 to 40 fF on
   those nets and 41 to 57 fF on the capacitor nodes.
+
+Capacitor nodes unequal
+  With the capacitor nodes packed among the other tracks, ``vxa`` had 56.8 fF against 49.7 fF on ``vxb``,
+  and ``vea`` 50.5 fF against 41.0 fF on ``veb``, because each had other neighbours. The four nodes now have
+  tracks of their own at the channel's edge, in the order ``vea``, ``vxa``, ``vxb``, ``veb`` with an empty
+  track below, and the pairs differ by 0.1 and 0.2 fF.
+
+Narrow fingers slow the cells
+  With every device folded into 3 um fingers, the extracted cell discharged at 1.133 V/ns at ss against
+  1.273 V/ns in the schematic (``benches/zq_tdc_fine.sp``), and the release came 210 ps later. The schematic's
+  single 9 um NMOS split as three 3 um devices gave 1.151 V/ns, so the kit's models carry about 10 % less
+  current a um in 3 um fingers at ss. The cells' NMOS are now one 9 um finger, and the slope is 1.247 V/ns
+  against 1.281 V/ns in the schematic with the 20 um arm pull-ups, the rest being the 47 fF of wiring on the
+  node. The release is still 160 ps later at ss (2.004 against 1.844 ns), from the wiring on ``rs_a``, the
+  arm gates and the detectors.
+
+Generator cells drawn twice
+  ``magic::gencell`` names a generator cell by a 30-bit hash of its parameters. A 5 um PMOS and a PMOS of
+  five 6 um fingers hashed alike, so Magic drew both into one cell, and DRC and LVS failed on every device of
+  either size. The script now draws each parameter set into a cell named after the parameters, with the
+  kit's own draw procedures.
 
 Small metal pieces on narrow devices
   The generator leaves a via and a short metal2 on each source and drain, and a 0.16 um metal1 strip on a
