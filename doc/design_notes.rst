@@ -487,9 +487,9 @@ DTC step and the pre-layout models
   ``pre_layout=0``, while the flash tap of the schematic flash is 98.7 ps. With 1.6 fF of drawn wire a node
   the extracted DTC gave 79.8 ps. A metal1 plate of 4.7 um on each step node (``p0`` to ``p2``, the Tcl
   variable ``dtc_ballast``) adds about 2.5 fF and brings the step to 96.4 ps. Set it to 0 once the flash is
-  drawn, because its taps will then lose the same fringe. The plates alone did not mend the TDC at ss: with
-  2.4 fF on each step node of the extracted stage before the finger change, ``benches/tdc_transfer.sh`` still
-  gave an LSB of 60.7 ps and 45.6 ps in band, against 59.9 and 39.0 ps without them.
+  drawn, because its taps will then lose the same fringe. The plates alone did not mend the TDC at ss: on an
+  earlier draw, 2.4 fF added in the netlist on each step node gave an LSB of 60.7 ps and 45.6 ps in band
+  (``benches/tdc_transfer.sh``), where the draw before it without them had given 59.9 and 39.0 ps.
 
 DTC on channel tracks
   In the first draw the DTC used the column and track scheme of the other strips, and its nodes carried 4.4 to
@@ -536,3 +536,18 @@ DTC jogs and pads
   The DTC's gate pads were 0.25 um tall and its node jogs 0.21 um, which left 0.02 um notches (M1.b), and an
   isolated 0.4 x 0.21 um pad failed M1.d. Jogs and pads are now both 0.25 um tall, and a ballast plate starts
   at its node's drain line.
+
+Rows too tall for the well ties
+  PMOS rows 20 um tall, tried so that the arm pull-ups and the precharge devices were single fingers, put
+  P+ diffusion more than 20 um from an nSD tie (LU.a), and the fine bench read 0.237 ps at ss against 0.231
+  ps with 6 um fingers. The rows stay at 6 um.
+
+Extracted stage in the TDC at ss
+  ``signoff sim signoff/zarquad.toml tdc --corner ss`` on the layout as described above gave an LSB of
+  59.14 ps, 25.13 ps in band, an offset of 111.0 ps, an INL of 70.0 ps and a settle margin of -793.7 ps,
+  against 51.035, 8.235, 199.5, 62.52 and -174.6 ps on the schematic (the clean-clone CI run of 8ac875c).
+  The words still rise in flat runs of five to ten conversions where the schematic's alternate. The extracted
+  stage releases 160 ps later than its schematic at ss and the codes settle later still, so more of them are
+  sampled before they settle (review finding L2). The fine bench read 0.231 ps at ss on the layout against
+  0.203 ps on the schematic, with the drivers' share rising from 0.127 to 0.167 ps, and the x cell's arm gate
+  still moving for 79 ps of its discharge against 40 ps in the schematic.
