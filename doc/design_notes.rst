@@ -548,6 +548,6 @@ Extracted stage in the TDC at ss
   against 51.035, 8.235, 199.5, 62.52 and -174.6 ps on the schematic (the clean-clone CI run of 8ac875c).
   The words still rise in flat runs of five to ten conversions where the schematic's alternate. The extracted
   stage releases 160 ps later than its schematic at ss and the codes settle later still, so more of them are
-  sampled before they settle (review finding L2). The fine bench read 0.231 ps at ss on the layout against
+  sampled before they settle (finding L2 of the design review). The fine bench read 0.231 ps at ss on the layout against
   0.203 ps on the schematic, with the drivers' share rising from 0.127 to 0.167 ps, and the x cell's arm gate
   still moving for 79 ps of its discharge against 40 ps in the schematic.
