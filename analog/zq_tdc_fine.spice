@@ -8,12 +8,14 @@ XP y a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=
 
 * Time-register cell: tristate inverter on cap_cmim
 .subckt zq_tdc_fine_cell v pre arm en vdd vss
-* 1.05 pF and 2.2 mA at tt give 2.1 V/ns, so a 150 ps window leaves v above 0.85 V, clear of the
-* detector's trip point. The size is set by equation 17 of the reference at ss, under 0.2 ps rms.
-XP v pre vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=60.68u m=1
-XN1 v arm m vss sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u m=1
-XN2 m en vss vss sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u m=1
-XC v vss cap_cmim w=26u l=26u
+* 1.58 pF and 3.5 mA at tt give 2.2 V/ns, so a 150 ps window leaves v above 0.85 V, clear of the
+* detector's trip point. Cap, precharge and stack are 1.5 times the first cell's (26 um, 30 um, 9 um),
+* which keeps the slope and lowers the thermal jitter by 1.22 (equation 17 of the reference).
+* The precharge is two fingers, because one 45 um finger left the error cell 50 mV short at ss.
+XP v pre vdd vdd sg13_lv_pmos w=45u l=0.13u ng=2 ad=8.55p as=15.3p pd=45.76u ps=91.36u m=1
+XN1 v arm m vss sg13_lv_nmos w=13.5u l=0.13u ng=1 ad=4.59p as=4.59p pd=27.68u ps=27.68u m=1
+XN2 m en vss vss sg13_lv_nmos w=13.5u l=0.13u ng=1 ad=4.59p as=4.59p pd=27.68u ps=27.68u m=1
+XC v vss cap_cmim w=31.845u l=31.845u
 * estimated wire loads (m is shared diffusion)
 Cwv v vss 3f
 .ends zq_tdc_fine_cell
@@ -45,8 +47,9 @@ Xrrb3 rb2 rb3 vdd vss zq_tdc_fine_inv
 * rb4 drives both release NANDs, 16 um of gates, so it is twice a line inverter
 XNrb4 rb4 rb3 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1
 XPrb4 rb4 rb3 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u m=1
-* trim: the gate load on rb3 centres the loop, v = x + e with no offset
-XTrim vss rb3 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
+* trim: the gate load on rb3 centres the loop, v = x + e with no offset. It is 17 um because the
+* larger en drivers delay the end of the error write, and at 6 um the first v read 54 ps low at ss.
+XTrim vss rb3 vss vss sg13_lv_nmos w=17u l=0.13u ng=1 ad=5.78p as=5.78p pd=34.68u ps=34.68u m=1
 
 * A window opens when arm turns on a cell's upper NMOS and closes when en turns off the lower one, so
 * no short pulse has to pass a gate. The release then turns en back on in both cells of the owner.
@@ -55,54 +58,57 @@ XTrim vss rb3 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u
 Xxa vxa g armxa enxa vdd vss zq_tdc_fine_cell
 Xea vea kea armea enea vdd vss zq_tdc_fine_cell
 * x window, rs_a to rb3
-* 6 um outer devices, so the arm edge keeps its delay with 20 um pull-ups to drive
+* Pre-drivers keep their sizes, so rs_a, q0, ql7 and hlb see the same load. The x and error arm
+* edges slow alike and cancel in v.
 XN1sxa sxa g m1sxa vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XN2sxa m1sxa rs_a m2sxa vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XN3sxa m2sxa vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XP1sxa sxa g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XP2sxa sxa rs_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XP3sxa sxa vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-XN1armxa armxa vdd narmxa vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XN2armxa narmxa sxa vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-* 20 um pull-ups: at 5 um their channel noise on the arm gate of the upper NMOS was half the
-* stage's thermal noise at ss (fine bench)
-XP1armxa armxa vdd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=1
-XP2armxa armxa sxa vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=1
+XN1armxa armxa vdd narmxa vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XN2armxa narmxa sxa vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+* 30 um pull-ups, scaled by 1.5 with the cell from the 20 um that kept their noise off the arm gate
+XP1armxa armxa vdd vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=60.68u m=1
+XP2armxa armxa sxa vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=60.68u m=1
 XN1txa txa rb3 ntxa vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XN2txa ntxa g vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XP1txa txa rb3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XP2txa txa g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XN1enxa enxa awkba nenxa vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XN2enxa nenxa txa vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XP1enxa enxa awkba vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XP2enxa enxa txa vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
+* en driver, 7.5 um with the cell
+XN1enxa enxa awkba nenxa vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XN2enxa nenxa txa vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XP1enxa enxa awkba vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XP2enxa enxa txa vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
 * Error cell: precharged from the start of the other channel's conversion until that channel's x cell
 * falls at its release, then written from q0 to hlb, and armed through its own conversion.
-XN1kea kea gbb nkea vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
-XN2kea nkea vxb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
-XP1kea kea gbb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XP2kea kea vxb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-* 6 um outer devices, so the arm edge keeps its delay with 20 um pull-ups to drive
+* 9 um and 6 um to drive the larger precharge
+XN1kea kea gbb nkea vss sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u m=1
+XN2kea nkea vxb vss vss sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u m=1
+XP1kea kea gbb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
+XP2kea kea vxb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
+* Pre-drivers keep their sizes, so rs_a, q0, ql7 and hlb see the same load. The x and error arm
+* edges slow alike and cancel in v.
 XN1sea sea gbb m1sea vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XN2sea m1sea q0 m2sea vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XN3sea m2sea ql7 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XP1sea sea gbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XP2sea sea q0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XP3sea sea ql7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-XN1armea armea gbb narmea vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XN2armea narmea sea vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-* 20 um pull-ups: at 5 um their channel noise on the arm gate of the upper NMOS was half the
-* stage's thermal noise at ss (fine bench)
-XP1armea armea gbb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=1
-XP2armea armea sea vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=1
+XN1armea armea gbb narmea vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XN2armea narmea sea vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+* 30 um pull-ups, scaled by 1.5 with the cell from the 20 um that kept their noise off the arm gate
+XP1armea armea gbb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=60.68u m=1
+XP2armea armea sea vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=60.68u m=1
 XN1tea tea hlb ntea vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XN2tea ntea gbb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XP1tea tea hlb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XP2tea tea gbb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XN1enea enea awkba nenea vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XN2enea nenea tea vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XP1enea enea awkba vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XP2enea enea tea vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
+* en driver, 7.5 um with the cell
+XN1enea enea awkba nenea vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XN2enea nenea tea vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XP1enea enea awkba vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XP2enea enea tea vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
 * release, 6 um stacks because each drives the en gates of both cells
 XN1awkba awkba rb4 m1awkba vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XN2awkba m1awkba rs_a m2awkba vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
@@ -115,53 +121,55 @@ XP3awkba awkba g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 Xxb vxb gbb armxb enxb vdd vss zq_tdc_fine_cell
 Xeb veb keb armeb eneb vdd vss zq_tdc_fine_cell
 * x window, rs_a to rb3
-* 6 um outer devices, so the arm edge keeps its delay with 20 um pull-ups to drive
+* Pre-drivers keep their sizes, so rs_a, q0, ql7 and hlb see the same load. The x and error arm
+* edges slow alike and cancel in v.
 XN1sxb sxb gbb m1sxb vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XN2sxb m1sxb rs_a m2sxb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XN3sxb m2sxb vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XP1sxb sxb gbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XP2sxb sxb rs_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XP3sxb sxb vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-XN1armxb armxb vdd narmxb vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XN2armxb narmxb sxb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-* 20 um pull-ups: at 5 um their channel noise on the arm gate of the upper NMOS was half the
-* stage's thermal noise at ss (fine bench)
-XP1armxb armxb vdd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=1
-XP2armxb armxb sxb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=1
+XN1armxb armxb vdd narmxb vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XN2armxb narmxb sxb vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+* 30 um pull-ups, scaled by 1.5 with the cell from the 20 um that kept their noise off the arm gate
+XP1armxb armxb vdd vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=60.68u m=1
+XP2armxb armxb sxb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=60.68u m=1
 XN1txb txb rb3 ntxb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XN2txb ntxb gbb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XP1txb txb rb3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XP2txb txb gbb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XN1enxb enxb awkbb nenxb vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XN2enxb nenxb txb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XP1enxb enxb awkbb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XP2enxb enxb txb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-* error cell precharge, write and arm
-XN1keb keb g nkeb vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
-XN2keb nkeb vxa vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
-XP1keb keb g vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XP2keb keb vxa vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-* 6 um outer devices, so the arm edge keeps its delay with 20 um pull-ups to drive
+* en driver, 7.5 um with the cell
+XN1enxb enxb awkbb nenxb vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XN2enxb nenxb txb vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XP1enxb enxb awkbb vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XP2enxb enxb txb vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+* error cell precharge, write and arm, sized as in channel a
+XN1keb keb g nkeb vss sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u m=1
+XN2keb nkeb vxa vss vss sg13_lv_nmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u m=1
+XP1keb keb g vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
+XP2keb keb vxa vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
+* Pre-drivers keep their sizes, so rs_a, q0, ql7 and hlb see the same load. The x and error arm
+* edges slow alike and cancel in v.
 XN1seb seb g m1seb vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XN2seb m1seb q0 m2seb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XN3seb m2seb ql7 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XP1seb seb g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XP2seb seb q0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XP3seb seb ql7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-XN1armeb armeb g narmeb vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XN2armeb narmeb seb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-* 20 um pull-ups: at 5 um their channel noise on the arm gate of the upper NMOS was half the
-* stage's thermal noise at ss (fine bench)
-XP1armeb armeb g vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=1
-XP2armeb armeb seb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u m=1
+XN1armeb armeb g narmeb vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XN2armeb narmeb seb vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+* 30 um pull-ups, scaled by 1.5 with the cell from the 20 um that kept their noise off the arm gate
+XP1armeb armeb g vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=60.68u m=1
+XP2armeb armeb seb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=1 ad=10.2p as=10.2p pd=60.68u ps=60.68u m=1
 XN1teb teb hlb nteb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XN2teb nteb g vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XP1teb teb hlb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 XP2teb teb g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XN1eneb eneb awkbb neneb vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XN2eneb neneb teb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XP1eneb eneb awkbb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
-XP2eneb eneb teb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u m=1
+* en driver, 7.5 um with the cell
+XN1eneb eneb awkbb neneb vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XN2eneb neneb teb vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XP1eneb eneb awkbb vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
+XP2eneb eneb teb vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 ad=2.55p as=2.55p pd=15.68u ps=15.68u m=1
 * release, as in channel a
 XN1awkbb awkbb rb4 m1awkbb vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XN2awkbb m1awkbb rs_a m2awkbb vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
