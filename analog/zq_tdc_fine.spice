@@ -47,9 +47,10 @@ Xrrb3 rb2 rb3 vdd vss zq_tdc_fine_inv
 * rb4 drives both release NANDs, 16 um of gates, so it is twice a line inverter
 XNrb4 rb4 rb3 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1
 XPrb4 rb4 rb3 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u m=1
-* trim: the gate load on rb3 centres the loop, v = x + e with no offset. It is 17 um because the
-* larger en drivers delay the end of the error write, and at 6 um the first v read 54 ps low at ss.
-XTrim vss rb3 vss vss sg13_lv_nmos w=17u l=0.13u ng=1 ad=5.78p as=5.78p pd=34.68u ps=34.68u m=1
+* trim: the gate load on rb3 centres the loop, v = x + e with no offset. It is 11.5 um because the
+* larger en drivers delay the end of the error write. At 6 um the ramp's codes in the fine stage
+* deck summed 5 lower than with the first cells at ss, and at 17 um 3 to 7 higher at tt, ss and ff.
+XTrim vss rb3 vss vss sg13_lv_nmos w=11.5u l=0.13u ng=1 ad=3.91p as=3.91p pd=23.68u ps=23.68u m=1
 
 * A window opens when arm turns on a cell's upper NMOS and closes when en turns off the lower one, so
 * no short pulse has to pass a gate. The release then turns en back on in both cells of the owner.
