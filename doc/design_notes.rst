@@ -342,16 +342,37 @@ Model bench runs not shortened
   2.28 ns at tt, because the tap line runs 30 half taps, to about 2.7 ns at ss, and a run to 2.5 ns saved only
   3 s at tt with the same figures.
 
-Arm drivers' noise in the fine stage
+Thermal noise of the fine stage
   The fine bench counts the drivers of the cells' arm and en gates, which the noise estimate leaves out because
   its fixture ties those gates to the supply. It read 0.245 ps at ss on the schematic against the 0.2 ps
   allowed. At 5 um the pull-up of each arm driver put its channel noise on the gate of the cell's upper NMOS,
   which sits in saturation and passes it on to the discharge current. At one bias point at ss the arm gate gave
-  1.3 of 2.5e-22 A^2/Hz and the en gate 0.36. The arm pull-ups are now 20 um, and the outer NMOS of the NAND3
-  before each of them 6 um, so the arm edge keeps its delay within 3 ps. The bench then read 0.202 ps at ss,
-  still 1 % over (both runs are listed in the TDC notes). Pull-ups of 10 um on the en drivers moved the error
-  window's end by 38 ps at ss and were not taken. The cells' own devices and their kT/C alone give 0.159 ps at
-  ss.
+  1.3 of 2.5e-22 A^2/Hz and the en gate 0.36. With 20 um arm pull-ups and 6 um outer NMOS in the NAND3 before
+  each of them, the arm edge kept its delay within 3 ps and the bench read 0.202 ps at ss, still 1 % over.
+  Pull-ups of 10 um on the en drivers moved the error window's end by 38 ps at ss and were not taken.
+
+  The cells, their arm and en drivers and the error cells' precharge NANDs were then scaled by 1.5 together,
+  which keeps the slope and, by equation 17 of the reference, divides every part of the jitter by 1.22. Each
+  cell is now a 31.845 um square cap_cmim (about 1.58 pF), a 45 um precharge PMOS in two fingers and two
+  13.5 um NMOS. The arm drivers are 7.5 um NMOS with 30 um pull-ups, and the en drivers 7.5 um. The bench
+  reads 0.168 ps at ss, with 0.108 ps from the cells, 0.112 ps from the drivers and 0.062 ps of kT/C, and
+  0.085 and 0.050 ps at tt and ff (``signoff sim signoff/zq_tdc_fine.toml fine --corner CORNER --schematic
+  -j 1`` at 15f7fda). An earlier extraction read about 6 % above its schematic, which would put the drawn
+  stage near 0.18 ps at ss.
+
+  The pre-drivers keep their sizes, so the residue edges, ``rb4`` and the DTC nodes ``q0``, ``ql7`` and
+  ``hlb`` see the load they had. Their slower edges move the x and error arm edges alike, and these cancel
+  in v. The en-off edge that ends the error write has no partner in the x cell, so the rb3 trim went from 6
+  to 11.5 um. The 16 codes of the ramp in ``benches/zq_tdc_fine.sp``, read from its waveforms before each
+  rising ``ref``, then sum to 1 less than with the first cells at ss and 2 more at tt and ff. At 6 um they
+  summed 5 less at ss, and at 17 um 3, 6 and 7 more at ss, tt and ff, where the fine bench read 0.163 ps at
+  ss. Because the stage's loop holds a period-two mode that settles slowly, single codes of a 16-conversion
+  ramp differ even where the sums agree. A single 45 um precharge finger charged the error cell to only
+  1.09 V of 1.14 V before its precharge ended at ss, and two fingers reach 1.15 V.
+
+  The stage's power from ``benches/zq_tdc_fine.sp`` rose from 0.90, 0.84 and 0.96 mW to 1.22, 1.15 and
+  1.29 mW at tt, ss and ff, and ``fine_release_ns`` from 1.407, 1.844 and 1.215 ns to 1.469, 1.873 and
+  1.238 ns. The transfer of the whole TDC has not been rerun with the new cells.
 
 CPU rates
 ---------

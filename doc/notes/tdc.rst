@@ -100,6 +100,10 @@ first size with the same ratio, so their trip point stays, and the inverters aft
 channel output gates are 1.5 to 2 times wider. The cells, their switches and the threshold pairs keep their
 sizes, so the slope, the thresholds and the thermal jitter stay as they were.
 
+For thermal jitter each cell is 1.5 times its first size: a 31.845 um square cap_cmim of about 1.58 pF, a
+45 um precharge PMOS in two fingers and two 13.5 um NMOS. The arm and en drivers are scaled with it, and the
+rb3 trim is 11.5 um (see the design notes).
+
 Outputs and channel identification
 ----------------------------------
 
@@ -197,7 +201,7 @@ trip point, which a DC sweep of the held cell gives. With the precharge kT/C, th
     sigma^2 = (sum of S dt / 2 + kT C) / (C s)^2
 
 where s is the transient's slope at the trip and C is the bias current over the slope at the same moments
-(about 1.17 pF at ss, detector and device loads included). ``jitter_ps`` is the root sum of squares of both
+(about 1.75 pF at ss, detector and device loads included). ``jitter_ps`` is the root sum of squares of both
 cells. The deck first checks its readout on a 10 kohm resistor against 4kT/R within 2 %, and the bench fails
 on a missing or garbled figure.
 
@@ -227,31 +231,41 @@ Figure                                      Meaning
 
 The error cell prints the same figures with ``error_`` in place of ``x_``.
 
-The figures below are from the schematic with estimated wire loads. The row "after" is ``signoff sim
-signoff/zq_tdc_fine.toml fine --corner CORNER --schematic`` at 8503c35, one corner at a time. The row
-"before" is ``python3 benches/fine.py --corner CORNER`` with ``SIGNOFF_NETLIST`` set to the schematic of
-717d11d, with 5 um pull-ups on every arm driver.
+The figures below are from the schematic with estimated wire loads, one corner at a time. Three designs
+were run:
 
-=============================  ========  ========  ========
-Figure                         tt        ss        ff
-=============================  ========  ========  ========
-``jitter_ps`` before           0.133     0.245     0.074
-``jitter_ps`` after            0.110     0.202     0.066
-``jitter_cells_ps`` after      0.075     0.137     0.045
-``jitter_drivers_ps`` after    0.068     0.125     0.041
-``jitter_precharge_ps`` after  0.043     0.079     0.027
-``jitter_drivers_ps`` before   0.100     0.186     0.052
-``cpu_s`` after                158       193       117
-=============================  ========  ========  ========
+* First cells with 5 um pull-ups on every arm driver: ``python3 benches/fine.py --corner CORNER`` with
+  ``SIGNOFF_NETLIST`` set to the schematic of 717d11d.
+* First cells with 20 um arm pull-ups: ``signoff sim signoff/zq_tdc_fine.toml fine --corner CORNER
+  --schematic`` at 8503c35.
+* Cells and drivers scaled by 1.5: the same command with ``-j 1`` at 15f7fda.
 
-Before the change the arm drivers gave most of the driver part (see the design notes). At one bias point at
+=======================  ==============  ========  ========  ========
+Figure                   Design          tt        ss        ff
+=======================  ==============  ========  ========  ========
+``jitter_ps``            5 um pull-ups   0.133     0.245     0.074
+``jitter_ps``            20 um pull-ups  0.110     0.202     0.066
+``jitter_ps``            scaled by 1.5   0.085     0.168     0.050
+``jitter_cells_ps``      20 um pull-ups  0.075     0.137     0.045
+``jitter_cells_ps``      scaled by 1.5   0.059     0.108     0.035
+``jitter_drivers_ps``    5 um pull-ups   0.100     0.186     0.052
+``jitter_drivers_ps``    20 um pull-ups  0.068     0.125     0.041
+``jitter_drivers_ps``    scaled by 1.5   0.051     0.112     0.028
+``jitter_precharge_ps``  20 um pull-ups  0.043     0.079     0.027
+``jitter_precharge_ps``  scaled by 1.5   0.034     0.062     0.021
+``x_cap_pf``             scaled by 1.5   1.60      1.75      1.45
+``cpu_s``                20 um pull-ups  158       193       117
+``cpu_s``                scaled by 1.5   135       206       115
+=======================  ==============  ========  ========  ========
+
+With 5 um pull-ups the arm drivers gave most of the driver part (see the design notes). At one bias point at
 ss the cell's current noise stays within 10 % above and 3 % below its 1 GHz value from 0.1 to 3.2 GHz, so
-the spot value stands for the white level over the discharge. At ss the row is missed by 1 % on the
-schematic, and the extracted wiring will add to it. The cells' own devices and their kT/C give 0.159 ps
-there, so 0.17 ps needs the cells' capacitance and current scaled up together, which keeps the slope
-(equation 17 of the reference goes as the square root of C over I), or quieter en drivers whose edges are
-retimed. Neither has been done. The bench counts no edge jitter, and the error cell's write is counted in
-full, because noise written into the error cell reaches the next conversion's output unshaped.
+the spot value stands for the white level over the discharge. Scaling the cells' capacitance and current
+together keeps the slope, and equation 17 of the reference, which goes as the square root of C over I, then
+divides every part by 1.22. At ss the cells and their kT/C came down by 1.27 and the drivers by 1.12, and
+the schematic reads 16 % below the row's limit. The bench counts no edge jitter, and the error cell's
+write is counted in full, because noise written into the error cell reaches the next conversion's output
+unshaped.
 
 Results
 -------
@@ -267,9 +281,9 @@ Flash range (ps)           1153      1579      867       ``benches/zq_tdc_flash.
 Residue x, min (ps)        -21       -39       -13       ``benches/zq_tdc_flash.sp``
 Residue x, max (ps)        44        57        27        ``benches/zq_tdc_flash.sp``
 Flash power (mW)           0.31      0.26      0.36      ``benches/zq_tdc_flash.sp``
-Fine cell slope (V/ns)     2.12      1.28      3.19      ``benches/zq_tdc_fine.sp``
-Fine thermal jitter (ps)   0.091     0.173     0.053     ``benches/zq_tdc_fine.sp``
-Fine power (mW)            0.90      0.84      0.96      ``benches/zq_tdc_fine.sp``
+Fine cell slope (V/ns)     2.22      1.34      3.33      ``benches/zq_tdc_fine.sp``
+Fine thermal jitter (ps)   0.071     0.136     0.042     ``benches/zq_tdc_fine.sp``
+Fine power (mW)            1.22      1.15      1.29      ``benches/zq_tdc_fine.sp``
 =========================  ========  ========  ========  ==========================================
 
 The flash bench steps its 16 conversions by 80 ps, so each tap is sampled once or twice and the residue span
@@ -277,8 +291,12 @@ is a sample, not the full sawtooth. Finer ramps of the flash alone (37 ps at ss,
 78 ps at ss and -21 to 55 ps at tt before the replica cap was cut from 3 by 3 to 2 by 2 um.
 
 The fine thermal jitter is the estimate of equation 17 of the reference for the two cells of a conversion,
-with gamma 2/3 and alpha 0.45 as there, the cell capacitance as drawn (1.05 pF) and the discharge current
-taken from the simulated slope at 0.9 V. The bench prints it as ``fine_jitter_ps``.
+with gamma 2/3 and alpha 0.45 as there, the cell capacitance as drawn and the discharge current taken from
+the simulated slope at 0.9 V. The bench prints it as ``fine_jitter_ps``. The deck's ``cell`` parameter
+still holds the first cell's 1.05 pF, so the fine rows above were run with ``--param cell=1.575p`` at
+15f7fda, which changes that estimate alone. With the first cells the rows read 2.12, 1.28 and 3.19 V/ns,
+0.091, 0.173 and 0.053 ps and 0.90, 0.84 and 0.96 mW, and ``fine_release_ns`` went from 1.407, 1.844 and
+1.215 ns to 1.469, 1.873 and 1.238 ns.
 
 The transfer figures come from ``benches/tdc_transfer.sh --corner CORNER``, which runs ``benches/zq_tdc.sp``
 (128 conversions, the interval ramping by 9.5 ps a conversion from 20 ps), samples the outputs at each falling
