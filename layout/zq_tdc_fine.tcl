@@ -2,12 +2,12 @@
 
 # Device sizes in um of total width, per group; a list gives a NAND's series devices from the output
 array set W {
-    cell_p 30   cell_n 9
+    cell_p 45   cell_n 13.5
     sx_n {6 2 6}  sx_p 1
-    arm_n 5     arm_p 20
+    arm_n 7.5   arm_p 30
     t_n 2       t_p 2
-    en_n 5      en_p 5
-    k_n 6       k_p 4
+    en_n 7.5    en_p 7.5
+    k_n 9       k_p 6
     awk_n 6     awk_p 2
     ff_n1 1
     ff_n2 2     ff_p2 2
@@ -16,7 +16,7 @@ array set W {
     g_n 6       g_p 12
     line_n 1.2  line_p 2.4
     rb4_n 2.4   rb4_p 4.8
-    trim 6
+    trim 11.5
     det_n 2     det_p 4
     thr_n 0.6   thr_p 1.2   thr_load 3
     arb 0.8
@@ -28,11 +28,12 @@ array set W {
     sel_n 1     sel_p 1     sel_hold 1.5
     cut_n 0.4   cut_p 0.8
 }
-set cap_size 26
+set cap_size 31.845
 
-# Finger width limit per strip and row. The cells' 9 um NMOS stay one finger, because 3 um fingers
-# carry about 10 % less current per um at ss in the kit's models and slow the discharge.
-array set fmax {main,n 9.0 main,p 6.0 logic,n 6.0 logic,p 6.0}
+# Finger width limit per strip and row. The cells' NMOS stay one finger, because 3 um fingers carry
+# about 10 % less current per um at ss in the kit's models and slow the discharge. PMOS fingers stop
+# at 15 um, so no P+ diffusion lies more than 20 um from the well tie under the vdd rail (LU.a).
+array set fmax {main,n 13.5 main,p 15.0 logic,n 6.0 logic,p 6.0}
 
 # Grid of columns and tracks
 set col_gap 0.46
@@ -607,6 +608,11 @@ proc generate {device inst args} {
     set name [string map {. p} [join [concat $device $args] _]]
     if {[cellname list exists $name] eq "0"} {
         set parameters [dict merge [sg13g2::${device}_defaults] $args]
+        # the kit's check clips a cap_cmim to 30 um a side, which the 1.5 times cells exceed
+        if {$device eq "cap_cmim"} {
+            dict set parameters wmax 40.0
+            dict set parameters lmax 40.0
+        }
         set parameters [sg13g2::${device}_check $parameters]
         cellname create $name
         pushstack $name
