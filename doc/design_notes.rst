@@ -482,18 +482,21 @@ share their columns. In the DTC the inverters abut at a 1.1 um pitch, the PMOS a
 line, and each node stays on metal1 from its drain to the next gate. Metal4 risers next to the axis carry the
 nets between strips, so both channels see the same length of each shared net.
 
-The device sizes are the Tcl array ``W`` at the top of the script, one entry a device group. Fingers are at
-most 6 um wide, and the cells' 9 um NMOS are one finger each. Change a size there and in
-``analog/zq_tdc_fine.spice``, then run ``make layout``.
+The device sizes are the Tcl array ``W`` at the top of the script, one entry a device group. PMOS fingers
+are at most 15 um wide in the channel strip and 6 um elsewhere, and the cells' 13.5 um NMOS are one finger
+each. Change a size there and in ``analog/zq_tdc_fine.spice``, then run ``make layout``. The kit's
+``cap_cmim`` check clips a side to 30 um, so the script lifts that limit for the 31.845 um capacitors, which
+Magic draws as 31.85 um and the kit's DRC deck accepts.
 
 ====================  ==========================================
 Figure                Value
 ====================  ==========================================
-Size                  186.4 x 89.7 um, 16,716 um2
+Size                  174.2 x 109.0 um, 18,989 um2
 Devices               281 MOS and 4 cap_cmim
-Wiring                1,127 fF (C only)
-Capacitor nodes       47.2 and 47.3 fF (x cells), 38.1 and 38.3 fF (error cells)
+Wiring                1,241 fF (C only)
+Capacitor nodes       56.0 and 56.1 fF (x cells), 46.5 and 46.8 fF (error cells)
 DTC step nodes        4.0 to 4.3 fF with their plates, other DTC nodes 1.5 fF
+``g``, ``gbb``        103 fF each
 DRC                   no violation (kit deck, antennas and density not run)
 LVS                   match
 ====================  ==========================================
