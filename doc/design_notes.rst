@@ -575,3 +575,11 @@ Extracted stage in the TDC at ss
   sampled before they settle (finding L2 of the design review). The fine bench read 0.231 ps at ss on the layout against
   0.203 ps on the schematic, with the drivers' share rising from 0.127 to 0.167 ps, and the x cell's arm gate
   still moving for 79 ps of its discharge against 40 ps in the schematic.
+
+Fine bench on the extracted 1.5 times cells
+  With the cells, arm and en drivers scaled by 1.5, ``signoff sim signoff/zq_tdc_fine.toml fine --corner ss``
+  read 0.160 ps on the schematic, but stopped on the extracted layout with "the node does not fall in the
+  span". The bench takes the owner of the last conversion from ``g`` 0.5 ns after the reference edge. On the
+  layout ``g`` carries 103 fF of wiring and crosses half the supply about 0.55 ns after that edge at ss, so the
+  bench reads channel b while channel a converts. Before the scaling the same bench read 0.231 ps on the
+  layout.
