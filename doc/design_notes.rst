@@ -567,13 +567,15 @@ Rows too tall for the well ties
   ps with 6 um fingers. The rows stay at 6 um.
 
 Extracted stage in the TDC at ss
-  ``signoff sim signoff/zarquad.toml tdc --corner ss`` on the layout as described above gave an LSB of
-  59.14 ps, 25.13 ps in band, an offset of 111.0 ps, an INL of 70.0 ps and a settle margin of -793.7 ps,
-  against 51.035, 8.235, 199.5, 62.52 and -174.6 ps on the schematic (the clean-clone CI run of 8ac875c).
-  The words still rise in flat runs of five to ten conversions where the schematic's alternate. The extracted
-  stage releases 160 ps later than its schematic at ss and the codes settle later still, so more of them are
-  sampled before they settle (finding L2 of the design review). The fine bench read 0.231 ps at ss on the layout against
-  0.203 ps on the schematic, with the drivers' share rising from 0.127 to 0.167 ps, and the x cell's arm gate
+  ``signoff sim signoff/zarquad.toml tdc --corner ss`` on the layout with the 1.5 times cells gave an LSB of
+  60.94 ps, 28.31 ps in band, an offset of 70.3 ps, an INL of 62.9 ps, a settle margin of -666.7 ps and
+  1.58 mW, against 51.035, 8.235, 199.5, 62.52 and -174.6 ps and 1.11 mW on the schematic with the first
+  cells (the clean-clone CI run of 8ac875c; no schematic run with the new sizes was made here). The layout
+  before the scaling gave 59.14, 25.13, 111.0, 70.0 and -793.7 ps. The words still rise in flat runs of five
+  to ten conversions where the schematic's alternate. The extracted stage releases 160 ps later than its
+  schematic at ss and the codes settle later still, so more of them are sampled before they settle (finding
+  L2 of the design review). The fine bench read 0.231 ps at ss on the layout before the scaling against
+  0.203 ps on its schematic, with the drivers' share rising from 0.127 to 0.167 ps, and the x cell's arm gate
   still moving for 79 ps of its discharge against 40 ps in the schematic.
 
 Fine bench on the extracted 1.5 times cells
