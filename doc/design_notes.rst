@@ -342,6 +342,38 @@ Model bench runs not shortened
   2.28 ns at tt, because the tap line runs 30 half taps, to about 2.7 ns at ss, and a run to 2.5 ns saved only
   3 s at tt with the same figures.
 
+Thermal noise of the fine stage
+  The fine bench counts the drivers of the cells' arm and en gates, which the noise estimate leaves out because
+  its fixture ties those gates to the supply. It read 0.245 ps at ss on the schematic against the 0.2 ps
+  allowed. At 5 um the pull-up of each arm driver put its channel noise on the gate of the cell's upper NMOS,
+  which sits in saturation and passes it on to the discharge current. At one bias point at ss the arm gate gave
+  1.3 of 2.5e-22 A^2/Hz and the en gate 0.36. With 20 um arm pull-ups and 6 um outer NMOS in the NAND3 before
+  each of them, the arm edge kept its delay within 3 ps and the bench read 0.202 ps at ss, still 1 % over.
+  Pull-ups of 10 um on the en drivers moved the error window's end by 38 ps at ss and were not taken.
+
+  The cells, their arm and en drivers and the error cells' precharge NANDs were then scaled by 1.5 together,
+  which keeps the slope and, by equation 17 of the reference, divides every part of the jitter by 1.22. Each
+  cell is now a 31.845 um square cap_cmim (about 1.58 pF), a 45 um precharge PMOS in two fingers and two
+  13.5 um NMOS. The arm drivers are 7.5 um NMOS with 30 um pull-ups, and the en drivers 7.5 um. The bench
+  reads 0.168 ps at ss, with 0.108 ps from the cells, 0.112 ps from the drivers and 0.062 ps of kT/C, and
+  0.085 and 0.050 ps at tt and ff (``signoff sim signoff/zq_tdc_fine.toml fine --corner CORNER --schematic
+  -j 1`` at 15f7fda). An earlier extraction read about 6 % above its schematic, which would put the drawn
+  stage near 0.18 ps at ss.
+
+  The pre-drivers keep their sizes, so the residue edges, ``rb4`` and the DTC nodes ``q0``, ``ql7`` and
+  ``hlb`` see the load they had. Their slower edges move the x and error arm edges alike, and these cancel
+  in v. The en-off edge that ends the error write has no partner in the x cell, so the rb3 trim went from 6
+  to 11.5 um. The 16 codes of the ramp in ``benches/zq_tdc_fine.sp``, read from its waveforms before each
+  rising ``ref``, then sum to 1 less than with the first cells at ss and 2 more at tt and ff. At 6 um they
+  summed 5 less at ss, and at 17 um 3, 6 and 7 more at ss, tt and ff, where the fine bench read 0.163 ps at
+  ss. Because the stage's loop holds a period-two mode that settles slowly, single codes of a 16-conversion
+  ramp differ even where the sums agree. A single 45 um precharge finger charged the error cell to only
+  1.09 V of 1.14 V before its precharge ended at ss, and two fingers reach 1.15 V.
+
+  The stage's power from ``benches/zq_tdc_fine.sp`` rose from 0.90, 0.84 and 0.96 mW to 1.22, 1.15 and
+  1.29 mW at tt, ss and ff, and ``fine_release_ns`` from 1.407, 1.844 and 1.215 ns to 1.469, 1.873 and
+  1.238 ns. The transfer of the whole TDC has not been rerun with the new cells.
+
 CPU rates
 ---------
 
@@ -427,3 +459,129 @@ These settings were tried and not taken:
 .. include:: notes/logic.rst
 .. include:: notes/model.rst
 .. include:: notes/meas.rst
+
+Fine stage layout
+-----------------
+
+The fine stage is the one block drawn so far. ``layout/zq_tdc_fine.tcl`` places the kit's device generators
+(``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``) and draws every wire itself. Run ``make layout`` to draw it
+in batch Magic into ``build/layout/`` and to check it with ``signoff run signoff/zq_tdc_fine.toml --only
+drc,lvs,pex``. ``make signoff`` draws it before it runs the configurations, and ``signoff/zarquad.toml``
+gives the cell its ``layout`` key, so every bench simulates the extracted stage.
+
+.. image:: img/zq_tdc_fine_layout.png
+
+The four capacitors sit at the top, mirrored about the vertical axis. Below them, one strip holds the two
+channels, channel a mirrored on the left and channel b on the right, with the release detectors (``ox``,
+``oe``) on the axis. Each channel lists the gates on the shared nets (``q0``, ``hlb``, ``rs_a``, ``rb3``,
+``rb4``) next to the axis, and each cell has its arm and enable gates beside it. The DTC row comes next, and
+the shared logic (channel select, residue inverters, thresholds, arbiters and outputs) is at the bottom. In
+the channel and logic strips every source, drain and gate has its own metal2 column to a metal3 track between
+the PMOS and NMOS rows, so no two columns cross; the two devices of an inverter stand one above the other and
+share their columns. In the DTC the inverters abut at a 1.1 um pitch, the PMOS and NMOS gates are one poly
+line, and each node stays on metal1 from its drain to the next gate. Metal4 risers next to the axis carry the
+nets between strips, so both channels see the same length of each shared net.
+
+The device sizes are the Tcl array ``W`` at the top of the script, one entry a device group. PMOS fingers
+are at most 15 um wide in the channel strip and 6 um elsewhere, and the cells' 13.5 um NMOS are one finger
+each. Change a size there and in ``analog/zq_tdc_fine.spice``, then run ``make layout``. The kit's
+``cap_cmim`` check clips a side to 30 um, so the script lifts that limit for the 31.845 um capacitors, which
+Magic draws as 31.85 um and the kit's DRC deck accepts.
+
+====================  ==========================================
+Figure                Value
+====================  ==========================================
+Size                  174.2 x 109.0 um, 18,989 um2
+Devices               281 MOS and 4 cap_cmim
+Wiring                1,241 fF (C only)
+Capacitor nodes       56.0 and 56.1 fF (x cells), 46.5 and 46.8 fF (error cells)
+DTC step nodes        4.0 to 4.3 fF with their plates, other DTC nodes 1.5 fF
+``g``, ``gbb``        103 fF each
+DRC                   no violation (kit deck, antennas and density not run)
+LVS                   match
+====================  ==========================================
+
+The figures come from ``make layout`` at the commit that added these notes.
+
+DTC step and the pre-layout models
+  The kit's MOS models add a gate fringe and a longer overlap when ``pre_layout=1``, the default that every
+  schematic uses, and the extracted netlist sets ``pre_layout=0``. Magic's C extraction does not put those
+  back, so the extracted stage is faster than its schematic. At ss the DTC step (half the time from ``p0`` to
+  ``p2``) is 96.0 ps in the schematic with its estimated wire loads and 76.1 ps in the same netlist at
+  ``pre_layout=0``, while the flash tap of the schematic flash is 98.7 ps. With 1.6 fF of drawn wire a node
+  the extracted DTC gave 79.8 ps. A metal1 plate of 4.7 um on each step node (``p0`` to ``p2``, the Tcl
+  variable ``dtc_ballast``) adds about 2.5 fF and brings the step to 96.4 ps. Set it to 0 once the flash is
+  drawn, because its taps will then lose the same fringe. The plates alone did not mend the TDC at ss: on an
+  earlier draw, 2.4 fF added in the netlist on each step node gave an LSB of 60.7 ps and 45.6 ps in band
+  (``benches/tdc_transfer.sh``), where the draw before it without them had given 59.9 and 39.0 ps.
+
+DTC on channel tracks
+  In the first draw the DTC used the column and track scheme of the other strips, and its nodes carried 4.4 to
+  8.2 fF of wiring, about half of it to the neighbouring nodes, against the 1 fF that a flash tap's estimate
+  holds. The abutting row brought them to 1.5 to 1.6 fF.
+
+Shared nets across the whole strip
+  With the shared logic in the middle of one long strip and the channels at its ends, ``rs_a``, ``rb3`` and
+  ``rb4`` carried 94 to 102 fF, and the capacitor nodes 157 fF (``vxa``) and 127 fF (``vxb``), with 107 fF
+  of it to ``g`` and ``gbb``. Moving the shared logic and the DTC into their own strips under the axis, the
+  gates on the shared nets next to the axis and the channel tracks to a 0.6 um pitch gave 26 to 40 fF on
+  those nets and 41 to 57 fF on the capacitor nodes.
+
+Capacitor nodes unequal
+  With the capacitor nodes packed among the other tracks, ``vxa`` had 56.8 fF against 49.7 fF on ``vxb``,
+  and ``vea`` 50.5 fF against 41.0 fF on ``veb``, because each had other neighbours. The four nodes now have
+  tracks of their own at the channel's edge, in the order ``vea``, ``vxa``, ``vxb``, ``veb`` with an empty
+  track below, and the pairs differ by 0.1 and 0.2 fF.
+
+Narrow fingers slow the cells
+  With every device folded into 3 um fingers, the extracted cell discharged at 1.133 V/ns at ss against
+  1.273 V/ns in the schematic (``benches/zq_tdc_fine.sp``), and the release came 210 ps later. The schematic's
+  single 9 um NMOS split as three 3 um devices gave 1.151 V/ns, so the kit's models carry about 10 % less
+  current a um in 3 um fingers at ss. The cells' NMOS are now one 9 um finger, and the slope is 1.247 V/ns
+  against 1.281 V/ns in the schematic with the 20 um arm pull-ups, the rest being the 47 fF of wiring on the
+  node. The release is still 160 ps later at ss (2.004 against 1.844 ns), from the wiring on ``rs_a``, the
+  arm gates and the detectors.
+
+Generator cells drawn twice
+  ``magic::gencell`` names a generator cell by a 30-bit hash of its parameters. A 5 um PMOS and a PMOS of
+  five 6 um fingers hashed alike, so Magic drew both into one cell, and DRC and LVS failed on every device of
+  either size. The script now draws each parameter set into a cell named after the parameters, with the
+  kit's own draw procedures.
+
+Small metal pieces on narrow devices
+  The generator leaves a via and a short metal2 on each source and drain, and a 0.16 um metal1 strip on a
+  narrow device, which failed M1.d and M2.d. The script pads every strip with metal1 and every
+  rail-connected strip with metal2.
+
+Short tracks
+  A track whose columns lie at one x failed M3.d, so every track is at least 0.8 um long.
+
+DTC jogs and pads
+  The DTC's gate pads were 0.25 um tall and its node jogs 0.21 um, which left 0.02 um notches (M1.b), and an
+  isolated 0.4 x 0.21 um pad failed M1.d. Jogs and pads are now both 0.25 um tall, and a ballast plate starts
+  at its node's drain line.
+
+Rows too tall for the well ties
+  PMOS rows 20 um tall, tried so that the arm pull-ups and the precharge devices were single fingers, put
+  P+ diffusion more than 20 um from an nSD tie (LU.a), and the fine bench read 0.237 ps at ss against 0.231
+  ps with 6 um fingers. The rows stay at 6 um.
+
+Extracted stage in the TDC at ss
+  ``signoff sim signoff/zarquad.toml tdc --corner ss`` on the layout with the 1.5 times cells gave an LSB of
+  60.94 ps, 28.31 ps in band, an offset of 70.3 ps, an INL of 62.9 ps, a settle margin of -666.7 ps and
+  1.58 mW, against 51.035, 8.235, 199.5, 62.52 and -174.6 ps and 1.11 mW on the schematic with the first
+  cells (the clean-clone CI run of 8ac875c; no schematic run with the new sizes was made here). The layout
+  before the scaling gave 59.14, 25.13, 111.0, 70.0 and -793.7 ps. The words still rise in flat runs of five
+  to ten conversions where the schematic's alternate. The extracted stage releases 160 ps later than its
+  schematic at ss and the codes settle later still, so more of them are sampled before they settle (finding
+  L2 of the design review). The fine bench read 0.231 ps at ss on the layout before the scaling against
+  0.203 ps on its schematic, with the drivers' share rising from 0.127 to 0.167 ps, and the x cell's arm gate
+  still moving for 79 ps of its discharge against 40 ps in the schematic.
+
+Fine bench on the extracted 1.5 times cells
+  With the cells, arm and en drivers scaled by 1.5, ``signoff sim signoff/zq_tdc_fine.toml fine --corner ss``
+  read 0.160 ps on the schematic, but stopped on the extracted layout with "the node does not fall in the
+  span". The bench takes the owner of the last conversion from ``g`` 0.5 ns after the reference edge. On the
+  layout ``g`` carries 103 fF of wiring and crosses half the supply about 0.55 ns after that edge at ss, so the
+  bench reads channel b while channel a converts. Before the scaling the same bench read 0.231 ps on the
+  layout.

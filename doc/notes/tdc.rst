@@ -20,6 +20,7 @@ File                             Contents
 ``benches/tdc_transfer.sh``      Transfer run: ramp deck, sampling, RTL decode, fit, spectrum, settle
                                  margin and the noise estimate
 ``benches/zq_tdc_noise.sp``      Noise estimate at the discharge bias points
+``benches/fine.py``              Fine bench: thermal jitter of one fine-stage conversion
 ``meas/zq_margin.cpp``           Time from each conversion's last code change to the sampling edge
 ===============================  ====================================================================
 
@@ -99,6 +100,10 @@ first size with the same ratio, so their trip point stays, and the inverters aft
 channel output gates are 1.5 to 2 times wider. The cells, their switches and the threshold pairs keep their
 sizes, so the slope, the thresholds and the thermal jitter stay as they were.
 
+For thermal jitter each cell is 1.5 times its first size: a 31.845 um square cap_cmim of about 1.58 pF, a
+45 um precharge PMOS in two fingers and two 13.5 um NMOS. The arm and en drivers are scaled with it, and the
+rb3 trim is 11.5 um (see the design notes).
+
 Outputs and channel identification
 ----------------------------------
 
@@ -163,6 +168,105 @@ the lock point, 53 for a stop at tap 15, printed as ``tdc_noise_top_ps``). The r
 cells and drops out. The DTC's write chain is left out, because its noise enters the error cell and is
 shaped like the quantization error, and so are the detectors and arbiters.
 
+Fine bench
+----------
+
+The ``fine`` bench (``benches/fine.py``) measures the thermal jitter of one fine-stage conversion on the
+netlist that signoff passes it, which is the schematic until the stage is drawn and the extracted stage after.
+It is the bench of the row ``fine_jitter`` (at most 0.2 ps at tt, ss and ff) in ``signoff/zq_tdc_fine.toml``,
+and you run it one corner at a time as ``signoff sim signoff/zq_tdc_fine.toml fine --corner ss --schematic``.
+It finds every net it needs by name in both the schematic and the flat extraction (``vxa`` or ``xxa_v``).
+A copy of the schematic flattened as the extraction names its nets (``xxa_m`` for ``xxa/m``, devices
+renumbered) gave the same figures at tt to the printed digit (``python3 benches/fine.py --corner tt`` with
+``SIGNOFF_NETLIST`` set to that copy, which is not kept).
+
+The bench first runs six conversions of the whole stage, with the residue edges through kit drivers as in
+``benches/zq_tdc_fine.sp`` and x = 0, and takes the last conversion and the channel that owns it. For each of
+that channel's two cells it finds the discharge between the moment the node last left its precharged level
+and the detector's rising edge: the spans where the node falls faster than a tenth of its fastest rate. For
+the x cell these are its window and its release, and for the error cell its write in the conversion before
+and its release. Each span is cut into parts of at most 20 ps.
+
+At the middle of each part the bench runs ``.noise`` (default solver) on a copy of the stage with its inner
+nets brought out as ports. Sources hold the four cell nodes, the channel selects, the inputs of the arm and en
+drivers and the stage's inputs at the transient's voltages. The cell's own arm and en gates are held through
+1 H, so their bias is the transient's even while a driver lags its input, and their drivers' noise still
+reaches them. A zero-volt source and a current-controlled source read the cell's short-circuit current noise
+at 1 GHz, once with the drivers live and once with 1 nF on both gates, which removes the drivers' noise and
+keeps the bias point. The difference is the drivers' part.
+
+The charge variance is the sum of S dt / 2 over the parts, up to the moment the node crosses the detector's
+trip point, which a DC sweep of the held cell gives. With the precharge kT/C, the jitter of a cell is::
+
+    sigma^2 = (sum of S dt / 2 + kT C) / (C s)^2
+
+where s is the transient's slope at the trip and C is the bias current over the slope at the same moments
+(about 1.75 pF at ss, detector and device loads included). ``jitter_ps`` is the root sum of squares of both
+cells. The deck first checks its readout on a 10 kohm resistor against 4kT/R within 2 %, and the bench fails
+on a missing or garbled figure.
+
+A driver in mid-switch has both halves conducting, and ``.noise`` reads it as a steady source 10 to 100 times
+its settled level. That noise moves the window's edge rather than the discharge current. Where either gate of
+the cell is below 0.8 of the supply or slews faster than 3 V/ns, the sample therefore counts the cell's own
+devices alone, and the time spent so is printed as ``x_edge_ps`` and ``error_edge_ps``.
+
+Left out are flicker noise (the white level at 1 GHz is taken), the jitter of the window and release edges
+(the residue edges, the pre-drivers, the release NAND and the drivers while they switch), the detectors, the
+arbiters, the DTC chain's timing, and noise that reaches both cells alike and drops out of t(oe) - t(ox).
+
+==========================================  ===========================================================
+Figure                                      Meaning
+==========================================  ===========================================================
+``jitter_ps``                               Thermal jitter of one conversion, the row's figure
+``jitter_cells_ps``                         Part from the cells' own devices
+``jitter_drivers_ps``                       Part from the arm and en drivers
+``jitter_precharge_ps``                     Part from the precharge kT/C
+``x_jitter_ps``, ``error_jitter_ps``        Each cell alone
+``x_trip_v``, ``x_slope_v_per_ns``          Detector trip from the DC sweep, and the slope there
+``x_cap_pf``, ``x_discharge_ps``            Node capacitance, and discharge time up to the trip
+``x_edge_ps``, ``x_samples``                Time counted without the drivers, and bias points
+``noise_readout``                           Readout check, the resistor's noise over 4kT/R
+``tran_cpu_s``, ``cpu_s``, ``wall_s``       CPU of the transient, CPU of the bench, wall time
+==========================================  ===========================================================
+
+The error cell prints the same figures with ``error_`` in place of ``x_``.
+
+The figures below are from the schematic with estimated wire loads, one corner at a time. Three designs
+were run:
+
+* First cells with 5 um pull-ups on every arm driver: ``python3 benches/fine.py --corner CORNER`` with
+  ``SIGNOFF_NETLIST`` set to the schematic of 717d11d.
+* First cells with 20 um arm pull-ups: ``signoff sim signoff/zq_tdc_fine.toml fine --corner CORNER
+  --schematic`` at 8503c35.
+* Cells and drivers scaled by 1.5: the same command with ``-j 1`` at 15f7fda.
+
+=======================  ==============  ========  ========  ========
+Figure                   Design          tt        ss        ff
+=======================  ==============  ========  ========  ========
+``jitter_ps``            5 um pull-ups   0.133     0.245     0.074
+``jitter_ps``            20 um pull-ups  0.110     0.202     0.066
+``jitter_ps``            scaled by 1.5   0.085     0.168     0.050
+``jitter_cells_ps``      20 um pull-ups  0.075     0.137     0.045
+``jitter_cells_ps``      scaled by 1.5   0.059     0.108     0.035
+``jitter_drivers_ps``    5 um pull-ups   0.100     0.186     0.052
+``jitter_drivers_ps``    20 um pull-ups  0.068     0.125     0.041
+``jitter_drivers_ps``    scaled by 1.5   0.051     0.112     0.028
+``jitter_precharge_ps``  20 um pull-ups  0.043     0.079     0.027
+``jitter_precharge_ps``  scaled by 1.5   0.034     0.062     0.021
+``x_cap_pf``             scaled by 1.5   1.60      1.75      1.45
+``cpu_s``                20 um pull-ups  158       193       117
+``cpu_s``                scaled by 1.5   135       206       115
+=======================  ==============  ========  ========  ========
+
+With 5 um pull-ups the arm drivers gave most of the driver part (see the design notes). At one bias point at
+ss the cell's current noise stays within 10 % above and 3 % below its 1 GHz value from 0.1 to 3.2 GHz, so
+the spot value stands for the white level over the discharge. Scaling the cells' capacitance and current
+together keeps the slope, and equation 17 of the reference, which goes as the square root of C over I, then
+divides every part by 1.22. At ss the cells and their kT/C came down by 1.27 and the drivers by 1.12, and
+the schematic reads 16 % below the row's limit. The bench counts no edge jitter, and the error cell's
+write is counted in full, because noise written into the error cell reaches the next conversion's output
+unshaped.
+
 Results
 -------
 
@@ -177,9 +281,9 @@ Flash range (ps)           1153      1579      867       ``benches/zq_tdc_flash.
 Residue x, min (ps)        -21       -39       -13       ``benches/zq_tdc_flash.sp``
 Residue x, max (ps)        44        57        27        ``benches/zq_tdc_flash.sp``
 Flash power (mW)           0.31      0.26      0.36      ``benches/zq_tdc_flash.sp``
-Fine cell slope (V/ns)     2.11      1.27      3.18      ``benches/zq_tdc_fine.sp``
-Fine thermal jitter (ps)   0.091     0.174     0.053     ``benches/zq_tdc_fine.sp``
-Fine power (mW)            0.85      0.80      0.91      ``benches/zq_tdc_fine.sp``
+Fine cell slope (V/ns)     2.22      1.34      3.33      ``benches/zq_tdc_fine.sp``
+Fine thermal jitter (ps)   0.071     0.136     0.042     ``benches/zq_tdc_fine.sp``
+Fine power (mW)            1.22      1.15      1.29      ``benches/zq_tdc_fine.sp``
 =========================  ========  ========  ========  ==========================================
 
 The flash bench steps its 16 conversions by 80 ps, so each tap is sampled once or twice and the residue span
@@ -187,8 +291,12 @@ is a sample, not the full sawtooth. Finer ramps of the flash alone (37 ps at ss,
 78 ps at ss and -21 to 55 ps at tt before the replica cap was cut from 3 by 3 to 2 by 2 um.
 
 The fine thermal jitter is the estimate of equation 17 of the reference for the two cells of a conversion,
-with gamma 2/3 and alpha 0.45 as there, the cell capacitance as drawn (1.05 pF) and the discharge current
-taken from the simulated slope at 0.9 V. The bench prints it as ``fine_jitter_ps``.
+with gamma 2/3 and alpha 0.45 as there, the cell capacitance as drawn and the discharge current taken from
+the simulated slope at 0.9 V. The bench prints it as ``fine_jitter_ps``. The deck's ``cell`` parameter
+still holds the first cell's 1.05 pF, so the fine rows above were run with ``--param cell=1.575p`` at
+15f7fda, which changes that estimate alone. With the first cells the rows read 2.12, 1.28 and 3.19 V/ns,
+0.091, 0.173 and 0.053 ps and 0.90, 0.84 and 0.96 mW, and ``fine_release_ns`` went from 1.407, 1.844 and
+1.215 ns to 1.469, 1.873 and 1.238 ns.
 
 The transfer figures come from ``benches/tdc_transfer.sh --corner CORNER``, which runs ``benches/zq_tdc.sp``
 (128 conversions, the interval ramping by 9.5 ps a conversion from 20 ps), samples the outputs at each falling
