@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 RTL_DIR ?= rtl
 
-.PHONY: all deps tools logic loop blocks tdc quadrature model model-bin check tests test-meas test-rtl test-bench test-model signoff clean
+.PHONY: all deps tools logic loop blocks tdc tdc-ramp quadrature model model-bin check tests test-meas test-rtl test-bench test-model signoff clean
 
 all: tools logic
 
@@ -32,6 +32,11 @@ blocks: tools
 # run the TDC ramp at one corner
 tdc: tools
 	$(PYTHON) benches/tdc.py --corner $(CORNER)
+
+# run the TDC ramp in 1,024 conversions at one corner, niced, and record its figures in runs/
+tdc-ramp: tools
+	nice -n 10 bash benches/tdc_transfer.sh --corner $(CORNER) --conversions 1024 \
+	  --out build/tdc-ramp/$(CORNER) --record runs/tdc-ramp-$(CORNER).txt
 
 # build the event-driven model around the Verilated logic
 model-bin: tools

@@ -15,7 +15,8 @@ def run():
                                "tdc_transfer.sh", rank=zb.RANK_LONG)
 
     # the script's own cpu_s is the ramp deck's, which the bench's total includes
-    required = ["tdc_inband_ps", "tdc_settle_margin_ps", "tdc_lsb_ps", "tdc_offset_ps", "tdc_power_mw", "cpu_s"]
+    required = ["tdc_inband_ps", "tdc_resolution_mhz", "tdc_inband_bins", "tdc_settle_margin_ps", "tdc_lsb_ps",
+                "tdc_offset_ps", "tdc_power_mw", "tdc_conversions", "cpu_s"]
     missing = [name for name in required if name not in figures]
     if missing:
         raise zb.BenchError(f"tdc_transfer.sh printed no {', '.join(missing)}, see {folder}")

@@ -2,11 +2,12 @@
 .include analog/zq_tdc.spice
 .param tref=6.4n
 .param tedge=30p
-.param nconv=128
-.param step=9.5p
+.param nconv=256
+.param step=5p
 .param first=20p
-* Largest time step 32 ps. At 64 ps, 55 of the 128 words of the tt ramp moved, 47 of them by one
-* step, the in-band error rose from 2.28 to 3.04 ps, and the run took only 3 % less CPU.
+* Largest time step 32 ps. A larger one saves almost nothing and moves words. At 64 ps, 55 of the 128
+* words of the tt ramp moved, the in-band error rose from 2.28 to 3.04 ps, and the run took 3 % less
+* CPU. On 40 conversions at tt, 48 ps moved 20 words and the gain by 4.5 % for 3 % less CPU.
 .param tmax=32p
 
 * supplies: the TDC has its own so its power can be read
@@ -52,6 +53,11 @@ XLdn vss dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 * The default solver, because KLU changed four words late in the ss ramp, next to negative settle
 * margins, although it gave the same edges over the first 16 conversions
 .options method=trap
+
+* Keep only what the post-processing reads. A long ramp with every node kept runs to gigabytes.
+.save v(ref) v(fb) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15)
++ v(qa0) v(qa1) v(qb0) v(qb1) i(Vtdc)
 .csparam nconv={nconv}
 .csparam tmax={tmax}
 .csparam tref={tref}
