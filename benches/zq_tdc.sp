@@ -2,8 +2,10 @@
 .include analog/zq_tdc.spice
 .param tref=6.4n
 .param tedge=30p
+* benches/tdc_transfer.sh sets the count and the step from the corner's flash range. The step stays
+* 9.5 ps here, because the blocks bench reads the power of the first conversions at this step.
 .param nconv=256
-.param step=5p
+.param step=9.5p
 .param first=20p
 * Largest time step 32 ps. A larger one saves almost nothing and moves words. At 64 ps, 55 of the 128
 * words of the tt ramp moved, the in-band error rose from 2.28 to 3.04 ps, and the run took 3 % less
