@@ -420,6 +420,36 @@ These settings were tried and not taken:
      - read from the moves of the CI run: 140 and 180 ps at tt
      - 150 and 191.25 ps with five
 
+TDC ramp settings
+-----------------
+
+The ``tdc`` bench ramps the interval once across the corner's whole flash range in 256 conversions, and
+``make tdc-ramp`` runs 1,024 in one run. These settings were tried and not taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Result
+     - Cause
+   * - Largest time step 48 ps, 40 conversions at tt, 30 ps a step
+     - 20 of 40 words moved, the LSB from 35.47 to 37.07 ps, 3 % less CPU
+     - the time steps follow the edges, so a larger limit saves little and moves decisions
+   * - Largest time step 64 ps, the same ramp
+     - 21 of 40 words moved, the LSB to 38.65 ps and word 0 from 144.6 to 124.3 ps, 1 % less CPU
+     - the same
+   * - Dummy latch inputs on ``t16`` to ``t18`` as a copy of the latch's input pair (0.45 um PMOS and 0.8 um
+       NMOS) on a 3 fF node
+     - tap 15 within 0.08 ps of the middle taps, but ``t17`` and ``t18`` 0.7 and 1.3 ps late
+     - most likely because the pair drives its node without the latch's clocked stack, which changes its load
+   * - Dummy latch input NMOS at 1.15 um instead of 1.25 um
+     - tap 15 within 0.04 ps, but ``t17`` and ``t18`` 0.4 and 0.9 ps early
+     - the lighter nodes rise faster
+
+The select edges ``t16`` to ``t18`` start the residue of taps 13 to 15, so they count as much as tap 15's
+width, and the 1.25 um NMOS keeps all four within 0.25 ps. Each of these was measured on one conversion at a
+2 ps largest step.
+
 .. include:: notes/dco.rst
 .. include:: notes/clocking.rst
 .. include:: notes/feedback.rst

@@ -29,6 +29,29 @@ Flash
 The start line is a chain of equal inverters, and tap ``k`` is the rising edge at its node ``t<k>``, two
 inverter delays (2 td) after tap ``k-1``. Three dummy taps follow tap 15 (``t16`` to ``t18``), and the first
 three taps carry a dummy select gate, so every tap node sees a latch input, a select gate and the next inverter.
+The dummy latch input on ``t16`` to ``t18`` is one NMOS gate as wide as a latch input's two. Tap 0's dummy
+select gate is 0.75 um, half the others, because its input ``sb`` also drives the precharge clock's inverter
+and falls about twice as slowly as a line node. The lighter node makes up for the slow input edge.
+
+The tap widths below are the line's own, from one conversion of ``benches/zq_tdc.sp`` at a 2 ps largest step
+(``--param nconv=2 --param tmax=2p``), each the time from tap ``k`` to tap ``k+1`` at mid-supply. The middle
+taps are taps 7 to 14, which agree within 0.02 ps.
+
+==========================  ========  ========  ========
+Tap width (ps)              tt        ss        ff
+==========================  ========  ========  ========
+Middle taps                 68.45     96.04     49.49
+Tap 0, 1.5 um dummy select  69.69     97.72     50.58
+Tap 0, 0.75 um              68.44     96.01     49.71
+Taps 1 to 14, least         68.11     95.63     49.17
+Taps 1 to 14, largest       69.20     97.15     49.91
+Tap 15                      68.68     96.33     49.69
+``t16`` to ``t18``          68.36     95.93     49.44
+==========================  ========  ========  ========
+
+The widths of taps 2 to 5 are up to 1.1 % off the middle ones, next to ``t3`` to ``t5``, which gate the
+first select branches. No dummy reaches them. The code thresholds of the 256-conversion ramp at tt are
+70.7 ps apart on average, 3 % more than the line's tap, so the latch decisions add to the LSB.
 
 Each tap has a regenerative sampling latch. A clocked inverter tracks the tap on the latch's node ``x`` while the
 latch clock ``h`` is low, and ``therm<k>`` (the inverse of ``x``) is high when tap ``k`` passed before the stop.
@@ -190,75 +213,112 @@ The fine thermal jitter is the estimate of equation 17 of the reference for the 
 with gamma 2/3 and alpha 0.45 as there, the cell capacitance as drawn (1.05 pF) and the discharge current
 taken from the simulated slope at 0.9 V. The bench prints it as ``fine_jitter_ps``.
 
-The transfer figures come from ``benches/tdc_transfer.sh --corner CORNER``, which runs ``benches/zq_tdc.sp``
-(128 conversions, the interval ramping by 9.5 ps a conversion from 20 ps), samples the outputs at each falling
+The transfer figures come from the ``tdc`` bench (``python3 benches/tdc.py --corner CORNER``), which runs
+``benches/tdc_transfer.sh``. The script runs ``benches/zq_tdc.sp`` once, with the interval ramping from 20 ps
+across the corner's whole flash range and past its last tap in 256 conversions, over 1,280 ps at tt (5 ps a
+conversion), 1,760 ps at ss (6.875 ps) and 960 ps at ff (3.75 ps). It samples the outputs at each falling
 ``ref`` edge, decodes them with ``rtl/zq_tdc_decode.sv`` and fits the words against the true intervals. The
-script steps the ramp by 12.5 ps at ss and 7.5 ps at ff, so each ramp covers that corner's range. It then runs
-the noise deck. The transfer was run at tt and ss, and the noise deck on its own at ff.
+first four conversions and the saturated ones are dropped, which leaves about 212 words at tt. The spectrum of
+the word error then resolves 0.74 MHz, and the 2 MHz band holds two bins. The script prints the resolution as
+``tdc_resolution_mhz`` and the bins as ``tdc_inband_bins``. It also writes ``taps.txt`` into the run folder,
+the tap widths by code density (the conversions at each thermometer count times the mean step). At 5 ps a
+step these read 65 to 80 ps at tt, too coarse to show the end taps.
 
-==============================  ========  ========  ========  ===========================================
-Figure                          tt        ss        ff        Note
-==============================  ========  ========  ========  ===========================================
-``tdc_lsb_ps``                  35.6      51.0      not run   Gain of the fit, one word step (td)
-``tdc_offset_ps``               150       200       not run   Interval at word 0
-``tdc_range_ps``                1139      1633      not run   32 word steps
-``tdc_inl_ps``                  41.0      62.5      not run   Largest residual of the fit to 8-word averages
-``tdc_inband_ps``               2.28      8.24      not run   Word error up to 2 MHz (1.5 MHz resolution)
-``tdc_settle_margin_ps``        790       -175      not run   Least settle margin over the ramp
-``tdc_settle_worst_interval``   1108      1434      not run   Interval of the least margin (ps)
-``tdc_noise_ps``                0.30      0.51      0.18      Thermal jitter at the lock point, estimate
-``tdc_noise_top_ps``            0.41      0.70      0.25      The same for a stop at tap 15
-``tdc_power_mw``                1.20      1.11      not run   Whole TDC, PFD included
-``tdc_lock_code``               -1        -2        not run   Word at 120 ps
-``cpu_s``                       1001      990       24        Ramp and noise deck (ff: noise deck)
-==============================  ========  ========  ========  ===========================================
+Runs of the transfer, each one continuous ramp:
 
-At ss the margin is 300 ps or more up to an interval of 1.02 ns and turns negative from 1.26 ns, so the upper
-third of the flash range still settles late (see the limits below). At tt every conversion keeps 790 ps.
-A shorter ramp at ff (40 conversions, 22 ps a step from 20 ps, ``--param nconv=40 --param step=22p``, 284 s
-of CPU) gave an LSB of 26.6 ps, word 0 at 111 ps, a lock code of 0, a least margin of 1480 ps and 1.30 mW.
-Its record is too short for the INL and in-band figures.
+* 256 conversions: ``python3 benches/tdc.py`` at bcecca5 (tt) and e2c8f41 (ss), with tap 0's dummy select
+  at 0.75 um. The two commits differ only in the deck's default step, which the script sets.
+* 256 conversions, tt, 1.5 um: ``benches/tdc_transfer.sh`` at f94cc04, on the flash before that change.
+* 256 conversions, tt 22.5: ``benches/tdc_transfer.sh --param first=22.5p`` at e2c8f41.
+* 128 conversions: the clean-clone CI run of 8ac875c, on the flash before that change.
 
-Both INL figures come from the ends of the ramp. The first eight conversions after the flash leaves
-saturation read 48 ps high at tt and 36 ps high at ss, most likely because the error cell starts from the
-state that the saturated conversions before them left (this was not checked), and at ss the last eight read
-67 ps low, where the codes settle late.
-Between the ends the 8-word averages stay within -15 to 5 ps at tt and -11 to 20 ps at ss. The in-band error
-at tt is above the specification's 1.0 ps. A record of 128 conversions resolves 1.47 MHz, so the 2 MHz band
-holds one bin. The reference removes the flash's own nonlinearity with a histogram correction (Section IV.D),
-which the decode does not do yet.
+==============================  ========  ========  ========  =========  ========  ========  ========
+Figure                          tt        ss        tt 22.5   tt 1.5 um  tt 128    ss 128    ff 128
+==============================  ========  ========  ========  =========  ========  ========  ========
+``tdc_lsb_ps``                  35.85     52.41     35.61     35.97      35.60     51.04     26.82
+``tdc_offset_ps``               142.1     181.9     145.4     144.1      149.5     199.5     110.1
+``tdc_range_ps``                1147      1677      1140      1151       1139      1633      858
+``tdc_inl_ps``                  42.9      65.8      32.8      26.6       41.0      62.5      15.0
+``tdc_inband_ps``               4.76      16.54     1.77      3.52       2.28      8.24      5.14
+``tdc_resolution_mhz``          0.737     0.737     0.741     0.737      1.447     1.474     1.460
+``tdc_inband_bins``             2         2         2         2          1         1         1
+``tdc_settle_margin_ps``        566       -525      647       688        790       -175      1259
+``tdc_settle_worst_interval``   1072      1613      1071      1212       1108      1434      827
+``tdc_power_mw``                1.184     1.102     1.181     1.186      1.198     1.107     1.295
+``tdc_lock_code``               -1        -1        -1        -1         -1        -2        0
+``tdc_pairs``                   212       212       211       212        108       106       107
+==============================  ========  ========  ========  =========  ========  ========  ========
 
-The noise figures are estimates (see Noise estimate). The flash line sets most of them (0.29 of 0.30 ps at
-tt), and the two cells add 0.08 ps at tt and 0.16 ps at ss.
+The in-band error is above the specification's 1.0 ps in every run. In the 256-conversion runs at tt the
+words of thermometer count 1 read 31 ps (1.5 um) and 43 ps (0.75 um) high on average and those of count 15
+read 34 ps low, while counts 2 to 14 stay within 14 ps. The line's own tap widths (see Flash) explain none
+of this, since they differ by 1.2 ps at most. The same circuit with the ramp started 2.5 ps later
+(``--param first=22.5p``, column tt 22.5) gave 1.77 ps in place of 4.76 ps, with counts 1 and 15 again 29 ps
+high and 35 ps low and counts 2 to 14 within 9 ps. The in-band figure of one 256-conversion ramp thus moves by
+a factor of 2.7 with the ramp's phase against the code thresholds, more than the dummy change moved it, and
+the 1,024-conversion ramp samples the transfer four times as densely.
+
+At ss the codes of intervals from 1.03 ns settle less than 300 ps before they are sampled, and from 1.19 ns
+after it, down to -525 ps at 1.61 ns. The 256-conversion ramp runs past the last tap at ss (to 1.78 ns),
+where the 128-conversion ramp stopped at 1.62 ns. The words of counts 13 to 15 read 31 to 48 ps low on
+average, and those of counts 9 to 12 read 23 to 32 ps high. At tt every conversion keeps 566 ps.
+
+The reference removes the flash's own nonlinearity with a histogram correction (Section IV.D), which the
+decode does not do yet.
+
+The noise figures are estimates (see Noise estimate), from the clean-clone CI run of c5da472: 0.30, 0.51 and
+0.18 ps at tt, ss and ff at the lock point (``tdc_noise_ps``), and 0.41, 0.70 and 0.25 ps for a stop at tap 15
+(``tdc_noise_top_ps``). The flash line sets most of them (0.29 of 0.30 ps at tt), and the two cells add
+0.08 ps at tt and 0.16 ps at ss.
+
+Long ramp
+---------
+
+``make tdc-ramp CORNER=tt`` runs the same script with ``--conversions 1024`` at ``nice -n 10`` into
+``build/tdc-ramp/CORNER``, over the same span at a quarter of the step (1.25 ps at tt). Its spectrum resolves
+about 0.18 MHz, so the 2 MHz band holds about ten bins, and the code density gives each tap to about
+1.25 ps. The run takes two to three hours of one core. It writes ``runs/tdc-ramp-CORNER.txt``, which holds the
+commit, the corner, the count, the start and end, the status, and every printed figure with the tap widths.
+A failed run writes its status, the deck's figures and the end of the ngspice log instead. Commit the record
+after each run.
 
 CPU time
 --------
 
+The ramp deck keeps the default solver and a largest time step of 32 ps. The run's time is set by the
+edges, not by the largest step: a 40-conversion ramp at tt (30 ps a step, with the 1.5 um dummy select on
+tap 0) took 307.6, 298.0 and 304.8 s of CPU at 32, 48 and 64 ps, and the larger steps moved 20 and 21 of its
+40 words (see TDC ramp settings in the design notes). The deck keeps only the
+vectors that the script reads, which gives the same waveforms to the last digit and keeps a 1,024-conversion
+run within memory.
+
 ==========================  ========  ========  =============================================
 Figure                      tt        ss        Run
 ==========================  ========  ========  =============================================
-CPU s a conversion          7.63      7.52      the transfer runs, ramp deck only
-Noise deck CPU s            23.8      27.2      same runs (ff: 24.3)
-Wall time of the run (s)    1122      1107      both corners at once on two cores
+CPU s a conversion          8.01      8.06      ``python3 benches/tdc.py``, 256 conversions
+Ramp deck CPU s             2052      2062      same runs
+Wall time of the bench (s)  2077      2077      same runs, one corner at a time
 ==========================  ========  ========  =============================================
 
-The ramp deck keeps the default solver. KLU is about a sixth faster, and over 16 conversions at ss (``nconv=16
-step=12.5p``) it gave the same intervals, settle margins and power to the last printed digit, in 111 s of CPU
-against 134 s. Over the whole ramp at ss, though, it changed the words of conversions 107 to 109 and 116 of
-128, next to conversions whose settle margin is negative, and moved the late intervals by up to 1 ps. The
-in-band error went from 8.24 to 9.75 ps, the offset from 199.5 to 197.4 ps and the worst settle margin from
--175 to -142 ps. The decisions late in the ss ramp are that close to metastable, so round-off alone moves them,
-and the ss transfer figures carry that uncertainty.
+A corner of the ``tdc`` bench therefore takes about 2,000 s of one core, above the 1,500 s aimed for in the
+CPU plan. The clean-clone CI run of 8ac875c took 7.77 to 8.37 s a conversion for its 128-conversion ramps.
+
+KLU stays off. It is about a sixth faster, and over 16 conversions at ss (``nconv=16 step=12.5p``) it gave the
+same intervals, settle margins and power to the last printed digit, in 111 s of CPU against 134 s. Over the
+whole 128-conversion ramp at ss, though, it changed the words of conversions 107 to 109 and 116, next to
+conversions whose settle margin is negative, and moved the late intervals by up to 1 ps. The in-band error
+went from 8.24 to 9.75 ps, the offset from 199.5 to 197.4 ps and the worst settle margin from -175 to
+-142 ps. The decisions late in the ss ramp are that close to metastable, so round-off alone moves them, and
+the ss transfer figures carry that uncertainty.
 
 The TDC holds 293 MOS devices and 1 cap_cmim in the flash, 281 MOS and 4 cap_cmim in the fine stage, and 84
-MOS in the PFD. Every Newton iteration evaluates every device, so the time scales with the device count. At
-7.5 s a conversion a ramp of 256 conversions takes about 32 minutes of one core at ss, so the ramp stays at 128.
+MOS in the PFD. Every Newton iteration evaluates every device, so the time scales with the device count.
 
 Limits
 ------
 
 * At ss the codes of intervals above about 1.0 ns settle less than 300 ps before the falling ``ref`` edge, and
-  above 1.26 ns after it (-175 ps at 1.43 ns). From the stop edge to a settled code takes about 1.8 ns at ss:
+  above 1.19 ns after it (-525 ps at 1.61 ns in the 256-conversion ramp). From the stop edge to a settled code takes about 1.8 ns at ss:
   about 0.47 ns to the residue edges (the selected tap is up to 6 td after the stop), 0.32 ns to the release,
   0.55 ns for the cells to fall to the detectors' trip, which is near 0.45 V at ss, and 0.4 ns through the
   detectors, arbiters and output gates. The flash range at ss is 1.6 ns, so the whole range needs the stop
@@ -306,6 +366,12 @@ Residue offset off centre
   Moving the select to tap k+3 and dropping the replica's keeper left x about 70 ps low, and the faster
   branches then moved it about 40 ps the other way. The stop path has eight inverters and the replica node's
   cap_cmim was trimmed from 3 by 3 to 2 by 2 um.
+
+Tap 0 wide
+  Tap 0 came out 1.2 ps (1.8 %) wider than the middle taps at tt and 1.7 ps at ss. Its input ``sb`` also
+  drives the precharge clock's inverter, 6 um of gates, so ``t0`` rose in 36.9 ps against 32.1 ps. Tap 0's
+  dummy select gate is now 0.75 um, which brings the tap within 0.03 ps of the middle ones at tt and ss and
+  within 0.22 ps at ff.
 
 Error cells locked low
   After power-up one error cell could sit below the detector's trip point. ``oe`` then stayed high, the next
