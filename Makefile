@@ -73,6 +73,8 @@ test-meas: tools
 	$(PYTHON) tests/scripts/test_zqdivbuf.py
 	$(PYTHON) tests/scripts/test_zqtdcmodel.py
 	$(PYTHON) tests/scripts/test_zqbench.py
+	$(PYTHON) tests/scripts/test_noise_cell.py
+	$(PYTHON) tests/scripts/test_fine.py
 	bash tests/noise/run.sh
 
 test-rtl:
@@ -85,15 +87,11 @@ test-bench: tools
 test-model: model-bin
 	$(MAKE) -C model check RTL_DIR=$(abspath $(RTL_DIR))
 
-# sign off every configuration
+# sign off every configuration, the short ones beside the models configuration
+OTHER_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: tools logic model-bin layout-draw
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@bash scripts/signoff_all.sh $(CONFIG) $(OTHER_CONFIGS)
 
 # With make -j the sign-off starts as soon as its tools are built, beside the tests
 tests: test-meas test-rtl test-bench test-model

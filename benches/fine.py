@@ -401,10 +401,11 @@ def run():
         time = waves["time"]
         vhigh = float(os.environ.get("SIGNOFF_VDD") or zqspice.corners()[corner]["vdd"])
 
-        # the last conversion and the channel that owns it
+        # The last conversion and the channel that owns it. The select is read a quarter period after ref,
+        # because on the drawn stage at ss it toggles about 0.55 ns after ref.
         start = 1e-9 + (CONVERSIONS - 1) * TREF
         before = start - TREF
-        owner = "a" if value_at(time, waves[roles["a"]["select"]], start + 0.5e-9) > vhigh / 2 else "b"
+        owner = "a" if value_at(time, waves[roles["a"]["select"]], start + TREF / 4) > vhigh / 2 else "b"
         table = roles[owner]
         zb.log(f"fine {corner}: channel {owner} owns the last conversion")
 
