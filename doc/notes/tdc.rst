@@ -188,8 +188,9 @@ From the white current noise S at 1 GHz and the bias current I:
 One conversion counts both cells of a channel and the stages that set x: the line up to the selected tap, the
 select and its driver, the stop path and replica, and the three inverters to the x window's end (27 stages at
 the lock point, 53 for a stop at tap 15, printed as ``tdc_noise_top_ps``). The release edge is common to both
-cells and drops out. The DTC's write chain is left out, because its noise enters the error cell and is
-shaped like the quantization error, and so are the detectors and arbiters.
+cells and drops out. The DTC's write chain, the detectors and the arbiters are left out. Note that noise
+written into the error cell reaches the output unshaped, like the cells' own, so the estimate is low by the
+write chain's part.
 
 Fine bench
 ----------
