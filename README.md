@@ -239,12 +239,14 @@ CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 |---|---|
 | `make model CORNER=tt` | the bench `model`: the decks whose figures the model reads (the TDC run for its transfer among them), the parameter file, then cold starts, band search, noise and the loop rows |
 | `make loop CORNER=tt` | DCO and TDC fits, then side by side the settling run, the 50 ps step run from tracking and the ten-cycle transistor run; prints `locked`, `step_error_pct` and the locked wander and tone |
-| `make tdc CORNER=tt` | the bench `tdc`: the 128-conversion TDC ramp; prints `tdc_inband_ps` and the settle margin |
+| `make tdc CORNER=tt` | the bench `tdc`: one 256-conversion TDC ramp over the whole flash range; prints `tdc_inband_ps`, its resolution and the settle margin |
+| `make tdc-ramp CORNER=tt` | the same ramp in 1,024 conversions, two to three hours of one core; records its figures in `runs/tdc-ramp-CORNER.txt` |
+| `make layout` | draws the fine stage in batch Magic into `build/layout/`, then DRC, LVS and extraction through `signoff` |
 | `make blocks CORNER=tt` | the bench `blocks`: DCO bands across the window, stress and pushing, the dividers, buffers, retiming and reference, a short TDC run for its power |
 | `make quadrature CORNER=tt` | DCO, divider and four buffers at their loads; prints `qerr_deg` |
 | `make model-bin` | builds `build/bin/zq_model` around the Verilated logic |
 | `python3 benches/logic.py` | the logic bench: cases closed around the model, and the reset test in Icarus; prints `failures` and `reset_unknowns` |
-| `make -j8 check` | measurement, RTL and model tests, and `signoff run` on every configuration once its tools are built |
+| `make -j8 check` | measurement, RTL and model tests, and `signoff run` on every configuration once its tools are built (`signoff/zq_tdc_fine.toml` beside `signoff/zarquad.toml`, its log printed at the end) |
 
 `CORNER` is `tt`, `ss` (1.14 V, 125 C) or `ff` (1.26 V, -40 C). Runs write to `build/run/CORNER/`.
 
@@ -253,12 +255,14 @@ CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a leaf block, and the parents `zq_tdc` and `zq_pll` |
-| `benches/` | ngspice decks, one a leaf, and the `blocks`, `loop` and `quadrature` benches |
+| `benches/` | ngspice decks, one a leaf, and the `blocks`, `tdc`, `model`, `loop`, `quadrature`, `logic` and `fine` benches |
+| `layout/` | the Magic Tcl script that draws the fine stage |
 | `benches/lib/` | bench loads, the behavioural oscillator for settling runs, the logic's co-simulation wrapper |
 | `rtl/` | the loop logic in SystemVerilog |
 | `model/` | the event-driven model around the Verilated logic, in C++ |
 | `meas/` | measurement tools in C++ (edges, intervals, fits with Eigen, spectra with FFTW3) |
 | `scripts/` | the deck runner and the logic build |
 | `tests/` | measurement, RTL, model and noise tests, the logic bench's parameter files and listed misses in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design notes and the design review |
+| `signoff/` | the locked limits, the two configurations (`zarquad.toml` of kind models, `zq_tdc_fine.toml` of kind analog for the drawn fine stage) and the pending list |
+| `runs/` | records of the long make targets, written by them |
+| `doc/` | design notes, the design review and the layout picture (`doc/img/`, made by `scripts/layout_png.py`) |
