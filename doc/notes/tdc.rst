@@ -226,28 +226,28 @@ step these read 65 to 80 ps at tt, too coarse to show the end taps.
 
 Runs of the transfer, each one continuous ramp:
 
-* 256 conversions: ``python3 benches/tdc.py`` at bcecca5 (tt) and e2c8f41 (ss), with tap 0's dummy select
+* 256 conversions: ``python3 benches/tdc.py`` at bcecca5 (tt) and e2c8f41 (ss, ff), with tap 0's dummy select
   at 0.75 um. The two commits differ only in the deck's default step, which the script sets.
 * 256 conversions, tt, 1.5 um: ``benches/tdc_transfer.sh`` at f94cc04, on the flash before that change.
 * 256 conversions, tt 22.5: ``benches/tdc_transfer.sh --param first=22.5p`` at e2c8f41.
 * 128 conversions: the clean-clone CI run of 8ac875c, on the flash before that change.
 
-==============================  ========  ========  ========  =========  ========  ========  ========
-Figure                          tt        ss        tt 22.5   tt 1.5 um  tt 128    ss 128    ff 128
-==============================  ========  ========  ========  =========  ========  ========  ========
-``tdc_lsb_ps``                  35.85     52.41     35.61     35.97      35.60     51.04     26.82
-``tdc_offset_ps``               142.1     181.9     145.4     144.1      149.5     199.5     110.1
-``tdc_range_ps``                1147      1677      1140      1151       1139      1633      858
-``tdc_inl_ps``                  42.9      65.8      32.8      26.6       41.0      62.5      15.0
-``tdc_inband_ps``               4.76      16.54     1.77      3.52       2.28      8.24      5.14
-``tdc_resolution_mhz``          0.737     0.737     0.741     0.737      1.447     1.474     1.460
-``tdc_inband_bins``             2         2         2         2          1         1         1
-``tdc_settle_margin_ps``        566       -525      647       688        790       -175      1259
-``tdc_settle_worst_interval``   1072      1613      1071      1212       1108      1434      827
-``tdc_power_mw``                1.184     1.102     1.181     1.186      1.198     1.107     1.295
-``tdc_lock_code``               -1        -1        -1        -1         -1        -2        0
-``tdc_pairs``                   212       212       211       212        108       106       107
-==============================  ========  ========  ========  =========  ========  ========  ========
+==============================  ========  ========  ========  ========  =========  ========  ========  ========
+Figure                          tt        ss        ff        tt 22.5   tt 1.5 um  tt 128    ss 128    ff 128
+==============================  ========  ========  ========  ========  =========  ========  ========  ========
+``tdc_lsb_ps``                  35.85     52.41     26.84     35.61     35.97      35.60     51.04     26.82
+``tdc_offset_ps``               142.1     181.9     107.6     145.4     144.1      149.5     199.5     110.1
+``tdc_range_ps``                1147      1677      859       1140      1151       1139      1633      858
+``tdc_inl_ps``                  42.9      65.8      20.6      32.8      26.6       41.0      62.5      15.0
+``tdc_inband_ps``               4.76      16.54     3.37      1.77      3.52       2.28      8.24      5.14
+``tdc_resolution_mhz``          0.737     0.737     0.737     0.741     0.737      1.447     1.474     1.460
+``tdc_inband_bins``             2         2         2         2         2          1         1         1
+``tdc_settle_margin_ps``        566       -525      1299      647       688        790       -175      1259
+``tdc_settle_worst_interval``   1072      1613      753       1071      1212       1108      1434      827
+``tdc_power_mw``                1.184     1.102     1.287     1.181     1.186      1.198     1.107     1.295
+``tdc_lock_code``               -1        -1        0         -1        -1         -1        -2        0
+``tdc_pairs``                   212       212       212       211       212        108       106       107
+==============================  ========  ========  ========  ========  =========  ========  ========  ========
 
 The in-band error is above the specification's 1.0 ps in every run. In the 256-conversion runs at tt the
 words of thermometer count 1 read 31 ps (1.5 um) and 43 ps (0.75 um) high on average and those of count 15
@@ -292,13 +292,13 @@ tap 0) took 307.6, 298.0 and 304.8 s of CPU at 32, 48 and 64 ps, and the larger 
 vectors that the script reads, which gives the same waveforms to the last digit and keeps a 1,024-conversion
 run within memory.
 
-==========================  ========  ========  =============================================
-Figure                      tt        ss        Run
-==========================  ========  ========  =============================================
-CPU s a conversion          8.01      8.06      ``python3 benches/tdc.py``, 256 conversions
-Ramp deck CPU s             2052      2062      same runs
-Wall time of the bench (s)  2077      2077      same runs, one corner at a time
-==========================  ========  ========  =============================================
+==========================  ========  ========  ========  =====================================
+Figure                      tt        ss        ff        Run
+==========================  ========  ========  ========  =====================================
+CPU s a conversion          8.01      8.06      8.30      ``python3 benches/tdc.py``, 256 conversions
+Ramp deck CPU s             2052      2062      2125      same runs
+Wall time of the bench (s)  2077      2077      2132      same runs
+==========================  ========  ========  ========  =====================================
 
 A corner of the ``tdc`` bench therefore takes about 2,000 s of one core, above the 1,500 s aimed for in the
 CPU plan. The clean-clone CI run of 8ac875c took 7.77 to 8.37 s a conversion for its 128-conversion ramps.
