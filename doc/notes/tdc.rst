@@ -256,9 +256,8 @@ of this, since they differ by 1.2 ps at most. The same circuit with the ramp sta
 (``--param first=22.5p``, column tt 22.5) gave 1.77 ps in place of 4.76 ps, with counts 1 and 15 again 29 ps
 high and 35 ps low and counts 2 to 14 within 9 ps. A ramp started 1.25 ps later (``--param first=21.25p``,
 also at e2c8f41) gave 3.07 ps, with the LSB at 36.12 ps and word 0 at 138.3 ps. The in-band figure of one
-256-conversion ramp thus moves by
-a factor of 2.7 with the ramp's phase against the code thresholds, more than the dummy change moved it, and
-the 1,024-conversion ramp samples the transfer four times as densely.
+256-conversion ramp thus moves by a factor of 2.7 with the ramp's phase against the code thresholds, more
+than the dummy change moved it, and the 1,024-conversion ramp samples the transfer four times as densely.
 
 At ss the codes of intervals from 1.03 ns settle less than 300 ps before they are sampled, and from 1.19 ns
 after it, down to -525 ps at 1.61 ns. The 256-conversion ramp runs past the last tap at ss (to 1.78 ns),
