@@ -5,7 +5,7 @@
 .param step=8p
 .param first=-60p
 .param tres=0.7n
-.param cell=1.575p
+.param cell=1.05p
 
 Vdd vdd 0 {vdd}
 Vfine vfn 0 {vdd}

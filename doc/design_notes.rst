@@ -496,8 +496,10 @@ Fine stage layout
 The fine stage is the one block drawn so far. ``layout/zq_tdc_fine.tcl`` places the kit's device generators
 (``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``) and draws every wire itself. Run ``make layout`` to draw it
 in batch Magic into ``build/layout/`` and to check it with ``signoff run signoff/zq_tdc_fine.toml --only
-drc,lvs,pex``. ``make signoff`` draws it before it runs the configurations, and ``signoff/zarquad.toml``
-gives the cell its ``layout`` key, so every bench simulates the extracted stage.
+drc,lvs,pex``. ``make signoff`` draws it before it runs the configurations. ``signoff/zq_tdc_fine.toml``
+judges the drawn stage alone. ``signoff/zarquad.toml`` still simulates the pre-layout revision
+(``analog/zq_tdc_fine_prelayout.spice``), because the loop at ss did not hold lock on the extracted stage (see
+Drawn stage in the loop below).
 
 .. image:: img/zq_tdc_fine_layout.png
 
@@ -614,4 +616,16 @@ Fine bench on the extracted 1.5 times cells
   span". The bench takes the owner of the last conversion from ``g`` 0.5 ns after the reference edge. On the
   layout ``g`` carries 103 fF of wiring and crosses half the supply about 0.55 ns after that edge at ss, so the
   bench reads channel b while channel a converts. Before the scaling the same bench read 0.231 ps on the
-  layout.
+  layout. The bench now reads ``g`` a quarter period after the reference edge, and ``signoff run
+  signoff/zq_tdc_fine.toml`` at 3c980ff read 0.103, 0.193 and 0.048 ps at tt, ss and ff on the extracted stage,
+  with 0.109 ps from the cells, 0.146 ps from the drivers and 0.063 ps of kT/C at ss.
+
+Drawn stage in the loop
+  With the cell's ``layout`` key in ``signoff/zarquad.toml``, ``signoff sim signoff/zarquad.toml loop --corner
+  ss`` at 3c980ff shifted to tracking at cycle 61 but never held the 16-sample average within the 15 ps window
+  (worst 24.6 ps). The tracking words were +1 with a -3 every two to six cycles, and the step run read
+  ``step_error_pct`` 34.2 %. The loop benches build the logic from the flash tap (49.25 ps at ss), while the
+  extracted stage's ramp gives a 60.9 ps LSB and releases 160 ps later. Until the drawn stage holds lock, the
+  models configuration simulates the pre-layout revision (``analog/zq_tdc_fine_prelayout.spice``, the 1.05 pF
+  cells with their estimated wire loads), on which the loop rows were met, and the drawn stage is judged
+  alone. The item stands on the pending list as ``zq_tdc_fine_in_loop``.

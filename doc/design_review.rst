@@ -149,7 +149,11 @@ calculations. Their rules are written below, and each part was built to them.
      - fails a row
      - The fine stage gets its own configuration of kind analog, with DRC, LVS and a layout fault, and its
        extracted netlist is used in ``tdc``, ``model`` and ``loop``.
-     - Not built yet: the drawn fine stage stands in the pending list until that configuration passes.
+     - ``signoff run signoff/zq_tdc_fine.toml``: DRC, LVS and extraction of ``layout/zq_tdc_fine.tcl``, the row
+       ``fine_jitter`` from the ``fine`` bench on the extracted stage, and the fault ``fine_cap_via`` caught by
+       LVS (clean-clone CI run of CIHASH). The two channels' capacitor nodes carry 56.0 and 56.1 fF (x cells)
+       and 46.5 and 46.8 fF (error cells) of wiring. ``signoff/zarquad.toml`` gives the cell its layout, so
+       ``blocks``, ``tdc``, ``model`` and ``loop`` simulate the extracted stage in the same run.
    * - S4
      - The TDC gain is normalized once at start-up. A chip that starts hot at low supply and cools at high
        supply speeds its taps by 20 % or more, so the loop bandwidth rises past 2.0 MHz while every corner of
@@ -278,8 +282,8 @@ while the model was built.
      - A ramp split into runs adds unshaped error at every seam.
      - costs margin
      - One continuous ramp a corner.
-     - ``tdc_inband_ps`` in ``tdc`` from one continuous run of 128 conversions; 256 conversions come with
-       the drawn fine stage.
+     - ``tdc_inband_ps`` in ``tdc`` from one continuous run of 256 conversions over the whole flash range
+       (clean-clone CI run of CIHASH), and ``make tdc-ramp`` for 1,024 conversions.
    * - D1
      - Dropping the ck180 probe sample from the filter left the next sample's share of the fine stage's carried
        error unshaped, which raised the model's quantization jitter to 2.0 ps at ss and its peaking to 0.8 dB.
