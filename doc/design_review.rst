@@ -152,8 +152,9 @@ calculations. Their rules are written below, and each part was built to them.
      - ``signoff run signoff/zq_tdc_fine.toml``: DRC, LVS and extraction of ``layout/zq_tdc_fine.tcl``, the row
        ``fine_jitter`` from the ``fine`` bench on the extracted stage, and the fault ``fine_cap_via`` caught by
        LVS (clean-clone CI run of CIHASH). The two channels' capacitor nodes carry 56.0 and 56.1 fF (x cells)
-       and 46.5 and 46.8 fF (error cells) of wiring. ``signoff/zarquad.toml`` gives the cell its layout, so
-       ``blocks``, ``tdc``, ``model`` and ``loop`` simulate the extracted stage in the same run.
+       and 46.5 and 46.8 fF (error cells) of wiring. Open: ``signoff/zarquad.toml`` still simulates the
+       pre-layout revision, because the loop at ss did not hold lock on the extracted stage (signoff sim of
+       ``loop`` at ss at 3c980ff, ``zq_tdc_fine_in_loop`` in ``signoff/pending``).
    * - S4
      - The TDC gain is normalized once at start-up. A chip that starts hot at low supply and cools at high
        supply speeds its taps by 20 % or more, so the loop bandwidth rises past 2.0 MHz while every corner of

@@ -264,5 +264,4 @@ CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 | `scripts/` | the deck runner and the logic build |
 | `tests/` | measurement, RTL, model and noise tests, the logic bench's parameter files and listed misses in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the two configurations (`zarquad.toml` of kind models, `zq_tdc_fine.toml` of kind analog for the drawn fine stage) and the pending list |
-| `runs/` | records of the long make targets, written by them |
 | `doc/` | design notes, the design review and the layout picture (`doc/img/`, made by `scripts/layout_png.py`) |
