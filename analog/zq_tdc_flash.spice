@@ -159,15 +159,11 @@ XL13 t13 h hb fb x13 therm13 vdd vss zq_tdc_flash_latch
 XL14 t14 h hb fb x14 therm14 vdd vss zq_tdc_flash_latch
 XL15 t15 h hb fb x15 therm15 vdd vss zq_tdc_flash_latch
 
-* dummy select gates, so every tap sees a latch input and a select gate
-* Tap 0's is half width, because its input sb also drives the precharge clock and falls slowly. At
-* 1.5 um tap 0 came out 1.2 ps (1.8 %) wider than the middle taps at tt.
-XDs0 vss t0 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u m=1
+* dummy loads, so every tap sees a latch input and a select gate
+XDs0 vss t0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
 XDs1 vss t1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
 XDs2 vss t2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-* Dummy latch inputs, one NMOS gate as wide as a latch input's two. They hold tap 15 within 0.25 ps of
-* the middle taps and the select edges t16 to t18 within 0.1 ps. A copy of the latch's input pair made
-* t17 and t18 up to 1.3 ps late.
+* one NMOS gate as wide as a latch input's two
 XDl16 vss t16 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u m=1
 XDl17 vss t17 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u m=1
 XDl18 vss t18 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u m=1

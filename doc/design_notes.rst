@@ -477,6 +477,12 @@ The ``tdc`` bench ramps the interval once across the corner's whole flash range 
    * - Dummy latch input NMOS at 1.15 um instead of 1.25 um
      - tap 15 within 0.04 ps, but ``t17`` and ``t18`` 0.4 and 0.9 ps early
      - the lighter nodes rise faster
+   * - Tap 0's dummy select gate at 0.75 um instead of 1.5 um
+     - tap 0 within 0.03 ps of the middle taps, but the settling runs held their 16-sample average only within
+       18.5 ps at ss and 16.9 ps at ff against the 15 ps window, and the step run read 21.4 % at tt
+       (clean-clone CI run of da6ddf0)
+     - tap 0 is where the loop locks, so its width moves the idle words there, and the lock window had only
+       1.5 to 2.7 ps of margin
 
 The select edges ``t16`` to ``t18`` start the residue of taps 13 to 15, so they count as much as tap 15's
 width, and the 1.25 um NMOS keeps all four within 0.25 ps. Each of these was measured on one conversion at a

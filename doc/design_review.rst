@@ -151,7 +151,7 @@ calculations. Their rules are written below, and each part was built to them.
        extracted netlist is used in ``tdc``, ``model`` and ``loop``.
      - ``signoff run signoff/zq_tdc_fine.toml``: DRC, LVS and extraction of ``layout/zq_tdc_fine.tcl``, the row
        ``fine_jitter`` from the ``fine`` bench on the extracted stage, and the fault ``fine_cap_via`` caught by
-       LVS (clean-clone CI run of CIHASH). The two channels' capacitor nodes carry 56.0 and 56.1 fF (x cells)
+       LVS (clean-clone CI run of da6ddf0). The two channels' capacitor nodes carry 56.0 and 56.1 fF (x cells)
        and 46.5 and 46.8 fF (error cells) of wiring. Open: ``signoff/zarquad.toml`` still simulates the
        pre-layout revision, because the loop at ss did not hold lock on the extracted stage (signoff sim of
        ``loop`` at ss at 3c980ff, ``zq_tdc_fine_in_loop`` in ``signoff/pending``).
@@ -204,10 +204,13 @@ while the model was built.
        regenerate, and the end tap read 21 ps off.
      - fails a row
      - Regenerative flash latches, dummy taps, codes settled 300 ps before sampling, one continuous ramp.
-     - ``tdc_settle_margin_ps`` and ``tdc_inband_ps`` in ``tdc`` at every corner. Open: the margin at ss is
-       met only up to a 1.02 ns interval. Faster detectors and arbiters in the fine stage brought it to -27 ps
-       but raised the in-band error, so they were not taken, and the full margin needs the fine codes sampled
-       on the next rising reference edge (``review_tdc_late_codes`` in ``signoff/pending``).
+     - ``tdc_settle_margin_ps`` and ``tdc_inband_ps`` in ``tdc`` at every corner, from one 256-conversion ramp
+       over the whole flash range: 4.76, 16.54 and 3.37 ps in band and a settle margin of 566, -525 and
+       1299 ps at tt, ss and ff on the pre-layout fine stage, with tap 0's dummy select at half width (clean-clone
+       CI run of da6ddf0). That dummy is not kept, because the loop then missed its lock window at ss and ff. On the drawn stage at ss a 128-conversion ramp gave 28.3 ps and -667 ps (signoff sim
+       of ``tdc`` at a901a03). Open: both rows stand in ``signoff/pending``, the margin at ss is met only up to
+       about a 1.0 ns interval, and the full margin needs the fine codes sampled on the next rising reference
+       edge (``review_tdc_late_codes``).
    * - L3
      - At ff the whole transistor deck stopped as seven fine bits fell together and a bit node undershot to
        -0.18 V.
@@ -284,7 +287,7 @@ while the model was built.
      - costs margin
      - One continuous ramp a corner.
      - ``tdc_inband_ps`` in ``tdc`` from one continuous run of 256 conversions over the whole flash range
-       (clean-clone CI run of CIHASH), and ``make tdc-ramp`` for 1,024 conversions.
+       (clean-clone CI run of da6ddf0), and ``make tdc-ramp`` for 1,024 conversions.
    * - D1
      - Dropping the ck180 probe sample from the filter left the next sample's share of the fine stage's carried
        error unshaped, which raised the model's quantization jitter to 2.0 ps at ss and its peaking to 0.8 dB.

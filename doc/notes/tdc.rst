@@ -30,9 +30,11 @@ Flash
 The start line is a chain of equal inverters, and tap ``k`` is the rising edge at its node ``t<k>``, two
 inverter delays (2 td) after tap ``k-1``. Three dummy taps follow tap 15 (``t16`` to ``t18``), and the first
 three taps carry a dummy select gate, so every tap node sees a latch input, a select gate and the next inverter.
-The dummy latch input on ``t16`` to ``t18`` is one NMOS gate as wide as a latch input's two. Tap 0's dummy
-select gate is 0.75 um, half the others, because its input ``sb`` also drives the precharge clock's inverter
-and falls about twice as slowly as a line node. The lighter node makes up for the slow input edge.
+The dummy latch input on ``t16`` to ``t18`` is one NMOS gate as wide as a latch input's two. Tap 0 is about
+1.8 % wider than the middle taps, because its input ``sb`` also drives the precharge clock's inverter and falls
+about twice as slowly as a line node. A dummy select gate of half width on tap 0 evens it out, but it moved the
+words near the lock point and the loop no longer held its lock window at ss and ff, so it is not kept (see Tap 0
+wide).
 
 The tap widths below are the line's own, from one conversion of ``benches/zq_tdc.sp`` at a 2 ps largest step
 (``--param nconv=2 --param tmax=2p``), each the time from tap ``k`` to tap ``k+1`` at mid-supply. The middle
@@ -336,7 +338,7 @@ step these read 65 to 80 ps at tt, too coarse to show the end taps.
 Runs of the transfer, each one continuous ramp:
 
 * 256 conversions: ``python3 benches/tdc.py`` at bcecca5 (tt) and e2c8f41 (ss, ff), with tap 0's dummy select
-  at 0.75 um. The two commits differ only in the deck's default step, which the script sets.
+  at 0.75 um, which is not kept. The two commits differ only in the deck's default step, which the script sets.
 * 256 conversions, tt, 1.5 um: ``benches/tdc_transfer.sh`` at f94cc04, on the flash before that change.
 * 256 conversions, tt 22.5: ``benches/tdc_transfer.sh --param first=22.5p`` at e2c8f41.
 * 128 conversions: the clean-clone CI run of 8ac875c, on the flash before that change.
@@ -479,9 +481,12 @@ Residue offset off centre
 
 Tap 0 wide
   Tap 0 came out 1.2 ps (1.8 %) wider than the middle taps at tt and 1.7 ps at ss. Its input ``sb`` also
-  drives the precharge clock's inverter, 6 um of gates, so ``t0`` rose in 36.9 ps against 32.1 ps. Tap 0's
-  dummy select gate is now 0.75 um, which brings the tap within 0.03 ps of the middle ones at tt and ss and
-  within 0.22 ps at ff.
+  drives the precharge clock's inverter, 6 um of gates, so ``t0`` rose in 36.9 ps against 32.1 ps. A dummy
+  select gate of 0.75 um brought the tap within 0.03 ps of the middle ones at tt and ss and within 0.22 ps at
+  ff, but in the clean-clone CI run of da6ddf0 the loop's settling runs then held the 16-sample average only
+  within 18.5 ps at ss and 16.9 ps at ff against the 15 ps window, and the step run read 21.4 % at tt. Tap 0 is
+  the lock point's own, so its width moves the idle words there. The 1.5 um gate stays until the lock window
+  has more margin.
 
 Error cells locked low
   After power-up one error cell could sit below the detector's trip point. ``oe`` then stayed high, the next

@@ -84,11 +84,17 @@ of -150 dBc/Hz. `doc/notes/model.rst` gives the equations and the commands.
 The loop logic is complete (sequencer, band search, both gain normalizations, lock detection, registers) and
 closes its loops around the event-driven model in a self-checking bench. The model carries the loop rows at every
 corner with the TDC as built, and all of them are met. On transistors the loop locks and holds at tt, ss and ff
-with the design-nominal gains, though its 16-sample average comes close to the 15 ps window. The quadrature row,
-the TDC's in-band row, the power row and the flow are not met or not built yet, and the fine stage is not drawn
-yet. Every such item stands on the pending list (`signoff/pending`) with its best figure, and CI prints it. A
-clean-clone CI run takes 70 to 81 minutes on 8 cores, within the 90 that the plan allows, with the loop's settling
-run, which starts after the other benches, as its longest chain.
+with the design-nominal gains, though its 16-sample average comes close to the 15 ps window. The TDC's fine stage
+is drawn in Magic and signs off on its own (`signoff/zq_tdc_fine.toml`: DRC, LVS, extraction, its thermal jitter
+row and a layout fault). On the extracted stage the loop at ss did not hold lock, so `signoff/zarquad.toml` still
+simulates the pre-layout revision of the fine stage (`analog/zq_tdc_fine_prelayout.spice`). The quadrature row,
+the TDC's in-band row, the power row and the flow are not met or not built yet. Every such item stands on the
+pending list (`signoff/pending`) with its best figure, and CI prints it. The last clean-clone CI run, of da6ddf0,
+took 89 minutes 5 seconds on 8 cores and ended SIGNOFF FAIL. With a half-width dummy on the flash's tap 0, which
+it carried, the loop held its 16-sample average only within 18.5 ps at ss and 16.9 ps at ff against the 15 ps
+window, and the step run read 21.4 % at tt against 20 %. The commit after it takes that dummy out, which returns
+the circuits and decks that `loop` and `model` simulate to those of the clean-clone CI run of 8ac875c (SIGNOFF
+OPEN, every loop row met), but no CI run has been made on it.
 
 ## Results
 
@@ -193,26 +199,59 @@ the model are read with that in mind (`review_tdc_model_fit` in the pending list
 | Outputs unknown after reset, Icarus | 0 | none | RTL, `logic` |
 
 The phase buffer is the first cut, whose input pair's offset sets its edge, and the two redesigns simulated so
-far are described in the design notes. The TDC's in-band row is judged on the schematic until the fine stage is
-drawn and extracted.
+far are described in the design notes. The TDC rows above come from the pre-layout fine stage, which the loop
+benches simulate until the drawn stage holds lock (see Fine stage layout). The `tdc` bench now ramps 256
+conversions over the whole flash range, with two bins below 2 MHz at 0.737 MHz. Its one clean-clone CI run
+(da6ddf0) carried a half-width dummy on tap 0 that is not kept, because the loop then missed its lock window at ss
+and ff, so its figures stand in the pending list and not here. On the present flash a 256-conversion ramp gave
+3.52 ps in band at tt (`benches/tdc_transfer.sh` at f94cc04).
 
-| Bench, clean-clone CI run of eab5f8d | tt CPU s, wall s | ss CPU s, wall s | ff CPU s, wall s |
+| Bench, clean-clone CI run of da6ddf0 | tt CPU s, wall s | ss CPU s, wall s | ff CPU s, wall s |
 |---|---|---|---|
-| `blocks` | 1,014, 1,084 | 1,034, 1,103 | 1,084, 1,160 |
-| `tdc` | 1,178, 1,318 | 1,137, 1,283 | 1,279, 1,423 |
-| `model` | 1,522, 1,532 | 1,544, 1,525 | 1,668, 937 |
-| `loop` | 4,951, 2,412 | 4,702, 2,245 | 5,252, 2,545 |
+| `blocks` | 1,054, 1,202 | 1,064, 1,269 | 1,104, 1,307 |
+| `tdc` (256 conversions) | 2,311, 2,659 | 2,251, 2,592 | 2,521, 2,873 |
+| `model` | 1,543, 1,532 | 1,559, 1,568 | 1,658, 1,260 |
+| `loop` | 5,016, 2,695 | 4,897, 2,594 | 5,141, 2,714 |
+| `fine` (drawn stage, extracted) | 204, 265 | 275, 331 | 178, 243 |
 
-That run took 81 minutes 20 seconds on 8 cores with nothing else on the machine. The sign-off started 37 s in,
-with the tests beside it, and took 4,214 s for the specification and 628 s for the two faults. The sign-off starts `blocks`,
-`tdc` and `model` first, then the 33 quadrature runs, then `loop` (27.5 minutes in) and `logic`, which is the
-order of the benches' first rows in the locked limits, and the faults after the specification. `logic` took
-12 CPU s. The quadrature deck printed no run time in that run. It prints its own `cpu_s` and `wall_s` from
-7d2d094 on, and in the clean-clone CI run of 8ac875c, which adds only that print and documents to eab5f8d, its
-33 runs took 38 to 51 CPU s each. That run took 69 minutes 30 seconds: the loop runs started 23.9 minutes into
-the sign-off, the specification took 3,492 s and the faults 631 s, and every figure was as above. The two runs
-differ by 12 minutes with the same benches, mostly in the loop's settling runs (2,545 and 2,130 s of wall time
-at ff), so the time of a run carries that much spread.
+That run took 89 minutes 5 seconds on 8 cores with nothing else on the machine and ended SIGNOFF FAIL (see Status). The
+sign-off of `signoff/zarquad.toml` started 36 s in, with the tests beside it, and took 4,699 s for the
+specification and 607 s for the two faults. `signoff/zq_tdc_fine.toml` ran beside it and ended SIGNOFF
+PASS after 7 minutes. The loop runs started 33 minutes into the sign-off, against 23.9 and 27.5 minutes in the
+clean-clone CI runs of 8ac875c and eab5f8d (69 minutes 30 seconds and 81 minutes 20 seconds), because the
+256-conversion ramps hold three of the sign-off's eight slots for about 45 minutes. `logic` took 13 CPU s.
+
+## Fine stage layout
+
+![Layout of the fine stage](doc/img/zq_tdc_fine_layout.png)
+
+`layout/zq_tdc_fine.tcl` draws the fine stage in batch Magic from the kit's device generators, and `make layout`
+checks it through `signoff`. The four 31.845 um capacitors are at the top. Below them the two channels are
+mirrored about the vertical axis with the release detectors on it, so the capacitor nodes of the two channels
+carry the same wiring. The DTC is a row of abutting inverters under the channels, and the shared logic is at the
+bottom. The picture is made by `scripts/layout_png.py`.
+
+| Figure | tt | ss | ff | Limit | Source, run |
+|---|---|---|---|---|---|
+| Size (um) | 174.2 x 109.0 | | | | extracted, `signoff/zq_tdc_fine.toml` |
+| Devices | 281 MOS, 4 cap_cmim | | | | same, LVS |
+| Wiring (fF, C only) | 1,241 | | | | same, extraction |
+| Wiring on the capacitor nodes, channel a and b (fF) | 56.0, 56.1 (x cells); 46.5, 46.8 (error cells) | | | equal | same |
+| DRC, LVS | no violation, match | | | | same |
+| Layout fault `fine_cap_via` | caught by LVS | | | caught | same |
+| Thermal jitter of one conversion (ps rms) | 0.103 | 0.193 | 0.048 | at most 0.2 | extracted, `fine` |
+| of which cells | 0.059 | 0.109 | 0.032 | | same |
+| of which arm and en drivers | 0.077 | 0.146 | 0.029 | | same |
+| of which precharge kT/C | 0.034 | 0.063 | 0.020 | | same |
+| TDC LSB, 128-conversion ramp (ps) | | 60.9 | | | extracted, `signoff sim` of `tdc` at ss at a901a03, 128 conversions |
+| TDC in-band error within 2 MHz, 128-conversion ramp (ps rms) | | 28.3 | | at most 1.0 | same, unmet |
+| TDC settle margin before the logic samples, 128-conversion ramp (ps) | | -667 | | 300 | same |
+| Loop at ss, worst 16-sample average in the hold (ps) | | 24.6 | | within 15 | extracted, `signoff sim` of `loop` at ss at 3c980ff, not held |
+
+The size, devices, wiring, DRC, LVS, fault and jitter rows come from the clean-clone CI run of da6ddf0, and
+the wiring of the capacitor nodes from the extracted netlist of the same layout. The extracted stage releases about 160 ps later than its schematic at ss, and its TDC LSB is 19 % above
+the schematic's, so the loop on it missed lock at ss. The cause and what was tried are in the design notes
+(Fine stage layout), and the item stands on the pending list as `zq_tdc_fine_in_loop`.
 
 ## Using it
 
@@ -231,7 +270,8 @@ make -j8 check       # measurement, RTL and model tests, with the sign-off of ev
 
 In a fresh clone of 672dcc0 with an empty HOME, `make model CORNER=tt` took 12 minutes of wall time, and the
 clean-clone CI runs of eab5f8d and 8ac875c took 81 minutes 20 seconds and 69 minutes 30 seconds on 8 cores and
-ended SIGNOFF OPEN.
+ended SIGNOFF OPEN. The run of da6ddf0, with the 256-conversion ramps and the drawn stage's configuration, took
+89 minutes 5 seconds and ended SIGNOFF FAIL.
 
 CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 
