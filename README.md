@@ -94,7 +94,9 @@ took 89 minutes 5 seconds on 8 cores and ended SIGNOFF FAIL. With a half-width d
 it carried, the loop held its 16-sample average only within 18.5 ps at ss and 16.9 ps at ff against the 15 ps
 window, and the step run read 21.4 % at tt against 20 %. The commit after it takes that dummy out, which returns
 the circuits and decks that `loop` and `model` simulate to those of the clean-clone CI run of 8ac875c (SIGNOFF
-OPEN, every loop row met), but no CI run has been made on it.
+OPEN, every loop row met), but no CI run has been made on it. Its settling run at ss (`signoff sim
+signoff/zarquad.toml loop --corner ss` at d05c9ad, the trace judged with `zq_settle` as the bench does) shifted
+gear at cycle 62 and held the average within 12.3 ps, as in the clean-clone CI run of eab5f8d.
 
 ## Results
 
