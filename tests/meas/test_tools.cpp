@@ -271,6 +271,48 @@ TEST(tool_margin_early_and_late)
     check::near(figure(narrow, "worst_margin_ps"), 2200, 0.5, "a change past the window is ignored");
 }
 
+TEST(tool_margin_on_the_next_rising_edge)
+{
+    // Captured on the next rising edge at 6.4 ns, a code with edges at 1.0 and 4.2 ns settles 2.2 ns early
+    // and first moves 1.0 ns after the edge; one with edges at 0.3 and 3.5 ns settles 2.9 ns early and
+    // moves 0.3 ns after it. The close signals rise 50 ps and 500 ps after the clock.
+    auto path = clocks("margin_rise.txt", 6.4e-9, 32e-9, 2e-12, {0, 1e-9, 0.3e-9, 50e-12, 500e-12});
+    for (const char* order : {" 'v(ck1)' 'v(ck2)'", " 'v(ck2)' 'v(ck1)'"}) {
+        auto result = run("zq_margin", path + " --clock 'v(ck0)' --capture rise" + order);
+        check::is_true(result.status == 0, "exit status: " + result.err);
+        check::near(figure(result, "worst_margin_ps"), 2200, 0.5, std::string("margin, order") + order);
+        check::near(figure(result, "worst_hold_ps"), 300, 0.5, std::string("hold, order") + order);
+        check::near(figure(result, "conversions"), 4, 0, "conversions with a next rising edge");
+    }
+    auto single = run("zq_margin", path + " --clock 'v(ck0)' --capture rise 'v(ck1)'");
+    auto first = lines(single.out)[0];
+    check::near(std::stod(first.substr(first.rfind(' ') + 1)), 1000, 0.5, "first hold in ps");
+    auto falling = run("zq_margin", path + " --clock 'v(ck0)' --window 0 'v(ck1)'");
+    check::near(figure(falling, "worst_margin_ps"), 2200, 0.5, "same code on the falling edge");
+    auto early = run("zq_margin", path + " --clock 'v(ck0)' --window 0 'v(ck2)'");
+    check::near(figure(early, "worst_margin_ps"), 2900, 0.5, "falling edge takes the rise at 0.3 ns");
+    auto closed = run("zq_margin", path + " --clock 'v(ck0)' --capture rise --close 'v(ck3)' 'v(ck1)' 'v(ck2)'");
+    check::near(figure(closed, "worst_hold_ps"), 250, 0.5, "hold from a close 50 ps after the edge");
+    auto negative = run("zq_margin", path + " --clock 'v(ck0)' --capture rise --close 'v(ck4)' 'v(ck2)'");
+    check::near(figure(negative, "worst_hold_ps"), -200, 0.5, "a change before the close is a negative hold");
+}
+
+TEST(tool_margin_bad_capture_fails)
+{
+    auto path = clocks("margin_bad.txt", 6.4e-9, 32e-9, 2e-12, {0, 1e-9});
+    auto sideways = run("zq_margin", path + " --clock 'v(ck0)' --capture sideways 'v(ck1)'");
+    check::is_true(sideways.status == 2 && sideways.err.find("fall or rise") != std::string::npos,
+                   "unknown capture: " + sideways.err);
+    auto close = run("zq_margin", path + " --clock 'v(ck0)' --close 'v(ck0)' 'v(ck1)'");
+    check::is_true(close.status == 2 && close.err.find("--close needs") != std::string::npos,
+                   "close on a falling capture: " + close.err);
+    expect_failure("zq_margin", path + " --clock 'v(ck0)' --capture rise --close 'v(nope)' 'v(ck1)'",
+                   "no signal 'v(nope)'");
+    expect_failure("zq_margin", context::cases + "/garbled_field.txt --clock 'v(ck)' --capture rise 'v(d)'",
+                   ":4: field 2 is not a number");
+    expect_failure("zq_margin", context::cases + "/flat.txt --clock 'v(ck)' --capture rise 'v(d)'", "no full cycle");
+}
+
 TEST(tool_missing_file_fails)
 {
     for (const auto& tool : tools)
