@@ -36,30 +36,46 @@ module zq_tdc_decode #(parameter int LOCK_CODE = 0) (
     else last_b <= use_b;
   end
 
-  // Thermometer fine code to -1, 0, +1; an idle code reads as 0
+  // Candidate words for fine codes -1, 0 and +1, formed from the held thermometer while ref is low
+  // Word in half taps: two per flash tap, minus one for the residue offset, two per fine step.
+  // A full flash has no correction entry of its own, since that conversion is saturated anyway.
+  logic signed [9:0]  word_mid;
+  logic signed [7:0]  offset;
+  logic signed [13:0] fine_mid;
+  assign word_mid = 10'sd2 * $signed({5'd0, count}) - 10'sd1 - 10'(LOCK_CODE);
+  assign offset   = (count == 5'd16) ? 8'sd0 : $signed(correction[count[3:0]]);
+  assign fine_mid = {word_mid, 4'd0} + 14'(offset);
+
+  logic signed [9:0]  word_low, word_high;
+  logic signed [13:0] fine_low, fine_high;
+  assign word_low  = word_mid - 10'sd2;
+  assign word_high = word_mid + 10'sd2;
+  assign fine_low  = fine_mid - 14'sd32;
+  assign fine_high = fine_mid + 14'sd32;
+
+  // Pick one by the channel code; an idle code reads as 0
   logic [1:0] code;
-  logic signed [2:0] fine;
+  logic signed [9:0]  word;
+  logic signed [13:0] word_fine;
   assign code = use_b ? q_b : q_a;
   always_comb begin
     case (code)
-      2'b00:   fine = -3'sd1;
-      2'b11:   fine = 3'sd1;
-      default: fine = 3'sd0;
+      2'b00: begin
+        word = word_low;
+        word_fine = fine_low;
+      end
+      2'b11: begin
+        word = word_high;
+        word_fine = fine_high;
+      end
+      default: begin
+        word = word_mid;
+        word_fine = fine_mid;
+      end
     endcase
   end
 
-  // Word in half taps: two per flash tap, minus one for the residue offset, two per fine step
-  logic signed [9:0] word;
-  assign word = 10'sd2 * $signed({5'd0, count}) - 10'sd1 + 10'sd2 * 10'(fine) - 10'(LOCK_CODE);
-
-  // Add the flash correction of this count, in sixteenths of an LSB
-  // A full flash has no entry of its own, since that conversion is saturated anyway.
-  logic signed [7:0]  offset;
-  logic signed [13:0] word_fine;
-  assign offset    = (count == 5'd16) ? 8'sd0 : $signed(correction[count[3:0]]);
-  assign word_fine = {word, 4'd0} + 14'(offset);
-
-  // Output register: one cycle of latency from the sampled inputs
+  // Output register at the rising edge, where the channel code is captured
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       phase <= '0;

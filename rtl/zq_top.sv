@@ -37,19 +37,13 @@ module zq_top #(
   // Gate with the pin too, since a reset held low from time zero gives the flops no edge
   assign rst_n = reset_sync[1] & reset_in_n;
 
-  // Capture the TDC at stage 0, on the falling edge 3.2 ns after the conversion's edge
+  // Capture the thermometer at stage 0, on the falling edge 3.2 ns after the conversion's edge
+  // The channel codes are not held here. Latches in zq_tdc hold them while ref is high, and the decode
+  // captures them at the next rising edge.
   logic [15:0] therm_held;
-  logic [1:0]  q_a_held, q_b_held;
   always_ff @(negedge clk) begin
-    if (!rst_n) begin
-      therm_held <= '0;
-      q_a_held <= 2'b01;
-      q_b_held <= 2'b01;
-    end else begin
-      therm_held <= therm;
-      q_a_held <= q_a;
-      q_b_held <= q_b;
-    end
+    if (!rst_n) therm_held <= '0;
+    else therm_held <= therm;
   end
 
   // Registers
@@ -62,12 +56,12 @@ module zq_top #(
   logic              tdc_gain_load, dco_norm_load;
   logic [15:0]       tdc_gain_value, dco_norm_value;
 
-  // Decode at stage +1, one cycle after the conversion's edge
+  // Decode at stage +1, where the channel codes are captured
   logic signed [9:0]  phase;
   logic signed [13:0] phase_fine;
   logic               saturated;
   zq_tdc_decode #(.LOCK_CODE(LOCK_CODE)) decode (
-    .clk(clk), .rst_n(rst_n), .therm(therm_held), .q_a(q_a_held), .q_b(q_b_held),
+    .clk(clk), .rst_n(rst_n), .therm(therm_held), .q_a(q_a), .q_b(q_b),
     .correction(correction), .phase(phase), .phase_fine(phase_fine), .saturated(saturated)
   );
 

@@ -101,6 +101,17 @@ module zq_tdc_decode_tb;
     #0.1;
     check(phase0 == 17, "latency_update", $sformatf("phase0=%0d after the edge, expected 17", phase0));
 
+    // The channel code counts as it stands at the rising edge, not as it stood at the falling edge
+    $display("zq_tdc_decode_tb: code at the rising edge");
+    @(negedge clk);
+    therm = thermometer(6);
+    q_a = 2'b00;
+    q_b = 2'b10;
+    #2.9 q_a = 2'b11;
+    @(posedge clk);
+    #0.1;
+    check(phase0 == 2 * 6 - 1 + 2, "code_at_rising_edge", $sformatf("phase0=%0d, expected %0d", phase0, 13));
+
     // Neither channel valid: the decode alternates and reads the idle code as zero
     $display("zq_tdc_decode_tb: both idle");
     convert(thermometer(4), 2'b10, 2'b10);

@@ -104,6 +104,37 @@ module zq_top_tb;
     check(jump_edge != 0 && count_after > count_before, "later_stop_raises_fine",
           $sformatf("fine count %0d before, %0d after", count_before, count_after));
 
+    // Step only the channel code from -1 to +1, as the latch passes it after the falling edge, and time the
+    // jump, which is half the thermometer step above
+    $display("zq_top_tb: latency of the channel code");
+    q_a = 2'b00;
+    q_b = 2'b10;
+    repeat (8) @(posedge ref_clock);
+    count_before = $countones(outputs[63:0]);
+    @(negedge ref_clock);
+    #0.5 q_a = 2'b11;
+    jump_edge = 0;
+    for (int edge_count = 1; edge_count <= 6; edge_count++) begin
+      @(posedge ref_clock);
+      #0.5;
+      if (jump_edge == 0 && $countones(outputs[63:0]) >= count_before + 2) jump_edge = edge_count;
+    end
+    check(jump_edge == 3, "latency_three_cycles_code",
+          $sformatf("fine code jumped %0d edges after the conversion's edge", jump_edge));
+
+    // The thermometer counts at the falling edge and the channel code at the next rising edge
+    $display("zq_top_tb: capture edges");
+    @(posedge ref_clock);
+    #1.0 therm = 16'h001f;
+    q_a = 2'b00;
+    @(negedge ref_clock);
+    #0.5 therm = 16'h0fff;
+    q_a = 2'b11;
+    @(posedge ref_clock);
+    #0.1;
+    check(top.phase == 2 * 5 - 1 + 2 - 4, "capture_edges",
+          $sformatf("phase %0d, expected %0d (count 5, fine +1)", top.phase, 2 * 5 - 1 + 2 - 4));
+
     // Assert reset asynchronously mid-cycle
     $display("zq_top_tb: reset assertion");
     @(posedge ref_clock);
