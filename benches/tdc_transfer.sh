@@ -84,16 +84,32 @@ cpu=$(awk '$1 == "cpu_s" {print $3}' "$out/figures.txt")
 simulated=$(awk '$1 == "conversions" {print $3}' "$out/figures.txt")
 [ "$simulated" = "$conversions" ] || { echo "tdc_transfer: deck ran $simulated conversions, not $conversions" >&2; exit 1; }
 
-# Take the bits at each falling reference edge
+# Take the thermometer at each falling reference edge and the latched channel codes at the next rising edge
 echo "tdc_transfer: sampling the outputs" >&2
-signals=()
-for i in $(seq 0 15); do signals+=("v(therm$i)"); done
-signals+=("v(qa0)" "v(qa1)" "v(qb0)" "v(qb1)")
-"$bin/zq_sample" "$out/tdc.txt" --clock "v(ref)" --fall "${signals[@]}" > "$out/samples.txt"
+therm=()
+for i in $(seq 0 15); do therm+=("v(therm$i)"); done
+codes=("v(qa0)" "v(qa1)" "v(qb0)" "v(qb1)")
+fine=("v(xdut.fqa0)" "v(xdut.fqa1)" "v(xdut.fqb0)" "v(xdut.fqb1)")
+"$bin/zq_sample" "$out/tdc.txt" --clock "v(ref)" --fall "${therm[@]}" > "$out/samples_therm.txt"
+"$bin/zq_sample" "$out/tdc.txt" --clock "v(ref)" "${codes[@]}" > "$out/samples_codes.txt"
 
-# Time from each conversion's last code change to the sampling edge
+# One row a conversion: its thermometer, then the codes of the first rising edge after that falling edge
+awk 'NR == FNR && FNR == 1 {codes = $0; sub(/^time/, "", codes); next}
+  NR == FNR {m++; rise[m] = $1; bits[m] = $2 " " $3 " " $4 " " $5; next}
+  FNR == 1 {print $0 codes; k = 1; next}
+  {while (k <= m && rise[k] <= $1) k++; if (k > m) exit; print $0, bits[k]}' \
+  "$out/samples_codes.txt" "$out/samples_therm.txt" > "$out/samples.txt"
+
+# Each part against its own capture edge: the thermometer against the falling edge, and the fine stage's
+# own outputs against the next rising edge, where the latches close. The hold runs from the close, taken
+# at the first latch's internal clock, to the first change of a latch input after it.
 echo "tdc_transfer: settle margins" >&2
-"$bin/zq_margin" "$out/tdc.txt" --clock "v(ref)" "${signals[@]}" | awk 'NF == 2' > "$out/margins.txt"
+"$bin/zq_margin" "$out/tdc.txt" --clock "v(ref)" "${therm[@]}" | awk '$2 != "="' > "$out/margins_therm.txt"
+"$bin/zq_margin" "$out/tdc.txt" --clock "v(ref)" --capture rise --close "v(xdut.xlqa0.gnbb)" "${fine[@]}" \
+  | awk '$2 != "="' > "$out/margins_codes.txt"
+awk 'NR == FNR {code[$1] = $2; hold[$1] = $3; next}
+  ($1 in code) {print $2, code[$1], hold[$1]}' "$out/margins_codes.txt" "$out/margins_therm.txt" \
+  > "$out/margins.txt"
 
 # Decode them with the RTL
 echo "tdc_transfer: decoding with rtl/zq_tdc_decode.sv" >&2
@@ -101,11 +117,12 @@ iverilog -g2012 -s zq_tdc_decode_bench -o "$out/decode.vvp" \
   "$root/benches/lib/zq_tdc_decode_bench.sv" "$root/rtl/zq_tdc_decode.sv"
 vvp -n "$out/decode.vvp" +in="$out/samples.txt" +out="$out/words.txt" >&2
 
-# True intervals, one for each reference edge, paired with the words that the same edges produced
+# True intervals, one for each reference edge, paired with the words of the conversions those edges start
 echo "tdc_transfer: pairing words with intervals" >&2
 "$bin/zq_interval" "$out/tdc.txt" --start "v(ref)" --stop "v(fb)" | awk 'NF == 1' > "$out/intervals.txt"
-paste -d' ' "$out/words.txt" "$out/intervals.txt" <(awk '{print $2}' "$out/margins.txt") \
-  | awk -v skip="$skip" 'NR > skip && NF == 4 && $2 == 0 && $3 < 3200' > "$out/conversions.txt"
+paste -d' ' "$out/words.txt" "$out/intervals.txt" "$out/margins.txt" \
+  | awk -v skip="$skip" 'NR > skip && NF == 6' > "$out/converted.txt"
+awk '$2 == 0 && $3 < 3200' "$out/converted.txt" > "$out/conversions.txt"
 awk '{print $1, $3}' "$out/conversions.txt" > "$out/pairs.txt"
 pairs=$(wc -l < "$out/pairs.txt")
 [ "$pairs" -ge 16 ] || { echo "tdc_transfer: only $pairs unsaturated conversions" >&2; exit 1; }
@@ -121,8 +138,18 @@ awk '{n++; x[n] = $2; c[$1]++} END {
   for (k = 1; k <= 15; k++) printf "tap %d width_ps = %.1f conversions = %d\n", k - 1, c[k] * step, c[k]
 }' "$out/counts.txt" > "$out/taps.txt"
 
-# Least settle margin over the unsaturated conversions, and the interval where it falls
-read -r margin margin_at < <(sort -g -k4 "$out/conversions.txt" | awk 'NR == 1 {print $4, $3}')
+# Least settle margin over the unsaturated conversions, each part's, and the interval where the least falls
+read -r margin margin_at < <(awk '{print ($4 < $5 ? $4 : $5), $3}' "$out/conversions.txt" | sort -g | head -n 1)
+margin_therm=$(awk 'NR == 1 || $4 < m {m = $4} END {print m}' "$out/conversions.txt")
+margin_codes=$(awk 'NR == 1 || $5 < m {m = $5} END {print m}' "$out/conversions.txt")
+
+# Least hold at the latches over every conversion after the first few, saturated ones too
+hold=$(awk '$6 != "-" {n++; if (n == 1 || $6 < h) h = $6} END {if (n) print h}' "$out/converted.txt")
+[ -n "$hold" ] || { echo "tdc_transfer: no latch input changes after a close" >&2; exit 1; }
+
+# Longest run of equal words in the ramp
+run=$(awk 'NR == 1 || $1 != w {r = 0} {w = $1; r++; if (r > longest) longest = r} END {print longest}' \
+  "$out/pairs.txt")
 
 # Gain, offset and the raw residual
 "$bin/zq_fit" "$out/pairs.txt" > "$out/fit.txt"
@@ -143,7 +170,8 @@ resolution=$(awk '$1 == "resolution_hz" {print $3}' "$out/spectrum.txt")
 
 # Figures: the word has 32 steps across the 16 taps, and the lock code is the word at 120 ps
 awk -v g="$gain" -v o="$offset" -v inl="$inl" -v ib="$inband" -v res="$resolution" -v p="$power" \
-    -v cpu="$cpu" -v n="$conversions" -v m="$pairs" -v sm="$margin" -v sa="$margin_at" -v band="$band" 'BEGIN {
+    -v cpu="$cpu" -v n="$conversions" -v m="$pairs" -v sm="$margin" -v sa="$margin_at" -v band="$band" \
+    -v st="$margin_therm" -v sc="$margin_codes" -v hold="$hold" -v run="$run" 'BEGIN {
   printf "tdc_lsb_ps = %.3f\n", g
   printf "tdc_offset_ps = %.2f\n", o
   printf "tdc_range_ps = %.1f\n", 32 * g
@@ -154,6 +182,10 @@ awk -v g="$gain" -v o="$offset" -v inl="$inl" -v ib="$inband" -v res="$resolutio
   printf "tdc_inband_bins = %d\n", int(band / res + 1e-9)
   printf "tdc_settle_margin_ps = %.1f\n", sm
   printf "tdc_settle_worst_interval_ps = %.1f\n", sa
+  printf "tdc_settle_margin_therm_ps = %.1f\n", st
+  printf "tdc_settle_margin_codes_ps = %.1f\n", sc
+  printf "tdc_latch_hold_ps = %.1f\n", hold
+  printf "tdc_longest_equal_run = %d\n", run
   printf "tdc_power_mw = %.3f\n", p
   printf "tdc_pairs = %d\n", m
   printf "cpu_s = %.1f\n", cpu

@@ -59,7 +59,7 @@ XLdn vss dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 * Keep only what the post-processing reads. A long ramp with every node kept runs to gigabytes.
 .save v(ref) v(fb) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 + v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15)
-+ v(qa0) v(qa1) v(qb0) v(qb1) i(Vtdc)
++ v(qa0) v(qa1) v(qb0) v(qb1) v(xdut.fqa0) v(xdut.fqa1) v(xdut.fqb0) v(xdut.fqb1) v(xdut.xlqa0.gnbb) i(Vtdc)
 .csparam nconv={nconv}
 .csparam tmax={tmax}
 .csparam tref={tref}
@@ -78,7 +78,7 @@ print conversions
 
 set wr_singlescale
 set wr_vecnames
-wrdata tdc.txt v(ref) v(fb) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(qa0) v(qa1) v(qb0) v(qb1)
+wrdata tdc.txt v(ref) v(fb) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(qa0) v(qa1) v(qb0) v(qb1) v(xdut.fqa0) v(xdut.fqa1) v(xdut.fqb0) v(xdut.fqb1) v(xdut.xlqa0.gnbb)
 quit
 .endc
 .end

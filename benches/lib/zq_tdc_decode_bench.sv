@@ -22,6 +22,16 @@ module zq_tdc_decode_bench;
     #1 clk = 1'b0;
   endtask
 
+  // Thermometer from the falling edge, channel codes set up before the rising edge that captures them
+  task automatic convert;
+    for (int i = 0; i < 16; i++) therm[i] = bits[i][0];
+    #0.5;
+    q_a = {bits[17][0], bits[16][0]};
+    q_b = {bits[19][0], bits[18][0]};
+    #0.5 clk = 1'b1;
+    #1 clk = 1'b0;
+  endtask
+
   initial begin
     if (!$value$plusargs("in=%s", in_name) || !$value$plusargs("out=%s", out_name)) begin
       $display("zq_tdc_decode_bench: usage +in=SAMPLES +out=WORDS");
@@ -39,7 +49,7 @@ module zq_tdc_decode_bench;
     rst_n = 1'b1;
     void'($fgets(line, in_file));
 
-    // One row a falling reference edge: time, therm0..15, qa0, qa1, qb0, qb1
+    // One row a conversion: time, therm0..15 at its falling edge, qa0, qa1, qb0, qb1 at the next rising edge
     rows = 0;
     while (!$feof(in_file)) begin
       fields = $fscanf(in_file, "%f %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d\n", time_s,
@@ -53,10 +63,7 @@ module zq_tdc_decode_bench;
         end
         break;
       end
-      for (int i = 0; i < 16; i++) therm[i] = bits[i][0];
-      q_a = {bits[17][0], bits[16][0]};
-      q_b = {bits[19][0], bits[18][0]};
-      tick();
+      convert();
       $fdisplay(out_file, "%0d %0d", phase, saturated);
       rows++;
     end
