@@ -496,21 +496,45 @@ def fit_fine(records, level, scale_ps, ranges=None):
     return FineFit(step, threshold, h_a, h_b, error, fitted, decisions, matched)
 
 
+def pair_samples(therm_rows, code_rows):
+    """Each falling-edge thermometer row joined with the codes of the first rising edge after it."""
+    for rows, name in ((therm_rows, "thermometer"), (code_rows, "channel code")):
+        if not rows or rows[0][0] != "time":
+            raise zb.BenchError(f"zq_sample: no header on the {name} samples")
+    try:
+        rises = [(float(row[0]), row[1:]) for row in code_rows[1:]]
+        falls = [(float(row[0]), row[1:]) for row in therm_rows[1:]]
+    except ValueError:
+        raise zb.BenchError("zq_sample: garbled time")
+    header = therm_rows[0] + code_rows[0][1:]
+    joined = []
+    k = 0
+    for at, bits in falls:
+        while k < len(rises) and rises[k][0] <= at:
+            k += 1
+        if k == len(rises):
+            break
+        joined.append([f"{at:.12g}"] + bits + rises[k][1])
+    return header, joined
+
+
 def sample_folder(folder):
-    """Bits at each falling reference edge, RTL words and intervals from the run's waveforms."""
+    """Thermometer at each falling reference edge and channel codes at the next rising one, RTL words and
+    intervals from the run's waveforms."""
     waves = folder / "tdc.txt"
     if not waves.exists():
         raise zb.BenchError(f"{waves} missing")
-    signals = [f"v(therm{i})" for i in range(16)] + ["v(qa0)", "v(qa1)", "v(qb0)", "v(qb1)"]
-    _, rows = zb.tool("zq_sample", waves, "--clock", "v(ref)", "--fall", *signals)
-    if not rows or rows[0][0] != "time":
-        raise zb.BenchError("zq_sample: no header")
+    therm = [f"v(therm{i})" for i in range(16)]
+    codes = ["v(qa0)", "v(qa1)", "v(qb0)", "v(qb1)"]
+    _, therm_rows = zb.tool("zq_sample", waves, "--clock", "v(ref)", "--fall", *therm)
+    _, code_rows = zb.tool("zq_sample", waves, "--clock", "v(ref)", *codes)
+    header, rows = pair_samples(therm_rows, code_rows)
     try:
-        samples = [[int(v) for v in row[1:]] for row in rows[1:]]
+        samples = [[int(v) for v in row[1:]] for row in rows]
     except ValueError:
         raise zb.BenchError("zq_sample: garbled row")
     with open(folder / "samples.txt", "w") as out:
-        out.write(" ".join(rows[0]) + "\n" + "".join(" ".join(row) + "\n" for row in rows[1:]))
+        out.write(" ".join(header) + "\n" + "".join(" ".join(row) + "\n" for row in rows))
 
     # Decode with the RTL
     decode = folder / "decode.vvp"
@@ -622,7 +646,12 @@ def analyse(folder, corner):
     tap_ps, step_ps, targets = read_schedule(folder / "schedule.txt")
     samples, words, intervals = sample_folder(folder)
     lead = STOP_LEAD_HALF_TAPS * tap_ps / 2
-    records = make_records(samples, words, intervals, targets, lead)
+
+    # The deck's last conversion has no rising edge after it to capture its channel code
+    kept = len(samples)
+    if kept < len(targets) - 1:
+        raise zb.BenchError(f"{kept} sampled conversions of {len(targets)}")
+    records = make_records(samples, words, intervals[:kept], targets[:kept], lead)
     write_records(folder / "records.txt", records)
     lsb_ps, offset_ps = line_fit(folder, records)
     result, fine, fitted = fit_records(records, step_ps, lsb_ps, offset_ps)

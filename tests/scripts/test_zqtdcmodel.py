@@ -115,4 +115,21 @@ fails("fewer intervals than conversions", lambda: tm.make_records(samples, [7] *
 fails("both channels idle", lambda: tm.make_records([s[:16] + [0, 1, 0, 1] for s in samples], [5] * 8,
                                                     [100.0] * 8, tm.schedule(8, 100.0, 5.0), 0.0))
 
+# Thermometer rows from falling edges joined with the codes of the next rising edge, not the one before
+print("test_zqtdcmodel: pairing falling and rising samples")
+therm_rows = [["time", "t0", "t1"], ["4.2e-09", "1", "0"], ["1.06e-08", "1", "1"], ["1.7e-08", "0", "0"]]
+code_rows = [["time", "qa0", "qa1", "qb0", "qb1"], ["1e-09", "1", "1", "1", "1"], ["7.4e-09", "0", "1", "1", "1"],
+             ["1.38e-08", "1", "0", "0", "0"]]
+header, joined = tm.pair_samples(therm_rows, code_rows)
+check("paired header", header == ["time", "t0", "t1", "qa0", "qa1", "qb0", "qb1"])
+check("codes of the next rising edge", [row[1:] for row in joined] == [["1", "0", "0", "1", "1", "1"],
+                                                                      ["1", "1", "1", "0", "0", "0"]])
+check("last fall without a rise dropped", len(joined) == 2)
+check("fall times kept", [float(row[0]) for row in joined] == [4.2e-9, 1.06e-8])
+_, joined = tm.pair_samples(therm_rows, [code_rows[0], code_rows[1], code_rows[3]])
+check("a missing rising edge takes the next one", [row[3:] for row in joined] == [["1", "0", "0", "0"]] * 2)
+fails("garbled sample time", lambda: tm.pair_samples(therm_rows, code_rows[:2] + [["x", "0", "1", "1", "1"]]))
+fails("samples without a header", lambda: tm.pair_samples(therm_rows[1:], code_rows))
+fails("no code samples", lambda: tm.pair_samples(therm_rows, []))
+
 finish()
