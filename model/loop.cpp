@@ -219,8 +219,7 @@ void Loop::half_step()
             measured += setup_.tdc_noise * normal_(random_);
         const TdcCode code = tdc.convert(measured);
         logic->set_field(in::THERM, 16, code.therm);
-        logic->set_field(in::QA, 2, code.qa);
-        logic->set_field(in::QB, 2, code.qb);
+        latched_ = code;
 
         if (record) {
             Cycle entry;
@@ -254,6 +253,10 @@ void Loop::half_step()
         logic->set(in::REF, false);
         logic->eval();
         apply_outputs();
+
+        // Open the channel code latches while ref is low; the logic captures them at the next rising edge
+        logic->set_field(in::QA, 2, latched_.qa);
+        logic->set_field(in::QB, 2, latched_.qb);
     }
 }
 

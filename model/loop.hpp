@@ -119,6 +119,7 @@ private:
     std::deque<std::pair<double, bool>> sel_changes_;
     double last_fb_ = -1;
     std::vector<double> fb_in_half_;
+    TdcCode latched_;
     double phase_origin_ = 0;
     double phase_origin_time_ = 0;
     bool origin_set_ = false;
