@@ -374,6 +374,37 @@ Thermal noise of the fine stage
   1.29 mW at tt, ss and ff, and ``fine_release_ns`` from 1.407, 1.844 and 1.215 ns to 1.469, 1.873 and
   1.238 ns. The transfer of the whole TDC has not been rerun with the new cells.
 
+Capture of the TDC codes
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+Codes sampled before they settled
+  The logic sampled the thermometer and both channel codes on the falling reference edge, 3.2 ns after the
+  conversion's edge. On the ss ramp of the schematic, 25 conversions from 1.21 ns upwards settled after that
+  edge (worst -394 ps), and a 128-conversion ramp of the drawn stage gave -667 ps (design review, section
+  "Review of the drawn fine stage"). Sizing alone could not win 300 ps over the whole ss range (see "Faster
+  fine-stage path not taken"). The channel codes, however, stay in the fine stage's shared arbiters until
+  ``g`` switches after the next rising edge, while the thermometer holds until the flash resets.
+
+  The thermometer is still captured on the falling edge. Four kit latches (``sg13g2_dllrq_1``) in ``zq_tdc``
+  now pass the channel codes while ``ref`` is low and hold them while it is high, and the decode captures them
+  on the next rising edge, where the code picks one of three words formed from the thermometer. The latency
+  stays three cycles and ``sel`` stays aligned, and the cold-start testbench prints the same lock cycles, bands
+  and gains as before. The latches take ``ref`` unbuffered on ``GATE_N``, so they close two of their own small
+  inverters after the edge, well before ``g`` switches. ff is the critical corner for that hold, and there the
+  latch inputs first moved 136.5 ps after the latches closed (the same bench with ``--corner ff``). At ss the
+  ramp now keeps 1488.5 ps on the thermometer and 1711.9 ps on the channel codes (``signoff sim
+  signoff/zarquad.toml tdc --corner ss -j 1`` at 295b3a8, drawn stage).
+
+Fine code held near +1 on the drawn stage at ss
+  In the same ss run the fine code read +1 in 170 of the 212 unsaturated conversions, 0 in 33 and -1 in 9, so
+  the words rise in flat runs of a whole tap (16 conversions at most). The INL is 133.27 ps and the in-band
+  error 9.361 ps. At ff the codes read +1 in 92, 0 in 66 and -1 in 57 conversions, with runs of 8 at most. The
+  latches cannot cause this, since they load each output gate with about the gate it had in the ramp deck
+  (0.55 and 0.84 um against 1 um) and nothing on the decision path. The drawn stage's ramp before the latches
+  rose in flat runs of five to ten 13.75 ps steps, which the design review (section "Review of the drawn fine
+  stage") ascribes to the select, residue and window drivers sized on the unwired schematic. The cause has not
+  been traced further, and the fix belongs to those drivers.
+
 CPU rates
 ---------
 

@@ -48,10 +48,11 @@ exactly three reference cycles later.
      - Register
    * - 0
      - falling ``ref``, 3.2 ns after the conversion's edge
-     - ``zq_top`` captures ``therm``, ``q_a`` and ``q_b``
+     - ``zq_top`` captures ``therm``
    * - +1
      - next rising edge
-     - ``zq_tdc_decode`` registers ``phase`` and ``saturated``
+     - ``zq_tdc_decode`` captures ``q_a`` and ``q_b`` and registers ``phase`` and
+       ``saturated``
    * - +2
      - second rising edge
      - ``zq_loop_filter`` registers the tuning word and the integrator
@@ -59,11 +60,54 @@ exactly three reference cycles later.
      - third rising edge
      - ``zq_loop_filter`` registers ``fine[63:0]`` and ``dith``
 
+The fine stage decides its channel code late in the conversion, up to about 3.9 ns after
+the conversion's edge at ss, so the code is not taken at stage 0. While ``ref`` is low,
+``zq_tdc_decode`` forms the three candidate words (fine code -1, 0 and +1) from the held
+thermometer, and at stage +1 the channel code picks one of them into the output register.
+The code path into that register is a 2-bit select and a multiplexer, and the latency is
+the same as with a capture at stage 0.
+
 A ``sel`` set at a rising edge selects the ck180 edge for the next conversion, whose
 decoded sample appears two edges after ``sel``. A change of the word at stage +2 shows in
 the difference of two decoded samples three edges later. The normalizations are built on
 these two latencies (``SEL_LATENCY = 2`` in ``zq_tdc_norm``, ``CODE_LATENCY = 4`` from the
 offset register in ``zq_dco_norm``).
+
+TDC input timing
+----------------
+
+The thermometer and the channel codes are captured on opposite edges, and the logic flow
+must constrain each against its own edge. The channel codes reach the logic through kit
+latches (``sg13g2_dllrq_1``) inside ``zq_tdc``, which are transparent while ``ref`` is low
+and hold while it is high. They therefore hold through the rising edge whatever the clock
+tree's delay, and change again only after the next falling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Capture edge
+     - Settled before the edge at ss
+     - Held after the edge
+   * - ``therm[15:0]``
+     - falling ``ref``
+     - 1.49 ns (300 ps required)
+     - until the flash resets, at least 1.47 ns at ff
+   * - ``q_a[1:0]``, ``q_b[1:0]``
+     - rising ``ref``
+     - 1.71 ns at the latch input (300 ps required), less the latch's delay of up to
+       315 ps
+     - until the latches open on the next falling edge, 3.2 ns
+
+The capture flops see ``ref`` through the clock tree, about 0.2 ns late at ff and 0.4 ns
+at ss. This lateness adds to the setup of both inputs and takes from their hold, which
+leaves the channel codes about 2.8 ns of hold. Note that ``d_cosim`` samples at the ideal
+edge, so the co-simulation cannot show a violation of these constraints, and the flow's
+timing report must. The settle figures are printed by the ``tdc`` bench (TDC notes,
+section "Settle margin"). The thermometer's hold and the latch's delay were read from the
+waveforms of that bench's ramps on the drawn fine stage (``signoff sim
+signoff/zarquad.toml tdc --corner CORNER`` at 295b3a8, ff and ss). The hold is the least
+time from a falling edge to the first change of any ``therm`` bit after it.
 
 Filter
 ------
@@ -554,14 +598,17 @@ in the bench with its reason, printed as a ``MISS`` line.
        after 15, loss on a saturated sample, a kept-out sample ignored
    * - ``zq_tdc_decode_tb``
      - every count with every fine code on either channel, saturation, bubbles, latency,
-       channel choice, the correction table
+       the channel code as it stands at the rising edge, channel choice, the correction
+       table
    * - ``zq_regs_tb``
      - reset values, read-only registers, writes, the restart pulse, the bus over a hardware
        load, the correction table's sign
    * - ``zq_top_tb``
      - presets before the first edge and through reset, order of ``en`` and ``div_rstn``,
        no X or Z over 300 cycles of seeded random TDC inputs, three cycles from the
-       conversion's edge to the fine jump and its sign, immediate reset assertion
+       conversion's edge to the fine jump and its sign, for a thermometer step and for a
+       channel code step, the thermometer taken at the falling edge and the channel code at
+       the next rising edge, immediate reset assertion
 
 ``tests/rtl/reset.sh`` runs ``zq_top`` with ``COLD_START`` 0 and 1 side by side for 5
 cycles of reset and 4,000 cycles after it, with every input driven (seeded random TDC
@@ -580,17 +627,17 @@ search ends at band 16 and every cold start that should lock stops with the erro
    * - Run
      - Result
    * - ``bash tests/rtl/run.sh``
-     - 103 passed, 0 failed, 1 listed miss
+     - 108 passed, 0 failed, 0 listed misses
    * - ``bash tests/rtl/reset.sh``
      - ``reset_unknowns = 0``
    * - ``zq_cold_start_tb``, lock from reset release
-     - 14.91 to 18.23 us over the twelve cases that lock
+     - 14.91 to 16.10 us over the twelve cases that lock
 
-The lock-time check applies to the nominal case only. It is a listed miss at 16.24 us
-against the 15.8 us allowance of the plan, because the tracking gear at alpha 25/512 takes
-longer to hold the averaged error in the window (15.56 us with alpha 7/128). The target 0.05
-of a step below the first trial band locks at 18.23 us. The tracked gain in the case with
-the TDC 8 % slower ends 1.1 % low.
+These results are from commit 295b3a8, where the cold-start cases print the same lock
+cycles, bands and gains as on the commit before the channel codes moved to the rising edge.
+The lock-time check applies to the nominal case only, which locks at 15.56 us against the
+15.8 us allowance of the plan. The tracked gain in the case with the TDC 8 % slower ends
+0.73 % low.
 
 Settling run
 ------------

@@ -149,27 +149,89 @@ Decode
 
 ``zq_tdc_decode`` counts the ones of the thermometer, which removes bubbles, and takes the fine code from the
 channel that shows a code. If both or neither do, it takes the channel after the one it used last. The word
-is 2 count - 1 + 2 q in half taps (td), and ``phase`` is the word minus ``LOCK_CODE``, registered on the
-rising edge of ``clk`` with one cycle of latency. ``saturated`` is set when the thermometer is all zeros or
-all ones. Note that the word is always odd, because the fine quantizer's step is a whole tap, and the noise
-shaping resolves it over several samples.
+is 2 count - 1 + 2 q in half taps (td), and ``phase`` is the word minus ``LOCK_CODE``. ``saturated`` is set
+when the thermometer is all zeros or all ones. Note that the word is always odd, because the fine quantizer's
+step is a whole tap, and the noise shaping resolves it over several samples.
 
-``LOCK_CODE`` defaults to 0. In the transfer run below the word is 0 at 150 ps at tt, and the word at the
-120 ps lock point is -1 (-2 at ss). The ``zq_top`` parameter (``LOCK_CODE = 6``) and ``LSB_PS = 20`` ps
-assume a 40 ps tap and should be set from that run: one LSB is about 36 ps at tt.
+``zq_top`` holds the thermometer from the falling ``ref`` edge. While ``ref`` is low the decode forms the three
+candidate words for q = -1, 0 and +1 from it, each with the correction entry of its count, and at the next
+rising edge the channel code picks one into the output register. The word therefore appears one rising edge
+after the conversion's own, and ``sel`` stays aligned with its sample (Loop logic notes, section
+"Pipeline").
+
+The channel codes reach the logic through four kit latches (``sg13g2_dllrq_1``) in ``zq_tdc``. The fine
+stage's outputs (``fqa0``, ``fqa1``, ``fqb0``, ``fqb1`` inside ``zq_tdc``) drive the latch inputs, and the
+latch outputs are the ports ``qa0``, ``qa1``, ``qb0`` and ``qb1``. Each latch is transparent while ``ref`` is
+low and holds while it is high, so the codes stay put through the rising edge whatever the logic's clock
+tree delay (about 0.2 ns at ff and 0.4 ns at ss).
+
+========  ==========  ==========================================================
+Pin       Net         Notes
+========  ==========  ==========================================================
+D         ``fq<x>``   fine stage output
+GATE_N    ``ref``     unbuffered, so the latch closes as early as possible
+RESET_B   ``vdd``     not used
+Q         ``q<x>``    port of ``zq_tdc``
+========  ==========  ==========================================================
+
+The latches must close before the codes move after the rising edge. The codes move once ``g`` and ``gbb``
+switch, and for code 01 both channels show 11 for about 130 ps after they do. ``g`` needs the toggle, ``gb``
+and its loaded driver, while the latch closes two of its own small inverters after ``ref``. The hold window
+is measured at ff, where ``g`` is fastest (see Settle margin).
+
+``LOCK_CODE`` defaults to 0 in the module. ``zq_top`` sets it to 4 half taps, which puts the lock point near
+260 ps at tt, inside the flash range at every corner, and sets ``LSB_PS = 9037`` (35.3 ps in Q8.8).
 
 Settle margin
 -------------
 
-The logic samples the thermometer and both channel codes on the falling ``ref`` edge, 3.2 ns after the
-conversion starts, and every code must have settled at least 300 ps before that edge at ss over the whole
-flash range. ``zq_margin`` takes the ramp's waveforms and, for each conversion, the last mid-supply crossing
-of any of the 20 outputs from the rising ``ref`` edge up to 0.8 ns after the falling one. A change up to
-0.8 ns late still belongs to the conversion, and the latches do not reset before the line has run back to its
-end, which takes longer at every corner. The margin is the falling edge minus that crossing, so a late code
-gives a negative margin, and a conversion that changes no output has the whole half period.
-``tdc_settle_margin_ps`` is the least margin over the unsaturated conversions of the ramp, and
-``tdc_settle_worst_interval_ps`` is the interval where it falls.
+The thermometer is captured on the falling ``ref`` edge, 3.2 ns after the conversion starts, and the channel
+codes on the next rising edge, where the latches close. Every output must settle at least 300 ps before its
+own capture edge at ss over the whole flash range, and the channel codes must hold past the latches' close.
+
+For the thermometer, ``zq_margin`` takes the last mid-supply crossing of any of the 16 outputs from the
+conversion's rising edge up to 0.8 ns after the falling one. A change up to 0.8 ns late still belongs to the
+conversion, because the flash does not reset before the line has run back to its end. For the channel codes
+(``--capture rise``) it reads the fine stage's own outputs at the latch inputs and takes the last crossing up
+to the next rising edge. A change after that edge belongs to the next conversion, since ``g`` switches there.
+In both cases the margin is the capture edge minus that crossing, so a late code gives a negative margin.
+The hold is the time from the latches' close, the rise of the internal clock ``gnbb`` of the first latch
+(``--close``), to the first change of any latch input after the rising edge.
+
+``benches/tdc_transfer.sh`` pairs each conversion's thermometer with the codes of the first rising edge after
+its falling edge, so the deck's last conversion, which has no such edge, is dropped. It prints the figures
+below.
+
+================================  =====================================================================
+Figure                            Content
+================================  =====================================================================
+``tdc_settle_margin_ps``          least margin of either part over the unsaturated conversions
+``tdc_settle_worst_interval_ps``  interval of the conversion where that margin falls
+``tdc_settle_margin_therm_ps``    least thermometer margin against the falling edge
+``tdc_settle_margin_codes_ps``    least channel code margin against the next rising edge
+``tdc_latch_hold_ps``             least hold at the latches, every conversion after the first four
+``tdc_longest_equal_run``         longest run of equal words in the ramp
+================================  =====================================================================
+
+The runs below are ``signoff sim signoff/zarquad.toml tdc --corner CORNER -j 1`` at 295b3a8, 256 conversions
+each on the drawn fine stage, extracted. The tt corner was not run.
+
+================================  ========  ========
+Figure                            ss        ff
+================================  ========  ========
+``tdc_settle_margin_ps``          1488.5    2265.0
+``tdc_settle_worst_interval_ps``  1608.8    893.5
+``tdc_settle_margin_therm_ps``    1488.5    2265.0
+``tdc_settle_margin_codes_ps``    1711.9    4051.1
+``tdc_latch_hold_ps``             271.8     136.5
+``tdc_longest_equal_run``         16        8
+================================  ========  ========
+
+At ss the last channel code settles 4.69 ns after its conversion's edge, which is 1.49 ns after the falling
+edge that sampled it before the latches were added. The thermometer now sets the margin at both corners.
+A latch passes its code on up to 315 ps after the later of its input's change and the falling edge at ss (125
+to 165 ps at ff), which the logic must add to the channel code's setup (Loop logic notes, section "TDC input
+timing").
 
 Noise estimate
 --------------
