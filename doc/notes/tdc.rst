@@ -213,19 +213,19 @@ Figure                            Content
 ``tdc_longest_equal_run``         longest run of equal words in the ramp
 ================================  =====================================================================
 
-The runs below are ``signoff sim signoff/zarquad.toml tdc --corner CORNER -j 1`` at 295b3a8, 256 conversions
-each on the drawn fine stage, extracted. The tt corner was not run.
+The runs below are ``signoff sim signoff/zarquad.toml tdc --corner CORNER -j 1``, 256 conversions each on
+the drawn fine stage, extracted, at 295b3a8 (ss, ff) and 9686d49 (tt), which differ only in comments.
 
-================================  ========  ========
-Figure                            ss        ff
-================================  ========  ========
-``tdc_settle_margin_ps``          1488.5    2265.0
-``tdc_settle_worst_interval_ps``  1608.8    893.5
-``tdc_settle_margin_therm_ps``    1488.5    2265.0
-``tdc_settle_margin_codes_ps``    1711.9    4051.1
-``tdc_latch_hold_ps``             271.8     136.5
-``tdc_longest_equal_run``         16        8
-================================  ========  ========
+================================  ========  ========  ========
+Figure                            tt        ss        ff
+================================  ========  ========  ========
+``tdc_settle_margin_ps``          1738.3    1488.5    2265.0
+``tdc_settle_worst_interval_ps``  1225.9    1608.8    893.5
+``tdc_settle_margin_therm_ps``    1738.3    1488.5    2265.0
+``tdc_settle_margin_codes_ps``    3099.7    1711.9    4051.1
+``tdc_latch_hold_ps``             188.3     271.8     136.5
+``tdc_longest_equal_run``         15        16        8
+================================  ========  ========  ========
 
 At ss the last channel code settles 4.69 ns after its conversion's edge, which is 1.49 ns after the falling
 edge that sampled it before the latches were added. The thermometer now sets the margin at both corners.
