@@ -8,24 +8,28 @@ XP y a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=
 .ends zq_tdc_flash_inv
 
 * Regenerative sampling latch
-.subckt zq_tdc_flash_latch d h hb fb x q vdd vss
+.subckt zq_tdc_flash_latch d h hb x q vdd vss
 * Clocked input inverter, tracking while h is low. Taps only rise, so the NMOS pair decides, and
-* at 0.8 um x follows its tap about 2 td late.
+* at 0.8 um x follows its tap about 2 td late. The PMOS pair is the latch's own reset path once h
+* falls. XPh is 1.2 um so the reset ends within about 0.5 ns at ss, while XPd stays at 0.45 um
+* because it loads the tap.
 XPd m1 d vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u m=1
-XPh x h m1 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u m=1
+XPh x h m1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XNh x hb m2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
 XNd m2 d vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
 * output inverter, the thermometer bit, kept small because it loads x
 XNq q x vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
 XPq q x vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=4.88u ps=4.88u m=1
-* Feedback inverter, which closes the pair once h rises, so a tap caught mid-edge regenerates. Its
-* pull-down goes to the foot fb that all latches share, which saves a clocked device in each latch.
+* Feedback inverter, which closes the pair once h rises, so a tap caught mid-edge regenerates.
 * The PMOS pair is 1.5 um so the pull-up, which restores a tap that had not passed, is as strong as
 * the pull-down.
 XPfq f q vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
 XPfh x hb f vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
 XNfq x q fb vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
-* estimated wire loads (the stack nodes m1 m2 f are shared diffusion)
+* Own foot, twice the feedback device, so neither the reset nor the regeneration depends on how
+* many other latches flipped
+XNff fb h vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=4.88u ps=4.88u m=1
+* estimated wire loads (the stack nodes m1 m2 f fb are shared diffusion)
 Cwx x vss 0.5f
 Cwq q vss 4f
 .ends zq_tdc_flash_latch
@@ -122,42 +126,50 @@ Cwt18 t18 vss 1f
 Cwu18 u18 vss 1f
 Cwtend tend vss 3f
 
-* Latch clock: hold from stop until the line's end falls, at least 0.6 ns after start falls. The code
-* then holds through the logic's sampling window, and every latch tracks its tap again before start rises.
-* hb carries 37 um of latch gates, so the NOR pull-down on stop is 8 um to close the latches within
-* about one inverter of the stop edge.
+* Latch clock h = stop + tend.gd. The code holds from the stop edge (or from the line's end when no
+* stop came) until gd falls, or until stop falls if that is later. The end of the line falls about
+* 2.4 ns after start at ss, too late to release the latches.
+* hb carries 37 um of latch gates, so the pull-down on stop is 8 um to close the latches within
+* about one inverter of the stop edge. The release pull-up and h's driver are twice the old size,
+* because h now carries 45 um of gates.
 XNh1 hb stop vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
-XNh2 hb tend vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XNh2 hb tend hn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XNh4 hn gd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 XPh1 hm tend vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XPh2 hb stop hm vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XNh3 h hb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XPh3 h hb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
+XPh4 hm gd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
+XPh2 hb stop hm vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
+XNh3 h hb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
+XPh3 h hb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u m=1
+
+* Release delay. gd falls with go but only through the long, narrow PMOS, so the latches release
+* 0.6 ns (ff) to 1.2 ns (ss) after ref falls. The logic reads the code on that edge, and the
+* residue edges have fallen by then. gd rises within about two inverters of go.
+XPr1 gn go vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
+XNr1 gn go vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XPr2 gd gn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XNr2 gd gn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+Cwgn gn vss 1f
+Cwgd gd vss 2f
 Cwhb hb vss 6f
 Cwh h vss 6f
 
-* Shared feedback foot, 8 um for 16 latches. While the latches track it floats, and a passed tap's
-* latch only pulls its own x further down through it. Every tap is low before h falls, so no latch
-* resets against it.
-XNfb fb h vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
-Cwfb fb vss 4f
-
 * sampling latches, x<k> high while tap k has not passed
-XL0 t0 h hb fb x0 therm0 vdd vss zq_tdc_flash_latch
-XL1 t1 h hb fb x1 therm1 vdd vss zq_tdc_flash_latch
-XL2 t2 h hb fb x2 therm2 vdd vss zq_tdc_flash_latch
-XL3 t3 h hb fb x3 therm3 vdd vss zq_tdc_flash_latch
-XL4 t4 h hb fb x4 therm4 vdd vss zq_tdc_flash_latch
-XL5 t5 h hb fb x5 therm5 vdd vss zq_tdc_flash_latch
-XL6 t6 h hb fb x6 therm6 vdd vss zq_tdc_flash_latch
-XL7 t7 h hb fb x7 therm7 vdd vss zq_tdc_flash_latch
-XL8 t8 h hb fb x8 therm8 vdd vss zq_tdc_flash_latch
-XL9 t9 h hb fb x9 therm9 vdd vss zq_tdc_flash_latch
-XL10 t10 h hb fb x10 therm10 vdd vss zq_tdc_flash_latch
-XL11 t11 h hb fb x11 therm11 vdd vss zq_tdc_flash_latch
-XL12 t12 h hb fb x12 therm12 vdd vss zq_tdc_flash_latch
-XL13 t13 h hb fb x13 therm13 vdd vss zq_tdc_flash_latch
-XL14 t14 h hb fb x14 therm14 vdd vss zq_tdc_flash_latch
-XL15 t15 h hb fb x15 therm15 vdd vss zq_tdc_flash_latch
+XL0 t0 h hb x0 therm0 vdd vss zq_tdc_flash_latch
+XL1 t1 h hb x1 therm1 vdd vss zq_tdc_flash_latch
+XL2 t2 h hb x2 therm2 vdd vss zq_tdc_flash_latch
+XL3 t3 h hb x3 therm3 vdd vss zq_tdc_flash_latch
+XL4 t4 h hb x4 therm4 vdd vss zq_tdc_flash_latch
+XL5 t5 h hb x5 therm5 vdd vss zq_tdc_flash_latch
+XL6 t6 h hb x6 therm6 vdd vss zq_tdc_flash_latch
+XL7 t7 h hb x7 therm7 vdd vss zq_tdc_flash_latch
+XL8 t8 h hb x8 therm8 vdd vss zq_tdc_flash_latch
+XL9 t9 h hb x9 therm9 vdd vss zq_tdc_flash_latch
+XL10 t10 h hb x10 therm10 vdd vss zq_tdc_flash_latch
+XL11 t11 h hb x11 therm11 vdd vss zq_tdc_flash_latch
+XL12 t12 h hb x12 therm12 vdd vss zq_tdc_flash_latch
+XL13 t13 h hb x13 therm13 vdd vss zq_tdc_flash_latch
+XL14 t14 h hb x14 therm14 vdd vss zq_tdc_flash_latch
+XL15 t15 h hb x15 therm15 vdd vss zq_tdc_flash_latch
 
 * dummy loads, so every tap sees a latch input and a select gate
 XDs0 vss t0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
@@ -200,7 +212,9 @@ Cwgo go vss 6f
 * blocks every branch while the line resets after go falls.
 * The x device is 2 um because sel also carries the inner nodes of every passed branch. At 1 um the
 * last tap's residue came about 50 ps late at tt.
-XPpre sel go vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+* The precharge is 4 um because every branch whose tap is still high joins foot to sel once its
+* latch resets. At 1 um rs_a fell 1.3 ns after start at ss, after the latches had released.
+XPpre sel go vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 XNf foot go vss vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u m=1
 XNt0 sel t3 b0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
 XNx0 b0 x0 foot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
@@ -244,13 +258,13 @@ Cwfoot foot vss 3f
 Cwrsa rs_a vss 4f
 
 * Replica select for the stop edge with the same precharge, foot and driver, so the offset tracks
-XPrp rsel go vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XPrp rsel go vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 XNrf rfoot go vss vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u m=1
 XNrt rsel e8 rfoot vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
 XNro rs_b rsel vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
 XPro rs_b rsel vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 * cap_cmim in place of the idle branch drains on sel, sized to trim the residue offset
-XCr rsel vss cap_cmim w=2u l=2u
+XCr rsel vss cap_cmim w=1.5u l=1.5u
 Cwrsel rsel vss 4f
 Cwrfoot rfoot vss 3f
 Cwrsb rs_b vss 4f
