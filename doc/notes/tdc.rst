@@ -53,16 +53,23 @@ Tap 15                      68.68     96.33     49.69
 ==========================  ========  ========  ========
 
 The widths of taps 2 to 5 are up to 1.1 % off the middle ones, next to ``t3`` to ``t5``, which gate the
-first select branches. No dummy reaches them. The code thresholds of the 256-conversion ramp at tt are
-70.7 ps apart on average, 3 % more than the line's tap, so the latch decisions add to the LSB.
+first select branches. No dummy reaches them. With the shared latch foot, the code thresholds of the
+256-conversion ramp at tt were 70.7 ps apart on average, 3 % more than the line's tap. That ramp has not
+been run on the present flash.
 
 Each tap has a regenerative sampling latch. A clocked inverter tracks the tap on the latch's node ``x`` while the
 latch clock ``h`` is low, and ``therm<k>`` (the inverse of ``x``) is high when tap ``k`` passed before the stop.
 When ``h`` rises at the stop edge, a clocked feedback inverter closes the pair, so a tap that was caught mid-edge
-regenerates to a full level. The feedback pull-downs of all 16 latches share one clocked foot. The latch clock is
-``stop`` or the end of the line, so the code holds from the stop edge until the falling edge has run through the
-whole line, 0.6 ns or more after ``ref`` falls. Every tap is low again before the latches track, so no latch
-resets against its feedback.
+regenerates to a full level. Every latch has its own clocked foot under its feedback pull-down, so its
+regeneration does not depend on how many other latches flipped.
+
+The latch clock is ``stop`` or the line's end (``tend``, for a stop that never came), gated by ``gd``. The
+node ``gd`` follows the line's precharge clock ``go``, and its falling edge is slowed by a long, narrow PMOS, so
+the latches release 0.6 ns (ff) to 1.2 ns (ss) after ``ref`` falls, or when ``stop`` falls if that is later.
+The logic reads the code on the falling edge of ``ref`` and both residue edges have fallen before the
+release. Once ``h`` falls, each latch resets through its own clocked input PMOS pair (``XPh`` is 1.2 um). A
+latch whose tap is still high follows the tap down, so the last latch's reset ends about 2 td after tap 15
+falls.
 
 The residue select is an NMOS domino node, precharged while the line rests. Branch ``k`` is a rising tap
 ``t<k+3>`` in series with the latch node ``x<k>``, so the node falls at the first tap that had not passed,
@@ -77,7 +84,59 @@ residue edges rise and stay high until ``ref`` falls:
 Their difference is x = t(rs_b) - t(rs_a) = (stop minus the last tap passed) minus td, so x lies in -td to
 +td for a residue of 0 to one tap. The cap_cmim on the replica node trims the offset.
 
-The flash holds 293 MOS devices and one cap_cmim.
+The flash holds 318 MOS devices and one cap_cmim.
+
+Latch timing
+~~~~~~~~~~~~
+
+The flash bench prints the reset margins of every conversion after the first and before the last. A reset
+starts when ``h`` falls and ends when the node ``x`` of a latch that was set is back at 90 % of the supply.
+
+==============================  ====================================================================  =========
+Figure                          Meaning                                                               Limit
+==============================  ====================================================================  =========
+``flash_reset_start_ps``        Least time from ``start`` falling to a reset's start                  500 (ff)
+``flash_reset_after_rs_ps``     Least time from the later residue edge's fall to a reset's start      above 0
+``flash_reset_end_ps``          Least time from a reset's end to the next rising ``start``            1000 (ss)
+``flash_resets``                Latch resets measured                                                 above 0
+``flash_thr<k>_ps``             Stop crossing at which latch ``k`` flips, less tap ``k``'s crossing
+``flash_thr_spread_ps``         Largest less least of the 16 thresholds
+==============================  ====================================================================  =========
+
+A margin is not printed when no conversion or no set latch gives it. The thresholds come only with ``--param
+thresholds=1``, because they take 144 short runs. Each run starts from the resting state and places one stop
+edge, and the stop delay of each latch is bisected eight times, so a threshold is found to within 0.2 ps (0.6
+ps for tap 0, whose first bracket is 300 ps wide). A bisection that never left an end of its bracket prints a
+message and no spread. The thresholds include the delay from ``stop`` to ``h`` and the latch's aperture, which
+is common to every latch, so the spread is the figure to compare.
+
+The figures below are from ``python3 scripts/zqspice.py benches/zq_tdc_flash.sp --corner CORNER --param
+thresholds=1`` at 093f377.
+
+==============================  ========  ========  ========
+Figure                          tt        ss        ff
+==============================  ========  ========  ========
+``flash_tap_ps``                71.75     98.78     53.98
+``flash_range_ps``              1148      1580      864
+``residue_mean_ps``             4.8       22.5      14.8
+``residue_min_ps``              -27.8     -37.3     -8.8
+``residue_max_ps``              36.8      62.4      34.4
+``flash_power_mw``              0.355     0.302     0.411
+``flash_reset_start_ps``        842       1184      614
+``flash_reset_after_rs_ps``     477       667       347
+``flash_reset_end_ps``          1508      1297      1682
+``flash_thr0_ps``               66.95     103.00    46.29
+``flash_thr1_ps``               64.31     97.67     43.43
+Thresholds 2 to 15, least       67.14     98.56     47.48
+Thresholds 2 to 15, largest     70.99     102.86    53.32
+``flash_thr_spread_ps``         6.68      5.33      9.89
+==============================  ========  ========  ========
+
+The thresholds rise by 5 to 10 ps from tap 1 to tap 6 and stay within about 2 ps from there. The flash with
+the shared foot showed the same rise from the resting state (spreads of 5.67, 3.12 and 8.91 ps at tt, ss and
+ff), so it does not come from the foot, and its cause is not traced yet. Tap 0's threshold sits 2.6 ps (tt) to
+5.3 ps (ss) above tap 1's, so count 1 is narrower than the middle codes by that much.
+
 
 Fine stage
 ----------
@@ -487,6 +546,30 @@ Tap 0 wide
   within 18.5 ps at ss and 16.9 ps at ff against the 15 ps window, and the step run read 21.4 % at tt. Tap 0 is
   the lock point's own, so its width moves the idle words there. The 1.5 um gate stays until the lock window
   has more margin.
+
+Latch reset waiting on the shared foot
+  The feedback pull-downs of all 16 latches went to one foot, which floated while the latches tracked and
+  was charged only through the input stacks of the latches that had been set. At ss a lone set latch 0 was
+  not back at 90 % of the supply before the conversion after next, and with two latches set the reset
+  ended 36 ps before the next reference edge (the flash bench of 093f377 on the flash of 2daf876). Every
+  latch now has its own foot.
+
+Release waiting on the line's end
+  With own feet alone, the hold was still released when the line's end fell, 2.36 ns after ``start`` fell
+  at ss, and the last reset ended 0.17 ns before the next reference edge. The release is now timed by
+  ``gd`` and ``XPh`` is 1.2 um, which leaves 1.30 ns at ss. The figures of this note and the next two
+  before their fix come from the flash bench on intermediate circuits that were not committed.
+
+Select precharge slowed by the reset
+  After the earlier release, every latch that resets joins the select's foot node to ``sel`` through its
+  branch while that branch's tap is still high. With the 1 um precharge ``rs_a`` then fell up to 1.30 ns
+  after ``start`` at ss, after the latches had released. Both domino nodes now have a 4 um precharge, and
+  ``rs_a`` falls 0.53 ns after ``start`` at ss.
+
+Residue offset after the latch change
+  The wider ``XPh`` and the larger drivers of ``h`` moved the residue mean from 19.4 to 29.5 ps at ss and
+  from 7.8 to 16.6 ps at ff. The replica node's cap_cmim was cut from 2 by 2 to 1.5 by 1.5 um, which
+  gives 4.8, 22.5 and 14.8 ps at tt, ss and ff.
 
 Error cells locked low
   After power-up one error cell could sit below the detector's trip point. ``oe`` then stayed high, the next
