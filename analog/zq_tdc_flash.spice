@@ -81,7 +81,12 @@ Xd36 u16 t17 vdd vss zq_tdc_flash_inv
 Xd37 t17 u17 vdd vss zq_tdc_flash_inv
 Xd38 u17 t18 vdd vss zq_tdc_flash_inv
 Xd39 t18 u18 vdd vss zq_tdc_flash_inv
-Xd40 u18 tend vdd vss zq_tdc_flash_inv
+* The last stage is a NOR with gn, so tend also falls once gn rises. Its u18 input matches an
+* inverter's gates.
+XNe1 tend u18 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
+XNe2 tend gn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XPe2 en gn vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1
+XPe1 tend u18 en vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1
 
 * estimated wire loads
 Cwstart start vss 2f
@@ -126,30 +131,27 @@ Cwt18 t18 vss 1f
 Cwu18 u18 vss 1f
 Cwtend tend vss 3f
 
-* Latch clock h = stop + tend.gd. The code holds from the stop edge (or from the line's end when no
-* stop came) until gd falls, or until stop falls if that is later. The end of the line falls about
-* 2.4 ns after start at ss, too late to release the latches.
+* Latch clock h = stop + tend. The code holds from the stop edge (or from the line's end when no stop
+* came) until tend falls with gn, or until stop falls if that is later. Without gn the line's end
+* falls about 2.4 ns after start at ss, too late to release the latches.
 * hb carries 37 um of latch gates, so the pull-down on stop is 8 um to close the latches within
-* about one inverter of the stop edge. The release pull-up and h's driver are twice the old size,
-* because h now carries 45 um of gates.
+* about one inverter of the stop edge. The stop PMOS and h's driver grew with h's load, 45 um of
+* gates. XPh1 stays at 4 um, because at 8 um tap 0's threshold rose 1.1 ps against tap 1's at tt.
 XNh1 hb stop vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
-XNh2 hb tend hn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XNh4 hn gd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XNh2 hb tend vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 XPh1 hm tend vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
-XPh4 hm gd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
 XPh2 hb stop hm vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
 XNh3 h hb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XPh3 h hb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u m=1
 
-* Release delay. gd falls with go but only through the long, narrow PMOS, so the latches release
-* 0.6 ns (ff) to 1.2 ns (ss) after ref falls. The logic reads the code on that edge, and the
-* residue edges have fallen by then. gd rises within about two inverters of go.
+* Release delay. gn rises only through the long, narrow PMOS, so the latches release 0.6 ns (ff) to
+* 1.2 ns (ss) after ref falls. The logic reads the code on that edge, and the residue edges have
+* fallen by then. gn falls within an inverter of go.
+* The delay gates the line's end rather than the NOR on stop, so hb has the same pull-up through
+* the whole conversion and tap 0 decides like the others.
 XPr1 gn go vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
 XNr1 gn go vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-XPr2 gd gn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XNr2 gd gn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 Cwgn gn vss 1f
-Cwgd gd vss 2f
 Cwhb hb vss 6f
 Cwh h vss 6f
 
