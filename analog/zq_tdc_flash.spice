@@ -144,8 +144,8 @@ XPh2 hb stop hm vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u p
 XNh3 h hb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 XPh3 h hb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u m=1
 
-* Release delay. gn rises only through the long, narrow PMOS, so the latches release 0.6 ns (ff) to
-* 1.2 ns (ss) after ref falls. The logic reads the code on that edge, and the residue edges have
+* Release delay. gn rises only through the long, narrow PMOS, so the latches release 0.7 ns (ff) to
+* 1.3 ns (ss) after ref falls. The logic reads the code on that edge, and the residue edges have
 * fallen by then. gn falls within an inverter of go.
 * The delay gates the line's end rather than the NOR on stop, so hb has the same pull-up through
 * the whole conversion and tap 0 decides like the others.

@@ -63,13 +63,13 @@ When ``h`` rises at the stop edge, a clocked feedback inverter closes the pair, 
 regenerates to a full level. Every latch has its own clocked foot under its feedback pull-down, so its
 regeneration does not depend on how many other latches flipped.
 
-The latch clock is ``stop`` or the line's end (``tend``, for a stop that never came), gated by ``gd``. The
-node ``gd`` follows the line's precharge clock ``go``, and its falling edge is slowed by a long, narrow PMOS, so
-the latches release 0.6 ns (ff) to 1.2 ns (ss) after ``ref`` falls, or when ``stop`` falls if that is later.
-The logic reads the code on the falling edge of ``ref`` and both residue edges have fallen before the
-release. Once ``h`` falls, each latch resets through its own clocked input PMOS pair (``XPh`` is 1.2 um). A
-latch whose tap is still high follows the tap down, so the last latch's reset ends about 2 td after tap 15
-falls.
+The latch clock is ``stop`` or the line's end (``tend``, for a stop that never came). The line's last stage is
+a NOR with ``gn``, the inverse of the line's precharge clock ``go``, whose rising edge is slowed by a long,
+narrow PMOS, so ``tend`` falls and the latches release 0.7 ns (ff) to 1.3 ns (ss) after ``ref`` falls, or when
+``stop`` falls if that is later. The logic reads the code on the falling edge of ``ref`` and both residue
+edges have fallen before the release. Once ``h`` falls, each latch resets through its own clocked input PMOS
+pair (``XPh`` is 1.2 um). A latch whose tap is still high follows the tap down, so the last latch's reset
+ends about 2 td after tap 15 falls.
 
 The residue select is an NMOS domino node, precharged while the line rests. Branch ``k`` is a rising tap
 ``t<k+3>`` in series with the latch node ``x<k>``, so the node falls at the first tap that had not passed,
@@ -84,7 +84,7 @@ residue edges rise and stay high until ``ref`` falls:
 Their difference is x = t(rs_b) - t(rs_a) = (stop minus the last tap passed) minus td, so x lies in -td to
 +td for a residue of 0 to one tap. The cap_cmim on the replica node trims the offset.
 
-The flash holds 318 MOS devices and one cap_cmim.
+The flash holds 316 MOS devices and one cap_cmim.
 
 Latch timing
 ~~~~~~~~~~~~
@@ -111,31 +111,32 @@ message and no spread. The thresholds include the delay from ``stop`` to ``h`` a
 is common to every latch, so the spread is the figure to compare.
 
 The figures below are from ``python3 scripts/zqspice.py benches/zq_tdc_flash.sp --corner CORNER --param
-thresholds=1`` at 093f377.
+thresholds=1`` at 4b8cf7a.
 
 ==============================  ========  ========  ========
 Figure                          tt        ss        ff
 ==============================  ========  ========  ========
-``flash_tap_ps``                71.75     98.78     53.98
-``flash_range_ps``              1148      1580      864
-``residue_mean_ps``             4.8       22.5      14.8
-``residue_min_ps``              -27.8     -37.3     -8.8
-``residue_max_ps``              36.8      62.4      34.4
-``flash_power_mw``              0.355     0.302     0.411
-``flash_reset_start_ps``        842       1184      614
-``flash_reset_after_rs_ps``     477       667       347
-``flash_reset_end_ps``          1508      1297      1682
-``flash_thr0_ps``               66.95     103.00    46.29
-``flash_thr1_ps``               64.31     97.67     43.43
-Thresholds 2 to 15, least       67.14     98.56     47.48
-Thresholds 2 to 15, largest     70.99     102.86    53.32
-``flash_thr_spread_ps``         6.68      5.33      9.89
+``flash_tap_ps``                71.68     98.78     54.86
+``flash_range_ps``              1147      1580      878
+``residue_mean_ps``             5.2       24.1      16.0
+``residue_min_ps``              -25.8     -37.4     -5.3
+``residue_max_ps``              36.9      62.3      34.2
+``flash_power_mw``              0.343     0.290     0.400
+``flash_reset_start_ps``        937       1316      680
+``flash_reset_after_rs_ps``     573       800       415
+``flash_reset_end_ps``          1457      1221      1626
+``flash_thr0_ps``               65.68     101.43    46.01
+``flash_thr1_ps``               65.27     99.57     43.97
+Thresholds 2 to 15, least       67.90     101.05    48.97
+Thresholds 2 to 15, largest     70.56     102.59    53.14
+``flash_thr_spread_ps``         5.29      3.02      9.18
 ==============================  ========  ========  ========
 
-The thresholds rise by 5 to 10 ps from tap 1 to tap 6 and stay within about 2 ps from there. The flash with
-the shared foot showed the same rise from the resting state (spreads of 5.67, 3.12 and 8.91 ps at tt, ss and
-ff), so it does not come from the foot, and its cause is not traced yet. Tap 0's threshold sits 2.6 ps (tt) to
-5.3 ps (ss) above tap 1's, so count 1 is narrower than the middle codes by that much.
+The thresholds rise from tap 1 to about tap 6, by 4.8, 2.5 and 8.4 ps at tt, ss and ff, and stay within 2 ps
+from there. The flash with the shared foot showed the same rise from the resting state (spreads of 5.67, 3.12
+and 8.91 ps at tt, ss and ff), so it does not come from the foot, and its cause is not traced yet. Tap 0's
+threshold sits 0.4 (tt), 1.9 (ss) and 2.0 ps (ff) above tap 1's, against -0.5, 2.0 and 0.5 ps with the shared
+foot, so count 1 is narrower than its tap by that much.
 
 
 Fine stage
@@ -557,8 +558,8 @@ Latch reset waiting on the shared foot
 Release waiting on the line's end
   With own feet alone, the hold was still released when the line's end fell, 2.36 ns after ``start`` fell
   at ss, and the last reset ended 0.17 ns before the next reference edge. The release is now timed by
-  ``gd`` and ``XPh`` is 1.2 um, which leaves 1.30 ns at ss. The figures of this note and the next two
-  before their fix come from the flash bench on intermediate circuits that were not committed.
+  ``gn`` and ``XPh`` is 1.2 um, which leaves 1.22 ns at ss. The figures before the fix in this note and
+  the next two come from the flash bench on intermediate circuits that were not committed.
 
 Select precharge slowed by the reset
   After the earlier release, every latch that resets joins the select's foot node to ``sel`` through its
@@ -569,7 +570,15 @@ Select precharge slowed by the reset
 Residue offset after the latch change
   The wider ``XPh`` and the larger drivers of ``h`` moved the residue mean from 19.4 to 29.5 ps at ss and
   from 7.8 to 16.6 ps at ff. The replica node's cap_cmim was cut from 2 by 2 to 1.5 by 1.5 um, which
-  gives 4.8, 22.5 and 14.8 ps at tt, ss and ff.
+  gives 5.2, 24.1 and 16.0 ps at tt, ss and ff.
+
+Tap 0's threshold moved by the release gate
+  The first release delay gated the NOR on ``stop`` through a second input ``gd``, which rose about
+  100 ps after ``start``. A stop in that time met a stronger pull-up on ``hb`` than a later one, and tap 0's
+  threshold rose 2.7 ps against tap 1's at tt (at 093f377, from the resting state, taps 0 to 3 with
+  ``gd`` tied high as the control). The delay now gates the line's last stage, so ``hb`` has one pull-up
+  all through the conversion. With that pull-up's ``tend`` PMOS at 8 um, tap 0 still sat 1.5 ps above
+  tap 1, against 0.4 ps at 4 um, so it stays at 4 um.
 
 Error cells locked low
   After power-up one error cell could sit below the detector's trip point. ``oe`` then stayed high, the next
