@@ -138,6 +138,12 @@ and 8.91 ps at tt, ss and ff), so it does not come from the foot, and its cause 
 threshold sits 0.4 (tt), 1.9 (ss) and 2.0 ps (ff) above tap 1's, against -0.5, 2.0 and 0.5 ps with the shared
 foot, so count 1 is narrower than its tap by that much.
 
+The bench's ramp ends at 1.14 ns, where the release still follows ``gn``. For a longer interval the latches
+release when ``stop`` falls, half a period after it rose, and the end margin shrinks one for one. With the
+ramp started at 500 ps (``--param first=500p``, intervals up to 1.62 ns) ``flash_reset_end_ps`` is 759 at ss,
+and it is under 1000 above an interval of about 1.37 ns, the top 13 % of the ss range. This is not mended yet
+(see Release following a late stop).
+
 
 Fine stage
 ----------
@@ -579,6 +585,14 @@ Tap 0's threshold moved by the release gate
   ``gd`` tied high as the control). The delay now gates the line's last stage, so ``hb`` has one pull-up
   all through the conversion. With that pull-up's ``tend`` PMOS at 8 um, tap 0 still sat 1.5 ps above
   tap 1, against 0.4 ps at 4 um, so it stays at 4 um.
+
+Release following a late stop
+  The hold is ``stop`` or ``tend``, so for an interval past about 1.37 ns at ss ``stop`` falls after ``gn``
+  has risen and the last reset ends less than 1 ns before the next reference edge (759 ps at 1.62 ns).
+  Holding ``stop`` only while ``go`` is high would remove that, and a first try put an NMOS on ``go`` in
+  series with the stop pull-down of ``hb`` (8 and 12 um, then 16 and 24 um). Both moved the residue at ss
+  to a least of -134 and -117 ps, because the slower ``hb`` let more taps pass, so neither was kept. These
+  runs were made on uncommitted changes to 4b8cf7a.
 
 Error cells locked low
   After power-up one error cell could sit below the detector's trip point. ``oe`` then stayed high, the next
