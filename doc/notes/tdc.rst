@@ -53,16 +53,23 @@ Tap 15                      68.68     96.33     49.69
 ==========================  ========  ========  ========
 
 The widths of taps 2 to 5 are up to 1.1 % off the middle ones, next to ``t3`` to ``t5``, which gate the
-first select branches. No dummy reaches them. The code thresholds of the 256-conversion ramp at tt are
-70.7 ps apart on average, 3 % more than the line's tap, so the latch decisions add to the LSB.
+first select branches. No dummy reaches them. With the shared latch foot, the code thresholds of the
+256-conversion ramp at tt were 70.7 ps apart on average, 3 % more than the line's tap. That ramp has not
+been run on the present flash.
 
 Each tap has a regenerative sampling latch. A clocked inverter tracks the tap on the latch's node ``x`` while the
 latch clock ``h`` is low, and ``therm<k>`` (the inverse of ``x``) is high when tap ``k`` passed before the stop.
 When ``h`` rises at the stop edge, a clocked feedback inverter closes the pair, so a tap that was caught mid-edge
-regenerates to a full level. The feedback pull-downs of all 16 latches share one clocked foot. The latch clock is
-``stop`` or the end of the line, so the code holds from the stop edge until the falling edge has run through the
-whole line, 0.6 ns or more after ``ref`` falls. Every tap is low again before the latches track, so no latch
-resets against its feedback.
+regenerates to a full level. Every latch has its own clocked foot under its feedback pull-down, so its
+regeneration does not depend on how many other latches flipped.
+
+The latch clock is ``stop`` or the line's end (``tend``, for a stop that never came). The line's last stage is
+a NOR with ``gn``, the inverse of the line's precharge clock ``go``, whose rising edge is slowed by a long,
+narrow PMOS, so ``tend`` falls and the latches release 0.7 ns (ff) to 1.3 ns (ss) after ``ref`` falls, or when
+``stop`` falls if that is later. The logic reads the code on the falling edge of ``ref`` and both residue
+edges have fallen before the release. Once ``h`` falls, each latch resets through its own clocked input PMOS
+pair (``XPh`` is 1.2 um). A latch whose tap is still high follows the tap down, so the last latch's reset
+ends about 2 td after tap 15 falls.
 
 The residue select is an NMOS domino node, precharged while the line rests. Branch ``k`` is a rising tap
 ``t<k+3>`` in series with the latch node ``x<k>``, so the node falls at the first tap that had not passed,
@@ -77,7 +84,66 @@ residue edges rise and stay high until ``ref`` falls:
 Their difference is x = t(rs_b) - t(rs_a) = (stop minus the last tap passed) minus td, so x lies in -td to
 +td for a residue of 0 to one tap. The cap_cmim on the replica node trims the offset.
 
-The flash holds 293 MOS devices and one cap_cmim.
+The flash holds 316 MOS devices and one cap_cmim.
+
+Latch timing
+~~~~~~~~~~~~
+
+The flash bench prints the reset margins of every conversion after the first and before the last. A reset
+starts when ``h`` falls and ends when the node ``x`` of a latch that was set is back at 90 % of the supply.
+
+==============================  ====================================================================  =========
+Figure                          Meaning                                                               Limit
+==============================  ====================================================================  =========
+``flash_reset_start_ps``        Least time from ``start`` falling to a reset's start                  500 (ff)
+``flash_reset_after_rs_ps``     Least time from the later residue edge's fall to a reset's start      above 0
+``flash_reset_end_ps``          Least time from a reset's end to the next rising ``start``            1000 (ss)
+``flash_resets``                Latch resets measured                                                 above 0
+``flash_thr<k>_ps``             Stop crossing at which latch ``k`` flips, less tap ``k``'s crossing
+``flash_thr_spread_ps``         Largest less least of the 16 thresholds
+==============================  ====================================================================  =========
+
+A margin is not printed when no conversion or no set latch gives it. The thresholds come only with ``--param
+thresholds=1``, because they take 144 short runs. Each run starts from the resting state and places one stop
+edge, and the stop delay of each latch is bisected eight times, so a threshold is found to within 0.2 ps (0.6
+ps for tap 0, whose first bracket is 300 ps wide). A bisection that never left an end of its bracket prints a
+message and no spread. The thresholds include the delay from ``stop`` to ``h`` and the latch's aperture, which
+is common to every latch, so the spread is the figure to compare.
+
+The figures below are from ``python3 scripts/zqspice.py benches/zq_tdc_flash.sp --corner CORNER --param
+thresholds=1`` at 4b8cf7a.
+
+==============================  ========  ========  ========
+Figure                          tt        ss        ff
+==============================  ========  ========  ========
+``flash_tap_ps``                71.68     98.78     54.86
+``flash_range_ps``              1147      1580      878
+``residue_mean_ps``             5.2       24.1      16.0
+``residue_min_ps``              -25.8     -37.4     -5.3
+``residue_max_ps``              36.9      62.3      34.2
+``flash_power_mw``              0.343     0.290     0.400
+``flash_reset_start_ps``        937       1316      680
+``flash_reset_after_rs_ps``     573       800       415
+``flash_reset_end_ps``          1457      1221      1626
+``flash_thr0_ps``               65.68     101.43    46.01
+``flash_thr1_ps``               65.27     99.57     43.97
+Thresholds 2 to 15, least       67.90     101.05    48.97
+Thresholds 2 to 15, largest     70.56     102.59    53.14
+``flash_thr_spread_ps``         5.29      3.02      9.18
+==============================  ========  ========  ========
+
+The thresholds rise from tap 1 to about tap 6, by 4.8, 2.5 and 8.4 ps at tt, ss and ff, and stay within 2 ps
+from there. The flash with the shared foot showed the same rise from the resting state (spreads of 5.67, 3.12
+and 8.91 ps at tt, ss and ff), so it does not come from the foot, and its cause is not traced yet. Tap 0's
+threshold sits 0.4 (tt), 1.9 (ss) and 2.0 ps (ff) above tap 1's, against -0.5, 2.0 and 0.5 ps with the shared
+foot, so count 1 is narrower than its tap by that much.
+
+The bench's ramp ends at 1.14 ns, where the release still follows ``gn``. For a longer interval the latches
+release when ``stop`` falls, half a period after it rose, and the end margin shrinks one for one. With the
+ramp started at 500 ps (``--param first=500p``, intervals up to 1.62 ns) ``flash_reset_end_ps`` is 759 at ss,
+and it is under 1000 above an interval of about 1.37 ns, the top 13 % of the ss range. This is not mended yet
+(see Release following a late stop).
+
 
 Fine stage
 ----------
@@ -549,6 +615,46 @@ Tap 0 wide
   within 18.5 ps at ss and 16.9 ps at ff against the 15 ps window, and the step run read 21.4 % at tt. Tap 0 is
   the lock point's own, so its width moves the idle words there. The 1.5 um gate stays until the lock window
   has more margin.
+
+Latch reset waiting on the shared foot
+  The feedback pull-downs of all 16 latches went to one foot, which floated while the latches tracked and
+  was charged only through the input stacks of the latches that had been set. At ss a lone set latch 0 was
+  not back at 90 % of the supply before the conversion after next, and with two latches set the reset
+  ended 36 ps before the next reference edge (the flash bench of 093f377 on the flash of 2daf876). Every
+  latch now has its own foot.
+
+Release waiting on the line's end
+  With own feet alone, the hold was still released when the line's end fell, 2.36 ns after ``start`` fell
+  at ss, and the last reset ended 0.17 ns before the next reference edge. The release is now timed by
+  ``gn`` and ``XPh`` is 1.2 um, which leaves 1.22 ns at ss. The figures before the fix in this note and
+  the next two come from the flash bench on intermediate circuits that were not committed.
+
+Select precharge slowed by the reset
+  After the earlier release, every latch that resets joins the select's foot node to ``sel`` through its
+  branch while that branch's tap is still high. With the 1 um precharge ``rs_a`` then fell up to 1.30 ns
+  after ``start`` at ss, after the latches had released. Both domino nodes now have a 4 um precharge, and
+  ``rs_a`` falls 0.53 ns after ``start`` at ss.
+
+Residue offset after the latch change
+  The wider ``XPh`` and the larger drivers of ``h`` moved the residue mean from 19.4 to 29.5 ps at ss and
+  from 7.8 to 16.6 ps at ff. The replica node's cap_cmim was cut from 2 by 2 to 1.5 by 1.5 um, which
+  gives 5.2, 24.1 and 16.0 ps at tt, ss and ff.
+
+Tap 0's threshold moved by the release gate
+  The first release delay gated the NOR on ``stop`` through a second input ``gd``, which rose about
+  100 ps after ``start``. A stop in that time met a stronger pull-up on ``hb`` than a later one, and tap 0's
+  threshold rose 2.7 ps against tap 1's at tt (at 093f377, from the resting state, taps 0 to 3 with
+  ``gd`` tied high as the control). The delay now gates the line's last stage, so ``hb`` has one pull-up
+  all through the conversion. With that pull-up's ``tend`` PMOS at 8 um, tap 0 still sat 1.5 ps above
+  tap 1, against 0.4 ps at 4 um, so it stays at 4 um.
+
+Release following a late stop
+  The hold is ``stop`` or ``tend``, so for an interval past about 1.37 ns at ss ``stop`` falls after ``gn``
+  has risen and the last reset ends less than 1 ns before the next reference edge (759 ps at 1.62 ns).
+  Holding ``stop`` only while ``go`` is high would remove that, and a first try put an NMOS on ``go`` in
+  series with the stop pull-down of ``hb`` (8 and 12 um, then 16 and 24 um). Both moved the residue at ss
+  to a least of -134 and -117 ps, because the slower ``hb`` let more taps pass, so neither was kept. These
+  runs were made on uncommitted changes to 4b8cf7a.
 
 Error cells locked low
   After power-up one error cell could sit below the detector's trip point. ``oe`` then stayed high, the next
