@@ -1,10 +1,29 @@
 #!/usr/bin/env python3
 # zarquad TDC ramp bench
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import zqbench as zb  # noqa: E402
+import zqspice  # noqa: E402
+
+FINE_DECK = zb.ROOT / "benches/zq_tdc_fine.sp"
+FINE_SCHEMATIC = zb.ROOT / "analog/zq_tdc_fine.spice"
+FINE_FIGURES = ["fine_release_ns", "fine_g_delay_min_ns", "fine_g_delay_max_ns"]
+
+
+def fine_stage(bench, corner, netlist, name):
+    """The fine stage's own deck on one netlist; its release and select delay."""
+    folder = zb.run_folder(corner, name)
+    with bench.slot(zb.RANK_OTHER, name):
+        ok, figures, _ = zqspice.run(FINE_DECK, corner, folder, {}, netlist=netlist)
+    if not ok:
+        raise zb.BenchError(f"{name}: ngspice failed, see {folder / 'ngspice.log'}")
+    missing = [name for name in FINE_FIGURES if name not in figures]
+    if missing:
+        raise zb.BenchError(f"{name}: no figure {', '.join(missing)}, see {folder / 'ngspice.log'}")
+    return figures
 
 
 def run():
@@ -14,15 +33,25 @@ def run():
         figures = bench.script(["bash", "benches/tdc_transfer.sh", "--corner", corner, "--out", folder],
                                "tdc_transfer.sh", rank=zb.RANK_LONG)
 
-    # the script's own cpu_s is the ramp deck's, which the bench's total includes
-    required = ["tdc_inband_ps", "tdc_resolution_mhz", "tdc_inband_bins", "tdc_settle_margin_ps", "tdc_lsb_ps",
-                "tdc_offset_ps", "tdc_power_mw", "tdc_conversions", "cpu_s"]
-    missing = [name for name in required if name not in figures]
-    if missing:
-        raise zb.BenchError(f"tdc_transfer.sh printed no {', '.join(missing)}, see {folder}")
-    figures["tdc_ramp_cpu_s"] = figures.pop("cpu_s")
-    bench.figures.update(figures)
-    bench.report()
+        # the script's own cpu_s is the ramp deck's, which the bench's total includes
+        required = ["tdc_inband_ps", "tdc_resolution_mhz", "tdc_inband_bins", "tdc_settle_margin_ps", "tdc_lsb_ps",
+                    "tdc_offset_ps", "tdc_power_mw", "tdc_conversions", "cpu_s"]
+        missing = [name for name in required if name not in figures]
+        if missing:
+            raise zb.BenchError(f"tdc_transfer.sh printed no {', '.join(missing)}, see {folder}")
+        figures["tdc_ramp_cpu_s"] = figures.pop("cpu_s")
+        bench.figures.update(figures)
+
+        # Release of the stage that the ramp ran, then of its schematic. Outside signoff both are the schematic.
+        if not os.environ.get("SIGNOFF_NETLIST"):
+            zb.log("tdc: no SIGNOFF_NETLIST, so the release is the schematic's twice")
+        drawn = fine_stage(bench, corner, None, "tdc_fine_release")
+        schematic = fine_stage(bench, corner, FINE_SCHEMATIC, "tdc_fine_release_schematic")
+        bench.figures["tdc_release_ns"] = drawn["fine_release_ns"]
+        bench.figures["tdc_release_schematic_ns"] = schematic["fine_release_ns"]
+        bench.figures["tdc_g_delay_min_ns"] = drawn["fine_g_delay_min_ns"]
+        bench.figures["tdc_g_delay_max_ns"] = drawn["fine_g_delay_max_ns"]
+        bench.report()
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 .param step=8p
 .param first=-60p
 .param tres=0.7n
-.param cell=1.05p
+.param cell=1.58p
 
 Vdd vdd 0 {vdd}
 Vfine vfn 0 {vdd}
@@ -17,8 +17,12 @@ Vref refsrc 0 PULSE(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 Vrsa rsasrc 0 PULSE({vdd} 0 {1n+tres} {tedge} {tedge} {tref/2-tres+0.3n} {tref})
 Vrsb rsbsrc 0 PULSE({vdd} 0 {1n+tres+first} {tedge} {tedge} {tref/2-tres+0.3n} {tref+step})
 XBref ref refsrc vdd vss sg13g2_buf_4
-XIrsa rs_a rsasrc vdd vss sg13g2_inv_2
-XIrsb rs_b rsbsrc vdd vss sg13g2_inv_2
+* residue drivers sized as the flash's output inverters, because a kit inv_2 on the drawn stage's
+* rs_a wiring rose in 210 ps against the flash's 113 ps at ss and cut the x window short
+XNrsa rs_a rsasrc vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
+XPrsa rs_a rsasrc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
+XNrsb rs_b rsbsrc vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1
+XPrsb rs_b rsbsrc vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u m=1
 Cwref ref vss 5f
 Cwrsa rs_a vss 8f
 Cwrsb rs_b vss 8f
@@ -62,6 +66,28 @@ while k < nconv
 end
 let fine_release_ns = latest*1e9
 print fine_release_ns
+
+* Channel select delay from ref to g, both edges. The capture latches in zq_tdc close on ref, so the
+* least delay at ff is the codes' hold time.
+let gfast = 1
+let gslow = 0
+let k = 2
+while k < nconv
+  let tk = 1n + k*tref
+  meas tran tr when v(ref)=$&half rise=1 td=$&tk
+  meas tran tg when v(xdut.g)=$&half cross=1 td=$&tr
+  if tg - tr < gfast
+    let gfast = tg - tr
+  end
+  if tg - tr > gslow
+    let gslow = tg - tr
+  end
+  let k = k + 1
+end
+let fine_g_delay_min_ns = gfast*1e9
+let fine_g_delay_max_ns = gslow*1e9
+print fine_g_delay_min_ns
+print fine_g_delay_max_ns
 
 * Cell slope at 0.9 V in a release, and the thermal jitter of equation 17 of the reference for two
 * cells, with gamma 2/3 and alpha 0.45 as there and I = C dV/dt from this run.

@@ -3,25 +3,26 @@
 # Device sizes in um of total width, per group; a list gives a NAND's series devices from the output
 array set W {
     cell_p 45   cell_n 13.5
-    sx_n {6 2 6}  sx_p 1
+    sx_n {6 4 6}  sx_p 1
     arm_n 7.5   arm_p 30
-    t_n 2       t_p 2
+    t_n 2       t_p 4
     en_n 7.5    en_p 7.5
     k_n 9       k_p 6
     awk_n 6     awk_p 2
     ff_n1 1
     ff_n2 2     ff_p2 2
     ff_n3 3     ff_p3 3
-    gb_n 3      gb_p 6
-    g_n 6       g_p 12
+    gb_n 8      gb_p 4
+    g_n 16      g_p 32
     line_n 1.2  line_p 2.4
-    rb4_n 2.4   rb4_p 4.8
+    rb3_n 3.6   rb3_p 7.2
+    rb4_n 4.8   rb4_p 9.6
     trim 11.5
-    det_n 2     det_p 4
-    thr_n 0.6   thr_p 1.2   thr_load 3
-    arb 0.8
-    dec_n 1     dec_p 2
-    drv_n 2     drv_p 4
+    det_n 4     det_p 8
+    thr_n 1.2   thr_p 2.4   thr_load 6
+    arb 1.6
+    dec_n 2     dec_p 4
+    drv_n 4     drv_p 8
     out_n 1.2   out_p 2.4   out1_p 1.2
     tap_load 1.5
     sel_in_n 0.6  sel_in_p 0.45
@@ -257,7 +258,7 @@ inv gbb g $W(g_n) $W(g_p)
 # Residue edges
 inv rb1 rs_b $W(line_n) $W(line_p)
 inv rb2 rb1 $W(line_n) $W(line_p)
-inv rb3 rb2 $W(line_n) $W(line_p)
+inv rb3 rb2 $W(rb3_n) $W(rb3_p)
 mos n Trim $W(trim) rb3 vss vss
 inv rb4 rb3 $W(rb4_n) $W(rb4_p)
 
@@ -274,11 +275,11 @@ set dtc_slots {}
 proc slot {args} { global dtc_slots; lappend dtc_slots $args }
 proc dinv {out in wn wp} { slot inv $out $in $wn $wp }
 
-foreach {out in} {px1 ox px2 px1 px3 px2 px4 px3 px5 px4 px6 px5 px7 px6 px8 px7 px9 px8} {
+foreach {out in} {px1 ox px2 px1 px3 px2 px4 px3 px5 px4 px6 px5 px7 px6 px8 px7 px9 px8 px10 px9 px11 px10} {
     dinv $out $in $W(line_n) $W(line_p)
 }
-slot dev px9 [list Lpx9 $W(tap_load) vdd vdd] {}
-dinv p0 px9 $W(line_n) $W(line_p)
+slot dev px11 [list Lpx11 $W(tap_load) vdd vdd] {}
+dinv p0 px11 $W(line_n) $W(line_p)
 slot ballast
 slot dev p0 [list Ps1 $W(sel_in_p) h1 vdd] [list Ns1 $W(sel_in_n) hlb s0]
 dinv p0b p0 $W(line_n) $W(line_p)
@@ -304,11 +305,11 @@ slot dev ox [list Psr $W(sel_hold) hlb vdd] {}
 slot gap
 slot axis
 slot gap
-foreach {out in} {qx1 oe qx2 qx1 qx3 qx2 qx4 qx3 qx5 qx4 qx6 qx5 qx7 qx6 qx8 qx7 qx9 qx8} {
+foreach {out in} {qx1 oe qx2 qx1 qx3 qx2 qx4 qx3 qx5 qx4 qx6 qx5 qx7 qx6 qx8 qx7 qx9 qx8 qx10 qx9 qx11 qx10 qx12 qx11 qx13 qx12} {
     dinv $out $in $W(line_n) $W(line_p)
 }
-slot dev qx9 [list Lqx9 $W(tap_load) vdd vdd] {}
-dinv q0 qx9 $W(line_n) $W(line_p)
+slot dev qx13 [list Lqx13 $W(tap_load) vdd vdd] {}
+dinv q0 qx13 $W(line_n) $W(line_p)
 slot dev q0 [list Lpq0 $W(sel_in_p) vdd vdd] [list Lnq0 $W(sel_in_n) vss vss]
 slot tap q0
 foreach {out in} {ql1 q0 ql2 ql1 ql3 ql2 ql4 ql3 ql5 ql4 ql6 ql5 ql7 ql6} {

@@ -107,11 +107,13 @@ Two arbiters compare a light and a loaded pair of inverters after each detector,
 at plus and minus h, about td. The quantizer is mid-tread with a step of 2 td: q = -1 below -h, 0 between,
 +1 above +h.
 
-The implicit DTC writes e = v - 2 td q into the other channel's error cell. The write opens ten inverters
-after ``oe`` and closes ten inverters after ``ox`` plus zero, one or two flash taps, chosen by the arbiters
-through one select gate. The DTC taps are built and loaded like flash taps, so one DTC step equals one flash
-tap. The write is cut seven inverters after it opens, which stops a cell that was left low at power-up from
-draining the other channel's cell in turn.
+The implicit DTC writes e = v - 2 td q into the other channel's error cell. The write opens fourteen inverters
+after ``oe`` and closes twelve inverters after ``ox`` plus zero, one or two flash taps, chosen by the arbiters
+through one select gate. The twelve inverters before ``p0`` give the arbiters' outputs ``m0`` and ``m1`` time
+to settle before the first tap reaches the select gate, and the two extra inverters before ``q0`` take the
+select gate's own delay on ``hlb`` out of the written window. The DTC taps are built and loaded like flash
+taps, so one DTC step equals one flash tap. The write is cut seven inverters after it opens, which stops a cell
+that was left low at power-up from draining the other channel's cell in turn.
 
 The channel select ``g`` is the reference divided by two inside the block: channel a owns the conversions while
 ``g`` is high. AWK is taken from the residue edges, one inverter after the x window closes, rather than from a
@@ -120,14 +122,31 @@ released early, which leaves more time for the long ones. Because the quantizer,
 each conversion writes the next one's error into the cell of the channel that will own it.
 
 The path from the last window to the code is sized for speed, because it sets the settle margin at the top
-of the flash range. The release NAND is 6 um with a 2.4 um inverter before it, the detectors are twice their
-first size with the same ratio, so their trip point stays, and the inverters after the arbiters and the
-channel output gates are 1.5 to 2 times wider. The cells, their switches and the threshold pairs keep their
-sizes, so the slope, the thresholds and the thermal jitter stay as they were.
+of the flash range, and for the wiring of the drawn stage. The table gives the drivers of the nets that
+carry the most wiring. The detectors keep the ratio of their first size, so their trip point stays, and
+the threshold pairs keep the ratio of their light and loaded halves.
+
+===============================  ==============  ==========================================
+Net                              Wiring (fF)     Driver, NMOS / PMOS (um)
+===============================  ==============  ==========================================
+``g``, ``gbb``                   117, 114        16 / 32 inverters, from ``gb`` (8 / 4)
+``rb3``                          39              3.6 / 7.2 inverter
+``rb4``                          47              4.8 / 9.6 inverter
+``ox``, ``oe``                   43, 31          NAND2, 4 / 8 each device
+``m0``, ``m1``                   37, 34          4 / 8 inverters
+``armx*``, ``arme*``             35 to 36        NAND2, 7.5 / 30
+``sx*``, ``se*``                 21 to 29        NAND3, 6, 4 and 6 / 1
+``tx*``, ``te*``                 15 to 27        NAND2, 2 / 4
+``hlb``                          44              select gate, 0.6 and 1 / 0.45 and 1
+===============================  ==============  ==========================================
+
+The gate ``gb`` is skewed so that the early edge of ``g`` comes no sooner than about 0.15 ns after ``ref``
+at ff. The channel codes change when ``g`` or ``gbb`` switch, and the capture latches in ``zq_tdc``, clocked
+by ``ref``, must have closed by then.
 
 For thermal jitter each cell is 1.5 times its first size: a 31.845 um square cap_cmim of about 1.58 pF, a
-45 um precharge PMOS in two fingers and two 13.5 um NMOS. The arm and en drivers are scaled with it, and the
-rb3 trim is 11.5 um (see the design notes).
+45 um precharge PMOS in two fingers and two 13.5 um NMOS. The arm and en drivers are scaled with it. The
+rb3 trim is 11.5 um, set on the extracted stage (see the design notes).
 
 Outputs and channel identification
 ----------------------------------
