@@ -502,10 +502,8 @@ Fine stage layout
 The fine stage is the one block drawn so far. ``layout/zq_tdc_fine.tcl`` places the kit's device generators
 (``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim``) and draws every wire itself. Run ``make layout`` to draw it
 in batch Magic into ``build/layout/`` and to check it with ``signoff run signoff/zq_tdc_fine.toml --only
-drc,lvs,pex``. ``make signoff`` draws it before it runs the configurations. ``signoff/zq_tdc_fine.toml``
-judges the drawn stage alone. ``signoff/zarquad.toml`` still simulates the pre-layout revision
-(``analog/zq_tdc_fine_prelayout.spice``), because the loop at ss did not hold lock on the extracted stage (see
-Drawn stage in the loop below).
+drc,lvs,pex``. ``make signoff`` draws it before it runs the configurations. ``signoff/zarquad.toml``
+simulates the extracted stage in every bench, and ``signoff/zq_tdc_fine.toml`` judges the drawn stage alone.
 
 .. image:: img/zq_tdc_fine_layout.png
 
@@ -522,24 +520,25 @@ nets between strips, so both channels see the same length of each shared net.
 
 The device sizes are the Tcl array ``W`` at the top of the script, one entry a device group. PMOS fingers
 are at most 15 um wide in the channel strip and 6 um elsewhere, and the cells' 13.5 um NMOS are one finger
-each. Change a size there and in ``analog/zq_tdc_fine.spice``, then run ``make layout``. The kit's
+each. Change a size there and in ``analog/zq_tdc_fine.spice``, then run ``make layout``. The drivers of the
+nets with the most wiring are listed in the Fine stage section of the TDC notes. The kit's
 ``cap_cmim`` check clips a side to 30 um, so the script lifts that limit for the 31.845 um capacitors, which
 Magic draws as 31.85 um and the kit's DRC deck accepts.
 
 ====================  ==========================================
 Figure                Value
 ====================  ==========================================
-Size                  174.2 x 109.0 um, 18,989 um2
-Devices               281 MOS and 4 cap_cmim
-Wiring                1,241 fF (C only)
-Capacitor nodes       56.0 and 56.1 fF (x cells), 46.5 and 46.8 fF (error cells)
+Size                  174.2 x 107.8 um, 18,780 um2
+Devices               293 MOS and 4 cap_cmim
+Wiring                1,328 fF (C only)
+Capacitor nodes       56.2 and 56.3 fF (x cells), 46.7 and 46.9 fF (error cells)
 DTC step nodes        4.0 to 4.3 fF with their plates, other DTC nodes 1.5 fF
-``g``, ``gbb``        103 fF each
+``g``, ``gbb``        117 and 114 fF
 DRC                   no violation (kit deck, antennas and density not run)
 LVS                   match
 ====================  ==========================================
 
-The figures come from ``make layout`` at the commit that added these notes.
+The figures come from ``make layout`` at 7f45d70.
 
 DTC step and the pre-layout models
   The kit's MOS models add a gate fringe and a longer overlap when ``pre_layout=1``, the default that every
@@ -631,7 +630,66 @@ Drawn stage in the loop
   ss`` at 3c980ff shifted to tracking at cycle 61 but never held the 16-sample average within the 15 ps window
   (worst 24.6 ps). The tracking words were +1 with a -3 every two to six cycles, and the step run read
   ``step_error_pct`` 34.2 %. The loop benches build the logic from the flash tap (49.25 ps at ss), while the
-  extracted stage's ramp gives a 60.9 ps LSB and releases 160 ps later. Until the drawn stage holds lock, the
-  models configuration simulates the pre-layout revision (``analog/zq_tdc_fine_prelayout.spice``, the 1.05 pF
-  cells with their estimated wire loads), on which the loop rows were met, and the drawn stage is judged
-  alone. The item stands on the pending list as ``zq_tdc_fine_in_loop``.
+  extracted stage's ramp gives a 60.9 ps LSB and releases 160 ps later. The models configuration kept the
+  pre-layout revision for a while, and now simulates the drawn stage in every bench.
+
+Drivers sized on the schematic
+  At 2daf876 ``g`` and ``gbb`` carried 103 fF of wiring each from 12 / 6 um inverters, ``rb3`` 34 fF from a
+  line inverter with the trim, and ``rb4`` 42 fF. In the fine stage deck (``benches/zq_tdc_fine.sp``, 16
+  conversions, residue drivers as large as the flash's) the extracted stage released at 2.099 ns at ss against
+  1.821 ns on its schematic. The drivers in the table of the TDC notes bring it to 1.833 ns against 1.773 ns.
+  The residue drivers of that deck were a kit ``inv_2`` before, which rose in 210 ps on the drawn ``rs_a``
+  against the flash's 113 ps and cut the x window short, so the deck now uses the flash's own sizes.
+
+Select too early at ff
+  With ``g`` and ``gbb`` scaled alone, the early edge of ``g`` came 0.131 ns after ``ref`` at ff, before the
+  capture latches in ``zq_tdc`` close. It was 0.131 ns at 2daf876 too. Skewing ``gb`` (8 um down, 4 um up)
+  delays that edge and speeds the other. ``g`` now switches 0.167 and 0.176 ns after ``ref`` at ff, 0.226 and
+  0.241 ns at tt, and 0.318 and 0.334 ns at ss (``benches/zq_tdc_fine.sp`` on the extracted stage at
+  7f45d70), where 2daf876 gave 0.248 and 0.392 ns at ss.
+
+Flat runs of equal words
+  Short TDC ramps at ss gave a longest run of 28 equal words at 2daf876, with the fine code +1 in 29 of the
+  30 conversions of one count. Each ran ``benches/zq_tdc.sp`` with the fine stage's cell nodes saved, through
+  ``scripts/zqspice.py --corner ss --param nconv=48 --param step=3p --param first=500p --netlist`` on the
+  schematic cells and the extracted stage, and the words were decoded at the falling edge. The revisions
+  between 2daf876 and 7f45d70 were each drawn and extracted with ``make layout``, one change at a time:
+
+  ========================================================  ===========  ================  ===============
+  Revision of the extracted stage                           Longest run  Mean code, one    Lowest error
+                                                                         count             cell (V)
+  ========================================================  ===========  ================  ===============
+  2daf876                                                   28           +0.97             0.834
+  Drivers of ``g``, ``gbb``, ``rb3``, ``rb4`` and windows   16           0.00              0.700
+  Decision path doubled, twelve inverters before ``p0``     15           -0.66             0.694
+  As above, two inverters more after ``rb2``                9            +0.24             0.501
+  As above, instead two inverters more before ``q0``        8            0.00              0.588
+  As above, no trim                                         6            -0.17             0.591
+  ========================================================  ===========  ================  ===============
+
+  The cause is in the select gate. In the fine stage deck at ss, ``m0`` fell 615 ps after ``ox`` while the
+  DTC's ``p0`` rose 420 ps after it (313 and 434 ps on the schematic), so the select began to pull ``hlb``
+  down through the ``p0`` branch before the quantizer had decided. The written error then no longer followed
+  q, and the stage ran as a plain quantizer, one word for each tap. The drivers alone left runs of 16.
+  Doubling the thresholds, the arbiters and the inverters after them, with the detectors at four times their
+  first size, brought ``m0`` to 432 ps, and two more inverters before ``p0`` put it 35 to 55 ps ahead of the
+  tap. The select
+  gate's own delay on ``hlb`` (44 fF on a 0.6 um stack, about 170 ps at ss) then made every written window
+  long, and the ramp ran at code -1 for the lower half of each tap with the error cell at the detector's
+  trip. Two inverters more before ``q0`` take that delay out. The ``rb3`` trim stays at 11.5 um, which gives
+  a mean code of 0.00 across one tap.
+
+Error cell written below the trip
+  On the last revision some +1 decisions still write the error cell to 0.54 to 0.6 V, below the detector's
+  trip near 0.7 V, and the conversion after it writes nothing. The ss ramp shows these as words stepping
+  3, 7, 3, and the fine stage deck shows them at tt and ff, where it then misses a release (``fine_release_ns``
+  reads 7.9 and 7.7 ns). At ff the select gate takes 160 to 170 ps from ``p2`` to ``hlb`` against 125 to 135
+  ps from ``p0`` and ``p1``, so the +1 step is long, and ``hlb`` starts from 1.40 V because ``ox`` couples
+  9.5 fF into it. A near-threshold decision that settles at the ``p1`` tap also writes a long window. This is
+  not mended. The hold PMOS on ``hlb`` was tried at 4 um, because ``hlb`` resets only to 0.84 V at ss: the
+  written windows then grew by about 130 ps and the cells went below the trip, so it stays at 1.5 um.
+
+Fine bench on the resized stage
+  ``signoff sim signoff/zq_tdc_fine.toml fine --corner ss`` at 7f45d70 read 0.185 ps on the extracted stage
+  (0.110 ps from the cells, 0.134 ps from the drivers and 0.063 ps of kT/C), against 0.193 ps at 3c980ff.
+  The bench was not run at tt and ff on this revision.
