@@ -688,6 +688,34 @@ Error cell written below the trip
   9.5 fF into it. A near-threshold decision that settles at the ``p1`` tap also writes a long window. This is
   not mended. The hold PMOS on ``hlb`` was tried at 4 um, because ``hlb`` resets only to 0.84 V at ss: the
   written windows then grew by about 130 ps and the cells went below the trip, so it stays at 1.5 um.
+  The same short ramp at 7f45d70 at tt (2 ps a step from 400 ps) and ff (1.5 ps a step from 300 ps) gave a
+  longest run of 14 and 4 words, with 6 and 7 conversions that wrote the error cell below 0.63 V. The run of
+  14 at tt is code 0 in the middle of a tap, with the error cell written to 0.86 to 0.89 V each time. It may
+  be the quantizer's idle pattern near zero, and it was not traced further.
+
+Resized stage in the TDC at ss
+  ``signoff sim signoff/zarquad.toml tdc --corner ss`` at 7f45d70, the 256-conversion ramp on the extracted
+  stage, gave the figures below beside the drawn stage before (the run in Extracted stage in the TDC at ss)
+  and the schematic with the first cells (the clean-clone CI run of 8ac875c).
+
+  ================================  ===========  ==============  =============
+  Figure                            7f45d70      Drawn, before   Schematic
+  ================================  ===========  ==============  =============
+  LSB (ps)                          50.97        60.94           51.04
+  Offset (ps)                       236.0        70.3            199.5
+  In band (ps)                      10.57        28.31           8.24
+  INL, 8-word averages (ps)         35.1         62.9            62.5
+  Settle margin (ps)                -560.2       -666.7          -174.6
+  Power (mW)                        1.64         1.58            1.11
+  ================================  ===========  ==============  =============
+
+  The same run printed ``tdc_release_ns`` 1.833 ns against ``tdc_release_schematic_ns`` 1.773 ns, where the
+  fine stage deck gave 2.099 against 1.821 ns at 2daf876. Below 1.29 ns the words alternate, with steps of
+  four where a +1 decision wrote the error cell below the trip (see above). From 1.29 ns up the words rise in
+  runs of exactly 14, one word each 2 td, which is the stage without its error feedback. The 27 conversions
+  with a negative settle margin start at 1.19 ns, so these codes are sampled on the falling edge before they
+  settle (finding T1 of the design review), and the runs there were not traced further. The longest run is
+  14.
 
 Fine bench on the resized stage
   ``signoff sim signoff/zq_tdc_fine.toml fine --corner ss`` at 7f45d70 read 0.185 ps on the extracted stage
