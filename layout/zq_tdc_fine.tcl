@@ -281,26 +281,26 @@ foreach {out in} {px1 ox px2 px1 px3 px2 px4 px3 px5 px4 px6 px5 px7 px6 px8 px7
 slot dev px11 [list Lpx11 $W(tap_load) vdd vdd] {}
 dinv p0 px11 $W(line_n) $W(line_p)
 slot ballast
-slot dev p0 [list Ps1 $W(sel_in_p) h1 vdd] [list Ns1 $W(sel_in_n) hlb s0]
+slot dev p0 [list Ps1 $W(sel_in_p) h1 vdd] [list Ns1 $W(sel_in_n) s0 vss]
 dinv p0b p0 $W(line_n) $W(line_p)
 slot ballast
 slot dev p0b [list Lp0b $W(tap_load) vdd vdd] {}
 dinv p1 p0b $W(line_n) $W(line_p)
 slot ballast
-slot dev p1 [list Ps3 $W(sel_in_p) h2 h1] [list Ns3 $W(sel_in_n) hlb s1]
+slot dev p1 [list Ps3 $W(sel_in_p) h2 h1] [list Ns3 $W(sel_in_n) s1 vss]
 dinv p1b p1 $W(line_n) $W(line_p)
 slot ballast
 slot dev p1b [list Lp1b $W(tap_load) vdd vdd] {}
 dinv p2 p1b $W(line_n) $W(line_p)
 slot ballast
-slot dev p2 [list Ps5 $W(sel_in_p) hlb h2] [list Ns5 $W(sel_in_n) hlb s2]
+slot dev p2 [list Ps5 $W(sel_in_p) hlb h2] [list Ns5 $W(sel_in_n) s2 vss]
 dinv p2b p2 $W(line_n) $W(line_p)
 slot dev p2b [list Lp2b $W(tap_load) vdd vdd] {}
-slot dev m0 {} [list Ns2 $W(sel_n) s0 vss]
+slot dev m0 {} [list Ns2 $W(sel_n) hlb s0]
 slot dev m0 [list Ps2 $W(sel_p) h1 vdd] {}
-slot dev m1 {} [list Ns4 $W(sel_n) s1 vss]
+slot dev m1 {} [list Ns4 $W(sel_n) hlb s1]
 slot dev m1 [list Ps4 $W(sel_p) h2 h1] {}
-slot dev vdd {} [list Ns6 $W(sel_n) s2 vss]
+slot dev vdd {} [list Ns6 $W(sel_n) hlb s2]
 slot dev ox [list Psr $W(sel_hold) hlb vdd] {}
 slot gap
 slot axis
