@@ -720,4 +720,14 @@ Resized stage in the TDC at ss
 Fine bench on the resized stage
   ``signoff sim signoff/zq_tdc_fine.toml fine --corner ss`` at 7f45d70 read 0.185 ps on the extracted stage
   (0.110 ps from the cells, 0.134 ps from the drivers and 0.063 ps of kT/C), against 0.193 ps at 3c980ff.
-  The bench was not run at tt and ff on this revision.
+  At tt the bench stopped with "no rising crossing of 0.600 V", because its last conversion followed an
+  error cell written below the trip.
+
+Select gate order
+  With the tap device (``p0``, ``p1``, ``p2``) above the decision device in each branch of the select gate,
+  a +1 decision left ``p0`` and ``p1`` connecting ``s0`` and ``s1`` (18 fF) to ``hlb`` before ``p2`` came, so
+  the +1 step was 40 ps longer at ff. The decision device is now above the tap device, and the tap's gate
+  load is unchanged. At 53e8b35 ``hlb`` carries 29 fF of wiring, and ``signoff sim signoff/zq_tdc_fine.toml
+  fine`` read 0.091, 0.183 and 0.047 ps at tt, ss and ff. The fine stage deck gave a release of 1.864 ns
+  at ss against 1.773 ns on the schematic, and at ff it still lost one release, with the lowest error cell at
+  0.638 V. The 256-conversion ramp was not run on this revision.

@@ -137,7 +137,7 @@ Net                              Wiring (fF)     Driver, NMOS / PMOS (um)
 ``armx*``, ``arme*``             35 to 36        NAND2, 7.5 / 30
 ``sx*``, ``se*``                 21 to 29        NAND3, 6, 4 and 6 / 1
 ``tx*``, ``te*``                 15 to 27        NAND2, 2 / 4
-``hlb``                          44              select gate, 0.6 and 1 / 0.45 and 1
+``hlb``                          29              select gate, 1 over 0.6 / 0.45 and 1
 ===============================  ==============  ==========================================
 
 The gate ``gb`` is skewed so that the early edge of ``g`` comes no sooner than about 0.15 ns after ``ref``
