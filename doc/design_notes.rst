@@ -730,4 +730,6 @@ Select gate order
   load is unchanged. At 53e8b35 ``hlb`` carries 29 fF of wiring, and ``signoff sim signoff/zq_tdc_fine.toml
   fine`` read 0.091, 0.183 and 0.047 ps at tt, ss and ff. The fine stage deck gave a release of 1.864 ns
   at ss against 1.773 ns on the schematic, and at ff it still lost one release, with the lowest error cell at
-  0.638 V. The 256-conversion ramp was not run on this revision.
+  0.638 V. The short ramp at ss gave a longest run of 6 words and a mean code of 0.00 across one tap, but
+  9 of its 44 conversions still wrote the error cell below 0.7 V (lowest 0.662 V) and the words still step
+  by four in places. The 256-conversion ramp was not run on this revision.
