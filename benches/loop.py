@@ -12,10 +12,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import zqbench as zb  # noqa: E402
+import zqtdcmodel as tm  # noqa: E402
 
 FREF = 156.25e6
 FNOM = 5.0e9
 TREF = 1 / FREF
+UI_PS = 1e12 / FNOM
 TARGET_ERROR_PS = 50.0
 CYCLES = 10
 
@@ -47,7 +49,7 @@ REFERENCE_PATH_PS = 26.0
 # Divided edge to the buffered reference edge through the catch flip-flop and ramp, at tt
 CATCH_DELAY_PS = 300.0
 
-# Design-nominal figures the logic is built with, as before its normalizations
+# Design-nominal figures, which set where the decks place the lock point
 TDC_LSB_NOMINAL_PS = 35.3
 LOCK_CODE = 4
 
@@ -59,6 +61,17 @@ FINE_UNIT_NOMINAL_HZ = 1.0e6
 PRESET_BAND = {"tt": 17, "ss": 25, "ff": 8}
 
 WANDER_FIGURES = ("locked_wander_ps_pp", "locked_tone_dbc", "locked_tone_mhz")
+
+# TDC run for the normalizations: zq_tdc_norm's 128 conversions in ABBA blocks at the lock point
+# The run is cut in two decks of four blocks that run side by side, each after its own settling conversions,
+# because every block begins with guard samples that the normalization drops.
+NORM_CONVERSIONS = 128
+NORM_DECKS = 2
+NORM_MAX_STEP_PS = 64
+NORM_USED = 48
+NORM_BENCH = "benches/lib/zq_norm_bench.sv"
+NORM_SOURCES = ("rtl/zq_tdc_norm.sv", "rtl/zq_dco_norm.sv", "rtl/zq_divide.sv")
+NORM_FIGURES = ("tdc_norm_failed", "tdc_norm_sum", "tdc_gain", "dco_norm_failed", "dco_norm")
 
 # Fixed step of the whole-deck run; the trapezoidal rule runs an LC tank slow by (w h)^2 / 12 there
 CYCLES_STEP_S = 4e-12
@@ -84,13 +97,124 @@ def tdc_lsb(corner):
     return figures["flash_tap_ps"] / 2, cpu
 
 
-def build_logic(folder, coarse, fine_preset, start_gear=0):
+def norm_targets(part, lock_ps, lead_ps):
+    """Stop targets of one deck of the normalization run: settling conversions on ck0, then its blocks."""
+    length = NORM_CONVERSIONS // NORM_DECKS
+    rows = [(0, lock_ps + lead_ps)] * tm.SKIP
+    for index in range(part * length, (part + 1) * length):
+        sel = tm.block_sel(index)
+        rows.append((sel, lock_ps + lead_ps + tm.CK180_PS * sel))
+    return rows
+
+
+def norm_run(corner, part, tap_ps, lock_ps):
+    """One deck of the normalization run on the TDC as signed off, and its sampled records."""
+    lead = tm.STOP_LEAD_HALF_TAPS * tap_ps / 2
+    targets = norm_targets(part, lock_ps, lead)
+
+    def prepare(folder):
+        (folder / "stop.pwl").write_text(tm.stop_pwl(targets))
+        tm.write_schedule(folder / "schedule.txt", tap_ps, 0.0, targets)
+
+    params = {"nconv": len(targets), "maxstep": f"{NORM_MAX_STEP_PS}p"}
+    figures, cpu, folder = zb.spice(tm.DECK, corner, f"loop_tdc_norm{part}", params, required=["conversions"],
+                                    prepare=prepare)
+    if int(figures["conversions"]) != len(targets):
+        raise zb.BenchError(f"loop_tdc_norm{part}: {figures['conversions']} conversions, expected {len(targets)}")
+    samples, words, intervals = tm.sample_folder(folder)
+    return tm.make_records(samples, words, intervals, targets, lead), cpu
+
+
+def norm_rows(records):
+    """The normalization's inputs a conversion: sel, phase in sixteenths of an LSB, saturated."""
+    if len(records) != NORM_CONVERSIONS:
+        raise zb.BenchError(f"{len(records)} conversions for the normalizations, expected {NORM_CONVERSIONS}")
+    rows = []
+    for index, record in enumerate(records):
+        if record.sel != tm.block_sel(index):
+            raise zb.BenchError(f"conversion {index} has sel {record.sel}, out of the ABBA pattern")
+        rows.append((record.sel, 16 * (record.word - LOCK_CODE), int(record.count in (0, 16))))
+    return rows
+
+
+def normalize(folder, rows, kfine):
+    """Register values that zq_tdc_norm and zq_dco_norm set from the run's words and the fitted fine unit."""
+    path = folder / "norm_words.txt"
+    path.write_text("sel phase saturated\n" + "".join(f"{s} {p} {q}\n" for s, p, q in rows))
+
+    # Run the RTL itself on the words
+    bench = folder / "norm.vvp"
+    sources = [str(zb.ROOT / NORM_BENCH)] + [str(zb.ROOT / name) for name in NORM_SOURCES]
+    for command in (["iverilog", "-g2012", "-s", "zq_norm_bench", "-o", str(bench), *sources],
+                    ["vvp", "-n", str(bench), f"+in={path}", f"+kfine={kfine:.6e}"]):
+        proc = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if proc.returncode != 0:
+            raise zb.BenchError(f"{command[0]} failed: {proc.stdout.strip()[-400:]}")
+    printed = {}
+    for line in proc.stdout.splitlines():
+        match = zb.zqspice.FIGURE.match(line)
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    if printed.get("tdc_norm_failed") == 1:
+        raise zb.BenchError(f"zq_tdc_norm failed on the run's words (sum {printed.get('tdc_norm_sum')})")
+    if printed.get("dco_norm_failed") == 1:
+        raise zb.BenchError("zq_dco_norm failed at the fitted fine unit")
+    missing = [name for name in NORM_FIGURES if name not in printed]
+    if missing:
+        raise zb.BenchError(f"the normalization bench printed no {', '.join(missing)}")
+    return {name: int(printed[name]) for name in NORM_FIGURES}
+
+
+def gains_from(printed, kfine, flash_lsb_ps, rows):
+    """Gains the logic is built with, and how they compare with the flash tap and the design loop gain."""
+    tdc_gain, dco_norm = printed["tdc_gain"], printed["dco_norm"]
+    lsb_ps = tdc_gain * UI_PS / 65536
+    unit_hz = FREF * 64 / dco_norm
+    step_lsb_ps = UI_PS * 16 * NORM_USED / printed["tdc_norm_sum"]
+    words_a = [phase / 16 + LOCK_CODE for sel, phase, _ in rows if sel == 0]
+    gains = {
+        "tdc_gain": tdc_gain,
+        "dco_norm": dco_norm,
+        "lsb_reg": round(lsb_ps * 256),
+        "lsb_ps": lsb_ps,
+        "figures": {
+            "gain_tdc_lsb_ps": lsb_ps,
+            "gain_flash_tap_lsb_ps": flash_lsb_ps,
+            "gain_flash_error_pct": 100 * (flash_lsb_ps / lsb_ps - 1),
+            "gain_dco_unit_mhz": unit_hz / 1e6,
+            "gain_tdc_reg": tdc_gain,
+            "gain_dco_reg": dco_norm,
+            "gain_lock_word": sum(words_a) / len(words_a),
+            "gain_loop_ratio": (lsb_ps / step_lsb_ps) * (kfine / unit_hz),
+            "gain_nominal_loop_ratio": (TDC_LSB_NOMINAL_PS / step_lsb_ps) * (kfine / FINE_UNIT_NOMINAL_HZ),
+        },
+    }
+    return gains
+
+
+def measure_gains(corner, pool, flash_lsb_ps, lock_ps, fit):
+    """Normalization run beside the DCO fit, then both normalizations on the RTL."""
+    parts = [pool.submit(norm_run, corner, part, 2 * flash_lsb_ps, lock_ps) for part in range(NORM_DECKS)]
+    coarse, fzero, kfine, cpu_fit = fit.result()
+    records, cpu_norm = [], 0.0
+    for part in parts:
+        part_records, part_cpu = part.result()
+        records += part_records
+        cpu_norm += part_cpu
+    rows = norm_rows(records)
+    printed = normalize(zb.run_folder(corner, "loop_gains"), rows, kfine)
+    gains = gains_from(printed, kfine, flash_lsb_ps, rows)
+    gains["figures"]["gain_cpu_s"] = cpu_norm
+    return (coarse, fzero, kfine, cpu_fit), gains, cpu_norm
+
+
+def build_logic(folder, coarse, fine_preset, gains, start_gear=0):
     parameters = {
         "COARSE_PRESET": coarse,
         "FINE_PRESET": round(fine_preset * 32),
-        "TDC_GAIN": round(TDC_LSB_NOMINAL_PS / (1e12 / FNOM) * 65536),
-        "DCO_NORM": round(FREF / FINE_UNIT_NOMINAL_HZ * 64),
-        "LSB_PS": round(TDC_LSB_NOMINAL_PS * 256),
+        "TDC_GAIN": gains["tdc_gain"],
+        "DCO_NORM": gains["dco_norm"],
+        "LSB_PS": gains["lsb_reg"],
         "LOCK_CODE": LOCK_CODE,
         "START_GEAR": start_gear,
     }
@@ -143,12 +267,12 @@ def wander_figures(folder, codes, kfine):
     return {name: printed[name] for name in WANDER_FIGURES}
 
 
-def behavioural_run(corner, name, coarse, fzero, kfine, lock_interval_ps, start_error_ps, cycles, start_gear,
+def behavioural_run(corner, name, coarse, fzero, kfine, gains, lock_interval_ps, start_error_ps, cycles, start_gear,
                     step_cycle=None, niceness=0):
     """One run of the settling deck: behavioural oscillator and dividers, TDC and logic as built."""
     fine_preset = (FNOM - fzero) / kfine
     folder = zb.run_folder(corner, name)
-    build_logic(folder, coarse, fine_preset, start_gear)
+    build_logic(folder, coarse, fine_preset, gains, start_gear)
 
     # place the first divided edge the lock interval plus the start error after the reference
     tref0 = 3.2e-9
@@ -163,9 +287,10 @@ def behavioural_run(corner, name, coarse, fzero, kfine, lock_interval_ps, start_
     return zb.spice("benches/loop_settle.sp", corner, name, params, niceness=niceness)
 
 
-def settle_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
+def settle_run(corner, coarse, fzero, kfine, gains, lock_interval_ps):
     """Acquisition from the start error, the gear shift and the hold."""
-    _, cpu, folder = behavioural_run(corner, "loop_settle", coarse, fzero, kfine, lock_interval_ps,
+    lsb_ps = gains["lsb_ps"]
+    _, cpu, folder = behavioural_run(corner, "loop_settle", coarse, fzero, kfine, gains, lock_interval_ps,
                                      TARGET_ERROR_PS, SETTLE_CYCLES, start_gear=0)
 
     # judge the trace: shift to tracking, then 128 cycles of 16-sample average within 15 ps
@@ -221,21 +346,22 @@ def step_error_pct(measured, model):
     return 100 * max(gaps) / STEP_PS
 
 
-def model_step(corner, folder, fzero, kfine, lsb_ps, lock_interval_ps, fine_preset):
+def model_step(corner, folder, fzero, kfine, gains, flash_lsb_ps, lock_interval_ps, fine_preset):
     """The model's interval error around the same reference step, one value a cycle."""
     exe = zb.BIN / "zq_model"
     if not exe.exists():
         raise zb.BenchError(f"missing {exe}: run make model-bin")
 
     # hand the model this bench's own figures under the block benches' names, and design values
-    measured = {"dco_fine_unit_mhz": kfine / 1e6, "flash_tap_ps": 2 * lsb_ps,
+    measured = {"dco_fine_unit_mhz": kfine / 1e6, "flash_tap_ps": 2 * flash_lsb_ps,
                 "corner_temp_c": zb.zqspice.corners()[corner]["temp"]}
     params = folder / "model_params.txt"
     params.write_text("".join(f"{name} = {value:.6g}\n" for name, value in {**MODEL_NOMINAL, **measured}.items()))
     args = [str(exe), "step", "--params", str(params), "--fzero", f"{fzero:.6e}", "--kfine", f"{kfine:.6e}",
-            "--lsb-ps", f"{lsb_ps:.4f}", "--lock-interval-ps", f"{lock_interval_ps:.3f}",
+            "--lsb-ps", f"{gains['lsb_ps']:.4f}", "--lock-interval-ps", f"{lock_interval_ps:.3f}",
             "--fine-preset", f"{fine_preset:.4f}", "--step-ps", f"{STEP_PS:g}",
-            "--before", str(STEP_BEFORE), "--after", str(STEP_AFTER)]
+            "--before", str(STEP_BEFORE), "--after", str(STEP_AFTER), "--tdc-gain", str(gains["tdc_gain"]),
+            "--dco-norm", str(gains["dco_norm"]), "--lsb-reg", str(gains["lsb_reg"])]
     proc = subprocess.run(args, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     if proc.returncode != 0:
         raise zb.BenchError(f"zq_model step failed: {proc.stderr.strip()}")
@@ -253,9 +379,9 @@ def model_step(corner, folder, fzero, kfine, lsb_ps, lock_interval_ps, fine_pres
     return step_response(errors)
 
 
-def step_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
+def step_run(corner, coarse, fzero, kfine, gains, flash_lsb_ps, lock_interval_ps):
     """A 50 ps reference step from tracking at the lock point, against the model's response."""
-    _, cpu, folder = behavioural_run(corner, "loop_step", coarse, fzero, kfine, lock_interval_ps, 0.0,
+    _, cpu, folder = behavioural_run(corner, "loop_step", coarse, fzero, kfine, gains, lock_interval_ps, 0.0,
                                      STEP_CYCLES, start_gear=2, step_cycle=STEP_CYCLE, niceness=STEP_NICENESS)
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")
     intervals = [float(r[0]) for r in rows[STEP_CYCLE - STEP_BEFORE:STEP_CYCLE + STEP_AFTER]]
@@ -265,7 +391,8 @@ def step_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
                "step_last_ps": sum(measured[-STEP_AVERAGE:]) / STEP_AVERAGE}
     (folder / "step_response_ps.txt").write_text("".join(f"{v:.3f}\n" for v in measured))
     try:
-        model = model_step(corner, folder, fzero, kfine, lsb_ps, lock_interval_ps, (FNOM - fzero) / kfine)
+        model = model_step(corner, folder, fzero, kfine, gains, flash_lsb_ps, lock_interval_ps,
+                           (FNOM - fzero) / kfine)
     except zb.BenchError as error:
         print(f"loop: no step_error_pct: {error}", file=sys.stderr)
         return figures, cpu
@@ -273,7 +400,7 @@ def step_run(corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps):
     return figures, cpu
 
 
-def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps, scale):
+def cycles_run(corner, coarse, fzero, kfine, gains, lock_interval_ps, scale):
     """Ten reference cycles of the whole transistor deck, started in lock."""
     slow = (2 * math.pi * FNOM * CYCLES_STEP_S) ** 2 / 12
     fine_preset = (FNOM / (1 - slow) - fzero) / kfine
@@ -282,7 +409,7 @@ def cycles_run(corner, coarse, fzero, kfine, lock_interval_ps, scale):
     tprobe = 2e-9
     tlead = TREF - (lock_interval_ps + TARGET_ERROR_PS + CATCH_DELAY_PS * scale) * 1e-12
     folder = zb.run_folder(corner, "loop_cycles")
-    build_logic(folder, coarse, fine_preset)
+    build_logic(folder, coarse, fine_preset, gains)
     params = {"tprobe": f"{tprobe:.4e}", "tlead": f"{tlead:.6e}",
               "tstop": f"{tprobe + TREF + tlead + (CYCLES + 0.6) * TREF:.4e}"}
     _, cpu, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params, niceness=STEP_NICENESS)
@@ -331,21 +458,25 @@ def main():
     cpu = 0.0
     with ThreadPoolExecutor(max_workers=3) as pool:
         fit = pool.submit(fit_dco, corner)
-        tdc = pool.submit(tdc_lsb, corner)
-        coarse, fzero, kfine, cpu_fit = fit.result()
-        lsb_ps, cpu_tdc = tdc.result()
-        cpu += cpu_fit + cpu_tdc
+        flash_lsb_ps, cpu_tdc = pool.submit(tdc_lsb, corner).result()
+
         # gate delays scale alike at a corner, so the tt offsets follow the tap
-        scale = lsb_ps / TDC_LSB_NOMINAL_PS
-        lock_interval_ps = LOCK_INTERVAL_ZERO_PS * scale + LOCK_CODE * lsb_ps
+        scale = flash_lsb_ps / TDC_LSB_NOMINAL_PS
+        lock_interval_ps = LOCK_INTERVAL_ZERO_PS * scale + LOCK_CODE * flash_lsb_ps
+        (coarse, fzero, kfine, cpu_fit), gains, cpu_norm = measure_gains(corner, pool, flash_lsb_ps,
+                                                                          lock_interval_ps, fit)
+        cpu += cpu_fit + cpu_tdc + cpu_norm
         zb.log(f"fit: coarse {coarse}, f(0) {fzero / 1e9:.5f} GHz, {kfine / 1e6:.3f} MHz a unit, "
-               f"TDC LSB {lsb_ps:.2f} ps")
-        figures.update({"fit_coarse": coarse, "fit_kfine_mhz": kfine / 1e6, "fit_tdc_lsb_ps": lsb_ps})
+               f"flash tap LSB {flash_lsb_ps:.2f} ps")
+        zb.log(f"gains: TDC {gains['tdc_gain']} ({gains['lsb_ps']:.2f} ps), DCO {gains['dco_norm']} "
+               f"({gains['figures']['gain_dco_unit_mhz']:.3f} MHz), run of {cpu_norm:.0f} CPU s")
+        figures.update({"fit_coarse": coarse, "fit_kfine_mhz": kfine / 1e6})
+        figures.update(gains["figures"])
 
         # start all three at once; nice keeps the settling run on its core
-        settle = pool.submit(settle_run, corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps)
-        step = pool.submit(step_run, corner, coarse, fzero, kfine, lsb_ps, lock_interval_ps)
-        cycles = pool.submit(cycles_run, corner, coarse, fzero, kfine, lock_interval_ps, scale)
+        settle = pool.submit(settle_run, corner, coarse, fzero, kfine, gains, lock_interval_ps)
+        step = pool.submit(step_run, corner, coarse, fzero, kfine, gains, flash_lsb_ps, lock_interval_ps)
+        cycles = pool.submit(cycles_run, corner, coarse, fzero, kfine, gains, lock_interval_ps, scale)
         for job in (settle, cycles):
             result, job_cpu = job.result()
             figures.update(result)

@@ -99,6 +99,14 @@ void print(const std::string& name, double value)
     std::printf("%s = %.6g\n", name.c_str(), value);
 }
 
+unsigned register_value(const Options& options, const std::string& name)
+{
+    const double value = options.number(name);
+    if (value != std::floor(value) || value < 1 || value > 65535)
+        throw std::invalid_argument("option --" + name + " is not a 16-bit register value");
+    return static_cast<unsigned>(value);
+}
+
 int step_command(const Options& options)
 {
     const Params params = Params::load(options.text("params"));
@@ -112,6 +120,9 @@ int step_command(const Options& options)
     const long after = std::lround(options.number("after"));
     const double start_error = options.number("start-error-ps", 50) * 1e-12;
     const long hold = std::lround(options.number("hold", 128));
+    const unsigned tdc_gain = register_value(options, "tdc-gain");
+    const unsigned dco_norm = register_value(options, "dco-norm");
+    const unsigned lsb = register_value(options, "lsb-reg");
     options.check_all_used();
 
     LoopSetup setup;
@@ -131,6 +142,13 @@ int step_command(const Options& options)
 
     // the logic's preset is fixed at build, so the line is moved to put the preset at the requested frequency
     loop.use_line(fzero + kfine * (preset - PRESET_FINE_UNITS), kfine);
+
+    // write the gains that the transistor decks' logic is built with
+    loop.run_until([](const Cycle& c) { return c.en; }, 64);
+    loop.write_register(REGISTER_TDC, tdc_gain);
+    loop.write_register(REGISTER_DCO, dco_norm);
+    loop.write_register(REGISTER_LSB, lsb);
+    loop.logic->set_field(in::REG_ADDR, 5, REGISTER_STATUS);
 
     // settle in tracking, then step the reference
     loop.run_until([](const Cycle& c) { return c.tracking; }, 20000);
