@@ -62,12 +62,13 @@ PRESET_BAND = {"tt": 17, "ss": 25, "ff": 8}
 
 WANDER_FIGURES = ("locked_wander_ps_pp", "locked_tone_dbc", "locked_tone_mhz")
 
-# TDC run for the normalizations: zq_tdc_norm's 128 conversions in ABBA blocks at the lock point
-# The run is cut in two decks of four blocks that run side by side, each after its own settling conversions,
-# because every block begins with guard samples that the normalization drops.
+# Normalization run, zq_tdc_norm's 128 conversions in ABBA blocks at the lock point
+# The run is split into two decks of four blocks that run side by side, each after its own settling
+# conversions. The split is harmless because every block starts with guard samples that the normalization drops.
+# The step stays at 32 ps, since 64 ps changed 55 of 128 ramp words at tt for 3 % less CPU.
 NORM_CONVERSIONS = 128
 NORM_DECKS = 2
-NORM_MAX_STEP_PS = 64
+NORM_MAX_STEP_PS = 32
 NORM_USED = 48
 NORM_BENCH = "benches/lib/zq_norm_bench.sv"
 NORM_SOURCES = ("rtl/zq_tdc_norm.sv", "rtl/zq_dco_norm.sv", "rtl/zq_divide.sv")
@@ -93,7 +94,8 @@ def fit_dco(corner):
 
 def tdc_lsb(corner):
     """Half-tap delay of the flash at this corner, the TDC word's LSB."""
-    figures, cpu, _ = zb.spice("benches/zq_tdc_flash.sp", corner, "loop_tdc_flash", required=["flash_tap_ps"])
+    figures, cpu, _ = zb.spice(tm.FLASH_DECK, corner, "loop_tdc_flash", {"nconv": tm.FLASH_CONVERSIONS},
+                               required=["flash_tap_ps"])
     return figures["flash_tap_ps"] / 2, cpu
 
 

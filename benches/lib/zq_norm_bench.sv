@@ -39,9 +39,9 @@ module zq_norm_bench;
 
   string in_name, line;
   int in_file, fields, count, cycles, registering;
-  int run_sel [RUN];
-  int run_phase [RUN];
-  int run_saturated [RUN];
+  integer run_sel [RUN];
+  integer run_phase [RUN];
+  integer run_saturated [RUN];
   int waiting_index [$];
   int waiting_cycles [$];
   real waiting_units [$];
@@ -83,6 +83,11 @@ module zq_norm_bench;
           $fatal(1);
         end
         break;
+      end
+      if ($isunknown({run_sel[count], run_phase[count], run_saturated[count]}) || run_sel[count] > 1
+          || run_saturated[count] > 1) begin
+        $display("zq_norm_bench: garbled row %0d", count + 1);
+        $fatal(1);
       end
       count++;
     end

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+# Known answers for the loop's normalized gains
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import loop  # noqa: E402
+import zqbench as zb  # noqa: E402
+import zqtdcmodel as tm  # noqa: E402
+
+failures = 0
+
+
+def check(ok, name, detail):
+    global failures
+    print(f"{'PASS' if ok else 'FAIL'} {name}{'' if ok else ': ' + detail}", flush=True)
+    failures += 0 if ok else 1
+
+
+def fails(name, action, text=""):
+    try:
+        action()
+    except zb.BenchError as error:
+        check(text in str(error), name, str(error))
+        return
+    check(False, name, "did not fail")
+
+
+def records(word_a, word_b, guard_word=None):
+    """A run of ABBA blocks whose odd words are fixed on each edge, optionally garbage in the guard samples."""
+    rows = []
+    for index in range(loop.NORM_CONVERSIONS):
+        sel = tm.block_sel(index)
+        word = word_b if sel else word_a
+        if guard_word is not None and index % tm.BLOCK in (0, 1, tm.BLOCK - 2, tm.BLOCK - 1):
+            word = guard_word
+        count, q = (word + 1) // 2, 0
+        rows.append(tm.Record(300.0 + tm.CK180_PS * sel, sel, count, q, index % 2, tm.raw_word(count, q)))
+    return rows
+
+
+folder = Path(tempfile.mkdtemp(prefix="zq_gains_"))
+
+# Check a ck180 step of 6 words: 2^16 / 6 UI a word, 33.3 ps
+print("test_gains: step of 6 words at 1 MHz a unit")
+try:
+    rows = loop.norm_rows(records(3, 9))
+    printed = loop.normalize(folder, rows, 1.0e6)
+    check(printed["tdc_norm_sum"] == 48 * 16 * 6, "sum_six_words", str(printed))
+    check(printed["tdc_gain"] == 65536 // 6, "gain_six_words", str(printed))
+    check(abs(printed["dco_norm"] - 10000) <= 50, "dco_norm_one_mhz", str(printed))
+    gains = loop.gains_from(printed, 1.0e6, 36.0, rows)
+    check(abs(gains["lsb_ps"] - 200 / 6) < 0.01, "lsb_six_words", str(gains))
+    check(gains["lsb_reg"] == round(gains["lsb_ps"] * 256), "lsb_register", str(gains))
+    check(abs(gains["figures"]["gain_flash_error_pct"] - 8.0) < 0.05, "flash_error", str(gains))
+    check(abs(gains["figures"]["gain_nominal_loop_ratio"] - 35.3 / (200 / 6)) < 1e-6, "nominal_ratio",
+          str(gains))
+    check(abs(gains["figures"]["gain_loop_ratio"] - 1) < 0.006, "loop_ratio", str(gains))
+    check(gains["figures"]["gain_lock_word"] == 3, "lock_word", str(gains))
+except zb.BenchError as error:
+    check(False, "six_words", str(error))
+
+# Check that half the step doubles the gain, whatever the guard samples hold
+print("test_gains: steps of 8 and 4 words, garbage in the guard samples")
+try:
+    printed = loop.normalize(folder, loop.norm_rows(records(1, 9, guard_word=31)), 1.0e6)
+    check(printed["tdc_gain"] == 65536 // 8, "gain_eight_words_guards_dropped", str(printed))
+    printed = loop.normalize(folder, loop.norm_rows(records(3, 7, guard_word=-1)), 1.0e6)
+    check(printed["tdc_gain"] == 65536 // 4, "gain_four_words_guards_dropped", str(printed))
+except zb.BenchError as error:
+    check(False, "eight_and_four_words", str(error))
+
+# Check that a faster fine unit lowers the DCO normalization in proportion
+print("test_gains: fine unit of 1.25 MHz")
+try:
+    printed = loop.normalize(folder, loop.norm_rows(records(3, 9)), 1.25e6)
+    check(abs(printed["dco_norm"] - 8000) <= 40, "dco_norm_faster_unit", str(printed))
+except zb.BenchError as error:
+    check(False, "faster_unit", str(error))
+
+# Refuse swapped edges, a saturated sample, a short run, a sel out of pattern and a garbled row
+print("test_gains: inputs that must fail")
+fails("swapped_edges_fail", lambda: loop.normalize(folder, loop.norm_rows(records(9, 3)), 1.0e6), "zq_tdc_norm")
+saturated = records(3, 9)
+saturated[40] = tm.Record(500.0, 1, 16, 0, 0, tm.raw_word(16, 0))
+fails("saturated_fails", lambda: loop.normalize(folder, loop.norm_rows(saturated), 1.0e6), "zq_tdc_norm")
+fails("short_run_fails", lambda: loop.norm_rows(records(3, 9)[:-1]), "expected 128")
+swapped = records(3, 9)
+swapped[20].sel = 0
+fails("sel_out_of_pattern_fails", lambda: loop.norm_rows(swapped), "ABBA")
+garbled = loop.norm_rows(records(3, 9))
+garbled[7] = (0, "x", 0)
+fails("garbled_row_fails", lambda: loop.normalize(folder, garbled, 1.0e6), "vvp")
+fails("short_file_fails", lambda: loop.normalize(folder, loop.norm_rows(records(3, 9))[:100], 1.0e6), "vvp")
+fails("no_fine_unit_fails", lambda: loop.normalize(folder, loop.norm_rows(records(3, 9)), 0.0), "vvp")
+
+# Check the normalization run's stop targets
+print("test_gains: stop targets")
+targets = loop.norm_targets(1, 290.0, 50.0)
+body = targets[tm.SKIP:]
+check(len(targets) == tm.SKIP + 64, "target_count", str(len(targets)))
+check(all(sel == 0 and target == 340.0 for sel, target in targets[:tm.SKIP]), "settling_on_ck0", str(targets[:4]))
+check([sel for sel, _ in body] == [tm.block_sel(64 + index) for index in range(64)], "second_half_pattern",
+      str([sel for sel, _ in body]))
+check(all(target == 340.0 + 200.0 * sel for sel, target in body), "ck180_targets", str(body[:20]))
+
+# Check that the model's step takes the registers: half the DCO normalization halves the loop gain
+print("test_gains: model step at the registers")
+NOMINAL = {"tdc_gain": 11567, "dco_norm": 10000, "lsb_reg": 9037, "lsb_ps": 35.3}
+
+
+def model_response(gains):
+    return loop.model_step("tt", folder, 4.968e9, 1.0e6, gains, 35.3, 291.0, 32.0)
+
+
+try:
+    full = model_response(NOMINAL)
+    half = model_response(dict(NOMINAL, dco_norm=5000))
+    recovered_full, recovered_half = full[-1] - full[0], half[-1] - half[0]
+    check(recovered_full > 25 and 0.3 < recovered_half / recovered_full < 0.75, "model_half_gain_slower",
+          f"{recovered_full:.1f} and {recovered_half:.1f} ps recovered")
+except zb.BenchError as error:
+    check(False, "model_step", str(error))
+fails("model_zero_register_fails", lambda: model_response(dict(NOMINAL, tdc_gain=0)), "16-bit register")
+
+shutil.rmtree(folder)
+print(f"test_gains: {failures} failed")
+sys.exit(1 if failures else 0)
