@@ -8,9 +8,11 @@ block.
 Closed loop
 -----------
 
-The ``loop`` bench (``benches/loop.py``) first fits what the two runs need at its corner: the band nearest
-5.0 GHz and the frequency against the fine code in that band (four runs of ``benches/zq_dco.sp`` with the real
-divider as load), and the flash tap (``benches/zq_tdc_flash.sp``). Then it runs two decks side by side.
+The ``loop`` bench (``benches/loop.py``) first measures what its decks need at the corner: the frequency
+against the fine code in the preset band nearest 5.0 GHz (one run of ``benches/zq_dco.sp`` at fine codes 16
+and 48, with the real divider as load), the flash tap (``benches/zq_tdc_flash.sp``, five conversions), and the
+gains that the logic's normalizations set (see Normalized gains below). Then it runs the settling run, the step
+run and the whole transistor deck side by side, each with the logic built at those gains.
 
 The settling run (``benches/loop_settle.sp``) has the TDC as transistors and the logic in ``d_cosim``, and a
 behavioural oscillator and divider chain (``benches/lib/dco_model.spice``) whose frequency is the fitted line.
@@ -35,6 +37,57 @@ tracking, which is the first-order shaped quantization noise of a 35 ps LSB, so 
 point. At ss the gear shifted at cycle 53 and the average stayed within 12.1 ps for 128 cycles from cycle 68;
 at ff it shifted at cycle 54 and stayed within 6.8 ps from cycle 69 (read from the trace, since the bench
 stopped on its whole-deck run there). The whole-deck figures are in the README's results table.
+
+The step run is the settling deck started in tracking at the lock point, with the reference moved by 50 ps
+at cycle 40. Its interval change over the 24 cycles after the step is compared with the model's (``zq_model
+step``), and ``step_error_pct`` is the largest gap of their 4-cycle averages as a share of the step. The model
+is given the same register values with ``--tdc-gain``, ``--dco-norm`` and ``--lsb-reg`` and an ideal TDC with
+the normalized LSB, so both loops run at the same gains.
+
+Normalized gains
+~~~~~~~~~~~~~~~~
+
+The chip's logic starts with nominal gains (35.3 ps, 1 MHz a unit) and replaces them by its normalizations
+before it tracks. The loop decks instead build the logic with the register values that ``zq_tdc_norm`` and
+``zq_dco_norm`` would load at the corner, because a deck at the nominal gains runs a loop gain the chip never
+uses (0.72 of the design at ss and 1.30 at ff, design review finding N2).
+
+The TDC gain comes from a TDC run inside the bench, on the TDC that sign-off simulates, with the drawn fine
+stage extracted (``benches/zq_tdc_model.sp``, stop edges and sampling from ``scripts/zqtdcmodel.py``). The stop
+is held at the lock point, placed from the flash tap as in the other decks, and ``sel`` follows the
+normalization's own pattern of eight 16-conversion blocks in ABBA order, so the ck180 blocks see the lock point
+plus 200 ps. The words that ``zq_tdc_decode`` makes of the sampled codes go, with their ``sel`` and saturation
+flags, into the RTL of ``zq_tdc_norm`` itself in a small Icarus bench (``benches/lib/zq_norm_bench.sv``). That
+bench fails if a conversion's ``sel`` is not the one the module set. ``TDC_GAIN`` is the value the module loads,
+and ``LSB_PS`` is that gain times 200 ps.
+
+The same bench then runs ``zq_dco_norm`` on the phase that its own fine-code steps make four cycles later at
+the fitted fine unit, in sixteenths of the LSB that the TDC gain sets, and ``DCO_NORM`` is the value it loads.
+The phase is synthesized rather than simulated, so the register carries the module's arithmetic and rounding
+but no TDC noise. At 1 MHz a unit it loads 10,029 against the exact 10,000.
+
+The 128 conversions run as two decks of four blocks, side by side and beside the DCO fit, each after four
+settling conversions of its own. The restart between them falls on a block's guard samples, which the
+normalization drops. The step stays at 32 ps (see TDC runs at a 64 ps step). You can read the words that the
+module was fed in ``loop_gains/norm_words.txt`` of the run folder.
+
+``loop`` prints these figures beside its lock figures:
+
+===========================  ================================================================================
+Figure                       Meaning
+===========================  ================================================================================
+``gain_tdc_lsb_ps``          LSB that ``zq_tdc_norm`` sets, ``TDC_GAIN`` times 200 ps / 65,536
+``gain_flash_tap_lsb_ps``    half of the flash tap
+``gain_flash_error_pct``     flash-tap LSB against the normalized LSB
+``gain_dco_unit_mhz``        fine unit that ``zq_dco_norm`` sets, 64 fref / ``DCO_NORM``
+``gain_tdc_reg``             ``TDC_GAIN`` the logic is built with
+``gain_dco_reg``             ``DCO_NORM`` the logic is built with
+``gain_lock_word``           mean word of the ck0 conversions, against the lock code of 4
+``gain_loop_ratio``          loop gain at these registers against the design, from the run's unrounded ck180
+                             step and the fitted fine unit
+``gain_nominal_loop_ratio``  the same at the nominal registers
+``gain_cpu_s``               CPU of the normalization run
+===========================  ================================================================================
 
 Failures met
 ~~~~~~~~~~~~
@@ -129,8 +182,11 @@ Normalized gains in the settling runs
   normalization from the fitted fine unit) gave the ff run a hold within 6.8 ps, but at ss, where the LSB is
   49.3 ps and the loop gain rises by 1.4 against the nominal gains, the TDC word left its +1, -1 idle pattern
   for a -3 every 10 to 24 cycles, and each moved the 16-sample average by -9 ps, to -18.5 ps at worst
-  (``signoff sim signoff/zarquad.toml loop --corner ss`` at e1004d5). The decks keep the nominal gains. The
-  calibrated loop at ss is open as ``review_ss_lock_window``.
+  (``signoff sim signoff/zarquad.toml loop --corner ss`` at e1004d5). Those gains were not the ones the chip
+  sets either, because at ss the flash tap is 3.4 % off the ramp's fitted word step, and the normalization
+  measures the word step at the lock point. The decks now take the registers that the normalizations' RTL
+  computes from a TDC run at the lock point (see Normalized gains). The calibrated loop at ss is open as
+  ``review_ss_lock_window`` until ``loop`` has run there at these gains.
 
 Reference CML output in triode at ss
   In ``benches/zq_iref.sp`` at ss the reference's ``ib_cml`` output moved 133 %/V with the supply, and the
