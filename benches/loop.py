@@ -74,6 +74,12 @@ NORM_BENCH = "benches/lib/zq_norm_bench.sv"
 NORM_SOURCES = ("rtl/zq_tdc_norm.sv", "rtl/zq_dco_norm.sv", "rtl/zq_divide.sv")
 NORM_FIGURES = ("tdc_norm_failed", "tdc_norm_sum", "tdc_gain", "dco_norm_failed", "dco_norm")
 
+# Lock-point ramp ahead of that run, ck0 conversions from three LSB below the estimate to three above
+# The drawn fine stage holds one word over a span of intervals. At tt a stop placed from the flash tap, one word
+# above the lock point, gave the same ck0 word in all 64 conversions, so the gain rested on a whole-word step.
+LOCATE_CONVERSIONS = 48
+LOCATE_SPAN_LSB = 3.0
+
 # Fixed step of the whole-deck run; the trapezoidal rule runs an LC tank slow by (w h)^2 / 12 there
 CYCLES_STEP_S = 4e-12
 
@@ -99,32 +105,63 @@ def tdc_lsb(corner):
     return figures["flash_tap_ps"] / 2, cpu
 
 
-def norm_targets(part, lock_ps, lead_ps):
-    """Stop targets of one deck of the normalization run: settling conversions on ck0, then its blocks."""
-    length = NORM_CONVERSIONS // NORM_DECKS
-    rows = [(0, lock_ps + lead_ps)] * tm.SKIP
-    for index in range(part * length, (part + 1) * length):
-        sel = tm.block_sel(index)
-        rows.append((sel, lock_ps + lead_ps + tm.CK180_PS * sel))
+def stop_lead(tap_ps):
+    return tm.STOP_LEAD_HALF_TAPS * tap_ps / 2
+
+
+def locate_targets(part, estimate_ps, tap_ps):
+    """Stop targets of one deck of the locating ramp, which takes every NORM_DECKS-th step of the whole ramp."""
+    lsb_ps, lead = tap_ps / 2, stop_lead(tap_ps)
+    step = 2 * LOCATE_SPAN_LSB * lsb_ps / (LOCATE_CONVERSIONS - 1)
+    first = estimate_ps - LOCATE_SPAN_LSB * lsb_ps + lead
+    rows = [(0, first + part * step)] * tm.SKIP
+    rows += [(0, first + index * step) for index in range(part, LOCATE_CONVERSIONS, NORM_DECKS)]
     return rows
 
 
-def norm_run(corner, part, tap_ps, lock_ps):
-    """One deck of the normalization run on the TDC as signed off, and its sampled records."""
-    lead = tm.STOP_LEAD_HALF_TAPS * tap_ps / 2
-    targets = norm_targets(part, lock_ps, lead)
+def norm_targets(part, lock_ps, tap_ps):
+    """Stop targets of one deck of the normalization run: settling conversions on ck0, then its blocks."""
+    length = NORM_CONVERSIONS // NORM_DECKS
+    start = lock_ps + stop_lead(tap_ps)
+    rows = [(0, start)] * tm.SKIP
+    for index in range(part * length, (part + 1) * length):
+        sel = tm.block_sel(index)
+        rows.append((sel, start + tm.CK180_PS * sel))
+    return rows
 
+
+def tdc_run(corner, name, targets, tap_ps):
+    """One run of the whole TDC, as signed off, at the given stop targets, and its sampled records."""
     def prepare(folder):
         (folder / "stop.pwl").write_text(tm.stop_pwl(targets))
         tm.write_schedule(folder / "schedule.txt", tap_ps, 0.0, targets)
 
     params = {"nconv": len(targets), "maxstep": f"{NORM_MAX_STEP_PS}p"}
-    figures, cpu, folder = zb.spice(tm.DECK, corner, f"loop_tdc_norm{part}", params, required=["conversions"],
-                                    prepare=prepare)
+    figures, cpu, folder = zb.spice(tm.DECK, corner, name, params, required=["conversions"], prepare=prepare)
     if int(figures["conversions"]) != len(targets):
-        raise zb.BenchError(f"loop_tdc_norm{part}: {figures['conversions']} conversions, expected {len(targets)}")
+        raise zb.BenchError(f"{name}: {figures['conversions']} conversions, expected {len(targets)}")
     samples, words, intervals = tm.sample_folder(folder)
-    return tm.make_records(samples, words, intervals, targets, lead), cpu
+    return tm.make_records(samples, words, intervals, targets, stop_lead(tap_ps)), cpu
+
+
+def tdc_runs(pool, corner, name, targets_of, tap_ps):
+    """The decks of one TDC run side by side, their records in deck order and their CPU."""
+    jobs = [pool.submit(tdc_run, corner, f"{name}{part}", targets_of(part), tap_ps) for part in range(NORM_DECKS)]
+    records, cpu = [], 0.0
+    for job in jobs:
+        part_records, part_cpu = job.result()
+        records += part_records
+        cpu += part_cpu
+    return records, cpu
+
+
+def locate(records):
+    """Interval at which the ramp's 16-conversion mean word crosses the lock code."""
+    lock_ps = tm.lock_interval(records)
+    if not math.isfinite(lock_ps):
+        raise zb.BenchError(f"the lock code is outside the locating ramp's words "
+                            f"{min(r.word for r in records)} to {max(r.word for r in records)}")
+    return lock_ps
 
 
 def norm_rows(records):
@@ -194,20 +231,22 @@ def gains_from(printed, kfine, flash_lsb_ps, rows):
     return gains
 
 
-def measure_gains(corner, pool, flash_lsb_ps, lock_ps, fit):
-    """Normalization run beside the DCO fit, then both normalizations on the RTL."""
-    parts = [pool.submit(norm_run, corner, part, 2 * flash_lsb_ps, lock_ps) for part in range(NORM_DECKS)]
+def measure_gains(corner, pool, flash_lsb_ps, estimate_ps, fit):
+    """Lock point and normalization runs beside the DCO fit, then both normalizations on the RTL."""
+    tap_ps = 2 * flash_lsb_ps
+    ramp, cpu_locate = tdc_runs(pool, corner, "loop_tdc_locate",
+                                lambda part: locate_targets(part, estimate_ps, tap_ps), tap_ps)
+    lock_ps = locate(ramp)
+    zb.log(f"gains: lock point at {lock_ps:.1f} ps against {estimate_ps:.1f} ps from the flash tap")
+    records, cpu_norm = tdc_runs(pool, corner, "loop_tdc_norm", lambda part: norm_targets(part, lock_ps, tap_ps),
+                                 tap_ps)
     coarse, fzero, kfine, cpu_fit = fit.result()
-    records, cpu_norm = [], 0.0
-    for part in parts:
-        part_records, part_cpu = part.result()
-        records += part_records
-        cpu_norm += part_cpu
     rows = norm_rows(records)
     printed = normalize(zb.run_folder(corner, "loop_gains"), rows, kfine)
     gains = gains_from(printed, kfine, flash_lsb_ps, rows)
-    gains["figures"]["gain_cpu_s"] = cpu_norm
-    return (coarse, fzero, kfine, cpu_fit), gains, cpu_norm
+    gains["figures"].update({"gain_lock_interval_ps": lock_ps, "gain_lock_estimate_ps": estimate_ps,
+                             "gain_cpu_s": cpu_locate + cpu_norm})
+    return (coarse, fzero, kfine, cpu_fit), gains, cpu_locate + cpu_norm
 
 
 def build_logic(folder, coarse, fine_preset, gains, start_gear=0):

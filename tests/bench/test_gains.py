@@ -96,15 +96,42 @@ fails("garbled_row_fails", lambda: loop.normalize(folder, garbled, 1.0e6), "vvp"
 fails("short_file_fails", lambda: loop.normalize(folder, loop.norm_rows(records(3, 9))[:100], 1.0e6), "vvp")
 fails("no_fine_unit_fails", lambda: loop.normalize(folder, loop.norm_rows(records(3, 9)), 0.0), "vvp")
 
-# Check the normalization run's stop targets
+# Check the normalization run's stop targets, which lead the interval by the stop driver's lead
 print("test_gains: stop targets")
-targets = loop.norm_targets(1, 290.0, 50.0)
+lead = tm.STOP_LEAD_HALF_TAPS * 36.0
+targets = loop.norm_targets(1, 290.0, 72.0)
 body = targets[tm.SKIP:]
 check(len(targets) == tm.SKIP + 64, "target_count", str(len(targets)))
-check(all(sel == 0 and target == 340.0 for sel, target in targets[:tm.SKIP]), "settling_on_ck0", str(targets[:4]))
+check(all(sel == 0 and abs(target - 290.0 - lead) < 1e-9 for sel, target in targets[:tm.SKIP]), "settling_on_ck0",
+      str(targets[:4]))
 check([sel for sel, _ in body] == [tm.block_sel(64 + index) for index in range(64)], "second_half_pattern",
       str([sel for sel, _ in body]))
-check(all(target == 340.0 + 200.0 * sel for sel, target in body), "ck180_targets", str(body[:20]))
+check(all(abs(target - 290.0 - lead - 200.0 * sel) < 1e-9 for sel, target in body), "ck180_targets", str(body[:20]))
+
+# Check that the two locating decks share one ramp of three LSB either side of the estimate
+print("test_gains: locating ramp")
+ramp = sorted(target for part in range(loop.NORM_DECKS)
+              for _, target in loop.locate_targets(part, 290.0, 72.0)[tm.SKIP:])
+check(len(ramp) == loop.LOCATE_CONVERSIONS, "ramp_count", str(len(ramp)))
+check(abs(ramp[0] - (290.0 - 108.0 + lead)) < 1e-9 and abs(ramp[-1] - (290.0 + 108.0 + lead)) < 1e-9, "ramp_ends",
+      f"{ramp[0]:.3f} to {ramp[-1]:.3f}")
+steps = [b - a for a, b in zip(ramp, ramp[1:])]
+check(max(steps) - min(steps) < 1e-9, "ramp_even", str(steps[:4]))
+
+
+# Check the lock point of words that step from 3 to 5 at 23.5 ps, and refuse one that the ramp misses
+def ramp_records(low_word, high_word):
+    return [tm.Record(float(x), 0, 2, (low_word if x < 23.5 else high_word) // 2 - 1, x % 2,
+                      low_word if x < 23.5 else high_word) for x in range(48)]
+
+
+try:
+    lock_ps = loop.locate(ramp_records(3, 5))
+    check(abs(lock_ps - 23.5) <= 1.0, "lock_point_step", f"{lock_ps:.2f} ps")
+except zb.BenchError as error:
+    check(False, "lock_point_step", str(error))
+fails("falling_words_fail", lambda: loop.locate(ramp_records(5, 3)), "outside the locating ramp")
+fails("words_above_lock_fail", lambda: loop.locate(ramp_records(5, 7)), "outside the locating ramp")
 
 # Check that the model's step takes the registers: half the DCO normalization halves the loop gain
 print("test_gains: model step at the registers")
