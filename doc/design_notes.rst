@@ -63,8 +63,10 @@ and ``LSB_PS`` is that gain times 200 ps.
 
 The same bench then runs ``zq_dco_norm`` on the phase that its own fine-code steps make four cycles later at
 the fitted fine unit, in sixteenths of the LSB that the TDC gain sets, and ``DCO_NORM`` is the value it loads.
-The phase is synthesized rather than simulated, so the register carries the module's arithmetic and rounding
-but no TDC noise. At 1 MHz a unit it loads 10,029 against the exact 10,000.
+The phase is synthesized rather than simulated, so the register carries the module's arithmetic but no TDC
+noise. Each sample's rounding error is carried into the next, as a shaped TDC carries its own, and the
+register then lies within 0.1 % of 64 fref over the fine unit for units of 0.8 to 1.2 MHz and ck180 steps of
+four to eight words.
 
 The 128 conversions run as two decks of four blocks, side by side and beside the DCO fit, each after four
 settling conversions of its own. The restart between them falls on a block's guard samples, which the

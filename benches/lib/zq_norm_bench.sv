@@ -45,7 +45,7 @@ module zq_norm_bench;
   int waiting_index [$];
   int waiting_cycles [$];
   real waiting_units [$];
-  real kfine_hz, sixteenths_per_unit, accumulated;
+  real kfine_hz, sixteenths_per_unit, accumulated, shaped, carried;
   int tdc_gain;
 
   task automatic tick;
@@ -146,11 +146,14 @@ module zq_norm_bench;
     dco_tdc_gain = 16'(tdc_gain);
     sixteenths_per_unit = kfine_hz / FREF * 65536.0 / tdc_gain * 16.0;
     accumulated = 0.0;
+    carried = 0.0;
     dco_start = 1'b1;
     tick();
     dco_start = 1'b0;
 
-    // A faster DCO shortens the interval, so each offset lowers the phase CODE_LATENCY cycles after its edge
+    // A faster DCO shortens the interval, so each offset lowers the phase CODE_LATENCY cycles after its edge.
+    // The phase is rounded to sixteenths with its rounding error carried, as a shaped TDC carries its own,
+    // because plain rounding beat with the triangle and moved the result by up to 1.1 %.
     cycles = 0;
     while (!dco_done) begin
       #1 clk = 1'b1;
@@ -163,7 +166,9 @@ module zq_norm_bench;
       end
       waiting_units.push_back($itor(dco_offset) / 32.0);
       waiting_cycles.push_back(dco_norm.CODE_LATENCY);
-      dco_phase = 14'($rtoi(accumulated + (accumulated < 0.0 ? -0.5 : 0.5)));
+      shaped = accumulated + carried;
+      dco_phase = 14'($rtoi(shaped + (shaped < 0.0 ? -0.5 : 0.5)));
+      carried = shaped - $itor(dco_phase);
       #0.5 clk = 1'b0;
       if (++cycles > 1000) begin
         $display("zq_norm_bench: the DCO normalization never finished");

@@ -50,14 +50,14 @@ try:
     printed = loop.normalize(folder, rows, 1.0e6)
     check(printed["tdc_norm_sum"] == 48 * 16 * 6, "sum_six_words", str(printed))
     check(printed["tdc_gain"] == 65536 // 6, "gain_six_words", str(printed))
-    check(abs(printed["dco_norm"] - 10000) <= 50, "dco_norm_one_mhz", str(printed))
+    check(abs(printed["dco_norm"] - 10000) <= 10, "dco_norm_one_mhz", str(printed))
     gains = loop.gains_from(printed, 1.0e6, 36.0, rows)
     check(abs(gains["lsb_ps"] - 200 / 6) < 0.01, "lsb_six_words", str(gains))
     check(gains["lsb_reg"] == round(gains["lsb_ps"] * 256), "lsb_register", str(gains))
     check(abs(gains["figures"]["gain_flash_error_pct"] - 8.0) < 0.05, "flash_error", str(gains))
     check(abs(gains["figures"]["gain_nominal_loop_ratio"] - 35.3 / (200 / 6)) < 1e-6, "nominal_ratio",
           str(gains))
-    check(abs(gains["figures"]["gain_loop_ratio"] - 1) < 0.006, "loop_ratio", str(gains))
+    check(abs(gains["figures"]["gain_loop_ratio"] - 1) < 0.002, "loop_ratio", str(gains))
     check(gains["figures"]["gain_lock_word"] == 3, "lock_word", str(gains))
 except zb.BenchError as error:
     check(False, "six_words", str(error))
@@ -76,7 +76,7 @@ except zb.BenchError as error:
 print("test_gains: fine unit of 1.25 MHz")
 try:
     printed = loop.normalize(folder, loop.norm_rows(records(3, 9)), 1.25e6)
-    check(abs(printed["dco_norm"] - 8000) <= 40, "dco_norm_faster_unit", str(printed))
+    check(abs(printed["dco_norm"] - 8000) <= 8, "dco_norm_faster_unit", str(printed))
 except zb.BenchError as error:
     check(False, "faster_unit", str(error))
 
