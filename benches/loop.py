@@ -21,8 +21,10 @@ UI_PS = 1e12 / FNOM
 TARGET_ERROR_PS = 50.0
 CYCLES = 10
 
-# Settling run length, ten cycles past the end of the latest hold (ff, gear shift at cycle 74, hold from 89)
-SETTLE_CYCLES = 228
+# Settling run length, past the latest hold with room for the other corners
+# At the normalized gains the tt run shifted gear after cycle 91 (at 53 with the nominal gains), and a hold
+# needs 143 cycles after the shift, so the 228 cycles that held ff at the nominal gains no longer suffice.
+SETTLE_CYCLES = 270
 HOLD_CYCLES = 128
 
 # Reference phase step of the step run, which starts in tracking at the lock point
