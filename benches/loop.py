@@ -22,8 +22,8 @@ TARGET_ERROR_PS = 50.0
 CYCLES = 10
 
 # Settling run length, past the latest hold with room for the other corners
-# At the normalized gains the tt run shifted gear after cycle 91 (at 53 with the nominal gains), and a hold
-# needs 143 cycles after the shift, so the 228 cycles that held ff at the nominal gains no longer suffice.
+# At the normalized gains the tt run had not shifted gear by cycle 91 (cycle 53 at the nominal gains), and a
+# hold needs 143 cycles after the shift, so the 228 cycles that held ff at the nominal gains no longer suffice.
 SETTLE_CYCLES = 270
 HOLD_CYCLES = 128
 

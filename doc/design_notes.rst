@@ -54,9 +54,10 @@ uses (0.72 of the design at ss and 1.30 at ff, design review finding N2).
 
 The TDC gain comes from a TDC run inside the bench, on the TDC that sign-off simulates, with the drawn fine
 stage extracted (``benches/zq_tdc_model.sp``, stop edges and sampling from ``scripts/zqtdcmodel.py``). The stop
-is held at the lock point, placed from the flash tap as in the other decks, and ``sel`` follows the
-normalization's own pattern of eight 16-conversion blocks in ABBA order, so the ck180 blocks see the lock point
-plus 200 ps. The words that ``zq_tdc_decode`` makes of the sampled codes go, with their ``sel`` and saturation
+is held at the lock point, and ``sel`` follows the normalization's own pattern of eight 16-conversion blocks in
+ABBA order, so the ck180 blocks see the lock point plus 200 ps. The lock point is found first by a ramp of 48
+ck0 conversions from three LSB below the flash tap's estimate to three above, as the interval at which the
+16-conversion mean word crosses the lock code of 4 (``lock_interval`` of the model's TDC script). The words that ``zq_tdc_decode`` makes of the sampled codes go, with their ``sel`` and saturation
 flags, into the RTL of ``zq_tdc_norm`` itself in a small Icarus bench (``benches/lib/zq_norm_bench.sv``). That
 bench fails if a conversion's ``sel`` is not the one the module set. ``TDC_GAIN`` is the value the module loads,
 and ``LSB_PS`` is that gain times 200 ps.
@@ -68,9 +69,9 @@ noise. Each sample's rounding error is carried into the next, as a shaped TDC ca
 register then lies within 0.1 % of 64 fref over the fine unit for units of 0.8 to 1.2 MHz and ck180 steps of
 four to eight words.
 
-The 128 conversions run as two decks of four blocks, side by side and beside the DCO fit, each after four
-settling conversions of its own. The restart between them falls on a block's guard samples, which the
-normalization drops. The step stays at 32 ps (see TDC runs at a 64 ps step). You can read the words that the
+The ramp runs as two interleaved decks of 24 conversions and the 128 conversions as two decks of four blocks,
+each deck after four settling conversions of its own, two decks at a time beside the DCO fit. The restart
+between the normalization decks falls on a block's guard samples, which the normalization drops. The step stays at 32 ps (see TDC runs at a 64 ps step). You can read the words that the
 module was fed in ``loop_gains/norm_words.txt`` of the run folder.
 
 ``loop`` prints these figures beside its lock figures:
@@ -84,11 +85,13 @@ Figure                       Meaning
 ``gain_dco_unit_mhz``        fine unit that ``zq_dco_norm`` sets, 64 fref / ``DCO_NORM``
 ``gain_tdc_reg``             ``TDC_GAIN`` the logic is built with
 ``gain_dco_reg``             ``DCO_NORM`` the logic is built with
+``gain_lock_estimate_ps``    lock point estimated from the flash tap
+``gain_lock_interval_ps``    lock point found by the ramp, where the normalization run is held
 ``gain_lock_word``           mean word of the ck0 conversions, against the lock code of 4
 ``gain_loop_ratio``          loop gain at these registers against the design, from the run's unrounded ck180
                              step and the fitted fine unit
 ``gain_nominal_loop_ratio``  the same at the nominal registers
-``gain_cpu_s``               CPU of the normalization run
+``gain_cpu_s``               CPU of the ramp and the normalization run
 ===========================  ================================================================================
 
 Failures met
@@ -189,6 +192,24 @@ Normalized gains in the settling runs
   measures the word step at the lock point. The decks now take the registers that the normalizations' RTL
   computes from a TDC run at the lock point (see Normalized gains). The calibrated loop at ss is open as
   ``review_ss_lock_window`` until ``loop`` has run there at these gains.
+
+Normalization run off the lock point
+  The first normalization run held the stop at the lock point estimated from the flash tap (297.1 ps at tt).
+  All 64 ck0 conversions read word 5, one above the lock code, and the ck180 conversions alternated 9 and 11,
+  so ``zq_tdc_norm`` loaded 13,107, exactly 2^16 / 5, an LSB of 40.00 ps against 36.02 ps from the flash tap
+  (``signoff sim signoff/zarquad.toml loop --corner tt`` at 426635a, stopped after the gains). The drawn fine
+  stage holds one word over a span of intervals, so the gain rests on whole-word steps wherever the stop sits
+  in such a span. A 48-conversion ramp now finds the interval where the mean word crosses the lock code, and
+  the normalization run is held there, where the chip's locked loop holds it.
+
+Settling run too short at the normalized gains
+  At the normalized gains (LSB 44.44 ps) the tt settling run had not shifted gear by cycle 91, against cycle 53
+  at the nominal gains (``signoff sim signoff/zarquad.toml loop --corner tt`` at cf10e12, stopped at cycle 91).
+  From cycle 31 to 55 the TDC words repeated +1, +1, +1, -3 with a slip now and then, and the 16-sample sum
+  swung between -2 and -6 LSB, a mean of 5.6 to 16.7 ps against the 15 ps window, so the 32 cycles in the
+  window that the shift needs began only at cycle 57. At the nominal ``LSB_PS`` of 35.3 ps the same sums read
+  13.2 ps at most, inside the window. A hold needs 143 cycles after the shift, so the 228-cycle run could no
+  longer hold one. The run is now 270 cycles long.
 
 Reference CML output in triode at ss
   In ``benches/zq_iref.sp`` at ss the reference's ``ib_cml`` output moved 133 %/V with the supply, and the
