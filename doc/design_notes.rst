@@ -205,10 +205,10 @@ Normalization run off the lock point
 Settling run too short at the normalized gains
   At the normalized gains (LSB 44.44 ps) the tt settling run had not shifted gear by cycle 91, against cycle 53
   at the nominal gains (``signoff sim signoff/zarquad.toml loop --corner tt`` at cf10e12, stopped at cycle 91).
-  From cycle 31 to 55 the TDC words repeated +1, +1, +1, -3 with a slip now and then, and the 16-sample sum
-  swung between -2 and -6 LSB, a mean of 5.6 to 16.7 ps against the 15 ps window, so the 32 cycles in the
-  window that the shift needs began only at cycle 57. At the nominal ``LSB_PS`` of 35.3 ps the same sums read
-  13.2 ps at most, inside the window. A hold needs 143 cycles after the shift, so the 228-cycle run could no
+  From cycle 28 to 57 the TDC words repeated +1, +1, +1, -3 with slips, and the 16-sample sum swung between 0
+  and -6 LSB, a mean of up to 16.7 ps against the 15 ps window. No stretch inside the window lasted more than
+  six cycles, so the 32 cycles that the shift needs began only at cycle 58. At the nominal ``LSB_PS`` of
+  35.3 ps the same sums read 13.2 ps at most, inside the window. A hold needs 143 cycles after the shift, so the 228-cycle run could no
   longer hold one. The run is now 270 cycles long.
 
 Reference CML output in triode at ss
