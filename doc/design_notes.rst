@@ -57,10 +57,11 @@ stage extracted (``benches/zq_tdc_model.sp``, stop edges and sampling from ``scr
 is held at the lock point, and ``sel`` follows the normalization's own pattern of eight 16-conversion blocks in
 ABBA order, so the ck180 blocks see the lock point plus 200 ps. The lock point is found first by a ramp of 48
 ck0 conversions from three LSB below the flash tap's estimate to three above, as the interval at which the
-16-conversion mean word crosses the lock code of 4 (``lock_interval`` of the model's TDC script). The words that ``zq_tdc_decode`` makes of the sampled codes go, with their ``sel`` and saturation
-flags, into the RTL of ``zq_tdc_norm`` itself in a small Icarus bench (``benches/lib/zq_norm_bench.sv``). That
-bench fails if a conversion's ``sel`` is not the one the module set. ``TDC_GAIN`` is the value the module loads,
-and ``LSB_PS`` is that gain times 200 ps.
+16-conversion mean word crosses the lock code of 4 (``lock_interval`` of the model's TDC script). The words
+that ``zq_tdc_decode`` makes of the sampled codes go, with their ``sel`` and saturation flags, into the RTL of
+``zq_tdc_norm`` itself in a small Icarus bench (``benches/lib/zq_norm_bench.sv``). That bench fails if a
+conversion's ``sel`` is not the one the module set. ``TDC_GAIN`` is the value the module loads, and ``LSB_PS``
+is that gain times 200 ps.
 
 The same bench then runs ``zq_dco_norm`` on the phase that its own fine-code steps make four cycles later at
 the fitted fine unit, in sixteenths of the LSB that the TDC gain sets, and ``DCO_NORM`` is the value it loads.
@@ -71,8 +72,15 @@ four to eight words.
 
 The ramp runs as two interleaved decks of 24 conversions and the 128 conversions as two decks of four blocks,
 each deck after four settling conversions of its own, two decks at a time beside the DCO fit. The restart
-between the normalization decks falls on a block's guard samples, which the normalization drops. The step stays at 32 ps (see TDC runs at a 64 ps step). You can read the words that the
-module was fed in ``loop_gains/norm_words.txt`` of the run folder.
+between the normalization decks falls on a block's guard samples, which the normalization drops. The step
+stays at 32 ps (see TDC runs at a 64 ps step). You can read the words that the module was fed in
+``loop_gains/norm_words.txt`` of the run folder.
+
+The two runs cost 1,230 and 1,374 s of CPU at tt in two ``signoff sim`` runs (cf10e12 and af13984), about 7 s
+a conversion, and the gains were ready 10 min 45 s and 12 min 3 s after the bench started, against about
+2 minutes for the DCO fit and the flash tap alone. The bench therefore takes about 10 minutes more wall time
+and 22 CPU minutes more a corner, and more at ss, where a conversion costs more. Because the settling, step
+and whole-deck runs need the gains, nothing else overlaps this time.
 
 ``loop`` prints these figures beside its lock figures:
 
@@ -208,8 +216,8 @@ Settling run too short at the normalized gains
   From cycle 28 to 57 the TDC words repeated +1, +1, +1, -3 with slips, and the 16-sample sum swung between 0
   and -6 LSB, a mean of up to 16.7 ps against the 15 ps window. No stretch inside the window lasted more than
   six cycles, so the 32 cycles that the shift needs began only at cycle 58. At the nominal ``LSB_PS`` of
-  35.3 ps the same sums read 13.2 ps at most, inside the window. A hold needs 143 cycles after the shift, so the 228-cycle run could no
-  longer hold one. The run is now 270 cycles long.
+  35.3 ps the same sums read 13.2 ps at most, inside the window. A hold needs 143 cycles after the shift, so
+  the 228-cycle run could no longer hold one. The run is now 270 cycles long.
 
 Reference CML output in triode at ss
   In ``benches/zq_iref.sp`` at ss the reference's ``ib_cml`` output moved 133 %/V with the supply, and the
