@@ -82,6 +82,13 @@ a conversion, and the gains were ready 10 min 45 s and 12 min 3 s after the benc
 and 22 CPU minutes more a corner, and more at ss, where a conversion costs more. Because the settling, step
 and whole-deck runs need the gains, nothing else overlaps this time.
 
+In ``signoff sim signoff/zarquad.toml loop --corner tt`` at af13984 the ramp put the lock point at 233.5 ps,
+64 ps below the flash tap's estimate of 297.1 ps. There the ck0 words alternated 3 and 5 (mean 4.0) and the
+ck180 words repeated 9, 9, 9, 7, a step of 4.5 words, so ``zq_tdc_norm`` loaded 14,563 (44.44 ps) against
+36.02 ps from the flash tap (-19.0 %). ``zq_dco_norm`` loaded 10,532 (0.949 MHz) for a fitted unit of
+0.951 MHz. At these registers the loop gain is 1.0015 of the design, and the nominal registers give 0.755 of
+it at tt.
+
 ``loop`` prints these figures beside its lock figures:
 
 ===========================  ================================================================================
@@ -218,6 +225,18 @@ Settling run too short at the normalized gains
   six cycles, so the 32 cycles that the shift needs began only at cycle 58. At the nominal ``LSB_PS`` of
   35.3 ps the same sums read 13.2 ps at most, inside the window. A hold needs 143 cycles after the shift, so
   the 228-cycle run could no longer hold one. The run is now 270 cycles long.
+
+Lock window missed at tt at the normalized gains
+  In ``signoff sim signoff/zarquad.toml loop --corner tt`` at af13984 the settling run shifted gear at cycle
+  92 and never held. The shift's hand-over took the 16-sample average to -33.3 ps, it was back at 0 by cycle
+  120, and it then left the 15 ps window at cycles 160, 164, 182 to 209 and 242 to 259, down to -33.3 ps again.
+  The longest stretch inside the window was 44 cycles. From cycle 120 the words were +1 (103 times), -3 (41)
+  and -1 (6), the +1, +1, +1, -3 idle pattern with extra -3 words, each of which moves the average by 11.1 ps.
+  This is the ss failure of the normalized gains, now at tt on the drawn fine stage. The whole-deck run kept
+  one divided edge in each of its ten cycles with the right sign (``cycles_ok = 1``), and ``step_error_pct``
+  was 31.0 against 20. The step run started 24.2 ps above the flash tap's estimate of the lock point, which is
+  88 ps above the ramp's, so its 24 lead cycles did not settle. Not mended yet: the decks still place their
+  starts from the flash tap's estimate, and the extra -3 words come from the TDC's codes near the lock point.
 
 Reference CML output in triode at ss
   In ``benches/zq_iref.sp`` at ss the reference's ``ib_cml`` output moved 133 %/V with the supply, and the
