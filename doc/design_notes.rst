@@ -8,9 +8,11 @@ block.
 Closed loop
 -----------
 
-The ``loop`` bench (``benches/loop.py``) first fits what the two runs need at its corner: the band nearest
-5.0 GHz and the frequency against the fine code in that band (four runs of ``benches/zq_dco.sp`` with the real
-divider as load), and the flash tap (``benches/zq_tdc_flash.sp``). Then it runs two decks side by side.
+The ``loop`` bench (``benches/loop.py``) first measures what its decks need at the corner: the frequency
+against the fine code in the preset band nearest 5.0 GHz (one run of ``benches/zq_dco.sp`` at fine codes 16
+and 48, with the real divider as load), the flash tap (``benches/zq_tdc_flash.sp``, five conversions), and the
+gains that the logic's normalizations set (see Normalized gains below). Then it runs the settling run, the step
+run and the whole transistor deck side by side, each with the logic built at those gains.
 
 The settling run (``benches/loop_settle.sp``) has the TDC as transistors and the logic in ``d_cosim``, and a
 behavioural oscillator and divider chain (``benches/lib/dco_model.spice``) whose frequency is the fitted line.
@@ -35,6 +37,77 @@ tracking, which is the first-order shaped quantization noise of a 35 ps LSB, so 
 point. At ss the gear shifted at cycle 53 and the average stayed within 12.1 ps for 128 cycles from cycle 68;
 at ff it shifted at cycle 54 and stayed within 6.8 ps from cycle 69 (read from the trace, since the bench
 stopped on its whole-deck run there). The whole-deck figures are in the README's results table.
+
+The step run is the settling deck started in tracking at the lock point, with the reference moved by 50 ps
+at cycle 40. Its interval change over the 24 cycles after the step is compared with the model's (``zq_model
+step``), and ``step_error_pct`` is the largest gap of their 4-cycle averages as a share of the step. The model
+is given the same register values with ``--tdc-gain``, ``--dco-norm`` and ``--lsb-reg`` and an ideal TDC with
+the normalized LSB, so both loops run at the same gains.
+
+Normalized gains
+~~~~~~~~~~~~~~~~
+
+The chip's logic starts with nominal gains (35.3 ps, 1 MHz a unit) and replaces them by its normalizations
+before it tracks. The loop decks instead build the logic with the register values that ``zq_tdc_norm`` and
+``zq_dco_norm`` would load at the corner, because a deck at the nominal gains runs a loop gain the chip never
+uses (0.72 of the design at ss and 1.30 at ff, design review finding N2).
+
+The TDC gain comes from a TDC run inside the bench, on the TDC that sign-off simulates, with the drawn fine
+stage extracted (``benches/zq_tdc_model.sp``, stop edges and sampling from ``scripts/zqtdcmodel.py``). The stop
+is held at the lock point, and ``sel`` follows the normalization's own pattern of eight 16-conversion blocks in
+ABBA order, so the ck180 blocks see the lock point plus 200 ps. The lock point is found first by a ramp of 48
+ck0 conversions from three LSB below the flash tap's estimate to three above, as the interval at which the
+16-conversion mean word crosses the lock code of 4 (``lock_interval`` of the model's TDC script). The words
+that ``zq_tdc_decode`` makes of the sampled codes go, with their ``sel`` and saturation flags, into the RTL of
+``zq_tdc_norm`` itself in a small Icarus bench (``benches/lib/zq_norm_bench.sv``). That bench fails if a
+conversion's ``sel`` is not the one the module set. ``TDC_GAIN`` is the value the module loads, and ``LSB_PS``
+is that gain times 200 ps.
+
+The same bench then runs ``zq_dco_norm`` on the phase that its own fine-code steps make four cycles later at
+the fitted fine unit, in sixteenths of the LSB that the TDC gain sets, and ``DCO_NORM`` is the value it loads.
+The phase is synthesized rather than simulated, so the register carries the module's arithmetic but no TDC
+noise. Each sample's rounding error is carried into the next, as a shaped TDC carries its own, and the
+register then lies within 0.1 % of 64 fref over the fine unit for units of 0.8 to 1.2 MHz and ck180 steps of
+four to eight words.
+
+The ramp runs as two interleaved decks of 24 conversions and the 128 conversions as two decks of four blocks,
+each deck after four settling conversions of its own, two decks at a time beside the DCO fit. The restart
+between the normalization decks falls on a block's guard samples, which the normalization drops. The step
+stays at 32 ps (see TDC runs at a 64 ps step). You can read the words that the module was fed in
+``loop_gains/norm_words.txt`` of the run folder.
+
+The two runs cost 1,230 and 1,374 s of CPU at tt in two ``signoff sim`` runs (cf10e12 and af13984), about 7 s
+a conversion, and the gains were ready 10 min 45 s and 12 min 3 s after the bench started, against about
+2 minutes for the DCO fit and the flash tap alone. The bench therefore takes about 10 minutes more wall time
+and 22 CPU minutes more a corner, and more at ss, where a conversion costs more. Because the settling, step
+and whole-deck runs need the gains, nothing else overlaps this time.
+
+In ``signoff sim signoff/zarquad.toml loop --corner tt`` at af13984 the ramp put the lock point at 233.5 ps,
+64 ps below the flash tap's estimate of 297.1 ps. There the ck0 words alternated 3 and 5 (mean 4.0) and the
+ck180 words repeated 9, 9, 9, 7, a step of 4.5 words, so ``zq_tdc_norm`` loaded 14,563 (44.44 ps) against
+36.02 ps from the flash tap (-19.0 %). ``zq_dco_norm`` loaded 10,532 (0.949 MHz) for a fitted unit of
+0.951 MHz. At these registers the loop gain is 1.0015 of the design, and the nominal registers give 0.755 of
+it at tt.
+
+``loop`` prints these figures beside its lock figures:
+
+===========================  ================================================================================
+Figure                       Meaning
+===========================  ================================================================================
+``gain_tdc_lsb_ps``          LSB that ``zq_tdc_norm`` sets, ``TDC_GAIN`` times 200 ps / 65,536
+``gain_flash_tap_lsb_ps``    half of the flash tap
+``gain_flash_error_pct``     flash-tap LSB against the normalized LSB
+``gain_dco_unit_mhz``        fine unit that ``zq_dco_norm`` sets, 64 fref / ``DCO_NORM``
+``gain_tdc_reg``             ``TDC_GAIN`` the logic is built with
+``gain_dco_reg``             ``DCO_NORM`` the logic is built with
+``gain_lock_estimate_ps``    lock point estimated from the flash tap
+``gain_lock_interval_ps``    lock point found by the ramp, where the normalization run is held
+``gain_lock_word``           mean word of the ck0 conversions, against the lock code of 4
+``gain_loop_ratio``          loop gain at these registers against the design, from the run's unrounded ck180
+                             step and the fitted fine unit
+``gain_nominal_loop_ratio``  the same at the nominal registers
+``gain_cpu_s``               CPU of the ramp and the normalization run
+===========================  ================================================================================
 
 Failures met
 ~~~~~~~~~~~~
@@ -129,8 +202,41 @@ Normalized gains in the settling runs
   normalization from the fitted fine unit) gave the ff run a hold within 6.8 ps, but at ss, where the LSB is
   49.3 ps and the loop gain rises by 1.4 against the nominal gains, the TDC word left its +1, -1 idle pattern
   for a -3 every 10 to 24 cycles, and each moved the 16-sample average by -9 ps, to -18.5 ps at worst
-  (``signoff sim signoff/zarquad.toml loop --corner ss`` at e1004d5). The decks keep the nominal gains. The
-  calibrated loop at ss is open as ``review_ss_lock_window``.
+  (``signoff sim signoff/zarquad.toml loop --corner ss`` at e1004d5). Those gains were not the ones the chip
+  sets either, because at ss the flash tap is 3.4 % off the ramp's fitted word step, and the normalization
+  measures the word step at the lock point. The decks now take the registers that the normalizations' RTL
+  computes from a TDC run at the lock point (see Normalized gains). The calibrated loop at ss is open as
+  ``review_ss_lock_window`` until ``loop`` has run there at these gains.
+
+Normalization run off the lock point
+  The first normalization run held the stop at the lock point estimated from the flash tap (297.1 ps at tt).
+  All 64 ck0 conversions read word 5, one above the lock code, and the ck180 conversions alternated 9 and 11,
+  so ``zq_tdc_norm`` loaded 13,107, exactly 2^16 / 5, an LSB of 40.00 ps against 36.02 ps from the flash tap
+  (``signoff sim signoff/zarquad.toml loop --corner tt`` at 426635a, stopped after the gains). The drawn fine
+  stage holds one word over a span of intervals, so the gain rests on whole-word steps wherever the stop sits
+  in such a span. A 48-conversion ramp now finds the interval where the mean word crosses the lock code, and
+  the normalization run is held there, where the chip's locked loop holds it.
+
+Settling run too short at the normalized gains
+  At the normalized gains (LSB 44.44 ps) the tt settling run had not shifted gear by cycle 91, against cycle 53
+  at the nominal gains (``signoff sim signoff/zarquad.toml loop --corner tt`` at cf10e12, stopped at cycle 91).
+  From cycle 28 to 57 the TDC words repeated +1, +1, +1, -3 with slips, and the 16-sample sum swung between 0
+  and -6 LSB, a mean of up to 16.7 ps against the 15 ps window. No stretch inside the window lasted more than
+  six cycles, so the 32 cycles that the shift needs began only at cycle 58. At the nominal ``LSB_PS`` of
+  35.3 ps the same sums read 13.2 ps at most, inside the window. A hold needs 143 cycles after the shift, so
+  the 228-cycle run could no longer hold one. The run is now 270 cycles long.
+
+Lock window missed at tt at the normalized gains
+  In ``signoff sim signoff/zarquad.toml loop --corner tt`` at af13984 the settling run shifted gear at cycle
+  92 and never held. The shift's hand-over took the 16-sample average to -33.3 ps, it was back at 0 by cycle
+  120, and it then left the 15 ps window at cycles 160, 164, 182 to 209 and 242 to 259, down to -33.3 ps again.
+  The longest stretch inside the window was 44 cycles. From cycle 120 the words were +1 (103 times), -3 (41)
+  and -1 (6), the +1, +1, +1, -3 idle pattern with extra -3 words, each of which moves the average by 11.1 ps.
+  This is the ss failure of the normalized gains, now at tt on the drawn fine stage. The whole-deck run kept
+  one divided edge in each of its ten cycles with the right sign (``cycles_ok = 1``), and ``step_error_pct``
+  was 31.0 against 20. The step run started 24.2 ps above the flash tap's estimate of the lock point, which is
+  88 ps above the ramp's, so its 24 lead cycles did not settle. Not mended yet: the decks still place their
+  starts from the flash tap's estimate, and the extra -3 words come from the TDC's codes near the lock point.
 
 Reference CML output in triode at ss
   In ``benches/zq_iref.sp`` at ss the reference's ``ib_cml`` output moved 133 %/V with the supply, and the
