@@ -79,9 +79,10 @@ test-meas: tools
 test-rtl:
 	bash tests/rtl/run.sh
 
-test-bench: tools
+test-bench: tools model-bin
 	$(PYTHON) tests/bench/test_word_figures.py
 	$(PYTHON) tests/bench/test_model_params.py
+	$(PYTHON) tests/bench/test_gains.py
 
 test-model: model-bin
 	$(MAKE) -C model check RTL_DIR=$(abspath $(RTL_DIR))
