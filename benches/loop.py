@@ -516,6 +516,9 @@ def main():
         figures.update({"fit_coarse": coarse, "fit_kfine_mhz": kfine / 1e6})
         figures.update(gains["figures"])
 
+        # place every deck from the lock point that the ramp found, not from the tap's estimate
+        lock_interval_ps = gains["figures"]["gain_lock_interval_ps"]
+
         # start all three at once; nice keeps the settling run on its core
         settle = pool.submit(settle_run, corner, coarse, fzero, kfine, gains, lock_interval_ps)
         step = pool.submit(step_run, corner, coarse, fzero, kfine, gains, flash_lsb_ps, lock_interval_ps)
