@@ -35,7 +35,8 @@ def run():
 
         # the script's own cpu_s is the ramp deck's, which the bench's total includes
         required = ["tdc_inband_ps", "tdc_resolution_mhz", "tdc_inband_bins", "tdc_settle_margin_ps", "tdc_lsb_ps",
-                    "tdc_offset_ps", "tdc_power_mw", "tdc_conversions", "cpu_s"]
+                    "tdc_offset_ps", "tdc_power_mw", "tdc_conversions", "cpu_s", "tdc_settle_margin_codes_ps",
+                    "tdc_latch_hold_ps", "tdc_longest_equal_run"]
         missing = [name for name in required if name not in figures]
         if missing:
             raise zb.BenchError(f"tdc_transfer.sh printed no {', '.join(missing)}, see {folder}")
