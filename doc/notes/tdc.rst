@@ -13,7 +13,8 @@ direction outside the flash range.
 ===============================  ====================================================================
 File                             Contents
 ===============================  ====================================================================
-``analog/zq_tdc.spice``          Parent: ``zq_tdc_pfd``, ``zq_tdc_flash`` and ``zq_tdc_fine``
+``analog/zq_tdc.spice``          Parent: ``zq_tdc_pfd``, ``zq_tdc_flash``, ``zq_tdc_fine`` and the channel
+                                 code latches
 ``analog/zq_tdc_flash.spice``    Delay line, sampling latches, residue select and its replica
 ``analog/zq_tdc_fine.spice``     Two-channel time register, arbiters, implicit DTC, channel outputs
 ``rtl/zq_tdc_decode.sv``         Count, channel choice, word and saturation flag
@@ -21,7 +22,8 @@ File                             Contents
                                  margin and the noise estimate
 ``benches/zq_tdc_noise.sp``      Noise estimate at the discharge bias points
 ``benches/fine.py``              Fine bench: thermal jitter of one fine-stage conversion
-``meas/zq_margin.cpp``           Time from each conversion's last code change to the sampling edge
+``meas/zq_margin.cpp``           Time from each conversion's last code change to its capture edge, and
+                                 the hold at the latches
 ===============================  ====================================================================
 
 Flash
@@ -474,8 +476,8 @@ still holds the first cell's 1.05 pF, so the fine rows above were run with ``--p
 The transfer figures come from the ``tdc`` bench (``python3 benches/tdc.py --corner CORNER``), which runs
 ``benches/tdc_transfer.sh``. The script runs ``benches/zq_tdc.sp`` once, with the interval ramping from 20 ps
 across the corner's whole flash range and past its last tap in 256 conversions, over 1,280 ps at tt (5 ps a
-conversion), 1,760 ps at ss (6.875 ps) and 960 ps at ff (3.75 ps). It samples the outputs at each falling
-``ref`` edge, decodes them with ``rtl/zq_tdc_decode.sv`` and fits the words against the true intervals. The
+conversion), 1,760 ps at ss (6.875 ps) and 960 ps at ff (3.75 ps). It samples the thermometer at each falling
+``ref`` edge and the latched channel codes at the next rising edge, decodes them with ``rtl/zq_tdc_decode.sv`` and fits the words against the true intervals. The
 first four conversions and the saturated ones are dropped, which leaves about 212 words at tt. The spectrum of
 the word error then resolves 0.74 MHz, and the 2 MHz band holds two bins. The script prints the resolution as
 ``tdc_resolution_mhz`` and the bins as ``tdc_inband_bins``. It also writes ``taps.txt`` into the run folder,
