@@ -134,16 +134,23 @@ def norm_targets(part, lock_ps, tap_ps):
 
 def tdc_run(corner, name, targets, tap_ps):
     """One run of the whole TDC, as signed off, at the given stop targets, and its sampled records."""
-    def prepare(folder):
-        (folder / "stop.pwl").write_text(tm.stop_pwl(targets))
-        tm.write_schedule(folder / "schedule.txt", tap_ps, 0.0, targets)
+    # Run one conversion more than asked, because a channel code is captured at the next rising edge and
+    # the deck's last conversion has none after it.
+    run_targets = targets + targets[-1:]
 
-    params = {"nconv": len(targets), "maxstep": f"{NORM_MAX_STEP_PS}p"}
+    def prepare(folder):
+        (folder / "stop.pwl").write_text(tm.stop_pwl(run_targets))
+        tm.write_schedule(folder / "schedule.txt", tap_ps, 0.0, run_targets)
+
+    params = {"nconv": len(run_targets), "maxstep": f"{NORM_MAX_STEP_PS}p"}
     figures, cpu, folder = zb.spice(tm.DECK, corner, name, params, required=["conversions"], prepare=prepare)
-    if int(figures["conversions"]) != len(targets):
-        raise zb.BenchError(f"{name}: {figures['conversions']} conversions, expected {len(targets)}")
+    if int(figures["conversions"]) != len(run_targets):
+        raise zb.BenchError(f"{name}: {figures['conversions']} conversions, expected {len(run_targets)}")
     samples, words, intervals = tm.sample_folder(folder)
-    return tm.make_records(samples, words, intervals, targets, stop_lead(tap_ps)), cpu
+    if len(samples) < len(targets):
+        raise zb.BenchError(f"{name}: {len(samples)} sampled conversions of {len(targets)}")
+    kept = len(targets)
+    return tm.make_records(samples[:kept], words[:kept], intervals[:kept], targets, stop_lead(tap_ps)), cpu
 
 
 def tdc_runs(pool, corner, name, targets_of, tap_ps):

@@ -2,7 +2,7 @@
 .param tref=6.4n
 .param tedge=30p
 .param stop=1.2n
-.param cell=1.05p
+.param cell=1.575p
 * Stages that set x: start to tap k+3, select and driver, eight stop inverters, replica and driver, and
 * three inverters to the x window's end. The lock point sits at the second tap, and 53 is a stop at tap 15.
 .param lockstages=27
@@ -21,16 +21,25 @@ XFlash vdd vss start stopn th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th1
 XLa vss rs_a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 XLb vss rs_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 
+* The fine stage's time-register cell, device for device. The drawn stage is simulated flat, so its
+* cell is not a subcircuit there and the deck keeps this copy (tests/scripts/test_noise_cell.py).
+.subckt zq_tdc_noise_cell v pre arm en vdd vss
+XP v pre vdd vdd sg13_lv_pmos w=45u l=0.13u ng=2 ad=8.55p as=15.3p pd=45.76u ps=91.36u m=1
+XN1 v arm m vss sg13_lv_nmos w=13.5u l=0.13u ng=1 ad=4.59p as=4.59p pd=27.68u ps=27.68u m=1
+XN2 m en vss vss sg13_lv_nmos w=13.5u l=0.13u ng=1 ad=4.59p as=4.59p pd=27.68u ps=27.68u m=1
+XC v vss cap_cmim w=31.845u l=31.845u
+.ends zq_tdc_noise_cell
+
 * One release of a time-register cell, for its slope
 Vpre presrc 0 PULSE(0 {vdd} 1n {tedge} {tedge} 10n 20n)
 Ven ensrc 0 PULSE(0 {vdd} 2n {tedge} {tedge} 10n 20n)
 XBpre pre presrc vdd vss sg13g2_buf_4
 XBen en ensrc vdd vss sg13g2_buf_4
-XCell vslope pre vdd en vdd vss zq_tdc_fine_cell
+XCell vslope pre vdd en vdd vss zq_tdc_noise_cell
 
 * Noise fixtures: each discharging device with its node held at the bias point, and its current
 * read as a voltage through a current-controlled source, which adds no noise
-XHold vcell vdd vdd vdd vdd vss zq_tdc_fine_cell
+XHold vcell vdd vdd vdd vdd vss zq_tdc_noise_cell
 Vmc vcell vcellsrc 0
 Vcell vcellsrc 0 DC {0.75*vdd} AC 1
 Hc ncell 0 Vmc 1
