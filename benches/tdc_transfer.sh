@@ -103,8 +103,11 @@ awk 'NR == FNR && FNR == 1 {codes = $0; sub(/^time/, "", codes); next}
 # Each part against its own capture edge: the thermometer against the falling edge, and the fine stage's
 # own outputs against the next rising edge, where the latches close. The hold runs from the close, taken
 # at the first latch's internal clock, to the first change of a latch input after it.
+# A thermometer change up to 0.5 ns after the falling edge counts as late. The flash's reset may start from
+# then on (0.68 ns after the edge at ff), and a longer window reads that reset as a late code.
 echo "tdc_transfer: settle margins" >&2
-"$bin/zq_margin" "$out/tdc.txt" --clock "v(ref)" "${therm[@]}" | awk '$2 != "="' > "$out/margins_therm.txt"
+"$bin/zq_margin" "$out/tdc.txt" --clock "v(ref)" --window 0.5e-9 "${therm[@]}" | awk '$2 != "="' \
+  > "$out/margins_therm.txt"
 "$bin/zq_margin" "$out/tdc.txt" --clock "v(ref)" --capture rise --close "v(xdut.xlqa0.gnbb)" "${fine[@]}" \
   | awk '$2 != "="' > "$out/margins_codes.txt"
 awk 'NR == FNR {code[$1] = $2; hold[$1] = $3; next}
