@@ -205,8 +205,8 @@ Normalized gains in the settling runs
   (``signoff sim signoff/zarquad.toml loop --corner ss`` at e1004d5). Those gains were not the ones the chip
   sets either, because at ss the flash tap is 3.4 % off the ramp's fitted word step, and the normalization
   measures the word step at the lock point. The decks now take the registers that the normalizations' RTL
-  computes from a TDC run at the lock point (see Normalized gains). The calibrated loop at ss is open as
-  ``review_ss_lock_window`` until ``loop`` has run there at these gains.
+  computes from a TDC run at the lock point (see Normalized gains). The clean-clone CI run of 79087de ran
+  ``loop`` at these gains at tt, ss and ff (see the README).
 
 Normalization run off the lock point
   The first normalization run held the stop at the lock point estimated from the flash tap (297.1 ps at tt).
@@ -235,8 +235,8 @@ Lock window missed at tt at the normalized gains
   This is the ss failure of the normalized gains, now at tt on the drawn fine stage. The whole-deck run kept
   one divided edge in each of its ten cycles with the right sign (``cycles_ok = 1``), and ``step_error_pct``
   was 31.0 against 20. The step run started 24.2 ps above the flash tap's estimate of the lock point, which is
-  88 ps above the ramp's, so its 24 lead cycles did not settle. Not mended yet: the decks still place their
-  starts from the flash tap's estimate, and the extra -3 words come from the TDC's codes near the lock point.
+  88 ps above the ramp's, so its 24 lead cycles did not settle. Every deck now starts from the lock point that
+  the ramp finds (3d68f08). The extra -3 words come from the TDC's codes near the lock point.
 
 Reference CML output in triode at ss
   In ``benches/zq_iref.sp`` at ss the reference's ``ib_cml`` output moved 133 %/V with the supply, and the
@@ -508,8 +508,25 @@ Fine code held near +1 on the drawn stage at ss
   latches cannot cause this, since they load each output gate with about the gate it had in the ramp deck
   (0.55 and 0.84 um against 1 um) and nothing on the decision path. The drawn stage's ramp before the latches
   rose in flat runs of five to ten 13.75 ps steps, which the design review (section "Review of the drawn fine
-  stage") ascribes to the select, residue and window drivers sized on the unwired schematic. The cause has not
-  been traced further, and the fix belongs to those drivers.
+  stage") ascribes to the select, residue and window drivers sized on the unwired schematic. The cause was
+  then traced to the fine stage's select gate, which took the DTC tap before the quantizer had decided (see
+  Flat runs of equal words under Fine stage layout), and the clean-clone CI run of 79087de simulates the
+  resized stage with the latches.
+
+Noise deck without its cell
+  The first clean-clone CI run of 9ccab5d, the first with the drawn stage back in every bench, stopped the
+  ``model`` bench at all three corners in ``benches/zq_tdc_noise.sp`` with "unknown subckt
+  zq_tdc_fine_cell". The deck had carried its own copy of the time-register cell because the extracted stage
+  is flat, and the copy went when the models configuration took the pre-layout stage for a while. The copy
+  is back, and ``tests/scripts/test_noise_cell.py`` again holds it to the fine stage's cell device for device.
+
+Last channel code of the loop's TDC runs
+  In the same run the ``loop`` bench stopped at all three corners after its lock-point ramp with "27 samples,
+  27 words and 28 intervals for 28 conversions". The channel codes are captured on the next rising edge, and
+  a deck's last conversion has none after it, so the model's TDC script drops that conversion. Each of the
+  loop's TDC decks now runs one conversion more than its schedule and keeps the scheduled ones, so the
+  normalization run's decks still join on a block's guard samples. The run was stopped there and restarted
+  as the clean-clone CI run of 79087de.
 
 CPU rates
 ---------
