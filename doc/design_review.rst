@@ -301,9 +301,9 @@ Review of the logic, the model and the corners
 
 The landed logic, model and corners were read against the plan, with a clean-clone CI run and its loop traces,
 and a reviewer who had no part in the revision then read the revised plan. The cases below are the ones that the
-split of the benches and the model's TDC mend. N1, N2 and P4 (the quadrature error's sources, the loop at its
-calibrated gains, the normalization's own gain) are still open and stand in ``signoff/pending`` under
-``zarquad:spec:quadrature`` and ``review_lock_window_margin``.
+split of the benches and the model's TDC mend, and N2 and P4 (the loop at its calibrated gains, the
+normalization's own gain), which the loop bench took up with the drawn fine stage. N1 (the quadrature error's
+sources) is still open and stands in ``signoff/pending`` under ``zarquad:spec:quadrature``.
 
 .. list-table::
    :header-rows: 1
@@ -314,6 +314,22 @@ calibrated gains, the normalization's own gain) are still open and stand in ``si
      - Severity
      - Fix
      - Test or run
+   * - N2
+     - The loop decks built the logic with the design-nominal TDC LSB and fine unit, so the transistor loops ran
+       at 0.72 of the designed loop gain at ss and 1.30 at ff, a loop the chip never runs.
+     - blocks lock
+     - ``loop`` builds the logic with the registers that ``zq_tdc_norm`` and ``zq_dco_norm`` load, computed by
+       their own RTL in an Icarus bench from a TDC run inside the bench (the drawn stage, extracted) and the
+       fitted fine unit. The settling, step and whole-deck runs and the model of the step use them.
+     - ``gain_tdc_reg``, ``gain_dco_reg`` and ``gain_loop_ratio`` beside ``locked`` in ``loop`` at every corner,
+       and ``tests/bench/test_gains.py``. RESULT_N2
+   * - P4
+     - A TDC gain taken from the flash tap is not the gain the normalization sets (3.4 % apart at ss).
+     - blocks lock
+     - The normalization's arithmetic runs on the words of the bench's own TDC run, held at the lock point that a
+       short ramp finds, since the drawn stage holds one word over a span of intervals.
+     - ``gain_tdc_lsb_ps`` beside ``gain_flash_tap_lsb_ps`` and ``gain_flash_error_pct`` in ``loop`` at every
+       corner. RESULT_P4
    * - N3
      - The model rows sat behind the longest bench, so the model's circuit fault, which reruns its row at every
        corner, could not be afforded.
@@ -368,3 +384,60 @@ calibrated gains, the normalization's own gain) are still open and stand in ``si
        ``blocks``, ``tdc``, ``model`` and the quadrature runs, not first as the plan asked.
      - The clean-clone CI runs of eab5f8d and 8ac875c: 81 minutes 20 seconds and 69 minutes 30 seconds on 8
        cores, with the loop runs 27.5 and 23.9 minutes into the sign-off.
+
+Review of the drawn fine stage
+------------------------------
+
+The drawn fine stage, its TDC ramps and the settling traces of the transistor loop were read at landed head
+3226f64, with one schematic run of the whole TDC at ss. The cases below were fixed in the plan and built.
+T4 (the locked wander of the transistor loop) and T5 (the bow of about half an LSB that sets the in-band row)
+are open and stand in ``signoff/pending`` under ``zarquad:spec:tdc_inband`` and ``review_lock_window_margin``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The logic sampled the fine codes on the falling reference edge, half a period before they stop being
+       valid, so at ss the codes of long intervals were read before they settled (-394 ps on the schematic,
+       -667 ps on the drawn stage).
+     - blocks lock
+     - The thermometer stays on the falling edge. Kit latches in ``zq_tdc`` pass the channel codes while ``ref``
+       is low and hold them while it is high, and the decode captures them on the next rising edge, where they
+       pick one of three words formed from the thermometer, so the latency stays three cycles.
+     - ``tdc_settle_margin_ps`` (each output against its own capture edge) and ``tdc_latch_hold_ps`` in ``tdc``
+       at every corner. In the clean-clone CI run of 79087de the least margin was 1,826 and 1,456 ps at tt and
+       ss on the drawn stage, and the latches held 221, 314 and 158 ps at tt, ss and ff. At ff the thermometer
+       read -799 ps there, because the flash's reset, which now starts 0.68 ns after the falling edge, fell inside
+       the tool's late window of 0.8 ns. With the 0.5 ns window of 9781dea the same waveforms give 2,200 ps. The
+       RTL tests ``latency_three_cycles_code`` and ``capture_edges``.
+   * - T2
+     - Every flash latch regenerated and reset through one shared foot, so its reset time and its decision
+       depended on the count, and at ss ``therm0`` ended its reset after the next reference edge.
+     - fails a row
+     - Each latch has its own clocked foot. The release is timed from the line's last stage, 0.7 to 1.3 ns
+       after ``ref`` falls, and the residue select's precharge is stronger.
+     - ``flash_reset_start_ps``, ``flash_reset_after_rs_ps``, ``flash_reset_end_ps`` and the code thresholds
+       ``flash_thr*_ps`` from ``benches/zq_tdc_flash.sp`` in ``blocks`` at every corner. In the clean-clone
+       CI run of 79087de every reset started 937, 1,316 and 680 ps after ``ref`` fell and ended 1,457, 1,221 and
+       1,626 ps before the next edge at tt, ss and ff, over that deck's ramp. A stop later than about 1.37 ns at
+       ss holds the latches and leaves less than 1 ns (``review_flash_release_late_stop``), and the thresholds
+       spread 5.3, 3.0 and 9.2 ps (``review_flash_thresholds``).
+   * - T3
+     - The drawn stage's select, residue and window drivers were sized on the unwired schematic, its release
+       came 160 ps late at ss, and its words rose in flat runs of five to ten conversions.
+     - blocks lock
+     - Drivers sized for the extracted wiring, the trim checked on the extracted stage, and the quantizer's
+       decision settled ahead of the DTC taps, which was the cause of the flat runs.
+     - ``tdc_release_ns`` against ``tdc_release_schematic_ns``, ``tdc_g_delay_min_ns`` and
+       ``tdc_longest_equal_run`` in ``tdc``, and ``fine_jitter`` in ``signoff/zq_tdc_fine.toml``. In the clean-clone
+       CI run of 79087de the drawn stage released 1.864 ns after the reference edge at ss against 1.773 ns on its
+       schematic (2.099 against 1.821 ns before), the longest run of equal words was 9, 9 and 11 at tt, ss and ff,
+       and ``fine_jitter`` read 0.091, 0.183 and 0.047 ps. Some +1 decisions still write the error cell below the
+       detector's trip, and at ff the stage then misses a release (``review_fine_error_write``).
+

@@ -39,11 +39,14 @@ The IP is the subcircuit `zq_pll` in `analog/zq_pll.spice`, with the logic besid
 | `ck0`, `ck90`, `ck180`, `ck270` | out | 2.5 GHz phases, each for four lanes |
 | `tap4` | out | 625 MHz, for the band counter |
 | `fb` | out | retimed feedback edge |
-| `therm0` to `therm15`, `qa0`, `qa1`, `qb0`, `qb1` | out | flash thermometer code and the fine stage's channel codes |
+| `therm0` to `therm15` | out | flash thermometer code, valid from about 1.5 ns before the falling reference edge |
+| `qa0`, `qa1`, `qb0`, `qb1` | out | the fine stage's channel codes through kit latches, transparent while `ref` is low and held while it is high |
 | `up`, `dn` | out | PFD direction outside the flash range |
 
-Every control input is driven by a kit buffer (`sg13g2_buf_1`). The logic samples the TDC outputs on the
-falling reference edge and drives a new DCO code exactly three reference cycles after the conversion's edge.
+Every control input is driven by a kit buffer (`sg13g2_buf_1`). The logic captures the thermometer on the
+falling reference edge and the latched channel codes on the next rising edge, and drives a new DCO code exactly
+three reference cycles after the conversion's edge. The timing that the logic's flow must hold on these inputs
+is in `doc/notes/logic.rst` (TDC input timing).
 
 ## Logic
 
@@ -64,7 +67,9 @@ sticky `error` output and stops the sequencer. The registers, the status codes a
 In tracking, one TDC sample every 32 to 39 cycles is taken on the ck180 edge, and the filter gets it less the
 200 ps step at the present gain, so the gain follows temperature and supply without breaking the fine stage's
 noise shaping. The transistor loop decks build the logic with `COLD_START` 0, which starts from preset codes in
-the acquisition gear with the nominal gains.
+the acquisition gear, and with the TDC and DCO gains that the normalizations set at the corner. The `loop` bench
+computes those registers with the RTL of `zq_tdc_norm` and `zq_dco_norm` from a TDC run of its own at the lock
+point and the fitted fine unit.
 
 ## Model
 
@@ -82,21 +87,19 @@ of -150 dBc/Hz. `doc/notes/model.rst` gives the equations and the commands.
 ## Status
 
 The loop logic is complete (sequencer, band search, both gain normalizations, lock detection, registers) and
-closes its loops around the event-driven model in a self-checking bench. The model carries the loop rows at every
-corner with the TDC as built, and all of them are met. On transistors the loop locks and holds at tt, ss and ff
-with the design-nominal gains, though its 16-sample average comes close to the 15 ps window. The TDC's fine stage
-is drawn in Magic and signs off on its own (`signoff/zq_tdc_fine.toml`: DRC, LVS, extraction, its thermal jitter
-row and a layout fault). On the extracted stage the loop at ss did not hold lock, so `signoff/zarquad.toml` still
-simulates the pre-layout revision of the fine stage (`analog/zq_tdc_fine_prelayout.spice`). The quadrature row,
-the TDC's in-band row, the power row and the flow are not met or not built yet. Every such item stands on the
-pending list (`signoff/pending`) with its best figure, and CI prints it. The last clean-clone CI run, of da6ddf0,
-took 89 minutes 5 seconds on 8 cores and ended SIGNOFF FAIL. With a half-width dummy on the flash's tap 0, which
-it carried, the loop held its 16-sample average only within 18.5 ps at ss and 16.9 ps at ff against the 15 ps
-window, and the step run read 21.4 % at tt against 20 %. The commit after it takes that dummy out, which returns
-the circuits and decks that `loop` and `model` simulate to those of the clean-clone CI run of 8ac875c (SIGNOFF
-OPEN, every loop row met), but no CI run has been made on it. Its settling run at ss (`signoff sim
-signoff/zarquad.toml loop --corner ss` at d05c9ad, the trace judged with `zq_settle` as the bench does) shifted
-gear at cycle 62 and held the average within 12.3 ps, as in the clean-clone CI run of eab5f8d.
+closes its loops around the event-driven model in a self-checking bench. The TDC's fine stage is drawn in Magic,
+signs off on its own (`signoff/zq_tdc_fine.toml`: DRC, LVS, extraction, its thermal jitter row and a layout
+fault), and is simulated extracted in every bench of `signoff/zarquad.toml`. The logic now captures the
+thermometer on the falling reference edge and the fine stage's channel codes, through kit latches, on the next
+rising edge, so every code settles at least 1.4 ns before its capture at ss. The flash's latches reset and
+regenerate on feet of their own, and the fine stage's drivers are sized for its wiring. The transistor loop decks
+run at the gains that the normalizations set, computed by their RTL from a TDC run inside the `loop` bench.
+
+LOOP_STATUS
+
+The quadrature row, the TDC's in-band row, the power row and the flow are not met or not built yet. Every such item
+stands on the pending list (`signoff/pending`) with its best figure, and CI prints it. The last clean-clone CI run,
+of 79087de, took CI_WALL on 8 cores and ended CI_VERDICT (see Results).
 
 ## Results
 
@@ -235,25 +238,25 @@ bottom. The picture is made by `scripts/layout_png.py`.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
-| Size (um) | 174.2 x 109.0 | | | | extracted, `signoff/zq_tdc_fine.toml` |
-| Devices | 281 MOS, 4 cap_cmim | | | | same, LVS |
-| Wiring (fF, C only) | 1,241 | | | | same, extraction |
-| Wiring on the capacitor nodes, channel a and b (fF) | 56.0, 56.1 (x cells); 46.5, 46.8 (error cells) | | | equal | same |
-| DRC, LVS | no violation, match | | | | same |
+| Size (um) | 174.2 x 107.8 | | | | drawn, `make layout` at 53e8b35 |
+| Devices | 293 MOS, 4 cap_cmim | | | | same, LVS |
+| Wiring (fF, C only) | 1,328 | | | | extraction at 7f45d70 |
+| Wiring on the capacitor nodes, channel a and b (fF) | 56.2, 56.3 (x cells); 46.7, 46.9 (error cells) | | | equal | same |
+| `g` and `gbb` wiring, and their drivers | 117 and 114 fF, 16 / 32 um inverters | | | | same |
+| DRC, LVS | no violation, match | | | | clean-clone CI run of 79087de, `signoff/zq_tdc_fine.toml` |
 | Layout fault `fine_cap_via` | caught by LVS | | | caught | same |
-| Thermal jitter of one conversion (ps rms) | 0.103 | 0.193 | 0.048 | at most 0.2 | extracted, `fine` |
-| of which cells | 0.059 | 0.109 | 0.032 | | same |
-| of which arm and en drivers | 0.077 | 0.146 | 0.029 | | same |
+| Thermal jitter of one conversion (ps rms) | 0.091 | 0.183 | 0.047 | at most 0.2 | extracted, `fine`, same run |
+| of which cells | 0.060 | 0.110 | 0.032 | | same |
+| of which arm and en drivers | 0.059 | 0.132 | 0.027 | | same |
 | of which precharge kT/C | 0.034 | 0.063 | 0.020 | | same |
-| TDC LSB, 128-conversion ramp (ps) | | 60.9 | | | extracted, `signoff sim` of `tdc` at ss at a901a03, 128 conversions |
-| TDC in-band error within 2 MHz, 128-conversion ramp (ps rms) | | 28.3 | | at most 1.0 | same, unmet |
-| TDC settle margin before the logic samples, 128-conversion ramp (ps) | | -667 | | 300 | same |
-| Loop at ss, worst 16-sample average in the hold (ps) | | 24.6 | | within 15 | extracted, `signoff sim` of `loop` at ss at 3c980ff, not held |
 
-The size, devices, wiring, DRC, LVS, fault and jitter rows come from the clean-clone CI run of da6ddf0, and
-the wiring of the capacitor nodes from the extracted netlist of the same layout. The extracted stage releases about 160 ps later than its schematic at ss, and its TDC LSB is 19 % above
-the schematic's, so the loop on it missed lock at ss. The cause and what was tried are in the design notes
-(Fine stage layout), and the item stands on the pending list as `zq_tdc_fine_in_loop`.
+The drivers of `g`, `gbb`, `rb3`, `rb4` and the windows are sized for the wiring that the extraction shows, and
+the quantizer's decision now settles ahead of the DTC taps, which was the cause of the flat runs of equal words.
+At ss the drawn stage releases 1.864 ns after the reference edge against 1.773 ns on its schematic (2.099 against
+1.821 ns before the drivers were sized), and in the clean-clone CI run of 79087de its longest run of equal words is
+9, 9 and 11 at tt, ss and ff. One fault of the drawn stage is open: some +1 decisions write the error cell below
+the detector's trip, so the next conversion writes nothing, and at ff the fine stage deck misses a release
+(`review_fine_error_write` in the pending list). The design notes (Fine stage layout) keep each step with its run.
 
 ## Using it
 
