@@ -101,8 +101,8 @@ class Blocks:
         decks = {
             "div16": ("benches/zq_tspc_div16.sp", None, ["div16_power_mw", "div16_ck2q_ps"]),
             "tdc_power": ("benches/zq_tdc.sp", {"nconv": TDC_CONVERSIONS}, ["tdc_power_mw"]),
-            "flash": ("benches/zq_tdc_flash.sp", {"thresholds": 1},
-                      ["flash_reset_start_ps", "flash_reset_after_rs_ps", "flash_reset_end_ps", "flash_thr_spread_ps"]),
+            "flash": ("benches/zq_tdc_flash.sp", None,
+                      ["flash_reset_start_ps", "flash_reset_after_rs_ps", "flash_reset_end_ps"]),
             "div2": ("benches/zq_cml_div2.sp", None, ["div_power_mw", "iq_err_deg"]),
             "pfd": ("benches/zq_tdc_pfd.sp", None, ["pfd_reset_ps"]),
             "buffer": ("benches/zq_c2c_buf.sp", None, ["power_mw", "delay_ps", "push_fs_per_mv"]),

@@ -397,6 +397,16 @@ CI past 120 minutes
   seconds (loop runs 23.9 minutes in, specification 3,492 s, faults 631 s), and its ff settling run took 2,130 s
   of wall time against 2,545 s, so two runs of the same benches differ by about 12 minutes.
 
+CI past 90 minutes with the drawn stage in the loop
+  The clean-clone CI run of 79087de ran the specification for 94 minutes and then its faults, about 118 minutes
+  in all on 8 cores. The loop runs started 33 minutes into the sign-off, their gain runs took 19.5 minutes
+  beside the last TDC ramps, and the 270-cycle settling runs about 42 minutes. ``blocks`` took 1,480 to 1,630 s
+  of wall time against 1,200 to 1,310 s before, most of it the 144 threshold runs of the flash deck, and the
+  model's circuit fault reran ``model`` at every corner, although its row already failed at ff. The threshold
+  runs are out of ``blocks`` now (the flash deck with ``thresholds=1`` still prints them), which is the only cut
+  made so far. The settling run's length and the gain runs set the loop's chain, and the next change must cut
+  there before anything is added.
+
 Settling deck kept on the default solver
   Over the first 48 cycles of the tt settling run, KLU took 523 s of CPU against 541 s for the default solver,
   3 % less, and the word at cycle 40 came out +1 instead of -1, after which the two runs part. The default

@@ -322,14 +322,17 @@ sources) is still open and stands in ``signoff/pending`` under ``zarquad:spec:qu
        their own RTL in an Icarus bench from a TDC run inside the bench (the drawn stage, extracted) and the
        fitted fine unit. The settling, step and whole-deck runs and the model of the step use them.
      - ``gain_tdc_reg``, ``gain_dco_reg`` and ``gain_loop_ratio`` beside ``locked`` in ``loop`` at every corner,
-       and ``tests/bench/test_gains.py``. RESULT_N2
+       and ``tests/bench/test_gains.py``. In the clean-clone CI run of 79087de the registers put the loop gain at 1.00
+       of the design at every corner, where the nominal ones gave 0.99, 0.62 and 1.54 of it (drawn stage), and no
+       settling run held its lock window (``zarquad:spec:lock``).
    * - P4
      - A TDC gain taken from the flash tap is not the gain the normalization sets (3.4 % apart at ss).
      - blocks lock
      - The normalization's arithmetic runs on the words of the bench's own TDC run, held at the lock point that a
        short ramp finds, since the drawn stage holds one word over a span of intervals.
      - ``gain_tdc_lsb_ps`` beside ``gain_flash_tap_lsb_ps`` and ``gain_flash_error_pct`` in ``loop`` at every
-       corner. RESULT_P4
+       corner. In the clean-clone CI run of 79087de the normalization set 33.80, 53.33 and 24.74 ps at tt, ss and
+       ff, 5.7 % below, 8.0 % above and 9.8 % below the flash tap's half.
    * - N3
      - The model rows sat behind the longest bench, so the model's circuit fault, which reruns its row at every
        corner, could not be afforded.

@@ -110,7 +110,8 @@ thresholds=1``, because they take 144 short runs. Each run starts from the resti
 edge, and the stop delay of each latch is bisected eight times, so a threshold is found to within 0.2 ps (0.6
 ps for tap 0, whose first bracket is 300 ps wide). A bisection that never left an end of its bracket prints a
 message and no spread. The thresholds include the delay from ``stop`` to ``h`` and the latch's aperture, which
-is common to every latch, so the spread is the figure to compare.
+is common to every latch, so the spread is the figure to compare. The ``blocks`` bench runs the deck without
+them and prints the reset margins at every corner.
 
 The figures below are from ``python3 scripts/zqspice.py benches/zq_tdc_flash.sp --corner CORNER --param
 thresholds=1`` at 4b8cf7a.

@@ -95,18 +95,27 @@ rising edge, so every code settles at least 1.4 ns before its capture at ss. The
 regenerate on feet of their own, and the fine stage's drivers are sized for its wiring. The transistor loop decks
 run at the gains that the normalizations set, computed by their RTL from a TDC run inside the `loop` bench.
 
-LOOP_STATUS
+At those gains the transistor loop does not hold its lock window at any corner. The TDC word hunts across a span
+of intervals near the lock point over which the drawn stage holds one word, so the 16-sample average swings by
+about 20 to 40 ps with a period of about 32 cycles, and the model, which fits the same TDC, shows half the design
+loop gain at tt. The whole transistor deck still keeps one divided edge in every cycle with a correction of the
+right sign at tt, ss and ff. At ff the model's TDC fit stops, because some +1 decisions of the drawn stage write
+its error cell below the detector's trip, so the model prints no row there. `lock_tt`, `lock`,
+`model_agreement` and the five model rows stand on the pending list with their figures.
 
 The quadrature row, the TDC's in-band row, the power row and the flow are not met or not built yet. Every such item
 stands on the pending list (`signoff/pending`) with its best figure, and CI prints it. The last clean-clone CI run,
-of 79087de, took CI_WALL on 8 cores and ended CI_VERDICT (see Results).
+of 79087de, ran its specification in 94 minutes on 8 cores, 8 of its 22
+items met and the other 14 on the pending list, and its faults after that. The whole run took about 118 minutes,
+past the 90 minutes that CI is allowed, and the commits after it take the flash's threshold runs out of `blocks`.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of commit eab5f8d (`bash .ci/run`, which runs `signoff run
-signoff/zarquad.toml`), read from the logs of its benches. The source is the schematic with estimated wire loads (transistors, kit devices)
-unless it says model. The last column names the bench (`blocks`, `tdc`, `model`, `loop`, `quadrature` or
-`logic`, each in `benches/`) and the deck that made the figure.
+Every figure below comes from the clean-clone CI run of commit 79087de (`bash .ci/run`, which runs `signoff run
+signoff/zarquad.toml`), read from the logs of its benches. Every block is its schematic with estimated wire loads
+(transistors, kit devices), but for the TDC's fine stage, which is the drawn stage, extracted, in every bench.
+A model figure says so. The last column names the bench (`blocks`, `tdc`, `model`, `loop`, `quadrature` or
+`logic`, each in `benches/`) and the deck that made the figure. "none" marks a figure that the run did not print.
 
 | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
@@ -114,7 +123,7 @@ unless it says model. The last column names the bench (`blocks`, `tdc`, `model`,
 | DCO highest frequency, band 31, fine 64 (GHz) | 5.406 | 5.208 | 5.605 | at least 5.10 | schematic, `blocks`, `zq_dco.sp` |
 | Least overlap of adjacent bands in 4.90 to 5.10 GHz (% of step) | 152 | 117 | 201 | at least 10 | schematic, `blocks`, `zq_dco.sp` |
 | Band step near 5.0 GHz (MHz) | 23.2 | 23.8 | 22.7 |  | schematic, `blocks`, `zq_dco.sp` |
-| Fine unit, band nearest 5.0 GHz (MHz) | 0.937 | 0.944 | 1.046 |  | schematic, `blocks`, `zq_dco.sp` |
+| Fine unit, band nearest 5.0 GHz (MHz) | 0.936 | 0.944 | 1.044 |  | schematic, `blocks`, `zq_dco.sp` |
 | DCO stress, largest terminal pair (V) | 1.22 | 1.24 | 1.27 | at most 1.5 | schematic, `blocks`, `zq_dco.sp` |
 | DCO pushing at the band nearest 5.0 GHz (MHz/V) | 15.3 | 14.7 | 12.8 | at most 44 | schematic, `blocks`, `zq_dco.sp` |
 | DCO power (mW) | 6.2 | 7.2 | 5.8 |  | schematic, `blocks`, `zq_dco.sp` |
@@ -125,106 +134,120 @@ unless it says model. The last column names the bench (`blocks`, `tdc`, `model`,
 | TSPC clock to output (ps) | 136 | 188 | 103 | under 250 at ss | schematic, `blocks`, `zq_tspc_div16.sp` |
 | Retiming clock to output (ps) | 53 | 72 | 39 | under 80 at ss | schematic, `blocks`, `zq_retime.sp` |
 | Retiming second edge minus first (ps) | 200.8 | 202.1 | 200.3 | 200 within 2 % | schematic, `blocks`, `zq_retime.sp` |
-| TDC power, 6 conversions near the lock point (mW) | 1.14 | 1.04 | 1.24 |  | schematic, `blocks`, `zq_tdc.sp` |
-| Analog power at lock (mW) | 18.7 | 17.7 | 20.1 |  | schematic, `blocks` |
-| TDC in-band error within 2 MHz, 128-conversion ramp (ps rms) | 2.28 | 8.23 | 5.14 | at most 1.0 | schematic, `tdc`, `tdc_transfer.sh`, unmet |
-| TDC settle margin before the logic samples, worst over the ramp (ps) | 790 | -175 | 1259 | 300 | schematic, `tdc`, `tdc_transfer.sh` |
-| TDC LSB of the ramp's fitted line (ps) | 35.6 | 51.0 | 26.8 |  | schematic, `tdc`, `tdc_transfer.sh` |
+| Flash tap (ps) | 71.7 | 98.8 | 54.9 |  | schematic, `blocks`, `zq_tdc_flash.sp` |
+| Flash reset start after the falling reference edge, least (ps) | 937 | 1316 | 680 | at least 500 at ff | schematic, `blocks`, `zq_tdc_flash.sp` |
+| Flash reset end before the next reference edge, least over the deck's ramp (ps) | 1457 | 1221 | 1626 | at least 1,000 at ss | schematic, `blocks`, `zq_tdc_flash.sp` |
+| Flash code thresholds against their taps, spread (ps) | 5.3 | 3.0 | 9.2 |  | schematic, `zq_tdc_flash.sp` with thresholds=1 in `blocks` of this run, no longer run in CI |
+| TDC power, 6 conversions near the lock point (mW) | 1.78 | 1.65 | 1.93 |  | extracted fine stage, `blocks`, `zq_tdc.sp` |
+| Analog power at lock (mW) | 19.3 | 18.3 | 20.8 |  | schematic and extracted fine stage, `blocks` |
+
+| TDC figure, 256-conversion ramp over the whole flash range | tt | ss | ff | Limit | Source, bench |
+|---|---|---|---|---|---|
+| In-band error within 2 MHz after gain normalization (ps rms) | 4.25 | 7.20 | 5.21 | at most 1.0 | extracted fine stage, `tdc`, `tdc_transfer.sh`, unmet |
+| LSB of the fitted line (ps) | 35.5 | 48.3 | 26.7 |  | extracted fine stage, `tdc`, `tdc_transfer.sh` |
+| Offset of the fitted line (ps) | 177 | 263 | 124 |  | extracted fine stage, `tdc`, `tdc_transfer.sh` |
+| INL on 8-word averages (ps) | 33.6 | 54.0 | 32.8 |  | extracted fine stage, `tdc`, `tdc_transfer.sh` |
+| Settle margin, least over the ramp, each output against its capture edge (ps) | 1826 | 1456 | 2200 (see below) | at least 300 | extracted fine stage, `tdc`, `tdc_transfer.sh` |
+| of which thermometer, against the falling edge (ps) | 1826 | 1456 | 2200 (see below) |  | extracted fine stage, `tdc`, `tdc_transfer.sh` |
+| of which channel codes at the latch inputs, against the next rising edge (ps) | 3771 | 2275 | 4386 |  | extracted fine stage, `tdc`, `tdc_transfer.sh` |
+| Hold at the channel code latches, least (ps) | 221 | 314 | 158 | above 0 | extracted fine stage, `tdc`, `tdc_transfer.sh` |
+| Longest run of equal words | 9 | 9 | 11 |  | extracted fine stage, `tdc`, `tdc_transfer.sh` |
+| Fine stage release, drawn stage (ns) | 1.434 | 1.864 | 7.661 |  | extracted fine stage, `tdc`, `zq_tdc_fine.sp` |
+| Fine stage release, its schematic (ns) | 1.361 | 1.773 | 1.226 |  | schematic, `tdc`, `zq_tdc_fine.sp` |
+| Channel select `g` after the reference edge, earlier edge (ns) | 0.226 | 0.318 | 0.167 |  | extracted fine stage, `tdc`, `zq_tdc_fine.sp` |
+| TDC power over the ramp (mW) | 1.83 | 1.70 | 1.96 |  | extracted fine stage, `tdc`, `tdc_transfer.sh` |
+
+The ramp at ff printed -799 ps of thermometer margin in that run, because the flash's reset, which now starts
+0.68 ns after the falling edge at ff, fell inside the 0.8 ns window that `zq_margin` counts as late. The 2200 ps
+above is `zq_margin` with the 0.5 ns window of 9781dea on the same run's waveforms. At ff the fine stage deck
+lost a release (7.661 ns) against 1.226 ns on the schematic, from the error cell written below the detector's
+trip (`review_fine_error_write`).
 
 | Model figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| Loop bandwidth, tracking (MHz) | 1.34 | 1.51 | 1.28 | 1.0 to 2.0 | model, `model` |
-| Peaking (dB) | 0.25 | 0.20 | 0.32 | at most 1.0 | model, `model` |
-| Random jitter 10 kHz to 40 MHz, estimate (ps rms) | 0.557 | 0.751 | 0.602 | at most 1.5, stretch 1.2 | model, `model` |
-| of which TDC quantization | 0.546 | 0.738 | 0.594 |  | model, `model` |
-| of which TDC thermal | 0.047 | 0.085 | 0.029 |  | model, `model`, `zq_tdc_noise.sp` |
-| of which DCO | 0.066 | 0.073 | 0.061 |  | model, `model`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
-| of which reference (assumed -150 dBc/Hz floor) | 0.063 | 0.066 | 0.063 |  | model, `model` |
-| of which divider and buffer | 0.038 | 0.054 | 0.034 |  | model, `model`, `zq_divbuf_noise.sp` |
-| of which retiming | 0.009 | 0.014 | 0.006 |  | model, `model`, `zq_retime_noise.sp` |
-| Supply-induced jitter, 10 mV pp, worst 0.1 to 50 MHz (ps pp) | 7.16 | 6.47 | 5.51 | at most 15 | model, `model` |
-| of which DCO pushing (ps pp) | 5.21 | 4.60 | 4.46 |  | model, `model`, `zq_dco.sp` |
-| of which divider and buffer delay pushing (ps pp) | 1.95 | 1.88 | 1.05 |  | model, `model`, `zq_cml_div2_supply.sp` and `zq_c2c_buf.sp` |
-| The same with the DCO pushing forced to 44 MHz/V (ps pp) | 16.9 | 15.7 | 16.4 |  | model, `model` |
-| Lock time from reset release, slowest of six cold starts (us) | 15.7 | 16.7 | 16.6 | at most 20 | model, `model` |
-| Tone of the DCO phase at fref/2 (dBc) | -70.2 | -69.6 | -60.8 |  | model, `model` |
-| DCO pushing, band nearest 5.0 GHz (MHz/V) | 15.3 | 14.7 | 12.8 |  | schematic, `model`, `zq_dco.sp` |
-| DCO phase noise at 1 MHz, estimate (dBc/Hz) | -119.9 | -118.3 | -121.0 |  | schematic, `model`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
-| DCO drift with temperature (MHz/K) | -0.274 | -0.329 | -0.218 |  | schematic, `model`, `zq_dco.sp` |
-| CML divider delay pushing (fs/mV) | -5 | -4 | -6 |  | schematic, `model`, `zq_cml_div2_supply.sp` |
-| Divider and buffer edge jitter, estimate (fs rms) | 160 | 224 | 144 |  | schematic, `model`, `zq_divbuf_noise.sp` |
-| Retimed edge jitter, estimate (fs rms) | 55 | 86 | 37 |  | schematic, `model`, `zq_retime_noise.sp` |
-| TDC thermal jitter of one conversion, estimate (ps rms) | 0.30 | 0.51 | 0.18 |  | schematic, `model`, `zq_tdc_noise.sp` |
-| Measured TDC: fitted LSB (ps) | 33.4 | 46.9 | 25.2 |  | schematic, `model`, `zq_tdc_model.sp` |
-| Measured TDC: words the fit reproduces (%) | 55 | 66 | 86 |  | schematic, `model`, `zq_tdc_model.sp` |
-| Measured TDC: lock point (ps after the reference) | 291 | 399 | 215 |  | model, `model` |
-| Share of TDC samples outside the measured spans, normalizations, tracking and gain tracking (%) | 0 | 0 | 0 | zero | model, `model` |
-| Estimated figures in the parameter file | 0 | 0 | 0 | none | `model` |
+| Loop bandwidth, tracking (MHz) | 0.72 | 1.15 | none | 1.0 to 2.0 | model, `model` |
+| Loop gain fitted to the closed-loop transfer, against the design | 0.50 | 0.76 | none |  | model, `model` |
+| Peaking (dB) | 0.49 | 0.32 | none | at most 1.0 | model, `model` |
+| Random jitter 10 kHz to 40 MHz, estimate (ps rms) | 0.970 | 0.916 | none | at most 1.5, stretch 1.2 | model, `model` |
+| of which TDC quantization | 0.964 | 0.907 | none |  | model, `model` |
+| of which TDC thermal | 0.035 | 0.074 | none |  | model, `model`, `zq_tdc_noise.sp` |
+| of which DCO | 0.086 | 0.080 | none |  | model, `model`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
+| of which reference (assumed -150 dBc/Hz floor) | 0.047 | 0.059 | none |  | model, `model` |
+| of which divider and buffer | 0.034 | 0.052 | none |  | model, `model`, `zq_divbuf_noise.sp` |
+| of which retiming | 0.006 | 0.013 | none |  | model, `model`, `zq_retime_noise.sp` |
+| Supply-induced jitter, 10 mV pp, worst 0.1 to 50 MHz (ps pp) | 10.86 | 7.53 | none | at most 15 | model, `model` |
+| The same with the DCO pushing forced to 44 MHz/V (ps pp) | 27.5 | 18.8 | none |  | model, `model` |
+| Lock time from reset release, slowest of six cold starts (us) | 15.6 | 16.1 | none | at most 20 | model, `model` |
+| Tone of the DCO phase at fref/2 (dBc) | -53.6 | -63.5 | none |  | model, `model` |
+| TDC thermal jitter of one conversion, estimate (ps rms) | 0.30 | 0.50 | none |  | schematic flash and cell, `model`, `zq_tdc_noise.sp` |
+| Measured TDC: fitted LSB (ps) | 32.7 | 44.6 | none |  | extracted fine stage, `model`, `zq_tdc_model.sp` |
+| Measured TDC: words the fit reproduces (%) | 62 | 43 | none |  | extracted fine stage, `model`, `zq_tdc_model.sp` |
+| Measured TDC: residue offsets of channels a and b (ps) | 74.2 | 17.8 | none |  | same |
+| Measured TDC: lock point (ps after the reference) | 307 | 435 | none |  | model, `model` |
+| Estimated figures in the parameter file | 0 | 0 | none | none | `model` |
 
-The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient,
-so each block's noise comes from `.noise` at its bias points and its sensitivity from simulation (the DCO's from 20
-to 50 charge kicks in one transient), and the model carries them through the loop. Every parameter of the model
-comes from a deck of the same `model` run (`model_estimated_figures = 0`).
+At ff the model bench printed no figure, because the model's TDC fit stopped there: the drawn stage's fine codes
+did not rise with the residue (correlation -0.06). At tt the model's closed loop fits half of the design gain
+(0.72 MHz), since near the lock point the drawn stage holds one word over a span of intervals. These rows stand
+in the pending list.
 
-The model's TDC is the transfer that one continuous transistor run measured at the same corner. The table sets the
-locked wander and tone of the two loops side by side: the transistor settling run's 128-cycle hold (`loop`) and the
-model's last 128 locked cycles (`model`), each as the output edge's time error integrated from the DCO code with
-the mean frequency removed. The model's wander is a third of the transistors' at tt and ff and nine tenths at ss,
-and its largest tone is 0.3 to 16 dB lower. Its fitted TDC reproduces only 55, 66 and 86 % of the run's
-words, so it does not yet carry all of what moves the transistor loop, and the random-jitter and spur figures of
-the model are read with that in mind (`review_tdc_model_fit` in the pending list).
-
-| Locked wander and tone | tt | ss | ff | Source, bench |
-|---|---|---|---|---|
-| Wander over the 128-cycle hold (ps pp) | 9.90 | 5.08 | 12.49 | schematic TDC, behavioural oscillator, `loop`, `loop_settle.sp` |
-| Largest tone (dBc at 2.5 GHz) | -35.3 | -46.1 | -34.5 | same |
-| at (MHz) | 2.44 | 2.44 | 1.22 | same |
-| Wander over 128 locked cycles (ps pp) | 3.30 | 4.60 | 3.74 | model with the measured TDC, `model` |
-| Largest tone (dBc at 2.5 GHz) | -51.7 | -46.5 | -46.1 | same |
-| at (MHz) | 10.99 | 1.22 | 2.44 | same |
+The loop benches build the logic with the registers that the normalizations set at the corner, which `loop`
+computes with the RTL of `zq_tdc_norm` and `zq_dco_norm` from its own TDC run at the lock point and the
+fitted fine unit.
 
 | Loop figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| Settling run: gear shift at cycle | 60 | 62 | 74 |  | schematic TDC, behavioural oscillator, `loop`, `loop_settle.sp` |
-| Settling run: worst 16-sample average in the 128-cycle hold (ps) | 13.5 | 12.3 | 13.5 | within 15 | same |
-| Settling run: tracking word swing in the hold (fine units) | 3.7 | 2.7 | 2.2 |  | same |
-| Step of 50 ps from tracking: largest gap to the model's response (% of the step) | 18.0 | 13.7 | 9.7 | at most 20 | same deck, step run, and the model |
-| Whole transistor deck: reference cycles, each with exactly one divided edge | 10 | 11 | 10 | every one | transistors, `loop`, `loop_cycles.sp` |
-| Whole transistor deck: mean tuning word after the first conversion less the preset (fine units) | +3.33 | +3.23 | +4.03 | above 0 | same |
-| `locked` | 1 | 1 | 1 | 1 | `loop` |
+| TDC LSB that the normalization sets (ps) | 33.80 | 53.33 | 24.74 |  | extracted fine stage, `loop`, `zq_tdc_model.sp` and `zq_norm_bench.sv` |
+| TDC LSB from the flash tap (ps) | 35.84 | 49.39 | 27.43 |  | schematic, `loop`, `zq_tdc_flash.sp` |
+| Fine unit that the normalization sets (MHz) | 0.950 | 0.934 | 1.083 |  | extracted fine stage, `loop`, `zq_tdc_model.sp` and `zq_norm_bench.sv` |
+| Loop gain at these registers against the design | 1.00 | 1.00 | 1.00 |  | extracted fine stage, `loop`, `zq_tdc_model.sp` and `zq_norm_bench.sv` |
+| Loop gain at the nominal registers against the design | 0.99 | 0.62 | 1.54 |  | extracted fine stage, `loop`, `zq_tdc_model.sp` and `zq_norm_bench.sv` |
+| Lock point found by the ramp (ps after the reference) | 313 | 454 | 226 |  | extracted fine stage, `loop`, `zq_tdc_model.sp` and `zq_norm_bench.sv` |
+| Settling run: gear shift at cycle | 105 | -1 | 78 |  | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Settling run: worst 16-sample average in the 128-cycle hold (ps) | 29.6 | none | 24.7 | within 15 | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Settling run: held | 0 | 0 | 0 | 1 | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Settling run: tracking word swing in the hold (fine units) | none | none | none |  | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Step of 50 ps from tracking: largest gap to the model's response (% of the step) | 35.8 | 39.2 | 21.3 | at most 20 | same deck, step run, and the model |
+| Whole transistor deck: reference cycles with exactly one divided edge | 10 | 11 | 10 | every one | transistors, `loop`, `loop_cycles.sp` |
+| Whole transistor deck: mean tuning word after the first conversion less the preset (fine units) | +2.46 | +5.06 | +2.09 | above 0 | same |
+| `locked` | 0 | 0 | 0 | 1 | `loop` |
+| CPU of the gain runs (s) | 1866 | 1833 | 1939 |  | `loop` |
 
-| Quadrature figure | tt | ss | ff | Limit | Source, bench |
+No settling run held the 16-sample average within the 15 ps window for 128 cycles at the calibrated gains. At tt
+the average swung between -13 and +30 ps with a period of about 32 cycles after the gear shift, at ff it reached
+25 ps, and at ss the gear did not shift in 270 cycles. The whole-deck runs kept one divided edge in every cycle
+with a correction of the right sign at all three corners. With no hold, the bench prints no locked wander.
+
+| Locked wander and tone | tt | ss | ff | Source, bench |
+|---|---|---|---|---|
+| Wander over the 128-cycle hold (ps pp), before | 9.90 | 5.08 | 12.49 | pre-layout fine stage, nominal gains, `loop`, clean-clone CI run of eab5f8d |
+| Wander over the 128-cycle hold (ps pp), now | no hold | no hold | no hold | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Largest tone (dBc at 2.5 GHz), before | -35.3 | -46.1 | -34.5 | pre-layout fine stage, nominal gains, eab5f8d |
+| Largest tone (dBc at 2.5 GHz), now | no hold | no hold | no hold | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Model, wander over 128 locked cycles (ps pp), before | 3.30 | 4.60 | 3.74 | model with the pre-layout stage's TDC, eab5f8d |
+| Model, wander over 128 locked cycles (ps pp), now | 4.68 | 5.04 | none | model with the drawn stage's TDC, `model` |
+| Model, largest tone (dBc at 2.5 GHz), before | -51.7 | -46.5 | -46.1 | eab5f8d |
+| Model, largest tone (dBc at 2.5 GHz), now | -45.0 | -42.0 | none | `model` |
+
+The quadrature circuits did not change in this run's commits, so their figures below are those of the clean-clone CI
+run of eab5f8d.
+
+| Quadrature figure, clean-clone CI run of eab5f8d | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
 | Quadrature error, no mismatch (deg) | 0.08 | 0.12 | 0.05 | at most 2.5 | transistors, `quadrature`, `quadrature.sp` |
 | Quadrature error over 30 mismatch samples (deg) | 1.42 to 9.67, mean 5.52, 3 sigma 12.2 | | | at most 2.5 at 3 sigma | transistors, `quadrature`, `quadrature.sp`, unmet |
 
-| Logic figure | Value | Limit | Source, bench |
+| Logic figure, `python3 benches/logic.py` at 9ccab5d | Value | Limit | Source, bench |
 |---|---|---|---|
 | Logic bench: cases, passed, listed misses, failures | 73, 66, 7, 0 | no failure | model and RTL, `logic` |
 | Outputs unknown after reset, Icarus | 0 | none | RTL, `logic` |
 
-The phase buffer is the first cut, whose input pair's offset sets its edge, and the two redesigns simulated so
-far are described in the design notes. The TDC rows above come from the pre-layout fine stage, which the loop
-benches simulate until the drawn stage holds lock (see Fine stage layout). The `tdc` bench now ramps 256
-conversions over the whole flash range, with two bins below 2 MHz at 0.737 MHz. Its one clean-clone CI run
-(da6ddf0) carried a half-width dummy on tap 0 that is not kept, because the loop then missed its lock window at ss
-and ff, so its figures stand in the pending list and not here. On the present flash a 256-conversion ramp gave
-3.52 ps in band at tt (`benches/tdc_transfer.sh` at f94cc04).
-
-| Bench, clean-clone CI run of da6ddf0 | tt CPU s, wall s | ss CPU s, wall s | ff CPU s, wall s |
+| Bench, clean-clone CI run of 79087de | tt CPU s, wall s | ss CPU s, wall s | ff CPU s, wall s |
 |---|---|---|---|
-| `blocks` | 1,054, 1,202 | 1,064, 1,269 | 1,104, 1,307 |
-| `tdc` (256 conversions) | 2,311, 2,659 | 2,251, 2,592 | 2,521, 2,873 |
-| `model` | 1,543, 1,532 | 1,559, 1,568 | 1,658, 1,260 |
-| `loop` | 5,016, 2,695 | 4,897, 2,594 | 5,141, 2,714 |
-| `fine` (drawn stage, extracted) | 204, 265 | 275, 331 | 178, 243 |
-
-That run took 89 minutes 5 seconds on 8 cores with nothing else on the machine and ended SIGNOFF FAIL (see Status). The
-sign-off of `signoff/zarquad.toml` started 36 s in, with the tests beside it, and took 4,699 s for the
-specification and 607 s for the two faults. `signoff/zq_tdc_fine.toml` ran beside it and ended SIGNOFF
-PASS after 7 minutes. The loop runs started 33 minutes into the sign-off, against 23.9 and 27.5 minutes in the
-clean-clone CI runs of 8ac875c and eab5f8d (69 minutes 30 seconds and 81 minutes 20 seconds), because the
-256-conversion ramps hold three of the sign-off's eight slots for about 45 minutes. `logic` took 13 CPU s.
+| `blocks` | 1,340, 1,483 | 1,346, 1,552 | 1,371, 1,628 |
+| `tdc` | 2,654, 3,058 | 2,537, 2,951 | 2,767, 3,201 |
+| `model` | 1,514, 1,345 | 1,442, 1,365 | none |
+| `loop` | 6,618, 3,577 | 6,489, 3,575 | 7,006, 3,694 |
 
 ## Fine stage layout
 
@@ -276,7 +299,8 @@ make -j8 check       # measurement, RTL and model tests, with the sign-off of ev
 In a fresh clone of 672dcc0 with an empty HOME, `make model CORNER=tt` took 12 minutes of wall time, and the
 clean-clone CI runs of eab5f8d and 8ac875c took 81 minutes 20 seconds and 69 minutes 30 seconds on 8 cores and
 ended SIGNOFF OPEN. The run of da6ddf0, with the 256-conversion ramps and the drawn stage's configuration, took
-89 minutes 5 seconds and ended SIGNOFF FAIL.
+89 minutes 5 seconds. The run of 79087de, with the drawn stage in every bench and the loop's gain runs, took
+about 118 minutes, past the 90 minutes that CI is allowed.
 
 CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 
