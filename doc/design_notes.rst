@@ -398,7 +398,7 @@ CI past 120 minutes
   of wall time against 2,545 s, so two runs of the same benches differ by about 12 minutes.
 
 CI past 90 minutes with the drawn stage in the loop
-  The clean-clone CI run of 79087de ran the specification for 94 minutes and then its faults, about 118 minutes
+  The clean-clone CI run of 79087de ran the specification for 94 minutes and then its faults for 11, 106 minutes
   in all on 8 cores. The loop runs started 33 minutes into the sign-off, their gain runs took 19.5 minutes
   beside the last TDC ramps, and the 270-cycle settling runs about 42 minutes. ``blocks`` took 1,480 to 1,630 s
   of wall time against 1,200 to 1,310 s before, most of it the 144 threshold runs of the flash deck, and the

@@ -105,9 +105,11 @@ its error cell below the detector's trip, so the model prints no row there. `loc
 
 The quadrature row, the TDC's in-band row, the power row and the flow are not met or not built yet. Every such item
 stands on the pending list (`signoff/pending`) with its best figure, and CI prints it. The last clean-clone CI run,
-of 79087de, ran its specification in 94 minutes on 8 cores, 8 of its 22
-items met and the other 14 on the pending list, and its faults after that. The whole run took about 118 minutes,
-past the 90 minutes that CI is allowed, and the commits after it take the flash's threshold runs out of `blocks`.
+of 79087de, took 106 minutes 2 seconds on 8 cores, 94 of them for the specification and 11 for the faults, past
+the 90 minutes that CI is allowed. It met 8 of the 22 items. The other 14 and the model's circuit fault, whose row
+now fails at ff without it, ended SIGNOFF FAIL there, because that commit's pending list did not yet hold them. The
+commits after it list them with their figures and take the flash's threshold runs out of `blocks`. No CI run has
+been made on them.
 
 ## Results
 
@@ -300,7 +302,7 @@ In a fresh clone of 672dcc0 with an empty HOME, `make model CORNER=tt` took 12 m
 clean-clone CI runs of eab5f8d and 8ac875c took 81 minutes 20 seconds and 69 minutes 30 seconds on 8 cores and
 ended SIGNOFF OPEN. The run of da6ddf0, with the 256-conversion ramps and the drawn stage's configuration, took
 89 minutes 5 seconds. The run of 79087de, with the drawn stage in every bench and the loop's gain runs, took
-about 118 minutes, past the 90 minutes that CI is allowed.
+106 minutes 2 seconds, past the 90 minutes that CI is allowed.
 
 CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 
