@@ -29,9 +29,11 @@ def fine_stage(bench, corner, netlist, name):
 def run():
     corner = zb.corner_from_arguments("The TDC ramp at one corner")
     with zb.Bench("tdc", corner, slots=1) as bench:
+        # Run the ramp niced. The sign-off starts the loop bench after this one, so the block and model runs
+        # that free its slots come first, and the loop's settling chain keeps its core once it has started.
         folder = zb.run_folder(corner, "tdc_transfer")
-        figures = bench.script(["bash", "benches/tdc_transfer.sh", "--corner", corner, "--out", folder],
-                               "tdc_transfer.sh", rank=zb.RANK_LONG)
+        figures = bench.script(["nice", "-n", str(zb.SIDE_NICENESS), "bash", "benches/tdc_transfer.sh",
+                                "--corner", corner, "--out", folder], "tdc_transfer.sh", rank=zb.RANK_LONG)
 
         # the script's own cpu_s is the ramp deck's, which the bench's total includes
         required = ["tdc_inband_ps", "tdc_resolution_mhz", "tdc_inband_bins", "tdc_settle_margin_ps", "tdc_lsb_ps",
