@@ -65,11 +65,12 @@ PRESET_BAND = {"tt": 17, "ss": 25, "ff": 8}
 WANDER_FIGURES = ("locked_wander_ps_pp", "locked_tone_dbc", "locked_tone_mhz")
 
 # Normalization run, zq_tdc_norm's 128 conversions in ABBA blocks at the lock point
-# The run is split into two decks of four blocks that run side by side, each after its own settling
-# conversions. The split is harmless because every block starts with guard samples that the normalization drops.
+# Four decks of two blocks run side by side, each after its own settling conversions, because two decks of 650 CPU s
+# each were the longest link of the gain chain. The split is harmless because every block starts with guard
+# samples that the normalization drops.
 # The step stays at 32 ps, since 64 ps changed 55 of 128 ramp words at tt for 3 % less CPU.
 NORM_CONVERSIONS = 128
-NORM_DECKS = 2
+NORM_DECKS = 4
 NORM_MAX_STEP_PS = 32
 NORM_USED = 48
 NORM_BENCH = "benches/lib/zq_norm_bench.sv"
@@ -81,6 +82,10 @@ NORM_FIGURES = ("tdc_norm_failed", "tdc_norm_sum", "tdc_gain", "dco_norm_failed"
 # above the lock point, gave the same ck0 word in all 64 conversions, so the gain rested on a whole-word step.
 LOCATE_CONVERSIONS = 48
 LOCATE_SPAN_LSB = 3.0
+
+# Two decks of 24 take every other step of the ramp. More decks would add settling conversions for a link that
+# is already shorter than the normalization run.
+LOCATE_DECKS = 2
 
 # Fixed step of the whole-deck run; the trapezoidal rule runs an LC tank slow by (w h)^2 / 12 there
 CYCLES_STEP_S = 4e-12
@@ -111,57 +116,18 @@ def stop_lead(tap_ps):
     return tm.STOP_LEAD_HALF_TAPS * tap_ps / 2
 
 
-def locate_targets(part, estimate_ps, tap_ps):
-    """Stop targets of one deck of the locating ramp, which takes every NORM_DECKS-th step of the whole ramp."""
+def locate_targets(estimate_ps, tap_ps):
+    """Stop targets of the locating ramp, three LSB either side of the estimate."""
     lsb_ps, lead = tap_ps / 2, stop_lead(tap_ps)
     step = 2 * LOCATE_SPAN_LSB * lsb_ps / (LOCATE_CONVERSIONS - 1)
     first = estimate_ps - LOCATE_SPAN_LSB * lsb_ps + lead
-    rows = [(0, first + part * step)] * tm.SKIP
-    rows += [(0, first + index * step) for index in range(part, LOCATE_CONVERSIONS, NORM_DECKS)]
-    return rows
+    return [(0, first + index * step) for index in range(LOCATE_CONVERSIONS)]
 
 
-def norm_targets(part, lock_ps, tap_ps):
-    """Stop targets of one deck of the normalization run: settling conversions on ck0, then its blocks."""
-    length = NORM_CONVERSIONS // NORM_DECKS
+def norm_targets(lock_ps, tap_ps):
+    """Stop targets of the normalization run: the lock point, and 200 ps later in the ck180 blocks."""
     start = lock_ps + stop_lead(tap_ps)
-    rows = [(0, start)] * tm.SKIP
-    for index in range(part * length, (part + 1) * length):
-        sel = tm.block_sel(index)
-        rows.append((sel, start + tm.CK180_PS * sel))
-    return rows
-
-
-def tdc_run(corner, name, targets, tap_ps):
-    """One run of the whole TDC, as signed off, at the given stop targets, and its sampled records."""
-    # Run one conversion more than asked, because a channel code is captured at the next rising edge and
-    # the deck's last conversion has none after it.
-    run_targets = targets + targets[-1:]
-
-    def prepare(folder):
-        (folder / "stop.pwl").write_text(tm.stop_pwl(run_targets))
-        tm.write_schedule(folder / "schedule.txt", tap_ps, 0.0, run_targets)
-
-    params = {"nconv": len(run_targets), "maxstep": f"{NORM_MAX_STEP_PS}p"}
-    figures, cpu, folder = zb.spice(tm.DECK, corner, name, params, required=["conversions"], prepare=prepare)
-    if int(figures["conversions"]) != len(run_targets):
-        raise zb.BenchError(f"{name}: {figures['conversions']} conversions, expected {len(run_targets)}")
-    samples, words, intervals = tm.sample_folder(folder)
-    if len(samples) < len(targets):
-        raise zb.BenchError(f"{name}: {len(samples)} sampled conversions of {len(targets)}")
-    kept = len(targets)
-    return tm.make_records(samples[:kept], words[:kept], intervals[:kept], targets, stop_lead(tap_ps)), cpu
-
-
-def tdc_runs(pool, corner, name, targets_of, tap_ps):
-    """The decks of one TDC run side by side, their records in deck order and their CPU."""
-    jobs = [pool.submit(tdc_run, corner, f"{name}{part}", targets_of(part), tap_ps) for part in range(NORM_DECKS)]
-    records, cpu = [], 0.0
-    for job in jobs:
-        part_records, part_cpu = job.result()
-        records += part_records
-        cpu += part_cpu
-    return records, cpu
+    return [(tm.block_sel(index), start + tm.CK180_PS * tm.block_sel(index)) for index in range(NORM_CONVERSIONS)]
 
 
 def locate(records):
@@ -243,12 +209,20 @@ def gains_from(printed, kfine, flash_lsb_ps, rows):
 def measure_gains(corner, pool, flash_lsb_ps, estimate_ps, fit):
     """Lock point and normalization runs beside the DCO fit, then both normalizations on the RTL."""
     tap_ps = 2 * flash_lsb_ps
-    ramp, cpu_locate = tdc_runs(pool, corner, "loop_tdc_locate",
-                                lambda part: locate_targets(part, estimate_ps, tap_ps), tap_ps)
+    runner = tm.Runner(corner)
+    ramp = tm.run_tdc(runner, "loop_tdc_locate", locate_targets(estimate_ps, tap_ps), LOCATE_DECKS, tap_ps, pool,
+                      interleave=True, max_step_ps=NORM_MAX_STEP_PS)
+    cpu_locate = runner.total("loop_tdc_locate", LOCATE_DECKS)
     lock_ps = locate(ramp)
     zb.log(f"gains: lock point at {lock_ps:.1f} ps against {estimate_ps:.1f} ps from the flash tap")
-    records, cpu_norm = tdc_runs(pool, corner, "loop_tdc_norm", lambda part: norm_targets(part, lock_ps, tap_ps),
-                                 tap_ps)
+
+    # Time the normalization run, the longest link of the chain
+    started = time.monotonic()
+    records = tm.run_tdc(runner, "loop_tdc_norm", norm_targets(lock_ps, tap_ps), NORM_DECKS, tap_ps, pool,
+                         max_step_ps=NORM_MAX_STEP_PS)
+    cpu_norm = runner.total("loop_tdc_norm", NORM_DECKS)
+    zb.log(f"gains: normalization run in {NORM_DECKS} decks, {cpu_norm:.0f} CPU s, "
+           f"{time.monotonic() - started:.0f} s wall")
     coarse, fzero, kfine, cpu_fit = fit.result()
     rows = norm_rows(records)
     printed = normalize(zb.run_folder(corner, "loop_gains"), rows, kfine)
@@ -506,7 +480,8 @@ def main():
 
     figures = {}
     cpu = 0.0
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # Leave a thread for the DCO fit beside every normalization deck, so none of them waits for another
+    with ThreadPoolExecutor(max_workers=NORM_DECKS + 1) as pool:
         fit = pool.submit(fit_dco, corner)
         flash_lsb_ps, cpu_tdc = pool.submit(tdc_lsb, corner).result()
 

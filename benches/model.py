@@ -318,7 +318,7 @@ def run():
         model = Model(bench)
         model.put("corner_temp_c", corner_temperature(corner), f"corner {corner}, whose temperature the decks run at")
 
-        # the long single-thread TDC run first
+        # the TDC decks first, since they are the longest chain
         jobs = [bench.submit(model.tdc, tdcmodel), bench.submit(model.oscillator), bench.submit(model.others),
                 bench.submit(model.divbuf, divbuf)]
         bench.wait(jobs)

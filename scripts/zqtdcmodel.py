@@ -6,6 +6,7 @@ import os
 import random
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -19,6 +20,10 @@ EDGE_PS = 30.0
 BLOCK = 16
 CK180_PS = 200.0
 CONVERSIONS = 64
+
+# The ramp runs as two decks side by side. At 10 CPU s a conversion on the drawn stage, one deck of 64 set the
+# longest chain of the model fault, and each deck's own settling conversions add an eighth to the CPU.
+MODEL_DECKS = 2
 
 # The flash deck takes its tap in the second conversion, so 5 conversions give the tap of 16 to the last
 # digit, and the model takes its flash_tap_ps from the same run. Its residue mean needs a conversion inside
@@ -122,8 +127,59 @@ def read_schedule(path):
     return tap_ps, step_ps, targets
 
 
-def run_decks(deck, corner, name="tdc_model", max_step_ps=32, count=CONVERSIONS):
-    """Flash deck for the tap, then the whole TDC under the ABBA ramp placed from it."""
+def split(count, decks, interleave=False):
+    """Conversion indices of each deck: consecutive runs, or every decks-th conversion."""
+    if not 1 <= decks <= count:
+        raise zb.BenchError(f"{count} conversions cannot run in {decks} decks")
+    if interleave:
+        return [list(range(part, count, decks)) for part in range(decks)]
+    return [list(range(part * count // decks, (part + 1) * count // decks)) for part in range(decks)]
+
+
+def deck_targets(targets):
+    """Stop targets that a deck runs: settling conversions at its first target, its own, then one more whose
+    rising edge captures the last channel code."""
+    return targets[:1] * SKIP + targets + targets[-1:]
+
+
+def run_deck(deck, name, targets, tap_ps, max_step_ps, number):
+    """One deck of the whole TDC and the records of its own conversions."""
+    run_targets = deck_targets(targets)
+
+    # Write the stop edges into the run folder before the run
+    def prepare(folder):
+        (folder / "stop.pwl").write_text(stop_pwl(run_targets))
+        write_schedule(folder / "schedule.txt", tap_ps, 0.0, run_targets)
+
+    params = {"nconv": len(run_targets), "maxstep": f"{max_step_ps}p"}
+    figures, folder = deck(DECK, name, params=params, required=["conversions"], prepare=prepare)
+    if int(figures["conversions"]) != len(run_targets):
+        raise zb.BenchError(f"{name}: {figures['conversions']} conversions, expected {len(run_targets)}")
+    samples, words, intervals = sample_folder(Path(folder))
+    captured = run_targets[:len(samples)]
+    records = make_records(samples, words, intervals, captured, STOP_LEAD_HALF_TAPS * tap_ps / 2, deck=number)
+    if len(records) != len(targets):
+        raise zb.BenchError(f"{name}: {len(records)} conversions kept of {len(targets)}")
+    return records
+
+
+def run_tdc(deck, name, targets, decks, tap_ps, pool, interleave=False, max_step_ps=32):
+    """The whole TDC at the stop targets, split into decks that run side by side; the records in conversion order.
+
+    deck runs one deck file as Runner does, and each deck's CPU is its own, under the name plus its number.
+    """
+    parts = split(len(targets), decks, interleave)
+    jobs = [pool.submit(run_deck, deck, f"{name}{number}", [targets[i] for i in part], tap_ps, max_step_ps, number)
+            for number, part in enumerate(parts)]
+    records = [None] * len(targets)
+    for part, job in zip(parts, jobs):
+        for index, record in zip(part, job.result()):
+            records[index] = record
+    return records
+
+
+def run_decks(deck, corner, pool, name="tdc_model", max_step_ps=32, count=CONVERSIONS):
+    """Flash deck for the tap, then the whole TDC under the ABBA ramp placed from it; the folder of the records."""
     if count % 32 or count < 64:
         raise zb.BenchError(f"{count} conversions: need a multiple of 32, at least 64")
     figures, _ = deck(FLASH_DECK, f"{name}_flash", {"nconv": FLASH_CONVERSIONS}, required=["flash_tap_ps"])
@@ -132,31 +188,28 @@ def run_decks(deck, corner, name="tdc_model", max_step_ps=32, count=CONVERSIONS)
         raise zb.BenchError(f"flash tap {tap_ps:.1f} ps is not a tap")
     (low, ck180_low), step = place_ramp(tap_ps, count)
     targets = schedule(count, low, step, ck180_low)
-    zb.log(f"{corner}: flash tap {tap_ps:.2f} ps, ramp from {low:.1f} ps by {step:.2f} ps a conversion of each sel")
+    zb.log(f"{corner}: flash tap {tap_ps:.2f} ps, ramp from {low:.1f} ps by {step:.2f} ps a conversion of each sel "
+           f"in {MODEL_DECKS} decks")
 
-    # Write the stop edges into the run folder before the run
-    def prepare(folder):
-        (folder / "stop.pwl").write_text(stop_pwl(targets))
-        write_schedule(folder / "schedule.txt", tap_ps, step, targets)
-
-    params = {"nconv": count, "maxstep": f"{max_step_ps}p"}
-    figures, folder = deck(DECK, name, params=params, required=["conversions"], prepare=prepare)
-    if int(figures["conversions"]) != count:
-        raise zb.BenchError(f"{name}: {figures['conversions']} conversions, expected {count}")
-    return Path(folder)
+    records = run_tdc(deck, name, targets, MODEL_DECKS, tap_ps, pool, max_step_ps=max_step_ps)
+    folder = zb.run_folder(corner, name)
+    write_schedule(folder / "schedule.txt", tap_ps, step, targets)
+    write_records(folder / "records.txt", records)
+    return folder
 
 
 class Record:
-    __slots__ = ("interval", "sel", "count", "q", "channel", "word")
+    __slots__ = ("interval", "sel", "count", "q", "channel", "word", "deck")
 
-    def __init__(self, interval, sel, count, q, channel, word):
+    def __init__(self, interval, sel, count, q, channel, word, deck=0):
         self.interval, self.sel, self.count, self.q, self.channel, self.word = interval, sel, count, q, channel, word
+        self.deck = deck
 
     def line(self):
-        return f"{self.interval:.4f} {self.sel} {self.count} {self.q} {'ab'[self.channel]} {self.word}"
+        return f"{self.interval:.4f} {self.sel} {self.count} {self.q} {'ab'[self.channel]} {self.word} {self.deck}"
 
 
-RECORD_HEADER = "interval_ps sel count q channel word"
+RECORD_HEADER = "interval_ps sel count q channel word deck"
 
 
 def raw_word(count, q):
@@ -168,7 +221,7 @@ def fine_code(bits):
     return {(0, 0): -1, (0, 1): 0, (1, 1): 1}.get(bits)
 
 
-def make_records(samples, words, intervals, targets, lead_ps):
+def make_records(samples, words, intervals, targets, lead_ps, deck=0):
     """Pair each sampled conversion with its RTL word, interval and sel; drop the settling conversions."""
     count = len(targets)
     if not (len(samples) == len(words) == len(intervals) == count):
@@ -198,7 +251,7 @@ def make_records(samples, words, intervals, targets, lead_ps):
         if abs(interval - (target - lead_ps)) > CK180_PS / 4:
             raise zb.BenchError(f"conversion {index}: interval {interval:.1f} ps against a target of "
                                 f"{target - lead_ps:.1f} ps, so the pairing or the sel is off")
-        records.append(Record(interval, sel, flash, q, int(use_b), word))
+        records.append(Record(interval, sel, flash, q, int(use_b), word, deck))
 
     for earlier, later in zip(records, records[1:]):
         if earlier.channel == later.channel:
@@ -221,14 +274,15 @@ def read_records(path):
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         try:
-            if len(fields) != 6 or fields[4] not in ("a", "b"):
+            if len(fields) != 7 or fields[4] not in ("a", "b"):
                 raise ValueError
             record = Record(float(fields[0]), int(fields[1]), int(fields[2]), int(fields[3]),
-                            "ab".index(fields[4]), int(fields[5]))
+                            "ab".index(fields[4]), int(fields[5]), int(fields[6]))
         except ValueError:
             raise zb.BenchError(f"{path}:{number}: garbled record {line!r}")
         if (record.sel not in (0, 1) or not 0 <= record.count <= 16 or record.q not in (-1, 0, 1)
-                or record.word != raw_word(record.count, record.q) or not math.isfinite(record.interval)):
+                or record.word != raw_word(record.count, record.q) or not math.isfinite(record.interval)
+                or record.deck < 0):
             raise zb.BenchError(f"{path}:{number}: record out of range {line!r}")
         records.append(record)
     return records
@@ -267,10 +321,22 @@ def residue(interval, count, level, h):
     return interval - level[count] - h
 
 
-def fine_codes(records, level, h_a, h_b, step, threshold, error, counts=None):
-    """Fine codes of the error-feedback recursion over the records, channels as recorded."""
+def deck_starts(records):
+    """Index of the first record of each deck's run, where the circuit's carried error starts afresh."""
+    return [i for i, record in enumerate(records) if i == 0 or record.deck != records[i - 1].deck]
+
+
+def fine_codes(records, level, h_a, h_b, step, threshold, errors, counts=None):
+    """Fine codes of the error-feedback recursion over the records, channels as recorded, each deck's run
+    from its own starting error."""
+    starts = deck_starts(records)
+    if len(errors) != len(starts):
+        raise zb.BenchError(f"{len(errors)} starting errors for {len(starts)} decks")
+    first = dict(zip(starts, errors))
     codes = []
+    error = 0.0
     for index, record in enumerate(records):
+        error = first.get(index, error)
         count = record.count if counts is None else counts[index]
         v = residue(record.interval, count, level, h_b if record.channel else h_a) + error
         q = 1 if v > threshold else (-1 if v < -threshold else 0)
@@ -284,23 +350,27 @@ def flash_count(interval, level):
 
 
 class FineFit:
-    __slots__ = ("step", "threshold", "h_a", "h_b", "error", "level", "decisions", "matches")
+    __slots__ = ("step", "threshold", "h_a", "h_b", "errors", "level", "decisions", "matches")
 
-    def __init__(self, step, threshold, h_a, h_b, error, level, decisions, matches):
-        self.step, self.threshold, self.h_a, self.h_b, self.error = step, threshold, h_a, h_b, error
+    def __init__(self, step, threshold, h_a, h_b, errors, level, decisions, matches):
+        self.step, self.threshold, self.h_a, self.h_b, self.errors = step, threshold, h_a, h_b, errors
         self.level, self.decisions, self.matches = level, decisions, matches
 
 
 def constraints(records, level, h_guess, free):
     """Each measured fine code as linear bounds g . p + d >= 0 on p = (e0, h_a, h_b, D, theta, then a shift of
-    each flash step in free).
+    each flash step in free, then the starting error of each deck after the first).
 
     The error is carried with the measured codes, as the circuit carries its own, so every bound is linear.
     """
-    size = 5 + len(free)
+    starts = deck_starts(records)
+    size = 5 + len(free) + len(starts) - 1
     error, error_constant = [1.0] + [0.0] * (size - 1), 0.0
     bounds = []
-    for record in records:
+    for index, record in enumerate(records):
+        if index in starts[1:]:
+            error, error_constant = [0.0] * size, 0.0
+            error[4 + len(free) + starts.index(index)] = 1.0
         h_axis = 2 if record.channel else 1
         v, constant = list(error), error_constant
 
@@ -389,7 +459,8 @@ def residue_correlation(records, level):
 
 
 def fit_fine(records, level, scale_ps, ranges=None):
-    """D, theta, h_a, h_b, the starting error and the bracketed flash steps that best reproduce the fine codes.
+    """D, theta, h_a, h_b, the starting error of each deck and the bracketed flash steps that best reproduce the
+    fine codes.
 
     The gain g is held at 1: scaling g, theta, D and the error together leaves every code as it is.
     """
@@ -402,7 +473,8 @@ def fit_fine(records, level, scale_ps, ranges=None):
 
     # Keep each flash step near its bracket. The carried error integrates a step's offset over every
     # conversion of that count, so the bracket centre alone leaves the codes drifting.
-    size = 5 + len(free)
+    decks = len(deck_starts(records))
+    size = 5 + len(free) + decks - 1
     for index, k in enumerate(free):
         low, high = (edge - level[k] for edge in ranges[k])
         for sign, edge in ((1.0, -low), (-1.0, high)):
@@ -412,7 +484,7 @@ def fit_fine(records, level, scale_ps, ranges=None):
 
     # Minimise a softened hinge over the bounds, narrowing it from a tenth of a tap. The Hessian is damped
     # because the violated bounds add no curvature and leave it nearly singular.
-    point = [0.0, half, half, scale_ps, half] + [0.0] * len(free)
+    point = [0.0, half, half, scale_ps, half] + [0.0] * (len(free) + decks - 1)
     width = 0.1 * scale_ps
     while width > 0.001 * scale_ps:
         damping = 1e-3
@@ -444,7 +516,7 @@ def fit_fine(records, level, scale_ps, ranges=None):
     # search. A transfer that the structure does not hold exactly integrates its misfit in the carried error,
     # which the free recursion corrects as the circuit does.
     def matches(values):
-        codes = fine_codes(records, fitted, values[2], values[3], values[0], values[1], values[4])
+        codes = fine_codes(records, fitted, values[2], values[3], values[0], values[1], values[4:])
         return sum(1 for q, r in zip(codes, records) if q == r.q)
 
     # Tie the DTC step to the measured tap and the threshold to half of it, and search the offsets and the
@@ -455,10 +527,11 @@ def fit_fine(records, level, scale_ps, ranges=None):
     if len(measured) < 2:
         raise zb.BenchError(f"the run brackets {len(measured)} flash steps, too few to measure the tap")
     tap = (fitted[measured[-1]] - fitted[measured[0]]) / (measured[-1] - measured[0])
-    start = [tap, tap / 2, point[1], point[2], point[0]]
+    start = [tap, tap / 2, point[1], point[2], point[0]] + point[5 + len(free):]
     generator = random.Random(SEED)
     candidates = [start] + [[tap, tap / 2, scale_ps * generator.uniform(0.0, 1.2),
-                             scale_ps * generator.uniform(0.0, 1.2), scale_ps * generator.uniform(-1.0, 1.0)]
+                             scale_ps * generator.uniform(0.0, 1.2)]
+                            + [scale_ps * generator.uniform(-1.0, 1.0) for _ in range(decks)]
                             for _ in range(SEARCH_POINTS)]
     ranked = sorted(((matches(c), i, c) for i, c in enumerate(candidates)), key=lambda item: (-item[0], item[1]))
     leaders = [(score, values) for score, _, values in ranked[:5]]
@@ -469,7 +542,7 @@ def fit_fine(records, level, scale_ps, ranges=None):
         move = 0.05 * scale_ps
         while move > 0.001 * scale_ps:
             improved = False
-            for axis in (2, 3, 4):
+            for axis in range(2, 4 + decks):
                 for sign in (1.0, -1.0):
                     trial = list(values)
                     trial[axis] += sign * move
@@ -482,18 +555,20 @@ def fit_fine(records, level, scale_ps, ranges=None):
                 move /= 2
         if best is None or score > best[0]:
             best = (score, values)
-    matched, (step, threshold, h_a, h_b, error) = best
+    matched, (step, threshold, h_a, h_b, *errors) = best
     if not (step > 0 and threshold > 0):
         raise zb.BenchError(f"fine-stage fit gave a step of {step:.1f} ps and a threshold of {threshold:.1f} ps")
 
     # Count the decisions reproduced with the measured error carried
     decisions = 0
-    carried = error
-    for record in records:
+    first = dict(zip(deck_starts(records), errors))
+    carried = 0.0
+    for index, record in enumerate(records):
+        carried = first.get(index, carried)
         v = residue(record.interval, record.count, fitted, h_b if record.channel else h_a) + carried
         decisions += (1 if v > threshold else (-1 if v < -threshold else 0)) == record.q
         carried = v - record.q * step
-    return FineFit(step, threshold, h_a, h_b, error, fitted, decisions, matched)
+    return FineFit(step, threshold, h_a, h_b, tuple(errors), fitted, decisions, matched)
 
 
 def pair_samples(therm_rows, code_rows):
@@ -520,7 +595,7 @@ def pair_samples(therm_rows, code_rows):
 
 def sample_folder(folder):
     """Thermometer at each falling reference edge and channel codes at the next rising one, RTL words and
-    intervals from the run's waveforms."""
+    intervals from the run's waveforms, for the conversions that have that rising edge."""
     waves = folder / "tdc.txt"
     if not waves.exists():
         raise zb.BenchError(f"{waves} missing")
@@ -549,9 +624,15 @@ def sample_folder(folder):
     except (ValueError, IndexError):
         raise zb.BenchError("words.txt: garbled word")
 
+    if len(words) != len(samples):
+        raise zb.BenchError(f"{len(words)} RTL words for {len(samples)} sampled conversions")
+
+    # Keep the intervals of the conversions whose codes were captured
     _, rows = zb.tool("zq_interval", waves, "--start", "v(ref)", "--stop", "v(fb)")
     intervals = [float(row[0]) for row in rows if len(row) == 1]
-    return samples, words, intervals
+    if len(intervals) < len(samples):
+        raise zb.BenchError(f"{len(intervals)} intervals for {len(samples)} sampled conversions")
+    return samples, words, intervals[:len(samples)]
 
 
 def line_fit(folder, records):
@@ -597,7 +678,7 @@ def fit_records(records, step_ps, lsb_ps, offset_ps):
 
     # Reproduce the words with the whole structure, counts from the thresholds included
     counts = [flash_count(r.interval, level) for r in fitted]
-    codes = fine_codes(fitted, level, fine.h_a, fine.h_b, fine.step, fine.threshold, fine.error, counts=counts)
+    codes = fine_codes(fitted, level, fine.h_a, fine.h_b, fine.step, fine.threshold, fine.errors, counts=counts)
     errors = [raw_word(c, q) - r.word for c, q, r in zip(counts, codes, fitted)]
 
     result = {"tdc_offset_ps": offset_ps, "tdc_line_lsb_ps": lsb_ps}
@@ -641,18 +722,12 @@ def lock_interval(records):
 
 
 def analyse(folder, corner):
-    """Sample, decode and fit one finished run folder."""
+    """Fit the joined records of one finished run."""
     folder = Path(folder)
     tap_ps, step_ps, targets = read_schedule(folder / "schedule.txt")
-    samples, words, intervals = sample_folder(folder)
-    lead = STOP_LEAD_HALF_TAPS * tap_ps / 2
-
-    # The deck's last conversion has no rising edge after it to capture its channel code
-    kept = len(samples)
-    if kept < len(targets) - 1:
-        raise zb.BenchError(f"{kept} sampled conversions of {len(targets)}")
-    records = make_records(samples, words, intervals[:kept], targets[:kept], lead)
-    write_records(folder / "records.txt", records)
+    records = read_records(folder / "records.txt")
+    if len(records) != len(targets) or any(r.sel != sel for r, (sel, _) in zip(records, targets)):
+        raise zb.BenchError(f"{len(records)} records do not follow the {len(targets)} conversions of the schedule")
     lsb_ps, offset_ps = line_fit(folder, records)
     result, fine, fitted = fit_records(records, step_ps, lsb_ps, offset_ps)
     check_spans(result)
@@ -672,7 +747,7 @@ def analyse(folder, corner):
     missing = [name for name in NAMES if name not in result and not name.startswith("tdc_thr_")]
     if missing:
         raise zb.BenchError(f"no figure {', '.join(missing)}")
-    return result, {"conversions": len(targets), "records": len(records), "fitted_records": fitted,
+    return result, {"conversions": len(targets), "decks": len(deck_starts(records)), "fitted_records": fitted,
                     "lock_interval_ps": lock, "line_lock_interval_ps": line_lock,
                     "fit_decisions": fine.decisions, "fit_fine_matches": fine.matches,
                     "ramp_step_ps": step_ps, "flash_tap_ps": tap_ps}
@@ -680,7 +755,8 @@ def analyse(folder, corner):
 
 def measure(deck, corner, name="tdc_model", max_step_ps=32):
     """Run the flash deck and the ABBA ramp at one corner and return the measured TDC parameters."""
-    folder = run_decks(deck, corner, name=name, max_step_ps=max_step_ps)
+    with ThreadPoolExecutor(max_workers=MODEL_DECKS) as pool:
+        folder = run_decks(deck, corner, pool, name=name, max_step_ps=max_step_ps)
     result, _ = analyse(folder, corner)
     return result
 
@@ -697,13 +773,16 @@ class Runner:
         self.cpu[name] = cpu
         return figures, folder
 
+    def total(self, name, decks):
+        return sum(self.cpu[f"{name}{number}"] for number in range(decks))
+
 
 def main():
     parser = argparse.ArgumentParser(description="Measured TDC transfer for the model at one corner")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt")
     parser.add_argument("--name", default="tdc_model", help="run folder name")
     parser.add_argument("--max-step-ps", type=int, default=32)
-    parser.add_argument("--analyse", metavar="FOLDER", help="fit a finished run folder again, without ngspice")
+    parser.add_argument("--analyse", metavar="FOLDER", help="fit the records of a finished run again, without ngspice")
     args = parser.parse_args()
 
     try:
@@ -712,7 +791,8 @@ def main():
             cpu = {}
         else:
             runner = Runner(args.corner)
-            folder = run_decks(runner, args.corner, name=args.name, max_step_ps=args.max_step_ps)
+            with ThreadPoolExecutor(max_workers=MODEL_DECKS) as pool:
+                folder = run_decks(runner, args.corner, pool, name=args.name, max_step_ps=args.max_step_ps)
             result, extra = analyse(folder, args.corner)
             cpu = runner.cpu
     except zb.BenchError as error:
@@ -725,7 +805,7 @@ def main():
     for name, value in extra.items():
         print(f"{name} = {value:.4f}")
     if cpu:
-        ramp = cpu[args.name]
+        ramp = runner.total(args.name, MODEL_DECKS)
         print(f"cpu_s = {sum(cpu.values()):.1f}")
         print(f"cpu_s_per_conversion = {ramp / extra['conversions']:.3f}")
     return 0

@@ -64,7 +64,7 @@ ranges = tm.brackets(records, 5.7)
 level = tm.full_thresholds(found, OFFSET, TAP / 2)
 fine = tm.fit_fine(records, level, TAP, ranges)
 print(f"# fitted D {fine.step:.2f}, theta {fine.threshold:.2f}, h_a {fine.h_a:.2f}, h_b {fine.h_b:.2f}, "
-      f"e0 {fine.error:.2f}, {fine.matches} of {len(records)} codes", flush=True)
+      f"e0 {fine.errors[0]:.2f}, {fine.matches} of {len(records)} codes", flush=True)
 check("codes reproduced", fine.matches >= 0.95 * len(records) and fine.decisions >= 0.95 * len(records),
       f"{fine.matches} and {fine.decisions} of {len(records)}")
 check("step and threshold tied to the tap", abs(fine.step - TAP) <= 1.0 and abs(fine.threshold - TAP / 2) <= 0.5,
@@ -100,8 +100,9 @@ with tempfile.TemporaryDirectory() as folder:
     tm.write_records(path, records)
     check("records read back", [r.line() for r in tm.read_records(path)] == [r.line() for r in records])
     lines = path.read_text().splitlines()
-    for label, line in (("garbled record", "12.0 0 3 x a 5"), ("word against count and code", "300.0 0 3 1 a 4"),
-                        ("unknown channel", "300.0 0 3 1 c 7"), ("short record", "300.0 0 3")):
+    for label, line in (("garbled record", "12.0 0 3 x a 5 0"), ("word against count and code", "300.0 0 3 1 a 4 0"),
+                        ("unknown channel", "300.0 0 3 1 c 7 0"), ("negative deck", "300.0 0 3 1 a 7 -1"),
+                        ("short record", "300.0 0 3 1 a 7")):
         path.write_text("\n".join(lines[:5] + [line] + lines[5:]) + "\n")
         fails(label, lambda: tm.read_records(path))
     path.write_text("\n".join(lines[1:]) + "\n")
