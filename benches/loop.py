@@ -65,9 +65,9 @@ PRESET_BAND = {"tt": 17, "ss": 25, "ff": 8}
 WANDER_FIGURES = ("locked_wander_ps_pp", "locked_tone_dbc", "locked_tone_mhz")
 
 # Normalization run, zq_tdc_norm's 128 conversions in ABBA blocks at the lock point
-# Four decks of two blocks run side by side, each after its own settling conversions, because two decks of 650 CPU s
-# each were the longest link of the gain chain. The split is harmless because every block starts with guard
-# samples that the normalization drops.
+# Four decks of two blocks run side by side, each after its own settling conversions, because two decks of about
+# 650 CPU s each were the longest link of the gain chain. The split is harmless because every block starts with
+# guard samples that the normalization drops.
 # The step stays at 32 ps, since 64 ps changed 55 of 128 ramp words at tt for 3 % less CPU.
 NORM_CONVERSIONS = 128
 NORM_DECKS = 4

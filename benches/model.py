@@ -318,7 +318,7 @@ def run():
         model = Model(bench)
         model.put("corner_temp_c", corner_temperature(corner), f"corner {corner}, whose temperature the decks run at")
 
-        # the TDC decks first, since they are the longest chain
+        # the TDC decks first
         jobs = [bench.submit(model.tdc, tdcmodel), bench.submit(model.oscillator), bench.submit(model.others),
                 bench.submit(model.divbuf, divbuf)]
         bench.wait(jobs)

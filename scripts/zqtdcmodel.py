@@ -21,8 +21,8 @@ BLOCK = 16
 CK180_PS = 200.0
 CONVERSIONS = 64
 
-# The ramp runs as two decks side by side. At 10 CPU s a conversion on the drawn stage, one deck of 64 set the
-# longest chain of the model fault, and each deck's own settling conversions add an eighth to the CPU.
+# Two decks of 37 conversions side by side halve the chain of one deck of 64, which took about 700 CPU s at tt
+# on the drawn stage, for ten more conversions of settling and capture.
 MODEL_DECKS = 2
 
 # The flash deck takes its tap in the second conversion, so 5 conversions give the tap of 16 to the last
@@ -166,7 +166,7 @@ def run_deck(deck, name, targets, tap_ps, max_step_ps, number):
 def run_tdc(deck, name, targets, decks, tap_ps, pool, interleave=False, max_step_ps=32):
     """The whole TDC at the stop targets, split into decks that run side by side; the records in conversion order.
 
-    deck runs one deck file as Runner does, and each deck's CPU is its own, under the name plus its number.
+    Each deck runs under the name plus its number, so the deck runner keeps its CPU apart.
     """
     parts = split(len(targets), decks, interleave)
     jobs = [pool.submit(run_deck, deck, f"{name}{number}", [targets[i] for i in part], tap_ps, max_step_ps, number)

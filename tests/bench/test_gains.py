@@ -99,24 +99,29 @@ fails("no_fine_unit_fails", lambda: loop.normalize(folder, loop.norm_rows(record
 # Check the normalization run's stop targets, which lead the interval by the stop driver's lead
 print("test_gains: stop targets")
 lead = tm.STOP_LEAD_HALF_TAPS * 36.0
-targets = loop.norm_targets(1, 290.0, 72.0)
-body = targets[tm.SKIP:]
-check(len(targets) == tm.SKIP + 64, "target_count", str(len(targets)))
-check(all(sel == 0 and abs(target - 290.0 - lead) < 1e-9 for sel, target in targets[:tm.SKIP]), "settling_on_ck0",
-      str(targets[:4]))
-check([sel for sel, _ in body] == [tm.block_sel(64 + index) for index in range(64)], "second_half_pattern",
-      str([sel for sel, _ in body]))
-check(all(abs(target - 290.0 - lead - 200.0 * sel) < 1e-9 for sel, target in body), "ck180_targets", str(body[:20]))
+targets = loop.norm_targets(290.0, 72.0)
+check(len(targets) == loop.NORM_CONVERSIONS, "target_count", str(len(targets)))
+check([sel for sel, _ in targets] == [tm.block_sel(index) for index in range(loop.NORM_CONVERSIONS)], "abba_pattern",
+      str([sel for sel, _ in targets]))
+check(all(abs(target - 290.0 - lead - 200.0 * sel) < 1e-9 for sel, target in targets), "ck180_targets",
+      str(targets[:20]))
 
-# Check that the two locating decks share one ramp of three LSB either side of the estimate
+# Check that every normalization deck holds whole blocks, so each starts with the guard samples
+parts = tm.split(loop.NORM_CONVERSIONS, loop.NORM_DECKS)
+check(all(part[0] % tm.BLOCK == 0 and len(part) % tm.BLOCK == 0 for part in parts), "whole_blocks_a_deck",
+      str([(part[0], len(part)) for part in parts]))
+
+# Check that the locating ramp runs three LSB either side of the estimate, and its decks share it
 print("test_gains: locating ramp")
-ramp = sorted(target for part in range(loop.NORM_DECKS)
-              for _, target in loop.locate_targets(part, 290.0, 72.0)[tm.SKIP:])
+ramp = [target for _, target in loop.locate_targets(290.0, 72.0)]
 check(len(ramp) == loop.LOCATE_CONVERSIONS, "ramp_count", str(len(ramp)))
 check(abs(ramp[0] - (290.0 - 108.0 + lead)) < 1e-9 and abs(ramp[-1] - (290.0 + 108.0 + lead)) < 1e-9, "ramp_ends",
       f"{ramp[0]:.3f} to {ramp[-1]:.3f}")
 steps = [b - a for a, b in zip(ramp, ramp[1:])]
-check(max(steps) - min(steps) < 1e-9, "ramp_even", str(steps[:4]))
+check(min(steps) > 0 and max(steps) - min(steps) < 1e-9, "ramp_even", str(steps[:4]))
+parts = tm.split(loop.LOCATE_CONVERSIONS, loop.LOCATE_DECKS, interleave=True)
+spans = [(ramp[part[0]], ramp[part[-1]]) for part in parts]
+check(all(high - low > 0.9 * (ramp[-1] - ramp[0]) for low, high in spans), "each_deck_spans_the_ramp", str(spans))
 
 
 # Check the lock point of words that step from 3 to 5 at 23.5 ps, and refuse one that the ramp misses
