@@ -36,7 +36,9 @@ $(STAMP): | $(BUILD)
 	touch $@
 
 # Verilate both start modes from the same RTL
-$(BUILD)/cold/Vzq_cold__ALL.a $(BUILD)/cold/libverilated.a: $(STAMP)
+# The cold build writes both archives in one recipe, so they are a grouped target. As two plain targets,
+# make -j ran the recipe twice at once and linked a half-written libverilated.a.
+$(BUILD)/cold/Vzq_cold__ALL.a $(BUILD)/cold/libverilated.a &: $(STAMP)
 	rm -rf $(BUILD)/cold
 	verilator $(VERILATOR_FLAGS) --prefix Vzq_cold $(COLD) -Mdir $(BUILD)/cold $(RTL) > $(BUILD)/verilate_cold.log 2>&1 \
 	  || (cat $(BUILD)/verilate_cold.log; exit 1)
