@@ -88,7 +88,9 @@ LOCATE_SPAN_LSB = 3.0
 LOCATE_DECKS = 2
 
 # Fixed step of the whole-deck run; the trapezoidal rule runs an LC tank slow by (w h)^2 / 12 there
-CYCLES_STEP_S = 4e-12
+# Against 4 ps, 6 ps kept every count, edge and sign figure at tt and ff, moved the correction by 0 and +0.17
+# units and the start error by -1.3 and +1.9 ps, for 66 and 64 % of the CPU.
+CYCLES_STEP_S = 6e-12
 
 # The step and whole-deck runs yield the cores to the settling run, the longest of the sign-off
 STEP_NICENESS = 10
@@ -435,7 +437,7 @@ def cycles_run(corner, coarse, fzero, kfine, gains, lock_interval_ps, scale):
     folder = zb.run_folder(corner, "loop_cycles")
     build_logic(folder, coarse, fine_preset, gains)
     params = {"tprobe": f"{tprobe:.4e}", "tlead": f"{tlead:.6e}",
-              "tstop": f"{tprobe + TREF + tlead + (CYCLES + 0.6) * TREF:.4e}"}
+              "tstop": f"{tprobe + TREF + tlead + (CYCLES + 0.6) * TREF:.4e}", "tstep": f"{CYCLES_STEP_S:.3e}"}
     _, cpu, folder = zb.spice("benches/loop_cycles.sp", corner, "loop_cycles", params, niceness=STEP_NICENESS)
 
     _, rows = zb.tool("zq_interval", folder / "waves.txt", "--start", "v(ref)", "--stop", "v(fb)")

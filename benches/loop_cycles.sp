@@ -4,8 +4,9 @@ zarquad reference cycles on transistors
 .include benches/lib/logic.spice
 .include benches/lib/loads.spice
 
-.param tprobe=2n tlead=5.6n tstop=82n
+.param tprobe=2n tlead=5.6n tstop=82n tstep=6p
 .csparam tstop={tstop}
+.csparam tstep={tstep}
 
 * supply
 vsupply vdd 0 {vdd}
@@ -80,7 +81,8 @@ xlane270_3 ck270 0 zq_lane
 * of commit 9a61721 (KLU) and in a signoff sim run of commit d4aca0d (Sparse).
 .options klu
 .control
-tran 4p $&tstop 0 4p
+* Fixed step from the bench, which sets the fine preset for the trapezoidal tank at that step
+tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(ref) v(fb) v(ck0) v(ck90) v(ck180) v(ck270) v(xpll.tp) v(xpll.tn) v(caught) i(vsupply)
