@@ -70,9 +70,12 @@ noise. Each sample's rounding error is carried into the next, as a shaped TDC ca
 register then lies within 0.1 % of 64 fref over the fine unit for units of 0.8 to 1.2 MHz and ck180 steps of
 four to eight words.
 
-The ramp runs as two interleaved decks of 24 conversions and the 128 conversions as two decks of four blocks,
-each deck after four settling conversions of its own, two decks at a time beside the DCO fit. The restart
-between the normalization decks falls on a block's guard samples, which the normalization drops. The step
+The ramp runs as two interleaved decks of 24 conversions and the 128 conversions as four decks of two blocks,
+each deck after four settling conversions at its first target, four decks at a time beside the DCO fit
+(``run_tdc`` in ``scripts/zqtdcmodel.py``, which the model bench uses too). The restart between the
+normalization decks falls on a block's guard samples, which the normalization drops. In ``signoff sim`` of the
+gain runs at tt at 7c359f6 the four decks took 1,075 CPU s in all and 270 s of wall time, against two decks of
+636 and 660 CPU s in the clean-clone CI run of 79087de. The step
 stays at 32 ps (see TDC runs at a 64 ps step). You can read the words that the module was fed in
 ``loop_gains/norm_words.txt`` of the run folder.
 
@@ -360,6 +363,38 @@ Model TDC fit
   an edge, ``python3 benches/model.py`` at d0da0f1 gave 55, 66 and 86 % of the words and 1.31, 1.54 and
   1.24 MHz at tt, ss and ff.
 
+  The ramp now runs as two decks of 32 conversions side by side, each after its own settling conversions, and
+  the fit starts the carried error afresh in each deck, as the circuit does. With one deck the fit reproduces
+  the earlier figures exactly.
+
+Model rows moved with the deck split
+  Splitting the TDC runs into decks side by side moved the figures that depend on the fine stage's history. At
+  tt the normalization's TDC register went from 11,076 to 11,234 (+1.4 %). Only the ck0 blocks 3 and 7 changed,
+  which now follow their deck's own settling conversions instead of the blocks before them, and each of their
+  12-sample sums went from -10 to -8 words (gain runs at tt at 7c359f6, against the clean-clone CI run of
+  79087de). The model's TDC fit moved more. Its residue offsets went from 74.2 and 4.7 ps to 41.4 and 21.9 ps at
+  tt and the model's bandwidth from 0.72 to 1.49 MHz, because the run sets the offsets weakly: four refits of
+  the same records gave 1.34 to 1.66 MHz, and the new run's parameters with the old offsets give 0.81 MHz. At
+  ff the fit, which had stopped on a correlation of -0.06, now fits 53.4 % of the words.
+
+  The model rows are now met at every corner (``signoff sim`` of ``model`` at 7c359f6 at tt, at 1519784 at ss
+  and ff):
+
+  ============================  =====  =====  =====
+  Figure                        tt     ss     ff
+  ============================  =====  =====  =====
+  Loop bandwidth (MHz)          1.49   1.62   1.71
+  Peaking (dB)                  0.21   0.21   0.20
+  Random jitter (ps rms)        0.62   0.80   0.46
+  Supply jitter (ps pp)         6.6    6.2    4.7
+  Lock time (us)                15.6   16.2   17.0
+  Words the fit reproduces (%)  59.6   49.1   53.4
+  ============================  =====  =====  =====
+
+  With the DCO tail fault planted, the supply jitter rose to 20.5 and 18.8 ps pp at tt and ss, past its limit of
+  15 ps. The rows rest on a fit that the run sets weakly, so the model is still compared with the transistors by
+  its idle patterns and wander, never code by code, and the fit's weakness stays on the pending list.
+
 Model wander below the transistors'
   In the clean-clone CI run of 963f33d the settling runs' holds gave a locked wander of 9.90, 5.08 and 12.49 ps
   peak to peak at tt, ss and ff, with the largest tone at -35.3, -46.1 and -34.5 dBc. The model with the measured
@@ -533,10 +568,9 @@ Noise deck without its cell
 Last channel code of the loop's TDC runs
   In the same run the ``loop`` bench stopped at all three corners after its lock-point ramp with "27 samples,
   27 words and 28 intervals for 28 conversions". The channel codes are captured on the next rising edge, and
-  a deck's last conversion has none after it, so the model's TDC script drops that conversion. Each of the
-  loop's TDC decks now runs one conversion more than its schedule and keeps the scheduled ones, so the
-  normalization run's decks still join on a block's guard samples. The run was stopped there and restarted
-  as the clean-clone CI run of 79087de.
+  a deck's last conversion has none after it. The model's TDC script dropped that conversion, and the loop's
+  decks ran one more than their schedule. Both now go through one runner: every deck runs one conversion more
+  than it keeps, and the sampling returns only conversions that have a capture edge, so no caller trims.
 
 CPU rates
 ---------
@@ -863,7 +897,7 @@ Resized stage in the TDC at ss
   and the schematic with the first cells (the clean-clone CI run of 8ac875c).
 
   ================================  ===========  ==============  =============
-  Figure                            7f45d70      Drawn, before   Schematic
+  Figure                             7f45d70      Drawn, before   Schematic
   ================================  ===========  ==============  =============
   LSB (ps)                          50.97        60.94           51.04
   Offset (ps)                       236.0        70.3            199.5
