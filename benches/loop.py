@@ -22,9 +22,11 @@ TARGET_ERROR_PS = 50.0
 CYCLES = 10
 
 # Settling run length, past the latest hold with room for the other corners
-# At the normalized gains the tt run had not shifted gear by cycle 91 (cycle 53 at the nominal gains), and a
-# hold needs 143 cycles after the shift, so the 228 cycles that held ff at the nominal gains no longer suffice.
-SETTLE_CYCLES = 270
+# A hold needs 143 cycles after the gear shift. At the normalized gains on the drawn stage the shifts came at
+# cycles 61 to 78 at ff, 105 and 188 at tt and never at ss (clean-clone CI runs of 79087de and 2b4a0f4), so
+# 240 cycles give a hold to a shift up to cycle 97. The run is the longest link of the CI, and 270 cycles
+# took it past its 90 minutes.
+SETTLE_CYCLES = 240
 HOLD_CYCLES = 128
 
 # Reference phase step of the step run, which starts in tracking at the lock point
@@ -80,10 +82,12 @@ NORM_FIGURES = ("tdc_norm_failed", "tdc_norm_sum", "tdc_gain", "dco_norm_failed"
 # Lock-point ramp ahead of that run, ck0 conversions from three LSB below the estimate to three above
 # The drawn fine stage holds one word over a span of intervals. At tt a stop placed from the flash tap, one word
 # above the lock point, gave the same ck0 word in all 64 conversions, so the gain rested on a whole-word step.
-LOCATE_CONVERSIONS = 48
+# The ramp has 32 conversions, 0.19 LSB apart, so the 16-conversion mean covers three LSB of it. With 48 it
+# was a fifth of the gain runs' CPU, which comes ahead of the settling run in the CI's longest chain.
+LOCATE_CONVERSIONS = 32
 LOCATE_SPAN_LSB = 3.0
 
-# Two decks of 24 take every other step of the ramp. More decks would add settling conversions for a link that
+# Two decks of 16 take every other step of the ramp. More decks would add settling conversions for a link that
 # is already shorter than the normalization run.
 LOCATE_DECKS = 2
 
