@@ -23,10 +23,10 @@ CYCLES = 10
 
 # Settling run length, past the latest hold with room for the other corners
 # A hold needs 143 cycles after the gear shift. At the normalized gains on the drawn stage the shifts came at
-# cycles 61 to 78 at ff, 105 and 188 at tt and never at ss (clean-clone CI runs of 79087de and 2b4a0f4), so
-# 240 cycles give a hold to a shift up to cycle 97. The run is the longest link of the CI, and 270 cycles
+# cycles 61 and 78 at ff, 105 and 188 at tt and never at ss (clean-clone CI runs of 79087de and 2b4a0f4), so
+# 224 cycles give a hold to a shift up to cycle 81. The run is the longest link of the CI, and 270 cycles
 # took it past its 90 minutes.
-SETTLE_CYCLES = 240
+SETTLE_CYCLES = 224
 HOLD_CYCLES = 128
 
 # Reference phase step of the step run, which starts in tracking at the lock point
