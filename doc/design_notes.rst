@@ -158,6 +158,16 @@ Trapezoidal frequency error
   at 5.0 GHz. The DCO bench corrects its own figure for this, so the ten-cycle run asks for the fitted code of
   5.0 GHz times that factor, and the run's preset lands near 5.0 GHz as simulated.
 
+Ten-cycle run at a 6 ps step
+  The ten-cycle run now steps at 6 ps, which the bench passes to the deck along with the preset's correction.
+  Against the 4 ps runs of the clean-clone CI run of 79087de, the same deck with the same registers gave at tt
+  and ff the same count, edges and sign, corrections of 2.457 and 2.262 units against 2.457 and 2.094, start
+  errors of 26.6 and 49.0 ps against 27.8 and 47.1 ps, and 1,037 and 1,127 CPU s against 1,572 and 1,768
+  (``cycles_run`` of ``benches/loop.py`` run alone at e835516 with the extracted netlist of that CI run). The
+  quadrature deck was tried at 6 ps too. Its ss run and mismatch sample 3 at tt came within 0.004 deg of the
+  4 ps runs, but the tt run and samples 1 and 2 stopped on "timestep too small" at the oscillator's bank nodes
+  (``signoff sim`` of ``quadrature`` with the deck's step changed, at 2b4a0f4), so it stays at 4 ps.
+
 Sign test read one proportional kick
   In a ``signoff sim`` run of the ``loop`` bench at commit d4aca0d the ten-cycle run at ss kept one divided
   edge in every reference cycle, its TDC read +1 LSB in the first cycles, and its integrator rose, yet it
@@ -228,6 +238,13 @@ Settling run too short at the normalized gains
   six cycles, so the 32 cycles that the shift needs began only at cycle 58. At the nominal ``LSB_PS`` of
   35.3 ps the same sums read 13.2 ps at most, inside the window. A hold needs 143 cycles after the shift, so
   the 228-cycle run could no longer hold one. The run is now 270 cycles long.
+
+Settling run cut to 224 cycles
+  In the clean-clone CI runs of 79087de and 2b4a0f4 at the normalized gains the gear shifted at cycles 105 and
+  188 at tt and 78 and 61 at ff, and never at ss, and no run held. The 270-cycle run was the CI's longest link,
+  and the CI ran past its 90 minutes twice. The run is now 224 cycles long, which still gives a hold to a shift
+  up to cycle 81, as at ff in both runs. A tt run that shifts as late as these cannot hold in it, and the
+  hunting that delays the shift there is the locked wander that the next TDC work must mend.
 
 Lock window missed at tt at the normalized gains
   In ``signoff sim signoff/zarquad.toml loop --corner tt`` at af13984 the settling run shifted gear at cycle
@@ -438,9 +455,25 @@ CI past 90 minutes with the drawn stage in the loop
   beside the last TDC ramps, and the 270-cycle settling runs about 42 minutes. ``blocks`` took 1,480 to 1,630 s
   of wall time against 1,200 to 1,310 s before, most of it the 144 threshold runs of the flash deck, and the
   model's circuit fault reran ``model`` at every corner, although its row already failed at ff. The threshold
-  runs are out of ``blocks`` now (the flash deck with ``thresholds=1`` still prints them), which is the only cut
-  made so far. The settling run's length and the gain runs set the loop's chain, and the next change must cut
-  there before anything is added.
+  runs are out of ``blocks`` now (the flash deck with ``thresholds=1`` still prints them).
+
+  The CI run is CPU-bound for its first half and then waits on one chain: the sign-off starts ``loop`` only
+  after the last quadrature sample, and each loop run then needs its flash run, lock-point ramp and
+  normalization run before its settling run. The next cuts went there. ``model`` runs its TDC ramp as two
+  decks side by side and ``loop`` its normalization run as four, the ``tdc`` ramp runs niced so that the
+  block and model runs ahead of ``loop`` come first, and the ten-cycle run steps at 6 ps. The clean-clone CI
+  run of 2b4a0f4 then started the loop runs 23.3 minutes into the sign-off against 33, ran the specification
+  for 85.4 minutes and the faults for 9.9, and took 95.7 minutes in all. Its loop runs spent 19 minutes on the
+  gain runs, where twelve normalization decks and the TDC ramps shared the cores, and 40 minutes on the
+  settling runs. Its ``tdc`` runs were stopped at the bench's 70 minutes: niced, the ramps ran for about 72
+  minutes, so the bench now has 100. The lock-point ramp is now 32 conversions and the settling run 224
+  cycles (see Settling run cut to 224 cycles).
+
+Model build race
+  A parallel build (``make -j4 tools model-bin``) once linked ``zq_model`` against a half-written
+  ``libverilated.a``, because the cold Verilator build was a rule with two plain targets, which make ran twice
+  at once. The two archives are now a
+  grouped target.
 
 Settling deck kept on the default solver
   Over the first 48 cycles of the tt settling run, KLU took 523 s of CPU against 541 s for the default solver,
