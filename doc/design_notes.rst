@@ -244,7 +244,9 @@ Settling run cut to 224 cycles
   188 at tt and 78 and 61 at ff, and never at ss, and no run held. The 270-cycle run was the CI's longest link,
   and the CI ran past its 90 minutes twice. The run is now 224 cycles long, which still gives a hold to a shift
   up to cycle 81, as at ff in both runs. A tt run that shifts as late as these cannot hold in it, and the
-  hunting that delays the shift there is the locked wander that the next TDC work must mend.
+  hunting that delays the shift there is the locked wander that the next TDC work must mend. In the
+  clean-clone CI run of 2bf9e9d, whose lock-point ramp moved the gains, ff shifted at cycle 74 and held, and tt
+  shifted at cycle 98, where a run of 270 cycles would still have had room for a hold and this one has none.
 
 Lock window missed at tt at the normalized gains
   In ``signoff sim signoff/zarquad.toml loop --corner tt`` at af13984 the settling run shifted gear at cycle
@@ -384,6 +386,15 @@ Model TDC fit
   the fit starts the carried error afresh in each deck, as the circuit does. With one deck the fit reproduces
   the earlier figures exactly.
 
+Gains moved with the lock-point ramp
+  With the lock-point ramp cut from 48 conversions to 32, the lock point moved by -8.1, -12.1 and -4.7 ps at tt,
+  ss and ff (304.6, 442.3 and 221.7 ps), a quarter of an LSB at most, and the TDC registers that the
+  normalization loads at those points moved by +4.5, -6.2 and -2.0 % (11,737, 16,384 and 7,710 against 11,234,
+  17,476 and 7,864; clean-clone CI runs of 2bf9e9d and 2b4a0f4). The DCO registers moved by 0.2 % at most. A
+  gain that moves by several percent for a quarter LSB of placement is the drawn stage's flat span seen by the
+  normalization: its ABBA blocks average over only the span that the stop sits in. The mend belongs with the
+  TDC's linearity, and until then each CI run's registers are the ones its decks use.
+
 Model rows moved with the deck split
   Splitting the TDC runs into decks side by side moved the figures that depend on the fine stage's history. At
   tt the normalization's TDC register went from 11,076 to 11,234 (+1.4 %). Only the ck0 blocks 3 and 7 changed,
@@ -467,7 +478,10 @@ CI past 90 minutes with the drawn stage in the loop
   gain runs, where twelve normalization decks and the TDC ramps shared the cores, and 40 minutes on the
   settling runs. Its ``tdc`` runs were stopped at the bench's 70 minutes: niced, the ramps ran for about 72
   minutes, so the bench now has 100. The lock-point ramp is now 32 conversions and the settling run 224
-  cycles (see Settling run cut to 224 cycles).
+  cycles (see Settling run cut to 224 cycles). The clean-clone CI run of 2bf9e9d then started the loop runs
+  22.6 minutes into the sign-off, finished their gain runs 14 minutes later and their settling runs 33 minutes
+  after that, ran the specification for 76.4 minutes and the faults for 9.4, and took 86 minutes 21 seconds in all.
+  The ``tdc`` ramps ended with the loop runs, so the next cut must shorten both chains.
 
 Model build race
   A parallel build (``make -j4 tools model-bin``) once linked ``zq_model`` against a half-written

@@ -378,15 +378,17 @@ sources) is still open and stands in ``signoff/pending`` under ``zarquad:spec:qu
    * - P3
      - The CPU table counted about half of ``loop``, and the whole run overran.
      - blocks CI
-     - The settling run ends ten cycles after the latest lock, and the 50 ps step is its own run from tracking
-       beside it, both under the settling run's priority. Every bench prints its CPU and wall time, and its
+     - The settling run is as long as a hold after the latest gear shift seen at ff needs, and the 50 ps step is
+       its own run from tracking beside it, both under the settling run's priority. The TDC runs of ``model`` and
+       ``loop`` are split into decks side by side, and the ``tdc`` ramp runs niced. Every bench prints its CPU and wall time, and its
        ``minutes`` follow the measured wall time. ``blocks`` and ``model`` are cheaper at the same figures, and
        the quadrature deck runs on KLU. The TDC stays at a 32 ps step, since 64 ps changed 55 of the ramp's 128
        words, and the settling deck on the default solver, since KLU changed a word at cycle 40. The sign-off
        dispatches the benches in the order of their first rows in the locked limits, so ``loop`` starts after
        ``blocks``, ``tdc``, ``model`` and the quadrature runs, not first as the plan asked.
      - The clean-clone CI runs of eab5f8d and 8ac875c: 81 minutes 20 seconds and 69 minutes 30 seconds on 8
-       cores, with the loop runs 27.5 and 23.9 minutes into the sign-off.
+       cores, with the loop runs 27.5 and 23.9 minutes into the sign-off. With the drawn stage and the gain runs,
+       the run of 2bf9e9d: 86 minutes 21 seconds, with the loop runs 22.6 minutes in.
 
 Review of the drawn fine stage
 ------------------------------
