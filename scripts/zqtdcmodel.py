@@ -178,7 +178,7 @@ def run_tdc(deck, name, targets, decks, tap_ps, pool, interleave=False, max_step
     return records
 
 
-def run_decks(deck, corner, pool, name="tdc_model", max_step_ps=32, count=CONVERSIONS):
+def run_decks(deck, corner, name="tdc_model", max_step_ps=32, count=CONVERSIONS):
     """Flash deck for the tap, then the whole TDC under the ABBA ramp placed from it; the folder of the records."""
     if count % 32 or count < 64:
         raise zb.BenchError(f"{count} conversions: need a multiple of 32, at least 64")
@@ -191,7 +191,8 @@ def run_decks(deck, corner, pool, name="tdc_model", max_step_ps=32, count=CONVER
     zb.log(f"{corner}: flash tap {tap_ps:.2f} ps, ramp from {low:.1f} ps by {step:.2f} ps a conversion of each sel "
            f"in {MODEL_DECKS} decks")
 
-    records = run_tdc(deck, name, targets, MODEL_DECKS, tap_ps, pool, max_step_ps=max_step_ps)
+    with ThreadPoolExecutor(max_workers=MODEL_DECKS) as pool:
+        records = run_tdc(deck, name, targets, MODEL_DECKS, tap_ps, pool, max_step_ps=max_step_ps)
     folder = zb.run_folder(corner, name)
     write_schedule(folder / "schedule.txt", tap_ps, step, targets)
     write_records(folder / "records.txt", records)
@@ -755,8 +756,7 @@ def analyse(folder, corner):
 
 def measure(deck, corner, name="tdc_model", max_step_ps=32):
     """Run the flash deck and the ABBA ramp at one corner and return the measured TDC parameters."""
-    with ThreadPoolExecutor(max_workers=MODEL_DECKS) as pool:
-        folder = run_decks(deck, corner, pool, name=name, max_step_ps=max_step_ps)
+    folder = run_decks(deck, corner, name=name, max_step_ps=max_step_ps)
     result, _ = analyse(folder, corner)
     return result
 
@@ -791,8 +791,7 @@ def main():
             cpu = {}
         else:
             runner = Runner(args.corner)
-            with ThreadPoolExecutor(max_workers=MODEL_DECKS) as pool:
-                folder = run_decks(runner, args.corner, pool, name=args.name, max_step_ps=args.max_step_ps)
+            folder = run_decks(runner, args.corner, name=args.name, max_step_ps=args.max_step_ps)
             result, extra = analyse(folder, args.corner)
             cpu = runner.cpu
     except zb.BenchError as error:
