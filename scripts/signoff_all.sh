@@ -6,6 +6,7 @@ set -u
 # beside it, each into its own log, which is printed once it ends.
 first="$1"
 shift
+JOBS=16
 mkdir -p build/signoff-logs
 pids=()
 for config in "$@"; do
@@ -15,8 +16,11 @@ for config in "$@"; do
   pids+=("$!")
 done
 
-echo "== signoff run $first"
-signoff run "$first"
+# Sixteen jobs on the eight cores. signoff hands out the quadrature's 33 runs ahead of the loop, and with
+# eight jobs they held the loop's start back until 22 minutes into the clean-clone CI run of 2bf9e9d, while
+# the loop's gain and settling runs are the longest chain of the sign-off.
+echo "== signoff run -j $JOBS $first"
+signoff run -j "$JOBS" "$first"
 status=$?
 
 i=0
