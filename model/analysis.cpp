@@ -104,24 +104,29 @@ double integrate(const std::function<double(double)>& density, double low, doubl
     return sum;
 }
 
+double white_density(const Filter& filter, double sigma, double rate, double frequency)
+{
+    return std::norm(closed_loop(filter, frequency, FREF)) * 2 * sigma * sigma / rate;
+}
+
+double oscillator_density(const Filter& filter, double noise_1mhz_dbc, double corner, double carrier,
+                          double frequency)
+{
+    const double level = std::pow(10.0, noise_1mhz_dbc / 10);
+    const double phase = 2 * level * std::pow(1e6 / frequency, 2) * (1 + corner / frequency);
+    return std::norm(1.0 - closed_loop(filter, frequency, FREF)) * phase / std::pow(2 * PI * carrier, 2);
+}
+
 double white_through_loop(const Filter& filter, double sigma, double rate, double low, double high)
 {
-    const double sample_rate = FREF;
-    auto density = [&](double f) { return std::norm(closed_loop(filter, f, sample_rate)) * 2 * sigma * sigma / rate; };
-    return std::sqrt(integrate(density, low, high));
+    return std::sqrt(integrate([&](double f) { return white_density(filter, sigma, rate, f); }, low, high));
 }
 
 double oscillator_through_loop(const Filter& filter, double noise_1mhz_dbc, double corner, double carrier,
                                double low, double high)
 {
-    const double sample_rate = FREF;
-    const double level = std::pow(10.0, noise_1mhz_dbc / 10);
     return std::sqrt(integrate(
-        [&](double f) {
-            const double phase = 2 * level * std::pow(1e6 / f, 2) * (1 + corner / f);
-            return std::norm(1.0 - closed_loop(filter, f, sample_rate)) * phase / std::pow(2 * PI * carrier, 2);
-        },
-        low, high));
+        [&](double f) { return oscillator_density(filter, noise_1mhz_dbc, corner, carrier, f); }, low, high));
 }
 
 SupplyJitter supply_jitter(const Filter& filter, double amplitude, double pushing, double delay_pushing,

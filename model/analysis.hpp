@@ -36,6 +36,11 @@ double band_rms(const std::vector<double>& x, double sample_rate, double low, do
 // integral of a one-sided density over a band, on a log grid
 double integrate(const std::function<double(double)>& density, double low, double high, int points = 2000);
 
+// One-sided output jitter density in s^2/Hz of the two sources below at one frequency
+double white_density(const Filter& filter, double sigma, double rate, double frequency);
+double oscillator_density(const Filter& filter, double noise_1mhz_dbc, double corner, double carrier,
+                          double frequency);
+
 // Output jitter in s rms over a band: white jitter of sigma at each of rate edges a second, through abs(H)^2
 double white_through_loop(const Filter& filter, double sigma, double rate, double low, double high);
 

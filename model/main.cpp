@@ -11,6 +11,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <optional>
@@ -33,6 +34,7 @@ constexpr long LOCK_LIMIT = 20000;
 constexpr int QUANTIZATION_LOOPS = 3;
 constexpr int QUANTIZATION_RECORDS = 4;
 constexpr long QUANTIZATION_SETTLE = 2000;
+constexpr int SPECTRUM_BANDS_PER_DECADE = 10;
 
 const char* const ROW_PARAMETERS[] = {
     "dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v", "dco_drift_mhz_per_k",
@@ -318,12 +320,50 @@ void print_tdc_shares(const std::map<std::string, Outside>& shares, const TdcTra
     print("tdc_steps_from_run", tdc.steps_from_run);
 }
 
+// Band edges of the written spectrum, evenly spaced on log frequency over the jitter band
+std::vector<double> spectrum_edges()
+{
+    const int bands = static_cast<int>(std::ceil(SPECTRUM_BANDS_PER_DECADE * std::log10(BAND_HIGH / BAND_LOW)));
+    std::vector<double> edges;
+    for (int i = 0; i <= bands; ++i)
+        edges.push_back(BAND_LOW * std::pow(BAND_HIGH / BAND_LOW, static_cast<double>(i) / bands));
+    return edges;
+}
+
+// Write each band's mean density as phase noise at the lane clock. The quantization comes from the records'
+// mean squares, the other sources from their densities through the loop.
+void write_spectrum(const std::string& path, const std::vector<double>& edges,
+                    const std::vector<double>& quantization_squares,
+                    const std::vector<std::function<double(double)>>& sources)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw std::runtime_error("cannot write the spectrum to " + path);
+    // A band narrower than the records' bin spacing holds no quantization and prints nan
+    const auto dbc = [](double density) {
+        return density > 0 ? 10 * std::log10(density * std::pow(2 * PI * LANE_CLOCK, 2) / 2) : NAN;
+    };
+    std::fprintf(file, "# phase noise at %.4g GHz by source, dBc/Hz, mean over each band\n", LANE_CLOCK / 1e9);
+    std::fprintf(file, "low_hz high_hz quantization tdc_thermal dco reference divbuf retime\n");
+    for (std::size_t i = 0; i + 1 < edges.size(); ++i) {
+        const double width = edges[i + 1] - edges[i];
+        std::fprintf(file, "%.6g %.6g %.3f", edges[i], edges[i + 1], dbc(quantization_squares[i] / width));
+        for (const auto& density : sources)
+            std::fprintf(file, " %.3f", dbc(integrate(density, edges[i], edges[i + 1], 50) / width));
+        std::fprintf(file, "\n");
+    }
+    if (std::fclose(file) != 0)
+        throw std::runtime_error("cannot write the spectrum to " + path);
+    std::fprintf(stderr, "# spectrum by source written to %s\n", path.c_str());
+}
+
 int rows_command(const Options& options)
 {
     const Params params = Params::load(options.text("params"));
     const std::string variant = options.has("variant") ? options.text("variant") : "cold";
     const int starts = static_cast<int>(options.number("starts", 6));
     const double lambda_option = options.number("lambda", 0);
+    const std::string spectrum_path = options.has("spectrum") ? options.text("spectrum") : "";
     options.check_all_used();
     for (const char* name : ROW_PARAMETERS)
         params.get(name);
@@ -401,6 +441,8 @@ int rows_command(const Options& options)
     const Outside before_records = tally(loops);
     double quantization_sum = 0, quantization_worst = 0, tone_worst = 0;
     int records = 0, fine_low = 64, fine_high = 0;
+    const std::vector<double> edges = spectrum_edges();
+    std::vector<double> band_squares(edges.size() - 1, 0.0);
     for (Start& start : loops) {
         Loop& each = *start.loop;
         for (int k = 0; k < QUANTIZATION_RECORDS; ++k) {
@@ -414,6 +456,9 @@ int rows_command(const Options& options)
             std::fprintf(stderr, "# record %d: quantization %.3f ps rms, fref/2 tone %.3f ps\n", records, rms * 1e12,
                          tone_now * 1e12);
             quantization_sum += rms * rms;
+            if (!spectrum_path.empty())
+                for (std::size_t i = 0; i + 1 < edges.size(); ++i)
+                    band_squares[i] += std::pow(band_rms(record.output, FREF, edges[i], edges[i + 1]), 2);
             quantization_worst = std::max(quantization_worst, rms);
             tone_worst = std::max(tone_worst, tone_now);
             ++records;
@@ -471,6 +516,23 @@ int rows_command(const Options& options)
     const double retime = white_through_loop(filter, retime_sigma, FREF, BAND_LOW, BAND_HIGH);
     const double total = std::sqrt(quantization * quantization + tdc_thermal * tdc_thermal + dco * dco +
                                    reference * reference + divbuf * divbuf + retime * retime);
+
+    // spectrum by source, each band's mean density
+    if (!spectrum_path.empty()) {
+        for (double& squares : band_squares)
+            squares /= records;
+        const double dco_noise = params.get("dco_pn_1mhz_dbc_hz");
+        const double dco_corner = params.get("dco_flicker_corner_khz") * 1e3;
+        const std::vector<std::function<double(double)>> sources = {
+            [&](double f) { return white_density(filter, tdc_sigma, FREF, f); },
+            [&](double f) { return oscillator_density(filter, dco_noise, dco_corner, FNOM, f); },
+            [&](double f) { return white_density(filter, reference_sigma, FREF, f); },
+            [&](double f) {
+                return 2 * divbuf_sigma * divbuf_sigma / LANE_CLOCK + white_density(filter, divbuf_sigma, FREF, f);
+            },
+            [&](double f) { return white_density(filter, retime_sigma, FREF, f); }};
+        write_spectrum(spectrum_path, edges, band_squares, sources);
+    }
 
     // supply ripple: DCO pushing through the loop's high-pass with the gain 10 % low, divider and buffer delay
     // at the output

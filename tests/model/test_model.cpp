@@ -217,6 +217,18 @@ TEST(white_jitter_inside_the_bandwidth_passes_whole)
     check::near(white_through_loop(filter, 1e-12, FREF, 1e3, 3e4) / expected, 1.0, 0.01, "white jitter");
 }
 
+TEST(densities_at_known_points)
+{
+    // inside the bandwidth the white density is the whole 2 sigma^2 / rate, and an open loop leaves L(1 MHz)
+    const Filter filter;
+    check::near(white_density(filter, 1e-12, FREF, 2e3) / (2e-24 / FREF), 1.0, 0.01, "white density");
+    Filter open;
+    open.gain = 1e-9;
+    const double expected = 2 * 1e-11 / std::pow(2 * PI * FNOM, 2);
+    check::near(oscillator_density(open, -110, 0, FNOM, 1e6) / expected, 1.0, 0.01, "oscillator density");
+    check::near(oscillator_density(open, -110, 1e6, FNOM, 1e6) / expected, 2.0, 0.01, "flicker corner doubles");
+}
+
 TEST(oscillator_noise_without_a_loop)
 {
     // a loop with no gain leaves the oscillator's own noise, whose integral is known in closed form
