@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 RTL_DIR ?= rtl
 
-.PHONY: all deps tools logic loop blocks tdc tdc-ramp quadrature model model-bin layout-draw layout check tests test-meas test-rtl test-bench test-model signoff clean
+.PHONY: all deps plot-deps datasheet tools logic loop blocks tdc tdc-ramp quadrature model model-bin layout-draw layout check tests test-meas test-rtl test-bench test-model signoff clean
 
 all: tools logic
 
@@ -50,6 +50,17 @@ model: tools model-bin
 quadrature:
 	$(PYTHON) scripts/zqspice.py benches/quadrature.sp --corner $(CORNER)
 
+# install the plotting package that the datasheet's plots import
+plot-deps:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+
+# datasheet and its plots from a sign-off output folder
+RUN ?= build/signoff
+
+datasheet: plot-deps model-bin
+	$(PYTHON) scripts/plots.py --run $(RUN)
+	$(PYTHON) scripts/datasheet.py --run $(RUN)
+
 # draw the fine stage in batch Magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -75,6 +86,7 @@ test-meas: tools
 	$(PYTHON) tests/scripts/test_zqbench.py
 	$(PYTHON) tests/scripts/test_noise_cell.py
 	$(PYTHON) tests/scripts/test_fine.py
+	$(PYTHON) tests/scripts/test_datasheet.py
 	bash tests/noise/run.sh
 
 test-rtl:
