@@ -91,6 +91,15 @@ FIGURES = [
     ("logic", "listed_misses", "Logic bench listed misses"),
 ]
 
+# Figures behind the drawn fine stage's own row
+FINE_FIGURES = [
+    ("fine", "jitter_cells_ps", "Thermal jitter of one conversion, cells (ps rms)"),
+    ("fine", "jitter_drivers_ps", "Thermal jitter of one conversion, arm and en drivers (ps rms)"),
+    ("fine", "jitter_precharge_ps", "Thermal jitter of one conversion, precharge kT/C (ps rms)"),
+    ("fine", "x_discharge_ps", "Discharge time of an x cell to its trip (ps)"),
+    ("fine", "x_cap_pf", "Capacitance of an x cell node, from its bias current and slope (pF)"),
+]
+
 DESIGN = """\
 zarquad is the receive clock IP of a four-lane 10 Gb/s serial receiver on IHP SG13G2 at 1.2 V. It is an
 all-digital PLL that multiplies a 156.25 MHz reference by 32 to a 5.0 GHz LC DCO and hands four quadrature phases
@@ -284,11 +293,20 @@ class Configuration:
             worst = f"{row['Worst']} at {row['Where']}" if row["Worst"] else "none"
             unit = f" ({row['Unit']})" if row["Unit"] else ""
             cells = [f"{row['Row']}{unit}"]
-            cells += [fmt(by_corner[c]) if c in by_corner else "" for c in CORNERS]
+            cells += [fmt(by_corner[c]) if c in by_corner else spread(values, c) for c in CORNERS]
             cells += [row["Limit"] + (", stretch" if spec.get("stretch") else ""), worst, status,
                       f"{source_of(bench, figure)}, `{bench}`"]
             rows.append(cells)
         return rows
+
+
+def spread(values, corner):
+    """Range of a statistic over samples at a corner, where its place reads "tt, 3sigma of 30 samples"."""
+    sampled = [v for v in values if v["where"].startswith(corner + ", ")]
+    if not sampled:
+        return ""
+    numbers = [v["value"] for v in sampled]
+    return f"{fmt(min(numbers))} to {fmt(max(numbers))} ({sampled[0]['where'][len(corner) + 2:]})"
 
 
 def table(header, rows):
@@ -297,11 +315,11 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def figure_rows(models):
+def figure_rows(configuration, figures):
     rows = []
-    for bench, name, label in FIGURES:
+    for bench, name, label in figures:
         corners = ["tt"] if bench == "logic" else CORNERS
-        values = [fmt(models.figures(bench, corner).get(name)) for corner in corners]
+        values = [fmt(configuration.figures(bench, corner).get(name)) for corner in corners]
         values += [""] * (len(CORNERS) - len(values))
         rows.append([label] + values + [source_of(bench, name), f"`{bench}`, `{name}`"])
     return rows
@@ -370,10 +388,11 @@ def generate(run):
         "## Drawn fine stage",
         "The drawn fine stage signs off on its own in `signoff/zq_tdc_fine.toml`.",
         table(header, fine.spec_rows()),
+        table(["Figure", "tt", "ss", "ff", "Source", "Bench, figure"], figure_rows(fine, FINE_FIGURES)),
         "## Figures behind the rows",
         "Each bench prints these figures beside its rows. \"none\" marks a figure that the bench did not print "
         "at that corner.",
-        table(["Figure", "tt", "ss", "ff", "Source", "Bench, figure"], figure_rows(models)),
+        table(["Figure", "tt", "ss", "ff", "Source", "Bench, figure"], figure_rows(models, FIGURES)),
         "## Plots",
         plots(commit),
         "## Regenerating",

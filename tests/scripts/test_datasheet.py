@@ -25,6 +25,7 @@ row,where,value,unit,netlist
 dco_low,tt,4.62626,GHz,schematic
 dco_low,ss,4.4113,GHz,schematic
 quadrature,"tt, 3sigma of 30 samples",12.17,deg,schematic
+quadrature,"tt, 3sigma of 30 samples",-1.13,deg,schematic
 """
 
 # Table rows by their header
@@ -44,7 +45,7 @@ fails("empty table fails", lambda: ds.parse_table(""), ds.DatasheetError)
 # Values with quoted where
 print("values.csv", flush=True)
 values = ds.parse_values(VALUES)
-check("three values read", len(values) == 3)
+check("four values read", len(values) == 4)
 check("value is a number", values[1]["value"] == 4.4113 and values[1]["where"] == "ss")
 check("quoted where kept whole", values[2]["where"] == "tt, 3sigma of 30 samples")
 fails("missing column fails", lambda: ds.parse_values(VALUES.replace(",netlist", "", 1)), ds.DatasheetError)
@@ -52,6 +53,10 @@ fails("short line fails", lambda: ds.parse_values(VALUES + "dco_low,ff,4.8\n"), 
 fails("garbled value fails", lambda: ds.parse_values(VALUES.replace("4.4113", "4.4.113")), ds.DatasheetError)
 fails("nan value fails", lambda: ds.parse_values(VALUES.replace("4.4113", "nan")), ds.DatasheetError)
 fails("empty file fails", lambda: ds.parse_values(""), ds.DatasheetError)
+
+check("sampled range in its corner", ds.spread(values, "tt") == "-1.13 to 12.17 (3sigma of 30 samples)",
+      ds.spread(values, "tt"))
+check("no sampled range elsewhere", ds.spread(values, "ss") == "")
 
 # Printed figures, the last of a name
 print("printed figures", flush=True)
@@ -70,7 +75,7 @@ check("blocks DCO is schematic", ds.source_of("blocks", "dco_fmin_ghz") == "sche
 check("model row is model", ds.source_of("model", "rj_ps").startswith("model"))
 check("drawn stage is extracted", ds.source_of("fine", "jitter_ps") == "extracted layout")
 fails("unknown bench fails", lambda: ds.source_of("lanes", "eye_ps"), ds.DatasheetError)
-check("every listed figure has a source", all(ds.source_of(b, n) for b, n, _ in ds.FIGURES))
+check("every listed figure has a source", all(ds.source_of(b, n) for b, n, _ in ds.FIGURES + ds.FINE_FIGURES))
 
 # Missing run folders
 print("missing inputs", flush=True)
