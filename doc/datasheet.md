@@ -32,7 +32,7 @@ The status is the one that `signoff` gave the row, and the worst value is the on
 | lock from reset release, band search included (model) (us) | 15.61 | 16.16 | 16.96 | at most 20 | 16.963 at ff | met | model fed by the corner's benches, `model` |
 | reference spur from the TDC and DCO benches (dBc) |  |  |  | at most -45, stretch | none | not measured (stretch) | model fed by the corner's benches, `model` |
 | total power at lock, typical (mW) |  |  |  | at most 80 | none | not measured | schematic, `blocks` |
-| largest quadrature phase error with no trim, 3 sigma over mismatch (deg) |  |  |  | at most 2.5 | 12.174 at tt, 3sigma of 30 samples | missed | schematic, `quadrature` |
+| largest quadrature phase error with no trim, 3 sigma over mismatch (deg) | -1.13 to 12.17 (3sigma of 30 samples) |  |  | at most 2.5 | 12.174 at tt, 3sigma of 30 samples | missed | schematic, `quadrature` |
 | largest quadrature phase error with no trim, no mismatch (deg) | 0.07747 | 0.1175 | 0.0508 | at most 2.5 | 0.11747 at ss | met | schematic, `quadrature` |
 | loop reaches and holds lock on transistors, typical | 0 |  |  | at least 1 | 0 at tt | missed | extracted layout (fine stage), behavioural oscillator, `loop` |
 | loop reaches and holds lock on transistors | 0 | 0 | 1 | at least 1 | 0 at tt | missed | extracted layout (fine stage), behavioural oscillator, `loop` |
@@ -50,6 +50,14 @@ The drawn fine stage signs off on its own in `signoff/zq_tdc_fine.toml`.
 | Row | tt | ss | ff | Limit | Worst | Status | Source, bench |
 |---|---|---|---|---|---|---|---|
 | thermal jitter of one fine-stage conversion, from .noise at the discharge bias points over the simulated slope, extracted layout (ps) | 0.091 | 0.183 | 0.04651 | at most 0.2 | 0.18305 at ss | met | extracted layout, `fine` |
+
+| Figure | tt | ss | ff | Source | Bench, figure |
+|---|---|---|---|---|---|
+| Thermal jitter of one conversion, cells (ps rms) | 0.05978 | 0.1104 | 0.0323 | extracted layout | `fine`, `jitter_cells_ps` |
+| Thermal jitter of one conversion, arm and en drivers (ps rms) | 0.05933 | 0.1317 | 0.02662 | extracted layout | `fine`, `jitter_drivers_ps` |
+| Thermal jitter of one conversion, precharge kT/C (ps rms) | 0.03444 | 0.06314 | 0.02028 | extracted layout | `fine`, `jitter_precharge_ps` |
+| Discharge time of an x cell to its trip (ps) | 306.7 | 483.3 | 214 | extracted layout | `fine`, `x_discharge_ps` |
+| Capacitance of an x cell node, from its bias current and slope (pF) | 1.642 | 1.794 | 1.492 | extracted layout | `fine`, `x_cap_pf` |
 
 ## Figures behind the rows
 
@@ -119,13 +127,13 @@ Frequency at the two fine codes of each band run of the `blocks` bench (schemati
 
 ![Lock transient](img/lock_transient.png)
 
-Left, one cold start (`zq_model case --variant cold --trace 1`) of `zq_model` built at b103340 with the parameter file of the run's `model` bench at tt, locked at 14.88 us (dotted). Right, the tuning word and TDC phase error of the `loop` bench's settling run (extracted fine stage, behavioural oscillator) at tt, ss and ff in the sign-off run of 2bf9e9d.
+Left, one cold start (`zq_model case --variant cold --trace 1`) of `zq_model` built at 143cfbd with the parameter file of the run's `model` bench at tt, locked at 14.88 us (dotted). Right, the tuning word and TDC phase error of the `loop` bench's settling run (extracted fine stage, behavioural oscillator) at tt, ss and ff in the sign-off run of 2bf9e9d.
 
 ### Phase noise by source
 
 ![Phase noise by source](img/phase_noise.png)
 
-Phase noise by source from `zq_model rows --spectrum` of `zq_model` built at b103340 with the parameter file of the run's `model` bench at tt in the sign-off run of 2bf9e9d, 0.619 ps rms in all. Each line is the mean over bands of a tenth of a decade.
+Phase noise by source from `zq_model rows --spectrum` of `zq_model` built at 143cfbd with the parameter file of the run's `model` bench at tt in the sign-off run of 2bf9e9d, 0.619 ps rms in all. Each line is the mean over bands of a tenth of a decade. The device lines are estimates from `.noise` of each block at its bias points and the simulated sensitivities, and the quantization line comes from the model's own locked records.
 
 ### Fine stage layout
 
