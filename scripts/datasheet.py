@@ -5,6 +5,7 @@ import csv
 import hashlib
 import io
 import json
+import math
 import re
 import subprocess
 import sys
@@ -126,7 +127,8 @@ def parse_table(text, origin="table.md"):
     header = cells(lines[0], 1)
     if header != TABLE_COLUMNS:
         raise DatasheetError(f"{origin}: header {header}, expected {TABLE_COLUMNS}")
-    if not all(re.fullmatch(r":?-+:?", cell) for cell in cells(lines[1], 2)) or len(cells(lines[1], 2)) != 8:
+    rule = cells(lines[1], 2)
+    if len(rule) != len(TABLE_COLUMNS) or not all(re.fullmatch(r":?-+:?", cell) for cell in rule):
         raise DatasheetError(f"{origin}: line 2 is not the header rule")
     rows = []
     for number, line in enumerate(lines[2:], start=3):
@@ -245,10 +247,10 @@ def load_limits(checkout, commit, name):
     return {spec["about"]: spec for spec in limits.get("spec", [])}
 
 
-def fmt(value):
+def number_text(value):
     if value is None:
         return "none"
-    if value == int(value) and abs(value) < 1e6:
+    if math.isfinite(value) and value == int(value) and abs(value) < 1e6:
         return str(int(value))
     return f"{value:.4g}"
 
@@ -293,7 +295,7 @@ class Configuration:
             worst = f"{row['Worst']} at {row['Where']}" if row["Worst"] else "none"
             unit = f" ({row['Unit']})" if row["Unit"] else ""
             cells = [f"{row['Row']}{unit}"]
-            cells += [fmt(by_corner[c]) if c in by_corner else spread(values, c) for c in CORNERS]
+            cells += [number_text(by_corner[c]) if c in by_corner else spread(values, c) for c in CORNERS]
             cells += [row["Limit"] + (", stretch" if spec.get("stretch") else ""), worst, status,
                       f"{source_of(bench, figure)}, `{bench}`"]
             rows.append(cells)
@@ -306,7 +308,7 @@ def spread(values, corner):
     if not sampled:
         return ""
     numbers = [v["value"] for v in sampled]
-    return f"{fmt(min(numbers))} to {fmt(max(numbers))} ({sampled[0]['where'][len(corner) + 2:]})"
+    return f"{number_text(min(numbers))} to {number_text(max(numbers))} ({sampled[0]['where'][len(corner) + 2:]})"
 
 
 def table(header, rows):
@@ -319,7 +321,7 @@ def figure_rows(configuration, figures):
     rows = []
     for bench, name, label in figures:
         corners = ["tt"] if bench == "logic" else CORNERS
-        values = [fmt(configuration.figures(bench, corner).get(name)) for corner in corners]
+        values = [number_text(configuration.figures(bench, corner).get(name)) for corner in corners]
         values += [""] * (len(CORNERS) - len(values))
         rows.append([label] + values + [source_of(bench, name), f"`{bench}`, `{name}`"])
     return rows

@@ -63,6 +63,9 @@ print("printed figures", flush=True)
 figures = ds.parse_figures("# blocks tt: running\nrj_ps = 0.6\nlocked = 1\nrj_ps = 0.7\nnote = text\n")
 check("figures read", figures == {"rj_ps": 0.7, "locked": 1.0}, str(figures))
 
+check("numbers as printed", [ds.number_text(v) for v in (4.62626, 3.0, -0.0815, None, float("nan"))]
+      == ["4.626", "3", "-0.0815", "none", "nan"])
+
 # Status and source words
 print("status and source", flush=True)
 check("met", ds.status_word("met on the schematic") == "met")
