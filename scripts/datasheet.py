@@ -86,6 +86,8 @@ FIGURES = [
     ("loop", "settle_shift_cycle", "Settling run, cycle of the gear shift (-1 for none)"),
     ("loop", "settle_worst_avg_ps", "Settling run, worst 16-sample average in the hold (ps)"),
     ("loop", "settle_held", "Settling run, held"),
+    ("loop", "locked_wander_ps_pp", "Settling run, wander over the 128-cycle hold (ps pp)"),
+    ("loop", "locked_tone_dbc", "Settling run, largest tone over the hold (dBc at 2.5 GHz)"),
     ("loop", "cycles_edges_min", "Whole transistor deck, fewest divided edges in a reference cycle"),
     ("loop", "cycles_correction_units", "Whole transistor deck, mean tuning word change (fine units)"),
     ("logic", "cases", "Logic bench cases"),
@@ -387,6 +389,10 @@ def generate(run):
         "The status is the one that `signoff` gave the row, and the worst value is the one it judged. An empty "
         "corner was not run for that row.",
         table(header, models.spec_rows()),
+        "The random jitter rows are the model's estimate from `.noise` of each block at its bias points and the "
+        "simulated sensitivities, because ngspice has no periodic noise analysis and its devices are silent in "
+        "transient. They do not contain the wander of the transistor settling run, which is given with the "
+        "`loop` figures below.",
         "## Drawn fine stage",
         "The drawn fine stage signs off on its own in `signoff/zq_tdc_fine.toml`.",
         table(header, fine.spec_rows()),

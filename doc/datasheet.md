@@ -43,6 +43,8 @@ The status is the one that `signoff` gave the row, and the worst value is the on
 | worst hold slack of the routed logic, slow and fast corners (ns) |  |  |  | at least 0 | none | not measured | routed logic, `flow` |
 | routing violations of the logic |  |  |  | at most 0 | none | not measured | routed logic, `flow` |
 
+The random jitter rows are the model's estimate from `.noise` of each block at its bias points and the simulated sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient. They do not contain the wander of the transistor settling run, which is given with the `loop` figures below.
+
 ## Drawn fine stage
 
 The drawn fine stage signs off on its own in `signoff/zq_tdc_fine.toml`.
@@ -110,6 +112,8 @@ Each bench prints these figures beside its rows. "none" marks a figure that the 
 | Settling run, cycle of the gear shift (-1 for none) | 98 | -1 | 74 | extracted layout (fine stage), behavioural oscillator | `loop`, `settle_shift_cycle` |
 | Settling run, worst 16-sample average in the hold (ps) | -22.39 | none | -14.71 | extracted layout (fine stage), behavioural oscillator | `loop`, `settle_worst_avg_ps` |
 | Settling run, held | 0 | 0 | 1 | extracted layout (fine stage), behavioural oscillator | `loop`, `settle_held` |
+| Settling run, wander over the 128-cycle hold (ps pp) | none | none | 11.93 | extracted layout (fine stage), behavioural oscillator | `loop`, `locked_wander_ps_pp` |
+| Settling run, largest tone over the hold (dBc at 2.5 GHz) | none | none | -32.29 | extracted layout (fine stage), behavioural oscillator | `loop`, `locked_tone_dbc` |
 | Whole transistor deck, fewest divided edges in a reference cycle | 1 | 1 | 1 | extracted layout (fine stage), schematic (other blocks) | `loop`, `cycles_edges_min` |
 | Whole transistor deck, mean tuning word change (fine units) | 1.484 | 3.645 | 1.992 | extracted layout (fine stage), schematic (other blocks) | `loop`, `cycles_correction_units` |
 | Logic bench cases | 73 |  |  | RTL and model | `logic`, `cases` |
