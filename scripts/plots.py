@@ -280,7 +280,7 @@ def main():
         rj_ps = plot_noise(args.model, params, args.corner, work, args.out / "phase_noise.png")
         captions["phase_noise.png"] = (
             f"Phase noise by source from `zq_model rows --spectrum` of {model_note} in the sign-off run of "
-            f"{short}, {rj_ps:.3f} ps rms in all. Each line is the mean over bands of a tenth of a decade. The "
+            f"{short}, {rj_ps:.3f} ps rms in all. Each line is the mean over bands of about a tenth of a decade. The "
             f"device lines are estimates from `.noise` of each block at its bias points and the simulated "
             f"sensitivities, and the quantization line comes from the model's own locked records.")
         (args.out / "plots.json").write_text(json.dumps({"commit": commit, "corner": args.corner,

@@ -213,12 +213,12 @@ registers written as a perfect normalization would set them, and ``loop_from_col
 or ``--lambda 0.25`` sets the low-pass before the measurements, otherwise the logic's reset value is used. The
 whole command takes about 2 s of CPU.
 
-``--spectrum FILE`` also writes the phase noise at the 2.5 GHz lane clock by source, in dBc/Hz, over 36 bands of
-a tenth of a decade from 10 kHz to 40 MHz. Each value is the band's mean density. The quantization column comes
-from the mean square of the quantization records in the band, and the others from the same densities whose
+``--spectrum FILE`` also writes the phase noise at the 2.5 GHz lane clock by source, in dBc/Hz, over 37 bands of
+about a tenth of a decade from 10 kHz to 40 MHz. Each value is the band's mean density. The quantization column
+comes from the mean square of the quantization records in the band, and the others from the same densities whose
 integrals give the ``rj_`` figures, so each column integrates to its printed figure. A band narrower than the
-records' bin spacing (9.5 kHz) holds no quantization and prints ``nan``. The printed figures do not change with
-the option. ``scripts/plots.py`` draws the datasheet's phase noise plot from this file.
+records' bin spacing (9.5 kHz) holds no quantization and prints ``nan``. The printed figures do not change with the
+option. ``scripts/plots.py`` draws the datasheet's phase noise plot from this file.
 
 .. list-table::
    :header-rows: 1

@@ -131,13 +131,13 @@ Frequency at the two fine codes of each band run of the `blocks` bench (schemati
 
 ![Lock transient](img/lock_transient.png)
 
-Left, one cold start (`zq_model case --variant cold --trace 1`) of `zq_model` built at 143cfbd with the parameter file of the run's `model` bench at tt, locked at 14.88 us (dotted). Right, the tuning word and TDC phase error of the `loop` bench's settling run (extracted fine stage, behavioural oscillator) at tt, ss and ff in the sign-off run of 2bf9e9d.
+Left, one cold start (`zq_model case --variant cold --trace 1`) of `zq_model` built at 5c2a319 with the parameter file of the run's `model` bench at tt, locked at 14.88 us (dotted). Right, the tuning word and TDC phase error of the `loop` bench's settling run (extracted fine stage, behavioural oscillator) at tt, ss and ff in the sign-off run of 2bf9e9d.
 
 ### Phase noise by source
 
 ![Phase noise by source](img/phase_noise.png)
 
-Phase noise by source from `zq_model rows --spectrum` of `zq_model` built at 143cfbd with the parameter file of the run's `model` bench at tt in the sign-off run of 2bf9e9d, 0.619 ps rms in all. Each line is the mean over bands of a tenth of a decade. The device lines are estimates from `.noise` of each block at its bias points and the simulated sensitivities, and the quantization line comes from the model's own locked records.
+Phase noise by source from `zq_model rows --spectrum` of `zq_model` built at 5c2a319 with the parameter file of the run's `model` bench at tt in the sign-off run of 2bf9e9d, 0.619 ps rms in all. Each line is the mean over bands of about a tenth of a decade. The device lines are estimates from `.noise` of each block at its bias points and the simulated sensitivities, and the quantization line comes from the model's own locked records.
 
 ### Fine stage layout
 
