@@ -15,7 +15,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the fine stage's GDS as a PNG for the docs")
     parser.add_argument("--gds", default=ROOT / "build/layout/zq_tdc_fine.gds", type=Path)
     parser.add_argument("--out", default=ROOT / "doc/img/zq_tdc_fine_layout.png", type=Path)
-    parser.add_argument("--width", default=1400, type=int)
+    parser.add_argument("--width", default=1000, type=int)
     args = parser.parse_args()
 
     if not args.gds.is_file():
