@@ -483,6 +483,15 @@ CI past 90 minutes with the drawn stage in the loop
   after that, ran the specification for 76.4 minutes and the faults for 9.4, and took 86 minutes 21 seconds in all.
   The ``tdc`` ramps ended with the loop runs, so the next cut must shorten both chains.
 
+Sign-off with sixteen jobs
+  In the clean-clone CI run of 2bf9e9d the sign-off handed its eight jobs to ``blocks``, ``tdc`` and ``model``
+  first, as the locked rows order them, then to the 33 quadrature runs as ``blocks`` and ``model`` ended
+  (14 to 18 minutes in), and to ``loop`` only at 22.5 minutes, read from the run folders' file times. The
+  whole run is CPU-bound until the last ``tdc`` ramp ends (65 to 69 minutes), after which three settling
+  runs and little else held the cores for 7 minutes. ``scripts/signoff_all.sh`` therefore runs the models
+  configuration with ``-j 16``, so that the quadrature runs take the spare jobs at once and the loop's gain
+  runs start beside the block and model runs. The work and every bench's own slots are unchanged.
+
 Model build race
   A parallel build (``make -j4 tools model-bin``) once linked ``zq_model`` against a half-written
   ``libverilated.a``, because the cold Verilator build was a rule with two plain targets, which make ran twice
