@@ -18,22 +18,22 @@ Rinn srcn in 100
 
 * reference, enabled through a kit buffer, its DCO output into the DCO's bias diode
 Xben en vdd vdd vss sg13g2_buf_1
-Xref vdd vss en ibd ibc ibr zq_iref
+Xref vdd vss en ibd ibc_m ibr_m zq_iref
+Vacml ibc_m ibc 0
+Vabuf ibr_m ibr 0
 XLd ibd ibd vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u m=1
 Cw_ibc ibc vss 5f
 
-* buffers on a fixed bias, so only the divider's own bias moves with the supply
-Iibb vdd ibb 200u
-Cw_ibb ibb vss 4f
-Xbr ibr ibr vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4
+* buffers on the reference's own output, as in the loop, so ck0 carries both bias pushings
+Cw_ibr ibr vss 10f
 
 XDUT vdd vss ip in ibc i_p i_n q_p q_n zq_cml_div2
 
 * four buffers at their own loads
-XB0 vdd vss i_p i_n ibb ck0 zq_c2c_buf
-XB90 vdd vss q_p q_n ibb ck90 zq_c2c_buf
-XB180 vdd vss i_n i_p ibb ck180 zq_c2c_buf
-XB270 vdd vss q_n q_p ibb ck270 zq_c2c_buf
+XB0 vdd vss i_p i_n ibr ck0 zq_c2c_buf
+XB90 vdd vss q_p q_n ibr ck90 zq_c2c_buf
+XB180 vdd vss i_n i_p ibr ck180 zq_c2c_buf
+XB270 vdd vss q_n q_p ibr ck270 zq_c2c_buf
 XL00 ck0 vss zq_lane
 XL01 ck0 vss zq_lane
 XL02 ck0 vss zq_lane
@@ -93,6 +93,8 @@ foreach d -0.03 0 0.03
   let duty = 100*((tf1 - tr1) + (tf2 - tr2))/2/((tr2 - tr1)/4)
   meas tran vimax max vi from=3n to=6n
   meas tran vib avg v(ibc) from=3n to=6n
+  meas tran icml avg i(Vacml) from=3n to=6n
+  meas tran ibuf avg i(Vabuf) from=3n to=6n
   echo "progress: supply step $d done"
 
 * keep the figures as strings, because every run starts a new plot
@@ -100,6 +102,8 @@ foreach d -0.03 0 0.03
     set dlo = $&dsum
     set clo = $&csum
     set slo = $&vimax
+    set cmllo = $&icml
+    set buflo = $&ibuf
   end
   if $d = 0
     set dnom = $&dsum
@@ -107,11 +111,15 @@ foreach d -0.03 0 0.03
     set snom = $&vimax
     set dutynom = $&duty
     set vbias = $&vib
+    set cmlnom = $&icml
+    set bufnom = $&ibuf
   end
   if $d > 0
     set dhi = $&dsum
     set chi = $&csum
     set shi = $&vimax
+    set cmlhi = $&icml
+    set bufhi = $&ibuf
   end
 end
 
@@ -120,6 +128,10 @@ let divbuf_ps = $cnom*1e12
 let div_push = ($dhi - $dlo)/60e-3*1e12
 let divbuf_push = ($chi - $clo)/60e-3*1e12
 let swing_push = ($shi - $slo)/$snom/0.06*100
+let cml_push = ($cmlhi - $cmllo)/$cmlnom/0.06*100
+let buf_push = ($bufhi - $buflo)/$bufnom/0.06*100
+let cml_ua = $cmlnom*1e6
+let buf_ua = $bufnom*1e6
 echo "div_delay_ps = $&div_ps"
 echo "div_delay_push_fs_per_mv = $&div_push"
 echo "divbuf_delay_ps = $&divbuf_ps"
@@ -128,6 +140,10 @@ echo "div_duty_ck0_pct = $dutynom"
 echo "div_swing_v = $snom"
 echo "div_swing_push_pct_per_v = $&swing_push"
 echo "div_bias_input_v = $vbias"
+echo "iref_cml_ua = $&cml_ua"
+echo "iref_cml_push_pct_per_v = $&cml_push"
+echo "iref_buf_ua = $&buf_ua"
+echo "iref_buf_push_pct_per_v = $&buf_push"
 quit
 .endc
 .end

@@ -7,12 +7,15 @@
 .param tsel1=9.15n
 .param tsel2=18.9n
 .param searches=1
+* ck2q=1 runs only to the first fb edges, dvret offsets the retiming block's own supply
+.param ck2q=0
+.param dvret=0
 
 * ramp the supplies from zero, the retiming block on its own source
 * Every run starts from zero with uic, which skips the operating point of the floating
 * dynamic nodes. Reset is held through the ramp.
 Vdd vdd 0 PWL(0 0 50p {vdd})
-Vret vdd_ret 0 PWL(0 0 50p {vdd})
+Vret vdd_ret 0 PWL(0 0 50p {vdd+dvret})
 Vss vss 0 0
 
 * drive the divider clock and the retiming clocks through 100 ohm each
@@ -54,7 +57,27 @@ Cw7 sel vss 5f
 .options method=trap klu
 .csparam vsup={vdd}
 .csparam searches={searches}
+.csparam ck2q={ck2q}
+.csparam dvret={dvret}
 .control
+* the pushing run stops after the first fb edges and prints their delays alone
+if ck2q > 0.5
+  echo "running clock to output, supply offset $&dvret"
+  tran 4p 7n 0 4p uic
+  let vmid = vsup/2
+  let vret = (vsup + dvret)/2
+  let tper = 1/2.5e9
+  meas tran tck0 when v(ck0)=$&vmid rise=1
+  meas tran trstn when v(rstn)=$&vmid rise=1
+  meas tran tr1 when v(fb)=$&vret rise=1 td=$&trstn
+  meas tran tf1 when v(fb)=$&vret fall=1 td=$&tr1
+  let retime_ck2q_ps = (tr1 - tck0 - floor((tr1 - tck0)/tper)*tper)*1e12
+  let retime_ck2q_fall_ps = (tf1 - tck0 - floor((tf1 - tck0)/tper)*tper)*1e12
+  echo "retime_ck2q_ps = $&retime_ck2q_ps"
+  echo "retime_ck2q_fall_ps = $&retime_ck2q_fall_ps"
+  quit
+end
+
 * vectors die with their plot, so each run prints its own figures and the searches keep
 * their state in shell variables
 

@@ -7,9 +7,11 @@
 .param tstart=1n
 * thresholds=1 adds the code thresholds, 144 short runs from the resting state
 .param thresholds=0
+* offset of the flash's own supply, the drivers staying at vdd
+.param dvflash=0
 
 Vdd vdd 0 {vdd}
-Vflash vfl 0 {vdd}
+Vflash vfl 0 {vdd+dvflash}
 Vss vss 0 0
 
 * reference and stop through kit drivers, the stop period longer by one step so the interval ramps
@@ -53,10 +55,12 @@ XL15 vss therm15 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 .csparam thresholds={thresholds}
 .csparam tref={tref}
 .csparam vsup={vdd}
+.csparam dvflash={dvflash}
 .control
 let tstop = tstart + nconv*tref
 tran 2p $&tstop 0 32p uic
-let half = vsup/2
+let half = (vsup + dvflash)/2
+let pin = vsup/2
 
 * tap from the line's own nodes in the second conversion
 let t2 = tstart + tref
@@ -66,6 +70,15 @@ let flash_tap_ps = (tap15 - tap0)/15*1e12
 let flash_range_ps = 16*flash_tap_ps
 print flash_tap_ps
 print flash_range_ps
+
+* start pin to tap 0 and stop pin to the latch clock, in the same conversion
+meas tran tstartpin when v(start)=$&pin rise=1 td=$&t2
+meas tran tstoppin when v(stop)=$&pin rise=1 td=$&t2
+meas tran tclock when v(xdut.h)=$&half rise=1 td=$&tstoppin
+let flash_start_path_ps = (tap0 - tstartpin)*1e12
+let flash_stop_path_ps = (tclock - tstoppin)*1e12
+print flash_start_path_ps
+print flash_stop_path_ps
 
 * residue t(rs_b) - t(rs_a) over the ramp, skipping the first two conversions and both saturated ends
 let xmin = 1
@@ -108,23 +121,27 @@ while k < nconv
   end
   let k = k + 1
 end
-let residue_mean_ps = xsum/count
-let residue_min_ps = xmin
-let residue_max_ps = xmax
-print residue_mean_ps
-print residue_min_ps
-print residue_max_ps
+if count > 0
+  let residue_mean_ps = xsum/count
+  let residue_min_ps = xmin
+  let residue_max_ps = xmax
+  print residue_mean_ps
+  print residue_min_ps
+  print residue_max_ps
+end
 
 * power over whole reference periods
-let tfrom = tstart + 2*tref
-meas tran iflash avg i(Vflash) from=$&tfrom to=$&tstop
-let flash_power_mw = -iflash*vsup*1e3
-print flash_power_mw
+if nconv > 2
+  let tfrom = tstart + 2*tref
+  meas tran iflash avg i(Vflash) from=$&tfrom to=$&tstop
+  let flash_power_mw = -iflash*(vsup + dvflash)*1e3
+  print flash_power_mw
+end
 
 * Reset margins from the second conversion to the last but one. A reset starts when h falls and
 * ends when the latch node of a set latch is back at 90 % of the supply. A crossing that is not
 * found leaves the end at the run's end, so the margin comes out negative.
-let high = 0.9*vsup
+let high = 0.9*(vsup + dvflash)
 let start_margin = 1
 let rs_margin = 1
 let end_margin = 1
@@ -137,9 +154,9 @@ while k < nconv - 1
   let tsample = tk + tref/2
   let tfall = tstop
   let treset = tstop
-  meas tran tfall when v(start)=$&half fall=1 td=$&tk
+  meas tran tfall when v(start)=$&pin fall=1 td=$&tk
   meas tran treset when v(xdut.h)=$&half fall=1 td=$&tfall
-  meas tran tnext when v(start)=$&half rise=1 td=$&tfall
+  meas tran tnext when v(start)=$&pin rise=1 td=$&tfall
 
   * a residue edge is used once it has risen, and released when it falls again
   let tafall = tk

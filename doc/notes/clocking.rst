@@ -90,12 +90,13 @@ lies between the lowest and the highest working one found so far, since it canno
 At tt and ff that leaves three runs. The bare measurements ``ta``, ``tb``, ``vimax``, ``ckmax``
 and ``ckmin`` are those of the last run, which is 5.7 GHz at ss, where 6.2 GHz fails.
 
-``benches/zq_cml_div2_supply.sp`` drives the divider in the same way, but takes its bias from the
-real ``zq_iref`` on the same supply, enabled through a kit buffer, while the buffers keep a fixed
-200 uA. It runs at 30 mV below, at and above the corner's supply, and prints the delay from the
-input crossing to the rising I crossing and to ``ck0`` at mid-supply (six cycles), their change
-per mV, the duty cycle of ``ck0``, the differential swing and its change per volt as a
-percentage, and the voltage at ``ib``. A run takes about 80 s of CPU.
+``benches/zq_cml_div2_supply.sp`` drives the divider in the same way, but takes the bias of the
+divider and of the four buffers from the real ``zq_iref`` on the same supply, enabled through a
+kit buffer, as in ``zq_pll``. It runs at 30 mV below, at and above the corner's supply, and
+prints the delay from the input crossing to the rising I crossing and to ``ck0`` at mid-supply
+(six cycles), their change per mV, the duty cycle of ``ck0``, the differential swing and its
+change per volt as a percentage, the voltage at ``ib``, and the reference's ``ib_cml`` and
+``ib_buf`` currents with their change per volt. A run takes 40 to 80 s of CPU.
 
 ``benches/zq_c2c_buf.sp`` drives one buffer with 30 ps trapezoids through 640 ohm, the
 divider's load resistance, with the common mode tied to the supply as at the divider, and
