@@ -12,12 +12,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import zqbench as zb  # noqa: E402
 import zqnoise  # noqa: E402
 
-# Parameters that zq_model rows reads, and the divider's pushing for its supply jitter
+# Parameters that zq_model rows reads, and the divider's own pushing beside its output path's
 ROW_PARAMETERS = ["dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v",
                   "dco_drift_mhz_per_k", "corner_temp_c", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz",
                   "flash_tap_ps", "tdc_noise_ps", "div16_restart_cycles", "retime_step_ps", "retime_ck2q_ps",
-                  "tdc_offset_ps", "divbuf_jitter_fs", "retime_jitter_fs", "buffer_push_fs_per_mv"]
+                  "tdc_offset_ps", "divbuf_jitter_fs", "retime_jitter_fs", "divbuf_delay_push_fs_per_mv",
+                  "retime_push_fs_per_mv", "tdc_push_fs_per_mv"]
 PARAMETERS = ROW_PARAMETERS + ["div_delay_push_fs_per_mv"]
+
+# Supply runs of the retiming flops and the flash, either side of the corner's supply
+# A one-sided step from the nominal run read the flash tap's pushing 13 % low at tt, because the line slows
+# faster below the supply than it speeds up above it.
+SUPPLY_STEPS = {"low": -zb.PUSH_STEP_V, "high": zb.PUSH_STEP_V}
+RETIME_SUPPLY_RUN = {"searches": 0, "ck2q": 1}
+FLASH_SUPPLY_RUN = {"nconv": 2}
+FLASH_PATHS = ("flash_start_path_ps", "flash_tap_ps", "flash_stop_path_ps")
+
+# Lock point in taps past tap 0, where the flash count leaves 0
+LOCK_TAPS = 2.0
 
 # DCO runs
 BAND_RUN = zb.DCO_SHORT_CODES
@@ -181,25 +193,34 @@ class Model:
         figures = zb.dco_code(self.bench, coarse, PUSH_RUN, temp=other, name="dco_drift")
         return figures["dco_f_ghz"], other - temp
 
-    # buffer and divider pushing, flash tap, TDC noise, retiming and restart
+    # output path and feedback pushing, TDC noise, retiming and restart
     def others(self):
         decks = {
             "retime": ("benches/zq_retime.sp", {"searches": 0}, ["retime_step_ps", "retime_ck2q_ps"]),
             "div16": ("benches/zq_tspc_div16.sp", {"sweep": 0}, ["div16_restart_cycles"]),
-            "div2_supply": ("benches/zq_cml_div2_supply.sp", None, ["div_delay_push_fs_per_mv"]),
+            "div2_supply": ("benches/zq_cml_div2_supply.sp", None,
+                            ["div_delay_push_fs_per_mv", "divbuf_delay_push_fs_per_mv", "iref_cml_push_pct_per_v",
+                             "iref_buf_push_pct_per_v"]),
             "tdc_noise": ("benches/zq_tdc_noise.sp", None, ["tdc_noise_ps"]),
             "retime_noise": ("benches/zq_retime_noise.sp", None, ["retime_edge_ua", "retime_noise_pa_per_rthz"]),
-            "buffer": ("benches/zq_c2c_buf.sp", None, ["push_fs_per_mv"]),
         }
+        supply = {}
+        for side, step in SUPPLY_STEPS.items():
+            supply[f"retime_{side}"] = ("benches/zq_retime.sp", {**RETIME_SUPPLY_RUN, "dvret": f"{step:.3f}"},
+                                        ["retime_ck2q_ps"])
+            supply[f"flash_{side}"] = ("benches/zq_tdc_flash.sp", {**FLASH_SUPPLY_RUN, "dvflash": f"{step:.3f}"},
+                                       list(FLASH_PATHS))
         self.oscillator_queued.wait()
         jobs = [self.bench.submit(self.bench.deck, deck, name, params, required)
                 for name, (deck, params, required) in decks.items()]
-        results = dict(zip(decks, (figures for figures, _ in self.bench.wait(jobs))))
+        jobs += [self.bench.submit(self.bench.deck, deck, name, params, required, group="supply")
+                 for name, (deck, params, required) in supply.items()]
+        runs = {**decks, **supply}
+        results = dict(zip(runs, (figures for figures, _ in self.bench.wait(jobs))))
         for name, figure in (("retime", "retime_step_ps"), ("retime", "retime_ck2q_ps"),
                              ("div16", "div16_restart_cycles"), ("div2_supply", "div_delay_push_fs_per_mv"),
-                             ("tdc_noise", "tdc_noise_ps")):
+                             ("div2_supply", "divbuf_delay_push_fs_per_mv"), ("tdc_noise", "tdc_noise_ps")):
             self.put(figure, results[name][figure], decks[name][0])
-        self.put("buffer_push_fs_per_mv", results["buffer"]["push_fs_per_mv"], decks["buffer"][0])
 
         # retimed edge jitter, the pull-up's noise charge over its current
         # The white noise current integrates over the clock-to-output time, which is the time
@@ -208,6 +229,18 @@ class Model:
         self.put("retime_jitter_fs", retime_jitter_fs(noise["retime_noise_pa_per_rthz"], noise["retime_edge_ua"],
                                                       results["retime"]["retime_ck2q_ps"]),
                  f"{decks['retime_noise'][0]} and {decks['retime'][0]}")
+
+        # the reference's bias outputs, which the output path's run carries
+        for figure in ("iref_cml_push_pct_per_v", "iref_buf_push_pct_per_v"):
+            self.bench.figures[figure] = results["div2_supply"][figure]
+
+        # retiming delay and TDC interval at the lock point, each against its own supply
+        either = f"{zb.PUSH_STEP_V * 1000:.0f} mV either side"
+        self.put("retime_push_fs_per_mv", delay_pushing(results["retime_low"]["retime_ck2q_ps"],
+                                                        results["retime_high"]["retime_ck2q_ps"]),
+                 f"benches/zq_retime.sp (ck2q=1, its own supply {either})")
+        self.put("tdc_push_fs_per_mv", interval_pushing(results["flash_low"], results["flash_high"], LOCK_TAPS),
+                 f"benches/zq_tdc_flash.sp (its own supply {either}, {LOCK_TAPS:g} taps past tap 0)")
 
     # parameters from the measurement modules, each with the decks it ran
     def module(self, module, figures_of, recorder, prefix=None, required=()):
@@ -263,6 +296,32 @@ def retime_jitter_fs(density_pa, current_ua, window_ps):
     if density <= 0 or current <= 0 or window <= 0:
         raise zb.BenchError(f"retime noise: density {density}, current {current}, window {window}")
     return 1e15 * (density ** 2 * window / 2) ** 0.5 / current
+
+
+def delay_pushing(low_ps, high_ps):
+    """Delay pushing in fs/mV from the delays at -PUSH_STEP_V and +PUSH_STEP_V, with its sign."""
+    for delay in (low_ps, high_ps):
+        if not (isinstance(delay, (int, float)) and math.isfinite(delay) and delay > 0):
+            raise zb.BenchError(f"supply run delay {delay!r} ps is not a delay")
+    return (high_ps - low_ps) * 1000 / (2 * zb.PUSH_STEP_V * 1000)
+
+
+def lock_interval_ps(figures, taps):
+    """Interval from the start pin to the stop pin at which the stop reaches the latches `taps` taps past tap 0."""
+    missing = [name for name in FLASH_PATHS if name not in figures]
+    if missing:
+        raise zb.BenchError(f"flash supply run gave no {', '.join(missing)}")
+    start, tap, stop = (figures[name] for name in FLASH_PATHS)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (start, tap, stop)):
+        raise zb.BenchError(f"flash supply run gave {start!r}, {tap!r}, {stop!r} ps")
+    if not 20.0 < tap < 200.0 or start <= 0 or stop <= 0:
+        raise zb.BenchError(f"flash supply run: tap {tap:.1f} ps, start path {start:.1f} ps, stop path {stop:.1f} ps")
+    return start + taps * tap - stop
+
+
+def interval_pushing(low, high, taps):
+    """TDC interval pushing in fs/mV at the lock point, from the flash runs at -PUSH_STEP_V and +PUSH_STEP_V."""
+    return (lock_interval_ps(high, taps) - lock_interval_ps(low, taps)) * 1000 / (2 * zb.PUSH_STEP_V * 1000)
 
 
 def parameter_text(corner, params):
@@ -334,6 +393,7 @@ def run():
     bench.figures.update(figures)
     bench.figures["model_estimated_figures"] = 0
     bench.figures["tdc_model_cpu_s"] = bench.group_cpu("tdc_model")
+    bench.figures["supply_runs_cpu_s"] = bench.group_cpu("supply")
     bench.report()
 
 

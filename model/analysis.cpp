@@ -4,6 +4,7 @@
 #include "plant.hpp"
 #include "spectrum.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -124,26 +125,31 @@ double oscillator_through_loop(const Filter& filter, double noise_1mhz_dbc, doub
         low, high));
 }
 
-SupplyJitter supply_jitter(const Filter& filter, double amplitude, double pushing, double delay_pushing,
-                           double carrier, double low, double high)
+SupplyJitter supply_jitter(const Filter& filter, double amplitude, const SupplyPaths& paths, double carrier,
+                           double low, double high)
 {
+    if (!(low > 0 && high > low) || high >= FREF / 2)
+        throw std::invalid_argument("the ripple sweep must lie between 0 and half the reference");
     const double sample_rate = FREF;
     SupplyJitter worst;
     for (int i = 0; i <= 400; ++i) {
         const double f = low * std::pow(high / low, i / 400.0);
-        const double high_pass = std::abs(1.0 - closed_loop(filter, f, sample_rate));
-        const double oscillator = 2 * std::fabs(pushing) * amplitude / (2 * PI * f * carrier) * high_pass;
-        const double output_path = 2 * std::fabs(delay_pushing) * amplitude;
-        if (oscillator + output_path > worst.peak_to_peak)
-            worst = {oscillator + output_path, f, oscillator, output_path};
+        const std::complex<double> closed = closed_loop(filter, f, sample_rate);
+        SupplyJitter now;
+        now.frequency = f;
+        const double high_pass = std::abs(1.0 - closed);
+        now.oscillator = 2 * std::fabs(paths.oscillator) * amplitude / (2 * PI * f * carrier) * high_pass;
+
+        // The divider and the ck0 buffer also feed the retiming flops, so their delay reaches the lanes through
+        // 1 - H, which peaks above 1 past the bandwidth. Take the larger of that and the bare delay.
+        now.output_path = 2 * std::fabs(paths.output_path) * amplitude * std::max(1.0, high_pass);
+        now.feedback = 2 * std::fabs(paths.feedback) * amplitude * std::abs(closed);
+        now.tdc = 2 * std::fabs(paths.tdc) * amplitude * std::abs(closed);
+        now.peak_to_peak = now.oscillator + now.output_path + now.feedback + now.tdc;
+        if (now.peak_to_peak > worst.peak_to_peak)
+            worst = now;
     }
     return worst;
-}
-
-double output_path_pushing(double divider_fs_per_mv, double buffer_fs_per_mv)
-{
-    // Both delay the same edge from one supply, so they add with their signs
-    return (divider_fs_per_mv + buffer_fs_per_mv) * 1e-15 * 1e3;
 }
 
 }

@@ -43,17 +43,25 @@ double white_through_loop(const Filter& filter, double sigma, double rate, doubl
 double oscillator_through_loop(const Filter& filter, double noise_1mhz_dbc, double corner, double carrier,
                                double low, double high);
 
-// Peak-to-peak jitter in s of a supply sine: pushing in Hz/V through abs(1 - H) plus a delay pushing in s/V
+// Supply pushing of each path that the ripple reaches
+struct SupplyPaths {
+    double oscillator = 0;   // DCO pushing, Hz/V, through abs(1 - H)
+    double output_path = 0;  // divider and buffer delay pushing, s/V, outside the loop or through abs(1 - H)
+    double feedback = 0;     // retiming delay pushing, s/V, through abs(H)
+    double tdc = 0;          // TDC interval pushing at the lock point, s/V, through abs(H)
+};
+
+// Peak-to-peak jitter in s of a supply sine, the worst over a log sweep, with each path's share there
+// The paths add by magnitude, because each one's phase against the ripple is not carried.
 struct SupplyJitter {
     double peak_to_peak = 0;
     double frequency = 0;
-    double oscillator = 0;    // DCO share at the worst frequency, s pp
-    double output_path = 0;   // delay pushing share, s pp
+    double oscillator = 0;
+    double output_path = 0;
+    double feedback = 0;
+    double tdc = 0;
 };
-SupplyJitter supply_jitter(const Filter& filter, double amplitude, double pushing, double delay_pushing,
-                           double carrier, double low, double high);
-
-// Delay pushing of the output path in s/V, from the CML divider's and the buffer's in fs/mV
-double output_path_pushing(double divider_fs_per_mv, double buffer_fs_per_mv);
+SupplyJitter supply_jitter(const Filter& filter, double amplitude, const SupplyPaths& paths, double carrier,
+                           double low, double high);
 
 }

@@ -38,10 +38,12 @@ const char* const ROW_PARAMETERS[] = {
     "dco_fmin_ghz", "dco_band_step_mhz", "dco_fine_unit_mhz", "dco_push_mhz_per_v", "dco_drift_mhz_per_k",
     "corner_temp_c", "dco_pn_1mhz_dbc_hz", "dco_flicker_corner_khz", "flash_tap_ps", "tdc_noise_ps",
     "div16_restart_cycles", "retime_step_ps", "retime_ck2q_ps", "tdc_offset_ps", "divbuf_jitter_fs",
-    "retime_jitter_fs", "buffer_push_fs_per_mv", "div_delay_push_fs_per_mv"};
+    "retime_jitter_fs", "divbuf_delay_push_fs_per_mv", "retime_push_fs_per_mv", "tdc_push_fs_per_mv"};
 
 constexpr double RIPPLE_AMPLITUDE = 5e-3;  // 10 mV peak to peak
 constexpr double PUSH_LIMIT = 44e6;        // pushing the specification allows, Hz/V
+constexpr double RIPPLE_LOW = 1e5;
+constexpr double RIPPLE_HIGH = 50e6;
 constexpr long WANDER_HOLD = 128;          // cycles, as the transistor loop's hold
 
 class Options {
@@ -472,15 +474,20 @@ int rows_command(const Options& options)
     const double total = std::sqrt(quantization * quantization + tdc_thermal * tdc_thermal + dco * dco +
                                    reference * reference + divbuf * divbuf + retime * retime);
 
-    // supply ripple: DCO pushing through the loop's high-pass with the gain 10 % low, divider and buffer delay
-    // at the output
+    // supply ripple with the gain 10 % below the fitted one
+    // The normalization holds the gain within 10 % of its set point, and the fitted gain is the set point
+    // that this model's normalization reached.
     Filter low = filter;
     low.gain = 0.9 * filter.gain;
-    const double output_push = output_path_pushing(params.get("div_delay_push_fs_per_mv"),
-                                                   params.get("buffer_push_fs_per_mv"));
-    const SupplyJitter supply = supply_jitter(low, RIPPLE_AMPLITUDE, params.get("dco_push_mhz_per_v") * 1e6,
-                                              output_push, FNOM, 1e5, 50e6);
-    const SupplyJitter supply_limit = supply_jitter(low, RIPPLE_AMPLITUDE, PUSH_LIMIT, output_push, FNOM, 1e5, 50e6);
+    SupplyPaths paths;
+    paths.oscillator = params.get("dco_push_mhz_per_v") * 1e6;
+    paths.output_path = params.get("divbuf_delay_push_fs_per_mv") * 1e-12;
+    paths.feedback = params.get("retime_push_fs_per_mv") * 1e-12;
+    paths.tdc = params.get("tdc_push_fs_per_mv") * 1e-12;
+    const SupplyJitter supply = supply_jitter(low, RIPPLE_AMPLITUDE, paths, FNOM, RIPPLE_LOW, RIPPLE_HIGH);
+    SupplyPaths forced = paths;
+    forced.oscillator = PUSH_LIMIT;
+    const SupplyJitter supply_limit = supply_jitter(low, RIPPLE_AMPLITUDE, forced, FNOM, RIPPLE_LOW, RIPPLE_HIGH);
 
     std::printf("# rj_ps is an estimate from device noise and simulated sensitivities, 10 kHz to 40 MHz\n");
     if (measured) {
@@ -525,11 +532,16 @@ int rows_command(const Options& options)
     }
     print("tracking_fine_low", fine_low);
     print("tracking_fine_high", fine_high);
+    print("sj_loop_gain", low.gain);
     print("sj_ps_pp", supply.peak_to_peak * 1e12);
     print("sj_dco_ps_pp", supply.oscillator * 1e12);
     print("sj_output_path_ps_pp", supply.output_path * 1e12);
+    print("sj_feedback_ps_pp", supply.feedback * 1e12);
+    print("sj_tdc_ps_pp", supply.tdc * 1e12);
     print("sj_worst_mhz", supply.frequency / 1e6);
     print("sj_44mhz_per_v_ps_pp", supply_limit.peak_to_peak * 1e12);
+    print("sj_44mhz_per_v_dco_ps_pp", supply_limit.oscillator * 1e12);
+    print("sj_44mhz_per_v_worst_mhz", supply_limit.frequency / 1e6);
     print("loop_from_cold_start", from_cold_start);
     print("lock_failures", lock_failures);
     if (lock_failures > 0)

@@ -46,6 +46,28 @@ print("test_model_params: pushing")
 check(abs(zb.pushing(5.0, 5.0009) - 15.0) < 1e-6, "pushing_rising", str(zb.pushing(5.0, 5.0009)))
 check(abs(zb.pushing(5.0009, 5.0) - 15.0) < 1e-6, "pushing_falling", str(zb.pushing(5.0009, 5.0)))
 
+# Check the delay pushing from the two supply runs, with its sign in both orders
+print("test_model_params: supply runs")
+check(abs(model.delay_pushing(55.8, 51.0) + 80.0) < 1e-9, "delay_pushing_falling", str(model.delay_pushing(55.8, 51.0)))
+check(abs(model.delay_pushing(51.0, 55.8) - 80.0) < 1e-9, "delay_pushing_rising", str(model.delay_pushing(51.0, 55.8)))
+fails("delay_pushing_nan_fails", model.delay_pushing, math.nan, 51.0)
+fails("delay_pushing_text_fails", model.delay_pushing, 55.8, "51.0")
+fails("delay_pushing_zero_fails", model.delay_pushing, 0.0, 51.0)
+
+# Check the TDC interval at the lock point: 86 + 2 x 72 - 90 ps, then its pushing from a faster line
+flash = {"flash_start_path_ps": 86.0, "flash_tap_ps": 72.0, "flash_stop_path_ps": 90.0}
+check(abs(model.lock_interval_ps(flash, 2.0) - 140.0) < 1e-9, "lock_interval", str(model.lock_interval_ps(flash, 2.0)))
+faster = {"flash_start_path_ps": 85.4, "flash_tap_ps": 69.0, "flash_stop_path_ps": 89.4}
+pushing = model.interval_pushing(flash, faster, 2.0)
+check(abs(pushing + 100.0) < 1e-9, "interval_pushing", str(pushing))
+check(abs(model.interval_pushing(faster, flash, 2.0) - 100.0) < 1e-9, "interval_pushing_swapped", "")
+stop_only = dict(flash, flash_stop_path_ps=87.0)
+check(abs(model.interval_pushing(flash, stop_only, 2.0) - 50.0) < 1e-9, "interval_pushing_stop_sign",
+      str(model.interval_pushing(flash, stop_only, 2.0)))
+fails("lock_interval_missing_fails", model.lock_interval_ps, {"flash_tap_ps": 72.0}, 2.0)
+fails("lock_interval_tap_fails", model.lock_interval_ps, dict(flash, flash_tap_ps=7.2), 2.0)
+fails("lock_interval_garbled_fails", model.lock_interval_ps, dict(flash, flash_stop_path_ps="90"), 2.0)
+
 # Check the retimed edge jitter: 1 pA/rtHz over 50 ps at 100 uA is 50 fs
 print("test_model_params: retime jitter")
 jitter = model.retime_jitter_fs(1.0, 100.0, 50.0)

@@ -10,6 +10,7 @@
 #include <cmath>
 #include <map>
 #include <random>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -234,36 +235,72 @@ TEST(oscillator_noise_without_a_loop)
 
 TEST(supply_jitter_known_answer)
 {
-    // with no loop gain the worst is at the lowest ripple frequency, and the delay pushing adds by magnitude
+    // with no loop gain the DCO term is worst at the lowest ripple frequency and the loop passes nothing
     Filter open;
     open.gain = 1e-9;
-    const double expected = 2 * (15e6 * 5e-3 / (2 * PI * 1e5 * FNOM) + 200e-15 * 1e3 * 5e-3);
-    const SupplyJitter plus = supply_jitter(open, 5e-3, 15e6, 200e-12, FNOM, 1e5, 50e6);
-    const SupplyJitter minus = supply_jitter(open, 5e-3, 15e6, -200e-12, FNOM, 1e5, 50e6);
-    check::near(plus.peak_to_peak / expected, 1.0, 1e-3, "peak to peak");
+    SupplyPaths paths;
+    paths.oscillator = 15e6;
+    paths.output_path = 200e-12;
+    const double oscillator = 2 * 15e6 * 5e-3 / (2 * PI * 1e5 * FNOM);
+    const SupplyJitter plus = supply_jitter(open, 5e-3, paths, FNOM, 1e5, 50e6);
+    check::near(plus.peak_to_peak / (oscillator + 2e-12), 1.0, 1e-3, "peak to peak");
     check::near(plus.frequency, 1e5, 1, "worst frequency");
-    check::near(minus.peak_to_peak, plus.peak_to_peak, 1e-18, "sign of the delay pushing");
+    check::near(plus.output_path, 2e-12, 1e-18, "output path, 200 fs/mV");
+
+    // signs do not matter, each path adds by magnitude
+    SupplyPaths negative = paths;
+    negative.oscillator = -15e6;
+    negative.output_path = -200e-12;
+    const SupplyJitter minus = supply_jitter(open, 5e-3, negative, FNOM, 1e5, 50e6);
+    check::near(minus.peak_to_peak, plus.peak_to_peak, 1e-18, "signs of the pushings");
+
+    // the feedback path and the TDC reach the output through the closed loop only
+    paths.feedback = 100e-12;
+    paths.tdc = 300e-12;
+    const SupplyJitter still = supply_jitter(open, 5e-3, paths, FNOM, 1e5, 50e6);
+    check::is_true(still.feedback < 1e-15 && still.tdc < 1e-15, "nothing through an open loop");
 }
 
-TEST(supply_jitter_splits_the_output_path)
+TEST(supply_jitter_through_the_loop)
 {
-    // the divider and the buffer add with their signs, and the output path adds to the DCO by magnitude
-    check::near(output_path_pushing(-4, -190), -194e-12, 1e-24, "same signs");
-    check::near(output_path_pushing(4, -190), -186e-12, 1e-24, "opposite signs");
-    check::near(output_path_pushing(50, 200), 250e-12, 1e-24, "both positive");
+    // well inside the bandwidth the loop passes the feedback and TDC pushing whole and removes the DCO's
+    const Filter closed;
+    SupplyPaths paths;
+    paths.feedback = 100e-12;
+    paths.tdc = 300e-12;
+    const SupplyJitter low = supply_jitter(closed, 5e-3, paths, FNOM, 1e4, 2e4);
+    check::near(low.feedback, 1e-12, 2e-14, "feedback, 100 fs/mV");
+    check::near(low.tdc, 3e-12, 6e-14, "TDC, 300 fs/mV");
+    check::near(low.peak_to_peak, low.feedback + low.tdc, 1e-18, "shares add");
 
-    Filter open;
-    open.gain = 1e-9;
-    const double oscillator = 2 * 15e6 * 5e-3 / (2 * PI * 1e5 * FNOM);
-    const SupplyJitter both = supply_jitter(open, 5e-3, 15e6, output_path_pushing(-4, -190), FNOM, 1e5, 50e6);
-    const SupplyJitter buffer = supply_jitter(open, 5e-3, 15e6, output_path_pushing(0, -190), FNOM, 1e5, 50e6);
-    check::near(both.output_path, 2 * 194e-15 * 1e3 * 5e-3, 1e-18, "output path, divider and buffer");
-    check::near(buffer.output_path, 1.9e-12, 1e-18, "output path, buffer alone");
-    check::near(both.oscillator / oscillator, 1.0, 1e-3, "DCO share");
-    check::near(both.peak_to_peak, both.oscillator + both.output_path, 1e-18, "shares add");
-    check::near(both.peak_to_peak - buffer.peak_to_peak, 0.04e-12, 1e-18, "the divider's own share");
-    check::near(supply_jitter(open, 5e-3, -15e6, 0, FNOM, 1e5, 50e6).oscillator / oscillator, 1.0, 1e-3,
-                "sign of the DCO pushing");
+    // the worst of a low-pass path lies at its peaking near 98 kHz, not at either end of the sweep
+    const SupplyJitter peak = supply_jitter(closed, 5e-3, paths, FNOM, 1e4, 50e6);
+    check::is_true(peak.frequency > 8e4 && peak.frequency < 1.2e5, "worst at the peaking");
+    check::near(peak.tdc / 3e-12, 1.022, 0.002, "TDC share at the peaking");
+
+    // the output path takes the high-pass where it peaks above 1, near 6 MHz
+    SupplyPaths output;
+    output.output_path = 200e-12;
+    const SupplyJitter lanes = supply_jitter(closed, 5e-3, output, FNOM, 1e5, 50e6);
+    check::is_true(lanes.frequency > 5e6 && lanes.frequency < 7.5e6, "output path worst past the bandwidth");
+    check::near(lanes.output_path / 2e-12, 1.165, 0.002, "output path at the high-pass peak");
+
+    // the larger of two paths is the one that sets the figure, in either order
+    SupplyPaths swapped;
+    swapped.feedback = 300e-12;
+    swapped.tdc = 100e-12;
+    const SupplyJitter other = supply_jitter(closed, 5e-3, swapped, FNOM, 1e4, 50e6);
+    check::near(other.peak_to_peak, peak.peak_to_peak, 1e-18, "same sum");
+    check::near(other.feedback, peak.tdc, 1e-18, "shares follow their paths");
+
+    // a sweep past half the reference fails
+    bool refused = false;
+    try {
+        supply_jitter(closed, 5e-3, paths, FNOM, 1e5, 90e6);
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check::is_true(refused, "sweep past fref/2 fails");
 }
 
 TEST(oscillator_line_and_divider_restart)
