@@ -739,6 +739,7 @@ width, and the 1.25 um NMOS keeps all four within 0.25 ps. Each of these was mea
 .. include:: notes/tdc.rst
 .. include:: notes/logic.rst
 .. include:: notes/model.rst
+.. include:: notes/supply.rst
 .. include:: notes/meas.rst
 
 Fine stage layout

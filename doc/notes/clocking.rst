@@ -155,35 +155,55 @@ Results
    * - Bias input (V)
      - 0.642
      - 0.735
-     - 0.585
+     - 0.584
    * - Delay, input to I (ps)
      - 44.8
-     - 46.0
-     - 42.7
+     - 46.2
+     - 42.6
    * - Its pushing (fs/mV)
      - -5.2
-     - -4.0
-     - -6.4
+     - -3.5
+     - -6.2
    * - Delay, input to ``ck0`` (ps)
      - 263.2
-     - 318.1
-     - 225.1
+     - 312.3
+     - 231.0
    * - Its pushing (fs/mV)
-     - -225
-     - -203
-     - -124
+     - -228
+     - -205
+     - -123
    * - Duty cycle of ``ck0`` (%)
      - 48.0
-     - 52.0
-     - 45.6
+     - 53.4
+     - 44.3
    * - Differential swing (V peak)
      - 0.436
      - 0.431
-     - 0.404
+     - 0.400
    * - Its pushing (%/V)
      - 78
-     - 154
+     - 155
      - 38
+   * - ``ib_cml`` (uA)
+     - 100.0
+     - 123.9
+     - 89.1
+   * - Its pushing (%/V)
+     - 8.2
+     - 18.4
+     - 6.4
+   * - ``ib_buf`` (uA)
+     - 199.8
+     - 243.8
+     - 178.1
+   * - Its pushing (%/V)
+     - 8.4
+     - 46.7
+     - 6.4
+
+The figures are those of the ``model`` bench's divider run at 5e08d4c. The earlier runs of this deck,
+with the buffers on a fixed 200 uA, gave 318.1 ps at ss and 225.1 ps at ff to ``ck0`` and a pushing of
+-225, -203 and -124 fs/mV at tt, ss and ff.
 
 The swing at ss is 11 % above the divider testbench's, because the reference delivers 124 uA
 there against the bench's fixed 100 uA.

@@ -156,14 +156,22 @@ bench.
      - ps
      - ck180 retimed edge less the ck0 edge
      - ``zq_retime.sp``
-   * - ``buffer_push_fs_per_mv``
+   * - ``divbuf_delay_push_fs_per_mv``
      - fs/mV
-     - delay pushing of a phase buffer
-     - ``zq_c2c_buf.sp``
+     - delay pushing from the DCO's tank to ``ck0``, divider and buffer biased by the reference
+     - ``zq_cml_div2_supply.sp``
    * - ``div_delay_push_fs_per_mv``
      - fs/mV
-     - delay pushing of the CML divider
+     - delay pushing of the CML divider alone, for the record
      - ``zq_cml_div2_supply.sp``
+   * - ``retime_push_fs_per_mv``
+     - fs/mV
+     - retiming flop, ck0 to ``fb``, against its own supply
+     - ``zq_retime.sp`` with ``ck2q=1``
+   * - ``tdc_push_fs_per_mv``
+     - fs/mV
+     - TDC interval at the lock point against the flash's own supply
+     - ``zq_tdc_flash.sp`` with ``dvflash``
    * - ``divbuf_jitter_fs``
      - fs rms
      - white jitter of a 2.5 GHz edge through the CML divider and a phase buffer
@@ -234,11 +242,11 @@ whole command takes about 2 s of CPU.
    * - ``rj_ps``
      - root sum of squares of the sources below, 10 kHz to 40 MHz
    * - ``sj_ps_pp``
-     - 10 mV peak to peak of supply ripple from 0.1 to 50 MHz, worst frequency (``sj_worst_mhz``): the DCO's
-       pushing through abs(1 - H) with the loop gain 10 % low (``sj_dco_ps_pp``), plus the delay pushing of the
-       CML divider and a phase buffer at the output (``sj_output_path_ps_pp``), added in phase;
-       ``sj_44mhz_per_v_ps_pp`` is the same with the 44 MHz/V that the specification allows. The feedback path
-       and the TDC are not included, since no bench gives their pushing yet
+     - 10 mV peak to peak of supply ripple from 0.1 to 50 MHz at the worst frequency (``sj_worst_mhz``), with
+       the loop gain 10 % below the fitted one (``sj_loop_gain``). The DCO (``sj_dco_ps_pp``), the output path
+       (``sj_output_path_ps_pp``), the retiming flop (``sj_feedback_ps_pp``) and the TDC (``sj_tdc_ps_pp``)
+       add by magnitude, and ``sj_44mhz_per_v_ps_pp`` is the same with the 44 MHz/V that the specification
+       allows. The Supply rejection section gives the transfers
    * - ``tone_fref2_dbc``, ``dj_fref2_ps_pp``
      - component of the DCO phase at fref/2, sampled at both reference edges, as a spur at 2.5 GHz and as
        twice its amplitude in ps, worst of the quantization records below
