@@ -90,12 +90,13 @@ lies between the lowest and the highest working one found so far, since it canno
 At tt and ff that leaves three runs. The bare measurements ``ta``, ``tb``, ``vimax``, ``ckmax``
 and ``ckmin`` are those of the last run, which is 5.7 GHz at ss, where 6.2 GHz fails.
 
-``benches/zq_cml_div2_supply.sp`` drives the divider in the same way, but takes its bias from the
-real ``zq_iref`` on the same supply, enabled through a kit buffer, while the buffers keep a fixed
-200 uA. It runs at 30 mV below, at and above the corner's supply, and prints the delay from the
-input crossing to the rising I crossing and to ``ck0`` at mid-supply (six cycles), their change
-per mV, the duty cycle of ``ck0``, the differential swing and its change per volt as a
-percentage, and the voltage at ``ib``. A run takes about 80 s of CPU.
+``benches/zq_cml_div2_supply.sp`` drives the divider in the same way, but takes the bias of the
+divider and of the four buffers from the real ``zq_iref`` on the same supply, enabled through a
+kit buffer, as in ``zq_pll``. It runs at 30 mV below, at and above the corner's supply, and
+prints the delay from the input crossing to the rising I crossing and to ``ck0`` at mid-supply
+(six cycles), their change per mV, the duty cycle of ``ck0``, the differential swing and its
+change per volt as a percentage, the voltage at ``ib``, and the reference's ``ib_cml`` and
+``ib_buf`` currents with their change per volt. A run takes 40 to 80 s of CPU.
 
 ``benches/zq_c2c_buf.sp`` drives one buffer with 30 ps trapezoids through 640 ohm, the
 divider's load resistance, with the common mode tied to the supply as at the divider, and
@@ -154,35 +155,55 @@ Results
    * - Bias input (V)
      - 0.642
      - 0.735
-     - 0.585
+     - 0.584
    * - Delay, input to I (ps)
      - 44.8
-     - 46.0
-     - 42.7
+     - 46.2
+     - 42.6
    * - Its pushing (fs/mV)
      - -5.2
-     - -4.0
-     - -6.4
+     - -3.5
+     - -6.2
    * - Delay, input to ``ck0`` (ps)
      - 263.2
-     - 318.1
-     - 225.1
+     - 312.3
+     - 231.0
    * - Its pushing (fs/mV)
-     - -225
-     - -203
-     - -124
+     - -228
+     - -205
+     - -123
    * - Duty cycle of ``ck0`` (%)
      - 48.0
-     - 52.0
-     - 45.6
+     - 53.4
+     - 44.3
    * - Differential swing (V peak)
      - 0.436
      - 0.431
-     - 0.404
+     - 0.400
    * - Its pushing (%/V)
      - 78
-     - 154
+     - 155
      - 38
+   * - ``ib_cml`` (uA)
+     - 100.0
+     - 123.9
+     - 89.1
+   * - Its pushing (%/V)
+     - 8.2
+     - 18.4
+     - 6.4
+   * - ``ib_buf`` (uA)
+     - 199.8
+     - 243.8
+     - 178.1
+   * - Its pushing (%/V)
+     - 8.4
+     - 46.7
+     - 6.4
+
+The figures are those of the ``model`` bench's divider run at 5e08d4c. The earlier runs of this deck,
+with the buffers on a fixed 200 uA, gave 318.1 ps at ss and 225.1 ps at ff to ``ck0`` and a pushing of
+-225, -203 and -124 fs/mV at tt, ss and ff.
 
 The swing at ss is 11 % above the divider testbench's, because the reference delivers 124 uA
 there against the bench's fixed 100 uA.
