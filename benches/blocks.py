@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import zqbench as zb  # noqa: E402
+import zqpower  # noqa: E402
 
 WINDOW_LOW_GHZ = 4.90
 WINDOW_HIGH_GHZ = 5.10
@@ -127,16 +128,28 @@ class Blocks:
                 + 4 * results["buffer"]["power_mw"] + results["div16"]["div16_power_mw"]
                 + results["retime"]["retime_power_mw"] + self.figures["tdc_power_mw"])
 
+    # logic: its own synthesis at this corner, with the activity of a locked loop
+    def logic(self):
+        bench = self.bench
+        self.oscillator_queued.wait()
+        with bench.slot(zb.RANK_OTHER, "logic_power"):
+            figures = zqpower.logic_power(zb.run_folder(bench.corner, "logic_power"), bench.corner,
+                                          niceness=zb.SIDE_NICENESS)
+        self.figures.update(figures)
+        return figures["logic_power_mw"]
+
 
 def run():
     corner = zb.corner_from_arguments("The block rows and the analog power at one corner")
     with zb.Bench("blocks", corner) as bench:
         blocks = Blocks(bench)
         parts = [bench.submit(blocks.oscillator), bench.submit(blocks.others)]
-        power = sum(p.result() for p in parts)
+        logic_job = bench.submit(blocks.logic)
+        analog = sum(p.result() for p in parts)
+        logic = logic_job.result()
 
-    # The logic's power is not simulated yet, so the analog sum is printed under its own name
-    bench.figures["analog_power_mw"] = power
+    bench.figures["analog_power_mw"] = analog
+    bench.figures["power_mw"] = analog + logic
     bench.report()
 
 

@@ -56,6 +56,7 @@ public:
         put(top_->inputs, bit, value);
     }
     bool get(int bit) const override { return bit < output_width() && take(top_->outputs, bit); }
+    bool input(int bit) const override { return bit < input_width() && take(top_->inputs, bit); }
     void eval() override { top_->eval(); }
     int input_width() const override { return width_of<std::decay_t<decltype(top_->inputs)>>(); }
     int output_width() const override { return width_of<std::decay_t<decltype(top_->outputs)>>(); }
@@ -87,6 +88,34 @@ int Logic::fine_count() const
     for (int i = 0; i < 64; ++i)
         count += get(out::FINE + i);
     return count;
+}
+
+namespace {
+
+template <typename Read>
+std::string hex_of(int width, Read read)
+{
+    static const char DIGITS[] = "0123456789abcdef";
+    std::string text;
+    for (int top = (width + 3) / 4 * 4 - 4; top >= 0; top -= 4) {
+        int digit = 0;
+        for (int i = 3; i >= 0; --i)
+            digit = 2 * digit + (top + i < width && read(top + i));
+        text += DIGITS[digit];
+    }
+    return text;
+}
+
+}
+
+std::string Logic::input_hex() const
+{
+    return hex_of(input_width(), [this](int bit) { return input(bit); });
+}
+
+std::string Logic::output_hex() const
+{
+    return hex_of(output_width(), [this](int bit) { return get(bit); });
 }
 
 std::unique_ptr<Logic> make_logic(const std::string& variant)

@@ -22,6 +22,7 @@ public:
     virtual ~Logic() = default;
     virtual void set(int bit, bool value) = 0;
     virtual bool get(int bit) const = 0;
+    virtual bool input(int bit) const = 0;
     virtual void eval() = 0;
     virtual int input_width() const = 0;
     virtual int output_width() const = 0;
@@ -29,6 +30,10 @@ public:
     void set_field(int bit, int width, unsigned value);
     unsigned field(int bit, int width) const;
     int fine_count() const;
+
+    // both vectors in hex, most significant digit first
+    std::string input_hex() const;
+    std::string output_hex() const;
 };
 
 // variant "cold" runs the sequencer from reset, "preset" starts from the presets in acquisition

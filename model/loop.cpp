@@ -134,7 +134,7 @@ void Loop::emit_edges(double until)
             divider.tap4_level = !divider.tap4_level;
             divider.tap4_phase += 4;
             logic->set(in::TAP4, divider.tap4_level);
-            logic->eval();
+            evaluate(tap4);
         } else {
             while (!sel_changes_.empty() && sel_changes_.front().first + SEL_DELAY_CYCLES / frequency_ <= fb) {
                 sel_applied_ = sel_changes_.front().second;
@@ -145,6 +145,13 @@ void Loop::emit_edges(double until)
             divider.fb_phase += 32;
         }
     }
+}
+
+void Loop::evaluate(double time)
+{
+    logic->eval();
+    if (on_eval)
+        on_eval(time);
 }
 
 void Loop::advance(double to)
@@ -190,7 +197,7 @@ void Loop::half_step()
 
     if (half_ % 2 == 0) {
         logic->set(in::REF, true);
-        logic->eval();
+        evaluate(time_);
         apply_outputs();
         fb_in_half_.clear();
 
@@ -251,7 +258,7 @@ void Loop::half_step()
         logic->set(in::UP, fb_in_half_.empty());
         logic->set(in::DN, fb_in_half_.size() >= 2);
         logic->set(in::REF, false);
-        logic->eval();
+        evaluate(time_);
         apply_outputs();
 
         // Open the channel code latches while ref is low; the logic captures them at the next rising edge

@@ -81,12 +81,15 @@ public:
     std::function<double(long)> reference_shift;
     // temperature against time, C; empty keeps it fixed
     std::function<double(double)> temperature;
+    // called after every evaluation of the logic with the time of the edge that caused it, s
+    std::function<void(double)> on_eval;
     bool record = true;
     bool half_samples = false;
     std::vector<double> half_output;
 
 private:
     void half_step();
+    void evaluate(double time);
     void apply_outputs();
     double dco_frequency() const;
     void advance(double to);

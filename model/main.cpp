@@ -571,6 +571,8 @@ int case_command(const Options& options)
     scenario.ramp_cycles = std::lround(options.number("ramp-cycles", 0));
     scenario.tap_drift = options.number("tap-drift", 0);
     scenario.trace = options.number("trace", 0) != 0;
+    if (options.has("stimulus"))
+        scenario.stimulus = options.text("stimulus");
     options.check_all_used();
 
     for (const auto& [name, value] : run_scenario(params, scenario))

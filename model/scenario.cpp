@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <deque>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <vector>
@@ -74,6 +75,21 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
         loop.tdc.shift = scenario.origin_ps * 1e-12;
     loop.logic->set_field(in::REG_ADDR, 5, REGISTER_STATUS);
 
+    // Record every evaluation, so that a gate-level run can replay the ports. The reset state before the
+    // first edge has every input low.
+    std::ofstream stimulus;
+    if (!scenario.stimulus.empty()) {
+        stimulus.open(scenario.stimulus);
+        if (!stimulus)
+            throw std::runtime_error("cannot write " + scenario.stimulus);
+        stimulus << "# time_ps inputs outputs\n";
+        loop.on_eval = [&stimulus, &loop](double time) {
+            char stamp[32];
+            std::snprintf(stamp, sizeof stamp, "%.3f", time * 1e12);
+            stimulus << stamp << ' ' << loop.logic->input_hex() << ' ' << loop.logic->output_hex() << '\n';
+        };
+    }
+
     // run to lock, an error or the limit
     loop.run_until([](const Cycle& c) { return c.locked || c.error; }, scenario.limit);
     const bool locked = loop.last().locked;
@@ -107,6 +123,14 @@ std::map<std::string, double> run_scenario(const Params& params, const Scenario&
             }
             loop.cycle();
         }
+    }
+
+    // stop recording before the register reads below
+    loop.on_eval = nullptr;
+    if (stimulus.is_open()) {
+        stimulus.close();
+        if (!stimulus)
+            throw std::runtime_error("write failed on " + scenario.stimulus);
     }
 
     // figures over the history

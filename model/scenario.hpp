@@ -28,6 +28,7 @@ struct Scenario {
     long ramp_cycles = 0;          // cycles of each leg
     double tap_drift = 0;          // fractional tap change over the first leg, back over the second
     bool trace = false;
+    std::string stimulus;          // file for every evaluation's time, inputs and outputs, empty for none
 };
 
 // Runs one case and returns its figures
