@@ -73,6 +73,7 @@ test-meas: tools
 	$(PYTHON) tests/scripts/test_zqdivbuf.py
 	$(PYTHON) tests/scripts/test_zqtdcmodel.py
 	$(PYTHON) tests/scripts/test_zqbench.py
+	$(PYTHON) tests/scripts/test_zqpower.py
 	$(PYTHON) tests/scripts/test_noise_cell.py
 	$(PYTHON) tests/scripts/test_fine.py
 	bash tests/noise/run.sh

@@ -542,3 +542,41 @@ TEST(outside_share_counts_the_span_edges)
     check::near(shares["track_ck180"].percent(), 100, 0, "track ck180");
     check::is_true(shares["tdc_norm"].samples == 1 && shares["tdc_norm"].outside == 0, "tdc_norm");
 }
+
+TEST(port_vectors_in_hex_and_every_evaluation_reported)
+{
+    // ref high and status on the register address (bit 26); in reset the outputs hold fine code 32 and band 16
+    auto logic = make_logic("cold");
+    logic->set(in::REF, true);
+    logic->set_field(in::REG_ADDR, 5, 1);
+    logic->eval();
+    check::is_true(logic->input_hex() == "0000000004000001", "inputs " + logic->input_hex());
+    check::is_true(logic->output_hex() == "0000002000000000ffffffff", "outputs " + logic->output_hex());
+
+    // two edges of ref a cycle, and tap4 in between once the divider runs
+    const Params params = Params::parse(TYPICAL, "typical");
+    Start start = start_loop(params, "cold", 1, 20000);
+    check::is_true(start.lock_time >= 0, "cold start locks");
+    Loop& loop = *start.loop;
+    std::vector<double> times;
+    int rising = 0, falling = 0;
+    loop.on_eval = [&](double time) {
+        times.push_back(time);
+        const std::string hex = loop.logic->input_hex();
+        const bool ref = std::stoi(hex.substr(hex.size() - 1), nullptr, 16) & 1;
+        const double half = time / (TREF / 2);
+        if (std::fabs(half - std::round(half)) < 1e-6) {
+            const bool at_rising = std::lround(half) % 2 == 0;
+            rising += at_rising && ref;
+            falling += !at_rising && !ref;
+        }
+    };
+    loop.run(10);
+    loop.on_eval = nullptr;
+    bool ordered = true;
+    for (std::size_t i = 1; i < times.size(); ++i)
+        ordered = ordered && times[i] >= times[i - 1];
+    check::is_true(ordered, "evaluations in time order");
+    check::is_true(rising == 10 && falling == 10, "ref high at its rising edges and low at its falling edges");
+    check::is_true(times.size() >= 20 + 79 && times.size() <= 20 + 81, "eight tap4 edges a cycle");
+}
