@@ -26,7 +26,7 @@ loop: tools logic model-bin
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
 # run the block rows' decks at one corner
-blocks: tools
+blocks: tools model-bin
 	$(PYTHON) benches/blocks.py --corner $(CORNER)
 
 # run the TDC ramp at one corner

@@ -562,6 +562,66 @@ the default parameters and a stand-in for ``zq_tdc_decode`` with the same interf
 decode was not in the tree yet. Three taps are then exactly the lock code, and the step
 of 4 LSB moves the word by 7.9 fine units.
 
+Power
+-----
+
+The ``power`` row is judged at tt on ``power_mw`` of the ``blocks`` bench, which is the
+analog power that the bench simulates (``analog_power_mw``) plus the logic's power
+(``logic_power_mw``). The bench finds the logic's share on its own at every corner, in
+four steps that ``scripts/zqpower.py`` runs in the folder ``logic_power``:
+
+1. Yosys reads ``rtl/`` with ``COLD_START = 1``, flattens ``zq_top`` and maps it onto the
+   kit's standard cells with the corner's Liberty. The kit has no Liberty at 1.14 or
+   1.26 V, so ss takes the slow file at 1.08 V and ff the fast file at 1.32 V.
+2. ``zq_model case`` runs a cold start with the corner's file in ``tests/cases`` and TDC
+   noise on, and goes on for 320 reference cycles after ``locked`` rises. With
+   ``--stimulus`` it writes the ports of ``zq_top`` after every evaluation of the logic.
+3. Icarus replays those ports on the netlist with the kit's cell models
+   (``benches/lib/zq_power_tb.sv``), compares every output with the model's and dumps
+   the nets over the 320 cycles after lock.
+4. OpenSTA reads the netlist and the dump, with ``ref`` at 6.4 ns and ``tap4`` at 1.6 ns,
+   and ``report_power`` gives the total.
+
+The activity is therefore that of the logic running locked: tracking with its ck180
+probes, the dither, lock detection and the ``tap4`` counter, which runs at 625 MHz
+whenever the divider does. OpenSTA's ``read_vcd`` annotates pins and not nets, so the
+dump's header is rewritten with every cell pin as a variable that shares its net's
+identifier. The bench fails if a net has no variable, if an output differs from the
+model's at any evaluation, or if the report has no total that its groups add up to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``logic_power_mw``
+     - Sequential, mW
+     - Combinational, mW
+     - CPU s
+   * - tt
+     - 33.31
+     - 25.78
+     - 7.52
+     - 95.3
+   * - ss
+     - 26.18
+     - 20.98
+     - 5.18
+     - 85.0
+   * - ff
+     - 38.20
+     - 30.58
+     - 7.60
+     - 86.1
+
+At tt, ``signoff sim signoff/zarquad.toml blocks --corner tt`` at 1839362 gave
+``power_mw`` = 52.62 mW, of which 19.31 mW is analog and 33.31 mW is logic, against the
+limit of 80 mW. The ss and ff rows come from ``logic_power`` in ``scripts/zqpower.py``,
+the step that ``blocks`` takes, run alone at 8df0ae6. The blocks runs at ss and ff were
+not made. The netlist has 51,720 cells, 2,599 of them flip-flops, and 77 to 80 % of the
+logic's power is the internal power of those flip-flops, which are clocked every cycle.
+Note that the netlist has no clock tree and no wire load, and that the replay has no
+delays, so the figure leaves out the clock tree's power and any glitches.
+
 Tests
 -----
 
