@@ -29,11 +29,11 @@ TAP4_NS = 1.6
 # Against 512 cycles at tt, 256 moved the logic's power by -0.09 % for 85 % of the replay's CPU.
 WINDOW_CYCLES = 320
 
-# One technology mapping pass without the fraig, scorr and dch rounds of the default script. Those took
-# over ten minutes on the multipliers and dividers of the filter and the normalizations.
+# One technology mapping pass without the fraig, scorr and dch rounds of the default script, which had
+# not finished after ten minutes on the multipliers and dividers of the filter and the normalizations
 ABC_SCRIPT = "+strash;&get,-n;&nf;&put"
 
-INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\($")
+INSTANCE = re.compile(r"^\s*(\S+)\s+(\S+)\s*\($")
 CONNECTION = re.compile(r"^\s*\.(\w+)\((.*)\),?$")
 CONSTANT = re.compile(r"^\d+'[bh][01xz]+$")
 POWER_ROW = re.compile(r"^(Sequential|Combinational|Clock|Macro|Pad|Total)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
@@ -55,6 +55,8 @@ def netlist_pins(text):
         if instance is None:
             found = INSTANCE.match(line)
             if found:
+                if not found.group(1).startswith("sg13g2_"):
+                    raise BenchError(f"netlist line {number}: {found.group(1)} is not a kit cell")
                 instance = found.group(2)
                 cells += 1
             continue

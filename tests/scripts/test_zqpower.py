@@ -72,6 +72,8 @@ check("pins by net", pins == {"inputs[1]": [("_1_", "A")], "mid.net": [("_1_", "
                               "outputs[0]": [("_2_", "Y")], "outputs[1]": [("_3_", "L_HI")]}, f"{pins}")
 fails("garbled connection", lambda: zp.netlist_pins(NETLIST.replace(".A(inputs[1]),", "A inputs[1]")), BenchError)
 fails("netlist cut inside a cell", lambda: zp.netlist_pins(NETLIST.split("    .Y(outputs[0])")[0]), BenchError)
+fails("cell left unmapped", lambda: zp.netlist_pins(NETLIST.replace("sg13g2_inv_1 _2_", "\\$_NOT_  _2_")),
+      BenchError)
 fails("netlist without cells", lambda: zp.netlist_pins("module zq_top();\nendmodule\n"), BenchError)
 
 # Over 100 ns, inputs[1] toggles four times and is high for 25 ns, mid.net toggles twice and is high for
