@@ -593,34 +593,37 @@ model's at any evaluation, or if the report has no total that its groups add up 
    :header-rows: 1
 
    * - Corner
+     - ``analog_power_mw``
      - ``logic_power_mw``
-     - Sequential, mW
-     - Combinational, mW
-     - CPU s
+     - ``power_mw``
+     - Logic, sequential, mW
+     - Logic, CPU s
    * - tt
+     - 19.31
      - 33.31
+     - 52.62
      - 25.78
-     - 7.52
      - 95.3
    * - ss
+     - 18.34
      - 26.18
+     - 44.52
      - 20.98
-     - 5.18
-     - 85.0
+     - 104.4
    * - ff
+     - 20.83
      - 38.20
+     - 59.03
      - 30.58
-     - 7.60
-     - 86.1
+     - 95.6
 
-At tt, ``signoff sim signoff/zarquad.toml blocks --corner tt`` at 1839362 gave
-``power_mw`` = 52.62 mW, of which 19.31 mW is analog and 33.31 mW is logic, against the
-limit of 80 mW. The ss and ff rows come from ``logic_power`` in ``scripts/zqpower.py``,
-the step that ``blocks`` takes, run alone at 8df0ae6. The blocks runs at ss and ff were
-not made. The netlist has 51,720 cells, 2,599 of them flip-flops, and 77 to 80 % of the
-logic's power is the internal power of those flip-flops, which are clocked every cycle.
-Note that the netlist has no clock tree and no wire load, and that the replay has no
-delays, so the figure leaves out the clock tree's power and any glitches.
+The rows are from ``signoff sim signoff/zarquad.toml blocks --corner CORNER`` at 1839362
+(tt), cf84b3c (ss) and 2ea7c85 (ff). The power row's limit is 80 mW at tt. The last column
+is what the logic step adds to the bench's CPU, which was 906, 902 and 1,055 s in all at
+tt, ss and ff on one core. The netlist has 51,720 cells, 2,599 of them flip-flops, and 77
+to 80 % of the logic's power is the internal power of those flip-flops, which are clocked
+every cycle. Note that the netlist has no clock tree and no wire load, and that the replay
+has no delays, so the figure leaves out the clock tree's power and any glitches.
 
 Tests
 -----
