@@ -26,7 +26,7 @@ loop: tools logic model-bin
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
 # run the block rows' decks at one corner
-blocks: tools
+blocks: tools model-bin
 	$(PYTHON) benches/blocks.py --corner $(CORNER)
 
 # run the TDC ramp at one corner
@@ -84,6 +84,7 @@ test-meas: tools
 	$(PYTHON) tests/scripts/test_zqdivbuf.py
 	$(PYTHON) tests/scripts/test_zqtdcmodel.py
 	$(PYTHON) tests/scripts/test_zqbench.py
+	$(PYTHON) tests/scripts/test_zqpower.py
 	$(PYTHON) tests/scripts/test_noise_cell.py
 	$(PYTHON) tests/scripts/test_fine.py
 	$(PYTHON) tests/scripts/test_datasheet.py
