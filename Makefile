@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 RTL_DIR ?= rtl
 
-.PHONY: all deps tools logic loop blocks tdc tdc-ramp quadrature model model-bin layout-draw layout check tests test-meas test-rtl test-bench test-model signoff clean
+.PHONY: all deps tools logic loop blocks tdc tdc-ramp crossings quadrature model model-bin layout-draw layout check tests test-meas test-rtl test-bench test-model signoff clean
 
 all: tools logic
 
@@ -37,6 +37,12 @@ tdc: tools
 tdc-ramp: tools
 	nice -n 10 bash benches/tdc_transfer.sh --corner $(CORNER) --conversions 1024 \
 	  --out build/tdc-ramp/$(CORNER) --record runs/tdc-ramp-$(CORNER).txt
+
+# run each block's shortest bench at the corner crossings, niced, on the extracted fine stage, and record the
+# verdicts in runs/
+crossings: tools layout-draw
+	signoff extract $(CONFIG) zq_tdc_fine
+	nice -n 10 $(PYTHON) scripts/zqcrossings.py --record runs/crossings.txt
 
 # build the event-driven model around the Verilated logic
 model-bin: tools
@@ -75,6 +81,7 @@ test-meas: tools
 	$(PYTHON) tests/scripts/test_zqbench.py
 	$(PYTHON) tests/scripts/test_noise_cell.py
 	$(PYTHON) tests/scripts/test_fine.py
+	$(PYTHON) tests/scripts/test_zqcrossings.py
 	bash tests/noise/run.sh
 
 test-rtl:

@@ -21,6 +21,20 @@ BAND_RUN = {"tstart": "2n", "ncycles": 8, "tswitch": "4.1n", "tstop": "7.2n", "d
 # Against eight conversions the power moved by -0.02, -0.50 and -0.27 % at tt, ss and ff.
 TDC_CONVERSIONS = 6
 
+# The retiming deck, then the rest longest first: deck, parameters and the figures it must print
+RETIME = ("benches/zq_retime.sp", None, ["retime_power_mw", "retime_step_ps", "retime_ck2q_ps"])
+DECKS = {
+    "div16": ("benches/zq_tspc_div16.sp", None, ["div16_power_mw", "div16_ck2q_ps"]),
+    "tdc_power": ("benches/zq_tdc.sp", {"nconv": TDC_CONVERSIONS}, ["tdc_power_mw"]),
+    "flash": ("benches/zq_tdc_flash.sp", None,
+              ["flash_reset_start_ps", "flash_reset_after_rs_ps", "flash_reset_end_ps"]),
+    "div2": ("benches/zq_cml_div2.sp", None, ["div_power_mw", "iq_err_deg"]),
+    "pfd": ("benches/zq_tdc_pfd.sp", None, ["pfd_reset_ps"]),
+    "buffer": ("benches/zq_c2c_buf.sp", None, ["power_mw", "delay_ps", "push_fs_per_mv"]),
+    "iref": ("benches/zq_iref.sp", None, ["iref_power_mw"]),
+    "coil": ("benches/zq_coil.sp", None, []),
+}
+
 
 class Blocks:
     def __init__(self, bench):
@@ -94,24 +108,12 @@ class Blocks:
 
         # The retiming deck is the longest single run, so it starts at once beside the oscillator's
         # two end bands and leaves the oscillator two slots.
-        retime = bench.submit(bench.deck, "benches/zq_retime.sp", "retime", None,
-                              ["retime_power_mw", "retime_step_ps", "retime_ck2q_ps"], rank=zb.RANK_LONG)
+        deck, params, required = RETIME
+        retime = bench.submit(bench.deck, deck, "retime", params, required, rank=zb.RANK_LONG)
 
-        # queue the rest longest first
-        decks = {
-            "div16": ("benches/zq_tspc_div16.sp", None, ["div16_power_mw", "div16_ck2q_ps"]),
-            "tdc_power": ("benches/zq_tdc.sp", {"nconv": TDC_CONVERSIONS}, ["tdc_power_mw"]),
-            "flash": ("benches/zq_tdc_flash.sp", None,
-                      ["flash_reset_start_ps", "flash_reset_after_rs_ps", "flash_reset_end_ps"]),
-            "div2": ("benches/zq_cml_div2.sp", None, ["div_power_mw", "iq_err_deg"]),
-            "pfd": ("benches/zq_tdc_pfd.sp", None, ["pfd_reset_ps"]),
-            "buffer": ("benches/zq_c2c_buf.sp", None, ["power_mw", "delay_ps", "push_fs_per_mv"]),
-            "iref": ("benches/zq_iref.sp", None, ["iref_power_mw"]),
-            "coil": ("benches/zq_coil.sp", None, []),
-        }
         self.oscillator_queued.wait()
         jobs = {"retime": retime}
-        jobs.update({k: bench.submit(bench.deck, deck, k, params, req) for k, (deck, params, req) in decks.items()})
+        jobs.update({k: bench.submit(bench.deck, deck, k, params, req) for k, (deck, params, req) in DECKS.items()})
         results = {k: v.result()[0] for k, v in jobs.items()}
 
         # a few TDC conversions for its power

@@ -30,14 +30,16 @@ def leaf_cells():
     return [ROOT / c["schematic"] for c in config.get("cell", []) if c.get("schematic")]
 
 
-def header_text(corner, temp=None, vdd=None):
+def header_text(corner, temp=None, vdd=None, process=None, passives=None):
     c = dict(corners()[corner])
     c["temp"] = c["temp"] if temp is None else temp
     c["vdd"] = c["vdd"] if vdd is None else vdd
-    proc = c["process"]
-    res = c.get("res", "typ")
-    cap = c.get("cap", "typ")
-    hbt = c.get("hbt", "typ")
+    proc = c["process"] if process is None else process
+
+    # the passives' corner moves resistors, capacitors and bipolars together, as the corners do
+    res = c.get("res", "typ") if passives is None else passives
+    cap = c.get("cap", "typ") if passives is None else passives
+    hbt = c.get("hbt", "typ") if passives is None else passives
     lines = [
         f"* {corner}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{proc}",
@@ -62,17 +64,18 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def prepare(deck, corner, outdir, params, netlist=None, temp=None, vdd=None):
+def prepare(deck, corner, outdir, params, netlist=None, temp=None, vdd=None, process=None, passives=None):
     outdir.mkdir(parents=True, exist_ok=True)
     (outdir / ".spiceinit").write_text(spiceinit_text())
 
     # header: signoff's own where it matches this corner
     header = outdir / "header.spice"
     env_header = os.environ.get("SIGNOFF_HEADER")
-    if env_header and os.environ.get("SIGNOFF_CORNER") == corner and temp is None and vdd is None:
+    moved = any(v is not None for v in (temp, vdd, process, passives))
+    if env_header and os.environ.get("SIGNOFF_CORNER") == corner and not moved:
         header.write_text(Path(env_header).read_text())
     else:
-        header.write_text(header_text(corner, temp, vdd))
+        header.write_text(header_text(corner, temp, vdd, process, passives))
 
     # leaf cells: signoff's netlist, or the schematics listed in the configuration
     cells = outdir / "cells.spice"
@@ -103,8 +106,9 @@ def prepare(deck, corner, outdir, params, netlist=None, temp=None, vdd=None):
     return run_deck
 
 
-def run(deck, corner, outdir, params, netlist=None, quiet=False, temp=None, vdd=None, niceness=0):
-    run_deck = prepare(deck, corner, outdir, params, netlist, temp, vdd)
+def run(deck, corner, outdir, params, netlist=None, quiet=False, temp=None, vdd=None, niceness=0, process=None,
+        passives=None):
+    run_deck = prepare(deck, corner, outdir, params, netlist, temp, vdd, process, passives)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", ROOT=str(ROOT))
     log = outdir / "ngspice.log"
 
@@ -147,13 +151,16 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     parser.add_argument("--temp", type=float, help="temperature in C, in place of the corner's")
     parser.add_argument("--vdd", type=float, help="supply in V, in place of the corner's")
+    parser.add_argument("--process", choices=["tt", "ss", "ff"], help="MOS corner, in place of the corner's")
+    parser.add_argument("--passives", choices=["typ", "wcs", "bcs"],
+                        help="resistor, capacitor and bipolar corner, in place of the corner's")
     args = parser.parse_args()
 
     params = dict(p.split("=", 1) for p in args.param)
     base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build/run" / args.corner
     outdir = Path(args.out) if args.out else base / Path(args.deck).stem
     ok, figures, cpu = run(args.deck, args.corner, outdir.resolve(), params, args.netlist,
-                           temp=args.temp, vdd=args.vdd)
+                           temp=args.temp, vdd=args.vdd, process=args.process, passives=args.passives)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu:.2f}")
