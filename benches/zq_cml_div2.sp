@@ -65,10 +65,11 @@ echo "cin_ff = $&cin_ff"
 
 * divide at each input frequency, checked by the output period and swing
 * The ends and 5 GHz run first. A frequency between the lowest and the highest that divided
-* so far cannot move fin_min or fin_max, so it is skipped.
+* so far cannot move fin_min or fin_max, so it is skipped. 5.1 GHz, the top of the lock window,
+* runs only where 5.7 GHz fails, as at ss devices with bcs passives.
 set fmin = 0
 set fmax = 0
-foreach f 4.0e9 5.0e9 6.2e9 5.7e9 4.5e9
+foreach f 4.0e9 5.0e9 6.2e9 5.7e9 5.1e9 4.5e9
   let inside = 0
   if $fmin > 0
     if $f > $fmin

@@ -59,14 +59,18 @@ fine = {"fine_release_ns": 1.864, "fine_g_delay_min_ns": 0.2}
 check("fine stage passes", zc.judge("fine", fine)[0] == "pass")
 check("fine stage late release fails", zc.judge("fine", {**fine, "fine_release_ns": 7.9})[0] == "fails")
 
-# Thermometer counts over rising intervals, and the same counts reversed
-rising = zc.count_rises([0, 1, 3, 5, 8, 10, 12, 14, 15, 15])
-check("rising counts", rising == {"tdc_count_falls": 0, "tdc_count_first": 0, "tdc_count_last": 15}, f"{rising}")
-falling = zc.count_rises([15, 15, 14, 12, 10, 8, 5, 3, 1, 0])
-check("reversed counts", falling["tdc_count_falls"] == 8 and falling["tdc_count_first"] == 15, f"{falling}")
+# Thermometer counts over rising intervals, the same counts reversed, and a count that stalls below the top
+rising = zc.count_rises([0, 1, 3, 5, 8, 10, 12, 14, 16, 16])
+check("rising counts", rising == {"tdc_count_falls": 0, "tdc_count_stalls": 0, "tdc_count_first": 0,
+                                  "tdc_count_last": 16}, f"{rising}")
+falling = zc.count_rises([16, 16, 14, 12, 10, 8, 5, 3, 1, 0])
+check("reversed counts", falling["tdc_count_falls"] == 8 and falling["tdc_count_first"] == 16, f"{falling}")
+stalled = zc.count_rises([0, 1, 3, 3, 5, 6, 8, 9, 11, 12])
+check("stalled count", stalled["tdc_count_stalls"] == 1 and stalled["tdc_count_falls"] == 0, f"{stalled}")
 tdc = {"tdc_conversions": 10, **rising}
 check("TDC converting passes", zc.judge("tdc", tdc)[0] == "pass")
 check("reversed TDC fails", zc.judge("tdc", {"tdc_conversions": 10, **falling})[0] == "fails")
+check("stalled TDC fails", zc.judge("tdc", {"tdc_conversions": 10, **stalled})[0] == "fails")
 check("short TDC run fails", zc.judge("tdc", {**tdc, "tdc_conversions": 6})[0] == "fails")
 fails("no counts", lambda: zc.count_rises([]), zb.BenchError)
 fails("unknown block", lambda: zc.judge("mixer", {}), KeyError)
