@@ -740,6 +740,7 @@ width, and the 1.25 um NMOS keeps all four within 0.25 ps. Each of these was mea
 .. include:: notes/logic.rst
 .. include:: notes/model.rst
 .. include:: notes/meas.rst
+.. include:: notes/crossings.rst
 
 Fine stage layout
 -----------------

@@ -81,12 +81,13 @@ figure below comes from that command, with the deck and the corner named in its 
 ``benches/zq_cml_div2.sp`` drives the divider from a 0.5 V peak differential sine with a
 0.6 V common mode through 100 ohm a side, the tank's own levels, and loads it with the four
 real buffers and their lanes. It reports the input capacitance of one side at the operating
-point (``cin_ff``), checks the division at 4.0, 4.5, 5.0, 5.7 and 6.2 GHz, and at 5 GHz reports
+point (``cin_ff``), checks the division at 4.0, 4.5, 5.0, 5.1, 5.7 and 6.2 GHz, and at 5 GHz reports
 the I/Q error at the divider outputs, the power of the divider and of the four buffers, and
 the peak clock-gate voltage. A frequency counts as working when the output period is twice
 the input period within 1 %, the differential swing exceeds 0.15 V and ``ck0`` swings within
 10 % of both rails. The deck runs 4.0, 5.0 and 6.2 GHz first and skips any other frequency that
 lies between the lowest and the highest working one found so far, since it cannot move either.
+5.1 GHz, the top of the lock window, therefore runs only where 5.7 GHz fails (see Crossings).
 At tt and ff that leaves three runs. The bare measurements ``ta``, ``tb``, ``vimax``, ``ckmax``
 and ``ckmin`` are those of the last run, which is 5.7 GHz at ss, where 6.2 GHz fails.
 

@@ -1,0 +1,267 @@
+Crossings
+=========
+
+The CI corners move process, supply, temperature and the passives together. The ss corner puts slow
+devices at 1.14 V and 125 C with wcs resistors and capacitors, and the ff corner puts fast devices at
+1.26 V and -40 C with bcs passives. The specification's ranges allow four more combinations where a
+block can fail although it passes at all three corners, and ``make crossings`` runs each block's
+shortest bench once at each of them. It is not part of CI.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - MOS devices
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ``slow_cold``
+     - ss
+     - 1.14
+     - -40
+     - wcs
+   * - ``fast_hot_low``
+     - ff
+     - 1.14
+     - 125
+     - bcs
+   * - ``ss_bcs``
+     - ss
+     - 1.14
+     - 125
+     - bcs
+   * - ``ff_wcs``
+     - ff
+     - 1.26
+     - -40
+     - wcs
+
+The slow and cold crossing and the fast and hot one keep the passives of their own CI corner. The table
+is ``CROSSINGS`` in ``scripts/zqcrossings.py``. ``scripts/zqspice.py`` takes ``--process``,
+``--passives``, ``--vdd`` and ``--temp``, so you can run any deck at a crossing by hand, for example
+``python3 scripts/zqspice.py benches/zq_iref.sp --corner ss --passives bcs``.
+
+Benches
+-------
+
+Each block runs the decks of the ``blocks`` bench with that bench's settings. The oscillator runs
+through ``Blocks.oscillator`` of ``benches/blocks.py``: the two end bands, every band that can reach
+4.90 to 5.10 GHz, and the pushing pair at the band nearest 5.0 GHz. The CML divider, phase buffer,
+divide-by-16, retiming, reference, PFD, flash and coil decks follow. The fine stage runs
+``benches/zq_tdc_fine.sp`` as the ``tdc`` bench does. The whole TDC runs ``benches/zq_tdc.sp`` for 12
+conversions whose intervals grow by 140 ps, and ``zq_sample`` reads its thermometer at each falling
+reference edge. The first two conversions are dropped while the channels settle.
+
+The fine stage is the drawn one. The target draws it (``make layout-draw``), extracts it with
+``signoff extract signoff/zarquad.toml zq_tdc_fine`` (Magic, capacitance only) and puts
+``build/extracted/zq_tdc_fine.spice`` in place of its schematic. The other cells are the schematics
+listed in ``signoff/zarquad.toml``, with their estimated wire loads.
+
+Runs go to ``build/crossings/CROSSING/DECK``, two at a time at nice 10, one ngspice thread each. The
+whole run takes about 3,650 s of CPU and 31 minutes of wall time.
+
+.. list-table:: Commands
+   :header-rows: 1
+
+   * - Command
+     - Use
+   * - ``make crossings``
+     - draws and extracts the fine stage, runs everything and writes ``runs/crossings.txt``
+   * - ``python3 scripts/zqcrossings.py --crossing ss_bcs --block dco``
+     - runs a part and merges it into ``build/crossings/results.json``
+   * - ``python3 scripts/zqcrossings.py --judge --record runs/crossings.txt``
+     - judges the saved figures again and runs nothing
+
+Verdicts
+--------
+
+Each line of ``runs/crossings.txt`` is one block at one crossing, with its verdict, its figures and
+every check that did not pass. A block *fails* when a run breaks, a figure is missing or a working check
+fails. It *misses* when it works but misses a row or a stated target. Otherwise it passes. A miss that is
+already open at the CI corners names its item on the pending list. The tests of the verdict logic are in
+``tests/scripts/test_zqcrossings.py`` (``make test-meas``).
+
+.. list-table:: Checks
+   :header-rows: 1
+
+   * - Block
+     - Works when
+     - Rows and targets
+   * - DCO
+     - every band and pushing run gives its figures
+     - ``dco_low``, ``dco_high``, ``dco_overlap``, ``dco_stress``, ``dco_pushing``
+   * - CML divider
+     - it divides from 4.90 to 5.10 GHz, by the deck's own test
+     - I/Q error at most 2.5 deg, the bound of the quadrature row
+   * - Phase buffer
+     - its output passes 20 % and 80 % of the supply, duty cycle 40 to 60 %
+     - delay at most 100 ps and pushing at most 200 fs/mV (``review_phase_buffer_budget``)
+   * - Divide-by-16
+     - ``div16_works`` is 1 and a restart takes 3 cycles
+     - clock to output under 250 ps
+   * - Retiming
+     - four ``fb`` rises
+     - step 200 +- 5 ps, setup and hold slack at least 30 ps, clock to output under 80 ps
+   * - Reference
+     - start-up time and the three currents are measured
+     - none, the currents are reported
+   * - PFD
+     - no read error
+     - reset under 200 ps
+   * - Flash
+     - resets are measured, and each starts after the later residue edge
+     - reset starts at least 500 ps after ``start`` falls and ends at least 1000 ps before it rises
+   * - Fine stage
+     - it releases before the next reference edge (6.4 ns) and ``g`` switches
+     - none
+   * - Whole TDC
+     - ten conversions are read, and the thermometer count rises at every step until it reaches 16
+     - none
+   * - Coil
+     - L and Q are measured
+     - none
+
+The 140 ps step is wider than every flash tap at these crossings (at most 99 ps, at ``ss_bcs``), so a
+working flash must step its count at every conversion.
+
+Results
+-------
+
+The figures below are from ``make crossings`` at 72415a8, with the divider and the whole TDC run again
+at ca0ef87 (``--block div2 --block tdc``), as ``runs/crossings.txt`` records. The two commits differ
+only in the TDC check, the form of the record and the divider deck's 5.1 GHz point.
+
+.. list-table:: Verdicts and main figures
+   :header-rows: 1
+
+   * - Block
+     - ``slow_cold``
+     - ``fast_hot_low``
+     - ``ss_bcs``
+     - ``ff_wcs``
+   * - DCO range (GHz)
+     - pass, 4.457 to 5.241
+     - pass, 4.777 to 5.563
+     - misses, 4.823 to 5.616
+     - pass, 4.434 to 5.209
+   * - DCO overlap (% of step)
+     - 77.7
+     - 221.6
+     - 163.6
+     - 147.8
+   * - DCO stress (V)
+     - 1.325
+     - 1.441
+     - 1.504, above 1.5
+     - 1.280
+   * - DCO pushing (MHz/V)
+     - 10.7
+     - 31.7
+     - 59.5, above 44
+     - 41.3
+   * - CML divider range (GHz), I/Q error (deg)
+     - pass, 4.0 to 6.2, 0.0008
+     - pass, 4.0 to 6.2, 0.0001
+     - pass, 4.0 to 5.1, 0.0002
+     - pass, 4.0 to 6.2, 0.0012
+   * - Phase buffer delay (ps), pushing (fs/mV)
+     - misses, 237.4, -301
+     - misses, 196.9, -155
+     - misses, 254.1, -184
+     - misses, 166.5, -98
+   * - Divide-by-16 clock to output (ps)
+     - pass, 177.6
+     - pass, 128.8
+     - pass, 188.5
+     - pass, 102.7
+   * - Retiming setup and hold slack (ps)
+     - pass, 60 and 258.8
+     - pass, 170 and 168.8
+     - pass, 50 and 247.5
+     - pass, 210 and 146.2
+   * - Reference ``ib_dco`` (uA), its supply sensitivity (%/V)
+     - pass, 69.1, 2.7
+     - pass, 171.8, 5.7
+     - pass, 167.2, 47.8
+     - pass, 68.7, 55.1
+   * - PFD reset (ps)
+     - pass, 131.3
+     - pass, 93.8
+     - pass, 131.3
+     - pass, 73.7
+   * - Flash reset start and end margins (ps)
+     - pass, 1163 and 1251
+     - pass, 926 and 1525
+     - pass, 1316 and 1221
+     - pass, 680 and 1626
+   * - Fine stage release (ns)
+     - pass, 1.855
+     - pass, 1.411
+     - pass, 1.835
+     - pass, 1.258
+   * - Whole TDC thermometer counts
+     - pass, 1 to 14
+     - pass, 2 to 16
+     - pass, 0 to 13
+     - pass, 3 to 16
+   * - Coil Q at 5 GHz
+     - pass, 12.0
+     - pass, 8.0
+     - pass, 8.0
+     - pass, 12.0
+
+Every block works at every crossing. The oscillator misses two rows at ``ss_bcs``. The phase buffer
+misses its delay budget everywhere, as it does at the CI corners, and at ``slow_cold`` its pushing of
+-301 fs/mV also misses the 200 fs/mV budget, against -190 fs/mV at tt.
+
+Oscillator at ss devices with bcs passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference is a beta multiplier in weak inversion, so its current rises with temperature and falls
+with the ``rppd`` sheet resistance. With ss devices at 125 C and bcs passives it sinks 167 uA into the
+DCO, against 128.7 uA at the ss corner, and that current moves by 47.8 %/V with the supply against
+11.5 %/V there. The cascode ``XMC2`` is left with 125 mV from drain to source (188 mV at ss), because
+the larger current pulls ``p1`` and with it ``vcp`` down. The tank swing follows the tail current,
+which gives 1.504 V of stress in band 31 against 1.296 V at the ss corner, and the reference's supply
+sensitivity adds to the pushing.
+
+.. list-table:: DCO at ``ss_bcs`` with a fixed bias source in place of the reference
+   :header-rows: 1
+
+   * - Bias
+     - Pushing in band 7 (MHz/V)
+     - Stress in band 31 (V)
+   * - ``zq_iref``
+     - 59.5
+     - 1.504
+   * - 167 uA, fixed
+     - 27.2
+     -
+   * - 100 uA, fixed
+     - 2.7
+     - 1.155
+
+These are runs of a copy of ``benches/zq_dco.sp`` whose ``Iib`` takes the current as a parameter,
+at ``ss_bcs`` with the block bench's pushing and band settings, at 72415a8. The node voltages come
+from a copy of ``benches/zq_iref.sp`` that prints them, at ss and ``ss_bcs``, at ca0ef87.
+
+A shorter ``XRP`` raises ``vcp``. At 4 um and 3 um it brings the DCO output's sensitivity at ``ss_bcs``
+to 33.5 and 28.4 %/V and moves the CI corners' currents by 0.8 % at most (``benches/zq_iref.sp`` at
+every corner and crossing with ``XRP`` shortened in the netlist, at ca0ef87). It leaves 49.6 %/V at
+``ff_wcs``, where the current is only 68.7 uA, so another cause sets the sensitivity there, and that
+was not traced. At ``ff_wcs`` the sensitivity puts the pushing at 41.3 MHz/V, 6 % inside the row. The
+reference needs a design change that holds its DCO output's supply sensitivity near its CI values at
+every crossing, so this case is listed (``crossing_dco_ss_bcs``) and not mended.
+
+Divider range at ss devices with bcs passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ``ss_bcs`` the divider and its buffers divide at 5.0 GHz and fail at 5.7 GHz, where ``ck0`` no
+longer reaches the low rail. The deck had no point between them, so it could not show whether the lock
+window's top at 5.10 GHz holds. It now tries 5.1 GHz where 5.7 GHz fails, which costs no run at the CI
+corners, and 5.1 GHz divides. A run with 5.1, 5.3 and 5.5 GHz divided at 5.3 GHz and failed at
+5.5 GHz, where ``ck0`` stayed above 0.356 V. The DCO reaches 5.62 GHz there, so its top bands cannot be
+counted through the divider at that crossing (a copy of the deck with those three frequencies, at
+72415a8). The divider deck at tt, ss and ff gives the same range,
+I/Q error, swing and power as before (4.0 to 6.2, 4.0 to 5.7 and 4.0 to 6.2 GHz,
+``python3 scripts/zqspice.py benches/zq_cml_div2.sp --corner CORNER`` at ca0ef87).
