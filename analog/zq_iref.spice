@@ -29,8 +29,10 @@ XC2 n1 vss cap_cmim w=10u l=10u
 
 * start-up
 * st sits high while the core is dead and MS1 pulls p1 low. Once n1 rises, MS2 takes st low.
+* MS2 is four units, because n1 sits at only 0.33 V with ff devices, wcs resistors and -40 C. One unit
+* left st at 0.21 V there, and MS1 then fed p1 a supply-dependent current (ib_dco moved 55 %/V).
 XMS1 p1 st vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-XMS2 st n1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XMS2 st n1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4
 XMS3 st enb vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
 
 * enable
