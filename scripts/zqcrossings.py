@@ -124,7 +124,7 @@ SHOWN = {
     "buffer": ["power_mw"],
     "div16": ["div16_fmax_ghz", "div16_power_mw"],
     "retime": ["retime_flop2_margin_ps", "retime_power_mw"],
-    "iref": ["iref_power_mw"],
+    "iref": ["iref_dco_push_pct_per_v", "iref_power_mw"],
     "pfd": [],
     "flash": ["flash_tap_ps", "flash_range_ps"],
     "fine": ["fine_g_delay_max_ns", "fine_power_mw"],

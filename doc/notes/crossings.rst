@@ -128,8 +128,12 @@ Results
 -------
 
 The figures below are from ``make crossings`` at 72415a8, with the divider and the whole TDC run again
-at ca0ef87 (``--block div2 --block tdc``), as ``runs/crossings.txt`` records. The two commits differ
-only in the TDC check, the form of the record and the divider deck's 5.1 GHz point.
+at ca0ef87 (``--block div2 --block tdc``), and the reference at every crossing and the oscillator at
+``ff_wcs`` run again at 4c3cad2 (``--block iref``, then ``--crossing ff_wcs --block dco``), as
+``runs/crossings.txt`` records. The last run's commit reads "with local changes" because the record's
+list of printed figures in ``scripts/zqcrossings.py`` was edited while it ran. From 72415a8 to
+4c3cad2 the circuits differ only in the reference's start-up pull-down (see below), and the benches
+only in the divider deck's 5.1 GHz point.
 
 .. list-table:: Verdicts and main figures
    :header-rows: 1
@@ -143,7 +147,7 @@ only in the TDC check, the form of the record and the divider deck's 5.1 GHz poi
      - pass, 4.457 to 5.241
      - pass, 4.777 to 5.563
      - misses, 4.823 to 5.616
-     - pass, 4.434 to 5.209
+     - pass, 4.434 to 5.210
    * - DCO overlap (% of step)
      - 77.7
      - 221.6
@@ -158,7 +162,7 @@ only in the TDC check, the form of the record and the divider deck's 5.1 GHz poi
      - 10.7
      - 31.7
      - 59.5, above 44
-     - 41.3
+     - 5.3
    * - CML divider range (GHz), I/Q error (deg)
      - pass, 4.0 to 6.2, 0.0008
      - pass, 4.0 to 6.2, 0.0001
@@ -181,9 +185,9 @@ only in the TDC check, the form of the record and the divider deck's 5.1 GHz poi
      - pass, 210 and 146.2
    * - Reference ``ib_dco`` (uA), its supply sensitivity (%/V)
      - pass, 69.1, 2.7
-     - pass, 171.8, 5.7
+     - pass, 171.7, 5.5
      - pass, 167.2, 47.8
-     - pass, 68.7, 55.1
+     - pass, 67.8, -2.4
    * - PFD reset (ps)
      - pass, 131.3
      - pass, 93.8
@@ -247,11 +251,44 @@ from a copy of ``benches/zq_iref.sp`` that prints them, at ss and ``ss_bcs``, at
 
 A shorter ``XRP`` raises ``vcp``. At 4 um and 3 um it brings the DCO output's sensitivity at ``ss_bcs``
 to 33.5 and 28.4 %/V and moves the CI corners' currents by 0.8 % at most (``benches/zq_iref.sp`` at
-every corner and crossing with ``XRP`` shortened in the netlist, at ca0ef87). It leaves 49.6 %/V at
-``ff_wcs``, where the current is only 68.7 uA, so another cause sets the sensitivity there, and that
-was not traced. At ``ff_wcs`` the sensitivity puts the pushing at 41.3 MHz/V, 6 % inside the row. The
-reference needs a design change that holds its DCO output's supply sensitivity near its CI values at
-every crossing, so this case is listed (``crossing_dco_ss_bcs``) and not mended.
+every corner and crossing with ``XRP`` shortened in the netlist, at ca0ef87). With a fixed 167 uA
+giving 27.2 MHz/V, even 28.4 %/V would leave the pushing near the row's 44 MHz/V, and the stress comes
+from the current itself. The reference needs a design change that holds its DCO current and its
+supply sensitivity near their ss values with bcs resistors, so this case is listed
+(``crossing_dco_ss_bcs``) and not mended.
+
+Reference start-up at fast devices, wcs passives and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first run the reference's DCO output moved by 55.1 %/V at ``ff_wcs``, against -5.4 %/V at ff,
+and put the DCO pushing at 41.3 MHz/V, 6 % inside the row. There ``n1`` sits at only 0.33 V, so the
+start-up pull-down ``XMS2`` held ``st`` at 0.21 V instead of near ground, and ``XMS1`` kept feeding
+``p1`` a current that follows the supply. ``XMS2`` now has four units, which holds ``st`` below 13 mV
+at every corner and crossing. The band nearest 5.0 GHz at ``ff_wcs`` moved from 25 to 24 with it.
+
+.. list-table:: Reference and DCO at ``ff_wcs``, one and four ``XMS2`` units
+   :header-rows: 1
+
+   * - Figure
+     - One unit (72415a8)
+     - Four units (4c3cad2)
+   * - ``ib_dco`` (uA)
+     - 68.7
+     - 67.8
+   * - Its supply sensitivity (%/V)
+     - 55.1
+     - -2.4
+   * - DCO pushing (MHz/V)
+     - 41.3
+     - 5.3
+
+At tt, ss and ff the reference deck gives the same currents, power and supply figures as before, and
+only its start-up times move (``python3 scripts/zqspice.py benches/zq_iref.sp --corner CORNER`` at
+4c3cad2). The DCO pushing pairs at tt, ss and ff (bands 17, 25 and 8, the block bench's pushing
+settings) gave the same frequencies with the old and the new reference, to the deck's last printed
+digit (10 kHz) or one unit of it, so the pushing stays at 15.3, 14.5 to 14.7 and 12.5 to 12.7 MHz/V
+(zqspice runs of ``benches/zq_dco.sp`` at 4c3cad2). At the other crossings the reference's currents
+moved by 0.1 % at most, so their oscillator runs were not repeated.
 
 Divider range at ss devices with bcs passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -267,14 +267,16 @@ DCO sink current stays within 2 % of its final value, and the power of the refer
 sweeps the supply by 30 mV each way in a DC run and prints the change of each current per volt as a
 percentage of its nominal value (``iref_dco_push_pct_per_v``, ``iref_cml_push_pct_per_v`` and
 ``iref_buf_push_pct_per_v``). Each row below is one run of the bench with its defaults at that
-corner, and a run takes about 3 s of CPU.
+corner at 4c3cad2, and a run takes about 3 s of CPU. The start-up pull-down ``XMS2`` went from one
+unit to four there (see Crossings). That moved the start-up times from 207, 237 and 191 ns, and no
+other figure by more than one unit of its last printed digit.
 
 ====== ============= ============= ============= ============= ==========
 Corner ib_dco (uA)   ib_cml (uA)   ib_buf (uA)   Start-up (ns) Power (mW)
 ====== ============= ============= ============= ============= ==========
-tt     101.2         100.0         199.8         207           0.44
-ss     128.7         123.9         243.8         237           0.50
-ff     86.4          89.1          178.1         191           0.42
+tt     101.2         100.0         199.8         204           0.44
+ss     128.7         123.9         243.8         182           0.50
+ff     86.4          89.1          178.1         190           0.42
 ====== ============= ============= ============= ============= ==========
 
 ====== ============= ============= =============
@@ -282,7 +284,7 @@ Corner ib_dco (%/V)  ib_cml (%/V)  ib_buf (%/V)
 ====== ============= ============= =============
 tt     0.5           8.2           8.4
 ss     11.5          18.4          46.7
-ff     -5.4          6.4           6.4
+ff     -5.5          6.4           6.4
 ====== ============= ============= =============
 
 The DCO's own figures in the tables above were measured with the previous reference, which sank
