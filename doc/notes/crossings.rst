@@ -58,7 +58,7 @@ The fine stage is the drawn one. The target draws it (``make layout-draw``), ext
 listed in ``signoff/zarquad.toml``, with their estimated wire loads.
 
 Runs go to ``build/crossings/CROSSING/DECK``, two at a time at nice 10, one ngspice thread each. The
-whole run takes about 3,650 s of CPU and 31 minutes of wall time.
+whole run took 3,650 and 3,789 s of CPU and 31 and 32 minutes of wall time in its two full runs.
 
 .. list-table:: Commands
    :header-rows: 1
@@ -127,13 +127,10 @@ working flash must step its count at every conversion.
 Results
 -------
 
-The figures below are from ``make crossings`` at 72415a8, with the divider and the whole TDC run again
-at ca0ef87 (``--block div2 --block tdc``), and the reference at every crossing and the oscillator at
-``ff_wcs`` run again at 4c3cad2 (``--block iref``, then ``--crossing ff_wcs --block dco``), as
-``runs/crossings.txt`` records. The last run's commit reads "with local changes" because the record's
-list of printed figures in ``scripts/zqcrossings.py`` was edited while it ran. From 72415a8 to
-4c3cad2 the circuits differ only in the reference's start-up pull-down (see below), and the benches
-only in the divider deck's 5.1 GHz point.
+The figures below are from ``make crossings`` at d66e3fe, which ``runs/crossings.txt`` records. The
+first full run, at 72415a8, had no 5.1 GHz point in the divider deck, an earlier TDC check and the
+reference's old start-up, which changed ``ff_wcs`` as shown below. Elsewhere its oscillator figures
+were within 0.4 MHz/V of pushing and 0.4 points of overlap of these.
 
 .. list-table:: Verdicts and main figures
    :header-rows: 1
@@ -149,19 +146,19 @@ only in the divider deck's 5.1 GHz point.
      - misses, 4.823 to 5.616
      - pass, 4.434 to 5.210
    * - DCO overlap (% of step)
-     - 77.7
-     - 221.6
+     - 77.6
+     - 222.0
      - 163.6
      - 147.8
    * - DCO stress (V)
      - 1.325
-     - 1.441
+     - 1.440
      - 1.504, above 1.5
      - 1.280
    * - DCO pushing (MHz/V)
      - 10.7
-     - 31.7
-     - 59.5, above 44
+     - 31.3
+     - 59.3, above 44
      - 5.3
    * - CML divider range (GHz), I/Q error (deg)
      - pass, 4.0 to 6.2, 0.0008
@@ -236,7 +233,7 @@ sensitivity adds to the pushing.
      - Pushing in band 7 (MHz/V)
      - Stress in band 31 (V)
    * - ``zq_iref``
-     - 59.5
+     - 59.3
      - 1.504
    * - 167 uA, fixed
      - 27.2
@@ -288,7 +285,7 @@ only its start-up times move (``python3 scripts/zqspice.py benches/zq_iref.sp --
 settings) gave the same frequencies with the old and the new reference, to the deck's last printed
 digit (10 kHz) or one unit of it, so the pushing stays at 15.3, 14.5 to 14.7 and 12.5 to 12.7 MHz/V
 (zqspice runs of ``benches/zq_dco.sp`` at 4c3cad2). At the other crossings the reference's currents
-moved by 0.1 % at most, so their oscillator runs were not repeated.
+moved by 0.1 % at most.
 
 Divider range at ss devices with bcs passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
