@@ -242,8 +242,9 @@ sensitivity adds to the pushing.
      - 2.7
      - 1.155
 
-These are runs of a copy of ``benches/zq_dco.sp`` whose ``Iib`` takes the current as a parameter,
-at ``ss_bcs`` with the block bench's pushing and band settings, at 72415a8. The node voltages come
+The first row is the crossing run. The others are runs of a copy of ``benches/zq_dco.sp`` whose
+``Iib`` takes the current as a parameter, at ``ss_bcs`` with the block bench's pushing and band
+settings, at 72415a8. The node voltages come
 from a copy of ``benches/zq_iref.sp`` that prints them, at ss and ``ss_bcs``, at ca0ef87.
 
 A shorter ``XRP`` raises ``vcp``. At 4 um and 3 um it brings the DCO output's sensitivity at ``ss_bcs``
@@ -291,7 +292,7 @@ Divider range at ss devices with bcs passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ``ss_bcs`` the divider and its buffers divide at 5.0 GHz and fail at 5.7 GHz, where ``ck0`` no
-longer reaches the low rail. The deck had no point between them, so it could not show whether the lock
+longer swings to within 10 % of both rails. The deck had no point between them, so it could not show whether the lock
 window's top at 5.10 GHz holds. It now tries 5.1 GHz where 5.7 GHz fails, which costs no run at the CI
 corners, and 5.1 GHz divides. A run with 5.1, 5.3 and 5.5 GHz divided at 5.3 GHz and failed at
 5.5 GHz, where ``ck0`` stayed above 0.356 V. The DCO reaches 5.62 GHz there, so its top bands cannot be
