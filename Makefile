@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 RTL_DIR ?= rtl
 
-.PHONY: all deps tools logic loop blocks tdc tdc-ramp quadrature model model-bin layout-draw layout check tests test-meas test-rtl test-bench test-model signoff clean
+.PHONY: all deps tools logic loop blocks tdc tdc-ramp quadrature model model-bin layout-draw layout flow check tests test-meas test-rtl test-bench test-model signoff clean
 
 all: tools logic
 
@@ -50,6 +50,10 @@ model: tools model-bin
 quadrature:
 	$(PYTHON) scripts/zqspice.py benches/quadrature.sp --corner $(CORNER)
 
+# take the logic through the kit's OpenROAD flow and time it at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
+
 # draw the fine stage in batch Magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -75,6 +79,7 @@ test-meas: tools
 	$(PYTHON) tests/scripts/test_zqbench.py
 	$(PYTHON) tests/scripts/test_noise_cell.py
 	$(PYTHON) tests/scripts/test_fine.py
+	$(PYTHON) tests/scripts/test_zqflow.py
 	bash tests/noise/run.sh
 
 test-rtl:
