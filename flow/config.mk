@@ -16,6 +16,10 @@ export SYNTH_ARGS = -noabc
 # Map for area, because the speed script tripled the cell count with buffers
 export ABC_AREA = 1
 
+# Drop ABC's buffers at the floorplan, where unbuffering them one move at a time ran for minutes without
+# moving the worst slack, and let the placer buffer by the real loads
+export REMOVE_ABC_BUFFERS = 1
+
 # Give ABC the period, which the platform cannot read from this SDC
 export ABC_CLOCK_PERIOD_IN_PS = 6400
 
@@ -36,8 +40,10 @@ export FASTROUTE_TCL = $(FLOW_SOURCE)fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Repair margins, with setup repair held to the worst tenth of the endpoints to bound its run time
+# Repair margins. Setup repair stops at the worst tenth of the endpoints and skips its last pass, to bound
+# its run time.
 export TNS_END_PERCENT    = 10
+export SKIP_LAST_GASP     = 1
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
