@@ -13,7 +13,7 @@ export SDC_FILE           = $(FLOW_SOURCE)constraint.sdc
 # multipliers without finishing
 export SYNTH_ARGS = -noabc
 
-# Map for area, because the speed script tripled the cell count with buffers
+# Map for area, because the speed script took 367 s of CPU against 136 s, for more cells and no better slack
 export ABC_AREA = 1
 
 # Drop ABC's buffers at the floorplan, where unbuffering them one move at a time ran for minutes without
