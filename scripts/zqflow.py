@@ -8,6 +8,7 @@ CHECKS = ("setup", "hold")
 DESIGN_KEYS = ("cells", "cell_area_um2", "die_area_um2")
 
 SECTION = re.compile(r"^== (\S+)(?: (\S+))?\s*$")
+CORNER_LINE = re.compile(r"^Corner: (\S+)\s*$")
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 VIOLATION = re.compile(r"^\s*violation type:", re.IGNORECASE)
 ROUTER_COUNT = re.compile(r"Number of violations = (\d+)")
@@ -41,9 +42,13 @@ def sections(text):
 
 
 def worst_slack(lines, title):
-    """Least slack over the paths of one section, each checked against its own verdict."""
+    """Least slack over the paths of one section, each checked against its own verdict and corner."""
+    corner = title.split()[-1]
     slacks = []
     for line in lines:
+        named = CORNER_LINE.match(line)
+        if named and named.group(1) != corner:
+            raise FlowError(f"section '{title}' holds a path of corner {named.group(1)}")
         match = SLACK.match(line)
         if not match:
             continue

@@ -15,13 +15,14 @@ def fails(name, action):
     known.fails(name, action, zqflow.FlowError)
 
 
-def path_block(group, slack):
+def path_block(group, slack, corner=None):
     verdict = "VIOLATED" if slack < 0 else "MET"
+    corner_line = f"Corner: {corner}\n" if corner else ""
     return f"""Startpoint: decode/phase_reg[3] (rising edge-triggered flip-flop clocked by ref)
 Endpoint: filter/word_reg[7] (rising edge-triggered flip-flop clocked by ref)
 Path Group: {group}
 Path Type: max
-
+{corner_line}
   Delay    Time   Description
 ---------------------------------------------------------
   0.000    0.000   clock ref (rise edge)
@@ -39,7 +40,7 @@ def report(slacks, design="cells 5234\ncell_area_um2 81234.5\ndie_area_um2 25000
         for corner in zqflow.CORNERS:
             text += f"== {check_name} {corner}\n"
             worst = slacks[(check_name, corner)]
-            text += path_block("ref", worst + 0.5) + path_block("tap4", worst)
+            text += path_block("ref", worst + 0.5, corner) + path_block("tap4", worst, corner)
     return text + "== design\n" + design
 
 
@@ -61,6 +62,14 @@ with tempfile.TemporaryDirectory() as folder:
     check("each corner kept", figures["setup_slack_fast_ns"] == 2.105 and figures["hold_slack_slow_ns"] == 0.231)
     check("design size", figures["cells"] == 5234 and figures["cell_area_um2"] == 81234.5)
 
+    # Report that OpenROAD wrote for two kit flops and an inverter on a 0.3 ns clock, with a design section
+    # added by hand
+    opensta = (Path(__file__).resolve().parents[2] / "tests/cases/flow_slack.rpt").read_text()
+    figures = zqflow.read_slack(write(folder, "opensta.rpt", opensta))
+    check("OpenSTA report read", figures["setup_slack_slow_ns"] == -0.181 and figures["hold_slack_slow_ns"] == 0.147
+          and figures["setup_slack_fast_ns"] == 0.098 and figures["hold_slack_fast_ns"] == 0.121, str(figures))
+    check("OpenSTA report worst corners", figures["setup_slack_ns"] == -0.181 and figures["hold_slack_ns"] == 0.121)
+
     # Unequal corners in both orders
     print("worst corner in both orders", flush=True)
     swapped = {(c, "slow" if k == "fast" else "fast"): v for (c, k), v in SLACKS.items()}
@@ -81,7 +90,7 @@ with tempfile.TemporaryDirectory() as folder:
     text = report(SLACKS)
     cut = text.split("== hold fast")[0]
     fails("missing section fails", lambda: zqflow.read_slack(write(folder, "cut.rpt", cut)))
-    nopath = text.replace(path_block("ref", 0.574) + path_block("tap4", 0.074), "No paths found.\n")
+    nopath = text.replace(path_block("ref", 0.574, "fast") + path_block("tap4", 0.074, "fast"), "No paths found.\n")
     check("fixture has the fast hold section", nopath != text)
     fails("section without paths fails", lambda: zqflow.read_slack(write(folder, "nopath.rpt", nopath)))
     wrong = text.replace("0.412   slack (MET)", "0.412   slack (VIOLATED)")
@@ -90,6 +99,10 @@ with tempfile.TemporaryDirectory() as folder:
     rounded = text.replace("0.412   slack (MET)", "-0.000   slack (VIOLATED)")
     figures = zqflow.read_slack(write(folder, "rounded.rpt", rounded))
     check("violated slack printed as zero stays negative", figures["setup_slack_ns"] == -0.001, str(figures))
+    crossed = text.replace("== setup slow\n" + path_block("ref", 0.912, "slow"),
+                           "== setup slow\n" + path_block("ref", 0.912, "fast"))
+    check("fixture has the slow setup group", crossed != text)
+    fails("path of the other corner fails", lambda: zqflow.read_slack(write(folder, "crossed.rpt", crossed)))
     twice = text + "== setup slow\n" + path_block("ref", 1.0)
     fails("repeated section fails", lambda: zqflow.read_slack(write(folder, "twice.rpt", twice)))
     fails("missing cell count fails",
