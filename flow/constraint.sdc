@@ -8,7 +8,7 @@ set tap4_period 1.55
 set ref_port [get_ports {inputs[0]}]
 set tap4_port [get_ports {inputs[24]}]
 create_clock -name ref -period $ref_period $ref_port
-# The top band can reach 5.15 GHz at ff, 1 % past the DCO's range, and tap4 is that over 8
+# Allow the DCO 1 % past the top of its 4.90 to 5.10 GHz range, and tap4 runs at an eighth of that
 create_clock -name tap4 -period $tap4_period $tap4_port
 
 # Derate every cell and net by 5 %

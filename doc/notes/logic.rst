@@ -639,6 +639,236 @@ The lock-time check applies to the nominal case only, which locks at 15.56 us ag
 15.8 us allowance of the plan. The tracked gain in the case with the TDC 8 % slower ends
 0.73 % low.
 
+Logic implementation
+--------------------
+
+The logic is taken to a routed layout by the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts in ``$FLOW_HOME``, platform ``ihp-sg13g2``). ``flow/run.sh`` runs
+the flow's ``route`` target on ``rtl/*.sv`` with ``zq_top`` as the top, reading the
+SystemVerilog through Yosys's ``read_slang``. It then extracts the routed wires with the
+platform's OpenRCX rules in one more OpenROAD session (``flow/slack.tcl``) and times the
+design at the slow and fast corners with both of them loaded. The work folder is
+``build/flow``, and nothing in it is committed. Run it through the bench::
+
+   make flow
+
+The bench (``benches/flow.py``) prints ``setup_slack_ns`` and ``hold_slack_ns`` as the worse
+of the two corners, ``route_violations`` from the detailed router's report, the slack of
+each corner, the cell count and areas, and ``cpu_s``. A report that is missing, a section
+without a path, a path of the other corner and a slack whose sign disagrees with its
+verdict all fail the bench.
+The router's report must also agree with the last count in its log. The reader is
+``scripts/zqflow.py``, tested by ``tests/scripts/test_zqflow.py`` in ``make test-meas``.
+
+Flow settings
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``CORNERS``
+     - ``slow fast`` (1.08 V 125 C, 1.32 V -40 C)
+     - the flow repairs and times both ends, not the typical corner alone
+   * - ``SYNTH_ARGS``
+     - ``-noabc``
+     - the generic ABC pass inside ``synth`` ran for over 14 minutes on the
+       multipliers without finishing, and the kit's ABC mapping follows anyway
+   * - ``ABC_AREA``
+     - 1
+     - the speed script took 367 s of CPU against 136 s and gave 116,600 cells against
+       106,900, with no better slack
+   * - ``ABC_CLOCK_PERIOD_IN_PS``
+     - 6400
+     - the platform reads the period from the SDC by a pattern that this SDC does not match
+   * - ``REMOVE_ABC_BUFFERS``
+     - 1
+     - removing ABC's buffers one move at a time ran for minutes without moving the worst slack
+   * - ``TNS_END_PERCENT``, ``SKIP_LAST_GASP``
+     - 10, 1
+     - bound the run time of setup repair
+   * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
+     - 0.1 ns, 0.05 ns
+     - repair targets
+   * - ``MAKE_TRACKS``, ``FASTROUTE_TCL``
+     - 0.48 um by 0.42 um on Metal1 to Metal5, layer adjustment 0.3
+     - tracks on the cells' grid route in fewer passes
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - the kit's fanout limit of 8 binds the clock tree too
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1 sg13g2_fill_2``
+     - decap cells break rule M1.b
+   * - ``OR_SEED``
+     - 7
+     - the flow's one seed
+
+The flow stops after detailed routing and filler placement. Metal fill, the GDS, the
+flow's own final report and its ``make lvs`` are left out because no figure of the bench
+needs them, and the flow's ``make lvs`` fails as installed.
+
+Constraints
+~~~~~~~~~~~
+
+``flow/constraint.sdc`` holds the constraints below. Every cell and net is derated by
+5 % (``set_timing_derate -early 0.95 -late 1.05``). Inputs are driven by
+``sg13g2_buf_1`` and the clocks by ``sg13g2_buf_4``, and every output drives 10 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+     - Source of the numbers
+   * - ``ref`` (``inputs[0]``)
+     - clock, 6.4 ns
+     - 156.25 MHz reference
+   * - ``tap4`` (``inputs[24]``)
+     - clock, 1.55 ns
+     - 5.15 GHz over 8, the DCO's top of 5.10 GHz with 1 % to spare
+   * - ``therm[15:0]``
+     - to the falling edge, 4.91 ns max and 1.47 ns min
+     - settled 1.49 ns before the falling edge and held 1.47 ns after it (section "TDC input timing")
+   * - ``q_a``, ``q_b``
+     - to the rising edge, 5.005 ns max and 3.2 ns min
+     - settled 1.71 ns before the edge at the latch input, plus the latch's 315 ps, and held until
+       the falling edge
+   * - register bus, ``up``, ``dn``
+     - 3.2 ns max, 0 min
+     - launched by ``ref``, half a period to arrive
+   * - every output
+     - 1.6 ns max, 0 min
+     - settled a quarter period before the next edge, so that ``sel`` reaches ``zq_retime`` two
+       ck cycles ahead of its edge
+   * - ``rstn`` (``inputs[1]``)
+     - false path
+     - asserted asynchronously and released through a synchronizer in each domain
+   * - Gray count, ``tap4`` to ``ref``
+     - 1.55 ns max delay without clock latency, no hold check
+     - two-flop synchronizer, skew bounded by one ``tap4`` period
+
+Results
+~~~~~~~
+
+Synthesis gives 53,400 cells, 2,557 of them flip-flops, once the flow has removed ABC's
+buffers. After placement and clock tree synthesis the block holds 82,062 instances
+(878,000 um2 of cells) on a die of 1,645 um square, which the flow sized from the area
+before the buffers were removed. The logic misses setup by far, so the figures below come
+from a measurement run whose setup repair was turned off after placement (``make -f
+$FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk NUM_CORES=2 SETUP_SLACK_MARGIN=-20
+route`` in ``build/flow``, commit c430418). Setup repair with the committed margin ran for
+nine minutes after the clock tree, and after 300 iterations the worst slack was still
+-14.29 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Worst setup slack (ns)
+     - Worst hold slack (ns)
+     - CPU s
+   * - synthesis
+     -
+     -
+     - 143
+   * - floorplan
+     -
+     -
+     - 64
+   * - placement
+     - -15.25
+     - 0.12
+     - 897
+   * - clock tree, hold repair
+     - -15.25
+     - 0.10
+     - 301
+   * - global route
+     - -17.46
+     - 0.10
+     - 1,971
+
+The slacks are the flow's own, worst of the slow and fast corners with the derate, from
+placement parasitics and then from the global routes. Global routing took 17 minutes, of
+which 11.5 went to pin access, and left no overflow with 12 % of the tracks used. Timed by a
+copy of ``flow/slack.tcl`` that estimates the wires from the global routes in place of
+extraction, the setup slack is -17.46 ns at the slow corner
+and -3.59 ns at the fast one, and the hold slack 0.27 and 0.10 ns.
+
+Detailed routing was then started from the global routes (the flow's ``do-5_2_route``
+target, same commit and settings). Its pin access took 10 minutes (20 CPU minutes), and
+the first of its iterations had reached 40 % after 12.6 minutes, with 2,827 violations
+open, when the run was stopped at 27 minutes and 3,235 CPU seconds. The routed figures
+(``route_violations`` and the extracted slacks) have therefore not been measured, and the
+bench has not been run end to end. Up to global routing the run used 3,376 CPU seconds.
+At this size the flow would take well over an hour of two cores, which the CI cannot
+afford. The logic must be pipelined first, and the die should then be sized from the cell
+area after the buffers are removed, because this run's die of 2.7 mm2 held 0.88 mm2 of
+cells.
+
+Paths that miss
+~~~~~~~~~~~~~~~
+
+The table lists the worst path into each group of registers at the slow corner after
+placement, with the derate and before setup repair. The loop filter's error product hangs
+off ``loop_norm``, the product of two registers, so two multipliers lie in series in one
+reference cycle. The calibration arithmetic in the band search and both normalizations
+has the same form. These paths are genuinely too long, and the flow cannot repair them.
+They need registers in the RTL (``loop_norm`` and each product registered once its
+operands are stable), or multicycle exceptions backed by a proof that the sequencer never
+reads the result sooner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Endpoint
+     - Slack (ns)
+     - Path
+   * - ``filter.integral``, ``word``, ``clamped``
+     - -15.11
+     - ``tdc_gain`` through ``loop_norm`` and ``error = phase * loop_norm`` (``zq_loop_filter``)
+   * - ``filter.smooth``
+     - -10.68
+     - the same two products
+   * - ``band_search.band_residual``
+     - -10.68
+     - ``dco_norm`` through ``loop_norm`` and ``drift_units`` (``zq_band_search``)
+   * - ``dco_norm_unit.step_up``, ``step_down``
+     - -10.64
+     - ``loop_norm`` into ``up_product`` and ``down_product`` (``zq_dco_norm``)
+   * - ``lock_detect.window_count``, ``locked``, ``lost``
+     - -7.17
+     - ``phase_fine`` times ``lsb_ps``, the 16-sample sum and its compares
+   * - ``band_search.divide_numerator``
+     - -6.38
+     - ``fit_count`` through the least-squares sums, with a 32-bit divide by 12
+   * - ``filter.in_window_cycles``
+     - -5.75
+     - the 16-sample sum times ``lsb_ps`` (``zq_phase_average``)
+   * - ``tdc_norm.gain_value``
+     - -5.58
+     - ``phase_fine`` through the probe step estimate
+   * - ``dco_norm_unit.divide_denominator``
+     - -5.57
+     - ``response * tdc_gain``
+   * - ``decode.phase_fine``
+     - -4.10
+     - ``therm_held`` on the falling edge to the rising edge, half a period for the decode
+   * - ``outputs[91:76]`` (``reg_rdata``)
+     - -2.37
+     - register bus address through the read multiplexer, 1.6 ns between the port budgets
+   * - ``decode.phase_fine`` from ``q_a``, ``q_b``
+     - -2.09
+     - channel codes at 5.005 ns into the output register
+   * - ``band_search.tap4_gray``
+     - -1.04
+     - 12-bit increment and Gray code in one ``tap4`` period
+
+Hold is met at both corners after the flow's hold repair, which inserted 200 buffers.
+
+
 Settling run
 ------------
 
