@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/zarquad.toml
 RTL_DIR ?= rtl
 
-.PHONY: all deps plot-deps datasheet tools logic loop blocks tdc tdc-ramp crossings quadrature model model-bin layout-draw layout check tests test-meas test-rtl test-bench test-model signoff clean
+.PHONY: all deps plot-deps datasheet tools logic loop blocks tdc tdc-ramp crossings quadrature model model-bin layout-draw layout flow check tests test-meas test-rtl test-bench test-model signoff clean
 
 all: tools logic
 
@@ -67,6 +67,10 @@ datasheet: plot-deps model-bin
 	$(PYTHON) scripts/plots.py --run $(RUN)
 	$(PYTHON) scripts/datasheet.py --run $(RUN)
 
+# take the logic through the kit's OpenROAD flow and time it at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
+
 # draw the fine stage in batch Magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -95,6 +99,7 @@ test-meas: tools
 	$(PYTHON) tests/scripts/test_fine.py
 	$(PYTHON) tests/scripts/test_datasheet.py
 	$(PYTHON) tests/scripts/test_zqcrossings.py
+	$(PYTHON) tests/scripts/test_zqflow.py
 	bash tests/noise/run.sh
 
 test-rtl:
