@@ -492,6 +492,15 @@ Sign-off with sixteen jobs
   configuration with ``-j 16``, so that the quadrature runs take the spare jobs at once and the loop's gain
   runs start beside the block and model runs. The work and every bench's own slots are unchanged.
 
+Logic flow kept out of the CI
+  The logic maps to about 53,400 kit cells, 2,557 of them flip-flops, because its calibration and filter
+  arithmetic is written as wide combinational products (Logic implementation, in the logic notes). The
+  stock flow on two cores used 3,376 CPU s up to global routing, and its detailed routing was stopped after
+  27 minutes with 2,827 violations open in its first pass, so a run would take over an hour of two cores
+  that the CI does not have, and setup would still miss by about 17 ns. The ``flow`` bench is therefore
+  run by ``make flow`` alone, and the three flow rows stand on the pending list with these figures until
+  the logic is pipelined and smaller.
+
 Model build race
   A parallel build (``make -j4 tools model-bin``) once linked ``zq_model`` against a half-written
   ``libverilated.a``, because the cold Verilator build was a rule with two plain targets, which make ran twice
