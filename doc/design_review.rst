@@ -25,7 +25,8 @@ belongs to a part that is not built yet, the row says so, and the part stands in
        and the dither running, edges alternated in ABBA blocks of 16 and the step fitted with a drift term.
      - Logic-bench cold starts with band residuals of 0, 10 and 22 MHz either way and the start phase swept,
        which run the band search, acquisition and both normalizations (``cold-CORNER-qN-sM``), and
-       ``cal-tdc-gain-high``. The transistor TDC bench with ``sel`` toggling is not built yet.
+       ``cal-tdc-gain-high``. On transistors, the ``loop`` bench's normalization run toggles ``sel`` in the
+       module's ABBA blocks and feeds the RTL of ``zq_tdc_norm``.
    * - R2
      - Both retiming flops sampled the TSPC output, whose arrival straddles the ck180 edge, so the second edge
        led at ff, lagged at ss and was metastable near tt. A ``sel`` from the reference domain truncated the
@@ -34,8 +35,8 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - The ck180 flop re-samples the ck0 flop half a period later, and ``sel`` is retimed inside
        ``zq_retime``.
      - ``benches/zq_retime.sp`` in the ``blocks`` run at every corner: second edge minus first within
-       200 ps plus or minus 5 ps, with setup and hold slack printed. The crossings of the corner ranges are
-       not run yet.
+       200 ps plus or minus 5 ps, with setup and hold slack printed. ``make crossings`` runs the same deck at
+       the four crossings of the corner ranges (``runs/crossings.txt``).
    * - R3
      - Each first-order shaped TDC sample carries up to two tap delays of error, so raw samples never stayed
        inside a 15 ps window for 128 cycles and lock was never declared.
@@ -66,8 +67,10 @@ belongs to a part that is not built yet, the row says so, and the part stands in
      - fails a row
      - A top-fed tail for pushing of at most 30 MHz/V, DCO gain normalization, tracking gains of 7/128 and
        2^-14, and custom retiming flops.
-     - The ``dco_pushing`` row of the ``blocks`` run at every corner. The model's supply-jitter sweep
-       (``sj_ps_pp`` and ``sj_44mhz_per_v_ps_pp`` in ``model``).
+     - The ``dco_pushing`` row of the ``blocks`` run at every corner. The model's supply-jitter sweep over
+       four paths with the loop gain 10 % low (``sj_ps_pp``, and ``sj_44mhz_per_v_ps_pp`` with 44 MHz/V
+       forced, in ``model``). At 44 MHz/V the sum is 15.9 to 19.6 ps pp, past the row, and the feedback path
+       with the TDC takes more than its 1.0 ps pp (``review_supply_feedback_budget``).
    * - R7
      - With the centre tap at the supply, each tank node peaked at 1.69 to 1.93 V at ff, across varactor
        oxide, an off bank switch and the pair's drain junction.
@@ -246,12 +249,15 @@ while the model was built.
      - A CMOS chain moves about 170 fs/mV with its supply, beyond a 50 fs/mV budget.
      - costs margin
      - A budget of 200 fs/mV.
-     - ``buffer_push_fs_per_mv`` in ``model``, fed to ``sj_ps_pp``.
+     - ``divbuf_delay_push_fs_per_mv`` from ``benches/zq_cml_div2_supply.sp`` in ``model``, fed to
+       ``sj_ps_pp``.
    * - L8
      - No bench computes the logic's power, so the power row cannot be judged.
      - fails a row
      - ``blocks`` synthesises the logic and takes its power from OpenSTA.
-     - Not built yet: ``power`` stands in ``signoff/pending``.
+     - The ``power`` row: ``blocks`` replays a locked model run on its own synthesis of the logic in Icarus
+       and reads the power from OpenSTA, 33.3 mW of logic and 52.6 mW in all at tt (``signoff sim`` of
+       ``blocks`` at 1839362). The logic's share is past the plan's 5 mW (``review_logic_size``).
    * - L9
      - The reference's CML output follows the supply by 133 %/V at ss, its cascode in triode.
      - costs margin
@@ -373,8 +379,9 @@ sources) is still open and stands in ``signoff/pending`` under ``zarquad:spec:qu
      - fails a row
      - ``model`` runs every deck that the model reads, the buffer's and the CML divider's delay pushing among
        them, and ``loop`` keeps design values only for figures that its step does not see.
-     - The parameter file names the deck of every figure. The retiming's and the reference's pushing do not
-       reach the model yet (``review_supply_paths``).
+     - The parameter file names the deck of every figure. The retiming's and the TDC's delay pushing reach
+       the model from ``benches/zq_retime.sp`` and ``benches/zq_tdc_flash.sp`` at two supplies, and the
+       reference's pushing through the divider's supply deck.
    * - P3
      - The CPU table counted about half of ``loop``, and the whole run overran.
      - blocks CI
