@@ -97,7 +97,9 @@ LOCATE_DECKS = 2
 CYCLES_STEP_S = 6e-12
 
 # The step and whole-deck runs yield the cores to the settling run, the longest of the sign-off
-STEP_NICENESS = 10
+# At nice 10 the whole-deck runs were the last runs of the clean-clone CI run of 240c805, ending about 4 minutes
+# after the settling runs and the TDC ramps, so they yield as much as the ramps do.
+STEP_NICENESS = zb.SIDE_NICENESS
 
 
 def fit_dco(corner):

@@ -28,12 +28,20 @@ def fine_stage(bench, corner, netlist, name):
 
 def run():
     corner = zb.corner_from_arguments("The TDC ramp at one corner")
-    with zb.Bench("tdc", corner, slots=1) as bench:
-        # Run the ramp niced. The sign-off starts the loop bench after this one, so the block and model runs
-        # that free its slots come first, and the loop's settling chain keeps its core once it has started.
+    with zb.Bench("tdc", corner, slots=2) as bench:
+        # Run the ramp niced, so that the loop's settling chain keeps its core once it has started.
         folder = zb.run_folder(corner, "tdc_transfer")
-        figures = bench.script(["nice", "-n", str(zb.SIDE_NICENESS), "bash", "benches/tdc_transfer.sh",
-                                "--corner", corner, "--out", folder], "tdc_transfer.sh", rank=zb.RANK_LONG)
+        ramp = bench.submit(bench.script, ["nice", "-n", str(zb.SIDE_NICENESS), "bash", "benches/tdc_transfer.sh",
+                                           "--corner", corner, "--out", folder], "tdc_transfer.sh",
+                            rank=zb.RANK_LONG)
+
+        # Release of the stage that the ramp runs, then of its schematic, beside the ramp. After it, they were
+        # among the last runs of the clean-clone CI run of 240c805. Outside signoff both are the schematic.
+        if not os.environ.get("SIGNOFF_NETLIST"):
+            zb.log("tdc: no SIGNOFF_NETLIST, so the release is the schematic's twice")
+        drawn = fine_stage(bench, corner, None, "tdc_fine_release")
+        schematic = fine_stage(bench, corner, FINE_SCHEMATIC, "tdc_fine_release_schematic")
+        figures = bench.wait([ramp])[0]
 
         # the script's own cpu_s is the ramp deck's, which the bench's total includes
         required = ["tdc_inband_ps", "tdc_resolution_mhz", "tdc_inband_bins", "tdc_settle_margin_ps", "tdc_lsb_ps",
@@ -45,11 +53,6 @@ def run():
         figures["tdc_ramp_cpu_s"] = figures.pop("cpu_s")
         bench.figures.update(figures)
 
-        # Release of the stage that the ramp ran, then of its schematic. Outside signoff both are the schematic.
-        if not os.environ.get("SIGNOFF_NETLIST"):
-            zb.log("tdc: no SIGNOFF_NETLIST, so the release is the schematic's twice")
-        drawn = fine_stage(bench, corner, None, "tdc_fine_release")
-        schematic = fine_stage(bench, corner, FINE_SCHEMATIC, "tdc_fine_release_schematic")
         bench.figures["tdc_release_ns"] = drawn["fine_release_ns"]
         bench.figures["tdc_release_schematic_ns"] = schematic["fine_release_ns"]
         bench.figures["tdc_g_delay_min_ns"] = drawn["fine_g_delay_min_ns"]
