@@ -23,6 +23,8 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 SOURCES = [
     ("blocks", "tdc_", "extracted layout (fine stage), schematic (flash, PFD)"),
     ("blocks", "analog_power", "schematic, extracted layout (fine stage)"),
+    ("blocks", "logic_", "synthesised logic on kit cells, OpenSTA"),
+    ("blocks", "power_mw", "schematic, extracted layout (fine stage), synthesised logic"),
     ("blocks", "", "schematic"),
     ("tdc", "tdc_release_schematic", "schematic"),
     ("tdc", "", "extracted layout (fine stage), schematic (flash, PFD)"),
