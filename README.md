@@ -23,6 +23,51 @@ four half taps (about 140 ps at tt) into the flash range. The filter is a pipeli
 acquisition and a tracking gear, and its latency from a reference edge to the new DCO code is exactly three
 reference cycles.
 
+## Results at a glance
+
+The table gives every row of the specification as the clean-clone CI run of 240c805 judged it (`bash .ci/run`,
+90 minutes 39 seconds on 8 cores, SIGNOFF OPEN with 14 of the 22 items met and all three faults caught, and
+SIGNOFF PASS for the drawn fine stage on its own). A missed or unmeasured row stands on the pending list
+(`signoff/pending`) with its best figure and its recorded attempts, and CI prints that list. `doc/datasheet.md`
+tables every figure with its corner, source and run, and the Results section below has the figures behind each
+row.
+
+| Row | tt | ss | ff | Limit | Worst | Status | Source, bench |
+|---|---|---|---|---|---|---|---|
+| DCO lowest frequency, lowest band (GHz) | 4.626 | 4.411 | 4.826 | at most 4.9 | 4.8261 at ff | met | schematic, `blocks` |
+| DCO highest frequency, highest band (GHz) | 5.406 | 5.208 | 5.605 | at least 5.1 | 5.2083 at ss | met | schematic, `blocks` |
+| least overlap of adjacent bands across 4.90 to 5.10 GHz, as a share of the band step (%) | 152.4 | 117.3 | 201 | at least 10 | 117.26 at ss | met | schematic, `blocks` |
+| DCO supply pushing magnitude at 5.0 GHz, held near 40 MHz/V (MHz/V) | 15.5 | 14.5 | 12.67 | at most 44 | 15.5 at tt | met | schematic, `blocks` |
+| largest voltage across two terminals of any thin-oxide device in the DCO and CML divider (V) | 1.222 | 1.242 | 1.273 | at most 1.5 | 1.273 at ff | met | schematic, `blocks` |
+| TDC rms error within 2 MHz at 156.25 MS/s under a ramp, after gain normalization (ps) | 4.25 | 7.199 | 5.212 | at most 1 | 7.199 at ss | missed | extracted layout (fine stage), schematic (flash, PFD), `tdc` |
+| closed-loop bandwidth, tracking gear (model) (MHz) | 1.498 | 1.678 | 1.712 | at least 1, at most 2 | 1.7116 at ff | met | model fed by the corner's benches, `model` |
+| closed-loop peaking, tracking gear (model) (dB) | 0.2332 | 0.2051 | 0.2037 | at most 1 | 0.23323 at tt | met | model fed by the corner's benches, `model` |
+| integrated random jitter 10 kHz to 40 MHz, estimate from .noise and simulated sensitivities (model) (ps) | 0.6013 | 0.8766 | 0.4609 | at most 1.5 | 0.8766 at ss | met | model fed by the corner's benches, `model` |
+| integrated random jitter, stretch goal (model) (ps) | 0.6013 | 0.8766 | 0.4609 | at most 1.2, stretch | 0.8766 at ss | met (stretch) | model fed by the corner's benches, `model` |
+| peak-to-peak jitter for 10 mVpp supply ripple, worst from 0.1 to 50 MHz (model fed by the pushing benches) (ps) | 9.865 | 10.81 | 6.876 | at most 15 | 10.806 at ss | met | model fed by the corner's benches, `model` |
+| lock from reset release, band search included (model) (us) | 15.59 | 16.41 | 16.96 | at most 20 | 16.963 at ff | met | model fed by the corner's benches, `model` |
+| reference spur from the TDC and DCO benches (dBc) |  |  |  | at most -45, stretch | none | not measured (stretch) | model fed by the corner's benches, `model` |
+| total power at lock, typical (mW) | 52.62 |  |  | at most 80 | 52.62 at tt | met | schematic, extracted layout (fine stage), synthesised logic, `blocks` |
+| largest quadrature phase error with no trim, 3 sigma over mismatch (deg) | -1.135 to 12.18 (3sigma of 30 samples) |  |  | at most 2.5 | 12.18 at tt, 3sigma of 30 samples | missed | schematic, `quadrature` |
+| largest quadrature phase error with no trim, no mismatch (deg) | 0.07747 | 0.1164 | 0.05045 | at most 2.5 | 0.11639 at ss | met | schematic, `quadrature` |
+| loop reaches and holds lock on transistors, typical | 0 |  |  | at least 1 | 0 at tt | missed | extracted layout (fine stage), behavioural oscillator, `loop` |
+| loop reaches and holds lock on transistors | 0 | 0 | 1 | at least 1 | 0 at tt | missed | extracted layout (fine stage), behavioural oscillator, `loop` |
+| model against transistors on the response to a 50 ps phase step (%) | 25.44 | 21.1 | 17.43 | at most 20 | 25.44 at tt | missed | extracted layout (fine stage), behavioural oscillator, against the model, `loop` |
+| self-checking logic bench failures, loops closed around the model | 0 |  |  | at most 0 | 0 at tt | met | RTL and model, `logic` |
+| outputs unknown after reset, Icarus | 0 |  |  | at most 0 | 0 at tt | met | RTL and model, `logic` |
+| worst setup slack of the routed logic, slow and fast corners (ns) |  |  |  | at least 0 | none | not measured | routed logic, `flow` |
+| worst hold slack of the routed logic, slow and fast corners (ns) |  |  |  | at least 0 | none | not measured | routed logic, `flow` |
+| routing violations of the logic |  |  |  | at most 0 | none | not measured | routed logic, `flow` |
+
+## Getting started
+
+On a machine with the tools listed under Using it, two commands set up and run everything:
+
+```
+bash .ci/run        # installs the packages, builds and tests everything, then signs off every configuration
+make datasheet      # tables that sign-off in doc/datasheet.md and draws its plots (installs matplotlib once)
+```
+
 ## Interface
 
 The IP is the subcircuit `zq_pll` in `analog/zq_pll.spice`, with the logic beside it (`rtl/zq_top.sv`).
@@ -89,29 +134,41 @@ of -150 dBc/Hz. `doc/notes/model.rst` gives the equations and the commands.
 The loop logic is complete (sequencer, band search, both gain normalizations, lock detection, registers) and
 closes its loops around the event-driven model in a self-checking bench. The TDC's fine stage is drawn in Magic,
 signs off on its own (`signoff/zq_tdc_fine.toml`: DRC, LVS, extraction, its thermal jitter row and a layout
-fault), and is simulated extracted in every bench of `signoff/zarquad.toml`. The logic now captures the
-thermometer on the falling reference edge and the fine stage's channel codes, through kit latches, on the next
-rising edge, so every code settles at least 1.4 ns before its capture at ss. The flash's latches reset and
-regenerate on feet of their own, and the fine stage's drivers are sized for its wiring. The transistor loop decks
-run at the gains that the normalizations set, computed by their RTL from a TDC run inside the `loop` bench.
+fault), and is simulated extracted in every bench of `signoff/zarquad.toml`. The transistor loop decks run at
+the gains that the normalizations set, computed by their RTL from a TDC run inside the `loop` bench.
 
-At those gains the transistor loop holds its lock window at ff only. The TDC word hunts across a span of intervals
-near the lock point over which the drawn stage holds one word, so the 16-sample average swings by tens of
-picoseconds and the gear shift comes late or never: at cycle 98 at tt, later than the 224-cycle settling run can
-follow with a hold, and not at all at ss. The whole transistor deck keeps one divided edge in every cycle with a
-correction of the right sign at tt, ss and ff. The model's TDC is fitted to a ramp run as two decks side by side,
-and with it the model rows are met at every corner (bandwidth 1.49, 1.62 and 1.71 MHz at tt, ss and ff). That
-fit sets the residue offsets weakly, and the rows move with them, so they are read with `review_tdc_model_fit` on
-the pending list. `lock_tt`, `lock` and `model_agreement` stand on the pending list with their figures.
+Every part of the specification is built. `blocks` adds the logic's power to the analog power, from its own
+synthesis of the logic on the kit's cells and OpenSTA at the activity of a locked model run, and the power row is
+met with 52.6 mW at tt. The model's supply-jitter sweep carries every path that a pushing bench feeds (DCO,
+divider and buffers, retiming, TDC), with the loop gain 10 % low, and the row is met at every corner (worst
+10.8 ps pp at ss). `make crossings` runs each block's shortest bench at the four crossings of the corner ranges
+and records the verdicts in `runs/crossings.txt`. `make flow` takes the logic through the kit's stock OpenROAD
+flow, and `make datasheet` tables every figure. Four faults are planted: the DCO's tail at the minimum length
+(caught by the supply-jitter row through `model`), the CML divider's slave tail at half width (caught by the
+quadrature row without mismatch), a flipped band-search compare (caught by the logic bench), and a missing via
+in the fine stage's layout (caught by LVS).
 
-The quadrature row, the TDC's in-band row, the power row and the flow are not met or not built yet. Every such item
-stands on the pending list (`signoff/pending`) with its best figure, and CI prints it. The last clean-clone CI run,
-of 2bf9e9d, took 86 minutes 21 seconds on 8 cores, 76.4 of them for the specification and 9.4 for the faults, and ended
-SIGNOFF OPEN with 13 of the 22 items met.
+These rows are not met, and stand on the pending list with their best figures:
+
+- The transistor loop holds its lock window at ff only. The TDC word hunts across a span of intervals near the
+  lock point over which the drawn stage holds one word, so at tt the average swung to 35.8 ps after the gear
+  shift and at ss the gear did not shift (`lock_tt`, `lock`), and the step run's baseline carries that hunting
+  (`model_agreement`, 25.4, 21.1 and 17.4 % at tt, ss and ff).
+- The TDC's in-band error is 4.25 to 7.20 ps against 1.0 (`tdc_inband`), set by the drawn stage's bow of about
+  half an LSB.
+- The quadrature error over 30 mismatch samples is 12.2 deg at 3 sigma against 2.5 (`quadrature`).
+- The logic maps to about 52,000 kit cells, because its calibration and filter arithmetic is written as wide
+  combinational products. Setup misses by about 17 ns at the slow corner, and the flow takes over an hour of
+  two cores, so it runs as `make flow` and not in CI (`flow_setup`, `flow_hold`, `flow_route`). The same size
+  puts 33.3 mW of the power in the logic.
+
+The last clean-clone CI run, of 240c805, took 90 minutes 39 seconds on 8 cores, 79 of them for the specification
+and 11.2 for the faults, past the 90 minutes that CI is allowed by 39 seconds. The two runs that ended last in it
+now run earlier (design notes, CI run of 240c805), and no whole CI run has been made since.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2bf9e9d (`bash .ci/run`, which runs `signoff run
+Every figure below comes from the clean-clone CI run of commit 240c805 (`bash .ci/run`, which runs `signoff run
 signoff/zarquad.toml`), read from the logs of its benches. Every block is its schematic with estimated wire loads
 (transistors, kit devices), but for the TDC's fine stage, which is the drawn stage, extracted, in every bench.
 A model figure says so. The last column names the bench (`blocks`, `tdc`, `model`, `loop`, `quadrature` or
@@ -123,9 +180,9 @@ A model figure says so. The last column names the bench (`blocks`, `tdc`, `model
 | DCO highest frequency, band 31, fine 64 (GHz) | 5.406 | 5.208 | 5.605 | at least 5.10 | schematic, `blocks`, `zq_dco.sp` |
 | Least overlap of adjacent bands in 4.90 to 5.10 GHz (% of step) | 152 | 117 | 201 | at least 10 | schematic, `blocks`, `zq_dco.sp` |
 | Band step near 5.0 GHz (MHz) | 23.2 | 23.8 | 22.7 |  | schematic, `blocks`, `zq_dco.sp` |
-| Fine unit, band nearest 5.0 GHz (MHz) | 0.936 | 0.944 | 1.044 |  | schematic, `blocks`, `zq_dco.sp` |
+| Fine unit, band nearest 5.0 GHz (MHz) | 0.937 | 0.944 | 1.044 |  | schematic, `blocks`, `zq_dco.sp` |
 | DCO stress, largest terminal pair (V) | 1.22 | 1.24 | 1.27 | at most 1.5 | schematic, `blocks`, `zq_dco.sp` |
-| DCO pushing at the band nearest 5.0 GHz (MHz/V) | 15.3 | 14.7 | 12.8 | at most 44 | schematic, `blocks`, `zq_dco.sp` |
+| DCO pushing at the band nearest 5.0 GHz (MHz/V) | 15.5 | 14.5 | 12.7 | at most 44 | schematic, `blocks`, `zq_dco.sp` |
 | DCO power (mW) | 6.2 | 7.2 | 5.8 |  | schematic, `blocks`, `zq_dco.sp` |
 | CML divider power (mW) | 2.10 | 1.78 | 2.39 |  | schematic, `blocks`, `zq_cml_div2.sp` |
 | Four buffers with their lanes (mW) | 8.76 | 7.20 | 10.24 |  | schematic, `blocks`, `zq_cml_div2.sp` |
@@ -139,6 +196,9 @@ A model figure says so. The last column names the bench (`blocks`, `tdc`, `model
 | Flash reset end before the next reference edge, least over the deck's ramp (ps) | 1457 | 1221 | 1626 | at least 1,000 at ss | schematic, `blocks`, `zq_tdc_flash.sp` |
 | TDC power, 6 conversions near the lock point (mW) | 1.78 | 1.65 | 1.93 |  | extracted fine stage, `blocks`, `zq_tdc.sp` |
 | Analog power at lock (mW) | 19.3 | 18.3 | 20.8 |  | schematic and extracted fine stage, `blocks` |
+| Logic power at lock, 320 locked cycles (mW) | 33.3 | 26.2 | 38.2 |  | synthesised logic on kit cells, OpenSTA, `blocks`, `zqpower.py` |
+| Logic cells, own synthesis | 51,720 | 51,720 | 51,720 |  | same |
+| Power at lock, analog and logic (mW) | 52.6 | 44.5 | 59.0 | at most 80 at tt | `blocks` |
 
 | TDC figure, 256-conversion ramp over the whole flash range | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
@@ -157,25 +217,35 @@ A model figure says so. The last column names the bench (`blocks`, `tdc`, `model
 | TDC power over the ramp (mW) | 1.83 | 1.70 | 1.96 |  | extracted fine stage, `tdc`, `tdc_transfer.sh` |
 
 At ff the fine stage deck lost a release (7.661 ns) against 1.226 ns on the schematic, from the error cell written
-below the detector's trip (`review_fine_error_write`). The TDC bench's figures are those of the CI run of 79087de
-to the last digit, since neither its circuits nor its ramp changed.
+below the detector's trip (`review_fine_error_write`). The TDC bench's figures are those of the CI runs of 79087de
+and 2bf9e9d to the last digit, since neither its circuits nor its ramp changed.
 
 | Model figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
-| Loop bandwidth, tracking (MHz) | 1.49 | 1.62 | 1.71 | 1.0 to 2.0 | model, `model` |
-| Loop gain fitted to the closed-loop transfer, against the design | 0.96 | 0.99 | 1.02 |  | model, `model` |
-| Peaking (dB) | 0.21 | 0.21 | 0.20 | at most 1.0 | model, `model` |
-| Random jitter 10 kHz to 40 MHz, estimate (ps rms) | 0.619 | 0.804 | 0.461 | at most 1.5, stretch 1.2 | model, `model` |
-| of which TDC quantization | 0.609 | 0.792 | 0.450 |  | model, `model` |
+| Loop bandwidth, tracking (MHz) | 1.50 | 1.68 | 1.71 | 1.0 to 2.0 | model, `model` |
+| Loop gain fitted to the closed-loop transfer, against the design | 0.95 | 0.99 | 1.02 |  | model, `model` |
+| Peaking (dB) | 0.23 | 0.21 | 0.20 | at most 1.0 | model, `model` |
+| Random jitter 10 kHz to 40 MHz, estimate (ps rms) | 0.601 | 0.877 | 0.461 | at most 1.5, stretch 1.2 | model, `model` |
+| of which TDC quantization | 0.591 | 0.865 | 0.450 |  | model, `model` |
 | of which TDC thermal | 0.049 | 0.086 | 0.031 |  | model, `model`, `zq_tdc_noise.sp` |
 | of which DCO | 0.063 | 0.071 | 0.055 |  | model, `model`, `zq_dco_isf.sp` and `zq_dco_noise.sp` |
 | of which reference (assumed -150 dBc/Hz floor) | 0.067 | 0.069 | 0.070 |  | model, `model` |
 | of which divider and buffer | 0.039 | 0.055 | 0.036 |  | model, `model`, `zq_divbuf_noise.sp` |
 | of which retiming | 0.009 | 0.015 | 0.006 |  | model, `model`, `zq_retime_noise.sp` |
-| Supply-induced jitter, 10 mV pp, worst 0.1 to 50 MHz (ps pp) | 6.63 | 6.22 | 4.74 | at most 15 | model, `model` |
-| The same with the DCO pushing forced to 44 MHz/V (ps pp) | 15.4 | 14.9 | 13.7 |  | model, `model` |
-| Lock time from reset release, slowest of six cold starts (us) | 15.6 | 16.2 | 17.0 | at most 20 | model, `model` |
-| Tone of the DCO phase at fref/2 (dBc) | -65.6 | -61.5 | -80.8 |  | model, `model` |
+| Supply-induced jitter, 10 mV pp, worst 0.1 to 50 MHz (ps pp) | 9.87 | 10.81 | 6.88 | at most 15 | model, `model` |
+| of which DCO, through the loop's high-pass | 4.75 | 4.27 | 3.64 | budget 3.9 | model, `model`, `zq_dco.sp` |
+| of which CML divider and buffers, outside the loop | 2.28 | 2.04 | 1.23 | budget 2.0 | model, `model`, `zq_cml_div2_supply.sp` |
+| of which retiming, through the loop's low-pass | 0.80 | 1.18 | 0.57 | budget 1.0 with the TDC | model, `model`, `zq_retime.sp` |
+| of which TDC, through the loop's low-pass | 2.03 | 3.31 | 1.44 |  | model, `model`, `zq_tdc_flash.sp` |
+| Worst ripple frequency (MHz) | 0.18 | 0.17 | 0.19 |  | model, `model` |
+| Loop gain of the sweep, against the design | 0.859 | 0.893 | 0.916 |  | model, `model` |
+| The same with the DCO pushing forced to 44 MHz/V (ps pp) | 18.6 | 19.5 | 15.9 |  | model, `model` |
+| Divider and buffer delay pushing (fs/mV) | -228 | -204 | -123 |  | schematic, `model`, `zq_cml_div2_supply.sp` |
+| Retiming delay pushing (fs/mV) | -79 | -116 | -56 |  | schematic, `model`, `zq_retime.sp` |
+| TDC interval pushing at the lock point (fs/mV) | -199 | -325 | -141 |  | schematic, `model`, `zq_tdc_flash.sp` |
+| Reference outputs against supply, CML and buffer bias (%/V) | 8.1 | 18.4 | 6.4 |  | schematic, `model`, `zq_cml_div2_supply.sp` |
+| Lock time from reset release, slowest of six cold starts (us) | 15.6 | 16.4 | 17.0 | at most 20 | model, `model` |
+| Tone of the DCO phase at fref/2 (dBc) | -67.4 | -64.0 | -80.8 |  | model, `model` |
 | TDC thermal jitter of one conversion, estimate (ps rms) | 0.30 | 0.50 | 0.18 |  | schematic flash and cell, `model`, `zq_tdc_noise.sp` |
 | Measured TDC: fitted LSB (ps) | 33.2 | 43.9 | 24.2 |  | extracted fine stage, `model`, `zq_tdc_model.sp` |
 | Measured TDC: words the fit reproduces (%) | 60 | 49 | 53 |  | extracted fine stage, `model`, `zq_tdc_model.sp` |
@@ -184,9 +254,11 @@ to the last digit, since neither its circuits nor its ramp changed.
 | Estimated figures in the parameter file | 0 | 0 | 0 | none | `model` |
 
 The model's TDC is fitted to its ramp run as two decks side by side, and with that fit every model row is met.
-The fit sets the residue offsets weakly, and the loop bandwidth moves from 1.34 to 1.66 MHz at tt over refits
-of the same records (design notes, Model rows moved with the deck split), so the rows are read with
-`review_tdc_model_fit` on the pending list.
+The fit sets the residue offsets weakly, and the loop bandwidth moved from 1.34 to 1.66 MHz at tt over refits of
+the same records (design notes, Model rows moved with the deck split), so the rows are read with
+`review_tdc_model_fit` on the pending list. The supply-jitter sweep and its paths are described in the design
+notes (Supply rejection). With the DCO pushing forced to the 44 MHz/V that the pushing row allows, the sum passes
+15 ps pp at every corner (`review_supply_feedback_budget`).
 
 The loop benches build the logic with the registers that the normalizations set at the corner, which `loop`
 computes with the RTL of `zq_tdc_norm` and `zq_dco_norm` from its own TDC run at the lock point and the
@@ -200,21 +272,20 @@ fitted fine unit.
 | Loop gain at these registers against the design | 1.00 | 1.00 | 1.00 |  | extracted fine stage, `loop`, `zq_tdc_model.sp` and `zq_norm_bench.sv` |
 | Loop gain at the nominal registers against the design | 0.94 | 0.66 | 1.62 |  | extracted fine stage, `loop`, `zq_tdc_model.sp` and `zq_norm_bench.sv` |
 | Lock point found by the ramp (ps after the reference) | 305 | 442 | 222 |  | extracted fine stage, `loop`, `zq_tdc_model.sp` and `zq_norm_bench.sv` |
-| Settling run: gear shift at cycle | 98 | -1 | 74 |  | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
-| Settling run: worst 16-sample average in the 128-cycle hold (ps) | -22.4 | none | -14.7 | within 15 | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Settling run: gear shift at cycle | 76 | -1 | 74 |  | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
+| Settling run: worst 16-sample average in the 128-cycle hold (ps) | 35.8 | none | -14.7 | within 15 | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
 | Settling run: held | 0 | 0 | 1 | 1 | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
 | Settling run: tracking word swing in the hold (fine units) | none | none | 2.8 |  | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
-| Step of 50 ps from tracking: largest gap to the model's response (% of the step) | 42.6 | 21.1 | 17.4 | at most 20 | same deck, step run, and the model |
+| Step of 50 ps from tracking: largest gap to the model's response (% of the step) | 25.4 | 21.1 | 17.4 | at most 20 | same deck, step run, and the model |
 | Whole transistor deck: reference cycles with exactly one divided edge | 10 | 11 | 10 | every one | transistors, `loop`, `loop_cycles.sp` |
 | Whole transistor deck: mean tuning word after the first conversion less the preset (fine units) | +1.48 | +3.64 | +1.99 | above 0 | same |
 | `locked` | 0 | 0 | 1 | 1 | `loop` |
-| CPU of the gain runs (s) | 1721 | 1684 | 1821 |  | `loop` |
+| CPU of the gain runs (s) | 1804 | 1685 | 1951 |  | `loop` |
 
-At ff the settling run shifted gear at cycle 74 and held the 16-sample average within 15 ps (worst -14.7 ps)
-for 128 cycles from cycle 89, so `locked` is 1 there, with 11.9 ps pp of wander and a tone of -32.3 dBc at
-1.22 MHz over the hold. At tt the gear shifted at cycle 98 and the average reached -22.4 ps, and the 224-cycle
-run leaves a hold to a shift up to cycle 81 only. At ss the gear did not shift. The whole-deck runs kept one
-divided edge in every cycle with a correction of the right sign at all three corners.
+At ff the settling run shifted gear at cycle 74 and held the 16-sample average within 15 ps (worst -14.7 ps) for
+128 cycles, so `locked` is 1 there, with 11.9 ps pp of wander. At tt the gear shifted at cycle 76, in time for a
+hold, but the average then swung to 35.8 ps, and at ss the gear did not shift. The whole-deck runs kept one divided
+edge in every cycle with a correction of the right sign at all three corners.
 
 | Locked wander and tone | tt | ss | ff | Source, bench |
 |---|---|---|---|---|
@@ -223,12 +294,20 @@ divided edge in every cycle with a correction of the right sign at all three cor
 | Largest tone (dBc at 2.5 GHz), before | -35.3 | -46.1 | -34.5 | pre-layout fine stage, nominal gains, eab5f8d |
 | Largest tone (dBc at 2.5 GHz), now | none | none | -32.3 | extracted fine stage, behavioural oscillator, `loop`, `loop_settle.sp` |
 | Model, wander over 128 locked cycles (ps pp), before | 3.30 | 4.60 | 3.74 | model with the pre-layout stage's TDC, eab5f8d |
-| Model, wander over 128 locked cycles (ps pp), now | 3.34 | 3.59 | 2.89 | model with the drawn stage's TDC, `model` |
+| Model, wander over 128 locked cycles (ps pp), now | 3.31 | 4.85 | 2.89 | model with the drawn stage's TDC, `model` |
 | Model, largest tone (dBc at 2.5 GHz), before | -51.7 | -46.5 | -46.1 | eab5f8d |
-| Model, largest tone (dBc at 2.5 GHz), now | -44.0 | -50.1 | -52.7 | `model` |
+| Model, largest tone (dBc at 2.5 GHz), now | -52.3 | -42.9 | -52.7 | `model` |
 
-The quadrature circuits did not change in this run's commits, so their figures below are those of the clean-clone CI
-run of eab5f8d.
+| Bench, clean-clone CI run of 240c805 | tt CPU s, wall s | ss CPU s, wall s | ff CPU s, wall s |
+|---|---|---|---|
+| `blocks` | 997, 2,054 | 998, 2,111 | 1,027, 2,114 |
+| `tdc` | 2,479, 4,512 | 2,353, 4,381 | 2,606, 4,645 |
+| `model` | 1,487, 2,282 | 1,444, 2,289 | 1,515, 2,270 |
+| `loop` | 6,207, 4,129 | 5,942, 3,990 | 6,690, 4,104 |
+
+The quadrature table below is that of the clean-clone CI run of eab5f8d. In the run of 240c805, with the reference's
+new start-up devices, the deck gave 0.077, 0.116 and 0.050 deg with no mismatch at tt, ss and ff and a 3-sigma
+statistic of 12.18 deg over the 30 samples.
 
 | Quadrature figure, clean-clone CI run of eab5f8d | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|
@@ -281,12 +360,13 @@ the detector's trip, so the next conversion writes nothing, and at ff the fine s
 
 ## Using it
 
-You need the tools of the `chip` machine: ngspice 45 with `d_cosim`, Icarus Verilog, Verilator, the IHP SG13G2
-kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/zarquad.toml` judges
+You need the tools of the `chip` machine: ngspice 45 with `d_cosim`, Icarus Verilog, Verilator, Yosys, OpenSTA,
+OpenROAD-flow-scripts under `$FLOW_HOME` (for `make flow`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
+the project's sign-off command. `signoff run signoff/zarquad.toml` judges
 every figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands on the pending list.
 
-Two commands do all the work on a fresh machine, and each installs the Debian headers it needs
+While you work on the design, two commands cover most of it, and each installs the Debian headers it needs
 (`libfftw3-dev`, `libeigen3-dev`) the first time:
 
 ```
@@ -294,13 +374,10 @@ make model           # the decks the model reads at the typical corner, then the
 make -j8 check       # measurement, RTL and model tests, with the sign-off of every configuration beside them
 ```
 
-In a fresh clone of 672dcc0 with an empty HOME, `make model CORNER=tt` took 12 minutes of wall time, and the
-clean-clone CI runs of eab5f8d and 8ac875c took 81 minutes 20 seconds and 69 minutes 30 seconds on 8 cores and
-ended SIGNOFF OPEN. The run of da6ddf0, with the 256-conversion ramps and the drawn stage's configuration, took
-89 minutes 5 seconds. The run of 79087de, with the drawn stage in every bench and the loop's gain runs, took
-106 minutes 2 seconds, past the 90 minutes that CI is allowed, and the run of 2b4a0f4 95 minutes 44 seconds. After
-the cuts that the design notes give (CI past 90 minutes with the drawn stage in the loop), the run of 2bf9e9d took
-86 minutes 21 seconds.
+In a fresh clone of 672dcc0 with an empty HOME, `make model CORNER=tt` took 12 minutes of wall time. The clean-clone
+CI runs took 86 minutes 21 seconds at 2bf9e9d and 90 minutes 39 seconds at 240c805, which added the logic's power,
+the supply runs of the model and the fourth fault, and ran the sign-off with sixteen jobs (design notes, CI past
+90 minutes with the drawn stage in the loop, and the sections after it).
 
 CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 
@@ -315,6 +392,9 @@ CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 | `make quadrature CORNER=tt` | DCO, divider and four buffers at their loads; prints `qerr_deg` |
 | `make model-bin` | builds `build/bin/zq_model` around the Verilated logic |
 | `python3 benches/logic.py` | the logic bench: cases closed around the model, and the reset test in Icarus; prints `failures` and `reset_unknowns` |
+| `make datasheet RUN=folder` | `doc/datasheet.md` and its plots in `doc/img/` from a sign-off output folder (default `build/signoff`); installs matplotlib with pip the first time |
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at low supply, and passives against transistors; records every verdict in `runs/crossings.txt` |
+| `make flow` | the logic through the kit's stock OpenROAD flow at the slow and fast corners with a 5 % derate; prints the slacks and routing violations (over an hour of two cores at the logic's present size) |
 | `make -j8 check` | measurement, RTL and model tests, and `signoff run` on every configuration once its tools are built (`signoff/zq_tdc_fine.toml` beside `signoff/zarquad.toml`, its log printed at the end) |
 
 `CORNER` is `tt`, `ss` (1.14 V, 125 C) or `ff` (1.26 V, -40 C). Runs write to `build/run/CORNER/`.
@@ -324,13 +404,15 @@ CI runs `bash .ci/run`, which installs the packages and calls `make -j8 check`.
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a leaf block, and the parents `zq_tdc` and `zq_pll` |
-| `benches/` | ngspice decks, one a leaf, and the `blocks`, `tdc`, `model`, `loop`, `quadrature`, `logic` and `fine` benches |
+| `benches/` | ngspice decks, one a leaf, and the `blocks`, `tdc`, `model`, `loop`, `quadrature`, `logic`, `fine` and `flow` benches |
 | `layout/` | the Magic Tcl script that draws the fine stage |
+| `flow/` | the OpenROAD-flow-scripts configuration, constraints and timing script of the logic |
 | `benches/lib/` | bench loads, the behavioural oscillator for settling runs, the logic's co-simulation wrapper |
 | `rtl/` | the loop logic in SystemVerilog |
 | `model/` | the event-driven model around the Verilated logic, in C++ |
 | `meas/` | measurement tools in C++ (edges, intervals, fits with Eigen, spectra with FFTW3) |
-| `scripts/` | the deck runner and the logic build |
+| `scripts/` | the deck runner, the logic build, the logic's power (`zqpower.py`), the flow's report reader (`zqflow.py`), the crossings (`zqcrossings.py`), and the datasheet and its plots (`datasheet.py`, `plots.py`) |
 | `tests/` | measurement, RTL, model and noise tests, the logic bench's parameter files and listed misses in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the two configurations (`zarquad.toml` of kind models, `zq_tdc_fine.toml` of kind analog for the drawn fine stage) and the pending list |
-| `doc/` | design notes, the design review and the layout picture (`doc/img/`, made by `scripts/layout_png.py`) |
+| `doc/` | design notes, the design review, the generated datasheet and its pictures (`doc/img/`, made by `scripts/plots.py` and `scripts/layout_png.py`) |
+| `runs/` | recorded results of the make targets that CI does not run (`crossings.txt`) |
