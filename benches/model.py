@@ -373,7 +373,10 @@ def rows(params):
 def run():
     corner = zb.corner_from_arguments("The decks that the model reads, then the model's rows, at one corner")
     divbuf, tdcmodel = sources()
-    with zb.Bench("model", corner) as bench:
+    # Run every deck niced, the TDC runs too. In the clean-clone CI run of 240c805 this bench ended 40 minutes
+    # before the sign-off did, while its TDC runs shared the cores with the loop's gain runs ahead of the
+    # settling runs, the longest chain of the sign-off.
+    with zb.Bench("model", corner, long_niceness=zb.SIDE_NICENESS) as bench:
         model = Model(bench)
         model.put("corner_temp_c", corner_temperature(corner), f"corner {corner}, whose temperature the decks run at")
 

@@ -144,9 +144,10 @@ class Cores:
 class Bench:
     """Simulator runs of one command bench at one corner, with the figures it prints."""
 
-    def __init__(self, name, corner, slots=SLOTS):
+    def __init__(self, name, corner, slots=SLOTS, long_niceness=0):
         self.name = name
         self.corner = corner
+        self.long_niceness = long_niceness
         self.cores = Cores(slots)
         self.started = time.monotonic()
         self.figures = {}
@@ -187,7 +188,7 @@ class Bench:
     def deck(self, deck, name, params=None, required=(), prepare=None, rank=RANK_OTHER, temp=None, group=None):
         """Run one deck in a slot; return its figures and its run folder."""
         # Runs off the bench's longest chain yield the cores to it when the machine is full
-        niceness = 0 if rank == RANK_LONG else SIDE_NICENESS
+        niceness = self.long_niceness if rank == RANK_LONG else SIDE_NICENESS
         with self.slot(rank, name):
             figures, cpu, folder = spice(deck, self.corner, name, params, required, prepare=prepare, temp=temp,
                                          niceness=niceness)
