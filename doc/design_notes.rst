@@ -492,6 +492,21 @@ Sign-off with sixteen jobs
   configuration with ``-j 16``, so that the quadrature runs take the spare jobs at once and the loop's gain
   runs start beside the block and model runs. The work and every bench's own slots are unchanged.
 
+CI run of 240c805
+  The clean-clone CI run of 240c805 added the logic's power to ``blocks`` (about 100 CPU s a corner), the
+  supply runs to ``model`` (about 42 CPU s a corner, rerun by the model's fault) and the fault
+  ``div2_slave_tail`` (three quadrature runs), and ran the sign-off with sixteen jobs. The loop runs started
+  9 minutes into the sign-off against 22.5, but their gain runs shared the cores with the model's TDC runs and
+  ended 28 to 30 minutes in, and the run took 90 minutes 39 seconds in all, 79 minutes for the specification and
+  11.2 for the faults. From 06:15 on, read from the run folders' file times, fewer runs than cores were left: the
+  settling runs ended between 06:14 and 06:20, the TDC ramps between 06:17 and 06:22 and their two fine stage
+  decks 90 s after each, and the whole-deck runs at nice 10 last, between 06:21 and 06:25.
+
+  So the whole-deck and step runs now run at nice 5, as the TDC ramps do, the ``tdc`` bench runs its fine stage
+  decks beside its ramp, and ``model`` runs its TDC decks niced, so that the loop's gain runs, which lead to the
+  settling runs, have the cores first (``model`` ended 40 minutes before the sign-off did, and its time limit is
+  now 70 minutes). These change the order of the runs and no figure. No whole CI run has been made with them.
+
 Logic flow kept out of the CI
   The logic maps to about 53,400 kit cells, 2,557 of them flip-flops, because its calibration and filter
   arithmetic is written as wide combinational products (Logic implementation, in the logic notes). The
