@@ -505,7 +505,8 @@ CI run of 240c805
   So the whole-deck and step runs now run at nice 5, as the TDC ramps do, the ``tdc`` bench runs its fine stage
   decks beside its ramp, and ``model`` runs its TDC decks niced, so that the loop's gain runs, which lead to the
   settling runs, have the cores first (``model`` ended 40 minutes before the sign-off did, and its time limit is
-  now 70 minutes). These change the order of the runs and no figure. No whole CI run has been made with them.
+  now 70 minutes). These change the order of the runs and no figure: ``signoff sim`` of ``tdc`` and of ``model``
+  at tt at 45c5250 gave the CI run's figures to the last digit. No whole CI run has been made with them.
 
 Logic flow kept out of the CI
   The logic maps to about 53,400 kit cells, 2,557 of them flip-flops, because its calibration and filter
