@@ -391,6 +391,9 @@ def generate(run):
         "The status is the one that `signoff` gave the row, and the worst value is the one it judged. An empty "
         "corner was not run for that row.",
         table(header, models.spec_rows()),
+        "The pushing and supply-jitter rows are for code inputs driven by kit buffers on the IP's own vdd, so "
+        "that the code levels move with it. Code inputs from a separate, quiet supply give a higher DCO pushing, "
+        "which is not measured.",
         "The random jitter rows are the model's estimate from `.noise` of each block at its bias points and the "
         "simulated sensitivities, because ngspice has no periodic noise analysis and its devices are silent in "
         "transient. They do not contain the wander of the transistor settling run, which is given with the "

@@ -312,6 +312,8 @@ Supply pushing
 
 Each figure is the change from ``vdelta=-0.03`` to ``vdelta=0.03`` divided by 60 mV, in the band
 nearest 5.0 GHz with 32 fine units (``coarse=17`` at tt, ``coarse=25`` at ss, ``coarse=8`` at ff).
+These runs, like the pushing row of the blocks bench, move every code bit (coarse, fine, dither and
+enable) with the supply, as the kit buffers on the IP's own vdd move them.
 
 ====== ==== ============= ============== ============== ============ ========== ========
 Corner Band Bias          f -30 mV (GHz) f +30 mV (GHz) Push (MHz/V) Stress (V) CPU (s)

@@ -88,10 +88,12 @@ The IP is the subcircuit `zq_pll` in `analog/zq_pll.spice`, with the logic besid
 | `qa0`, `qa1`, `qb0`, `qb1` | out | the fine stage's channel codes through kit latches, transparent while `ref` is low and held while it is high |
 | `up`, `dn` | out | PFD direction outside the flash range |
 
-Every control input is driven by a kit buffer (`sg13g2_buf_1`). The logic captures the thermometer on the
-falling reference edge and the latched channel codes on the next rising edge, and drives a new DCO code exactly
-three reference cycles after the conversion's edge. The timing that the logic's flow must hold on these inputs
-is in `doc/notes/logic.rst` (TDC input timing).
+Every control input is driven by a kit buffer (`sg13g2_buf_1`). The pushing and supply-jitter figures are for
+these buffers on the IP's own vdd, so that the code levels move with it. Code inputs from a separate, quiet supply
+give a higher DCO pushing, which is not measured. The logic captures the thermometer on the falling reference edge
+and the latched channel codes on the next rising edge, and drives a new DCO code exactly three reference cycles
+after the conversion's edge. The timing that the logic's flow must hold on these inputs is in
+`doc/notes/logic.rst` (TDC input timing).
 
 ## Logic
 

@@ -43,6 +43,8 @@ The status is the one that `signoff` gave the row, and the worst value is the on
 | worst hold slack of the routed logic, slow and fast corners (ns) |  |  |  | at least 0 | none | not measured | routed logic, `flow` |
 | routing violations of the logic |  |  |  | at most 0 | none | not measured | routed logic, `flow` |
 
+The pushing and supply-jitter rows are for code inputs driven by kit buffers on the IP's own vdd, so that the code levels move with it. Code inputs from a separate, quiet supply give a higher DCO pushing, which is not measured.
+
 The random jitter rows are the model's estimate from `.noise` of each block at its bias points and the simulated sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient. They do not contain the wander of the transistor settling run, which is given with the `loop` figures below.
 
 ## Drawn fine stage
